@@ -1,0 +1,86 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Lines that make a run worthless, as ngspice words them.
+_FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                 "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SPICE_USERINIT_DIR"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise RuntimeError(f"run this through signoff: {', '.join(missing)} not set")
+        environ = os.environ
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(environ[name]).is_file():
+                raise RuntimeError(f"{name} names a missing file: {environ[name]}")
+        return cls(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                   float(environ["SIGNOFF_TEMP"]), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]),
+                   Path(environ["SIGNOFF_DIR"]))
+
+    def preamble(self):
+        """The deck lines that load the corner, the leaf cells and the levels above them."""
+        return [f".include {self.header}", f".include {self.netlist}", f".include {ROOT / 'circuits/lane/rx_lane.sp'}"]
+
+
+def run(deck_text, name, folder, timeout, outputs=()):
+    """Write deck_text to folder/name.sp, run ngspice in batch and return the log text.
+
+    Fails on an error line, a missing end of the analysis or a missing output file, because an aborted
+    ASAP7 run can still exit with code 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    try:
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                 timeout=timeout)
+    except FileNotFoundError:
+        raise RuntimeError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{deck}: ngspice ran past {timeout} s") from None
+    text = process.stdout + process.stderr
+    log.write_text(text)
+    if process.returncode != 0:
+        raise RuntimeError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
+    if match := _FATAL.search(text):
+        raise RuntimeError(f"{deck}: ngspice reported '{match.group(0).strip()}'; see {log}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise RuntimeError(f"{deck}: ngspice wrote no {output}; see {log}")
+    return text
+
+
+def bus(prefix, value, width):
+    """Pin voltages of a code, most significant bit first, as 0 / vdd expressions."""
+    return [(f"{prefix}{bit}", "{vdd}" if (value >> bit) & 1 else "0") for bit in reversed(range(width))]
+
+
+def drive_lines(pins):
+    """Static control pins, each from a source behind 1 kohm like a logic output."""
+    lines = []
+    for pin, level in pins:
+        lines.append(f"V{pin} {pin}_src 0 {level}")
+        lines.append(f"R{pin} {pin}_src {pin} 1k")
+    return lines

@@ -1,0 +1,175 @@
+import math
+
+import numpy as np
+
+from . import measure, spice
+
+TARGET_HZ = 4e9
+BAND_STEP = 0.06              # nominal frequency step of one band
+CODES = 1024
+TIMEOUT = 600
+RING_STOP = 3e-9              # s, frequency from 1 ns on
+EDGE_PERIOD = 2e-9            # s, square wave for the reset latency (the calibration pattern's rate)
+
+
+def _clock_core(corner, band, dac, hold_source):
+    """Bias, DAC, idle charge pump, ring and clock buffers, each buffer loaded as in the lane."""
+    pins = spice.bus("band", band, 4) + spice.bus("c", dac, 10)
+    pins += [("idle", "0"), ("en", "{vdd}"), ("g1", "0"), ("g0", "{vdd}")]
+    pins += [(f"{name}{k}", "0") for name in ("up", "dn") for k in range(4)]
+    phases = " ".join(f"ph{k}" for k in range(8))
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        *spice.drive_lines(pins),
+        hold_source,
+        "xbias idle i_ctle i_cp i_idac vdd 0 bias",
+        "Rctle_load i_ctle 0 10k",
+        "xidac " + " ".join(f"c{bit}" for bit in reversed(range(10))) + " en i_idac ictl vdd 0 idac",
+        "xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3 g1 g0 en i_cp ictl vdd 0 cp",
+        f"xring ictl hold idle band3 band2 band1 band0 {phases} vdd 0 ring",
+    ]
+    for k in range(8):
+        lines += [f"xcb{k} ph{k} ck{k} vdd 0 clkbuf", f"Cck{k} ck{k} 0 2f"]
+    return lines
+
+
+# RING BAND AND CODE
+
+def ring_frequency(corner, band, dac):
+    """Free-running frequency at a band and DAC code; a short hold pulse starts the ring from a known state."""
+    name = f"ring_b{band}_c{dac}"
+    hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
+    deck = "\n".join([
+        f"ring frequency, band {band}, code {dac}", *corner.preamble(),
+        *_clock_core(corner, band, dac, hold),
+        ".options method=gear reltol=1e-3",
+        f".tran 0.5p {RING_STOP:.6g}",
+        ".save v(ck0)",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(ck0)", ".endc", ".end", ""])
+    spice.run(deck, name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
+    data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
+    t, clock = data["time"], data["v(ck0)"]
+    settled = t > 1e-9
+    return measure.frequency(t[settled], clock[settled], corner.vdd / 2)
+
+
+def ring_codes(corner):
+    """Band whose 4 GHz code lies nearest mid-scale, inside the middle half if any band has it there."""
+    ends, band = {}, 8
+    for _ in range(8):
+        if band not in ends:
+            ends[band] = (ring_frequency(corner, band, 0), ring_frequency(corner, band, CODES - 1))
+        low, high = ends[band]
+        position = (TARGET_HZ - low) / (high - low)
+        print(f"ring sweep: band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, 4 GHz at {position:.3f} of the DAC")
+        if 0.25 <= position <= 0.75:
+            break
+        # larger band code = lower frequency
+        centre = (low + high) / 2
+        shift = math.log(centre / TARGET_HZ) / math.log(1 + BAND_STEP)
+        step = int(np.clip(round(shift), -4, 4)) or (1 if position < 0.5 else -1)
+        band = int(np.clip(band + step, 0, 15))
+    else:
+        raise RuntimeError("no band puts 4 GHz inside the middle half of the DAC range")
+
+    # secant on the DAC code
+    points = [(0, low), (CODES - 1, high)]
+    code = int(round(np.clip(position, 0, 1) * (CODES - 1)))
+    for _ in range(3):
+        frequency = ring_frequency(corner, band, code)
+        points.append((code, frequency))
+        (code_a, f_a), (code_b, f_b) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
+        if f_a == f_b:
+            break
+        better = int(round(np.clip(code_a + (TARGET_HZ - f_a) * (code_b - code_a) / (f_b - f_a), 0, CODES - 1)))
+        if better == code:
+            break
+        code = better
+    code, frequency = min(points[2:], key=lambda point: abs(point[1] - TARGET_HZ))
+    error = 100 * (frequency / TARGET_HZ - 1)
+    print(f"ring sweep: band {band} code {code} runs at {frequency / 1e9:.5f} GHz ({error:+.4f} %)")
+    return {"band": band, "dac": code, "start_freq_error_pct": error}
+
+
+# DELAY CODES
+
+def _edge_drive(stop):
+    """A square wave behind 1 kohm through two inverters, as the limiter's output stage would deliver it."""
+    return [
+        f"Vdin din_src 0 pulse(0 {{vdd}} 200p 15p 15p {EDGE_PERIOD / 2 - 15e-12:.6g} {EDGE_PERIOD:.6g})",
+        "Rdin din_src din_r 1k",
+        "Ndp1 din_b din_r vdd vdd pmos_rvt l=20n nfin=2", "Ndn1 din_b din_r 0 0 nmos_rvt l=20n nfin=2",
+        "Ndp2 dp din_b vdd vdd pmos_rvt l=20n nfin=4", "Ndn2 dp din_b 0 0 nmos_rvt l=20n nfin=4",
+        "Ndp3 dn dp vdd vdd pmos_rvt l=20n nfin=4", "Ndn3 dn dp 0 0 nmos_rvt l=20n nfin=4",
+    ]
+
+
+def reset_latency(corner, codes):
+    """Delay from a rising data edge at the limiter output to ck1 rising, with a reset on every edge."""
+    stop = 4 * EDGE_PERIOD + 200e-12
+    hold = ("xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd 0 edge_det\n"
+            + "\n".join(spice.drive_lines([("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}")])))
+    deck = "\n".join([
+        "reset latency", *corner.preamble(),
+        *_clock_core(corner, codes["band"], codes["dac"], hold),
+        *_edge_drive(stop),
+        ".options method=gear reltol=1e-3",
+        f".tran 0.5p {stop:.6g}",
+        ".save v(dp) v(ck1)",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata latency.txt v(dp) v(ck1)", ".endc",
+        ".end", ""])
+    spice.run(deck, "latency", corner.folder / "sweeps", TIMEOUT, outputs=["latency.txt"])
+    data = measure.read_wrdata(corner.folder / "sweeps" / "latency.txt")
+    t, level = data["time"], corner.vdd / 2
+    edges = measure.crossings(t, data["v(dp)"], level, "rise")
+    clocks = measure.crossings(t, data["v(ck1)"], level, "rise")
+    latencies = []
+    for edge in edges[1:]:           # the first reset starts the ring from rest
+        later = clocks[clocks > edge + 60e-12]
+        if later.size:
+            latencies.append(later[0] - edge)
+    if len(latencies) < 2:
+        raise RuntimeError("ck1 did not follow the data edges; the reset path does not work")
+    return float(np.median(latencies)), float(np.ptp(latencies))
+
+
+def line_delays(corner, settings):
+    """Delay of the data line from dp rising to its outp rising at the samplers, for each (crs, dly)."""
+    delays = {}
+    stop = 1.2e-9
+    for crs, dly in settings:
+        name = f"line_c{crs}_f{dly}"
+        pins = spice.bus("crs", crs, 3) + spice.bus("dly", dly, 4)
+        deck = "\n".join([
+            f"data line, coarse {crs}, fine {dly}", *corner.preamble(),
+            "Vdd vdd 0 {vdd}", *spice.drive_lines(pins), *_edge_drive(stop),
+            "xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 ddp ddn vdd 0 dline",
+            *[f"xs{k} ck{k} ddp ddn en s{k} sb{k} vdd 0 sampler" for k in range(8)],
+            *[f"Vck{k} ck{k} 0 0" for k in range(8)], *spice.drive_lines([("en", "{vdd}")]),
+            ".options method=gear reltol=1e-3",
+            f".tran 0.5p {stop:.6g}",
+            ".save v(dp) v(ddp)",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(dp) v(ddp)", ".endc",
+            ".end", ""])
+        spice.run(deck, name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
+        data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
+        t, level = data["time"], corner.vdd / 2
+        start = measure.crossings(t, data["v(dp)"], level, "rise")[0]
+        arrivals = measure.crossings(t, data["v(ddp)"], level, "rise")
+        arrivals = arrivals[arrivals > start]
+        if arrivals.size == 0:
+            raise RuntimeError(f"the data line passed no edge at coarse {crs}, fine {dly}")
+        delays[(crs, dly)] = float(arrivals[0] - start)
+    return delays
+
+
+def delay_codes(corner, codes):
+    """Coarse tap, then fine code, whose line delay is nearest the reset latency."""
+    latency, spread = reset_latency(corner, codes)
+    print(f"reset sweep: data edge to ck1 {latency * 1e12:.2f} ps (spread {spread * 1e12:.2f} ps over the edges)")
+    coarse = line_delays(corner, [(crs, 0) for crs in range(8)])
+    crs = max((setting for setting in coarse if coarse[setting] <= latency), key=coarse.get, default=(0, 0))[0]
+    fine = line_delays(corner, [(crs, dly) for dly in range(16)])
+    (crs, dly), delay = min(fine.items(), key=lambda item: abs(item[1] - latency))
+    print(f"reset sweep: coarse {crs} fine {dly} gives {delay * 1e12:.2f} ps, skew {(delay - latency) * 1e12:+.2f} ps")
+    return {"crs": crs, "dly": dly}
