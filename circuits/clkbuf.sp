@@ -1,0 +1,7 @@
+.subckt clkbuf in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2               $ light load on the ring phase
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=6              $ about 14 fins of sampler and flop clock
+Nn2 out mid vss vss nmos_rvt l=20n nfin=6
+Cw_mid mid vss {cwire}
+.ends clkbuf
