@@ -3,12 +3,15 @@ CONFIG := signoff/lane.toml
 CORNER ?= tt
 BENCHES := frontend dline ring tuning sampler deser reset
 
-.PHONY: lane test signoff channel devtables $(BENCHES)
+.PHONY: deps lane test signoff channel devtables $(BENCHES)
 
-lane:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

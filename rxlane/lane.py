@@ -10,49 +10,98 @@ from . import measure, prbs, spice, stimulus, sweeps
 UI = 62.5e-12
 BITRATE = 1 / UI
 CONTOUR = 0.060               # V, eye contour at the CTLE output
-ALIGN_UI = 192                # resets on
+ALIGN_UI = 96                 # resets on, about six resets of PRBS7
 SKIP_UI = 64                  # after the last reset
-COMPARE_UI = 160              # at least 127 bits compared
+COMPARE_UI = 144              # at least 127 bits compared
 START_UI = 4                  # driver idle before the first bit
 EYE_FROM_UI = 48              # CTLE output settled, for the eye
+WORD_STROBE = -28e-12         # s, middle of the d window around clk1g rising
 TIMEOUT = 1500                # s, one ngspice run
 DATA = [f"d{k}" for k in range(16)]
 EDGES = [f"e{k}" for k in range(16)]
 
 
+# FRONT-END OPERATING POINT
+# The clocked blocks' latches and dynamic nodes stop a DC operating point of the whole lane from
+# converging, so the lane starts from power-up. The AC-coupled parts (driver coupling, channel,
+# limiter input coupling) would then take microseconds to charge, so their operating point is
+# found first with the front end alone and set as initial conditions.
+
+def frontend_subcircuit():
+    lines = (spice.ROOT / "circuits/lane/rx_lane.sp").read_text().splitlines()
+    header_end = next(k for k, line in enumerate(lines) if k and not line.startswith("+"))
+    start = lines.index("* FRONT END")
+    stop = next(k for k in range(start + 1, len(lines)) if lines[k].startswith("* "))
+    return "\n".join(lines[:header_end] + lines[start:stop] + [".ends rx_lane"])
+
+
+def frontend_conditions(corner, bits, idle=False):
+    """Initial conditions of every node of the driver, channel and front end, from their operating point."""
+    deck = "\n".join([
+        f"front-end operating point at {corner.name}",
+        f".include {corner.header}", f".include {corner.netlist}",
+        frontend_subcircuit(),
+        f".include {spice.ROOT / 'benches/channel.sp'}",
+        stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
+        *bench_lines(idle=idle),
+        ".options rshunt=1e12",
+        ".control", "op", "print all > frontend_op.txt", ".endc", ".end", ""])
+    spice.run(deck, "frontend_op", corner.folder, TIMEOUT, outputs=["frontend_op.txt"])
+    conditions = {}
+    for line in (corner.folder / "frontend_op.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
+            conditions[words[0]] = float(words[2])
+    nets = [net for net in conditions if net.startswith(("xdut.", "xchannel.", "xdriver.", "rxp", "rxn", "txp", "txn"))]
+    nets = [net for net in nets if net not in ("xdut.cal_pat",)]
+    if "xdut.cop" not in nets or "xdut.xlim.ap" not in nets:
+        raise RuntimeError("the front-end operating point lacks the CTLE or limiter nodes")
+    return {net: conditions[net] for net in nets}
+
+
 # LANE DECK
 
-def lane_deck(corner, codes, bits, stop, idle=False, resets_off_at=None):
+def bench_lines(codes=None, idle=False, resets_off_at=None):
+    """Supply, driver, channel, the lane instance, its logic loads and its control pins."""
+    codes = codes or {"band": 8, "dac": 512, "crs": 4, "dly": 8}
     pins = spice.bus("band", codes["band"], 4) + spice.bus("dac", codes["dac"], 10)
     pins += spice.bus("crs", codes["crs"], 3) + spice.bus("dly", codes["dly"], 4)
-    pins += [("half", "0"), ("sel8", "0"), ("cal", "0"), ("cp_g1", "0"), ("cp_g0", "{vdd}"),
-             ("idle", "{vdd}" if idle else "0")]
-    ports = " ".join(pin for pin, _ in pins if pin not in ("half", "sel8", "cal", "idle", "cp_g1", "cp_g0"))
+    controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "{vdd}" if idle else "0"), ("cp_g1", "0"),
+                ("cp_g0", "{vdd}")]
     if resets_off_at is None:
         reset_source = "Vrst_en rst_en_src 0 0"
     else:
         reset_source = f"Vrst_en rst_en_src 0 pwl(0 {{vdd}} {resets_off_at:.6g} {{vdd}} {resets_off_at + 20e-12:.6g} 0)"
+    return [
+        "* SUPPLY AND CHANNEL",
+        "Vdd vdd 0 {vdd}",
+        "xdriver txp txn 0 driver",
+        "xchannel txp txn rxp rxn 0 channel",
+        "* LANE",
+        "xdut rxp rxn " + " ".join(pin for pin, _ in pins) + " " + " ".join(pin for pin, _ in controls[:1]),
+        "+ rst_en " + " ".join(pin for pin, _ in controls[1:]),
+        "+ " + " ".join(DATA), "+ " + " ".join(EDGES), "+ clk1g vdd 0 rx_lane",
+        "* LOGIC LOADS",
+        *[f"Cload_{net} {net} 0 0.5f" for net in DATA + EDGES + ["clk1g"]],
+        "* CONTROLS",
+        *spice.drive_lines(pins + controls),
+        reset_source,
+        "Rrst_en rst_en_src rst_en 1k",
+    ]
+
+
+def lane_deck(corner, codes, bits, stop, conditions, idle=False, resets_off_at=None):
     saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp"]
     lines = [
         f"lane {'idle' if idle else 'prbs7'} at {corner.name}",
         *corner.preamble(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        "* SUPPLY AND CHANNEL",
-        "Vdd vdd 0 {vdd}",
-        "xdriver txp txn 0 driver",
-        "xchannel txp txn rxp rxn 0 channel",
-        "* LANE",
-        f"xdut rxp rxn {ports} half rst_en sel8 cal idle cp_g1 cp_g0",
-        "+ " + " ".join(DATA), "+ " + " ".join(EDGES), "+ clk1g vdd 0 rx_lane",
-        "* LOGIC LOADS",
-        *[f"Cload_{net} {net} 0 0.5f" for net in DATA + EDGES + ["clk1g"]],
-        "* CONTROLS",
-        *spice.drive_lines(pins),
-        reset_source,
-        "Rrst_en rst_en_src rst_en 1k",
-        ".options method=gear reltol=1e-3 chgtol=1e-16",
-        f".tran 0.5p {stop:.6g}",
+        *bench_lines(codes, idle, resets_off_at),
+        "* FRONT END FROM ITS OPERATING POINT",
+        *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
+        ".options method=gear reltol=1e-3",
+        f".tran 2p {stop:.6g} uic",
         ".save " + " ".join(f"v({net})" for net in saved) + " i(vdd)",
         ".control",
         "set wr_singlescale",
@@ -80,21 +129,20 @@ def prbs_run(corner, codes, vdd):
     bits = prbs.prbs7(total_ui)
     resets_off = (START_UI + ALIGN_UI) * UI
     stop = total_ui * UI
-    spice.run(lane_deck(corner, codes, bits, stop, resets_off_at=resets_off), "lane", corner.folder, TIMEOUT,
+    conditions = frontend_conditions(corner, bits)
+    spice.run(lane_deck(corner, codes, bits, stop, conditions, resets_off_at=resets_off), "lane", corner.folder, TIMEOUT,
               outputs=["lane.txt"])
     data = measure.read_wrdata(corner.folder / "lane.txt")
     t = data["time"]
 
     # deserialised words after the last reset and the skip
     compare_from = resets_off + SKIP_UI * UI
-    words = measure.bits_at_clock(t, column(data, "clk1g"), [column(data, net) for net in DATA], vdd / 2, 0.0)
-    edges = measure.crossings(t, column(data, "clk1g"), vdd / 2, "rise")
-    edges = edges[edges + 0.0 <= t[-1]]
-    keep = edges[:len(words)] >= compare_from
-    stream = measure.words_to_stream(words[keep]) if keep.any() else np.zeros(0, dtype=np.uint8)
-    if stream.size == 0:
+    strobes = measure.crossings(t, column(data, "clk1g"), vdd / 2, "rise") + WORD_STROBE
+    strobes = strobes[(strobes >= compare_from) & (strobes <= t[-1])]
+    if strobes.size == 0:
         raise RuntimeError("no deserialised word after the skip; clk1g did not run")
-    errors, checked, offset, inverted = measure.compare_prbs7(stream)
+    words = np.stack([measure.sample(t, column(data, net), strobes, vdd / 2) for net in DATA], axis=1)
+    errors, checked, offset, inverted = measure.compare_prbs7(measure.words_to_stream(words))
 
     # eye, energy
     ctle = column(data, "xdut.cop") - column(data, "xdut.con")
@@ -108,7 +156,9 @@ def prbs_run(corner, codes, vdd):
 def idle_run(corner, codes, vdd):
     stop = 3e-9
     bits = prbs.prbs7(int(stop / UI))
-    spice.run(lane_deck(corner, codes, bits, stop, idle=True), "idle", corner.folder, TIMEOUT, outputs=["lane.txt"])
+    conditions = frontend_conditions(corner, bits, idle=True)
+    spice.run(lane_deck(corner, codes, bits, stop, conditions, idle=True), "idle", corner.folder, TIMEOUT,
+              outputs=["lane.txt"])
     data = measure.read_wrdata(corner.folder / "lane.txt")
     return measure.power_mw(data["time"], data["i(vdd)"], vdd, stop - 1e-9, stop)
 

@@ -9,7 +9,8 @@ BAND_STEP = 0.06              # nominal frequency step of one band
 CODES = 1024
 TIMEOUT = 600
 RING_STOP = 3e-9              # s, frequency from 1 ns on
-EDGE_PERIOD = 2e-9            # s, square wave for the reset latency (the calibration pattern's rate)
+EDGE_PERIOD = 1e-9            # s, square wave for the reset latency
+SETTLE = 1.5e-9               # s, bias start-up from power-up
 
 
 def _clock_core(corner, band, dac, hold_source):
@@ -27,6 +28,7 @@ def _clock_core(corner, band, dac, hold_source):
         "xidac " + " ".join(f"c{bit}" for bit in reversed(range(10))) + " en i_idac ictl vdd 0 idac",
         "xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3 g1 g0 en i_cp ictl vdd 0 cp",
         f"xring ictl hold idle band3 band2 band1 band0 {phases} vdd 0 ring",
+        ".nodeset " + " ".join(f"v(ph{k})=0" for k in range(4)) + " " + " ".join(f"v(ph{k})={{vdd}}" for k in range(4, 8)),
     ]
     for k in range(8):
         lines += [f"xcb{k} ph{k} ck{k} vdd 0 clkbuf", f"Cck{k} ck{k} 0 2f"]
@@ -43,13 +45,13 @@ def ring_frequency(corner, band, dac):
         f"ring frequency, band {band}, code {dac}", *corner.preamble(),
         *_clock_core(corner, band, dac, hold),
         ".options method=gear reltol=1e-3",
-        f".tran 0.5p {RING_STOP:.6g}",
+        f".tran 1p {RING_STOP:.6g} uic",
         ".save v(ck0)",
         ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(ck0)", ".endc", ".end", ""])
     spice.run(deck, name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
     t, clock = data["time"], data["v(ck0)"]
-    settled = t > 1e-9
+    settled = t > 1.5e-9
     return measure.frequency(t[settled], clock[settled], corner.vdd / 2)
 
 
@@ -72,12 +74,24 @@ def ring_codes(corner):
     else:
         raise RuntimeError("no band puts 4 GHz inside the middle half of the DAC range")
 
+    # the neighbour toward mid-scale may hold 4 GHz nearer the middle
+    neighbour = int(np.clip(band + (-1 if position > 0.5 else 1), 0, 15))
+    if neighbour not in ends:
+        ends[neighbour] = (ring_frequency(corner, neighbour, 0), ring_frequency(corner, neighbour, CODES - 1))
+    other = (TARGET_HZ - ends[neighbour][0]) / (ends[neighbour][1] - ends[neighbour][0])
+    print(f"ring sweep: band {neighbour} puts 4 GHz at {other:.3f} of the DAC")
+    if abs(other - 0.5) < abs(position - 0.5):
+        band, position = neighbour, other
+    low, high = ends[band]
+
     # secant on the DAC code
     points = [(0, low), (CODES - 1, high)]
     code = int(round(np.clip(position, 0, 1) * (CODES - 1)))
-    for _ in range(3):
+    for _ in range(4):
         frequency = ring_frequency(corner, band, code)
         points.append((code, frequency))
+        if abs(frequency / TARGET_HZ - 1) < 2e-4:
+            break
         (code_a, f_a), (code_b, f_b) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
         if f_a == f_b:
             break
@@ -93,10 +107,10 @@ def ring_codes(corner):
 
 # DELAY CODES
 
-def _edge_drive(stop):
+def _edge_drive(delay=200e-12):
     """A square wave behind 1 kohm through two inverters, as the limiter's output stage would deliver it."""
     return [
-        f"Vdin din_src 0 pulse(0 {{vdd}} 200p 15p 15p {EDGE_PERIOD / 2 - 15e-12:.6g} {EDGE_PERIOD:.6g})",
+        f"Vdin din_src 0 pulse(0 {{vdd}} {delay:.6g} 15p 15p {EDGE_PERIOD / 2 - 15e-12:.6g} {EDGE_PERIOD:.6g})",
         "Rdin din_src din_r 1k",
         "Ndp1 din_b din_r vdd vdd pmos_rvt l=20n nfin=2", "Ndn1 din_b din_r 0 0 nmos_rvt l=20n nfin=2",
         "Ndp2 dp din_b vdd vdd pmos_rvt l=20n nfin=4", "Ndn2 dp din_b 0 0 nmos_rvt l=20n nfin=4",
@@ -106,15 +120,15 @@ def _edge_drive(stop):
 
 def reset_latency(corner, codes):
     """Delay from a rising data edge at the limiter output to ck1 rising, with a reset on every edge."""
-    stop = 4 * EDGE_PERIOD + 200e-12
+    stop = SETTLE + 2 * EDGE_PERIOD + 400e-12
     hold = ("xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd 0 edge_det\n"
             + "\n".join(spice.drive_lines([("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}")])))
     deck = "\n".join([
         "reset latency", *corner.preamble(),
         *_clock_core(corner, codes["band"], codes["dac"], hold),
-        *_edge_drive(stop),
+        *_edge_drive(),
         ".options method=gear reltol=1e-3",
-        f".tran 0.5p {stop:.6g}",
+        f".tran 1p {stop:.6g} uic",
         ".save v(dp) v(ck1)",
         ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata latency.txt v(dp) v(ck1)", ".endc",
         ".end", ""])
@@ -124,7 +138,7 @@ def reset_latency(corner, codes):
     edges = measure.crossings(t, data["v(dp)"], level, "rise")
     clocks = measure.crossings(t, data["v(ck1)"], level, "rise")
     latencies = []
-    for edge in edges[1:]:           # the first reset starts the ring from rest
+    for edge in edges[edges > SETTLE]:
         later = clocks[clocks > edge + 60e-12]
         if later.size:
             latencies.append(later[0] - edge)
@@ -134,32 +148,39 @@ def reset_latency(corner, codes):
 
 
 def line_delays(corner, settings):
-    """Delay of the data line from dp rising to its outp rising at the samplers, for each (crs, dly)."""
-    delays = {}
-    stop = 1.2e-9
-    for crs, dly in settings:
-        name = f"line_c{crs}_f{dly}"
-        pins = spice.bus("crs", crs, 3) + spice.bus("dly", dly, 4)
-        deck = "\n".join([
-            f"data line, coarse {crs}, fine {dly}", *corner.preamble(),
-            "Vdd vdd 0 {vdd}", *spice.drive_lines(pins), *_edge_drive(stop),
-            "xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 ddp ddn vdd 0 dline",
-            *[f"xs{k} ck{k} ddp ddn en s{k} sb{k} vdd 0 sampler" for k in range(8)],
-            *[f"Vck{k} ck{k} 0 0" for k in range(8)], *spice.drive_lines([("en", "{vdd}")]),
-            ".options method=gear reltol=1e-3",
-            f".tran 0.5p {stop:.6g}",
-            ".save v(dp) v(ddp)",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(dp) v(ddp)", ".endc",
-            ".end", ""])
-        spice.run(deck, name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
-        data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
-        t, level = data["time"], corner.vdd / 2
-        start = measure.crossings(t, data["v(dp)"], level, "rise")[0]
-        arrivals = measure.crossings(t, data["v(ddp)"], level, "rise")
+    """Delay of the data line from dp rising to its outp rising, for each (crs, dly), all copies in one run.
+
+    Each output carries the input pair gates of eight samplers, as off lvt devices of the same fins.
+    """
+    delays, settle = {}, 0.3e-9
+    stop = settle + 0.1e-9 + 0.45e-9
+    name = "line_" + "_".join(f"{crs}{dly}" for crs, dly in settings)
+    lines = [f"data line delays", *corner.preamble(), "Vdd vdd 0 {vdd}", *_edge_drive(settle + 0.1e-9)]
+    for copy, (crs, dly) in enumerate(settings):
+        codes = [("{vdd}" if (crs >> bit) & 1 else "0") for bit in (2, 1, 0)]
+        codes += [("{vdd}" if (dly >> bit) & 1 else "0") for bit in (3, 2, 1, 0)]
+        pins = [f"k{copy}_{bit}" for bit in range(7)]
+        lines += [f"V{pin} {pin} 0 {level}" for pin, level in zip(pins, codes)]
+        lines += [f"xdl{copy} dp dn {' '.join(pins)} ddp{copy} ddn{copy} vdd 0 dline",
+                  f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
+                  f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]
+    saved = " ".join(["v(dp)"] + [f"v(ddp{copy})" for copy in range(len(settings))])
+    lines += [".options method=gear reltol=1e-3", f".tran 1p {stop:.6g} uic", f".save {saved}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {saved}", ".endc",
+              ".end", ""]
+    spice.run("\n".join(lines), name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
+    data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
+    t, level = data["time"], corner.vdd / 2
+    starts = measure.crossings(t, data["v(dp)"], level, "rise")
+    if not np.any(starts > settle):
+        raise RuntimeError("no data edge after start-up in the data line run")
+    start = starts[starts > settle][0]
+    for copy, setting in enumerate(settings):
+        arrivals = measure.crossings(t, data[f"v(ddp{copy})"], level, "rise")
         arrivals = arrivals[arrivals > start]
         if arrivals.size == 0:
-            raise RuntimeError(f"the data line passed no edge at coarse {crs}, fine {dly}")
-        delays[(crs, dly)] = float(arrivals[0] - start)
+            raise RuntimeError(f"the data line passed no edge at coarse {setting[0]}, fine {setting[1]}")
+        delays[setting] = float(arrivals[0] - start)
     return delays
 
 
@@ -169,7 +190,16 @@ def delay_codes(corner, codes):
     print(f"reset sweep: data edge to ck1 {latency * 1e12:.2f} ps (spread {spread * 1e12:.2f} ps over the edges)")
     coarse = line_delays(corner, [(crs, 0) for crs in range(8)])
     crs = max((setting for setting in coarse if coarse[setting] <= latency), key=coarse.get, default=(0, 0))[0]
-    fine = line_delays(corner, [(crs, dly) for dly in range(16)])
+
+    # even fine codes, then the odd neighbours of the best
+    fine = line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)])
+    best = min(fine, key=lambda setting: abs(fine[setting] - latency))[1]
+    fine.update(line_delays(corner, [(crs, dly) for dly in (best - 1, best + 1) if 0 <= dly <= 15]))
     (crs, dly), delay = min(fine.items(), key=lambda item: abs(item[1] - latency))
+    steps = np.diff([fine[setting] for setting in sorted(fine)])
+    print("reset sweep: coarse taps " + " ".join(f"{coarse[(k, 0)] * 1e12:.1f}" for k in range(8)) + " ps")
+    print(f"reset sweep: fine step {steps.min() * 1e12:.2f} to {steps.max() * 1e12:.2f} ps at coarse {crs}")
     print(f"reset sweep: coarse {crs} fine {dly} gives {delay * 1e12:.2f} ps, skew {(delay - latency) * 1e12:+.2f} ps")
-    return {"crs": crs, "dly": dly}
+    if dly in (0, 15):
+        print("reset sweep: the fine code sits at an end of its range")
+    return {"crs": crs, "dly": dly, "skew_ps": (delay - latency) * 1e12}

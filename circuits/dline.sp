@@ -1,0 +1,154 @@
+.subckt dline inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 outp outn vdd vss
+
+* CODE INVERTERS
+Xc0 crs0 crs0b vdd vss dline_inv nf=1
+Xc1 crs1 crs1b vdd vss dline_inv nf=1
+Xc2 crs2 crs2b vdd vss dline_inv nf=1
+Xd0 dly0 dly0b vdd vss dline_inv nf=1
+Xd1 dly1 dly1b vdd vss dline_inv nf=1
+Xd2 dly2 dly2b vdd vss dline_inv nf=1
+Xd3 dly3 dly3b vdd vss dline_inv nf=1
+
+* CHAINS
+Xp inp crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b headp drivep outp vdd vss dline_side
+Xn inn crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b headn driven outn vdd vss dline_side
+
+* CROSS-COUPLING
+Xheadpn headp headn vdd vss dline_inv nf=1
+Xheadnp headn headp vdd vss dline_inv nf=1
+Xdrivepn drivep driven vdd vss dline_inv nf=1
+Xdrivenp driven drivep vdd vss dline_inv nf=1
+
+* WIRE LOAD
+Cw_crs0b crs0b vss {cwire}
+Cw_crs1b crs1b vss {cwire}
+Cw_crs2b crs2b vss {cwire}
+Cw_dly0b dly0b vss {cwire}
+Cw_dly1b dly1b vss {cwire}
+Cw_dly2b dly2b vss {cwire}
+Cw_dly3b dly3b vss {cwire}
+Cw_headp headp vss {cwire}
+Cw_headn headn vss {cwire}
+Cw_drivep drivep vss {cwire}
+Cw_driven driven vss {cwire}
+.ends dline
+
+.subckt dline_side in crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b head drive out vdd vss
+
+* PRE-CHAIN
+Xhead in head vdd vss dline_inv nf=2     $ 2 fins as the limiter expects
+Xpre1 head pre1 vdd vss dline_inv nf=1
+Xpre2 pre1 pre2 vdd vss dline_inv nf=1
+Xpre3 pre2 pre3 vdd vss dline_inv nf=1
+Xpre4 pre3 tap0 vdd vss dline_inv nf=1
+
+* TAP CHAIN
+* Single-fin stages, two to a tap of about 17 ps. Each tap node carries a mux input and each
+* mid node a dummy gate, so that every tap sees the same load.
+Xt0 tap0 mid0 vdd vss dline_inv nf=1
+Xm0 mid0 tap1 vdd vss dline_inv nf=1
+Xdummy_mid0 mid0 vdd vss vdd vss dline_load nf=1
+Xt1 tap1 mid1 vdd vss dline_inv nf=1
+Xm1 mid1 tap2 vdd vss dline_inv nf=1
+Xdummy_mid1 mid1 vdd vss vdd vss dline_load nf=1
+Xt2 tap2 mid2 vdd vss dline_inv nf=1
+Xm2 mid2 tap3 vdd vss dline_inv nf=1
+Xdummy_mid2 mid2 vdd vss vdd vss dline_load nf=1
+Xt3 tap3 mid3 vdd vss dline_inv nf=1
+Xm3 mid3 tap4 vdd vss dline_inv nf=1
+Xdummy_mid3 mid3 vdd vss vdd vss dline_load nf=1
+Xt4 tap4 mid4 vdd vss dline_inv nf=1
+Xm4 mid4 tap5 vdd vss dline_inv nf=1
+Xdummy_mid4 mid4 vdd vss vdd vss dline_load nf=1
+Xt5 tap5 mid5 vdd vss dline_inv nf=1
+Xm5 mid5 tap6 vdd vss dline_inv nf=1
+Xdummy_mid5 mid5 vdd vss vdd vss dline_load nf=1
+Xt6 tap6 mid6 vdd vss dline_inv nf=1
+Xm6 mid6 tap7 vdd vss dline_inv nf=1
+Xdummy_mid6 mid6 vdd vss vdd vss dline_load nf=1
+Xt7 tap7 mid7 vdd vss dline_inv nf=1      $ dummy, keeps tap7 loaded like the others
+
+* TAP MUX
+Xsel0 tap0 tap1 crs0 crs0b first0 vdd vss dline_mux
+Xsel1 tap2 tap3 crs0 crs0b first1 vdd vss dline_mux
+Xsel2 tap4 tap5 crs0 crs0b first2 vdd vss dline_mux
+Xsel3 tap6 tap7 crs0 crs0b first3 vdd vss dline_mux
+Xsel4 first0 first1 crs1 crs1b second0 vdd vss dline_mux
+Xsel5 first2 first3 crs1 crs1b second1 vdd vss dline_mux
+Xsel6 second0 second1 crs2 crs2b third vdd vss dline_mux
+
+* FINE SECTION
+* Every bit is split about evenly between finea and fineb, so that each bit sees the same mix
+* of the two nodes and the binary ratios hold at every corner.
+Xfinea third finea vdd vss dline_inv nf=2     $ sets about 0.36 ps a load fin
+Xload0a finea dly0 dly0b vdd vss dline_load nf=3
+Xload1a finea dly1 dly1b vdd vss dline_load nf=5
+Xload2a finea dly2 dly2b vdd vss dline_load nf=11
+Xload3a finea dly3 dly3b vdd vss dline_load nf=22
+Xfineb finea fineb vdd vss dline_inv nf=2
+Xload0b fineb dly0 dly0b vdd vss dline_load nf=2
+Xload1b fineb dly1 dly1b vdd vss dline_load nf=6
+Xload2b fineb dly2 dly2b vdd vss dline_load nf=11
+Xload3b fineb dly3 dly3b vdd vss dline_load nf=23
+
+* OUTPUT
+Xpredrive fineb drive vdd vss dline_inv nf=3
+Xdrive drive out vdd vss dline_inv nf=8    $ eight sampler inputs
+
+* WIRE LOAD
+Cw_pre1 pre1 vss {cwire}
+Cw_pre2 pre2 vss {cwire}
+Cw_pre3 pre3 vss {cwire}
+Cw_tap0 tap0 vss {cwire}
+Cw_tap1 tap1 vss {cwire}
+Cw_tap2 tap2 vss {cwire}
+Cw_tap3 tap3 vss {cwire}
+Cw_tap4 tap4 vss {cwire}
+Cw_tap5 tap5 vss {cwire}
+Cw_tap6 tap6 vss {cwire}
+Cw_tap7 tap7 vss {cwire}
+Cw_mid0 mid0 vss {cwire}
+Cw_mid1 mid1 vss {cwire}
+Cw_mid2 mid2 vss {cwire}
+Cw_mid3 mid3 vss {cwire}
+Cw_mid4 mid4 vss {cwire}
+Cw_mid5 mid5 vss {cwire}
+Cw_mid6 mid6 vss {cwire}
+Cw_mid7 mid7 vss {cwire}
+Cw_first0 first0 vss {cwire}
+Cw_first1 first1 vss {cwire}
+Cw_first2 first2 vss {cwire}
+Cw_first3 first3 vss {cwire}
+Cw_second0 second0 vss {cwire}
+Cw_second1 second1 vss {cwire}
+Cw_third third vss {cwire}
+Cw_finea finea vss {cwire}
+Cw_fineb fineb vss {cwire}
+.ends dline_side
+
+.subckt dline_inv a y vdd vss nf=2
+Np y a vdd vdd pmos_rvt l=20n nfin={nf}
+Nn y a vss vss nmos_rvt l=20n nfin={nf}
+.ends dline_inv
+
+* Inverting 2:1 mux of two tristate inverters, a when sel is low.
+.subckt dline_mux a b sel selb y vdd vss
+Npa1 xpa a vdd vdd pmos_rvt l=20n nfin=2
+Npa2 y sel xpa vdd pmos_rvt l=20n nfin=2
+Nna2 y selb xna vss nmos_rvt l=20n nfin=2
+Nna1 xna a vss vss nmos_rvt l=20n nfin=2
+Npb1 xpb b vdd vdd pmos_rvt l=20n nfin=2
+Npb2 y selb xpb vdd pmos_rvt l=20n nfin=2
+Nnb2 y sel xnb vss nmos_rvt l=20n nfin=2
+Nnb1 xnb b vss vss nmos_rvt l=20n nfin=2
+Cw_xpa xpa vss {cwire}
+Cw_xna xna vss {cwire}
+Cw_xpb xpb vss {cwire}
+Cw_xnb xnb vss {cwire}
+.ends dline_mux
+
+* Gate load switched by its channel terminals: the load appears with en high.
+.subckt dline_load node en enb vdd vss nf=1
+Nln enb node enb vss nmos_rvt l=20n nfin={nf}
+Nlp en node en vdd pmos_rvt l=20n nfin={nf}
+.ends dline_load
