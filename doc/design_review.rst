@@ -94,3 +94,55 @@ First review
      - Idle target 0.3 mW, divider of 2 kΩ or more, no self-biased stage at its trip point in idle.
      - Bench ``lane``: idle_power_pct at tt.
      - see below
+
+Second review
+-------------
+
+A later reading of the plan found six more cases. Each held for the plan as written. The numbers in the status column come from the block benches named there, run on the schematic at tt unless said.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 25 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - serious
+     - Codes trained at 75 °C and held through idle meet a die at 105 °C with 2 % less supply. Once the loop restores T, the hold and gate stage are back at 156 ps but the inverter delay line is about 7 % slower, so every reset lands about 11 ps (0.17 UI) off and early and late votes balance near a 2 % frequency error, beyond what the charge pump corrects. A model that moves only the ring frequency with temperature still passes the wake row.
+     - The wake case must use the reset-to-data skew measured on transistors with the held codes at the wake temperature and supply, at the locked frequency. If the row then fails, the sequencer recalibrates during wake.
+     - Model wake case with the measured skew; a skew run at the wake condition.
+     - not built yet. The delay line's coarse step moves from 17.3 ps at tt to 23.7 ps at ss (bench ``dline``), so the drift is real.
+   * - S2
+     - serious
+     - Power-up calibrates only the active mode, so the first change to half-speed mode wakes on a mid code that was never trained, up to 76 ps off, and the votes after each reset have the wrong sign. The skew row measures a calibrated half-speed code and passes.
+     - At the locked frequency calibrate both modes before tracking, and calibrate on any mode change whose code pair is not marked trained.
+     - Logic-bench mode-change case from power-up.
+     - not built yet
+   * - S3
+     - serious
+     - Resets every fourth edge with rising edges 2, 2, 3 and 3 UI apart come every 10 UI, so one clk1g cycle can hold two resets and last 750 ps (670 ps with the DAC at +12 %) against logic timed at 800 ps.
+     - Time the clk1g logic for two resets at the highest ring frequency training can reach (0.67 ns or less).
+     - Flow rows with the shorter clk1g period; logic bench with the worst edge spacing.
+     - not built yet
+   * - S4
+     - serious
+     - Trained at 0 °C and left in traffic while the die warms to 105 °C, the ring can drift far beyond the 8 % of headroom around a trained code. The DAC saturates, bits slip, and Track has no way back until the lane is idled from outside.
+     - Size the DAC range for the drift within one active session, and on saturation or lost lock in Track mark words invalid and return to pull-in with resets and band steps.
+     - Model and logic-bench case that trains cold and tracks to hot.
+     - not built yet. The DAC now spans -12.5 % to +9.3 % at tt and -9.3 % to +6.2 % at ss (bench ``tuning``), which is short of the plan already.
+   * - S5
+     - serious
+     - Idle turns off the bias, CTLE tail, charge pump, DAC and limiter, and nothing simulates their restart. Votes taken while the currents settle also pull the DAC off its held code.
+     - Simulate idle to wake on transistors at each corner, add the measured settling to wake_ns, and hold the integral path until the currents have settled.
+     - Transistor wake bench; model wake case.
+     - not built yet. Scratch runs at tt gave about 1 ns for the bias, 126 ps for the ring to restart and 25 ns (35 ns at ss) for the limiter's input coupling to recover.
+   * - S6
+     - minor
+     - The two-tap DFE that the specification foresees needs amplitude at the summing node, but the samplers see a limited and delayed signal. Summing at the CTLE output puts each decision 4 UI late.
+     - Plan a loop-unrolled DFE with offset slicers at the CTLE output, and reserve the CTLE load and power for it.
+     - Architecture change and its review, when the DFE is planned.
+     - still open

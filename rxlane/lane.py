@@ -29,10 +29,11 @@ EDGES = [f"e{k}" for k in range(16)]
 
 def frontend_subcircuit():
     lines = (spice.ROOT / "circuits/lane/rx_lane.sp").read_text().splitlines()
-    header_end = next(k for k, line in enumerate(lines) if k and not line.startswith("+"))
+    top = next(k for k, line in enumerate(lines) if line.startswith(".subckt rx_lane "))
+    header_end = next(k for k in range(top + 1, len(lines)) if not lines[k].startswith("+"))
     start = lines.index("* FRONT END")
     stop = next(k for k in range(start + 1, len(lines)) if lines[k].startswith("* "))
-    return "\n".join(lines[:header_end] + lines[start:stop] + [".ends rx_lane"])
+    return "\n".join(lines[top:header_end] + lines[start:stop] + [".ends rx_lane"])
 
 
 def frontend_conditions(corner, bits, idle=False):
@@ -90,7 +91,7 @@ def bench_lines(codes=None, idle=False, resets_off_at=None):
     ]
 
 
-def lane_deck(corner, codes, bits, stop, conditions, idle=False, resets_off_at=None):
+def lane_deck(corner, codes, bits, stop, conditions, idle=False, resets_off_at=None, output="lane.txt"):
     saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp"]
     lines = [
         f"lane {'idle' if idle else 'prbs7'} at {corner.name}",
@@ -107,7 +108,7 @@ def lane_deck(corner, codes, bits, stop, conditions, idle=False, resets_off_at=N
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata lane.txt " + " ".join(f"v({net})" for net in saved) + " i(vdd)",
+        f"wrdata {output} " + " ".join(f"v({net})" for net in saved) + " i(vdd)",
         ".endc",
         ".end",
         "",
@@ -157,9 +158,9 @@ def idle_run(corner, codes, vdd):
     stop = 3e-9
     bits = prbs.prbs7(int(stop / UI))
     conditions = frontend_conditions(corner, bits, idle=True)
-    spice.run(lane_deck(corner, codes, bits, stop, conditions, idle=True), "idle", corner.folder, TIMEOUT,
-              outputs=["lane.txt"])
-    data = measure.read_wrdata(corner.folder / "lane.txt")
+    spice.run(lane_deck(corner, codes, bits, stop, conditions, idle=True, output="idle.txt"), "idle", corner.folder,
+              TIMEOUT, outputs=["idle.txt"])
+    data = measure.read_wrdata(corner.folder / "idle.txt")
     return measure.power_mw(data["time"], data["i(vdd)"], vdd, stop - 1e-9, stop)
 
 

@@ -13,12 +13,15 @@ EDGE_PERIOD = 1e-9            # s, square wave for the reset latency
 SETTLE = 1.5e-9               # s, bias start-up from power-up
 
 
-def _clock_core(corner, band, dac, hold_source):
-    """Bias, DAC, idle charge pump, ring and clock buffers, each buffer loaded as in the lane."""
+def _clock_core(corner, band, dac, hold_source, samplers):
+    """Bias, DAC, idle charge pump, ring and clock buffers.
+
+    With samplers each clock drives a sampler clock input as in the lane. Without, a 1 fF load
+    stands in, which leaves the ring's frequency alone and halves the run time.
+    """
     pins = spice.bus("band", band, 4) + spice.bus("c", dac, 10)
     pins += [("idle", "0"), ("en", "{vdd}"), ("g1", "0"), ("g0", "{vdd}")]
     pins += [(f"{name}{k}", "0") for name in ("up", "dn") for k in range(4)]
-    phases = " ".join(f"ph{k}" for k in range(8))
     lines = [
         "Vdd vdd 0 {vdd}",
         *spice.drive_lines(pins),
@@ -27,11 +30,11 @@ def _clock_core(corner, band, dac, hold_source):
         "Rctle_load i_ctle 0 10k",
         "xidac " + " ".join(f"c{bit}" for bit in reversed(range(10))) + " en i_idac ictl vdd 0 idac",
         "xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3 g1 g0 en i_cp ictl vdd 0 cp",
-        f"xring ictl hold idle band3 band2 band1 band0 {phases} vdd 0 ring",
-        ".nodeset " + " ".join(f"v(ph{k})=0" for k in range(4)) + " " + " ".join(f"v(ph{k})={{vdd}}" for k in range(4, 8)),
+        "xclock ictl hold idle band3 band2 band1 band0 " + " ".join(f"ck{k}" for k in range(8)) + " vdd 0 rx_clock",
+        "Cw_ictl ictl 0 {cwire}",
     ]
     for k in range(8):
-        lines += [f"xcb{k} ph{k} ck{k} vdd 0 clkbuf", f"Cck{k} ck{k} 0 2f"]
+        lines.append(f"xload{k} ck{k} vdd 0 vdd s{k} sb{k} vdd 0 sampler" if samplers else f"Cload{k} ck{k} 0 1f")
     return lines
 
 
@@ -43,7 +46,7 @@ def ring_frequency(corner, band, dac):
     hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
     deck = "\n".join([
         f"ring frequency, band {band}, code {dac}", *corner.preamble(),
-        *_clock_core(corner, band, dac, hold),
+        *_clock_core(corner, band, dac, hold, samplers=False),
         ".options method=gear reltol=1e-3",
         f".tran 1p {RING_STOP:.6g} uic",
         ".save v(ck0)",
@@ -125,7 +128,7 @@ def reset_latency(corner, codes):
             + "\n".join(spice.drive_lines([("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}")])))
     deck = "\n".join([
         "reset latency", *corner.preamble(),
-        *_clock_core(corner, codes["band"], codes["dac"], hold),
+        *_clock_core(corner, codes["band"], codes["dac"], hold, samplers=True),
         *_edge_drive(),
         ".options method=gear reltol=1e-3",
         f".tran 1p {stop:.6g} uic",
@@ -152,16 +155,22 @@ def line_delays(corner, settings):
 
     Each output carries the input pair gates of eight samplers, as off lvt devices of the same fins.
     """
+    # Every run carries eight copies, so the shared input edge is loaded alike in all of them.
+    if not 0 < len(settings) <= 8:
+        raise ValueError("one to eight settings a run")
+    settings = list(settings)
+    copies = settings + [settings[-1]] * (8 - len(settings))
     delays, settle = {}, 0.3e-9
     stop = settle + 0.1e-9 + 0.45e-9
     name = "line_" + "_".join(f"{crs}{dly}" for crs, dly in settings)
     lines = [f"data line delays", *corner.preamble(), "Vdd vdd 0 {vdd}", *_edge_drive(settle + 0.1e-9)]
-    for copy, (crs, dly) in enumerate(settings):
+    for copy, (crs, dly) in enumerate(copies):
         codes = [("{vdd}" if (crs >> bit) & 1 else "0") for bit in (2, 1, 0)]
         codes += [("{vdd}" if (dly >> bit) & 1 else "0") for bit in (3, 2, 1, 0)]
         pins = [f"k{copy}_{bit}" for bit in range(7)]
         lines += [f"V{pin} {pin} 0 {level}" for pin, level in zip(pins, codes)]
         lines += [f"xdl{copy} dp dn {' '.join(pins)} ddp{copy} ddn{copy} vdd 0 dline",
+                  f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
                   f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]
     saved = " ".join(["v(dp)"] + [f"v(ddp{copy})" for copy in range(len(settings))])
