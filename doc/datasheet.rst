@@ -1,0 +1,66 @@
+Receiver lane datasheet
+=======================
+
+The lane receives 16 Gb/s NRZ (8 Gb/s in half-speed mode) from a pad pair and delivers 16 data and 16 edge samples every 1 ns with a 1 GHz clock. A four-stage differential gated ring at 4 GHz gives eight phases 31.25 ps apart. Four StrongARM samplers take data at ck0, ck2, ck4 and ck6 and four take edges at ck1, ck3, ck5 and ck7. During pull-in the edge detector counts rising data edges, and on every fourth (or eighth) it holds the ring's gate stage low for half a ring period, timed by four replica stages, so that ck1 lands on the delayed data edge. The data delay line (an inverter chain with eight coarse taps and a 4-bit fine section of switched FinFET gate load) matches that latency. After lock the resets end, and the Alexander detector drives the charge pump into ictl while the logic's integral path drives a 10-bit current DAC into the same node.
+
+Every figure here is from the schematic: transistors on ASAP7 BSIM-CMG, every internal net with 0.15 fF of wire load, ideal R and C spread by ±20 % with the corner. No block is drawn.
+
+Ports
+-----
+
+================================  =====  ==========================================================
+Port                              Dir    Function
+================================  =====  ==========================================================
+rxp, rxn                          in     pads, after the channel's pad and ESD capacitance
+band[3:0]                         in     ring band, larger code is slower
+dac[9:0]                          in     integral DAC code, larger code is faster
+crs[2:0], dly[3:0]                in     coarse tap and fine code of the data delay line
+half                              in     8 Gb/s mode
+rst_en, sel8, cal                 in     phase resets on, every eighth edge, calibration
+idle                              in     stops the ring, samplers, CTLE tail, charge pump and DAC
+cp_g1, cp_g0                      in     charge-pump unit current, 0.5x, 1x, 1.5x, 2x
+d[15:0], e[15:0]                  out    data and edge samples, oldest bit in bit 0
+clk1g                             out    ring divided by four, from ck2
+vdd, vss                          power  0.70 V ±5 %
+================================  =====  ==========================================================
+
+d and e are valid from 148 ps before to 91 ps after clk1g rises at every corner (bench ``deser``). A data bit n reaches d at the clk1g edge (21 - n) UI plus about 60 ps after it is sampled.
+
+Block figures
+-------------
+
+Each figure is printed by the named bench through ``signoff sim``, at tt, ss and ff. The ss and ff columns of ``ring`` and ``tuning`` were run in the same decks outside signoff with the corner's models, supply, temperature and passive scale.
+
+=====================================  ========  =======  =======  =======  ==============
+Figure                                 Bench     tt       ss       ff       Target
+=====================================  ========  =======  =======  =======  ==============
+CTLE peaking at 8 GHz (dB)             frontend  3.4      2.7      3.2
+CTLE output swing (mVppd)              frontend  360      386      309
+limiter data-dependent jitter (ps)     frontend  1.7      2.5      1.6      3
+ring band 8, code 512 (GHz)            ring      3.92     3.40     4.50
+best code position for 4 GHz          ring      0.63     0.47     0.43     0.25 to 0.75
+band step, mean (%)                    ring      3.8      3.5      4.2      6
+phase spacing error (ps)               ring      0.7      0.6      0.1      3
+clock duty error (%)                   ring      1.0      1.3      0.6      3
+DAC LSB (% of frequency)               tuning    0.021    0.015    0.024    0.025
+DAC range below centre (%)             tuning    -12.5    -9.3     -13.7    -12
+DAC range above centre (%)             tuning    +9.3     +6.2     +10.5    +12
+charge-pump step, gain 01 (%)          tuning    0.096    0.073    0.108    0.1
+coarse tap (ps)                        dline     17.3     23.7     13.5     about 17
+fine step, largest (ps)                dline     2.33     2.82     2.13     3 at ss
+fine step, smallest (ps)               dline     1.85     2.17     1.73     1.5 at ff
+fine range beyond one tap (codes)      dline     6.4      5.2      7.8      3
+sampler clock to q, full swing (ps)    sampler   23.0     31.3     17.9     40
+sampler, 10 mV input (ps)              sampler   42.9     57.0     32.4
+Alexander sample to vote, worst (ps)   deser     324      340      315      250
+narrowest clk1g pulse (ps)             deser     430      424      424      60
+=====================================  ========  =======  =======  =======  ==============
+
+The ring's ``ring`` bench figures above were taken before the ring's phase nets carried their wire load in the lane's clock slice. With that load the ring runs 4.3 % slower at the same code (3.83 GHz against 4.00 GHz at band 7, code 259, tt), so the band that holds 4 GHz moves up by about one. The lane's own sweep finds the band and code with the load in place.
+
+Reset path at tt (bench ``reset``, band 8, code 641, resets on every edge): the hold lasts 125.0 ps against a half period of 124.3 ps, the edge detector raises hold 47 ps after the data edge, the narrowest clock pulse after a reset is 21 ps and the narrowest clk1g pulse 420 ps. Where ck1 lands after a reset spreads by 12.4 ps over eight offsets across a ring period, against 2 ps. The spread comes from resets that arrive just after ph0 rises and cut its high phase short.
+
+Current
+-------
+
+Supply current at tt, from the block benches: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.

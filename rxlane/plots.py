@@ -1,0 +1,56 @@
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import measure  # noqa: E402
+
+UI = 62.5e-12
+
+
+def eye(folder, output, label):
+    """Eye of the CTLE output folded on two UI, from a lane run's waveforms."""
+    data = measure.read_wrdata(Path(folder) / "lane.txt")
+    t = data["time"]
+    v = data["v(xdut.cop)"] - data["v(xdut.con)"]
+    settled = t > 52 * UI
+    t, v = t[settled], v[settled]
+    centre = measure.eye_centre(t, v, UI)
+    width = measure.eye_width(t, v, UI, 0.060, t[0])
+
+    grid = np.arange(t[0], t[-1], 0.5e-12)
+    trace = np.interp(grid, t, v)
+    phase = (grid - centre + UI) % (2 * UI)
+    breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for segment_t, segment_v in zip(np.split(phase, breaks), np.split(trace, breaks)):
+        axes.plot(segment_t * 1e12, segment_v * 1e3, color="tab:blue", linewidth=0.4, alpha=0.35)
+    axes.axhline(30, color="tab:red", linewidth=0.8)
+    axes.axhline(-30, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("time in two UI (ps)")
+    axes.set_ylabel("CTLE output, differential (mV)")
+    axes.set_title(f"{label}: eye width {width:.3f} UI at 60 mVppd")
+    axes.set_xlim(0, 2 * UI * 1e12)
+    figure.tight_layout()
+    figure.savefig(output)
+    return width
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rxlane.plots")
+    parser.add_argument("folder", help="run folder of a lane bench, holding lane.txt")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--label", required=True, help="the run named in the title")
+    args = parser.parse_args(argv)
+    print(f"eye width {eye(args.folder, args.output, args.label):.4f} UI")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
