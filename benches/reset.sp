@@ -65,6 +65,17 @@ Xbuffer5 ph5 ck5 vdd 0 clkbuf
 Xbuffer6 ph6 ck6 vdd 0 clkbuf
 Xbuffer7 ph7 ck7 vdd 0 clkbuf
 
+* PHASE WIRE LOAD
+* The phase nets are ports of the ring, so their wire load sits here as in the lane's clock slice.
+Cw_ph0 ph0 0 {cwire}
+Cw_ph1 ph1 0 {cwire}
+Cw_ph2 ph2 0 {cwire}
+Cw_ph3 ph3 0 {cwire}
+Cw_ph4 ph4 0 {cwire}
+Cw_ph5 ph5 0 {cwire}
+Cw_ph6 ph6 0 {cwire}
+Cw_ph7 ph7 0 {cwire}
+
 * SAMPLER AND ALEXANDER CLOCK PINS
 * A sampler clock pin is 3 NMOS and 4 PMOS fins of gate, the alexander buffers on ck2 and
 * ck5 one fin each. The deserialiser is the real one.

@@ -54,6 +54,17 @@ Xbuf5 ph5 ck5 vring 0 clkbuf
 Xbuf6 ph6 ck6 vring 0 clkbuf
 Xbuf7 ph7 ck7 vring 0 clkbuf
 
+* PHASE WIRE LOAD
+* The phase nets are ports of the ring, so their wire load sits here as in the lane's clock slice.
+Cw_ph0 ph0 0 {cwire}
+Cw_ph1 ph1 0 {cwire}
+Cw_ph2 ph2 0 {cwire}
+Cw_ph3 ph3 0 {cwire}
+Cw_ph4 ph4 0 {cwire}
+Cw_ph5 ph5 0 {cwire}
+Cw_ph6 ph6 0 {cwire}
+Cw_ph7 ph7 0 {cwire}
+
 * SAMPLER AND DESERIALISER CLOCK LOAD
 * About 13 fins of gate on each clock, as a sampler clock input and two flop clock pins.
 Nloadn0 0 ck0 0 0 nmos_rvt l=20n nfin=7

@@ -43,6 +43,17 @@ Xbuf5 ph5 ck5 vdd 0 clkbuf
 Xbuf6 ph6 ck6 vdd 0 clkbuf
 Xbuf7 ph7 ck7 vdd 0 clkbuf
 
+* PHASE WIRE LOAD
+* The phase nets are ports of the ring, so their wire load sits here as in the lane's clock slice.
+Cw_ph0 ph0 0 {cwire}
+Cw_ph1 ph1 0 {cwire}
+Cw_ph2 ph2 0 {cwire}
+Cw_ph3 ph3 0 {cwire}
+Cw_ph4 ph4 0 {cwire}
+Cw_ph5 ph5 0 {cwire}
+Cw_ph6 ph6 0 {cwire}
+Cw_ph7 ph7 0 {cwire}
+
 * CLOCK LOAD
 Nloadn0 0 ck0 0 0 nmos_rvt l=20n nfin=7
 Nloadp0 vdd ck0 vdd vdd pmos_rvt l=20n nfin=6

@@ -279,6 +279,24 @@ def read_wrdata(path):
     return np.array(data)
 
 
+def terminated_deck(title, source, analysis, output):
+    """channel_line between 50 ohm source and load, writing the load voltage to output."""
+    return f"""{title}
+.include channel.sp
+Vs src 0 {source}
+Rs src in 50
+X1 in out 0 channel_line
+Rl out 0 50
+.control
+set wr_singlescale
+set wr_vecnames
+{analysis}
+wrdata {output} v(out)
+.endc
+.end
+"""
+
+
 def ladder_s21(netlist_text, f, folder):
     """S21 of channel_line between 50 ohm source and load, from an ngspice AC run."""
     f = np.asarray(f, dtype=float)
@@ -289,20 +307,7 @@ def ladder_s21(netlist_text, f, folder):
 
     folder = pathlib.Path(folder)
     (folder / "channel.sp").write_text(netlist_text)
-    deck = f"""channel ac
-.include channel.sp
-Vs src 0 dc 0 ac 1
-Rs src in 50
-X1 in out 0 channel_line
-Rl out 0 50
-.control
-set wr_singlescale
-set wr_vecnames
-ac lin {len(f)} {value(f[0])} {value(f[-1])}
-wrdata ac.txt v(out)
-.endc
-.end
-"""
+    deck = terminated_deck("channel ac", "dc 0 ac 1", f"ac lin {len(f)} {value(f[0])} {value(f[-1])}", "ac.txt")
     run_ngspice(deck, folder)
     data = read_wrdata(folder / "ac.txt")
     if len(data) != len(f) or not np.allclose(data[:, 0], f, rtol=1e-6):
@@ -359,20 +364,8 @@ def ladder_pulse(netlist_text, folder, step, stop, start, width, edge):
              start + width + edge / 2]
     levels = [0, 0, 1, 1, 0]
     pwl = " ".join(f"{value(t)} {v}" for t, v in zip(times, levels))
-    deck = f"""channel pulse
-.include channel.sp
-Vs src 0 pwl({pwl})
-Rs src in 50
-X1 in out 0 channel_line
-Rl out 0 50
-.control
-set wr_singlescale
-set wr_vecnames
-tran {value(step)} {value(stop)} 0 {value(step)}
-wrdata tran.txt v(out)
-.endc
-.end
-"""
+    deck = terminated_deck("channel pulse", f"pwl({pwl})", f"tran {value(step)} {value(stop)} 0 {value(step)}",
+                           "tran.txt")
     run_ngspice(deck, folder)
     data = read_wrdata(folder / "tran.txt")
     if data[-1, 0] < stop * (1 - 1e-6):

@@ -42,13 +42,41 @@ def eye(folder, output, label):
     return width
 
 
+def pull_in(folder, output, label, latency):
+    """Where ck1 rises against the delayed data edge, through the resets and after them."""
+    data = measure.read_wrdata(Path(folder) / "lane.txt")
+    t, level = data["time"], 0.35
+    clocks = measure.crossings(t, data["v(xdut.ck1)"], level, "rise")
+    resets = measure.crossings(t, data["v(xdut.hold)"], level, "rise")
+    edges = np.sort(np.concatenate([measure.crossings(t, data["v(xdut.dp)"], level, edge) for edge in ("rise", "fall")]))
+    edges = edges + latency
+    nearest = edges[np.abs(edges[None, :] - clocks[:, None]).argmin(axis=1)]
+    offset = clocks - nearest
+    near = np.abs(offset) < UI / 2
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.plot(clocks[near] / UI, offset[near] * 1e12, ".", markersize=3)
+    for reset in resets:
+        axes.axvline(reset / UI, color="tab:red", linewidth=0.6)
+    axes.set_xlabel("time (UI); red lines are phase resets")
+    axes.set_ylabel("ck1 minus delayed data edge (ps)")
+    axes.set_title(label)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rxlane.plots")
     parser.add_argument("folder", help="run folder of a lane bench, holding lane.txt")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--label", required=True, help="the run named in the title")
+    parser.add_argument("--pull-in", type=float, metavar="LATENCY_PS",
+                        help="plot ck1 against the data edge delayed by the reset latency instead of the eye")
     args = parser.parse_args(argv)
-    print(f"eye width {eye(args.folder, args.output, args.label):.4f} UI")
+    if args.pull_in is None:
+        print(f"eye width {eye(args.folder, args.output, args.label):.4f} UI")
+    else:
+        pull_in(args.folder, args.output, args.label, args.pull_in * 1e-12)
     return 0
 
 
