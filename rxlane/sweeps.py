@@ -205,7 +205,8 @@ def delay_codes(corner, codes):
     best = min(fine, key=lambda setting: abs(fine[setting] - latency))[1]
     fine.update(line_delays(corner, [(crs, dly) for dly in (best - 1, best + 1) if 0 <= dly <= 15]))
     (crs, dly), delay = min(fine.items(), key=lambda item: abs(item[1] - latency))
-    steps = np.diff([fine[setting] for setting in sorted(fine)])
+    measured = sorted(fine)
+    steps = np.diff([fine[setting] for setting in measured]) / np.diff([setting[1] for setting in measured])
     print("reset sweep: coarse taps " + " ".join(f"{coarse[(k, 0)] * 1e12:.1f}" for k in range(8)) + " ps")
     print(f"reset sweep: fine step {steps.min() * 1e12:.2f} to {steps.max() * 1e12:.2f} ps at coarse {crs}")
     print(f"reset sweep: coarse {crs} fine {dly} gives {delay * 1e12:.2f} ps, skew {(delay - latency) * 1e12:+.2f} ps")

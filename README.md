@@ -14,13 +14,29 @@ Every block is hand-written SPICE on ASAP7 BSIM-CMG devices in `circuits/`, one 
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads), with no layout. The run that made each one is named beside it.
+Every figure below is from the schematic: transistors with estimated wire loads, no layout. Each names the run that made it. The lane figures come from the lane bench (`make lane`, which is `signoff sim signoff/lane.toml lane --corner tt`), which found its own band, DAC and delay codes by transistor sweeps at the corner because the logic does not exist yet.
 
-| Figure | Value | Limit | Run |
+| Figure | tt | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors at 16 Gb/s, tt | see below | 0 | `make lane` |
+| PRBS7 bit errors at 16 Gb/s | 0 | 0 | lane bench, tt |
+| PRBS7 bits compared | 192 | at least 127 | lane bench, tt |
+| Ring frequency error before the loop closes | +0.013 % | | lane bench, tt (band 7, code 434) |
+| Residual skew of the chosen delay codes | +0.07 ps | | lane bench's own sweep, tt (coarse 6, fine 1) |
+| CTLE eye width at the 60 mVppd contour | 0.870 UI | 0.4 UI at ss | lane bench, tt |
+| Energy at 16 Gb/s, resets off | 0.106 pJ/bit | 1.2 pJ/bit | lane bench, tt |
+| Idle power as a share of active | 8.3 % | 10 % | lane bench, tt (idle 0.141 mW, active 1.70 mW) |
 
-The verdict of record is the last line of `signoff run signoff/lane.toml`. Only SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF OPEN, and signoff/pending lists what is still open and why.
+192 bits were compared after four phase resets and 64 UI with the resets off. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no random noise is in it. The lane costs about 34 CPU-minutes of ngspice at tt.
+
+![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
+
+![Pull-in at tt](doc/plots/pull_in_tt.png)
+
+The pull-in trace shows ck1 against the data edge delayed by the measured reset latency (242.5 ps). Four resets bring it within 3 ps, after which the charge pump alone holds it about 10 ps early, which is where the edge sampler's own aperture puts the crossing.
+
+The block figures are in doc/datasheet.rst, the channel in doc/plots/channel_loss.png, and the design failures met on the way in doc/design_notes.rst. doc/design_review.rst keeps the faults found in the plan and what covers each.
+
+The verdict of record is the last line of `signoff run signoff/lane.toml`. Only SIGNOFF PASS is signed off. While any row is unmet it ends SIGNOFF OPEN, and signoff/pending lists what is open and why: the other corners of the lane, the model, the logic and its flow, the skew bench, the planted faults and the block rows that miss.
 
 ## Getting started
 
