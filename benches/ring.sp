@@ -231,14 +231,57 @@ let f256 = 1/(td1-tc1)
 let f768 = 1/(td2-tc2)
 let best_code = 256+512*ln(4e9/f256)/ln(f768/f256)
 let best_code_pos = best_code/1023
-echo best_band = $bstar_saved
-let out = f256/1e9
+
+* NEIGHBOUR TOWARD MID-SCALE
+* The estimate above assumes evenly spaced bands, which they are not, so the band on the
+* far side of mid-scale is measured too and the one nearer mid-scale is kept.
+let first_band = $bstar_saved
+let neighbour = first_band+1
+if best_code_pos > 0.5
+  let neighbour = first_band-1
+end
+if neighbour < 0
+  let neighbour = 0
+end
+if neighbour > 15
+  let neighbour = 15
+end
+set first_f256 = $&f256
+set first_f768 = $&f768
+set first_code = $&best_code
+set first_pos = $&best_code_pos
+set neighbour_saved = $&neighbour
+alterparam band1 = $&neighbour
+alterparam band2 = $&neighbour
+reset
+tran 1p 2n uic
+meas tran te1 when v(ck0)=$vth_saved rise=1 td=0.3n
+meas tran tg1 when v(ck0)=$vth_saved rise=2 td=0.3n
+meas tran te2 when v(ck0)=$vth_saved rise=1 td=1.3n
+meas tran tg2 when v(ck0)=$vth_saved rise=2 td=1.3n
+let g256 = 1/(tg1-te1)
+let g768 = 1/(tg2-te2)
+let other_code = 256+512*ln(4e9/g256)/ln(g768/g256)
+let other_pos = other_code/1023
+let first_pos = $first_pos
+let band_out = $bstar_saved
+let f256_out = $first_f256
+let f768_out = $first_f768
+let code_out = $first_code
+let pos_out = first_pos
+if abs(other_pos-0.5) < abs(first_pos-0.5)
+  let band_out = $neighbour_saved
+  let f256_out = g256
+  let f768_out = g768
+  let code_out = other_code
+  let pos_out = other_pos
+end
+echo best_band = $&band_out
+let out = f256_out/1e9
 echo freq_best_c256_ghz = $&out
-let out = f768/1e9
+let out = f768_out/1e9
 echo freq_best_c768_ghz = $&out
-let out = best_code
-echo best_code = $&out
-let out = best_code_pos
-echo best_code_pos = $&out
+echo best_code = $&code_out
+echo best_code_pos = $&pos_out
 .endc
 .end

@@ -14,19 +14,23 @@ Every block is hand-written SPICE on ASAP7 BSIM-CMG devices in `circuits/`, one 
 
 ## Results
 
-Every figure below is from the schematic: transistors with estimated wire loads, no layout. Each names the run that made it. The lane figures come from the lane bench (`make lane`, which is `signoff sim signoff/lane.toml lane --corner tt`), which found its own band, DAC and delay codes by transistor sweeps at the corner because the logic does not exist yet.
+Every figure below is from the schematic: transistors with estimated wire loads, no layout. The lane bench (`rxlane/lane.py`; `make lane` runs it at tt) finds its own band, DAC and delay codes by transistor sweeps at the corner, because the logic does not exist yet.
 
-| Figure | tt | Limit | Run |
-|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 | 0 | lane bench, tt |
-| PRBS7 bits compared | 192 | at least 127 | lane bench, tt |
-| Ring frequency error before the loop closes | +0.013 % | | lane bench, tt (band 7, code 434) |
-| Residual skew of the chosen delay codes | +0.07 ps | | lane bench's own sweep, tt (coarse 6, fine 1) |
-| CTLE eye width at the 60 mVppd contour | 0.870 UI | 0.4 UI at ss | lane bench, tt |
-| Energy at 16 Gb/s, resets off | 0.106 pJ/bit | 1.2 pJ/bit | lane bench, tt |
-| Idle power as a share of active | 8.3 % | 10 % | lane bench, tt (idle 0.141 mW, active 1.70 mW) |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors at 16 Gb/s | 0 | 43 | 0 | 0 |
+| PRBS7 bits compared | 192 | 192 | 192 | at least 127 |
+| Band and DAC code from the lane's ring sweep | 7, 434 | 3, 421 | 9, 304 | |
+| Ring frequency error at that code, in the sweep | +0.013 % | -0.003 % | -0.011 % | |
+| Ring frequency in the lane after the resets | 4.0027 GHz | 3.9892 GHz | 4.0037 GHz | |
+| Coarse and fine delay codes, residual skew in the sweep | 6, 1, +0.07 ps | 3, 4, -0.18 ps | 7, 13, -0.65 ps | |
+| CTLE eye width at the 60 mVppd contour | 0.870 UI | 0.858 UI | 0.838 UI | 0.4 UI at ss |
+| Energy at 16 Gb/s, resets off | 0.106 pJ/bit | 0.082 pJ/bit | 0.144 pJ/bit | 1.2 pJ/bit at tt |
+| Idle power as a share of active | 8.3 % | 6.5 % | 9.6 % | 10 % at tt |
 
-192 bits were compared after four phase resets and 64 UI with the resets off. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no random noise is in it. The lane costs about 34 CPU-minutes of ngspice at tt.
+All of these come from one whole `signoff run signoff/lane.toml` made before the closing commit, through the lane bench at each corner (schematic). The slow corner misses: after the resets end the ring drifts late, because in the lane it runs 0.3 to 0.4 % below what the sweep measured and the charge pump alone cannot hold that with the DAC fixed (doc/design_notes.rst, and doc/plots/pull_in_ss.png).
+
+At each corner 192 bits were compared after four phase resets and 64 UI with the resets off. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no random noise is in it. The lane costs about 35 CPU-minutes of ngspice at each corner, and the whole sign-off run took 36 minutes of wall time on 8 cores.
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
