@@ -29,7 +29,7 @@ d and e are valid from 148 ps before to 91 ps after clk1g rises at every corner 
 Block figures
 -------------
 
-Each figure is printed by the named bench through ``signoff sim``, at tt, ss and ff. The ss and ff columns of ``ring`` and ``tuning`` were run in the same decks outside signoff with the corner's models, supply, temperature and passive scale.
+Each figure is printed by the named bench through ``signoff sim`` at tt, ss and ff, with the phase nets carrying their wire load. n/r marks a figure whose log was not kept.
 
 =====================================  ========  =======  =======  =======  ==============
 Figure                                 Bench     tt       ss       ff       Target
@@ -37,15 +37,17 @@ Figure                                 Bench     tt       ss       ff       Targ
 CTLE peaking at 8 GHz (dB)             frontend  3.4      2.7      3.2
 CTLE output swing (mVppd)              frontend  360      386      309
 limiter data-dependent jitter (ps)     frontend  1.7      2.5      1.6      3
-ring band 8, code 512 (GHz)            ring      3.92     3.40     4.50
-best code position for 4 GHz          ring      0.63     0.47     0.43     0.25 to 0.75
-band step, mean (%)                    ring      3.8      3.5      4.2      6
-phase spacing error (ps)               ring      0.7      0.6      0.1      3
-clock duty error (%)                   ring      1.0      1.3      0.6      3
+ring band 8, code 512 (GHz)            ring      3.76     n/r      4.34
+best band for 4 GHz                    ring      7        3        10
+best code position for 4 GHz          ring      0.45     0.43     0.46     0.25 to 0.75
+band step, mean (%)                    ring      3.6      n/r      4.0      6
+phase spacing error (ps)               ring      0.6      0.5      0.1      3
+clock duty error (%)                   ring      1.0      1.2      0.6      3
 DAC LSB (% of frequency)               tuning    0.021    0.015    0.024    0.025
-DAC range below centre (%)             tuning    -12.5    -9.3     -13.7    -12
-DAC range above centre (%)             tuning    +9.3     +6.2     +10.5    +12
-charge-pump step, gain 01 (%)          tuning    0.096    0.073    0.108    0.1
+DAC range below centre (%)             tuning    -12.6    -9.3     -13.7    -12
+DAC range above centre (%)             tuning    +9.2     +6.2     +10.6    +12
+charge-pump step, gain 01 (%)          tuning    0.079    0.060    0.108    0.1
+charge-pump response (ps)              tuning    99       135      38       250
 coarse tap (ps)                        dline     17.3     23.7     13.5     about 17
 fine step, largest (ps)                dline     2.33     2.82     2.13     3 at ss
 fine step, smallest (ps)               dline     1.85     2.17     1.73     1.5 at ff
@@ -56,9 +58,9 @@ Alexander sample to vote, worst (ps)   deser     324      340      315      250
 narrowest clk1g pulse (ps)             deser     430      424      424      60
 =====================================  ========  =======  =======  =======  ==============
 
-The ring's ``ring`` bench figures above were taken before the ring's phase nets carried their wire load in the lane's clock slice. With that load the ring runs 4.3 % slower at the same code (3.83 GHz against 4.00 GHz at band 7, code 259, tt), so the band that holds 4 GHz moves up by about one. The lane's own sweep finds the band and code with the load in place.
+The phase nets' wire load slows the ring by 4.3 % at a given code (3.83 GHz against 4.00 GHz at band 7, code 259, tt, before and after the load was added), so it is carried by the clock slice rx_clock in the lane and by every clock bench.
 
-Reset path at tt (bench ``reset``, band 8, code 641, resets on every edge): the hold lasts 125.0 ps against a half period of 124.3 ps, the edge detector raises hold 47 ps after the data edge, the narrowest clock pulse after a reset is 21 ps and the narrowest clk1g pulse 420 ps. Where ck1 lands after a reset spreads by 12.4 ps over eight offsets across a ring period, against 2 ps. The spread comes from resets that arrive just after ph0 rises and cut its high phase short.
+Reset path (bench ``reset``, band 8, code 641, resets on every edge, phase nets with their wire load): the edge detector raises hold 47 ps after the data edge at tt. The hold misses half a ring period by 4.3 % at tt, 1.4 % at ss and 5.8 % at ff, because the replica was tuned before the ring's phase nets carried their wire load, which slowed the ring by 4.3 %. The narrowest clk1g pulse is 441 ps (tt), 522 ps (ss) and 399 ps (ff). Where ck1 lands after a reset spreads by 19.7 ps (tt), 38.1 ps (ss) and 15.4 ps (ff) over offsets across a ring period, against 2 ps. The spread comes from resets that arrive just after ph0 rises and cut its high phase short.
 
 Current
 -------
