@@ -56,3 +56,4 @@ Lane
 - **Ring 4.3 % slow in the lane.** The first lane run at tt checked 176 bits with 65 errors. The ring ran at 3.83 GHz in the lane against 4.00 GHz in the code sweep at the same band, code and ictl. The sweep's deck had no wire load on the ring's phase nets, which are ports of the ring and so carry their wire load in the level above. The ring and its clock buffers now sit in a slice, rx_clock, that carries those wire loads and is used by both the lane and the sweeps.
 - **Idle run overwrote the PRBS waveforms.** Both runs wrote lane.txt, so the PRBS record was lost after the first run. The idle run now writes idle.txt.
 - **Errors at ss, first run of every corner.** In the first CI trial of the whole lane (signoff run, all corners) tt and ff compared 192 bits with no error, but ss had 43 errors in 192. The pull-in trace (doc/plots/pull_in_ss.png) shows the resets bringing ck1 within 5 ps, then ck1 drifting late by about 30 ps over 190 UI once the resets end. The ring ran at 3.989 GHz with the charge pump pushing it up all the time, so the free-running ring in the lane sat 0.3 to 0.4 % below the 4.000 GHz that the lane's own sweep measured at the same band and code. At ss the charge pump's unit is 0.073 % (bench ``tuning``), so four units at a transition density near one half cannot hold that offset. At tt and ff the lane's ring came within 0.1 % of its sweep. Two causes are open: the sweep measures the ring 1.5 to 3 ns after power-up while its bias is still settling (at tt the frequency still moved by 0.15 % between 1 and 8 ns), and the lane holds the DAC at the sweep's code, where the architecture closes the integral path through rx_integ. This stands as the first recorded attempt at prbs_errors.
+- **Hold short once the phase nets carried their wire load.** The edge detector's replica was tuned against the ring bench while the ring's phase nets had no wire load. With the load in the clock slice the ring is 4.3 % slower and the hold now misses half a period by 4.3 % at tt and 5.8 % at ff (bench ``reset``). The lane still calibrates the difference out through the delay codes, but the hold no longer tracks half a period within 3 %. The replica's PMOS mirror needs retuning against the loaded ring.

@@ -21,19 +21,19 @@ First review
      - A counted edge can land in any of the four edge slots. Forcing the gate stage low can cut a high phase to a few ps, a runt that reaches the clock buffers, samplers and dividers, and each reset moves the ring by up to 2 UI, so clk1g cycles shrink and bits slip. A model that zeroes the phase error at every reset would report clean words while bits still slip.
      - Words are only promised after resets end. The deserialiser's dividers are clocked two stages after the gate stage, the logic is timed for the short cycle, and the model tracks the bit index through every reset.
      - Bench ``reset``: resets at offsets across a whole ring period, narrowest pulse on every phase and on clk1g, bits slipped per reset.
-     - see below
+     - covered: narrowest clk1g pulse 441 ps (tt), 522 ps (ss), 399 ps (ff); narrowest clock pulse after a reset 21 ps at tt, on the ck phases only; up to 2 UI moved per reset
    * - R2
      - serious
      - A hold made of inverters spans 100 to 160 ps over corners against a fixed T/2 of 125 ps. A short hold leaves the ring late after each reset and a long one fires the late phases early at every reset, in lock too.
      - The hold is four replica ring stages biased from ictl and the band bits, so it tracks T/2.
      - Bench ``reset``: where ck1 lands for each offset, and the hold width against T/2.
-     - see below
+     - covered, open: hold misses T/2 by 4.3 % (tt), 1.4 % (ss), 5.8 % (ff); ck1 landing spreads 19.7 ps at tt against 2 ps
    * - R3
      - serious
      - Most of the reset latency is set by the locked ring and does not scale with process, while the delay line is all inverters. The mismatch is +45 ps at ss and -31 ps at ff, beyond a fine range of 20 to 30 ps, so the calibration saturates. Ideal switched capacitors also spread the fine step 2.4 times over corners.
      - An 8-tap coarse select trained first, then a 4-bit fine section loaded by FinFET gate capacitance. One code pair per mode.
      - Bench ``dline`` (step and range at each corner); bench ``skew`` (distance of the trained codes from either end).
-     - ``dline`` covered, ``skew`` not built yet
+     - ``dline`` covered: fine step 2.79 ps at ss and 1.72 ps at ff, fine range beyond a tap 5.2 codes or more; ``skew`` not built yet. At ff the lane's own sweep chose coarse 7, fine 13, near the top of the range
    * - R4
      - serious
      - A calibration sample every 2 ns with at least 3 ns of loop latency makes a counter that moves on every sample cycle over four codes.
@@ -69,7 +69,7 @@ First review
      - Band loads of ideal capacitors spread ±20 % with the passives and take most of the tuning span.
      - Band loads are FinFET gate capacitance.
      - Bench ``ring``: band coverage at each corner.
-     - see below
+     - covered: 4 GHz at 0.45 (tt, band 7), 0.43 (ss, band 3), 0.46 (ff, band 10) of the DAC range
    * - R10
      - serious
      - At ss, 0.2 % per charge-pump unit with two cycles of latency gives a 10 ps limit cycle, which with random jitter and tracking lag closes a 25 ps eye.
@@ -93,7 +93,7 @@ First review
      - The clocks, samplers and deserialiser draw less than budgeted, so the active lane may land near 6 mW and 0.7 mW of idle would exceed 10 %.
      - Idle target 0.3 mW, divider of 2 kΩ or more, no self-biased stage at its trip point in idle.
      - Bench ``lane``: idle_power_pct at tt.
-     - see below
+     - covered: idle 8.3 % of active at tt (0.141 mW against 1.70 mW)
 
 Second review
 -------------
