@@ -39,8 +39,22 @@ def trapezoid_nrz(bits, amplitude, edge_time, first_crossing, step=0.25e-12):
 
 # WRDATA
 
-def test_read_wrdata_committed_case():
-    data = measure.read_wrdata(CASES / "rc_wrdata.txt")
+@pytest.fixture(scope="module")
+def rc_record(tmp_path_factory):
+    """Waveforms of the RC deck in tests/cases, from a fresh ngspice run."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "rc_wrdata.sp", folder)
+    run = subprocess.run([ngspice, "-b", "rc_wrdata.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert "error" not in (run.stdout + run.stderr).lower()
+    return folder / "rc_wrdata.txt"
+
+
+def test_read_wrdata_ngspice_run(rc_record):
+    data = measure.read_wrdata(rc_record)
     assert list(data) == ["time", "v(in)", "v(out)", "i(V1)"]
     t = data["time"]
     assert t[0] == 0.0 and t[-1] == pytest.approx(8e-9)
@@ -53,23 +67,6 @@ def test_read_wrdata_committed_case():
     expected = -(data["v(in)"] - data["v(out)"]) / 1e3
     assert np.all(data["i(V1)"][charging] < 0)
     assert np.allclose(data["i(V1)"][charging], expected[charging], rtol=1e-3)
-
-
-def test_read_wrdata_fresh_ngspice_run(tmp_path):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(CASES / "rc_wrdata.sp", tmp_path)
-    run = subprocess.run([ngspice, "-b", "rc_wrdata.sp"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    assert "error" not in (run.stdout + run.stderr).lower()
-
-    fresh = measure.read_wrdata(tmp_path / "rc_wrdata.txt")
-    committed = measure.read_wrdata(CASES / "rc_wrdata.txt")
-    assert list(fresh) == list(committed)
-    for name in committed:
-        assert np.allclose(fresh[name], committed[name], rtol=1e-6, atol=1e-15)
 
 
 GARBLED = {
@@ -314,9 +311,9 @@ def test_power_rejects_window_outside_record():
         measure.power_mw(t, np.full(t.size, -1e-3), 0.7, 0, 11e-9)
 
 
-def test_energy_of_rc_charge_from_ngspice():
+def test_energy_of_rc_charge_from_ngspice(rc_record):
     # charging C to V through R draws C V^2 from the source
-    data = measure.read_wrdata(CASES / "rc_wrdata.txt")
+    data = measure.read_wrdata(rc_record)
     energy = measure.energy_per_bit(data["time"], data["i(V1)"], data["v(in)"], 0, 8e-9, 1 / 8e-9)
     assert energy == pytest.approx(1e-12 * 0.7**2 * 1e12, rel=0.02)
 
