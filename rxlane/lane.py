@@ -125,6 +125,11 @@ def column(data, net):
 
 # PRBS RUN
 
+def true_polarity_errors(errors, checked, inverted):
+    """Errors against the sequence as sent: a lane that inverts the data gets every matching bit counted."""
+    return checked - errors if inverted else errors
+
+
 def prbs_run(corner, codes, vdd):
     total_ui = START_UI + ALIGN_UI + SKIP_UI + COMPARE_UI + 48
     bits = prbs.prbs7(total_ui)
@@ -144,6 +149,7 @@ def prbs_run(corner, codes, vdd):
         raise RuntimeError("no deserialised word after the skip; clk1g did not run")
     words = np.stack([measure.sample(t, column(data, net), strobes, vdd / 2) for net in DATA], axis=1)
     errors, checked, offset, inverted = measure.compare_prbs7(measure.words_to_stream(words))
+    errors = true_polarity_errors(errors, checked, inverted)
 
     # eye, energy
     ctle = column(data, "xdut.cop") - column(data, "xdut.con")
