@@ -28,9 +28,9 @@ Every figure below is from the schematic: transistors with estimated wire loads,
 | Energy at 16 Gb/s, resets off | 0.106 pJ/bit | 0.082 pJ/bit | 0.144 pJ/bit | 1.2 pJ/bit at tt |
 | Idle power as a share of active | 8.3 % | 6.5 % | 9.6 % | 10 % at tt |
 
-All of these come from one whole `signoff run signoff/lane.toml` made before the closing commit, through the lane bench at each corner (schematic). The slow corner misses: after the resets end the ring drifts late, because in the lane it runs 0.3 to 0.4 % below what the sweep measured and the charge pump alone cannot hold that with the DAC fixed (doc/design_notes.rst, and doc/plots/pull_in_ss.png).
+All of these come from the whole `signoff run signoff/lane.toml` in .ci/run on a clean clone, through the lane bench at each corner (schematic). The slow corner misses: after the resets end the ring drifts late, because in the lane it runs 0.3 to 0.4 % below what the sweep measured and the charge pump alone cannot hold that with the DAC fixed (doc/design_notes.rst, and doc/plots/pull_in_ss.png).
 
-At each corner 192 bits were compared after four phase resets and 64 UI with the resets off. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no random noise is in it. The lane costs about 35 CPU-minutes of ngspice at each corner, and the whole sign-off run took 36 minutes of wall time on 8 cores.
+At each corner 192 bits were compared after four phase resets and 64 UI with the resets off. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no random noise is in it. The lane costs about 35 CPU-minutes of ngspice at each corner, and the whole of .ci/run took 1952 s (33 minutes) of wall time on 8 cores.
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
