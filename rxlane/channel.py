@@ -1,12 +1,11 @@
 import pathlib
-import re
-import shutil
-import subprocess
 import tempfile
 
 import numpy as np
 import skrf
 from scipy.optimize import brentq, nnls
+
+from . import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "benches" / "channel.sp"
@@ -241,22 +240,6 @@ def netlist(r_dc):
 
 
 # NGSPICE
-def run_ngspice(deck, folder, timeout=300):
-    """Run one batch deck in folder and return its log; any failure raises."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck_path = folder / "deck.sp"
-    deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice failed (exit {result.returncode}):\n{log[-2000:]}")
-    return log
-
-
 def read_wrdata(path):
     """Numeric columns of an ngspice wrdata file written with wr_vecnames."""
     path = pathlib.Path(path)
@@ -308,7 +291,7 @@ def ladder_s21(netlist_text, f, folder):
     folder = pathlib.Path(folder)
     (folder / "channel.sp").write_text(netlist_text)
     deck = terminated_deck("channel ac", "dc 0 ac 1", f"ac lin {len(f)} {value(f[0])} {value(f[-1])}", "ac.txt")
-    run_ngspice(deck, folder)
+    spice.run(deck, "deck", folder, 300)
     data = read_wrdata(folder / "ac.txt")
     if len(data) != len(f) or not np.allclose(data[:, 0], f, rtol=1e-6):
         raise ValueError("ngspice AC grid differs from the one asked for")
@@ -366,7 +349,7 @@ def ladder_pulse(netlist_text, folder, step, stop, start, width, edge):
     pwl = " ".join(f"{value(t)} {v}" for t, v in zip(times, levels))
     deck = terminated_deck("channel pulse", f"pwl({pwl})", f"tran {value(step)} {value(stop)} 0 {value(step)}",
                            "tran.txt")
-    run_ngspice(deck, folder)
+    spice.run(deck, "deck", folder, 300)
     data = read_wrdata(folder / "tran.txt")
     if data[-1, 0] < stop * (1 - 1e-6):
         raise RuntimeError(f"ngspice transient stopped at {data[-1, 0]:.3g} s")

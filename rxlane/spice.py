@@ -53,6 +53,9 @@ def run(deck_text, name, folder, timeout, outputs=()):
     deck.write_text(deck_text)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
+    # Outside signoff no start-up file sets the thread count, so one is written beside the deck.
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                  timeout=timeout)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane import channel
+from rxlane import channel, spice
 
 CASES = channel.ROOT / "tests" / "cases"
 
@@ -129,12 +129,12 @@ def test_read_wrdata_missing(tmp_path):
 def test_ngspice_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(RuntimeError, match="not on PATH"):
-        channel.run_ngspice("empty\n.end\n", tmp_path)
+        spice.run("empty\n.end\n", "deck", tmp_path, 60)
 
 
 def test_ngspice_failure_raises(tmp_path):
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        channel.run_ngspice("broken\nX1 a b nosuchsubckt\n.tran 1p 10p\n.end\n", tmp_path)
+    with pytest.raises(RuntimeError, match="ngspice"):
+        spice.run("broken\nX1 a b nosuchsubckt\n.tran 1p 10p\n.end\n", "deck", tmp_path, 60)
 
 
 def test_pair_with_pads_runs(netlist_text, tmp_path):
@@ -156,7 +156,7 @@ wrdata ac.txt v(op) v(on)
 .endc
 .end
 """
-    channel.run_ngspice(deck, tmp_path)
+    spice.run(deck, "deck", tmp_path, 300)
     data = channel.read_wrdata(tmp_path / "ac.txt")
     differential = (data[1, 1] + 1j * data[1, 2]) - (data[1, 3] + 1j * data[1, 4])
     loss = channel.insertion_loss_db(differential)

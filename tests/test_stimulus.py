@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane import channel, stimulus
+from rxlane import channel, spice, stimulus
 
 UI = 62.5e-12
 EDGE = 20e-12
@@ -74,7 +74,7 @@ def test_driver_swing_into_matched_load(tmp_path):
         ".end",
         "",
     ])
-    channel.run_ngspice(deck, tmp_path)
+    spice.run(deck, "deck", tmp_path, 300)
     data = channel.read_wrdata(tmp_path / "tran.txt")
     t = data[:, 0]
     differential = data[:, 1] - data[:, 2]
