@@ -101,17 +101,7 @@ def lane_deck(corner, codes, bits, stop, conditions, idle=False, resets_off_at=N
         *bench_lines(codes, idle, resets_off_at),
         "* FRONT END FROM ITS OPERATING POINT",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
-        ".options method=gear reltol=1e-3",
-        f".tran 2p {stop:.6g} uic",
-        ".save " + " ".join(f"v({net})" for net in saved) + " i(vdd)",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {output} " + " ".join(f"v({net})" for net in saved) + " i(vdd)",
-        ".endc",
-        ".end",
-        "",
+        *spice.transient(stop, "2p", [f"v({net})" for net in saved] + ["i(vdd)"], output),
     ]
     return "\n".join(lines)
 

@@ -47,14 +47,11 @@ def ring_frequency(corner, band, dac):
     deck = "\n".join([
         f"ring frequency, band {band}, code {dac}", *corner.preamble(),
         *_clock_core(corner, band, dac, hold, samplers=False),
-        ".options method=gear reltol=1e-3",
-        f".tran 1p {RING_STOP:.6g} uic",
-        ".save v(ck0)",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(ck0)", ".endc", ".end", ""])
+        *spice.transient(RING_STOP, "1p", ["v(ck0)"], f"{name}.txt")])
     spice.run(deck, name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
     t, clock = data["time"], data["v(ck0)"]
-    settled = t > 1.5e-9
+    settled = t > SETTLE
     return measure.frequency(t[settled], clock[settled], corner.vdd / 2)
 
 
@@ -130,11 +127,7 @@ def reset_latency(corner, codes):
         "reset latency", *corner.preamble(),
         *_clock_core(corner, codes["band"], codes["dac"], hold, samplers=True),
         *_edge_drive(),
-        ".options method=gear reltol=1e-3",
-        f".tran 1p {stop:.6g} uic",
-        ".save v(dp) v(ck1)",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata latency.txt v(dp) v(ck1)", ".endc",
-        ".end", ""])
+        *spice.transient(stop, "1p", ["v(dp)", "v(ck1)"], "latency.txt")])
     spice.run(deck, "latency", corner.folder / "sweeps", TIMEOUT, outputs=["latency.txt"])
     data = measure.read_wrdata(corner.folder / "sweeps" / "latency.txt")
     t, level = data["time"], corner.vdd / 2
@@ -173,10 +166,7 @@ def line_delays(corner, settings):
                   f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
                   f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]
-    saved = " ".join(["v(dp)"] + [f"v(ddp{copy})" for copy in range(len(settings))])
-    lines += [".options method=gear reltol=1e-3", f".tran 1p {stop:.6g} uic", f".save {saved}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {saved}", ".endc",
-              ".end", ""]
+    lines += spice.transient(stop, "1p", ["v(dp)"] + [f"v(ddp{copy})" for copy in range(len(settings))], f"{name}.txt")
     spice.run("\n".join(lines), name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
     t, level = data["time"], corner.vdd / 2
