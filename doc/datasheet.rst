@@ -65,4 +65,4 @@ Reset path (bench ``reset``, band 8, code 641, resets on every edge, phase nets 
 Current
 -------
 
-Supply current at tt, from the block benches: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.
+Supply current at tt, each from its block bench (``frontend``, ``ring``, ``tuning``, ``reset``, ``dline``, ``sampler``, ``deser``) on the schematic: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.

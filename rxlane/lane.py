@@ -54,7 +54,8 @@ def frontend_conditions(corner, bits, idle=False):
         if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
             conditions[words[0]] = float(words[2])
     nets = [net for net in conditions if net.startswith(("xdut.", "xchannel.", "xdriver.", "rxp", "rxn", "txp", "txn"))]
-    nets = [net for net in nets if net not in ("xdut.cal_pat",)]
+    # cal_pat is driven by the deserialiser, which this cut leaves out
+    nets = [net for net in nets if net != "xdut.cal_pat"]
     if "xdut.cop" not in nets or "xdut.xlim.ap" not in nets:
         raise RuntimeError("the front-end operating point lacks the CTLE or limiter nodes")
     return {net: conditions[net] for net in nets}
@@ -173,7 +174,7 @@ def main(argv=None):
     if args.codes:
         band, dac, crs, dly = (int(word) for word in args.codes.split(","))
         codes = {"band": band, "dac": dac, "crs": crs, "dly": dly}
-        ring = {"start_freq_error_pct": float("nan")}
+        ring = {}
         print("codes given on the command line, not found by the sweeps; figures are not for sign-off")
     else:
         ring = sweeps.ring_codes(corner)
@@ -192,11 +193,12 @@ def main(argv=None):
     figures = {
         "bit_errors": lane["bit_errors"],
         "bits_checked": lane["bits_checked"],
-        "start_freq_error_pct": ring["start_freq_error_pct"],
         "ctle_eye_width_ui": lane["ctle_eye_width_ui"],
         "energy_pj_per_bit": lane["energy_pj_per_bit"],
         "idle_power_pct": 100 * idle_mw / lane["active_mw"],
     }
+    if "start_freq_error_pct" in ring:
+        figures["start_freq_error_pct"] = ring["start_freq_error_pct"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
