@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+SLICES = ["rx_clock.sp", "rx_lane.sp"]   # the levels above the leaf cells
 
 # Lines that make a run worthless, as ngspice words them.
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -38,7 +39,8 @@ class Corner:
 
     def preamble(self):
         """The deck lines that load the corner, the leaf cells and the levels above them."""
-        return [f".include {self.header}", f".include {self.netlist}", f".include {ROOT / 'circuits/lane/rx_lane.sp'}"]
+        return [f".include {self.header}", f".include {self.netlist}",
+                *[f".include {ROOT / 'circuits/lane' / slice_}" for slice_ in SLICES]]
 
 
 def run(deck_text, name, folder, timeout, outputs=()):
