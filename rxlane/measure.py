@@ -2,7 +2,9 @@ from pathlib import Path
 
 import numpy as np
 
-PRBS7_PERIOD = 127
+from . import prbs
+
+PRBS7_PERIOD = prbs.PERIOD
 
 
 # INPUT CHECKS
@@ -199,19 +201,9 @@ def words_to_stream(words):
 
 # PRBS7 CHECK
 
-def _prbs7_local():
-    # x^7 + x^6 + 1, so each bit is the XOR of the bits 6 and 7 places back
-    state = [1] * 7
-    bits = []
-    for _ in range(PRBS7_PERIOD):
-        bit = state[5] ^ state[6]
-        bits.append(bit)
-        state = [bit] + state[:6]
-    return np.array(bits, dtype=np.uint8)
-
-
 def prbs7_reference():
-    return _prbs7_local()
+    """One period of PRBS7 from the project's generator."""
+    return prbs.prbs7(PRBS7_PERIOD)
 
 
 def compare_prbs7(bits):
@@ -235,6 +227,51 @@ def compare_prbs7(bits):
     candidates = np.concatenate([errors, bits.size - errors])
     best = int(np.argmin(candidates))
     return int(round(candidates[best])), int(bits.size), best % PRBS7_PERIOD, best >= PRBS7_PERIOD
+
+
+def prbs7_errors(bits, offset, inverted):
+    """Per-bit error flags of a stream against PRBS7 at a given offset and polarity."""
+    bits = _bits("bits", bits, 1)
+    if not 0 <= int(offset) < PRBS7_PERIOD:
+        raise ValueError(f"offset must be 0 to {PRBS7_PERIOD - 1}, got {offset}")
+    expected = prbs7_reference()[(np.arange(bits.size) + int(offset)) % PRBS7_PERIOD]
+    return (bits != expected) != bool(inverted)
+
+
+# DATA VALID WINDOW
+
+def valid_margins(t, clock, signals, level):
+    """Setup and hold margin of each signal around each rising clock edge.
+
+    Row k holds edge k. The setup margin is the time since the signal's last crossing
+    of level after the previous edge, and the hold margin the time to its first
+    crossing before the next edge; a signal that stays put on a side gets the whole
+    clock period on that side. The first and last edges, which lack a neighbour,
+    are dropped. Returns (edges, setup, hold), setup and hold of shape (edges, signals).
+    """
+    t, clock = _trace(t, clock, "clock")
+    if len(signals) == 0:
+        raise ValueError("no signals to time")
+    edges = crossings(t, clock, level, "rise")
+    if edges.size < 3:
+        raise ValueError(f"need three rising clock edges, found {edges.size}")
+    inner = edges[1:-1]
+    setup = np.empty((inner.size, len(signals)))
+    hold = np.empty((inner.size, len(signals)))
+    for column, signal in enumerate(signals):
+        _, signal = _trace(t, signal, f"signal {column}")
+        moves = np.sort(np.concatenate([crossings(t, signal, level, "rise"), crossings(t, signal, level, "fall")]))
+        if moves.size == 0:
+            setup[:, column] = inner - edges[:-2]
+            hold[:, column] = edges[2:] - inner
+            continue
+        before = np.searchsorted(moves, inner, side="right") - 1
+        after = np.searchsorted(moves, inner, side="left")
+        last = np.where(before >= 0, moves[np.clip(before, 0, None)], -np.inf)
+        first = np.where(after < moves.size, moves[np.clip(after, None, moves.size - 1)], np.inf)
+        setup[:, column] = inner - np.maximum(last, edges[:-2])
+        hold[:, column] = np.minimum(first, edges[2:]) - inner
+    return inner, setup, hold
 
 
 # EYE

@@ -349,3 +349,60 @@ def test_read_wrdata_keeps_last_of_repeated_times(tmp_path):
     data = measure.read_wrdata(path)
     assert list(data["time"]) == [0.0, 1e-12, 2e-12]
     assert list(data["v(out)"]) == [1.0, 3.0, 4.0]
+
+
+# PRBS7 ERROR FLAGS
+
+def test_prbs7_errors_flags_the_flipped_bits():
+    stream = np.tile(measure.prbs7_reference(), 2)[20:220].copy()
+    stream[[5, 150]] ^= 1
+    errors, checked, offset, inverted = measure.compare_prbs7(stream)
+    flags = measure.prbs7_errors(stream, offset, inverted)
+    assert np.flatnonzero(flags).tolist() == [5, 150]
+    assert flags.sum() == errors
+
+
+def test_prbs7_errors_inverted_stream():
+    stream = 1 - np.tile(measure.prbs7_reference(), 2)[3:140]
+    _, _, offset, inverted = measure.compare_prbs7(stream)
+    assert inverted and offset == 3
+    assert not measure.prbs7_errors(stream, offset, inverted).any()
+    assert measure.prbs7_errors(stream, offset, False).all()
+
+
+@pytest.mark.parametrize("offset", [-1, 127])
+def test_prbs7_errors_rejects_bad_offset(offset):
+    with pytest.raises(ValueError, match="offset"):
+        measure.prbs7_errors(measure.prbs7_reference(), offset, False)
+
+
+# DATA VALID WINDOW
+
+def test_valid_margins_known_answer():
+    # clock rises every 1 ns from 0.5 ns; the data move 30 ps before and 200 ps after edges
+    clock_edges = [0.5e-9 + k * 1e-9 for k in range(5)]
+    clock_t, clock = square_wave([edge + offset for edge in clock_edges for offset in (0, 0.5e-9)], stop=5e-9)
+    early_t, early = square_wave([edge - 30e-12 for edge in clock_edges], stop=5e-9)
+    late_t, late = square_wave([edge + 200e-12 for edge in clock_edges], stop=5e-9)
+    assert np.array_equal(clock_t, early_t) and np.array_equal(clock_t, late_t)
+    edges, setup, hold = measure.valid_margins(clock_t, clock, [early, late], 0.35)
+    assert edges == pytest.approx(clock_edges[1:4], abs=0.1e-12)
+    assert setup[:, 0] == pytest.approx([30e-12] * 3, abs=0.2e-12)
+    assert hold[:, 0] == pytest.approx([970e-12] * 3, abs=0.2e-12)
+    assert setup[:, 1] == pytest.approx([800e-12] * 3, abs=0.2e-12)
+    assert hold[:, 1] == pytest.approx([200e-12] * 3, abs=0.2e-12)
+
+
+def test_valid_margins_still_signal_gets_whole_period():
+    clock_t, clock = square_wave([0.5e-9, 1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9], stop=4e-9)
+    _, setup, hold = measure.valid_margins(clock_t, clock, [np.zeros(clock_t.size)], 0.35)
+    assert setup[:, 0] == pytest.approx([1e-9], abs=0.2e-12)
+    assert hold[:, 0] == pytest.approx([1e-9], abs=0.2e-12)
+
+
+def test_valid_margins_needs_three_edges_and_signals():
+    clock_t, clock = square_wave([0.5e-9, 1e-9, 1.5e-9], stop=2e-9)
+    with pytest.raises(ValueError, match="three rising"):
+        measure.valid_margins(clock_t, clock, [clock], 0.35)
+    with pytest.raises(ValueError, match="no signals"):
+        measure.valid_margins(clock_t, clock, [], 0.35)

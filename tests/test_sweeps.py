@@ -84,9 +84,3 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
         spice.Corner.from_environment()
-
-
-def test_inverted_lane_output_counts_as_errors():
-    assert lane.true_polarity_errors(0, 192, inverted=False) == 0
-    assert lane.true_polarity_errors(0, 192, inverted=True) == 192
-    assert lane.true_polarity_errors(5, 192, inverted=True) == 187

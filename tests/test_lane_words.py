@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from rxlane import lane, measure
+
+VDD = 0.7
+STEP = 1e-12
+WORD = lane.WORD_BITS * lane.UI
+
+
+def record(words=12, launch=30e-12, invert=False, drop=(), late_bit=None):
+    """clk1g rising every 1 ns and d[15:0] carrying PRBS7, each word launched after its edge.
+
+    drop leaves out clk1g edges; late_bit launches that bit of word 5 only 10 ps before the edge that samples it.
+    """
+    t = np.arange(0, (words + 2) * WORD, STEP)
+    edges = [(k + 1) * WORD for k in range(words) if k not in drop]
+    clock = np.zeros(t.size)
+    for edge in edges:
+        clock[(t >= edge) & (t < edge + WORD / 2)] = VDD
+    stream = np.tile(measure.prbs7_reference(), 3)[: (words + 1) * lane.WORD_BITS]
+    if invert:
+        stream = 1 - stream
+    data = {"time": t, "v(clk1g)": clock}
+    for bit in range(lane.WORD_BITS):
+        level = np.zeros(t.size)
+        for k in range(words + 1):
+            start = k * WORD + launch
+            if late_bit is not None and bit == late_bit and k == 5:
+                start = (k + 1) * WORD - 10e-12
+            level[(t >= start)] = VDD * stream[k * lane.WORD_BITS + bit]
+        data[f"v(d{bit})"] = level
+    return t, data
+
+
+def test_clean_words_have_no_error():
+    t, data = record()
+    result = lane.word_check(t, data, VDD, 1.5e-9, t[-1])
+    assert result["bit_errors"] == 0
+    assert result["missing_words"] == 0
+    assert result["bits_checked"] >= 8 * lane.WORD_BITS
+    assert result["hold_margin_ps"] == pytest.approx(30, abs=1.5)
+
+
+def test_inverted_words_count_as_errors():
+    t, data = record(invert=True)
+    result = lane.word_check(t, data, VDD, 1.5e-9, t[-1])
+    assert result["bit_errors"] == result["bits_checked"]
+
+
+def test_missing_word_counts_sixteen():
+    t, data = record(drop=(6,))
+    result = lane.word_check(t, data, VDD, 1.5e-9, t[-1])
+    assert result["missing_words"] == 1
+    assert result["bit_errors"] >= lane.WORD_BITS
+
+
+def test_bit_inside_setup_window_counts():
+    stream = np.tile(measure.prbs7_reference(), 3)
+    moving = [bit for bit in range(lane.WORD_BITS) if stream[4 * lane.WORD_BITS + bit] != stream[5 * lane.WORD_BITS + bit]]
+    t, data = record(late_bit=moving[0])
+    result = lane.word_check(t, data, VDD, 1.5e-9, t[-1])
+    assert result["timing_errors"] >= 1
+    assert result["bit_errors"] >= 1
+    assert result["setup_margin_ps"] < lane.LOGIC_SETUP * 1e12
