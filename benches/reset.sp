@@ -6,7 +6,7 @@ Vdetector vdd_detector 0 {vdd}
 
 * BIAS AND TUNING
 Vidle idle 0 0
-Xbias idle ictle icp iidac vdd 0 bias
+Xbias stopped ictle icp iidac vdd 0 bias
 Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2     $ ctle reference diode
 Xcp 0 0 0 0 0 0 0 0 0 0 vdd icp ictl vdd 0 cp
 Xidac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd iidac ictl vdd 0 idac
@@ -55,7 +55,7 @@ Vrst_en rst_en 0 {vdd}
 
 * RESET PATH
 Xdet din cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd_detector 0 edge_det
-Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd 0 ring
 Xbuffer0 ph0 ck0 vdd 0 clkbuf
 Xbuffer1 ph1 ck1 vdd 0 clkbuf
 Xbuffer2 ph2 ck2 vdd 0 clkbuf

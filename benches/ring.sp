@@ -15,7 +15,7 @@ Ring band and tuning coverage
 Vdd vdd 0 {vdd}
 Vring vring 0 {vdd}
 Vidle idle 0 0
-Xbias idle ictle icp iidac vdd 0 bias
+Xbias stopped ictle icp iidac vdd 0 bias
 Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2                $ ctle reference diode
 Ncp_dummy icp icp 0 0 nmos_rvt l=20n nfin=4
 
@@ -44,7 +44,7 @@ Xidac c9 c8 clow clow clow clow clow clow clow clow en iidac ictl vdd 0 idac
 Xcp 0 0 0 0 0 0 0 0 0 vdd 0 icp ictl vdd 0 cp
 
 * RING AND CLOCK BUFFERS
-Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vring 0 ring
+Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vring 0 ring
 Xbuf0 ph0 ck0 vring 0 clkbuf
 Xbuf1 ph1 ck1 vring 0 clkbuf
 Xbuf2 ph2 ck2 vring 0 clkbuf

@@ -33,7 +33,7 @@ Xidac c9 c8 clow clow clow clow clow clow clow clow en iidac ictl vdd 0 idac
 Xcp up up up up dn dn dn dn 0 vdd en icp ictl vdd 0 cp
 
 * RING AND CLOCK BUFFERS
-Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd 0 ring
 Xbuf0 ph0 ck0 vdd 0 clkbuf
 Xbuf1 ph1 ck1 vdd 0 clkbuf
 Xbuf2 ph2 ck2 vdd 0 clkbuf

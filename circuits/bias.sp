@@ -1,8 +1,10 @@
-.subckt bias idle i_ctle i_cp i_idac vdd vss
+.subckt bias stopped i_ctle i_cp i_idac vdd vss
 
-* IDLE CONTROL
-Nidle_p idleb idle vdd vdd pmos_rvt l=20n nfin=1
-Nidle_n idleb idle vss vss nmos_rvt l=20n nfin=1
+* SHUTDOWN CONTROL
+* stopped comes from the ring once its stop has reached the last stage, so idle never takes
+* ictl away from a ring that is still running.
+Nstop_p stoppedb stopped vdd vdd pmos_rvt l=20n nfin=1
+Nstop_n stoppedb stopped vss vss nmos_rvt l=20n nfin=1
 
 * BETA MULTIPLIER
 * Weak inversion, so the 10 uA core current is PTAT over Rref. The temperature rise
@@ -19,21 +21,21 @@ Nout_ctle i_ctle vgp vdd vdd pmos_lvt l=20n nfin=8
 Nout_cp i_cp vgp vdd vdd pmos_lvt l=20n nfin=8
 Nout_idac i_idac vgp vdd vdd pmos_lvt l=20n nfin=8
 
-* IDLE SHUTDOWN
-Noff_n vgn idle vss vss nmos_rvt l=20n nfin=2
-Noff_p vgp idleb vdd vdd pmos_rvt l=20n nfin=2
+* SHUTDOWN
+Noff_n vgn stopped vss vss nmos_rvt l=20n nfin=2
+Noff_p vgp stoppedb vdd vdd pmos_rvt l=20n nfin=2
 
 * START-UP
 * The sense inverter is skewed so that a running vgn (0.31 V) pulls it low.
-* The kick path is cut in idle, so the start-up branch only leaks there.
+* The kick path is cut while stopped, so the start-up branch only leaks there.
 Nsense_p1 sense vgn stack vdd pmos_rvt l=20n nfin=1
 Nsense_p2 stack vgn vdd vdd pmos_rvt l=20n nfin=1
 Nsense_n sense vgn vss vss nmos_lvt l=20n nfin=4
 Nkick vgp sense kick vss nmos_rvt l=20n nfin=1
-Nkick_enable kick idleb vss vss nmos_rvt l=20n nfin=1
+Nkick_enable kick stoppedb vss vss nmos_rvt l=20n nfin=1
 
 * WIRE LOAD
-Cw_idleb idleb vss {cwire}
+Cw_stoppedb stoppedb vss {cwire}
 Cw_vgn vgn vss {cwire}
 Cw_vgp vgp vss {cwire}
 Cw_source source vss {cwire}

@@ -47,10 +47,9 @@ Xgate drivep r4n holdb vdd vss edge_det_nand2 nf=2
 Xhold holdb hold vdd vss edge_det_inv nf=4     $ ring gate force input, 6 fins
 
 * REPLICA BIAS
-* The PMOS side runs 4/3 of the ring's current density, so the replica stages are about 10 %
-* fast. That takes up the fixed delay of the drive inverters and the output gate.
+* Same mirror ratio as the ring, so each replica stage runs at the ring's current density.
 Nmirror vbp ictl vss vss nmos_slvt l=20n nfin=4
-Npdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=3
+Npdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=4
 
 * BAND BITS
 Nbi3 bb3 band3 vdd vdd pmos_rvt l=20n nfin=2
@@ -71,18 +70,29 @@ Nbk0 bp0 bb0 vdd vdd pmos_rvt l=20n nfin=2
 Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 
 * REPLICA CHAIN
-* Four copies of the ring stage, loaded like the ring phases by the next stage, a tap inverter
-* and a clock buffer input.
-Xr1 drivep driven r1p r1n vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss edge_det_stage
-Xr2 r1p r1n r2p r2n vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss edge_det_stage
-Xr3 r2p r2n r3p r3n vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss edge_det_stage
-Xr4 r3p r3n release r4n vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss edge_det_stage
-Xl1p r1p vdd vss edge_det_load nf=3
-Xl1n r1n vdd vss edge_det_load nf=3
-Xl2p r2p vdd vss edge_det_load nf=3
-Xl2n r2n vdd vss edge_det_load nf=3
-Xl3p r3p vdd vss edge_det_load nf=3
-Xl3n r3n vdd vss edge_det_load nf=3
+* Four ring stages, each output loaded as a ring phase: the next stage, a tap inverter,
+* a clock buffer and the phase wire. A fifth stage stands in for the next stage of the last.
+Xr1 drivep driven r1p r1n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xr2 r1p r1n r2p r2n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xr3 r2p r2n r3p r3n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xr4 r3p r3n release r4n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xr5 release r4n r5p r5n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xt1p r1p t1p vdd vss edge_det_inv nf=1
+Xt1n r1n t1n vdd vss edge_det_inv nf=1
+Xt2p r2p t2p vdd vss edge_det_inv nf=1
+Xt2n r2n t2n vdd vss edge_det_inv nf=1
+Xt3p r3p t3p vdd vss edge_det_inv nf=1
+Xt3n r3n t3n vdd vss edge_det_inv nf=1
+Xt4p release t4p vdd vss edge_det_inv nf=1
+Xt4n r4n t4n vdd vss edge_det_inv nf=1
+Xc1p r1p c1p vdd vss clkbuf
+Xc1n r1n c1n vdd vss clkbuf
+Xc2p r2p c2p vdd vss clkbuf
+Xc2n r2n c2n vdd vss clkbuf
+Xc3p r3p c3p vdd vss clkbuf
+Xc3n r3n c3n vdd vss clkbuf
+Xc4p release c4p vdd vss clkbuf
+Xc4n r4n c4n vdd vss clkbuf
 
 * WIRE LOAD
 Cw_idleb idleb vss {cwire}
@@ -130,6 +140,24 @@ Cw_r2p r2p vss {cwire}
 Cw_r2n r2n vss {cwire}
 Cw_r3p r3p vss {cwire}
 Cw_r3n r3n vss {cwire}
+Cw_r5p r5p vss {cwire}
+Cw_r5n r5n vss {cwire}
+Cw_t1p t1p vss {cwire}
+Cw_t1n t1n vss {cwire}
+Cw_t2p t2p vss {cwire}
+Cw_t2n t2n vss {cwire}
+Cw_t3p t3p vss {cwire}
+Cw_t3n t3n vss {cwire}
+Cw_t4p t4p vss {cwire}
+Cw_t4n t4n vss {cwire}
+Cw_c1p c1p vss {cwire}
+Cw_c1n c1n vss {cwire}
+Cw_c2p c2p vss {cwire}
+Cw_c2n c2n vss {cwire}
+Cw_c3p c3p vss {cwire}
+Cw_c3n c3n vss {cwire}
+Cw_c4p c4p vss {cwire}
+Cw_c4n c4n vss {cwire}
 .ends edge_det
 
 .subckt edge_det_inv a y vdd vss nf=1
@@ -219,95 +247,3 @@ Cw_masterb masterb vss {cwire}
 Cw_masterf masterf vss {cwire}
 Cw_slave slave vss {cwire}
 .ends edge_det_flop
-
-* Gate load of a tap inverter and a clock buffer input.
-.subckt edge_det_load node vdd vss nf=1
-Nn vss node vss vss nmos_rvt l=20n nfin={nf}
-Np vdd node vdd vdd pmos_rvt l=20n nfin={nf}
-.ends edge_det_load
-
-* Copy of the ring's delay stage, band loads included.
-.subckt edge_det_stage inp inn yp yn force forceb stop stopb ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss
-
-* STARVED RAILS
-Nsrcn vn ictl vss vss nmos_slvt l=20n nfin=4           $ a quarter of the ictl current
-Nsrcp vp vbp vdd vdd pmos_slvt l=20n nfin=4
-Nstopn vn stop vss vss nmos_rvt l=20n nfin=2          $ rails to the supplies when stopped
-Nstopp vp stopb vdd vdd pmos_rvt l=20n nfin=2
-
-* DRIVERS
-Npa yp inn vp vdd pmos_rvt l=20n nfin=8             $ unstarved ring about 1.6x the band centre
-Nna yp inn vn vss nmos_rvt l=20n nfin=8
-Npb yn inp vp vdd pmos_rvt l=20n nfin=8
-Nnb yn inp vn vss nmos_rvt l=20n nfin=8
-
-* FORCE
-* The force devices overpower the starved driver, so the fight costs one stage current.
-Nforcep yp force vss vss nmos_rvt l=20n nfin=3
-Nforcen yn forceb vdd vdd pmos_rvt l=20n nfin=3
-
-* CROSS-COUPLED LOAD
-* Kept at a quarter of the drivers. A weaker pair lets the ring lock up in its common mode.
-Nlp1 yp yn vp vdd pmos_rvt l=20n nfin=2
-Nln1 yp yn vn vss nmos_rvt l=20n nfin=2
-Nlp2 yn yp vp vdd pmos_rvt l=20n nfin=2
-Nln2 yn yp vn vss nmos_rvt l=20n nfin=2
-
-* BAND LOADS
-* Each load is the gate of a FinFET whose channel is grounded through a switch. An open switch
-* leaves the channel floating, so the load falls to a few percent of its on value.
-Ncn3p xn3p yp xn3p vss nmos_rvt l=20n nfin=16
-Nsn3p xn3p bp3 vss vss nmos_rvt l=20n nfin=8
-Ncp3p xp3p yp xp3p vdd pmos_rvt l=20n nfin=16
-Nsp3p xp3p bb3 vdd vdd pmos_rvt l=20n nfin=8
-Ncn2p xn2p yp xn2p vss nmos_rvt l=20n nfin=8
-Nsn2p xn2p bp2 vss vss nmos_rvt l=20n nfin=4
-Ncp2p xp2p yp xp2p vdd pmos_rvt l=20n nfin=8
-Nsp2p xp2p bb2 vdd vdd pmos_rvt l=20n nfin=4
-Ncn1p xn1p yp xn1p vss nmos_rvt l=20n nfin=4
-Nsn1p xn1p bp1 vss vss nmos_rvt l=20n nfin=2
-Ncp1p xp1p yp xp1p vdd pmos_rvt l=20n nfin=4
-Nsp1p xp1p bb1 vdd vdd pmos_rvt l=20n nfin=2
-Ncn0p xn0p yp xn0p vss nmos_rvt l=20n nfin=2
-Nsn0p xn0p bp0 vss vss nmos_rvt l=20n nfin=1
-Ncp0p xp0p yp xp0p vdd pmos_rvt l=20n nfin=2
-Nsp0p xp0p bb0 vdd vdd pmos_rvt l=20n nfin=1
-Ncn3n xn3n yn xn3n vss nmos_rvt l=20n nfin=16
-Nsn3n xn3n bp3 vss vss nmos_rvt l=20n nfin=8
-Ncp3n xp3n yn xp3n vdd pmos_rvt l=20n nfin=16
-Nsp3n xp3n bb3 vdd vdd pmos_rvt l=20n nfin=8
-Ncn2n xn2n yn xn2n vss nmos_rvt l=20n nfin=8
-Nsn2n xn2n bp2 vss vss nmos_rvt l=20n nfin=4
-Ncp2n xp2n yn xp2n vdd pmos_rvt l=20n nfin=8
-Nsp2n xp2n bb2 vdd vdd pmos_rvt l=20n nfin=4
-Ncn1n xn1n yn xn1n vss nmos_rvt l=20n nfin=4
-Nsn1n xn1n bp1 vss vss nmos_rvt l=20n nfin=2
-Ncp1n xp1n yn xp1n vdd pmos_rvt l=20n nfin=4
-Nsp1n xp1n bb1 vdd vdd pmos_rvt l=20n nfin=2
-Ncn0n xn0n yn xn0n vss nmos_rvt l=20n nfin=2
-Nsn0n xn0n bp0 vss vss nmos_rvt l=20n nfin=1
-Ncp0n xp0n yn xp0n vdd pmos_rvt l=20n nfin=2
-Nsp0n xp0n bb0 vdd vdd pmos_rvt l=20n nfin=1
-
-* WIRE LOAD
-Cw_vn vn vss {cwire}
-Cw_vp vp vss {cwire}
-Cw_yp yp vss {cwire}
-Cw_yn yn vss {cwire}
-Cw_xn3p xn3p vss {cwire}
-Cw_xn2p xn2p vss {cwire}
-Cw_xn1p xn1p vss {cwire}
-Cw_xn0p xn0p vss {cwire}
-Cw_xp3p xp3p vss {cwire}
-Cw_xp2p xp2p vss {cwire}
-Cw_xp1p xp1p vss {cwire}
-Cw_xp0p xp0p vss {cwire}
-Cw_xn3n xn3n vss {cwire}
-Cw_xn2n xn2n vss {cwire}
-Cw_xn1n xn1n vss {cwire}
-Cw_xn0n xn0n vss {cwire}
-Cw_xp3n xp3n vss {cwire}
-Cw_xp2n xp2n vss {cwire}
-Cw_xp1n xp1n vss {cwire}
-Cw_xp0n xp0n vss {cwire}
-.ends edge_det_stage

@@ -1,4 +1,4 @@
-.subckt ring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd vss
 
 * BIAS
 Ndiode ictl ictl vss vss nmos_slvt l=20n nfin=16        $ slvt keeps ictl low for the idac and cp headroom
@@ -24,12 +24,11 @@ Nbk0 bp0 bb0 vdd vdd pmos_rvt l=20n nfin=2
 Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 
 * STAGES
-* The ring closes through a crossover from stage 3 back to stage 0. The gate stage keeps its
-* rails starved when stopped because its outputs are held by the force devices.
-Xs0 ph7 ph3 ph0 ph4 force forceb vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xs1 ph0 ph4 ph1 ph5 vss vdd stop stopb ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xs2 ph1 ph5 ph2 ph6 vss vdd stop stopb ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xs3 ph2 ph6 ph3 ph7 vss vdd stop stopb ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+* Only the gate stage is ever held. Stages 1 to 3 run on and carry the stop to ph3.
+Xs0 ph7 ph3 ph0 ph4 force forceb ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xs1 ph0 ph4 ph1 ph5 vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xs2 ph1 ph5 ph2 ph6 vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xs3 ph2 ph6 ph3 ph7 vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
 
 * PHASE TAPS
 * Every phase carries the same tap inverter so that the idle clock taps on ph0 and ph4 skew nothing.
@@ -62,13 +61,23 @@ Nsa4 nsa held vss vss nmos_rvt l=20n nfin=2
 Nsb1 stop stopb vdd vdd pmos_rvt l=20n nfin=2
 Nsb2 stop stopb vss vss nmos_rvt l=20n nfin=2
 
-* GATE FORCE
+* GATE STAGE HOLD
 Nfa1 nfa hold vdd vdd pmos_rvt l=20n nfin=4
 Nfa2 forceb stop nfa vdd pmos_rvt l=20n nfin=4
 Nfa3 forceb hold vss vss nmos_rvt l=20n nfin=2
 Nfa4 forceb stop vss vss nmos_rvt l=20n nfin=2
 Nfb1 force forceb vdd vdd pmos_rvt l=20n nfin=4
 Nfb2 force forceb vss vss nmos_rvt l=20n nfin=4
+
+* STOPPED
+* Raised once the stop has reached ph3, so the references behind ictl are cut only after
+* every stage has finished its last edge.
+Nta1 stoppedb stop vdd vdd pmos_rvt l=20n nfin=1
+Nta2 stoppedb tap3 vdd vdd pmos_rvt l=20n nfin=1
+Nta3 stoppedb stop nta vss nmos_rvt l=20n nfin=2
+Nta4 nta tap3 vss vss nmos_rvt l=20n nfin=2
+Ntb1 stopped stoppedb vdd vdd pmos_rvt l=20n nfin=1
+Ntb2 stopped stoppedb vss vss nmos_rvt l=20n nfin=1
 
 * WIRE LOAD
 Cw_vbp vbp vss {cwire}
@@ -96,27 +105,35 @@ Cw_nsa nsa vss {cwire}
 Cw_nfa nfa vss {cwire}
 Cw_forceb forceb vss {cwire}
 Cw_force force vss {cwire}
+Cw_stoppedb stoppedb vss {cwire}
+Cw_nta nta vss {cwire}
 .ends ring
 
 * One pseudo-differential stage: yp follows inp and yn follows inn, each one inverter delay later.
-.subckt ring_stage inp inn yp yn force forceb stop stopb ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss
+* hold stops the stage: its sources switch off and parallel devices set yp low and yn high.
+.subckt ring_stage inp inn yp yn hold holdb ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss
+
+* SOURCE GATES
+Ngn1 gn holdb ictl vss nmos_lvt l=20n nfin=2
+Ngn2 gn hold ictl vdd pmos_lvt l=20n nfin=2
+Ngn3 gn hold vss vss nmos_rvt l=20n nfin=2
+Ngp1 gp hold vbp vdd pmos_lvt l=20n nfin=2
+Ngp2 gp holdb vbp vss nmos_lvt l=20n nfin=2
+Ngp3 gp holdb vdd vdd pmos_rvt l=20n nfin=2
 
 * STARVED RAILS
-Nsrcn vn ictl vss vss nmos_slvt l=20n nfin=4           $ a quarter of the ictl current
-Nsrcp vp vbp vdd vdd pmos_slvt l=20n nfin=4
-Nstopn vn stop vss vss nmos_rvt l=20n nfin=2          $ rails to the supplies when stopped
-Nstopp vp stopb vdd vdd pmos_rvt l=20n nfin=2
+Nsrcn vn gn vss vss nmos_slvt l=20n nfin=4           $ a quarter of the ictl current
+Nsrcp vp gp vdd vdd pmos_slvt l=20n nfin=4
 
 * DRIVERS
-Npa yp inn vp vdd pmos_rvt l=20n nfin=8             $ unstarved ring about 1.6x the band centre
+Npa yp inn vp vdd pmos_rvt l=20n nfin=8
 Nna yp inn vn vss nmos_rvt l=20n nfin=8
 Npb yn inp vp vdd pmos_rvt l=20n nfin=8
 Nnb yn inp vn vss nmos_rvt l=20n nfin=8
 
-* FORCE
-* The force devices overpower the starved driver, so the fight costs one stage current.
-Nforcep yp force vss vss nmos_rvt l=20n nfin=3
-Nforcen yn forceb vdd vdd pmos_rvt l=20n nfin=3
+* HOLD
+Nholdp yp hold vss vss nmos_rvt l=20n nfin=2
+Nholdn yn holdb vdd vdd pmos_rvt l=20n nfin=2
 
 * CROSS-COUPLED LOAD
 * Kept at a quarter of the drivers. A weaker pair lets the ring lock up in its common mode.
@@ -126,42 +143,61 @@ Nlp2 yn yp vp vdd pmos_rvt l=20n nfin=2
 Nln2 yn yp vn vss nmos_rvt l=20n nfin=2
 
 * BAND LOADS
-* Each load is the gate of a FinFET whose channel is grounded through a switch. An open switch
-* leaves the channel floating, so the load falls to a few percent of its on value.
+* Each load is the gate of a FinFET whose channel node is driven to one rail when the band
+* bit is on and to the other when it is off. An off load is depleted, and no channel node
+* is left to float and charge by gate leakage.
 Ncn3p xn3p yp xn3p vss nmos_rvt l=20n nfin=16
 Nsn3p xn3p bp3 vss vss nmos_rvt l=20n nfin=8
+Nun3p xn3p bp3 vdd vdd pmos_rvt l=20n nfin=1
 Ncp3p xp3p yp xp3p vdd pmos_rvt l=20n nfin=16
 Nsp3p xp3p bb3 vdd vdd pmos_rvt l=20n nfin=8
+Ndp3p xp3p bb3 vss vss nmos_rvt l=20n nfin=1
 Ncn2p xn2p yp xn2p vss nmos_rvt l=20n nfin=8
 Nsn2p xn2p bp2 vss vss nmos_rvt l=20n nfin=4
+Nun2p xn2p bp2 vdd vdd pmos_rvt l=20n nfin=1
 Ncp2p xp2p yp xp2p vdd pmos_rvt l=20n nfin=8
 Nsp2p xp2p bb2 vdd vdd pmos_rvt l=20n nfin=4
+Ndp2p xp2p bb2 vss vss nmos_rvt l=20n nfin=1
 Ncn1p xn1p yp xn1p vss nmos_rvt l=20n nfin=4
 Nsn1p xn1p bp1 vss vss nmos_rvt l=20n nfin=2
+Nun1p xn1p bp1 vdd vdd pmos_rvt l=20n nfin=1
 Ncp1p xp1p yp xp1p vdd pmos_rvt l=20n nfin=4
 Nsp1p xp1p bb1 vdd vdd pmos_rvt l=20n nfin=2
+Ndp1p xp1p bb1 vss vss nmos_rvt l=20n nfin=1
 Ncn0p xn0p yp xn0p vss nmos_rvt l=20n nfin=2
 Nsn0p xn0p bp0 vss vss nmos_rvt l=20n nfin=1
+Nun0p xn0p bp0 vdd vdd pmos_rvt l=20n nfin=1
 Ncp0p xp0p yp xp0p vdd pmos_rvt l=20n nfin=2
 Nsp0p xp0p bb0 vdd vdd pmos_rvt l=20n nfin=1
+Ndp0p xp0p bb0 vss vss nmos_rvt l=20n nfin=1
 Ncn3n xn3n yn xn3n vss nmos_rvt l=20n nfin=16
 Nsn3n xn3n bp3 vss vss nmos_rvt l=20n nfin=8
+Nun3n xn3n bp3 vdd vdd pmos_rvt l=20n nfin=1
 Ncp3n xp3n yn xp3n vdd pmos_rvt l=20n nfin=16
 Nsp3n xp3n bb3 vdd vdd pmos_rvt l=20n nfin=8
+Ndp3n xp3n bb3 vss vss nmos_rvt l=20n nfin=1
 Ncn2n xn2n yn xn2n vss nmos_rvt l=20n nfin=8
 Nsn2n xn2n bp2 vss vss nmos_rvt l=20n nfin=4
+Nun2n xn2n bp2 vdd vdd pmos_rvt l=20n nfin=1
 Ncp2n xp2n yn xp2n vdd pmos_rvt l=20n nfin=8
 Nsp2n xp2n bb2 vdd vdd pmos_rvt l=20n nfin=4
+Ndp2n xp2n bb2 vss vss nmos_rvt l=20n nfin=1
 Ncn1n xn1n yn xn1n vss nmos_rvt l=20n nfin=4
 Nsn1n xn1n bp1 vss vss nmos_rvt l=20n nfin=2
+Nun1n xn1n bp1 vdd vdd pmos_rvt l=20n nfin=1
 Ncp1n xp1n yn xp1n vdd pmos_rvt l=20n nfin=4
 Nsp1n xp1n bb1 vdd vdd pmos_rvt l=20n nfin=2
+Ndp1n xp1n bb1 vss vss nmos_rvt l=20n nfin=1
 Ncn0n xn0n yn xn0n vss nmos_rvt l=20n nfin=2
 Nsn0n xn0n bp0 vss vss nmos_rvt l=20n nfin=1
+Nun0n xn0n bp0 vdd vdd pmos_rvt l=20n nfin=1
 Ncp0n xp0n yn xp0n vdd pmos_rvt l=20n nfin=2
 Nsp0n xp0n bb0 vdd vdd pmos_rvt l=20n nfin=1
+Ndp0n xp0n bb0 vss vss nmos_rvt l=20n nfin=1
 
 * WIRE LOAD
+Cw_gn gn vss {cwire}
+Cw_gp gp vss {cwire}
 Cw_vn vn vss {cwire}
 Cw_vp vp vss {cwire}
 Cw_yp yp vss {cwire}

@@ -26,12 +26,13 @@ def _clock_core(corner, band, dac, hold_source, samplers):
         "Vdd vdd 0 {vdd}",
         *spice.drive_lines(pins),
         hold_source,
-        "xbias idle i_ctle i_cp i_idac vdd 0 bias",
+        "xbias stopped i_ctle i_cp i_idac vdd 0 bias",
         "Rctle_load i_ctle 0 10k",
         "xidac " + " ".join(f"c{bit}" for bit in reversed(range(10))) + " en i_idac ictl vdd 0 idac",
         "xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3 g1 g0 en i_cp ictl vdd 0 cp",
-        "xclock ictl hold idle band3 band2 band1 band0 " + " ".join(f"ck{k}" for k in range(8)) + " vdd 0 rx_clock",
+        "xclock ictl hold idle band3 band2 band1 band0 " + " ".join(f"ck{k}" for k in range(8)) + " stopped vdd 0 rx_clock",
         "Cw_ictl ictl 0 {cwire}",
+        "Cw_stopped stopped 0 {cwire}",
     ]
     for k in range(8):
         lines.append(f"xload{k} ck{k} vdd 0 vdd s{k} sb{k} vdd 0 sampler" if samplers else f"Cload{k} ck{k} 0 1f")

@@ -11,7 +11,7 @@ edge_det hold width against the ring half period over the DAC range
 
 Vdd vdd 0 {vdd}
 Vidle idle 0 0
-Xbias idle ictle icp iidac vdd 0 bias
+Xbias stopped ictle icp iidac vdd 0 bias
 Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2
 Ncp icp icp 0 0 nmos_rvt l=20n nfin=4
 
@@ -21,7 +21,7 @@ Vc9 c9 0 pwl(0 0 1.5n 0 1.51n {vdd} 3n {vdd} 3.01n {vdd})
 Vclow clow 0 pwl(0 0 1.5n 0 1.51n 0 3n 0 3.01n {vdd})
 Xidac c9 clow clow clow clow clow clow clow clow clow vdd iidac ictl vdd 0 idac
 
-Xring ictl hold idle vdd 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+Xring ictl hold idle vdd 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd 0 ring
 Xbuffer0 ph0 ck0 vdd 0 clkbuf
 Xbuffer1 ph1 ck1 vdd 0 clkbuf
 Xbuffer2 ph2 ck2 vdd 0 clkbuf

@@ -6,7 +6,7 @@
 
 * FRONT END
 xterm rxp rxn vcm vdd vss rx_term
-xbias idle i_ctle i_cp i_idac vdd vss bias
+xbias stopped i_ctle i_cp i_idac vdd vss bias
 xctle rxp rxn cop con i_ctle idle vdd vss ctle
 xlim cop con cal cal_pat idle dp dn vdd vss limiter
 
@@ -15,7 +15,7 @@ xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 ddp ddn vdd vss dline
 xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd vss edge_det
 
 * CLOCK
-xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss rx_clock
+xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd vss rx_clock
 
 * SAMPLER ENABLES
 Nidp idle_b idle vdd vdd pmos_rvt l=20n nfin=1 $ static enable, 8 sampler gates
@@ -60,6 +60,7 @@ Cw_ddp ddp vss {cwire}
 Cw_ddn ddn vss {cwire}
 Cw_hold hold vss {cwire}
 Cw_ictl ictl vss {cwire}
+Cw_stopped stopped vss {cwire}
 Cw_s0 s0 vss {cwire}
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
