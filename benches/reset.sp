@@ -1,80 +1,123 @@
-reset path: phase landing and runt pulses
+Reset path: ck1 landing, hold width and runt pulses
+
+* RUN SETTINGS
+* A run holds band ba and code ka until tb, then band bb and code kb. Data edge k rises at
+* tfirst plus the sum of the gaps before it: da + j*ia for the first sixteen gaps, then db + j*ib.
+.param ba=8 ka=256 bb=8 kb=768 tb=5n supply=1
+.param tfirst=1 da=350p ia=15p db=1 ib=1p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdetector vdd_detector 0 {vdd}
 
+* CODES
+Vband3 band3_source 0 pwl(0 {vdd*supply*(floor(ba/8)-2*floor(ba/16))} {tb} {vdd*supply*(floor(ba/8)-2*floor(ba/16))} {tb+1p} {vdd*supply*(floor(bb/8)-2*floor(bb/16))})
+Rband3 band3_source band3 1k
+Vband2 band2_source 0 pwl(0 {vdd*supply*(floor(ba/4)-2*floor(ba/8))} {tb} {vdd*supply*(floor(ba/4)-2*floor(ba/8))} {tb+1p} {vdd*supply*(floor(bb/4)-2*floor(bb/8))})
+Rband2 band2_source band2 1k
+Vband1 band1_source 0 pwl(0 {vdd*supply*(floor(ba/2)-2*floor(ba/4))} {tb} {vdd*supply*(floor(ba/2)-2*floor(ba/4))} {tb+1p} {vdd*supply*(floor(bb/2)-2*floor(bb/4))})
+Rband1 band1_source band1 1k
+Vband0 band0_source 0 pwl(0 {vdd*supply*(floor(ba/1)-2*floor(ba/2))} {tb} {vdd*supply*(floor(ba/1)-2*floor(ba/2))} {tb+1p} {vdd*supply*(floor(bb/1)-2*floor(bb/2))})
+Rband0 band0_source band0 1k
+Vc9 c9_source 0 pwl(0 {vdd*supply*(floor(ka/512)-2*floor(ka/1024))} {tb} {vdd*supply*(floor(ka/512)-2*floor(ka/1024))} {tb+1p} {vdd*supply*(floor(kb/512)-2*floor(kb/1024))})
+Rc9 c9_source c9 1k
+Vc8 c8_source 0 pwl(0 {vdd*supply*(floor(ka/256)-2*floor(ka/512))} {tb} {vdd*supply*(floor(ka/256)-2*floor(ka/512))} {tb+1p} {vdd*supply*(floor(kb/256)-2*floor(kb/512))})
+Rc8 c8_source c8 1k
+Vc7 c7_source 0 pwl(0 {vdd*supply*(floor(ka/128)-2*floor(ka/256))} {tb} {vdd*supply*(floor(ka/128)-2*floor(ka/256))} {tb+1p} {vdd*supply*(floor(kb/128)-2*floor(kb/256))})
+Rc7 c7_source c7 1k
+Vc6 c6_source 0 pwl(0 {vdd*supply*(floor(ka/64)-2*floor(ka/128))} {tb} {vdd*supply*(floor(ka/64)-2*floor(ka/128))} {tb+1p} {vdd*supply*(floor(kb/64)-2*floor(kb/128))})
+Rc6 c6_source c6 1k
+Vc5 c5_source 0 pwl(0 {vdd*supply*(floor(ka/32)-2*floor(ka/64))} {tb} {vdd*supply*(floor(ka/32)-2*floor(ka/64))} {tb+1p} {vdd*supply*(floor(kb/32)-2*floor(kb/64))})
+Rc5 c5_source c5 1k
+Vc4 c4_source 0 pwl(0 {vdd*supply*(floor(ka/16)-2*floor(ka/32))} {tb} {vdd*supply*(floor(ka/16)-2*floor(ka/32))} {tb+1p} {vdd*supply*(floor(kb/16)-2*floor(kb/32))})
+Rc4 c4_source c4 1k
+Vc3 c3_source 0 pwl(0 {vdd*supply*(floor(ka/8)-2*floor(ka/16))} {tb} {vdd*supply*(floor(ka/8)-2*floor(ka/16))} {tb+1p} {vdd*supply*(floor(kb/8)-2*floor(kb/16))})
+Rc3 c3_source c3 1k
+Vc2 c2_source 0 pwl(0 {vdd*supply*(floor(ka/4)-2*floor(ka/8))} {tb} {vdd*supply*(floor(ka/4)-2*floor(ka/8))} {tb+1p} {vdd*supply*(floor(kb/4)-2*floor(kb/8))})
+Rc2 c2_source c2 1k
+Vc1 c1_source 0 pwl(0 {vdd*supply*(floor(ka/2)-2*floor(ka/4))} {tb} {vdd*supply*(floor(ka/2)-2*floor(ka/4))} {tb+1p} {vdd*supply*(floor(kb/2)-2*floor(kb/4))})
+Rc1 c1_source c1 1k
+Vc0 c0_source 0 pwl(0 {vdd*supply*(floor(ka/1)-2*floor(ka/2))} {tb} {vdd*supply*(floor(ka/1)-2*floor(ka/2))} {tb+1p} {vdd*supply*(floor(kb/1)-2*floor(kb/2))})
+Rc0 c0_source c0 1k
+
 * BIAS AND TUNING
-Vidle idle 0 0
 Xbias stopped ictle icp iidac vdd 0 bias
 Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2     $ ctle reference diode
 Xcp 0 0 0 0 0 0 0 0 0 0 vdd icp ictl vdd 0 cp
 Xidac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd iidac ictl vdd 0 idac
-
-* CODES
-* Band 8 at code 641 runs near 4 GHz at tt. Codes 407 and 875 are about -5 % and +5 %.
-Vc9 code9_source 0 pwl(0p {vdd} 5147p {vdd} 5157p 0 7645p 0 7655p {vdd})
-Rc9 code9_source c9 {1k*rscale}
-Vc8 code8_source 0 pwl(0p 0 5147p 0 5157p {vdd})
-Rc8 code8_source c8 {1k*rscale}
-Vc7 code7_source 0 pwl(0p {vdd} 7645p {vdd} 7655p 0)
-Rc7 code7_source c7 {1k*rscale}
-Vc6 code6_source 0 pwl(0p 0 7645p 0 7655p {vdd})
-Rc6 code6_source c6 {1k*rscale}
-Vc5 code5_source 0 pwl(0p 0 7645p 0 7655p {vdd})
-Rc5 code5_source c5 {1k*rscale}
-Vc4 code4_source 0 pwl(0p 0 5147p 0 5157p {vdd} 7645p {vdd} 7655p 0)
-Rc4 code4_source c4 {1k*rscale}
-Vc3 code3_source 0 pwl(0p 0 7645p 0 7655p {vdd})
-Rc3 code3_source c3 {1k*rscale}
-Vc2 code2_source 0 pwl(0p 0 5147p 0 5157p {vdd} 7645p {vdd} 7655p 0)
-Rc2 code2_source c2 {1k*rscale}
-Vc1 code1_source 0 pwl(0p 0 5147p 0 5157p {vdd})
-Rc1 code1_source c1 {1k*rscale}
-Vc0 code0_source 0 pwl(0p {vdd})
-Rc0 code0_source c0 {1k*rscale}
+Cw_ictl ictl 0 {cwire}
+Cw_stopped stopped 0 {cwire}
 
 * DATA
-* Rising edges 420 ps plus k T/8 (k T/4 in the four-edge windows) apart, so that the edges of
-* a window fall at evenly spread phases of the ring that the previous reset has set. The edge
-* detector needs about T/2 after a release before it can start the next reset.
-Vdata data_source 0 pwl(0p 0 590p 0 610p {vdd} 715p {vdd} 735p 0 1010p 0 1030p {vdd} 1135p {vdd} 1155p 0 1461p 0 1481p {vdd} 1586p {vdd} 1606p 0 1944p 0 1964p {vdd} 2069p {vdd} 2089p 0 2458p 0 2478p {vdd} 2583p {vdd} 2603p 0 3003p 0 3023p {vdd} 3128p {vdd} 3148p 0 3579p 0 3599p {vdd} 3704p {vdd} 3724p 0 4187p 0 4207p {vdd} 4312p {vdd} 4332p 0 5237p 0 5257p {vdd} 5362p {vdd} 5382p 0 5657p 0 5677p {vdd} 5782p {vdd} 5802p 0 6140p 0 6160p {vdd} 6265p {vdd} 6285p 0 6685p 0 6705p {vdd} 6810p {vdd} 6830p 0 7735p 0 7755p {vdd} 7860p {vdd} 7880p 0 8155p 0 8175p {vdd} 8280p {vdd} 8300p 0 8638p 0 8658p {vdd} 8763p {vdd} 8783p 0 9183p 0 9203p {vdd} 9308p {vdd} 9328p 0)
+Vdata data_source 0 pwl(0 0 {tfirst+0*da+0*ia} 0 {tfirst+0*da+0*ia+20p} {vdd} {tfirst+0*da+0*ia+120p} {vdd} 
++ {tfirst+0*da+0*ia+140p} 0 {tfirst+1*da+0*ia} 0 {tfirst+1*da+0*ia+20p} {vdd} {tfirst+1*da+0*ia+120p} {vdd} 
++ {tfirst+1*da+0*ia+140p} 0 {tfirst+2*da+1*ia} 0 {tfirst+2*da+1*ia+20p} {vdd} {tfirst+2*da+1*ia+120p} {vdd} 
++ {tfirst+2*da+1*ia+140p} 0 {tfirst+3*da+3*ia} 0 {tfirst+3*da+3*ia+20p} {vdd} {tfirst+3*da+3*ia+120p} {vdd} 
++ {tfirst+3*da+3*ia+140p} 0 {tfirst+4*da+6*ia} 0 {tfirst+4*da+6*ia+20p} {vdd} {tfirst+4*da+6*ia+120p} {vdd} 
++ {tfirst+4*da+6*ia+140p} 0 {tfirst+5*da+10*ia} 0 {tfirst+5*da+10*ia+20p} {vdd} {tfirst+5*da+10*ia+120p} {vdd} 
++ {tfirst+5*da+10*ia+140p} 0 {tfirst+6*da+15*ia} 0 {tfirst+6*da+15*ia+20p} {vdd} 
++ {tfirst+6*da+15*ia+120p} {vdd} {tfirst+6*da+15*ia+140p} 0 {tfirst+7*da+21*ia} 0 
++ {tfirst+7*da+21*ia+20p} {vdd} {tfirst+7*da+21*ia+120p} {vdd} {tfirst+7*da+21*ia+140p} 0 
++ {tfirst+8*da+28*ia} 0 {tfirst+8*da+28*ia+20p} {vdd} {tfirst+8*da+28*ia+120p} {vdd} 
++ {tfirst+8*da+28*ia+140p} 0 {tfirst+9*da+36*ia} 0 {tfirst+9*da+36*ia+20p} {vdd} 
++ {tfirst+9*da+36*ia+120p} {vdd} {tfirst+9*da+36*ia+140p} 0 {tfirst+10*da+45*ia} 0 
++ {tfirst+10*da+45*ia+20p} {vdd} {tfirst+10*da+45*ia+120p} {vdd} {tfirst+10*da+45*ia+140p} 0 
++ {tfirst+11*da+55*ia} 0 {tfirst+11*da+55*ia+20p} {vdd} {tfirst+11*da+55*ia+120p} {vdd} 
++ {tfirst+11*da+55*ia+140p} 0 {tfirst+12*da+66*ia} 0 {tfirst+12*da+66*ia+20p} {vdd} 
++ {tfirst+12*da+66*ia+120p} {vdd} {tfirst+12*da+66*ia+140p} 0 {tfirst+13*da+78*ia} 0 
++ {tfirst+13*da+78*ia+20p} {vdd} {tfirst+13*da+78*ia+120p} {vdd} {tfirst+13*da+78*ia+140p} 0 
++ {tfirst+14*da+91*ia} 0 {tfirst+14*da+91*ia+20p} {vdd} {tfirst+14*da+91*ia+120p} {vdd} 
++ {tfirst+14*da+91*ia+140p} 0 {tfirst+15*da+105*ia} 0 {tfirst+15*da+105*ia+20p} {vdd} 
++ {tfirst+15*da+105*ia+120p} {vdd} {tfirst+15*da+105*ia+140p} 0 {tfirst+16*da+120*ia} 0 
++ {tfirst+16*da+120*ia+20p} {vdd} {tfirst+16*da+120*ia+120p} {vdd} {tfirst+16*da+120*ia+140p} 0 
++ {tfirst+16*da+120*ia+1*db+0*ib} 0 {tfirst+16*da+120*ia+1*db+0*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+1*db+0*ib+120p} {vdd} {tfirst+16*da+120*ia+1*db+0*ib+140p} 0 
++ {tfirst+16*da+120*ia+2*db+1*ib} 0 {tfirst+16*da+120*ia+2*db+1*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+2*db+1*ib+120p} {vdd} {tfirst+16*da+120*ia+2*db+1*ib+140p} 0 
++ {tfirst+16*da+120*ia+3*db+3*ib} 0 {tfirst+16*da+120*ia+3*db+3*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+3*db+3*ib+120p} {vdd} {tfirst+16*da+120*ia+3*db+3*ib+140p} 0 
++ {tfirst+16*da+120*ia+4*db+6*ib} 0 {tfirst+16*da+120*ia+4*db+6*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+4*db+6*ib+120p} {vdd} {tfirst+16*da+120*ia+4*db+6*ib+140p} 0 
++ {tfirst+16*da+120*ia+5*db+10*ib} 0 {tfirst+16*da+120*ia+5*db+10*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+5*db+10*ib+120p} {vdd} {tfirst+16*da+120*ia+5*db+10*ib+140p} 0 
++ {tfirst+16*da+120*ia+6*db+15*ib} 0 {tfirst+16*da+120*ia+6*db+15*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+6*db+15*ib+120p} {vdd} {tfirst+16*da+120*ia+6*db+15*ib+140p} 0 
++ {tfirst+16*da+120*ia+7*db+21*ib} 0 {tfirst+16*da+120*ia+7*db+21*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+7*db+21*ib+120p} {vdd} {tfirst+16*da+120*ia+7*db+21*ib+140p} 0 
++ {tfirst+16*da+120*ia+8*db+28*ib} 0 {tfirst+16*da+120*ia+8*db+28*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+8*db+28*ib+120p} {vdd} {tfirst+16*da+120*ia+8*db+28*ib+140p} 0 
++ {tfirst+16*da+120*ia+9*db+36*ib} 0 {tfirst+16*da+120*ia+9*db+36*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+9*db+36*ib+120p} {vdd} {tfirst+16*da+120*ia+9*db+36*ib+140p} 0 
++ {tfirst+16*da+120*ia+10*db+45*ib} 0 {tfirst+16*da+120*ia+10*db+45*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+10*db+45*ib+120p} {vdd} {tfirst+16*da+120*ia+10*db+45*ib+140p} 0 
++ {tfirst+16*da+120*ia+11*db+55*ib} 0 {tfirst+16*da+120*ia+11*db+55*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+11*db+55*ib+120p} {vdd} {tfirst+16*da+120*ia+11*db+55*ib+140p} 0 
++ {tfirst+16*da+120*ia+12*db+66*ib} 0 {tfirst+16*da+120*ia+12*db+66*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+12*db+66*ib+120p} {vdd} {tfirst+16*da+120*ia+12*db+66*ib+140p} 0 
++ {tfirst+16*da+120*ia+13*db+78*ib} 0 {tfirst+16*da+120*ia+13*db+78*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+13*db+78*ib+120p} {vdd} {tfirst+16*da+120*ia+13*db+78*ib+140p} 0 
++ {tfirst+16*da+120*ia+14*db+91*ib} 0 {tfirst+16*da+120*ia+14*db+91*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+14*db+91*ib+120p} {vdd} {tfirst+16*da+120*ia+14*db+91*ib+140p} 0 
++ {tfirst+16*da+120*ia+15*db+105*ib} 0 {tfirst+16*da+120*ia+15*db+105*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+15*db+105*ib+120p} {vdd} {tfirst+16*da+120*ia+15*db+105*ib+140p} 0 
++ {tfirst+16*da+120*ia+16*db+120*ib} 0 {tfirst+16*da+120*ia+16*db+120*ib+20p} {vdd} 
++ {tfirst+16*da+120*ia+16*db+120*ib+120p} {vdd} {tfirst+16*da+120*ia+16*db+120*ib+140p} 0)
 Rdata data_source drive {1k*rscale}
 Xdrive1 drive driveb vdd 0 bench_inv nf=2
 Xdrive2 driveb din vdd 0 bench_inv nf=4
 Xdin_load din din_load vdd 0 bench_inv nf=4     $ dline input
 
 * MODES
-Vband3 band3 0 {vdd}
-Vband2 band2 0 0
-Vband1 band1 0 0
-Vband0 band0 0 0
+Vidle idle 0 0
 Vcal cal 0 {vdd}
 Vsel8 sel8 0 0
 Vrst_en rst_en 0 {vdd}
 
-* RESET PATH
+* RESET PATH AND CLOCK SLICE
+.include $ROOT/circuits/lane/rx_clock.sp
 Xdet din cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd_detector 0 edge_det
-Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd 0 ring
-Xbuffer0 ph0 ck0 vdd 0 clkbuf
-Xbuffer1 ph1 ck1 vdd 0 clkbuf
-Xbuffer2 ph2 ck2 vdd 0 clkbuf
-Xbuffer3 ph3 ck3 vdd 0 clkbuf
-Xbuffer4 ph4 ck4 vdd 0 clkbuf
-Xbuffer5 ph5 ck5 vdd 0 clkbuf
-Xbuffer6 ph6 ck6 vdd 0 clkbuf
-Xbuffer7 ph7 ck7 vdd 0 clkbuf
-
-* PHASE WIRE LOAD
-* The phase nets are ports of the ring, so their wire load sits here as in the lane's clock slice.
-Cw_ph0 ph0 0 {cwire}
-Cw_ph1 ph1 0 {cwire}
-Cw_ph2 ph2 0 {cwire}
-Cw_ph3 ph3 0 {cwire}
-Cw_ph4 ph4 0 {cwire}
-Cw_ph5 ph5 0 {cwire}
-Cw_ph6 ph6 0 {cwire}
-Cw_ph7 ph7 0 {cwire}
+Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
+Cw_hold hold 0 {cwire}
 
 * SAMPLER AND ALEXANDER CLOCK PINS
 * A sampler clock pin is 3 NMOS and 4 PMOS fins of gate, the alexander buffers on ck2 and
@@ -115,285 +158,314 @@ Np y a vdd vdd pmos_rvt l=20n nfin={nf}
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends bench_inv
 
+.save v(vdd) v(din) v(hold) v(xclock.ph0) i(vdetector) v(clk1g) v(cal_pat)
+.save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
+
 .control
-tran 1p 10143p uic
-let vth = v(vdd)[0] / 2
-let failures = 0
 
-* FREE-RUNNING PERIOD IN EACH WINDOW
-meas tran first_locked when v(ck0)=$&vth rise=1 td=4497p
-meas tran second_locked when v(ck0)=$&vth rise=2 td=4497p
-let period_locked = second_locked - first_locked
-meas tran first_slow when v(ck0)=$&vth rise=1 td=6995p
-meas tran second_slow when v(ck0)=$&vth rise=2 td=6995p
-let period_slow = second_slow - first_slow
-meas tran first_fast when v(ck0)=$&vth rise=1 td=9493p
-meas tran second_fast when v(ck0)=$&vth rise=2 td=9493p
-let period_fast = second_fast - first_fast
+* BAND SEARCH
+* As in the ring bench, with the data held low: codes 256 and 768 of one band a run, from
+* band 8, three runs at most.
+set band = 8
+set found = 0
+set failures = 0
+repeat 3
+  if $found = 0
+    alterparam ba = $band
+    alterparam bb = $band
+    reset
+    tran 2p 10n uic
+    let vth = v(vdd)[0] / 2
+    meas tran low_first when v(ck0)=$&vth rise=1 td=1.5n
+    meas tran low_last when v(ck0)=$&vth rise=9 td=1.5n
+    meas tran high_first when v(ck0)=$&vth rise=1 td=6n
+    meas tran high_last when v(ck0)=$&vth rise=9 td=6n
+    let f_low = 8 / (low_last - low_first)
+    let f_high = 8 / (high_last - high_first)
+    let position = (256 + 512 * (4e9 - f_low) / (f_high - f_low)) / 1023
+    if low_last > 5e-9
+      set failures = 1
+    end
+    set f_low_saved = $&f_low
+    set f_high_saved = $&f_high
+    set band_saved = $band
+    if position >= 0.25
+      if position <= 0.75
+        set found = 1
+      end
+    end
+    if $found = 0
+      let shift = floor(ln(sqrt(f_low * f_high) / 4e9) / ln(1.065) + 0.5)
+      if shift = 0
+        let shift = 1
+        if position > 0.5
+          let shift = -1
+        end
+      end
+      let next = $band + shift
+      if next < 0
+        let next = 0
+      end
+      if next > 15
+        let next = 15
+      end
+      set band = $&next
+    end
+  end
+end
 
-* EVENTS
-let land = vector(16)
-let width_error = 0
-let latency_max = 0
-let slip_max = 0
-meas tran edge when v(din)=$&vth rise=1 td=560p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[0] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=980p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[1] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=1431p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[2] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=1914p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[3] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=2428p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[4] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=2973p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[5] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=3549p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[6] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=4157p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_locked
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[7] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_locked / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_locked
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=5207p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_slow
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[8] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_slow / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_slow
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=5627p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_slow
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[9] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_slow / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_slow
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=6110p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_slow
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[10] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_slow / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_slow
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=6655p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_slow
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[11] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_slow / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_slow
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=7705p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_fast
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[12] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_fast / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_fast
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=8125p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_fast
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[13] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_fast / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_fast
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=8608p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_fast
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[14] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_fast / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_fast
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
-meas tran edge when v(din)=$&vth rise=1 td=9153p
-meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-let before = hold_rise - period_fast
-meas tran previous when v(ck1)=$&vth rise=1 td=$&before
-let land[15] = landing - edge
-let width_error = max(width_error, abs((hold_fall - hold_rise) / (period_fast / 2) - 1))
-let latency_max = max(latency_max, hold_rise - edge)
-let turns = (landing - previous) / period_fast
-let slip = abs(turns - floor(turns + 0.5)) * 4
-let slip_max = max(slip_max, slip)
+* CODES
+* Locked at 4 GHz, slow and fast 5 % off it, from a straight line through codes 256 and 768.
+let f_low = $f_low_saved
+let f_high = $f_high_saved
+let code = floor(256 + 512 * (4e9 - f_low) / (f_high - f_low) + 0.5)
+let code = min(max(code, 0), 1023)
+set code_lock = $&code
+let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
+set period_lock = $&period
+let code = floor(256 + 512 * (3.8e9 - f_low) / (f_high - f_low) + 0.5)
+let code = min(max(code, 0), 1023)
+set code_slow = $&code
+let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
+set period_slow = $&period
+let code = floor(256 + 512 * (4.2e9 - f_low) / (f_high - f_low) + 0.5)
+let code = min(max(code, 0), 1023)
+set code_fast = $&code
+let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
+set period_fast = $&period
+echo best_band = $band_saved
+echo code_locked = $code_lock
+echo code_slow = $code_slow
+echo code_fast = $code_fast
 
-* NARROWEST PULSES
-let tstart = 550p
-let tstop = 9493p
-let ck_high = 1
-let ck_low = 1
-let clk1g_high = 1
-let clk1g_low = 1
-foreach signal ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk1g
-  let above = v($signal) gt vth
-  let count = length(above)
-  let after = (time[1,count-1] gt tstart) * (time[1,count-1] lt tstop)
-  let rises = mean((above[1,count-1] gt above[0,count-2]) * after) * (count - 1)
-  let falls = mean((above[1,count-1] lt above[0,count-2]) * after) * (count - 1)
-  let narrow_high = 1
-  let narrow_low = 1
+* LANDING
+* Sixteen resets a run, each gap a sixteenth of a period longer than the one before, so the
+* resets fall at sixteen offsets across a ring period. The first edge finds the ring free.
+set spread_worst = 0
+set hold_worst = 0
+set latency_worst = 0
+set narrow_ck = 1
+set narrow_ck2 = 1
+set narrow_clk1g = 1
+set narrow_cal_pat = 1
+set window = 0
+repeat 4
+  let window = $window + 1
+  set window = $&window
+  if $window = 1
+    set code_run = $code_lock
+    set period_run = $period_lock
+  end
+  if $window = 2
+    set code_run = $code_slow
+    set period_run = $period_slow
+  end
+  if $window = 3
+    set code_run = $code_fast
+    set period_run = $period_fast
+  end
+  if $window = 4
+    set code_run = $code_lock
+    set period_run = $period_lock
+  end
+  alterparam ka = $code_run
+  alterparam kb = $code_run
+  alterparam tfirst = 4.0n
+  if $window < 4
+    let gap_first = 350e-12
+    let gap_step = $period_run / 16
+    let gap_second = 1
+    let gap_step2 = 1e-12
+    let events = 16
+  else
+    let gap_first = $sweep_first
+    let gap_step = 1e-12
+    let gap_second = $sweep_second
+    let gap_step2 = 1e-12
+    let events = 32
+  end
+  alterparam da = $&gap_first
+  alterparam ia = $&gap_step
+  alterparam db = $&gap_second
+  alterparam ib = $&gap_step2
+  let t_last = 4.0e-9 + 16 * gap_first + 120 * gap_step
+  if events > 16
+    let t_last = t_last + 16 * gap_second + 120 * gap_step2
+  end
+  let t_stop = t_last + 0.9e-9
+  reset
+  tran 2p $&t_stop uic
+  let vth = v(vdd)[0] / 2
+
+  * free-running period before the first edge
+  meas tran free_first when v(ck0)=$&vth rise=1 td=1.5n
+  meas tran free_last when v(ck0)=$&vth rise=9 td=1.5n
+  let period = (free_last - free_first) / 8
+  if free_last > 3.95e-9
+    set failures = 1
+  end
+  if $window = 1
+    set period_measured = $&period
+  end
+
+  let land_min = 1
+  let land_max = -1
+  let land_sum = 0
+  let phase_sum = 0
+  let phase2_sum = 0
   let k = 1
-  while k <= rises
-    meas tran rise_time when v($signal)=$&vth rise=$&k td=$&tstart
-    meas tran fall_time when v($signal)=$&vth fall=1 td=$&rise_time
-    let narrow_high = min(narrow_high, fall_time - rise_time)
+  while k <= events
+    if k <= 16
+      let t_edge = 4.0e-9 + k * gap_first + k * (k - 1) / 2 * gap_step
+    else
+      let j = k - 16
+      let t_edge = 4.0e-9 + 16 * gap_first + 120 * gap_step + j * gap_second + j * (j - 1) / 2 * gap_step2
+    end
+    meas tran edge when v(din)=$&vth rise=1 td=$&t_edge
+    meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
+    meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
+    meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
+    let t_back = hold_rise - period
+    meas tran ph0_before when v(xclock.ph0)=$&vth rise=1 td=$&t_back
+    meas tran ck2_before when v(ck2)=$&vth rise=1 td=$&t_back
+    let land = landing - edge
+    let land_min = min(land_min, land)
+    let land_max = max(land_max, land)
+    let land_sum = land_sum + land
+    let error = abs((hold_fall - hold_rise) / (period / 2) - 1)
+    let error = max(error, $hold_worst)
+    set hold_worst = $&error
+    let latency = max(hold_rise - edge, $latency_worst)
+    set latency_worst = $&latency
+
+    * where the hold fell against the last ph0 and ck2 rise, less the gap before the edge
+    if k <= 16
+      let gap = gap_first + (k - 1) * gap_step
+    else
+      let gap = gap_second + (k - 17) * gap_step2
+    end
+    let phase = hold_rise - ph0_before - gap
+    let phase = phase - period * floor(phase / period)
+    let phase2 = hold_rise - ck2_before - gap
+    let phase2 = phase2 - period * floor(phase2 / period)
+    if k = 1
+      let phase_first = phase
+      let phase2_first = phase2
+    end
+    let offset = phase - phase_first
+    let offset = offset - period * floor(offset / period + 0.5)
+    let phase_sum = phase_sum + offset
+    let offset = phase2 - phase2_first
+    let offset = offset - period * floor(offset / period + 0.5)
+    let phase2_sum = phase2_sum + offset
+    unlet edge hold_rise hold_fall landing ph0_before ck2_before
     let k = k + 1
   end
-  let k = 1
-  while k <= falls
-    meas tran fall_time when v($signal)=$&vth fall=$&k td=$&tstart
-    meas tran rise_time when v($signal)=$&vth rise=1 td=$&fall_time
-    let narrow_low = min(narrow_low, rise_time - fall_time)
-    let k = k + 1
+
+  let spread = land_max - land_min
+  let out = spread * 1e12
+  if $window = 1
+    echo ck1_land_spread_locked_ps = $&out
+    let out = land_sum / events * 1e12
+    echo ck1_land_ps = $&out
+
+    * gaps that put the hold 0 ps after a ph0 rise, and after a ck2 rise, at least 350 ps long
+    let phase = phase_first + phase_sum / events
+    let gap = -phase - period * floor(-phase / period)
+    let gap = gap + period * floor((350e-12 - gap) / period + 1)
+    set sweep_first = $&gap
+    let phase2 = phase2_first + phase2_sum / events
+    let gap = -phase2 - period * floor(-phase2 / period)
+    let gap = gap + period * floor((350e-12 - gap) / period + 1)
+    set sweep_second = $&gap
   end
-  if rises < 2
-    let failures = failures + 1
+  if $window = 2
+    echo ck1_land_spread_slow_ps = $&out
   end
-  let narrow_$signal = min(narrow_high, narrow_low)
+  if $window = 3
+    echo ck1_land_spread_fast_ps = $&out
+  end
+  if $window = 4
+    echo ck1_land_spread_sweep_ps = $&out
+  end
+  let out = 1e-9 / period
+  if $window = 1
+    echo freq_locked_ghz = $&out
+  end
+  if $window = 2
+    echo freq_slow_ghz = $&out
+  end
+  if $window = 3
+    echo freq_fast_ghz = $&out
+  end
+  let spread = max(spread, $spread_worst)
+  set spread_worst = $&spread
+
+  * NARROWEST PULSES
+  * Complete pulses only, from just before the first reset to the end of the run.
+  let tstart = 4.0e-9 + gap_first - 50e-12
+  foreach signal ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk1g cal_pat
+    let above = v($signal) gt vth
+    let count = length(above)
+    let after = time[1,count-1] gt tstart
+    let rises = mean((above[1,count-1] gt above[0,count-2]) * after) * (count - 1)
+    let falls = mean((above[1,count-1] lt above[0,count-2]) * after) * (count - 1)
+    let highs = floor(rises + 0.5) - above[count-1]
+    let lows = floor(falls + 0.5) - (1 - above[count-1])
+    let narrow = 1
+    let n = 1
+    while n <= highs
+      meas tran rise_time when v($signal)=$&vth rise=$&n td=$&tstart
+      meas tran fall_time when v($signal)=$&vth fall=1 td=$&rise_time
+      let narrow = min(narrow, fall_time - rise_time)
+      unlet rise_time fall_time
+      let n = n + 1
+    end
+    let n = 1
+    while n <= lows
+      meas tran fall_time when v($signal)=$&vth fall=$&n td=$&tstart
+      meas tran rise_time when v($signal)=$&vth rise=1 td=$&fall_time
+      let narrow = min(narrow, rise_time - fall_time)
+      unlet rise_time fall_time
+      let n = n + 1
+    end
+    if rises < 2
+      set failures = 1
+    end
+    let narrow_$signal = narrow
+  end
+  let narrow = min(narrow_clk1g, $narrow_clk1g)
+  set narrow_clk1g = $&narrow
+  let narrow = min(narrow_cal_pat, $narrow_cal_pat)
+  set narrow_cal_pat = $&narrow
+  let narrow = min(narrow_ck2, $narrow_ck2)
+  set narrow_ck2 = $&narrow
+  let narrow = min(min(min(narrow_ck0, narrow_ck1), min(narrow_ck2, narrow_ck3)), min(min(narrow_ck4, narrow_ck5), min(narrow_ck6, narrow_ck7)))
+  let narrow = min(narrow, $narrow_ck)
+  set narrow_ck = $&narrow
+  if $window = 1
+    meas tran detector_current avg i(vdetector) from=4.0n to=$&t_last
+    let out = -detector_current * 1e6
+    echo edge_det_ua = $&out
+  end
 end
 
 * FIGURES
-let ck_min = min(min(min(narrow_ck0, narrow_ck1), min(narrow_ck2, narrow_ck3)), min(min(narrow_ck4, narrow_ck5), min(narrow_ck6, narrow_ck7)))
-let out = ck_min * 1e12
-echo min_ck_pulse_ps = $&out
-let out = narrow_clk1g * 1e12
-echo min_clk1g_pulse_ps = $&out
-let out = (vecmax(land[0,7]) - vecmin(land[0,7])) * 1e12
+let out = $spread_worst * 1e12
 echo ck1_land_spread_ps = $&out
-let out = 1e-9 / period_locked
-echo freq_locked_ghz = $&out
-let out = (vecmax(land[8,11]) - vecmin(land[8,11])) * 1e12
-echo ck1_land_spread_slow_ps = $&out
-let out = 1e-9 / period_slow
-echo freq_slow_ghz = $&out
-let out = (vecmax(land[12,15]) - vecmin(land[12,15])) * 1e12
-echo ck1_land_spread_fast_ps = $&out
-let out = 1e-9 / period_fast
-echo freq_fast_ghz = $&out
-let out = mean(land[0,7]) * 1e12
-echo ck1_land_ps = $&out
-let out = width_error * 100
+let out = $hold_worst * 100
 echo hold_error_pct = $&out
-let out = latency_max * 1e12
+let out = $latency_worst * 1e12
 echo hold_latency_ps = $&out
-let out = slip_max
-echo bits_slipped_max = $&out
-echo reset_failures = $&failures
-meas tran detector_current avg i(vdetector) from=600p to=10143p
-let out = -detector_current * 1e6
-echo edge_det_ua = $&out
+let out = $narrow_ck * 1e12
+echo min_ck_pulse_ps = $&out
+let out = $narrow_ck2 * 1e12
+echo min_ck2_pulse_ps = $&out
+let out = $narrow_clk1g * 1e12
+echo min_clk1g_pulse_ps = $&out
+let out = $narrow_cal_pat * 1e12
+echo min_cal_pat_pulse_ps = $&out
+echo reset_failures = $failures
 .endc
 
 .end
