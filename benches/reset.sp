@@ -1,10 +1,11 @@
 Reset path: ck1 landing, hold width and runt pulses
 
 * RUN SETTINGS
-* A run holds band ba and code ka until tb, then band bb and code kb. Data edge k rises at
-* tfirst plus the sum of the gaps before it: da + j*ia for the first sixteen gaps, then db + j*ib.
-.param ba=8 ka=256 bb=8 kb=768 tb=5n supply=1
-.param tfirst=1 da=350p ia=15p db=1 ib=1p
+* A run holds band ba and code ka until tb, then band bb and code kb. The data edges come in
+* three trains: edge 0 at tfirst, then sixteen gaps of da + j*ia; edge 17 dmid later, then
+* sixteen gaps of db + j*ib; then sixteen gaps of dc + j*ic.
+.param ba=4 ka=256 bb=4 kb=768 tb=4.2n supply=1
+.param tfirst=1 da=330p ia=15p dmid=1 db=330p ib=15p dc=1 ic=1p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -49,59 +50,122 @@ Cw_ictl ictl 0 {cwire}
 Cw_stopped stopped 0 {cwire}
 
 * DATA
-Vdata data_source 0 pwl(0 0 {tfirst+0*da+0*ia} 0 {tfirst+0*da+0*ia+20p} {vdd} {tfirst+0*da+0*ia+120p} {vdd} 
-+ {tfirst+0*da+0*ia+140p} 0 {tfirst+1*da+0*ia} 0 {tfirst+1*da+0*ia+20p} {vdd} {tfirst+1*da+0*ia+120p} {vdd} 
-+ {tfirst+1*da+0*ia+140p} 0 {tfirst+2*da+1*ia} 0 {tfirst+2*da+1*ia+20p} {vdd} {tfirst+2*da+1*ia+120p} {vdd} 
-+ {tfirst+2*da+1*ia+140p} 0 {tfirst+3*da+3*ia} 0 {tfirst+3*da+3*ia+20p} {vdd} {tfirst+3*da+3*ia+120p} {vdd} 
-+ {tfirst+3*da+3*ia+140p} 0 {tfirst+4*da+6*ia} 0 {tfirst+4*da+6*ia+20p} {vdd} {tfirst+4*da+6*ia+120p} {vdd} 
-+ {tfirst+4*da+6*ia+140p} 0 {tfirst+5*da+10*ia} 0 {tfirst+5*da+10*ia+20p} {vdd} {tfirst+5*da+10*ia+120p} {vdd} 
-+ {tfirst+5*da+10*ia+140p} 0 {tfirst+6*da+15*ia} 0 {tfirst+6*da+15*ia+20p} {vdd} 
-+ {tfirst+6*da+15*ia+120p} {vdd} {tfirst+6*da+15*ia+140p} 0 {tfirst+7*da+21*ia} 0 
-+ {tfirst+7*da+21*ia+20p} {vdd} {tfirst+7*da+21*ia+120p} {vdd} {tfirst+7*da+21*ia+140p} 0 
-+ {tfirst+8*da+28*ia} 0 {tfirst+8*da+28*ia+20p} {vdd} {tfirst+8*da+28*ia+120p} {vdd} 
-+ {tfirst+8*da+28*ia+140p} 0 {tfirst+9*da+36*ia} 0 {tfirst+9*da+36*ia+20p} {vdd} 
-+ {tfirst+9*da+36*ia+120p} {vdd} {tfirst+9*da+36*ia+140p} 0 {tfirst+10*da+45*ia} 0 
-+ {tfirst+10*da+45*ia+20p} {vdd} {tfirst+10*da+45*ia+120p} {vdd} {tfirst+10*da+45*ia+140p} 0 
-+ {tfirst+11*da+55*ia} 0 {tfirst+11*da+55*ia+20p} {vdd} {tfirst+11*da+55*ia+120p} {vdd} 
-+ {tfirst+11*da+55*ia+140p} 0 {tfirst+12*da+66*ia} 0 {tfirst+12*da+66*ia+20p} {vdd} 
-+ {tfirst+12*da+66*ia+120p} {vdd} {tfirst+12*da+66*ia+140p} 0 {tfirst+13*da+78*ia} 0 
-+ {tfirst+13*da+78*ia+20p} {vdd} {tfirst+13*da+78*ia+120p} {vdd} {tfirst+13*da+78*ia+140p} 0 
-+ {tfirst+14*da+91*ia} 0 {tfirst+14*da+91*ia+20p} {vdd} {tfirst+14*da+91*ia+120p} {vdd} 
-+ {tfirst+14*da+91*ia+140p} 0 {tfirst+15*da+105*ia} 0 {tfirst+15*da+105*ia+20p} {vdd} 
-+ {tfirst+15*da+105*ia+120p} {vdd} {tfirst+15*da+105*ia+140p} 0 {tfirst+16*da+120*ia} 0 
-+ {tfirst+16*da+120*ia+20p} {vdd} {tfirst+16*da+120*ia+120p} {vdd} {tfirst+16*da+120*ia+140p} 0 
-+ {tfirst+16*da+120*ia+1*db+0*ib} 0 {tfirst+16*da+120*ia+1*db+0*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+1*db+0*ib+120p} {vdd} {tfirst+16*da+120*ia+1*db+0*ib+140p} 0 
-+ {tfirst+16*da+120*ia+2*db+1*ib} 0 {tfirst+16*da+120*ia+2*db+1*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+2*db+1*ib+120p} {vdd} {tfirst+16*da+120*ia+2*db+1*ib+140p} 0 
-+ {tfirst+16*da+120*ia+3*db+3*ib} 0 {tfirst+16*da+120*ia+3*db+3*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+3*db+3*ib+120p} {vdd} {tfirst+16*da+120*ia+3*db+3*ib+140p} 0 
-+ {tfirst+16*da+120*ia+4*db+6*ib} 0 {tfirst+16*da+120*ia+4*db+6*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+4*db+6*ib+120p} {vdd} {tfirst+16*da+120*ia+4*db+6*ib+140p} 0 
-+ {tfirst+16*da+120*ia+5*db+10*ib} 0 {tfirst+16*da+120*ia+5*db+10*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+5*db+10*ib+120p} {vdd} {tfirst+16*da+120*ia+5*db+10*ib+140p} 0 
-+ {tfirst+16*da+120*ia+6*db+15*ib} 0 {tfirst+16*da+120*ia+6*db+15*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+6*db+15*ib+120p} {vdd} {tfirst+16*da+120*ia+6*db+15*ib+140p} 0 
-+ {tfirst+16*da+120*ia+7*db+21*ib} 0 {tfirst+16*da+120*ia+7*db+21*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+7*db+21*ib+120p} {vdd} {tfirst+16*da+120*ia+7*db+21*ib+140p} 0 
-+ {tfirst+16*da+120*ia+8*db+28*ib} 0 {tfirst+16*da+120*ia+8*db+28*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+8*db+28*ib+120p} {vdd} {tfirst+16*da+120*ia+8*db+28*ib+140p} 0 
-+ {tfirst+16*da+120*ia+9*db+36*ib} 0 {tfirst+16*da+120*ia+9*db+36*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+9*db+36*ib+120p} {vdd} {tfirst+16*da+120*ia+9*db+36*ib+140p} 0 
-+ {tfirst+16*da+120*ia+10*db+45*ib} 0 {tfirst+16*da+120*ia+10*db+45*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+10*db+45*ib+120p} {vdd} {tfirst+16*da+120*ia+10*db+45*ib+140p} 0 
-+ {tfirst+16*da+120*ia+11*db+55*ib} 0 {tfirst+16*da+120*ia+11*db+55*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+11*db+55*ib+120p} {vdd} {tfirst+16*da+120*ia+11*db+55*ib+140p} 0 
-+ {tfirst+16*da+120*ia+12*db+66*ib} 0 {tfirst+16*da+120*ia+12*db+66*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+12*db+66*ib+120p} {vdd} {tfirst+16*da+120*ia+12*db+66*ib+140p} 0 
-+ {tfirst+16*da+120*ia+13*db+78*ib} 0 {tfirst+16*da+120*ia+13*db+78*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+13*db+78*ib+120p} {vdd} {tfirst+16*da+120*ia+13*db+78*ib+140p} 0 
-+ {tfirst+16*da+120*ia+14*db+91*ib} 0 {tfirst+16*da+120*ia+14*db+91*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+14*db+91*ib+120p} {vdd} {tfirst+16*da+120*ia+14*db+91*ib+140p} 0 
-+ {tfirst+16*da+120*ia+15*db+105*ib} 0 {tfirst+16*da+120*ia+15*db+105*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+15*db+105*ib+120p} {vdd} {tfirst+16*da+120*ia+15*db+105*ib+140p} 0 
-+ {tfirst+16*da+120*ia+16*db+120*ib} 0 {tfirst+16*da+120*ia+16*db+120*ib+20p} {vdd} 
-+ {tfirst+16*da+120*ia+16*db+120*ib+120p} {vdd} {tfirst+16*da+120*ia+16*db+120*ib+140p} 0)
+Vdata data_source 0 pwl(0 0 {tfirst+0*da+0*ia} 0 {tfirst+0*da+0*ia+20p} {vdd} {tfirst+0*da+0*ia+120p} {vdd}
++ {tfirst+0*da+0*ia+140p} 0 {tfirst+1*da+0*ia} 0 {tfirst+1*da+0*ia+20p} {vdd} {tfirst+1*da+0*ia+120p} {vdd}
++ {tfirst+1*da+0*ia+140p} 0 {tfirst+2*da+1*ia} 0 {tfirst+2*da+1*ia+20p} {vdd} {tfirst+2*da+1*ia+120p} {vdd}
++ {tfirst+2*da+1*ia+140p} 0 {tfirst+3*da+3*ia} 0 {tfirst+3*da+3*ia+20p} {vdd} {tfirst+3*da+3*ia+120p} {vdd}
++ {tfirst+3*da+3*ia+140p} 0 {tfirst+4*da+6*ia} 0 {tfirst+4*da+6*ia+20p} {vdd} {tfirst+4*da+6*ia+120p} {vdd}
++ {tfirst+4*da+6*ia+140p} 0 {tfirst+5*da+10*ia} 0 {tfirst+5*da+10*ia+20p} {vdd} {tfirst+5*da+10*ia+120p} {vdd}
++ {tfirst+5*da+10*ia+140p} 0 {tfirst+6*da+15*ia} 0 {tfirst+6*da+15*ia+20p} {vdd}
++ {tfirst+6*da+15*ia+120p} {vdd} {tfirst+6*da+15*ia+140p} 0 {tfirst+7*da+21*ia} 0
++ {tfirst+7*da+21*ia+20p} {vdd} {tfirst+7*da+21*ia+120p} {vdd} {tfirst+7*da+21*ia+140p} 0
++ {tfirst+8*da+28*ia} 0 {tfirst+8*da+28*ia+20p} {vdd} {tfirst+8*da+28*ia+120p} {vdd}
++ {tfirst+8*da+28*ia+140p} 0 {tfirst+9*da+36*ia} 0 {tfirst+9*da+36*ia+20p} {vdd}
++ {tfirst+9*da+36*ia+120p} {vdd} {tfirst+9*da+36*ia+140p} 0 {tfirst+10*da+45*ia} 0
++ {tfirst+10*da+45*ia+20p} {vdd} {tfirst+10*da+45*ia+120p} {vdd} {tfirst+10*da+45*ia+140p} 0
++ {tfirst+11*da+55*ia} 0 {tfirst+11*da+55*ia+20p} {vdd} {tfirst+11*da+55*ia+120p} {vdd}
++ {tfirst+11*da+55*ia+140p} 0 {tfirst+12*da+66*ia} 0 {tfirst+12*da+66*ia+20p} {vdd}
++ {tfirst+12*da+66*ia+120p} {vdd} {tfirst+12*da+66*ia+140p} 0 {tfirst+13*da+78*ia} 0
++ {tfirst+13*da+78*ia+20p} {vdd} {tfirst+13*da+78*ia+120p} {vdd} {tfirst+13*da+78*ia+140p} 0
++ {tfirst+14*da+91*ia} 0 {tfirst+14*da+91*ia+20p} {vdd} {tfirst+14*da+91*ia+120p} {vdd}
++ {tfirst+14*da+91*ia+140p} 0 {tfirst+15*da+105*ia} 0 {tfirst+15*da+105*ia+20p} {vdd}
++ {tfirst+15*da+105*ia+120p} {vdd} {tfirst+15*da+105*ia+140p} 0 {tfirst+16*da+120*ia} 0
++ {tfirst+16*da+120*ia+20p} {vdd} {tfirst+16*da+120*ia+120p} {vdd} {tfirst+16*da+120*ia+140p} 0
++ {tfirst+16*da+120*ia+dmid+0*db+0*ib} 0 {tfirst+16*da+120*ia+dmid+0*db+0*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+0*db+0*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+0*db+0*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+1*db+0*ib} 0 {tfirst+16*da+120*ia+dmid+1*db+0*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+1*db+0*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+1*db+0*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+2*db+1*ib} 0 {tfirst+16*da+120*ia+dmid+2*db+1*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+2*db+1*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+2*db+1*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+3*db+3*ib} 0 {tfirst+16*da+120*ia+dmid+3*db+3*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+3*db+3*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+3*db+3*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+4*db+6*ib} 0 {tfirst+16*da+120*ia+dmid+4*db+6*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+4*db+6*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+4*db+6*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+5*db+10*ib} 0 {tfirst+16*da+120*ia+dmid+5*db+10*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+5*db+10*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+5*db+10*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+6*db+15*ib} 0 {tfirst+16*da+120*ia+dmid+6*db+15*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+6*db+15*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+6*db+15*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+7*db+21*ib} 0 {tfirst+16*da+120*ia+dmid+7*db+21*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+7*db+21*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+7*db+21*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+8*db+28*ib} 0 {tfirst+16*da+120*ia+dmid+8*db+28*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+8*db+28*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+8*db+28*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+9*db+36*ib} 0 {tfirst+16*da+120*ia+dmid+9*db+36*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+9*db+36*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+9*db+36*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+10*db+45*ib} 0 {tfirst+16*da+120*ia+dmid+10*db+45*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+10*db+45*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+10*db+45*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+11*db+55*ib} 0 {tfirst+16*da+120*ia+dmid+11*db+55*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+11*db+55*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+11*db+55*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+12*db+66*ib} 0 {tfirst+16*da+120*ia+dmid+12*db+66*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+12*db+66*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+12*db+66*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+13*db+78*ib} 0 {tfirst+16*da+120*ia+dmid+13*db+78*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+13*db+78*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+13*db+78*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+14*db+91*ib} 0 {tfirst+16*da+120*ia+dmid+14*db+91*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+14*db+91*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+14*db+91*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+15*db+105*ib} 0 {tfirst+16*da+120*ia+dmid+15*db+105*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+15*db+105*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+15*db+105*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+16*db+120*ib+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic+140p} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic+140p} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic+140p} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic+140p} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic} 0
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+20p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+120p} {vdd}
++ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+140p} 0)
 Rdata data_source drive {1k*rscale}
 Xdrive1 drive driveb vdd 0 bench_inv nf=2
 Xdrive2 driveb din vdd 0 bench_inv nf=4
@@ -164,9 +228,10 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .control
 
 * BAND SEARCH
-* As in the ring bench, with the data held low: codes 256 and 768 of one band a run, from
-* band 8, three runs at most.
-set band = 8
+* Codes 256 and 768 of one band a run, from band 4, with the data held low. A band that misses
+* the middle half moves by the count that its frequency and the nominal 6.5 % step call for,
+* three runs at most.
+set band = 4
 set found = 0
 set failures = 0
 repeat 3
@@ -174,16 +239,16 @@ repeat 3
     alterparam ba = $band
     alterparam bb = $band
     reset
-    tran 2p 10n uic
+    tran 2p 7.5n uic
     let vth = v(vdd)[0] / 2
     meas tran low_first when v(ck0)=$&vth rise=1 td=1.5n
     meas tran low_last when v(ck0)=$&vth rise=9 td=1.5n
-    meas tran high_first when v(ck0)=$&vth rise=1 td=6n
-    meas tran high_last when v(ck0)=$&vth rise=9 td=6n
+    meas tran high_first when v(ck0)=$&vth rise=1 td=4.7n
+    meas tran high_last when v(ck0)=$&vth rise=9 td=4.7n
     let f_low = 8 / (low_last - low_first)
     let f_high = 8 / (high_last - high_first)
     let position = (256 + 512 * (4e9 - f_low) / (f_high - f_low)) / 1023
-    if low_last > 5e-9
+    if low_last > 4.2e-9
       set failures = 1
     end
     set f_low_saved = $&f_low
@@ -202,34 +267,25 @@ repeat 3
           let shift = -1
         end
       end
-      let next = $band + shift
-      if next < 0
-        let next = 0
-      end
-      if next > 15
-        let next = 15
-      end
+      let next = min(max($band + shift, 0), 15)
       set band = $&next
     end
   end
 end
 
 * CODES
-* Locked at 4 GHz, slow and fast 5 % off it, from a straight line through codes 256 and 768.
+* Locked at 4 GHz, slow and fast 5 % off it, on the straight line through codes 256 and 768.
 let f_low = $f_low_saved
 let f_high = $f_high_saved
-let code = floor(256 + 512 * (4e9 - f_low) / (f_high - f_low) + 0.5)
-let code = min(max(code, 0), 1023)
+let code = min(max(floor(256 + 512 * (4e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
 set code_lock = $&code
 let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
 set period_lock = $&period
-let code = floor(256 + 512 * (3.8e9 - f_low) / (f_high - f_low) + 0.5)
-let code = min(max(code, 0), 1023)
+let code = min(max(floor(256 + 512 * (3.8e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
 set code_slow = $&code
 let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
 set period_slow = $&period
-let code = floor(256 + 512 * (4.2e9 - f_low) / (f_high - f_low) + 0.5)
-let code = min(max(code, 0), 1023)
+let code = min(max(floor(256 + 512 * (4.2e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
 set code_fast = $&code
 let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
 set period_fast = $&period
@@ -238,9 +294,12 @@ echo code_locked = $code_lock
 echo code_slow = $code_slow
 echo code_fast = $code_fast
 
-* LANDING
-* Sixteen resets a run, each gap a sixteenth of a period longer than the one before, so the
-* resets fall at sixteen offsets across a ring period. The first edge finds the ring free.
+* RESETS
+* Run 1: sixteen resets at the locked code, each gap a sixteenth of a period longer than the
+* one before so that they fall at sixteen offsets across a ring period, then the same at the
+* slow code. Run 2: the same at the fast code, then back at the locked code with the hold
+* swept in 1 ps steps from a ph0 rise and from a ck2 rise. The first edge of a train finds
+* the ring free.
 set spread_worst = 0
 set hold_worst = 0
 set latency_worst = 0
@@ -248,170 +307,205 @@ set narrow_ck = 1
 set narrow_ck2 = 1
 set narrow_clk1g = 1
 set narrow_cal_pat = 1
-set window = 0
-repeat 4
-  let window = $window + 1
-  set window = $&window
-  if $window = 1
-    set code_run = $code_lock
-    set period_run = $period_lock
-  end
-  if $window = 2
-    set code_run = $code_slow
-    set period_run = $period_slow
-  end
-  if $window = 3
-    set code_run = $code_fast
-    set period_run = $period_fast
-  end
-  if $window = 4
-    set code_run = $code_lock
-    set period_run = $period_lock
-  end
-  alterparam ka = $code_run
-  alterparam kb = $code_run
-  alterparam tfirst = 4.0n
-  if $window < 4
-    let gap_first = 350e-12
-    let gap_step = $period_run / 16
-    let gap_second = 1
-    let gap_step2 = 1e-12
-    let events = 16
+set run = 0
+repeat 2
+  let run = $run + 1
+  set run = $&run
+  alterparam ba = $band_saved
+  alterparam bb = $band_saved
+  alterparam tfirst = 4n
+  alterparam da = 330p
+  alterparam dmid = 3.1n
+  let gap_a = 330e-12
+  if $run = 1
+    alterparam ka = $code_lock
+    alterparam kb = $code_slow
+    let step_a = $period_lock / 16
+    let gap_b = 330e-12
+    let step_b = $period_slow / 16
+    let gap_c = 1
+    let edges = 33
   else
-    let gap_first = $sweep_first
-    let gap_step = 1e-12
-    let gap_second = $sweep_second
-    let gap_step2 = 1e-12
-    let events = 32
+    alterparam ka = $code_fast
+    alterparam kb = $code_lock
+    let step_a = $period_fast / 16
+    let gap_b = $sweep_first
+    let step_b = 1e-12
+    let gap_c = $sweep_second
+    let edges = 49
   end
-  alterparam da = $&gap_first
-  alterparam ia = $&gap_step
-  alterparam db = $&gap_second
-  alterparam ib = $&gap_step2
-  let t_last = 4.0e-9 + 16 * gap_first + 120 * gap_step
-  if events > 16
-    let t_last = t_last + 16 * gap_second + 120 * gap_step2
+  alterparam ia = $&step_a
+  alterparam db = $&gap_b
+  alterparam ib = $&step_b
+  alterparam dc = $&gap_c
+  alterparam ic = 1p
+  let t_16 = 4e-9 + 16 * gap_a + 120 * step_a
+  let t_change = t_16 + 0.3e-9
+  alterparam tb = $&t_change
+  let t_stop = t_16 + 3.1e-9 + 16 * gap_b + 120 * step_b + 0.9e-9
+  if edges > 33
+    let t_stop = t_stop + 16 * gap_c + 120e-12
   end
-  let t_stop = t_last + 0.9e-9
+
+  * A new run starts a new plot, so the run's settings pass to it as variables.
+  set gap_a = $&gap_a
+  set step_a = $&step_a
+  set gap_b = $&gap_b
+  set step_b = $&step_b
+  set gap_c = $&gap_c
+  set edges = $&edges
   reset
   tran 2p $&t_stop uic
   let vth = v(vdd)[0] / 2
+  let gap_a = $gap_a
+  let step_a = $step_a
+  let gap_b = $gap_b
+  let step_b = $step_b
+  let gap_c = $gap_c
+  let edges = $edges
+  let t_16 = 4e-9 + 16 * gap_a + 120 * step_a
+  let t_change = t_16 + 0.3e-9
+  let t_17 = t_16 + 3.1e-9
+  let t_33 = t_17 + 16 * gap_b + 120 * step_b
 
-  * free-running period before the first edge
-  meas tran free_first when v(ck0)=$&vth rise=1 td=1.5n
-  meas tran free_last when v(ck0)=$&vth rise=9 td=1.5n
-  let period = (free_last - free_first) / 8
-  if free_last > 3.95e-9
+  * free-running period before each train
+  meas tran free_a_first when v(ck0)=$&vth rise=1 td=1.5n
+  meas tran free_a_last when v(ck0)=$&vth rise=9 td=1.5n
+  let t_free = t_change + 0.5e-9
+  meas tran free_b_first when v(ck0)=$&vth rise=1 td=$&t_free
+  meas tran free_b_last when v(ck0)=$&vth rise=9 td=$&t_free
+  let period_a = (free_a_last - free_a_first) / 8
+  let period_b = (free_b_last - free_b_first) / 8
+  if free_a_last > 3.95e-9
     set failures = 1
   end
-  if $window = 1
-    set period_measured = $&period
+  if free_b_last > t_17 - 50e-12
+    set failures = 1
   end
 
-  let land_min = 1
-  let land_max = -1
+  let land_min = vector(3) * 0 + 1
+  let land_max = vector(3) * 0 - 1
   let land_sum = 0
   let phase_sum = 0
   let phase2_sum = 0
   let k = 1
-  while k <= events
-    if k <= 16
-      let t_edge = 4.0e-9 + k * gap_first + k * (k - 1) / 2 * gap_step
+  while k <= edges
+    if k = 17
+      let skipped = k
     else
-      let j = k - 16
-      let t_edge = 4.0e-9 + 16 * gap_first + 120 * gap_step + j * gap_second + j * (j - 1) / 2 * gap_step2
-    end
-    meas tran edge when v(din)=$&vth rise=1 td=$&t_edge
-    meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-    meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-    meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-    let t_back = hold_rise - period
-    meas tran ph0_before when v(xclock.ph0)=$&vth rise=1 td=$&t_back
-    meas tran ck2_before when v(ck2)=$&vth rise=1 td=$&t_back
-    let land = landing - edge
-    let land_min = min(land_min, land)
-    let land_max = max(land_max, land)
-    let land_sum = land_sum + land
-    let error = abs((hold_fall - hold_rise) / (period / 2) - 1)
-    let error = max(error, $hold_worst)
-    set hold_worst = $&error
-    let latency = max(hold_rise - edge, $latency_worst)
-    set latency_worst = $&latency
+      if k <= 16
+        let t_edge = 4e-9 + k * gap_a + k * (k - 1) / 2 * step_a
+        let gap = gap_a + (k - 1) * step_a
+        let period = period_a
+        let train = 0
+      else
+        if k <= 33
+          let j = k - 17
+          let t_edge = t_17 + j * gap_b + j * (j - 1) / 2 * step_b
+          let gap = gap_b + (j - 1) * step_b
+          let train = 1
+        else
+          let j = k - 33
+          let t_edge = t_33 + j * gap_c + j * (j - 1) / 2 * 1e-12
+          let gap = gap_c + (j - 1) * 1e-12
+          let train = 2
+        end
+        let period = period_b
+      end
+      let t_look = t_edge - 5e-12
+      meas tran edge when v(din)=$&vth rise=1 td=$&t_look
+      meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
+      meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
+      meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
+      let t_back = hold_rise - period
+      meas tran ph0_before when v(xclock.ph0)=$&vth rise=1 td=$&t_back
+      meas tran ck2_before when v(ck2)=$&vth rise=1 td=$&t_back
+      let land = landing - edge
+      if train = 0
+        let land_min[0] = min(land_min[0], land)
+        let land_max[0] = max(land_max[0], land)
+        let land_sum = land_sum + land
+      end
+      if train = 1
+        let land_min[1] = min(land_min[1], land)
+        let land_max[1] = max(land_max[1], land)
+      end
+      if train = 2
+        let land_min[2] = min(land_min[2], land)
+        let land_max[2] = max(land_max[2], land)
+      end
+      let error = max(abs((hold_fall - hold_rise) / (period / 2) - 1), $hold_worst)
+      set hold_worst = $&error
+      let latency = max(hold_rise - edge, $latency_worst)
+      set latency_worst = $&latency
 
-    * where the hold fell against the last ph0 and ck2 rise, less the gap before the edge
-    if k <= 16
-      let gap = gap_first + (k - 1) * gap_step
-    else
-      let gap = gap_second + (k - 17) * gap_step2
+      * where the hold rose against the last ph0 and ck2 rise, less the gap before its edge
+      let phase = hold_rise - ph0_before - gap
+      let phase = phase - period * floor(phase / period)
+      let phase2 = hold_rise - ck2_before - gap
+      let phase2 = phase2 - period * floor(phase2 / period)
+      if k = 1
+        let phase_first = phase
+        let phase2_first = phase2
+      end
+      if k <= 16
+        let offset = phase - phase_first
+        let phase_sum = phase_sum + offset - period * floor(offset / period + 0.5)
+        let offset = phase2 - phase2_first
+        let phase2_sum = phase2_sum + offset - period * floor(offset / period + 0.5)
+      end
+      unlet edge hold_rise hold_fall landing ph0_before ck2_before
     end
-    let phase = hold_rise - ph0_before - gap
-    let phase = phase - period * floor(phase / period)
-    let phase2 = hold_rise - ck2_before - gap
-    let phase2 = phase2 - period * floor(phase2 / period)
-    if k = 1
-      let phase_first = phase
-      let phase2_first = phase2
-    end
-    let offset = phase - phase_first
-    let offset = offset - period * floor(offset / period + 0.5)
-    let phase_sum = phase_sum + offset
-    let offset = phase2 - phase2_first
-    let offset = offset - period * floor(offset / period + 0.5)
-    let phase2_sum = phase2_sum + offset
-    unlet edge hold_rise hold_fall landing ph0_before ck2_before
     let k = k + 1
   end
 
-  let spread = land_max - land_min
-  let out = spread * 1e12
-  if $window = 1
+  let spread = (land_max - land_min) * 1e12
+  if $run = 1
+    let out = spread[0]
     echo ck1_land_spread_locked_ps = $&out
-    let out = land_sum / events * 1e12
-    echo ck1_land_ps = $&out
-
-    * gaps that put the hold 0 ps after a ph0 rise, and after a ck2 rise, at least 350 ps long
-    let phase = phase_first + phase_sum / events
-    let gap = -phase - period * floor(-phase / period)
-    let gap = gap + period * floor((350e-12 - gap) / period + 1)
-    set sweep_first = $&gap
-    let phase2 = phase2_first + phase2_sum / events
-    let gap = -phase2 - period * floor(-phase2 / period)
-    let gap = gap + period * floor((350e-12 - gap) / period + 1)
-    set sweep_second = $&gap
-  end
-  if $window = 2
+    let out = spread[1]
     echo ck1_land_spread_slow_ps = $&out
-  end
-  if $window = 3
-    echo ck1_land_spread_fast_ps = $&out
-  end
-  if $window = 4
-    echo ck1_land_spread_sweep_ps = $&out
-  end
-  let out = 1e-9 / period
-  if $window = 1
+    let out = land_sum / 16 * 1e12
+    echo ck1_land_ps = $&out
+    let out = 1e-9 / period_a
     echo freq_locked_ghz = $&out
-  end
-  if $window = 2
+    let out = 1e-9 / period_b
     echo freq_slow_ghz = $&out
-  end
-  if $window = 3
+    let out = vecmax(spread[0,1])
+
+    * gaps that put the hold 0 ps after a ph0 rise and after a ck2 rise, at least 330 ps long
+    let phase = phase_first + phase_sum / 16
+    let gap = -phase - period_a * floor(-phase / period_a)
+    let gap = gap + period_a * floor((330e-12 - gap) / period_a + 1)
+    set sweep_first = $&gap
+    let phase2 = phase2_first + phase2_sum / 16
+    let gap = -phase2 - period_a * floor(-phase2 / period_a)
+    let gap = gap + period_a * floor((330e-12 - gap) / period_a + 1)
+    set sweep_second = $&gap
+  else
+    let out = spread[0]
+    echo ck1_land_spread_fast_ps = $&out
+    let out = 1e-9 / period_a
     echo freq_fast_ghz = $&out
+    let out = max(land_max[1], land_max[2]) - min(land_min[1], land_min[2])
+    let out = out * 1e12
+    echo ck1_land_spread_sweep_ps = $&out
+    let out = max(out, spread[0])
   end
-  let spread = max(spread, $spread_worst)
-  set spread_worst = $&spread
+  let out = max(out, $spread_worst)
+  set spread_worst = $&out
 
   * NARROWEST PULSES
   * Complete pulses only, from just before the first reset to the end of the run.
-  let tstart = 4.0e-9 + gap_first - 50e-12
+  let tstart = 3.95e-9
   foreach signal ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk1g cal_pat
     let above = v($signal) gt vth
     let count = length(above)
     let after = time[1,count-1] gt tstart
-    let rises = mean((above[1,count-1] gt above[0,count-2]) * after) * (count - 1)
-    let falls = mean((above[1,count-1] lt above[0,count-2]) * after) * (count - 1)
-    let highs = floor(rises + 0.5) - above[count-1]
-    let lows = floor(falls + 0.5) - (1 - above[count-1])
+    let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * after) * (count - 1) + 0.5)
+    let falls = floor(mean((above[1,count-1] lt above[0,count-2]) * after) * (count - 1) + 0.5)
+    let highs = rises - above[count-1]
+    let lows = falls - 1 + above[count-1]
     let narrow = 1
     let n = 1
     while n <= highs
@@ -443,15 +537,15 @@ repeat 4
   let narrow = min(min(min(narrow_ck0, narrow_ck1), min(narrow_ck2, narrow_ck3)), min(min(narrow_ck4, narrow_ck5), min(narrow_ck6, narrow_ck7)))
   let narrow = min(narrow, $narrow_ck)
   set narrow_ck = $&narrow
-  if $window = 1
-    meas tran detector_current avg i(vdetector) from=4.0n to=$&t_last
+  if $run = 1
+    meas tran detector_current avg i(vdetector) from=4n to=$&t_16
     let out = -detector_current * 1e6
     echo edge_det_ua = $&out
   end
 end
 
 * FIGURES
-let out = $spread_worst * 1e12
+let out = $spread_worst
 echo ck1_land_spread_ps = $&out
 let out = $hold_worst * 100
 echo hold_error_pct = $&out

@@ -3,7 +3,7 @@ Ring frequency near 4 GHz, drift, restart and source headroom
 * RUN SETTINGS
 * A run holds band ba and code ka until tb, then band bb and code kb. idle is high from tidle
 * to twake. supply scales every supply of the deck.
-.param ba=8 ka=256 bb=8 kb=768 tb=5n
+.param ba=4 ka=256 bb=4 kb=768 tb=4.2n
 .param tidle=1 twake=2 supply=1
 
 * SUPPLIES
@@ -95,9 +95,9 @@ Cw_ck7 ck7 0 {cwire*4}
 .control
 
 * BAND SEARCH
-* Codes 256 and 768 of one band a run, from band 8. A band that misses the middle half moves by
+* Codes 256 and 768 of one band a run, from band 4. A band that misses the middle half moves by
 * the count that its own frequency and the nominal 6.5 % band step call for, three runs at most.
-set band = 8
+set band = 4
 set found = 0
 set overlap = 0
 repeat 3
@@ -105,17 +105,17 @@ repeat 3
     alterparam ba = $band
     alterparam bb = $band
     reset
-    tran 2p 10n uic
+    tran 2p 7.5n uic
     let vth = v(vdd)[0] / 2
     meas tran low_first when v(ck0)=$&vth rise=1 td=1.5n
     meas tran low_last when v(ck0)=$&vth rise=9 td=1.5n
-    meas tran high_first when v(ck0)=$&vth rise=1 td=6n
-    meas tran high_last when v(ck0)=$&vth rise=9 td=6n
+    meas tran high_first when v(ck0)=$&vth rise=1 td=4.7n
+    meas tran high_last when v(ck0)=$&vth rise=9 td=4.7n
     let f_low = 8 / (low_last - low_first)
     let f_high = 8 / (high_last - high_first)
     let code = 256 + 512 * (4e9 - f_low) / (f_high - f_low)
     let position = code / 1023
-    if low_last > 5e-9
+    if low_last > 4.2e-9
       set overlap = 1
     end
     set f_low_saved = $&f_low
