@@ -147,6 +147,9 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .save v(vdd) v(idle) v(i_idac) v(cop) v(dp) v(clk1g) v(stopped)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
+* The lane's own integration method and tolerance.
+.options method=gear reltol=1e-3
+
 .control
 
 * BAND SEARCH
@@ -292,8 +295,9 @@ meas tran bias_ready when v(i_idac)=$&level rise=1 td=$&t_wake
 let out = (bias_ready - t_wake) * 1e9
 echo bias_restart_ns = $&out
 
-meas tran last_first when v(ck0)=$&vth rise=1 td=$&t_end
-meas tran last_ninth when v(ck0)=$&vth rise=9 td=$&t_end
+let t_tail = t_stop - 2.2e-9
+meas tran last_first when v(ck0)=$&vth rise=1 td=$&t_tail
+meas tran last_ninth when v(ck0)=$&vth rise=9 td=$&t_tail
 let period_final = (last_ninth - last_first) / 8
 let after = time[1,count-1] gt t_wake
 let wake_rises = floor(mean(ck_rises * after) * (count - 1) + 0.5)

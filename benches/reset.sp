@@ -5,7 +5,7 @@ Reset path: ck1 landing, hold width and runt pulses
 * three trains: edge 0 at tfirst, then sixteen gaps of da + j*ia; edge 17 dmid later, then
 * sixteen gaps of db + j*ib; then sixteen gaps of dc + j*ic.
 .param ba=4 ka=256 bb=4 kb=768 tb=4.2n supply=1
-.param tfirst=1 da=330p ia=15p dmid=1 db=330p ib=15p dc=1 ic=1p
+.param tfirst=1 da=400p ia=15p dmid=1 db=400p ib=15p dc=1 ic=1p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -225,6 +225,9 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .save v(vdd) v(din) v(hold) v(xclock.ph0) i(vdetector) v(clk1g) v(cal_pat)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
+* The lane's own integration method and tolerance.
+.options method=gear reltol=1e-3
+
 .control
 
 * BAND SEARCH
@@ -314,14 +317,14 @@ repeat 2
   alterparam ba = $band_saved
   alterparam bb = $band_saved
   alterparam tfirst = 4n
-  alterparam da = 330p
+  alterparam da = 400p
   alterparam dmid = 3.1n
-  let gap_a = 330e-12
+  let gap_a = 400e-12
   if $run = 1
     alterparam ka = $code_lock
     alterparam kb = $code_slow
     let step_a = $period_lock / 16
-    let gap_b = 330e-12
+    let gap_b = 400e-12
     let step_b = $period_slow / 16
     let gap_c = 1
     let edges = 33
@@ -473,14 +476,14 @@ repeat 2
     echo freq_slow_ghz = $&out
     let out = vecmax(spread[0,1])
 
-    * gaps that put the hold 0 ps after a ph0 rise and after a ck2 rise, at least 330 ps long
+    * gaps that put the hold 0 ps after a ph0 rise and after a ck2 rise, at least 400 ps long
     let phase = phase_first + phase_sum / 16
     let gap = -phase - period_a * floor(-phase / period_a)
-    let gap = gap + period_a * floor((330e-12 - gap) / period_a + 1)
+    let gap = gap + period_a * floor((400e-12 - gap) / period_a + 1)
     set sweep_first = $&gap
     let phase2 = phase2_first + phase2_sum / 16
     let gap = -phase2 - period_a * floor(-phase2 / period_a)
-    let gap = gap + period_a * floor((330e-12 - gap) / period_a + 1)
+    let gap = gap + period_a * floor((400e-12 - gap) / period_a + 1)
     set sweep_second = $&gap
   else
     let out = spread[0]

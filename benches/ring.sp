@@ -92,6 +92,9 @@ Cw_ck7 ck7 0 {cwire*4}
 .save v(vdd) i(vring) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 .save v(xclock.xring.xs0.vn) v(xclock.xring.xs0.vp) v(xclock.xring.xs1.vn) v(xclock.xring.xs1.vp) v(xclock.xring.xs2.vn) v(xclock.xring.xs2.vp) v(xclock.xring.xs3.vn) v(xclock.xring.xs3.vp)
 
+* The lane's own integration method and tolerance.
+.options method=gear reltol=1e-3
+
 .control
 
 * BAND SEARCH
