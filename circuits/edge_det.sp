@@ -36,14 +36,20 @@ Xlatch set held holdn vdd vss edge_det_nor2 nf=2     $ on the latency path
 Xheld release idle holdn held vdd vss edge_det_nor3 nf=1
 
 * REPLICA DRIVE
-* driven lags drivep by one small inverter only, so r4n falls four replica stages after hold rises.
-Xdrivep holdn drivep vdd vss edge_det_inv nf=4     $ 16 fins of stage input
-Xearly holdn early vdd vss edge_det_inv nf=1
+Xdrivep holdn drivep vdd vss edge_det_inv nf=4     $ 20 fins of stage input
+Xearly holdn early vdd vss edge_det_inv nf=3
 Xdriven early driven vdd vss edge_det_inv nf=4
 
 * OUTPUT
-* hold falls straight from the replica chain rather than through the latch.
-Xgate drivep r4n holdb vdd vss edge_det_nand2 nf=2
+* hold falls straight from the replica chain rather than through the latch. The rise is taken
+* two inverters after drivep, and r4n sees a wide PMOS, so the gate delays on either side of
+* the chain cancel and the hold is four ring stages long.
+Xlag1 drivep lag1 vdd vss edge_det_inv nf=1
+Xlag2 lag1 lag2 vdd vss edge_det_inv nf=2
+Ngate_p1 holdb lag2 vdd vdd pmos_rvt l=20n nfin=2
+Ngate_p2 holdb r4n vdd vdd pmos_rvt l=20n nfin=6
+Ngate_n1 holdb lag2 gate_x vss nmos_rvt l=20n nfin=4
+Ngate_n2 gate_x r4n vss vss nmos_rvt l=20n nfin=4
 Xhold holdb hold vdd vss edge_det_inv nf=4     $ ring gate force input, 6 fins
 
 * REPLICA BIAS
@@ -125,6 +131,9 @@ Cw_early early vss {cwire}
 Cw_driven driven vss {cwire}
 Cw_r4n r4n vss {cwire}
 Cw_holdb holdb vss {cwire}
+Cw_gate_x gate_x vss {cwire}
+Cw_lag1 lag1 vss {cwire}
+Cw_lag2 lag2 vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_bb3 bb3 vss {cwire}
 Cw_bp3 bp3 vss {cwire}
