@@ -225,8 +225,9 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .save v(vdd) v(din) v(hold) v(xclock.ph0) i(vdetector) v(clk1g) v(cal_pat)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
-* The lane's own integration method and tolerance.
-.options method=gear reltol=1e-3
+* The lane's own integration method and tolerance. With the default 1 uV node tolerance the
+* run stopped on a time step too small as a data edge came in (node band3); 10 uV lets it pass.
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control
 
