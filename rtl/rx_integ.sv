@@ -1,0 +1,257 @@
+// Integral path of the CDR: Alexander votes, DAC accumulator, reset interval and lock detect.
+`timescale 1ps / 1ps
+
+module rx_integ #(
+    parameter int LOCK_WINDOW = 64,   // cycles a lock window
+    parameter int LOCK_WINDOWS = 2,   // good windows to step the gear
+    parameter int SAT_DWELL = 64,     // cycles at an end before sat_hi or sat_lo
+    parameter int LOST_CYCLES = 26    // imbalance count for lost lock, just over 25 ns
+) (
+    input  logic        clk1g,
+    input  logic        rst_n,
+    input  logic [15:0] d,
+    input  logic [15:0] e,
+    input  logic        half,
+    input  logic        rst_en,       // resets running in the lane
+    input  logic        hold,
+    input  logic        restart,      // lock detector back to interval four and full gear
+    input  logic        advance,      // let the lock detector step on towards the end of resets
+    input  logic        load,
+    input  logic [9:0]  dac_preset,
+    output logic [9:0]  dac,
+    output logic        sel8,
+    output logic        settled,
+    output logic        lock,
+    output logic        sat_hi,
+    output logic        sat_lo,
+    output logic        lost
+);
+
+    // INPUT REGISTERS
+    logic [15:0] d_q, e_q;
+    logic        d_last, e_last, d_odd_last;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            d_q <= '0;
+            e_q <= '0;
+            d_last <= 1'b0;
+            e_last <= 1'b0;
+            d_odd_last <= 1'b0;
+        end else begin
+            d_q <= d;
+            e_q <= e;
+            d_last <= d_q[15];
+            e_last <= e_q[15];
+            d_odd_last <= d_q[14];
+        end
+    end
+
+    // VOTES
+    // A transition whose edge sample already shows the new bit means the clock is late, so
+    // the ring must speed up (larger dac is faster).
+    logic [16:0] bits;
+    logic [15:0] edges;
+    logic [8:0]  half_bits;
+    logic [7:0]  half_edges;
+    logic [15:0] late, early;
+    logic [4:0]  late_count, early_count;
+
+    assign bits = {d_q, d_last};
+    assign edges = {e_q[14:0], e_last};
+    assign half_bits = {d_q[14], d_q[12], d_q[10], d_q[8], d_q[6], d_q[4], d_q[2], d_q[0], d_odd_last};
+    assign half_edges = {d_q[13], d_q[11], d_q[9], d_q[7], d_q[5], d_q[3], d_q[1], d_last};
+
+    always_comb begin
+        late = '0;
+        early = '0;
+        if (half) begin
+            for (int k = 0; k < 8; k++) begin
+                late[k] = (half_bits[k] != half_bits[k + 1]) && (half_edges[k] == half_bits[k + 1]);
+                early[k] = (half_bits[k] != half_bits[k + 1]) && (half_edges[k] == half_bits[k]);
+            end
+        end else begin
+            for (int k = 0; k < 16; k++) begin
+                late[k] = (bits[k] != bits[k + 1]) && (edges[k] == bits[k + 1]);
+                early[k] = (bits[k] != bits[k + 1]) && (edges[k] == bits[k]);
+            end
+        end
+        late_count = '0;
+        early_count = '0;
+        for (int k = 0; k < 16; k++) begin
+            late_count = late_count + 5'(late[k]);
+            early_count = early_count + 5'(early[k]);
+        end
+    end
+
+    logic vote_up, vote_down;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            vote_up <= 1'b0;
+            vote_down <= 1'b0;
+        end else begin
+            vote_up <= late_count > early_count;
+            vote_down <= early_count > late_count;
+        end
+    end
+
+    // GEAR
+    // Gear 0 takes 7 LSB a cycle rather than 8 because resets shorten clk1g to 0.875 ns on
+    // average at interval four, which keeps the rate under 8 LSB a ns.
+    logic [2:0] stage;                // 0 at interval four, 1 to 4 at interval eight
+    logic [2:0] gear;
+    logic [4:0] step;                 // half LSBs a cycle
+
+    assign gear = rst_en ? stage : 3'd4;
+
+    always_comb begin
+        case (gear)
+            3'd0: step = 5'd14;
+            3'd1: step = 5'd8;
+            3'd2: step = 5'd4;
+            3'd3: step = 5'd2;
+            default: step = 5'd1;
+        endcase
+    end
+
+    // ACCUMULATOR
+    logic [10:0] acc;                 // dac with one fractional bit
+    logic [11:0] acc_up;
+    logic [11:0] acc_down;
+
+    assign acc_up = {1'b0, acc} + 12'(step);
+    assign acc_down = {1'b0, acc} - 12'(step);
+    assign dac = acc[10:1];
+
+    // The preset is taken on clk1g edges while rst_n is low, so the accumulator has no
+    // asynchronous reset and needs clk1g running during reset.
+    always_ff @(posedge clk1g) begin
+        if (!rst_n || load) begin
+            acc <= {dac_preset, 1'b0};
+        end else if (!hold && vote_up) begin
+            acc <= acc_up[11] ? 11'h7ff : acc_up[10:0];
+        end else if (!hold && vote_down) begin
+            acc <= acc_down[11] ? 11'h000 : acc_down[10:0];
+        end
+    end
+
+    // SATURATION
+    logic [6:0] sat_count;
+    logic       at_top, at_bottom;
+
+    assign at_top = dac == 10'h3ff;
+    assign at_bottom = dac == 10'h000;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            sat_count <= '0;
+            sat_hi <= 1'b0;
+            sat_lo <= 1'b0;
+        end else if (load || restart || hold || !(at_top || at_bottom)) begin
+            sat_count <= '0;
+            sat_hi <= 1'b0;
+            sat_lo <= 1'b0;
+        end else if (sat_count < 7'(SAT_DWELL)) begin
+            sat_count <= sat_count + 7'd1;
+        end else begin
+            sat_hi <= at_top;
+            sat_lo <= at_bottom;
+        end
+    end
+
+    // LOCK DETECT
+    // A window is good when both vote signs appear and neither outnumbers the other by more
+    // than a third of the voting cycles, which a bang-bang loop at its limit cycle meets.
+    logic [6:0] window_count;
+    logic [6:0] up_cycles, down_cycles;
+    logic [1:0] good_windows;
+    logic       window_good;
+    logic [7:0] voting;
+    logic [7:0] difference;
+
+    assign voting = {1'b0, up_cycles} + {1'b0, down_cycles};
+    assign difference = (up_cycles > down_cycles) ? {1'b0, up_cycles - down_cycles}
+                                                  : {1'b0, down_cycles - up_cycles};
+    assign window_good = (up_cycles >= 7'd4) && (down_cycles >= 7'd4)
+                         && (3 * difference <= voting);
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            window_count <= '0;
+            up_cycles <= '0;
+            down_cycles <= '0;
+            good_windows <= '0;
+            stage <= '0;
+            settled <= 1'b0;
+            lock <= 1'b0;
+        end else if (restart || load || hold) begin
+            window_count <= '0;
+            up_cycles <= '0;
+            down_cycles <= '0;
+            good_windows <= '0;
+            if (restart) begin
+                stage <= '0;
+                lock <= 1'b0;
+            end
+            settled <= 1'b0;
+        end else if (window_count == 7'(LOCK_WINDOW - 1)) begin
+            window_count <= '0;
+            up_cycles <= '0;
+            down_cycles <= '0;
+            if (!window_good) begin
+                good_windows <= '0;
+                settled <= 1'b0;
+            end else if (good_windows < 2'(LOCK_WINDOWS - 1)) begin
+                good_windows <= good_windows + 2'd1;
+            end else begin
+                good_windows <= '0;
+                settled <= 1'b1;
+                if (advance && rst_en) begin
+                    if (stage < 3'd4)
+                        stage <= stage + 3'd1;
+                    else
+                        lock <= 1'b1;
+                end
+            end
+        end else begin
+            window_count <= window_count + 7'd1;
+            up_cycles <= up_cycles + 7'(vote_up);
+            down_cycles <= down_cycles + 7'(vote_down);
+        end
+    end
+
+    assign sel8 = stage != 3'd0;
+
+    // LOST LOCK
+    // Same-sign cycles count up and an opposite cycle takes four off, so only an imbalance
+    // of more than four to one lasting over 25 cycles reaches the limit.
+    logic [5:0] imbalance;
+    logic       imbalance_up;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            imbalance <= '0;
+            imbalance_up <= 1'b0;
+            lost <= 1'b0;
+        end else if (restart || load || hold || rst_en) begin
+            imbalance <= '0;
+            imbalance_up <= 1'b0;
+            if (restart || load)
+                lost <= 1'b0;
+        end else if (vote_up || vote_down) begin
+            if (imbalance == '0) begin
+                imbalance <= 6'd1;
+                imbalance_up <= vote_up;
+            end else if (vote_up == imbalance_up) begin
+                if (imbalance < 6'(LOST_CYCLES - 1))
+                    imbalance <= imbalance + 6'd1;
+                else
+                    lost <= 1'b1;
+            end else begin
+                imbalance <= (imbalance > 6'd4) ? imbalance - 6'd4 : '0;
+            end
+        end
+    end
+
+endmodule
