@@ -19,6 +19,7 @@ module rx_integ #(
     input  logic        load,
     input  logic [9:0]  dac_preset,
     output logic [9:0]  dac,
+    output logic [9:0]  dac_mean,     // dac averaged over the last lock window
     output logic        sel8,
     output logic        settled,
     output logic        lock,
@@ -167,6 +168,7 @@ module rx_integ #(
     logic [6:0] up_cycles, down_cycles;
     logic [1:0] good_windows;
     logic       window_good;
+    logic [15:0] dac_sum;
     logic [7:0] voting;
     logic [7:0] difference;
 
@@ -185,11 +187,14 @@ module rx_integ #(
             stage <= '0;
             settled <= 1'b0;
             lock <= 1'b0;
+            dac_sum <= '0;
+            dac_mean <= '0;
         end else if (restart || load || hold) begin
             window_count <= '0;
             up_cycles <= '0;
             down_cycles <= '0;
             good_windows <= '0;
+            dac_sum <= '0;
             if (restart) begin
                 stage <= '0;
                 lock <= 1'b0;
@@ -199,6 +204,8 @@ module rx_integ #(
             window_count <= '0;
             up_cycles <= '0;
             down_cycles <= '0;
+            dac_sum <= '0;
+            dac_mean <= 10'((dac_sum + 16'(dac)) >> $clog2(LOCK_WINDOW));
             if (!window_good) begin
                 good_windows <= '0;
                 settled <= 1'b0;
@@ -218,6 +225,7 @@ module rx_integ #(
             window_count <= window_count + 7'd1;
             up_cycles <= up_cycles + 7'(vote_up);
             down_cycles <= down_cycles + 7'(vote_down);
+            dac_sum <= dac_sum + 16'(dac);
         end
     end
 

@@ -1,0 +1,400 @@
+// Training, track, idle and wake sequencer of the lane.
+`timescale 1ps / 1ps
+
+module rx_seq #(
+    parameter int BAND_SPACING = 240,      // DAC codes a band, 6 % at 0.025 % a code
+    parameter int ARM_CYCLES = 4,          // flags from rx_integ ignored after a state change
+    parameter int FREEZE_CYCLES = 2,
+    parameter int BAND_TIMEOUT = 4096,
+    parameter int CAL_TIMEOUT = 16384,
+    parameter int PULL_TIMEOUT = 8192,
+    parameter int WAKE_PULL_TIMEOUT = 400, // then the held codes are recalibrated
+    parameter int PULL_STEPS = 15          // band steps in one pull-in before a new search
+) (
+    input  logic        clk1g,
+    input  logic        rst_n,
+
+    // requests, synchronised
+    input  logic        idle_req,
+    input  logic        half_req,
+    input  logic [7:0]  wake_hold,
+    input  logic [1:0]  cp_full,
+    input  logic [1:0]  cp_half,
+
+    // rx_integ
+    input  logic [9:0]  dac,
+    input  logic [9:0]  dac_mean,
+    input  logic        settled,
+    input  logic        lock,
+    input  logic        sat_hi,
+    input  logic        sat_lo,
+    input  logic        lost,
+    output logic        integ_hold,
+    output logic        integ_restart,
+    output logic        integ_advance,
+    output logic        integ_load,
+    output logic [9:0]  dac_preset,
+
+    // rx_cal
+    input  logic        cal_done,
+    input  logic        cal_failed,
+    input  logic [2:0]  cal_crs,
+    input  logic [3:0]  cal_dly,
+    output logic        cal_start,
+    output logic [2:0]  cal_crs_init,
+    output logic [3:0]  cal_dly_init,
+
+    // lane
+    output logic [3:0]  band,
+    output logic [2:0]  crs,
+    output logic [3:0]  dly,
+    output logic        half,
+    output logic        rst_en,
+    output logic        cal,
+    output logic        idle_go,
+    output logic [1:0]  cp_gain,
+
+    // status
+    output logic [3:0]  state,
+    output logic        code_en,
+    output logic        track,
+    output logic        band_fail,
+    output logic        cal_fail,
+    output logic [1:0]  trained,
+    output logic [2:0]  crs_full,
+    output logic [3:0]  dly_full,
+    output logic [2:0]  crs_half,
+    output logic [3:0]  dly_half
+);
+
+    localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
+                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8;
+    localparam logic [9:0] MID = 10'd512;
+    localparam logic [9:0] SPACING = 10'(BAND_SPACING);
+
+    logic [15:0] timer;
+    logic        armed;
+    logic        active_mode;          // mode of the lane outside calibration
+    logic [1:0]  cal_todo;
+    logic        cal_mode;
+    logic        recal_done;           // both pairs calibrated at lock
+    logic        recal_run;
+    logic        trained_lane;         // training reached track once
+    logic        waking;
+    logic        wake_recal;
+    logic [3:0]  pull_steps;
+    logic [3:0]  search_steps;
+    logic        have_best;
+    logic [3:0]  best_band;
+    logic [9:0]  best_code;
+    logic [8:0]  best_distance;
+    logic [8:0]  distance;
+    logic        in_middle;
+    logic [2:0]  pair_crs [2];
+    logic [3:0]  pair_dly [2];
+
+    assign armed = timer >= 16'(ARM_CYCLES);
+    assign distance = (dac_mean >= MID) ? 9'(dac_mean - MID) : 9'(MID - dac_mean);
+    assign in_middle = dac_mean >= 10'd256 && dac_mean < 10'd768;
+
+    // LANE PINS
+    assign half = cal ? cal_mode : active_mode;
+    assign crs = cal ? cal_crs : pair_crs[active_mode];
+    assign dly = cal ? cal_dly : pair_dly[active_mode];
+    assign cp_gain = half ? cp_half : cp_full;
+    assign crs_full = pair_crs[0];
+    assign dly_full = pair_dly[0];
+    assign crs_half = pair_crs[1];
+    assign dly_half = pair_dly[1];
+    assign integ_advance = recal_done;
+    assign cal_crs_init = pair_crs[cal_mode];
+    assign cal_dly_init = pair_dly[cal_mode];
+
+    always_comb begin
+        cal = state == CALIBRATE;
+        track = state == TRACK;
+        rst_en = state != TRACK;
+        code_en = state != FREEZE && state != IDLE;
+        integ_hold = state != BAND && state != PULL && state != TRACK;
+    end
+
+    // SEQUENCER
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= START;
+            timer <= '0;
+            band <= 4'd8;
+            active_mode <= 1'b0;
+            cal_mode <= 1'b0;
+            cal_todo <= '0;
+            recal_done <= 1'b0;
+            recal_run <= 1'b0;
+            trained_lane <= 1'b0;
+            waking <= 1'b0;
+            wake_recal <= 1'b0;
+            pull_steps <= '0;
+            search_steps <= '0;
+            have_best <= 1'b0;
+            best_band <= '0;
+            best_code <= MID;
+            best_distance <= '0;
+            pair_crs[0] <= 3'd4;
+            pair_crs[1] <= 3'd4;
+            pair_dly[0] <= 4'd8;
+            pair_dly[1] <= 4'd8;
+            trained <= '0;
+            band_fail <= 1'b0;
+            cal_fail <= 1'b0;
+            idle_go <= 1'b0;
+            integ_restart <= 1'b0;
+            integ_load <= 1'b0;
+            dac_preset <= MID;
+            cal_start <= 1'b0;
+        end else begin
+            timer <= (timer == 16'hffff) ? timer : timer + 16'd1;
+            integ_restart <= 1'b0;
+            integ_load <= 1'b0;
+            cal_start <= 1'b0;
+
+            if (idle_req && state != FREEZE && state != IDLE) begin
+                // idle entry from any state: an interrupted calibration leaves its pair untrained
+                state <= FREEZE;
+                timer <= '0;
+            end else begin
+                case (state)
+                    START: begin
+                        if (timer == 16'd3) begin
+                            state <= BAND;
+                            timer <= '0;
+                            search_steps <= '0;
+                            have_best <= 1'b0;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            dac_preset <= MID;
+                        end
+                    end
+
+                    // BAND SEARCH
+                    BAND: begin
+                        if (armed && (sat_hi || sat_lo)) begin
+                            timer <= '0;
+                            search_steps <= search_steps + 4'd1;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            if (have_best) begin
+                                band <= best_band;
+                                dac_preset <= best_code;
+                                cal_todo <= 2'b01 << active_mode;
+                                cal_mode <= active_mode;
+                                cal_start <= 1'b1;
+                                state <= CALIBRATE;
+                            end else if ((sat_hi ? band == 4'd0 : band == 4'd15) || search_steps == 4'd15) begin
+                                band_fail <= 1'b1;
+                                state <= FAIL;
+                            end else begin
+                                band <= sat_hi ? band - 4'd1 : band + 4'd1;
+                                dac_preset <= sat_hi ? 10'd1023 - SPACING : SPACING;
+                            end
+                        end else if (armed && settled) begin
+                            timer <= '0;
+                            search_steps <= search_steps + 4'd1;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            if (have_best) begin
+                                // the neighbour towards mid-scale is done, keep the nearer code
+                                if (in_middle && distance < best_distance) begin
+                                    dac_preset <= dac_mean;
+                                end else begin
+                                    band <= best_band;
+                                    dac_preset <= best_code;
+                                end
+                                cal_todo <= 2'b01 << active_mode;
+                                cal_mode <= active_mode;
+                                cal_start <= 1'b1;
+                                state <= CALIBRATE;
+                            end else if (in_middle) begin
+                                best_band <= band;
+                                best_code <= dac_mean;
+                                best_distance <= distance;
+                                if (dac_mean < MID ? band == 4'd15 : band == 4'd0) begin
+                                    dac_preset <= dac_mean;
+                                    cal_todo <= 2'b01 << active_mode;
+                                    cal_mode <= active_mode;
+                                    cal_start <= 1'b1;
+                                    state <= CALIBRATE;
+                                end else begin
+                                    // a low code means a fast ring, so the next band is the slower one
+                                    have_best <= 1'b1;
+                                    band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
+                                    dac_preset <= (dac_mean < MID) ? dac_mean + SPACING : dac_mean - SPACING;
+                                end
+                            end else if ((dac_mean < MID ? band == 4'd15 : band == 4'd0) || search_steps == 4'd15) begin
+                                band_fail <= 1'b1;
+                                state <= FAIL;
+                            end else begin
+                                band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
+                                dac_preset <= (dac_mean < MID) ? dac_mean + SPACING : dac_mean - SPACING;
+                            end
+                        end else if (timer == 16'(BAND_TIMEOUT)) begin
+                            band_fail <= 1'b1;
+                            state <= FAIL;
+                        end
+                    end
+
+                    // CALIBRATION
+                    CALIBRATE: begin
+                        if (cal_failed && armed) begin
+                            cal_fail <= 1'b1;
+                            state <= FAIL;
+                        end else if (cal_done && armed) begin
+                            pair_crs[cal_mode] <= cal_crs;
+                            pair_dly[cal_mode] <= cal_dly;
+                            trained[cal_mode] <= 1'b1;
+                            timer <= '0;
+                            if (cal_todo[!cal_mode]) begin
+                                cal_todo[cal_mode] <= 1'b0;
+                                cal_mode <= !cal_mode;
+                                cal_start <= 1'b1;
+                            end else begin
+                                cal_todo <= '0;
+                                if (recal_run)
+                                    recal_done <= 1'b1;
+                                recal_run <= 1'b0;
+                                integ_restart <= 1'b1;
+                                pull_steps <= '0;
+                                state <= PULL;
+                            end
+                        end else if (timer == 16'(CAL_TIMEOUT)) begin
+                            cal_fail <= 1'b1;
+                            state <= FAIL;
+                        end
+                    end
+
+                    // PULL-IN
+                    PULL: begin
+                        if (armed && (sat_hi || sat_lo)) begin
+                            timer <= '0;
+                            integ_restart <= 1'b1;
+                            if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)
+                                    || (sat_hi ? band == 4'd0 : band == 4'd15)) begin
+                                recal_done <= 1'b0;
+                                waking <= 1'b0;
+                                search_steps <= '0;
+                                have_best <= 1'b0;
+                                integ_load <= 1'b1;
+                                dac_preset <= MID;
+                                state <= BAND;
+                            end else begin
+                                pull_steps <= pull_steps + 4'd1;
+                                integ_load <= 1'b1;
+                                band <= sat_hi ? band - 4'd1 : band + 4'd1;
+                                dac_preset <= sat_hi ? 10'd1023 - SPACING : SPACING;
+                            end
+                        end else if (armed && !recal_done && settled) begin
+                            // calibrate both pairs at the locked frequency
+                            timer <= '0;
+                            recal_run <= 1'b1;
+                            cal_todo <= 2'b11;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            state <= CALIBRATE;
+                        end else if (armed && recal_done && lock) begin
+                            timer <= '0;
+                            waking <= 1'b0;
+                            wake_recal <= 1'b0;
+                            trained_lane <= 1'b1;
+                            state <= TRACK;
+                        end else if (waking && !wake_recal && timer == 16'(WAKE_PULL_TIMEOUT)) begin
+                            timer <= '0;
+                            wake_recal <= 1'b1;
+                            cal_todo <= 2'b01 << active_mode;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            state <= CALIBRATE;
+                        end else if (timer == 16'(PULL_TIMEOUT)) begin
+                            timer <= '0;
+                            recal_done <= 1'b0;
+                            waking <= 1'b0;
+                            search_steps <= '0;
+                            have_best <= 1'b0;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            dac_preset <= MID;
+                            state <= BAND;
+                        end
+                    end
+
+                    // TRACK
+                    // Saturation or lost lock marks words invalid and goes back to pull-in.
+                    TRACK: begin
+                        if (sat_hi || sat_lo || lost) begin
+                            timer <= '0;
+                            pull_steps <= '0;
+                            integ_restart <= 1'b1;
+                            if (sat_hi || sat_lo) begin
+                                if (!(sat_hi ? band == 4'd0 : band == 4'd15)) begin
+                                    band <= sat_hi ? band - 4'd1 : band + 4'd1;
+                                    pull_steps <= 4'd1;
+                                end
+                                integ_load <= 1'b1;
+                                dac_preset <= sat_hi ? 10'd1023 - SPACING : SPACING;
+                            end
+                            state <= PULL;
+                        end
+                    end
+
+                    // IDLE AND WAKE
+                    FREEZE: begin
+                        if (timer == 16'(FREEZE_CYCLES - 1)) begin
+                            idle_go <= 1'b1;
+                            state <= IDLE;
+                        end
+                    end
+
+                    IDLE: begin
+                        if (!idle_req) begin
+                            idle_go <= 1'b0;
+                            timer <= '0;
+                            if (half_req != active_mode)
+                                active_mode <= half_req;
+                            state <= WAKE;
+                        end
+                    end
+
+                    // the integral path stays held while the references settle
+                    WAKE: begin
+                        if (timer >= 16'(wake_hold)) begin
+                            timer <= '0;
+                            integ_restart <= 1'b1;
+                            pull_steps <= '0;
+                            if (!trained_lane || band_fail || cal_fail) begin
+                                band_fail <= 1'b0;
+                                cal_fail <= 1'b0;
+                                recal_done <= 1'b0;
+                                search_steps <= '0;
+                                have_best <= 1'b0;
+                                integ_load <= 1'b1;
+                                dac_preset <= MID;
+                                state <= BAND;
+                            end else if (!trained[active_mode]) begin
+                                waking <= 1'b1;
+                                wake_recal <= 1'b1;
+                                cal_todo <= 2'b01 << active_mode;
+                                cal_mode <= active_mode;
+                                cal_start <= 1'b1;
+                                state <= CALIBRATE;
+                            end else begin
+                                waking <= 1'b1;
+                                wake_recal <= 1'b0;
+                                state <= PULL;
+                            end
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
