@@ -11,6 +11,7 @@ module rx_cal #(
     input  logic        clk1g,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        fine_only,    // keep crs and walk dly from dly_init
     input  logic        half,
     input  logic [15:0] d,
     input  logic [15:0] e,
@@ -76,6 +77,9 @@ module rx_cal #(
     end
 
     // CONTROL
+    // The coarse search runs with dly at mid-scale and keeps the later tap of its reversal.
+    // The fine walk then starts from dly 0 and only has to add delay, which the fine range
+    // covers because it exceeds one coarse tap.
     typedef enum logic [2:0] {
         IDLE, SETTLE, VOTE, LONG_FIRST, LONG_SECOND, FINISHED
     } state_t;
@@ -130,8 +134,8 @@ module rx_cal #(
         end else if (start) begin
             state <= SETTLE;
             crs <= crs_init;
-            dly <= dly_init;
-            fine <= 1'b0;
+            dly <= fine_only ? dly_init : 4'd8;
+            fine <= fine_only;
             samples <= '0;
             early_count <= '0;
             moved <= 1'b0;
@@ -162,8 +166,17 @@ module rx_cal #(
                         if (decisions == 6'(MAX_DECISIONS - 1)) begin
                             fail <= 1'b1;
                             state <= FINISHED;
+                        end else if (moved && (want_up != moved_up) && !fine) begin
+                            // keep the later coarse tap, so the fine walk starts early of the optimum
+                            crs <= moved_up ? crs : crs + 3'd1;
+                            dly <= '0;
+                            fine <= 1'b1;
+                            moved <= 1'b0;
+                            end_count <= '0;
+                            decisions <= '0;
+                            state <= SETTLE;
                         end else if (moved && (want_up != moved_up)) begin
-                            // first reversal: measure this code, then the one before it
+                            // first fine reversal: measure this code, then the one before it
                             first_code <= code;
                             state <= LONG_FIRST;
                         end else if (at_end) begin
@@ -195,10 +208,7 @@ module rx_cal #(
                         samples <= '0;
                         first_count <= total;
                         early_count <= '0;
-                        if (fine)
-                            dly <= back_code;
-                        else
-                            crs <= back_code[2:0];
+                        dly <= back_code;
                         state <= LONG_SECOND;
                     end
                 end
@@ -212,21 +222,10 @@ module rx_cal #(
                     end else begin
                         samples <= '0;
                         early_count <= '0;
-                        if (first_score < second_score)
-                            if (fine)
-                                dly <= first_code;
-                            else
-                                crs <= first_code[2:0];
-                        moved <= 1'b0;
-                        end_count <= '0;
-                        decisions <= '0;
-                        if (fine) begin
-                            done <= 1'b1;
-                            state <= FINISHED;
-                        end else begin
-                            fine <= 1'b1;
-                            state <= SETTLE;
-                        end
+                        if (first_score < second_score || (first_score == second_score && first_code < code))
+                            dly <= first_code;
+                        done <= 1'b1;
+                        state <= FINISHED;
                     end
                 end
 

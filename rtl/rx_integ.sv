@@ -2,8 +2,8 @@
 `timescale 1ps / 1ps
 
 module rx_integ #(
-    parameter int LOCK_WINDOW = 64,   // cycles a lock window
-    parameter int LOCK_WINDOWS = 2,   // good windows to step the gear
+    parameter int LOCK_WINDOW = 32,   // cycles a lock window
+    parameter int SETTLE_WINDOWS = 2, // good windows at interval four before settled
     parameter int SAT_DWELL = 64,     // cycles at an end before sat_hi or sat_lo
     parameter int LOST_CYCLES = 26    // imbalance count for lost lock, just over 25 ns
 ) (
@@ -162,21 +162,24 @@ module rx_integ #(
     end
 
     // LOCK DETECT
-    // A window is good when both vote signs appear and neither outnumbers the other by more
-    // than a third of the voting cycles, which a bang-bang loop at its limit cycle meets.
-    logic [6:0] window_count;
-    logic [6:0] up_cycles, down_cycles;
-    logic [1:0] good_windows;
-    logic       window_good;
+    // A window is good when both vote signs appear and the mean dac has moved less than the
+    // gear's tolerance since the window before. Balanced votes alone are not enough, because
+    // a ring several percent off slips between resets and votes both ways at random.
+    logic [6:0]  window_count;
+    logic [6:0]  up_cycles, down_cycles;
+    logic [1:0]  good_windows;
+    logic        window_good;
+    logic        have_mean;
+    logic        touched_end;          // dac at either end during the window
     logic [15:0] dac_sum;
-    logic [7:0] voting;
-    logic [7:0] difference;
+    logic [9:0]  mean_now;
+    logic [9:0]  drift;
+    logic [9:0]  tolerance;
 
-    assign voting = {1'b0, up_cycles} + {1'b0, down_cycles};
-    assign difference = (up_cycles > down_cycles) ? {1'b0, up_cycles - down_cycles}
-                                                  : {1'b0, down_cycles - up_cycles};
-    assign window_good = (up_cycles >= 7'd4) && (down_cycles >= 7'd4)
-                         && (3 * difference <= voting);
+    assign mean_now = 10'((dac_sum + 16'(dac)) >> $clog2(LOCK_WINDOW));
+    assign drift = (mean_now > dac_mean) ? mean_now - dac_mean : dac_mean - mean_now;
+    assign tolerance = 10'd3 + 10'(step);
+    assign window_good = have_mean && !touched_end && (up_cycles >= 7'd4) && (down_cycles >= 7'd4) && (drift <= tolerance);
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
@@ -187,6 +190,8 @@ module rx_integ #(
             stage <= '0;
             settled <= 1'b0;
             lock <= 1'b0;
+            have_mean <= 1'b0;
+            touched_end <= 1'b0;
             dac_sum <= '0;
             dac_mean <= '0;
         end else if (restart || load || hold) begin
@@ -194,6 +199,8 @@ module rx_integ #(
             up_cycles <= '0;
             down_cycles <= '0;
             good_windows <= '0;
+            have_mean <= 1'b0;
+            touched_end <= 1'b0;
             dac_sum <= '0;
             if (restart) begin
                 stage <= '0;
@@ -205,11 +212,13 @@ module rx_integ #(
             up_cycles <= '0;
             down_cycles <= '0;
             dac_sum <= '0;
-            dac_mean <= 10'((dac_sum + 16'(dac)) >> $clog2(LOCK_WINDOW));
+            dac_mean <= mean_now;
+            have_mean <= 1'b1;
+            touched_end <= 1'b0;
             if (!window_good) begin
                 good_windows <= '0;
                 settled <= 1'b0;
-            end else if (good_windows < 2'(LOCK_WINDOWS - 1)) begin
+            end else if (stage == 3'd0 && good_windows < 2'(SETTLE_WINDOWS - 1)) begin
                 good_windows <= good_windows + 2'd1;
             end else begin
                 good_windows <= '0;
@@ -226,6 +235,7 @@ module rx_integ #(
             up_cycles <= up_cycles + 7'(vote_up);
             down_cycles <= down_cycles + 7'(vote_down);
             dac_sum <= dac_sum + 16'(dac);
+            touched_end <= touched_end || at_top || at_bottom;
         end
     end
 

@@ -24,6 +24,7 @@ module rx_regs #(
     output logic [7:0]  wake_hold_1g,
     output logic [1:0]  cp_full_1g,
     output logic [1:0]  cp_half_1g,
+    output logic [9:0]  band_step_1g,
     input  logic [3:0]  state,
     input  logic        band_fail,
     input  logic        cal_fail,
@@ -40,12 +41,13 @@ module rx_regs #(
 );
 
     localparam logic [3:0] CTRL = 4'd0, WAKE_HOLD = 4'd1, CP_GAIN = 4'd2, STATUS = 4'd3,
-                           TUNING = 4'd4, PAIRS = 4'd5, ERRORS = 4'd6;
+                           TUNING = 4'd4, PAIRS = 4'd5, ERRORS = 4'd6, BAND_STEP = 4'd7;
 
     // REGISTERS
     logic       half_req, prbs_en, gen_en;
     logic [7:0] wake_hold;
     logic [1:0] cp_full, cp_half;
+    logic [9:0] band_step;            // DAC codes a band step
     logic       clk_fail;
 
     always_ff @(posedge cfg_clk or negedge cfg_rst_n) begin
@@ -55,13 +57,15 @@ module rx_regs #(
             prbs_en <= 1'b0;
             gen_en <= 1'b0;
             wake_hold <= 8'd40;
-            cp_full <= 2'd0;
-            cp_half <= 2'd2;
+            cp_full <= 2'd3;
+            cp_half <= 2'd3;
+            band_step <= 10'd240;
         end else if (cfg_we) begin
             case (cfg_addr)
                 CTRL: {gen_en, prbs_en, half_req, idle_req} <= cfg_wdata[3:0];
                 WAKE_HOLD: wake_hold <= cfg_wdata[7:0];
                 CP_GAIN: {cp_half, cp_full} <= cfg_wdata[3:0];
+                BAND_STEP: band_step <= cfg_wdata[9:0];
                 default: ;
             endcase
         end
@@ -69,7 +73,7 @@ module rx_regs #(
 
     // INTO CLK1G
     // The multi-bit fields change only while the lane waits, so bitwise synchronisers are enough.
-    localparam int TO_1G = 16;
+    localparam int TO_1G = 26;
     logic [TO_1G-1:0] to_1g_meta, to_1g;
 
     always_ff @(posedge clk1g or negedge rst_1g_n) begin
@@ -77,12 +81,12 @@ module rx_regs #(
             to_1g_meta <= '0;
             to_1g <= '0;
         end else begin
-            to_1g_meta <= {cp_half, cp_full, wake_hold, gen_en, prbs_en, half_req, idle_req};
+            to_1g_meta <= {band_step, cp_half, cp_full, wake_hold, gen_en, prbs_en, half_req, idle_req};
             to_1g <= to_1g_meta;
         end
     end
 
-    assign {cp_half_1g, cp_full_1g, wake_hold_1g, gen_en_1g, prbs_en_1g, half_req_1g, idle_req_1g} = to_1g;
+    assign {band_step_1g, cp_half_1g, cp_full_1g, wake_hold_1g, gen_en_1g, prbs_en_1g, half_req_1g, idle_req_1g} = to_1g;
 
     // INTO CFG_CLK
     // Status is read through bitwise synchronisers, so a field caught while it changes can
@@ -164,6 +168,7 @@ module rx_regs #(
             TUNING: cfg_rdata = {2'd0, dac_cfg, band_cfg};
             PAIRS: cfg_rdata = {2'd0, dly_half_cfg, crs_half_cfg, dly_full_cfg, crs_full_cfg};
             ERRORS: cfg_rdata = errors_cfg;
+            BAND_STEP: cfg_rdata = {6'd0, band_step};
             default: cfg_rdata = '0;
         endcase
     end

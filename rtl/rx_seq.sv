@@ -2,14 +2,14 @@
 `timescale 1ps / 1ps
 
 module rx_seq #(
-    parameter int BAND_SPACING = 240,      // DAC codes a band, 6 % at 0.025 % a code
     parameter int ARM_CYCLES = 4,          // flags from rx_integ ignored after a state change
     parameter int FREEZE_CYCLES = 2,
     parameter int BAND_TIMEOUT = 4096,
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
-    parameter int WAKE_PULL_TIMEOUT = 400, // then the held codes are recalibrated
-    parameter int PULL_STEPS = 15          // band steps in one pull-in before a new search
+    parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
+    parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
+    parameter int RECAL_ROUNDS = 4         // calibrations of the active pair at lock, at most
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -20,6 +20,7 @@ module rx_seq #(
     input  logic [7:0]  wake_hold,
     input  logic [1:0]  cp_full,
     input  logic [1:0]  cp_half,
+    input  logic [9:0]  band_step,         // DAC codes a band step
 
     // rx_integ
     input  logic [9:0]  dac,
@@ -41,6 +42,7 @@ module rx_seq #(
     input  logic [2:0]  cal_crs,
     input  logic [3:0]  cal_dly,
     output logic        cal_start,
+    output logic        cal_fine_only,
     output logic [2:0]  cal_crs_init,
     output logic [3:0]  cal_dly_init,
 
@@ -70,7 +72,6 @@ module rx_seq #(
     localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
                            FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8;
     localparam logic [9:0] MID = 10'd512;
-    localparam logic [9:0] SPACING = 10'(BAND_SPACING);
 
     logic [15:0] timer;
     logic        armed;
@@ -79,6 +80,8 @@ module rx_seq #(
     logic        cal_mode;
     logic        recal_done;           // both pairs calibrated at lock
     logic        recal_run;
+    logic [2:0]  recal_rounds;
+    logic        code_stable;          // a recalibration moved the pair by one fine step at most
     logic        trained_lane;         // training reached track once
     logic        waking;
     logic        wake_recal;
@@ -94,6 +97,9 @@ module rx_seq #(
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
+    assign code_stable = cal_crs == pair_crs[cal_mode]
+                         && (cal_dly > pair_dly[cal_mode] ? cal_dly - pair_dly[cal_mode]
+                                                          : pair_dly[cal_mode] - cal_dly) <= 4'd1;
     assign distance = (dac_mean >= MID) ? 9'(dac_mean - MID) : 9'(MID - dac_mean);
     assign in_middle = dac_mean >= 10'd256 && dac_mean < 10'd768;
 
@@ -128,7 +134,9 @@ module rx_seq #(
             cal_mode <= 1'b0;
             cal_todo <= '0;
             recal_done <= 1'b0;
+            recal_rounds <= '0;
             recal_run <= 1'b0;
+            recal_rounds <= '0;
             trained_lane <= 1'b0;
             waking <= 1'b0;
             wake_recal <= 1'b0;
@@ -150,6 +158,7 @@ module rx_seq #(
             integ_load <= 1'b0;
             dac_preset <= MID;
             cal_start <= 1'b0;
+            cal_fine_only <= 1'b0;
         end else begin
             timer <= (timer == 16'hffff) ? timer : timer + 16'd1;
             integ_restart <= 1'b0;
@@ -187,13 +196,14 @@ module rx_seq #(
                                 cal_todo <= 2'b01 << active_mode;
                                 cal_mode <= active_mode;
                                 cal_start <= 1'b1;
+                                cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
                             end else if ((sat_hi ? band == 4'd0 : band == 4'd15) || search_steps == 4'd15) begin
                                 band_fail <= 1'b1;
                                 state <= FAIL;
                             end else begin
                                 band <= sat_hi ? band - 4'd1 : band + 4'd1;
-                                dac_preset <= sat_hi ? 10'd1023 - SPACING : SPACING;
+                                dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
                             end
                         end else if (armed && settled) begin
                             timer <= '0;
@@ -211,6 +221,7 @@ module rx_seq #(
                                 cal_todo <= 2'b01 << active_mode;
                                 cal_mode <= active_mode;
                                 cal_start <= 1'b1;
+                                cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
                             end else if (in_middle) begin
                                 best_band <= band;
@@ -221,19 +232,20 @@ module rx_seq #(
                                     cal_todo <= 2'b01 << active_mode;
                                     cal_mode <= active_mode;
                                     cal_start <= 1'b1;
+                                    cal_fine_only <= 1'b0;
                                     state <= CALIBRATE;
                                 end else begin
                                     // a low code means a fast ring, so the next band is the slower one
                                     have_best <= 1'b1;
                                     band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
-                                    dac_preset <= (dac_mean < MID) ? dac_mean + SPACING : dac_mean - SPACING;
+                                    dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
                                 end
                             end else if ((dac_mean < MID ? band == 4'd15 : band == 4'd0) || search_steps == 4'd15) begin
                                 band_fail <= 1'b1;
                                 state <= FAIL;
                             end else begin
                                 band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
-                                dac_preset <= (dac_mean < MID) ? dac_mean + SPACING : dac_mean - SPACING;
+                                dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
                             end
                         end else if (timer == 16'(BAND_TIMEOUT)) begin
                             band_fail <= 1'b1;
@@ -255,11 +267,22 @@ module rx_seq #(
                                 cal_todo[cal_mode] <= 1'b0;
                                 cal_mode <= !cal_mode;
                                 cal_start <= 1'b1;
+                                cal_fine_only <= 1'b0;
+                            end else if (recal_run && cal_mode == active_mode
+                                         && (code_stable || recal_rounds == 3'(RECAL_ROUNDS - 1))) begin
+                                // the active pair has stopped moving, so the other pair follows now
+                                cal_todo <= 2'b01 << !active_mode;
+                                cal_mode <= !active_mode;
+                                cal_start <= 1'b1;
+                                cal_fine_only <= 1'b0;
                             end else begin
                                 cal_todo <= '0;
-                                if (recal_run)
+                                if (recal_run && cal_mode != active_mode) begin
                                     recal_done <= 1'b1;
-                                recal_run <= 1'b0;
+                                    recal_run <= 1'b0;
+                                end else if (recal_run) begin
+                                    recal_rounds <= recal_rounds + 3'd1;
+                                end
                                 integ_restart <= 1'b1;
                                 pull_steps <= '0;
                                 state <= PULL;
@@ -278,6 +301,7 @@ module rx_seq #(
                             if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)
                                     || (sat_hi ? band == 4'd0 : band == 4'd15)) begin
                                 recal_done <= 1'b0;
+                                recal_rounds <= '0;
                                 waking <= 1'b0;
                                 search_steps <= '0;
                                 have_best <= 1'b0;
@@ -288,15 +312,16 @@ module rx_seq #(
                                 pull_steps <= pull_steps + 4'd1;
                                 integ_load <= 1'b1;
                                 band <= sat_hi ? band - 4'd1 : band + 4'd1;
-                                dac_preset <= sat_hi ? 10'd1023 - SPACING : SPACING;
+                                dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
                             end
                         end else if (armed && !recal_done && settled) begin
                             // calibrate both pairs at the locked frequency
                             timer <= '0;
                             recal_run <= 1'b1;
-                            cal_todo <= 2'b11;
+                            cal_todo <= 2'b01 << active_mode;
                             cal_mode <= active_mode;
                             cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
                         end else if (armed && recal_done && lock) begin
                             timer <= '0;
@@ -310,10 +335,12 @@ module rx_seq #(
                             cal_todo <= 2'b01 << active_mode;
                             cal_mode <= active_mode;
                             cal_start <= 1'b1;
+                            cal_fine_only <= 1'b1;
                             state <= CALIBRATE;
                         end else if (timer == 16'(PULL_TIMEOUT)) begin
                             timer <= '0;
                             recal_done <= 1'b0;
+                            recal_rounds <= '0;
                             waking <= 1'b0;
                             search_steps <= '0;
                             have_best <= 1'b0;
@@ -337,7 +364,7 @@ module rx_seq #(
                                     pull_steps <= 4'd1;
                                 end
                                 integ_load <= 1'b1;
-                                dac_preset <= sat_hi ? 10'd1023 - SPACING : SPACING;
+                                dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
                             end
                             state <= PULL;
                         end
@@ -371,6 +398,7 @@ module rx_seq #(
                                 band_fail <= 1'b0;
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
+                                recal_rounds <= '0;
                                 search_steps <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
@@ -382,6 +410,7 @@ module rx_seq #(
                                 cal_todo <= 2'b01 << active_mode;
                                 cal_mode <= active_mode;
                                 cal_start <= 1'b1;
+                                cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
                             end else begin
                                 waking <= 1'b1;
