@@ -47,8 +47,10 @@ def simulate(testcases, environment, build_dir=BUILD):
     runner.build(sources=SOURCES, hdl_toplevel="rx_logic", build_dir=build_dir, timescale=("1ps", "1ps"),
                  build_args=["-g2012"], always=True)
     results = Path(build_dir) / f"results_{os.getpid()}.xml"
-    extra = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
-    extra.update(environment)
+    # cocotb hands the simulator sys.path as PYTHONPATH, so the project must be on it by its full path
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    extra = dict(environment)
     runner.test(hdl_toplevel="rx_logic", test_module=TEST_MODULE, testcase=testcases, build_dir=build_dir,
                 test_dir=build_dir, extra_env=extra, results_xml=str(results), seed=1)
     if not results.is_file():
