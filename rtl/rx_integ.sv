@@ -85,15 +85,17 @@ module rx_integ #(
         end
     end
 
-    logic vote_up, vote_down;
+    logic vote_up, vote_down, vote_mixed;
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             vote_up <= 1'b0;
             vote_down <= 1'b0;
+            vote_mixed <= 1'b0;
         end else begin
             vote_up <= late_count > early_count;
             vote_down <= early_count > late_count;
+            vote_mixed <= late_count >= 5'd2 && early_count >= 5'd2;
         end
     end
 
@@ -162,11 +164,12 @@ module rx_integ #(
     end
 
     // LOCK DETECT
-    // A window is good when both vote signs appear and the mean dac has moved less than the
-    // gear's tolerance since the window before. Balanced votes alone are not enough, because
-    // a ring several percent off slips between resets and votes both ways at random.
+    // A window is good when both vote signs appear, the mean dac has moved less than the
+    // gear's tolerance since the window before, and few cycles hold both late and early
+    // votes. Balanced votes alone are not enough, because a ring more than about 5 % off
+    // slips between resets and votes both ways at random, mostly within one cycle.
     logic [6:0]  window_count;
-    logic [6:0]  up_cycles, down_cycles;
+    logic [6:0]  up_cycles, down_cycles, mixed_cycles;
     logic [1:0]  good_windows;
     logic        window_good;
     logic        have_mean;
@@ -179,13 +182,15 @@ module rx_integ #(
     assign mean_now = 10'((dac_sum + 16'(dac)) >> $clog2(LOCK_WINDOW));
     assign drift = (mean_now > dac_mean) ? mean_now - dac_mean : dac_mean - mean_now;
     assign tolerance = 10'd3 + 10'(step);
-    assign window_good = have_mean && !touched_end && (up_cycles >= 7'd4) && (down_cycles >= 7'd4) && (drift <= tolerance);
+    assign window_good = have_mean && !touched_end && up_cycles >= 7'd4 && down_cycles >= 7'd4
+                         && drift <= tolerance && mixed_cycles <= 7'(LOCK_WINDOW * 3 / 4);
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= '0;
             up_cycles <= '0;
             down_cycles <= '0;
+            mixed_cycles <= '0;
             good_windows <= '0;
             stage <= '0;
             settled <= 1'b0;
@@ -198,6 +203,7 @@ module rx_integ #(
             window_count <= '0;
             up_cycles <= '0;
             down_cycles <= '0;
+            mixed_cycles <= '0;
             good_windows <= '0;
             have_mean <= 1'b0;
             touched_end <= 1'b0;
@@ -211,6 +217,7 @@ module rx_integ #(
             window_count <= '0;
             up_cycles <= '0;
             down_cycles <= '0;
+            mixed_cycles <= '0;
             dac_sum <= '0;
             dac_mean <= mean_now;
             have_mean <= 1'b1;
@@ -234,6 +241,7 @@ module rx_integ #(
             window_count <= window_count + 7'd1;
             up_cycles <= up_cycles + 7'(vote_up);
             down_cycles <= down_cycles + 7'(vote_down);
+            mixed_cycles <= mixed_cycles + 7'(vote_mixed);
             dac_sum <= dac_sum + 16'(dac);
             touched_end <= touched_end || at_top || at_bottom;
         end

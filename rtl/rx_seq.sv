@@ -4,7 +4,7 @@
 module rx_seq #(
     parameter int ARM_CYCLES = 4,          // flags from rx_integ ignored after a state change
     parameter int FREEZE_CYCLES = 2,
-    parameter int BAND_TIMEOUT = 4096,
+    parameter int BAND_DWELL = 512,        // cycles a band may take to settle
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
     parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
@@ -87,6 +87,9 @@ module rx_seq #(
     logic        wake_recal;
     logic [3:0]  pull_steps;
     logic [3:0]  search_steps;
+    logic [4:0]  spiral;               // bands tried out from band 8
+    logic        band_fresh;           // band changed, calibrate before searching on
+    logic        search_pending;       // calibration returns to the band search
     logic        have_best;
     logic [3:0]  best_band;
     logic [9:0]  best_code;
@@ -142,6 +145,9 @@ module rx_seq #(
             wake_recal <= 1'b0;
             pull_steps <= '0;
             search_steps <= '0;
+            spiral <= '0;
+            band_fresh <= 1'b0;
+            search_pending <= 1'b0;
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
@@ -174,8 +180,10 @@ module rx_seq #(
                     START: begin
                         if (timer == 16'd3) begin
                             state <= BAND;
+                            band_fresh <= 1'b1;
                             timer <= '0;
                             search_steps <= '0;
+                            spiral <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
@@ -184,10 +192,22 @@ module rx_seq #(
                     end
 
                     // BAND SEARCH
+                    // A band that saturates the DAC or gives no settled code within a dwell is
+                    // left for the next one out from band 8, alternately faster and slower,
+                    // because beyond about 5 % the votes carry no sign of the frequency error.
                     BAND: begin
-                        if (armed && (sat_hi || sat_lo)) begin
+                        if (band_fresh) begin
+                            // every band is tried with codes calibrated at its own frequency
+                            band_fresh <= 1'b0;
                             timer <= '0;
-                            search_steps <= search_steps + 4'd1;
+                            search_pending <= 1'b1;
+                            cal_todo <= 2'b01 << active_mode;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
+                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
+                            timer <= '0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             if (have_best) begin
@@ -198,12 +218,15 @@ module rx_seq #(
                                 cal_start <= 1'b1;
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
-                            end else if ((sat_hi ? band == 4'd0 : band == 4'd15) || search_steps == 4'd15) begin
+                                search_pending <= 1'b0;
+                            end else if (spiral == 5'd15) begin
                                 band_fail <= 1'b1;
                                 state <= FAIL;
                             end else begin
-                                band <= sat_hi ? band - 4'd1 : band + 4'd1;
-                                dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
+                                spiral <= spiral + 5'd1;
+                                band <= spiral[0] ? 4'd8 + 4'((spiral + 5'd2) >> 1) : 4'd8 - 4'((spiral + 5'd2) >> 1);
+                                band_fresh <= 1'b1;
+                                dac_preset <= MID;
                             end
                         end else if (armed && settled) begin
                             timer <= '0;
@@ -223,6 +246,7 @@ module rx_seq #(
                                 cal_start <= 1'b1;
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
+                                search_pending <= 1'b0;
                             end else if (in_middle) begin
                                 best_band <= band;
                                 best_code <= dac_mean;
@@ -234,10 +258,12 @@ module rx_seq #(
                                     cal_start <= 1'b1;
                                     cal_fine_only <= 1'b0;
                                     state <= CALIBRATE;
+                                    search_pending <= 1'b0;
                                 end else begin
                                     // a low code means a fast ring, so the next band is the slower one
                                     have_best <= 1'b1;
                                     band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
+                                    band_fresh <= 1'b1;
                                     dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
                                 end
                             end else if ((dac_mean < MID ? band == 4'd15 : band == 4'd0) || search_steps == 4'd15) begin
@@ -245,11 +271,9 @@ module rx_seq #(
                                 state <= FAIL;
                             end else begin
                                 band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
+                                band_fresh <= 1'b1;
                                 dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
                             end
-                        end else if (timer == 16'(BAND_TIMEOUT)) begin
-                            band_fail <= 1'b1;
-                            state <= FAIL;
                         end
                     end
 
@@ -277,6 +301,12 @@ module rx_seq #(
                                 cal_fine_only <= 1'b0;
                             end else begin
                                 cal_todo <= '0;
+                                if (search_pending) begin
+                                    integ_load <= 1'b1;
+                                    state <= BAND;
+                                end else begin
+                                    state <= PULL;
+                                end
                                 if (recal_run && cal_mode != active_mode) begin
                                     recal_done <= 1'b1;
                                     recal_run <= 1'b0;
@@ -285,7 +315,6 @@ module rx_seq #(
                                 end
                                 integ_restart <= 1'b1;
                                 pull_steps <= '0;
-                                state <= PULL;
                             end
                         end else if (timer == 16'(CAL_TIMEOUT)) begin
                             cal_fail <= 1'b1;
@@ -304,10 +333,12 @@ module rx_seq #(
                                 recal_rounds <= '0;
                                 waking <= 1'b0;
                                 search_steps <= '0;
+                                spiral <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
                                 state <= BAND;
+                                band_fresh <= 1'b1;
                             end else begin
                                 pull_steps <= pull_steps + 4'd1;
                                 integ_load <= 1'b1;
@@ -343,11 +374,13 @@ module rx_seq #(
                             recal_rounds <= '0;
                             waking <= 1'b0;
                             search_steps <= '0;
+                            spiral <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             dac_preset <= MID;
                             state <= BAND;
+                            band_fresh <= 1'b1;
                         end
                     end
 
@@ -400,10 +433,12 @@ module rx_seq #(
                                 recal_done <= 1'b0;
                                 recal_rounds <= '0;
                                 search_steps <= '0;
+                                spiral <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
                                 state <= BAND;
+                                band_fresh <= 1'b1;
                             end else if (!trained[active_mode]) begin
                                 waking <= 1'b1;
                                 wake_recal <= 1'b1;

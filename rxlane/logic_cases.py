@@ -42,10 +42,6 @@ def band_step_codes(params):
     return int(round(100 * ratio / params.dac_lsb_pct()))
 
 
-def best_skew_s(params, half, period):
-    return min(abs(params.skew_s(crs, dly, half, period)) for crs in range(8) for dly in range(16))
-
-
 def params_from_environment():
     path = os.environ.get("LOGIC_PARAMS")
     if path:
@@ -147,6 +143,8 @@ class Bench:
     async def step(self):
         dut = self.dut
         pins = self.pins()
+        self.snapshot = {"code_en": self.value(dut.seq.code_en, "code_en"), "state": self.state(),
+                         "load": self.value(dut.integ.load, "load")}
         out = self.lane.step(pins)
         self.last_out = out
         period_ps = out["period_s"] * 1e12
@@ -165,7 +163,7 @@ class Bench:
             await Timer(max(int(round(period_ps)), 1), "ps")
         self.cycles += 1
         self.trace.append((self.lane.time_s, pins["band"], pins["dac"], pins["crs"], pins["dly"],
-                           pins["half"], pins["rst_en"], self.state()))
+                           pins["half"], pins["rst_en"], self.snapshot["state"]))
         for watcher in self.watchers:
             watcher(self, pins, out)
         return out
@@ -240,13 +238,20 @@ async def run_case(name, body):
     checks.write()
 
 
+def residual_s(skew):
+    """Skew folded into one UI: a whole UI moves the reset by one bit, not the sampling phase."""
+    return abs(skew - UI * round(skew / UI))
+
+
 def code_checks(checks, bench, mode, label):
     params = bench.params
     period = 1 / bench.last_out["freq_hz"]
     crs, dly = bench.pairs()[mode]
-    residual = abs(params.skew_s(crs, dly, mode, period))
-    best = best_skew_s(params, mode, period)
+    skew = params.skew_s(crs, dly, mode, period)
+    residual = residual_s(skew)
+    best = min(residual_s(params.skew_s(c, d, mode, period)) for c in range(8) for d in range(16))
     checks.figures[f"{label}_skew_ps"] = residual * 1e12
+    checks.figures[f"{label}_whole_ui"] = round(skew / UI)
     checks.check(residual <= best + params.fine_step_s * 1.001,
                  f"{label}: codes {crs}, {dly} leave {residual * 1e12:.2f} ps against the best "
                  f"{best * 1e12:.2f} ps, more than one fine step ({params.fine_step_s * 1e12:.2f} ps)")
@@ -456,7 +461,7 @@ async def idle_every_phase(dut):
         await bench.train()
         records = []
         bench.watchers.append(lambda bench, pins, out: records.append(
-            (bench.value(dut.seq.code_en, "code_en"), pins["idle"], pins["band"], pins["dac"], pins["crs"],
+            (bench.snapshot["code_en"], pins["idle"], pins["band"], pins["dac"], pins["crs"],
              pins["dly"], out["clock"])))
         phases = set()
         for attempt in range(IDLE_PHASES):
@@ -573,12 +578,15 @@ async def two_resets_a_cycle(dut):
             history = []
 
             def gear(bench, pins, out):
-                history.append((bench.lane.time_s, pins["dac"], pins["rst_en"]))
+                history.append((bench.lane.time_s, pins["dac"], pins["rst_en"] and not bench.snapshot["load"]))
                 if len(history) > 8 and all(row[2] for row in history[-8:]):
                     span = history[-1][0] - history[-8][0]
                     rates.append(abs(history[-1][1] - history[-8][1]) / (span * 1e9))
 
+            shortened = []
             bench.watchers.append(gear)
+            bench.watchers.append(lambda bench, pins, out: out["clock"] and shortened.append(
+                4 / out["freq_hz"] - out["period_s"]))
             ok = await bench.run_until(lambda: bench.state() in (CALIBRATE, FAIL), TRAIN_LIMIT)
             await bench.run_until(lambda: bench.state() in (TRACK, FAIL), TRAIN_LIMIT)
         finally:
@@ -586,7 +594,8 @@ async def two_resets_a_cycle(dut):
         shortest = min(bench.periods)
         checks.figures["shortest_period_ns"] = shortest * 1e9
         checks.figures["fastest_dac_lsb_per_ns"] = max(rates) if rates else 0.0
-        two = sum(1 for period in bench.periods if period < 0.8e-9)
+        # one reset shortens a cycle by half a ring period at most, so more than that takes two
+        two = sum(1 for period, out in zip(bench.periods, shortened) if out > 0.5 * params.period_s)
         checks.figures["cycles_with_two_resets"] = two
         checks.check(ok, "pull-in never finished the band search on the 2-2-3-3 pattern")
         checks.check(two > 0, "no clk1g cycle held two resets")
@@ -626,6 +635,10 @@ async def debug_dac(dut):
     for cycle in range(int(os.environ.get("DEBUG_CYCLES", "300"))):
         await bench.step()
         integ = dut.integ
+        if os.environ.get("DEBUG_WINDOWS"):
+            if int(integ.window_count.value) == 31:
+                print(f"W {cycle} st={bench.state()} band={int(dut.band.value)} dac={int(dut.dac.value)} U={int(integ.up_cycles.value)} D={int(integ.down_cycles.value)} M={int(integ.mixed_cycles.value)} mean={int(integ.mean_now.value)} prev={int(integ.dac_mean.value)} tol={int(integ.tolerance.value)} have={int(integ.have_mean.value)} touched={int(integ.touched_end.value)} f={bench.last_out['freq_hz']/1e9:.4f}")
+            continue
         print(f"C {cycle} dac={int(dut.dac.value)} up={int(integ.vote_up.value)} dn={int(integ.vote_down.value)} "
               f"late={int(integ.late_count.value)} early={int(integ.early_count.value)} f={bench.last_out['freq_hz']/1e9:.4f} "
               f"per={bench.last_out['period_s']*1e12:.0f} st={bench.state()} settled={int(integ.settled.value)} wc={int(integ.window_count.value)} U={int(integ.up_cycles.value)} D={int(integ.down_cycles.value)}")
