@@ -179,6 +179,12 @@ module rx_cal #(
                             // first fine reversal: measure this code, then the one before it
                             first_code <= code;
                             state <= LONG_FIRST;
+                        end else if (at_end && !fine) begin
+                            // coarse tap at an end: the fine walk goes on from mid-scale
+                            fine <= 1'b1;
+                            moved <= 1'b0;
+                            decisions <= '0;
+                            state <= SETTLE;
                         end else if (at_end) begin
                             if (end_count == 3'(END_DWELL - 1)) begin
                                 fail <= 1'b1;

@@ -9,7 +9,8 @@ module rx_seq #(
     parameter int PULL_TIMEOUT = 8192,
     parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_ROUNDS = 4         // calibrations of the active pair at lock, at most
+    parameter int RECAL_ROUNDS = 4,        // calibrations of the active pair at lock, at most
+    parameter int ACQUIRE_CYCLES = 512     // resets off before words are valid
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -90,6 +91,7 @@ module rx_seq #(
     logic [4:0]  spiral;               // bands tried out from band 8
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
+    logic        search_cal_ok;        // some band of the search calibrated
     logic        have_best;
     logic [3:0]  best_band;
     logic [9:0]  best_code;
@@ -148,6 +150,7 @@ module rx_seq #(
             spiral <= '0;
             band_fresh <= 1'b0;
             search_pending <= 1'b0;
+            search_cal_ok <= 1'b0;
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
@@ -193,8 +196,10 @@ module rx_seq #(
 
                     // BAND SEARCH
                     // A band that saturates the DAC or gives no settled code within a dwell is
-                    // left for the next one out from band 8, alternately faster and slower,
+                    // left for the next one out from band 8, alternately slower and faster,
                     // because beyond about 5 % the votes carry no sign of the frequency error.
+                    // Slower goes first: a ring up to 12 % fast is held back by the resets
+                    // themselves and can look settled, while a slow one cannot.
                     BAND: begin
                         if (band_fresh) begin
                             // every band is tried with codes calibrated at its own frequency
@@ -220,11 +225,12 @@ module rx_seq #(
                                 state <= CALIBRATE;
                                 search_pending <= 1'b0;
                             end else if (spiral == 5'd15) begin
-                                band_fail <= 1'b1;
+                                band_fail <= search_cal_ok;
+                                cal_fail <= !search_cal_ok;
                                 state <= FAIL;
                             end else begin
                                 spiral <= spiral + 5'd1;
-                                band <= spiral[0] ? 4'd8 + 4'((spiral + 5'd2) >> 1) : 4'd8 - 4'((spiral + 5'd2) >> 1);
+                                band <= spiral[0] ? 4'd8 - 4'((spiral + 5'd2) >> 1) : 4'd8 + 4'((spiral + 5'd2) >> 1);
                                 band_fresh <= 1'b1;
                                 dac_preset <= MID;
                             end
@@ -279,7 +285,13 @@ module rx_seq #(
 
                     // CALIBRATION
                     CALIBRATE: begin
-                        if (cal_failed && armed) begin
+                        if (cal_failed && armed && search_pending) begin
+                            // a band far off can need a delay beyond the line, so it is skipped
+                            timer <= 16'(BAND_DWELL);
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            state <= BAND;
+                        end else if (cal_failed && armed) begin
                             cal_fail <= 1'b1;
                             state <= FAIL;
                         end else if (cal_done && armed) begin
@@ -287,6 +299,7 @@ module rx_seq #(
                             pair_dly[cal_mode] <= cal_dly;
                             trained[cal_mode] <= 1'b1;
                             timer <= '0;
+                            search_cal_ok <= 1'b1;
                             if (cal_todo[!cal_mode]) begin
                                 cal_todo[cal_mode] <= 1'b0;
                                 cal_mode <= !cal_mode;
