@@ -9,8 +9,7 @@ module rx_seq #(
     parameter int PULL_TIMEOUT = 8192,
     parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_ROUNDS = 4,        // calibrations of the active pair at lock, at most
-    parameter int ACQUIRE_CYCLES = 512     // resets off before words are valid
+    parameter int RECAL_ROUNDS = 4         // calibrations of the active pair at lock, at most
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
