@@ -5,7 +5,9 @@ module rx_integ #(
     parameter int LOCK_WINDOW = 32,   // cycles a lock window
     parameter int SETTLE_WINDOWS = 2, // good windows at interval four before settled
     parameter int SAT_DWELL = 64,     // cycles at an end before sat_hi or sat_lo
-    parameter int LOST_CYCLES = 26    // imbalance count for lost lock, just over 25 ns
+    parameter int LOST_CYCLES = 26,   // imbalance count for lost lock, just over 25 ns
+    parameter int WRAP_STEP = 32,     // half LSBs a slip with the resets off
+    parameter int QUIET_CYCLES = 256  // cycles after the resets end before lost lock counts
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -99,6 +101,60 @@ module rx_integ #(
         end
     end
 
+    // SLIP DETECT
+    // With the resets off, a ring more than about 0.2 % off slips whole UIs, and the bang-bang
+    // votes then average out. A vote that reverses across an edge sample unlike both of its
+    // data bits marks one slip: late to early means the clock fell a UI behind (ring slow),
+    // early to late that it gained one. Each slip moves the dac by WRAP_STEP; a locked loop
+    // sees none.
+    logic [15:0] same_bits, odd_edge;
+    logic        last_late, last_valid, seen_odd;
+    logic        scan_late, scan_valid, scan_odd;
+    logic [3:0]  slow_count, fast_count;
+    logic [3:0]  slips_slow, slips_fast;
+
+    always_comb begin
+        scan_late = last_late;
+        scan_valid = last_valid;
+        scan_odd = seen_odd;
+        slow_count = '0;
+        fast_count = '0;
+        same_bits = '0;
+        odd_edge = '0;
+        for (int k = 0; k < 16; k++) begin
+            if (half ? k < 8 : 1'b1) begin
+                if (late[k] || early[k]) begin
+                    if (scan_valid && scan_odd && late[k] != scan_late) begin
+                        slow_count = slow_count + 4'(scan_late);
+                        fast_count = fast_count + 4'(!scan_late);
+                    end
+                    scan_late = late[k];
+                    scan_valid = 1'b1;
+                    scan_odd = 1'b0;
+                end else if (half ? (half_bits[k] == half_bits[k + 1] && half_edges[k] != half_bits[k])
+                                  : (bits[k] == bits[k + 1] && edges[k] != bits[k])) begin
+                    scan_odd = 1'b1;
+                end
+            end
+        end
+    end
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            last_late <= 1'b0;
+            last_valid <= 1'b0;
+            seen_odd <= 1'b0;
+            slips_slow <= '0;
+            slips_fast <= '0;
+        end else begin
+            last_late <= scan_late;
+            last_valid <= scan_valid && !rst_en;
+            seen_odd <= scan_odd && !rst_en;
+            slips_slow <= rst_en ? 4'd0 : slow_count;
+            slips_fast <= rst_en ? 4'd0 : fast_count;
+        end
+    end
+
     // GEAR
     // Gear 0 takes 6 LSB a cycle rather than 8 because resets shorten clk1g to 0.75 ns
     // on edge spacings of 2, 2, 3 and 3 UI, which keeps the rate under 8 LSB a ns.
@@ -120,23 +176,28 @@ module rx_integ #(
 
     // ACCUMULATOR
     logic [10:0] acc;                 // dac with one fractional bit
-    logic [11:0] acc_up;
-    logic [11:0] acc_down;
+    logic signed [13:0] delta;
+    logic signed [13:0] acc_next;
 
-    assign acc_up = {1'b0, acc} + 12'(step);
-    assign acc_down = {1'b0, acc} - 12'(step);
+    always_comb begin
+        delta = '0;
+        if (vote_up)
+            delta = 14'(step);
+        else if (vote_down)
+            delta = -14'(step);
+        delta = delta + 14'(WRAP_STEP) * (14'(slips_slow) - 14'(slips_fast));
+    end
+
+    assign acc_next = 14'(acc) + delta;
     assign dac = acc[10:1];
 
     // The preset is taken on clk1g edges while rst_n is low, so the accumulator has no
     // asynchronous reset and needs clk1g running during reset.
     always_ff @(posedge clk1g) begin
-        if (!rst_n || load) begin
+        if (!rst_n || load)
             acc <= {dac_preset, 1'b0};
-        end else if (!hold && vote_up) begin
-            acc <= acc_up[11] ? 11'h7ff : acc_up[10:0];
-        end else if (!hold && vote_down) begin
-            acc <= acc_down[11] ? 11'h000 : acc_down[10:0];
-        end
+        else if (!hold)
+            acc <= acc_next < 0 ? 11'h000 : (acc_next > 14'sh7ff ? 11'h7ff : acc_next[10:0]);
     end
 
     // SATURATION
@@ -251,20 +312,27 @@ module rx_integ #(
 
     // LOST LOCK
     // Same-sign cycles count up and an opposite cycle takes four off, so only an imbalance
-    // of more than four to one lasting over 25 cycles reaches the limit.
+    // of more than four to one lasting over 25 cycles reaches the limit. The count starts
+    // QUIET_CYCLES after the resets end, because the slip detector is still pulling the ring
+    // in then and its last slips come as long one-sided runs.
     logic [5:0] imbalance;
     logic       imbalance_up;
+    logic [8:0] quiet;
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             imbalance <= '0;
             imbalance_up <= 1'b0;
             lost <= 1'b0;
+            quiet <= '0;
         end else if (restart || load || hold || rst_en) begin
             imbalance <= '0;
             imbalance_up <= 1'b0;
+            quiet <= '0;
             if (restart || load)
                 lost <= 1'b0;
+        end else if (quiet != 9'(QUIET_CYCLES)) begin
+            quiet <= quiet + 9'd1;
         end else if (vote_up || vote_down) begin
             if (imbalance == '0) begin
                 imbalance <= 6'd1;

@@ -9,7 +9,7 @@ module rx_seq #(
     parameter int PULL_TIMEOUT = 8192,
     parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_ROUNDS = 4         // calibrations of the active pair at lock, at most
+    parameter int RECAL_WAIT = 256         // track cycles before both pairs are calibrated at lock
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -80,8 +80,6 @@ module rx_seq #(
     logic        cal_mode;
     logic        recal_done;           // both pairs calibrated at lock
     logic        recal_run;
-    logic [2:0]  recal_rounds;
-    logic        code_stable;          // a recalibration moved the pair by one fine step at most
     logic        trained_lane;         // training reached track once
     logic        waking;
     logic        wake_recal;
@@ -101,9 +99,6 @@ module rx_seq #(
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
-    assign code_stable = cal_crs == pair_crs[cal_mode]
-                         && (cal_dly > pair_dly[cal_mode] ? cal_dly - pair_dly[cal_mode]
-                                                          : pair_dly[cal_mode] - cal_dly) <= 4'd1;
     assign distance = (dac_mean >= MID) ? 9'(dac_mean - MID) : 9'(MID - dac_mean);
     assign in_middle = dac_mean >= 10'd256 && dac_mean < 10'd768;
 
@@ -116,13 +111,13 @@ module rx_seq #(
     assign dly_full = pair_dly[0];
     assign crs_half = pair_crs[1];
     assign dly_half = pair_dly[1];
-    assign integ_advance = recal_done;
+    assign integ_advance = state == PULL;
     assign cal_crs_init = pair_crs[cal_mode];
     assign cal_dly_init = pair_dly[cal_mode];
 
     always_comb begin
         cal = state == CALIBRATE;
-        track = state == TRACK;
+        track = state == TRACK && recal_done;
         rst_en = state != TRACK;
         code_en = state != FREEZE && state != IDLE;
         integ_hold = state != BAND && state != PULL && state != TRACK;
@@ -138,9 +133,7 @@ module rx_seq #(
             cal_mode <= 1'b0;
             cal_todo <= '0;
             recal_done <= 1'b0;
-            recal_rounds <= '0;
             recal_run <= 1'b0;
-            recal_rounds <= '0;
             trained_lane <= 1'b0;
             waking <= 1'b0;
             wake_recal <= 1'b0;
@@ -304,13 +297,6 @@ module rx_seq #(
                                 cal_mode <= !cal_mode;
                                 cal_start <= 1'b1;
                                 cal_fine_only <= 1'b0;
-                            end else if (recal_run && cal_mode == active_mode
-                                         && (code_stable || recal_rounds == 3'(RECAL_ROUNDS - 1))) begin
-                                // the active pair has stopped moving, so the other pair follows now
-                                cal_todo <= 2'b01 << !active_mode;
-                                cal_mode <= !active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
                             end else begin
                                 cal_todo <= '0;
                                 if (search_pending) begin
@@ -319,11 +305,9 @@ module rx_seq #(
                                 end else begin
                                     state <= PULL;
                                 end
-                                if (recal_run && cal_mode != active_mode) begin
+                                if (recal_run) begin
                                     recal_done <= 1'b1;
                                     recal_run <= 1'b0;
-                                end else if (recal_run) begin
-                                    recal_rounds <= recal_rounds + 3'd1;
                                 end
                                 integ_restart <= 1'b1;
                                 pull_steps <= '0;
@@ -342,8 +326,7 @@ module rx_seq #(
                             if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)
                                     || (sat_hi ? band == 4'd0 : band == 4'd15)) begin
                                 recal_done <= 1'b0;
-                                recal_rounds <= '0;
-                                waking <= 1'b0;
+                                                    waking <= 1'b0;
                                 search_steps <= '0;
                                 spiral <= '0;
                                 have_best <= 1'b0;
@@ -357,16 +340,7 @@ module rx_seq #(
                                 band <= sat_hi ? band - 4'd1 : band + 4'd1;
                                 dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
                             end
-                        end else if (armed && !recal_done && settled) begin
-                            // calibrate both pairs at the locked frequency
-                            timer <= '0;
-                            recal_run <= 1'b1;
-                            cal_todo <= 2'b01 << active_mode;
-                            cal_mode <= active_mode;
-                            cal_start <= 1'b1;
-                            cal_fine_only <= 1'b0;
-                            state <= CALIBRATE;
-                        end else if (armed && recal_done && lock) begin
+                        end else if (armed && lock) begin
                             timer <= '0;
                             waking <= 1'b0;
                             wake_recal <= 1'b0;
@@ -383,8 +357,7 @@ module rx_seq #(
                         end else if (timer == 16'(PULL_TIMEOUT)) begin
                             timer <= '0;
                             recal_done <= 1'b0;
-                            recal_rounds <= '0;
-                            waking <= 1'b0;
+                                            waking <= 1'b0;
                             search_steps <= '0;
                             spiral <= '0;
                             have_best <= 1'b0;
@@ -399,7 +372,16 @@ module rx_seq #(
                     // TRACK
                     // Saturation or lost lock marks words invalid and goes back to pull-in.
                     TRACK: begin
-                        if (sat_hi || sat_lo || lost) begin
+                        if (!recal_done && timer == 16'(RECAL_WAIT)) begin
+                            // calibrate both pairs once the ring runs at the data rate
+                            timer <= '0;
+                            recal_run <= 1'b1;
+                            cal_todo <= 2'b11;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
+                        end else if (sat_hi || sat_lo || lost) begin
                             timer <= '0;
                             pull_steps <= '0;
                             integ_restart <= 1'b1;
@@ -443,8 +425,7 @@ module rx_seq #(
                                 band_fail <= 1'b0;
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
-                                recal_rounds <= '0;
-                                search_steps <= '0;
+                                                    search_steps <= '0;
                                 spiral <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;

@@ -140,6 +140,10 @@ class Bench:
     def state(self):
         return self.value(self.dut.seq.state, "state")
 
+    def tracking(self):
+        """Words are valid: track after both pairs were calibrated at lock."""
+        return self.value(self.dut.seq.track, "track") == 1
+
     async def step(self):
         dut = self.dut
         pins = self.pins()
@@ -181,7 +185,7 @@ class Bench:
         return condition()
 
     async def train(self, limit=TRAIN_LIMIT):
-        if not await self.run_until(lambda: self.state() in (TRACK, FAIL), limit):
+        if not await self.run_until(lambda: self.tracking() or self.state() == FAIL, limit):
             raise CaseFailure(f"no track after {limit} cycles, state {STATE_NAMES[self.state()]}")
         if self.state() == FAIL:
             raise CaseFailure(f"training failed: band_fail {self.value(self.dut.band_fail, 'band_fail')}, "
@@ -275,7 +279,7 @@ async def prbs_check(checks, bench, words=64, label="track"):
     await bench.run(20)
     checks.figures[f"{label}_prbs_errors"] = errors
     checks.check(errors == 0, f"{label}: {errors} PRBS7 errors in {words} words")
-    checks.check(bench.state() == TRACK, f"{label}: left track during the PRBS check")
+    checks.check(bench.tracking(), f"{label}: left track during the PRBS check")
 
 
 # TRAINING
@@ -401,11 +405,11 @@ def wake_case(name, corner, edge):
             bench.lane.set_condition("wake")
             await bench.wake()
             wake_start = bench.lane.time_s
-            ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), 5000)
+            ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, 5000)
             wake_ns = (bench.lane.time_s - wake_start) * 1e9
             checks.figures["wake_ns"] = wake_ns
             checks.figures["band_steps"] = bench.value(dut.band, "band") - band
-            checks.check(ok and bench.state() == TRACK, f"no track after wake, state {STATE_NAMES[bench.state()]}")
+            checks.check(ok and bench.tracking(), f"no track after wake, state {STATE_NAMES[bench.state()]}")
             checks.check(wake_ns <= WAKE_LIMIT_S * 1e9, f"track {wake_ns:.0f} ns after wake, over 1000 ns")
             await bench.run(300)
             await prbs_check(checks, bench, label="after wake")
@@ -435,8 +439,8 @@ async def mode_change_to_half(dut):
         await bench.idle()
         await bench.run(50)
         await bench.wake(half=True)
-        ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), 5000)
-        checks.check(ok and bench.state() == TRACK, f"no track in half-speed mode, state {STATE_NAMES[bench.state()]}")
+        ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, 5000)
+        checks.check(ok and bench.tracking(), f"no track in half-speed mode, state {STATE_NAMES[bench.state()]}")
         checks.check(bench.value(dut.half, "half") == 1, "half pin low after the mode change")
         checks.check(not any(calibrations), "a trained half-speed pair was calibrated again on the mode change")
         checks.check(bench.pairs()[1] == pairs[1], f"half-speed pair moved from {pairs[1]} to {bench.pairs()[1]}")
@@ -474,7 +478,7 @@ async def idle_every_phase(dut):
             phases.add(int(measured / period_ps * IDLE_PHASES) % IDLE_PHASES)
             await bench.run(20)
             await bench.wake()
-            back = await bench.run_until(lambda: bench.state() == TRACK, 6000)
+            back = await bench.run_until(bench.tracking, 6000)
             label = f"idle at {offset:.0f} ps"
             if not checks.check(ok, f"{label}: idle never asserted"):
                 continue
@@ -505,7 +509,7 @@ async def calibration_fails(dut):
                                      - stuck.skew_s(0, 0, 0, params.period_s))
         bench = Bench(dut, params, seed=5)
         await bench.reset()
-        ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), TRAIN_LIMIT)
+        ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, TRAIN_LIMIT)
         checks.check(ok and bench.state() == FAIL, f"training ended in {STATE_NAMES[bench.state()]}, not fail")
         checks.check(bench.value(dut.cal_fail, "cal_fail") == 1, "cal_fail not raised")
         checks.check(bench.value(dut.band_fail, "band_fail") == 0, "band_fail raised for a calibration fault")
@@ -530,7 +534,7 @@ async def saturation_in_track(dut):
             bench.lane.offset -= 0.001
             await bench.run(50)
         left = PULL in states
-        ok = await bench.run_until(lambda: bench.state() == TRACK, 10000)
+        ok = await bench.run_until(bench.tracking, 10000)
         checks.check(left, "track never returned to pull-in while the ring drifted 12 %")
         checks.check(ok, f"no track after the drift, state {STATE_NAMES[bench.state()]}")
         new_band = bench.value(dut.band, "band")
@@ -549,7 +553,7 @@ async def random_payload_track(dut):
         await bench.train()
         await bench.run(300)
         lost = []
-        bench.watchers.append(lambda bench, pins, out: lost.append(bench.state() != TRACK))
+        bench.watchers.append(lambda bench, pins, out: lost.append(not bench.tracking()))
         bench.ctrl |= PRBS_EN
         bench.write(CTRL, bench.ctrl)
         await bench.run(10000)
@@ -588,7 +592,7 @@ async def two_resets_a_cycle(dut):
             bench.watchers.append(lambda bench, pins, out: out["clock"] and shortened.append(
                 4 / out["freq_hz"] - out["period_s"]))
             ok = await bench.run_until(lambda: bench.state() in (CALIBRATE, FAIL), TRAIN_LIMIT)
-            await bench.run_until(lambda: bench.state() in (TRACK, FAIL), TRAIN_LIMIT)
+            await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, TRAIN_LIMIT)
         finally:
             plant.PERIOD = saved
         shortest = min(bench.periods)
@@ -622,7 +626,7 @@ async def debug_trace(dut):
         if row != last:
             print(f"{cycle:6d} {bench.lane.time_s*1e9:9.1f}ns state={STATE_NAMES[row[0]]} band={row[1]} crs={row[2]} dly={row[3]} half={row[4]} calst={row[5]} sel8={row[6]} stage={row[7]} dac={int(dut.dac.value)} skew={bench.last_out['skew_ps']:.2f} f={bench.last_out['freq_hz']/1e9:.4f}")
             last = row
-        if row[0] == TRACK and not os.environ.get("DEBUG_AFTER"):
+        if bench.tracking() and not os.environ.get("DEBUG_AFTER"):
             break
         if row[0] == TRACK and cycle % 100 == 0:
             print(f"T {cycle} dac={int(dut.dac.value)} f={bench.last_out['freq_hz']/1e9:.4f} slipped={bench.last_out['slipped']} phase={bench.last_out['phase_ui']:+.3f} lost={int(dut.integ.lost.value)}")
