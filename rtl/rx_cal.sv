@@ -3,7 +3,7 @@
 
 module rx_cal #(
     parameter int VOTE_SAMPLES = 16,
-    parameter int LONG_SAMPLES = 64,  // samples a code when the two codes around the reversal are compared
+    parameter int LONG_SAMPLES = 48,  // samples a code when the two codes around the reversal are compared
     parameter int SETTLE_SAMPLES = 4, // samples dropped after a code change
     parameter int END_DWELL = 4,      // decisions at an end before cal_fail
     parameter int MAX_DECISIONS = 48  // decisions a section before cal_fail
@@ -91,6 +91,7 @@ module rx_cal #(
     logic [6:0] first_count;
     logic [3:0] first_code;
     logic       moved, moved_up;
+    logic       carried;
     logic [2:0] end_count;
     logic [5:0] decisions;
     logic [3:0] code, code_max;
@@ -127,6 +128,7 @@ module rx_cal #(
             first_code <= '0;
             moved <= 1'b0;
             moved_up <= 1'b0;
+            carried <= 1'b0;
             end_count <= '0;
             decisions <= '0;
             done <= 1'b0;
@@ -136,6 +138,7 @@ module rx_cal #(
             crs <= crs_init;
             dly <= fine_only ? dly_init : 4'd8;
             fine <= fine_only;
+            carried <= 1'b0;
             samples <= '0;
             early_count <= '0;
             moved <= 1'b0;
@@ -184,6 +187,13 @@ module rx_cal #(
                             fine <= 1'b1;
                             moved <= 1'b0;
                             decisions <= '0;
+                            state <= SETTLE;
+                        end else if (at_end && !carried && (want_up ? crs != 3'd7 : crs != 3'd0)) begin
+                            // fine code at an end: carry once into the coarse tap, fine from mid-scale
+                            crs <= want_up ? crs + 3'd1 : crs - 3'd1;
+                            dly <= 4'd8;
+                            carried <= 1'b1;
+                            moved <= 1'b0;
                             state <= SETTLE;
                         end else if (at_end) begin
                             if (end_count == 3'(END_DWELL - 1)) begin

@@ -7,7 +7,8 @@ module rx_integ #(
     parameter int SAT_DWELL = 64,     // cycles at an end before sat_hi or sat_lo
     parameter int LOST_CYCLES = 26,   // imbalance count for lost lock, just over 25 ns
     parameter int WRAP_STEP = 32,     // half LSBs a slip with the resets off
-    parameter int QUIET_CYCLES = 256  // cycles after the resets end before lost lock counts
+    parameter int QUIET_CYCLES = 256, // cycles without resets or slips before lost lock counts
+    parameter int STEADY_CYCLES = 64
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -27,7 +28,8 @@ module rx_integ #(
     output logic        lock,
     output logic        sat_hi,
     output logic        sat_lo,
-    output logic        lost
+    output logic        lost,
+    output logic        steady        // resets off and no slip for STEADY_CYCLES
 );
 
     // INPUT REGISTERS
@@ -103,38 +105,51 @@ module rx_integ #(
 
     // SLIP DETECT
     // With the resets off, a ring more than about 0.2 % off slips whole UIs, and the bang-bang
-    // votes then average out. A vote that reverses across an edge sample unlike both of its
-    // data bits marks one slip: late to early means the clock fell a UI behind (ring slow),
-    // early to late that it gained one. Each slip moves the dac by WRAP_STEP; a locked loop
-    // sees none.
-    logic [15:0] same_bits, odd_edge;
-    logic        last_late, last_valid, seen_odd;
-    logic        scan_late, scan_valid, scan_odd;
-    logic [3:0]  slow_count, fast_count;
-    logic [3:0]  slips_slow, slips_fast;
+    // votes then average out. A run of late votes, an edge sample unlike both of its data
+    // bits, then a run of early votes marks one slip of a slow ring (the clock fell a UI
+    // behind); the reverse marks a fast one. Runs of two votes on either side keep the phase
+    // dither of a locked loop from counting. Each slip moves the dac by WRAP_STEP.
+    logic       last_late, last_valid, last_odd, last_candidate, last_candidate_slow;
+    logic [1:0] last_run;
+    logic       scan_late, scan_valid, scan_odd, scan_candidate, scan_candidate_slow;
+    logic [1:0] scan_run;
+    logic [3:0] slow_count, fast_count;
+    logic [3:0] slips_slow, slips_fast;
+    logic       odd_sample;
 
     always_comb begin
         scan_late = last_late;
         scan_valid = last_valid;
-        scan_odd = seen_odd;
+        scan_odd = last_odd;
+        scan_run = last_run;
+        scan_candidate = last_candidate;
+        scan_candidate_slow = last_candidate_slow;
         slow_count = '0;
         fast_count = '0;
-        same_bits = '0;
-        odd_edge = '0;
         for (int k = 0; k < 16; k++) begin
-            if (half ? k < 8 : 1'b1) begin
-                if (late[k] || early[k]) begin
-                    if (scan_valid && scan_odd && late[k] != scan_late) begin
-                        slow_count = slow_count + 4'(scan_late);
-                        fast_count = fast_count + 4'(!scan_late);
+            odd_sample = half ? (half_bits[k % 8] == half_bits[k % 8 + 1] && half_edges[k % 8] != half_bits[k % 8])
+                              : (bits[k] == bits[k + 1] && edges[k] != bits[k]);
+            if (half && k >= 8) begin
+                // half-speed mode has eight positions a cycle
+            end else if (late[k] || early[k]) begin
+                if (scan_valid && late[k] == scan_late) begin
+                    if (scan_run != 2'd2)
+                        scan_run = scan_run + 2'd1;
+                    if (scan_candidate && scan_run == 2'd2) begin
+                        slow_count = slow_count + 4'(scan_candidate_slow);
+                        fast_count = fast_count + 4'(!scan_candidate_slow);
+                        scan_candidate = 1'b0;
                     end
+                end else begin
+                    scan_candidate = scan_valid && scan_odd && scan_run == 2'd2;
+                    scan_candidate_slow = scan_late;
                     scan_late = late[k];
                     scan_valid = 1'b1;
-                    scan_odd = 1'b0;
-                end else if (half ? (half_bits[k] == half_bits[k + 1] && half_edges[k] != half_bits[k])
-                                  : (bits[k] == bits[k + 1] && edges[k] != bits[k])) begin
-                    scan_odd = 1'b1;
+                    scan_run = 2'd1;
                 end
+                scan_odd = 1'b0;
+            end else if (odd_sample) begin
+                scan_odd = 1'b1;
             end
         end
     end
@@ -143,13 +158,19 @@ module rx_integ #(
         if (!rst_n) begin
             last_late <= 1'b0;
             last_valid <= 1'b0;
-            seen_odd <= 1'b0;
+            last_odd <= 1'b0;
+            last_run <= '0;
+            last_candidate <= 1'b0;
+            last_candidate_slow <= 1'b0;
             slips_slow <= '0;
             slips_fast <= '0;
         end else begin
             last_late <= scan_late;
             last_valid <= scan_valid && !rst_en;
-            seen_odd <= scan_odd && !rst_en;
+            last_odd <= scan_odd && !rst_en;
+            last_run <= scan_run;
+            last_candidate <= scan_candidate && !rst_en;
+            last_candidate_slow <= scan_candidate_slow;
             slips_slow <= rst_en ? 4'd0 : slow_count;
             slips_fast <= rst_en ? 4'd0 : fast_count;
         end
@@ -204,8 +225,10 @@ module rx_integ #(
     logic [6:0] sat_count;
     logic       at_top, at_bottom;
 
-    assign at_top = dac == 10'h3ff;
-    assign at_bottom = dac == 10'h000;
+    // The pull-in gear dithers by up to 30 codes against an end, so the last 40 codes count
+    // as the end.
+    assign at_top = dac >= 10'd984;
+    assign at_bottom = dac <= 10'd39;
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
@@ -313,11 +336,13 @@ module rx_integ #(
     // LOST LOCK
     // Same-sign cycles count up and an opposite cycle takes four off, so only an imbalance
     // of more than four to one lasting over 25 cycles reaches the limit. The count starts
-    // QUIET_CYCLES after the resets end, because the slip detector is still pulling the ring
-    // in then and its last slips come as long one-sided runs.
+    // QUIET_CYCLES after the resets end and after the last slip, because while the slip
+    // detector pulls the ring in, its last slips come as long one-sided runs.
     logic [5:0] imbalance;
     logic       imbalance_up;
     logic [8:0] quiet;
+
+    assign steady = quiet >= 9'(STEADY_CYCLES);
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
@@ -331,6 +356,9 @@ module rx_integ #(
             quiet <= '0;
             if (restart || load)
                 lost <= 1'b0;
+        end else if (slips_slow != '0 || slips_fast != '0) begin
+            imbalance <= '0;
+            quiet <= '0;
         end else if (quiet != 9'(QUIET_CYCLES)) begin
             quiet <= quiet + 9'd1;
         end else if (vote_up || vote_down) begin

@@ -7,7 +7,7 @@ module rx_seq #(
     parameter int BAND_DWELL = 512,        // cycles a band may take to settle
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
-    parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
+    parameter int WAKE_PULL_TIMEOUT = 700, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
     parameter int RECAL_WAIT = 256         // track cycles before both pairs are calibrated at lock
 ) (
@@ -30,6 +30,7 @@ module rx_seq #(
     input  logic        sat_hi,
     input  logic        sat_lo,
     input  logic        lost,
+    input  logic        steady,
     output logic        integ_hold,
     output logic        integ_restart,
     output logic        integ_advance,
@@ -117,7 +118,7 @@ module rx_seq #(
 
     always_comb begin
         cal = state == CALIBRATE;
-        track = state == TRACK && recal_done;
+        track = state == TRACK && recal_done && steady;
         rst_en = state != TRACK;
         code_en = state != FREEZE && state != IDLE;
         integ_hold = state != BAND && state != PULL && state != TRACK;
@@ -425,7 +426,7 @@ module rx_seq #(
                                 band_fail <= 1'b0;
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
-                                                    search_steps <= '0;
+                                search_steps <= '0;
                                 spiral <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
@@ -441,9 +442,15 @@ module rx_seq #(
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
                             end else begin
+                                // the held codes meet a die at another temperature and supply, so
+                                // the fine code is walked again before the resets pull in
                                 waking <= 1'b1;
-                                wake_recal <= 1'b0;
-                                state <= PULL;
+                                wake_recal <= 1'b1;
+                                cal_todo <= 2'b01 << active_mode;
+                                cal_mode <= active_mode;
+                                cal_start <= 1'b1;
+                                cal_fine_only <= 1'b1;
+                                state <= CALIBRATE;
                             end
                         end
                     end

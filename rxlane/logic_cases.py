@@ -388,8 +388,10 @@ def wake_case(name, corner, edge):
         async def body(checks):
             params = Params.for_corner(corner)
             if edge == "lower":
-                # a held code at the lower edge meets a faster ring at wake, the bad way for it
-                params = dataclasses.replace(params, wake_ratio=1 / params.wake_ratio)
+                # a held code at the lower edge meets a faster ring at wake, the bad way for it, so
+                # the die is taken the other way: ring and delay line both faster by the same ratios
+                params = dataclasses.replace(params, wake_ratio=1 / params.wake_ratio,
+                                             wake_inverter_ratio=1 / params.wake_inverter_ratio)
             bench = Bench(dut, params, seed=2)
             await bench.reset()
             await bench.train()
@@ -403,6 +405,23 @@ def wake_case(name, corner, edge):
             await bench.idle()
             await bench.run(100)
             bench.lane.set_condition("wake")
+            if os.environ.get("DEBUG_WAKE"):
+                seen = []
+
+                totals = [0, 0, 0]
+
+                def show(bench, pins, out):
+                    totals[0] += bench.value(dut.integ.slips_slow, "s")
+                    totals[1] += bench.value(dut.integ.slips_fast, "s")
+                    totals[2] += out["slipped"]
+                    row = (bench.snapshot["state"], pins["band"], pins["crs"], pins["dly"], pins["rst_en"], pins["sel8"])
+                    if len(seen) < 2000 and int(bench.lane.time_s * 1e9) % 50 == 0:
+                        print(f"DAC {bench.lane.time_s * 1e9:9.1f} {pins['dac']} slip {out['slipped']} ph {out['phase_ui']:+.2f} f {out['freq_hz'] / 1e9:.4f} st {row[0]} wraps {totals} settled {bench.value(dut.integ.settled, 's')} stage {bench.value(dut.integ.stage, 's')}")
+                    if not seen or seen[-1] != row:
+                        seen.append(row)
+                        print(f"WAKE {bench.lane.time_s * 1e9:9.1f} {STATE_NAMES[row[0]]} {row[1:]} dac {pins['dac']} "
+                              f"f {out['freq_hz'] / 1e9:.4f} fail {bench.value(dut.band_fail, 'b')}{bench.value(dut.cal_fail, 'c')}")
+                bench.watchers.append(show)
             await bench.wake()
             wake_start = bench.lane.time_s
             ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, 5000)
