@@ -4,7 +4,7 @@
 module rx_cal #(
     parameter int VOTE_SAMPLES = 16,
     parameter int LONG_SAMPLES = 48,  // samples a code when the two codes around the reversal are compared
-    parameter int SETTLE_SAMPLES = 4, // samples dropped after a code change
+    parameter int SETTLE_SAMPLES = 3, // samples dropped after a code change, 6 ns
     parameter int END_DWELL = 4,      // decisions at an end before cal_fail
     parameter int MAX_DECISIONS = 48  // decisions a section before cal_fail
 ) (

@@ -4,11 +4,11 @@
 module rx_integ #(
     parameter int LOCK_WINDOW = 32,   // cycles a lock window
     parameter int SETTLE_WINDOWS = 2, // good windows at interval four before settled
-    parameter int SAT_DWELL = 64,     // cycles at an end before sat_hi or sat_lo
+    parameter int SAT_DWELL = 32,     // cycles at an end before sat_hi or sat_lo
     parameter int LOST_CYCLES = 26,   // imbalance count for lost lock, just over 25 ns
     parameter int WRAP_STEP = 32,     // half LSBs a slip with the resets off
     parameter int QUIET_CYCLES = 256, // cycles without resets or slips before lost lock counts
-    parameter int STEADY_CYCLES = 64
+    parameter int STEADY_CYCLES = 48
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -179,18 +179,16 @@ module rx_integ #(
     // GEAR
     // Gear 0 takes 6 LSB a cycle rather than 8 because resets shorten clk1g to 0.75 ns
     // on edge spacings of 2, 2, 3 and 3 UI, which keeps the rate under 8 LSB a ns.
-    logic [2:0] stage;                // 0 at interval four, 1 to 4 at interval eight
+    logic [2:0] stage;                // 0 at interval four, 1 and 2 at interval eight
     logic [2:0] gear;
     logic [4:0] step;                 // half LSBs a cycle
 
-    assign gear = rst_en ? stage : 3'd4;
+    assign gear = rst_en ? stage : 3'd2;
 
     always_comb begin
         case (gear)
             3'd0: step = 5'd12;
-            3'd1: step = 5'd8;
-            3'd2: step = 5'd4;
-            3'd3: step = 5'd2;
+            3'd1: step = 5'd4;
             default: step = 5'd1;
         endcase
     end
@@ -315,7 +313,7 @@ module rx_integ #(
                 good_windows <= '0;
                 settled <= 1'b1;
                 if (advance && rst_en) begin
-                    if (stage < 3'd4)
+                    if (stage < 3'd2)
                         stage <= stage + 3'd1;
                     else
                         lock <= 1'b1;

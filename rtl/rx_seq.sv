@@ -9,7 +9,7 @@ module rx_seq #(
     parameter int PULL_TIMEOUT = 8192,
     parameter int WAKE_PULL_TIMEOUT = 700, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_WAIT = 256         // track cycles before both pairs are calibrated at lock
+    parameter int RECAL_WAIT = 256         // steady track cycles before both pairs are calibrated at lock
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -373,7 +373,7 @@ module rx_seq #(
                     // TRACK
                     // Saturation or lost lock marks words invalid and goes back to pull-in.
                     TRACK: begin
-                        if (!recal_done && timer == 16'(RECAL_WAIT)) begin
+                        if (!recal_done && steady && timer >= 16'(RECAL_WAIT)) begin
                             // calibrate both pairs once the ring runs at the data rate
                             timer <= '0;
                             recal_run <= 1'b1;
@@ -382,6 +382,11 @@ module rx_seq #(
                             cal_start <= 1'b1;
                             cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
+                        end else if (!recal_done && timer == 16'(PULL_TIMEOUT)) begin
+                            timer <= '0;
+                            integ_restart <= 1'b1;
+                            pull_steps <= '0;
+                            state <= PULL;
                         end else if (sat_hi || sat_lo || lost) begin
                             timer <= '0;
                             pull_steps <= '0;
