@@ -1,0 +1,102 @@
+import json
+
+import pytest
+
+from model.params import Params
+from rxlane import logic
+from rxlane.lane import UI
+from rxlane.logic_cases import band_step_codes, residual_s
+
+
+def record(name, oks, **figures):
+    return {"case": name, "checks": [{"ok": ok, "message": f"{name} check {k}"} for k, ok in enumerate(oks)],
+            "figures": figures}
+
+
+def all_passing():
+    records = {name: record(name, [True, True]) for name in logic.CASES}
+    records["reset_outputs"]["figures"]["unknown_outputs"] = 0
+    return records, {name: True for name in logic.CASES}
+
+
+def test_judge_all_pass():
+    records, outcomes = all_passing()
+    failures, lines, unknown = logic.judge(records, outcomes)
+    assert (failures, unknown) == (0, 0)
+    assert len(lines) == len(logic.CASES)
+
+
+def test_judge_counts_each_failed_check():
+    records, outcomes = all_passing()
+    records["train_ss"] = record("train_ss", [False, True, False])
+    failures, lines, _ = logic.judge(records, outcomes)
+    assert failures == 2
+    assert sum(line.startswith("MISS train_ss") for line in lines) == 2
+
+
+def test_judge_missing_case_fails():
+    records, outcomes = all_passing()
+    del records["idle_every_phase"]
+    failures, lines, _ = logic.judge(records, outcomes)
+    assert failures == 1
+    assert any("idle_every_phase: no result" in line for line in lines)
+
+
+def test_judge_case_without_checks_or_outcome_fails():
+    records, outcomes = all_passing()
+    records["calibration_fails"]["checks"] = []
+    del outcomes["two_resets_a_cycle"]
+    failures, _, _ = logic.judge(records, outcomes)
+    assert failures == 2
+
+
+def test_judge_cocotb_failure_without_failed_check_fails():
+    records, outcomes = all_passing()
+    outcomes["train_tt"] = False
+    failures, _, _ = logic.judge(records, outcomes)
+    assert failures == 1
+
+
+def test_judge_needs_unknown_output_count():
+    records, outcomes = all_passing()
+    del records["reset_outputs"]["figures"]["unknown_outputs"]
+    failures, _, unknown = logic.judge(records, outcomes)
+    assert unknown is None and failures == 1
+
+
+def test_read_records_rejects_garbled_line(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    path.write_text(json.dumps(record("train_tt", [True])) + "\n{not json\n")
+    with pytest.raises(logic.LogicBenchError, match=":2:"):
+        logic.read_records(path)
+
+
+def test_read_records_rejects_line_without_case(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    path.write_text(json.dumps({"checks": []}) + "\n")
+    with pytest.raises(logic.LogicBenchError):
+        logic.read_records(path)
+
+
+def test_residual_folds_whole_ui_both_signs():
+    assert residual_s(0.9e-12) == pytest.approx(0.9e-12)
+    assert residual_s(UI + 0.9e-12) == pytest.approx(0.9e-12)
+    assert residual_s(-UI - 1.9e-12) == pytest.approx(1.9e-12)
+    assert residual_s(-3.0e-12) == pytest.approx(3.0e-12)
+    assert residual_s(UI / 2 - 1e-12) == pytest.approx(UI / 2 - 1e-12)
+
+
+def test_band_step_codes_at_tt():
+    params = Params.for_corner("tt")
+    # bands 7 and 8 are 3.6 % apart and the DAC moves 0.0213 % a code
+    assert 160 <= band_step_codes(params) <= 180
+
+
+def test_reset_case_runs_in_icarus(tmp_path):
+    results = tmp_path / "cases.jsonl"
+    results.write_text("")
+    cocotb_results = logic.simulate(["reset_outputs"], {"LOGIC_RESULTS": str(results)}, build_dir=tmp_path / "sim")
+    records = logic.read_records(results)
+    assert logic.cocotb_outcomes(cocotb_results) == {"reset_outputs": True}
+    assert records["reset_outputs"]["figures"]["unknown_outputs"] == 0
+    assert all(item["ok"] for item in records["reset_outputs"]["checks"])
