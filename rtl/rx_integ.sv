@@ -60,6 +60,7 @@ module rx_integ #(
     logic [8:0]  half_bits;
     logic [7:0]  half_edges;
     logic [15:0] late, early;
+    logic [15:0] odd;                 // edge sample unlike both data bits around it
     logic [4:0]  late_count, early_count;
 
     assign bits = {d_q, d_last};
@@ -70,15 +71,18 @@ module rx_integ #(
     always_comb begin
         late = '0;
         early = '0;
+        odd = '0;
         if (half) begin
             for (int k = 0; k < 8; k++) begin
                 late[k] = (half_bits[k] != half_bits[k + 1]) && (half_edges[k] == half_bits[k + 1]);
                 early[k] = (half_bits[k] != half_bits[k + 1]) && (half_edges[k] == half_bits[k]);
+                odd[k] = (half_bits[k] == half_bits[k + 1]) && (half_edges[k] != half_bits[k]);
             end
         end else begin
             for (int k = 0; k < 16; k++) begin
                 late[k] = (bits[k] != bits[k + 1]) && (edges[k] == bits[k + 1]);
                 early[k] = (bits[k] != bits[k + 1]) && (edges[k] == bits[k]);
+                odd[k] = (bits[k] == bits[k + 1]) && (edges[k] != bits[k]);
             end
         end
         late_count = '0;
@@ -115,7 +119,6 @@ module rx_integ #(
     logic [1:0] scan_run;
     logic [3:0] slow_count, fast_count;
     logic [3:0] slips_slow, slips_fast;
-    logic       odd_sample;
 
     always_comb begin
         scan_late = last_late;
@@ -127,11 +130,7 @@ module rx_integ #(
         slow_count = '0;
         fast_count = '0;
         for (int k = 0; k < 16; k++) begin
-            odd_sample = half ? (half_bits[k % 8] == half_bits[k % 8 + 1] && half_edges[k % 8] != half_bits[k % 8])
-                              : (bits[k] == bits[k + 1] && edges[k] != bits[k]);
-            if (half && k >= 8) begin
-                // half-speed mode has eight positions a cycle
-            end else if (late[k] || early[k]) begin
+            if (late[k] || early[k]) begin
                 if (scan_valid && late[k] == scan_late) begin
                     if (scan_run != 2'd2)
                         scan_run = scan_run + 2'd1;
@@ -148,7 +147,7 @@ module rx_integ #(
                     scan_run = 2'd1;
                 end
                 scan_odd = 1'b0;
-            end else if (odd_sample) begin
+            end else if (odd[k]) begin
                 scan_odd = 1'b1;
             end
         end

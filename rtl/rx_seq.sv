@@ -327,7 +327,7 @@ module rx_seq #(
                             if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)
                                     || (sat_hi ? band == 4'd0 : band == 4'd15)) begin
                                 recal_done <= 1'b0;
-                                                    waking <= 1'b0;
+                                waking <= 1'b0;
                                 search_steps <= '0;
                                 spiral <= '0;
                                 have_best <= 1'b0;
@@ -358,7 +358,7 @@ module rx_seq #(
                         end else if (timer == 16'(PULL_TIMEOUT)) begin
                             timer <= '0;
                             recal_done <= 1'b0;
-                                            waking <= 1'b0;
+                            waking <= 1'b0;
                             search_steps <= '0;
                             spiral <= '0;
                             have_best <= 1'b0;
