@@ -1,4 +1,5 @@
 import concurrent.futures
+import os
 import pathlib
 import re
 import subprocess
@@ -9,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "char"
 OUTPUT = ROOT / "doc" / "device_tables.rst"
-MODELS = pathlib.Path("/opt/pdk/asap7/models")
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models"
 
 CORNERS = {                      # model file, supply (V), temperature (C)
     "tt": ("7nm_TT.pm", 0.70, 25),

@@ -1,5 +1,6 @@
 import argparse
 import resource
+import subprocess
 import sys
 import time
 
@@ -25,6 +26,9 @@ TIMEOUT = 1500                # s, one ngspice run
 IDLE_AT = 2e-9                # s, lane running before idle is asserted
 DATA = [f"d{k}" for k in range(16)]
 EDGES = [f"e{k}" for k in range(16)]
+DAC = [f"dac{k}" for k in reversed(range(10))]
+LANE_CODE_PINS = [*(f"band{k}" for k in (3, 2, 1, 0)), *DAC, "crs2", "crs1", "crs0", "dly3", "dly2", "dly1", "dly0"]
+INTEG_IMAGE = "lane_integ"
 
 
 # FRONT-END OPERATING POINT
@@ -50,7 +54,7 @@ def frontend_conditions(corner, bits):
         frontend_subcircuit(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(),
+        *bench_lines(corner.vdd),
         ".options rshunt=1e12",
         ".control", "op", "print all > frontend_op.txt", ".endc", ".end", ""])
     spice.run(deck, "frontend_op", corner.folder, TIMEOUT, outputs=["frontend_op.txt"])
@@ -69,10 +73,13 @@ def frontend_conditions(corner, bits):
 
 # LANE DECK
 
-def bench_lines(codes=None, resets_off_at=None, idle_at=None):
-    """Supply, driver, channel, the lane instance, its logic loads and its control pins."""
+def bench_lines(vdd, codes=None, resets_off_at=None, idle_at=None, integral=False):
+    """Supply, driver, channel, the lane instance, its logic loads and its control pins.
+
+    With integral the dac pins come from rx_integ through d_cosim, otherwise from fixed sources.
+    """
     codes = codes or {"band": 8, "dac": 512, "crs": 4, "dly": 8}
-    pins = spice.bus("band", codes["band"], 4) + spice.bus("dac", codes["dac"], 10)
+    pins = spice.bus("band", codes["band"], 4) + ([] if integral else spice.bus("dac", codes["dac"], 10))
     pins += spice.bus("crs", codes["crs"], 3) + spice.bus("dly", codes["dly"], 4)
     controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "0"), ("cp_g1", "0"),
                 ("cp_g0", "{vdd}")]
@@ -88,7 +95,7 @@ def bench_lines(codes=None, resets_off_at=None, idle_at=None):
         "xdriver txp txn 0 driver",
         "xchannel txp txn rxp rxn 0 channel",
         "* LANE",
-        "xdut rxp rxn " + " ".join(pin for pin, _ in pins) + " " + " ".join(pin for pin, _ in controls[:1]),
+        "xdut rxp rxn " + " ".join(pin for pin in LANE_CODE_PINS) + " " + " ".join(pin for pin, _ in controls[:1]),
         "+ rst_en " + " ".join(pin for pin, _ in controls[1:]),
         "+ " + " ".join(DATA), "+ " + " ".join(EDGES), "+ clk1g vdd 0 rx_lane",
         "* LOGIC LOADS",
@@ -97,17 +104,53 @@ def bench_lines(codes=None, resets_off_at=None, idle_at=None):
         *spice.drive_lines(pins + controls),
         reset_source,
         "Rrst_en rst_en_src rst_en 1k",
+        *(integral_path_lines(vdd) if integral else []),
     ]
 
 
-def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, resets_off_at=None, output="lane.txt"):
-    saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp"]
+def integral_path_lines(vdd):
+    """rx_integ in Icarus between the deserialiser and the DAC pins.
+
+    The bridges stand for the logic's input flops and output drivers; each dac pin is driven
+    behind 1 kohm like the other logic outputs.
+    """
+    inputs = " ".join(["clk1g", *reversed(DATA), *reversed(EDGES)])
+    taken = " ".join(f"{net}_q" for net in inputs.split())
+    codes = " ".join(f"{net}_q" for net in DAC)
+    return [
+        "* INTEGRAL PATH",
+        f"Awords [{inputs}] [{taken}] logic_in",
+        f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        f"Ainteg [{taken}] [{codes}] integ",
+        f'.model integ d_cosim(simulation="ivlng" sim_args=["{INTEG_IMAGE}"])',
+        f"Adac [{codes}] [{' '.join(f'{net}_src' for net in DAC)}] logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=10p t_fall=10p)",
+        *[f"R{net} {net}_src {net} 1k" for net in DAC],
+    ]
+
+
+def compile_integral_path(folder, dac):
+    """Icarus image of rx_integ in its lane wrapper, with the trained code as the preset."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", f"-Plane_integ.DAC_PRESET={dac}", "-o", INTEG_IMAGE,
+               str(spice.ROOT / "benches/lane_integ.sv"), str(spice.ROOT / "rtl/rx_integ.sv")]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise RuntimeError("iverilog is not on PATH") from None
+    if result.returncode != 0 or not (folder / INTEG_IMAGE).is_file():
+        raise RuntimeError(f"iverilog failed on rx_integ: {result.stderr.strip()}")
+
+
+def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, resets_off_at=None, integral=False,
+              output="lane.txt"):
+    saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp", *(DAC if integral else [])]
     lines = [
         f"lane {'prbs7' if idle_at is None else 'into idle'} at {corner.name}",
         *corner.preamble(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(codes, resets_off_at=resets_off_at, idle_at=idle_at),
+        *bench_lines(corner.vdd, codes, resets_off_at=resets_off_at, idle_at=idle_at, integral=integral),
         "* FRONT END FROM ITS OPERATING POINT",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
         *spice.transient(stop, "2p", [f"v({net})" for net in saved] + ["i(vdd)"], output),
@@ -130,8 +173,9 @@ def prbs_run(corner, codes, vdd):
     resets_off = (START_UI + ALIGN_UI) * UI
     stop = total_ui * UI
     conditions = frontend_conditions(corner, bits)
-    spice.run(lane_deck(corner, codes, bits, stop, conditions, resets_off_at=resets_off), "lane", corner.folder, TIMEOUT,
-              outputs=["lane.txt"])
+    compile_integral_path(corner.folder, codes["dac"])
+    spice.run(lane_deck(corner, codes, bits, stop, conditions, resets_off_at=resets_off, integral=True), "lane",
+              corner.folder, TIMEOUT, outputs=["lane.txt"])
     data = measure.read_wrdata(corner.folder / "lane.txt")
     t = data["time"]
 
@@ -140,13 +184,23 @@ def prbs_run(corner, codes, vdd):
     words = word_check(t, data, vdd, compare_from, stop)
     ring_hz = measure.frequency(*window(t, column(data, "xdut.ck1"), resets_off, compare_from), vdd / 2)
 
+    # integral path
+    dac = {when: dac_code(t, data, moment, vdd) for when, moment in (("resets_off", resets_off), ("end", stop))}
+
     # eye, energy
     ctle = column(data, "xdut.cop") - column(data, "xdut.con")
     eye = measure.eye_width(t, ctle, UI, CONTOUR, (START_UI + EYE_FROM_UI) * UI)
     energy = measure.energy_per_bit(t, data["i(vdd)"], vdd, compare_from, stop, BITRATE)
     power = measure.power_mw(t, data["i(vdd)"], vdd, compare_from, stop)
     return {**words, "ctle_eye_width_ui": eye, "energy_pj_per_bit": energy, "active_mw": power,
-            "start_freq_error_pct": 100 * (ring_hz / RING_HZ - 1)}
+            "start_freq_error_pct": 100 * (ring_hz / RING_HZ - 1), "dac_resets_off": dac["resets_off"],
+            "dac_end": dac["end"]}
+
+
+def dac_code(t, data, moment, vdd):
+    """The code on the lane's dac pins at a moment, from their voltages."""
+    bits = [int(measure.sample(t, column(data, net), [min(moment, t[-1])], vdd / 2)[0]) for net in DAC]
+    return int("".join(str(bit) for bit in bits), 2)
 
 
 def window(t, v, t0, t1):
@@ -224,6 +278,7 @@ def main(argv=None):
     print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
     print(f"active power {lane['active_mw']:.3f} mW with resets off, idle power {idle_mw:.4f} mW")
     print(f"PRBS7 aligned at offset {lane['prbs_offset']}, inverted {lane['prbs_inverted']}")
+    print(f"dac {codes['dac']} trained, {lane['dac_resets_off']} when the resets end, {lane['dac_end']} at the end")
     print(f"words: {lane['missing_words']} missing, {lane['timing_errors']} bits inside the logic's setup and hold window, "
           f"worst setup margin {lane['setup_margin_ps']:.1f} ps, worst hold margin {lane['hold_margin_ps']:.1f} ps")
     figures = {

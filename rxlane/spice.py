@@ -9,7 +9,8 @@ SLICES = ["rx_clock.sp", "rx_lane.sp"]   # the levels above the leaf cells
 
 # Lines that make a run worthless, as ngspice words them.
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                    r"mismatched xspice/co-simulator", re.I | re.M)
 
 
 @dataclass

@@ -60,7 +60,7 @@ def test_gmid_rows_square_law():
 def test_corner_deck_rewrites_corner_lines():
     text = (devtables.BENCHES / "gmid.sp").read_text()
     deck = devtables.corner_deck(text, "ss")
-    assert ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm" in deck
+    assert f".include {devtables.MODELS}/ngspice/7nm_SS.pm" in deck
     assert ".param vdd=0.665" in deck.splitlines()
     assert ".temp 105" in deck.splitlines()
     with pytest.raises(ValueError, match="expected 1"):

@@ -1,6 +1,6 @@
 dline fine load: delay step against switched gate load fins
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/dline.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .temp 25

@@ -1,6 +1,6 @@
 edge_det counting: every fourth edge, then every eighth, then every edge, then idle
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/edge_det.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .temp 25

@@ -1,6 +1,6 @@
 edge_det hold width against the ring half period over the DAC range
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/bias.sp
 .include ../../circuits/idac.sp
 .include ../../circuits/ring.sp

@@ -1,5 +1,5 @@
 Bias reference: start-up from a supply ramp, idle and wake, ASAP7 typical
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/bias.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .temp 25

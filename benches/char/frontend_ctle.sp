@@ -1,5 +1,5 @@
 CTLE operating point and response, ASAP7 typical
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/ctle.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .temp 25

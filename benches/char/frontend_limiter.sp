@@ -1,5 +1,5 @@
 Limiter delay against input swing, 8 GHz clock pattern, ASAP7 typical
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/limiter.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .param swing=0.2

@@ -1,5 +1,5 @@
 gm/ID characterisation, ASAP7 rvt and lvt at l=20n, one fin
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7
 .temp 25
 

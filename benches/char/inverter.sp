@@ -1,5 +1,5 @@
 Inverter delay, ASAP7 rvt at l=20n, FO1 and FO4, 1, 2 and 4 fins
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7
 .param cwire=0.15f
 .temp 25
