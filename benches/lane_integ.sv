@@ -10,8 +10,11 @@ module lane_integ #(
     output logic [9:0]  dac
 );
 
+    logic [9:0] integral;
+
     // POWER-UP RESET
-    // rx_integ takes its preset on clk1g edges, so reset is held for the first three of them.
+    // rx_integ takes its preset on clk1g edges, so reset is held for the first three of them
+    // and the preset drives the pins until then.
     logic [1:0] start = 2'd0;
     logic       rst_n;
 
@@ -28,7 +31,9 @@ module lane_integ #(
         .clk1g, .rst_n, .d, .e,
         .half(1'b0), .rst_en(1'b0), .hold(1'b0), .restart(1'b0), .advance(1'b0),
         .load(1'b0), .dac_preset(DAC_PRESET),
-        .dac, .sel8(), .settled(), .lock(), .sat_hi(), .sat_lo(), .lost()
+        .dac(integral), .sel8(), .settled(), .lock(), .sat_hi(), .sat_lo(), .lost()
     );
+
+    assign dac = rst_n ? integral : DAC_PRESET;
 
 endmodule

@@ -95,5 +95,5 @@ def drive_lines(pins):
 def transient(stop, step, signals, output):
     """Deck lines that run a power-up transient and write the signals to output with wrdata."""
     names = " ".join(signals)
-    return [".options method=gear reltol=1e-3", f".tran {step} {stop:.6g} uic", f".save {names}",
+    return [".options method=gear reltol=1e-3 klu", f".tran {step} {stop:.6g} uic", f".save {names}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {output} {names}", ".endc", ".end", ""]

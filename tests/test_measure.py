@@ -265,6 +265,16 @@ def test_eye_width_ignores_record_before_start():
     assert measure.eye_width(t, v, UI, 0.060, 2.1e-9) == pytest.approx(0.808, abs=0.005)
 
 
+def test_eye_width_counts_weak_bits_at_end_of_record():
+    # the last six whole bits swing a quarter of the rest, so ones and zeros there are 50 mV apart
+    t, v = trapezoid_nrz(EYE_BITS, 0.1, 40e-12, 80e-12)
+    weak_from = 80e-12 + (EYE_BITS.size - 8) * UI
+    weak = t > weak_from
+    assert len(set(EYE_BITS[-8:-1])) == 2
+    assert measure.eye_width(t, np.where(weak, 0.25 * v, v), UI, 0.060, 0.0) == 0.0
+    assert measure.eye_width(t, v, UI, 0.060, 0.0) == pytest.approx(0.808, abs=0.005)
+
+
 @pytest.mark.parametrize("bits", [np.ones(40), np.zeros(40)])
 def test_eye_width_needs_ones_and_zeros(bits):
     t, v = trapezoid_nrz(bits, 0.1, 40e-12, 80e-12)

@@ -44,7 +44,16 @@ The verdict of record is the last line of `signoff run signoff/lane.toml`. Only 
 
 ## Getting started
 
-The project needs the `signoff` command, which judges the lane against the specification's rows in `signoff/lane.limits.toml`, ngspice 45 with OSDI, and the ASAP7 PDK under `$PDK_ROOT`. Python packages are in `requirements.txt`.
+The project needs these tools on the machine, which .ci/run checks before it starts:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The sign-off, which judges every bench against the specification's rows in `signoff/lane.limits.toml` |
+| ngspice 45 with OSDI and XSPICE d_cosim | Every transistor bench; the lane runs rx_integ through d_cosim |
+| Icarus Verilog 13 (with libvvp for d_cosim) | The logic bench and the lane's integral path |
+| Yosys with read_slang | The synthesis check of the logic |
+| The ASAP7 PDK under `$PDK_ROOT` | BSIM-CMG models (`asap7/models`) |
+| Python 3.11 and `make` | Benches, model and tests; Python packages are in `requirements.txt` |
 
 On a fresh machine these two commands do all the set-up:
 
