@@ -7,20 +7,20 @@ Vdline vdd_dline 0 {vdd}
 * CODES
 * Coarse codes 0 to 7 at fine 0, then fine codes 0 to 15 at coarse 4, then both at full scale,
 * then mid codes for the current. Codes change while the chain is quiet.
-Vcrs2 crs2 0 pwl(0p 0 1550p 0 1560p {vdd})
-Vcrs1 crs1 0 pwl(0p 0 880p 0 890p {vdd} 1550p {vdd} 1560p 0 2310p 0 2320p {vdd} 3170p {vdd} 3180p 0 9420p 0 9430p {vdd} 9900p {vdd} 9910p 0)
-Vcrs0 crs0 0 pwl(0p 0 580p 0 590p {vdd} 880p {vdd} 890p 0 1200p 0 1210p {vdd} 1550p {vdd} 1560p 0 1920p 0 1930p {vdd} 2310p {vdd} 2320p 0 2730p 0 2740p {vdd} 3170p {vdd} 3180p 0 9420p 0 9430p {vdd} 9900p {vdd} 9910p 0)
-Vdly3 dly3 0 pwl(0p 0 6210p 0 6220p {vdd})
-Vdly2 dly2 0 pwl(0p 0 4670p 0 4680p {vdd} 6210p {vdd} 6220p 0 7790p 0 7800p {vdd} 9900p {vdd} 9910p 0)
-Vdly1 dly1 0 pwl(0p 0 3910p 0 3920p {vdd} 4670p {vdd} 4680p 0 5430p 0 5440p {vdd} 6210p {vdd} 6220p 0 6990p 0 7000p {vdd} 7790p {vdd} 7800p 0 8600p 0 8610p {vdd} 9900p {vdd} 9910p 0)
-Vdly0 dly0 0 pwl(0p 0 3540p 0 3550p {vdd} 3910p {vdd} 3920p 0 4290p 0 4300p {vdd} 4670p {vdd} 4680p 0 5050p 0 5060p {vdd} 5430p {vdd} 5440p 0 5820p 0 5830p {vdd} 6210p {vdd} 6220p 0 6600p 0 6610p {vdd} 6990p {vdd} 7000p 0 7390p 0 7400p {vdd} 7790p {vdd} 7800p 0 8190p 0 8200p {vdd} 8600p {vdd} 8610p 0 9010p 0 9020p {vdd} 9900p {vdd} 9910p 0)
+Vcrs2 crs2 0 pwl(0p 0 3050p 0 3060p {vdd})
+Vcrs1 crs1 0 pwl(0p 0 2380p 0 2390p {vdd} 3050p {vdd} 3060p 0 3810p 0 3820p {vdd} 4670p {vdd} 4680p 0 10920p 0 10930p {vdd} 11400p {vdd} 11410p 0)
+Vcrs0 crs0 0 pwl(0p 0 2080p 0 2090p {vdd} 2380p {vdd} 2390p 0 2700p 0 2710p {vdd} 3050p {vdd} 3060p 0 3420p 0 3430p {vdd} 3810p {vdd} 3820p 0 4230p 0 4240p {vdd} 4670p {vdd} 4680p 0 10920p 0 10930p {vdd} 11400p {vdd} 11410p 0)
+Vdly3 dly3 0 pwl(0p 0 7710p 0 7720p {vdd})
+Vdly2 dly2 0 pwl(0p 0 6170p 0 6180p {vdd} 7710p {vdd} 7720p 0 9290p 0 9300p {vdd} 11400p {vdd} 11410p 0)
+Vdly1 dly1 0 pwl(0p 0 5410p 0 5420p {vdd} 6170p {vdd} 6180p 0 6930p 0 6940p {vdd} 7710p {vdd} 7720p 0 8490p 0 8500p {vdd} 9290p {vdd} 9300p 0 10100p 0 10110p {vdd} 11400p {vdd} 11410p 0)
+Vdly0 dly0 0 pwl(0p 0 5040p 0 5050p {vdd} 5410p {vdd} 5420p 0 5790p 0 5800p {vdd} 6170p {vdd} 6180p 0 6550p 0 6560p {vdd} 6930p {vdd} 6940p 0 7320p 0 7330p {vdd} 7710p {vdd} 7720p 0 8100p 0 8110p {vdd} 8490p {vdd} 8500p 0 8890p 0 8900p {vdd} 9290p {vdd} 9300p 0 9690p 0 9700p {vdd} 10100p {vdd} 10110p 0 10510p 0 10520p {vdd} 11400p {vdd} 11410p 0)
 
 * DATA SOURCE
 * Steps alternate rising and falling input edges, so each code is measured on a rising output,
 * on outp for even steps and on outn for odd ones. The last six edges are a 4 GHz square wave,
 * the edge rate of PRBS data at 16 Gb/s.
-Vsourcep sourcep 0 pwl(0p 0 360p 0 380p {vdd} 640p {vdd} 660p 0 940p 0 960p {vdd} 1260p {vdd} 1280p 0 1610p 0 1630p {vdd} 1980p {vdd} 2000p 0 2370p 0 2390p {vdd} 2790p {vdd} 2810p 0 3230p 0 3250p {vdd} 3600p {vdd} 3620p 0 3970p 0 3990p {vdd} 4350p {vdd} 4370p 0 4730p 0 4750p {vdd} 5110p {vdd} 5130p 0 5490p 0 5510p {vdd} 5880p {vdd} 5900p 0 6270p 0 6290p {vdd} 6660p {vdd} 6680p 0 7050p 0 7070p {vdd} 7450p {vdd} 7470p 0 7850p 0 7870p {vdd} 8250p {vdd} 8270p 0 8660p 0 8680p {vdd} 9070p {vdd} 9090p 0 9480p 0 9500p {vdd} 9960p {vdd} 9980p 0 10085p 0 10105p {vdd} 10210p {vdd} 10230p 0 10335p 0 10355p {vdd} 10460p {vdd} 10480p 0 10585p 0 10605p {vdd})
-Vsourcen sourcen 0 pwl(0p {vdd} 360p {vdd} 380p 0 640p 0 660p {vdd} 940p {vdd} 960p 0 1260p 0 1280p {vdd} 1610p {vdd} 1630p 0 1980p 0 2000p {vdd} 2370p {vdd} 2390p 0 2790p 0 2810p {vdd} 3230p {vdd} 3250p 0 3600p 0 3620p {vdd} 3970p {vdd} 3990p 0 4350p 0 4370p {vdd} 4730p {vdd} 4750p 0 5110p 0 5130p {vdd} 5490p {vdd} 5510p 0 5880p 0 5900p {vdd} 6270p {vdd} 6290p 0 6660p 0 6680p {vdd} 7050p {vdd} 7070p 0 7450p 0 7470p {vdd} 7850p {vdd} 7870p 0 8250p 0 8270p {vdd} 8660p {vdd} 8680p 0 9070p 0 9090p {vdd} 9480p {vdd} 9500p 0 9960p 0 9980p {vdd} 10085p {vdd} 10105p 0 10210p 0 10230p {vdd} 10335p {vdd} 10355p 0 10460p 0 10480p {vdd} 10585p {vdd} 10605p 0)
+Vsourcep sourcep 0 pwl(0p 0 1860p 0 1880p {vdd} 2140p {vdd} 2160p 0 2440p 0 2460p {vdd} 2760p {vdd} 2780p 0 3110p 0 3130p {vdd} 3480p {vdd} 3500p 0 3870p 0 3890p {vdd} 4290p {vdd} 4310p 0 4730p 0 4750p {vdd} 5100p {vdd} 5120p 0 5470p 0 5490p {vdd} 5850p {vdd} 5870p 0 6230p 0 6250p {vdd} 6610p {vdd} 6630p 0 6990p 0 7010p {vdd} 7380p {vdd} 7400p 0 7770p 0 7790p {vdd} 8160p {vdd} 8180p 0 8550p 0 8570p {vdd} 8950p {vdd} 8970p 0 9350p 0 9370p {vdd} 9750p {vdd} 9770p 0 10160p 0 10180p {vdd} 10570p {vdd} 10590p 0 10980p 0 11000p {vdd} 11460p {vdd} 11480p 0 11585p 0 11605p {vdd} 11710p {vdd} 11730p 0 11835p 0 11855p {vdd} 11960p {vdd} 11980p 0 12085p 0 12105p {vdd})
+Vsourcen sourcen 0 pwl(0p {vdd} 1860p {vdd} 1880p 0 2140p 0 2160p {vdd} 2440p {vdd} 2460p 0 2760p 0 2780p {vdd} 3110p {vdd} 3130p 0 3480p 0 3500p {vdd} 3870p {vdd} 3890p 0 4290p 0 4310p {vdd} 4730p {vdd} 4750p 0 5100p 0 5120p {vdd} 5470p {vdd} 5490p 0 5850p 0 5870p {vdd} 6230p {vdd} 6250p 0 6610p 0 6630p {vdd} 6990p {vdd} 7010p 0 7380p 0 7400p {vdd} 7770p {vdd} 7790p 0 8160p 0 8180p {vdd} 8550p {vdd} 8570p 0 8950p 0 8970p {vdd} 9350p {vdd} 9370p 0 9750p 0 9770p {vdd} 10160p {vdd} 10180p 0 10570p 0 10590p {vdd} 10980p {vdd} 11000p 0 11460p 0 11480p {vdd} 11585p {vdd} 11605p 0 11710p 0 11730p {vdd} 11835p {vdd} 11855p 0 11960p 0 11980p {vdd} 12085p {vdd} 12105p 0)
 Rsourcep sourcep drivep {1k*rscale}
 Rsourcen sourcen driven {1k*rscale}
 Xbuffer1p drivep bufferp vdd 0 bench_inv nf=2
@@ -28,9 +28,37 @@ Xbuffer2p bufferp inp vdd 0 bench_inv nf=4
 Xbuffer1n driven buffern vdd 0 bench_inv nf=2
 Xbuffer2n buffern inn vdd 0 bench_inv nf=4
 Xdetector_load inp detector vdd 0 bench_inv nf=2
+Xdetector_dummy inn dummy vdd 0 bench_inv nf=2     $ the limiter's dummy on outn
 
 * DEVICE UNDER TEST
-Xdut inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 outp outn vdd_dline 0 dline
+Xdut inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 0 ictl band3 band2 band1 band0 outp outn vdd_dline 0 dline
+
+* RING BIAS
+* The line's ring-timed stages take ictl and the band from a running clock slice at band 8 and
+* mid code. The steps and ranges measured here come from the taps and the fine loads alone.
+Vidle idle 0 0
+Xbias idle ictle icp iidac vdd 0 bias
+Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2     $ ctle reference diode
+Xcp 0 0 0 0 0 0 0 0 0 0 vdd icp ictl vdd 0 cp
+Xidac vdd 0 0 0 0 0 0 0 0 0 vdd iidac ictl vdd 0 idac
+Vband3 band3 0 {vdd}
+Vband2 band2 0 0
+Vband1 band1 0 0
+Vband0 band0 0 0
+Vhold hold_source 0 pwl(0 {vdd} 100p {vdd} 110p 0)
+Rhold hold_source hold {1k*rscale}
+Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 rx_clock
+Cw_ictl ictl 0 {cwire}
+Cw_hold hold 0 {cwire}
+Cload_ck0 ck0 0 1f
+Cload_ck1 ck1 0 1f
+Cload_ck2 ck2 0 1f
+Cload_ck3 ck3 0 1f
+Cload_ck4 ck4 0 1f
+Cload_ck5 ck5 0 1f
+Cload_ck6 ck6 0 1f
+Cload_ck7 ck7 0 1f
+.include $ROOT/circuits/lane/rx_clock.sp
 
 * SAMPLER LOADS
 * Half the samplers evaluate and half precharge, as with eight phases at any instant.
@@ -49,36 +77,36 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends bench_inv
 
 * The run starts from uic, because the operating point of the chain with its sampler loads
-* does not converge. The first 300 ps let it settle.
-.tran 1p 10700p uic
+* does not converge. The first 1.8 ns let the ring bias settle.
+.tran 1p 12200p uic
 
 * DELAYS
-.meas tran coarse0 trig v(inp) val={vdd/2} td=300p rise=1 targ v(outp) val={vdd/2} td=360p rise=1
-.meas tran coarse1 trig v(inn) val={vdd/2} td=580p rise=1 targ v(outn) val={vdd/2} td=640p rise=1
-.meas tran coarse2 trig v(inp) val={vdd/2} td=880p rise=1 targ v(outp) val={vdd/2} td=940p rise=1
-.meas tran coarse3 trig v(inn) val={vdd/2} td=1200p rise=1 targ v(outn) val={vdd/2} td=1260p rise=1
-.meas tran coarse4 trig v(inp) val={vdd/2} td=1550p rise=1 targ v(outp) val={vdd/2} td=1610p rise=1
-.meas tran coarse5 trig v(inn) val={vdd/2} td=1920p rise=1 targ v(outn) val={vdd/2} td=1980p rise=1
-.meas tran coarse6 trig v(inp) val={vdd/2} td=2310p rise=1 targ v(outp) val={vdd/2} td=2370p rise=1
-.meas tran coarse7 trig v(inn) val={vdd/2} td=2730p rise=1 targ v(outn) val={vdd/2} td=2790p rise=1
-.meas tran fine0 trig v(inp) val={vdd/2} td=3170p rise=1 targ v(outp) val={vdd/2} td=3230p rise=1
-.meas tran fine1 trig v(inn) val={vdd/2} td=3540p rise=1 targ v(outn) val={vdd/2} td=3600p rise=1
-.meas tran fine2 trig v(inp) val={vdd/2} td=3910p rise=1 targ v(outp) val={vdd/2} td=3970p rise=1
-.meas tran fine3 trig v(inn) val={vdd/2} td=4290p rise=1 targ v(outn) val={vdd/2} td=4350p rise=1
-.meas tran fine4 trig v(inp) val={vdd/2} td=4670p rise=1 targ v(outp) val={vdd/2} td=4730p rise=1
-.meas tran fine5 trig v(inn) val={vdd/2} td=5050p rise=1 targ v(outn) val={vdd/2} td=5110p rise=1
-.meas tran fine6 trig v(inp) val={vdd/2} td=5430p rise=1 targ v(outp) val={vdd/2} td=5490p rise=1
-.meas tran fine7 trig v(inn) val={vdd/2} td=5820p rise=1 targ v(outn) val={vdd/2} td=5880p rise=1
-.meas tran fine8 trig v(inp) val={vdd/2} td=6210p rise=1 targ v(outp) val={vdd/2} td=6270p rise=1
-.meas tran fine9 trig v(inn) val={vdd/2} td=6600p rise=1 targ v(outn) val={vdd/2} td=6660p rise=1
-.meas tran fine10 trig v(inp) val={vdd/2} td=6990p rise=1 targ v(outp) val={vdd/2} td=7050p rise=1
-.meas tran fine11 trig v(inn) val={vdd/2} td=7390p rise=1 targ v(outn) val={vdd/2} td=7450p rise=1
-.meas tran fine12 trig v(inp) val={vdd/2} td=7790p rise=1 targ v(outp) val={vdd/2} td=7850p rise=1
-.meas tran fine13 trig v(inn) val={vdd/2} td=8190p rise=1 targ v(outn) val={vdd/2} td=8250p rise=1
-.meas tran fine14 trig v(inp) val={vdd/2} td=8600p rise=1 targ v(outp) val={vdd/2} td=8660p rise=1
-.meas tran fine15 trig v(inn) val={vdd/2} td=9010p rise=1 targ v(outn) val={vdd/2} td=9070p rise=1
-.meas tran corner trig v(inp) val={vdd/2} td=9420p rise=1 targ v(outp) val={vdd/2} td=9480p rise=1
-.meas tran current avg i(vdline) from=10210p to=10710p
+.meas tran coarse0 trig v(inp) val={vdd/2} td=1800p rise=1 targ v(outp) val={vdd/2} td=1860p rise=1
+.meas tran coarse1 trig v(inn) val={vdd/2} td=2080p rise=1 targ v(outn) val={vdd/2} td=2140p rise=1
+.meas tran coarse2 trig v(inp) val={vdd/2} td=2380p rise=1 targ v(outp) val={vdd/2} td=2440p rise=1
+.meas tran coarse3 trig v(inn) val={vdd/2} td=2700p rise=1 targ v(outn) val={vdd/2} td=2760p rise=1
+.meas tran coarse4 trig v(inp) val={vdd/2} td=3050p rise=1 targ v(outp) val={vdd/2} td=3110p rise=1
+.meas tran coarse5 trig v(inn) val={vdd/2} td=3420p rise=1 targ v(outn) val={vdd/2} td=3480p rise=1
+.meas tran coarse6 trig v(inp) val={vdd/2} td=3810p rise=1 targ v(outp) val={vdd/2} td=3870p rise=1
+.meas tran coarse7 trig v(inn) val={vdd/2} td=4230p rise=1 targ v(outn) val={vdd/2} td=4290p rise=1
+.meas tran fine0 trig v(inp) val={vdd/2} td=4670p rise=1 targ v(outp) val={vdd/2} td=4730p rise=1
+.meas tran fine1 trig v(inn) val={vdd/2} td=5040p rise=1 targ v(outn) val={vdd/2} td=5100p rise=1
+.meas tran fine2 trig v(inp) val={vdd/2} td=5410p rise=1 targ v(outp) val={vdd/2} td=5470p rise=1
+.meas tran fine3 trig v(inn) val={vdd/2} td=5790p rise=1 targ v(outn) val={vdd/2} td=5850p rise=1
+.meas tran fine4 trig v(inp) val={vdd/2} td=6170p rise=1 targ v(outp) val={vdd/2} td=6230p rise=1
+.meas tran fine5 trig v(inn) val={vdd/2} td=6550p rise=1 targ v(outn) val={vdd/2} td=6610p rise=1
+.meas tran fine6 trig v(inp) val={vdd/2} td=6930p rise=1 targ v(outp) val={vdd/2} td=6990p rise=1
+.meas tran fine7 trig v(inn) val={vdd/2} td=7320p rise=1 targ v(outn) val={vdd/2} td=7380p rise=1
+.meas tran fine8 trig v(inp) val={vdd/2} td=7710p rise=1 targ v(outp) val={vdd/2} td=7770p rise=1
+.meas tran fine9 trig v(inn) val={vdd/2} td=8100p rise=1 targ v(outn) val={vdd/2} td=8160p rise=1
+.meas tran fine10 trig v(inp) val={vdd/2} td=8490p rise=1 targ v(outp) val={vdd/2} td=8550p rise=1
+.meas tran fine11 trig v(inn) val={vdd/2} td=8890p rise=1 targ v(outn) val={vdd/2} td=8950p rise=1
+.meas tran fine12 trig v(inp) val={vdd/2} td=9290p rise=1 targ v(outp) val={vdd/2} td=9350p rise=1
+.meas tran fine13 trig v(inn) val={vdd/2} td=9690p rise=1 targ v(outn) val={vdd/2} td=9750p rise=1
+.meas tran fine14 trig v(inp) val={vdd/2} td=10100p rise=1 targ v(outp) val={vdd/2} td=10160p rise=1
+.meas tran fine15 trig v(inn) val={vdd/2} td=10510p rise=1 targ v(outn) val={vdd/2} td=10570p rise=1
+.meas tran corner trig v(inp) val={vdd/2} td=10920p rise=1 targ v(outp) val={vdd/2} td=10980p rise=1
+.meas tran current avg i(vdline) from=11710p to=12210p
 
 * FIGURES
 .meas tran coarse0_ps param='coarse0*1e12'

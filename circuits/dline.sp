@@ -1,4 +1,4 @@
-.subckt dline inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 outp outn vdd vss
+.subckt dline inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 half ictl band3 band2 band1 band0 outp outn vdd vss
 
 * CODE INVERTERS
 Xc0 crs0 crs0b vdd vss dline_inv nf=1
@@ -8,14 +8,62 @@ Xd0 dly0 dly0b vdd vss dline_inv nf=1
 Xd1 dly1 dly1b vdd vss dline_inv nf=1
 Xd2 dly2 dly2b vdd vss dline_inv nf=1
 Xd3 dly3 dly3b vdd vss dline_inv nf=1
+Xhalf half halfb vdd vss dline_inv nf=1
 
-* CHAINS
-Xp inp crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b headp drivep outp vdd vss dline_side
-Xn inn crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b headn driven outn vdd vss dline_side
-
-* CROSS-COUPLING
+* HEADS
+Xheadp inp headp vdd vss dline_inv nf=2     $ 2 fins as the limiter expects
+Xheadn inn headn vdd vss dline_inv nf=2
 Xheadpn headp headn vdd vss dline_inv nf=1
 Xheadnp headn headp vdd vss dline_inv nf=1
+Xbufp1 headp bufp1 vdd vss dline_inv nf=2
+Xbufp2 bufp1 bufp2 vdd vss dline_inv nf=6
+Xbufn1 headn bufn1 vdd vss dline_inv nf=2
+Xbufn2 bufn1 bufn2 vdd vss dline_inv nf=6
+
+* REPLICA BIAS
+* Mirrored from ictl exactly as the ring biases its own stages, with the band bits buffered the
+* same way, so both sections below run at the ring's stage delay.
+Nmirror vbp ictl vss vss nmos_slvt l=20n nfin=4
+Npdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nbi3 bb3 band3 vdd vdd pmos_rvt l=20n nfin=2
+Nbj3 bb3 band3 vss vss nmos_rvt l=20n nfin=2
+Nbk3 bp3 bb3 vdd vdd pmos_rvt l=20n nfin=2
+Nbl3 bp3 bb3 vss vss nmos_rvt l=20n nfin=2
+Nbi2 bb2 band2 vdd vdd pmos_rvt l=20n nfin=2
+Nbj2 bb2 band2 vss vss nmos_rvt l=20n nfin=2
+Nbk2 bp2 bb2 vdd vdd pmos_rvt l=20n nfin=2
+Nbl2 bp2 bb2 vss vss nmos_rvt l=20n nfin=2
+Nbi1 bb1 band1 vdd vdd pmos_rvt l=20n nfin=2
+Nbj1 bb1 band1 vss vss nmos_rvt l=20n nfin=2
+Nbk1 bp1 bb1 vdd vdd pmos_rvt l=20n nfin=2
+Nbl1 bp1 bb1 vss vss nmos_rvt l=20n nfin=2
+Nbi0 bb0 band0 vdd vdd pmos_rvt l=20n nfin=2
+Nbj0 bb0 band0 vss vss nmos_rvt l=20n nfin=2
+Nbk0 bp0 bb0 vdd vdd pmos_rvt l=20n nfin=2
+Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
+
+* RING-TIMED SECTIONS
+* The first stage is in both modes and shapes the edge as a ring phase. The second is the half
+* section: its delay from a ring-shaped edge into a ring phase's load is one stage, T/8. Each
+* output carries 11 fins a side like a ring phase (next stage or dummy, restore inverter, tap).
+Xfirst bufp2 bufn2 firstp firstn vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xsecond firstp firstn secondp secondn vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xfirst_tapp firstp vdd vss vdd vss dline_load nf=1
+Xfirst_tapn firstn vdd vss vdd vss dline_load nf=1
+Xsecond_loadp secondp vdd vss vdd vss dline_load nf=9
+Xsecond_loadn secondn vdd vss vdd vss dline_load nf=9
+Xrestore1p firstp restore1p vdd vss dline_inv nf=2
+Xrestore1n firstn restore1n vdd vss dline_inv nf=2
+Xrestore2p secondp restore2p vdd vss dline_inv nf=2
+Xrestore2n secondn restore2n vdd vss dline_inv nf=2
+Xselectp restore1p restore2p half halfb startp vdd vss dline_mux
+Xselectn restore1n restore2n half halfb startn vdd vss dline_mux
+
+* CHAINS
+Xp startp crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b drivep outp vdd vss dline_side
+Xn startn crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b driven outn vdd vss dline_side
+
+* CROSS-COUPLING
 Xdrivepn drivep driven vdd vss dline_inv nf=1
 Xdrivenp driven drivep vdd vss dline_inv nf=1
 
@@ -27,20 +75,41 @@ Cw_dly0b dly0b vss {cwire}
 Cw_dly1b dly1b vss {cwire}
 Cw_dly2b dly2b vss {cwire}
 Cw_dly3b dly3b vss {cwire}
+Cw_halfb halfb vss {cwire}
 Cw_headp headp vss {cwire}
 Cw_headn headn vss {cwire}
+Cw_bufp1 bufp1 vss {cwire}
+Cw_bufp2 bufp2 vss {cwire}
+Cw_bufn1 bufn1 vss {cwire}
+Cw_bufn2 bufn2 vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_bb3 bb3 vss {cwire}
+Cw_bb2 bb2 vss {cwire}
+Cw_bb1 bb1 vss {cwire}
+Cw_bb0 bb0 vss {cwire}
+Cw_bp3 bp3 vss {cwire}
+Cw_bp2 bp2 vss {cwire}
+Cw_bp1 bp1 vss {cwire}
+Cw_bp0 bp0 vss {cwire}
+Cw_firstp firstp vss {cwire}
+Cw_firstn firstn vss {cwire}
+Cw_secondp secondp vss {cwire}
+Cw_secondn secondn vss {cwire}
+Cw_restore1p restore1p vss {cwire}
+Cw_restore1n restore1n vss {cwire}
+Cw_restore2p restore2p vss {cwire}
+Cw_restore2n restore2n vss {cwire}
+Cw_startp startp vss {cwire}
+Cw_startn startn vss {cwire}
 Cw_drivep drivep vss {cwire}
 Cw_driven driven vss {cwire}
 .ends dline
 
-.subckt dline_side in crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b head drive out vdd vss
+.subckt dline_side start crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b drive out vdd vss
 
 * PRE-CHAIN
-Xhead in head vdd vss dline_inv nf=2     $ 2 fins as the limiter expects
-Xpre1 head pre1 vdd vss dline_inv nf=1
-Xpre2 pre1 pre2 vdd vss dline_inv nf=1
-Xpre3 pre2 pre3 vdd vss dline_inv nf=1
-Xpre4 pre3 tap0 vdd vss dline_inv nf=1
+Xpre1 start pre1 vdd vss dline_inv nf=1
+Xpre2 pre1 tap0 vdd vss dline_inv nf=1
 
 * TAP CHAIN
 * Single-fin stages, two to a tap of about 17 ps. Each tap node carries a mux input and each
@@ -97,8 +166,6 @@ Xdrive drive out vdd vss dline_inv nf=8    $ eight sampler inputs
 
 * WIRE LOAD
 Cw_pre1 pre1 vss {cwire}
-Cw_pre2 pre2 vss {cwire}
-Cw_pre3 pre3 vss {cwire}
 Cw_tap0 tap0 vss {cwire}
 Cw_tap1 tap1 vss {cwire}
 Cw_tap2 tap2 vss {cwire}
