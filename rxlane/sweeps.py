@@ -162,7 +162,7 @@ def line_delays(corner, settings):
         codes += [("{vdd}" if (dly >> bit) & 1 else "0") for bit in (3, 2, 1, 0)]
         pins = [f"k{copy}_{bit}" for bit in range(7)]
         lines += [f"V{pin} {pin} 0 {level}" for pin, level in zip(pins, codes)]
-        lines += [f"xdl{copy} dp dn {' '.join(pins)} ddp{copy} ddn{copy} vdd 0 dline",
+        lines += [f"xdl{copy} dp dn {' '.join(pins)} 0 ictl band3 band2 band1 band0 ddp{copy} ddn{copy} vdd 0 dline",
                   f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
                   f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]

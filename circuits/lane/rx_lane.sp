@@ -11,7 +11,7 @@ xctle rxp rxn cop con i_ctle idle vdd vss ctle
 xlim cop con cal cal_pat idle dp dn vdd vss limiter
 
 * RESET PATH
-xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 ddp ddn vdd vss dline
+xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 half ictl band3 band2 band1 band0 ddp ddn vdd vss dline
 xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd vss edge_det
 
 * CLOCK
