@@ -36,7 +36,8 @@ class Params:
     line_base_s: float                  # crs 0, dly 0, full rate
     coarse_tap_s: float
     fine_step_s: float
-    wake_inverter_ratio: float          # inverter delay at the wake condition over train
+    wake_line_ratio: float              # line delay at the wake condition over train, same codes
+    wake_detector_ratio: float          # inverter part of the reset latency, wake over train
 
     # DATA
     edge_spread_s: float                # data-dependent spread of the zero crossing at the samplers
@@ -55,7 +56,7 @@ class Params:
         if len(self.cp_step_pct) != 4 or min(self.cp_step_pct) <= 0:
             raise ValueError(f"{self.corner}: cp_step_pct needs four positive entries, got {self.cp_step_pct}")
         for name in ("vote_latency_s", "reset_latency_s", "period_s", "hold_ratio", "coarse_tap_s",
-                     "fine_step_s", "wake_ratio", "wake_inverter_ratio"):
+                     "fine_step_s", "wake_ratio", "wake_line_ratio", "wake_detector_ratio"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{self.corner}: {name} must be positive, got {getattr(self, name)}")
 
@@ -79,13 +80,13 @@ class Params:
 
     def line_delay_s(self, crs, dly, half, period, condition="train"):
         """Delay line from limiter to samplers; the half section is a replica ring stage, so T/8."""
-        scale = self.wake_inverter_ratio if condition == "wake" else 1.0
+        scale = self.wake_line_ratio if condition == "wake" else 1.0
         delay = (self.line_base_s + crs * self.coarse_tap_s + dly * self.fine_step_s) * scale
         return delay + (period / 8 if half else 0.0)
 
     def detector_s(self, condition="train"):
         """Inverter part of the reset latency (edge detector and clock buffer)."""
-        scale = self.wake_inverter_ratio if condition == "wake" else 1.0
+        scale = self.wake_detector_ratio if condition == "wake" else 1.0
         return (self.reset_latency_s - self.ring_part(self.period_s)) * scale
 
     def ring_part(self, period):

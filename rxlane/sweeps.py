@@ -13,18 +13,37 @@ EDGE_PERIOD = 1e-9            # s, square wave for the reset latency
 SETTLE = 1.5e-9               # s, bias start-up from power-up
 
 
-def _clock_core(corner, band, dac, hold_source, samplers):
+def schedule_lines(pin, schedule):
+    """A control pin stepped through (time, level) pairs, 10 ps edges, behind 1 kohm."""
+    points = []
+    for time, level in schedule:
+        if points:
+            points.append(f"{time:.6g} {points[-1].split()[1]}")
+        points.append(f"{time + 10e-12 if points else 0:.6g} {level}")
+    return [f"V{pin} {pin}_src 0 pwl({' '.join(points)})", f"R{pin} {pin}_src {pin} 1k"]
+
+
+def _clock_core(corner, band, dac, hold_source, samplers, controls=None):
     """Bias, DAC, idle charge pump, ring and clock buffers.
 
     With samplers each clock drives a sampler clock input as in the lane. Without, a 1 fF load
-    stands in, which leaves the ring's frequency alone and halves the run time.
+    stands in, which leaves the ring's frequency alone and halves the run time. dac may be a list
+    of (time, code) steps; controls maps a pin (c0..c9, g0, g1, up0.., dn0.., idle, en) to
+    (time, level) steps that replace its static level.
     """
+    controls = dict(controls or {})
+    if not isinstance(dac, int):
+        for bit in range(10):
+            controls[f"c{bit}"] = [(time, "{vdd}" if (code >> bit) & 1 else "0") for time, code in dac]
+        dac = 0
     pins = spice.bus("band", band, 4) + spice.bus("c", dac, 10)
     pins += [("idle", "0"), ("en", "{vdd}"), ("g1", "0"), ("g0", "{vdd}")]
     pins += [(f"{name}{k}", "0") for name in ("up", "dn") for k in range(4)]
+    stepped = [line for pin in controls for line in schedule_lines(pin, controls[pin])]
     lines = [
         "Vdd vdd 0 {vdd}",
-        *spice.drive_lines(pins),
+        *spice.drive_lines([(pin, level) for pin, level in pins if pin not in controls]),
+        *stepped,
         hold_source,
         "xbias idle i_ctle i_cp i_idac vdd 0 bias",
         "Rctle_load i_ctle 0 10k",
@@ -107,10 +126,15 @@ def ring_codes(corner):
 
 # DELAY CODES
 
-def _edge_drive(delay=200e-12):
-    """A square wave behind 1 kohm through two inverters, as the limiter's output stage would deliver it."""
+def _edge_drive(delay=200e-12, source=None):
+    """A square wave behind 1 kohm through two inverters, as the limiter's output stage would deliver it.
+
+    source replaces the square wave by another waveform, as the text of a source value.
+    """
+    if source is None:
+        source = f"pulse(0 {{vdd}} {delay:.6g} 15p 15p {EDGE_PERIOD / 2 - 15e-12:.6g} {EDGE_PERIOD:.6g})"
     return [
-        f"Vdin din_src 0 pulse(0 {{vdd}} {delay:.6g} 15p 15p {EDGE_PERIOD / 2 - 15e-12:.6g} {EDGE_PERIOD:.6g})",
+        f"Vdin din_src 0 {source}",
         "Rdin din_src din_r 1k",
         "Ndp1 din_b din_r vdd vdd pmos_rvt l=20n nfin=2", "Ndn1 din_b din_r 0 0 nmos_rvt l=20n nfin=2",
         "Ndp2 dp din_b vdd vdd pmos_rvt l=20n nfin=4", "Ndn2 dp din_b 0 0 nmos_rvt l=20n nfin=4",
@@ -143,7 +167,7 @@ def reset_latency(corner, codes):
     return float(np.median(latencies)), float(np.ptp(latencies))
 
 
-def line_delays(corner, settings):
+def line_delays(corner, settings, step="1p"):
     """Delay of the data line from dp rising to its outp rising, for each (crs, dly), all copies in one run.
 
     Each output carries the input pair gates of eight samplers, as off lvt devices of the same fins.
@@ -166,7 +190,7 @@ def line_delays(corner, settings):
                   f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
                   f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]
-    lines += spice.transient(stop, "1p", ["v(dp)"] + [f"v(ddp{copy})" for copy in range(len(settings))], f"{name}.txt")
+    lines += spice.transient(stop, step, ["v(dp)"] + [f"v(ddp{copy})" for copy in range(len(settings))], f"{name}.txt")
     spice.run("\n".join(lines), name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
     t, level = data["time"], corner.vdd / 2

@@ -1,0 +1,250 @@
+from collections import deque
+from dataclasses import dataclass
+
+import numpy as np
+
+from rxlane.prbs import ORDER
+
+from .params import CODES, MID_CODE
+
+# INTEGRAL PATH AND RESET POLICY
+LATENCY_NS = 8                # deser, gearbox and accumulator
+GEARS = {"pull4": 8.0, "pull8": 2.0, "settle": 0.5, "track": 0.5}    # LSB a ns
+INTERVAL = {"pull4": 0, "pull8": 1, "settle": 1}                      # sel8 in each reset stage
+LOCK_WINDOW_NS = 32
+LOCK_IMBALANCE = 0.2          # |net votes| over all votes in the window
+SATURATION_DWELL_NS = 48
+PULL_TIMEOUT_NS = 400
+
+# CALIBRATION
+CAL_MAJORITY = 16             # reset-aligned samples a move
+CAL_LONG = 64                 # samples for each code around the first reversal
+CAL_SETTLE_NS = 4             # code pins to the line
+
+
+def votes(d, e, previous=None):
+    """Alexander votes of one clk1g word: +1 where the clock is late, -1 early, per transition."""
+    bits = [(d >> k) & 1 for k in range(16)]
+    edges = [(e >> k) & 1 for k in range(16)]
+    late = early = 0
+    for k in range(15):
+        if bits[k] != bits[k + 1]:
+            if edges[k] == bits[k + 1]:
+                late += 1
+            else:
+                early += 1
+    return late, early
+
+
+def bits_of(word, count=16):
+    return [(word >> k) & 1 for k in range(count)]
+
+
+@dataclass
+class Codes:
+    band: int = 8
+    dac: int = MID_CODE
+    crs: int = 4
+    dly: int = 8
+
+
+class Controller:
+    """The model's own version of the sequencer's pull-in, integral path, reset policy and calibration."""
+
+    def __init__(self, lane, codes=None, cp_gain=3, recalibrate=True, sel8_only=False):
+        self.lane = lane
+        self.codes = codes or Codes()
+        self.cp_gain = cp_gain
+        self.recalibrate = recalibrate
+        self.sel8_only = sel8_only
+        self.accumulator = float(self.codes.dac)
+        self.pipeline = deque([0] * LATENCY_NS)
+        self.trace = []
+        self.events = []
+
+    # ONE CLK1G CYCLE
+
+    def pins(self, stage, cal=0, idle=0):
+        resets = stage in INTERVAL or cal
+        sel8 = 1 if (self.sel8_only or INTERVAL.get(stage, 0)) else 0
+        return {"band": self.codes.band, "dac": self.codes.dac, "crs": self.codes.crs, "dly": self.codes.dly,
+                "half": 0, "rst_en": int(bool(resets)), "sel8": sel8, "cal": cal, "idle": idle, "cp_gain": self.cp_gain}
+
+    def step(self, stage, cal=0, idle=0, hold=False):
+        out = self.lane.step(self.pins(stage, cal, idle))
+        late, early = votes(out["d"], out["e"]) if out["clock"] and not cal else (0, 0)
+        self.pipeline.append(np.sign(late - early))
+        vote = self.pipeline.popleft()
+        if not hold and not cal and out["clock"]:
+            rate = GEARS[stage] * out["period_s"] * 1e9
+            self.accumulator = float(np.clip(self.accumulator + rate * vote, 0, CODES - 1))
+            self.codes.dac = int(round(self.accumulator))
+        record = {"time_ns": self.lane.time_s * 1e9, "stage": stage, "late": late, "early": early, **out,
+                  "dac": self.codes.dac, "band": self.codes.band}
+        self.trace.append(record)
+        return record
+
+    def set_dac(self, code):
+        self.codes.dac = int(code)
+        self.accumulator = float(code)
+
+    # PULL-IN TO LOCK
+
+    def pull_in(self, limit_ns, hold_ns=0.0, band_steps=1):
+        """Resets every four edges, then eight, then off; True once the loop is in track."""
+        start = self.lane.time_s * 1e9
+        stage, stage_start, saturated_since = "pull4", start, None
+        window = deque(maxlen=LOCK_WINDOW_NS)
+        while self.lane.time_s * 1e9 - start < limit_ns:
+            held = self.lane.time_s * 1e9 - start < hold_ns
+            record = self.step(stage, hold=held)
+            window.append((record["late"], record["early"]))
+
+            # saturation steps the band once, with the DAC preset by the band spacing
+            if self.codes.dac in (0, CODES - 1):
+                saturated_since = saturated_since if saturated_since is not None else record["time_ns"]
+                if record["time_ns"] - saturated_since > SATURATION_DWELL_NS and band_steps > 0:
+                    faster = self.codes.dac == CODES - 1
+                    self.codes.band += -1 if faster else 1
+                    spacing = self.band_spacing_codes()
+                    self.set_dac(int(np.clip(self.codes.dac + (-spacing if faster else spacing), 0, CODES - 1)))
+                    band_steps -= 1
+                    self.events.append((record["time_ns"], f"band step to {self.codes.band}"))
+                    saturated_since, stage, stage_start = None, "pull4", record["time_ns"]
+                    window.clear()
+                    continue
+            else:
+                saturated_since = None
+
+            if len(window) == window.maxlen and record["time_ns"] - stage_start > LOCK_WINDOW_NS:
+                late = sum(item[0] for item in window)
+                early = sum(item[1] for item in window)
+                if late + early and abs(late - early) / (late + early) < LOCK_IMBALANCE:
+                    following = {"pull4": "pull8", "pull8": "settle", "settle": "track"}[stage]
+                    self.events.append((record["time_ns"], f"lock in {stage}, on to {following}"))
+                    if following == "track":
+                        return True
+                    stage, stage_start = following, record["time_ns"]
+                    window.clear()
+        return False
+
+    def band_spacing_codes(self):
+        params = self.lane.params
+        step = params.band_hz[max(self.codes.band - 1, 0)] / params.band_hz[self.codes.band] - 1
+        return int(round(100 * step / params.dac_lsb_pct()))
+
+    def track(self, duration_ns):
+        records = []
+        start = self.lane.time_s * 1e9
+        while self.lane.time_s * 1e9 - start < duration_ns:
+            records.append(self.step("track"))
+        return records
+
+    # DELAY CALIBRATION
+
+    def _cal_samples(self, count, limit_ns=2000):
+        """e at each cal_pat rising edge: 1 where the delayed data edge came before the reset-aligned clock."""
+        samples, previous = [], None
+        start = self.lane.time_s * 1e9
+        while len(samples) < count and self.lane.time_s * 1e9 - start < limit_ns:
+            out = self.step("pull4", cal=1, hold=True)
+            bits, edges = bits_of(out["d"]), bits_of(out["e"])
+            for k in range(16):
+                before = bits[k - 1] if k else previous
+                if before == 0 and bits[k] == 1:
+                    samples.append(edges[k - 1] if k else self._last_edge)
+            previous, self._last_edge = bits[15], edges[15]
+        if len(samples) < count:
+            raise RuntimeError("calibration saw too few cal_pat edges")
+        return samples[:count]
+
+    def _settle_codes(self):
+        for _ in range(CAL_SETTLE_NS):
+            self.step("pull4", cal=1, hold=True)
+
+    def calibrate(self, limit_moves=40):
+        """Coarse tap, then fine code, each moved by the majority of 16 samples; the better code at the first
+        fine reversal is kept by a long count."""
+        self._last_edge = 0
+        start = self.lane.time_s * 1e9
+        self.codes.dly = 0
+        self._settle_codes()
+        moves = 0
+
+        # coarse: the longest tap that still leaves the data early at fine 0
+        early = sum(self._cal_samples(CAL_MAJORITY)) * 2 > CAL_MAJORITY
+        direction = 1 if early else -1
+        while moves < limit_moves:
+            following = self.codes.crs + direction
+            if not 0 <= following <= 7:
+                break
+            self.codes.crs = following
+            self._settle_codes()
+            moves += 1
+            early = sum(self._cal_samples(CAL_MAJORITY)) * 2 > CAL_MAJORITY
+            if (direction > 0 and not early) or (direction < 0 and early):
+                if direction > 0:
+                    self.codes.crs -= 1
+                    self._settle_codes()
+                break
+
+        # fine: up from 0 to the first reversal
+        last = None
+        while moves < limit_moves and self.codes.dly < 15:
+            share = sum(self._cal_samples(CAL_MAJORITY)) / CAL_MAJORITY
+            if share * 2 <= 1:
+                last = self.codes.dly
+                break
+            self.codes.dly += 1
+            self._settle_codes()
+            moves += 1
+        if last is not None and last > 0:
+            shares = {}
+            for code in (last - 1, last):
+                self.codes.dly = code
+                self._settle_codes()
+                shares[code] = sum(self._cal_samples(CAL_LONG)) / CAL_LONG
+            self.codes.dly = min(shares, key=lambda code: abs(shares[code] - 0.5))
+            self._settle_codes()
+        self.events.append((self.lane.time_s * 1e9, f"calibrated to coarse {self.codes.crs}, fine {self.codes.dly} "
+                            f"in {self.lane.time_s * 1e9 - start:.0f} ns"))
+        return self.codes.dly in (0, 15)
+
+    # BAND SEARCH
+
+    def band_search(self, limit_ns=600, bands=6):
+        """Pull in on each band from band 8; keep the band whose settled code is nearest mid-scale."""
+        settled = {}
+        for _ in range(bands):
+            self.pull_in(limit_ns, band_steps=0)
+            settled[self.codes.band] = self.codes.dac
+            if CODES // 4 <= self.codes.dac <= 3 * CODES // 4:
+                break
+            self.codes.band += -1 if self.codes.dac > MID_CODE else 1
+            self.set_dac(MID_CODE)
+        band = min(settled, key=lambda key: abs(settled[key] - MID_CODE))
+        self.codes.band = band
+        self.set_dac(settled[band])
+        self.events.append((self.lane.time_s * 1e9, f"band search: band {band}, code {settled[band]}"))
+        return settled
+
+
+def checker_errors(stream):
+    """Self-synchronising PRBS7 check: each bit against the two received bits six and seven before it."""
+    stream = np.asarray(stream, dtype=np.int8)
+    if stream.size <= ORDER:
+        raise ValueError("too few bits to check")
+    return stream[ORDER:] != (stream[1:-ORDER + 1 or None][:stream.size - ORDER] ^ stream[:stream.size - ORDER])
+
+
+def error_free_from(records, tail_ns):
+    """Time of the first word after the last PRBS7 error, or None when the run ends within tail_ns of it."""
+    words = [(record["time_ns"], record["d"]) for record in records if record["clock"]]
+    if not words:
+        return None
+    stream = np.array([bit for _, word in words for bit in bits_of(word)], dtype=np.int8)
+    wrong = np.nonzero(checker_errors(stream))[0]
+    first = 0 if wrong.size == 0 else (wrong[-1] + ORDER) // 16 + 1
+    if first >= len(words) or words[-1][0] - words[first][0] < tail_ns:
+        return None
+    return words[first][0]

@@ -1,0 +1,472 @@
+import dataclasses
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import lane, measure, prbs, spice, stimulus, sweeps
+
+STEP = "2p"                   # the lane's own time-step cap
+TIMEOUT = 900
+TRAIN = {"temp": 75.0, "supply": 1.00}
+WAKE = {"temp": 105.0, "supply": 0.98}
+SETTLE = 2.0e-9               # s, bias from power-up
+CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
+WINDOW = 2.4e-9               # s, eight periods or more near 4 GHz
+PROBE_CODES = (0, 512, 1023)
+GAINS = 4
+RESETS = 16                   # reset offsets across one ring period
+VOTE_EDGES = 6
+PULSE_PER_UI = 32
+PULSE_UI = 16                 # UIs of pulse response kept, 3 before the peak
+
+
+# CONDITIONS
+
+def at_condition(corner, condition):
+    """The corner's process at the train or wake temperature and supply, through a copy of its header."""
+    settings = TRAIN if condition == "train" else WAKE
+    vdd = corner.vdd * settings["supply"]
+    text = corner.header.read_text()
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {settings['temp']:g}", text, flags=re.M)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:.6g}", text, flags=re.M)
+    if temps != 1 or supplies != 1:
+        raise RuntimeError(f"{corner.header}: expected one .temp and one .param vdd line, found {temps} and {supplies}")
+    folder = corner.folder / condition
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(text)
+    return dataclasses.replace(corner, name=f"{corner.name}-{condition}", vdd=vdd, temp=settings["temp"],
+                               header=header, folder=folder)
+
+
+def _windows(count, start=SETTLE):
+    """Start and end of the measuring window after each of count steps."""
+    spans = []
+    for k in range(count):
+        begin = start + k * (CODE_SETTLE + WINDOW)
+        spans.append((begin, begin + CODE_SETTLE, begin + CODE_SETTLE + WINDOW))
+    return spans
+
+
+def _frequency(t, clock, level, begin, end):
+    inside = (t >= begin) & (t <= end)
+    edges = measure.crossings(t[inside], clock[inside], level, "rise")
+    if edges.size < 9:
+        raise RuntimeError(f"fewer than eight ring periods between {begin:.3g} and {end:.3g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# RING AGAINST BAND AND DAC
+
+def ring_windows(corner, band, windows, name):
+    """Ring frequency in each window of one run: (DAC code, charge-pump gain code or None for the pump idle)."""
+    spans = _windows(len(windows))
+    times = [0.0] + [span[0] for span in spans[1:]]
+    dac = [(time, code) for time, (code, _) in zip(times, windows)]
+    up = [(time, "0" if gain is None else "{vdd}") for time, (_, gain) in zip(times, windows)]
+    gains = [0 if gain is None else gain for _, gain in windows]
+    controls = {f"up{k}": up for k in range(4)}
+    controls["g0"] = [(time, "{vdd}" if gain & 1 else "0") for time, gain in zip(times, gains)]
+    controls["g1"] = [(time, "{vdd}" if gain & 2 else "0") for time, gain in zip(times, gains)]
+    hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
+    deck = "\n".join([
+        f"ring in {len(windows)} windows, band {band}", *corner.preamble(),
+        *sweeps._clock_core(corner, band, dac, hold, samplers=False, controls=controls),
+        *spice.transient(spans[-1][2], STEP, ["v(ck0)", "v(ictl)", "v(up0)"], f"{name}.txt")])
+    spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
+    data = measure.read_wrdata(corner.folder / f"{name}.txt")
+    t, clock = data["time"], data["v(ck0)"]
+    frequencies = [_frequency(t, clock, corner.vdd / 2, span[1], span[2]) for span in spans]
+    return frequencies, data, spans
+
+
+def ring_codes(corner, band, codes, name):
+    frequencies, _, _ = ring_windows(corner, band, [(code, None) for code in codes], name)
+    return dict(zip(codes, frequencies))
+
+
+def describe(corner, band, codes):
+    return (f"ring, {corner.name}: band {band} at codes " + ", ".join(str(code) for code in codes) + ": "
+            + ", ".join(f"{value / 1e9:.4f}" for value in codes.values()) + " GHz")
+
+
+def band_search(corner, log, start=8, target=4e9):
+    """From start toward the band that holds target nearest mid-scale, each band at codes 0, 512 and 1023."""
+    measured, band = {}, start
+    for _ in range(6):
+        if band not in measured:
+            measured[band] = ring_codes(corner, band, PROBE_CODES, f"ring_band{band}")
+            log(describe(corner, band, measured[band]))
+        low, mid, high = (measured[band][code] for code in PROBE_CODES)
+        if low <= target <= high:
+            position = (target - low) / (high - low)
+            if 0.25 <= position <= 0.75:
+                break
+        # larger band code = lower frequency, about 4 % a band
+        shift = round(math.log(mid / target) / math.log(1.04))
+        following = int(np.clip(band + (shift or (1 if target < mid else -1)), 0, 15))
+        if following in measured or following == band:
+            break
+        band = following
+    candidates = [band for band in measured if measured[band][0] <= target <= measured[band][1023]]
+    if not candidates:
+        raise RuntimeError("no measured band holds 4 GHz within its DAC range")
+
+    def distance(band):
+        low, high = measured[band][0], measured[band][1023]
+        return abs((target - low) / (high - low) - 0.5)
+    return min(candidates, key=distance), measured
+
+
+def code_for(frequency_at, target=4e9):
+    """DAC code for target from the piecewise-linear fit through codes 0, 512 and 1023."""
+    low, mid, high = (frequency_at[code] for code in PROBE_CODES)
+    if target <= mid:
+        code = 512 * (target - low) / (mid - low)
+    else:
+        code = 512 + 511 * (target - mid) / (high - mid)
+    return int(np.clip(round(code), 0, 1023))
+
+
+def band_table(measured, neighbours):
+    """Band centres at mid code; bands not measured follow the mean measured ratio of adjacent bands."""
+    centres = {band: values[512] for band, values in {**neighbours, **measured}.items()}
+    bands = sorted(centres)
+    ratios = [centres[a] / centres[b] for a, b in zip(bands, bands[1:]) if b == a + 1]
+    if not ratios:
+        raise RuntimeError("two adjacent bands are needed for the band step")
+    step = float(np.exp(np.mean(np.log(ratios))))
+    table = []
+    for band in range(16):
+        if band in centres:
+            table.append(float(centres[band]))
+        else:
+            anchor = min(bands, key=lambda known: abs(known - band))
+            table.append(float(centres[anchor] * step ** (anchor - band)))
+    return table, step
+
+
+# CHARGE PUMP
+
+def cp_steps(corner, band, dac, log):
+    """Frequency step with all four switches sourcing at each gain code, and the time ictl takes to move half-way."""
+    windows = [(dac, None)] + [(dac, gain) for gain in range(GAINS)]
+    frequencies, data, spans = ring_windows(corner, band, windows, "cp")
+    base = frequencies[0]
+    steps = [100 * (value / base - 1) for value in frequencies[1:]]
+
+    # ictl averaged over one ring period centred on each point, so the ripple goes and no lag is added
+    t, ictl, level = data["time"], data["v(ictl)"], corner.vdd / 2
+    width = 1 / base
+    near = (t > spans[1][0] - 4 * width) & (t < spans[1][0] + 8 * width)
+    times = t[near]
+    smooth = np.array([np.mean(ictl[(t >= time - width / 2) & (t <= time + width / 2)]) for time in times])
+    before = np.mean(ictl[(t > spans[1][0] - 3 * width) & (t < spans[1][0])])
+    after = np.mean(ictl[(t > spans[1][2] - WINDOW / 2) & (t < spans[1][2])])
+    if abs(after - before) < 1e-4:
+        raise RuntimeError("ictl did not move with the charge pump")
+    edge = measure.crossings(t, data["v(up0)"], level, "rise")
+    if edge.size == 0:
+        raise RuntimeError("the up control never rose in the charge-pump run")
+    moved = measure.crossings(times, smooth, (before + after) / 2, "rise" if after > before else "fall")
+    moved = moved[moved > edge[0] - width]
+    if moved.size == 0:
+        raise RuntimeError("ictl never reached half its step")
+    response = max(float(moved[0] - edge[0]), 0.0)
+    log(f"charge pump, {corner.name}: steps " + ", ".join(f"{value:.4f}" for value in steps)
+        + f" % at gain 0..3 with all four switches up, base {base / 1e9:.4f} GHz at band {band} code {dac}; "
+        f"ictl half-way {response * 1e12:.0f} ps after up")
+    if any(value <= 0 for value in steps):
+        raise RuntimeError("a charge-pump step did not raise the frequency")
+    return steps, response
+
+
+# RESET LATENCY AND LANDING
+
+def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing"):
+    """Resets on every rising edge, each arriving at a later offset of the ring that the previous one set.
+
+    Edges come 420 ps plus k T/16 apart, so successive resets meet the ring at offsets spread across a period.
+    """
+    period = 250e-12
+    times, now = [], SETTLE + 100e-12
+    for k in range(resets):
+        times.append(now)
+        now += 420e-12 + k * period / resets
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time:.6g} 0", f"{time + 15e-12:.6g} {{vdd}}", f"{time + 120e-12:.6g} {{vdd}}",
+                   f"{time + 135e-12:.6g} 0"]
+    stop = times[-1] + 500e-12
+    detector = ("xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd 0 edge_det\n"
+                + "\n".join(spice.drive_lines([("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}")])))
+    deck = "\n".join([
+        f"reset landing, band {band}, code {dac}", *corner.preamble(),
+        *sweeps._clock_core(corner, band, dac, detector, samplers=False),
+        *sweeps._edge_drive(source=f"pwl({' '.join(points)})"),
+        *spice.transient(stop, STEP, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
+    spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
+    data = measure.read_wrdata(corner.folder / f"{name}.txt")
+    t, level = data["time"], corner.vdd / 2
+    edges = measure.crossings(t, data["v(dp)"], level, "rise")
+    holds = measure.crossings(t, data["v(hold)"], level, "rise")
+    releases = measure.crossings(t, data["v(hold)"], level, "fall")
+    phase0 = measure.crossings(t, data["v(ck0)"], level, "rise")
+    phase1 = measure.crossings(t, data["v(ck1)"], level, "rise")
+    free = phase0[(phase0 > SETTLE - 1e-9) & (phase0 < times[0])]
+    if free.size < 3:
+        raise RuntimeError("the ring did not run before the first reset")
+    ring_period = float(np.median(np.diff(free)))
+
+    offsets, latencies = [], []
+    for edge in edges[edges > SETTLE]:
+        hold = holds[(holds > edge) & (holds < edge + 200e-12)]
+        if hold.size == 0:
+            raise RuntimeError(f"no hold followed the data edge at {edge:.4g} s")
+        release = releases[releases > hold[0]]
+        before = phase0[phase0 < hold[0]]
+        after = phase1[phase1 > release[0]] if release.size else np.array([])
+        if before.size == 0 or after.size == 0:
+            raise RuntimeError(f"ck0 or ck1 missing around the reset at {edge:.4g} s")
+        offsets.append(((hold[0] - before[-1]) / ring_period) % 1.0)
+        latencies.append(after[0] - edge)
+    if len(latencies) < resets - 1:
+        raise RuntimeError(f"only {len(latencies)} of {resets} resets were seen")
+    latencies = np.array(latencies)
+    widths = [releases[releases > hold][0] - hold for hold in holds[holds > SETTLE] if np.any(releases > hold)]
+    hold_width = float(np.median(widths))
+    return {"period": ring_period, "offsets": np.array(offsets), "latencies": latencies, "hold": hold_width}
+
+
+def landing_table(result):
+    """Landing error against offset: latency minus the median, binned over 16 offsets, empty bins from the nearest."""
+    median = float(np.median(result["latencies"]))
+    bins = [[] for _ in range(RESETS)]
+    for offset, latency in zip(result["offsets"], result["latencies"]):
+        bins[int(offset * RESETS) % RESETS].append(latency - median)
+    filled = [k for k in range(RESETS) if bins[k]]
+    table = []
+    for k in range(RESETS):
+        nearest = min(filled, key=lambda j: min((j - k) % RESETS, (k - j) % RESETS))
+        table.append(float(np.mean(bins[nearest])))
+    return median, table
+
+
+# DATA LINE
+
+def line_table(corner, log):
+    coarse = sweeps.line_delays(corner, [(crs, 0) for crs in range(8)], STEP)
+    taps = np.diff([coarse[(crs, 0)] for crs in range(8)])
+    log(f"data line, {corner.name}: coarse taps " + " ".join(f"{value * 1e12:.1f}" for value in taps) + " ps")
+    return coarse, float(np.mean(taps))
+
+
+def fine_table(corner, crs, log):
+    fine = sweeps.line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)], STEP)
+    codes = sorted(dly for _, dly in fine)
+    steps = np.diff([fine[(crs, dly)] for dly in codes]) / np.diff(codes)
+    log(f"data line, {corner.name}: fine steps at coarse {crs} " + " ".join(f"{value * 1e12:.2f}" for value in steps) + " ps")
+    return fine, float(np.mean(steps))
+
+
+# PULSE RESPONSE
+
+def _frontend_deck(corner, bits, stop, conditions, title, saved, output, extra=(), bench=None):
+    lines = [
+        title, f".include {corner.header}", f".include {corner.netlist}", lane.frontend_subcircuit(),
+        f".include {spice.ROOT / 'benches/channel.sp'}",
+        stimulus.driver_subcircuit(bits, lane.UI, start=lane.START_UI * lane.UI),
+        *(bench if bench is not None else lane.bench_lines()), *extra, ".options rshunt=1e12",
+        *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
+        *spice.transient(stop, STEP, saved, output)]
+    return "\n".join(lines)
+
+
+def pulse_response(corner, log, before=24, after=40):
+    """CTLE output pulse response of one UI, from one step: p(t) = (v(t) - v(t - UI)) / 2."""
+    bits = np.array([0] * before + [1] * after)
+    conditions = lane.frontend_conditions(corner, bits)
+    stop = (lane.START_UI + bits.size) * lane.UI
+    deck = _frontend_deck(corner, bits, stop, conditions, f"pulse response at {corner.name}",
+                          ["v(xdut.cop)", "v(xdut.con)"], "pulse.txt")
+    spice.run(deck, "pulse", corner.folder, TIMEOUT, outputs=["pulse.txt"])
+    data = measure.read_wrdata(corner.folder / "pulse.txt")
+    t, v = data["time"], data["v(xdut.cop)"] - data["v(xdut.con)"]
+    step = lane.UI / PULSE_PER_UI
+    grid = np.arange((lane.START_UI + before - 4) * lane.UI, stop - lane.UI, step)
+    pulse = (np.interp(grid, t, v) - np.interp(grid - lane.UI, t, v)) / 2
+    if pulse.max() < 0.02:
+        raise RuntimeError(f"the pulse response peaks at {pulse.max() * 1e3:.1f} mV; the front end does not pass data")
+    peak = int(np.argmax(pulse))
+    start = max(peak - 3 * PULSE_PER_UI, 0)
+    pulse = pulse[start:start + PULSE_UI * PULSE_PER_UI]
+    log(f"pulse response, {corner.name}: peak {pulse.max() * 1e3:.1f} mV, {pulse.size} points at UI/{PULSE_PER_UI} from a "
+        f"{before}+{after} bit step")
+    return step, pulse
+
+
+# RESTART AFTER IDLE
+
+def ring_restart(corner, band, dac, wake_at=1.0e-9, stop=5.0e-9):
+    """Bias, DAC and ring released from idle: first ck0 edge, and the period within 0.2 % of its final value."""
+    idle = [(0.0, "{vdd}"), (wake_at, "0")]
+    hold = "Vhold hold_src 0 0\nRhold hold_src hold 1k"
+    deck = "\n".join([
+        f"ring restart after idle, band {band}, code {dac}", *corner.preamble(),
+        *sweeps._clock_core(corner, band, dac, hold, samplers=False, controls={"idle": idle}),
+        *spice.transient(stop, STEP, ["v(ck0)"], "ring_restart.txt")])
+    spice.run(deck, "ring_restart", corner.folder, TIMEOUT, outputs=["ring_restart.txt"])
+    data = measure.read_wrdata(corner.folder / "ring_restart.txt")
+    clock = measure.crossings(data["time"], data["v(ck0)"], corner.vdd / 2, "rise")
+    clock = clock[clock > wake_at]
+    if clock.size < 10:
+        raise RuntimeError("the ring did not restart after idle")
+    periods = np.diff(clock)
+    final = np.median(periods[-4:])
+    wrong = np.nonzero(np.abs(periods / final - 1) > 2e-3)[0]
+    if wrong.size and wrong[-1] >= periods.size - 4:
+        raise RuntimeError("the ring period had not settled by the end of the restart run")
+    settled = clock[wrong[-1] + 1] if wrong.size else clock[0]
+    return {"first_edge": float(clock[0] - wake_at), "ring": float(settled - wake_at)}
+
+
+def limiter_restart(corner, wake_at=0.5e-9, stop=30e-9):
+    """Front end released from idle with PRBS7 at its pads: time until every limiter crossing sits on the data grid."""
+    bits = prbs.prbs7(int(stop / lane.UI) + 8)
+    conditions = lane.frontend_conditions(corner, bits, idle=True)
+    bench = lane.bench_lines(idle=True)
+    source = next(k for k, line in enumerate(bench) if line.startswith("Vidle "))
+    bench[source] = f"Vidle idle_src 0 pwl(0 {{vdd}} {wake_at:.6g} {{vdd}} {wake_at + 20e-12:.6g} 0)"
+    deck = _frontend_deck(corner, bits, stop, conditions, f"limiter restart after idle at {corner.name}",
+                          ["v(xdut.dp)"], "limiter_restart.txt", bench=bench)
+    spice.run(deck, "limiter_restart", corner.folder, TIMEOUT, outputs=["limiter_restart.txt"])
+    data = measure.read_wrdata(corner.folder / "limiter_restart.txt")
+    t, level = data["time"], corner.vdd / 2
+    crossings = np.sort(np.concatenate([measure.crossings(t, data["v(xdut.dp)"], level, edge) for edge in ("rise", "fall")]))
+    crossings = crossings[crossings > wake_at]
+    late = crossings[crossings > stop - 5e-9]
+    if late.size < 20:
+        raise RuntimeError("the limiter output does not follow the data at the end of the restart run")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * late / lane.UI))) / (2 * np.pi)
+    error = (crossings / lane.UI - phase + 0.5) % 1.0 - 0.5
+    bad = np.nonzero(np.abs(error) > 0.25)[0]
+    if bad.size and bad[-1] + 1 >= crossings.size - 20:
+        raise RuntimeError("the limiter output had not settled onto the data grid by the end of the restart run")
+    return float((crossings[bad[-1] + 1] if bad.size else crossings[0]) - wake_at)
+
+
+# VOTE LATENCY
+
+def vote_latency(corner, band, dac, log):
+    """Edge sample to the Alexander vote, from isolated data transitions with the ring free-running."""
+    times = [SETTLE + 0.3e-9 + k * 0.43e-9 for k in range(VOTE_EDGES)]
+    points, level_text = ["0 0"], "0"
+    for time in times:
+        other = "{vdd}" if level_text == "0" else "0"
+        points += [f"{time:.6g} {level_text}", f"{time + 15e-12:.6g} {other}"]
+        level_text = other
+    stop = times[-1] + 1.2e-9
+    hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
+    lines = [
+        f"alexander vote latency, band {band}, code {dac}", *corner.preamble(),
+        *sweeps._clock_core(corner, band, dac, hold, samplers=False),
+        *sweeps._edge_drive(source=f"pwl({' '.join(points)})"),
+        *spice.drive_lines([("half", "0")]),
+        *[f"xs{k} ck{k} dp dn vdd s{k} sb{k} vdd 0 sampler" for k in range(8)],
+        "xalex " + " ".join(f"s{k}" for k in range(8)) + " " + " ".join(f"ck{k}" for k in range(8))
+        + " half up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd 0 alexander",
+        *[f"Cw_s{k} s{k} 0 {{cwire}}" for k in range(8)],
+        *[f"Cw_{name}{k} {name}{k} 0 {{cwire}}" for name in ("up", "dn") for k in range(4)]]
+    lines = [line for line in lines if not line.startswith(("Cload", "Vup", "Rup", "Vdn", "Rdn"))]
+    # the charge pump of the core keeps its own idle up and down pins
+    lines = [line.replace("xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3", "xcp 0 0 0 0 0 0 0 0") for line in lines]
+    saved = ["v(dp)", "v(ck1)", "v(ck3)", "v(ck5)", "v(ck7)"] + [f"v({name}{k})" for name in ("up", "dn") for k in range(4)]
+    deck = "\n".join(lines + spice.transient(stop, STEP, saved, "votes.txt"))
+    spice.run(deck, "votes", corner.folder, TIMEOUT, outputs=["votes.txt"])
+    data = measure.read_wrdata(corner.folder / "votes.txt")
+    t, level = data["time"], corner.vdd / 2
+    transitions = np.sort(np.concatenate([measure.crossings(t, data["v(dp)"], level, "rise"),
+                                          measure.crossings(t, data["v(dp)"], level, "fall")]))
+    edge_clocks = {k: measure.crossings(t, data[f"v(ck{2 * k + 1})"], level, "rise") for k in range(4)}
+    votes = {k: np.sort(np.concatenate([measure.crossings(t, data[f"v(up{k})"], level, "rise"),
+                                        measure.crossings(t, data[f"v(dn{k})"], level, "rise")])) for k in range(4)}
+    latencies = []
+    for transition in transitions[transitions > SETTLE]:
+        # the edge sampler whose clock is nearest the transition takes the vote
+        pair, clock = min(((k, edge_clocks[k][np.argmin(np.abs(edge_clocks[k] - transition))]) for k in range(4)),
+                          key=lambda item: abs(item[1] - transition))
+        later = votes[pair][votes[pair] > clock]
+        if later.size:
+            latencies.append(later[0] - clock)
+    if len(latencies) < VOTE_EDGES // 2:
+        raise RuntimeError(f"only {len(latencies)} of {VOTE_EDGES} data transitions gave a vote")
+    latency = float(np.median(latencies))
+    log(f"votes, {corner.name}: edge sample to vote {latency * 1e12:.0f} ps (median of {len(latencies)}, "
+        f"{min(latencies) * 1e12:.0f} to {max(latencies) * 1e12:.0f} ps)")
+    return latency
+
+
+# THE WHOLE CHARACTERISATION
+
+def run(corner, log, start_band=8):
+    """Every transistor figure the model needs at the corner, two ngspice runs at a time."""
+    train, wake = at_condition(corner, "train"), at_condition(corner, "wake")
+    log(f"conditions: train {train.temp:g} C at {train.vdd:.4g} V, wake {wake.temp:g} C at {wake.vdd:.4g} V, "
+        f"process {corner.process}; step cap {STEP}")
+    band, measured = band_search(train, log, start_band)
+    dac = code_for(measured[band])
+    neighbour = band + 1 if band + 1 not in measured and band < 15 else band - 1
+    log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {
+            "neighbour": pool.submit(ring_codes, train, neighbour, (512,), f"ring_band{neighbour}")
+            if neighbour not in measured else None,
+            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}"),
+            "cp": pool.submit(cp_steps, train, band, dac, log),
+            "landing": pool.submit(reset_landing, train, band, dac),
+            "votes": pool.submit(vote_latency, train, band, dac, log),
+            "pulse": pool.submit(pulse_response, train, log),
+            "lines": pool.submit(line_table, train, log),
+            "wake_lines": pool.submit(line_table, wake, log),
+            "ring_restart": pool.submit(ring_restart, train, band, dac),
+            "limiter_restart": pool.submit(limiter_restart, train),
+        }
+        results = {name: job.result() for name, job in jobs.items() if job is not None}
+        if "neighbour" in results:
+            measured[neighbour] = results["neighbour"]
+            log(describe(train, neighbour, measured[neighbour]))
+        wake_ring = results["wake_ring"]
+        log(describe(wake, band, wake_ring))
+        wake_dac = code_for(wake_ring)
+        coarse, tap = results["lines"]
+        landing = results["landing"]
+        latency, table = landing_table(landing)
+        crs = max((setting[0] for setting in coarse if coarse[setting] <= latency), default=0)
+        jobs = {"wake_landing": pool.submit(reset_landing, wake, band, wake_dac, 4, "landing_wake"),
+                "fine": pool.submit(fine_table, train, crs, log)}
+        results.update({name: job.result() for name, job in jobs.items()})
+
+    wake_landing = results["wake_landing"]
+    wake_latency = float(np.median(wake_landing["latencies"]))
+    log(f"reset, {train.name}: data edge to ck1 {latency * 1e12:.1f} ps (median over {landing['latencies'].size} "
+        f"offsets, ring period {landing['period'] * 1e12:.1f} ps, hold {landing['hold'] * 1e12:.1f} ps); landing "
+        f"{min(table) * 1e12:+.1f} to {max(table) * 1e12:+.1f} ps against offset")
+    log(f"reset, {wake.name}: data edge to ck1 {wake_latency * 1e12:.1f} ps at code {wake_dac} "
+        f"(ring period {wake_landing['period'] * 1e12:.1f} ps)")
+    restart = {**results["ring_restart"], "limiter": results["limiter_restart"]}
+    log(f"restart, {train.name}: first ring edge {restart['first_edge'] * 1e9:.3f} ns, ring period settled "
+        f"{restart['ring'] * 1e9:.3f} ns, limiter on the data grid {restart['limiter'] * 1e9:.2f} ns after idle falls")
+    return {"band": band, "dac": dac, "measured": measured, "wake_ring": wake_ring, "wake_dac": wake_dac,
+            "cp": results["cp"], "landing": landing, "latency": latency, "landing_table": table,
+            "wake_landing": wake_landing, "wake_latency": wake_latency, "votes": results["votes"],
+            "pulse": results["pulse"], "coarse": coarse, "wake_coarse": results["wake_lines"][0],
+            "tap": tap, "crs": crs, "fine": results["fine"], "restart": restart,
+            "train": train, "wake": wake}
+
+
+def held_line(corner, codes):
+    """Line delay of the held codes at one condition."""
+    return sweeps.line_delays(corner, [(codes["crs"], codes["dly"])], STEP)[(codes["crs"], codes["dly"])]
