@@ -13,6 +13,7 @@ GEARS = {"pull4": 8.0, "pull8": 2.0, "settle": 0.5, "track": 0.5}    # LSB a ns
 INTERVAL = {"pull4": 0, "pull8": 1, "settle": 1}                      # sel8 in each reset stage
 LOCK_WINDOW_NS = 32
 LOCK_IMBALANCE = 0.2          # |net votes| over all votes in the window
+LOCK_ANOMALIES = 0.02         # anomalies over all votes in the window
 SATURATION_DWELL_NS = 48
 PULL_TIMEOUT_NS = 400
 
@@ -22,18 +23,24 @@ CAL_LONG = 64                 # samples for each code around the first reversal
 CAL_SETTLE_NS = 4             # code pins to the line
 
 
-def votes(d, e, previous=None):
-    """Alexander votes of one clk1g word: +1 where the clock is late, -1 early, per transition."""
+def votes(d, e):
+    """Alexander votes of one clk1g word: late and early counts over the transitions, and the anomalies.
+
+    An anomaly is an edge sample that differs from equal data samples on both sides. It needs data samples
+    near a bit boundary, so it marks a phase error near half a UI, where early and late votes also balance.
+    """
     bits = [(d >> k) & 1 for k in range(16)]
     edges = [(e >> k) & 1 for k in range(16)]
-    late = early = 0
+    late = early = anomalies = 0
     for k in range(15):
         if bits[k] != bits[k + 1]:
             if edges[k] == bits[k + 1]:
                 late += 1
             else:
                 early += 1
-    return late, early
+        elif edges[k] != bits[k]:
+            anomalies += 1
+    return late, early, anomalies
 
 
 def bits_of(word, count=16):
@@ -72,14 +79,15 @@ class Controller:
 
     def step(self, stage, cal=0, idle=0, hold=False):
         out = self.lane.step(self.pins(stage, cal, idle))
-        late, early = votes(out["d"], out["e"]) if out["clock"] and not cal else (0, 0)
+        late, early, anomalies = votes(out["d"], out["e"]) if out["clock"] and not cal else (0, 0, 0)
         self.pipeline.append(np.sign(late - early))
         vote = self.pipeline.popleft()
         if not hold and not cal and out["clock"]:
             rate = GEARS[stage] * out["period_s"] * 1e9
             self.accumulator = float(np.clip(self.accumulator + rate * vote, 0, CODES - 1))
             self.codes.dac = int(round(self.accumulator))
-        record = {"time_ns": self.lane.time_s * 1e9, "stage": stage, "late": late, "early": early, **out,
+        record = {"time_ns": self.lane.time_s * 1e9, "stage": stage, "late": late, "early": early,
+                  "anomalies": anomalies, **out,
                   "dac": self.codes.dac, "band": self.codes.band}
         self.trace.append(record)
         return record
@@ -98,7 +106,7 @@ class Controller:
         while self.lane.time_s * 1e9 - start < limit_ns:
             held = self.lane.time_s * 1e9 - start < hold_ns
             record = self.step(stage, hold=held)
-            window.append((record["late"], record["early"]))
+            window.append((record["late"], record["early"], record["anomalies"]))
 
             # saturation steps the band once, with the DAC preset by the band spacing
             if self.codes.dac in (0, CODES - 1):
@@ -119,7 +127,9 @@ class Controller:
             if len(window) == window.maxlen and record["time_ns"] - stage_start > LOCK_WINDOW_NS:
                 late = sum(item[0] for item in window)
                 early = sum(item[1] for item in window)
-                if late + early and abs(late - early) / (late + early) < LOCK_IMBALANCE:
+                anomalies = sum(item[2] for item in window)
+                if (late + early and abs(late - early) / (late + early) < LOCK_IMBALANCE
+                        and anomalies / (late + early) < LOCK_ANOMALIES):
                     following = {"pull4": "pull8", "pull8": "settle", "settle": "track"}[stage]
                     self.events.append((record["time_ns"], f"lock in {stage}, on to {following}"))
                     if following == "track":
@@ -162,53 +172,68 @@ class Controller:
         for _ in range(CAL_SETTLE_NS):
             self.step("pull4", cal=1, hold=True)
 
-    def calibrate(self, limit_moves=40):
-        """Coarse tap, then fine code, each moved by the majority of 16 samples; the better code at the first
-        fine reversal is kept by a long count."""
+    def _early(self, count=CAL_MAJORITY):
+        return sum(self._cal_samples(count)) * 2 > count
+
+    def _move(self, name, value):
+        setattr(self.codes, name, value)
+        self._settle_codes()
+
+    def calibrate(self, limit_moves=48):
+        """Coarse tap, then fine code, each moved by the majority of 16 reset-aligned samples.
+
+        The coarse search runs at the present fine code, so it starts within half a UI of the answer from
+        the mid codes. The fine search runs up from there on the early side of the coarse reversal, or down on
+        the late side once the top is reached; the better code at the first fine reversal is kept by a long count.
+        """
         self._last_edge = 0
         start = self.lane.time_s * 1e9
-        self.codes.dly = 0
-        self._settle_codes()
         moves = 0
+        self._settle_codes()
 
-        # coarse: the longest tap that still leaves the data early at fine 0
-        early = sum(self._cal_samples(CAL_MAJORITY)) * 2 > CAL_MAJORITY
+        # coarse
+        early = self._early()
         direction = 1 if early else -1
         while moves < limit_moves:
             following = self.codes.crs + direction
             if not 0 <= following <= 7:
                 break
-            self.codes.crs = following
-            self._settle_codes()
+            self._move("crs", following)
             moves += 1
-            early = sum(self._cal_samples(CAL_MAJORITY)) * 2 > CAL_MAJORITY
-            if (direction > 0 and not early) or (direction < 0 and early):
+            if self._early() != early:
                 if direction > 0:
-                    self.codes.crs -= 1
-                    self._settle_codes()
+                    self._move("crs", following - 1)
                 break
 
-        # fine: up from 0 to the first reversal
-        last = None
-        while moves < limit_moves and self.codes.dly < 15:
-            share = sum(self._cal_samples(CAL_MAJORITY)) / CAL_MAJORITY
-            if share * 2 <= 1:
-                last = self.codes.dly
+        # fine, up on the early side
+        reversal = None
+        while moves < limit_moves:
+            if not self._early():
+                reversal = (self.codes.dly - 1, self.codes.dly)
                 break
-            self.codes.dly += 1
-            self._settle_codes()
+            if self.codes.dly == 15:
+                break
+            self._move("dly", self.codes.dly + 1)
             moves += 1
-        if last is not None and last > 0:
+        if reversal is None and self.codes.crs < 7:
+            self._move("crs", self.codes.crs + 1)
+            while moves < limit_moves and self.codes.dly > 0:
+                self._move("dly", self.codes.dly - 1)
+                moves += 1
+                if self._early():
+                    reversal = (self.codes.dly, self.codes.dly + 1)
+                    break
+
+        # better of the two codes around the reversal
+        if reversal is not None and reversal[0] >= 0:
             shares = {}
-            for code in (last - 1, last):
-                self.codes.dly = code
-                self._settle_codes()
+            for code in reversal:
+                self._move("dly", code)
                 shares[code] = sum(self._cal_samples(CAL_LONG)) / CAL_LONG
-            self.codes.dly = min(shares, key=lambda code: abs(shares[code] - 0.5))
-            self._settle_codes()
+            self._move("dly", min(shares, key=lambda code: abs(shares[code] - 0.5)))
         self.events.append((self.lane.time_s * 1e9, f"calibrated to coarse {self.codes.crs}, fine {self.codes.dly} "
                             f"in {self.lane.time_s * 1e9 - start:.0f} ns"))
-        return self.codes.dly in (0, 15)
+        return reversal is None or self.codes.dly in (0, 15)
 
     # BAND SEARCH
 

@@ -110,12 +110,13 @@ class Lane:
                 previous = bit
             self.run = run
 
-            jitter = isi + self.jitter_rng.normal(0.0, 1.0, BLOCK) * self.rj
-            if self.sj_amplitude:
-                jitter += self.sj_amplitude * np.sin(2 * np.pi * self.sj_hz * nominal)
+            jitter = isi + self.jitter_rng.normal(0.0, 1.0, BLOCK) * self.rj + self._sj(nominal)
             boundaries = np.concatenate([self.boundaries, nominal + jitter])
             self.boundaries = np.maximum.accumulate(boundaries)
             self.bits = np.concatenate([self.bits, bits])
+
+    def _sj(self, t):
+        return self.sj_amplitude * np.sin(2 * np.pi * self.sj_hz * t)
 
     def _payload_at(self, t):
         self._extend(t + 2e-9)
@@ -286,7 +287,7 @@ class Lane:
                 self.last_index = index
             phases = []
             for slot in edge_slots:
-                phases.append((times[slot] - self.stream_start) / self.bit_period)
+                phases.append((times[slot] - self._sj(times[slot]) - self.stream_start) / self.bit_period)
 
         self.time_s = self.next_start
         self.word_count += 1

@@ -1,0 +1,253 @@
+import argparse
+import resource
+import sys
+import time
+
+import numpy as np
+
+from model import eye, fit, loop
+from model.loop import Codes, Controller
+from model.params import Params
+from model.plant import Lane
+
+from . import characterise, spice
+from .lane import UI
+
+SEED = 1
+LOCK_GRID_PCT = np.arange(1, 13)           # offsets tried either side of zero
+LOCK_LIMIT_NS = 2500
+TAIL_NS = 200                              # error-free words needed at the end of a run
+IDLE_NS = 100
+WAKE_LIMIT_NS = 1500
+TRAIN_CP_GAIN = 3                          # four units
+JTOL_HZ = 20e6
+JTOL_GRID_UIPP = np.round(np.arange(0.05, 1.51, 0.05), 2)
+JTOL_PERIODS = 3
+BER_TARGET = 1e-12
+
+
+def log(text):
+    print(text, flush=True)
+
+
+# TRAINING
+
+def plan_order(params, log):
+    """Band search on the mid delay codes, as the plan orders training; prints where the DAC settles."""
+    lane = Lane(params, seed=SEED, condition="train")
+    control = Controller(lane, Codes(), cp_gain=TRAIN_CP_GAIN)
+    settled = control.band_search()
+    period = 1 / params.ring_hz(control.codes.band, control.codes.dac)
+    log("model training in the plan's order: band search on the mid delay codes settles at "
+        + ", ".join(f"band {band} code {code}" for band, code in settled.items())
+        + f"; ring {params.ring_hz(control.codes.band, control.codes.dac) / 1e9:.4f} GHz, skew of the mid codes "
+        f"{params.skew_s(4, 8, 0, period) * 1e12:+.1f} ps")
+    return control.codes
+
+
+def train(params, log):
+    """Calibration, band search, calibration, pull-in, calibration again at lock, pull-in and track, at 75 C.
+
+    Calibration comes first because the band search on the mid delay codes can settle far off frequency.
+    """
+    lane = Lane(params, seed=SEED, condition="train")
+    control = Controller(lane, Codes(), cp_gain=TRAIN_CP_GAIN)
+    failed = control.calibrate()
+    settled = control.band_search()
+    log("model training: band search settled codes " + ", ".join(f"band {band} code {code}" for band, code in settled.items()))
+    failed |= control.calibrate()
+    locked = control.pull_in(LOCK_LIMIT_NS)
+    failed |= control.calibrate()
+    locked = control.pull_in(LOCK_LIMIT_NS) and locked
+    records = control.track(TAIL_NS + 100)
+    clean = loop.error_free_from(records, TAIL_NS) is not None
+    for at, event in control.events:
+        log(f"model training: {at:8.1f} ns  {event}")
+    if failed:
+        log("model training: a calibration ended with the fine code at an end of its range")
+    if not (locked and clean):
+        raise RuntimeError("the model did not train to error-free track at the train condition")
+    return lane, control
+
+
+# WAKE
+
+def wake(params, control, sel8, log):
+    """Idle from track, then wake at 105 C and 2 % low supply on the held codes; ns to error-free words."""
+    lane = Lane(params, seed=SEED + 1, condition="train")
+    codes = Codes(**vars(control.codes))
+    control = Controller(lane, codes, cp_gain=TRAIN_CP_GAIN, sel8_only=sel8)
+    if not control.pull_in(LOCK_LIMIT_NS):
+        raise RuntimeError("the model did not lock at the train condition before idle")
+    control.track(50)
+    for _ in range(IDLE_NS):
+        control.step("track", idle=1, hold=True)
+    lane.set_condition("wake")
+    woken = lane.time_s * 1e9
+    phases = {"restart": params.restart_s * 1e9}
+
+    locked = control.pull_in(PULL_LIMIT_NS, hold_ns=params.restart_s * 1e9)
+    phases["pull-in"] = lane.time_s * 1e9 - woken - phases["restart"]
+    if not locked:
+        started = lane.time_s * 1e9
+        control.calibrate()
+        phases["recalibration"] = lane.time_s * 1e9 - started
+        started = lane.time_s * 1e9
+        locked = control.pull_in(WAKE_LIMIT_NS)
+        phases["pull-in again"] = lane.time_s * 1e9 - started
+    records = [record for record in control.trace if record["time_ns"] > woken]
+    records += control.track(TAIL_NS + 50)
+    clean = loop.error_free_from(records, TAIL_NS)
+    interval = "eighth" if sel8 else "fourth"
+    for at, event in control.events:
+        if at > woken:
+            log(f"model wake, resets every {interval} edge: {at - woken:8.1f} ns after wake  {event}")
+    log(f"model wake, resets every {interval} edge: " + ", ".join(f"{name} {value:.1f} ns" for name, value in phases.items())
+        + f"; locked {locked}")
+    if clean is None:
+        total = lane.time_s * 1e9 - woken
+        log(f"model wake, resets every {interval} edge: no error-free words within the {total:.0f} ns run; "
+            "that length is printed")
+        return total, phases
+    return clean - woken, phases
+
+
+PULL_LIMIT_NS = 400
+
+
+# LOCK RANGE
+
+def locks_from(params, codes, offset, seed):
+    lane = Lane(params, seed=seed, start_offset_pct=offset, condition="train")
+    control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
+    locked = control.pull_in(LOCK_LIMIT_NS)
+    records = control.track(TAIL_NS + 50)
+    return locked and loop.error_free_from(records, TAIL_NS) is not None
+
+
+def lock_range(params, codes, log):
+    """Largest R of the grid with lock from every offset of the grid within +-R, resets every four edges."""
+    reached = 0.0
+    if not locks_from(params, codes, 0.0, SEED):
+        log("model lock range: no lock from zero offset")
+        return 0.0
+    for step, offset in enumerate(LOCK_GRID_PCT):
+        results = [locks_from(params, codes, sign * offset, SEED + 2 * step + (sign > 0)) for sign in (-1, 1)]
+        log(f"model lock range: from -{offset:g} % {'locks' if results[0] else 'fails'}, "
+            f"from +{offset:g} % {'locks' if results[1] else 'fails'}")
+        if not all(results):
+            break
+        reached = float(offset)
+    return reached
+
+
+# JITTER TOLERANCE
+
+def jitter_tolerance(params, codes, log):
+    """Largest sinusoidal jitter at 20 MHz whose estimated bit error rate stays under 1e-12."""
+    step, pulse = params.pulse_step_s, np.asarray(params.pulse_v)
+    crossing = eye.crossings(pulse, int(round(UI / step)))
+    crossing = crossing - np.median(crossing)
+    log(f"model jitter tolerance: {params.rj_ui:g} UI rms random jitter on every edge, data-dependent crossings "
+        f"from the pulse response ({np.ptp(crossing):.3f} UI spread), cp_gain {TRAIN_CP_GAIN}, "
+        f"{JTOL_PERIODS} periods after lock, Gaussian tails for the rate")
+
+    def estimate(amplitude):
+        lane = Lane(params, seed=SEED + 50, condition="train", sj_uipp=amplitude, sj_hz=JTOL_HZ)
+        control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
+        if not control.pull_in(LOCK_LIMIT_NS):
+            return 1.0, None
+        records = control.track(JTOL_PERIODS / JTOL_HZ * 1e9)
+        if any(record["slipped"] for record in records):
+            return 1.0, None
+        phases = np.array([record["phase_ui"] for record in records])
+        return float(np.mean(eye.error_probability(phases - centre, crossing, params.rj_ui))), phases
+
+    lane = Lane(params, seed=SEED + 49, condition="train")
+    control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
+    control.pull_in(LOCK_LIMIT_NS)
+    quiet = np.array([record["phase_ui"] for record in control.track(200)])
+    centre = float(np.mean(quiet))
+    log(f"model jitter tolerance: locked edge clock at {centre:+.4f} UI, limit cycle {np.ptp(quiet) * UI * 1e12:.2f} ps "
+        f"peak to peak over 200 ns")
+
+    passed = 0.0
+    for amplitude in JTOL_GRID_UIPP:
+        rate, phases = estimate(amplitude)
+        lag = "" if phases is None else f", phase error {np.ptp(phases):.3f} UIpp"
+        log(f"model jitter tolerance: {amplitude:.2f} UIpp, estimated error rate {rate:.2e}{lag}")
+        if rate > BER_TARGET:
+            break
+        passed = float(amplitude)
+    return passed
+
+
+# MAIN
+
+def run(corner):
+    """Characterise the blocks at the corner, fit the model and run it; returns (params, figures)."""
+    started = time.time()
+    characterisation = characterise.run(corner, log)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"characterisation: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
+    params = fit.params_from(characterisation, corner, "transistor characterisation of the model bench")
+    log(f"fit: band {characterisation['band']} centre {params.band_hz[characterisation['band']] / 1e9:.4f} GHz, "
+        f"DAC {params.dac_low_pct:+.2f} to {params.dac_high_pct:+.2f} %, wake ratio {params.wake_ratio:.4f}, "
+        f"vote latency {params.vote_latency_s * 1e12:.0f} ps, restart {params.restart_s * 1e9:.2f} ns, "
+        f"hold {params.hold_ratio:.3f} of T/2, line taps {params.coarse_tap_s * 1e12:.2f} ps, fine "
+        f"{params.fine_step_s * 1e12:.2f} ps, wake line ratio {params.wake_line_ratio:.4f}, wake detector ratio "
+        f"{params.wake_detector_ratio:.4f}, crossing spread {params.edge_spread_s * 1e12:.2f} ps")
+
+    model_started = time.process_time()
+    plan_order(params, log)
+    _, control = train(params, log)
+    codes = control.codes
+    period = 1 / params.ring_hz(codes.band, codes.dac)
+
+    # held codes at the wake condition, on transistors
+    held = {"crs": codes.crs, "dly": codes.dly}
+    line_train = characterise.held_line(characterisation["train"], held)
+    line_wake = characterise.held_line(characterisation["wake"], held)
+    skew_wake = line_wake - characterisation["wake_latency"]
+    skew_train = line_train - characterisation["latency"]
+    log(f"held codes coarse {codes.crs} fine {codes.dly}: line {line_train * 1e12:.2f} ps at train, "
+        f"{line_wake * 1e12:.2f} ps at wake (transistors); reset-to-data skew {skew_train * 1e12:+.2f} ps at train, "
+        f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies; the model's own "
+        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps at wake")
+
+    wake_ns, _ = wake(params, control, sel8=False, log=log)
+    wake8_ns, _ = wake(params, control, sel8=True, log=log)
+    lock_pct = lock_range(params, codes, log)
+    jtol = jitter_tolerance(params, codes, log)
+    log(f"model runs: CPU {time.process_time() - model_started:.0f} s")
+
+    figures = {
+        "lock_range_pct": lock_pct,
+        "wake_ns": wake_ns,
+        "wake_reset8_ns": wake8_ns,
+        "jtol_20mhz_uipp": jtol,
+        "trained_band": codes.band,
+        "trained_dac": codes.dac,
+        "trained_crs": codes.crs,
+        "trained_dly": codes.dly,
+        "held_skew_wake_ps": skew_wake * 1e12,
+        "eye_width_model_ui": params.eye_width_ui,
+    }
+    return params, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rxlane.model_bench")
+    parser.parse_args(argv)
+    corner = spice.Corner.from_environment()
+    params, figures = run(corner)
+    (corner.folder / "params.toml").write_text(params.to_toml(
+        f"Generated by python3 -m model.generate {corner.name} from the model bench's transistor characterisation"))
+    log("every figure below is from the model (NumPy) with parameters from this run's transistor runs")
+    for name, value in figures.items():
+        log(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
