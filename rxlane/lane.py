@@ -6,9 +6,9 @@ import time
 
 import numpy as np
 
-from . import measure, prbs, spice, stimulus, sweeps
+from . import measure, prbs, spice, stimulus
+from .stimulus import UI
 
-UI = 62.5e-12
 BITRATE = 1 / UI
 CONTOUR = 0.060               # V, eye contour at the CTLE output
 ALIGN_UI = 96                 # resets on, about six resets of PRBS7
@@ -253,7 +253,7 @@ def idle_run(corner, codes, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rxlane.lane")
-    parser.add_argument("--codes", help="band,dac,crs,dly for a design run; skips the code sweeps")
+    parser.add_argument("--codes", help="band,dac,crs,dly for a design run; skips the model and the training")
     args = parser.parse_args(argv)
     started = time.time()
     corner = spice.Corner.from_environment()
@@ -262,13 +262,17 @@ def main(argv=None):
     if args.codes:
         band, dac, crs, dly = (int(word) for word in args.codes.split(","))
         codes = {"band": band, "dac": dac, "crs": crs, "dly": dly}
-        print("codes given on the command line, not found by the sweeps; figures are not for sign-off")
+        model_eye = None
+        print("codes given on the command line, not trained by the logic; figures are not for sign-off")
     else:
-        ring = sweeps.ring_codes(corner)
-        print(f"ring sweep residual {ring['start_freq_error_pct']:+.4f} % at its own code")
-        codes = {"band": ring["band"], "dac": ring["dac"]}
-        codes.update(sweeps.delay_codes(corner, codes))
-        print("codes from this run's own transistor sweeps at the corner (the logic's training is not built yet)")
+        # the model's characterisation builds on this module's front-end deck
+        from . import model_bench, training
+        params, model_figures = model_bench.run(corner)
+        model_eye = model_figures["eye_width_model_ui"]
+        trained = training.train(params)
+        codes = {name: trained[name] for name in ("band", "dac", "crs", "dly")}
+        print(f"codes from rx_logic trained in Icarus on the model at {corner.name} "
+              f"({trained['time_s'] * 1e9:.0f} ns of training, ring at {trained['freq_hz'] / 1e9:.4f} GHz in the model)")
     print("codes:", " ".join(f"{name} {value}" for name, value in codes.items()))
 
     lane = prbs_run(corner, codes, vdd)
@@ -289,6 +293,10 @@ def main(argv=None):
         "idle_power_pct": 100 * idle_mw / lane["active_mw"],
         "start_freq_error_pct": lane["start_freq_error_pct"],
     }
+    if model_eye is not None:
+        print(f"eye width {model_eye:.4f} UI from the model's statistical eye, {lane['ctle_eye_width_ui']:.4f} UI "
+              f"on transistors, both at the {CONTOUR * 1e3:.0f} mVppd contour at the CTLE output")
+        figures["eye_width_model_error_pct"] = 100 * abs(model_eye / lane["ctle_eye_width_ui"] - 1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

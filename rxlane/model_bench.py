@@ -11,7 +11,7 @@ from model.params import Params
 from model.plant import Lane
 
 from . import characterise, spice
-from .lane import UI
+from .stimulus import UI
 
 SEED = 1
 LOCK_GRID_PCT = np.arange(1, 13)           # offsets tried either side of zero

@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
 
-UI = 62.5e-12
+from .stimulus import UI
 
 
 def eye(folder, output, label):

@@ -5,7 +5,7 @@ from rxlane import channel, spice
 
 CASES = channel.ROOT / "tests" / "cases"
 
-UI = 62.5e-12
+from rxlane.stimulus import UI
 EDGE = 20e-12
 START = 100e-12
 STEP = 0.25e-12

@@ -2,7 +2,7 @@ import numpy as np
 
 from rxlane import measure, prbs, spice, stimulus
 
-UI = 62.5e-12
+from rxlane.stimulus import UI
 BITS = 300
 
 

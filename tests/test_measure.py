@@ -8,7 +8,7 @@ import pytest
 from rxlane import measure
 
 CASES = Path(__file__).parent / "cases"
-UI = 62.5e-12
+from rxlane.stimulus import UI
 
 
 def square_wave(edges, low=0.0, high=0.7, edge_time=2e-12, stop=None, step=0.1e-12):

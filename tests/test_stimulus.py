@@ -3,7 +3,7 @@ import pytest
 
 from rxlane import channel, spice, stimulus
 
-UI = 62.5e-12
+from rxlane.stimulus import UI
 EDGE = 20e-12
 
 
