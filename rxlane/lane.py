@@ -28,6 +28,8 @@ DATA = [f"d{k}" for k in range(16)]
 EDGES = [f"e{k}" for k in range(16)]
 DAC = [f"dac{k}" for k in reversed(range(10))]
 LANE_CODE_PINS = [*(f"band{k}" for k in (3, 2, 1, 0)), *DAC, "crs2", "crs1", "crs0", "dly3", "dly2", "dly1", "dly0"]
+LANE_CONTROLS = ["half", "rst_en", "sel8", "cal", "idle", "cp_g1", "cp_g0"]
+LANE_PORTS = ["rxp", "rxn", *LANE_CODE_PINS, *LANE_CONTROLS, *DATA, *EDGES, "clk1g", "vdd", "vss"]
 INTEG_IMAGE = "lane_integ"
 
 
@@ -37,13 +39,13 @@ INTEG_IMAGE = "lane_integ"
 # limiter input coupling) would then take microseconds to charge, so their operating point is
 # found first with the front end alone and set as initial conditions.
 
-def frontend_subcircuit():
-    lines = (spice.ROOT / "circuits/lane/rx_lane.sp").read_text().splitlines()
-    top = next(k for k, line in enumerate(lines) if line.startswith(".subckt rx_lane "))
-    header_end = next(k for k in range(top + 1, len(lines)) if not lines[k].startswith("+"))
-    start = lines.index("* FRONT END")
-    stop = next(k for k in range(start + 1, len(lines)) if lines[k].startswith("* "))
-    return "\n".join(lines[top:header_end] + lines[start:stop] + [".ends rx_lane"])
+def frontend_only():
+    """rx_lane with its front-end slice alone, so the operating point names every node as the lane does."""
+    return "\n".join([
+        f".include {spice.ROOT / 'circuits/lane/rx_frontend.sp'}",
+        ".subckt rx_lane " + " ".join(LANE_PORTS),
+        "xfe rxp rxn idle vss cal vss cop con dp dn i_cp i_idac vdd vss rx_frontend",
+        ".ends rx_lane"])
 
 
 def frontend_conditions(corner, bits):
@@ -51,7 +53,7 @@ def frontend_conditions(corner, bits):
     deck = "\n".join([
         f"front-end operating point at {corner.name}",
         f".include {corner.header}", f".include {corner.netlist}",
-        frontend_subcircuit(),
+        frontend_only(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
         *bench_lines(corner.vdd),
@@ -64,9 +66,7 @@ def frontend_conditions(corner, bits):
         if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
             conditions[words[0]] = float(words[2])
     nets = [net for net in conditions if net.startswith(("xdut.", "xchannel.", "xdriver.", "rxp", "rxn", "txp", "txn"))]
-    # cal_pat is driven by the deserialiser, which this cut leaves out
-    nets = [net for net in nets if net != "xdut.cal_pat"]
-    if "xdut.cop" not in nets or "xdut.xlim.ap" not in nets:
+    if "xdut.cop" not in nets or "xdut.xfe.xlim.ap" not in nets:
         raise RuntimeError("the front-end operating point lacks the CTLE or limiter nodes")
     return {net: conditions[net] for net in nets}
 
@@ -95,9 +95,7 @@ def bench_lines(vdd, codes=None, resets_off_at=None, idle_at=None, integral=Fals
         "xdriver txp txn 0 driver",
         "xchannel txp txn rxp rxn 0 channel",
         "* LANE",
-        "xdut rxp rxn " + " ".join(pin for pin in LANE_CODE_PINS) + " " + " ".join(pin for pin, _ in controls[:1]),
-        "+ rst_en " + " ".join(pin for pin, _ in controls[1:]),
-        "+ " + " ".join(DATA), "+ " + " ".join(EDGES), "+ clk1g vdd 0 rx_lane",
+        "xdut " + " ".join(LANE_PORTS[:-1]) + " 0 rx_lane",
         "* LOGIC LOADS",
         *[f"Cload_{net} {net} 0 0.5f" for net in DATA + EDGES + ["clk1g"]],
         "* CONTROLS",

@@ -63,3 +63,14 @@ def test_bit_inside_setup_window_counts():
     assert result["timing_errors"] >= 1
     assert result["bit_errors"] >= 1
     assert result["setup_margin_ps"] < lane.LOGIC_SETUP * 1e12
+
+
+def test_lane_ports_follow_the_netlist():
+    text = (lane.spice.ROOT / "circuits/lane/rx_lane.sp").read_text()
+    header = text[text.index(".subckt rx_lane "):].split("\n")
+    words = header[0].split()[2:]
+    for line in header[1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    assert words == lane.LANE_PORTS

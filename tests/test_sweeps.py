@@ -61,12 +61,12 @@ def test_bus_is_most_significant_bit_first():
         + [("dac1", "{vdd}"), ("dac0", "{vdd}")]
 
 
-def test_front_end_cut_keeps_the_lane_ports_and_front_end_only():
-    text = lane.frontend_subcircuit().splitlines()
-    assert text[0].startswith(".subckt rx_lane rxp rxn")
+def test_front_end_deck_keeps_the_lane_ports_and_front_end_only():
+    text = lane.frontend_only().splitlines()
+    assert text[1] == ".subckt rx_lane " + " ".join(lane.LANE_PORTS)
     assert text[-1] == ".ends rx_lane"
     instances = [line.split()[-1] for line in text if line.startswith("x")]
-    assert instances == ["rx_term", "bias", "ctle", "limiter"]
+    assert instances == ["rx_frontend"]
 
 
 def test_ngspice_error_fails_the_run(tmp_path):

@@ -5,10 +5,7 @@
 + clk1g vdd vss
 
 * FRONT END
-xterm rxp rxn vcm vdd vss rx_term
-xbias stopped i_ctle i_cp i_idac vdd vss bias
-xctle rxp rxn cop con i_ctle idle vdd vss ctle
-xlim cop con cal cal_pat idle dp dn vdd vss limiter
+xfe rxp rxn idle stopped cal cal_pat cop con dp dn i_cp i_idac vdd vss rx_frontend
 
 * RESET PATH
 xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 half ictl band3 band2 band1 band0 ddp ddn vdd vss dline
@@ -47,8 +44,6 @@ xidac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 idle_b i_idac ictl vdd v
 xdes s0 s1 s2 s3 s4 s5 s6 s7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 clk1g cal_pat vdd vss deser
 
 * WIRE LOADS
-Cw_vcm vcm vss {cwire}
-Cw_i_ctle i_ctle vss {cwire}
 Cw_i_cp i_cp vss {cwire}
 Cw_i_idac i_idac vss {cwire}
 Cw_cop cop vss {cwire}
