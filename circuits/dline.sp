@@ -46,8 +46,8 @@ Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 * The first stage is in both modes and shapes the edge as a ring phase. The second is the half
 * section: its delay from a ring-shaped edge into a ring phase's load is one stage, T/8. Each
 * output carries 11 fins a side like a ring phase (next stage or dummy, restore inverter, tap).
-Xfirst bufp2 bufn2 firstp firstn vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xsecond firstp firstn secondp secondn vss vdd vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xfirst bufp2 bufn2 firstp firstn vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xsecond firstp firstn secondp secondn vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
 Xfirst_tapp firstp vdd vss vdd vss dline_load nf=1
 Xfirst_tapn firstn vdd vss vdd vss dline_load nf=1
 Xsecond_loadp secondp vdd vss vdd vss dline_load nf=9
