@@ -37,7 +37,7 @@ Xdut inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 0 ictl band3 band2 band1 band0 o
 * The line's ring-timed stages take ictl and the band from a running clock slice at band 8 and
 * mid code. The steps and ranges measured here come from the taps and the fine loads alone.
 Vidle idle 0 0
-Xbias idle ictle icp iidac vdd 0 bias
+Xbias stopped ictle icp iidac vdd 0 bias
 Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2     $ ctle reference diode
 Xcp 0 0 0 0 0 0 0 0 0 0 vdd icp ictl vdd 0 cp
 Xidac vdd 0 0 0 0 0 0 0 0 0 vdd iidac ictl vdd 0 idac
@@ -47,9 +47,10 @@ Vband1 band1 0 0
 Vband0 band0 0 0
 Vhold hold_source 0 pwl(0 {vdd} 100p {vdd} 110p 0)
 Rhold hold_source hold {1k*rscale}
-Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 rx_clock
+Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 Cw_ictl ictl 0 {cwire}
 Cw_hold hold 0 {cwire}
+Cw_stopped stopped 0 {cwire}
 Cload_ck0 ck0 0 1f
 Cload_ck1 ck1 0 1f
 Cload_ck2 ck2 0 1f

@@ -308,6 +308,16 @@ def single_reset(corner, codes, mode, line, seed=None, name=None):
                     column(data, "v(ddn)"), column(data, "v(dp)"), level, FIRST_EDGE + PERIOD / 2)
 
 
+def wake_skew(corner, codes, mode="full_rate"):
+    """Residual skew of held codes at the wake condition, on nominal devices, in seconds.
+
+    corner is the wake condition (the corner's process at 105 C and 2 % less supply, as
+    characterise.at_condition gives it). codes hold the band and line codes trained before idle and
+    the DAC code that brings the ring back to 4 GHz at the wake condition, as the loop does after wake.
+    """
+    return single_reset(corner, codes, mode, codes[mode], name=f"wake_{mode}")
+
+
 def characterise(corner, codes, mode, line):
     """One run with no mismatch: the residual at line, and line delays at both ends, at line and at
     fine 0 of its tap. The half-speed run also holds the line at line with half low, for the half

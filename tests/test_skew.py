@@ -189,3 +189,44 @@ def test_draw_is_fixed_by_its_seed_at_the_stated_sigma():
     assert [value for _, value in first] != [value for _, value in other]
     assert np.std([value for _, value in first]) == pytest.approx(0.010, rel=0.05)
     assert [name for name, _ in first] == devices
+
+
+# DECK AND CODES
+
+def fake_corner(tmp_path):
+    return skew.spice.Corner("tt", "tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+CODES = {"band": 7, "dac": 434, "full_rate": (3, 8), "half_speed": (3, 9)}
+
+
+def test_deck_draws_mismatch_inside_the_control_block(tmp_path):
+    deck = skew.reset_deck(fake_corner(tmp_path), CODES, (3, 8), 0, mismatch=[("n.xs0.ntail", 0.0123)])
+    lines = deck.splitlines()
+    assert lines.index(".control") < lines.index("alter n.xs0.ntail delvtrand=0.0123") < lines.index("run")
+
+
+def test_half_speed_deck_turns_the_edge_samplers_off(tmp_path):
+    full = skew.reset_deck(fake_corner(tmp_path), CODES, (3, 8), 0).splitlines()
+    half = skew.reset_deck(fake_corner(tmp_path), CODES, (3, 8), 1).splitlines()
+    assert "Vedge_en edge_en_src 0 {vdd}" in full and "Vedge_en edge_en_src 0 0" in half
+    assert "Vhalf half_src 0 {vdd}" in half and "Vhalf half_src 0 0" in full
+    assert "xs1 ck1 ddp ddn edge_en s1 sb1 vdd 0 sampler" in half
+    assert "xs2 ck2 ddp ddn en s2 sb2 vdd 0 sampler" in half
+
+
+def test_codes_file_is_read_and_checked(tmp_path, monkeypatch):
+    path = tmp_path / "codes.json"
+    monkeypatch.setenv("SKEW_CODES", str(path))
+    path.write_text('{"tt": {"band": 7, "dac": 434, "full_rate": [3, 8]}}')
+    codes, source = skew.trained_codes(fake_corner(tmp_path))
+    assert codes == {"band": 7, "dac": 434, "full_rate": (3, 8)} and "not for sign-off" in source
+    path.write_text('{"tt": {"band": 7, "dac": 434, "half_speed": [8, 2]}}')
+    with pytest.raises(RuntimeError, match="out of range"):
+        skew.trained_codes(fake_corner(tmp_path))
+    path.write_text('{"ss": {"band": 7, "dac": 434}}')
+    with pytest.raises(RuntimeError, match="no codes for corner tt"):
+        skew.trained_codes(fake_corner(tmp_path))
+    path.write_text('{"tt": {"band": 7')
+    with pytest.raises(ValueError):
+        skew.trained_codes(fake_corner(tmp_path))
