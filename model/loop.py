@@ -133,10 +133,21 @@ class Controller:
                     following = {"pull4": "pull8", "pull8": "settle", "settle": "track"}[stage]
                     self.events.append((record["time_ns"], f"lock in {stage}, on to {following}"))
                     if following == "track":
-                        return True
+                        if self.verify():
+                            return True
+                        self.events.append((self.lane.time_s * 1e9, "lost lock in track, back to pull-in"))
+                        following = "pull4"
                     stage, stage_start = following, record["time_ns"]
                     window.clear()
         return False
+
+    def verify(self):
+        """Track with resets off for two lock windows; no anomalies and no saturated DAC."""
+        late = early = anomalies = 0
+        for _ in range(2 * LOCK_WINDOW_NS):
+            record = self.step("track")
+            late, early, anomalies = late + record["late"], early + record["early"], anomalies + record["anomalies"]
+        return late + early > 0 and anomalies / (late + early) < LOCK_ANOMALIES and 0 < self.codes.dac < CODES - 1
 
     def band_spacing_codes(self):
         params = self.lane.params

@@ -204,11 +204,11 @@ class Lane:
             landing = self.params.landing_s[int(phase * LANDING_OFFSETS) % LANDING_OFFSETS]
             clock = reset["edge"] + reset["latency"] + landing
             release = clock - period / 8
-            # The forced stop of a high gate stage sends its falling edge on at once.
+            # The forced stop of a high gate stage sends its falling edge on at once, even ahead of the
+            # rising edge still in stages 1 to 3, so these samples can come out of order.
             if phase < 0.5:
-                fall = max(reset["start"], times[3])
-                times[4:] = fall + np.arange(4) * period / PHASES
-            following = max(release, times[-1] + period / PHASES)
+                times[4:] = reset["start"] + np.arange(4) * period / PHASES
+            following = release
             self.blind_until = release
             self.pending = None
         self.next_start = following
