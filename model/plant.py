@@ -38,8 +38,8 @@ class Lane:
 
     def __init__(self, params, seed=1, payload="prbs7", start_offset_pct=0.0, condition="train", sj_uipp=0.0,
                  sj_hz=20e6, rj_ui=None):
-        if payload not in ("prbs7", "random"):
-            raise ValueError(f"payload must be 'prbs7' or 'random', got {payload!r}")
+        if payload not in ("prbs7", "random", "clock"):
+            raise ValueError(f"payload must be 'prbs7', 'random' or 'clock', got {payload!r}")
         self.params = params
         self.payload = payload
         self.offset = start_offset_pct / 100
@@ -92,6 +92,8 @@ class Lane:
             index = np.arange(first, first + BLOCK)
             if self.payload == "prbs7":
                 bits = self.pattern[index % PERIOD].astype(np.int8)
+            elif self.payload == "clock":
+                bits = (index % 2).astype(np.int8)
             else:
                 bits = self.data_rng.integers(0, 2, BLOCK, dtype=np.int8)
             nominal = self.stream_start + index * self.bit_period
@@ -191,7 +193,8 @@ class Lane:
     def _cycle(self):
         """Phase times of one ring cycle, with a reset's hold folded in."""
         start = self.next_start
-        _, frequency = self._frequency(start)
+        # a vote counts from the middle of the cycle it lands in, so on average it acts from its own time
+        _, frequency = self._frequency(start + self.params.period_s / 2)
         period = 1 / frequency
         times = start + np.arange(PHASES) * period / PHASES
         if self.pins["cal"]:
@@ -271,11 +274,12 @@ class Lane:
                 edges += samples[1::2]
 
             # votes, the last pair closes on the next cycle's first data sample
+            # each vote dates from its edge sample, as the latency is measured
             if self.last_sample is not None:
                 before, edge, time = self.last_sample
-                self._vote(len(order) - 1, before, edge, samples[0], times[0])
+                self._vote(len(order) - 1, before, edge, samples[0], time)
             for switch, (first, middle, last) in enumerate(order[:-1]):
-                self._vote(switch, samples[first], samples[middle], samples[last], times[last])
+                self._vote(switch, samples[first], samples[middle], samples[last], times[middle])
             first, middle, _ = order[-1]
             self.last_sample = (samples[first], samples[middle], times[middle])
 

@@ -1,0 +1,112 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import loop
+from model.loop import Codes, Controller
+from model.params import Params
+from model.plant import Lane
+
+PERIOD = 250e-12
+PINS = {"band": 8, "dac": 512, "crs": 5, "dly": 9, "half": 0, "rst_en": 0, "sel8": 0, "cal": 0, "idle": 0, "cp_gain": 0}
+
+
+def quiet(**changes):
+    """tt parameters with a 4 GHz ring at every band, no data-dependent or random jitter and no landing error."""
+    params = Params.for_corner("tt")
+    settings = {"edge_spread_s": 0.0, "rj_ui": 1e-4, "band_hz": [4e9] * 16, "landing_s": [0.0] * 16}
+    settings.update(changes)
+    return dataclasses.replace(params, **settings)
+
+
+def edge_phases(lane, steps, pins):
+    """Phase of ck1 against the bit boundary, one value a ring cycle, in ps."""
+    phases, cycle = [], lane._cycle
+
+    def recorded():
+        times, frequency = cycle()
+        phases.append(((times[1] - lane.stream_start) / lane.bit_period + 0.5) % 1 - 0.5)
+        return times, frequency
+    lane._cycle = recorded
+    for _ in range(steps):
+        lane.step(pins)
+    return np.array(phases) * lane.bit_period * 1e12
+
+
+# BANG-BANG LIMIT CYCLE
+
+@pytest.mark.parametrize("delay", [1, 2, 3])
+def test_limit_cycle_is_2d_plus_1_steps(delay):
+    # a 1010 pattern votes on all four pairs every cycle, so the step is the whole cp step of one period
+    step_pct = 0.4
+    params = quiet(vote_latency_s=delay * PERIOD, cp_step_pct=[step_pct] * 4)
+    phases = edge_phases(Lane(params, seed=1, payload="clock"), 300, PINS)[400:]
+    delta = step_pct / 100 * PERIOD * 1e12
+    assert np.ptp(phases) == pytest.approx((2 * delay + 1) * delta, abs=0.3 * delta)
+
+
+def test_limit_cycle_follows_the_cp_step():
+    small = quiet(vote_latency_s=PERIOD, cp_step_pct=[0.2] * 4)
+    large = quiet(vote_latency_s=PERIOD, cp_step_pct=[0.4] * 4)
+    ratio = (np.ptp(edge_phases(Lane(large, payload="clock"), 200, PINS)[300:])
+             / np.ptp(edge_phases(Lane(small, payload="clock"), 200, PINS)[300:]))
+    assert ratio == pytest.approx(2.0, rel=0.2)
+
+
+# LOCK TIME
+
+def test_pull_in_gear_moves_the_dac_at_8_lsb_a_ns():
+    # The ring starts 160 codes slow, so every word votes late until the DAC has climbed 160 codes at 8 LSB a ns,
+    # after the 8 ns of integral latency: about 28 ns.
+    params = quiet(band_hz=[4e9 / params_ratio(160)] * 16)
+    lane = Lane(params, seed=2)
+    control = Controller(lane, Codes(band=8, dac=512, crs=5, dly=9), cp_gain=0)
+    times = []
+    for _ in range(80):
+        record = control.step("pull4")
+        times.append((record["time_ns"], record["dac"]))
+    reached = next(time for time, dac in times if dac >= 512 + 150)
+    assert 20 <= reached <= 36
+
+
+def params_ratio(codes):
+    return Params.for_corner("tt").dac_ratio(512 + codes)
+
+
+def test_integral_moves_toward_a_fast_ring_too():
+    params = quiet(band_hz=[4e9 / params_ratio(-160)] * 16)
+    control = Controller(Lane(params, seed=3), Codes(band=8, dac=512, crs=5, dly=9), cp_gain=0)
+    for _ in range(40):
+        control.step("pull4")
+    assert control.codes.dac < 512 - 100
+
+
+def test_pull_in_locks_from_a_small_offset_and_words_are_clean():
+    params = quiet(edge_spread_s=4e-12, rj_ui=0.01, cp_step_pct=[0.17, 0.3, 0.37, 0.5])
+    control = Controller(Lane(params, seed=4, start_offset_pct=-1.0), Codes(band=8, dac=512, crs=5, dly=9))
+    assert control.pull_in(2000)
+    assert loop.error_free_from(control.track(250), 200) is not None
+
+
+# VOTES AND CHECKER
+
+def test_votes_known_word():
+    # d 0,1,1,0 with e after each: e0 = 1 shows the new bit (late), e1 = 1 sits between equal bits, e2 = 1 keeps the old bit (early)
+    d = 0b0110
+    e = 0b0111
+    late, early, anomalies = loop.votes(d, e)
+    assert (late, early) == (1, 1)
+    assert anomalies == 0
+    # an edge sample that differs from equal data on both sides is an anomaly
+    assert loop.votes(0b0000, 0b0001)[2] == 1
+
+
+def test_checker_finds_one_flipped_bit_and_misses_none():
+    from rxlane.prbs import prbs7
+    stream = prbs7(300)
+    assert not loop.checker_errors(stream).any()
+    stream[150] ^= 1
+    assert loop.checker_errors(stream).sum() == 3
+    with pytest.raises(ValueError):
+        loop.checker_errors([1, 0, 1])

@@ -1,0 +1,114 @@
+import dataclasses
+
+import pytest
+
+from model.params import Params
+from model.plant import Lane
+
+PINS = {"band": 8, "dac": 512, "crs": 5, "dly": 9, "half": 0, "rst_en": 0, "sel8": 0, "cal": 0, "idle": 0, "cp_gain": 1}
+
+
+@pytest.fixture
+def params():
+    return dataclasses.replace(Params.for_corner("tt"), band_hz=[4e9] * 16, landing_s=[0.0] * 16)
+
+
+# PARAMETER FILES
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_every_corner_file_loads_and_says_where_it_comes_from(name):
+    path = Params.for_corner(name)
+    first = open(f"model/corners/{name}.toml").readline()
+    assert first.startswith("# ")
+    assert path.corner == name
+
+
+def test_parameter_file_with_a_missing_or_unknown_key_fails(tmp_path):
+    text = open("model/corners/tt.toml").read()
+    missing = tmp_path / "missing.toml"
+    missing.write_text("\n".join(line for line in text.splitlines() if not line.startswith("coarse_tap_s")))
+    with pytest.raises(ValueError, match="coarse_tap_s"):
+        Params.load(missing)
+    unknown = tmp_path / "unknown.toml"
+    unknown.write_text(text + "tap_count = 8\n")
+    with pytest.raises(ValueError, match="tap_count"):
+        Params.load(unknown)
+    with pytest.raises(FileNotFoundError):
+        Params.for_corner("sf")
+
+
+def test_dac_ends_and_skew_known_answer(params):
+    assert params.dac_ratio(0) == pytest.approx(1 + params.dac_low_pct / 100)
+    assert params.dac_ratio(1023) == pytest.approx(1 + params.dac_high_pct / 100)
+    assert params.dac_ratio(512) == 1.0
+    # one more coarse tap adds exactly one tap of skew, and the wake condition scales the line
+    base = params.skew_s(3, 4, 0, 250e-12)
+    assert params.skew_s(4, 4, 0, 250e-12) - base == pytest.approx(params.coarse_tap_s)
+    assert params.skew_s(3, 5, 0, 250e-12) - base == pytest.approx(params.fine_step_s)
+
+
+# THE LANE'S PINS AND OUTPUTS
+
+def test_step_returns_the_contract(params):
+    lane = Lane(params, seed=1)
+    out = lane.step(PINS)
+    assert set(out) >= {"d", "e", "period_s", "clock", "freq_hz", "phase_ui", "skew_ps", "slipped"}
+    assert 0 <= out["d"] < 1 << 16 and 0 <= out["e"] < 1 << 16
+    assert out["clock"] and out["period_s"] > 0.9e-9
+    assert lane.time_s == pytest.approx(out["period_s"])
+
+
+@pytest.mark.parametrize("pin, value", [("band", 16), ("dac", -1), ("cp_gain", 4), ("half", 0.5)])
+def test_bad_pins_fail(params, pin, value):
+    with pytest.raises(ValueError, match=pin):
+        Lane(params).step({**PINS, pin: value})
+    with pytest.raises(ValueError, match="missing"):
+        Lane(params).step({name: value for name, value in PINS.items() if name != "idle"})
+
+
+def test_idle_stops_the_clock_and_wake_restarts_it(params):
+    lane = Lane(params, seed=1)
+    lane.step(PINS)
+    out = lane.step({**PINS, "idle": 1})
+    assert not out["clock"] and out["d"] == 0
+    out = lane.step(PINS)
+    assert out["clock"] and out["period_s"] > params.restart_s
+
+
+def test_wake_condition_moves_frequency_and_skew(params):
+    lane = Lane(params, seed=1)
+    train = lane.step(PINS)
+    lane.set_condition("wake")
+    wake = lane.step(PINS)
+    assert wake["freq_hz"] / train["freq_hz"] == pytest.approx(params.wake_ratio, rel=0.01)
+    assert wake["skew_ps"] != pytest.approx(train["skew_ps"])
+    with pytest.raises(ValueError):
+        lane.set_condition("hot")
+
+
+@pytest.mark.parametrize("dly, early", [(3, 1), (15, 0)])
+def test_cal_edge_sample_tells_early_from_late(params, dly, early):
+    # a short line brings the data edge before the reset-aligned clock, so the e bit shows the new level
+    lane = Lane(params, seed=1)
+    pins = {**PINS, "crs": 5, "dly": dly, "cal": 1}
+    samples = []
+    for _ in range(40):
+        out = lane.step(pins)
+        bits = [(out["d"] >> k) & 1 for k in range(16)]
+        samples += [(out["e"] >> (k - 1)) & 1 for k in range(1, 16) if bits[k - 1] == 0 and bits[k] == 1]
+    assert len(samples) >= 15
+    assert sum(samples) == (len(samples) if early else 0)
+
+
+def test_resets_slip_bits_and_track_does_not(params):
+    lane = Lane(params, seed=5, start_offset_pct=0.0)
+    with_resets = sum(lane.step({**PINS, "rst_en": 1})["slipped"] for _ in range(100))
+    without = sum(lane.step(PINS)["slipped"] for _ in range(100))
+    assert with_resets > 0
+    assert without == 0
+
+
+def test_half_speed_reads_no_edges(params):
+    lane = Lane(params, seed=1)
+    out = lane.step({**PINS, "half": 1})
+    assert out["e"] == 0
