@@ -106,7 +106,7 @@ class Controller:
         while self.lane.time_s * 1e9 - start < limit_ns:
             held = self.lane.time_s * 1e9 - start < hold_ns
             record = self.step(stage, hold=held)
-            window.append((record["late"], record["early"], record["anomalies"]))
+            window.append((record["late"], record["early"], record["anomalies"], record["dac"]))
 
             # saturation steps the band once, with the DAC preset by the band spacing
             if self.codes.dac in (0, CODES - 1):
@@ -128,8 +128,11 @@ class Controller:
                 late = sum(item[0] for item in window)
                 early = sum(item[1] for item in window)
                 anomalies = sum(item[2] for item in window)
+                codes = [item[3] for item in window]
+                # the DAC must also have stopped moving, to within the gear's own limit cycle
+                settled = max(codes) - min(codes) <= 2 * GEARS[stage] * LATENCY_NS + 2
                 if (late + early and abs(late - early) / (late + early) < LOCK_IMBALANCE
-                        and anomalies / (late + early) < LOCK_ANOMALIES):
+                        and anomalies / (late + early) < LOCK_ANOMALIES and settled):
                     following = {"pull4": "pull8", "pull8": "settle", "settle": "track"}[stage]
                     self.events.append((record["time_ns"], f"lock in {stage}, on to {following}"))
                     if following == "track":

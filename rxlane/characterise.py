@@ -417,13 +417,12 @@ def run(corner, log, start_band=8):
         f"process {corner.process}; step cap {STEP}")
     band, measured = band_search(train, log, start_band)
     dac = code_for(measured[band])
-    neighbour = band + 1 if band + 1 not in measured and band < 15 else band - 1
+    neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
     log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            "neighbour": pool.submit(ring_codes, train, neighbour, (512,), f"ring_band{neighbour}")
-            if neighbour not in measured else None,
+            **{f"band{other}": pool.submit(ring_codes, train, other, (512,), f"ring_band{other}") for other in neighbours},
             "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}"),
             "cp": pool.submit(cp_steps, train, band, dac, log),
             "landing": pool.submit(reset_landing, train, band, dac),
@@ -434,10 +433,10 @@ def run(corner, log, start_band=8):
             "ring_restart": pool.submit(ring_restart, train, band, dac),
             "limiter_restart": pool.submit(limiter_restart, train),
         }
-        results = {name: job.result() for name, job in jobs.items() if job is not None}
-        if "neighbour" in results:
-            measured[neighbour] = results["neighbour"]
-            log(describe(train, neighbour, measured[neighbour]))
+        results = {name: job.result() for name, job in jobs.items()}
+        for other in neighbours:
+            measured[other] = results[f"band{other}"]
+            log(describe(train, other, measured[other]))
         wake_ring = results["wake_ring"]
         log(describe(wake, band, wake_ring))
         wake_dac = code_for(wake_ring)

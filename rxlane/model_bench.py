@@ -17,12 +17,14 @@ SEED = 1
 LOCK_GRID_PCT = np.arange(1, 13)           # offsets tried either side of zero
 LOCK_LIMIT_NS = 2500
 TAIL_NS = 200                              # error-free words needed at the end of a run
+TRACK_NS = 1500                            # track after lock in the lock-range runs
 IDLE_NS = 100
 WAKE_LIMIT_NS = 1500
 TRAIN_CP_GAIN = 3                          # four units
 JTOL_HZ = 20e6
 JTOL_GRID_UIPP = np.round(np.arange(0.05, 1.51, 0.05), 2)
 JTOL_PERIODS = 3
+JTOL_SETTLE_NS = 100                       # after the resets end, before the rate is counted
 BER_TARGET = 1e-12
 
 
@@ -121,7 +123,7 @@ def locks_from(params, codes, offset, seed):
     lane = Lane(params, seed=seed, start_offset_pct=offset, condition="train")
     control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
     locked = control.pull_in(LOCK_LIMIT_NS)
-    records = control.track(TAIL_NS + 50)
+    records = control.track(TRACK_NS)
     return locked and loop.error_free_from(records, TAIL_NS) is not None
 
 
@@ -150,13 +152,14 @@ def jitter_tolerance(params, codes, log):
     crossing = crossing - np.median(crossing)
     log(f"model jitter tolerance: {params.rj_ui:g} UI rms random jitter on every edge, data-dependent crossings "
         f"from the pulse response ({np.ptp(crossing):.3f} UI spread), cp_gain {TRAIN_CP_GAIN}, "
-        f"{JTOL_PERIODS} periods after lock, Gaussian tails for the rate")
+        f"{JTOL_PERIODS} periods from {JTOL_SETTLE_NS} ns after lock, Gaussian tails for the rate")
 
     def estimate(amplitude):
         lane = Lane(params, seed=SEED + 50, condition="train", sj_uipp=amplitude, sj_hz=JTOL_HZ)
         control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
         if not control.pull_in(LOCK_LIMIT_NS):
             return 1.0, None
+        control.track(JTOL_SETTLE_NS)
         records = control.track(JTOL_PERIODS / JTOL_HZ * 1e9)
         if any(record["slipped"] for record in records):
             return 1.0, None
