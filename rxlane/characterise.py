@@ -157,24 +157,22 @@ def cp_steps(corner, band, dac, log):
     base = frequencies[0]
     steps = [100 * (value / base - 1) for value in frequencies[1:]]
 
-    # ictl averaged over one ring period centred on each point, so the ripple goes and no lag is added
+    # ictl before and after the first up step, each averaged over whole ring periods
     t, ictl, level = data["time"], data["v(ictl)"], corner.vdd / 2
     width = 1 / base
-    near = (t > spans[1][0] - 4 * width) & (t < spans[1][0] + 8 * width)
-    times = t[near]
-    smooth = np.array([np.mean(ictl[(t >= time - width / 2) & (t <= time + width / 2)]) for time in times])
-    before = np.mean(ictl[(t > spans[1][0] - 3 * width) & (t < spans[1][0])])
-    after = np.mean(ictl[(t > spans[1][2] - WINDOW / 2) & (t < spans[1][2])])
-    if abs(after - before) < 1e-4:
-        raise RuntimeError("ictl did not move with the charge pump")
+    before = np.mean(ictl[(t > spans[1][0] - 4 * width) & (t < spans[1][0])])
+    after = np.mean(ictl[(t > spans[1][2] - 4 * width) & (t < spans[1][2])])
+    ripple = np.ptp(ictl[(t > spans[1][0] - 4 * width) & (t < spans[1][0])])
+    if abs(after - before) < 2 * ripple:
+        raise RuntimeError(f"ictl moved {abs(after - before) * 1e3:.2f} mV with the charge pump, within twice its ripple")
     edge = measure.crossings(t, data["v(up0)"], level, "rise")
     if edge.size == 0:
         raise RuntimeError("the up control never rose in the charge-pump run")
-    moved = measure.crossings(times, smooth, (before + after) / 2, "rise" if after > before else "fall")
-    moved = moved[moved > edge[0] - width]
+    moved = measure.crossings(t, ictl, (before + after) / 2, "rise" if after > before else "fall")
+    moved = moved[moved > edge[0] - width / 4]
     if moved.size == 0:
         raise RuntimeError("ictl never reached half its step")
-    response = max(float(moved[0] - edge[0]), 0.0)
+    response = max(float(moved[0] - edge[0]), 0.0)      # ictl can cross a ripple early by a few ps
     log(f"charge pump, {corner.name}: steps " + ", ".join(f"{value:.4f}" for value in steps)
         + f" % at gain 0..3 with all four switches up, base {base / 1e9:.4f} GHz at band {band} code {dac}; "
         f"ictl half-way {response * 1e12:.0f} ps after up")
