@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import resource
 import sys
 import time
@@ -115,6 +116,17 @@ def wake(params, control, sel8, log):
 
 
 PULL_LIMIT_NS = 400
+EDGE_CODES = (256, 768)                    # either edge of the DAC's middle half
+
+
+def wake_at_code(params, control, code, log):
+    """The wake case with the ring moved so that the trained code sits at code instead."""
+    codes = control.codes
+    ratio = params.ring_hz(codes.band, codes.dac) / params.ring_hz(codes.band, code)
+    moved = dataclasses.replace(params, band_hz=[value * ratio for value in params.band_hz])
+    shifted = Controller(control.lane, Codes(**{**vars(codes), "dac": code}))
+    log(f"model wake from code {code}: band centres scaled by {ratio:.4f}")
+    return wake(moved, shifted, sel8=False, log=log)[0]
 
 
 # LOCK RANGE
@@ -215,11 +227,18 @@ def run(corner):
     skew_train = line_train - characterisation["latency"]
     log(f"held codes coarse {codes.crs} fine {codes.dly}: line {line_train * 1e12:.2f} ps at train, "
         f"{line_wake * 1e12:.2f} ps at wake (transistors); reset-to-data skew {skew_train * 1e12:+.2f} ps at train, "
-        f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies; the model's own "
-        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps at wake")
+        f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies")
+
+    # the wake runs take the line's drift from the held codes themselves
+    fitted = params.skew_s(codes.crs, codes.dly, 0, period, "wake")
+    params = dataclasses.replace(params, wake_line_ratio=line_wake / line_train)
+    log(f"wake line ratio {params.wake_line_ratio:.4f} from the held codes; the model's skew at wake "
+        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps ({fitted * 1e12:+.2f} ps with the "
+        f"ratio of the coarse taps)")
 
     wake_ns, _ = wake(params, control, sel8=False, log=log)
     wake8_ns, _ = wake(params, control, sel8=True, log=log)
+    edges = {code: wake_at_code(params, control, code, log) for code in EDGE_CODES}
     lock_pct = lock_range(params, codes, log)
     jtol = jitter_tolerance(params, codes, log)
     log(f"model runs: CPU {time.process_time() - model_started:.0f} s")
@@ -234,6 +253,7 @@ def run(corner):
         "trained_crs": codes.crs,
         "trained_dly": codes.dly,
         "held_skew_wake_ps": skew_wake * 1e12,
+        **{f"wake_code{code}_ns": value for code, value in edges.items()},
         "eye_width_model_ui": params.eye_width_ui,
     }
     return params, figures
