@@ -13,7 +13,7 @@ TRAIN = {"temp": 75.0, "supply": 1.00}
 WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
 CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
-WINDOW = 2.4e-9               # s, eight periods or more near 4 GHz
+WINDOW = 2.7e-9               # s, eight periods or more down to 3.3 GHz
 PROBE_CODES = (0, 512, 1023)
 GAINS = 4
 RESETS = 16                   # reset offsets across one ring period
@@ -157,24 +157,22 @@ def cp_steps(corner, band, dac, log):
     base = frequencies[0]
     steps = [100 * (value / base - 1) for value in frequencies[1:]]
 
-    # ictl averaged over one ring period centred on each point, so the ripple goes and no lag is added
+    # ictl before and after the first up step, each averaged over whole ring periods
     t, ictl, level = data["time"], data["v(ictl)"], corner.vdd / 2
     width = 1 / base
-    near = (t > spans[1][0] - 4 * width) & (t < spans[1][0] + 8 * width)
-    times = t[near]
-    smooth = np.array([np.mean(ictl[(t >= time - width / 2) & (t <= time + width / 2)]) for time in times])
-    before = np.mean(ictl[(t > spans[1][0] - 3 * width) & (t < spans[1][0])])
-    after = np.mean(ictl[(t > spans[1][2] - WINDOW / 2) & (t < spans[1][2])])
-    if abs(after - before) < 1e-4:
-        raise RuntimeError("ictl did not move with the charge pump")
+    before = np.mean(ictl[(t > spans[1][0] - 4 * width) & (t < spans[1][0])])
+    after = np.mean(ictl[(t > spans[1][2] - 4 * width) & (t < spans[1][2])])
+    ripple = np.ptp(ictl[(t > spans[1][0] - 4 * width) & (t < spans[1][0])])
+    if abs(after - before) < 2 * ripple:
+        raise RuntimeError(f"ictl moved {abs(after - before) * 1e3:.2f} mV with the charge pump, within twice its ripple")
     edge = measure.crossings(t, data["v(up0)"], level, "rise")
     if edge.size == 0:
         raise RuntimeError("the up control never rose in the charge-pump run")
-    moved = measure.crossings(times, smooth, (before + after) / 2, "rise" if after > before else "fall")
-    moved = moved[moved > edge[0] - width]
+    moved = measure.crossings(t, ictl, (before + after) / 2, "rise" if after > before else "fall")
+    moved = moved[moved > edge[0] - width / 4]
     if moved.size == 0:
         raise RuntimeError("ictl never reached half its step")
-    response = max(float(moved[0] - edge[0]), 0.0)
+    response = max(float(moved[0] - edge[0]), 0.0)      # ictl can cross a ripple early by a few ps
     log(f"charge pump, {corner.name}: steps " + ", ".join(f"{value:.4f}" for value in steps)
         + f" % at gain 0..3 with all four switches up, base {base / 1e9:.4f} GHz at band {band} code {dac}; "
         f"ictl half-way {response * 1e12:.0f} ps after up")
@@ -417,13 +415,12 @@ def run(corner, log, start_band=8):
         f"process {corner.process}; step cap {STEP}")
     band, measured = band_search(train, log, start_band)
     dac = code_for(measured[band])
-    neighbour = band + 1 if band + 1 not in measured and band < 15 else band - 1
+    neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
     log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            "neighbour": pool.submit(ring_codes, train, neighbour, (512,), f"ring_band{neighbour}")
-            if neighbour not in measured else None,
+            **{f"band{other}": pool.submit(ring_codes, train, other, (512,), f"ring_band{other}") for other in neighbours},
             "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}"),
             "cp": pool.submit(cp_steps, train, band, dac, log),
             "landing": pool.submit(reset_landing, train, band, dac),
@@ -434,10 +431,10 @@ def run(corner, log, start_band=8):
             "ring_restart": pool.submit(ring_restart, train, band, dac),
             "limiter_restart": pool.submit(limiter_restart, train),
         }
-        results = {name: job.result() for name, job in jobs.items() if job is not None}
-        if "neighbour" in results:
-            measured[neighbour] = results["neighbour"]
-            log(describe(train, neighbour, measured[neighbour]))
+        results = {name: job.result() for name, job in jobs.items()}
+        for other in neighbours:
+            measured[other] = results[f"band{other}"]
+            log(describe(train, other, measured[other]))
         wake_ring = results["wake_ring"]
         log(describe(wake, band, wake_ring))
         wake_dac = code_for(wake_ring)

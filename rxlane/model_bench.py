@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import resource
 import sys
 import time
@@ -17,12 +18,14 @@ SEED = 1
 LOCK_GRID_PCT = np.arange(1, 13)           # offsets tried either side of zero
 LOCK_LIMIT_NS = 2500
 TAIL_NS = 200                              # error-free words needed at the end of a run
+TRACK_NS = 1500                            # track after lock in the lock-range runs
 IDLE_NS = 100
 WAKE_LIMIT_NS = 1500
 TRAIN_CP_GAIN = 3                          # four units
 JTOL_HZ = 20e6
 JTOL_GRID_UIPP = np.round(np.arange(0.05, 1.51, 0.05), 2)
 JTOL_PERIODS = 3
+JTOL_SETTLE_NS = 100                       # after the resets end, before the rate is counted
 BER_TARGET = 1e-12
 
 
@@ -113,6 +116,17 @@ def wake(params, control, sel8, log):
 
 
 PULL_LIMIT_NS = 400
+EDGE_CODES = (256, 768)                    # either edge of the DAC's middle half
+
+
+def wake_at_code(params, control, code, log):
+    """The wake case with the ring moved so that the trained code sits at code instead."""
+    codes = control.codes
+    ratio = params.ring_hz(codes.band, codes.dac) / params.ring_hz(codes.band, code)
+    moved = dataclasses.replace(params, band_hz=[value * ratio for value in params.band_hz])
+    shifted = Controller(control.lane, Codes(**{**vars(codes), "dac": code}))
+    log(f"model wake from code {code}: band centres scaled by {ratio:.4f}")
+    return wake(moved, shifted, sel8=False, log=log)[0]
 
 
 # LOCK RANGE
@@ -121,7 +135,7 @@ def locks_from(params, codes, offset, seed):
     lane = Lane(params, seed=seed, start_offset_pct=offset, condition="train")
     control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
     locked = control.pull_in(LOCK_LIMIT_NS)
-    records = control.track(TAIL_NS + 50)
+    records = control.track(TRACK_NS)
     return locked and loop.error_free_from(records, TAIL_NS) is not None
 
 
@@ -150,13 +164,14 @@ def jitter_tolerance(params, codes, log):
     crossing = crossing - np.median(crossing)
     log(f"model jitter tolerance: {params.rj_ui:g} UI rms random jitter on every edge, data-dependent crossings "
         f"from the pulse response ({np.ptp(crossing):.3f} UI spread), cp_gain {TRAIN_CP_GAIN}, "
-        f"{JTOL_PERIODS} periods after lock, Gaussian tails for the rate")
+        f"{JTOL_PERIODS} periods from {JTOL_SETTLE_NS} ns after lock, Gaussian tails for the rate")
 
     def estimate(amplitude):
         lane = Lane(params, seed=SEED + 50, condition="train", sj_uipp=amplitude, sj_hz=JTOL_HZ)
         control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
         if not control.pull_in(LOCK_LIMIT_NS):
             return 1.0, None
+        control.track(JTOL_SETTLE_NS)
         records = control.track(JTOL_PERIODS / JTOL_HZ * 1e9)
         if any(record["slipped"] for record in records):
             return 1.0, None
@@ -212,11 +227,18 @@ def run(corner):
     skew_train = line_train - characterisation["latency"]
     log(f"held codes coarse {codes.crs} fine {codes.dly}: line {line_train * 1e12:.2f} ps at train, "
         f"{line_wake * 1e12:.2f} ps at wake (transistors); reset-to-data skew {skew_train * 1e12:+.2f} ps at train, "
-        f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies; the model's own "
-        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps at wake")
+        f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies")
+
+    # the wake runs take the line's drift from the held codes themselves
+    fitted = params.skew_s(codes.crs, codes.dly, 0, period, "wake")
+    params = dataclasses.replace(params, wake_line_ratio=line_wake / line_train)
+    log(f"wake line ratio {params.wake_line_ratio:.4f} from the held codes; the model's skew at wake "
+        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps ({fitted * 1e12:+.2f} ps with the "
+        f"ratio of the coarse taps)")
 
     wake_ns, _ = wake(params, control, sel8=False, log=log)
     wake8_ns, _ = wake(params, control, sel8=True, log=log)
+    edges = {code: wake_at_code(params, control, code, log) for code in EDGE_CODES}
     lock_pct = lock_range(params, codes, log)
     jtol = jitter_tolerance(params, codes, log)
     log(f"model runs: CPU {time.process_time() - model_started:.0f} s")
@@ -231,6 +253,7 @@ def run(corner):
         "trained_crs": codes.crs,
         "trained_dly": codes.dly,
         "held_skew_wake_ps": skew_wake * 1e12,
+        **{f"wake_code{code}_ns": value for code, value in edges.items()},
         "eye_width_model_ui": params.eye_width_ui,
     }
     return params, figures
