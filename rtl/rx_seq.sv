@@ -4,12 +4,12 @@
 module rx_seq #(
     parameter int ARM_CYCLES = 4,          // flags from rx_integ ignored after a state change
     parameter int FREEZE_CYCLES = 2,
-    parameter int BAND_TIMEOUT = 4096,
+    parameter int BAND_DWELL = 512,        // cycles a band may take to settle
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
     parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_ROUNDS = 4         // calibrations of the active pair at lock, at most
+    parameter int RECAL_WAIT = 256         // track cycles before both pairs are calibrated at lock
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -80,13 +80,15 @@ module rx_seq #(
     logic        cal_mode;
     logic        recal_done;           // both pairs calibrated at lock
     logic        recal_run;
-    logic [2:0]  recal_rounds;
-    logic        code_stable;          // a recalibration moved the pair by one fine step at most
     logic        trained_lane;         // training reached track once
     logic        waking;
     logic        wake_recal;
     logic [3:0]  pull_steps;
     logic [3:0]  search_steps;
+    logic [4:0]  spiral;               // bands tried out from band 8
+    logic        band_fresh;           // band changed, calibrate before searching on
+    logic        search_pending;       // calibration returns to the band search
+    logic        search_cal_ok;        // some band of the search calibrated
     logic        have_best;
     logic [3:0]  best_band;
     logic [9:0]  best_code;
@@ -97,9 +99,6 @@ module rx_seq #(
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
-    assign code_stable = cal_crs == pair_crs[cal_mode]
-                         && (cal_dly > pair_dly[cal_mode] ? cal_dly - pair_dly[cal_mode]
-                                                          : pair_dly[cal_mode] - cal_dly) <= 4'd1;
     assign distance = (dac_mean >= MID) ? 9'(dac_mean - MID) : 9'(MID - dac_mean);
     assign in_middle = dac_mean >= 10'd256 && dac_mean < 10'd768;
 
@@ -112,13 +111,13 @@ module rx_seq #(
     assign dly_full = pair_dly[0];
     assign crs_half = pair_crs[1];
     assign dly_half = pair_dly[1];
-    assign integ_advance = recal_done;
+    assign integ_advance = state == PULL;
     assign cal_crs_init = pair_crs[cal_mode];
     assign cal_dly_init = pair_dly[cal_mode];
 
     always_comb begin
         cal = state == CALIBRATE;
-        track = state == TRACK;
+        track = state == TRACK && recal_done;
         rst_en = state != TRACK;
         code_en = state != FREEZE && state != IDLE;
         integ_hold = state != BAND && state != PULL && state != TRACK;
@@ -134,14 +133,16 @@ module rx_seq #(
             cal_mode <= 1'b0;
             cal_todo <= '0;
             recal_done <= 1'b0;
-            recal_rounds <= '0;
             recal_run <= 1'b0;
-            recal_rounds <= '0;
             trained_lane <= 1'b0;
             waking <= 1'b0;
             wake_recal <= 1'b0;
             pull_steps <= '0;
             search_steps <= '0;
+            spiral <= '0;
+            band_fresh <= 1'b0;
+            search_pending <= 1'b0;
+            search_cal_ok <= 1'b0;
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
@@ -174,8 +175,10 @@ module rx_seq #(
                     START: begin
                         if (timer == 16'd3) begin
                             state <= BAND;
+                            band_fresh <= 1'b1;
                             timer <= '0;
                             search_steps <= '0;
+                            spiral <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
@@ -184,10 +187,24 @@ module rx_seq #(
                     end
 
                     // BAND SEARCH
+                    // A band that saturates the DAC or gives no settled code within a dwell is
+                    // left for the next one out from band 8, alternately slower and faster,
+                    // because beyond about 5 % the votes carry no sign of the frequency error.
+                    // Slower goes first: a ring up to 12 % fast is held back by the resets
+                    // themselves and can look settled, while a slow one cannot.
                     BAND: begin
-                        if (armed && (sat_hi || sat_lo)) begin
+                        if (band_fresh) begin
+                            // every band is tried with codes calibrated at its own frequency
+                            band_fresh <= 1'b0;
                             timer <= '0;
-                            search_steps <= search_steps + 4'd1;
+                            search_pending <= 1'b1;
+                            cal_todo <= 2'b01 << active_mode;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
+                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
+                            timer <= '0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             if (have_best) begin
@@ -198,12 +215,16 @@ module rx_seq #(
                                 cal_start <= 1'b1;
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
-                            end else if ((sat_hi ? band == 4'd0 : band == 4'd15) || search_steps == 4'd15) begin
-                                band_fail <= 1'b1;
+                                search_pending <= 1'b0;
+                            end else if (spiral == 5'd15) begin
+                                band_fail <= search_cal_ok;
+                                cal_fail <= !search_cal_ok;
                                 state <= FAIL;
                             end else begin
-                                band <= sat_hi ? band - 4'd1 : band + 4'd1;
-                                dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
+                                spiral <= spiral + 5'd1;
+                                band <= spiral[0] ? 4'd8 - 4'((spiral + 5'd2) >> 1) : 4'd8 + 4'((spiral + 5'd2) >> 1);
+                                band_fresh <= 1'b1;
+                                dac_preset <= MID;
                             end
                         end else if (armed && settled) begin
                             timer <= '0;
@@ -223,6 +244,7 @@ module rx_seq #(
                                 cal_start <= 1'b1;
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
+                                search_pending <= 1'b0;
                             end else if (in_middle) begin
                                 best_band <= band;
                                 best_code <= dac_mean;
@@ -234,10 +256,12 @@ module rx_seq #(
                                     cal_start <= 1'b1;
                                     cal_fine_only <= 1'b0;
                                     state <= CALIBRATE;
+                                    search_pending <= 1'b0;
                                 end else begin
                                     // a low code means a fast ring, so the next band is the slower one
                                     have_best <= 1'b1;
                                     band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
+                                    band_fresh <= 1'b1;
                                     dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
                                 end
                             end else if ((dac_mean < MID ? band == 4'd15 : band == 4'd0) || search_steps == 4'd15) begin
@@ -245,17 +269,21 @@ module rx_seq #(
                                 state <= FAIL;
                             end else begin
                                 band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
+                                band_fresh <= 1'b1;
                                 dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
                             end
-                        end else if (timer == 16'(BAND_TIMEOUT)) begin
-                            band_fail <= 1'b1;
-                            state <= FAIL;
                         end
                     end
 
                     // CALIBRATION
                     CALIBRATE: begin
-                        if (cal_failed && armed) begin
+                        if (cal_failed && armed && search_pending) begin
+                            // a band far off can need a delay beyond the line, so it is skipped
+                            timer <= 16'(BAND_DWELL);
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            state <= BAND;
+                        end else if (cal_failed && armed) begin
                             cal_fail <= 1'b1;
                             state <= FAIL;
                         end else if (cal_done && armed) begin
@@ -263,29 +291,26 @@ module rx_seq #(
                             pair_dly[cal_mode] <= cal_dly;
                             trained[cal_mode] <= 1'b1;
                             timer <= '0;
+                            search_cal_ok <= 1'b1;
                             if (cal_todo[!cal_mode]) begin
                                 cal_todo[cal_mode] <= 1'b0;
                                 cal_mode <= !cal_mode;
                                 cal_start <= 1'b1;
                                 cal_fine_only <= 1'b0;
-                            end else if (recal_run && cal_mode == active_mode
-                                         && (code_stable || recal_rounds == 3'(RECAL_ROUNDS - 1))) begin
-                                // the active pair has stopped moving, so the other pair follows now
-                                cal_todo <= 2'b01 << !active_mode;
-                                cal_mode <= !active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
                             end else begin
                                 cal_todo <= '0;
-                                if (recal_run && cal_mode != active_mode) begin
+                                if (search_pending) begin
+                                    integ_load <= 1'b1;
+                                    state <= BAND;
+                                end else begin
+                                    state <= PULL;
+                                end
+                                if (recal_run) begin
                                     recal_done <= 1'b1;
                                     recal_run <= 1'b0;
-                                end else if (recal_run) begin
-                                    recal_rounds <= recal_rounds + 3'd1;
                                 end
                                 integ_restart <= 1'b1;
                                 pull_steps <= '0;
-                                state <= PULL;
                             end
                         end else if (timer == 16'(CAL_TIMEOUT)) begin
                             cal_fail <= 1'b1;
@@ -301,29 +326,21 @@ module rx_seq #(
                             if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)
                                     || (sat_hi ? band == 4'd0 : band == 4'd15)) begin
                                 recal_done <= 1'b0;
-                                recal_rounds <= '0;
-                                waking <= 1'b0;
+                                                    waking <= 1'b0;
                                 search_steps <= '0;
+                                spiral <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
                                 state <= BAND;
+                                band_fresh <= 1'b1;
                             end else begin
                                 pull_steps <= pull_steps + 4'd1;
                                 integ_load <= 1'b1;
                                 band <= sat_hi ? band - 4'd1 : band + 4'd1;
                                 dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
                             end
-                        end else if (armed && !recal_done && settled) begin
-                            // calibrate both pairs at the locked frequency
-                            timer <= '0;
-                            recal_run <= 1'b1;
-                            cal_todo <= 2'b01 << active_mode;
-                            cal_mode <= active_mode;
-                            cal_start <= 1'b1;
-                            cal_fine_only <= 1'b0;
-                            state <= CALIBRATE;
-                        end else if (armed && recal_done && lock) begin
+                        end else if (armed && lock) begin
                             timer <= '0;
                             waking <= 1'b0;
                             wake_recal <= 1'b0;
@@ -340,21 +357,31 @@ module rx_seq #(
                         end else if (timer == 16'(PULL_TIMEOUT)) begin
                             timer <= '0;
                             recal_done <= 1'b0;
-                            recal_rounds <= '0;
-                            waking <= 1'b0;
+                                            waking <= 1'b0;
                             search_steps <= '0;
+                            spiral <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             dac_preset <= MID;
                             state <= BAND;
+                            band_fresh <= 1'b1;
                         end
                     end
 
                     // TRACK
                     // Saturation or lost lock marks words invalid and goes back to pull-in.
                     TRACK: begin
-                        if (sat_hi || sat_lo || lost) begin
+                        if (!recal_done && timer == 16'(RECAL_WAIT)) begin
+                            // calibrate both pairs once the ring runs at the data rate
+                            timer <= '0;
+                            recal_run <= 1'b1;
+                            cal_todo <= 2'b11;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
+                        end else if (sat_hi || sat_lo || lost) begin
                             timer <= '0;
                             pull_steps <= '0;
                             integ_restart <= 1'b1;
@@ -398,12 +425,13 @@ module rx_seq #(
                                 band_fail <= 1'b0;
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
-                                recal_rounds <= '0;
-                                search_steps <= '0;
+                                                    search_steps <= '0;
+                                spiral <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
                                 state <= BAND;
+                                band_fresh <= 1'b1;
                             end else if (!trained[active_mode]) begin
                                 waking <= 1'b1;
                                 wake_recal <= 1'b1;

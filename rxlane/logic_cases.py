@@ -42,10 +42,6 @@ def band_step_codes(params):
     return int(round(100 * ratio / params.dac_lsb_pct()))
 
 
-def best_skew_s(params, half, period):
-    return min(abs(params.skew_s(crs, dly, half, period)) for crs in range(8) for dly in range(16))
-
-
 def params_from_environment():
     path = os.environ.get("LOGIC_PARAMS")
     if path:
@@ -144,9 +140,15 @@ class Bench:
     def state(self):
         return self.value(self.dut.seq.state, "state")
 
+    def tracking(self):
+        """Words are valid: track after both pairs were calibrated at lock."""
+        return self.value(self.dut.seq.track, "track") == 1
+
     async def step(self):
         dut = self.dut
         pins = self.pins()
+        self.snapshot = {"code_en": self.value(dut.seq.code_en, "code_en"), "state": self.state(),
+                         "load": self.value(dut.integ.load, "load")}
         out = self.lane.step(pins)
         self.last_out = out
         period_ps = out["period_s"] * 1e12
@@ -165,7 +167,7 @@ class Bench:
             await Timer(max(int(round(period_ps)), 1), "ps")
         self.cycles += 1
         self.trace.append((self.lane.time_s, pins["band"], pins["dac"], pins["crs"], pins["dly"],
-                           pins["half"], pins["rst_en"], self.state()))
+                           pins["half"], pins["rst_en"], self.snapshot["state"]))
         for watcher in self.watchers:
             watcher(self, pins, out)
         return out
@@ -183,7 +185,7 @@ class Bench:
         return condition()
 
     async def train(self, limit=TRAIN_LIMIT):
-        if not await self.run_until(lambda: self.state() in (TRACK, FAIL), limit):
+        if not await self.run_until(lambda: self.tracking() or self.state() == FAIL, limit):
             raise CaseFailure(f"no track after {limit} cycles, state {STATE_NAMES[self.state()]}")
         if self.state() == FAIL:
             raise CaseFailure(f"training failed: band_fail {self.value(self.dut.band_fail, 'band_fail')}, "
@@ -240,13 +242,20 @@ async def run_case(name, body):
     checks.write()
 
 
+def residual_s(skew):
+    """Skew folded into one UI: a whole UI moves the reset by one bit, not the sampling phase."""
+    return abs(skew - UI * round(skew / UI))
+
+
 def code_checks(checks, bench, mode, label):
     params = bench.params
     period = 1 / bench.last_out["freq_hz"]
     crs, dly = bench.pairs()[mode]
-    residual = abs(params.skew_s(crs, dly, mode, period))
-    best = best_skew_s(params, mode, period)
+    skew = params.skew_s(crs, dly, mode, period)
+    residual = residual_s(skew)
+    best = min(residual_s(params.skew_s(c, d, mode, period)) for c in range(8) for d in range(16))
     checks.figures[f"{label}_skew_ps"] = residual * 1e12
+    checks.figures[f"{label}_whole_ui"] = round(skew / UI)
     checks.check(residual <= best + params.fine_step_s * 1.001,
                  f"{label}: codes {crs}, {dly} leave {residual * 1e12:.2f} ps against the best "
                  f"{best * 1e12:.2f} ps, more than one fine step ({params.fine_step_s * 1e12:.2f} ps)")
@@ -270,7 +279,7 @@ async def prbs_check(checks, bench, words=64, label="track"):
     await bench.run(20)
     checks.figures[f"{label}_prbs_errors"] = errors
     checks.check(errors == 0, f"{label}: {errors} PRBS7 errors in {words} words")
-    checks.check(bench.state() == TRACK, f"{label}: left track during the PRBS check")
+    checks.check(bench.tracking(), f"{label}: left track during the PRBS check")
 
 
 # TRAINING
@@ -396,11 +405,11 @@ def wake_case(name, corner, edge):
             bench.lane.set_condition("wake")
             await bench.wake()
             wake_start = bench.lane.time_s
-            ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), 5000)
+            ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, 5000)
             wake_ns = (bench.lane.time_s - wake_start) * 1e9
             checks.figures["wake_ns"] = wake_ns
             checks.figures["band_steps"] = bench.value(dut.band, "band") - band
-            checks.check(ok and bench.state() == TRACK, f"no track after wake, state {STATE_NAMES[bench.state()]}")
+            checks.check(ok and bench.tracking(), f"no track after wake, state {STATE_NAMES[bench.state()]}")
             checks.check(wake_ns <= WAKE_LIMIT_S * 1e9, f"track {wake_ns:.0f} ns after wake, over 1000 ns")
             await bench.run(300)
             await prbs_check(checks, bench, label="after wake")
@@ -430,8 +439,8 @@ async def mode_change_to_half(dut):
         await bench.idle()
         await bench.run(50)
         await bench.wake(half=True)
-        ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), 5000)
-        checks.check(ok and bench.state() == TRACK, f"no track in half-speed mode, state {STATE_NAMES[bench.state()]}")
+        ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, 5000)
+        checks.check(ok and bench.tracking(), f"no track in half-speed mode, state {STATE_NAMES[bench.state()]}")
         checks.check(bench.value(dut.half, "half") == 1, "half pin low after the mode change")
         checks.check(not any(calibrations), "a trained half-speed pair was calibrated again on the mode change")
         checks.check(bench.pairs()[1] == pairs[1], f"half-speed pair moved from {pairs[1]} to {bench.pairs()[1]}")
@@ -456,7 +465,7 @@ async def idle_every_phase(dut):
         await bench.train()
         records = []
         bench.watchers.append(lambda bench, pins, out: records.append(
-            (bench.value(dut.seq.code_en, "code_en"), pins["idle"], pins["band"], pins["dac"], pins["crs"],
+            (bench.snapshot["code_en"], pins["idle"], pins["band"], pins["dac"], pins["crs"],
              pins["dly"], out["clock"])))
         phases = set()
         for attempt in range(IDLE_PHASES):
@@ -469,7 +478,7 @@ async def idle_every_phase(dut):
             phases.add(int(measured / period_ps * IDLE_PHASES) % IDLE_PHASES)
             await bench.run(20)
             await bench.wake()
-            back = await bench.run_until(lambda: bench.state() == TRACK, 6000)
+            back = await bench.run_until(bench.tracking, 6000)
             label = f"idle at {offset:.0f} ps"
             if not checks.check(ok, f"{label}: idle never asserted"):
                 continue
@@ -500,7 +509,7 @@ async def calibration_fails(dut):
                                      - stuck.skew_s(0, 0, 0, params.period_s))
         bench = Bench(dut, params, seed=5)
         await bench.reset()
-        ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), TRAIN_LIMIT)
+        ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, TRAIN_LIMIT)
         checks.check(ok and bench.state() == FAIL, f"training ended in {STATE_NAMES[bench.state()]}, not fail")
         checks.check(bench.value(dut.cal_fail, "cal_fail") == 1, "cal_fail not raised")
         checks.check(bench.value(dut.band_fail, "band_fail") == 0, "band_fail raised for a calibration fault")
@@ -525,7 +534,7 @@ async def saturation_in_track(dut):
             bench.lane.offset -= 0.001
             await bench.run(50)
         left = PULL in states
-        ok = await bench.run_until(lambda: bench.state() == TRACK, 10000)
+        ok = await bench.run_until(bench.tracking, 10000)
         checks.check(left, "track never returned to pull-in while the ring drifted 12 %")
         checks.check(ok, f"no track after the drift, state {STATE_NAMES[bench.state()]}")
         new_band = bench.value(dut.band, "band")
@@ -544,7 +553,7 @@ async def random_payload_track(dut):
         await bench.train()
         await bench.run(300)
         lost = []
-        bench.watchers.append(lambda bench, pins, out: lost.append(bench.state() != TRACK))
+        bench.watchers.append(lambda bench, pins, out: lost.append(not bench.tracking()))
         bench.ctrl |= PRBS_EN
         bench.write(CTRL, bench.ctrl)
         await bench.run(10000)
@@ -573,20 +582,24 @@ async def two_resets_a_cycle(dut):
             history = []
 
             def gear(bench, pins, out):
-                history.append((bench.lane.time_s, pins["dac"], pins["rst_en"]))
+                history.append((bench.lane.time_s, pins["dac"], pins["rst_en"] and not bench.snapshot["load"]))
                 if len(history) > 8 and all(row[2] for row in history[-8:]):
                     span = history[-1][0] - history[-8][0]
                     rates.append(abs(history[-1][1] - history[-8][1]) / (span * 1e9))
 
+            shortened = []
             bench.watchers.append(gear)
+            bench.watchers.append(lambda bench, pins, out: out["clock"] and shortened.append(
+                4 / out["freq_hz"] - out["period_s"]))
             ok = await bench.run_until(lambda: bench.state() in (CALIBRATE, FAIL), TRAIN_LIMIT)
-            await bench.run_until(lambda: bench.state() in (TRACK, FAIL), TRAIN_LIMIT)
+            await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, TRAIN_LIMIT)
         finally:
             plant.PERIOD = saved
         shortest = min(bench.periods)
         checks.figures["shortest_period_ns"] = shortest * 1e9
         checks.figures["fastest_dac_lsb_per_ns"] = max(rates) if rates else 0.0
-        two = sum(1 for period in bench.periods if period < 0.8e-9)
+        # one reset shortens a cycle by half a ring period at most, so more than that takes two
+        two = sum(1 for period, out in zip(bench.periods, shortened) if out > 0.5 * params.period_s)
         checks.figures["cycles_with_two_resets"] = two
         checks.check(ok, "pull-in never finished the band search on the 2-2-3-3 pattern")
         checks.check(two > 0, "no clk1g cycle held two resets")
@@ -613,7 +626,7 @@ async def debug_trace(dut):
         if row != last:
             print(f"{cycle:6d} {bench.lane.time_s*1e9:9.1f}ns state={STATE_NAMES[row[0]]} band={row[1]} crs={row[2]} dly={row[3]} half={row[4]} calst={row[5]} sel8={row[6]} stage={row[7]} dac={int(dut.dac.value)} skew={bench.last_out['skew_ps']:.2f} f={bench.last_out['freq_hz']/1e9:.4f}")
             last = row
-        if row[0] == TRACK and not os.environ.get("DEBUG_AFTER"):
+        if bench.tracking() and not os.environ.get("DEBUG_AFTER"):
             break
         if row[0] == TRACK and cycle % 100 == 0:
             print(f"T {cycle} dac={int(dut.dac.value)} f={bench.last_out['freq_hz']/1e9:.4f} slipped={bench.last_out['slipped']} phase={bench.last_out['phase_ui']:+.3f} lost={int(dut.integ.lost.value)}")
@@ -626,6 +639,10 @@ async def debug_dac(dut):
     for cycle in range(int(os.environ.get("DEBUG_CYCLES", "300"))):
         await bench.step()
         integ = dut.integ
+        if os.environ.get("DEBUG_WINDOWS"):
+            if int(integ.window_count.value) == 31:
+                print(f"W {cycle} st={bench.state()} band={int(dut.band.value)} dac={int(dut.dac.value)} U={int(integ.up_cycles.value)} D={int(integ.down_cycles.value)} M={int(integ.mixed_cycles.value)} mean={int(integ.mean_now.value)} prev={int(integ.dac_mean.value)} tol={int(integ.tolerance.value)} have={int(integ.have_mean.value)} touched={int(integ.touched_end.value)} f={bench.last_out['freq_hz']/1e9:.4f}")
+            continue
         print(f"C {cycle} dac={int(dut.dac.value)} up={int(integ.vote_up.value)} dn={int(integ.vote_down.value)} "
               f"late={int(integ.late_count.value)} early={int(integ.early_count.value)} f={bench.last_out['freq_hz']/1e9:.4f} "
               f"per={bench.last_out['period_s']*1e12:.0f} st={bench.state()} settled={int(integ.settled.value)} wc={int(integ.window_count.value)} U={int(integ.up_cycles.value)} D={int(integ.down_cycles.value)}")
