@@ -273,7 +273,7 @@ def fine_table(corner, crs, log):
 
 def _frontend_deck(corner, bits, stop, conditions, title, saved, output, extra=(), bench=None):
     lines = [
-        title, f".include {corner.header}", f".include {corner.netlist}", lane.frontend_subcircuit(),
+        title, f".include {corner.header}", f".include {corner.netlist}", lane.frontend_only(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, lane.UI, start=lane.START_UI * lane.UI),
         *(bench if bench is not None else lane.bench_lines()), *extra, ".options rshunt=1e12",

@@ -56,7 +56,7 @@ def frontend_conditions(corner, bits):
         frontend_only(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(corner.vdd),
+        *bench_lines(),
         ".options rshunt=1e12",
         ".control", "op", "print all > frontend_op.txt", ".endc", ".end", ""])
     spice.run(deck, "frontend_op", corner.folder, TIMEOUT, outputs=["frontend_op.txt"])
@@ -73,11 +73,14 @@ def frontend_conditions(corner, bits):
 
 # LANE DECK
 
-def bench_lines(vdd, codes=None, resets_off_at=None, idle_at=None, integral=False):
+def bench_lines(codes=None, resets_off_at=None, idle_at=None, integral=False, vdd=None):
     """Supply, driver, channel, the lane instance, its logic loads and its control pins.
 
-    With integral the dac pins come from rx_integ through d_cosim, otherwise from fixed sources.
+    With integral the dac pins come from rx_integ through d_cosim, whose bridges switch at vdd / 2,
+    otherwise from fixed sources.
     """
+    if integral and vdd is None:
+        raise ValueError("the integral path's bridges need the supply")
     codes = codes or {"band": 8, "dac": 512, "crs": 4, "dly": 8}
     pins = spice.bus("band", codes["band"], 4) + ([] if integral else spice.bus("dac", codes["dac"], 10))
     pins += spice.bus("crs", codes["crs"], 3) + spice.bus("dly", codes["dly"], 4)
@@ -148,7 +151,7 @@ def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, resets_off_at
         *corner.preamble(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(corner.vdd, codes, resets_off_at=resets_off_at, idle_at=idle_at, integral=integral),
+        *bench_lines(codes, resets_off_at=resets_off_at, idle_at=idle_at, integral=integral, vdd=corner.vdd),
         "* FRONT END FROM ITS OPERATING POINT",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
         *spice.transient(stop, "2p", [f"v({net})" for net in saved] + ["i(vdd)"], output),
