@@ -48,7 +48,7 @@ def frontend_only():
         ".ends rx_lane"])
 
 
-def frontend_conditions(corner, bits):
+def frontend_conditions(corner, bits, idle=False):
     """Initial conditions of every node of the driver, channel and front end, from their operating point."""
     deck = "\n".join([
         f"front-end operating point at {corner.name}",
@@ -56,7 +56,7 @@ def frontend_conditions(corner, bits):
         frontend_only(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(),
+        *bench_lines(idle=idle),
         ".options rshunt=1e12",
         ".control", "op", "print all > frontend_op.txt", ".endc", ".end", ""])
     spice.run(deck, "frontend_op", corner.folder, TIMEOUT, outputs=["frontend_op.txt"])
@@ -73,7 +73,7 @@ def frontend_conditions(corner, bits):
 
 # LANE DECK
 
-def bench_lines(codes=None, resets_off_at=None, idle_at=None, integral=False, vdd=None):
+def bench_lines(codes=None, resets_off_at=None, idle=False, idle_at=None, integral=False, vdd=None):
     """Supply, driver, channel, the lane instance, its logic loads and its control pins.
 
     With integral the dac pins come from rx_integ through d_cosim, whose bridges switch at vdd / 2,
@@ -84,7 +84,7 @@ def bench_lines(codes=None, resets_off_at=None, idle_at=None, integral=False, vd
     codes = codes or {"band": 8, "dac": 512, "crs": 4, "dly": 8}
     pins = spice.bus("band", codes["band"], 4) + ([] if integral else spice.bus("dac", codes["dac"], 10))
     pins += spice.bus("crs", codes["crs"], 3) + spice.bus("dly", codes["dly"], 4)
-    controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "0"), ("cp_g1", "0"),
+    controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "{vdd}" if idle else "0"), ("cp_g1", "0"),
                 ("cp_g0", "{vdd}")]
     if idle_at is not None:
         controls[3] = ("idle", f"pwl(0 0 {idle_at:.6g} 0 {idle_at + 20e-12:.6g} {{vdd}})")
