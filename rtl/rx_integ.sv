@@ -176,8 +176,8 @@ module rx_integ #(
     end
 
     // GEAR
-    // Gear 0 takes 6 LSB a cycle rather than 8 because resets shorten clk1g to 0.75 ns
-    // on edge spacings of 2, 2, 3 and 3 UI, which keeps the rate under 8 LSB a ns.
+    // Gear 0 takes 4 LSB a cycle rather than 8 because two resets can shorten clk1g to
+    // 0.6 ns on edge spacings of 2, 2, 3 and 3 UI, which keeps the rate under 8 LSB a ns.
     logic [2:0] stage;                // 0 at interval four, 1 and 2 at interval eight
     logic [2:0] gear;
     logic [4:0] step;                 // half LSBs a cycle
@@ -186,7 +186,7 @@ module rx_integ #(
 
     always_comb begin
         case (gear)
-            3'd0: step = 5'd12;
+            3'd0: step = 5'd8;
             3'd1: step = 5'd4;
             default: step = 5'd1;
         endcase

@@ -392,7 +392,8 @@ def wake_case(name, corner, edge):
                 # a held code at the lower edge meets a faster ring at wake, the bad way for it, so
                 # the die is taken the other way: ring and delay line both faster by the same ratios
                 params = dataclasses.replace(params, wake_ratio=1 / params.wake_ratio,
-                                             wake_inverter_ratio=1 / params.wake_inverter_ratio)
+                                             wake_line_ratio=1 / params.wake_line_ratio,
+                                             wake_detector_ratio=1 / params.wake_detector_ratio)
             bench = Bench(dut, params, seed=2)
             await bench.reset()
             await bench.train()
