@@ -71,8 +71,9 @@ module rx_seq #(
 );
 
     localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
-                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8;
+                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9;
     localparam logic [9:0] MID = 10'd512;
+    localparam logic [9:0] SEARCH_CODE = 10'd256; // each band is entered slow, from its lower quarter
 
     logic [15:0] timer;
     logic        armed;
@@ -86,22 +87,33 @@ module rx_seq #(
     logic        wake_recal;
     logic [3:0]  pull_steps;
     logic [3:0]  search_steps;
-    logic [4:0]  spiral;               // bands tried out from band 8
+    logic        faster;               // the search has turned towards faster bands
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
     logic        search_cal_ok;        // some band of the search calibrated
     logic        have_best;
     logic [3:0]  best_band;
     logic [9:0]  best_code;
-    logic [8:0]  best_distance;
-    logic [8:0]  distance;
-    logic        in_middle;
+    logic [3:0]  centre_band;
+    logic [9:0]  centre_code;
     logic [2:0]  pair_crs [2];
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
-    assign distance = (dac_mean >= MID) ? 9'(dac_mean - MID) : 9'(MID - dac_mean);
-    assign in_middle = dac_mean >= 10'd256 && dac_mean < 10'd768;
+
+    always_comb begin
+        centre_band = best_band;
+        centre_code = best_code;
+        for (int k = 0; k < 3; k++) begin
+            if (centre_code >= MID + (band_step >> 1) && centre_code >= band_step && centre_band != 4'd0) begin
+                centre_band = centre_band - 4'd1;
+                centre_code = centre_code - band_step;
+            end else if (centre_code + (band_step >> 1) < MID && centre_band != 4'd15) begin
+                centre_band = centre_band + 4'd1;
+                centre_code = centre_code + band_step;
+            end
+        end
+    end
 
     // LANE PINS
     assign half = cal ? cal_mode : active_mode;
@@ -140,14 +152,13 @@ module rx_seq #(
             wake_recal <= 1'b0;
             pull_steps <= '0;
             search_steps <= '0;
-            spiral <= '0;
+            faster <= 1'b0;
             band_fresh <= 1'b0;
             search_pending <= 1'b0;
             search_cal_ok <= 1'b0;
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
-            best_distance <= '0;
             pair_crs[0] <= 3'd4;
             pair_crs[1] <= 3'd4;
             pair_dly[0] <= 4'd8;
@@ -179,20 +190,21 @@ module rx_seq #(
                             band_fresh <= 1'b1;
                             timer <= '0;
                             search_steps <= '0;
-                            spiral <= '0;
+                            faster <= 1'b0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= MID;
+                            dac_preset <= SEARCH_CODE;
                         end
                     end
 
                     // BAND SEARCH
-                    // A band that saturates the DAC or gives no settled code within a dwell is
-                    // left for the next one out from band 8, alternately slower and faster,
-                    // because beyond about 5 % the votes carry no sign of the frequency error.
-                    // Slower goes first: a ring up to 12 % fast is held back by the resets
-                    // themselves and can look settled, while a slow one cannot.
+                    // Bands are tried slower and slower while they settle, and the search goes
+                    // faster only from a band that does not. A ring up to about 12 % fast is held
+                    // back by the resets themselves and can look settled, but a slow one cannot,
+                    // so the slowest band that settles is a true lock. Beyond about 5 % the votes
+                    // carry no sign of the error, so a band that neither settles nor saturates
+                    // within a dwell counts as not settled.
                     BAND: begin
                         if (band_fresh) begin
                             // every band is tried with codes calibrated at its own frequency
@@ -204,76 +216,56 @@ module rx_seq #(
                             cal_start <= 1'b1;
                             cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
-                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
-                            timer <= '0;
-                            integ_restart <= 1'b1;
-                            integ_load <= 1'b1;
-                            if (have_best) begin
-                                band <= best_band;
-                                dac_preset <= best_code;
-                                cal_todo <= 2'b01 << active_mode;
-                                cal_mode <= active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
-                                state <= CALIBRATE;
-                                search_pending <= 1'b0;
-                            end else if (spiral == 5'd15) begin
-                                band_fail <= search_cal_ok;
-                                cal_fail <= !search_cal_ok;
-                                state <= FAIL;
-                            end else begin
-                                spiral <= spiral + 5'd1;
-                                band <= spiral[0] ? 4'd8 - 4'((spiral + 5'd2) >> 1) : 4'd8 + 4'((spiral + 5'd2) >> 1);
-                                band_fresh <= 1'b1;
-                                dac_preset <= MID;
-                            end
                         end else if (armed && settled) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            if (have_best) begin
-                                // the neighbour towards mid-scale is done, keep the nearer code
-                                if (in_middle && distance < best_distance) begin
-                                    dac_preset <= dac_mean;
-                                end else begin
-                                    band <= best_band;
-                                    dac_preset <= best_code;
-                                end
-                                cal_todo <= 2'b01 << active_mode;
-                                cal_mode <= active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
-                                state <= CALIBRATE;
-                                search_pending <= 1'b0;
-                            end else if (in_middle) begin
-                                best_band <= band;
-                                best_code <= dac_mean;
-                                best_distance <= distance;
-                                if (dac_mean < MID ? band == 4'd15 : band == 4'd0) begin
-                                    dac_preset <= dac_mean;
-                                    cal_todo <= 2'b01 << active_mode;
-                                    cal_mode <= active_mode;
-                                    cal_start <= 1'b1;
-                                    cal_fine_only <= 1'b0;
-                                    state <= CALIBRATE;
-                                    search_pending <= 1'b0;
-                                end else begin
-                                    // a low code means a fast ring, so the next band is the slower one
-                                    have_best <= 1'b1;
-                                    band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
-                                    band_fresh <= 1'b1;
-                                    dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
-                                end
-                            end else if ((dac_mean < MID ? band == 4'd15 : band == 4'd0) || search_steps == 4'd15) begin
-                                band_fail <= 1'b1;
-                                state <= FAIL;
+                            have_best <= 1'b1;
+                            best_band <= band;
+                            best_code <= dac_mean;
+                            if (faster || band == 4'd15 || search_steps == 4'd15) begin
+                                state <= CENTRE;
                             end else begin
-                                band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
+                                band <= band + 4'd1;
                                 band_fresh <= 1'b1;
-                                dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
+                                dac_preset <= SEARCH_CODE;
+                            end
+                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
+                            timer <= '0;
+                            search_steps <= search_steps + 4'd1;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            dac_preset <= SEARCH_CODE;
+                            if (have_best) begin
+                                state <= CENTRE;
+                            end else if (search_steps == 4'd15 || (faster || !sat_lo ? band == 4'd0 : band == 4'd15)) begin
+                                band_fail <= search_cal_ok;
+                                cal_fail <= !search_cal_ok;
+                                state <= FAIL;
+                            end else if (sat_lo && !faster) begin
+                                band <= band + 4'd1;
+                                band_fresh <= 1'b1;
+                            end else begin
+                                faster <= 1'b1;
+                                band <= band - 4'd1;
+                                band_fresh <= 1'b1;
                             end
                         end
+                    end
+
+                    // the settled code is moved towards mid-scale by whole band steps
+                    CENTRE: begin
+                        band <= centre_band;
+                        dac_preset <= centre_code;
+                        integ_load <= 1'b1;
+                        timer <= '0;
+                        search_pending <= 1'b0;
+                        cal_todo <= 2'b01 << active_mode;
+                        cal_mode <= active_mode;
+                        cal_start <= 1'b1;
+                        cal_fine_only <= 1'b0;
+                        state <= CALIBRATE;
                     end
 
                     // CALIBRATION
@@ -329,7 +321,7 @@ module rx_seq #(
                                 recal_done <= 1'b0;
                                 waking <= 1'b0;
                                 search_steps <= '0;
-                                spiral <= '0;
+                                faster <= 1'b0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
@@ -360,7 +352,7 @@ module rx_seq #(
                             recal_done <= 1'b0;
                             waking <= 1'b0;
                             search_steps <= '0;
-                            spiral <= '0;
+                            faster <= 1'b0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
@@ -432,7 +424,7 @@ module rx_seq #(
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
                                 search_steps <= '0;
-                                spiral <= '0;
+                                faster <= 1'b0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;

@@ -17,8 +17,8 @@ CTRL, WAKE_HOLD, CP_GAIN, STATUS, TUNING, PAIRS, ERRORS, BAND_STEP = range(8)
 IDLE_REQ, HALF_REQ, PRBS_EN, GEN_EN = 1, 2, 4, 8
 
 # SEQUENCER STATES
-START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL = range(9)
-STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail"]
+START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL, CENTRE = range(10)
+STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail", "centre"]
 
 CFG_HALF_PS = 5000                 # cfg_clk at 100 MHz
 RESET_CYCLES = 8
