@@ -1,0 +1,84 @@
+import sys
+from pathlib import Path
+import xml.etree.ElementTree as ElementTree
+
+import cocotb
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parents[1]
+ALTERNATING = 0xAAAA          # d[k] = k % 2, a transition at every bit
+LATE = 0x5555                 # every edge sample already shows the next bit
+EARLY = 0xAAAA                # every edge sample still shows the bit before
+
+
+async def cycles(dut, count):
+    for _ in range(count):
+        dut.clk1g.value = 0
+        await Timer(500, "ps")
+        dut.clk1g.value = 1
+        await Timer(500, "ps")
+
+
+async def start(dut, preset=512):
+    for name, value in (("rst_n", 0), ("d", ALTERNATING), ("e", LATE), ("half", 0), ("rst_en", 1), ("hold", 0),
+                        ("restart", 0), ("advance", 0), ("load", 0), ("dac_preset", preset)):
+        getattr(dut, name).value = value
+    await cycles(dut, 3)
+    dut.rst_n.value = 1
+    await cycles(dut, 6)
+
+
+async def rate(dut, count):
+    before = int(dut.dac.value)
+    await cycles(dut, count)
+    return int(dut.dac.value) - before
+
+
+@cocotb.test()
+async def integ_gears_and_sign(dut):
+    await start(dut)
+    assert await rate(dut, 10) == 40, "late votes with resets on must add 4 LSB a cycle"
+    dut.e.value = EARLY
+    await cycles(dut, 6)
+    assert await rate(dut, 10) == -40, "early votes with resets on must take 4 LSB a cycle"
+    dut.rst_en.value = 0
+    await cycles(dut, 6)
+    assert await rate(dut, 20) == -10, "with the resets off the integral path moves 0.5 LSB a cycle"
+    dut.hold.value = 1
+    await cycles(dut, 4)
+    assert await rate(dut, 10) == 0, "a held integral path must not move"
+
+
+@cocotb.test()
+async def integ_saturates_high(dut):
+    await start(dut, preset=900)
+    await cycles(dut, 30)
+    assert int(dut.dac.value) >= 984 and not int(dut.sat_hi.value), "sat_hi before its dwell"
+    await cycles(dut, 60)
+    assert int(dut.sat_hi.value) == 1 and int(dut.sat_lo.value) == 0, "no sat_hi at the top of the DAC"
+
+
+@cocotb.test()
+async def integ_half_speed_votes(dut):
+    await start(dut)
+    dut.half.value = 1
+    # data at d[even] alternate 0101 and the edge bits at d[odd] show the next data bit: late
+    dut.d.value = sum(((k // 2) % 2 if k % 2 == 0 else ((k // 2) + 1) % 2) << k for k in range(16))
+    await cycles(dut, 6)
+    assert await rate(dut, 10) == 40, "late half-speed votes must add 4 LSB a cycle"
+
+
+def test_rx_integ_unit_cases(tmp_path):
+    from cocotb_tools.runner import get_runner
+
+    if str(Path(__file__).parent) not in sys.path:
+        sys.path.insert(0, str(Path(__file__).parent))
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / "rx_integ.sv"], hdl_toplevel="rx_integ", build_dir=tmp_path,
+                 timescale=("1ps", "1ps"), build_args=["-g2012"])
+    results = tmp_path / "results.xml"
+    runner.test(hdl_toplevel="rx_integ", test_module="test_rtl_integ", build_dir=tmp_path, test_dir=tmp_path,
+                results_xml=str(results))
+    cases = {case.get("name"): case.find("failure") is None and case.find("error") is None
+             for case in ElementTree.parse(results).getroot().iter("testcase")}
+    assert cases == {"integ_gears_and_sign": True, "integ_saturates_high": True, "integ_half_speed_votes": True}, cases
