@@ -88,6 +88,7 @@ module rx_seq #(
     logic [3:0]  pull_steps;
     logic [3:0]  search_steps;
     logic        faster;               // the search has turned towards faster bands
+    logic [1:0]  recentre;             // band steps after the first track
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
     logic        search_cal_ok;        // some band of the search calibrated
@@ -153,6 +154,7 @@ module rx_seq #(
             pull_steps <= '0;
             search_steps <= '0;
             faster <= 1'b0;
+            recentre <= '0;
             band_fresh <= 1'b0;
             search_pending <= 1'b0;
             search_cal_ok <= 1'b0;
@@ -188,6 +190,7 @@ module rx_seq #(
                         if (timer == 16'd3) begin
                             state <= BAND;
                             band_fresh <= 1'b1;
+                            recentre <= '0;
                             timer <= '0;
                             search_steps <= '0;
                             faster <= 1'b0;
@@ -365,7 +368,19 @@ module rx_seq #(
                     // TRACK
                     // Saturation or lost lock marks words invalid and goes back to pull-in.
                     TRACK: begin
-                        if (!recal_done && steady && timer >= 16'(RECAL_WAIT)) begin
+                        if (!recal_done && steady && timer >= 16'(RECAL_WAIT) && recentre != 2'd3
+                                && (dac >= 10'd768 ? band != 4'd0 : dac < 10'd256 && band != 4'd15)) begin
+                            // the search settled off the data rate: the band is stepped so that the
+                            // code of the true rate sits in the middle half
+                            timer <= '0;
+                            recentre <= recentre + 2'd1;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            band <= (dac >= 10'd768) ? band - 4'd1 : band + 4'd1;
+                            dac_preset <= (dac >= 10'd768) ? dac - band_step : dac + band_step;
+                            pull_steps <= '0;
+                            state <= PULL;
+                        end else if (!recal_done && steady && timer >= 16'(RECAL_WAIT)) begin
                             // calibrate both pairs once the ring runs at the data rate
                             timer <= '0;
                             recal_run <= 1'b1;

@@ -352,6 +352,8 @@ def train_case(corner):
             checks.figures["train_time_ns"] = bench.lane.time_s * 1e9
             checks.figures["band"] = bench.value(dut.band, "band")
             checks.figures["dac"] = bench.value(dut.dac, "dac")
+            checks.check(256 <= checks.figures["dac"] < 768,
+                         f"trained dac {checks.figures['dac']} outside the middle half of the DAC")
             trained = bench.value(dut.seq.trained, "trained")
             checks.check(trained == 3, f"both modes must be trained at lock, trained = {trained:02b}")
             code_checks(checks, bench, 0, "full rate")
