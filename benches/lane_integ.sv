@@ -5,6 +5,7 @@ module lane_integ #(
     parameter logic [9:0] DAC_PRESET = 10'd512
 ) (
     input  logic        clk1g,
+    input  logic        rst_en,
     input  logic [15:0] d,
     input  logic [15:0] e,
     output logic [9:0]  dac
@@ -25,13 +26,12 @@ module lane_integ #(
             start <= start + 2'd1;
 
     // INTEGRAL PATH
-    // The lane starts from trained codes, so the accumulator runs in its track gear from the
-    // start, while the deck's own resets align the phase.
+    // The deck's own schedule ends the resets, so the lock detector is never asked to advance.
     rx_integ integ (
-        .clk1g, .rst_n, .d, .e,
-        .half(1'b0), .rst_en(1'b0), .hold(1'b0), .restart(1'b0), .advance(1'b0),
+        .clk1g, .rst_n, .d, .e, .rst_en,
+        .half(1'b0), .hold(1'b0), .restart(1'b0), .advance(1'b0),
         .load(1'b0), .dac_preset(DAC_PRESET),
-        .dac(integral), .sel8(), .settled(), .lock(), .sat_hi(), .sat_lo(), .lost()
+        .dac(integral), .dac_mean(), .sel8(), .settled(), .lock(), .sat_hi(), .sat_lo(), .lost(), .steady()
     );
 
     assign dac = rst_n ? integral : DAC_PRESET;

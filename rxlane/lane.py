@@ -115,7 +115,7 @@ def integral_path_lines(vdd):
     The bridges stand for the logic's input flops and output drivers; each dac pin is driven
     behind 1 kohm like the other logic outputs.
     """
-    inputs = " ".join(["clk1g", *reversed(DATA), *reversed(EDGES)])
+    inputs = " ".join(["clk1g", "rst_en", *reversed(DATA), *reversed(EDGES)])
     taken = " ".join(f"{net}_q" for net in inputs.split())
     codes = " ".join(f"{net}_q" for net in DAC)
     return [
