@@ -11,10 +11,11 @@ from .params import CODES, MID_CODE
 LATENCY_NS = 8                # deser, gearbox and accumulator
 GEARS = {"pull4": 8.0, "pull8": 2.0, "settle": 0.5, "track": 0.5}    # LSB a ns
 INTERVAL = {"pull4": 0, "pull8": 1, "settle": 1}                      # sel8 in each reset stage
-LOCK_WINDOW_NS = 32
+LOCK_WINDOW_NS = 64
 LOCK_IMBALANCE = 0.2          # |net votes| over all votes in the window
 LOCK_ANOMALIES = 0.02         # anomalies over all votes in the window
 SATURATION_DWELL_NS = 48
+SATURATION_MARGIN = 16        # codes
 PULL_TIMEOUT_NS = 400
 
 # CALIBRATION
@@ -109,10 +110,11 @@ class Controller:
             window.append((record["late"], record["early"], record["anomalies"], record["dac"]))
 
             # saturation steps the band once, with the DAC preset by the band spacing
-            if self.codes.dac in (0, CODES - 1):
+            # the pull-in gear dithers the code, so a few codes from an end count as saturated
+            if min(self.codes.dac, CODES - 1 - self.codes.dac) <= SATURATION_MARGIN:
                 saturated_since = saturated_since if saturated_since is not None else record["time_ns"]
                 if record["time_ns"] - saturated_since > SATURATION_DWELL_NS and band_steps > 0:
-                    faster = self.codes.dac == CODES - 1
+                    faster = self.codes.dac > MID_CODE
                     self.codes.band += -1 if faster else 1
                     spacing = self.band_spacing_codes()
                     self.set_dac(int(np.clip(self.codes.dac + (-spacing if faster else spacing), 0, CODES - 1)))

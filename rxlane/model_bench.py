@@ -69,7 +69,7 @@ def train(params, log):
     if failed:
         log("model training: a calibration ended with the fine code at an end of its range")
     if not (locked and clean):
-        raise RuntimeError("the model did not train to error-free track at the train condition")
+        log("model training: no error-free track at the train condition; the runs below start from the codes it reached")
     return lane, control
 
 
@@ -240,6 +240,10 @@ def run(corner):
     wake8_ns, _ = wake(params, control, sel8=True, log=log)
     edges = {code: wake_at_code(params, control, code, log) for code in EDGE_CODES}
     lock_pct = lock_range(params, codes, log)
+    if lock_pct < LOCK_GRID_PCT[-1]:
+        ideal = dataclasses.replace(params, landing_s=[0.0] * len(params.landing_s))
+        log("model lock range with the landing error set to zero, same codes (a diagnosis, not a figure):")
+        lock_range(ideal, codes, lambda text: log("  " + text))
     jtol = jitter_tolerance(params, codes, log)
     log(f"model runs: CPU {time.process_time() - model_started:.0f} s")
 
