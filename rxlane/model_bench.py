@@ -178,6 +178,11 @@ def jitter_tolerance(params, codes, log):
         phases = np.array([record["phase_ui"] for record in records])
         return float(np.mean(eye.error_probability(phases - centre, crossing, params.rj_ui))), phases
 
+    grid = np.linspace(-0.2, 0.2, 401)
+    late = eye.late_probability(grid, crossing, params.rj_ui)
+    log(f"model phase detector: late votes 10 % at {grid[np.argmax(late >= 0.1)]:+.3f} UI and 90 % at "
+        f"{grid[np.argmax(late >= 0.9)]:+.3f} UI from the median crossing")
+
     lane = Lane(params, seed=SEED + 49, condition="train")
     control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
     control.pull_in(LOCK_LIMIT_NS)
