@@ -8,7 +8,6 @@ import numpy as np
 
 from model import eye, fit, loop
 from model.loop import Codes, Controller
-from model.params import Params
 from model.plant import Lane
 
 from . import characterise, spice
