@@ -25,10 +25,18 @@ def generate(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.generate")
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    failed = []
     for name in parser.parse_args(argv).corners:
-        generate(name)
+        try:
+            generate(name)
+        except RuntimeError as error:
+            print(error)
+            failed.append(name)
+            continue
         print(f"model/corners/{name}.toml written from the model bench at {name}")
-    return 0
+    if failed:
+        print(f"no parameters written for {', '.join(failed)}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -408,6 +408,13 @@ def vote_latency(corner, band, dac, log):
 
 # THE WHOLE CHARACTERISATION
 
+def apart(corner, name):
+    """The same corner with a folder of its own, for runs that share deck names."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(corner, folder=folder)
+
+
 def run(corner, log, start_band=8):
     """Every transistor figure the model needs at the corner, two ngspice runs at a time."""
     train, wake = at_condition(corner, "train"), at_condition(corner, "wake")
@@ -425,11 +432,11 @@ def run(corner, log, start_band=8):
             "cp": pool.submit(cp_steps, train, band, dac, log),
             "landing": pool.submit(reset_landing, train, band, dac),
             "votes": pool.submit(vote_latency, train, band, dac, log),
-            "pulse": pool.submit(pulse_response, train, log),
+            "pulse": pool.submit(pulse_response, apart(train, "pulse"), log),
             "lines": pool.submit(line_table, train, log),
             "wake_lines": pool.submit(line_table, wake, log),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
-            "limiter_restart": pool.submit(limiter_restart, train),
+            "limiter_restart": pool.submit(limiter_restart, apart(train, "restart")),
         }
         results = {name: job.result() for name, job in jobs.items()}
         for other in neighbours:
