@@ -9,6 +9,7 @@ from .params import CORNERS, Params
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lane.toml"
 RUNS = ROOT / "build/signoff/lane.sim.model/spec/model"
+LOGS = ROOT / "build/model_generate"
 
 
 def generate(name):
@@ -16,8 +17,13 @@ def generate(name):
     written = RUNS / name / "params.toml"
     written.unlink(missing_ok=True)
     process = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", name], cwd=ROOT)
+    # each signoff sim empties the runs of the one before, so the bench's log is kept here
+    LOGS.mkdir(parents=True, exist_ok=True)
+    log = RUNS / name / "command.log"
+    if log.is_file():
+        shutil.copyfile(log, LOGS / f"{name}.log")
     if process.returncode != 0 or not written.is_file():
-        raise RuntimeError(f"the model bench at {name} wrote no parameters; see {RUNS / name / 'command.log'}")
+        raise RuntimeError(f"the model bench at {name} wrote no parameters; see {LOGS / name}.log")
     Params.load(written)
     shutil.copyfile(written, CORNERS / f"{name}.toml")
 
