@@ -24,21 +24,38 @@ PULSE_UI = 16                 # UIs of pulse response kept, 3 before the peak
 
 # CONDITIONS
 
-def at_condition(corner, condition):
+def at_condition(corner, condition, nudge=0.0):
     """The corner's process at the train or wake temperature and supply, through a copy of its header."""
     settings = TRAIN if condition == "train" else WAKE
     vdd = corner.vdd * settings["supply"]
+    temp = settings["temp"] + nudge
     text = corner.header.read_text()
-    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {settings['temp']:g}", text, flags=re.M)
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
     text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:.6g}", text, flags=re.M)
     if temps != 1 or supplies != 1:
         raise RuntimeError(f"{corner.header}: expected one .temp and one .param vdd line, found {temps} and {supplies}")
-    folder = corner.folder / condition
+    folder = corner.folder / (condition if not nudge else f"{condition}_{temp:g}C")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(text)
-    return dataclasses.replace(corner, name=f"{corner.name}-{condition}", vdd=vdd, temp=settings["temp"],
-                               header=header, folder=folder)
+    return dataclasses.replace(corner, name=f"{corner.name}-{condition}", vdd=vdd, temp=temp, header=header,
+                               folder=folder)
+
+
+def frontend_run(function, corner, condition, name, log):
+    """A front-end run at the condition; once more 1 C warmer if the front end's operating point fails there.
+
+    The kit's models have lone temperatures where a DC operating point will not converge (25 C does so for the
+    ring), so the retry is logged with the temperature it used.
+    """
+    try:
+        return function(apart(at_condition(corner, condition), name))
+    except RuntimeError as error:
+        if "frontend_op" not in str(error):
+            raise
+        log(f"{name}, {corner.name}: the front end's operating point failed at {TRAIN['temp'] if condition == 'train' else WAKE['temp']:g} C; "
+            f"run again at 1 C more")
+        return function(apart(at_condition(corner, condition, nudge=1.0), name))
 
 
 def _windows(count, start=SETTLE):
@@ -183,7 +200,22 @@ def cp_steps(corner, band, dac, log):
 
 # RESET LATENCY AND LANDING
 
-def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing"):
+def reset_landing_checked(corner, band, dac, log, resets=RESETS // 2, name="landing"):
+    """reset_landing at the lane's step cap; at half of it where ngspice finds the step too small at a reset.
+
+    At ff this deck has stopped with a step of 2.5e-24 s at the first reset, and ran at a 1 ps cap.
+    """
+    try:
+        return reset_landing(corner, band, dac, resets, name)
+    except RuntimeError:
+        text = (corner.folder / f"{name}.log").read_text()
+        if "timestep too small" not in text.lower():
+            raise
+        log(f"reset, {corner.name}: ngspice found the time step too small at a {STEP} cap; run again at 1 ps")
+        return reset_landing(corner, band, dac, resets, name, step="1p")
+
+
+def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing", step=STEP):
     """Resets on every rising edge, each arriving at a later offset of the ring that the previous one set.
 
     Edges come 420 ps plus k T/16 apart, so successive resets meet the ring at offsets spread across a period.
@@ -204,7 +236,7 @@ def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing"):
         f"reset landing, band {band}, code {dac}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, detector, samplers=False),
         *sweeps._edge_drive(source=f"pwl({' '.join(points)})"),
-        *spice.transient(stop, STEP, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
+        *spice.transient(stop, step, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
     spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     t, level = data["time"], corner.vdd / 2
@@ -430,13 +462,13 @@ def run(corner, log, start_band=8):
             **{f"band{other}": pool.submit(ring_codes, train, other, (512,), f"ring_band{other}") for other in neighbours},
             "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}"),
             "cp": pool.submit(cp_steps, train, band, dac, log),
-            "landing": pool.submit(reset_landing, train, band, dac),
+            "landing": pool.submit(reset_landing_checked, train, band, dac, log),
             "votes": pool.submit(vote_latency, train, band, dac, log),
-            "pulse": pool.submit(pulse_response, apart(train, "pulse"), log),
+            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, log), corner, "train", "pulse", log),
             "lines": pool.submit(line_table, train, log),
             "wake_lines": pool.submit(line_table, wake, log),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
-            "limiter_restart": pool.submit(limiter_restart, apart(train, "restart")),
+            "limiter_restart": pool.submit(frontend_run, limiter_restart, corner, "train", "restart", log),
         }
         results = {name: job.result() for name, job in jobs.items()}
         for other in neighbours:
@@ -449,7 +481,7 @@ def run(corner, log, start_band=8):
         landing = results["landing"]
         latency, table = landing_table(landing)
         crs = max((setting[0] for setting in coarse if coarse[setting] <= latency), default=0)
-        jobs = {"wake_landing": pool.submit(reset_landing, wake, band, wake_dac, 4, "landing_wake"),
+        jobs = {"wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, log, 4, "landing_wake"),
                 "fine": pool.submit(fine_table, train, crs, log)}
         results.update({name: job.result() for name, job in jobs.items()})
 
