@@ -45,12 +45,13 @@ def _clock_core(corner, band, dac, hold_source, samplers, controls=None):
         *spice.drive_lines([(pin, level) for pin, level in pins if pin not in controls]),
         *stepped,
         hold_source,
-        "xbias idle i_ctle i_cp i_idac vdd 0 bias",
+        "xbias stopped i_ctle i_cp i_idac vdd 0 bias",
         "Rctle_load i_ctle 0 10k",
         "xidac " + " ".join(f"c{bit}" for bit in reversed(range(10))) + " en i_idac ictl vdd 0 idac",
         "xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3 g1 g0 en i_cp ictl vdd 0 cp",
-        "xclock ictl hold idle band3 band2 band1 band0 " + " ".join(f"ck{k}" for k in range(8)) + " vdd 0 rx_clock",
+        "xclock ictl hold idle band3 band2 band1 band0 " + " ".join(f"ck{k}" for k in range(8)) + " stopped vdd 0 rx_clock",
         "Cw_ictl ictl 0 {cwire}",
+        "Cw_stopped stopped 0 {cwire}",
     ]
     for k in range(8):
         lines.append(f"xload{k} ck{k} vdd 0 vdd s{k} sb{k} vdd 0 sampler" if samplers else f"Cload{k} ck{k} 0 1f")
@@ -186,7 +187,7 @@ def line_delays(corner, settings, step="1p"):
         codes += [("{vdd}" if (dly >> bit) & 1 else "0") for bit in (3, 2, 1, 0)]
         pins = [f"k{copy}_{bit}" for bit in range(7)]
         lines += [f"V{pin} {pin} 0 {level}" for pin, level in zip(pins, codes)]
-        lines += [f"xdl{copy} dp dn {' '.join(pins)} ddp{copy} ddn{copy} vdd 0 dline",
+        lines += [f"xdl{copy} dp dn {' '.join(pins)} 0 ictl band3 band2 band1 band0 ddp{copy} ddn{copy} vdd 0 dline",
                   f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
                   f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]
