@@ -13,7 +13,7 @@ TRAIN = {"temp": 75.0, "supply": 1.00}
 WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
 CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
-WINDOW = 3.0e-9               # s, eight periods or more down to 2.7 GHz
+WINDOW = 3.4e-9               # s, eight periods or more down to 2.4 GHz
 PROBE_CODES = (0, 512, 1023)
 GAINS = 4
 RESETS = 16                   # reset offsets across one ring period
@@ -286,15 +286,15 @@ def landing_table(result):
 
 # DATA LINE
 
-def line_table(corner, log):
-    coarse = sweeps.line_delays(corner, [(crs, 0) for crs in range(8)], STEP)
+def line_table(corner, core, log):
+    coarse = sweeps.line_delays(corner, [(crs, 0) for crs in range(8)], STEP, core)
     taps = np.diff([coarse[(crs, 0)] for crs in range(8)])
     log(f"data line, {corner.name}: coarse taps " + " ".join(f"{value * 1e12:.1f}" for value in taps) + " ps")
     return coarse, float(np.mean(taps))
 
 
-def fine_table(corner, crs, log):
-    fine = sweeps.line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)], STEP)
+def fine_table(corner, crs, core, log):
+    fine = sweeps.line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)], STEP, core)
     codes = sorted(dly for _, dly in fine)
     steps = np.diff([fine[(crs, dly)] for dly in codes]) / np.diff(codes)
     log(f"data line, {corner.name}: fine steps at coarse {crs} " + " ".join(f"{value * 1e12:.2f}" for value in steps) + " ps")
@@ -465,8 +465,7 @@ def run(corner, log, start_band=8):
             "landing": pool.submit(reset_landing_checked, train, band, dac, log),
             "votes": pool.submit(vote_latency, train, band, dac, log),
             "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, log), corner, "train", "pulse", log),
-            "lines": pool.submit(line_table, train, log),
-            "wake_lines": pool.submit(line_table, wake, log),
+            "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, log),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
             "limiter_restart": pool.submit(frontend_run, limiter_restart, corner, "train", "restart", log),
         }
@@ -482,7 +481,8 @@ def run(corner, log, start_band=8):
         latency, table = landing_table(landing)
         crs = max((setting[0] for setting in coarse if coarse[setting] <= latency), default=0)
         jobs = {"wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, log, 4, "landing_wake"),
-                "fine": pool.submit(fine_table, train, crs, log)}
+                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, log),
+                "fine": pool.submit(fine_table, train, crs, {"band": band, "dac": dac}, log)}
         results.update({name: job.result() for name, job in jobs.items()})
 
     wake_landing = results["wake_landing"]
@@ -504,5 +504,5 @@ def run(corner, log, start_band=8):
 
 
 def held_line(corner, codes):
-    """Line delay of the held codes at one condition."""
-    return sweeps.line_delays(corner, [(codes["crs"], codes["dly"])], STEP)[(codes["crs"], codes["dly"])]
+    """Line delay of the held codes at one condition, the ring's bias at the band and code given with them."""
+    return sweeps.line_delays(corner, [(codes["crs"], codes["dly"])], STEP, codes)[(codes["crs"], codes["dly"])]

@@ -224,9 +224,9 @@ def run(corner):
     period = 1 / params.ring_hz(codes.band, codes.dac)
 
     # held codes at the wake condition, on transistors
-    held = {"crs": codes.crs, "dly": codes.dly}
-    line_train = characterise.held_line(characterisation["train"], held)
-    line_wake = characterise.held_line(characterisation["wake"], held)
+    held = {"crs": codes.crs, "dly": codes.dly, "band": codes.band}
+    line_train = characterise.held_line(characterisation["train"], {**held, "dac": codes.dac})
+    line_wake = characterise.held_line(characterisation["wake"], {**held, "dac": characterisation["wake_dac"]})
     skew_wake = line_wake - characterisation["wake_latency"]
     skew_train = line_train - characterisation["latency"]
     log(f"held codes coarse {codes.crs} fine {codes.dly}: line {line_train * 1e12:.2f} ps at train, "

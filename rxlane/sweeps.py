@@ -168,25 +168,30 @@ def reset_latency(corner, codes):
     return float(np.median(latencies)), float(np.ptp(latencies))
 
 
-def line_delays(corner, settings, step="1p"):
+def line_delays(corner, settings, step="1p", codes=None):
     """Delay of the data line from dp rising to its outp rising, for each (crs, dly), all copies in one run.
 
-    Each output carries the input pair gates of eight samplers, as off lvt devices of the same fins.
+    Each output carries the input pair gates of eight samplers, as off lvt devices of the same fins. The
+    line's ring-timed stages take ictl and the band bits from a clock core running at codes' band and DAC
+    code (band 8, mid code without codes), so the edge comes once the bias has settled.
     """
+    codes = codes or {"band": 8, "dac": CODES // 2}
     # Every run carries eight copies, so the shared input edge is loaded alike in all of them.
     if not 0 < len(settings) <= 8:
         raise ValueError("one to eight settings a run")
     settings = list(settings)
     copies = settings + [settings[-1]] * (8 - len(settings))
-    delays, settle = {}, 0.3e-9
+    delays, settle = {}, SETTLE
     stop = settle + 0.1e-9 + 0.45e-9
     name = "line_" + "_".join(f"{crs}{dly}" for crs, dly in settings)
-    lines = [f"data line delays", *corner.preamble(), "Vdd vdd 0 {vdd}", *_edge_drive(settle + 0.1e-9)]
+    hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
+    lines = [f"data line delays", *corner.preamble(),
+             *_clock_core(corner, codes["band"], codes["dac"], hold, samplers=False), *_edge_drive(settle + 0.1e-9)]
     for copy, (crs, dly) in enumerate(copies):
-        codes = [("{vdd}" if (crs >> bit) & 1 else "0") for bit in (2, 1, 0)]
-        codes += [("{vdd}" if (dly >> bit) & 1 else "0") for bit in (3, 2, 1, 0)]
+        levels = [("{vdd}" if (crs >> bit) & 1 else "0") for bit in (2, 1, 0)]
+        levels += [("{vdd}" if (dly >> bit) & 1 else "0") for bit in (3, 2, 1, 0)]
         pins = [f"k{copy}_{bit}" for bit in range(7)]
-        lines += [f"V{pin} {pin} 0 {level}" for pin, level in zip(pins, codes)]
+        lines += [f"V{pin} {pin} 0 {level}" for pin, level in zip(pins, levels)]
         lines += [f"xdl{copy} dp dn {' '.join(pins)} 0 ictl band3 band2 band1 band0 ddp{copy} ddn{copy} vdd 0 dline",
                   f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",

@@ -20,6 +20,13 @@ def quiet(**changes):
     return dataclasses.replace(params, **settings)
 
 
+def centred(params, band=8, dac=512):
+    """Codes whose reset-to-data skew is nearest zero at 4 GHz."""
+    crs, dly = min(((crs, dly) for crs in range(8) for dly in range(16)),
+                   key=lambda pair: abs(params.skew_s(*pair, 0, PERIOD)))
+    return Codes(band=band, dac=dac, crs=crs, dly=dly)
+
+
 def edge_phases(lane, steps, pins):
     """Phase of ck1 against the bit boundary, one value a ring cycle, in ps."""
     phases, cycle = [], lane._cycle
@@ -61,7 +68,7 @@ def test_pull_in_gear_moves_the_dac_at_8_lsb_a_ns():
     # after the 8 ns of integral latency: about 28 ns.
     params = quiet(band_hz=[4e9 / params_ratio(160)] * 16)
     lane = Lane(params, seed=2)
-    control = Controller(lane, Codes(band=8, dac=512, crs=5, dly=9), cp_gain=0)
+    control = Controller(lane, centred(params), cp_gain=0)
     times = []
     for _ in range(80):
         record = control.step("pull4")
@@ -76,7 +83,7 @@ def params_ratio(codes):
 
 def test_integral_moves_toward_a_fast_ring_too():
     params = quiet(band_hz=[4e9 / params_ratio(-160)] * 16)
-    control = Controller(Lane(params, seed=3), Codes(band=8, dac=512, crs=5, dly=9), cp_gain=0)
+    control = Controller(Lane(params, seed=3), centred(params), cp_gain=0)
     for _ in range(40):
         control.step("pull4")
     assert control.codes.dac < 512 - 100
@@ -84,7 +91,7 @@ def test_integral_moves_toward_a_fast_ring_too():
 
 def test_pull_in_locks_from_a_small_offset_and_words_are_clean():
     params = quiet(edge_spread_s=4e-12, rj_ui=0.01, cp_step_pct=[0.17, 0.3, 0.37, 0.5])
-    control = Controller(Lane(params, seed=4, start_offset_pct=-1.0), Codes(band=8, dac=512, crs=5, dly=9))
+    control = Controller(Lane(params, seed=4, start_offset_pct=-1.0), centred(params))
     assert control.pull_in(2000)
     assert loop.error_free_from(control.track(250), 200) is not None
 
