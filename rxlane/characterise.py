@@ -13,7 +13,7 @@ TRAIN = {"temp": 75.0, "supply": 1.00}
 WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
 CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
-WINDOW = 2.7e-9               # s, eight periods or more down to 3.3 GHz
+WINDOW = 3.4e-9               # s, eight periods or more down to 2.4 GHz
 PROBE_CODES = (0, 512, 1023)
 GAINS = 4
 RESETS = 16                   # reset offsets across one ring period
@@ -24,21 +24,38 @@ PULSE_UI = 16                 # UIs of pulse response kept, 3 before the peak
 
 # CONDITIONS
 
-def at_condition(corner, condition):
+def at_condition(corner, condition, nudge=0.0):
     """The corner's process at the train or wake temperature and supply, through a copy of its header."""
     settings = TRAIN if condition == "train" else WAKE
     vdd = corner.vdd * settings["supply"]
+    temp = settings["temp"] + nudge
     text = corner.header.read_text()
-    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {settings['temp']:g}", text, flags=re.M)
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
     text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:.6g}", text, flags=re.M)
     if temps != 1 or supplies != 1:
         raise RuntimeError(f"{corner.header}: expected one .temp and one .param vdd line, found {temps} and {supplies}")
-    folder = corner.folder / condition
+    folder = corner.folder / (condition if not nudge else f"{condition}_{temp:g}C")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(text)
-    return dataclasses.replace(corner, name=f"{corner.name}-{condition}", vdd=vdd, temp=settings["temp"],
-                               header=header, folder=folder)
+    return dataclasses.replace(corner, name=f"{corner.name}-{condition}", vdd=vdd, temp=temp, header=header,
+                               folder=folder)
+
+
+def frontend_run(function, corner, condition, name, log):
+    """A front-end run at the condition; once more 1 C warmer if the front end's operating point fails there.
+
+    The kit's models have lone temperatures where a DC operating point will not converge (25 C does so for the
+    ring), so the retry is logged with the temperature it used.
+    """
+    try:
+        return function(apart(at_condition(corner, condition), name))
+    except RuntimeError as error:
+        if "frontend_op" not in str(error):
+            raise
+        log(f"{name}, {corner.name}: the front end's operating point failed at {TRAIN['temp'] if condition == 'train' else WAKE['temp']:g} C; "
+            f"run again at 1 C more")
+        return function(apart(at_condition(corner, condition, nudge=1.0), name))
 
 
 def _windows(count, start=SETTLE):
@@ -183,7 +200,22 @@ def cp_steps(corner, band, dac, log):
 
 # RESET LATENCY AND LANDING
 
-def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing"):
+def reset_landing_checked(corner, band, dac, log, resets=RESETS // 2, name="landing"):
+    """reset_landing at the lane's step cap; at half of it where ngspice finds the step too small at a reset.
+
+    At ff this deck has stopped with a step of 2.5e-24 s at the first reset, and ran at a 1 ps cap.
+    """
+    try:
+        return reset_landing(corner, band, dac, resets, name)
+    except RuntimeError:
+        text = (corner.folder / f"{name}.log").read_text()
+        if "timestep too small" not in text.lower():
+            raise
+        log(f"reset, {corner.name}: ngspice found the time step too small at a {STEP} cap; run again at 1 ps")
+        return reset_landing(corner, band, dac, resets, name, step="1p")
+
+
+def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing", step=STEP):
     """Resets on every rising edge, each arriving at a later offset of the ring that the previous one set.
 
     Edges come 420 ps plus k T/16 apart, so successive resets meet the ring at offsets spread across a period.
@@ -204,7 +236,7 @@ def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing"):
         f"reset landing, band {band}, code {dac}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, detector, samplers=False),
         *sweeps._edge_drive(source=f"pwl({' '.join(points)})"),
-        *spice.transient(stop, STEP, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
+        *spice.transient(stop, step, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
     spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     t, level = data["time"], corner.vdd / 2
@@ -254,15 +286,15 @@ def landing_table(result):
 
 # DATA LINE
 
-def line_table(corner, log):
-    coarse = sweeps.line_delays(corner, [(crs, 0) for crs in range(8)], STEP)
+def line_table(corner, core, log):
+    coarse = sweeps.line_delays(corner, [(crs, 0) for crs in range(8)], STEP, core)
     taps = np.diff([coarse[(crs, 0)] for crs in range(8)])
     log(f"data line, {corner.name}: coarse taps " + " ".join(f"{value * 1e12:.1f}" for value in taps) + " ps")
     return coarse, float(np.mean(taps))
 
 
-def fine_table(corner, crs, log):
-    fine = sweeps.line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)], STEP)
+def fine_table(corner, crs, core, log):
+    fine = sweeps.line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)], STEP, core)
     codes = sorted(dly for _, dly in fine)
     steps = np.diff([fine[(crs, dly)] for dly in codes]) / np.diff(codes)
     log(f"data line, {corner.name}: fine steps at coarse {crs} " + " ".join(f"{value * 1e12:.2f}" for value in steps) + " ps")
@@ -408,6 +440,13 @@ def vote_latency(corner, band, dac, log):
 
 # THE WHOLE CHARACTERISATION
 
+def apart(corner, name):
+    """The same corner with a folder of its own, for runs that share deck names."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(corner, folder=folder)
+
+
 def run(corner, log, start_band=8):
     """Every transistor figure the model needs at the corner, two ngspice runs at a time."""
     train, wake = at_condition(corner, "train"), at_condition(corner, "wake")
@@ -423,13 +462,12 @@ def run(corner, log, start_band=8):
             **{f"band{other}": pool.submit(ring_codes, train, other, (512,), f"ring_band{other}") for other in neighbours},
             "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}"),
             "cp": pool.submit(cp_steps, train, band, dac, log),
-            "landing": pool.submit(reset_landing, train, band, dac),
+            "landing": pool.submit(reset_landing_checked, train, band, dac, log),
             "votes": pool.submit(vote_latency, train, band, dac, log),
-            "pulse": pool.submit(pulse_response, train, log),
-            "lines": pool.submit(line_table, train, log),
-            "wake_lines": pool.submit(line_table, wake, log),
+            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, log), corner, "train", "pulse", log),
+            "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, log),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
-            "limiter_restart": pool.submit(limiter_restart, train),
+            "limiter_restart": pool.submit(frontend_run, limiter_restart, corner, "train", "restart", log),
         }
         results = {name: job.result() for name, job in jobs.items()}
         for other in neighbours:
@@ -442,8 +480,9 @@ def run(corner, log, start_band=8):
         landing = results["landing"]
         latency, table = landing_table(landing)
         crs = max((setting[0] for setting in coarse if coarse[setting] <= latency), default=0)
-        jobs = {"wake_landing": pool.submit(reset_landing, wake, band, wake_dac, 4, "landing_wake"),
-                "fine": pool.submit(fine_table, train, crs, log)}
+        jobs = {"wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, log, 4, "landing_wake"),
+                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, log),
+                "fine": pool.submit(fine_table, train, crs, {"band": band, "dac": dac}, log)}
         results.update({name: job.result() for name, job in jobs.items()})
 
     wake_landing = results["wake_landing"]
@@ -465,5 +504,5 @@ def run(corner, log, start_band=8):
 
 
 def held_line(corner, codes):
-    """Line delay of the held codes at one condition."""
-    return sweeps.line_delays(corner, [(codes["crs"], codes["dly"])], STEP)[(codes["crs"], codes["dly"])]
+    """Line delay of the held codes at one condition, the ring's bias at the band and code given with them."""
+    return sweeps.line_delays(corner, [(codes["crs"], codes["dly"])], STEP, codes)[(codes["crs"], codes["dly"])]

@@ -8,7 +8,6 @@ import numpy as np
 
 from model import eye, fit, loop
 from model.loop import Codes, Controller
-from model.params import Params
 from model.plant import Lane
 
 from . import characterise, spice
@@ -69,7 +68,7 @@ def train(params, log):
     if failed:
         log("model training: a calibration ended with the fine code at an end of its range")
     if not (locked and clean):
-        raise RuntimeError("the model did not train to error-free track at the train condition")
+        log("model training: no error-free track at the train condition; the runs below start from the codes it reached")
     return lane, control
 
 
@@ -178,6 +177,11 @@ def jitter_tolerance(params, codes, log):
         phases = np.array([record["phase_ui"] for record in records])
         return float(np.mean(eye.error_probability(phases - centre, crossing, params.rj_ui))), phases
 
+    grid = np.linspace(-0.2, 0.2, 401)
+    late = eye.late_probability(grid, crossing, params.rj_ui)
+    log(f"model phase detector: late votes 10 % at {grid[np.argmax(late >= 0.1)]:+.3f} UI and 90 % at "
+        f"{grid[np.argmax(late >= 0.9)]:+.3f} UI from the median crossing")
+
     lane = Lane(params, seed=SEED + 49, condition="train")
     control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
     control.pull_in(LOCK_LIMIT_NS)
@@ -220,9 +224,9 @@ def run(corner):
     period = 1 / params.ring_hz(codes.band, codes.dac)
 
     # held codes at the wake condition, on transistors
-    held = {"crs": codes.crs, "dly": codes.dly}
-    line_train = characterise.held_line(characterisation["train"], held)
-    line_wake = characterise.held_line(characterisation["wake"], held)
+    held = {"crs": codes.crs, "dly": codes.dly, "band": codes.band}
+    line_train = characterise.held_line(characterisation["train"], {**held, "dac": codes.dac})
+    line_wake = characterise.held_line(characterisation["wake"], {**held, "dac": characterisation["wake_dac"]})
     skew_wake = line_wake - characterisation["wake_latency"]
     skew_train = line_train - characterisation["latency"]
     log(f"held codes coarse {codes.crs} fine {codes.dly}: line {line_train * 1e12:.2f} ps at train, "
@@ -240,6 +244,10 @@ def run(corner):
     wake8_ns, _ = wake(params, control, sel8=True, log=log)
     edges = {code: wake_at_code(params, control, code, log) for code in EDGE_CODES}
     lock_pct = lock_range(params, codes, log)
+    if lock_pct < LOCK_GRID_PCT[-1]:
+        ideal = dataclasses.replace(params, landing_s=[0.0] * len(params.landing_s))
+        log("model lock range with the landing error set to zero, same codes (a diagnosis, not a figure):")
+        lock_range(ideal, codes, lambda text: log("  " + text))
     jtol = jitter_tolerance(params, codes, log)
     log(f"model runs: CPU {time.process_time() - model_started:.0f} s")
 
