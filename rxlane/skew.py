@@ -22,6 +22,7 @@ PERIOD = 1e-9                 # s, pattern period; the second edge meets a ring 
 SKEW_STOP = FIRST_EDGE + PERIOD + 0.45e-9
 CHARACTERISE_STOP = 3.5e-9
 GUESS = (3, 8)                # line code of a characterisation run when no code is given
+DDJ_SEED = 0x4B               # starts PRBS7 where single bits and runs alternate, not on its run of seven ones
 TOP = (7, 15)                 # coarse and fine codes at the top of the line
 MARGIN = 3                    # codes from either end
 MODES = {"full_rate": {"half": 0, "clock": "ck1", "ui": UI},
@@ -46,7 +47,7 @@ def _line(name, prefix, inputs, outputs):
 
 def _prbs_source(name, node, ui, start, count):
     """PRBS7 on a pair of sources behind 1 kohm, each through two inverters as the limiter would deliver it."""
-    bits = prbs.prbs7(count)
+    bits = prbs.prbs7(count, seed=DDJ_SEED)
     points, level = [(0.0, 0)], 0
     for k, bit in enumerate(bits):
         if bit != level:
@@ -62,7 +63,7 @@ def _prbs_source(name, node, ui, start, count):
     return lines
 
 
-def reset_deck(corner, codes, line, half, copies=(), ddj=None, stop=SKEW_STOP, output="skew.txt", mismatch=()):
+def reset_deck(corner, codes, line, half, copies=(), jitter=None, stop=SKEW_STOP, output="skew.txt", mismatch=()):
     """The reset path around one data line at line = (crs, dly), with eight samplers as its load.
 
     Pattern edges reach the limiter's calibration input with cal set, so every rising edge resets
@@ -109,20 +110,18 @@ def reset_deck(corner, codes, line, half, copies=(), ddj=None, stop=SKEW_STOP, o
         saved += [f"v({prefix}p)", f"v({prefix}n)"]
 
     # data-dependent jitter, a line at the same codes on PRBS7 at the mode's rate
-    if ddj:
-        for mode in [ddj]:
-            setting = MODES[mode]
-            crs, dly = line
-            prefix = f"{mode}_"
-            count = int((stop - SETTLE) / setting["ui"])
-            lines += _prbs_source(f"{mode}_data", f"{mode}_in", setting["ui"], SETTLE, count)
-            lines += spice.drive_lines(_line_pins(prefix, crs, dly, setting["half"]))
-            lines += [_line(f"x{mode}_line", prefix, f"{mode}_inp {mode}_inn", f"{prefix}p {prefix}n"),
-                      *_gate_load(f"{mode}_detector", f"{mode}_inp", 2),
-                      f"Cw_{prefix}p {prefix}p 0 {{cwire}}", f"Cw_{prefix}n {prefix}n 0 {{cwire}}",
-                      f"N{prefix}loadp vdd {prefix}p vdd 0 nmos_lvt l=20n nfin=24",
-                      f"N{prefix}loadn vdd {prefix}n vdd 0 nmos_lvt l=20n nfin=24"]
-            saved += [f"v({mode}_inp)", f"v({mode}_inn)", f"v({prefix}p)", f"v({prefix}n)"]
+    if jitter:
+        mode, setting = jitter, MODES[jitter]
+        prefix = f"{mode}_"
+        count = int((stop - SETTLE) / setting["ui"])
+        lines += _prbs_source(f"{mode}_data", f"{mode}_in", setting["ui"], SETTLE, count)
+        lines += spice.drive_lines(_line_pins(prefix, *line, setting["half"]))
+        lines += [_line(f"x{mode}_line", prefix, f"{mode}_inp {mode}_inn", f"{prefix}p {prefix}n"),
+                  *_gate_load(f"{mode}_detector", f"{mode}_inp", 2), *_gate_load(f"{mode}_dummy", f"{mode}_inn", 2),
+                  f"Cw_{prefix}p {prefix}p 0 {{cwire}}", f"Cw_{prefix}n {prefix}n 0 {{cwire}}",
+                  f"N{prefix}loadp vdd {prefix}p vdd 0 nmos_lvt l=20n nfin=24",
+                  f"N{prefix}loadn vdd {prefix}n vdd 0 nmos_lvt l=20n nfin=24"]
+        saved += [f"v({mode}_inp)", f"v({mode}_inn)", f"v({prefix}p)", f"v({prefix}n)"]
 
     lines += [".subckt skew_inverter a y vdd vss nf=2", "Np y a vdd vdd pmos_rvt l=20n nfin={nf}",
               "Nn y a vss vss nmos_rvt l=20n nfin={nf}", ".ends skew_inverter"]
@@ -320,8 +319,9 @@ def wake_skew(corner, codes, mode="full_rate"):
 
 def characterise(corner, codes, mode, line):
     """One run with no mismatch: the residual at line, and line delays at both ends, at line and at
-    fine 0 of its tap. The half-speed run also holds the line at line with half low, for the half
-    section against T/8 of the ring in the same run, and a line on PRBS7 at 8 Gb/s for its jitter.
+    fine 0 of its tap, and a line at the same codes on PRBS7 at the mode's rate for its jitter. The
+    half-speed run also holds the line at line with half low, for the half section against T/8 of
+    the ring in the same run.
     """
     setting = MODES[mode]
     half = setting["half"]
@@ -330,8 +330,8 @@ def characterise(corner, codes, mode, line):
     if half:
         copies.append((*line, 0))
     name = f"{mode}_lines"
-    deck = reset_deck(corner, codes, line, half, copies=copies, ddj=mode if half else None,
-                      stop=CHARACTERISE_STOP if half else SKEW_STOP, output=f"{name}.txt")
+    deck = reset_deck(corner, codes, line, half, copies=copies, jitter=mode, stop=CHARACTERISE_STOP if half else SKEW_STOP,
+                      output=f"{name}.txt")
     data = run_deck(corner, deck, name)
     t, level = data["time"], corner.vdd / 2
     after = FIRST_EDGE + PERIOD / 2
@@ -339,14 +339,14 @@ def characterise(corner, codes, mode, line):
                     column(data, "v(ddn)"), column(data, "v(dp)"), level, after)
     delays = {copy: line_delay(t, column(data, "v(dp)"), column(data, f"v(k{index}_p)"),
                                column(data, f"v(k{index}_n)"), level, after) for index, copy in enumerate(copies)}
-    result = {"skew": skew, "delays": {copy[:2]: value for copy, value in delays.items() if copy[2] == half}}
+    result = {"skew": skew, "delays": {copy[:2]: value for copy, value in delays.items() if copy[2] == half},
+              "ddj": ddj(t, column(data, f"v({mode}_inp)"), column(data, f"v({mode}_inn)"),
+                         column(data, f"v({mode}_p)"), column(data, f"v({mode}_n)"), SETTLE + 0.1e-9)}
 
     # The copies carry off gates in place of the samplers, so the line delay that would leave no
     # residual is found through the copy at line, never from absolute delays.
     result["target"] = delays[(*line, half)] + skew
     if half:
-        result["ddj"] = ddj(t, column(data, f"v({mode}_inp)"), column(data, f"v({mode}_inn)"),
-                            column(data, f"v({mode}_p)"), column(data, f"v({mode}_n)"), SETTLE + 0.1e-9)
         release = measure.crossings(t, column(data, "v(hold)"), level, "fall")
         release = release[release > after]
         clocks = measure.crossings(t, column(data, "v(ck0)"), level, "rise")
@@ -422,10 +422,11 @@ def main(argv=None):
     # LINE AND CODES
     lines = {}
     for mode in MODES:
-        line = characterise(corner, codes, mode, codes.get(mode, GUESS))
+        # The half section is meant to leave both modes on one code, so half speed starts there.
+        guess = codes.get(mode, codes.get("full_rate", GUESS))
+        line = characterise(corner, codes, mode, guess)
         delays = line["delays"]
-        print(f"{mode}: residual {line['skew'] * 1e12:+.2f} ps at coarse {codes.get(mode, GUESS)[0]} fine "
-              f"{codes.get(mode, GUESS)[1]}; line {delays[(0, 0)] * 1e12:.1f} ps at the bottom, "
+        print(f"{mode}: residual {line['skew'] * 1e12:+.2f} ps at coarse {guess[0]} fine {guess[1]}; line {delays[(0, 0)] * 1e12:.1f} ps at the bottom, "
               f"{delays[(TOP[0], 0)] * 1e12:.1f} ps at the top tap, {delays[TOP] * 1e12:.1f} ps at the top, "
               f"fine step {fine_step(delays) * 1e12:.2f} ps")
         if mode not in codes:
@@ -452,9 +453,11 @@ def main(argv=None):
               f"{low:.1f} codes above the bottom and {high:.1f} below the top")
         figures[f"{mode}_ps"] = abs(worst) * 1e12
         figures[f"{mode}_code_margin"] = min(low, high)
-    spread, edges = lines["half_speed"]["ddj"]
-    print(f"half-speed line on PRBS7 at 8 Gb/s: delay spread over {edges} edges")
-    figures["half_speed_ddj_ps"] = spread * 1e12
+    for mode in MODES:
+        spread, edges = lines[mode]["ddj"]
+        print(f"{mode} line on PRBS7 at {1e-9 / MODES[mode]['ui']:.0f} Gb/s: delay spread {spread * 1e12:.2f} ps "
+              f"over {edges} edges")
+        figures[f"{mode}_ddj_ps"] = spread * 1e12
     figures["half_section_error_ps"] = (lines["half_speed"]["half_section"] - lines["half_speed"]["period"] / 8) * 1e12
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
