@@ -230,3 +230,13 @@ def test_codes_file_is_read_and_checked(tmp_path, monkeypatch):
     path.write_text('{"tt": {"band": 7')
     with pytest.raises(ValueError):
         skew.trained_codes(fake_corner(tmp_path))
+
+
+def test_with_taps_keeps_measured_taps_and_fills_the_rest_on_the_line_between_the_ends():
+    measured = {(0, 0): 100e-12, (7, 0): 219e-12, skew.TOP: 249e-12, (3, 0): 152e-12}
+    filled = skew.with_taps(measured)
+    assert filled[(3, 0)] == 152e-12
+    assert filled[(5, 0)] == pytest.approx(185e-12)
+    assert filled[(1, 0)] == pytest.approx(117e-12)
+    with pytest.raises(KeyError):
+        skew.with_taps({(0, 0): 100e-12, skew.TOP: 249e-12})
