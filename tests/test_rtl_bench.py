@@ -1,3 +1,4 @@
+import dataclasses
 import json
 
 import pytest
@@ -86,10 +87,13 @@ def test_residual_folds_whole_ui_both_signs():
     assert residual_s(UI / 2 - 1e-12) == pytest.approx(UI / 2 - 1e-12)
 
 
-def test_band_step_codes_at_tt():
+def test_band_step_codes_known_answer():
+    # bands 7 and 8 are 3.6 % apart and the DAC spans -12 to +12 %, 0.02346 % a code
     params = Params.for_corner("tt")
-    # bands 7 and 8 are 3.6 % apart and the DAC moves 0.0213 % a code
-    assert 160 <= band_step_codes(params) <= 180
+    bands = list(params.band_hz)
+    bands[7] = 1.036 * bands[8]
+    params = dataclasses.replace(params, band_hz=bands, dac_low_pct=-12.0, dac_high_pct=12.0)
+    assert band_step_codes(params) == 153
 
 
 def test_reset_case_runs_in_icarus(tmp_path):
