@@ -1,13 +1,14 @@
 import argparse
 import resource
+import subprocess
 import sys
 import time
 
 import numpy as np
 
-from . import measure, prbs, spice, stimulus, sweeps
+from . import measure, prbs, spice, stimulus
+from .stimulus import UI
 
-UI = 62.5e-12
 BITRATE = 1 / UI
 CONTOUR = 0.060               # V, eye contour at the CTLE output
 ALIGN_UI = 96                 # resets on, about six resets of PRBS7
@@ -25,6 +26,11 @@ TIMEOUT = 1500                # s, one ngspice run
 IDLE_AT = 2e-9                # s, lane running before idle is asserted
 DATA = [f"d{k}" for k in range(16)]
 EDGES = [f"e{k}" for k in range(16)]
+DAC = [f"dac{k}" for k in reversed(range(10))]
+LANE_CODE_PINS = [*(f"band{k}" for k in (3, 2, 1, 0)), *DAC, "crs2", "crs1", "crs0", "dly3", "dly2", "dly1", "dly0"]
+LANE_CONTROLS = ["half", "rst_en", "sel8", "cal", "idle", "cp_g1", "cp_g0"]
+LANE_PORTS = ["rxp", "rxn", *LANE_CODE_PINS, *LANE_CONTROLS, *DATA, *EDGES, "clk1g", "vdd", "vss"]
+INTEG_IMAGE = "lane_integ"
 
 
 # FRONT-END OPERATING POINT
@@ -33,24 +39,24 @@ EDGES = [f"e{k}" for k in range(16)]
 # limiter input coupling) would then take microseconds to charge, so their operating point is
 # found first with the front end alone and set as initial conditions.
 
-def frontend_subcircuit():
-    lines = (spice.ROOT / "circuits/lane/rx_lane.sp").read_text().splitlines()
-    top = next(k for k, line in enumerate(lines) if line.startswith(".subckt rx_lane "))
-    header_end = next(k for k in range(top + 1, len(lines)) if not lines[k].startswith("+"))
-    start = lines.index("* FRONT END")
-    stop = next(k for k in range(start + 1, len(lines)) if lines[k].startswith("* "))
-    return "\n".join(lines[top:header_end] + lines[start:stop] + [".ends rx_lane"])
+def frontend_only():
+    """rx_lane with its front-end slice alone, so the operating point names every node as the lane does."""
+    return "\n".join([
+        f".include {spice.ROOT / 'circuits/lane/rx_frontend.sp'}",
+        ".subckt rx_lane " + " ".join(LANE_PORTS),
+        "xfe rxp rxn idle vss cal vss cop con dp dn i_cp i_idac vdd vss rx_frontend",
+        ".ends rx_lane"])
 
 
-def frontend_conditions(corner, bits):
+def frontend_conditions(corner, bits, idle=False):
     """Initial conditions of every node of the driver, channel and front end, from their operating point."""
     deck = "\n".join([
         f"front-end operating point at {corner.name}",
         f".include {corner.header}", f".include {corner.netlist}",
-        frontend_subcircuit(),
+        frontend_only(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(),
+        *bench_lines(idle=idle),
         ".options rshunt=1e12",
         ".control", "op", "print all > frontend_op.txt", ".endc", ".end", ""])
     spice.run(deck, "frontend_op", corner.folder, TIMEOUT, outputs=["frontend_op.txt"])
@@ -60,21 +66,25 @@ def frontend_conditions(corner, bits):
         if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
             conditions[words[0]] = float(words[2])
     nets = [net for net in conditions if net.startswith(("xdut.", "xchannel.", "xdriver.", "rxp", "rxn", "txp", "txn"))]
-    # cal_pat is driven by the deserialiser, which this cut leaves out
-    nets = [net for net in nets if net != "xdut.cal_pat"]
-    if "xdut.cop" not in nets or "xdut.xlim.ap" not in nets:
+    if "xdut.cop" not in nets or "xdut.xfe.xlim.ap" not in nets:
         raise RuntimeError("the front-end operating point lacks the CTLE or limiter nodes")
     return {net: conditions[net] for net in nets}
 
 
 # LANE DECK
 
-def bench_lines(codes=None, resets_off_at=None, idle_at=None):
-    """Supply, driver, channel, the lane instance, its logic loads and its control pins."""
+def bench_lines(codes=None, resets_off_at=None, idle=False, idle_at=None, integral=False, vdd=None):
+    """Supply, driver, channel, the lane instance, its logic loads and its control pins.
+
+    With integral the dac pins come from rx_integ through d_cosim, whose bridges switch at vdd / 2,
+    otherwise from fixed sources.
+    """
+    if integral and vdd is None:
+        raise ValueError("the integral path's bridges need the supply")
     codes = codes or {"band": 8, "dac": 512, "crs": 4, "dly": 8}
-    pins = spice.bus("band", codes["band"], 4) + spice.bus("dac", codes["dac"], 10)
+    pins = spice.bus("band", codes["band"], 4) + ([] if integral else spice.bus("dac", codes["dac"], 10))
     pins += spice.bus("crs", codes["crs"], 3) + spice.bus("dly", codes["dly"], 4)
-    controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "0"), ("cp_g1", "0"),
+    controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "{vdd}" if idle else "0"), ("cp_g1", "0"),
                 ("cp_g0", "{vdd}")]
     if idle_at is not None:
         controls[3] = ("idle", f"pwl(0 0 {idle_at:.6g} 0 {idle_at + 20e-12:.6g} {{vdd}})")
@@ -88,26 +98,60 @@ def bench_lines(codes=None, resets_off_at=None, idle_at=None):
         "xdriver txp txn 0 driver",
         "xchannel txp txn rxp rxn 0 channel",
         "* LANE",
-        "xdut rxp rxn " + " ".join(pin for pin, _ in pins) + " " + " ".join(pin for pin, _ in controls[:1]),
-        "+ rst_en " + " ".join(pin for pin, _ in controls[1:]),
-        "+ " + " ".join(DATA), "+ " + " ".join(EDGES), "+ clk1g vdd 0 rx_lane",
+        "xdut " + " ".join(LANE_PORTS[:-1]) + " 0 rx_lane",
         "* LOGIC LOADS",
         *[f"Cload_{net} {net} 0 0.5f" for net in DATA + EDGES + ["clk1g"]],
         "* CONTROLS",
         *spice.drive_lines(pins + controls),
         reset_source,
         "Rrst_en rst_en_src rst_en 1k",
+        *(integral_path_lines(vdd) if integral else []),
     ]
 
 
-def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, resets_off_at=None, output="lane.txt"):
-    saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp"]
+def integral_path_lines(vdd):
+    """rx_integ in Icarus between the deserialiser and the DAC pins.
+
+    The bridges stand for the logic's input flops and output drivers; each dac pin is driven
+    behind 1 kohm like the other logic outputs.
+    """
+    inputs = " ".join(["clk1g", "rst_en", *reversed(DATA), *reversed(EDGES)])
+    taken = " ".join(f"{net}_q" for net in inputs.split())
+    codes = " ".join(f"{net}_q" for net in DAC)
+    return [
+        "* INTEGRAL PATH",
+        f"Awords [{inputs}] [{taken}] logic_in",
+        f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        f"Ainteg [{taken}] [{codes}] integ",
+        f'.model integ d_cosim(simulation="ivlng" sim_args=["{INTEG_IMAGE}"])',
+        f"Adac [{codes}] [{' '.join(f'{net}_src' for net in DAC)}] logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=10p t_fall=10p)",
+        *[f"R{net} {net}_src {net} 1k" for net in DAC],
+    ]
+
+
+def compile_integral_path(folder, dac):
+    """Icarus image of rx_integ in its lane wrapper, with the trained code as the preset."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", f"-Plane_integ.DAC_PRESET={dac}", "-o", INTEG_IMAGE,
+               str(spice.ROOT / "benches/lane_integ.sv"), str(spice.ROOT / "rtl/rx_integ.sv")]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise RuntimeError("iverilog is not on PATH") from None
+    if result.returncode != 0 or not (folder / INTEG_IMAGE).is_file():
+        raise RuntimeError(f"iverilog failed on rx_integ: {result.stderr.strip()}")
+
+
+def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, resets_off_at=None, integral=False,
+              output="lane.txt"):
+    saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp", *(DAC if integral else [])]
     lines = [
         f"lane {'prbs7' if idle_at is None else 'into idle'} at {corner.name}",
         *corner.preamble(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(codes, resets_off_at=resets_off_at, idle_at=idle_at),
+        *bench_lines(codes, resets_off_at=resets_off_at, idle_at=idle_at, integral=integral, vdd=corner.vdd),
         "* FRONT END FROM ITS OPERATING POINT",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
         *spice.transient(stop, "2p", [f"v({net})" for net in saved] + ["i(vdd)"], output),
@@ -130,8 +174,9 @@ def prbs_run(corner, codes, vdd):
     resets_off = (START_UI + ALIGN_UI) * UI
     stop = total_ui * UI
     conditions = frontend_conditions(corner, bits)
-    spice.run(lane_deck(corner, codes, bits, stop, conditions, resets_off_at=resets_off), "lane", corner.folder, TIMEOUT,
-              outputs=["lane.txt"])
+    compile_integral_path(corner.folder, codes["dac"])
+    spice.run(lane_deck(corner, codes, bits, stop, conditions, resets_off_at=resets_off, integral=True), "lane",
+              corner.folder, TIMEOUT, outputs=["lane.txt"])
     data = measure.read_wrdata(corner.folder / "lane.txt")
     t = data["time"]
 
@@ -140,13 +185,23 @@ def prbs_run(corner, codes, vdd):
     words = word_check(t, data, vdd, compare_from, stop)
     ring_hz = measure.frequency(*window(t, column(data, "xdut.ck1"), resets_off, compare_from), vdd / 2)
 
+    # integral path
+    dac = {when: dac_code(t, data, moment, vdd) for when, moment in (("resets_off", resets_off), ("end", stop))}
+
     # eye, energy
     ctle = column(data, "xdut.cop") - column(data, "xdut.con")
     eye = measure.eye_width(t, ctle, UI, CONTOUR, (START_UI + EYE_FROM_UI) * UI)
     energy = measure.energy_per_bit(t, data["i(vdd)"], vdd, compare_from, stop, BITRATE)
     power = measure.power_mw(t, data["i(vdd)"], vdd, compare_from, stop)
     return {**words, "ctle_eye_width_ui": eye, "energy_pj_per_bit": energy, "active_mw": power,
-            "start_freq_error_pct": 100 * (ring_hz / RING_HZ - 1)}
+            "start_freq_error_pct": 100 * (ring_hz / RING_HZ - 1), "dac_resets_off": dac["resets_off"],
+            "dac_end": dac["end"]}
+
+
+def dac_code(t, data, moment, vdd):
+    """The code on the lane's dac pins at a moment, from their voltages."""
+    bits = [int(measure.sample(t, column(data, net), [min(moment, t[-1])], vdd / 2)[0]) for net in DAC]
+    return int("".join(str(bit) for bit in bits), 2)
 
 
 def window(t, v, t0, t1):
@@ -199,7 +254,7 @@ def idle_run(corner, codes, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rxlane.lane")
-    parser.add_argument("--codes", help="band,dac,crs,dly for a design run; skips the code sweeps")
+    parser.add_argument("--codes", help="band,dac,crs,dly for a design run; skips the model and the training")
     args = parser.parse_args(argv)
     started = time.time()
     corner = spice.Corner.from_environment()
@@ -208,13 +263,17 @@ def main(argv=None):
     if args.codes:
         band, dac, crs, dly = (int(word) for word in args.codes.split(","))
         codes = {"band": band, "dac": dac, "crs": crs, "dly": dly}
-        print("codes given on the command line, not found by the sweeps; figures are not for sign-off")
+        model_eye = None
+        print("codes given on the command line, not trained by the logic; figures are not for sign-off")
     else:
-        ring = sweeps.ring_codes(corner)
-        print(f"ring sweep residual {ring['start_freq_error_pct']:+.4f} % at its own code")
-        codes = {"band": ring["band"], "dac": ring["dac"]}
-        codes.update(sweeps.delay_codes(corner, codes))
-        print("codes from this run's own transistor sweeps at the corner (the logic's training is not built yet)")
+        # the model's characterisation builds on this module's front-end deck
+        from . import model_bench, training
+        params, model_figures = model_bench.run(corner)
+        model_eye = model_figures["eye_width_model_ui"]
+        trained = training.train(params)
+        codes = {name: trained[name] for name in ("band", "dac", "crs", "dly")}
+        print(f"codes from rx_logic trained in Icarus on the model at {corner.name} "
+              f"({trained['time_s'] * 1e9:.0f} ns of training, ring at {trained['freq_hz'] / 1e9:.4f} GHz in the model)")
     print("codes:", " ".join(f"{name} {value}" for name, value in codes.items()))
 
     lane = prbs_run(corner, codes, vdd)
@@ -224,6 +283,7 @@ def main(argv=None):
     print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
     print(f"active power {lane['active_mw']:.3f} mW with resets off, idle power {idle_mw:.4f} mW")
     print(f"PRBS7 aligned at offset {lane['prbs_offset']}, inverted {lane['prbs_inverted']}")
+    print(f"dac {codes['dac']} trained, {lane['dac_resets_off']} when the resets end, {lane['dac_end']} at the end")
     print(f"words: {lane['missing_words']} missing, {lane['timing_errors']} bits inside the logic's setup and hold window, "
           f"worst setup margin {lane['setup_margin_ps']:.1f} ps, worst hold margin {lane['hold_margin_ps']:.1f} ps")
     figures = {
@@ -234,6 +294,10 @@ def main(argv=None):
         "idle_power_pct": 100 * idle_mw / lane["active_mw"],
         "start_freq_error_pct": lane["start_freq_error_pct"],
     }
+    if model_eye is not None:
+        print(f"eye width {model_eye:.4f} UI from the model's statistical eye, {lane['ctle_eye_width_ui']:.4f} UI "
+              f"on transistors, both at the {CONTOUR * 1e3:.0f} mVppd contour at the CTLE output")
+        figures["eye_width_model_error_pct"] = 100 * abs(model_eye / lane["ctle_eye_width_ui"] - 1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

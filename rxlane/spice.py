@@ -5,11 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SLICES = ["rx_clock.sp", "rx_lane.sp"]   # the levels above the leaf cells
+SLICES = ["rx_frontend.sp", "rx_clock.sp", "rx_lane.sp"]   # the levels above the leaf cells
 
 # Lines that make a run worthless, as ngspice words them.
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                    r"mismatched xspice/co-simulator", re.I | re.M)
 
 
 @dataclass
@@ -94,5 +95,5 @@ def drive_lines(pins):
 def transient(stop, step, signals, output):
     """Deck lines that run a power-up transient and write the signals to output with wrdata."""
     names = " ".join(signals)
-    return [".options method=gear reltol=1e-3", f".tran {step} {stop:.6g} uic", f".save {names}",
+    return [".options method=gear reltol=1e-3 klu", f".tran {step} {stop:.6g} uic", f".save {names}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {output} {names}", ".endc", ".end", ""]
