@@ -144,7 +144,7 @@ Np y a vdd vdd pmos_rvt l=20n nfin={nf}
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends bench_inv
 
-.save v(vdd) v(idle) v(i_idac) v(cop) v(dp) v(clk1g) v(stopped)
+.save v(vdd) v(idle) v(i_idac) v(cop) v(dp) v(clk1g) v(stopped) v(xclock.ph3)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
 * The lane's own integration method and tolerance.
@@ -231,6 +231,7 @@ let count = length(ck_above)
 let ck_rises = (ck_above[1,count-1] gt ck_above[0,count-2])
 let late = time[1,count-1]
 let unstopped = 0
+let margin = 1
 let k = 0
 while k <= 16
   let t_entry = 3e-9 + k * 1.8e-9 + k * (k + 1) / 2 * step
@@ -243,8 +244,14 @@ while k <= 16
   if edges > 0
     let unstopped = unstopped + 1
   end
+  meas tran stopped_rise when v(stopped)=$&vth rise=1 td=$&t_entry
+  meas tran ph3_last when v(xclock.ph3)=$&vth cross=LAST from=$&t_entry to=$&t_out
+  let margin = min(margin, stopped_rise - ph3_last)
+  unlet stopped_rise ph3_last
   let k = k + 1
 end
+let out = margin * 1e12
+echo stop_order_margin_ps = $&out
 echo unstopped_entries = $&unstopped
 
 * NARROWEST PULSES
@@ -289,6 +296,9 @@ echo min_clk1g_pulse_ps = $&out
 * within 1 % of the last eight. Limiter: the first dp edge after the wake whose delay from the
 * input edge is within 5 ps of its delay before the last entry.
 let t_end = t_stop - 1e-9
+let t_asleep = t_wake - 10e-12
+meas tran reference_asleep find v(i_idac) at=$&t_asleep
+echo idle_reference_v = $&reference_asleep
 meas tran reference_final avg v(i_idac) from=$&t_end to=$&t_stop
 let level = 0.99 * reference_final
 meas tran bias_ready when v(i_idac)=$&level rise=1 td=$&t_wake
