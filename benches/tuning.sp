@@ -6,55 +6,53 @@ Vidle idle 0 0
 Xbias idle ictle icp iidac vdd 0 bias
 Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2                $ ctle reference diode
 
-* CONTROLS
-* The bias settles for 1 ns. All four cp units then sink until 2.2 ns and source until 3.4 ns.
-* The DAC then steps from mid code to code 0 and to code 1023 with the cp idle.
-Vdn dn_s 0 pwl(0 0 1n 0 1.001n {vdd} 2.2n {vdd} 2.201n 0)
-Rdn dn_s dn 1k
-Vup up_s 0 pwl(0 0 2.2n 0 2.201n {vdd} 3.4n {vdd} 3.401n 0)
-Rup up_s up 1k
-Vc9 c9_s 0 pwl(0 {vdd} 3.4n {vdd} 3.401n 0 4.6n 0 4.601n {vdd})
+* BAND
+* The search run steps through bands 8, 0 and 15; the main run holds the band it picked.
+.param b3a=1 b2a=0 b1a=0 b0a=0
+.param b3b=0 b2b=0 b1b=0 b0b=0
+.param b3c=1 b2c=1 b1c=1 b0c=1
+Vband3 band3_s 0 pwl(0 {vdd*b3a} 1.8n {vdd*b3a} 1.82n {vdd*b3b} 2.4n {vdd*b3b} 2.42n {vdd*b3c})
+Vband2 band2_s 0 pwl(0 {vdd*b2a} 1.8n {vdd*b2a} 1.82n {vdd*b2b} 2.4n {vdd*b2b} 2.42n {vdd*b2c})
+Vband1 band1_s 0 pwl(0 {vdd*b1a} 1.8n {vdd*b1a} 1.82n {vdd*b1b} 2.4n {vdd*b1b} 2.42n {vdd*b1c})
+Vband0 band0_s 0 pwl(0 {vdd*b0a} 1.8n {vdd*b0a} 1.82n {vdd*b0b} 2.4n {vdd*b0b} 2.42n {vdd*b0c})
+Rband3 band3_s band3 1k
+Rband2 band2_s band2 1k
+Rband1 band1_s band1 1k
+Rband0 band0_s band0 1k
+
+* CODES
+* Mid code with the cp idle, all four up switches on, all four down switches on,
+* then the DAC at code 0 and at code 1023 with the cp idle.
+Vc9 c9_s 0 pwl(0 {vdd} 7.9n {vdd} 7.92n 0 11.1n 0 11.12n {vdd})
+Vc8 c8_s 0 pwl(0 0 11.1n 0 11.12n {vdd})
+Vclow clow_s 0 pwl(0 0 11.1n 0 11.12n {vdd})
+Vup up_s 0 pwl(0 0 3.3n 0 3.32n {vdd} 5.6n {vdd} 5.62n 0)
+Vdn dn_s 0 pwl(0 0 5.6n 0 5.62n {vdd} 7.9n {vdd} 7.92n 0)
+Vg1 g1_s 0 0
+Vg0 g0_s 0 0
 Rc9 c9_s c9 1k
-Vclow clow_s 0 pwl(0 0 4.6n 0 4.601n {vdd})
-Rclow clow_s clow 1k
-Vc8 c8_s 0 pwl(0 0 4.6n 0 4.601n {vdd})
 Rc8 c8_s c8 1k
+Rclow clow_s clow 1k
+Rup up_s up 1k
+Rdn dn_s dn 1k
+Rg1 g1_s g1 1k
+Rg0 g0_s g0 1k
 Ven en_s 0 {vdd}
 Ren en_s en 1k
 Vhold hold_s 0 pwl(0 {vdd} 100p {vdd} 120p 0)
 Rhold hold_s hold 1k
-Vband3 band3 0 {vdd}
-Vband2 band2 0 0
-Vband1 band1 0 0
-Vband0 band0 0 0
 
 * TUNING
 Xidac c9 c8 clow clow clow clow clow clow clow clow en iidac ictl vdd 0 idac
-Xcp up up up up dn dn dn dn 0 vdd en icp ictl vdd 0 cp
+Xcp up up up up dn dn dn dn g1 g0 en icp ictl vdd 0 cp
+Cw_ictl ictl 0 {cwire}
 
 * RING AND CLOCK BUFFERS
-Xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
-Xbuf0 ph0 ck0 vdd 0 clkbuf
-Xbuf1 ph1 ck1 vdd 0 clkbuf
-Xbuf2 ph2 ck2 vdd 0 clkbuf
-Xbuf3 ph3 ck3 vdd 0 clkbuf
-Xbuf4 ph4 ck4 vdd 0 clkbuf
-Xbuf5 ph5 ck5 vdd 0 clkbuf
-Xbuf6 ph6 ck6 vdd 0 clkbuf
-Xbuf7 ph7 ck7 vdd 0 clkbuf
-
-* PHASE WIRE LOAD
-* The phase nets are ports of the ring, so their wire load sits here as in the lane's clock slice.
-Cw_ph0 ph0 0 {cwire}
-Cw_ph1 ph1 0 {cwire}
-Cw_ph2 ph2 0 {cwire}
-Cw_ph3 ph3 0 {cwire}
-Cw_ph4 ph4 0 {cwire}
-Cw_ph5 ph5 0 {cwire}
-Cw_ph6 ph6 0 {cwire}
-Cw_ph7 ph7 0 {cwire}
+.include $ROOT/circuits/lane/rx_clock.sp
+Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 rx_clock
 
 * CLOCK LOAD
+* About 13 fins of gate on each clock, as a sampler clock input and two flop clock pins.
 Nloadn0 0 ck0 0 0 nmos_rvt l=20n nfin=7
 Nloadp0 vdd ck0 vdd vdd pmos_rvt l=20n nfin=6
 Nloadn1 0 ck1 0 0 nmos_rvt l=20n nfin=7
@@ -73,57 +71,107 @@ Nloadn7 0 ck7 0 0 nmos_rvt l=20n nfin=7
 Nloadp7 vdd ck7 vdd vdd pmos_rvt l=20n nfin=6
 
 .control
-tran 1p 5.8n uic
+tran 1p 3.3n uic
 let vth = mean(v(vdd))/2
+set vth_saved = $&vth
 
-* CP SINKING, THEN SOURCING, PERIOD BY PERIOD
-meas tran ta when v(ck0)=$&vth rise=1 td=1.5n
-meas tran tb when v(ck0)=$&vth rise=3 td=1.5n
-let period_down = (tb-ta)/2
-meas tran t0 when v(ck0)=$&vth rise=1 td=2.2n
-meas tran t1 when v(ck0)=$&vth rise=2 td=2.2n
-meas tran t2 when v(ck0)=$&vth rise=3 td=2.2n
-meas tran t3 when v(ck0)=$&vth rise=4 td=2.2n
-meas tran tc when v(ck0)=$&vth rise=1 td=2.6n
-meas tran td when v(ck0)=$&vth rise=3 td=2.6n
-let period_up = (td-tc)/2
+* BAND SEARCH AT MID CODE
+* Band 8, band 0 and band 15, log-interpolated to the band nearest 4 GHz.
+meas tran sa1 when v(ck0)=$&vth rise=1 td=1.2n
+meas tran sb1 when v(ck0)=$&vth rise=3 td=1.2n
+meas tran sa2 when v(ck0)=$&vth rise=1 td=1.9n
+meas tran sb2 when v(ck0)=$&vth rise=2 td=1.9n
+meas tran sa3 when v(ck0)=$&vth rise=1 td=2.7n
+meas tran sb3 when v(ck0)=$&vth rise=2 td=2.7n
+let lnmid8 = ln(2/(sb1-sa1))
+let lnmid0 = ln(1/(sb2-sa2))
+let lnmid15 = ln(1/(sb3-sa3))
+let band = 0
+let best_distance = 1e9
+let b = 0
+while b < 16
+  if b <= 8
+    let lnf = lnmid0+(lnmid8-lnmid0)*b/8
+  else
+    let lnf = lnmid8+(lnmid15-lnmid8)*(b-8)/7
+  end
+  if abs(lnf-ln(4e9)) < best_distance
+    let best_distance = abs(lnf-ln(4e9))
+    let band = b
+  end
+  let b = b+1
+end
+let bit3 = floor(band/8)
+let bit2 = floor(band/4)-2*floor(band/8)
+let bit1 = floor(band/2)-2*floor(band/4)
+let bit0 = band-2*floor(band/2)
+set band_saved = $&band
+alterparam b3a = $&bit3
+alterparam b3b = $&bit3
+alterparam b3c = $&bit3
+alterparam b2a = $&bit2
+alterparam b2b = $&bit2
+alterparam b2c = $&bit2
+alterparam b1a = $&bit1
+alterparam b1b = $&bit1
+alterparam b1c = $&bit1
+alterparam b0a = $&bit0
+alterparam b0b = $&bit0
+alterparam b0c = $&bit0
+reset
+tran 1p 13.6n uic
+let vth = $vth_saved
 
-* DAC ENDS
-meas tran te when v(ck0)=$&vth rise=1 td=3.7n
-meas tran tf when v(ck0)=$&vth rise=2 td=3.7n
-meas tran tg when v(ck0)=$&vth rise=1 td=4.9n
-meas tran th when v(ck0)=$&vth rise=3 td=4.9n
-let f_mid = (1/period_down+1/period_up)/2
-let f_code0 = 1/(tf-te)
-let f_code1023 = 2/(th-tg)
+* FREQUENCY IN EACH WINDOW
+* Eight periods each, from power-up settled for 1.3 ns, after a cp step for 0.3 ns
+* and after a DAC step for 0.5 ns.
+meas tran ta when v(ck0)=$&vth rise=1 td=1.3n
+meas tran tb when v(ck0)=$&vth rise=9 td=1.3n
+let f_mid = 8/(tb-ta)
+meas tran tc when v(ck0)=$&vth rise=1 td=3.6n
+meas tran td when v(ck0)=$&vth rise=9 td=3.6n
+let f_up = 8/(td-tc)
+meas tran te when v(ck0)=$&vth rise=1 td=5.9n
+meas tran tf when v(ck0)=$&vth rise=9 td=5.9n
+let f_down = 8/(tf-te)
+meas tran tk when v(ck0)=$&vth rise=1 td=8.4n
+meas tran tl when v(ck0)=$&vth rise=9 td=8.4n
+let f_code0 = 8/(tl-tk)
+meas tran tm when v(ck0)=$&vth rise=1 td=11.6n
+meas tran tn when v(ck0)=$&vth rise=9 td=11.6n
+let f_code1023 = 8/(tn-tm)
 
-* SETTLING
-* The cp step is taken as settled in the first full period after the step whose length is
-* within a quarter of the step from the settled period.
-let step = period_down-period_up
-let settle = t3-2.2e-9
+* CP RESPONSE
+* The step is taken as settled in the first full period after it whose length is within a
+* quarter of the step from the settled period.
+meas tran t0 when v(ck0)=$&vth rise=1 td=3.3n
+meas tran t1 when v(ck0)=$&vth rise=2 td=3.3n
+meas tran t2 when v(ck0)=$&vth rise=3 td=3.3n
+meas tran t3 when v(ck0)=$&vth rise=4 td=3.3n
+let period_up = 1/f_up
+let step = 1/f_mid-period_up
+let settle = t3-3.3e-9
 if abs(t1-t0-period_up) < step/4
-  let settle = t0-2.2e-9
+  let settle = t0-3.3e-9
 end
 if abs(t2-t1-period_up) < step/4
-  if settle > t1-2.2e-9
-    let settle = t1-2.2e-9
+  if settle > t1-3.3e-9
+    let settle = t1-3.3e-9
   end
 end
 
+echo band = $band_saved
+let out = f_mid/1e9
+echo freq_mid_ghz = $&out
 let out = (f_code1023-f_code0)/f_mid/1023*100
 echo idac_lsb_pct = $&out
 let out = (f_code0/f_mid-1)*100
 echo idac_range_low_pct = $&out
 let out = (f_code1023/f_mid-1)*100
 echo idac_range_high_pct = $&out
-let out = (f_code1023-f_code0)/f_mid*100
-echo idac_range_pct = $&out
-let out = (1/period_up-1/period_down)/f_mid/8*100
+let out = (f_up-f_down)/f_mid/8*100
 echo cp_step_pct = $&out
 let out = settle*1e12
 echo cp_settle_ps = $&out
-let out = f_mid/1e9
-echo freq_mid_ghz = $&out
 .endc
 .end

@@ -1,15 +1,11 @@
 .subckt idac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 en ibias ictl vdd vss
 
 * REFERENCE
-Nref ibias ibias vss vss nmos_rvt l=20n nfin=2
-Nlegu vbpu ibias nlu vss nmos_rvt l=20n nfin=3
-Nlegue nlu enable vss vss nmos_rvt l=20n nfin=4
-Nlegl vbpl ibias nll vss nmos_rvt l=20n nfin=1
-Nlegle nll enable vss vss nmos_rvt l=20n nfin=2
-Ndiou vbpu vbpu vdd vdd pmos_rvt l=20n nfin=5          $ 6 uA a fin for the fixed part and c9 to c5
-Ndiol vbpl vbpl vdd vdd pmos_rvt l=20n nfin=53         $ 1/32 of that density for c4 to c0
-Noffu vbpu enable vdd vdd pmos_rvt l=20n nfin=1
-Noffl vbpl enable vdd vdd pmos_rvt l=20n nfin=1
+Nref ibias ibias vss vss nmos_rvt l=20n nfin=4
+Nleg vbp ibias nleg vss nmos_rvt l=20n nfin=3
+Nlegen nleg enable vss vss nmos_rvt l=20n nfin=4
+Nmref vbp vbp vdd vdd pmos_lvt l=20n nfin=64        $ one unit
+Noff vbp enable vdd vdd pmos_rvt l=20n nfin=2
 
 * ENABLE
 * Turn-off is delayed by about 1 ns so that the ring, which stops on the next low phase of ph0
@@ -28,81 +24,172 @@ Ndd1 enable enablen vdd vdd pmos_rvt l=20n nfin=2
 Ndd2 enable enablen vss vss nmos_rvt l=20n nfin=2
 
 * FIXED PART
-Nfix nfx vbpu vdd vdd pmos_rvt l=20n nfin=53           $ code 0 end of the range
-Nfixs ictl vss nfx vdd pmos_rvt l=20n nfin=53
+Nfix ictl vbp vdd vdd pmos_lvt l=20n nfin=512         $ eight units, code 0 end of the range
 
-* BINARY CELLS
-Ninp9 cb9 c9 vdd vdd pmos_rvt l=20n nfin=1
-Ninn9 cb9 c9 vss vss nmos_rvt l=20n nfin=1
-Nsrc9 ns9 vbpu vdd vdd pmos_rvt l=20n nfin=16
-Nsw9 ictl cb9 ns9 vdd pmos_rvt l=20n nfin=16
-Ninp8 cb8 c8 vdd vdd pmos_rvt l=20n nfin=1
-Ninn8 cb8 c8 vss vss nmos_rvt l=20n nfin=1
-Nsrc8 ns8 vbpu vdd vdd pmos_rvt l=20n nfin=8
-Nsw8 ictl cb8 ns8 vdd pmos_rvt l=20n nfin=8
-Ninp7 cb7 c7 vdd vdd pmos_rvt l=20n nfin=1
-Ninn7 cb7 c7 vss vss nmos_rvt l=20n nfin=1
-Nsrc7 ns7 vbpu vdd vdd pmos_rvt l=20n nfin=4
-Nsw7 ictl cb7 ns7 vdd pmos_rvt l=20n nfin=4
-Ninp6 cb6 c6 vdd vdd pmos_rvt l=20n nfin=1
-Ninn6 cb6 c6 vss vss nmos_rvt l=20n nfin=1
-Nsrc6 ns6 vbpu vdd vdd pmos_rvt l=20n nfin=2
-Nsw6 ictl cb6 ns6 vdd pmos_rvt l=20n nfin=2
-Ninp5 cb5 c5 vdd vdd pmos_rvt l=20n nfin=1
-Ninn5 cb5 c5 vss vss nmos_rvt l=20n nfin=1
-Nsrc5 ns5 vbpu vdd vdd pmos_rvt l=20n nfin=1
-Nsw5 ictl cb5 ns5 vdd pmos_rvt l=20n nfin=1
-Ninp4 cb4 c4 vdd vdd pmos_rvt l=20n nfin=1
-Ninn4 cb4 c4 vss vss nmos_rvt l=20n nfin=1
-Nsrc4 ns4 vbpl vdd vdd pmos_rvt l=20n nfin=16
-Nsw4 ictl cb4 ns4 vdd pmos_rvt l=20n nfin=16
-Ninp3 cb3 c3 vdd vdd pmos_rvt l=20n nfin=1
-Ninn3 cb3 c3 vss vss nmos_rvt l=20n nfin=1
-Nsrc3 ns3 vbpl vdd vdd pmos_rvt l=20n nfin=8
-Nsw3 ictl cb3 ns3 vdd pmos_rvt l=20n nfin=8
-Ninp2 cb2 c2 vdd vdd pmos_rvt l=20n nfin=1
-Ninn2 cb2 c2 vss vss nmos_rvt l=20n nfin=1
-Nsrc2 ns2 vbpl vdd vdd pmos_rvt l=20n nfin=4
-Nsw2 ictl cb2 ns2 vdd pmos_rvt l=20n nfin=4
-Ninp1 cb1 c1 vdd vdd pmos_rvt l=20n nfin=1
-Ninn1 cb1 c1 vss vss nmos_rvt l=20n nfin=1
-Nsrc1 ns1 vbpl vdd vdd pmos_rvt l=20n nfin=2
-Nsw1 ictl cb1 ns1 vdd pmos_rvt l=20n nfin=2
-Ninp0 cb0 c0 vdd vdd pmos_rvt l=20n nfin=1
-Ninn0 cb0 c0 vss vss nmos_rvt l=20n nfin=1
-Nsrc0 ns0 vbpl vdd vdd pmos_rvt l=20n nfin=1
-Nsw0 ictl cb0 ns0 vdd pmos_rvt l=20n nfin=1
+* ROW AND COLUMN DECODE
+* k = c9..c6 selects unit k for the low bits; units below k are fully on.
+Xinv9 c9 c9n vdd vss idac_inv
+Xinv8 c8 c8n vdd vss idac_inv
+Xinv7 c7 c7n vdd vss idac_inv
+Xinv6 c6 c6n vdd vss idac_inv
+Xrowgt0 c9n c8n rowgt0 vdd vss idac_nand
+Xrowgt2 c9n c8n rowgt2 vdd vss idac_nor
+Xroweq0 c9 c8 roweq0 vdd vss idac_nor
+Xroweq1 c9 c8n roweq1 vdd vss idac_nor
+Xroweq2 c9n c8 roweq2 vdd vss idac_nor
+Xcolgt0 c7n c6n colgt0 vdd vss idac_nand
+Xcolgt2 c7n c6n colgt2 vdd vss idac_nor
+Xcoleq0 c7 c6 coleq0 vdd vss idac_nor
+Xcoleq1 c7 c6n coleq1 vdd vss idac_nor
+Xcoleq2 c7n c6 coleq2 vdd vss idac_nor
+
+* UNITS
+* Arguments: row above, row equal, column above, column equal.
+Xunit0 rowgt0 roweq0 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit1 rowgt0 roweq0 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit2 rowgt0 roweq0 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit3 rowgt0 roweq0 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit4 c9 roweq1 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit5 c9 roweq1 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit6 c9 roweq1 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit7 c9 roweq1 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit8 rowgt2 roweq2 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit9 rowgt2 roweq2 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit10 rowgt2 roweq2 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit11 rowgt2 roweq2 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit12 vss rowgt2 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit13 vss rowgt2 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit14 vss rowgt2 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit15 vss rowgt2 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+
+* LOW BITS
+* The selected unit's binary parts reach ictl through these switches. At every carry the
+* low bits hand over to the next unit while the selected unit turns fully on, and that
+* unit's terminator part is the step, so the carry cannot go backwards.
+Xinv5 c5 c5n vdd vss idac_inv
+Xinv4 c4 c4n vdd vss idac_inv
+Xinv3 c3 c3n vdd vss idac_inv
+Xinv2 c2 c2n vdd vss idac_inv
+Xinv1 c1 c1n vdd vss idac_inv
+Xinv0 c0 c0n vdd vss idac_inv
+Nbus5 ictl c5n bus5 vdd pmos_lvt l=20n nfin=8
+Nbus4 ictl c4n bus4 vdd pmos_lvt l=20n nfin=4
+Nbus3 ictl c3n bus3 vdd pmos_lvt l=20n nfin=2
+Nbus2 ictl c2n bus2 vdd pmos_lvt l=20n nfin=1
+Nbus1 ictl c1n bus1 vdd pmos_lvt l=20n nfin=1
+Nbus0 ictl c0n bus0 vdd pmos_lvt l=20n nfin=1
 
 * WIRE LOAD
-Cw_vbpu vbpu vss {cwire}
-Cw_vbpl vbpl vss {cwire}
-Cw_nlu nlu vss {cwire}
-Cw_nll nll vss {cwire}
+Cw_nleg nleg vss {cwire}
+Cw_vbp vbp vss {cwire}
 Cw_enb1 enb1 vss {cwire}
 Cw_enrc enrc vss {cwire}
 Cw_slow slow vss {cwire}
 Cw_ndc ndc vss {cwire}
 Cw_enablen enablen vss {cwire}
 Cw_enable enable vss {cwire}
-Cw_nfx nfx vss {cwire}
-Cw_cb0 cb0 vss {cwire}
-Cw_cb1 cb1 vss {cwire}
-Cw_cb2 cb2 vss {cwire}
-Cw_cb3 cb3 vss {cwire}
-Cw_cb4 cb4 vss {cwire}
-Cw_cb5 cb5 vss {cwire}
-Cw_cb6 cb6 vss {cwire}
-Cw_cb7 cb7 vss {cwire}
-Cw_cb8 cb8 vss {cwire}
-Cw_cb9 cb9 vss {cwire}
-Cw_ns0 ns0 vss {cwire}
-Cw_ns1 ns1 vss {cwire}
-Cw_ns2 ns2 vss {cwire}
-Cw_ns3 ns3 vss {cwire}
-Cw_ns4 ns4 vss {cwire}
-Cw_ns5 ns5 vss {cwire}
-Cw_ns6 ns6 vss {cwire}
-Cw_ns7 ns7 vss {cwire}
-Cw_ns8 ns8 vss {cwire}
-Cw_ns9 ns9 vss {cwire}
+Cw_c9n c9n vss {cwire}
+Cw_c8n c8n vss {cwire}
+Cw_c7n c7n vss {cwire}
+Cw_c6n c6n vss {cwire}
+Cw_c5n c5n vss {cwire}
+Cw_c4n c4n vss {cwire}
+Cw_c3n c3n vss {cwire}
+Cw_c2n c2n vss {cwire}
+Cw_c1n c1n vss {cwire}
+Cw_c0n c0n vss {cwire}
+Cw_rowgt0 rowgt0 vss {cwire}
+Cw_rowgt2 rowgt2 vss {cwire}
+Cw_roweq0 roweq0 vss {cwire}
+Cw_roweq1 roweq1 vss {cwire}
+Cw_roweq2 roweq2 vss {cwire}
+Cw_colgt0 colgt0 vss {cwire}
+Cw_colgt2 colgt2 vss {cwire}
+Cw_coleq0 coleq0 vss {cwire}
+Cw_coleq1 coleq1 vss {cwire}
+Cw_coleq2 coleq2 vss {cwire}
+Cw_bus5 bus5 vss {cwire}
+Cw_bus4 bus4 vss {cwire}
+Cw_bus3 bus3 vss {cwire}
+Cw_bus2 bus2 vss {cwire}
+Cw_bus1 bus1 vss {cwire}
+Cw_bus0 bus0 vss {cwire}
 .ends idac
+
+* One unit of 64 LSB in seven binary parts and a terminator, all fully on when the unit is
+* below k, the parts alone through the bit switches when the unit is k.
+.subckt idac_unit above equal colabove colequal vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss
+
+* DECODE
+Npon1 pon above vdd vdd pmos_rvt l=20n nfin=1
+Npon2 onb equal pon vdd pmos_rvt l=20n nfin=1
+Npon3 onb colabove pon vdd pmos_rvt l=20n nfin=1
+Nnon1 onb above vss vss nmos_rvt l=20n nfin=1
+Nnon2 onb equal non vss nmos_rvt l=20n nfin=1
+Nnon3 non colabove vss vss nmos_rvt l=20n nfin=1
+Npsel1 selb equal vdd vdd pmos_rvt l=20n nfin=1
+Npsel2 selb colequal vdd vdd pmos_rvt l=20n nfin=1
+Nnsel1 selb equal nsel vss nmos_rvt l=20n nfin=1
+Nnsel2 nsel colequal vss vss nmos_rvt l=20n nfin=1
+
+* SOURCES
+Nsrc5 part5 vbp vdd vdd pmos_lvt l=20n nfin=32
+Nsrc4 part4 vbp vdd vdd pmos_lvt l=20n nfin=16
+Nsrc3 part3 vbp vdd vdd pmos_lvt l=20n nfin=8
+Nsrc2 part2 vbp vdd vdd pmos_lvt l=20n nfin=4
+Nsrc1 part1 vbp vdd vdd pmos_lvt l=20n nfin=2
+Nsrc0 part0 vbp vdd vdd pmos_lvt l=20n nfin=1
+Nsrct partt vbp vdd vdd pmos_lvt l=20n nfin=1
+
+* ON
+Nfull5 ictl onb part5 vdd pmos_lvt l=20n nfin=8
+Nfull4 ictl onb part4 vdd pmos_lvt l=20n nfin=4
+Nfull3 ictl onb part3 vdd pmos_lvt l=20n nfin=2
+Nfull2 ictl onb part2 vdd pmos_lvt l=20n nfin=1
+Nfull1 ictl onb part1 vdd pmos_lvt l=20n nfin=1
+Nfull0 ictl onb part0 vdd pmos_lvt l=20n nfin=1
+Nfullt ictl onb partt vdd pmos_lvt l=20n nfin=1
+
+* SELECTED
+Nbit5 bus5 selb part5 vdd pmos_lvt l=20n nfin=8
+Nbit4 bus4 selb part4 vdd pmos_lvt l=20n nfin=4
+Nbit3 bus3 selb part3 vdd pmos_lvt l=20n nfin=2
+Nbit2 bus2 selb part2 vdd pmos_lvt l=20n nfin=1
+Nbit1 bus1 selb part1 vdd pmos_lvt l=20n nfin=1
+Nbit0 bus0 selb part0 vdd pmos_lvt l=20n nfin=1
+
+* WIRE LOAD
+Cw_pon pon vss {cwire}
+Cw_onb onb vss {cwire}
+Cw_non non vss {cwire}
+Cw_selb selb vss {cwire}
+Cw_nsel nsel vss {cwire}
+Cw_part5 part5 vss {cwire}
+Cw_part4 part4 vss {cwire}
+Cw_part3 part3 vss {cwire}
+Cw_part2 part2 vss {cwire}
+Cw_part1 part1 vss {cwire}
+Cw_part0 part0 vss {cwire}
+Cw_partt partt vss {cwire}
+.ends idac_unit
+
+.subckt idac_inv a y vdd vss
+Np y a vdd vdd pmos_rvt l=20n nfin=1
+Nn y a vss vss nmos_rvt l=20n nfin=1
+.ends idac_inv
+
+.subckt idac_nand a b y vdd vss
+Npa y a vdd vdd pmos_rvt l=20n nfin=1
+Npb y b vdd vdd pmos_rvt l=20n nfin=1
+Nna y a mid vss nmos_rvt l=20n nfin=1
+Nnb mid b vss vss nmos_rvt l=20n nfin=1
+Cw_mid mid vss {cwire}
+.ends idac_nand
+
+.subckt idac_nor a b y vdd vss
+Npa mid a vdd vdd pmos_rvt l=20n nfin=1
+Npb y b mid vdd pmos_rvt l=20n nfin=1
+Nna y a vss vss nmos_rvt l=20n nfin=1
+Nnb y b vss vss nmos_rvt l=20n nfin=1
+Cw_mid mid vss {cwire}
+.ends idac_nor
