@@ -1,19 +1,24 @@
 .subckt cp up0 up1 up2 up3 dn0 dn1 dn2 dn3 g1 g0 en ibias ictl vdd vss
 
-* GAIN LEGS
-* Each leg adds 5 uA to the reference, so 00, 01, 10 and 11 give 5, 10, 15 and 20 uA.
+* BIAS INPUT
+* The unit no longer comes from the bias block. Its reference is still terminated here so
+* that the bias output keeps its operating point.
 Nref ibias ibias vss vss nmos_rvt l=20n nfin=4
-Nleg0 vbp ibias nl0 vss nmos_rvt l=20n nfin=1
-Nleg0s nl0 en vss vss nmos_rvt l=20n nfin=2
-Nleg1 vbp ibias nl1 vss nmos_rvt l=20n nfin=1
-Nleg1s nl1 g0 nl1e vss nmos_rvt l=20n nfin=2
-Nleg1e nl1e en vss vss nmos_rvt l=20n nfin=2
-Nleg2 vbp ibias nl2 vss nmos_rvt l=20n nfin=2
-Nleg2s nl2 g1 nl2e vss nmos_rvt l=20n nfin=2
-Nleg2e nl2e en vss vss nmos_rvt l=20n nfin=2
-Npdio vbp vbp vdd vdd pmos_rvt l=20n nfin=16           $ unit source is 1/16 of the reference
-Npcopy vbn vbp vdd vdd pmos_rvt l=20n nfin=16
-Nndio vbn vbn vss vss nmos_rvt l=20n nfin=16
+
+* UNIT FROM THE RING'S BIAS
+* The legs copy the ring's ictl diode, so the unit stays a fixed share of the ring current.
+* Each leg carries a series switch, the always-on leg too, so that all legs match.
+* 00, 01, 10 and 11 give one, two, three and four units.
+Nleg0 vbp ictl nl0 vss nmos_slvt l=20n nfin=1
+Nleg0s nl0 en vss vss nmos_rvt l=20n nfin=4
+Nleg1 vbp ictl nl1 vss nmos_slvt l=20n nfin=1
+Nleg1s nl1 g0 vss vss nmos_rvt l=20n nfin=4
+Nleg2a vbp ictl nl2 vss nmos_slvt l=20n nfin=1
+Nleg2b vbp ictl nl2 vss nmos_slvt l=20n nfin=1
+Nleg2s nl2 g1 vss vss nmos_rvt l=20n nfin=8
+Npdio vbp vbp vdd vdd pmos_rvt l=20n nfin=28           $ unit source is 1/28 of a leg
+Npcopy vbn vbp vdd vdd pmos_rvt l=20n nfin=1
+Nndio vbn vbn vss vss nmos_rvt l=20n nfin=1
 Nenb enb en vdd vdd pmos_rvt l=20n nfin=1
 Nenb2 enb en vss vss nmos_rvt l=20n nfin=1
 Noffp vbp en vdd vdd pmos_rvt l=20n nfin=1
@@ -46,13 +51,11 @@ Nds3 nd3 vbn vss vss nmos_rvt l=20n nfin=1
 Ndw3 ictl dn3 nd3 vss nmos_rvt l=20n nfin=1
 
 * WIRE LOAD
-Cw_vbp vbp vss {cwire}
-Cw_vbn vbn vss {cwire}
 Cw_nl0 nl0 vss {cwire}
 Cw_nl1 nl1 vss {cwire}
-Cw_nl1e nl1e vss {cwire}
 Cw_nl2 nl2 vss {cwire}
-Cw_nl2e nl2e vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_vbn vbn vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_upb0 upb0 vss {cwire}
 Cw_upb1 upb1 vss {cwire}
