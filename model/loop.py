@@ -253,21 +253,35 @@ class Controller:
 
     # BAND SEARCH
 
-    def band_search(self, limit_ns=600, bands=6):
-        """Pull in on each band from band 8; keep the band whose settled code is nearest mid-scale."""
-        settled = {}
-        for _ in range(bands):
-            self.pull_in(limit_ns, band_steps=0)
-            settled[self.codes.band] = self.codes.dac
-            if CODES // 4 <= self.codes.dac <= 3 * CODES // 4:
-                break
-            self.codes.band += -1 if self.codes.dac > MID_CODE else 1
+    def band_search(self, limit_ns=600, bands=9):
+        """Bands out from band 8, each calibrated at its own frequency and pulled in; the search keeps the band
+        whose verified code is nearest mid-scale and ends on one inside the middle half.
+
+        A pull-in from far off can settle where early and late votes balance, so only a band whose lock
+        held in track counts.
+        """
+        order = [8]
+        for step in range(1, 8):
+            order += [band for band in (8 + step, 8 - step) if 0 <= band <= 15]
+        verified, settled = {}, {}
+        for band in order[:bands]:
+            self.codes.band = band
             self.set_dac(MID_CODE)
-        band = min(settled, key=lambda key: abs(settled[key] - MID_CODE))
+            self.calibrate()
+            locked = self.pull_in(limit_ns, band_steps=0)
+            settled[band] = self.codes.dac
+            self.events.append((self.lane.time_s * 1e9, f"band search: band {band} "
+                                f"{'locks' if locked else 'does not lock'} at code {self.codes.dac}"))
+            if locked:
+                verified[band] = self.codes.dac
+                if CODES // 4 <= self.codes.dac <= 3 * CODES // 4:
+                    break
+        pool = verified or settled
+        band = min(pool, key=lambda key: abs(pool[key] - MID_CODE))
         self.codes.band = band
-        self.set_dac(settled[band])
-        self.events.append((self.lane.time_s * 1e9, f"band search: band {band}, code {settled[band]}"))
-        return settled
+        self.set_dac(pool[band])
+        self.events.append((self.lane.time_s * 1e9, f"band search: band {band}, code {pool[band]}"))
+        return pool
 
 
 def checker_errors(stream):

@@ -38,24 +38,26 @@ def plan_order(params, log):
     """Band search on the mid delay codes, as the plan orders training; prints where the DAC settles."""
     lane = Lane(params, seed=SEED, condition="train")
     control = Controller(lane, Codes(), cp_gain=TRAIN_CP_GAIN)
-    settled = control.band_search()
+    locked = control.pull_in(600, band_steps=1)
     period = 1 / params.ring_hz(control.codes.band, control.codes.dac)
-    log("model training in the plan's order: band search on the mid delay codes settles at "
-        + ", ".join(f"band {band} code {code}" for band, code in settled.items())
-        + f"; ring {params.ring_hz(control.codes.band, control.codes.dac) / 1e9:.4f} GHz, skew of the mid codes "
+    log(f"model training in the plan's order: pull-in from band 8, mid code, on the mid delay codes "
+        f"{'locks' if locked else 'does not lock'} in 600 ns at band {control.codes.band} code {control.codes.dac}; "
+        f"ring {params.ring_hz(control.codes.band, control.codes.dac) / 1e9:.4f} GHz, skew of the mid codes "
         f"{params.skew_s(4, 8, 0, period) * 1e12:+.1f} ps")
     return control.codes
 
 
 def train(params, log):
-    """Calibration, band search, calibration, pull-in, calibration again at lock, pull-in and track, at 75 C.
+    """Band search with calibration at each band, calibration, pull-in, calibration again at lock, pull-in and
+    track, at 75 C.
 
-    Calibration comes first because the band search on the mid delay codes can settle far off frequency.
+    Each band is calibrated before its pull-in because the search on the mid delay codes can settle far
+    off frequency.
     """
     lane = Lane(params, seed=SEED, condition="train")
     control = Controller(lane, Codes(), cp_gain=TRAIN_CP_GAIN)
-    failed = control.calibrate()
     settled = control.band_search()
+    failed = False
     log("model training: band search settled codes " + ", ".join(f"band {band} code {code}" for band, code in settled.items()))
     failed |= control.calibrate()
     locked = control.pull_in(LOCK_LIMIT_NS)
