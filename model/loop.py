@@ -20,7 +20,7 @@ PULL_TIMEOUT_NS = 400
 
 # CALIBRATION
 CAL_MAJORITY = 16             # reset-aligned samples a move
-CAL_LONG = 64                 # samples for each code around the first reversal
+CAL_LONG = 32                 # samples for each code around the first reversal
 CAL_SETTLE_NS = 4             # code pins to the line
 
 
@@ -184,6 +184,12 @@ class Controller:
             raise RuntimeError("calibration saw too few cal_pat edges")
         return samples[:count]
 
+    def cal_share(self, count=CAL_MAJORITY):
+        """Share of reset-aligned samples that find the delayed data edge early, on the present codes."""
+        self._last_edge = 0
+        self._settle_codes()
+        return sum(self._cal_samples(count)) / count
+
     def _settle_codes(self):
         for _ in range(CAL_SETTLE_NS):
             self.step("pull4", cal=1, hold=True)
@@ -199,8 +205,8 @@ class Controller:
         """Coarse tap, then fine code, each moved by the majority of 16 reset-aligned samples.
 
         The coarse search runs at the present fine code, so it starts within half a UI of the answer from
-        the mid codes. The fine search runs up from there on the early side of the coarse reversal, or down on
-        the late side once the top is reached; the better code at the first fine reversal is kept by a long count.
+        the mid codes. The fine search then walks toward its reversal, and the better code of the two around
+        it is kept by a longer count.
         """
         self._last_edge = 0
         start = self.lane.time_s * 1e9
@@ -221,27 +227,29 @@ class Controller:
                     self._move("crs", following - 1)
                 break
 
-        # fine, up on the early side
+        # fine, toward the reversal; past an end of the fine range the coarse tap moves and fine restarts mid
         reversal = None
+        early = self._early()
+        direction = 1 if early else -1
         while moves < limit_moves:
-            if not self._early():
-                reversal = (self.codes.dly - 1, self.codes.dly)
-                break
-            if self.codes.dly == 15:
-                break
-            self._move("dly", self.codes.dly + 1)
-            moves += 1
-        if reversal is None and self.codes.crs < 7:
-            self._move("crs", self.codes.crs + 1)
-            while moves < limit_moves and self.codes.dly > 0:
-                self._move("dly", self.codes.dly - 1)
-                moves += 1
-                if self._early():
-                    reversal = (self.codes.dly, self.codes.dly + 1)
+            following = self.codes.dly + direction
+            if not 0 <= following <= 15:
+                if not 0 <= self.codes.crs + direction <= 7:
                     break
+                self.codes.crs += direction
+                self._move("dly", 8)
+                moves += 1
+                early = self._early()
+                direction = 1 if early else -1
+                continue
+            self._move("dly", following)
+            moves += 1
+            if self._early() != early:
+                reversal = tuple(sorted((self.codes.dly - direction, self.codes.dly)))
+                break
 
         # better of the two codes around the reversal
-        if reversal is not None and reversal[0] >= 0:
+        if reversal is not None and 0 <= reversal[0] and reversal[1] <= 15:
             shares = {}
             for code in reversal:
                 self._move("dly", code)

@@ -90,9 +90,18 @@ def wake(params, control, sel8, log):
     woken = lane.time_s * 1e9
     phases = {"restart": params.restart_s * 1e9}
 
-    locked = control.pull_in(PULL_LIMIT_NS, hold_ns=params.restart_s * 1e9)
-    phases["pull-in"] = lane.time_s * 1e9 - woken - phases["restart"]
-    if not locked:
+    # a short check of the held codes: 16 reset-aligned samples all one way call for calibration first
+    started = lane.time_s * 1e9
+    share = control.cal_share()
+    phases["code check"] = lane.time_s * 1e9 - started
+    if abs(share - 0.5) >= CHECK_LIMIT:
+        started = lane.time_s * 1e9
+        control.calibrate()
+        phases["recalibration"] = lane.time_s * 1e9 - started
+    started = lane.time_s * 1e9
+    locked = control.pull_in(PULL_LIMIT_NS, hold_ns=max(params.restart_s * 1e9 - (started - woken), 0.0))
+    phases["pull-in"] = lane.time_s * 1e9 - started
+    if not locked and "recalibration" not in phases:
         started = lane.time_s * 1e9
         control.calibrate()
         phases["recalibration"] = lane.time_s * 1e9 - started
@@ -117,6 +126,7 @@ def wake(params, control, sel8, log):
 
 
 PULL_LIMIT_NS = 400
+CHECK_LIMIT = 0.4                          # |early share - 0.5| of the wake check that calls for calibration
 EDGE_CODES = (256, 768)                    # either edge of the DAC's middle half
 
 

@@ -86,11 +86,18 @@ def test_wake_condition_moves_frequency_and_skew(params):
         lane.set_condition("hot")
 
 
-@pytest.mark.parametrize("dly, early", [(3, 1), (15, 0)])
-def test_cal_edge_sample_tells_early_from_late(params, dly, early):
+def codes_at(params, skew):
+    """Coarse and fine codes whose reset-to-data skew at 4 GHz is nearest skew."""
+    return min(((crs, dly) for crs in range(8) for dly in range(16)),
+               key=lambda pair: abs(params.skew_s(*pair, 0, 250e-12) - skew))
+
+
+@pytest.mark.parametrize("skew, early", [(-8e-12, 1), (8e-12, 0)])
+def test_cal_edge_sample_tells_early_from_late(params, skew, early):
     # a short line brings the data edge before the reset-aligned clock, so the e bit shows the new level
     lane = Lane(params, seed=1)
-    pins = {**PINS, "crs": 5, "dly": dly, "cal": 1}
+    crs, dly = codes_at(params, skew)
+    pins = {**PINS, "crs": crs, "dly": dly, "cal": 1}
     samples = []
     for _ in range(40):
         out = lane.step(pins)
@@ -102,8 +109,12 @@ def test_cal_edge_sample_tells_early_from_late(params, dly, early):
 
 def test_resets_slip_bits_and_track_does_not(params):
     lane = Lane(params, seed=5, start_offset_pct=0.0)
-    with_resets = sum(lane.step({**PINS, "rst_en": 1})["slipped"] for _ in range(100))
-    without = sum(lane.step(PINS)["slipped"] for _ in range(100))
+    crs, dly = codes_at(params, 0.0)
+    pins = {**PINS, "crs": crs, "dly": dly}
+    with_resets = sum(lane.step({**pins, "rst_en": 1})["slipped"] for _ in range(100))
+    for _ in range(5):
+        lane.step(pins)                 # the cycle of the last reset
+    without = sum(lane.step(pins)["slipped"] for _ in range(100))
     assert with_resets > 0
     assert without == 0
 
