@@ -362,8 +362,11 @@ def ring_restart(corner, band, dac, wake_at=1.0e-9, stop=5.0e-9):
     return {"first_edge": float(clock[0] - wake_at), "ring": float(settled - wake_at)}
 
 
-def limiter_restart(corner, wake_at=0.5e-9, stop=30e-9):
-    """Front end released from idle with PRBS7 at its pads: time until every limiter crossing sits on the data grid."""
+def limiter_restart(corner, log, wake_at=0.5e-9, stop=45e-9):
+    """Front end released from idle with PRBS7 at its pads: time until every limiter crossing sits on the data grid.
+
+    A limiter still off the grid 5 ns before the end gives the run's length, as a bound, with a note in the log.
+    """
     bits = prbs.prbs7(int(stop / lane.UI) + 8)
     conditions = lane.frontend_conditions(corner, bits, idle=True)
     bench = lane.bench_lines(idle=True)
@@ -383,7 +386,9 @@ def limiter_restart(corner, wake_at=0.5e-9, stop=30e-9):
     error = (crossings / lane.UI - phase + 0.5) % 1.0 - 0.5
     bad = np.nonzero(np.abs(error) > 0.25)[0]
     if bad.size and bad[-1] + 1 >= crossings.size - 20:
-        raise RuntimeError("the limiter output had not settled onto the data grid by the end of the restart run")
+        log(f"restart, {corner.name}: the limiter output is still off the data grid {(stop - 5e-9) * 1e9:.0f} ns "
+            f"into the run; the restart time is taken as the run's {(stop - wake_at) * 1e9:.1f} ns")
+        return float(stop - wake_at)
     return float((crossings[bad[-1] + 1] if bad.size else crossings[0]) - wake_at)
 
 
@@ -467,7 +472,8 @@ def run(corner, log, start_band=8):
             "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, log), corner, "train", "pulse", log),
             "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, log),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
-            "limiter_restart": pool.submit(frontend_run, limiter_restart, corner, "train", "restart", log),
+            "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, log), corner, "train",
+                                           "restart", log),
         }
         results = {name: job.result() for name, job in jobs.items()}
         for other in neighbours:
