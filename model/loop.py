@@ -20,7 +20,7 @@ PULL_TIMEOUT_NS = 400
 
 # CALIBRATION
 CAL_MAJORITY = 16             # reset-aligned samples a move
-CAL_LONG = 64                 # samples for each code around the first reversal
+CAL_LONG = 32                 # samples for each code around the first reversal
 CAL_SETTLE_NS = 4             # code pins to the line
 
 
@@ -184,6 +184,12 @@ class Controller:
             raise RuntimeError("calibration saw too few cal_pat edges")
         return samples[:count]
 
+    def cal_share(self, count=CAL_MAJORITY):
+        """Share of reset-aligned samples that find the delayed data edge early, on the present codes."""
+        self._last_edge = 0
+        self._settle_codes()
+        return sum(self._cal_samples(count)) / count
+
     def _settle_codes(self):
         for _ in range(CAL_SETTLE_NS):
             self.step("pull4", cal=1, hold=True)
@@ -199,8 +205,8 @@ class Controller:
         """Coarse tap, then fine code, each moved by the majority of 16 reset-aligned samples.
 
         The coarse search runs at the present fine code, so it starts within half a UI of the answer from
-        the mid codes. The fine search runs up from there on the early side of the coarse reversal, or down on
-        the late side once the top is reached; the better code at the first fine reversal is kept by a long count.
+        the mid codes. The fine search then walks toward its reversal, and the better code of the two around
+        it is kept by a longer count.
         """
         self._last_edge = 0
         start = self.lane.time_s * 1e9
@@ -221,27 +227,29 @@ class Controller:
                     self._move("crs", following - 1)
                 break
 
-        # fine, up on the early side
+        # fine, toward the reversal; past an end of the fine range the coarse tap moves and fine restarts mid
         reversal = None
+        early = self._early()
+        direction = 1 if early else -1
         while moves < limit_moves:
-            if not self._early():
-                reversal = (self.codes.dly - 1, self.codes.dly)
-                break
-            if self.codes.dly == 15:
-                break
-            self._move("dly", self.codes.dly + 1)
-            moves += 1
-        if reversal is None and self.codes.crs < 7:
-            self._move("crs", self.codes.crs + 1)
-            while moves < limit_moves and self.codes.dly > 0:
-                self._move("dly", self.codes.dly - 1)
-                moves += 1
-                if self._early():
-                    reversal = (self.codes.dly, self.codes.dly + 1)
+            following = self.codes.dly + direction
+            if not 0 <= following <= 15:
+                if not 0 <= self.codes.crs + direction <= 7:
                     break
+                self.codes.crs += direction
+                self._move("dly", 8)
+                moves += 1
+                early = self._early()
+                direction = 1 if early else -1
+                continue
+            self._move("dly", following)
+            moves += 1
+            if self._early() != early:
+                reversal = tuple(sorted((self.codes.dly - direction, self.codes.dly)))
+                break
 
         # better of the two codes around the reversal
-        if reversal is not None and reversal[0] >= 0:
+        if reversal is not None and 0 <= reversal[0] and reversal[1] <= 15:
             shares = {}
             for code in reversal:
                 self._move("dly", code)
@@ -253,21 +261,35 @@ class Controller:
 
     # BAND SEARCH
 
-    def band_search(self, limit_ns=600, bands=6):
-        """Pull in on each band from band 8; keep the band whose settled code is nearest mid-scale."""
-        settled = {}
-        for _ in range(bands):
-            self.pull_in(limit_ns, band_steps=0)
-            settled[self.codes.band] = self.codes.dac
-            if CODES // 4 <= self.codes.dac <= 3 * CODES // 4:
-                break
-            self.codes.band += -1 if self.codes.dac > MID_CODE else 1
+    def band_search(self, limit_ns=600, bands=9):
+        """Bands out from band 8, each calibrated at its own frequency and pulled in; the search keeps the band
+        whose verified code is nearest mid-scale and ends on one inside the middle half.
+
+        A pull-in from far off can settle where early and late votes balance, so only a band whose lock
+        held in track counts.
+        """
+        order = [8]
+        for step in range(1, 8):
+            order += [band for band in (8 + step, 8 - step) if 0 <= band <= 15]
+        verified, settled = {}, {}
+        for band in order[:bands]:
+            self.codes.band = band
             self.set_dac(MID_CODE)
-        band = min(settled, key=lambda key: abs(settled[key] - MID_CODE))
+            self.calibrate()
+            locked = self.pull_in(limit_ns, band_steps=0)
+            settled[band] = self.codes.dac
+            self.events.append((self.lane.time_s * 1e9, f"band search: band {band} "
+                                f"{'locks' if locked else 'does not lock'} at code {self.codes.dac}"))
+            if locked:
+                verified[band] = self.codes.dac
+                if CODES // 4 <= self.codes.dac <= 3 * CODES // 4:
+                    break
+        pool = verified or settled
+        band = min(pool, key=lambda key: abs(pool[key] - MID_CODE))
         self.codes.band = band
-        self.set_dac(settled[band])
-        self.events.append((self.lane.time_s * 1e9, f"band search: band {band}, code {settled[band]}"))
-        return settled
+        self.set_dac(pool[band])
+        self.events.append((self.lane.time_s * 1e9, f"band search: band {band}, code {pool[band]}"))
+        return pool
 
 
 def checker_errors(stream):
