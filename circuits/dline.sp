@@ -22,7 +22,7 @@ Xbufn2 bufn1 bufn2 vdd vss dline_inv nf=6
 
 * REPLICA BIAS
 * Mirrored from ictl exactly as the ring biases its own stages, with the band bits buffered the
-* same way, so both sections below run at the ring's stage delay.
+* same way.
 Nmirror vbp ictl vss vss nmos_slvt l=20n nfin=4
 Npdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=4
 Nbi3 bb3 band3 vdd vdd pmos_rvt l=20n nfin=2
@@ -42,22 +42,20 @@ Nbj0 bb0 band0 vss vss nmos_rvt l=20n nfin=2
 Nbk0 bp0 bb0 vdd vdd pmos_rvt l=20n nfin=2
 Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 
-* RING-TIMED SECTIONS
-* The first stage is in both modes and shapes the edge as a ring phase. The second is the half
-* section: its delay from a ring-shaped edge into a ring phase's load is one stage, T/8. Each
-* output carries 11 fins a side like a ring phase (next stage or dummy, restore inverter, tap).
-Xfirst bufp2 bufn2 firstp firstn vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xsecond firstp firstn secondp secondn vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xfirst_tapp firstp vdd vss vdd vss dline_load nf=1
-Xfirst_tapn firstn vdd vss vdd vss dline_load nf=1
-Xsecond_loadp secondp vdd vss vdd vss dline_load nf=9
-Xsecond_loadn secondn vdd vss vdd vss dline_load nf=9
-Xrestore1p firstp restore1p vdd vss dline_inv nf=2
-Xrestore1n firstn restore1n vdd vss dline_inv nf=2
-Xrestore2p secondp restore2p vdd vss dline_inv nf=2
-Xrestore2n secondn restore2n vdd vss dline_inv nf=2
-Xselectp restore1p restore2p half halfb startp vdd vss dline_mux
-Xselectn restore1n restore2n half halfb startn vdd vss dline_mux
+* HALF SECTION
+* One ring stage, loaded like a ring phase (restore inverter and dummy, 11 fins a side), is
+* switched in ahead of the taps in half-speed mode. Its delay tracks T/8 because it runs at the
+* ring's current and band. At full rate the stage is held, because its slow edges would close a
+* 16 Gb/s eye, and the data take the plain inverter beside it.
+Xsection bufp2 bufn2 sectionp sectionn halfb half ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xsection_loadp sectionp vdd vss vdd vss dline_load nf=9
+Xsection_loadn sectionn vdd vss vdd vss dline_load nf=9
+Xrestorep sectionp restorep vdd vss dline_inv nf=2
+Xrestoren sectionn restoren vdd vss dline_inv nf=2
+Xbypassp bufp2 bypassp vdd vss dline_inv nf=2
+Xbypassn bufn2 bypassn vdd vss dline_inv nf=2
+Xselectp bypassp restorep half halfb startp vdd vss dline_mux
+Xselectn bypassn restoren half halfb startn vdd vss dline_mux
 
 * CHAINS
 Xp startp crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b drivep outp vdd vss dline_side
@@ -91,14 +89,12 @@ Cw_bp3 bp3 vss {cwire}
 Cw_bp2 bp2 vss {cwire}
 Cw_bp1 bp1 vss {cwire}
 Cw_bp0 bp0 vss {cwire}
-Cw_firstp firstp vss {cwire}
-Cw_firstn firstn vss {cwire}
-Cw_secondp secondp vss {cwire}
-Cw_secondn secondn vss {cwire}
-Cw_restore1p restore1p vss {cwire}
-Cw_restore1n restore1n vss {cwire}
-Cw_restore2p restore2p vss {cwire}
-Cw_restore2n restore2n vss {cwire}
+Cw_sectionp sectionp vss {cwire}
+Cw_sectionn sectionn vss {cwire}
+Cw_restorep restorep vss {cwire}
+Cw_restoren restoren vss {cwire}
+Cw_bypassp bypassp vss {cwire}
+Cw_bypassn bypassn vss {cwire}
 Cw_startp startp vss {cwire}
 Cw_startn startn vss {cwire}
 Cw_drivep drivep vss {cwire}
@@ -108,8 +104,15 @@ Cw_driven driven vss {cwire}
 .subckt dline_side start crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b drive out vdd vss
 
 * PRE-CHAIN
+* Three taps' worth ahead of tap0 puts the trained codes mid-window with the retuned hold.
 Xpre1 start pre1 vdd vss dline_inv nf=1
-Xpre2 pre1 tap0 vdd vss dline_inv nf=1
+Xpre2 pre1 pre2 vdd vss dline_inv nf=1
+Xpre3 pre2 pre3 vdd vss dline_inv nf=1
+Xpre4 pre3 pre4 vdd vss dline_inv nf=1
+Xpre5 pre4 pre5 vdd vss dline_inv nf=1
+Xpre6 pre5 pre6 vdd vss dline_inv nf=1
+Xpre7 pre6 pre7 vdd vss dline_inv nf=1
+Xpre8 pre7 tap0 vdd vss dline_inv nf=1
 
 * TAP CHAIN
 * Single-fin stages, two to a tap of about 17 ps. Each tap node carries a mux input and each
@@ -166,6 +169,12 @@ Xdrive drive out vdd vss dline_inv nf=8    $ eight sampler inputs
 
 * WIRE LOAD
 Cw_pre1 pre1 vss {cwire}
+Cw_pre2 pre2 vss {cwire}
+Cw_pre3 pre3 vss {cwire}
+Cw_pre4 pre4 vss {cwire}
+Cw_pre5 pre5 vss {cwire}
+Cw_pre6 pre6 vss {cwire}
+Cw_pre7 pre7 vss {cwire}
 Cw_tap0 tap0 vss {cwire}
 Cw_tap1 tap1 vss {cwire}
 Cw_tap2 tap2 vss {cwire}

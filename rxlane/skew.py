@@ -235,19 +235,30 @@ def line_delay(t, data_in, positive, negative, level, after):
     return float(arrivals[0] - starts[0])
 
 
-def ddj(t, inp, inn, outp, outn, after):
-    """Spread of the line delay over every edge of a data pattern, both directions, in seconds."""
+def ddj(t, inp, inn, outp, outn, quiet):
+    """Spread of the line delay over every edge of a data pattern, both directions, in seconds.
+
+    The line is longer than a bit, so the k-th input edge of a direction is paired with the k-th
+    output edge of that direction, counted from quiet, a time before the pattern starts when the
+    line's input and output both rest.
+    """
     delays = []
     for edge in ("rise", "fall"):
         starts = data_crossings(t, inp, inn, edge)
         arrivals = data_crossings(t, outp, outn, edge)
-        for start in starts[starts > after]:
-            later = arrivals[arrivals > start]
-            if later.size:
-                delays.append(later[0] - start)
-    if len(delays) < 8:
-        raise RuntimeError(f"only {len(delays)} data edges passed the line")
-    return float(np.ptp(delays)), len(delays)
+        starts, arrivals = starts[starts > quiet], arrivals[arrivals > quiet]
+        if starts.size == 0:
+            raise RuntimeError(f"no {edge} edge in the data pattern")
+        count = min(starts.size, arrivals.size)
+        if arrivals.size > starts.size or count < starts.size - 2:
+            raise RuntimeError(f"the line gave {arrivals.size} {edge} edges for {starts.size} in its pattern")
+        delays += list(arrivals[:count] - starts[:count])
+    delays = np.array(delays)
+    if delays.size < 8:
+        raise RuntimeError(f"only {delays.size} data edges passed the line")
+    if np.any(delays <= 0):
+        raise RuntimeError("an output edge came before its input edge")
+    return float(np.ptp(delays)), int(delays.size)
 
 
 def fine_step(delays):
@@ -341,20 +352,17 @@ def characterise(corner, codes, mode, line):
                                column(data, f"v(k{index}_n)"), level, after) for index, copy in enumerate(copies)}
     result = {"skew": skew, "delays": {copy[:2]: value for copy, value in delays.items() if copy[2] == half},
               "ddj": ddj(t, column(data, f"v({mode}_inp)"), column(data, f"v({mode}_inn)"),
-                         column(data, f"v({mode}_p)"), column(data, f"v({mode}_n)"), SETTLE + 0.1e-9)}
+                         column(data, f"v({mode}_p)"), column(data, f"v({mode}_n)"), SETTLE - 50e-12)}
 
     # The copies carry off gates in place of the samplers, so the line delay that would leave no
     # residual is found through the copy at line, never from absolute delays.
     result["target"] = delays[(*line, half)] + skew
     if half:
-        release = measure.crossings(t, column(data, "v(hold)"), level, "fall")
-        release = release[release > after]
+        # T of the ring free-running at this band and ictl, before the first reset disturbs it
         clocks = measure.crossings(t, column(data, "v(ck0)"), level, "rise")
-        if release.size == 0:
-            raise RuntimeError("the second pattern edge started no reset")
-        free = clocks[(clocks > release[0] + 100e-12) & (clocks < FIRST_EDGE + 2 * PERIOD)]
+        free = clocks[(clocks > SETTLE / 2) & (clocks < FIRST_EDGE)]
         if free.size < 3:
-            raise RuntimeError("too few free-running ring periods after the second reset")
+            raise RuntimeError("too few free-running ring periods before the first reset")
         result["period"] = float(np.mean(np.diff(free)))
         result["half_section"] = delays[(*line, 1)] - delays[(*line, 0)]
     return result
@@ -436,7 +444,7 @@ def main(argv=None):
             print(f"{mode}: this run's own search picks coarse {choice[0]} fine {choice[1]} "
                   f"({left * 1e12:+.2f} ps left over on nominal devices, the inner taps interpolated)")
         lines[mode] = line
-    print(f"ring period after the second reset {lines['half_speed']['period'] * 1e12:.2f} ps, "
+    print(f"ring period before the first reset {lines['half_speed']['period'] * 1e12:.2f} ps, "
           f"half section {lines['half_speed']['half_section'] * 1e12:.2f} ps")
 
     # MISMATCH SEEDS

@@ -108,9 +108,25 @@ def test_ddj_is_the_delay_spread_over_both_edges(delays):
     assert spread == pytest.approx(max(delays) - min(delays), abs=0.2e-12)
 
 
+def test_ddj_pairs_edges_of_a_line_longer_than_a_bit():
+    edges = 0.2e-9 + 62.5e-12 * np.array([0, 1, 3, 4, 5, 8, 9, 11, 14, 15, 16, 20])
+    delays = [270e-12, 272e-12] * 6
+    spread, count = skew.ddj(T, *pattern(edges, delays), 0.1e-9)
+    assert count == 12
+    assert spread == pytest.approx(2e-12, abs=0.2e-12)
+
+
 def test_ddj_fails_with_too_few_edges():
     edges = 0.2e-9 + 0.2e-9 * np.arange(4)
     inp, inn, outp, outn = pattern(edges, [40e-12] * 4)
+    with pytest.raises(RuntimeError, match="edges"):
+        skew.ddj(T, inp, inn, outp, outn, 0.1e-9)
+
+
+def test_ddj_fails_on_a_line_that_drops_edges():
+    edges = 0.2e-9 + 0.2e-9 * np.arange(12)
+    inp, inn, _, _ = pattern(edges, [40e-12] * 12)
+    _, _, outp, outn = pattern(edges[:6], [40e-12] * 6)
     with pytest.raises(RuntimeError, match="edges"):
         skew.ddj(T, inp, inn, outp, outn, 0.1e-9)
 
