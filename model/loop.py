@@ -11,10 +11,11 @@ from .params import CODES, MID_CODE
 LATENCY_NS = 8                # deser, gearbox and accumulator
 GEARS = {"pull4": 8.0, "pull8": 2.0, "settle": 0.5, "track": 0.5}    # LSB a ns
 INTERVAL = {"pull4": 0, "pull8": 1, "settle": 1}                      # sel8 in each reset stage
-LOCK_WINDOW_NS = 32
+LOCK_WINDOW_NS = 64
 LOCK_IMBALANCE = 0.2          # |net votes| over all votes in the window
 LOCK_ANOMALIES = 0.02         # anomalies over all votes in the window
 SATURATION_DWELL_NS = 48
+SATURATION_MARGIN = 16        # codes
 PULL_TIMEOUT_NS = 400
 
 # CALIBRATION
@@ -106,13 +107,14 @@ class Controller:
         while self.lane.time_s * 1e9 - start < limit_ns:
             held = self.lane.time_s * 1e9 - start < hold_ns
             record = self.step(stage, hold=held)
-            window.append((record["late"], record["early"], record["anomalies"]))
+            window.append((record["late"], record["early"], record["anomalies"], record["dac"]))
 
             # saturation steps the band once, with the DAC preset by the band spacing
-            if self.codes.dac in (0, CODES - 1):
+            # the pull-in gear dithers the code, so a few codes from an end count as saturated
+            if min(self.codes.dac, CODES - 1 - self.codes.dac) <= SATURATION_MARGIN:
                 saturated_since = saturated_since if saturated_since is not None else record["time_ns"]
                 if record["time_ns"] - saturated_since > SATURATION_DWELL_NS and band_steps > 0:
-                    faster = self.codes.dac == CODES - 1
+                    faster = self.codes.dac > MID_CODE
                     self.codes.band += -1 if faster else 1
                     spacing = self.band_spacing_codes()
                     self.set_dac(int(np.clip(self.codes.dac + (-spacing if faster else spacing), 0, CODES - 1)))
@@ -128,15 +130,29 @@ class Controller:
                 late = sum(item[0] for item in window)
                 early = sum(item[1] for item in window)
                 anomalies = sum(item[2] for item in window)
+                codes = [item[3] for item in window]
+                # the DAC must also have stopped moving, to within the gear's own limit cycle
+                settled = max(codes) - min(codes) <= 2 * GEARS[stage] * LATENCY_NS + 2
                 if (late + early and abs(late - early) / (late + early) < LOCK_IMBALANCE
-                        and anomalies / (late + early) < LOCK_ANOMALIES):
+                        and anomalies / (late + early) < LOCK_ANOMALIES and settled):
                     following = {"pull4": "pull8", "pull8": "settle", "settle": "track"}[stage]
                     self.events.append((record["time_ns"], f"lock in {stage}, on to {following}"))
                     if following == "track":
-                        return True
+                        if self.verify():
+                            return True
+                        self.events.append((self.lane.time_s * 1e9, "lost lock in track, back to pull-in"))
+                        following = "pull4"
                     stage, stage_start = following, record["time_ns"]
                     window.clear()
         return False
+
+    def verify(self):
+        """Track with resets off for two lock windows; no anomalies and no saturated DAC."""
+        late = early = anomalies = 0
+        for _ in range(2 * LOCK_WINDOW_NS):
+            record = self.step("track")
+            late, early, anomalies = late + record["late"], early + record["early"], anomalies + record["anomalies"]
+        return late + early > 0 and anomalies / (late + early) < LOCK_ANOMALIES and 0 < self.codes.dac < CODES - 1
 
     def band_spacing_codes(self):
         params = self.lane.params

@@ -4,12 +4,12 @@
 module rx_seq #(
     parameter int ARM_CYCLES = 4,          // flags from rx_integ ignored after a state change
     parameter int FREEZE_CYCLES = 2,
-    parameter int BAND_TIMEOUT = 4096,
+    parameter int BAND_DWELL = 512,        // cycles a band may take to settle
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
-    parameter int WAKE_PULL_TIMEOUT = 500, // then the held codes are recalibrated
+    parameter int WAKE_PULL_TIMEOUT = 700, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_ROUNDS = 4         // calibrations of the active pair at lock, at most
+    parameter int RECAL_WAIT = 256         // steady track cycles before both pairs are calibrated at lock
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -30,6 +30,7 @@ module rx_seq #(
     input  logic        sat_hi,
     input  logic        sat_lo,
     input  logic        lost,
+    input  logic        steady,
     output logic        integ_hold,
     output logic        integ_restart,
     output logic        integ_advance,
@@ -70,8 +71,9 @@ module rx_seq #(
 );
 
     localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
-                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8;
+                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9;
     localparam logic [9:0] MID = 10'd512;
+    localparam logic [9:0] SEARCH_CODE = 10'd256; // each band is entered slow, from its lower quarter
 
     logic [15:0] timer;
     logic        armed;
@@ -80,28 +82,39 @@ module rx_seq #(
     logic        cal_mode;
     logic        recal_done;           // both pairs calibrated at lock
     logic        recal_run;
-    logic [2:0]  recal_rounds;
-    logic        code_stable;          // a recalibration moved the pair by one fine step at most
     logic        trained_lane;         // training reached track once
     logic        waking;
     logic        wake_recal;
     logic [3:0]  pull_steps;
     logic [3:0]  search_steps;
+    logic        faster;               // the search has turned towards faster bands
+    logic [1:0]  recentre;             // band steps after the first track
+    logic        band_fresh;           // band changed, calibrate before searching on
+    logic        search_pending;       // calibration returns to the band search
+    logic        search_cal_ok;        // some band of the search calibrated
     logic        have_best;
     logic [3:0]  best_band;
     logic [9:0]  best_code;
-    logic [8:0]  best_distance;
-    logic [8:0]  distance;
-    logic        in_middle;
+    logic [3:0]  centre_band;
+    logic [9:0]  centre_code;
     logic [2:0]  pair_crs [2];
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
-    assign code_stable = cal_crs == pair_crs[cal_mode]
-                         && (cal_dly > pair_dly[cal_mode] ? cal_dly - pair_dly[cal_mode]
-                                                          : pair_dly[cal_mode] - cal_dly) <= 4'd1;
-    assign distance = (dac_mean >= MID) ? 9'(dac_mean - MID) : 9'(MID - dac_mean);
-    assign in_middle = dac_mean >= 10'd256 && dac_mean < 10'd768;
+
+    always_comb begin
+        centre_band = best_band;
+        centre_code = best_code;
+        for (int k = 0; k < 3; k++) begin
+            if (centre_code >= MID + (band_step >> 1) && centre_code >= band_step && centre_band != 4'd0) begin
+                centre_band = centre_band - 4'd1;
+                centre_code = centre_code - band_step;
+            end else if (centre_code + (band_step >> 1) < MID && centre_band != 4'd15) begin
+                centre_band = centre_band + 4'd1;
+                centre_code = centre_code + band_step;
+            end
+        end
+    end
 
     // LANE PINS
     assign half = cal ? cal_mode : active_mode;
@@ -112,13 +125,13 @@ module rx_seq #(
     assign dly_full = pair_dly[0];
     assign crs_half = pair_crs[1];
     assign dly_half = pair_dly[1];
-    assign integ_advance = recal_done;
+    assign integ_advance = state == PULL;
     assign cal_crs_init = pair_crs[cal_mode];
     assign cal_dly_init = pair_dly[cal_mode];
 
     always_comb begin
         cal = state == CALIBRATE;
-        track = state == TRACK;
+        track = state == TRACK && recal_done && steady;
         rst_en = state != TRACK;
         code_en = state != FREEZE && state != IDLE;
         integ_hold = state != BAND && state != PULL && state != TRACK;
@@ -134,18 +147,20 @@ module rx_seq #(
             cal_mode <= 1'b0;
             cal_todo <= '0;
             recal_done <= 1'b0;
-            recal_rounds <= '0;
             recal_run <= 1'b0;
-            recal_rounds <= '0;
             trained_lane <= 1'b0;
             waking <= 1'b0;
             wake_recal <= 1'b0;
             pull_steps <= '0;
             search_steps <= '0;
+            faster <= 1'b0;
+            recentre <= '0;
+            band_fresh <= 1'b0;
+            search_pending <= 1'b0;
+            search_cal_ok <= 1'b0;
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
-            best_distance <= '0;
             pair_crs[0] <= 3'd4;
             pair_crs[1] <= 3'd4;
             pair_dly[0] <= 4'd8;
@@ -174,88 +189,97 @@ module rx_seq #(
                     START: begin
                         if (timer == 16'd3) begin
                             state <= BAND;
+                            band_fresh <= 1'b1;
+                            recentre <= '0;
                             timer <= '0;
                             search_steps <= '0;
+                            faster <= 1'b0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= MID;
+                            dac_preset <= SEARCH_CODE;
                         end
                     end
 
                     // BAND SEARCH
+                    // Bands are tried slower and slower while they settle, and the search goes
+                    // faster only from a band that does not. A ring up to about 12 % fast is held
+                    // back by the resets themselves and can look settled, but a slow one cannot,
+                    // so the slowest band that settles is a true lock. Beyond about 5 % the votes
+                    // carry no sign of the error, so a band that neither settles nor saturates
+                    // within a dwell counts as not settled.
                     BAND: begin
-                        if (armed && (sat_hi || sat_lo)) begin
+                        if (band_fresh) begin
+                            // every band is tried with codes calibrated at its own frequency
+                            band_fresh <= 1'b0;
                             timer <= '0;
-                            search_steps <= search_steps + 4'd1;
-                            integ_restart <= 1'b1;
-                            integ_load <= 1'b1;
-                            if (have_best) begin
-                                band <= best_band;
-                                dac_preset <= best_code;
-                                cal_todo <= 2'b01 << active_mode;
-                                cal_mode <= active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
-                                state <= CALIBRATE;
-                            end else if ((sat_hi ? band == 4'd0 : band == 4'd15) || search_steps == 4'd15) begin
-                                band_fail <= 1'b1;
-                                state <= FAIL;
-                            end else begin
-                                band <= sat_hi ? band - 4'd1 : band + 4'd1;
-                                dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
-                            end
+                            search_pending <= 1'b1;
+                            cal_todo <= 2'b01 << active_mode;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
                         end else if (armed && settled) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            if (have_best) begin
-                                // the neighbour towards mid-scale is done, keep the nearer code
-                                if (in_middle && distance < best_distance) begin
-                                    dac_preset <= dac_mean;
-                                end else begin
-                                    band <= best_band;
-                                    dac_preset <= best_code;
-                                end
-                                cal_todo <= 2'b01 << active_mode;
-                                cal_mode <= active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
-                                state <= CALIBRATE;
-                            end else if (in_middle) begin
-                                best_band <= band;
-                                best_code <= dac_mean;
-                                best_distance <= distance;
-                                if (dac_mean < MID ? band == 4'd15 : band == 4'd0) begin
-                                    dac_preset <= dac_mean;
-                                    cal_todo <= 2'b01 << active_mode;
-                                    cal_mode <= active_mode;
-                                    cal_start <= 1'b1;
-                                    cal_fine_only <= 1'b0;
-                                    state <= CALIBRATE;
-                                end else begin
-                                    // a low code means a fast ring, so the next band is the slower one
-                                    have_best <= 1'b1;
-                                    band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
-                                    dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
-                                end
-                            end else if ((dac_mean < MID ? band == 4'd15 : band == 4'd0) || search_steps == 4'd15) begin
-                                band_fail <= 1'b1;
-                                state <= FAIL;
+                            have_best <= 1'b1;
+                            best_band <= band;
+                            best_code <= dac_mean;
+                            if (faster || band == 4'd15 || search_steps == 4'd15) begin
+                                state <= CENTRE;
                             end else begin
-                                band <= (dac_mean < MID) ? band + 4'd1 : band - 4'd1;
-                                dac_preset <= (dac_mean < MID) ? dac_mean + band_step : dac_mean - band_step;
+                                band <= band + 4'd1;
+                                band_fresh <= 1'b1;
+                                dac_preset <= SEARCH_CODE;
                             end
-                        end else if (timer == 16'(BAND_TIMEOUT)) begin
-                            band_fail <= 1'b1;
-                            state <= FAIL;
+                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
+                            timer <= '0;
+                            search_steps <= search_steps + 4'd1;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            dac_preset <= SEARCH_CODE;
+                            if (have_best) begin
+                                state <= CENTRE;
+                            end else if (search_steps == 4'd15 || (faster || !sat_lo ? band == 4'd0 : band == 4'd15)) begin
+                                band_fail <= search_cal_ok;
+                                cal_fail <= !search_cal_ok;
+                                state <= FAIL;
+                            end else if (sat_lo && !faster) begin
+                                band <= band + 4'd1;
+                                band_fresh <= 1'b1;
+                            end else begin
+                                faster <= 1'b1;
+                                band <= band - 4'd1;
+                                band_fresh <= 1'b1;
+                            end
                         end
+                    end
+
+                    // the settled code is moved towards mid-scale by whole band steps
+                    CENTRE: begin
+                        band <= centre_band;
+                        dac_preset <= centre_code;
+                        integ_load <= 1'b1;
+                        timer <= '0;
+                        search_pending <= 1'b0;
+                        cal_todo <= 2'b01 << active_mode;
+                        cal_mode <= active_mode;
+                        cal_start <= 1'b1;
+                        cal_fine_only <= 1'b0;
+                        state <= CALIBRATE;
                     end
 
                     // CALIBRATION
                     CALIBRATE: begin
-                        if (cal_failed && armed) begin
+                        if (cal_failed && armed && search_pending) begin
+                            // a band far off can need a delay beyond the line, so it is skipped
+                            timer <= 16'(BAND_DWELL);
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            state <= BAND;
+                        end else if (cal_failed && armed) begin
                             cal_fail <= 1'b1;
                             state <= FAIL;
                         end else if (cal_done && armed) begin
@@ -263,29 +287,26 @@ module rx_seq #(
                             pair_dly[cal_mode] <= cal_dly;
                             trained[cal_mode] <= 1'b1;
                             timer <= '0;
+                            search_cal_ok <= 1'b1;
                             if (cal_todo[!cal_mode]) begin
                                 cal_todo[cal_mode] <= 1'b0;
                                 cal_mode <= !cal_mode;
                                 cal_start <= 1'b1;
                                 cal_fine_only <= 1'b0;
-                            end else if (recal_run && cal_mode == active_mode
-                                         && (code_stable || recal_rounds == 3'(RECAL_ROUNDS - 1))) begin
-                                // the active pair has stopped moving, so the other pair follows now
-                                cal_todo <= 2'b01 << !active_mode;
-                                cal_mode <= !active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
                             end else begin
                                 cal_todo <= '0;
-                                if (recal_run && cal_mode != active_mode) begin
+                                if (search_pending) begin
+                                    integ_load <= 1'b1;
+                                    state <= BAND;
+                                end else begin
+                                    state <= PULL;
+                                end
+                                if (recal_run) begin
                                     recal_done <= 1'b1;
                                     recal_run <= 1'b0;
-                                end else if (recal_run) begin
-                                    recal_rounds <= recal_rounds + 3'd1;
                                 end
                                 integ_restart <= 1'b1;
                                 pull_steps <= '0;
-                                state <= PULL;
                             end
                         end else if (timer == 16'(CAL_TIMEOUT)) begin
                             cal_fail <= 1'b1;
@@ -301,29 +322,21 @@ module rx_seq #(
                             if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)
                                     || (sat_hi ? band == 4'd0 : band == 4'd15)) begin
                                 recal_done <= 1'b0;
-                                recal_rounds <= '0;
                                 waking <= 1'b0;
                                 search_steps <= '0;
+                                faster <= 1'b0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
                                 state <= BAND;
+                                band_fresh <= 1'b1;
                             end else begin
                                 pull_steps <= pull_steps + 4'd1;
                                 integ_load <= 1'b1;
                                 band <= sat_hi ? band - 4'd1 : band + 4'd1;
                                 dac_preset <= sat_hi ? 10'd1023 - band_step : band_step;
                             end
-                        end else if (armed && !recal_done && settled) begin
-                            // calibrate both pairs at the locked frequency
-                            timer <= '0;
-                            recal_run <= 1'b1;
-                            cal_todo <= 2'b01 << active_mode;
-                            cal_mode <= active_mode;
-                            cal_start <= 1'b1;
-                            cal_fine_only <= 1'b0;
-                            state <= CALIBRATE;
-                        end else if (armed && recal_done && lock) begin
+                        end else if (armed && lock) begin
                             timer <= '0;
                             waking <= 1'b0;
                             wake_recal <= 1'b0;
@@ -340,21 +353,48 @@ module rx_seq #(
                         end else if (timer == 16'(PULL_TIMEOUT)) begin
                             timer <= '0;
                             recal_done <= 1'b0;
-                            recal_rounds <= '0;
                             waking <= 1'b0;
                             search_steps <= '0;
+                            faster <= 1'b0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             dac_preset <= MID;
                             state <= BAND;
+                            band_fresh <= 1'b1;
                         end
                     end
 
                     // TRACK
                     // Saturation or lost lock marks words invalid and goes back to pull-in.
                     TRACK: begin
-                        if (sat_hi || sat_lo || lost) begin
+                        if (!recal_done && steady && timer >= 16'(RECAL_WAIT) && recentre != 2'd3
+                                && (dac >= 10'd768 ? band != 4'd0 : dac < 10'd256 && band != 4'd15)) begin
+                            // the search settled off the data rate: the band is stepped so that the
+                            // code of the true rate sits in the middle half
+                            timer <= '0;
+                            recentre <= recentre + 2'd1;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            band <= (dac >= 10'd768) ? band - 4'd1 : band + 4'd1;
+                            dac_preset <= (dac >= 10'd768) ? dac - band_step : dac + band_step;
+                            pull_steps <= '0;
+                            state <= PULL;
+                        end else if (!recal_done && steady && timer >= 16'(RECAL_WAIT)) begin
+                            // calibrate both pairs once the ring runs at the data rate
+                            timer <= '0;
+                            recal_run <= 1'b1;
+                            cal_todo <= 2'b11;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
+                        end else if (!recal_done && timer == 16'(PULL_TIMEOUT)) begin
+                            timer <= '0;
+                            integ_restart <= 1'b1;
+                            pull_steps <= '0;
+                            state <= PULL;
+                        end else if (sat_hi || sat_lo || lost) begin
                             timer <= '0;
                             pull_steps <= '0;
                             integ_restart <= 1'b1;
@@ -398,12 +438,13 @@ module rx_seq #(
                                 band_fail <= 1'b0;
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
-                                recal_rounds <= '0;
                                 search_steps <= '0;
+                                faster <= 1'b0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
                                 state <= BAND;
+                                band_fresh <= 1'b1;
                             end else if (!trained[active_mode]) begin
                                 waking <= 1'b1;
                                 wake_recal <= 1'b1;
@@ -413,9 +454,15 @@ module rx_seq #(
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
                             end else begin
+                                // the held codes meet a die at another temperature and supply, so
+                                // the fine code is walked again before the resets pull in
                                 waking <= 1'b1;
-                                wake_recal <= 1'b0;
-                                state <= PULL;
+                                wake_recal <= 1'b1;
+                                cal_todo <= 2'b01 << active_mode;
+                                cal_mode <= active_mode;
+                                cal_start <= 1'b1;
+                                cal_fine_only <= 1'b1;
+                                state <= CALIBRATE;
                             end
                         end
                     end

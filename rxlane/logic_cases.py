@@ -1,6 +1,5 @@
 import dataclasses
 import json
-import math
 import os
 
 import numpy as np
@@ -18,8 +17,8 @@ CTRL, WAKE_HOLD, CP_GAIN, STATUS, TUNING, PAIRS, ERRORS, BAND_STEP = range(8)
 IDLE_REQ, HALF_REQ, PRBS_EN, GEN_EN = 1, 2, 4, 8
 
 # SEQUENCER STATES
-START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL = range(9)
-STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail"]
+START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL, CENTRE = range(10)
+STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail", "centre"]
 
 CFG_HALF_PS = 5000                 # cfg_clk at 100 MHz
 RESET_CYCLES = 8
@@ -40,10 +39,6 @@ def band_step_codes(params):
     """DAC codes that move the ring by one band step at the middle of the bands."""
     ratio = params.band_hz[7] / params.band_hz[8] - 1
     return int(round(100 * ratio / params.dac_lsb_pct()))
-
-
-def best_skew_s(params, half, period):
-    return min(abs(params.skew_s(crs, dly, half, period)) for crs in range(8) for dly in range(16))
 
 
 def params_from_environment():
@@ -144,9 +139,15 @@ class Bench:
     def state(self):
         return self.value(self.dut.seq.state, "state")
 
+    def tracking(self):
+        """Words are valid: track after both pairs were calibrated at lock."""
+        return self.value(self.dut.seq.track, "track") == 1
+
     async def step(self):
         dut = self.dut
         pins = self.pins()
+        self.snapshot = {"code_en": self.value(dut.seq.code_en, "code_en"), "state": self.state(),
+                         "load": self.value(dut.integ.load, "load")}
         out = self.lane.step(pins)
         self.last_out = out
         period_ps = out["period_s"] * 1e12
@@ -165,7 +166,7 @@ class Bench:
             await Timer(max(int(round(period_ps)), 1), "ps")
         self.cycles += 1
         self.trace.append((self.lane.time_s, pins["band"], pins["dac"], pins["crs"], pins["dly"],
-                           pins["half"], pins["rst_en"], self.state()))
+                           pins["half"], pins["rst_en"], self.snapshot["state"]))
         for watcher in self.watchers:
             watcher(self, pins, out)
         return out
@@ -183,7 +184,7 @@ class Bench:
         return condition()
 
     async def train(self, limit=TRAIN_LIMIT):
-        if not await self.run_until(lambda: self.state() in (TRACK, FAIL), limit):
+        if not await self.run_until(lambda: self.tracking() or self.state() == FAIL, limit):
             raise CaseFailure(f"no track after {limit} cycles, state {STATE_NAMES[self.state()]}")
         if self.state() == FAIL:
             raise CaseFailure(f"training failed: band_fail {self.value(self.dut.band_fail, 'band_fail')}, "
@@ -223,7 +224,9 @@ class Checks:
         path = os.environ.get("LOGIC_RESULTS")
         if path:
             with open(path, "a") as handle:
-                handle.write(json.dumps({"case": self.name, "checks": self.items, "figures": self.figures}) + "\n")
+                figures = {name: value.item() if hasattr(value, "item") else value
+                           for name, value in self.figures.items()}
+                handle.write(json.dumps({"case": self.name, "checks": self.items, "figures": figures}) + "\n")
         failed = [item["message"] for item in self.items if not item["ok"]]
         assert self.items, f"{self.name}: no check ran"
         assert not failed, f"{self.name}: " + "; ".join(failed)
@@ -240,13 +243,20 @@ async def run_case(name, body):
     checks.write()
 
 
+def residual_s(skew):
+    """Skew folded into one UI: a whole UI moves the reset by one bit, not the sampling phase."""
+    return abs(skew - UI * round(skew / UI))
+
+
 def code_checks(checks, bench, mode, label):
     params = bench.params
     period = 1 / bench.last_out["freq_hz"]
     crs, dly = bench.pairs()[mode]
-    residual = abs(params.skew_s(crs, dly, mode, period))
-    best = best_skew_s(params, mode, period)
+    skew = params.skew_s(crs, dly, mode, period)
+    residual = residual_s(skew)
+    best = min(residual_s(params.skew_s(c, d, mode, period)) for c in range(8) for d in range(16))
     checks.figures[f"{label}_skew_ps"] = residual * 1e12
+    checks.figures[f"{label}_whole_ui"] = round(skew / UI)
     checks.check(residual <= best + params.fine_step_s * 1.001,
                  f"{label}: codes {crs}, {dly} leave {residual * 1e12:.2f} ps against the best "
                  f"{best * 1e12:.2f} ps, more than one fine step ({params.fine_step_s * 1e12:.2f} ps)")
@@ -270,7 +280,7 @@ async def prbs_check(checks, bench, words=64, label="track"):
     await bench.run(20)
     checks.figures[f"{label}_prbs_errors"] = errors
     checks.check(errors == 0, f"{label}: {errors} PRBS7 errors in {words} words")
-    checks.check(bench.state() == TRACK, f"{label}: left track during the PRBS check")
+    checks.check(bench.tracking(), f"{label}: left track during the PRBS check")
 
 
 # TRAINING
@@ -342,6 +352,8 @@ def train_case(corner):
             checks.figures["train_time_ns"] = bench.lane.time_s * 1e9
             checks.figures["band"] = bench.value(dut.band, "band")
             checks.figures["dac"] = bench.value(dut.dac, "dac")
+            checks.check(256 <= checks.figures["dac"] < 768,
+                         f"trained dac {checks.figures['dac']} outside the middle half of the DAC")
             trained = bench.value(dut.seq.trained, "trained")
             checks.check(trained == 3, f"both modes must be trained at lock, trained = {trained:02b}")
             code_checks(checks, bench, 0, "full rate")
@@ -379,8 +391,11 @@ def wake_case(name, corner, edge):
         async def body(checks):
             params = Params.for_corner(corner)
             if edge == "lower":
-                # a held code at the lower edge meets a faster ring at wake, the bad way for it
-                params = dataclasses.replace(params, wake_ratio=1 / params.wake_ratio)
+                # a held code at the lower edge meets a faster ring at wake, the bad way for it, so
+                # the die is taken the other way: ring and delay line both faster by the same ratios
+                params = dataclasses.replace(params, wake_ratio=1 / params.wake_ratio,
+                                             wake_line_ratio=1 / params.wake_line_ratio,
+                                             wake_detector_ratio=1 / params.wake_detector_ratio)
             bench = Bench(dut, params, seed=2)
             await bench.reset()
             await bench.train()
@@ -396,11 +411,11 @@ def wake_case(name, corner, edge):
             bench.lane.set_condition("wake")
             await bench.wake()
             wake_start = bench.lane.time_s
-            ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), 5000)
+            ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, 5000)
             wake_ns = (bench.lane.time_s - wake_start) * 1e9
             checks.figures["wake_ns"] = wake_ns
             checks.figures["band_steps"] = bench.value(dut.band, "band") - band
-            checks.check(ok and bench.state() == TRACK, f"no track after wake, state {STATE_NAMES[bench.state()]}")
+            checks.check(ok and bench.tracking(), f"no track after wake, state {STATE_NAMES[bench.state()]}")
             checks.check(wake_ns <= WAKE_LIMIT_S * 1e9, f"track {wake_ns:.0f} ns after wake, over 1000 ns")
             await bench.run(300)
             await prbs_check(checks, bench, label="after wake")
@@ -425,17 +440,20 @@ async def mode_change_to_half(dut):
         pairs = bench.pairs()
         trained = bench.value(dut.seq.trained, "trained")
         checks.check(trained == 3, f"half-speed pair not trained at lock (trained = {trained:02b})")
-        calibrations = []
-        bench.watchers.append(lambda bench, pins, out: calibrations.append(pins["cal"]))
+        starts = []
+        bench.watchers.append(lambda bench, pins, out: bench.value(dut.seq.cal_start, "cal_start") and starts.append(
+            bench.value(dut.seq.cal_fine_only, "cal_fine_only")))
         await bench.idle()
         await bench.run(50)
         await bench.wake(half=True)
-        ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), 5000)
-        checks.check(ok and bench.state() == TRACK, f"no track in half-speed mode, state {STATE_NAMES[bench.state()]}")
+        ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, 5000)
+        checks.check(ok and bench.tracking(), f"no track in half-speed mode, state {STATE_NAMES[bench.state()]}")
         checks.check(bench.value(dut.half, "half") == 1, "half pin low after the mode change")
-        checks.check(not any(calibrations), "a trained half-speed pair was calibrated again on the mode change")
-        checks.check(bench.pairs()[1] == pairs[1], f"half-speed pair moved from {pairs[1]} to {bench.pairs()[1]}")
-        checks.check((bench.value(dut.crs, "crs"), bench.value(dut.dly, "dly")) == pairs[1],
+        checks.figures["wake_calibrations"] = len(starts)
+        checks.check(all(starts), "the trained half-speed pair was calibrated from its coarse tap again on the mode change")
+        moved = abs(bench.pairs()[1][0] - pairs[1][0])
+        checks.check(moved <= 1, f"half-speed coarse tap moved from {pairs[1][0]} to {bench.pairs()[1][0]} on the mode change")
+        checks.check((bench.value(dut.crs, "crs"), bench.value(dut.dly, "dly")) == bench.pairs()[1],
                      "the lane does not get the half-speed pair")
         await bench.run(300)
         code_checks(checks, bench, 1, "half speed")
@@ -456,7 +474,7 @@ async def idle_every_phase(dut):
         await bench.train()
         records = []
         bench.watchers.append(lambda bench, pins, out: records.append(
-            (bench.value(dut.seq.code_en, "code_en"), pins["idle"], pins["band"], pins["dac"], pins["crs"],
+            (bench.snapshot["code_en"], pins["idle"], pins["band"], pins["dac"], pins["crs"],
              pins["dly"], out["clock"])))
         phases = set()
         for attempt in range(IDLE_PHASES):
@@ -469,7 +487,7 @@ async def idle_every_phase(dut):
             phases.add(int(measured / period_ps * IDLE_PHASES) % IDLE_PHASES)
             await bench.run(20)
             await bench.wake()
-            back = await bench.run_until(lambda: bench.state() == TRACK, 6000)
+            back = await bench.run_until(bench.tracking, 6000)
             label = f"idle at {offset:.0f} ps"
             if not checks.check(ok, f"{label}: idle never asserted"):
                 continue
@@ -500,7 +518,7 @@ async def calibration_fails(dut):
                                      - stuck.skew_s(0, 0, 0, params.period_s))
         bench = Bench(dut, params, seed=5)
         await bench.reset()
-        ok = await bench.run_until(lambda: bench.state() in (TRACK, FAIL), TRAIN_LIMIT)
+        ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, TRAIN_LIMIT)
         checks.check(ok and bench.state() == FAIL, f"training ended in {STATE_NAMES[bench.state()]}, not fail")
         checks.check(bench.value(dut.cal_fail, "cal_fail") == 1, "cal_fail not raised")
         checks.check(bench.value(dut.band_fail, "band_fail") == 0, "band_fail raised for a calibration fault")
@@ -525,7 +543,7 @@ async def saturation_in_track(dut):
             bench.lane.offset -= 0.001
             await bench.run(50)
         left = PULL in states
-        ok = await bench.run_until(lambda: bench.state() == TRACK, 10000)
+        ok = await bench.run_until(bench.tracking, 10000)
         checks.check(left, "track never returned to pull-in while the ring drifted 12 %")
         checks.check(ok, f"no track after the drift, state {STATE_NAMES[bench.state()]}")
         new_band = bench.value(dut.band, "band")
@@ -544,7 +562,7 @@ async def random_payload_track(dut):
         await bench.train()
         await bench.run(300)
         lost = []
-        bench.watchers.append(lambda bench, pins, out: lost.append(bench.state() != TRACK))
+        bench.watchers.append(lambda bench, pins, out: lost.append(not bench.tracking()))
         bench.ctrl |= PRBS_EN
         bench.write(CTRL, bench.ctrl)
         await bench.run(10000)
@@ -573,59 +591,43 @@ async def two_resets_a_cycle(dut):
             history = []
 
             def gear(bench, pins, out):
-                history.append((bench.lane.time_s, pins["dac"], pins["rst_en"]))
+                history.append((bench.lane.time_s, pins["dac"], pins["rst_en"] and not bench.snapshot["load"]))
                 if len(history) > 8 and all(row[2] for row in history[-8:]):
                     span = history[-1][0] - history[-8][0]
                     rates.append(abs(history[-1][1] - history[-8][1]) / (span * 1e9))
 
+            resets = [0]
+            per_cycle = []
+            ring_cycle = bench.lane._cycle
+
+            def counted():
+                # the model reports no resets, so each ring cycle that releases a hold is counted
+                before = bench.lane.blind_until
+                result = ring_cycle()
+                resets[0] += int(bench.lane.blind_until != before)
+                return result
+
+            bench.lane._cycle = counted
+
+            def count(bench, pins, out):
+                per_cycle.append(resets[0])
+                resets[0] = 0
+
             bench.watchers.append(gear)
+            bench.watchers.append(count)
             ok = await bench.run_until(lambda: bench.state() in (CALIBRATE, FAIL), TRAIN_LIMIT)
-            await bench.run_until(lambda: bench.state() in (TRACK, FAIL), TRAIN_LIMIT)
+            await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, TRAIN_LIMIT)
         finally:
             plant.PERIOD = saved
         shortest = min(bench.periods)
         checks.figures["shortest_period_ns"] = shortest * 1e9
         checks.figures["fastest_dac_lsb_per_ns"] = max(rates) if rates else 0.0
-        two = sum(1 for period in bench.periods if period < 0.8e-9)
+        two = sum(1 for count in per_cycle if count >= 2)
         checks.figures["cycles_with_two_resets"] = two
+        checks.figures["most_resets_in_a_cycle"] = max(per_cycle)
         checks.check(ok, "pull-in never finished the band search on the 2-2-3-3 pattern")
         checks.check(two > 0, "no clk1g cycle held two resets")
         checks.check(shortest >= TIMED_PERIOD_S, f"clk1g cycle of {shortest * 1e9:.3f} ns, under the timed 0.67 ns")
         checks.check(rates and max(rates) <= 8.0, f"the integral path moved {max(rates or [0]):.2f} LSB a ns, over 8")
     await run_case("two_resets_a_cycle", body)
 
-
-@cocotb.test()
-async def debug_trace(dut):
-    params = Params.for_corner(os.environ.get("LOGIC_CORNER", "tt"))
-    if os.environ.get("DEBUG_FLAT"):
-        params = dataclasses.replace(params, landing_s=[0.0] * 16)
-    if os.environ.get("DEBUG_NOISI"):
-        params = dataclasses.replace(params, edge_spread_s=0.0)
-    bench = Bench(dut, params, seed=1)
-    await bench.reset()
-    last = None
-    for cycle in range(int(os.environ.get("DEBUG_CYCLES", "6000"))):
-        await bench.step()
-        cal = dut.calibration
-        row = (bench.state(), int(dut.band.value), int(dut.crs.value), int(dut.dly.value), int(dut.half.value),
-               int(cal.state.value), int(dut.sel8.value), int(dut.integ.stage.value))
-        if row != last:
-            print(f"{cycle:6d} {bench.lane.time_s*1e9:9.1f}ns state={STATE_NAMES[row[0]]} band={row[1]} crs={row[2]} dly={row[3]} half={row[4]} calst={row[5]} sel8={row[6]} stage={row[7]} dac={int(dut.dac.value)} skew={bench.last_out['skew_ps']:.2f} f={bench.last_out['freq_hz']/1e9:.4f}")
-            last = row
-        if row[0] == TRACK and not os.environ.get("DEBUG_AFTER"):
-            break
-        if row[0] == TRACK and cycle % 100 == 0:
-            print(f"T {cycle} dac={int(dut.dac.value)} f={bench.last_out['freq_hz']/1e9:.4f} slipped={bench.last_out['slipped']} phase={bench.last_out['phase_ui']:+.3f} lost={int(dut.integ.lost.value)}")
-
-
-@cocotb.test()
-async def debug_dac(dut):
-    bench = Bench(dut, Params.for_corner(os.environ.get("LOGIC_CORNER", "tt")), seed=1)
-    await bench.reset()
-    for cycle in range(int(os.environ.get("DEBUG_CYCLES", "300"))):
-        await bench.step()
-        integ = dut.integ
-        print(f"C {cycle} dac={int(dut.dac.value)} up={int(integ.vote_up.value)} dn={int(integ.vote_down.value)} "
-              f"late={int(integ.late_count.value)} early={int(integ.early_count.value)} f={bench.last_out['freq_hz']/1e9:.4f} "
-              f"per={bench.last_out['period_s']*1e12:.0f} st={bench.state()} settled={int(integ.settled.value)} wc={int(integ.window_count.value)} U={int(integ.up_cycles.value)} D={int(integ.down_cycles.value)}")

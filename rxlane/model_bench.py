@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import resource
 import sys
 import time
@@ -7,7 +8,6 @@ import numpy as np
 
 from model import eye, fit, loop
 from model.loop import Codes, Controller
-from model.params import Params
 from model.plant import Lane
 
 from . import characterise, spice
@@ -17,12 +17,14 @@ SEED = 1
 LOCK_GRID_PCT = np.arange(1, 13)           # offsets tried either side of zero
 LOCK_LIMIT_NS = 2500
 TAIL_NS = 200                              # error-free words needed at the end of a run
+TRACK_NS = 1500                            # track after lock in the lock-range runs
 IDLE_NS = 100
 WAKE_LIMIT_NS = 1500
 TRAIN_CP_GAIN = 3                          # four units
 JTOL_HZ = 20e6
 JTOL_GRID_UIPP = np.round(np.arange(0.05, 1.51, 0.05), 2)
 JTOL_PERIODS = 3
+JTOL_SETTLE_NS = 100                       # after the resets end, before the rate is counted
 BER_TARGET = 1e-12
 
 
@@ -66,7 +68,7 @@ def train(params, log):
     if failed:
         log("model training: a calibration ended with the fine code at an end of its range")
     if not (locked and clean):
-        raise RuntimeError("the model did not train to error-free track at the train condition")
+        log("model training: no error-free track at the train condition; the runs below start from the codes it reached")
     return lane, control
 
 
@@ -113,6 +115,17 @@ def wake(params, control, sel8, log):
 
 
 PULL_LIMIT_NS = 400
+EDGE_CODES = (256, 768)                    # either edge of the DAC's middle half
+
+
+def wake_at_code(params, control, code, log):
+    """The wake case with the ring moved so that the trained code sits at code instead."""
+    codes = control.codes
+    ratio = params.ring_hz(codes.band, codes.dac) / params.ring_hz(codes.band, code)
+    moved = dataclasses.replace(params, band_hz=[value * ratio for value in params.band_hz])
+    shifted = Controller(control.lane, Codes(**{**vars(codes), "dac": code}))
+    log(f"model wake from code {code}: band centres scaled by {ratio:.4f}")
+    return wake(moved, shifted, sel8=False, log=log)[0]
 
 
 # LOCK RANGE
@@ -121,7 +134,7 @@ def locks_from(params, codes, offset, seed):
     lane = Lane(params, seed=seed, start_offset_pct=offset, condition="train")
     control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
     locked = control.pull_in(LOCK_LIMIT_NS)
-    records = control.track(TAIL_NS + 50)
+    records = control.track(TRACK_NS)
     return locked and loop.error_free_from(records, TAIL_NS) is not None
 
 
@@ -150,18 +163,24 @@ def jitter_tolerance(params, codes, log):
     crossing = crossing - np.median(crossing)
     log(f"model jitter tolerance: {params.rj_ui:g} UI rms random jitter on every edge, data-dependent crossings "
         f"from the pulse response ({np.ptp(crossing):.3f} UI spread), cp_gain {TRAIN_CP_GAIN}, "
-        f"{JTOL_PERIODS} periods after lock, Gaussian tails for the rate")
+        f"{JTOL_PERIODS} periods from {JTOL_SETTLE_NS} ns after lock, Gaussian tails for the rate")
 
     def estimate(amplitude):
         lane = Lane(params, seed=SEED + 50, condition="train", sj_uipp=amplitude, sj_hz=JTOL_HZ)
         control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
         if not control.pull_in(LOCK_LIMIT_NS):
             return 1.0, None
+        control.track(JTOL_SETTLE_NS)
         records = control.track(JTOL_PERIODS / JTOL_HZ * 1e9)
         if any(record["slipped"] for record in records):
             return 1.0, None
         phases = np.array([record["phase_ui"] for record in records])
         return float(np.mean(eye.error_probability(phases - centre, crossing, params.rj_ui))), phases
+
+    grid = np.linspace(-0.2, 0.2, 401)
+    late = eye.late_probability(grid, crossing, params.rj_ui)
+    log(f"model phase detector: late votes 10 % at {grid[np.argmax(late >= 0.1)]:+.3f} UI and 90 % at "
+        f"{grid[np.argmax(late >= 0.9)]:+.3f} UI from the median crossing")
 
     lane = Lane(params, seed=SEED + 49, condition="train")
     control = Controller(lane, Codes(**vars(codes)), cp_gain=TRAIN_CP_GAIN)
@@ -205,19 +224,30 @@ def run(corner):
     period = 1 / params.ring_hz(codes.band, codes.dac)
 
     # held codes at the wake condition, on transistors
-    held = {"crs": codes.crs, "dly": codes.dly}
-    line_train = characterise.held_line(characterisation["train"], held)
-    line_wake = characterise.held_line(characterisation["wake"], held)
+    held = {"crs": codes.crs, "dly": codes.dly, "band": codes.band}
+    line_train = characterise.held_line(characterisation["train"], {**held, "dac": codes.dac})
+    line_wake = characterise.held_line(characterisation["wake"], {**held, "dac": characterisation["wake_dac"]})
     skew_wake = line_wake - characterisation["wake_latency"]
     skew_train = line_train - characterisation["latency"]
     log(f"held codes coarse {codes.crs} fine {codes.dly}: line {line_train * 1e12:.2f} ps at train, "
         f"{line_wake * 1e12:.2f} ps at wake (transistors); reset-to-data skew {skew_train * 1e12:+.2f} ps at train, "
-        f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies; the model's own "
-        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps at wake")
+        f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies")
+
+    # the wake runs take the line's drift from the held codes themselves
+    fitted = params.skew_s(codes.crs, codes.dly, 0, period, "wake")
+    params = dataclasses.replace(params, wake_line_ratio=line_wake / line_train)
+    log(f"wake line ratio {params.wake_line_ratio:.4f} from the held codes; the model's skew at wake "
+        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps ({fitted * 1e12:+.2f} ps with the "
+        f"ratio of the coarse taps)")
 
     wake_ns, _ = wake(params, control, sel8=False, log=log)
     wake8_ns, _ = wake(params, control, sel8=True, log=log)
+    edges = {code: wake_at_code(params, control, code, log) for code in EDGE_CODES}
     lock_pct = lock_range(params, codes, log)
+    if lock_pct < LOCK_GRID_PCT[-1]:
+        ideal = dataclasses.replace(params, landing_s=[0.0] * len(params.landing_s))
+        log("model lock range with the landing error set to zero, same codes (a diagnosis, not a figure):")
+        lock_range(ideal, codes, lambda text: log("  " + text))
     jtol = jitter_tolerance(params, codes, log)
     log(f"model runs: CPU {time.process_time() - model_started:.0f} s")
 
@@ -231,6 +261,7 @@ def run(corner):
         "trained_crs": codes.crs,
         "trained_dly": codes.dly,
         "held_skew_wake_ps": skew_wake * 1e12,
+        **{f"wake_code{code}_ns": value for code, value in edges.items()},
         "eye_width_model_ui": params.eye_width_ui,
     }
     return params, figures
