@@ -7,20 +7,20 @@ Vdline vdd_dline 0 {vdd}
 * CODES
 * Coarse codes 0 to 7 at fine 0, then fine codes 0 to 15 at coarse 4, then both at full scale,
 * then mid codes for the current. Codes change while the chain is quiet.
-Vcrs2 crs2 0 pwl(0p 0 3050p 0 3060p {vdd})
-Vcrs1 crs1 0 pwl(0p 0 2380p 0 2390p {vdd} 3050p {vdd} 3060p 0 3810p 0 3820p {vdd} 4670p {vdd} 4680p 0 10920p 0 10930p {vdd} 11400p {vdd} 11410p 0)
-Vcrs0 crs0 0 pwl(0p 0 2080p 0 2090p {vdd} 2380p {vdd} 2390p 0 2700p 0 2710p {vdd} 3050p {vdd} 3060p 0 3420p 0 3430p {vdd} 3810p {vdd} 3820p 0 4230p 0 4240p {vdd} 4670p {vdd} 4680p 0 10920p 0 10930p {vdd} 11400p {vdd} 11410p 0)
-Vdly3 dly3 0 pwl(0p 0 7710p 0 7720p {vdd})
-Vdly2 dly2 0 pwl(0p 0 6170p 0 6180p {vdd} 7710p {vdd} 7720p 0 9290p 0 9300p {vdd} 11400p {vdd} 11410p 0)
-Vdly1 dly1 0 pwl(0p 0 5410p 0 5420p {vdd} 6170p {vdd} 6180p 0 6930p 0 6940p {vdd} 7710p {vdd} 7720p 0 8490p 0 8500p {vdd} 9290p {vdd} 9300p 0 10100p 0 10110p {vdd} 11400p {vdd} 11410p 0)
-Vdly0 dly0 0 pwl(0p 0 5040p 0 5050p {vdd} 5410p {vdd} 5420p 0 5790p 0 5800p {vdd} 6170p {vdd} 6180p 0 6550p 0 6560p {vdd} 6930p {vdd} 6940p 0 7320p 0 7330p {vdd} 7710p {vdd} 7720p 0 8100p 0 8110p {vdd} 8490p {vdd} 8500p 0 8890p 0 8900p {vdd} 9290p {vdd} 9300p 0 9690p 0 9700p {vdd} 10100p {vdd} 10110p 0 10510p 0 10520p {vdd} 11400p {vdd} 11410p 0)
+Vcrs2 crs2 0 pwl(0p 0 3980p 0 3996p {vdd})
+Vcrs1 crs1 0 pwl(0p 0 2908p 0 2924p {vdd} 3980p {vdd} 3996p 0 5196p 0 5212p {vdd} 6572p {vdd} 6588p 0 16572p 0 16588p {vdd} 17340p {vdd} 17356p 0)
+Vcrs0 crs0 0 pwl(0p 0 2428p 0 2444p {vdd} 2908p {vdd} 2924p 0 3420p 0 3436p {vdd} 3980p {vdd} 3996p 0 4572p 0 4588p {vdd} 5196p {vdd} 5212p 0 5868p 0 5884p {vdd} 6572p {vdd} 6588p 0 16572p 0 16588p {vdd} 17340p {vdd} 17356p 0)
+Vdly3 dly3 0 pwl(0p 0 11436p 0 11452p {vdd})
+Vdly2 dly2 0 pwl(0p 0 8972p 0 8988p {vdd} 11436p {vdd} 11452p 0 13964p 0 13980p {vdd} 17340p {vdd} 17356p 0)
+Vdly1 dly1 0 pwl(0p 0 7756p 0 7772p {vdd} 8972p {vdd} 8988p 0 10188p 0 10204p {vdd} 11436p {vdd} 11452p 0 12684p 0 12700p {vdd} 13964p {vdd} 13980p 0 15260p 0 15276p {vdd} 17340p {vdd} 17356p 0)
+Vdly0 dly0 0 pwl(0p 0 7164p 0 7180p {vdd} 7756p {vdd} 7772p 0 8364p 0 8380p {vdd} 8972p {vdd} 8988p 0 9580p 0 9596p {vdd} 10188p {vdd} 10204p 0 10812p 0 10828p {vdd} 11436p {vdd} 11452p 0 12060p 0 12076p {vdd} 12684p {vdd} 12700p 0 13324p 0 13340p {vdd} 13964p {vdd} 13980p 0 14604p 0 14620p {vdd} 15260p {vdd} 15276p 0 15916p 0 15932p {vdd} 17340p {vdd} 17356p 0)
 
 * DATA SOURCE
 * Steps alternate rising and falling input edges, so each code is measured on a rising output,
 * on outp for even steps and on outn for odd ones. The last six edges are a 4 GHz square wave,
 * the edge rate of PRBS data at 16 Gb/s.
-Vsourcep sourcep 0 pwl(0p 0 1860p 0 1880p {vdd} 2140p {vdd} 2160p 0 2440p 0 2460p {vdd} 2760p {vdd} 2780p 0 3110p 0 3130p {vdd} 3480p {vdd} 3500p 0 3870p 0 3890p {vdd} 4290p {vdd} 4310p 0 4730p 0 4750p {vdd} 5100p {vdd} 5120p 0 5470p 0 5490p {vdd} 5850p {vdd} 5870p 0 6230p 0 6250p {vdd} 6610p {vdd} 6630p 0 6990p 0 7010p {vdd} 7380p {vdd} 7400p 0 7770p 0 7790p {vdd} 8160p {vdd} 8180p 0 8550p 0 8570p {vdd} 8950p {vdd} 8970p 0 9350p 0 9370p {vdd} 9750p {vdd} 9770p 0 10160p 0 10180p {vdd} 10570p {vdd} 10590p 0 10980p 0 11000p {vdd} 11460p {vdd} 11480p 0 11585p 0 11605p {vdd} 11710p {vdd} 11730p 0 11835p 0 11855p {vdd} 11960p {vdd} 11980p 0 12085p 0 12105p {vdd})
-Vsourcen sourcen 0 pwl(0p {vdd} 1860p {vdd} 1880p 0 2140p 0 2160p {vdd} 2440p {vdd} 2460p 0 2760p 0 2780p {vdd} 3110p {vdd} 3130p 0 3480p 0 3500p {vdd} 3870p {vdd} 3890p 0 4290p 0 4310p {vdd} 4730p {vdd} 4750p 0 5100p 0 5120p {vdd} 5470p {vdd} 5490p 0 5850p 0 5870p {vdd} 6230p {vdd} 6250p 0 6610p 0 6630p {vdd} 6990p {vdd} 7010p 0 7380p 0 7400p {vdd} 7770p {vdd} 7790p 0 8160p 0 8180p {vdd} 8550p {vdd} 8570p 0 8950p 0 8970p {vdd} 9350p {vdd} 9370p 0 9750p 0 9770p {vdd} 10160p {vdd} 10180p 0 10570p 0 10590p {vdd} 10980p {vdd} 11000p 0 11460p 0 11480p {vdd} 11585p {vdd} 11605p 0 11710p 0 11730p {vdd} 11835p {vdd} 11855p 0 11960p 0 11980p {vdd} 12085p {vdd} 12105p 0)
+Vsourcep sourcep 0 pwl(0p 0 2076p 0 2108p {vdd} 2524p {vdd} 2556p 0 3004p 0 3036p {vdd} 3516p {vdd} 3548p 0 4076p 0 4108p {vdd} 4668p {vdd} 4700p 0 5292p 0 5324p {vdd} 5964p {vdd} 5996p 0 6668p 0 6700p {vdd} 7260p {vdd} 7292p 0 7852p 0 7884p {vdd} 8460p {vdd} 8492p 0 9068p 0 9100p {vdd} 9676p {vdd} 9708p 0 10284p 0 10316p {vdd} 10908p {vdd} 10940p 0 11532p 0 11564p {vdd} 12156p {vdd} 12188p 0 12780p 0 12812p {vdd} 13420p {vdd} 13452p 0 14060p 0 14092p {vdd} 14700p {vdd} 14732p 0 15356p 0 15388p {vdd} 16012p {vdd} 16044p 0 16668p 0 16700p {vdd} 17436p {vdd} 17456p 0 17561p 0 17581p {vdd} 17686p {vdd} 17706p 0 17811p 0 17831p {vdd} 17936p {vdd} 17956p 0 18061p 0 18081p {vdd})
+Vsourcen sourcen 0 pwl(0p {vdd} 2076p {vdd} 2108p 0 2524p 0 2556p {vdd} 3004p {vdd} 3036p 0 3516p 0 3548p {vdd} 4076p {vdd} 4108p 0 4668p 0 4700p {vdd} 5292p {vdd} 5324p 0 5964p 0 5996p {vdd} 6668p {vdd} 6700p 0 7260p 0 7292p {vdd} 7852p {vdd} 7884p 0 8460p 0 8492p {vdd} 9068p {vdd} 9100p 0 9676p 0 9708p {vdd} 10284p {vdd} 10316p 0 10908p 0 10940p {vdd} 11532p {vdd} 11564p 0 12156p 0 12188p {vdd} 12780p {vdd} 12812p 0 13420p 0 13452p {vdd} 14060p {vdd} 14092p 0 14700p 0 14732p {vdd} 15356p {vdd} 15388p 0 16012p 0 16044p {vdd} 16668p {vdd} 16700p 0 17436p 0 17456p {vdd} 17561p {vdd} 17581p 0 17686p 0 17706p {vdd} 17811p {vdd} 17831p 0 17936p 0 17956p {vdd} 18061p {vdd} 18081p 0)
 Rsourcep sourcep drivep {1k*rscale}
 Rsourcen sourcen driven {1k*rscale}
 Xbuffer1p drivep bufferp vdd 0 bench_inv nf=2
@@ -79,35 +79,35 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 * The run starts from uic, because the operating point of the chain with its sampler loads
 * does not converge. The first 1.8 ns let the ring bias settle.
-.tran 1p 12200p uic
+.tran 1p 18200p uic
 
 * DELAYS
-.meas tran coarse0 trig v(inp) val={vdd/2} td=1800p rise=1 targ v(outp) val={vdd/2} td=1860p rise=1
-.meas tran coarse1 trig v(inn) val={vdd/2} td=2080p rise=1 targ v(outn) val={vdd/2} td=2140p rise=1
-.meas tran coarse2 trig v(inp) val={vdd/2} td=2380p rise=1 targ v(outp) val={vdd/2} td=2440p rise=1
-.meas tran coarse3 trig v(inn) val={vdd/2} td=2700p rise=1 targ v(outn) val={vdd/2} td=2760p rise=1
-.meas tran coarse4 trig v(inp) val={vdd/2} td=3050p rise=1 targ v(outp) val={vdd/2} td=3110p rise=1
-.meas tran coarse5 trig v(inn) val={vdd/2} td=3420p rise=1 targ v(outn) val={vdd/2} td=3480p rise=1
-.meas tran coarse6 trig v(inp) val={vdd/2} td=3810p rise=1 targ v(outp) val={vdd/2} td=3870p rise=1
-.meas tran coarse7 trig v(inn) val={vdd/2} td=4230p rise=1 targ v(outn) val={vdd/2} td=4290p rise=1
-.meas tran fine0 trig v(inp) val={vdd/2} td=4670p rise=1 targ v(outp) val={vdd/2} td=4730p rise=1
-.meas tran fine1 trig v(inn) val={vdd/2} td=5040p rise=1 targ v(outn) val={vdd/2} td=5100p rise=1
-.meas tran fine2 trig v(inp) val={vdd/2} td=5410p rise=1 targ v(outp) val={vdd/2} td=5470p rise=1
-.meas tran fine3 trig v(inn) val={vdd/2} td=5790p rise=1 targ v(outn) val={vdd/2} td=5850p rise=1
-.meas tran fine4 trig v(inp) val={vdd/2} td=6170p rise=1 targ v(outp) val={vdd/2} td=6230p rise=1
-.meas tran fine5 trig v(inn) val={vdd/2} td=6550p rise=1 targ v(outn) val={vdd/2} td=6610p rise=1
-.meas tran fine6 trig v(inp) val={vdd/2} td=6930p rise=1 targ v(outp) val={vdd/2} td=6990p rise=1
-.meas tran fine7 trig v(inn) val={vdd/2} td=7320p rise=1 targ v(outn) val={vdd/2} td=7380p rise=1
-.meas tran fine8 trig v(inp) val={vdd/2} td=7710p rise=1 targ v(outp) val={vdd/2} td=7770p rise=1
-.meas tran fine9 trig v(inn) val={vdd/2} td=8100p rise=1 targ v(outn) val={vdd/2} td=8160p rise=1
-.meas tran fine10 trig v(inp) val={vdd/2} td=8490p rise=1 targ v(outp) val={vdd/2} td=8550p rise=1
-.meas tran fine11 trig v(inn) val={vdd/2} td=8890p rise=1 targ v(outn) val={vdd/2} td=8950p rise=1
-.meas tran fine12 trig v(inp) val={vdd/2} td=9290p rise=1 targ v(outp) val={vdd/2} td=9350p rise=1
-.meas tran fine13 trig v(inn) val={vdd/2} td=9690p rise=1 targ v(outn) val={vdd/2} td=9750p rise=1
-.meas tran fine14 trig v(inp) val={vdd/2} td=10100p rise=1 targ v(outp) val={vdd/2} td=10160p rise=1
-.meas tran fine15 trig v(inn) val={vdd/2} td=10510p rise=1 targ v(outn) val={vdd/2} td=10570p rise=1
-.meas tran corner trig v(inp) val={vdd/2} td=10920p rise=1 targ v(outp) val={vdd/2} td=10980p rise=1
-.meas tran current avg i(vdline) from=11710p to=12210p
+.meas tran coarse0 trig v(inp) val={vdd/2} td=1980p rise=1 targ v(outp) val={vdd/2} td=2076p rise=1
+.meas tran coarse1 trig v(inn) val={vdd/2} td=2428p rise=1 targ v(outn) val={vdd/2} td=2524p rise=1
+.meas tran coarse2 trig v(inp) val={vdd/2} td=2908p rise=1 targ v(outp) val={vdd/2} td=3004p rise=1
+.meas tran coarse3 trig v(inn) val={vdd/2} td=3420p rise=1 targ v(outn) val={vdd/2} td=3516p rise=1
+.meas tran coarse4 trig v(inp) val={vdd/2} td=3980p rise=1 targ v(outp) val={vdd/2} td=4076p rise=1
+.meas tran coarse5 trig v(inn) val={vdd/2} td=4572p rise=1 targ v(outn) val={vdd/2} td=4668p rise=1
+.meas tran coarse6 trig v(inp) val={vdd/2} td=5196p rise=1 targ v(outp) val={vdd/2} td=5292p rise=1
+.meas tran coarse7 trig v(inn) val={vdd/2} td=5868p rise=1 targ v(outn) val={vdd/2} td=5964p rise=1
+.meas tran fine0 trig v(inp) val={vdd/2} td=6572p rise=1 targ v(outp) val={vdd/2} td=6668p rise=1
+.meas tran fine1 trig v(inn) val={vdd/2} td=7164p rise=1 targ v(outn) val={vdd/2} td=7260p rise=1
+.meas tran fine2 trig v(inp) val={vdd/2} td=7756p rise=1 targ v(outp) val={vdd/2} td=7852p rise=1
+.meas tran fine3 trig v(inn) val={vdd/2} td=8364p rise=1 targ v(outn) val={vdd/2} td=8460p rise=1
+.meas tran fine4 trig v(inp) val={vdd/2} td=8972p rise=1 targ v(outp) val={vdd/2} td=9068p rise=1
+.meas tran fine5 trig v(inn) val={vdd/2} td=9580p rise=1 targ v(outn) val={vdd/2} td=9676p rise=1
+.meas tran fine6 trig v(inp) val={vdd/2} td=10188p rise=1 targ v(outp) val={vdd/2} td=10284p rise=1
+.meas tran fine7 trig v(inn) val={vdd/2} td=10812p rise=1 targ v(outn) val={vdd/2} td=10908p rise=1
+.meas tran fine8 trig v(inp) val={vdd/2} td=11436p rise=1 targ v(outp) val={vdd/2} td=11532p rise=1
+.meas tran fine9 trig v(inn) val={vdd/2} td=12060p rise=1 targ v(outn) val={vdd/2} td=12156p rise=1
+.meas tran fine10 trig v(inp) val={vdd/2} td=12684p rise=1 targ v(outp) val={vdd/2} td=12780p rise=1
+.meas tran fine11 trig v(inn) val={vdd/2} td=13324p rise=1 targ v(outn) val={vdd/2} td=13420p rise=1
+.meas tran fine12 trig v(inp) val={vdd/2} td=13964p rise=1 targ v(outp) val={vdd/2} td=14060p rise=1
+.meas tran fine13 trig v(inn) val={vdd/2} td=14604p rise=1 targ v(outn) val={vdd/2} td=14700p rise=1
+.meas tran fine14 trig v(inp) val={vdd/2} td=15260p rise=1 targ v(outp) val={vdd/2} td=15356p rise=1
+.meas tran fine15 trig v(inn) val={vdd/2} td=15916p rise=1 targ v(outn) val={vdd/2} td=16012p rise=1
+.meas tran corner trig v(inp) val={vdd/2} td=16572p rise=1 targ v(outp) val={vdd/2} td=16668p rise=1
+.meas tran current avg i(vdline) from=17686p to=18186p
 
 * FIGURES
 .meas tran coarse0_ps param='coarse0*1e12'
