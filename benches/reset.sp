@@ -167,6 +167,7 @@ Vdata data_source 0 pwl(0 0 {tfirst+0*da+0*ia} 0 {tfirst+0*da+0*ia+20p} {vdd} {t
 + {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+120p} {vdd}
 + {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+140p} 0)
 Rdata data_source drive {1k*rscale}
+Cdrive drive 0 {20f*cscale}     $ a 20 ps RC edge into the driver, as a gate output gives
 Xdrive1 drive driveb vdd 0 bench_inv nf=2
 Xdrive2 driveb din vdd 0 bench_inv nf=4
 Xdin_load din din_load vdd 0 bench_inv nf=4     $ dline input
@@ -225,8 +226,8 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .save v(vdd) v(din) v(hold) v(xclock.ph0) i(vdetector) v(clk1g) v(cal_pat)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
-* The lane's own integration method and tolerance. With the default 1 uV node tolerance the
-* run stopped on a time step too small as a data edge came in (node band3); 10 uV lets it pass.
+* The lane's own integration method and tolerance. With the default 1 uV node tolerance, or a
+* data edge with sharp corners, the run stopped on a time step too small after a data edge.
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control
