@@ -1,6 +1,8 @@
 edge_det counting: every fourth edge, then every eighth, then every edge, then idle
 
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+.include ../../circuits/ring_stage.sp
+.include ../../circuits/clkbuf.sp
 .include ../../circuits/edge_det.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .temp 25

@@ -3,6 +3,7 @@ edge_det hold width against the ring half period over the DAC range
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/bias.sp
 .include ../../circuits/idac.sp
+.include ../../circuits/ring_stage.sp
 .include ../../circuits/ring.sp
 .include ../../circuits/clkbuf.sp
 .include ../../circuits/edge_det.sp
