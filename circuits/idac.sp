@@ -2,9 +2,9 @@
 
 * REFERENCE
 Nref ibias ibias vss vss nmos_rvt l=20n nfin=4
-Nleg vbp ibias nleg vss nmos_rvt l=20n nfin=3
-Nlegen nleg enable vss vss nmos_rvt l=20n nfin=4
-Nmref vbp vbp vdd vdd pmos_lvt l=20n nfin=64        $ one unit
+Nleg vbp ibias nleg vss nmos_rvt l=20n nfin=24
+Nlegen nleg enable vss vss nmos_rvt l=20n nfin=16
+Nmref vbp vbp vdd vdd pmos_lvt l=20n nfin=512       $ eight units, so vbp settles within 0.5 ns of a code step
 Noff vbp enable vdd vdd pmos_rvt l=20n nfin=2
 
 * ENABLE
