@@ -261,16 +261,17 @@ let valid_before_ps = 1e12*valid_before
 let valid_after_ps = 1e12*valid_after
 
 * ALEXANDER VOTES
-* Cycle c is read at ck6 of cycle c+1. Boundaries before late_boundaries
-* have the data early (clock late, up), the rest late (clock early, dn).
+* Pair p of cycle c is clocked at ck(2p+5) counted from ck0 of cycle c and read 150 ps later.
+* Boundaries before late_boundaries have the data early (clock late, up), the rest late
+* (clock early, dn).
 let alexander_errors = 0
 let alexander_votes = 0
 let cycle = 1
-while tck0 + 250p*(cycle + 1) + 187.5p lt 3050p - 20p
-  let index = floor((tck0 + 250p*(cycle + 1) + 187.5p - time[0])/step)
+while tck0 + 250p*cycle + 343.75p + 150p lt 3050p - 20p
   let pair = 0
   foreach name up0 up1 up2 up3
     let n = 4*cycle + pair
+    let index = floor((tck0 + 250p*cycle + (2*pair + 5)*31.25p + 150p - time[0])/step)
     let want = (pattern[n] ne pattern[n+1]) and ((n + 1) lt late_boundaries)
     let got = v($name)[index] gt vmid
     let alexander_errors = alexander_errors + (got ne want)
@@ -280,6 +281,7 @@ while tck0 + 250p*(cycle + 1) + 187.5p lt 3050p - 20p
   let pair = 0
   foreach name dn0 dn1 dn2 dn3
     let n = 4*cycle + pair
+    let index = floor((tck0 + 250p*cycle + (2*pair + 5)*31.25p + 150p - time[0])/step)
     let want = (pattern[n] ne pattern[n+1]) and ((n + 1) ge late_boundaries)
     let got = v($name)[index] gt vmid
     let alexander_errors = alexander_errors + (got ne want)
@@ -290,21 +292,37 @@ while tck0 + 250p*(cycle + 1) + 187.5p lt 3050p - 20p
 end
 
 * ALEXANDER LATENCY
-* From the ck1 sample of pair 0 to the last vote change in the next cycle.
-let settle = 0
-let cycle = 1
-while tck0 + 250p*(cycle + 2) lt 3050p
-  let start = tck0 + 250p*(cycle + 1)
+* For every vote that changes from one cycle to the next, the time from its pair's edge
+* sample to the output first showing the new vote. A vote not there 500 ps after its
+* edge sample counts as 500 ps.
+let latency = 0
+let changes = 0
+let cycle = 2
+while tck0 + 250p*cycle + 7*31.25p + 500p lt 3050p - 20p
+  let pair = 0
   foreach name up0 up1 up2 up3 dn0 dn1 dn2 dn3
-    let level = v($name) gt vmid
-    let change = abs(level[1,points-1] - level[0,points-2])
-    let inside = change*(times ge start)*(times lt start + 250p)
-    let latest = vecmax(inside*(times - start))
-    let settle = (settle + latest + abs(settle - latest))/2
+    let k = pair - 4*floor(pair/4)
+    let n = 4*cycle + k
+    let late = ((n + 1) lt late_boundaries)
+    let late_before = ((n - 3) lt late_boundaries)
+    let want = (pattern[n] ne pattern[n+1])*(late*(pair lt 4) + (1 - late)*(pair ge 4))
+    let before = (pattern[n-4] ne pattern[n-3])*(late_before*(pair lt 4) + (1 - late_before)*(pair ge 4))
+    if want ne before
+      let tedge = tck0 + 250p*cycle + (2*k + 1)*31.25p
+      let level = v($name)[1,points-1] gt vmid
+      let hit = (level eq want)*(times ge tedge)*(times lt tedge + 500p)
+      let first = vecmin(hit*(times - tedge) + (1 - hit)*500p)
+      let latency = (latency + first + abs(latency - first))/2
+      let changes = changes + 1
+    end
+    let pair = pair + 1
   end
   let cycle = cycle + 1
 end
-let alexander_latency_ps = 1e12*(settle + 250p - 31.25p)
+if changes lt 4
+  let latency = 1
+end
+let alexander_latency_ps = 1e12*latency
 
 echo "order_errors = $&order_errors"
 echo "order_bits = $&order_bits"
