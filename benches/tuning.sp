@@ -72,7 +72,7 @@ Nloadn7 0 ck7 0 0 nmos_rvt l=20n nfin=7
 Nloadp7 vdd ck7 vdd vdd pmos_rvt l=20n nfin=6
 
 .control
-tran 1p 5.3n uic
+tran 1p 5.6n uic
 let vth = mean(v(vdd))/2
 set vth_saved = $&vth
 
@@ -96,7 +96,7 @@ let lnf[1] = ln(1/(sb2-sa2))
 let lnf[2] = ln(1/(sb3-sa3))
 let lnf[3] = ln(1/(sb4-sa4))
 let lnf[4] = ln(1/(sb5-sa5))
-let overrun = (sb1 gt 1.3n)+(sb2 gt 2.3n)+(sb3 gt 3.3n)+(sb4 gt 4.3n)+(sb5 gt 5.3n)
+let overrun = (sb1 gt 1.3n)+(sb2 gt 2.3n)+(sb3 gt 3.3n)+(sb4 gt 4.3n)+(sb5 gt 5.6n)
 let band = 0
 let best_distance = 1e9
 let b = 0
