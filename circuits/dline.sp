@@ -104,7 +104,7 @@ Cw_driven driven vss {cwire}
 .subckt dline_side start crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b drive out vdd vss
 
 * PRE-CHAIN
-* Three taps' worth ahead of tap0 puts the trained codes mid-window with the retuned hold.
+* Eight inverters ahead of tap0 put the trained codes mid-window with the retuned hold.
 Xpre1 start pre1 vdd vss dline_inv nf=1
 Xpre2 pre1 pre2 vdd vss dline_inv nf=1
 Xpre3 pre2 pre3 vdd vss dline_inv nf=1
