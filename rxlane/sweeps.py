@@ -11,6 +11,7 @@ TIMEOUT = 600
 RING_STOP = 3e-9              # s, frequency from 1 ns on
 EDGE_PERIOD = 1e-9            # s, square wave for the reset latency
 SETTLE = 1.5e-9               # s, bias start-up from power-up
+LINE_WINDOW = 0.7e-9          # s, the slow corner's longest tap at the wake condition
 
 
 def schedule_lines(pin, schedule):
@@ -182,7 +183,7 @@ def line_delays(corner, settings, step="1p", codes=None):
     settings = list(settings)
     copies = settings + [settings[-1]] * (8 - len(settings))
     delays, settle = {}, SETTLE
-    stop = settle + 0.1e-9 + 0.45e-9
+    stop = settle + 0.1e-9 + LINE_WINDOW
     name = "line_" + "_".join(f"{crs}{dly}" for crs, dly in settings)
     hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
     lines = [f"data line delays", *corner.preamble(),
