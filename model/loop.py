@@ -261,7 +261,7 @@ class Controller:
 
     # BAND SEARCH
 
-    def band_search(self, limit_ns=600, bands=9):
+    def band_search(self, limit_ns=600, bands=16):
         """Bands out from band 8, each calibrated at its own frequency and pulled in; the search keeps the band
         whose verified code is nearest mid-scale and ends on one inside the middle half.
 
