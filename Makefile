@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 CORNER ?= tt
-BENCHES := frontend dline ring tuning sampler deser reset idle skew model
+BENCHES := frontend dline ring tuning carry sampler deser reset idle model
 
-.PHONY: deps lane logic test signoff channel devtables $(BENCHES)
+.PHONY: deps lane logic skew test signoff channel devtables $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -13,6 +13,9 @@ lane: deps
 
 logic: deps
 	signoff sim $(CONFIG) logic
+
+skew: deps
+	signoff sim benches/skew.toml skew --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -q tests

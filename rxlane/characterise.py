@@ -13,7 +13,7 @@ TRAIN = {"temp": 75.0, "supply": 1.00}
 WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
 CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
-WINDOW = 4.4e-9               # s, eight periods or more down to 1.85 GHz
+WINDOW = 4.4e-9               # s, six periods or more down to 1.4 GHz
 PROBE_CODES = (0, 512, 1023)
 GAINS = 4
 RESETS = 16                   # reset offsets across one ring period
@@ -70,8 +70,8 @@ def _windows(count, start=SETTLE):
 def _frequency(t, clock, level, begin, end):
     inside = (t >= begin) & (t <= end)
     edges = measure.crossings(t[inside], clock[inside], level, "rise")
-    if edges.size < 9:
-        raise RuntimeError(f"fewer than eight ring periods between {begin:.3g} and {end:.3g} s")
+    if edges.size < 7:
+        raise RuntimeError(f"fewer than six ring periods between {begin:.3g} and {end:.3g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 

@@ -24,8 +24,8 @@ def test_frequency_known_answer_and_too_short_a_window_fails():
     t, clock = square(4e9, 5e-9)
     assert characterise._frequency(t, clock, 0.35, 1e-9, 4e-9) == pytest.approx(4e9, rel=1e-3)
     assert characterise._frequency(t, clock, 0.35, 1e-9, 4e-9) != pytest.approx(2e9, rel=0.1)
-    with pytest.raises(RuntimeError, match="eight ring periods"):
-        characterise._frequency(t, clock, 0.35, 1e-9, 2.5e-9)
+    with pytest.raises(RuntimeError, match="six ring periods"):
+        characterise._frequency(t, clock, 0.35, 1e-9, 2.2e-9)
 
 
 def test_code_for_inverts_the_piecewise_ring():
