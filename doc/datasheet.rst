@@ -15,10 +15,10 @@ rxp, rxn                          in     pads, after the channel's pad and ESD c
 band[3:0]                         in     ring band, larger code is slower
 dac[9:0]                          in     integral DAC code, larger code is faster
 crs[2:0], dly[3:0]                in     coarse tap and fine code of the data delay line
-half                              in     8 Gb/s mode
+half                              in     8 Gb/s mode, switches the data line's half section in
 rst_en, sel8, cal                 in     phase resets on, every eighth edge, calibration
-idle                              in     stops the ring, samplers, CTLE tail, charge pump and DAC
-cp_g1, cp_g0                      in     charge-pump unit current, 0.5x, 1x, 1.5x, 2x
+idle                              in     stops the ring on its gate stage's low phase, then the samplers, CTLE tail, charge pump and DAC
+cp_g1, cp_g0                      in     charge-pump gain, one to four units
 d[15:0], e[15:0]                  out    data and edge samples, oldest bit in bit 0
 clk1g                             out    ring divided by four, from ck2
 vdd, vss                          power  0.70 V ±5 %
@@ -66,3 +66,29 @@ Current
 -------
 
 Supply current at tt, each from its block bench (``frontend``, ``ring``, ``tuning``, ``reset``, ``dline``, ``sampler``, ``deser``) on the schematic: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.
+
+Logic
+-----
+
+rx_logic (rtl/, SystemVerilog) runs on clk1g and cfg_clk. rx_seq sequences power-up, band search, calibration, pull-in, recalibration of both modes at lock, track, track recovery, idle, wake and mode change, with a time-out on every wait. rx_cal moves the delay codes once per 16 reset-aligned samples by majority, coarse first. rx_integ forms the Alexander votes, integrates them into dac with a pull-in gear of 4, 2 and 0.5 LSB a clk1g cycle stepped down with the reset interval, detects lock, saturation, lost lock (a vote imbalance over more than 25 ns) and slips once the resets end. rx_gear forms 32-bit words, rx_prbs checks and generates PRBS7, and rx_regs holds the registers and the synchronisers into clk1g.
+
+Yosys (read_slang, ``synth -top rx_logic``) maps it to 4524 generic cells with no latch (tests/test_rtl_synth.py). It has not been through the OpenROAD flow yet.
+
+The logic bench (``signoff sim signoff/lane.toml logic``) closes rx_logic's loops around the model lane at the tt, ss and ff parameter sets. In its last run on the logic's own branch it ran 12 cases with one listed miss:
+
+=====================================  ==================================================
+Case                                   Result (model)
+=====================================  ==================================================
+training at tt, ss, ff                 band 8/4/10, residual skew 0.38/0.20/1.82 ps, no PRBS error in 64 words
+wake, held code at the upper edge, ss  656 ns to valid words, one band step
+wake, held code at the lower edge, ff  520 ns to valid words
+mode change to half speed              half-speed residual 0.063 ps, no PRBS error
+idle at every clk1g phase              16 of 16 phases, code enables fall first
+failed calibration                     cal_fail at 5.3 µs
+DAC saturating in track                12 % drift over 6 µs, band stepped twice, back in track
+10 µs of random payload                no cycle out of track
+two resets in one clk1g cycle          miss: shortest cycle 0.639 ns at ff, under 0.67 ns
+reset                                  no unknown output after reset (Icarus)
+=====================================  ==================================================
+
+The training figures use the corner files in model/corners as they stood on that branch; the closing run's logic figures are in README.

@@ -56,4 +56,63 @@ Lane
 - **Ring 4.3 % slow in the lane.** The first lane run at tt checked 176 bits with 65 errors. The ring ran at 3.83 GHz in the lane against 4.00 GHz in the code sweep at the same band, code and ictl. The sweep's deck had no wire load on the ring's phase nets, which are ports of the ring and so carry their wire load in the level above. The ring and its clock buffers now sit in a slice, rx_clock, that carries those wire loads and is used by both the lane and the sweeps.
 - **Idle run overwrote the PRBS waveforms.** Both runs wrote lane.txt, so the PRBS record was lost after the first run. The idle run now writes idle.txt.
 - **Errors at ss, first run of every corner.** In the first CI trial of the whole lane (signoff run, all corners) tt and ff compared 192 bits with no error, but ss had 43 errors in 192. The pull-in trace (doc/plots/pull_in_ss.png) shows the resets bringing ck1 within 5 ps, then ck1 drifting late by about 30 ps over 190 UI once the resets end. The ring ran at 3.989 GHz with the charge pump pushing it up all the time, so the free-running ring in the lane sat 0.3 to 0.4 % below the 4.000 GHz that the lane's own sweep measured at the same band and code. At ss the charge pump's unit is 0.073 % (bench ``tuning``), so four units at a transition density near one half cannot hold that offset. At tt and ff the lane's ring came within 0.1 % of its sweep. Two causes are open: the sweep measures the ring 1.5 to 3 ns after power-up while its bias is still settling (at tt the frequency still moved by 0.15 % between 1 and 8 ns), and the lane holds the DAC at the sweep's code, where the architecture closes the integral path through rx_integ. This stands as the first recorded attempt at prbs_errors.
+- **Integral path in the deck.** rx_integ runs in Icarus through d_cosim between the deserialiser and the dac pins (benches/lane_integ.sv, rxlane/lane.py ``integral_path_lines``). In a first 2 ns lane run at tt the dac pins read code 0 until the third clk1g edge, because rx_integ takes its preset on clk1g edges and its accumulator is unknown before them, so the ring started far from its code. The wrapper now drives the trained code onto the pins until its reset ends. The wrapper first tied rx_integ's rst_en low, which would let its slip detector read every reset's phase jump as a slip and move the DAC by 16 LSB; it now takes the deck's rst_en.
+- **Solver.** The same 2 ns lane run took 104 CPU-s with Sparse 1.3 and 89 CPU-s with KLU, with every ck1 and clk1g crossing equal to 1e-5 ps, so every transient now runs on KLU.
+- **Words read at a fixed strobe.** The lane read d 28 ps before each clk1g edge, so a word that moved 10 ps before the edge still read clean, and a word that never arrived was not counted. Each word is now d at the clk1g edge, every bit that moves inside the logic's setup and hold window (56 ps and 17 ps, the largest of the kit's slow-corner DFFHQNx1 tables) counts as an error, and a missing word counts as 16 (``word_check``, tests/test_lane_words.py).
+- **Cell files must stand alone.** signoff netlists every listed cell from its own file, so an edge detector or delay line that instances the ring's stage from ring.sp is refused ("the schematic of edge_det has no .subckt ring_stage"). ring_stage is now a leaf cell of its own, and the replica hold, the delay line's half section and the ring all instance it.
+- **Ring windows too short at the slow end.** The model's characterisation measured each band at codes 0, 512 and 1023 in 3.4 ns windows. With the new DAC, band 8 at code 0 runs at 2.31 GHz at tt (433 ps periods), so a window held 7.8 periods and the characterisation stopped. The windows are now 4.4 ns, eight periods down to 1.85 GHz.
 - **Hold short once the phase nets carried their wire load.** The edge detector's replica was tuned against the ring bench while the ring's phase nets had no wire load. With the load in the clock slice the ring is 4.3 % slower and the hold now misses half a period by 4.3 % at tt and 5.8 % at ff (bench ``reset``). The lane still calibrates the difference out through the delay codes, but the hold no longer tracks half a period within 3 %. The replica's PMOS mirror needs retuning against the loaded ring.
+
+Logic
+-----
+
+Figures in this section are from the logic bench (``signoff sim signoff/lane.toml logic``, rx_logic in Icarus against the model lane at the tt, ss and ff parameter sets).
+
+- **Resets hide a fast ring.** With a reset every fourth rising edge, a ring up to about 12 % fast is held by the resets themselves and its votes balance. At ff, band 8 runs 10 % fast and looked settled, and training ended in track at +16.5 % with 1173 PRBS errors in 64 words. The band search now walks to slower bands while they settle, enters each band from code 256 with codes calibrated at its own frequency, centres the code by whole band steps, and steps again after the first track at the true rate. ff then trains to -0.096 % with no error.
+- **Resets leave about 1 % of frequency error.** Codes calibrated during pull-in lock the reset loop where they give zero skew, so at tt the loop converged to 4.08 GHz and the ring was 1 % off when the resets ended. The charge pump holds only 0.158 % at gain 3, and track slipped (92 PRBS errors). rx_integ now has a slip detector on the Alexander samples (a run of late votes, an edge sample unlike both data bits around it, then a run of early votes), and each slip moves the DAC 16 LSB. It runs only with the resets off. Both code pairs are calibrated again once the lane tracks at the true rate, then pull-in and track run again. tt then trains to +0.025 % with no error.
+- **A coarse tie lost the optimum.** Both codes around the coarse reversal read fully one way, the lower tap was kept and the fine range from mid-scale fell short, so tt stopped at coarse 4, fine 15 with 3.52 ps of skew. The coarse walk now runs at fine 8 and keeps the later tap, the fine walk starts from 0, a coarse end hands over to the fine walk and a fine end carries once into the coarse tap. The residual at tt is 0.38 ps.
+- **Balanced votes are not lock.** A ring 5 to 7 % off slips between resets and still votes both ways, and the band search settled at 4.34 GHz. A lock window now also needs a steady DAC mean, no visit to the DAC's end zone, and at most three quarters of its cycles with mixed votes.
+- **Wake with held codes stalled.** At ss, with the held code at the upper edge of the middle half, pull-in with resets did not lock within 5 µs. The fine code is walked again at wake and the DAC's end zone is its last 40 codes, so a DAC dithering near the top steps the band. Wake then takes 656 ns at ss and 520 ns at ff in the logic bench.
+- **Two resets in one clk1g cycle.** On the 2-2-3-3 UI edge pattern at ff the model's shortest clk1g cycle was 0.811 ns with the first plant, 0.597 ns once the plant released the ring without the forced-stop delay (with a DAC step of 9.6 LSB a ns), and 0.639 ns after the pull-in gear came down to 4 LSB a cycle (5.15 LSB a ns). The cycle is still under the 0.67 ns the logic is to be timed for, which stands as a listed miss of the logic bench; the flow's clk1g period must come down to 0.63 ns, or the plant's release be checked on transistors.
+
+Clock core, second pass
+-----------------------
+
+Figures in this section are from the block benches on the schematic (``signoff sim signoff/lane.toml BENCH --corner C``) while the blocks were being repaired; the closing run's figures are in the datasheet.
+
+- **Ring drift from floating band loads.** An off band load left its channel node floating, and gate leakage from the swinging phase charged it, so the frequency at a fixed code kept moving (-0.12 % in 16 ns at ss on the old ring, -0.46 % over 30 ns in the first lane's review). Tying the channel to a rail stopped the drift but left 60 % of the load in place, and the band span fell from 2.4 to 1.3 times. Each load is now a pair of MOS capacitors behind a pass gate, with the capacitor tied to vss when off. The drift from 2 to 40 ns is 0.0005 % (tt), 0.00025 % (ss) and 0.0016 % (ff), bench ``ring``.
+- **Non-monotonic bands.** With pass gates of 4, 2, 1 and 1 fins, band 7 ran slower than band 8 at tt. They are now 8, 4, 2 and 1 fins, binary with their capacitors. Band order was not measured band by band afterwards, and the model's characterisation found band 7 0.16 % slower than band 8 at ff.
+- **Source headroom at ss.** With rvt drivers the NMOS sources kept 45 to 50 mV at ss. The drivers are now slvt with 12 NMOS fins, a 2-fin NMOS source sets the stage current at ictl/8, and the PMOS source has 3 fins. At ss and 0.652 V at the top code the sources keep 0.135 V (NMOS) and 0.118 V (PMOS).
+- **Clock duty cycle.** The new ring swings nearly rail to rail, and the 2:2 clock buffer gave 54 % high at tt while 4:2 gave 46.5 % at ss. A 3:2 buffer gives 1.46, 1.52 and 1.99 % of duty error at tt, ss and ff.
+- **Replica hold 18 % long.** With the replica stages instancing ring_stage and loaded as the ring's, the hold was 146 ps against 124 ps at tt. The stages were not the cause: the driven input lagged by 14 ps and the NAND took 30 ps to see the slow r4n edge. Keepers at the rest level moved it by less than a point. A faster drive, a wide PMOS on r4n and a two-inverter lag on the hold rise bring tt to -1.1 %, but at ss the hold is 7 % short (8.6 % worst), because the inverter lag does not scale with T. This is the third recorded attempt at reset_hold.
+- **Landing after a reset.** Stopping the gate stage alone, by its sources and a parallel device, brought the spread of ck1's landing from 19.7 to 5.3 ps at tt and from 38.1 to 15.4 ps at ss. Resets at offsets 3 to 7 of 16 still land 3 to 13 ps late. First attempt at reset_landing after the review.
+- **Time step too small after a data edge.** The reset deck stopped about 3 ps after the second data edge's PWL corner. A 10 µV node tolerance alone only moved the stop later; an RC-shaped data edge with that tolerance runs.
+- **Idle order.** The ring's stopped output is its stop latch AND ph3 low, and the bias shuts the charge-pump and DAC references on it. At tt no entry of 16 failed to stop and clk1g's narrowest pulse was 490 ps.
+- **A runt fooled the reset bench's pulse count.** The bench counted pulses on samples while ngspice's crossing count interpolates, and a 5 ps ck0 runt made the two disagree at ss, so a measure found nothing and the ss run judged nothing.
+
+Tuning
+------
+
+- **DAC reference drain held at ictl.** An amplifier that regulated the reference drain to ictl latched with its input near vdd (755 µA, ictl at 0.68 V in a DC run), and a cascode whose gate followed ictl gave a negative output conductance that multiplied the charge-pump step to 0.38 % a unit at tt. Both gave way to a diode reference.
+- **Monotonic carries by construction.** Each 64-LSB unit is split into binary parts and a one-fin terminator part, and the low bits steer the selected unit's own parts, so every upper-bit carry adds that unit's terminator whatever the mismatch. With one 10 mV draw (seed 1) the smallest carry step is +1.01 LSB at tt and +1.20 LSB at ff.
+- **Slow vbp after a code step.** The sources' drains swing between ictl and vdd and kick vbp, which took about 1 ns to recover with a one-unit reference. The carry step at tt was -16.0 LSB with a 64-fin reference and 150 ps windows, -5.6 LSB with 256 fins and 350 ps, +1.01 LSB with 512 fins and 500 ps. At ss vbp still settles 0.48 ns after a step and the smallest carry step is -0.27 LSB, the first recorded attempt at the carry row.
+- **Frequency windows ran into the next setting.** Eight periods did not fit in 2.3 ns windows, and a charge-pump window read -3.9 % where a clean run gave -0.69 %. The windows are longer, and the bench prints no figure when a window overruns.
+- **DAC range and LSB.** With the repaired ring the DAC spans -35.6/+25.6 % at tt and -31.5/+20.0 % at ss and 0.652 V, and its LSB is 0.048 to 0.060 %, twice the planned 0.025 %, because the range was sized for margin at ss and the ring compresses at high current.
+
+Data delay line
+---------------
+
+- **A replica ring stage cannot carry 16 Gb/s data.** A replica stage in both modes moved the window but its slow edges shrank single bits, 22.9 ps of delay spread over 13 PRBS7 edges at tt. Full-rate data now pass inverters only, and one replica stage, held at full rate, is switched in at half speed: half-speed jitter 1.46 ps and the half section +1.74 ps against T/8 at tt (+1.36 ps at ff), design runs of bench ``skew``. The full-rate spread is still 12.5 ps at tt (4.1 ps at ff), from the rest of the line, cause not found.
+- **The dline bench changed codes too early.** At ss the longer line had not passed the slowest edge before the next code, so coarse 3 read out of order and a fine step came out at -1.15 ps. Every step is 1.6 times longer now.
+- **The held half section loads the two sides unevenly.** Held, it sets yp low and yn high, so the off mux inputs sit at opposite levels on the two sides and the fine steps at ss alternate 1.6 and 3.3 ps between outp and outn (3.39 ps worst against 3 ps).
+- **A fixed DAC code does not hold 4 GHz under mismatch.** Over five 10 mV draws at tt the ring's period ran from 221.1 to 270.1 ps at the same code, and the skew bench, which holds the DAC, saw residuals of -35.7 to +20.8 ps. The loop would retune the DAC for each draw; the bench does not yet.
+- **Window at ff.** With eight inverters ahead of tap 0 both modes' codes sit at the top of the line at ff (coarse 7, fine 15), and half speed is 5.77 ps short; at tt the margins are 24.4 and 21.2 codes. Second recorded attempt at the code-margin rows.
+
+Model
+-----
+
+- **The ring runs faster at the wake condition, not slower.** At 105 °C and 0.98 of the supply the repaired ring is 1.9 to 3.1 % faster at the same code. With the held codes' +5 ps of skew the reset-mode votes drove the DAC the wrong way until it saturated. The model's wake now takes 16 reset-aligned samples and calibrates first when all 16 agree; ff wakes in 633 ns.
+- **Band search on the mid delay codes settles off frequency (R5).** At tt band 8 runs 10 % slow, early and late votes balance at code 499 and pull-in never reaches the band. Each band is now calibrated at its own frequency and counts only where its lock holds in track, and the search covers all sixteen bands.
+- **Calibration sees the skew only within ±T/8.** The edge bit between the data bits of a cal_pat edge reads the wrong way beyond 31 ps, and starting coarse from fine 0 ran to the bottom tap at tt from -36.6 ps. The model searches coarse at the mid fine code.
+- **Vote balance alone accepts false lock.** With resets every four edges votes balance where the phase drifts about a UI between resets. The model's lock detect adds an anomaly count, a settled DAC and a 64 ns check in track.
+- **Landing error limits pull-in.** On the first ring a landing spread of -6.6 to +23.4 ps gave a 3 % lock range at tt, and the same model with no landing error locked from ±6 %. Three recorded attempts at lock_range gave 3, 4 and 4 %.

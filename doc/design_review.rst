@@ -21,67 +21,67 @@ First review
      - A counted edge can land in any of the four edge slots. Forcing the gate stage low can cut a high phase to a few ps, a runt that reaches the clock buffers, samplers and dividers, and each reset moves the ring by up to 2 UI, so clk1g cycles shrink and bits slip. A model that zeroes the phase error at every reset would report clean words while bits still slip.
      - Words are only promised after resets end. The deserialiser's dividers are clocked two stages after the gate stage, the logic is timed for the short cycle, and the model tracks the bit index through every reset.
      - Bench ``reset``: resets at offsets across a whole ring period, narrowest pulse on every phase and on clk1g, bits slipped per reset.
-     - covered: narrowest clk1g pulse 441 ps (tt), 522 ps (ss), 399 ps (ff); narrowest clock pulse after a reset 21 ps at tt, on the ck phases only; up to 2 UI moved per reset
+     - clk1g: narrowest pulse 410 ps with resets across a ring period and the hold swept in 1 ps steps at tt (bench ``reset``), the ss reset run is faulted by the bench's own pulse count; half-speed mode and bits slipped per reset are not covered yet
    * - R2
      - serious
      - A hold made of inverters spans 100 to 160 ps over corners against a fixed T/2 of 125 ps. A short hold leaves the ring late after each reset and a long one fires the late phases early at every reset, in lock too.
      - The hold is four replica ring stages biased from ictl and the band bits, so it tracks T/2.
      - Bench ``reset``: where ck1 lands for each offset, and the hold width against T/2.
-     - covered, open: hold misses T/2 by 4.3 % (tt), 1.4 % (ss), 5.8 % (ff); ck1 landing spreads 19.7 ps at tt against 2 ps
+     - built (replica hold instancing ring_stage), open: see L3 and L4
    * - R3
      - serious
      - Most of the reset latency is set by the locked ring and does not scale with process, while the delay line is all inverters. The mismatch is +45 ps at ss and -31 ps at ff, beyond a fine range of 20 to 30 ps, so the calibration saturates. Ideal switched capacitors also spread the fine step 2.4 times over corners.
      - An 8-tap coarse select trained first, then a 4-bit fine section loaded by FinFET gate capacitance. One code pair per mode.
      - Bench ``dline`` (step and range at each corner); bench ``skew`` (distance of the trained codes from either end).
-     - ``dline`` covered: fine step 2.79 ps at ss and 1.72 ps at ff, fine range beyond a tap 5.2 codes or more; ``skew`` not built yet. At ff the lane's own sweep chose coarse 7, fine 13, near the top of the range
+     - ``dline`` figures in the datasheet; ``skew`` built (make skew, out of CI for its run time): 24.4 and 21.2 codes of margin at tt, 0 at ff, in design runs on searched codes
    * - R4
      - serious
      - A calibration sample every 2 ns with at least 3 ns of loop latency makes a counter that moves on every sample cycle over four codes.
      - The counter moves once per 16 samples by majority and keeps the better code around the first reversal.
      - Logic bench calibration case with the transistor loop latency.
-     - not built yet
+     - covered: logic bench training at tt, ss and ff ends within one fine step of the optimum (0.38, 0.20 and 1.82 ps of residual skew in the model)
    * - R5
      - serious
      - Calibrating during band search, about 3 % off frequency, builds a hold error into the code, and resets every eighth edge with that skew induce a 0.8 % offset.
      - Calibration runs again once the loop has locked.
      - Logic bench training on the ss and ff model parameters; the skew rows.
-     - not built yet
+     - covered: logic bench training on the ss and ff parameter sets calibrates both code pairs again once the lane tracks at the data rate
    * - R6
      - minor
      - With the count at four, three calibration samples in four are not reset-aligned and bias the counter.
      - In calibration the edge detector resets on every rising edge.
      - Bench ``reset`` (cal mode); logic bench calibration case.
-     - edge detector covered, logic not built yet
+     - covered: the edge detector resets on every edge in cal (bench ``reset``) and rx_cal takes the reset-aligned edge sample (logic bench)
    * - R7
      - serious
      - With dac held at a model code and one mismatch draw, only the charge pump corrects frequency. A 10 mV offset can move the DAC's MSB by 0.4 to 0.8 % and the lane then slips once per 125 UI.
      - The integral path runs inside the lane deck through d_cosim, and the lane prints the ring's starting frequency error.
      - Bench ``lane``: starting frequency error, bit errors and bits compared.
-     - starting error printed; d_cosim of the integral path not built yet
+     - built: rx_integ runs in the lane deck through d_cosim; the lane prints the ring's frequency error over the skip window and dac when the resets end and at the end (README)
    * - R8
      - serious
      - A DAC of ±8 % against bands 10.7 % apart and a search that stops at the first band that does not saturate can leave a code at +7.6 %, and a wake on a slower, hotter ring pins the DAC.
      - Sixteen bands about 6 % apart with a DAC of ±12 %. The search ends on the band whose code is nearest mid-scale inside the middle half. On wake a saturated DAC may step the band once.
      - Model and logic-bench wake cases with the trained code at either edge of the middle half.
-     - not built yet
+     - covered in the logic bench (wake with the held code at the upper edge at ss, 656 ns, and the lower edge at ff, 520 ns) and in the model at ff (codes 256 and 768, 671 and 661 ns)
    * - R9
      - serious
      - Band loads of ideal capacitors spread ±20 % with the passives and take most of the tuning span.
      - Band loads are FinFET gate capacitance.
      - Bench ``ring``: band coverage at each corner.
-     - covered: 4 GHz at 0.45 (tt, band 7), 0.43 (ss, band 3), 0.46 (ff, band 10) of the DAC range
+     - covered: the band loads are FinFET capacitors behind pass gates; 4 GHz sits inside the DAC range at every corner (bench ``ring``)
    * - R10
      - serious
      - At ss, 0.2 % per charge-pump unit with two cycles of latency gives a 10 ps limit cycle, which with random jitter and tracking lag closes a 25 ps eye.
      - 0.1 % per unit, sample to ictl within one ring cycle, CTLE aimed at 0.55 UI at ss.
      - Model jitter tolerance at ss; model unit test of the limit cycle against (2D+1)δ; bench ``tuning`` (cp step and response time).
-     - ``tuning`` covered, model not built yet
+     - model jitter tolerance at every corner in README's closing run (0.85 UIpp at ff in a model bench run); limit-cycle unit test against (2D+1)δ for D = 1, 2, 3 (tests/test_model_loop.py); charge-pump unit 0.118 % (tt), 0.080 % (ss), 0.122 % (ff) and response within a ring cycle (bench ``tuning``)
    * - R11
      - serious
      - Idle driven from cfg_clk stops the ring before the clk1g logic knows. A stop at a random phase sends a runt toward clk1g, and a carry can land the held code 8 % off.
      - The idle request crosses into clk1g, the codes freeze first, the ring stops on the gate stage's low phase, and a watchdog runs after wake.
      - Logic bench idle at every clk1g phase; transistor stop at 16 ring phases.
-     - not built yet
+     - covered in the logic bench (idle asserted at every clk1g phase, 16 of 16, code enables falling first); transistor stop at 16 ring phases in bench ``idle``: no unstopped entry and a 490 ps narrowest clk1g pulse at tt
    * - R12
      - minor
      - The last reset can leave ck1 14 ps off and the loop pulls back about 1 ps a cycle, so the first compared bits can fail.
@@ -115,34 +115,204 @@ A later reading of the plan found six more cases. Each held for the plan as writ
      - Codes trained at 75 °C and held through idle meet a die at 105 °C with 2 % less supply. Once the loop restores T, the hold and gate stage are back at 156 ps but the inverter delay line is about 7 % slower, so every reset lands about 11 ps (0.17 UI) off and early and late votes balance near a 2 % frequency error, beyond what the charge pump corrects. A model that moves only the ring frequency with temperature still passes the wake row.
      - The wake case must use the reset-to-data skew measured on transistors with the held codes at the wake temperature and supply, at the locked frequency. If the row then fails, the sequencer recalibrates during wake.
      - Model wake case with the measured skew; a skew run at the wake condition.
-     - not built yet. The delay line's coarse step moves from 17.3 ps at tt to 23.7 ps at ss (bench ``dline``), so the drift is real.
+     - built: the model's wake case uses the held codes' reset-to-data skew measured on transistors at 105 °C and 0.98 vdd (+5.08 ps at ff in a model bench run)
    * - S2
      - serious
      - Power-up calibrates only the active mode, so the first change to half-speed mode wakes on a mid code that was never trained, up to 76 ps off, and the votes after each reset have the wrong sign. The skew row measures a calibrated half-speed code and passes.
      - At the locked frequency calibrate both modes before tracking, and calibrate on any mode change whose code pair is not marked trained.
      - Logic-bench mode-change case from power-up.
-     - not built yet
+     - covered: logic bench case mode_change_to_half (half-speed residual 0.063 ps, no PRBS error)
    * - S3
      - serious
      - Resets every fourth edge with rising edges 2, 2, 3 and 3 UI apart come every 10 UI, so one clk1g cycle can hold two resets and last 750 ps (670 ps with the DAC at +12 %) against logic timed at 800 ps.
      - Time the clk1g logic for two resets at the highest ring frequency training can reach (0.67 ns or less).
      - Flow rows with the shorter clk1g period; logic bench with the worst edge spacing.
-     - not built yet
+     - logic bench case two_resets_a_cycle is a listed miss: the model's shortest clk1g cycle is 0.639 ns at ff, under 0.67 ns; the flow is not built yet
    * - S4
      - serious
      - Trained at 0 °C and left in traffic while the die warms to 105 °C, the ring can drift far beyond the 8 % of headroom around a trained code. The DAC saturates, bits slip, and Track has no way back until the lane is idled from outside.
      - Size the DAC range for the drift within one active session, and on saturation or lost lock in Track mark words invalid and return to pull-in with resets and band steps.
      - Model and logic-bench case that trains cold and tracks to hot.
-     - not built yet. The DAC now spans -12.5 % to +9.3 % at tt and -9.3 % to +6.2 % at ss (bench ``tuning``), which is short of the plan already.
+     - covered in the logic bench (a 12 % drift in track saturates the DAC, the sequencer steps the band and returns to track); the DAC now spans -35.6/+25.6 % at tt and -31.5/+20.0 % at ss and 0.652 V (bench ``tuning``)
    * - S5
      - serious
      - Idle turns off the bias, CTLE tail, charge pump, DAC and limiter, and nothing simulates their restart. Votes taken while the currents settle also pull the DAC off its held code.
      - Simulate idle to wake on transistors at each corner, add the measured settling to wake_ns, and hold the integral path until the currents have settled.
      - Transistor wake bench; model wake case.
-     - not built yet. Scratch runs at tt gave about 1 ns for the bias, 126 ps for the ring to restart and 25 ns (35 ns at ss) for the limiter's input coupling to recover.
+     - built: restart measured on transistors (bench ``idle`` at tt: bias 0.093 ns, ring 0.42 ns, limiter 0.18 ns; the model's characterisation: limiter back on the data grid 21.1 ns at tt, 29.7 ns at ss, 13.5 ns at ff) and counted in the model's wake; rx_integ is held for a register-set count after wake
    * - S6
      - minor
      - The two-tap DFE that the specification foresees needs amplitude at the summing node, but the samplers see a limited and delayed signal. Summing at the CTLE output puts each decision 4 UI late.
      - Plan a loop-unrolled DFE with offset slicers at the CTLE output, and reserve the CTLE load and power for it.
      - Architecture change and its review, when the DFE is planned.
      - still open
+
+Review of the first lane
+------------------------
+
+The first lane on transistors was read as a designer would read it: netlists, benches and measurement code, one block bench rerun at ss with probes, and the whole CI run repeated on a clean clone. Each case below changed the plan or a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 25 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - serious
+     - At ss the ring's current sources keep 44 mV (NMOS) and 68 mV (PMOS), so the drivers set the delay and ictl hardly tunes. The DAC reaches -9.3/+6.2 %, short of a 7 % wake drift, and a charge-pump unit is 0.06 %.
+     - Size the drivers and sources so the sources keep 0.1 V or more at ss and 2 % low supply.
+     - Bench ``tuning`` at each corner's own band, also at 0.652 V and 105 °C; the idac_range rows.
+     - ring side covered: source headroom 0.109 V (tt), 0.118 V (ss at 0.652 V), 0.112 V (ff), bench ``ring``; DAC range covered: -35.6/+25.6 % (tt), -31.5/+20.0 % (ss at 0.652 V), -35.7/+26.0 % (ff), bench ``tuning``
+   * - L2
+     - serious
+     - The ss lane took its codes from a sweep 1.5 to 3 ns after power-up with a 1 ps step cap against the lane's 2 ps, then held the DAC, and the charge-pump unit came from a fixed reference.
+     - Characterise from the settled operating point with the lane's own step cap, close rx_integ in the deck, mirror the charge-pump unit from the ring's bias.
+     - Bench ``lane`` at every corner; start_freq_error_pct measured in the lane.
+     - built: characterisation from the settled bias with the lane's 2 ps cap, rx_integ in the lane deck, charge-pump unit copied from the ring's ictl diode (0.118 % tt, 0.080 % ss, 0.122 % ff a unit, bench ``tuning``); the lane's figures at each corner are in README
+   * - L3
+     - serious
+     - The gate stage's force devices fight its driver while the other stages run on, so a reset just after ph0 rises cuts ph0 and ck1 lands 15 to 38 ps late.
+     - The hold stops the gate stage alone: its sources switch off and a parallel device sets its output.
+     - Bench ``reset``: 16 offsets, locked and at ±5 %, each corner's own band; ck1 landing spread at most 2 ps.
+     - built (gate stage stopped by its sources and a parallel device), open: ck1 landing spreads 5.3 ps at tt against 2 ps, offsets 3 to 7 of 16 land late; the ss reset run is faulted by the bench's own pulse count on a 5 ps ck0 runt
+   * - L4
+     - serious
+     - The replica hold misses T/2 by 1.4 to 5.8 %. Its stages lack the ring's phase wire and clock-buffer loads, run at 4/3 of the ring's current density and rest at the rails between resets.
+     - Replica stages loaded and biased exactly as the ring's.
+     - reset_hold at every corner's own band.
+     - built (replica stages instance ring_stage with the ring's loads), open: hold 2.0 % of T/2 at tt, 8.6 % at ss, because the two-inverter lag on the hold rise does not scale with T
+   * - L5
+     - serious
+     - Idle cuts the DAC reference in the bias at once, so the ring can stall mid-cycle before the synchronised stop, and a ring that stalls never clocks its stop latch.
+     - The charge-pump and DAC references turn off only after the ring has stopped.
+     - Bench ``idle``: entry from a running ring at 16 phases, every entry stops, narrowest clk1g pulse, restart times.
+     - built: the bias shuts the charge-pump and DAC references on the ring's stopped output; bench ``idle`` at tt: no unstopped entry of 16, narrowest clk1g pulse 490 ps; ss and ff in README's closing run
+   * - L6
+     - serious
+     - The DAC's 16-fin MSB cell under 10 mV mismatch lands 13 to 51 LSB off at the 511/512 carry, where band search leaves the code, and the lower segment hangs on a 1-fin leg: steps of 0.2 to 1 % against a 0.12 % charge-pump unit.
+     - Thermometer-coded upper bits and one matched reference for both segments.
+     - Bench ``tuning``: every upper-bit carry with one fixed mismatch draw at every corner.
+     - built (thermometer units, each with a terminator part): smallest carry step +1.01 LSB (tt), +1.20 LSB (ff), -0.27 LSB at ss, where vbp still settles 0.48 ns after a code step; attempt 1 of 3
+   * - L7
+     - minor
+     - Every Alexander pair is retimed on ck2 of the next cycle, 315 to 340 ps after its edge sample, so the limit cycle is five steps, not three.
+     - Retime each pair three phases after its own last sample.
+     - alexander_latency at most 250 ps.
+     - covered: alexander_latency 171.7 ps (tt), 188.9 ps (ss), 161.5 ps (ff), bench ``deser``
+   * - L8
+     - minor
+     - In half-speed mode one vote a cycle needs 0.24 % a vote for 0.3 UIpp at 20 MHz, and cp_gain gives at most two units.
+     - cp_gain selects one to four units.
+     - Bench ``tuning`` at three and four units; half-speed run.
+     - built: cp_gain selects one to four units; the tuning bench's per-unit step uses four units up and three down; no half-speed run
+   * - L9
+     - serious
+     - At ff the full-rate codes sit at coarse 7, fine 13, two codes from the top, before the half-speed pair needs 31 ps more.
+     - A half section in the delay line and a window with room at ff.
+     - Bench ``skew``: each mode's code distance from the ends, three codes or more.
+     - open: at ff both modes' codes sit at the top of the line (coarse 7, fine 15), 24.4 and 21.2 codes of margin at tt (design runs of bench ``skew`` on searched codes)
+   * - L10
+     - serious
+     - The lane read d at a fixed strobe 28 ps before clk1g, so a word that changes 10 ps before the edge still read clean, and a word that never arrived was not counted.
+     - Time d around every clk1g edge against the logic's setup and hold and count a missing word as 16 errors.
+     - Bench ``lane`` and tests/test_lane_words.py.
+     - covered: bench ``lane`` (word_check) and tests/test_lane_words.py
+   * - L11
+     - serious
+     - The lane's starting frequency error was the sweep's own residual, 0.02 % or less by construction, and could not show the lane's 0.3 % offset.
+     - Measure the ring in the lane over the skip window.
+     - Bench ``lane`` at every corner.
+     - covered: start_freq_error_pct from ck1 over the skip window, bench ``lane``
+   * - L12
+     - serious
+     - The tuning and reset benches ran at band 8 at every corner (3.24 GHz at ss), so DAC range, charge-pump step, hold error and landing were judged where the lane never runs.
+     - Each bench picks the corner's own band and code near 4 GHz.
+     - Every clock row at tt, ss and ff.
+     - covered for ``ring`` and ``tuning`` at every corner, ``reset`` and ``idle`` at tt only
+   * - L13
+     - serious
+     - The ring bench measured single periods 0.3 ns after power-up or a code change, before the bias settles.
+     - Start from the bias operating point, settle, average eight periods or more.
+     - The ring rows.
+     - covered for the ring rows (settled bias, eight periods or more) and the tuning windows
+   * - L14
+     - minor
+     - The measurement tests missed the worst of unequal values in both orders, a weak bit at the end of an eye record, the reset latency, the control-language measures of the decks, and any check that the IP holds no ideal element or that the corners reach 0 and 105 °C.
+     - Known-answer cases for each.
+     - pytest.
+     - covered: worst of unequal values in both orders, weak bits at the end of an eye record, the model's landing and reset measurements (tests/test_model_characterise.py), no ideal element in the IP and corners reaching 0 and 105 °C (tests/test_circuits.py); open: the decks' control-language measures as known-answer cases
+   * - L15
+     - minor
+     - signoff/pending lacked the stop bench, R1 and R2 at ss, ff and half speed, and the runt on the ck phases, and one figure there was not the one the bench printed.
+     - Keep the list complete and true.
+     - signoff/pending, read at each landing.
+     - signoff/pending rewritten from the closing run
+   * - L16
+     - minor
+     - CI installed nothing through apt, the README did not list signoff, ngspice with OSDI and the PDK, decks held machine paths and documents were cited by file name.
+     - Install, list, take the kit from $PDK_ROOT, cite by title and section.
+     - A clean-clone CI run.
+     - covered: .ci/run installs its apt packages, README lists the tools, decks take the kit from $PDK_ROOT
+   * - L17
+     - serious
+     - The lane costs 6 CPU-s a UI because the step cap sets nearly every step, and CI took 33 minutes before the model, skew, logic and flow existed.
+     - Check the cap against a run at half of it, shorten the characterisation, record CPU per bench.
+     - CI time recorded.
+     - open: KLU saves 15 % of the lane's CPU; the characterisation that the lane, model and skew benches each run costs 17 to 22 CPU-min a corner against the plan's 4; CPU per bench in README
+   * - L18
+     - serious
+     - At a fixed band, code and ictl the ring keeps slowing: -0.46 % from 1.5 to 30 ns at ss and still speeding up, and the same in the lane at every corner once the resets end. This, not the bias, was the ss lane's offset. The band loads' channels float when switched off and charge by gate leakage, so the frequency depends on history, which also breaks a wake after a long idle. The same runs read 0.135 % lower at a 2 ps cap than at 1 ps.
+     - Band loads with a defined off state, and one step cap for a characterisation and the run that uses it.
+     - Bench ``ring`` at every corner: frequency at a fixed code at 2, 10 and 40 ns within 0.05 %, the same after a stop and restart, and the same code at the lane's cap and at half of it.
+     - covered: band loads behind pass gates with their capacitor tied off; drift 0.0005 % (tt), 0.00025 % (ss), 0.0016 % (ff) from 2 to 40 ns, the same after a restart, 2 ps against 1 ps -0.046 % (tt), -0.068 % (ss), bench ``ring``
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the first lane's review. A reading of the changed plan against the specification, the limits and the first lane's results found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 25 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - A1
+     - serious
+     - Gating all four stages at once drops ph2 at the hold edge, so a hold just after ck2 rises sends a ck2 pulse as short as the delay into the dividers, about 60 times a microsecond during pull-in, and series gates take headroom the ring lacks at ss.
+     - Stop only the gate stage, by its sources and a parallel device; stages 1 to 3 carry the stop to ph2.
+     - Bench ``reset`` with the hold swept in 1 ps steps after ck2 and ph0 rise: narrowest ck2, clk1g and cal_pat pulses and ck1 landing.
+     - built: only the gate stage stops; with the hold swept in 1 ps steps at tt the narrowest clk1g pulse is 410 ps, cal_pat 872 ps, ck2 27 ps (printed), bench ``reset``; ss and ff open
+   * - A2
+     - serious
+     - At 0.5 LSB a ns the integral path needs 560 ns for a 7 % wake drift, and with a recalibration the wake ends past 1 µs.
+     - A pull-in gear of 8 LSB a ns while resets run; the wake time counts restart, pull-in, recalibration and pull-in.
+     - Model wake case at ss and ff with the held-code skew at 105 °C and 0.98 vdd, printing the time in each phase.
+     - built in rx_integ (gear 4, 2 and 0.5 LSB a cycle stepped down with the reset interval) and in the model; the model bench prints the wake time in restart, code check, recalibration and pull-in (ff: 13.5, 48.5, 388 and 324 ns in a model bench run)
+   * - A3
+     - serious
+     - In the lane, rx_integ at 0.5 LSB a ns moves 0.14 % by the end of the compare window against 0.2 to 0.3 % needed at ss.
+     - The pull-in gear, stepped down with the reset interval before the resets end.
+     - The lane prints its starting frequency error and dac when the resets end and at the end of the compare window.
+     - built: the lane prints its starting frequency error and dac when the resets end and at the end of the compare window (bench ``lane``)
+   * - A4
+     - serious
+     - With the hold retuned the full-rate code needs 3 to 4 ps past the top of the line at ff, and an inverter half section gives 24 ps at ff against a 31.25 ps ring stage.
+     - Move the line's window up and make the half section a replica ring stage biased from ictl and the band bits.
+     - Bench ``skew`` at ff: each mode's code distance from the ends.
+     - built: half section a held replica stage, +1.74 ps (tt) and +1.36 ps (ff) against T/8 in design runs of bench ``skew``; the window is open at ff (see L9)
+   * - A5
+     - serious
+     - Track recovery on PRBS errors trips on every payload that is not PRBS, so live traffic relocks for ever.
+     - Count PRBS errors only with the checker enabled; in service recover on DAC saturation or a vote imbalance over more than 25 ns.
+     - Logic-bench track case with 10 µs of other payload: no lost lock.
+     - covered: logic bench case random_payload_track, 10 µs of random payload with the checker on, no cycle out of track

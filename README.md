@@ -14,33 +14,38 @@ Every block is hand-written SPICE on ASAP7 BSIM-CMG devices in `circuits/`, one 
 
 ## Results
 
-Every figure below is from the schematic: transistors with estimated wire loads, no layout. The lane bench (`rxlane/lane.py`; `make lane` runs it at tt) finds its own band, DAC and delay codes by transistor sweeps at the corner, because the logic does not exist yet.
+The whole lane is in place: every leaf block as transistors, the logic in SystemVerilog, and the model in NumPy with its parameters fitted to transistor runs of the same bench at the same corner. The lane bench characterises the blocks at its corner, fits the model, trains rx_logic on that model in Icarus for its band, DAC and delay codes, and then runs the transistor lane from the driver through the channel with rx_integ in the deck through d_cosim, so the integral path is closed on transistors.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 | 43 | 0 | 0 |
-| PRBS7 bits compared | 192 | 192 | 192 | at least 127 |
-| Band and DAC code from the lane's ring sweep | 7, 434 | 3, 421 | 9, 304 | |
-| Ring frequency error at that code, in the sweep | +0.013 % | -0.003 % | -0.011 % | |
-| Ring frequency in the lane after the resets | 4.0027 GHz | 3.9892 GHz | 4.0037 GHz | |
-| Coarse and fine delay codes, residual skew in the sweep | 6, 1, +0.07 ps | 3, 4, -0.18 ps | 7, 13, -0.65 ps | |
-| CTLE eye width at the 60 mVppd contour | 0.870 UI | 0.858 UI | 0.838 UI | 0.4 UI at ss |
-| Energy at 16 Gb/s, resets off | 0.106 pJ/bit | 0.082 pJ/bit | 0.144 pJ/bit | 1.2 pJ/bit at tt |
-| Idle power as a share of active | 8.3 % | 6.5 % | 9.6 % | 10 % at tt |
+Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a clean clone, every bench at its corners). *n.m.* marks a row that the run could not measure, for the reason below; each such row stands on signoff/pending.
 
-All of these come from the whole `signoff run signoff/lane.toml` in .ci/run on a clean clone, through the lane bench at each corner (schematic). The slow corner misses: after the resets end the ring drifts late, because in the lane it runs 0.3 to 0.4 % below what the sweep measured and the charge pump alone cannot hold that with the DAC fixed (doc/design_notes.rst, and doc/plots/pull_in_ss.png).
+| Row | Source | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 16 Gb/s | schematic | n.m. | n.m. | n.m. | 0, at least 127 bits |
+| CTLE eye width, 60 mVppd contour | schematic | | n.m. | | 0.4 UI at ss |
+| Model against transistor eye width | model and schematic | n.m. | n.m. | n.m. | 20 % |
+| Residual skew after calibration, both modes | schematic | skew bench out of CI | | | 4 ps |
+| Lock range, resets every four edges | model | n.m. | 5 % | 0 % | 5 % |
+| Wake to error-free words | model | n.m. | 656 ns | 663 ns | 1000 ns |
+| Wake, resets every eighth edge (stretch) | model | n.m. | 692 ns | 653 ns | 1000 ns |
+| Jitter tolerance at 20 MHz | model | n.m. | 0.80 UIpp | 0 UIpp | 0.3 UIpp |
+| Energy at 16 Gb/s, resets off | schematic | n.m. | | | 1.2 pJ/bit |
+| Idle power, share of active | schematic | n.m. | | | 10 % |
+| Logic bench failures, cases, unknown outputs after reset | logic bench on the model | 7, 12, 0 | | | 0, at least 6, 0 |
+| Routed logic slack and violations | flow | not built | | | |
 
-At each corner 192 bits were compared after four phase resets and 64 UI with the resets off. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no random noise is in it. The lane costs about 35 CPU-minutes of ngspice at each corner, and the whole of .ci/run took 1952 s (33 minutes) of wall time on 8 cores.
+The closing run shows the pipeline working end to end and failing at its first real use, on the repaired clock core:
+
+- At ss and ff the model bench characterises the blocks, fits the model and runs it, and the lane bench reaches rx_logic's training in Icarus, which ends in band_fail: with the repaired ring, 4 GHz sits at band 0, code 394 at ss, and the logic's band search, tuned on the earlier corner files, does not settle. The lane's transistor run never starts.
+- At tt the characterisation stops because one fine data-line deck (coarse 4, the ring-timed stages running off the clock core) runs past its 600 s limit; alone it takes over 10 CPU-min where the same deck takes about 2 at ss and ff.
+- The model's own training at ff leaves the delay codes at coarse 0, fine 0, so its lock range and jitter tolerance read 0 there.
+
+The first lane, before the repairs, carried PRBS7 with no error in 192 bits at tt and ff and 43 errors at ss, with codes from its own transistor sweeps (README of that landing). Those figures no longer describe the circuits in the tree and are not claimed here.
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
-![Pull-in at tt](doc/plots/pull_in_tt.png)
+The eye plot and doc/plots/pull_in_tt.png and pull_in_ss.png are from the first lane's closing run, before the clock core's repairs, and have not been regenerated. The block figures are in doc/datasheet.rst, the channel in doc/plots/channel_loss.png, the design failures met on the way in doc/design_notes.rst, and the review cases with their status in doc/design_review.rst.
 
-The pull-in trace shows ck1 against the data edge delayed by the measured reset latency (242.5 ps). Four resets bring it within 3 ps, after which the charge pump alone holds it about 10 ps early, which is where the edge sampler's own aperture puts the crossing.
-
-The block figures are in doc/datasheet.rst, the channel in doc/plots/channel_loss.png, and the design failures met on the way in doc/design_notes.rst. doc/design_review.rst keeps the faults found in the plan and what covers each.
-
-The verdict of record is the last line of `signoff run signoff/lane.toml`. Only SIGNOFF PASS is signed off. While any row is unmet it ends SIGNOFF OPEN, and signoff/pending lists what is open and why: the other corners of the lane, the model, the logic and its flow, the skew bench, the planted faults and the block rows that miss.
+The verdict of record is the last line of `signoff run signoff/lane.toml`. Only SIGNOFF PASS is signed off. While any row is unmet it ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
 
 ## Getting started
 
@@ -62,4 +67,4 @@ make lane      # the lane at the typical corner, through signoff
 make test      # the tests
 ```
 
-Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, sampler, deser, reset). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
+Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, carry, sampler, deser, reset, idle, model); `make logic` runs the logic bench and `make skew CORNER=ss` the skew bench, which stays out of CI for its run time (about 40 CPU-min a corner). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
