@@ -41,6 +41,18 @@ The closing run shows the pipeline working end to end and failing at its first r
 
 The first lane, before the repairs, carried PRBS7 with no error in 192 bits at tt and ff and 43 errors at ss, with codes from its own transistor sweeps (README of that landing). Those figures no longer describe the circuits in the tree and are not claimed here.
 
+The closing run (.ci/run on a clean clone, empty HOME, 8 cores) took 4482 s of wall time, 75 minutes, against the plan's 60. The CPU of each bench a corner, from the benches' own logs and runs:
+
+| Bench | CPU a corner | Source |
+|---|---|---|
+| model characterisation (run by both `lane` and `model`) | 17 to 22 CPU-min | the model bench's runs at tt, ss and ff |
+| lane transient, 356 UI | about 35 CPU-min (6 CPU-s a UI) | the first lane; KLU saves about 15 % |
+| logic (no corners) | 1.5 to 2 CPU-min | the logic bench's runs |
+| ring | 6 to 8 CPU-min, mostly the 47 ns drift run | the clock bench's runs |
+| reset, idle | over 30 and about 18 minutes of wall time on a loaded machine | the closing run and the clock bench's runs |
+| tuning, carry, deser | 7 to 9, 3 and 2 CPU-min | the tuning bench's runs |
+| skew (make skew, not in CI) | about 40 CPU-min | a design run at tt |
+
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
 The eye plot and doc/plots/pull_in_tt.png and pull_in_ss.png are from the first lane's closing run, before the clock core's repairs, and have not been regenerated. The block figures are in doc/datasheet.rst, the channel in doc/plots/channel_loss.png, the design failures met on the way in doc/design_notes.rst, and the review cases with their status in doc/design_review.rst.
