@@ -29,7 +29,7 @@ d and e are valid from 148 ps before to 91 ps after clk1g rises at every corner 
 Block figures
 -------------
 
-Each figure is printed by the named bench through ``signoff sim`` at tt, ss and ff, with the phase nets carrying their wire load. n/r marks a figure whose log was not kept.
+Each figure is printed by the named bench through ``signoff sim`` at tt, ss and ff, with the phase nets carrying their wire load. n/r marks a figure whose log was not kept. This table is from the first lane's closing run, before the clock core, DAC, charge pump, Alexander detector and delay line were repaired; the repaired blocks' figures are in doc/design_notes.rst and, where a row misses, in signoff/pending.
 
 =====================================  ========  =======  =======  =======  ==============
 Figure                                 Bench     tt       ss       ff       Target

@@ -35,7 +35,7 @@ Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a cl
 
 The closing run shows the pipeline working end to end and failing at its first real use, on the repaired clock core:
 
-- At ss and ff the model bench characterises the blocks, fits the model and runs it, and the lane bench reaches rx_logic's training in Icarus, which ends in band_fail: with the repaired ring, 4 GHz sits at band 0, code 394 at ss, and the logic's band search, tuned on the earlier corner files, does not settle. The lane's transistor run never starts.
+- At ss and ff the model bench characterises the blocks, fits the model and runs it. The lane bench at ff reaches rx_logic's training in Icarus, which ends in band_fail, and at ss it stops in the model's wake runs (the wake from code 256 finds no error-free words within its 1016 ns run). With the repaired ring, 4 GHz sits at band 0, code 394 at ss, the fastest band. The lane's transistor run never starts.
 - At tt the characterisation stops because one fine data-line deck (coarse 4, the ring-timed stages running off the clock core) runs past its 600 s limit; alone it takes over 10 CPU-min where the same deck takes about 2 at ss and ff.
 - The model's own training at ff leaves the delay codes at coarse 0, fine 0, so its lock range and jitter tolerance read 0 there.
 
@@ -55,7 +55,7 @@ The closing run (.ci/run on a clean clone, empty HOME, 8 cores) took 4482 s of w
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
-The eye plot and doc/plots/pull_in_tt.png and pull_in_ss.png are from the first lane's closing run, before the clock core's repairs, and have not been regenerated. The block figures are in doc/datasheet.rst, the channel in doc/plots/channel_loss.png, the design failures met on the way in doc/design_notes.rst, and the review cases with their status in doc/design_review.rst.
+The eye plot and doc/plots/pull_in_tt.png and pull_in_ss.png are from the first lane's closing run, before the clock core's repairs, and have not been regenerated. The datasheet's block table is still the first lane's (its new figures are in doc/design_notes.rst and signoff/pending), the channel in doc/plots/channel_loss.png, the design failures met on the way in doc/design_notes.rst, and the review cases with their status in doc/design_review.rst.
 
 The verdict of record is the last line of `signoff run signoff/lane.toml`. Only SIGNOFF PASS is signed off. While any row is unmet it ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
 
