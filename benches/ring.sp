@@ -3,7 +3,7 @@ Ring frequency near 4 GHz, drift, restart and source headroom
 * RUN SETTINGS
 * A run holds band ba and code ka until tb, then band bb and code kb. idle is high from tidle
 * to twake. supply scales every supply of the deck.
-.param ba=4 ka=256 bb=4 kb=768 tb=4.2n
+.param ba=8 ka=256 bb=8 kb=768 tb=4.8n
 .param tidle=1 twake=2 supply=1
 
 * SUPPLIES
@@ -98,27 +98,35 @@ Cw_ck7 ck7 0 {cwire*4}
 .control
 
 * BAND SEARCH
-* Codes 256 and 768 of one band a run, from band 4. A band that misses the middle half moves by
-* the count that its own frequency and the nominal 6.5 % band step call for, three runs at most.
-set band = 4
+* Codes 256 and 768 of one band a run, from band 8 as after power-up. A band whose 4 GHz code
+* misses the middle half moves by as many 6 % bands as the measured frequency asks, one band at
+* least, three runs at most. Each window holds eight periods down to 2.7 GHz (code 256) and
+* 3 GHz (code 768), and the second starts 1 ns after the code change.
+set band = 8
 set found = 0
 set overlap = 0
 repeat 3
   if $found = 0
     alterparam ba = $band
     alterparam bb = $band
+    alterparam tb = 4.8n
     reset
-    tran 2p 7.5n uic
+    tran 2p 8.6n uic
     let vth = v(vdd)[0] / 2
+    let low_first = 0
+    let low_last = 0
+    let high_first = 0
+    let high_last = 0
     meas tran low_first when v(ck0)=$&vth rise=1 td=1.5n
     meas tran low_last when v(ck0)=$&vth rise=9 td=1.5n
-    meas tran high_first when v(ck0)=$&vth rise=1 td=4.7n
-    meas tran high_last when v(ck0)=$&vth rise=9 td=4.7n
+    meas tran high_first when v(ck0)=$&vth rise=1 td=5.8n
+    meas tran high_last when v(ck0)=$&vth rise=9 td=5.8n
     let f_low = 8 / (low_last - low_first)
     let f_high = 8 / (high_last - high_first)
     let code = 256 + 512 * (4e9 - f_low) / (f_high - f_low)
     let position = code / 1023
-    if low_last > 4.2e-9
+    set overlap = 0
+    if low_last > 4.8e-9
       set overlap = 1
     end
     set f_low_saved = $&f_low
@@ -132,7 +140,7 @@ repeat 3
       end
     end
     if $found = 0
-      let shift = floor(ln(sqrt(f_low * f_high) / 4e9) / ln(1.065) + 0.5)
+      let shift = floor(ln(sqrt(f_low * f_high) / 4e9) / ln(1.06) + 0.5)
       if shift = 0
         let shift = 1
         if position > 0.5
@@ -272,7 +280,7 @@ echo ring_ua = $&out
 alterparam tidle = 1
 alterparam twake = 2
 reset
-tran 1p 4.2n uic
+tran 1p 4.5n uic
 let vth = v(vdd)[0] / 2
 meas tran fine_first when v(ck0)=$&vth rise=1 td=2n
 meas tran fine_last when v(ck0)=$&vth rise=9 td=2n
@@ -286,7 +294,7 @@ alterparam supply = 0.98
 alterparam ka = 1023
 alterparam kb = 1023
 reset
-tran 2p 4.2n uic
+tran 2p 4.5n uic
 let vth = v(vdd)[0] / 2
 meas tran top_first when v(ck0)=$&vth rise=1 td=2n
 meas tran top_last when v(ck0)=$&vth rise=9 td=2n
