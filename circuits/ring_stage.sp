@@ -35,9 +35,8 @@ Nln2 yn yp vn vss nmos_slvt l=20n nfin=3
 * Each load is a pair of MOS capacitors behind a pass gate. A load that is switched off
 * leaves only the pass gate's drain on the phase, and its capacitor is tied to vss, so no
 * node is left to float and charge by gate leakage.
-* Every load also carries its wire, tie and pass-gate overhead, which is about two thirds
-* of band 0's capacitors, so the capacitors are sized below binary (2, 13, 28 and 60 fins)
-* to keep band 7 to 8 a full step.
+* Every load also carries a fixed wire, tie and pass-gate part, so the capacitors are sized
+* below binary (2, 13, 28 and 60 fins) to keep the step from band 7 to band 8 a full one.
 Nsn3p m3p bp3 yp vss nmos_rvt l=20n nfin=4
 Nsp3p m3p bb3 yp vdd pmos_rvt l=20n nfin=4
 Ncn3p vss m3p vss vss nmos_rvt l=20n nfin=30
