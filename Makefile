@@ -3,7 +3,7 @@ CONFIG := signoff/lane.toml
 CORNER ?= tt
 BENCHES := frontend dline ring tuning carry sampler deser reset idle model
 
-.PHONY: deps lane logic skew test signoff channel devtables $(BENCHES)
+.PHONY: deps lane logic skew crossed test signoff channel devtables $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -16,6 +16,18 @@ logic: deps
 
 skew: deps
 	signoff sim benches/skew.toml skew --corner $(CORNER)
+
+# CROSSED CORNERS
+# Outside CI: each block bench once at the crossings the specification's ranges allow, devices
+# against temperature and supply, and devices against the passives' spread.
+CROSSED_DEVICES := frontend sampler deser dline ring tuning carry reset idle
+CROSSED_PASSIVES := frontend ring tuning
+
+crossed:
+	signoff sim $(CONFIG) $(CROSSED_DEVICES) --corner ss --at temp=0 --out build/crossed/ss_cold
+	signoff sim $(CONFIG) $(CROSSED_DEVICES) --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/ff_hot_low
+	signoff sim $(CONFIG) $(CROSSED_PASSIVES) --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossed/ss_passives_low
+	signoff sim $(CONFIG) $(CROSSED_PASSIVES) --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossed/ff_passives_high
 
 test: deps
 	$(PYTHON) -m pytest -q tests
