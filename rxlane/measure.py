@@ -176,24 +176,6 @@ def sample(t, v, times, threshold):
     return (np.interp(times, t, v) > threshold).astype(np.uint8)
 
 
-def bits_at_clock(t, clock, signals, level, delay):
-    """Sample every signal at each rising crossing of clock plus delay.
-
-    Returns one row per clock edge and one column per signal, in the order
-    given. Edges whose sample time falls outside the record are dropped.
-    """
-    t, clock = _trace(t, clock, "clock")
-    delay = _scalar("delay", delay)
-    if len(signals) == 0:
-        raise ValueError("no signals to sample")
-    times = crossings(t, clock, level, "rise") + delay
-    times = times[(times >= t[0]) & (times <= t[-1])]
-    if times.size == 0:
-        raise ValueError("no rising clock edge inside the record")
-    columns = [sample(t, signal, times, level) for signal in signals]
-    return np.stack(columns, axis=1)
-
-
 def words_to_stream(words):
     """Flatten words (one per row, bit 0 the oldest) into a bit stream in time order."""
     return _bits("words", words, 2).reshape(-1)

@@ -163,21 +163,6 @@ def test_sample_rejects_times_outside_record():
         measure.sample(t, t, [1.1e-9], 0.5)
 
 
-def test_bits_at_clock_uses_rising_edge():
-    # 1 GHz clock rising at 0.5, 1.5, ... ns, data changing on falling edges,
-    # and the edge at 4.5 ns dropped because its sample falls past the record
-    period = 1e-9
-    words = np.array([[1, 0, 0, 1], [0, 1, 1, 1], [1, 1, 0, 0], [0, 0, 1, 0]])
-    t = np.arange(0, 4.6e-9, 1e-12)
-    clock = np.where((t // (period / 2)) % 2 == 1, 0.7, 0.0)
-    word_index = np.minimum((t // period).astype(int), len(words) - 1)
-    signals = [0.7 * words[word_index, bit] for bit in range(4)]
-
-    sampled = measure.bits_at_clock(t, clock, signals, 0.35, 0.25e-9)
-    assert sampled.shape == (4, 4)
-    assert np.array_equal(sampled, words)
-
-
 def test_words_to_stream_oldest_bit_first():
     words = np.array([[1, 0, 0], [0, 1, 1]])
     assert measure.words_to_stream(words).tolist() == [1, 0, 0, 0, 1, 1]
