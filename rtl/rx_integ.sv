@@ -8,7 +8,8 @@ module rx_integ #(
     parameter int LOST_CYCLES = 26,   // imbalance count for lost lock, just over 25 ns
     parameter int WRAP_STEP = 32,     // half LSBs a slip with the resets off
     parameter int QUIET_CYCLES = 256, // cycles without resets or slips before lost lock counts
-    parameter int STEADY_CYCLES = 48
+    parameter int STEADY_CYCLES = 48,
+    parameter int DENSITY_CYCLES = 256 // cycles a transition-density window
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -29,7 +30,9 @@ module rx_integ #(
     output logic        sat_hi,
     output logic        sat_lo,
     output logic        lost,
-    output logic        steady        // resets off and no slip for STEADY_CYCLES
+    output logic        steady,       // resets off and no slip for STEADY_CYCLES
+    output logic        fast,         // too few data transitions a sample for the data rate
+    output logic        dense         // a whole density window seen, and not fast
 );
 
     // INPUT REGISTERS
@@ -62,6 +65,7 @@ module rx_integ #(
     logic [15:0] late, early;
     logic [15:0] odd;                 // edge sample unlike both data bits around it
     logic [4:0]  late_count, early_count;
+    logic [4:0]  transitions;
 
     assign bits = {d_q, d_last};
     assign edges = {e_q[14:0], e_last};
@@ -87,9 +91,17 @@ module rx_integ #(
         end
         late_count = '0;
         early_count = '0;
+        transitions = '0;
         for (int k = 0; k < 16; k++) begin
             late_count = late_count + 5'(late[k]);
             early_count = early_count + 5'(early[k]);
+        end
+        if (half) begin
+            for (int k = 0; k < 8; k++)
+                transitions = transitions + 5'(half_bits[k] != half_bits[k + 1]);
+        end else begin
+            for (int k = 0; k < 16; k++)
+                transitions = transitions + 5'(bits[k] != bits[k + 1]);
         end
     end
 
@@ -244,6 +256,42 @@ module rx_integ #(
         end
     end
 
+    // TRANSITION DENSITY
+    // A ring that runs fast samples some bits twice, so the data show fewer transitions a
+    // sample than the half that PRBS7 or scrambled traffic carries. This catches the fast
+    // false lock that the votes cannot: held by the resets, a ring 5 to 15 % fast votes both
+    // ways. A slow ring skips bits and keeps the density at one half, so it is not seen here.
+    localparam int DENSITY_FULL = DENSITY_CYCLES * 16 * 47 / 100;
+    localparam int DENSITY_HALF = DENSITY_CYCLES * 8 * 47 / 100;
+
+    logic [8:0]  density_count;
+    logic [13:0] density_sum;
+    logic        density_valid;
+
+    assign dense = density_valid && !fast;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            density_count <= '0;
+            density_sum <= '0;
+            density_valid <= 1'b0;
+            fast <= 1'b0;
+        end else if (restart || load || hold) begin
+            density_count <= '0;
+            density_sum <= '0;
+            density_valid <= 1'b0;
+            fast <= 1'b0;
+        end else if (density_count == 9'(DENSITY_CYCLES - 1)) begin
+            density_count <= '0;
+            density_sum <= '0;
+            density_valid <= 1'b1;
+            fast <= (density_sum + 14'(transitions)) < 14'(half ? DENSITY_HALF : DENSITY_FULL);
+        end else begin
+            density_count <= density_count + 9'd1;
+            density_sum <= density_sum + 14'(transitions);
+        end
+    end
+
     // LOCK DETECT
     // A window is good when both vote signs appear, the mean dac has moved less than the
     // gear's tolerance since the window before, and few cycles hold both late and early
@@ -263,7 +311,7 @@ module rx_integ #(
     assign mean_now = 10'((dac_sum + 16'(dac)) >> $clog2(LOCK_WINDOW));
     assign drift = (mean_now > dac_mean) ? mean_now - dac_mean : dac_mean - mean_now;
     assign tolerance = 10'd3 + 10'(step);
-    assign window_good = have_mean && !touched_end && up_cycles >= 7'd4 && down_cycles >= 7'd4
+    assign window_good = have_mean && !fast && !touched_end && up_cycles >= 7'd4 && down_cycles >= 7'd4
                          && drift <= tolerance && mixed_cycles <= 7'(LOCK_WINDOW * 3 / 4);
 
     always_ff @(posedge clk1g or negedge rst_n) begin

@@ -31,6 +31,8 @@ module rx_seq #(
     input  logic        sat_lo,
     input  logic        lost,
     input  logic        steady,
+    input  logic        fast,
+    input  logic        dense,
     output logic        integ_hold,
     output logic        integ_restart,
     output logic        integ_advance,
@@ -73,7 +75,6 @@ module rx_seq #(
     localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
                            FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9;
     localparam logic [9:0] MID = 10'd512;
-    localparam logic [9:0] SEARCH_CODE = 10'd256; // each band is entered slow, from its lower quarter
 
     logic [15:0] timer;
     logic        armed;
@@ -87,7 +88,7 @@ module rx_seq #(
     logic        wake_recal;
     logic [3:0]  pull_steps;
     logic [3:0]  search_steps;
-    logic        faster;               // the search has turned towards faster bands
+    logic        band_recal;           // this band was calibrated again where it stalled
     logic [1:0]  recentre;             // band steps after the first track
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
@@ -153,7 +154,7 @@ module rx_seq #(
             wake_recal <= 1'b0;
             pull_steps <= '0;
             search_steps <= '0;
-            faster <= 1'b0;
+            band_recal <= 1'b0;
             recentre <= '0;
             band_fresh <= 1'b0;
             search_pending <= 1'b0;
@@ -193,25 +194,24 @@ module rx_seq #(
                             recentre <= '0;
                             timer <= '0;
                             search_steps <= '0;
-                            faster <= 1'b0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= SEARCH_CODE;
+                            dac_preset <= MID;
                         end
                     end
 
                     // BAND SEARCH
-                    // Bands are tried slower and slower while they settle, and the search goes
-                    // faster only from a band that does not. A ring up to about 12 % fast is held
-                    // back by the resets themselves and can look settled, but a slow one cannot,
-                    // so the slowest band that settles is a true lock. Beyond about 5 % the votes
-                    // carry no sign of the error, so a band that neither settles nor saturates
-                    // within a dwell counts as not settled.
+                    // A band is left for a slower one when its DAC pins low or the ring samples too
+                    // few transitions (fast), and for a faster one when its DAC pins high or the loop
+                    // stalls inside the DAC twice. The first stall is taken as the hold error that a
+                    // calibration at the entry code builds in, so the band is calibrated again there.
+                    // A band that settles with the transition density of the data rate ends the search.
                     BAND: begin
                         if (band_fresh) begin
                             // every band is tried with codes calibrated at its own frequency
                             band_fresh <= 1'b0;
+                            band_recal <= 1'b0;
                             timer <= '0;
                             search_pending <= 1'b1;
                             cal_todo <= 2'b01 << active_mode;
@@ -219,39 +219,36 @@ module rx_seq #(
                             cal_start <= 1'b1;
                             cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
-                        end else if (armed && settled) begin
+                        end else if (armed && settled && dense) begin
                             timer <= '0;
-                            search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             have_best <= 1'b1;
                             best_band <= band;
                             best_code <= dac_mean;
-                            if (faster || band == 4'd15 || search_steps == 4'd15) begin
-                                state <= CENTRE;
-                            end else begin
-                                band <= band + 4'd1;
-                                band_fresh <= 1'b1;
-                                dac_preset <= SEARCH_CODE;
-                            end
-                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
+                            state <= CENTRE;
+                        end else if (armed && !sat_hi && !sat_lo && !fast && timer == 16'(BAND_DWELL)
+                                     && !band_recal) begin
+                            band_recal <= 1'b1;
+                            timer <= '0;
+                            dac_preset <= dac;
+                            cal_todo <= 2'b01 << active_mode;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
+                        end else if (armed && (sat_hi || sat_lo || fast || timer == 16'(BAND_DWELL))) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= SEARCH_CODE;
-                            if (have_best) begin
-                                state <= CENTRE;
-                            end else if (search_steps == 4'd15 || (faster || !sat_lo ? band == 4'd0 : band == 4'd15)) begin
+                            dac_preset <= MID;
+                            if (search_steps == 4'd15 || ((sat_lo || fast) ? band == 4'd15 : band == 4'd0)) begin
                                 band_fail <= search_cal_ok;
                                 cal_fail <= !search_cal_ok;
                                 state <= FAIL;
-                            end else if (sat_lo && !faster) begin
-                                band <= band + 4'd1;
-                                band_fresh <= 1'b1;
                             end else begin
-                                faster <= 1'b1;
-                                band <= band - 4'd1;
+                                band <= (sat_lo || fast) ? band + 4'd1 : band - 4'd1;
                                 band_fresh <= 1'b1;
                             end
                         end
@@ -315,8 +312,9 @@ module rx_seq #(
                     end
 
                     // PULL-IN
+                    // a ring found fast by its transition density is taken as pinned low
                     PULL: begin
-                        if (armed && (sat_hi || sat_lo)) begin
+                        if (armed && (sat_hi || sat_lo || fast)) begin
                             timer <= '0;
                             integ_restart <= 1'b1;
                             if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)
@@ -324,7 +322,6 @@ module rx_seq #(
                                 recal_done <= 1'b0;
                                 waking <= 1'b0;
                                 search_steps <= '0;
-                                faster <= 1'b0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
@@ -355,7 +352,6 @@ module rx_seq #(
                             recal_done <= 1'b0;
                             waking <= 1'b0;
                             search_steps <= '0;
-                            faster <= 1'b0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
@@ -394,7 +390,7 @@ module rx_seq #(
                             integ_restart <= 1'b1;
                             pull_steps <= '0;
                             state <= PULL;
-                        end else if (sat_hi || sat_lo || lost) begin
+                        end else if (sat_hi || sat_lo || lost || fast) begin
                             timer <= '0;
                             pull_steps <= '0;
                             integ_restart <= 1'b1;
@@ -439,7 +435,6 @@ module rx_seq #(
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
                                 search_steps <= '0;
-                                faster <= 1'b0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;

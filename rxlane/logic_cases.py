@@ -36,9 +36,12 @@ class CaseFailure(Exception):
 
 
 def band_step_codes(params):
-    """DAC codes that move the ring by one band step at the middle of the bands."""
-    ratio = params.band_hz[7] / params.band_hz[8] - 1
-    return int(round(100 * ratio / params.dac_lsb_pct()))
+    """DAC codes that move the ring by one band step, from the mean band ratio over all sixteen bands."""
+    ratio = (params.band_hz[0] / params.band_hz[-1]) ** (1 / (len(params.band_hz) - 1)) - 1
+    codes = int(round(100 * ratio / params.dac_lsb_pct()))
+    if not 0 < codes < 1024:
+        raise CaseFailure(f"a band step of {100 * ratio:.2f} % is {codes} DAC codes, outside the 10-bit register")
+    return codes
 
 
 def params_from_environment():
