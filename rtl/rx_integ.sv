@@ -9,7 +9,7 @@ module rx_integ #(
     parameter int WRAP_STEP = 32,     // half LSBs a slip with the resets off
     parameter int QUIET_CYCLES = 256, // cycles without resets or slips before lost lock counts
     parameter int STEADY_CYCLES = 48,
-    parameter int DENSITY_CYCLES = 256 // cycles a transition-density window
+    parameter int DENSITY_CYCLES = 1024 // cycles a transition-density window
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -258,14 +258,15 @@ module rx_integ #(
 
     // TRANSITION DENSITY
     // A ring that runs fast samples some bits twice, so the data show fewer transitions a
-    // sample than the half that PRBS7 or scrambled traffic carries. This catches the fast
-    // false lock that the votes cannot: held by the resets, a ring 5 to 15 % fast votes both
-    // ways. A slow ring skips bits and keeps the density at one half, so it is not seen here.
-    localparam int DENSITY_FULL = DENSITY_CYCLES * 16 * 47 / 100;
-    localparam int DENSITY_HALF = DENSITY_CYCLES * 8 * 47 / 100;
+    // sample than the half that PRBS7 or scrambled traffic carries. This finds the fast false
+    // lock that the votes cannot: held by the resets, a ring 5 to 15 % fast votes both ways.
+    // The figure is only clean with the resets off, because each reset can repeat or drop
+    // up to two bits; a slow ring skips bits and keeps the density at one half.
+    localparam int DENSITY_FULL = DENSITY_CYCLES * 16 * 48 / 100;
+    localparam int DENSITY_HALF = DENSITY_CYCLES * 8 * 48 / 100;
 
-    logic [8:0]  density_count;
-    logic [13:0] density_sum;
+    logic [10:0] density_count;
+    logic [14:0] density_sum;
     logic        density_valid;
 
     assign dense = density_valid && !fast;
@@ -276,19 +277,19 @@ module rx_integ #(
             density_sum <= '0;
             density_valid <= 1'b0;
             fast <= 1'b0;
-        end else if (restart || load || hold) begin
+        end else if (restart || load) begin
             density_count <= '0;
             density_sum <= '0;
             density_valid <= 1'b0;
             fast <= 1'b0;
-        end else if (density_count == 9'(DENSITY_CYCLES - 1)) begin
+        end else if (density_count == 11'(DENSITY_CYCLES - 1)) begin
             density_count <= '0;
             density_sum <= '0;
             density_valid <= 1'b1;
-            fast <= (density_sum + 14'(transitions)) < 14'(half ? DENSITY_HALF : DENSITY_FULL);
+            fast <= (density_sum + 15'(transitions)) < 15'(half ? DENSITY_HALF : DENSITY_FULL);
         end else begin
-            density_count <= density_count + 9'd1;
-            density_sum <= density_sum + 14'(transitions);
+            density_count <= density_count + 11'd1;
+            density_sum <= density_sum + 15'(transitions);
         end
     end
 
@@ -311,7 +312,7 @@ module rx_integ #(
     assign mean_now = 10'((dac_sum + 16'(dac)) >> $clog2(LOCK_WINDOW));
     assign drift = (mean_now > dac_mean) ? mean_now - dac_mean : dac_mean - mean_now;
     assign tolerance = 10'd3 + 10'(step);
-    assign window_good = have_mean && !fast && !touched_end && up_cycles >= 7'd4 && down_cycles >= 7'd4
+    assign window_good = have_mean && !touched_end && up_cycles >= 7'd4 && down_cycles >= 7'd4
                          && drift <= tolerance && mixed_cycles <= 7'(LOCK_WINDOW * 3 / 4);
 
     always_ff @(posedge clk1g or negedge rst_n) begin

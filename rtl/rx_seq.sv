@@ -9,7 +9,8 @@ module rx_seq #(
     parameter int PULL_TIMEOUT = 8192,
     parameter int WAKE_PULL_TIMEOUT = 700, // then the held codes are recalibrated
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_WAIT = 256         // steady track cycles before both pairs are calibrated at lock
+    parameter int RECAL_WAIT = 256,        // steady track cycles before both pairs are calibrated at lock
+    parameter int CHECK_TIMEOUT = 1100     // a density window and margin
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -73,8 +74,10 @@ module rx_seq #(
 );
 
     localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
-                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9;
+                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9,
+                           CHECK = 4'd10;
     localparam logic [9:0] MID = 10'd512;
+    localparam logic [9:0] SEARCH_CODE = 10'd256; // bands are entered slow, which keeps clk1g's shortest cycle long
 
     logic [15:0] timer;
     logic        armed;
@@ -133,7 +136,7 @@ module rx_seq #(
     always_comb begin
         cal = state == CALIBRATE;
         track = state == TRACK && recal_done && steady;
-        rst_en = state != TRACK;
+        rst_en = state != TRACK && state != CHECK;
         code_en = state != FREEZE && state != IDLE;
         integ_hold = state != BAND && state != PULL && state != TRACK;
     end
@@ -197,16 +200,16 @@ module rx_seq #(
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= MID;
+                            dac_preset <= SEARCH_CODE;
                         end
                     end
 
                     // BAND SEARCH
-                    // A band is left for a slower one when its DAC pins low or the ring samples too
-                    // few transitions (fast), and for a faster one when its DAC pins high or the loop
-                    // stalls inside the DAC twice. The first stall is taken as the hold error that a
-                    // calibration at the entry code builds in, so the band is calibrated again there.
-                    // A band that settles with the transition density of the data rate ends the search.
+                    // A band is left for a slower one when its DAC pins low, and for a faster one when
+                    // its DAC pins high or the loop stalls inside the DAC twice. The first stall is
+                    // taken as the hold error that a calibration at the entry code builds in, so the
+                    // band is calibrated again there. A band that settles is checked for a fast false
+                    // lock by its transition density before the search ends on it.
                     BAND: begin
                         if (band_fresh) begin
                             // every band is tried with codes calibrated at its own frequency
@@ -219,15 +222,14 @@ module rx_seq #(
                             cal_start <= 1'b1;
                             cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
-                        end else if (armed && settled && dense) begin
+                        end else if (armed && settled) begin
                             timer <= '0;
                             integ_restart <= 1'b1;
-                            integ_load <= 1'b1;
                             have_best <= 1'b1;
                             best_band <= band;
                             best_code <= dac_mean;
-                            state <= CENTRE;
-                        end else if (armed && !sat_hi && !sat_lo && !fast && timer == 16'(BAND_DWELL)
+                            state <= CHECK;
+                        end else if (armed && !sat_hi && !sat_lo && timer == 16'(BAND_DWELL)
                                      && !band_recal) begin
                             band_recal <= 1'b1;
                             timer <= '0;
@@ -237,20 +239,44 @@ module rx_seq #(
                             cal_start <= 1'b1;
                             cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
-                        end else if (armed && (sat_hi || sat_lo || fast || timer == 16'(BAND_DWELL))) begin
+                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= MID;
-                            if (search_steps == 4'd15 || ((sat_lo || fast) ? band == 4'd15 : band == 4'd0)) begin
+                            dac_preset <= SEARCH_CODE;
+                            if (search_steps == 4'd15 || (sat_lo ? band == 4'd15 : band == 4'd0)) begin
                                 band_fail <= search_cal_ok;
                                 cal_fail <= !search_cal_ok;
                                 state <= FAIL;
                             end else begin
-                                band <= (sat_lo || fast) ? band + 4'd1 : band - 4'd1;
+                                band <= sat_lo ? band + 4'd1 : band - 4'd1;
                                 band_fresh <= 1'b1;
                             end
+                        end
+                    end
+
+                    // the settled band runs a density window with the resets off and the DAC held
+                    CHECK: begin
+                        if (armed && (fast || timer == 16'(CHECK_TIMEOUT))) begin
+                            timer <= '0;
+                            search_steps <= search_steps + 4'd1;
+                            have_best <= 1'b0;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            dac_preset <= SEARCH_CODE;
+                            if (search_steps == 4'd15 || band == 4'd15) begin
+                                band_fail <= 1'b1;
+                                state <= FAIL;
+                            end else begin
+                                band <= band + 4'd1;
+                                band_fresh <= 1'b1;
+                                state <= BAND;
+                            end
+                        end else if (armed && dense) begin
+                            timer <= '0;
+                            integ_restart <= 1'b1;
+                            state <= CENTRE;
                         end
                     end
 
@@ -312,9 +338,8 @@ module rx_seq #(
                     end
 
                     // PULL-IN
-                    // a ring found fast by its transition density is taken as pinned low
                     PULL: begin
-                        if (armed && (sat_hi || sat_lo || fast)) begin
+                        if (armed && (sat_hi || sat_lo)) begin
                             timer <= '0;
                             integ_restart <= 1'b1;
                             if ((waking && pull_steps != 4'd0) || pull_steps == 4'(PULL_STEPS)

@@ -17,8 +17,8 @@ CTRL, WAKE_HOLD, CP_GAIN, STATUS, TUNING, PAIRS, ERRORS, BAND_STEP = range(8)
 IDLE_REQ, HALF_REQ, PRBS_EN, GEN_EN = 1, 2, 4, 8
 
 # SEQUENCER STATES
-START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL, CENTRE = range(10)
-STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail", "centre"]
+START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL, CENTRE, CHECK = range(11)
+STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail", "centre", "check"]
 
 CFG_HALF_PS = 5000                 # cfg_clk at 100 MHz
 RESET_CYCLES = 8
@@ -65,6 +65,7 @@ class Bench:
         self.watchers = []
         self.trace = []
         self.periods = []
+        self.frequencies = []
         self.last_rise_ps = 0.0
         self.last_out = None
         self.cfg_task = None
@@ -163,6 +164,7 @@ class Bench:
             dut.clk1g.value = 1
             self.last_rise_ps = get_sim_time("ps")
             self.periods.append(out["period_s"])
+            self.frequencies.append(out["freq_hz"])
             await Timer(high, "ps")
             dut.clk1g.value = 0
         else:
@@ -265,11 +267,21 @@ def code_checks(checks, bench, mode, label):
                  f"{best * 1e12:.2f} ps, more than one fine step ({params.fine_step_s * 1e12:.2f} ps)")
 
 
+def frequency_error_pct(frequencies, cycles=256):
+    """Mean ring frequency over the last cycles against 4 GHz; the charge pump dithers each cycle by its step."""
+    if len(frequencies) < cycles:
+        raise CaseFailure(f"{len(frequencies)} clk1g cycles recorded, {cycles} needed for the ring frequency")
+    mean = float(np.mean(frequencies[-cycles:]))
+    if not mean > 0:
+        raise CaseFailure(f"mean ring frequency {mean} Hz")
+    return (mean * 4 * UI - 1) * 100
+
+
 def frequency_check(checks, bench, tolerance_pct=0.3):
-    error = (bench.last_out["freq_hz"] * 4 * UI - 1) * 100
+    error = frequency_error_pct(bench.frequencies)
     checks.figures["frequency_error_pct"] = error
     checks.check(abs(error) <= tolerance_pct,
-                 f"ring frequency {error:+.3f} % off 4 GHz in track, more than {tolerance_pct} %")
+                 f"ring frequency {error:+.3f} % off 4 GHz in track over 256 clk1g cycles, more than {tolerance_pct} %")
 
 
 async def prbs_check(checks, bench, words=64, label="track"):
