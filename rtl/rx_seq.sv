@@ -7,7 +7,7 @@ module rx_seq #(
     parameter int BAND_DWELL = 512,        // cycles a band may take to settle
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
-    parameter int WAKE_PULL_TIMEOUT = 700, // then the held codes are recalibrated
+    parameter int WAKE_PULL_TIMEOUT = 160, // then the held fine code is walked again
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
     parameter int RECAL_WAIT = 256,        // steady track cycles before both pairs are calibrated at lock
     parameter int CHECK_TIMEOUT = 1100     // a density window and margin
@@ -95,7 +95,9 @@ module rx_seq #(
     logic [1:0]  recentre;             // band steps after the first track
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
-    logic        search_cal_ok;        // some band of the search calibrated
+    logic [3:0]  cal_passes;           // band calibrations of this search that passed
+    logic [3:0]  cal_misses;           // and that failed
+    logic        cal_blamed;
     logic        have_best;
     logic [3:0]  best_band;
     logic [9:0]  best_code;
@@ -105,6 +107,10 @@ module rx_seq #(
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
+
+    // A delay line at fault still calibrates at a band far enough off, so a failed search is
+    // blamed on the calibration when most of its band calibrations failed.
+    assign cal_blamed = cal_misses > cal_passes;
 
     always_comb begin
         centre_band = best_band;
@@ -161,7 +167,8 @@ module rx_seq #(
             recentre <= '0;
             band_fresh <= 1'b0;
             search_pending <= 1'b0;
-            search_cal_ok <= 1'b0;
+            cal_passes <= '0;
+            cal_misses <= '0;
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
@@ -197,6 +204,8 @@ module rx_seq #(
                             recentre <= '0;
                             timer <= '0;
                             search_steps <= '0;
+                            cal_passes <= '0;
+                            cal_misses <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
@@ -246,8 +255,8 @@ module rx_seq #(
                             integ_load <= 1'b1;
                             dac_preset <= SEARCH_CODE;
                             if (search_steps == 4'd15 || (sat_lo ? band == 4'd15 : band == 4'd0)) begin
-                                band_fail <= search_cal_ok;
-                                cal_fail <= !search_cal_ok;
+                                band_fail <= !cal_blamed;
+                                cal_fail <= cal_blamed;
                                 state <= FAIL;
                             end else begin
                                 band <= sat_lo ? band + 4'd1 : band - 4'd1;
@@ -266,7 +275,8 @@ module rx_seq #(
                             integ_load <= 1'b1;
                             dac_preset <= SEARCH_CODE;
                             if (search_steps == 4'd15 || band == 4'd15) begin
-                                band_fail <= 1'b1;
+                                band_fail <= !cal_blamed;
+                                cal_fail <= cal_blamed;
                                 state <= FAIL;
                             end else begin
                                 band <= band + 4'd1;
@@ -297,6 +307,8 @@ module rx_seq #(
                     // CALIBRATION
                     CALIBRATE: begin
                         if (cal_failed && armed && search_pending) begin
+                            if (cal_misses != 4'hf)
+                                cal_misses <= cal_misses + 4'd1;
                             // a band far off can need a delay beyond the line, so it is skipped
                             timer <= 16'(BAND_DWELL);
                             integ_restart <= 1'b1;
@@ -310,7 +322,8 @@ module rx_seq #(
                             pair_dly[cal_mode] <= cal_dly;
                             trained[cal_mode] <= 1'b1;
                             timer <= '0;
-                            search_cal_ok <= 1'b1;
+                            if (search_pending && cal_passes != 4'hf)
+                                cal_passes <= cal_passes + 4'd1;
                             if (cal_todo[!cal_mode]) begin
                                 cal_todo[cal_mode] <= 1'b0;
                                 cal_mode <= !cal_mode;
@@ -347,6 +360,8 @@ module rx_seq #(
                                 recal_done <= 1'b0;
                                 waking <= 1'b0;
                                 search_steps <= '0;
+                                cal_passes <= '0;
+                                cal_misses <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
@@ -377,6 +392,8 @@ module rx_seq #(
                             recal_done <= 1'b0;
                             waking <= 1'b0;
                             search_steps <= '0;
+                            cal_passes <= '0;
+                            cal_misses <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
@@ -460,6 +477,8 @@ module rx_seq #(
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
                                 search_steps <= '0;
+                                cal_passes <= '0;
+                                cal_misses <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
@@ -474,15 +493,12 @@ module rx_seq #(
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
                             end else begin
-                                // the held codes meet a die at another temperature and supply, so
-                                // the fine code is walked again before the resets pull in
+                                // The held codes pull in first. A fine walk before that would run at
+                                // the drifted frequency and build its hold error into the code, so
+                                // the walk waits for the pull-in timeout at the recovered rate.
                                 waking <= 1'b1;
-                                wake_recal <= 1'b1;
-                                cal_todo <= 2'b01 << active_mode;
-                                cal_mode <= active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b1;
-                                state <= CALIBRATE;
+                                wake_recal <= 1'b0;
+                                state <= PULL;
                             end
                         end
                     end

@@ -19,6 +19,8 @@ CASES = [
     "train_tt",
     "train_ss",
     "train_ff",
+    "train_low_band",
+    "train_high_band",
     "wake_upper_edge_ss",
     "wake_lower_edge_ff",
     "mode_change_to_half",

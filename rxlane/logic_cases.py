@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import os
+from pathlib import Path
 
 import numpy as np
 import cocotb
@@ -358,10 +359,13 @@ async def reset_outputs(dut):
 
 # POWER-UP TRAINING
 
-def train_case(corner):
+SHIFTED_CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+
+
+def train_case(name, load):
     async def case(dut):
         async def body(checks):
-            bench = Bench(dut, Params.for_corner(corner), seed=1)
+            bench = Bench(dut, load(), seed=1)
             await bench.reset()
             await bench.train()
             checks.figures["train_time_ns"] = bench.lane.time_s * 1e9
@@ -376,16 +380,19 @@ def train_case(corner):
             await bench.run(300)
             frequency_check(checks, bench)
             await prbs_check(checks, bench)
-        await run_case(f"train_{corner}", body)
-    case.__name__ = f"train_{corner}"
-    case.__qualname__ = case.__name__
+        await run_case(name, body)
+    case.__name__ = name
+    case.__qualname__ = name
     return cocotb.test()(case)
 
 
-train_tt = train_case("tt")
-train_ss = train_case("ss")
-train_ff = train_case("ff")
+train_tt = train_case("train_tt", lambda: Params.for_corner("tt"))
+train_ss = train_case("train_ss", lambda: Params.for_corner("ss"))
+train_ff = train_case("train_ff", lambda: Params.for_corner("ff"))
 
+# the tt parameters with every band moved, so 4 GHz sits near either end of the band plan
+train_low_band = train_case("train_low_band", lambda: Params.load(SHIFTED_CASES / "logic_tt_4ghz_low_band.toml"))
+train_high_band = train_case("train_high_band", lambda: Params.load(SHIFTED_CASES / "logic_tt_4ghz_high_band.toml"))
 
 
 # WAKE
