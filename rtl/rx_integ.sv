@@ -32,7 +32,8 @@ module rx_integ #(
     output logic        lost,
     output logic        steady,       // resets off and no slip for STEADY_CYCLES
     output logic        fast,         // too few data transitions a sample for the data rate
-    output logic        dense         // a whole density window seen, and not fast
+    output logic        dense,        // a whole density window seen, and neither fast nor slow
+    output logic        slow          // edge samples unlike both of their data bits: bits skipped
 );
 
     // INPUT REGISTERS
@@ -66,6 +67,7 @@ module rx_integ #(
     logic [15:0] odd;                 // edge sample unlike both data bits around it
     logic [4:0]  late_count, early_count;
     logic [4:0]  transitions;
+    logic [4:0]  odd_count;
 
     assign bits = {d_q, d_last};
     assign edges = {e_q[14:0], e_last};
@@ -92,9 +94,11 @@ module rx_integ #(
         late_count = '0;
         early_count = '0;
         transitions = '0;
+        odd_count = '0;
         for (int k = 0; k < 16; k++) begin
             late_count = late_count + 5'(late[k]);
             early_count = early_count + 5'(early[k]);
+            odd_count = odd_count + 5'(odd[k]);
         end
         if (half) begin
             for (int k = 0; k < 8; k++)
@@ -261,35 +265,47 @@ module rx_integ #(
     // sample than the half that PRBS7 or scrambled traffic carries. This finds the fast false
     // lock that the votes cannot: held by the resets, a ring 5 to 15 % fast votes both ways.
     // The figure is only clean with the resets off, because each reset can repeat or drop
-    // up to two bits; a slow ring skips bits and keeps the density at one half.
+    // up to two bits. A slow ring skips bits and keeps the density at one half, but a skipped
+    // bit can leave an edge sample unlike both of its data bits, which a locked ring never
+    // shows; more than 3 in 100 samples marks a ring over about 12 % slow, or one at half rate.
     localparam int DENSITY_FULL = DENSITY_CYCLES * 16 * 48 / 100;
     localparam int DENSITY_HALF = DENSITY_CYCLES * 8 * 48 / 100;
+    localparam int ODD_FULL = DENSITY_CYCLES * 16 * 3 / 100;
+    localparam int ODD_HALF = DENSITY_CYCLES * 8 * 3 / 100;
 
     logic [10:0] density_count;
     logic [14:0] density_sum;
+    logic [14:0] odd_sum;
     logic        density_valid;
 
-    assign dense = density_valid && !fast;
+    assign dense = density_valid && !fast && !slow;
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             density_count <= '0;
             density_sum <= '0;
+            odd_sum <= '0;
             density_valid <= 1'b0;
             fast <= 1'b0;
+            slow <= 1'b0;
         end else if (restart || load) begin
             density_count <= '0;
             density_sum <= '0;
+            odd_sum <= '0;
             density_valid <= 1'b0;
             fast <= 1'b0;
+            slow <= 1'b0;
         end else if (density_count == 11'(DENSITY_CYCLES - 1)) begin
             density_count <= '0;
             density_sum <= '0;
+            odd_sum <= '0;
             density_valid <= 1'b1;
             fast <= (density_sum + 15'(transitions)) < 15'(half ? DENSITY_HALF : DENSITY_FULL);
+            slow <= (odd_sum + 15'(odd_count)) > 15'(half ? ODD_HALF : ODD_FULL);
         end else begin
             density_count <= density_count + 11'd1;
             density_sum <= density_sum + 15'(transitions);
+            odd_sum <= odd_sum + 15'(odd_count);
         end
     end
 

@@ -78,7 +78,7 @@ module rx_logic (
 
     // SEQUENCER
     logic [9:0] dac_mean, dac_preset;
-    logic       settled, lock, sat_hi, sat_lo, lost, steady, fast, dense;
+    logic       settled, lock, sat_hi, sat_lo, lost, steady, fast, dense, slow;
     logic       integ_hold, integ_restart, integ_advance, integ_load;
     logic       cal_start, cal_fine_only, cal_busy, cal_done, cal_failed;
     logic [2:0] cal_crs, cal_crs_init;
@@ -87,7 +87,7 @@ module rx_logic (
     rx_seq seq (
         .clk1g, .rst_n(rst_1g_n),
         .idle_req(idle_req_1g), .half_req(half_req_1g), .wake_hold, .cp_full, .cp_half, .band_step,
-        .dac, .dac_mean, .settled, .lock, .sat_hi, .sat_lo, .lost, .steady, .fast, .dense,
+        .dac, .dac_mean, .settled, .lock, .sat_hi, .sat_lo, .lost, .steady, .fast, .dense, .slow,
         .integ_hold, .integ_restart, .integ_advance, .integ_load, .dac_preset,
         .cal_done, .cal_failed, .cal_crs, .cal_dly, .cal_start, .cal_fine_only, .cal_crs_init, .cal_dly_init,
         .band, .crs, .dly, .half, .rst_en, .cal, .idle_go, .cp_gain,
@@ -100,7 +100,7 @@ module rx_logic (
         .clk1g, .rst_n(rst_1g_n), .d, .e, .half, .rst_en,
         .hold(integ_hold), .restart(integ_restart), .advance(integ_advance),
         .load(integ_load), .dac_preset,
-        .dac, .dac_mean, .sel8, .settled, .lock, .sat_hi, .sat_lo, .lost, .steady, .fast, .dense
+        .dac, .dac_mean, .sel8, .settled, .lock, .sat_hi, .sat_lo, .lost, .steady, .fast, .dense, .slow
     );
 
     // CALIBRATION

@@ -10,7 +10,8 @@ module rx_seq #(
     parameter int WAKE_PULL_TIMEOUT = 160, // then the held fine code is walked again
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
     parameter int RECAL_WAIT = 256,        // steady track cycles before both pairs are calibrated at lock
-    parameter int CHECK_TIMEOUT = 1100     // a density window and margin
+    parameter int CHECK_TIMEOUT = 1100,    // a density window and margin
+    parameter int CAL_MISSES = 6           // failed band calibrations, none passing, before cal_fail
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -34,6 +35,7 @@ module rx_seq #(
     input  logic        steady,
     input  logic        fast,
     input  logic        dense,
+    input  logic        slow,
     output logic        integ_hold,
     output logic        integ_restart,
     output logic        integ_advance,
@@ -267,19 +269,19 @@ module rx_seq #(
 
                     // the settled band runs a density window with the resets off and the DAC held
                     CHECK: begin
-                        if (armed && (fast || timer == 16'(CHECK_TIMEOUT))) begin
+                        if (armed && (fast || slow || timer == 16'(CHECK_TIMEOUT))) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             dac_preset <= SEARCH_CODE;
-                            if (search_steps == 4'd15 || band == 4'd15) begin
+                            if (search_steps == 4'd15 || (slow ? band == 4'd0 : band == 4'd15)) begin
                                 band_fail <= !cal_blamed;
                                 cal_fail <= cal_blamed;
                                 state <= FAIL;
                             end else begin
-                                band <= band + 4'd1;
+                                band <= slow ? band - 4'd1 : band + 4'd1;
                                 band_fresh <= 1'b1;
                                 state <= BAND;
                             end
@@ -306,11 +308,16 @@ module rx_seq #(
 
                     // CALIBRATION
                     CALIBRATE: begin
-                        if (cal_failed && armed && search_pending) begin
+                        if (cal_failed && armed && search_pending && cal_misses == 4'(CAL_MISSES - 1)
+                                && cal_passes == '0) begin
+                            cal_fail <= 1'b1;
+                            state <= FAIL;
+                        end else if (cal_failed && armed && search_pending) begin
+                            // A band entered far from the rate can need a delay beyond the line. Its
+                            // DAC still runs on the line's end codes, and the stall calibrates again.
                             if (cal_misses != 4'hf)
                                 cal_misses <= cal_misses + 4'd1;
-                            // a band far off can need a delay beyond the line, so it is skipped
-                            timer <= 16'(BAND_DWELL);
+                            timer <= '0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             state <= BAND;
