@@ -79,7 +79,6 @@ module rx_seq #(
                            FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9,
                            CHECK = 4'd10;
     localparam logic [9:0] MID = 10'd512;
-    localparam logic [9:0] SEARCH_CODE = 10'd256; // bands are entered slow, which keeps clk1g's shortest cycle long
 
     logic [15:0] timer;
     logic        armed;
@@ -97,6 +96,7 @@ module rx_seq #(
     logic [1:0]  recentre;             // band steps after the first track
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
+    logic [9:0]  search_code;          // bands are entered half a band slow, which keeps clk1g's shortest cycle long
     logic [3:0]  cal_passes;           // band calibrations of this search that passed
     logic [3:0]  cal_misses;           // and that failed
     logic        cal_blamed;
@@ -109,6 +109,7 @@ module rx_seq #(
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
+    assign search_code = MID - (band_step >> 1);
 
     // A delay line at fault still calibrates at a band far enough off, so a failed search is
     // blamed on the calibration when most of its band calibrations failed.
@@ -211,7 +212,7 @@ module rx_seq #(
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= SEARCH_CODE;
+                            dac_preset <= search_code;
                         end
                     end
 
@@ -255,7 +256,7 @@ module rx_seq #(
                             search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= SEARCH_CODE;
+                            dac_preset <= search_code;
                             if (search_steps == 4'd15 || (sat_lo ? band == 4'd15 : band == 4'd0)) begin
                                 band_fail <= !cal_blamed;
                                 cal_fail <= cal_blamed;
@@ -275,7 +276,7 @@ module rx_seq #(
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= SEARCH_CODE;
+                            dac_preset <= search_code;
                             if (search_steps == 4'd15 || (slow ? band == 4'd0 : band == 4'd15)) begin
                                 band_fail <= !cal_blamed;
                                 cal_fail <= cal_blamed;
