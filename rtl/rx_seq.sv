@@ -139,7 +139,9 @@ module rx_seq #(
     assign crs_half = pair_crs[1];
     assign dly_half = pair_dly[1];
     assign integ_advance = state == PULL;
-    assign cal_crs_init = pair_crs[cal_mode];
+    // The edge sample repeats every UI, so a walk that starts over half a UI from the optimum
+    // settles on a neighbouring UI or runs off an end; search calibrations start mid-line.
+    assign cal_crs_init = search_pending ? 3'd4 : pair_crs[cal_mode];
     assign cal_dly_init = pair_dly[cal_mode];
 
     always_comb begin
