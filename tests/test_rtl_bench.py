@@ -6,7 +6,7 @@ import pytest
 from model.params import Params
 from rxlane import logic
 from rxlane.lane import UI
-from rxlane.logic_cases import band_step_codes, residual_s
+from rxlane.logic_cases import CaseFailure, band_step_codes, frequency_error_pct, residual_s
 
 
 def record(name, oks, **figures):
@@ -88,12 +88,42 @@ def test_residual_folds_whole_ui_both_signs():
 
 
 def test_band_step_codes_known_answer():
-    # bands 7 and 8 are 3.6 % apart and the DAC spans -12 to +12 %, 0.02346 % a code
+    # bands 3.6 % apart and the DAC spans -12 to +12 %, 0.02346 % a code
     params = Params.for_corner("tt")
-    bands = list(params.band_hz)
-    bands[7] = 1.036 * bands[8]
+    bands = [4e9 * 1.036 ** (8 - band) for band in range(16)]
     params = dataclasses.replace(params, band_hz=bands, dac_low_pct=-12.0, dac_high_pct=12.0)
     assert band_step_codes(params) == 153
+    # an inner pair out of line, as bands 7 and 8 of the tt parameters, leaves the mean step alone
+    bands[7] = bands[8]
+    assert band_step_codes(dataclasses.replace(params, band_hz=bands)) == 153
+    bands[0] = bands[0] * 1.036 ** 2
+    assert band_step_codes(dataclasses.replace(params, band_hz=bands)) == 174
+
+
+def test_band_step_codes_refuses_a_step_beyond_the_register():
+    params = Params.for_corner("tt")
+    narrow = dataclasses.replace(params, band_hz=[4e9 * 1.3 ** (8 - band) for band in range(16)],
+                                 dac_low_pct=-5.0, dac_high_pct=5.0)
+    with pytest.raises(CaseFailure):
+        band_step_codes(narrow)
+
+
+def test_frequency_error_is_the_mean_over_the_window():
+    ring = 1 / (4 * UI)
+    dither = [ring * 1.007, ring * 0.993] * 128
+    assert frequency_error_pct(dither) == pytest.approx(0.0, abs=1e-9)
+    assert frequency_error_pct([ring * 2] * 300) == pytest.approx(100.0)
+    # only the last 256 cycles count, in either order of a slow and a fast stretch
+    assert frequency_error_pct([ring * 0.9] * 100 + [ring * 1.01] * 256) == pytest.approx(1.0)
+    assert frequency_error_pct([ring * 1.01] * 100 + [ring * 0.99] * 256) == pytest.approx(-1.0)
+
+
+def test_frequency_error_needs_a_full_window():
+    ring = 1 / (4 * UI)
+    with pytest.raises(CaseFailure):
+        frequency_error_pct([ring] * 255)
+    with pytest.raises(CaseFailure):
+        frequency_error_pct([0.0] * 256)
 
 
 def test_reset_case_runs_in_icarus(tmp_path):
