@@ -68,6 +68,48 @@ async def integ_half_speed_votes(dut):
     assert await rate(dut, 10) == 40, "late half-speed votes must add 4 LSB a cycle"
 
 
+DENSITY_CYCLES = 1024
+
+
+def pattern(bits):
+    """16 samples, oldest in bit 0."""
+    return sum(bit << k for k, bit in enumerate(bits))
+
+
+async def density_window(dut, d, e):
+    dut.d.value = d
+    dut.e.value = e
+    dut.restart.value = 1
+    await cycles(dut, 1)
+    dut.restart.value = 0
+    await cycles(dut, DENSITY_CYCLES + 4)
+    return int(dut.fast.value), int(dut.slow.value), int(dut.dense.value)
+
+
+@cocotb.test()
+async def integ_density_flags(dut):
+    await start(dut)
+    dut.rst_en.value = 0
+    dut.hold.value = 1
+    # half of the samples change: the data rate
+    assert await density_window(dut, ALTERNATING, EARLY) == (0, 0, 1), "a transition every sample read as off rate"
+    # 0000 1111 repeated: 2 transitions in 16 samples, a ring sampling each bit several times
+    runs = pattern([0] * 4 + [1] * 4 + [0] * 4 + [1] * 4)
+    assert await density_window(dut, runs, runs) == (1, 0, 0), "an eighth of the samples changing not read as fast"
+    # a repeated word changes an even number of times: 6 of 16 is under 0.48, 8 of 16 is not
+    six = pattern([1, 0, 1, 0, 1, 0, 1] + [1] * 9)
+    eight = pattern([0, 1, 0, 1, 0, 1, 0, 1] + [0] * 8)
+    assert (await density_window(dut, six, six))[0] == 1, "6 transitions in 16 samples not read as fast"
+    assert (await density_window(dut, eight, eight))[0] == 0, "8 transitions in 16 samples read as fast"
+    # steady data with every edge sample flipped: a skipped bit at every sample
+    assert await density_window(dut, 0x0000, 0xFFFF) == (1, 1, 0), "edge samples unlike their data bits not read as slow"
+    # e[k] lies between d[k] and d[k + 1]; one equal pair with its edge sample flipped is 1 in 16
+    data = [0, 0] + [1, 0] * 7
+    clean = pattern(data)
+    assert (await density_window(dut, clean, clean))[1] == 0, "edge samples equal to their data read as slow"
+    assert (await density_window(dut, clean, clean ^ 0x1))[1] == 1, "one odd edge sample a cycle not read as slow"
+
+
 def test_rx_integ_unit_cases(tmp_path):
     from cocotb_tools.runner import get_runner
 
@@ -81,4 +123,5 @@ def test_rx_integ_unit_cases(tmp_path):
                 results_xml=str(results))
     cases = {case.get("name"): case.find("failure") is None and case.find("error") is None
              for case in ElementTree.parse(results).getroot().iter("testcase")}
-    assert cases == {"integ_gears_and_sign": True, "integ_saturates_high": True, "integ_half_speed_votes": True}, cases
+    assert cases == {"integ_gears_and_sign": True, "integ_saturates_high": True, "integ_half_speed_votes": True,
+                     "integ_density_flags": True}, cases
