@@ -23,7 +23,7 @@ STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", 
 
 CFG_HALF_PS = 5000                 # cfg_clk at 100 MHz
 RESET_CYCLES = 8
-TRAIN_LIMIT = 40000                # clk1g cycles from power-up to track
+TRAIN_LIMIT = 60000                # clk1g cycles from power-up to track; a search over eight bands takes about 30000
 WAKE_LIMIT_S = 1e-6
 LANE_PINS = ["band", "dac", "crs", "dly", "half", "rst_en", "sel8", "cal", "idle", "cp_gain"]
 TOP_OUTPUTS = ["cfg_rdata", "band", "dac", "crs", "dly", "half", "rst_en", "sel8", "cal", "idle", "cp_gain",

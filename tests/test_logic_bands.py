@@ -15,7 +15,7 @@ SOURCE = "tt"
 # SHIFTED BAND PLANS
 # name: (bands by which every band moves, DAC span below and above mid-code in %)
 SHIFTS = {
-    "logic_tt_4ghz_low_band": (-5, (-30.0, 25.0)),
+    "logic_tt_4ghz_low_band": (-6, (-30.0, 25.0)),
     "logic_tt_4ghz_high_band": (5, None),
 }
 
@@ -65,7 +65,7 @@ def test_case_file_is_generated(name):
 
 def test_shifted_cases_move_four_ghz_far_from_power_up():
     bands = {name: four_ghz_band(Params.load(CASES / f"{name}.toml")) for name in SHIFTS}
-    assert bands["logic_tt_4ghz_low_band"] <= 1, bands
+    assert bands["logic_tt_4ghz_low_band"] == 0, bands
     assert bands["logic_tt_4ghz_high_band"] >= 10, bands
 
 
