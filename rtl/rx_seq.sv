@@ -222,8 +222,9 @@ module rx_seq #(
                     // A band is left for a slower one when its DAC pins low, and for a faster one when
                     // its DAC pins high or the loop stalls inside the DAC twice. The first stall is
                     // taken as the hold error that a calibration at the entry code builds in, so the
-                    // band is calibrated again there. A band that settles is checked for a fast false
-                    // lock by its transition density before the search ends on it.
+                    // band is calibrated again there. A band that settles is checked for a false lock,
+                    // fast by its transition density and slow by its odd edge samples, before the
+                    // search ends on it.
                     BAND: begin
                         if (band_fresh) begin
                             // every band is tried with codes calibrated at its own frequency
@@ -270,7 +271,7 @@ module rx_seq #(
                         end
                     end
 
-                    // the settled band runs a density window with the resets off and the DAC held
+                    // the settled band runs one density window with the resets off and the DAC held
                     CHECK: begin
                         if (armed && (fast || slow || timer == 16'(CHECK_TIMEOUT))) begin
                             timer <= '0;
