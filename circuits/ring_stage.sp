@@ -11,21 +11,21 @@ Ngp2 gp holdb vbp vss nmos_lvt l=20n nfin=2
 Ngp3 gp holdb vdd vdd pmos_rvt l=20n nfin=2
 
 * STARVED RAILS
-Nsrcn vn gn vss vss nmos_slvt l=20n nfin=2           $ an eighth of the ictl current sets the stage current
-Nsrcp vp gp vdd vdd pmos_slvt l=20n nfin=3           $ wider, so the NMOS side keeps its 0.1 V at ss
+Nsrcn vn gn vss vss nmos_slvt l=20n nfin=4           $ a quarter of the ictl current sets the stage current
+Nsrcp vp gp vdd vdd pmos_slvt l=20n nfin=5           $ 5/4 of the NMOS side, so both keep 0.1 V at ss
 
 * DRIVERS
-Npa yp inn vp vdd pmos_slvt l=20n nfin=8
-Nna yp inn vn vss nmos_slvt l=20n nfin=12
-Npb yn inp vp vdd pmos_slvt l=20n nfin=8
-Nnb yn inp vn vss nmos_slvt l=20n nfin=12
+Npa yp inn vp vdd pmos_slvt l=20n nfin=10
+Nna yp inn vn vss nmos_slvt l=20n nfin=14
+Npb yn inp vp vdd pmos_slvt l=20n nfin=10
+Nnb yn inp vn vss nmos_slvt l=20n nfin=14
 
 * HOLD
 Nholdp yp hold vss vss nmos_rvt l=20n nfin=2
 Nholdn yn holdb vdd vdd pmos_rvt l=20n nfin=2
 
 * CROSS-COUPLED LOAD
-* Kept at a quarter of the drivers. A weaker pair lets the ring lock up in its common mode.
+* Kept at a fifth of the drivers or more. A weaker pair lets the ring lock up in its common mode.
 Nlp1 yp yn vp vdd pmos_slvt l=20n nfin=2
 Nln1 yp yn vn vss nmos_slvt l=20n nfin=3
 Nlp2 yn yp vp vdd pmos_slvt l=20n nfin=2
@@ -35,45 +35,48 @@ Nln2 yn yp vn vss nmos_slvt l=20n nfin=3
 * Each load is a pair of MOS capacitors behind a pass gate. A load that is switched off
 * leaves only the pass gate's drain on the phase, and its capacitor is tied to vss, so no
 * node is left to float and charge by gate leakage.
-Nsn3p m3p bp3 yp vss nmos_rvt l=20n nfin=8
-Nsp3p m3p bb3 yp vdd pmos_rvt l=20n nfin=8
-Ncn3p vss m3p vss vss nmos_rvt l=20n nfin=16
-Ncp3p vdd m3p vdd vdd pmos_rvt l=20n nfin=16
+* Every load also carries its wire, tie and pass-gate overhead, which is about two thirds
+* of band 0's capacitors, so the capacitors are sized below binary (2, 13, 28 and 60 fins)
+* to keep band 7 to 8 a full step.
+Nsn3p m3p bp3 yp vss nmos_rvt l=20n nfin=4
+Nsp3p m3p bb3 yp vdd pmos_rvt l=20n nfin=4
+Ncn3p vss m3p vss vss nmos_rvt l=20n nfin=30
+Ncp3p vdd m3p vdd vdd pmos_rvt l=20n nfin=30
 Ntie3p m3p bb3 vss vss nmos_rvt l=20n nfin=1
-Nsn2p m2p bp2 yp vss nmos_rvt l=20n nfin=4
-Nsp2p m2p bb2 yp vdd pmos_rvt l=20n nfin=4
-Ncn2p vss m2p vss vss nmos_rvt l=20n nfin=8
-Ncp2p vdd m2p vdd vdd pmos_rvt l=20n nfin=8
+Nsn2p m2p bp2 yp vss nmos_rvt l=20n nfin=2
+Nsp2p m2p bb2 yp vdd pmos_rvt l=20n nfin=2
+Ncn2p vss m2p vss vss nmos_rvt l=20n nfin=14
+Ncp2p vdd m2p vdd vdd pmos_rvt l=20n nfin=14
 Ntie2p m2p bb2 vss vss nmos_rvt l=20n nfin=1
-Nsn1p m1p bp1 yp vss nmos_rvt l=20n nfin=2
-Nsp1p m1p bb1 yp vdd pmos_rvt l=20n nfin=2
-Ncn1p vss m1p vss vss nmos_rvt l=20n nfin=4
-Ncp1p vdd m1p vdd vdd pmos_rvt l=20n nfin=4
+Nsn1p m1p bp1 yp vss nmos_rvt l=20n nfin=1
+Nsp1p m1p bb1 yp vdd pmos_rvt l=20n nfin=1
+Ncn1p vss m1p vss vss nmos_rvt l=20n nfin=7
+Ncp1p vdd m1p vdd vdd pmos_rvt l=20n nfin=6
 Ntie1p m1p bb1 vss vss nmos_rvt l=20n nfin=1
 Nsn0p m0p bp0 yp vss nmos_rvt l=20n nfin=1
 Nsp0p m0p bb0 yp vdd pmos_rvt l=20n nfin=1
 Ncn0p vss m0p vss vss nmos_rvt l=20n nfin=2
-Ncp0p vdd m0p vdd vdd pmos_rvt l=20n nfin=2
+Ncp0p vdd m0p vdd vdd pmos_rvt l=20n nfin=1
 Ntie0p m0p bb0 vss vss nmos_rvt l=20n nfin=1
-Nsn3n m3n bp3 yn vss nmos_rvt l=20n nfin=8
-Nsp3n m3n bb3 yn vdd pmos_rvt l=20n nfin=8
-Ncn3n vss m3n vss vss nmos_rvt l=20n nfin=16
-Ncp3n vdd m3n vdd vdd pmos_rvt l=20n nfin=16
+Nsn3n m3n bp3 yn vss nmos_rvt l=20n nfin=4
+Nsp3n m3n bb3 yn vdd pmos_rvt l=20n nfin=4
+Ncn3n vss m3n vss vss nmos_rvt l=20n nfin=30
+Ncp3n vdd m3n vdd vdd pmos_rvt l=20n nfin=30
 Ntie3n m3n bb3 vss vss nmos_rvt l=20n nfin=1
-Nsn2n m2n bp2 yn vss nmos_rvt l=20n nfin=4
-Nsp2n m2n bb2 yn vdd pmos_rvt l=20n nfin=4
-Ncn2n vss m2n vss vss nmos_rvt l=20n nfin=8
-Ncp2n vdd m2n vdd vdd pmos_rvt l=20n nfin=8
+Nsn2n m2n bp2 yn vss nmos_rvt l=20n nfin=2
+Nsp2n m2n bb2 yn vdd pmos_rvt l=20n nfin=2
+Ncn2n vss m2n vss vss nmos_rvt l=20n nfin=14
+Ncp2n vdd m2n vdd vdd pmos_rvt l=20n nfin=14
 Ntie2n m2n bb2 vss vss nmos_rvt l=20n nfin=1
-Nsn1n m1n bp1 yn vss nmos_rvt l=20n nfin=2
-Nsp1n m1n bb1 yn vdd pmos_rvt l=20n nfin=2
-Ncn1n vss m1n vss vss nmos_rvt l=20n nfin=4
-Ncp1n vdd m1n vdd vdd pmos_rvt l=20n nfin=4
+Nsn1n m1n bp1 yn vss nmos_rvt l=20n nfin=1
+Nsp1n m1n bb1 yn vdd pmos_rvt l=20n nfin=1
+Ncn1n vss m1n vss vss nmos_rvt l=20n nfin=7
+Ncp1n vdd m1n vdd vdd pmos_rvt l=20n nfin=6
 Ntie1n m1n bb1 vss vss nmos_rvt l=20n nfin=1
 Nsn0n m0n bp0 yn vss nmos_rvt l=20n nfin=1
 Nsp0n m0n bb0 yn vdd pmos_rvt l=20n nfin=1
 Ncn0n vss m0n vss vss nmos_rvt l=20n nfin=2
-Ncp0n vdd m0n vdd vdd pmos_rvt l=20n nfin=2
+Ncp0n vdd m0n vdd vdd pmos_rvt l=20n nfin=1
 Ntie0n m0n bb0 vss vss nmos_rvt l=20n nfin=1
 
 * WIRE LOAD
