@@ -100,8 +100,8 @@ Cw_ck7 ck7 0 {cwire*4}
 * BAND SEARCH
 * Codes 256 and 768 of one band a run, from band 8 as after power-up. A band whose 4 GHz code
 * misses the middle half moves by as many 6 % bands as the measured frequency asks, one band at
-* least, three runs at most. Each window holds eight periods down to 2.7 GHz (code 256) and
-* 3 GHz (code 768), and the second starts 1 ns after the code change.
+* least, three runs at most. Each window holds eight periods down to 2.8 GHz (code 256) and
+* 3.2 GHz (code 768), and the second starts 1 ns after the code change.
 set band = 8
 set found = 0
 set overlap = 0
