@@ -1,45 +1,54 @@
 Reset path: ck1 landing, hold width and runt pulses
 
-* RUN SETTINGS
-* A run holds band ba and code ka until tb, then band bb and code kb. The data edges come in
-* three trains: edge 0 at tfirst, then sixteen gaps of da + j*ia; edge 17 dmid later, then
-* sixteen gaps of db + j*ib; then sixteen gaps of dc + j*ic.
-.param ba=4 ka=256 bb=4 kb=768 tb=4.2n supply=1
-.param tfirst=1 da=400p ia=15p dmid=1 db=400p ib=15p dc=1 ic=1p
-
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdetector vdd_detector 0 {vdd}
 
 * CODES
-Vband3 band3_source 0 pwl(0 {vdd*supply*(floor(ba/8)-2*floor(ba/16))} {tb} {vdd*supply*(floor(ba/8)-2*floor(ba/16))} {tb+1p} {vdd*supply*(floor(bb/8)-2*floor(bb/16))})
-Rband3 band3_source band3 1k
-Vband2 band2_source 0 pwl(0 {vdd*supply*(floor(ba/4)-2*floor(ba/8))} {tb} {vdd*supply*(floor(ba/4)-2*floor(ba/8))} {tb+1p} {vdd*supply*(floor(bb/4)-2*floor(bb/8))})
-Rband2 band2_source band2 1k
-Vband1 band1_source 0 pwl(0 {vdd*supply*(floor(ba/2)-2*floor(ba/4))} {tb} {vdd*supply*(floor(ba/2)-2*floor(ba/4))} {tb+1p} {vdd*supply*(floor(bb/2)-2*floor(bb/4))})
-Rband1 band1_source band1 1k
-Vband0 band0_source 0 pwl(0 {vdd*supply*(floor(ba/1)-2*floor(ba/2))} {tb} {vdd*supply*(floor(ba/1)-2*floor(ba/2))} {tb+1p} {vdd*supply*(floor(bb/1)-2*floor(bb/2))})
-Rband0 band0_source band0 1k
-Vc9 c9_source 0 pwl(0 {vdd*supply*(floor(ka/512)-2*floor(ka/1024))} {tb} {vdd*supply*(floor(ka/512)-2*floor(ka/1024))} {tb+1p} {vdd*supply*(floor(kb/512)-2*floor(kb/1024))})
-Rc9 c9_source c9 1k
-Vc8 c8_source 0 pwl(0 {vdd*supply*(floor(ka/256)-2*floor(ka/512))} {tb} {vdd*supply*(floor(ka/256)-2*floor(ka/512))} {tb+1p} {vdd*supply*(floor(kb/256)-2*floor(kb/512))})
-Rc8 c8_source c8 1k
-Vc7 c7_source 0 pwl(0 {vdd*supply*(floor(ka/128)-2*floor(ka/256))} {tb} {vdd*supply*(floor(ka/128)-2*floor(ka/256))} {tb+1p} {vdd*supply*(floor(kb/128)-2*floor(kb/256))})
-Rc7 c7_source c7 1k
-Vc6 c6_source 0 pwl(0 {vdd*supply*(floor(ka/64)-2*floor(ka/128))} {tb} {vdd*supply*(floor(ka/64)-2*floor(ka/128))} {tb+1p} {vdd*supply*(floor(kb/64)-2*floor(kb/128))})
-Rc6 c6_source c6 1k
-Vc5 c5_source 0 pwl(0 {vdd*supply*(floor(ka/32)-2*floor(ka/64))} {tb} {vdd*supply*(floor(ka/32)-2*floor(ka/64))} {tb+1p} {vdd*supply*(floor(kb/32)-2*floor(kb/64))})
-Rc5 c5_source c5 1k
-Vc4 c4_source 0 pwl(0 {vdd*supply*(floor(ka/16)-2*floor(ka/32))} {tb} {vdd*supply*(floor(ka/16)-2*floor(ka/32))} {tb+1p} {vdd*supply*(floor(kb/16)-2*floor(kb/32))})
-Rc4 c4_source c4 1k
-Vc3 c3_source 0 pwl(0 {vdd*supply*(floor(ka/8)-2*floor(ka/16))} {tb} {vdd*supply*(floor(ka/8)-2*floor(ka/16))} {tb+1p} {vdd*supply*(floor(kb/8)-2*floor(kb/16))})
-Rc3 c3_source c3 1k
-Vc2 c2_source 0 pwl(0 {vdd*supply*(floor(ka/4)-2*floor(ka/8))} {tb} {vdd*supply*(floor(ka/4)-2*floor(ka/8))} {tb+1p} {vdd*supply*(floor(kb/4)-2*floor(kb/8))})
-Rc2 c2_source c2 1k
-Vc1 c1_source 0 pwl(0 {vdd*supply*(floor(ka/2)-2*floor(ka/4))} {tb} {vdd*supply*(floor(ka/2)-2*floor(ka/4))} {tb+1p} {vdd*supply*(floor(kb/2)-2*floor(kb/4))})
-Rc1 c1_source c1 1k
-Vc0 c0_source 0 pwl(0 {vdd*supply*(floor(ka/1)-2*floor(ka/2))} {tb} {vdd*supply*(floor(ka/1)-2*floor(ka/2))} {tb+1p} {vdd*supply*(floor(kb/1)-2*floor(kb/2))})
-Rc0 c0_source c0 1k
+* Levels that the run alters between windows, each behind a 20 ps RC as a gate output gives.
+* Band 8, code 256 at power-up.
+Vband3 band3_source 0 {vdd}
+Rband3 band3_source band3 {1k*rscale}
+Cband3 band3 0 {20f*cscale}
+Vband2 band2_source 0 0
+Rband2 band2_source band2 {1k*rscale}
+Cband2 band2 0 {20f*cscale}
+Vband1 band1_source 0 0
+Rband1 band1_source band1 {1k*rscale}
+Cband1 band1 0 {20f*cscale}
+Vband0 band0_source 0 0
+Rband0 band0_source band0 {1k*rscale}
+Cband0 band0 0 {20f*cscale}
+Vc9 c9_source 0 0
+Rc9 c9_source c9 {1k*rscale}
+Cc9 c9 0 {20f*cscale}
+Vc8 c8_source 0 {vdd}
+Rc8 c8_source c8 {1k*rscale}
+Cc8 c8 0 {20f*cscale}
+Vc7 c7_source 0 0
+Rc7 c7_source c7 {1k*rscale}
+Cc7 c7 0 {20f*cscale}
+Vc6 c6_source 0 0
+Rc6 c6_source c6 {1k*rscale}
+Cc6 c6 0 {20f*cscale}
+Vc5 c5_source 0 0
+Rc5 c5_source c5 {1k*rscale}
+Cc5 c5 0 {20f*cscale}
+Vc4 c4_source 0 0
+Rc4 c4_source c4 {1k*rscale}
+Cc4 c4 0 {20f*cscale}
+Vc3 c3_source 0 0
+Rc3 c3_source c3 {1k*rscale}
+Cc3 c3 0 {20f*cscale}
+Vc2 c2_source 0 0
+Rc2 c2_source c2 {1k*rscale}
+Cc2 c2 0 {20f*cscale}
+Vc1 c1_source 0 0
+Rc1 c1_source c1 {1k*rscale}
+Cc1 c1 0 {20f*cscale}
+Vc0 c0_source 0 0
+Rc0 c0_source c0 {1k*rscale}
+Cc0 c0 0 {20f*cscale}
 
 * BIAS AND TUNING
 Xbias stopped ictle icp iidac vdd 0 bias
@@ -50,122 +59,8 @@ Cw_ictl ictl 0 {cwire}
 Cw_stopped stopped 0 {cwire}
 
 * DATA
-Vdata data_source 0 pwl(0 0 {tfirst+0*da+0*ia} 0 {tfirst+0*da+0*ia+20p} {vdd} {tfirst+0*da+0*ia+120p} {vdd}
-+ {tfirst+0*da+0*ia+140p} 0 {tfirst+1*da+0*ia} 0 {tfirst+1*da+0*ia+20p} {vdd} {tfirst+1*da+0*ia+120p} {vdd}
-+ {tfirst+1*da+0*ia+140p} 0 {tfirst+2*da+1*ia} 0 {tfirst+2*da+1*ia+20p} {vdd} {tfirst+2*da+1*ia+120p} {vdd}
-+ {tfirst+2*da+1*ia+140p} 0 {tfirst+3*da+3*ia} 0 {tfirst+3*da+3*ia+20p} {vdd} {tfirst+3*da+3*ia+120p} {vdd}
-+ {tfirst+3*da+3*ia+140p} 0 {tfirst+4*da+6*ia} 0 {tfirst+4*da+6*ia+20p} {vdd} {tfirst+4*da+6*ia+120p} {vdd}
-+ {tfirst+4*da+6*ia+140p} 0 {tfirst+5*da+10*ia} 0 {tfirst+5*da+10*ia+20p} {vdd} {tfirst+5*da+10*ia+120p} {vdd}
-+ {tfirst+5*da+10*ia+140p} 0 {tfirst+6*da+15*ia} 0 {tfirst+6*da+15*ia+20p} {vdd}
-+ {tfirst+6*da+15*ia+120p} {vdd} {tfirst+6*da+15*ia+140p} 0 {tfirst+7*da+21*ia} 0
-+ {tfirst+7*da+21*ia+20p} {vdd} {tfirst+7*da+21*ia+120p} {vdd} {tfirst+7*da+21*ia+140p} 0
-+ {tfirst+8*da+28*ia} 0 {tfirst+8*da+28*ia+20p} {vdd} {tfirst+8*da+28*ia+120p} {vdd}
-+ {tfirst+8*da+28*ia+140p} 0 {tfirst+9*da+36*ia} 0 {tfirst+9*da+36*ia+20p} {vdd}
-+ {tfirst+9*da+36*ia+120p} {vdd} {tfirst+9*da+36*ia+140p} 0 {tfirst+10*da+45*ia} 0
-+ {tfirst+10*da+45*ia+20p} {vdd} {tfirst+10*da+45*ia+120p} {vdd} {tfirst+10*da+45*ia+140p} 0
-+ {tfirst+11*da+55*ia} 0 {tfirst+11*da+55*ia+20p} {vdd} {tfirst+11*da+55*ia+120p} {vdd}
-+ {tfirst+11*da+55*ia+140p} 0 {tfirst+12*da+66*ia} 0 {tfirst+12*da+66*ia+20p} {vdd}
-+ {tfirst+12*da+66*ia+120p} {vdd} {tfirst+12*da+66*ia+140p} 0 {tfirst+13*da+78*ia} 0
-+ {tfirst+13*da+78*ia+20p} {vdd} {tfirst+13*da+78*ia+120p} {vdd} {tfirst+13*da+78*ia+140p} 0
-+ {tfirst+14*da+91*ia} 0 {tfirst+14*da+91*ia+20p} {vdd} {tfirst+14*da+91*ia+120p} {vdd}
-+ {tfirst+14*da+91*ia+140p} 0 {tfirst+15*da+105*ia} 0 {tfirst+15*da+105*ia+20p} {vdd}
-+ {tfirst+15*da+105*ia+120p} {vdd} {tfirst+15*da+105*ia+140p} 0 {tfirst+16*da+120*ia} 0
-+ {tfirst+16*da+120*ia+20p} {vdd} {tfirst+16*da+120*ia+120p} {vdd} {tfirst+16*da+120*ia+140p} 0
-+ {tfirst+16*da+120*ia+dmid+0*db+0*ib} 0 {tfirst+16*da+120*ia+dmid+0*db+0*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+0*db+0*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+0*db+0*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+1*db+0*ib} 0 {tfirst+16*da+120*ia+dmid+1*db+0*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+1*db+0*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+1*db+0*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+2*db+1*ib} 0 {tfirst+16*da+120*ia+dmid+2*db+1*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+2*db+1*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+2*db+1*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+3*db+3*ib} 0 {tfirst+16*da+120*ia+dmid+3*db+3*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+3*db+3*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+3*db+3*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+4*db+6*ib} 0 {tfirst+16*da+120*ia+dmid+4*db+6*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+4*db+6*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+4*db+6*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+5*db+10*ib} 0 {tfirst+16*da+120*ia+dmid+5*db+10*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+5*db+10*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+5*db+10*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+6*db+15*ib} 0 {tfirst+16*da+120*ia+dmid+6*db+15*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+6*db+15*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+6*db+15*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+7*db+21*ib} 0 {tfirst+16*da+120*ia+dmid+7*db+21*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+7*db+21*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+7*db+21*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+8*db+28*ib} 0 {tfirst+16*da+120*ia+dmid+8*db+28*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+8*db+28*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+8*db+28*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+9*db+36*ib} 0 {tfirst+16*da+120*ia+dmid+9*db+36*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+9*db+36*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+9*db+36*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+10*db+45*ib} 0 {tfirst+16*da+120*ia+dmid+10*db+45*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+10*db+45*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+10*db+45*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+11*db+55*ib} 0 {tfirst+16*da+120*ia+dmid+11*db+55*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+11*db+55*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+11*db+55*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+12*db+66*ib} 0 {tfirst+16*da+120*ia+dmid+12*db+66*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+12*db+66*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+12*db+66*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+13*db+78*ib} 0 {tfirst+16*da+120*ia+dmid+13*db+78*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+13*db+78*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+13*db+78*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+14*db+91*ib} 0 {tfirst+16*da+120*ia+dmid+14*db+91*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+14*db+91*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+14*db+91*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+15*db+105*ib} 0 {tfirst+16*da+120*ia+dmid+15*db+105*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+15*db+105*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+15*db+105*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+120p} {vdd} {tfirst+16*da+120*ia+dmid+16*db+120*ib+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+1*dc+0*ic+140p} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+2*dc+1*ic+140p} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+3*dc+3*ic+140p} 0 {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+4*dc+6*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+5*dc+10*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+6*dc+15*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+7*dc+21*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+8*dc+28*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+9*dc+36*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+10*dc+45*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+11*dc+55*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+12*dc+66*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+13*dc+78*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+14*dc+91*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+15*dc+105*ic+140p} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic} 0
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+20p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+120p} {vdd}
-+ {tfirst+16*da+120*ia+dmid+16*db+120*ib+16*dc+120*ic+140p} 0)
+* The run writes the edges into this source as it goes.
+Vdata data_source 0 pwl(0 0 1 0)
 Rdata data_source drive {1k*rscale}
 Cdrive drive 0 {20f*cscale}     $ a 20 ps RC edge into the driver, as a gate output gives
 Xdrive1 drive driveb vdd 0 bench_inv nf=2
@@ -232,339 +127,275 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 .control
 
+* The whole bench is one transient. It stops at the end of every window, sets the next codes
+* and data edges from what it measured, and resumes, so the ring powers up only once.
+* The step is capped at 1.5 ps. At 2 ps the fast corner stopped on a time step too small
+* 0.72 ns after power-up.
+stop when time = 1.5n
+tran 1.5p 200n 0 1.5p uic
+let vth = v(vdd)[0] / 2
+let level = v(vdd)[0]
+let t_now = 1.5e-9
+let settle = 0
+let band = 8
+let code = 256
+
 * BAND SEARCH
-* Codes 256 and 768 of one band a run, from band 4, with the data held low. A band that misses
-* the middle half moves by the count that its frequency and the nominal 6.5 % step call for,
-* three runs at most.
-set band = 4
-set found = 0
-set failures = 0
-repeat 3
-  if $found = 0
-    alterparam ba = $band
-    alterparam bb = $band
-    reset
-    tran 2p 7.5n uic
-    let vth = v(vdd)[0] / 2
-    meas tran low_first when v(ck0)=$&vth rise=1 td=1.5n
-    meas tran low_last when v(ck0)=$&vth rise=9 td=1.5n
-    meas tran high_first when v(ck0)=$&vth rise=1 td=4.7n
-    meas tran high_last when v(ck0)=$&vth rise=9 td=4.7n
-    let f_low = 8 / (low_last - low_first)
-    let f_high = 8 / (high_last - high_first)
-    let position = (256 + 512 * (4e9 - f_low) / (f_high - f_low)) / 1023
-    if low_last > 4.2e-9
-      set failures = 1
-    end
-    set f_low_saved = $&f_low
-    set f_high_saved = $&f_high
-    set band_saved = $band
-    if position >= 0.25
-      if position <= 0.75
-        set found = 1
+* Codes 256 and 768 of a band, from band 8. A band whose 4 GHz code misses the middle half moves
+* by the count that its frequency calls for, at the nominal band step until two bands have been
+* seen and at the measured step after that. Six bands at most.
+let found = 0
+let search_failures = 0
+let band_step = 1.07
+let band_seen = -1
+let f_seen = 0
+let best_distance = 2
+let best_band = band
+let best_low = 0
+let best_high = 0
+repeat 6
+  if found = 0
+    let f_low = 0
+    let f_high = 0
+    let half = 0
+    repeat 2
+      let code = 256 + 512 * half
+      let value = band
+      let weight = 8
+      foreach pin band3 band2 band1 band0
+        let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
+        alter v$pin dc = $&bit
+        let weight = weight / 2
       end
+      let value = code
+      let weight = 512
+      foreach pin c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+        let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
+        alter v$pin dc = $&bit
+        let weight = weight / 2
+      end
+
+      * ck0 rises over one nanosecond, up to two more while the ring is slow
+      let t_open = t_now + settle
+      let t_close = t_open
+      let rises = 0
+      repeat 3
+        if rises < 4
+          let t_close = t_close + 1e-9
+          stop when time = $&t_close
+          resume
+          let count = length(time)
+          let above = v(ck0) gt vth
+          let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
+        end
+      end
+      let t_now = t_close
+      let settle = 0.3e-9
+      let last = rises - 1
+      meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
+      meas tran window_last when v(ck0)=$&vth rise=$&last td=$&t_open
+      let frequency = (last - 1) / (window_last - window_first)
+      unlet window_first window_last
+      if half = 0
+        let f_low = frequency
+      else
+        let f_high = frequency
+      end
+      let half = half + 1
     end
-    if $found = 0
-      let shift = floor(ln(sqrt(f_low * f_high) / 4e9) / ln(1.065) + 0.5)
+
+    let position = (256 + 512 * (4e9 - f_low) / (f_high - f_low)) / 1023
+    echo band_visited $&band $&f_low $&f_high $&position
+    if abs(position - 0.5) < best_distance
+      let best_distance = abs(position - 0.5)
+      let best_band = band
+      let best_low = f_low
+      let best_high = f_high
+    end
+    if abs(position - 0.5) <= 0.25
+      let found = 1
+    else
+      let f_mid = sqrt(f_low * f_high)
+      if band_seen >= 0
+        let ratio = exp(ln(f_seen / f_mid) / (band - band_seen))
+        if ratio > 1.01
+          let band_step = ratio
+        end
+      end
+      let band_seen = band
+      let f_seen = f_mid
+      let shift = floor(ln(f_mid / 4e9) / ln(band_step) + 0.5)
       if shift = 0
         let shift = 1
         if position > 0.5
           let shift = -1
         end
       end
-      let next = min(max($band + shift, 0), 15)
-      set band = $&next
+      let next = min(max(band + shift, 0), 15)
+      if next = band
+        let found = -1
+      end
+      let band = next
     end
   end
+end
+if found < 1
+  let search_failures = 1
 end
 
 * CODES
-* Locked at 4 GHz, slow and fast 5 % off it, on the straight line through codes 256 and 768.
-let f_low = $f_low_saved
-let f_high = $f_high_saved
-let code = min(max(floor(256 + 512 * (4e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
-set code_lock = $&code
-let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
-set period_lock = $&period
-let code = min(max(floor(256 + 512 * (3.8e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
-set code_slow = $&code
-let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
-set period_slow = $&period
-let code = min(max(floor(256 + 512 * (4.2e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
-set code_fast = $&code
-let period = 512 / (f_low * 512 + (f_high - f_low) * (code - 256))
-set period_fast = $&period
-echo best_band = $band_saved
-echo code_locked = $code_lock
-echo code_slow = $code_slow
-echo code_fast = $code_fast
+* 4 GHz on the line through codes 256 and 768 of the chosen band. The slow and fast codes are
+* then taken on the line through the locked code's own measured frequency and the end code on
+* their side, which follows the bend of the tuning curve.
+let band = best_band
+let f_low = best_low
+let f_high = best_high
+let code_lock = min(max(floor(256 + 512 * (4e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
+echo best_band = $&band
+echo search_failures = $&search_failures
 
-* RESETS
-* Run 1: sixteen resets at the locked code, each gap a sixteenth of a period longer than the
-* one before so that they fall at sixteen offsets across a ring period, then the same at the
-* slow code. Run 2: the same at the fast code, then back at the locked code with the hold
-* swept in 1 ps steps from a ph0 rise and from a ck2 rise. The first edge of a train finds
-* the ring free.
-set spread_worst = 0
-set hold_worst = 0
-set latency_worst = 0
-set narrow_ck = 1
-set narrow_ck2 = 1
-set narrow_clk1g = 1
-set narrow_cal_pat = 1
-set run = 0
-repeat 2
-  let run = $run + 1
-  set run = $&run
-  alterparam ba = $band_saved
-  alterparam bb = $band_saved
-  alterparam tfirst = 4n
-  alterparam da = 400p
-  alterparam dmid = 3.1n
-  let gap_a = 400e-12
-  if $run = 1
-    alterparam ka = $code_lock
-    alterparam kb = $code_slow
-    let step_a = $period_lock / 16
-    let gap_b = 400e-12
-    let step_b = $period_slow / 16
-    let gap_c = 1
-    let edges = 33
+* TRAINS
+* Every train starts with the ring free for a settle and a one-nanosecond window that gives its
+* period T. Edge 0 then finds the ring at any phase, and the gap before edge k + 1 is
+* 1.4 T + k T/16, so that edges 1 to 16 fall at sixteen offsets across a ring period. The edge
+* detector takes about 1.3 T from one counted edge to the next, so no gap is shorter than 1.4 T.
+set edges = ( 0 0 )
+let train_index = 0
+foreach train locked slow fast
+  if train_index = 0
+    let code = code_lock
   else
-    alterparam ka = $code_fast
-    alterparam kb = $code_lock
-    let step_a = $period_fast / 16
-    let gap_b = $sweep_first
-    let step_b = 1e-12
-    let gap_c = $sweep_second
-    let edges = 49
-  end
-  alterparam ia = $&step_a
-  alterparam db = $&gap_b
-  alterparam ib = $&step_b
-  alterparam dc = $&gap_c
-  alterparam ic = 1p
-  let t_16 = 4e-9 + 16 * gap_a + 120 * step_a
-  let t_change = t_16 + 0.3e-9
-  alterparam tb = $&t_change
-  let t_stop = t_16 + 3.1e-9 + 16 * gap_b + 120 * step_b + 0.9e-9
-  if edges > 33
-    let t_stop = t_stop + 16 * gap_c + 120e-12
-  end
-
-  * A new run starts a new plot, so the run's settings pass to it as variables.
-  set gap_a = $&gap_a
-  set step_a = $&step_a
-  set gap_b = $&gap_b
-  set step_b = $&step_b
-  set gap_c = $&gap_c
-  set edges = $&edges
-  reset
-  tran 2p $&t_stop uic
-  let vth = v(vdd)[0] / 2
-  let gap_a = $gap_a
-  let step_a = $step_a
-  let gap_b = $gap_b
-  let step_b = $step_b
-  let gap_c = $gap_c
-  let edges = $edges
-  let t_16 = 4e-9 + 16 * gap_a + 120 * step_a
-  let t_change = t_16 + 0.3e-9
-  let t_17 = t_16 + 3.1e-9
-  let t_33 = t_17 + 16 * gap_b + 120 * step_b
-
-  * free-running period before each train
-  meas tran free_a_first when v(ck0)=$&vth rise=1 td=1.5n
-  meas tran free_a_last when v(ck0)=$&vth rise=9 td=1.5n
-  let t_free = t_change + 0.5e-9
-  meas tran free_b_first when v(ck0)=$&vth rise=1 td=$&t_free
-  meas tran free_b_last when v(ck0)=$&vth rise=9 td=$&t_free
-  let period_a = (free_a_last - free_a_first) / 8
-  let period_b = (free_b_last - free_b_first) / 8
-  if free_a_last > 3.95e-9
-    set failures = 1
-  end
-  if free_b_last > t_17 - 50e-12
-    set failures = 1
-  end
-
-  let land_min = vector(3) * 0 + 1
-  let land_max = vector(3) * 0 - 1
-  let land_sum = 0
-  let phase_sum = 0
-  let phase2_sum = 0
-  let k = 1
-  while k <= edges
-    if k = 17
-      let skipped = k
-    else
-      if k <= 16
-        let t_edge = 4e-9 + k * gap_a + k * (k - 1) / 2 * step_a
-        let gap = gap_a + (k - 1) * step_a
-        let period = period_a
-        let train = 0
-      else
-        if k <= 33
-          let j = k - 17
-          let t_edge = t_17 + j * gap_b + j * (j - 1) / 2 * step_b
-          let gap = gap_b + (j - 1) * step_b
-          let train = 1
-        else
-          let j = k - 33
-          let t_edge = t_33 + j * gap_c + j * (j - 1) / 2 * 1e-12
-          let gap = gap_c + (j - 1) * 1e-12
-          let train = 2
-        end
-        let period = period_b
-      end
-      let t_look = t_edge - 5e-12
-      meas tran edge when v(din)=$&vth rise=1 td=$&t_look
-      meas tran hold_rise when v(hold)=$&vth rise=1 td=$&edge
-      meas tran hold_fall when v(hold)=$&vth fall=1 td=$&hold_rise
-      meas tran landing when v(ck1)=$&vth rise=1 td=$&hold_fall
-      let t_back = hold_rise - period
-      meas tran ph0_before when v(xclock.ph0)=$&vth rise=1 td=$&t_back
-      meas tran ck2_before when v(ck2)=$&vth rise=1 td=$&t_back
-      let land = landing - edge
-      if train = 0
-        let land_min[0] = min(land_min[0], land)
-        let land_max[0] = max(land_max[0], land)
-        let land_sum = land_sum + land
-      end
-      if train = 1
-        let land_min[1] = min(land_min[1], land)
-        let land_max[1] = max(land_max[1], land)
-      end
-      if train = 2
-        let land_min[2] = min(land_min[2], land)
-        let land_max[2] = max(land_max[2], land)
-      end
-      let error = max(abs((hold_fall - hold_rise) / (period / 2) - 1), $hold_worst)
-      set hold_worst = $&error
-      let latency = max(hold_rise - edge, $latency_worst)
-      set latency_worst = $&latency
-
-      * where the hold rose against the last ph0 and ck2 rise, less the gap before its edge
-      let phase = hold_rise - ph0_before - gap
-      let phase = phase - period * floor(phase / period)
-      let phase2 = hold_rise - ck2_before - gap
-      let phase2 = phase2 - period * floor(phase2 / period)
-      if k = 1
-        let phase_first = phase
-        let phase2_first = phase2
-      end
-      if k <= 16
-        let offset = phase - phase_first
-        let phase_sum = phase_sum + offset - period * floor(offset / period + 0.5)
-        let offset = phase2 - phase2_first
-        let phase2_sum = phase2_sum + offset - period * floor(offset / period + 0.5)
-      end
-      unlet edge hold_rise hold_fall landing ph0_before ck2_before
+    let target = 3.8e9
+    let anchor = 256
+    let f_anchor = f_low
+    if train_index = 2
+      let target = 4.2e9
+      let anchor = 768
+      let f_anchor = f_high
     end
+    if abs(code_lock - anchor) < 32
+      let code = 256 + 512 * (target - f_low) / (f_high - f_low)
+    else
+      let code = code_lock + (anchor - code_lock) * (target - f_lock) / (f_anchor - f_lock)
+    end
+    let code = min(max(floor(code + 0.5), 0), 1023)
+  end
+  echo code_$train = $&code
+  let value = band
+  let weight = 8
+  foreach pin band3 band2 band1 band0
+    let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
+    alter v$pin dc = $&bit
+    let weight = weight / 2
+  end
+  let value = code
+  let weight = 512
+  foreach pin c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+    let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
+    alter v$pin dc = $&bit
+    let weight = weight / 2
+  end
+
+  * free window
+  let t_open = t_now + settle
+  let t_close = t_open + 1e-9
+  stop when time = $&t_close
+  resume
+  let t_now = t_close
+  let count = length(time)
+  let above = v(ck0) gt vth
+  let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
+  let last = rises - 1
+  meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
+  meas tran window_last when v(ck0)=$&vth rise=$&last td=$&t_open
+  let period = (window_last - window_first) / (last - 1)
+  unlet window_first window_last
+  if train_index = 0
+    let f_lock = 1 / period
+  end
+
+  * sixteen offsets
+  let t_first = t_now + 50e-12
+  let t_edge = t_first
+  let k = 0
+  while k <= 16
+    if k > 0
+      let t_edge = t_edge + 1.4 * period + (k - 1) * period / 16
+    end
+    let t_point = t_edge
+    set edges = ( $edges $&t_point 0 )
+    let t_point = t_edge + 20e-12
+    set edges = ( $edges $&t_point $&level )
+    let t_point = t_edge + 120e-12
+    set edges = ( $edges $&t_point $&level )
+    let t_point = t_edge + 140e-12
+    set edges = ( $edges $&t_point 0 )
     let k = k + 1
   end
-
-  let spread = (land_max - land_min) * 1e12
-  if $run = 1
-    let out = spread[0]
-    echo ck1_land_spread_locked_ps = $&out
-    let out = spread[1]
-    echo ck1_land_spread_slow_ps = $&out
-    let out = land_sum / 16 * 1e12
-    echo ck1_land_ps = $&out
-    let out = 1e-9 / period_a
-    echo freq_locked_ghz = $&out
-    let out = 1e-9 / period_b
-    echo freq_slow_ghz = $&out
-    let out = vecmax(spread[0,1])
-
-    * gaps that put the hold 0 ps after a ph0 rise and after a ck2 rise, at least 400 ps long
-    let phase = phase_first + phase_sum / 16
-    let gap = -phase - period_a * floor(-phase / period_a)
-    let gap = gap + period_a * floor((400e-12 - gap) / period_a + 1)
-    set sweep_first = $&gap
-    let phase2 = phase2_first + phase2_sum / 16
-    let gap = -phase2 - period_a * floor(-phase2 / period_a)
-    let gap = gap + period_a * floor((400e-12 - gap) / period_a + 1)
-    set sweep_second = $&gap
-  else
-    let out = spread[0]
-    echo ck1_land_spread_fast_ps = $&out
-    let out = 1e-9 / period_a
-    echo freq_fast_ghz = $&out
-    let out = max(land_max[1], land_max[2]) - min(land_min[1], land_min[2])
-    let out = out * 1e12
-    echo ck1_land_spread_sweep_ps = $&out
-    let out = max(out, spread[0])
+  alter @vdata[pwl] = [ $edges ]
+  let t_close = t_edge + 0.45e-9
+  if train_index = 0
+    let t_close = t_edge + 0.8e-9
   end
-  let out = max(out, $spread_worst)
-  set spread_worst = $&out
-
-  * NARROWEST PULSES
-  * Complete pulses only, from just before the first reset to the end of the run.
-  let tstart = 3.95e-9
-  foreach signal ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk1g cal_pat
-    let above = v($signal) gt vth
-    let count = length(above)
-    let after = time[1,count-1] gt tstart
-    let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * after) * (count - 1) + 0.5)
-    let falls = floor(mean((above[1,count-1] lt above[0,count-2]) * after) * (count - 1) + 0.5)
-    let highs = rises - above[count-1]
-    let lows = falls - 1 + above[count-1]
-    let narrow = 1
-    let n = 1
-    while n <= highs
-      meas tran rise_time when v($signal)=$&vth rise=$&n td=$&tstart
-      meas tran fall_time when v($signal)=$&vth fall=1 td=$&rise_time
-      let narrow = min(narrow, fall_time - rise_time)
-      unlet rise_time fall_time
-      let n = n + 1
-    end
-    let n = 1
-    while n <= lows
-      meas tran fall_time when v($signal)=$&vth fall=$&n td=$&tstart
-      meas tran rise_time when v($signal)=$&vth rise=1 td=$&fall_time
-      let narrow = min(narrow, rise_time - fall_time)
-      unlet rise_time fall_time
-      let n = n + 1
-    end
-    if rises < 2
-      set failures = 1
-    end
-    let narrow_$signal = narrow
-  end
-  let narrow = min(narrow_clk1g, $narrow_clk1g)
-  set narrow_clk1g = $&narrow
-  let narrow = min(narrow_cal_pat, $narrow_cal_pat)
-  set narrow_cal_pat = $&narrow
-  let narrow = min(narrow_ck2, $narrow_ck2)
-  set narrow_ck2 = $&narrow
-  let narrow = min(min(min(narrow_ck0, narrow_ck1), min(narrow_ck2, narrow_ck3)), min(min(narrow_ck4, narrow_ck5), min(narrow_ck6, narrow_ck7)))
-  let narrow = min(narrow, $narrow_ck)
-  set narrow_ck = $&narrow
-  if $run = 1
-    meas tran detector_current avg i(vdetector) from=4n to=$&t_16
+  stop when time = $&t_close
+  resume
+  let t_now = t_close
+  echo segment $train $&t_open $&t_first $&t_first $&t_close
+  if train_index = 0
+    meas tran detector_current avg i(vdetector) from=$&t_first to=$&t_edge
     let out = -detector_current * 1e6
     echo edge_det_ua = $&out
   end
+
+  * HOLD SWEEPS
+  * At the locked code, sixteen resets whose hold rises 0 to 15 ps after a ph0 rise, then sixteen
+  * after a ck2 rise. After every reset the ring restarts at the same phase against its edge, so
+  * the last reset of the train gives the gap for each delay.
+  if train_index = 0
+    meas tran sweep_hold when v(hold)=$&vth rise=1 td=$&t_edge
+    meas tran sweep_release when v(hold)=$&vth fall=1 td=$&sweep_hold
+    meas tran sweep_ph0 when v(xclock.ph0)=$&vth rise=2 td=$&sweep_release
+    meas tran sweep_ck2 when v(ck2)=$&vth rise=2 td=$&sweep_release
+    let base_ph0 = sweep_ph0 - sweep_hold
+    let base_ck2 = sweep_ck2 - sweep_hold
+    unlet sweep_hold sweep_release sweep_ph0 sweep_ck2
+    foreach sweep ph0 ck2
+      let base = base_$sweep
+      let t_start = t_now
+      let t_edge = t_now
+      let k = 0
+      while k < 16
+        let gap = base + k * 1e-12
+        let gap = gap - period * floor((gap - 1.4 * period) / period)
+        let t_edge = t_edge + gap
+        let t_point = t_edge
+        set edges = ( $edges $&t_point 0 )
+        let t_point = t_edge + 20e-12
+        set edges = ( $edges $&t_point $&level )
+        let t_point = t_edge + 120e-12
+        set edges = ( $edges $&t_point $&level )
+        let t_point = t_edge + 140e-12
+        set edges = ( $edges $&t_point 0 )
+        let k = k + 1
+      end
+      alter @vdata[pwl] = [ $edges ]
+      let t_close = t_edge + 0.45e-9
+      stop when time = $&t_close
+      resume
+      let t_now = t_close
+      echo segment sweep_$sweep $&t_open $&t_first $&t_start $&t_close
+    end
+  end
+  let settle = 0.3e-9
+  let train_index = train_index + 1
 end
 
-* FIGURES
-let out = $spread_worst
-echo ck1_land_spread_ps = $&out
-let out = $hold_worst * 100
-echo hold_error_pct = $&out
-let out = $latency_worst * 1e12
-echo hold_latency_ps = $&out
-let out = $narrow_ck * 1e12
-echo min_ck_pulse_ps = $&out
-let out = $narrow_ck2 * 1e12
-echo min_ck2_pulse_ps = $&out
-let out = $narrow_clk1g * 1e12
-echo min_clk1g_pulse_ps = $&out
-let out = $narrow_cal_pat * 1e12
-echo min_cal_pat_pulse_ps = $&out
-echo reset_failures = $failures
+* RECORD
+* The landing, hold, offsets and narrowest pulses are measured from this record after the run.
+set wr_singlescale
+set wr_vecnames
+wrdata reset.txt v(vdd) v(din) v(hold) v(xclock.ph0) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(clk1g) v(cal_pat)
+echo record_end $&t_now
 .endc
 
 .end

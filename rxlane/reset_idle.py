@@ -1,0 +1,336 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+RING_SIGNALS = ["ck0", "ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7"]
+RESET_SIGNALS = ["vdd", "din", "hold", "xclock.ph0", *RING_SIGNALS, "clk1g", "cal_pat"]
+IDLE_SIGNALS = ["vdd", "idle", "stopped", "xclock.ph0", "xclock.ph3", "i_idac", "cop", "dp", *RING_SIGNALS, "clk1g"]
+STOP_CHECK = 0.4e-9     # an entry must have stopped ck0 this long after idle rises
+SETTLED = 0.01          # restart: within 1 % of the final value
+
+
+# RUN LOG
+
+def read_segments(text):
+    """Segments echoed by the reset deck: name, free window and train window, in run order."""
+    segments = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "segment":
+            continue
+        if len(fields) != 6:
+            raise ValueError(f"garbled segment line: {line!r}")
+        try:
+            times = [float(field) for field in fields[2:]]
+        except ValueError:
+            raise ValueError(f"garbled segment line: {line!r}") from None
+        free_open, free_close, train_start, train_end = times
+        if not free_open < free_close <= train_start < train_end:
+            raise ValueError(f"segment times out of order: {line!r}")
+        segments.append({"name": fields[1], "free": (free_open, free_close), "train": (train_start, train_end)})
+    if not segments:
+        raise ValueError("the run log holds no segment line")
+    return segments
+
+
+def read_figure(text, name):
+    """The last value printed as 'name = number' in a run log."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not values:
+        raise ValueError(f"the run log prints no {name}")
+    return float(values[-1])
+
+
+def read_record(path, names):
+    data = measure.read_wrdata(path)
+    columns = {}
+    for name in names:
+        key = f"v({name})"
+        if key not in data:
+            raise ValueError(f"{path}: no column {key}")
+        columns[name] = data[key]
+    columns["time"] = data["time"]
+    return columns
+
+
+# EDGES
+
+def window(t, v, start, end):
+    keep = (t >= start) & (t <= end)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no record between {start:.4g} and {end:.4g} s")
+    return t[keep], v[keep]
+
+
+def first_after(times, start):
+    later = times[times > start]
+    if later.size == 0:
+        raise ValueError(f"no edge after {start:.6g} s")
+    return float(later[0])
+
+
+def last_before(times, end):
+    earlier = times[times < end]
+    if earlier.size == 0:
+        raise ValueError(f"no edge before {end:.6g} s")
+    return float(earlier[-1])
+
+
+def free_period(t, clock, level, start, end):
+    """Mean period of the rising crossings inside one window; at least two periods."""
+    rises = measure.crossings(*window(t, clock, start, end), level, "rise")
+    if rises.size < 3:
+        raise ValueError(f"{rises.size} rising edges between {start:.4g} and {end:.4g} s, need three")
+    return float(np.mean(np.diff(rises)))
+
+
+def phase(time, reference, period):
+    """Delay of time after the last reference edge before it, folded into one period."""
+    return (time - last_before(reference, time)) % period
+
+
+def largest_gap(phases, period):
+    """Widest stretch of a period that holds none of the phases, with the wrap."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % period)
+    if ordered.size == 0:
+        raise ValueError("no phases")
+    gaps = np.diff(np.append(ordered, ordered[0] + period))
+    return float(np.max(gaps))
+
+
+def narrowest(t, v, level, start):
+    """Narrowest complete high or low pulse after start."""
+    high, low = measure.min_pulse(*window(t, v, start, t[-1]), level)
+    return min(high, low)
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no values")
+    return float(values.max() - values.min())
+
+
+# RESET BENCH
+
+def resets(record, level, start, end, period):
+    """One row for every data edge between start and end: landing, hold and offsets."""
+    t = record["time"]
+    edges = measure.crossings(*window(t, record["din"], start, end), level, "rise")
+    if edges.size == 0:
+        raise ValueError(f"no data edge between {start:.4g} and {end:.4g} s")
+    hold_rises = measure.crossings(t, record["hold"], level, "rise")
+    hold_falls = measure.crossings(t, record["hold"], level, "fall")
+    ck1_rises = measure.crossings(t, record["ck1"], level, "rise")
+    ph0_rises = measure.crossings(t, record["xclock.ph0"], level, "rise")
+    ck2_rises = measure.crossings(t, record["ck2"], level, "rise")
+    rows = []
+    for edge in edges:
+        hold_rise = first_after(hold_rises, edge)
+        hold_fall = first_after(hold_falls, hold_rise)
+        landing = first_after(ck1_rises, hold_fall)
+        if landing > end:
+            raise ValueError(f"ck1 lands after the end of the train for the edge at {edge:.6g} s")
+        rows.append({"edge": float(edge), "hold_rise": hold_rise, "hold_fall": hold_fall,
+                     "land": landing - edge, "latency": hold_rise - edge,
+                     "hold_error": abs((hold_fall - hold_rise) / (period / 2) - 1),
+                     "after_ph0": phase(hold_rise, ph0_rises, period),
+                     "after_ck2": phase(hold_rise, ck2_rises, period)})
+    return rows
+
+
+def reset_figures(record, segments):
+    t = record["time"]
+    level = float(record["vdd"][0]) / 2
+    groups = {"locked": [], "slow": [], "fast": []}
+    sweeps = {}
+    figures = {}
+    table = []
+    for segment in segments:
+        period = free_period(t, record["ck0"], level, *segment["free"])
+        rows = resets(record, level, *segment["train"], period)
+        name = segment["name"]
+        group = "locked" if name.startswith("sweep") or name == "locked" else name
+        if group not in groups:
+            raise ValueError(f"unknown segment {name}")
+        groups[group] += rows
+        if name.startswith("sweep_"):
+            sweeps[name] = [row[f"after_{name[6:]}"] for row in rows]
+        else:
+            figures[f"freq_{name}_ghz"] = 1e-9 / period
+            figures[f"offset_gap_{name}_ps"] = largest_gap([row["after_ph0"] for row in rows[1:]], period) * 1e12
+        table += [dict(row, segment=name) for row in rows]
+    missing = [name for name, rows in groups.items() if not rows]
+    if missing or set(sweeps) != {"sweep_ph0", "sweep_ck2"}:
+        raise ValueError(f"record lacks trains: {missing or sorted({'sweep_ph0', 'sweep_ck2'} - set(sweeps))}")
+
+    for name, rows in groups.items():
+        figures[f"ck1_land_spread_{name}_ps"] = spread([row["land"] for row in rows]) * 1e12
+    for name, delays in sweeps.items():
+        figures[f"{name}_first_ps"] = min(delays) * 1e12
+        figures[f"{name}_last_ps"] = max(delays) * 1e12
+    rows = [row for rows in groups.values() for row in rows]
+    figures["ck1_land_spread_ps"] = max(figures[f"ck1_land_spread_{name}_ps"] for name in groups)
+    figures["ck1_land_ps"] = float(np.mean([row["land"] for row in groups["locked"]])) * 1e12
+    figures["hold_error_pct"] = max(row["hold_error"] for row in rows) * 100
+    figures["hold_latency_ps"] = max(row["latency"] for row in rows) * 1e12
+    figures["resets"] = len(rows)
+
+    start = segments[0]["train"][0] - 50e-12
+    figures["min_ck_pulse_ps"] = min(narrowest(t, record[name], level, start) for name in RING_SIGNALS) * 1e12
+    for name in ("ck2", "clk1g", "cal_pat"):
+        figures[f"min_{name}_pulse_ps"] = narrowest(t, record[name], level, start) * 1e12
+    return figures, table
+
+
+# IDLE BENCH
+
+def entries(record, level, start):
+    """Idle entries after start: (idle rise, wake) pairs."""
+    t = record["time"]
+    rises = measure.crossings(t, record["idle"], level, "rise")
+    falls = measure.crossings(t, record["idle"], level, "fall")
+    pairs = []
+    for rise in rises[rises > start]:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise ValueError(f"the idle entry at {rise:.6g} s has no wake")
+        pairs.append((float(rise), float(later[0])))
+    if not pairs:
+        raise ValueError("no idle entry in the record")
+    return pairs
+
+
+def entry_checks(record, level, pairs, period):
+    """Per entry: whether ck0 still rose after the stop check, stop order margin and ring phase."""
+    t = record["time"]
+    ck0_rises = measure.crossings(t, record["ck0"], level, "rise")
+    ph0_rises = measure.crossings(t, record["xclock.ph0"], level, "rise")
+    stopped_rises = measure.crossings(t, record["stopped"], level, "rise")
+    ph3 = np.sort(np.concatenate([measure.crossings(t, record["xclock.ph3"], level, edge) for edge in ("rise", "fall")]))
+    running, margins, phases = [], [], []
+    for rise, wake in pairs:
+        if wake - rise < STOP_CHECK + period:
+            raise ValueError(f"the idle entry at {rise:.6g} s lasts {wake - rise:.3g} s, too short to see a stop")
+        running.append(bool(np.any((ck0_rises > rise + STOP_CHECK) & (ck0_rises < wake))))
+        stopped = first_after(stopped_rises, rise)
+        if stopped > wake:
+            raise ValueError(f"stopped did not rise in the idle entry at {rise:.6g} s")
+        margins.append(stopped - last_before(ph3, wake))
+        phases.append(phase(rise, ph0_rises, period))
+    return running, margins, phases
+
+
+def idle_figures(record, start, period):
+    t = record["time"]
+    level = float(record["vdd"][0]) / 2
+    pairs = entries(record, level, start)
+    running, margins, phases = entry_checks(record, level, pairs, period)
+    unstopped = sum(running)
+    figures = {"entries": len(pairs), "unstopped_entries": unstopped,
+               "stop_order_margin_ps": min(margins) * 1e12,
+               "entry_phase_gap_ps": largest_gap(phases, period) * 1e12}
+    begin = pairs[0][0] - 0.1e-9
+    figures["min_ck_pulse_ps"] = min(narrowest(t, record[name], level, begin) for name in RING_SIGNALS) * 1e12
+    figures["min_clk1g_pulse_ps"] = narrowest(t, record["clk1g"], level, begin) * 1e12
+    figures.update(restart(record, level, pairs[-1], period))
+    return figures
+
+
+def restart(record, level, last_entry, period):
+    """Times from the last wake until the bias, ring and limiter are back."""
+    t = record["time"]
+    entry, wake = last_entry
+    end = t[-1]
+    if end - wake < 10 * period:
+        raise ValueError("the record ends too soon after the last wake")
+    figures = {}
+
+    # bias: the idac reference within 1 % of its level over the last nanosecond
+    reference = record["i_idac"]
+    tail = t >= end - 1e-9
+    final = float(np.mean(reference[tail]))
+    after = t > wake
+    outside = np.abs(reference - final) > SETTLED * abs(final)
+    if outside[after][-1]:
+        raise ValueError("the idac reference is not settled at the end of the record")
+    last_outside = t[after & outside]
+    figures["bias_restart_ns"] = ((last_outside[-1] if last_outside.size else wake) - wake) * 1e9
+
+    # ring: every ck0 period after this within 1 % of the mean of the last eight
+    rises = measure.crossings(t, record["ck0"], level, "rise")
+    rises = rises[rises > wake]
+    if rises.size < 10:
+        raise ValueError(f"{rises.size} ck0 rises after the last wake, need ten")
+    periods = np.diff(rises)
+    final_period = float(np.mean(periods[-8:]))
+    off = np.flatnonzero(np.abs(periods / final_period - 1) > SETTLED)
+    figures["ring_restart_ns"] = ((rises[off[-1] + 1] if off.size else rises[0]) - wake) * 1e9
+
+    # limiter: the first dp edge after the wake whose delay is within 5 ps of the delay before idle
+    inputs = measure.crossings(t, record["cop"], 0.4, "rise")
+    outputs = measure.crossings(t, record["dp"], level, "rise")
+    before = inputs[(inputs > entry - 1.2e-9) & (inputs < entry - 0.1e-9)]
+    if before.size == 0:
+        raise ValueError("no limiter input edge before the last entry")
+    delay = float(np.mean([first_after(outputs, edge) - edge for edge in before]))
+    ready = None
+    for edge in inputs[inputs > wake]:
+        output = first_after(outputs, edge)
+        if abs(output - edge - delay) < 5e-12:
+            ready = output
+            break
+    if ready is None:
+        raise ValueError("the limiter never came back to its delay before idle")
+    figures["limiter_restart_ns"] = (ready - wake) * 1e9
+    return figures
+
+
+# POST SCRIPT
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("reset", "idle"):
+        print("usage: python3 -m rxlane.reset_idle reset|idle", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+        record_end = re.findall(r"^record_end\s+(\S+)", log, re.M)
+        if not record_end:
+            raise ValueError("the run did not reach its record")
+        if bench == "reset":
+            record = read_record(folder / "reset.txt", RESET_SIGNALS)
+            segments = read_segments(log)
+            if record["time"][-1] < segments[-1]["train"][1] - 1e-12:
+                raise ValueError("the record ends before the last train")
+            figures, table = reset_figures(record, segments)
+            failures = int(read_figure(log, "search_failures"))
+            with open(folder / "resets.csv", "w") as out:
+                out.write("segment,edge_ns,land_ps,hold_error_pct,after_ph0_ps,after_ck2_ps\n")
+                for row in table:
+                    out.write(f"{row['segment']},{row['edge'] * 1e9:.4f},{row['land'] * 1e12:.2f},"
+                              f"{row['hold_error'] * 100:.2f},{row['after_ph0'] * 1e12:.2f},{row['after_ck2'] * 1e12:.2f}\n")
+            figures["reset_failures"] = failures
+        else:
+            record = read_record(folder / "idle.txt", IDLE_SIGNALS)
+            start = read_figure(log, "entries_start_ns") * 1e-9
+            period = 1e-9 / read_figure(log, "freq_locked_ghz")
+            figures = idle_figures(record, start, period)
+            figures["idle_failures"] = int(read_figure(log, "search_failures"))
+    except (OSError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
