@@ -53,6 +53,7 @@ Cc0 c0 0 {20f*cscale}
 * The run writes the idle entries into this source once it knows the ring's period.
 Vidle idle_source 0 pwl(0 0 1 0)
 Ridle idle_source idle {1k*rscale}
+Cidle idle 0 {20f*cscale}     $ a 20 ps RC edge, as a gate output gives
 Vhold hold_source 0 0
 Rhold hold_source hold {1k*rscale}
 Chold hold 0 {20f*cscale}
@@ -138,17 +139,18 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .save v(vdd) v(idle) v(stopped) v(xclock.ph0) v(xclock.ph3) v(i_idac) v(cop) v(dp) v(clk1g)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
-* The lane's own integration method and tolerance.
-.options method=gear reltol=1e-3
+* The lane's own integration method and tolerance, with the reset bench's node and current
+* tolerances.
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and the idle entries from what it measured, and resumes, so the ring powers up only once.
-* The step is capped at 1.5 ps. At 2 ps the fast corner stopped on a time step too small
-* 0.72 ns after power-up.
+* The step is capped at 1 ps. At the fast corner the run stopped on a time step too small
+* 0.72 ns after power-up with a 2 ps cap and 14.1 ns into the entries with 1.5 ps.
 stop when time = 1.5n
-tran 1.5p 200n 0 1.5p uic
+tran 1p 200n 0 1p uic
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
 let t_now = 1.5e-9

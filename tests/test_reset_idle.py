@@ -127,6 +127,18 @@ def test_narrowest_finds_a_runt_high_or_low(runt):
     assert reset_idle.narrowest(t, 0.7 - v, LEVEL, 0.05e-9) == pytest.approx(20e-12, abs=0.3e-12)
 
 
+def test_narrowest_counts_complete_pulses_only():
+    # the last high pulse runs past the end of the record
+    t, v = wave([(0.2e-9, 300e-12), (0.8e-9, 300e-12), (1.4e-9, 40e-12 + 1e-9)], 1.6e-9)
+    assert reset_idle.narrowest(t, v, LEVEL, 0.1e-9) == pytest.approx(300e-12, abs=0.3e-12)
+
+
+def test_narrowest_of_a_quiet_signal_fails():
+    t, v = wave([], 1e-9)
+    with pytest.raises(ValueError):
+        reset_idle.narrowest(t, v, LEVEL, 0.1e-9)
+
+
 # IDLE
 
 def idle_record(run_on, stopped_after=200e-12, stop=5e-9):
