@@ -200,3 +200,35 @@ def test_post_script_fails_when_the_run_stopped_early(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text("segment locked 1e-9 2e-9 2e-9 3e-9\n")
     assert reset_idle.main(["reset_idle", "reset"]) == 1
+
+
+def test_reset_figures_over_every_train():
+    names = ["locked", "sweep_ph0", "sweep_ck2", "slow", "fast"]
+    segments, edges, start = [], [], 0.5e-9
+    for name in names:
+        free = (start, start + 1e-9)
+        train = (start + 1e-9, start + 3e-9)
+        segments.append({"name": name, "free": free, "train": train})
+        edges += [train[0] + 0.1e-9 + k * 0.45e-9 for k in range(4)]
+        start = train[1]
+    stop = start + 0.2e-9
+    record = reset_record(edges, hold_width=130e-12, stop=stop)
+    record["ck1"] = np.maximum(record["ck1"], 0)
+    for name in ["ck0", "ck3", "ck4", "ck5", "ck6", "ck7", "clk1g", "cal_pat"]:
+        record[name] = wave(clock(0.02e-9, PERIOD, stop), stop)[1]
+    record["ck0"] = record["xclock.ph0"]
+    figures, table = reset_idle.reset_figures(record, segments)
+    assert len(table) == 20
+    assert figures["ck1_land_spread_ps"] == pytest.approx(0, abs=0.3)
+    assert figures["hold_error_pct"] == pytest.approx(4, abs=0.5)
+    assert figures["freq_locked_ghz"] == pytest.approx(4, abs=0.01)
+    assert figures["min_clk1g_pulse_ps"] == pytest.approx(125, abs=0.5)
+    assert figures["min_cal_pat_pulse_ps"] == pytest.approx(125, abs=0.5)
+
+
+def test_reset_figures_need_every_train():
+    segments = [{"name": "locked", "free": (0.5e-9, 1.5e-9), "train": (1.5e-9, 3e-9)}]
+    record = reset_record([1.6e-9, 2.1e-9], stop=3.2e-9)
+    record["ck0"] = record["xclock.ph0"]
+    with pytest.raises(ValueError):
+        reset_idle.reset_figures(record, segments)
