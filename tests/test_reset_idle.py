@@ -232,3 +232,24 @@ def test_reset_figures_need_every_train():
     record["ck0"] = record["xclock.ph0"]
     with pytest.raises(ValueError):
         reset_idle.reset_figures(record, segments)
+
+
+def test_idle_figures_end_to_end():
+    stop = 8e-9
+    record = idle_record([0.3e-9, 0.3e-9], stop=stop)
+    t = record["time"]
+    for name in ["ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7"]:
+        record[name] = record["ck0"]
+    record["clk1g"] = wave(clock(0.05e-9, 1e-9, stop), stop)[1]
+    wake = 4.3e-9
+    record["i_idac"] = np.where((t > wake) & (t < wake + 0.1e-9), 0.25, 0.3)
+    cop = wave(clock(0.05e-9, PERIOD, stop), stop)[1]
+    record["cop"] = 0.3 + cop * 0.2 / 0.7
+    delay = [(start + 20e-12, width) for start, width in clock(0.05e-9, PERIOD, stop)]
+    record["dp"] = wave(delay, stop)[1]
+    figures = reset_idle.idle_figures(record, 0.5e-9, PERIOD)
+    assert figures["entries"] == 2
+    assert figures["unstopped_entries"] == 0
+    assert figures["bias_restart_ns"] == pytest.approx(0.1, abs=0.01)
+    assert figures["limiter_restart_ns"] < 0.3
+    assert figures["min_clk1g_pulse_ps"] == pytest.approx(500, abs=0.5)
