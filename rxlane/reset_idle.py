@@ -239,12 +239,12 @@ def idle_figures(record, start, period):
     begin = pairs[0][0] - 0.1e-9
     figures["min_ck_pulse_ps"] = min(narrowest(t, record[name], level, begin) for name in RING_SIGNALS) * 1e12
     figures["min_clk1g_pulse_ps"] = narrowest(t, record["clk1g"], level, begin) * 1e12
-    figures.update(restart(record, level, pairs[-1], period))
+    figures.update(restart(record, level, pairs[-1], period, start))
     return figures
 
 
-def restart(record, level, last_entry, period):
-    """Times from the last wake until the bias, ring and limiter are back."""
+def restart(record, level, last_entry, period, reference_start):
+    """Times from the last wake until the bias and ring are back, and the limiter's delay shift."""
     t = record["time"]
     entry, wake = last_entry
     end = t[-1]
@@ -273,22 +273,17 @@ def restart(record, level, last_entry, period):
     off = np.flatnonzero(np.abs(periods / final_period - 1) > SETTLED)
     figures["ring_restart_ns"] = ((rises[off[-1] + 1] if off.size else rises[0]) - wake) * 1e9
 
-    # limiter: the first dp edge after the wake whose delay is within 5 ps of the delay before idle
+    # limiter: its delay over the last four input edges against its delay before the entries.
+    # It takes tens of nanoseconds to settle after a wake, longer than this record.
     inputs = measure.crossings(t, record["cop"], 0.4, "rise")
     outputs = measure.crossings(t, record["dp"], level, "rise")
-    before = inputs[(inputs > entry - 1.2e-9) & (inputs < entry - 0.1e-9)]
-    if before.size == 0:
-        raise ValueError("no limiter input edge before the last entry")
-    delay = float(np.mean([first_after(outputs, edge) - edge for edge in before]))
-    ready = None
-    for edge in inputs[inputs > wake]:
-        output = first_after(outputs, edge)
-        if abs(output - edge - delay) < 5e-12:
-            ready = output
-            break
-    if ready is None:
-        raise ValueError("the limiter never came back to its delay before idle")
-    figures["limiter_restart_ns"] = (ready - wake) * 1e9
+    before = inputs[(inputs > reference_start - 1.1e-9) & (inputs < reference_start - 0.05e-9)]
+    after = inputs[(inputs > wake) & (inputs < end - 0.1e-9)][-4:]
+    if before.size == 0 or after.size < 4:
+        raise ValueError("too few limiter input edges before the entries or after the last wake")
+    delay_before = np.mean([first_after(outputs, edge) - edge for edge in before])
+    delay_after = np.mean([first_after(outputs, edge) - edge for edge in after])
+    figures["limiter_delay_shift_ps"] = (delay_after - delay_before) * 1e12
     return figures
 
 

@@ -251,5 +251,5 @@ def test_idle_figures_end_to_end():
     assert figures["entries"] == 2
     assert figures["unstopped_entries"] == 0
     assert figures["bias_restart_ns"] == pytest.approx(0.1, abs=0.01)
-    assert figures["limiter_restart_ns"] < 0.3
+    assert figures["limiter_delay_shift_ps"] == pytest.approx(0, abs=0.3)
     assert figures["min_clk1g_pulse_ps"] == pytest.approx(500, abs=0.5)
