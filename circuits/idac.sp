@@ -45,39 +45,39 @@ Xcoleq2 c7n c6 coleq2 vdd vss idac_nor
 
 * UNITS
 * Arguments: row above, row equal, column above, column equal.
-Xunit0 rowgt0 roweq0 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit1 rowgt0 roweq0 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit2 rowgt0 roweq0 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit3 rowgt0 roweq0 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit4 c9 roweq1 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit5 c9 roweq1 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit6 c9 roweq1 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit7 c9 roweq1 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit8 rowgt2 roweq2 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit9 rowgt2 roweq2 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit10 rowgt2 roweq2 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit11 rowgt2 roweq2 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit12 vss rowgt2 colgt0 coleq0 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit13 vss rowgt2 c7 coleq1 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit14 vss rowgt2 colgt2 coleq2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
-Xunit15 vss rowgt2 vss colgt2 vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss idac_unit
+Xunit0 rowgt0 roweq0 colgt0 coleq0 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit1 rowgt0 roweq0 c7 coleq1 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit2 rowgt0 roweq0 colgt2 coleq2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit3 rowgt0 roweq0 vss colgt2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit4 c9 roweq1 colgt0 coleq0 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit5 c9 roweq1 c7 coleq1 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit6 c9 roweq1 colgt2 coleq2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit7 c9 roweq1 vss colgt2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit8 rowgt2 roweq2 colgt0 coleq0 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit9 rowgt2 roweq2 c7 coleq1 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit10 rowgt2 roweq2 colgt2 coleq2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit11 rowgt2 roweq2 vss colgt2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit12 vss rowgt2 colgt0 coleq0 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit13 vss rowgt2 c7 coleq1 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit14 vss rowgt2 colgt2 coleq2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
+Xunit15 vss rowgt2 vss colgt2 vbp ictl low5 low4 low3 low2 low1 low0 vdd vss idac_unit
 
 * LOW BITS
-* The selected unit's binary parts reach ictl through these switches. At every carry the
-* low bits hand over to the next unit while the selected unit turns fully on, and that
-* unit's terminator part is the step, so the carry cannot go backwards.
+* Each unit gates its own parts onto ictl with the low bits, so no off switch of an unselected
+* unit leaks into a shared bus. At a carry the selected unit's parts move from their bit
+* switches to their full switches of the same size, and its terminator part is the step.
 Xinv5 c5 c5n vdd vss idac_inv
 Xinv4 c4 c4n vdd vss idac_inv
 Xinv3 c3 c3n vdd vss idac_inv
 Xinv2 c2 c2n vdd vss idac_inv
 Xinv1 c1 c1n vdd vss idac_inv
 Xinv0 c0 c0n vdd vss idac_inv
-Nbus5 ictl c5n bus5 vdd pmos_lvt l=20n nfin=8
-Nbus4 ictl c4n bus4 vdd pmos_lvt l=20n nfin=4
-Nbus3 ictl c3n bus3 vdd pmos_lvt l=20n nfin=2
-Nbus2 ictl c2n bus2 vdd pmos_lvt l=20n nfin=1
-Nbus1 ictl c1n bus1 vdd pmos_lvt l=20n nfin=1
-Nbus0 ictl c0n bus0 vdd pmos_lvt l=20n nfin=1
+Xlow5 c5n low5 vdd vss idac_inv
+Xlow4 c4n low4 vdd vss idac_inv
+Xlow3 c3n low3 vdd vss idac_inv
+Xlow2 c2n low2 vdd vss idac_inv
+Xlow1 c1n low1 vdd vss idac_inv
+Xlow0 c0n low0 vdd vss idac_inv
 
 * WIRE LOAD
 Cw_nleg nleg vss {cwire}
@@ -108,17 +108,17 @@ Cw_colgt2 colgt2 vss {cwire}
 Cw_coleq0 coleq0 vss {cwire}
 Cw_coleq1 coleq1 vss {cwire}
 Cw_coleq2 coleq2 vss {cwire}
-Cw_bus5 bus5 vss {cwire}
-Cw_bus4 bus4 vss {cwire}
-Cw_bus3 bus3 vss {cwire}
-Cw_bus2 bus2 vss {cwire}
-Cw_bus1 bus1 vss {cwire}
-Cw_bus0 bus0 vss {cwire}
+Cw_low5 low5 vss {cwire}
+Cw_low4 low4 vss {cwire}
+Cw_low3 low3 vss {cwire}
+Cw_low2 low2 vss {cwire}
+Cw_low1 low1 vss {cwire}
+Cw_low0 low0 vss {cwire}
 .ends idac
 
-* One unit of 64 LSB in seven binary parts and a terminator, all fully on when the unit is
+* One unit of 64 LSB in six binary parts and a terminator, all fully on when the unit is
 * below k, the parts alone through the bit switches when the unit is k.
-.subckt idac_unit above equal colabove colequal vbp ictl bus5 bus4 bus3 bus2 bus1 bus0 vdd vss
+.subckt idac_unit above equal colabove colequal vbp ictl low5 low4 low3 low2 low1 low0 vdd vss
 
 * DECODE
 Npon1 pon above vdd vdd pmos_rvt l=20n nfin=1
@@ -131,6 +131,14 @@ Npsel1 selb equal vdd vdd pmos_rvt l=20n nfin=1
 Npsel2 selb colequal vdd vdd pmos_rvt l=20n nfin=1
 Nnsel1 selb equal nsel vss nmos_rvt l=20n nfin=1
 Nnsel2 nsel colequal vss vss nmos_rvt l=20n nfin=1
+Npsel3 sel selb vdd vdd pmos_rvt l=20n nfin=1
+Nnsel3 sel selb vss vss nmos_rvt l=20n nfin=1
+Xgate5 sel low5 bitb5 vdd vss idac_nand
+Xgate4 sel low4 bitb4 vdd vss idac_nand
+Xgate3 sel low3 bitb3 vdd vss idac_nand
+Xgate2 sel low2 bitb2 vdd vss idac_nand
+Xgate1 sel low1 bitb1 vdd vss idac_nand
+Xgate0 sel low0 bitb0 vdd vss idac_nand
 
 * SOURCES
 Nsrc5 part5 vbp vdd vdd pmos_lvt l=20n nfin=32
@@ -151,12 +159,12 @@ Nfull0 ictl onb part0 vdd pmos_lvt l=20n nfin=1
 Nfullt ictl onb partt vdd pmos_lvt l=20n nfin=1
 
 * SELECTED
-Nbit5 bus5 selb part5 vdd pmos_lvt l=20n nfin=8
-Nbit4 bus4 selb part4 vdd pmos_lvt l=20n nfin=4
-Nbit3 bus3 selb part3 vdd pmos_lvt l=20n nfin=2
-Nbit2 bus2 selb part2 vdd pmos_lvt l=20n nfin=1
-Nbit1 bus1 selb part1 vdd pmos_lvt l=20n nfin=1
-Nbit0 bus0 selb part0 vdd pmos_lvt l=20n nfin=1
+Nbit5 ictl bitb5 part5 vdd pmos_lvt l=20n nfin=8
+Nbit4 ictl bitb4 part4 vdd pmos_lvt l=20n nfin=4
+Nbit3 ictl bitb3 part3 vdd pmos_lvt l=20n nfin=2
+Nbit2 ictl bitb2 part2 vdd pmos_lvt l=20n nfin=1
+Nbit1 ictl bitb1 part1 vdd pmos_lvt l=20n nfin=1
+Nbit0 ictl bitb0 part0 vdd pmos_lvt l=20n nfin=1
 
 * WIRE LOAD
 Cw_pon pon vss {cwire}
@@ -164,6 +172,13 @@ Cw_onb onb vss {cwire}
 Cw_non non vss {cwire}
 Cw_selb selb vss {cwire}
 Cw_nsel nsel vss {cwire}
+Cw_sel sel vss {cwire}
+Cw_bitb5 bitb5 vss {cwire}
+Cw_bitb4 bitb4 vss {cwire}
+Cw_bitb3 bitb3 vss {cwire}
+Cw_bitb2 bitb2 vss {cwire}
+Cw_bitb1 bitb1 vss {cwire}
+Cw_bitb0 bitb0 vss {cwire}
 Cw_part5 part5 vss {cwire}
 Cw_part4 part4 vss {cwire}
 Cw_part3 part3 vss {cwire}
