@@ -47,7 +47,12 @@ Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 * switched in ahead of the taps in half-speed mode. Its delay tracks T/8 because it runs at the
 * ring's current and band. At full rate the stage is held, because its slow edges would close a
 * 16 Gb/s eye, and the data take the plain inverter beside it.
-Xsection bufp2 bufn2 sectionp sectionn halfb half ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+* The held stage sits with one output low and the other high, so its two inputs load the sides
+* unevenly. Its inputs come from NORs with halfb, which rest low at full rate, so that the
+* unequal load stays off the data path.
+Xsection_drivep bufp1 halfb sectiondrivep vdd vss dline_nor
+Xsection_driven bufn1 halfb sectiondriven vdd vss dline_nor
+Xsection sectiondrivep sectiondriven sectionp sectionn halfb half ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
 Xsection_loadp sectionp vdd vss vdd vss dline_load nf=9
 Xsection_loadn sectionn vdd vss vdd vss dline_load nf=9
 Xrestorep sectionp restorep vdd vss dline_inv nf=2
@@ -89,6 +94,8 @@ Cw_bp3 bp3 vss {cwire}
 Cw_bp2 bp2 vss {cwire}
 Cw_bp1 bp1 vss {cwire}
 Cw_bp0 bp0 vss {cwire}
+Cw_sectiondrivep sectiondrivep vss {cwire}
+Cw_sectiondriven sectiondriven vss {cwire}
 Cw_sectionp sectionp vss {cwire}
 Cw_sectionn sectionn vss {cwire}
 Cw_restorep restorep vss {cwire}
@@ -206,6 +213,14 @@ Cw_fineb fineb vss {cwire}
 Np y a vdd vdd pmos_rvt l=20n nfin={nf}
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends dline_inv
+
+.subckt dline_nor a disable y vdd vss
+Npd mid disable vdd vdd pmos_rvt l=20n nfin=4
+Npa y a mid vdd pmos_rvt l=20n nfin=4
+Nna y a vss vss nmos_rvt l=20n nfin=2
+Nnd y disable vss vss nmos_rvt l=20n nfin=2
+Cw_mid mid vss {cwire}
+.ends dline_nor
 
 * Inverting 2:1 mux of two tristate inverters, a when sel is low.
 .subckt dline_mux a b sel selb y vdd vss
