@@ -21,8 +21,8 @@ Npb yn inp vp vdd pmos_slvt l=20n nfin=10
 Nnb yn inp vn vss nmos_slvt l=20n nfin=14
 
 * HOLD
-Nholdp yp hold vss vss nmos_rvt l=20n nfin=2
-Nholdn yn holdb vdd vdd pmos_rvt l=20n nfin=2
+Nholdp yp hold vss vss nmos_rvt l=20n nfin=6           $ sets the phase within a few ps of a late hold, so ck1 lands on time
+Nholdn yn holdb vdd vdd pmos_rvt l=20n nfin=6
 
 * CROSS-COUPLED LOAD
 * Kept at a fifth of the drivers or more. A weaker pair lets the ring lock up in its common mode.
