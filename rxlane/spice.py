@@ -1,11 +1,15 @@
+import math
 import os
 import re
+import resource
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICES = ["rx_frontend.sp", "rx_clock.sp", "rx_lane.sp"]   # the levels above the leaf cells
+SPENT = {}                    # CPU seconds of each deck run, by deck path
 
 # Lines that make a run worthless, as ngspice words them.
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -47,8 +51,9 @@ class Corner:
 def run(deck_text, name, folder, timeout, outputs=()):
     """Write deck_text to folder/name.sp, run ngspice in batch and return the log text.
 
-    Fails on an error line, a missing end of the analysis or a missing output file, because an aborted
-    ASAP7 run can still exit with code 0.
+    timeout is the CPU time in seconds that the ngspice process may use, so the outcome does not depend
+    on the machine's load. Fails on an error line, a missing end of the analysis or a missing output
+    file, because an aborted ASAP7 run can still exit with code 0.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,15 +64,20 @@ def run(deck_text, name, folder, timeout, outputs=()):
     # Outside signoff no start-up file sets the thread count, so one is written beside the deck.
     if not os.environ.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                 timeout=timeout)
-    except FileNotFoundError:
-        raise RuntimeError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{deck}: ngspice ran past {timeout} s") from None
-    text = process.stdout + process.stderr
-    log.write_text(text)
+    with log.open("w") as handle:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise RuntimeError("ngspice is not on PATH") from None
+        limit_cpu(process.pid, timeout)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    SPENT[str(deck)] = seconds
+    text = log.read_text()
+    if process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and seconds >= timeout):
+        raise RuntimeError(f"{deck}: ngspice used up its {timeout:g} CPU-s; see {log}")
     if process.returncode != 0:
         raise RuntimeError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
     if match := _FATAL.search(text):
@@ -76,6 +86,20 @@ def run(deck_text, name, folder, timeout, outputs=()):
         if not (folder / output).is_file():
             raise RuntimeError(f"{deck}: ngspice wrote no {output}; see {log}")
     return text
+
+
+def limit_cpu(pid, seconds):
+    """CPU limit of a child that has just started: SIGXCPU at seconds, SIGKILL a few seconds later.
+
+    The limit is set from outside after the start, because run is called from several threads and a
+    preexec_fn is not safe there. The child cannot have used much CPU before it takes effect.
+    """
+    soft = max(int(math.ceil(seconds)), 1)
+    try:
+        resource.prlimit(pid, resource.RLIMIT_CORE, (0, 0))
+        resource.prlimit(pid, resource.RLIMIT_CPU, (soft, soft + 5))
+    except ProcessLookupError:
+        pass
 
 
 def bus(prefix, value, width):

@@ -1,0 +1,57 @@
+import shutil
+
+import pytest
+
+from rxlane import spice
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+DIVIDER = """divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+print v(b) > divider.txt
+.endc
+.end
+"""
+
+# About a million time points of an RC, far more than one CPU-second of work.
+LONG = """long transient
+V1 a 0 sin(0 1 1g)
+R1 a b 1k
+C1 b 0 1p
+.tran 1f 1u
+.control
+run
+wrdata long.txt v(b)
+.endc
+.end
+"""
+
+
+def test_a_finished_run_returns_its_log_and_records_its_cpu(tmp_path):
+    text = spice.run(DIVIDER, "divider", tmp_path, 60, outputs=["divider.txt"])
+    value = float((tmp_path / "divider.txt").read_text().split("=")[1])
+    assert value == pytest.approx(0.75, rel=1e-6)
+    assert (tmp_path / "divider.log").read_text() == text
+    assert 0 <= spice.SPENT[str(tmp_path / "divider.sp")] < 60
+
+
+def test_a_run_past_its_cpu_limit_fails_and_names_the_deck(tmp_path):
+    with pytest.raises(RuntimeError, match=r"long\.sp: ngspice used up its 1 CPU-s"):
+        spice.run(LONG, "long", tmp_path, 1, outputs=["long.txt"])
+    assert spice.SPENT[str(tmp_path / "long.sp")] >= 1
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="not on PATH"):
+        spice.run(DIVIDER, "divider", tmp_path, 60)
+
+
+def test_an_error_line_fails_even_with_exit_code_zero(tmp_path):
+    deck = "bad parameter\nV1 a 0 {nosuch}\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(RuntimeError, match="ngspice"):
+        spice.run(deck, "bad", tmp_path, 60)
