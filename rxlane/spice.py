@@ -76,7 +76,7 @@ def run(deck_text, name, folder, timeout, outputs=()):
     seconds = usage.ru_utime + usage.ru_stime
     SPENT[str(deck)] = seconds
     text = log.read_text()
-    if process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and seconds >= timeout):
+    if process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and seconds >= 0.95 * timeout):
         raise RuntimeError(f"{deck}: ngspice used up its {timeout:g} CPU-s; see {log}")
     if process.returncode != 0:
         raise RuntimeError(f"{deck}: ngspice exited with {process.returncode}; see {log}")

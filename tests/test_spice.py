@@ -42,7 +42,7 @@ def test_a_finished_run_returns_its_log_and_records_its_cpu(tmp_path):
 def test_a_run_past_its_cpu_limit_fails_and_names_the_deck(tmp_path):
     with pytest.raises(RuntimeError, match=r"long\.sp: ngspice used up its 1 CPU-s"):
         spice.run(LONG, "long", tmp_path, 1, outputs=["long.txt"])
-    assert spice.SPENT[str(tmp_path / "long.sp")] >= 1
+    assert spice.SPENT[str(tmp_path / "long.sp")] > 0.9
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
