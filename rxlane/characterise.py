@@ -1,7 +1,13 @@
 import dataclasses
+import fcntl
+import hashlib
+import json
 import math
+import os
 import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -512,3 +518,100 @@ def run(corner, log, start_band=8):
 def held_line(corner, codes):
     """Line delay of the held codes at one condition, the ring's bias at the band and code given with them."""
     return sweeps.line_delays(corner, [(codes["crs"], codes["dly"])], STEP, codes)[(codes["crs"], codes["dly"])]
+
+
+# SHARED RESULTS
+# The lane and model benches start together at each corner and need the same characterisation. The first
+# to take the lock computes, the other waits and reads the record, which is keyed by everything the result
+# depends on.
+
+SHARED = spice.ROOT / "build/shared"
+SOURCES = ["rxlane/*.py", "model/*.py", "circuits/lane/*.sp", "benches/channel.sp"]
+BENCH_ONLY = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def _spice_lines(path):
+    """A SPICE file without its comment lines, which signoff words for each bench."""
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
+
+
+def _included(text):
+    """Files that .include, .lib and osdi lines name."""
+    paths = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".lib", "osdi"):
+            paths.append(Path(words[1].strip("\"'")))
+    return paths
+
+
+def dependency_key(corner, environ=None):
+    """Hash of the corner's SIGNOFF_* settings, its header and netlist, the model files and start-up file
+    that they load, ngspice itself, and the sources of the decks, the characterisation and the model."""
+    environ = os.environ if environ is None else environ
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        data = data.encode() if isinstance(data, str) else data
+        digest.update(f"{label}\0{len(data)}\0".encode())
+        digest.update(data)
+
+    for name in sorted(environ):
+        if name.startswith("SIGNOFF_") and name not in BENCH_ONLY:
+            add(name, environ[name])
+    add("header", _spice_lines(corner.header))
+    add("netlist", _spice_lines(corner.netlist))
+    init = Path(environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    startup = init.read_text() if environ.get("SPICE_USERINIT_DIR") else ""
+    add("spiceinit", startup)
+    for path in _included(corner.header.read_text()) + _included(startup):
+        add(str(path), path.read_bytes())
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice is not on PATH")
+    add("ngspice", Path(ngspice).read_bytes())
+    for pattern in SOURCES:
+        for path in sorted(spice.ROOT.glob(pattern)):
+            add(str(path.relative_to(spice.ROOT)), path.read_bytes())
+    return digest.hexdigest()
+
+
+def _digest(value):
+    return hashlib.sha256(json.dumps(value, sort_keys=True).encode()).hexdigest()
+
+
+def read_record(path, key, log):
+    """The value of a record written under key, or None for a missing, foreign or garbled record."""
+    if not path.is_file():
+        return None
+    try:
+        record = json.loads(path.read_text())
+        if record["key"] != key:
+            log(f"shared record {path.name}: written under another key; computing again")
+            return None
+        if record["digest"] != _digest(record["value"]):
+            raise ValueError("digest mismatch")
+        return record["value"]
+    except (ValueError, KeyError, TypeError) as error:
+        log(f"shared record {path.name} is garbled ({error}); computing again")
+        return None
+
+
+def shared(corner, key, compute, log, folder=None):
+    """compute() once for the corner and key; (value, True) where this call computed it, (value, False)
+    where a record of it was read, after waiting for any bench that was computing it."""
+    folder = SHARED if folder is None else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = folder / f"{corner.name}-{key[:24]}"
+    record = stem.with_suffix(".json")
+    with stem.with_suffix(".lock").open("w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        value = read_record(record, key, log)
+        if value is not None:
+            return value, False
+        value = compute()
+        text = json.dumps({"key": key, "digest": _digest(value), "value": value}, sort_keys=True)
+        partial = stem.with_suffix(".partial")
+        partial.write_text(text)
+        os.replace(partial, record)
+        return value, True

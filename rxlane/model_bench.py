@@ -8,6 +8,7 @@ import numpy as np
 
 from model import eye, fit, loop
 from model.loop import Codes, Controller
+from model.params import Params
 from model.plant import Lane
 
 from . import characterise, spice
@@ -215,7 +216,7 @@ def jitter_tolerance(params, codes, log):
 
 # MAIN
 
-def run(corner):
+def compute(corner, log):
     """Characterise the blocks at the corner, fit the model and run it; returns (params, figures)."""
     started = time.time()
     characterisation = characterise.run(corner, log)
@@ -280,6 +281,36 @@ def run(corner):
     return params, figures
 
 
+def run(corner):
+    """compute at the corner, or the record of it that the other bench at the same corner made."""
+    lines = []
+
+    def kept(text):
+        log(text)
+        lines.append(text)
+
+    def fresh():
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        params, figures = compute(corner, kept)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        figures = {name: value.item() if hasattr(value, "item") else value for name, value in figures.items()}
+        return {"params": dataclasses.asdict(params), "figures": figures, "log": lines, "cpu_s": cpu,
+                "folder": str(corner.folder)}
+
+    key = characterise.dependency_key(corner)
+    value, computed = characterise.shared(corner, key, fresh, log)
+    if not computed:
+        log(f"characterisation and model runs at {corner.name} shared from the bench in {value['folder']} "
+            f"({value['cpu_s']:.0f} CPU-s of ngspice there, key {key[:12]}); its log follows")
+        for line in value["log"]:
+            log(line)
+        log("end of the shared log")
+    params = Params(**value["params"])
+    keep(params, corner)
+    return params, value["figures"]
+
+
 def keep(params, corner):
     """The fitted parameters beside the run, for the generator; written again once the held codes refine them."""
     (corner.folder / "params.toml").write_text(params.to_toml(
@@ -292,7 +323,7 @@ def main(argv=None):
     corner = spice.Corner.from_environment()
     params, figures = run(corner)
     keep(params, corner)
-    log("every figure below is from the model (NumPy) with parameters from this run's transistor runs")
+    log("every figure below is from the model (NumPy) with parameters from the transistor runs logged above")
     for name, value in figures.items():
         log(f"{name} = {value:.6g}")
     return 0
