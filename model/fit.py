@@ -25,7 +25,7 @@ def params_from(characterisation, corner, source):
     wake_detector = characterisation["wake_latency"] - wake_part
 
     coarse, wake_coarse = characterisation["coarse"], characterisation["wake_coarse"]
-    fine, fine_step = characterisation["fine"]
+    fine_step = characterisation["fine_step"]
     line_ratio = float(np.mean([wake_coarse[key] / coarse[key] for key in coarse]))
 
     step, pulse = characterisation["pulse"]

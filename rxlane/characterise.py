@@ -19,7 +19,10 @@ TRAIN = {"temp": 75.0, "supply": 1.00}
 WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
 CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
-WINDOW = 4.4e-9               # s, six periods or more down to 1.4 GHz
+WINDOW = 4.4e-9               # s, six periods or more down to 1.4 GHz, for the band search
+NEAR_WINDOW = 2.4e-9          # s, seven periods or more down to 2.9 GHz, at the band that holds 4 GHz
+LINE_SETTINGS = [(0, 0), (7, 0), (0, 15), (7, 15)]   # the line's ends; the model's line is linear in both codes
+BAND_STEP = 1.06              # frequency ratio of adjacent bands until two bands are measured
 PROBE_CODES = (0, 512, 1023)
 GAINS = 4
 RESETS = 16                   # reset offsets across one ring period
@@ -64,12 +67,12 @@ def frontend_run(function, corner, condition, name, log):
         return function(apart(at_condition(corner, condition, nudge=1.0), name))
 
 
-def _windows(count, start=SETTLE):
+def _windows(count, start=SETTLE, window=WINDOW):
     """Start and end of the measuring window after each of count steps."""
     spans = []
     for k in range(count):
-        begin = start + k * (CODE_SETTLE + WINDOW)
-        spans.append((begin, begin + CODE_SETTLE, begin + CODE_SETTLE + WINDOW))
+        begin = start + k * (CODE_SETTLE + window)
+        spans.append((begin, begin + CODE_SETTLE, begin + CODE_SETTLE + window))
     return spans
 
 
@@ -83,31 +86,44 @@ def _frequency(t, clock, level, begin, end):
 
 # RING AGAINST BAND AND DAC
 
-def ring_windows(corner, band, windows, name):
-    """Ring frequency in each window of one run: (DAC code, charge-pump gain code or None for the pump idle)."""
-    spans = _windows(len(windows))
+def ring_windows(corner, band, windows, name, window=WINDOW):
+    """Ring frequency in each window of one run: (DAC code, charge-pump gain code or None for the pump idle),
+    and a third entry for another band than band."""
+    spans = _windows(len(windows), window=window)
     times = [0.0] + [span[0] for span in spans[1:]]
-    dac = [(time, code) for time, (code, _) in zip(times, windows)]
-    up = [(time, "0" if gain is None else "{vdd}") for time, (_, gain) in zip(times, windows)]
-    gains = [0 if gain is None else gain for _, gain in windows]
+    windows = [(*entry, band) if len(entry) == 2 else tuple(entry) for entry in windows]
+    dac = [(time, code) for time, (code, _, _) in zip(times, windows)]
+    up = [(time, "0" if gain is None else "{vdd}") for time, (_, gain, _) in zip(times, windows)]
+    gains = [0 if gain is None else gain for _, gain, _ in windows]
     controls = {f"up{k}": up for k in range(4)}
+    if any(entry[2] != band for entry in windows):
+        for bit in range(4):
+            controls[f"band{bit}"] = [(time, "{vdd}" if (entry[2] >> bit) & 1 else "0") for time, entry in zip(times, windows)]
     controls["g0"] = [(time, "{vdd}" if gain & 1 else "0") for time, gain in zip(times, gains)]
     controls["g1"] = [(time, "{vdd}" if gain & 2 else "0") for time, gain in zip(times, gains)]
     hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
     deck = "\n".join([
         f"ring in {len(windows)} windows, band {band}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, hold, samplers=False, controls=controls),
-        *spice.transient(spans[-1][2], STEP, ["v(ck0)", "v(ictl)", "v(up0)"], f"{name}.txt")])
+        sweeps.SHUNT, *spice.transient(spans[-1][2], STEP, ["v(ck0)", "v(ictl)", "v(up0)"], f"{name}.txt")])
     spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     t, clock = data["time"], data["v(ck0)"]
+    if t[-1] < 0.999 * spans[-1][2]:
+        raise RuntimeError(f"{name}: the run ends at {t[-1]:.4g} s, before its last window")
     frequencies = [_frequency(t, clock, corner.vdd / 2, span[1], span[2]) for span in spans]
     return frequencies, data, spans
 
 
-def ring_codes(corner, band, codes, name):
-    frequencies, _, _ = ring_windows(corner, band, [(code, None) for code in codes], name)
+def ring_codes(corner, band, codes, name, window=WINDOW):
+    frequencies, _, _ = ring_windows(corner, band, [(code, None) for code in codes], name, window)
     return dict(zip(codes, frequencies))
+
+
+def ring_bands(corner, bands, code, name):
+    """Frequency of each band at one code, in one run at the near window."""
+    frequencies, _, _ = ring_windows(corner, bands[0], [(code, None, band) for band in bands], name, NEAR_WINDOW)
+    return {band: {code: frequency} for band, frequency in zip(bands, frequencies)}
 
 
 def describe(corner, band, codes):
@@ -127,8 +143,12 @@ def band_search(corner, log, start=8, target=4e9):
             position = (target - low) / (high - low)
             if 0.25 <= position <= 0.75:
                 break
-        # larger band code = lower frequency, about 4 % a band
-        shift = round(math.log(mid / target) / math.log(1.04))
+        # larger band code = lower frequency; the band step from the two bands furthest apart once there are two
+        known = sorted(measured)
+        step = BAND_STEP
+        if len(known) > 1 and known[-1] > known[0]:
+            step = (measured[known[0]][512] / measured[known[-1]][512]) ** (1 / (known[-1] - known[0]))
+        shift = round(math.log(mid / target) / math.log(step))
         following = int(np.clip(band + (shift or (1 if target < mid else -1)), 0, 15))
         if following in measured or following == band:
             break
@@ -176,7 +196,7 @@ def band_table(measured, neighbours):
 def cp_steps(corner, band, dac, log):
     """Frequency step with all four switches sourcing at each gain code, and the time ictl takes to move half-way."""
     windows = [(dac, None)] + [(dac, gain) for gain in range(GAINS)]
-    frequencies, data, spans = ring_windows(corner, band, windows, "cp")
+    frequencies, data, spans = ring_windows(corner, band, windows, "cp", NEAR_WINDOW)
     base = frequencies[0]
     steps = [100 * (value / base - 1) for value in frequencies[1:]]
 
@@ -242,7 +262,7 @@ def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing", step=ST
         f"reset landing, band {band}, code {dac}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, detector, samplers=False),
         *sweeps._edge_drive(source=f"pwl({' '.join(points)})"),
-        *spice.transient(stop, step, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
+        sweeps.SHUNT, *spice.transient(stop, step, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
     spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     t, level = data["time"], corner.vdd / 2
@@ -293,18 +313,14 @@ def landing_table(result):
 # DATA LINE
 
 def line_table(corner, core, log):
-    coarse = sweeps.line_delays(corner, [(crs, 0) for crs in range(8)], STEP, core)
-    taps = np.diff([coarse[(crs, 0)] for crs in range(8)])
-    log(f"data line, {corner.name}: coarse taps " + " ".join(f"{value * 1e12:.1f}" for value in taps) + " ps")
-    return coarse, float(np.mean(taps))
-
-
-def fine_table(corner, crs, core, log):
-    fine = sweeps.line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)], STEP, core)
-    codes = sorted(dly for _, dly in fine)
-    steps = np.diff([fine[(crs, dly)] for dly in codes]) / np.diff(codes)
-    log(f"data line, {corner.name}: fine steps at coarse {crs} " + " ".join(f"{value * 1e12:.2f}" for value in steps) + " ps")
-    return fine, float(np.mean(steps))
+    """Delays at the line's four ends; mean coarse tap and fine step from them."""
+    delays = sweeps.line_delays(corner, LINE_SETTINGS, STEP, core)
+    tap = (delays[(7, 0)] - delays[(0, 0)]) / 7
+    fine = float(np.mean([(delays[(crs, 15)] - delays[(crs, 0)]) / 15 for crs in (0, 7)]))
+    log(f"data line, {corner.name}: " + ", ".join(f"coarse {crs} fine {dly} {delays[(crs, dly)] * 1e12:.1f} ps"
+                                                  for crs, dly in LINE_SETTINGS)
+        + f"; mean tap {tap * 1e12:.2f} ps, mean fine step {fine * 1e12:.3f} ps")
+    return delays, tap, fine
 
 
 # PULSE RESPONSE
@@ -352,7 +368,7 @@ def ring_restart(corner, band, dac, wake_at=1.0e-9, stop=5.0e-9):
     deck = "\n".join([
         f"ring restart after idle, band {band}, code {dac}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, hold, samplers=False, controls={"idle": idle}),
-        *spice.transient(stop, STEP, ["v(ck0)"], "ring_restart.txt")])
+        sweeps.SHUNT, *spice.transient(stop, STEP, ["v(ck0)"], "ring_restart.txt")])
     spice.run(deck, "ring_restart", corner.folder, TIMEOUT, outputs=["ring_restart.txt"])
     data = measure.read_wrdata(corner.folder / "ring_restart.txt")
     clock = measure.crossings(data["time"], data["v(ck0)"], corner.vdd / 2, "rise")
@@ -424,7 +440,7 @@ def vote_latency(corner, band, dac, log):
     # the charge pump of the core keeps its own idle up and down pins
     lines = [line.replace("xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3", "xcp 0 0 0 0 0 0 0 0") for line in lines]
     saved = ["v(dp)", "v(ck1)", "v(ck3)", "v(ck5)", "v(ck7)"] + [f"v({name}{k})" for name in ("up", "dn") for k in range(4)]
-    deck = "\n".join(lines + spice.transient(stop, STEP, saved, "votes.txt"))
+    deck = "\n".join(lines + [sweeps.SHUNT] + spice.transient(stop, STEP, saved, "votes.txt"))
     spice.run(deck, "votes", corner.folder, TIMEOUT, outputs=["votes.txt"])
     data = measure.read_wrdata(corner.folder / "votes.txt")
     t, level = data["time"], corner.vdd / 2
@@ -470,8 +486,8 @@ def run(corner, log, start_band=8):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            **{f"band{other}": pool.submit(ring_codes, train, other, (512,), f"ring_band{other}") for other in neighbours},
-            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}"),
+            "neighbours": pool.submit(ring_bands, train, neighbours, 512, "ring_neighbours") if neighbours else None,
+            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", NEAR_WINDOW),
             "cp": pool.submit(cp_steps, train, band, dac, log),
             "landing": pool.submit(reset_landing_checked, train, band, dac, log),
             "votes": pool.submit(vote_latency, train, band, dac, log),
@@ -481,20 +497,19 @@ def run(corner, log, start_band=8):
             "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, log), corner, "train",
                                            "restart", log),
         }
-        results = {name: job.result() for name, job in jobs.items()}
+        results = {name: job.result() for name, job in jobs.items() if job is not None}
         for other in neighbours:
-            measured[other] = results[f"band{other}"]
+            measured[other] = results["neighbours"][other]
             log(describe(train, other, measured[other]))
         wake_ring = results["wake_ring"]
         log(describe(wake, band, wake_ring))
         wake_dac = code_for(wake_ring)
-        coarse, tap = results["lines"]
+        coarse, tap, fine_step = results["lines"]
         landing = results["landing"]
         latency, table = landing_table(landing)
-        crs = max((setting[0] for setting in coarse if coarse[setting] <= latency), default=0)
+        crs = int(np.clip((latency - coarse[(0, 0)]) // tap, 0, 7))
         jobs = {"wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, log, 4, "landing_wake"),
-                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, log),
-                "fine": pool.submit(fine_table, train, crs, {"band": band, "dac": dac}, log)}
+                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, log)}
         results.update({name: job.result() for name, job in jobs.items()})
 
     wake_landing = results["wake_landing"]
@@ -511,7 +526,7 @@ def run(corner, log, start_band=8):
             "cp": results["cp"], "landing": landing, "latency": latency, "landing_table": table,
             "wake_landing": wake_landing, "wake_latency": wake_latency, "votes": results["votes"],
             "pulse": results["pulse"], "coarse": coarse, "wake_coarse": results["wake_lines"][0],
-            "tap": tap, "crs": crs, "fine": results["fine"], "restart": restart,
+            "tap": tap, "crs": crs, "fine_step": fine_step, "restart": restart,
             "train": train, "wake": wake}
 
 

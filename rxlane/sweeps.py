@@ -7,11 +7,15 @@ from . import measure, spice
 TARGET_HZ = 4e9
 BAND_STEP = 0.06              # nominal frequency step of one band
 CODES = 1024
-TIMEOUT = 600
+TIMEOUT = 600                 # CPU-s, one ngspice run
 RING_STOP = 3e-9              # s, frequency from 1 ns on
 EDGE_PERIOD = 1e-9            # s, square wave for the reset latency
 SETTLE = 1.5e-9               # s, bias start-up from power-up
 LINE_WINDOW = 0.7e-9          # s, the slow corner's longest tap at the wake condition
+# Every node of a characterisation deck gets 1 Tohm to ground. Without it eight data lines on one clock
+# core at tt needed 12 to 20 Newton iterations a time point (against 4.5) on nodes held by leakage alone.
+# The shunt's 0.7 pA is far below the leakage that sets those nodes.
+SHUNT = ".options rshunt=1e12"
 
 
 def schedule_lines(pin, schedule):
@@ -128,20 +132,26 @@ def ring_codes(corner):
 
 # DELAY CODES
 
-def _edge_drive(delay=200e-12, source=None):
+def _edge_drive(delay=200e-12, source=None, copies=None):
     """A square wave behind 1 kohm through two inverters, as the limiter's output stage would deliver it.
 
-    source replaces the square wave by another waveform, as the text of a source value.
+    source replaces the square wave by another waveform, as the text of a source value. With copies, each
+    copy k gets its own 1 kohm and inverters from the one source, with outputs dp{k} and dn{k}.
     """
     if source is None:
         source = f"pulse(0 {{vdd}} {delay:.6g} 15p 15p {EDGE_PERIOD / 2 - 15e-12:.6g} {EDGE_PERIOD:.6g})"
-    return [
-        f"Vdin din_src 0 {source}",
-        "Rdin din_src din_r 1k",
-        "Ndp1 din_b din_r vdd vdd pmos_rvt l=20n nfin=2", "Ndn1 din_b din_r 0 0 nmos_rvt l=20n nfin=2",
-        "Ndp2 dp din_b vdd vdd pmos_rvt l=20n nfin=4", "Ndn2 dp din_b 0 0 nmos_rvt l=20n nfin=4",
-        "Ndp3 dn dp vdd vdd pmos_rvt l=20n nfin=4", "Ndn3 dn dp 0 0 nmos_rvt l=20n nfin=4",
-    ]
+    lines = [f"Vdin din_src 0 {source}"]
+    for suffix in ([""] if copies is None else [str(copy) for copy in range(copies)]):
+        lines += [
+            f"Rdin{suffix} din_src din_r{suffix} 1k",
+            f"Ndp1{suffix} din_b{suffix} din_r{suffix} vdd vdd pmos_rvt l=20n nfin=2",
+            f"Ndn1{suffix} din_b{suffix} din_r{suffix} 0 0 nmos_rvt l=20n nfin=2",
+            f"Ndp2{suffix} dp{suffix} din_b{suffix} vdd vdd pmos_rvt l=20n nfin=4",
+            f"Ndn2{suffix} dp{suffix} din_b{suffix} 0 0 nmos_rvt l=20n nfin=4",
+            f"Ndp3{suffix} dn{suffix} dp{suffix} vdd vdd pmos_rvt l=20n nfin=4",
+            f"Ndn3{suffix} dn{suffix} dp{suffix} 0 0 nmos_rvt l=20n nfin=4",
+        ]
+    return lines
 
 
 def reset_latency(corner, codes):
@@ -170,47 +180,48 @@ def reset_latency(corner, codes):
 
 
 def line_delays(corner, settings, step="1p", codes=None):
-    """Delay of the data line from dp rising to its outp rising, for each (crs, dly), all copies in one run.
+    """Delay of the data line from its input rising to its outp rising, for each (crs, dly), all copies in one run.
 
-    Each output carries the input pair gates of eight samplers, as off lvt devices of the same fins. The
-    line's ring-timed stages take ictl and the band bits from a clock core running at codes' band and DAC
-    code (band 8, mid code without codes), so the edge comes once the bias has settled.
+    Each copy has its own input driver, so its edge does not depend on how many copies the run holds, and each
+    output carries the input pair gates of eight samplers, as off lvt devices of the same fins. The line's
+    ring-timed stages take ictl and the band bits from a clock core running at codes' band and DAC code (band 8,
+    mid code without codes), so the edge comes once the bias has settled.
     """
     codes = codes or {"band": 8, "dac": CODES // 2}
-    # Every run carries eight copies, so the shared input edge is loaded alike in all of them.
     if not 0 < len(settings) <= 8:
         raise ValueError("one to eight settings a run")
     settings = list(settings)
-    copies = settings + [settings[-1]] * (8 - len(settings))
     delays, settle = {}, SETTLE
     stop = settle + 0.1e-9 + LINE_WINDOW
     name = "line_" + "_".join(f"{crs}{dly}" for crs, dly in settings)
     hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
-    lines = [f"data line delays", *corner.preamble(),
-             *_clock_core(corner, codes["band"], codes["dac"], hold, samplers=False), *_edge_drive(settle + 0.1e-9)]
-    for copy, (crs, dly) in enumerate(copies):
-        levels = [("{vdd}" if (crs >> bit) & 1 else "0") for bit in (2, 1, 0)]
-        levels += [("{vdd}" if (dly >> bit) & 1 else "0") for bit in (3, 2, 1, 0)]
+    lines = ["data line delays", *corner.preamble(),
+             *_clock_core(corner, codes["band"], codes["dac"], hold, samplers=False),
+             *_edge_drive(settle + 0.1e-9, copies=len(settings))]
+    for copy, (crs, dly) in enumerate(settings):
         pins = [f"k{copy}_{bit}" for bit in range(7)]
-        lines += [f"V{pin} {pin} 0 {level}" for pin, level in zip(pins, levels)]
-        lines += [f"xdl{copy} dp dn {' '.join(pins)} 0 ictl band3 band2 band1 band0 ddp{copy} ddn{copy} vdd 0 dline",
+        lines += spice.drive_lines(zip(pins, [level for _, level in spice.bus("c", crs, 3) + spice.bus("d", dly, 4)]))
+        lines += [f"xdl{copy} dp{copy} dn{copy} {' '.join(pins)} 0 ictl band3 band2 band1 band0 ddp{copy} ddn{copy} vdd 0 dline",
                   f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
                   f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]
-    lines += spice.transient(stop, step, ["v(dp)"] + [f"v(ddp{copy})" for copy in range(len(settings))], f"{name}.txt")
+    saved = [f"v({node}{copy})" for copy in range(len(settings)) for node in ("dp", "ddp")]
+    lines += [SHUNT, *spice.transient(stop, step, saved, f"{name}.txt")]
     spice.run("\n".join(lines), name, corner.folder / "sweeps", TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / "sweeps" / f"{name}.txt")
     t, level = data["time"], corner.vdd / 2
-    starts = measure.crossings(t, data["v(dp)"], level, "rise")
-    if not np.any(starts > settle):
-        raise RuntimeError("no data edge after start-up in the data line run")
-    start = starts[starts > settle][0]
+    if t[-1] < 0.999 * stop:
+        raise RuntimeError(f"the data line run ends at {t[-1]:.4g} s, before its {stop:.4g} s")
     for copy, setting in enumerate(settings):
+        starts = measure.crossings(t, data[f"v(dp{copy})"], level, "rise")
+        starts = starts[starts > settle]
+        if starts.size == 0:
+            raise RuntimeError("no data edge after start-up in the data line run")
         arrivals = measure.crossings(t, data[f"v(ddp{copy})"], level, "rise")
-        arrivals = arrivals[arrivals > start]
+        arrivals = arrivals[arrivals > starts[0]]
         if arrivals.size == 0:
             raise RuntimeError(f"the data line passed no edge at coarse {setting[0]}, fine {setting[1]}")
-        delays[setting] = float(arrivals[0] - start)
+        delays[setting] = float(arrivals[0] - starts[0])
     return delays
 
 
