@@ -132,28 +132,44 @@ def describe(corner, band, codes):
 
 
 def band_search(corner, log, start=8, target=4e9):
-    """From start toward the band that holds target nearest mid-scale, each band at codes 0, 512 and 1023."""
-    measured, band = {}, start
-    for _ in range(6):
-        if band not in measured:
-            measured[band] = ring_codes(corner, band, PROBE_CODES, f"ring_band{band}")
-            log(describe(corner, band, measured[band]))
-        low, mid, high = (measured[band][code] for code in PROBE_CODES)
-        if low <= target <= high:
+    """From start toward the band that holds target nearest mid-scale.
+
+    The start band is run at mid code alone. Each later run takes the band that the measured band ratio
+    predicts at codes 0, 512 and 1023 and its two neighbours at mid code, which the band table needs.
+    """
+    measured = {start: ring_codes(corner, start, (512,), f"ring_band{start}")}
+    log(describe(corner, start, measured[start]))
+    for attempt in range(5):
+        known = sorted(measured)
+        step = BAND_STEP
+        if len(known) > 1:
+            step = (measured[known[0]][512] / measured[known[-1]][512]) ** (1 / (known[-1] - known[0]))
+        # larger band code = lower frequency
+        anchor = min(known, key=lambda band: abs(math.log(measured[band][512] / target)))
+        band = int(np.clip(round(anchor + math.log(measured[anchor][512] / target) / math.log(step)), 0, 15))
+        full = [band for band in measured if set(PROBE_CODES) <= set(measured[band])]
+        if band in full:
+            low, high = measured[band][0], measured[band][1023]
             position = (target - low) / (high - low)
             if 0.25 <= position <= 0.75:
                 break
-        # larger band code = lower frequency; the band step from the two bands furthest apart once there are two
-        known = sorted(measured)
-        step = BAND_STEP
-        if len(known) > 1 and known[-1] > known[0]:
-            step = (measured[known[0]][512] / measured[known[-1]][512]) ** (1 / (known[-1] - known[0]))
-        shift = round(math.log(mid / target) / math.log(step))
-        following = int(np.clip(band + (shift or (1 if target < mid else -1)), 0, 15))
-        if following in measured or following == band:
+            band = int(np.clip(band + (1 if position < 0.25 else -1), 0, 15))
+            if band in full:
+                break
+        windows = [(code, None, band) for code in PROBE_CODES]
+        windows += [(512, None, other) for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
+        slowest = min(measured[anchor][512] * step ** (anchor - entry[2]) for entry in windows) * 0.85
+        window = float(np.clip(7.5 / slowest, NEAR_WINDOW, WINDOW))
+        frequencies, _, _ = ring_windows(corner, band, windows, f"ring_search{attempt}", window)
+        for (code, _, other), frequency in zip(windows, frequencies):
+            measured.setdefault(other, {})[code] = frequency
+        for other in sorted({entry[2] for entry in windows}):
+            log(describe(corner, other, measured[other]))
+        low, high = measured[band][0], measured[band][1023]
+        if 0.25 <= (target - low) / (high - low) <= 0.75:
             break
-        band = following
-    candidates = [band for band in measured if measured[band][0] <= target <= measured[band][1023]]
+    candidates = [band for band in measured if set(PROBE_CODES) <= set(measured[band])
+                  and measured[band][0] <= target <= measured[band][1023]]
     if not candidates:
         raise RuntimeError("no measured band holds 4 GHz within its DAC range")
 
