@@ -158,7 +158,9 @@ def band_search(corner, log, start=8, target=4e9):
                 break
         windows = [(code, None, band) for code in PROBE_CODES]
         windows += [(512, None, other) for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
-        slowest = min(measured[anchor][512] * step ** (anchor - entry[2]) for entry in windows) * 0.85
+        # code 0 runs up to 40 % below mid code at the slow end of the bands
+        slowest = min(measured[anchor][512] * step ** (anchor - other) * (0.6 if code == 0 else 0.9)
+                      for code, _, other in windows)
         window = float(np.clip(7.5 / slowest, NEAR_WINDOW, WINDOW))
         frequencies, _, _ = ring_windows(corner, band, windows, f"ring_search{attempt}", window)
         for (code, _, other), frequency in zip(windows, frequencies):
