@@ -502,20 +502,35 @@ def run(corner, log, start_band=8):
     neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
     log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
 
+    # each job logs into its own list, printed in the order of the jobs, so the log does not depend on timing
+    notes = {}
+
+    def noted(name):
+        return notes.setdefault(name, []).append
+
+    def finish(jobs):
+        done = {name: job.result() for name, job in jobs.items()}
+        for name in jobs:
+            for line in notes.pop(name, []):
+                log(line)
+        return done
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            "neighbours": pool.submit(ring_bands, train, neighbours, 512, "ring_neighbours") if neighbours else None,
             "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", NEAR_WINDOW),
-            "cp": pool.submit(cp_steps, train, band, dac, log),
-            "landing": pool.submit(reset_landing_checked, train, band, dac, log),
-            "votes": pool.submit(vote_latency, train, band, dac, log),
-            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, log), corner, "train", "pulse", log),
-            "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, log),
+            "cp": pool.submit(cp_steps, train, band, dac, noted("cp")),
+            "landing": pool.submit(reset_landing_checked, train, band, dac, noted("landing")),
+            "votes": pool.submit(vote_latency, train, band, dac, noted("votes")),
+            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, noted("pulse")), corner, "train",
+                                 "pulse", noted("pulse")),
+            "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, noted("lines")),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
-            "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, log), corner, "train",
-                                           "restart", log),
+            "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")),
+                                           corner, "train", "restart", noted("limiter_restart")),
         }
-        results = {name: job.result() for name, job in jobs.items() if job is not None}
+        if neighbours:
+            jobs["neighbours"] = pool.submit(ring_bands, train, neighbours, 512, "ring_neighbours")
+        results = finish(jobs)
         for other in neighbours:
             measured[other] = results["neighbours"][other]
             log(describe(train, other, measured[other]))
@@ -526,9 +541,10 @@ def run(corner, log, start_band=8):
         landing = results["landing"]
         latency, table = landing_table(landing)
         crs = int(np.clip((latency - coarse[(0, 0)]) // tap, 0, 7))
-        jobs = {"wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, log, 4, "landing_wake"),
-                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, log)}
-        results.update({name: job.result() for name, job in jobs.items()})
+        results.update(finish({
+            "wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, noted("wake_landing"), 4,
+                                        "landing_wake"),
+            "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, noted("wake_lines"))}))
 
     wake_landing = results["wake_landing"]
     wake_latency = float(np.median(wake_landing["latencies"]))
