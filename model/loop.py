@@ -275,6 +275,9 @@ class Controller:
         for band in order[:bands]:
             self.codes.band = band
             self.set_dac(MID_CODE)
+            # Every band calibrates from the mid codes. A band far from 4 GHz trains codes far from the right
+            # ones, and a calibration that started there would take the wrong edge clock.
+            self.codes.crs, self.codes.dly = Codes.crs, Codes.dly
             self.calibrate()
             locked = self.pull_in(limit_ns, band_steps=0)
             settled[band] = self.codes.dac
