@@ -117,3 +117,22 @@ def test_checker_finds_one_flipped_bit_and_misses_none():
     assert loop.checker_errors(stream).sum() == 3
     with pytest.raises(ValueError):
         loop.checker_errors([1, 0, 1])
+
+
+# BAND SEARCH
+
+def test_band_search_calibrates_each_band_from_the_mid_codes():
+    """Band 8 runs at 3.1 GHz and band 9 at 2.4 GHz, where the hold is far longer than at 4 GHz, so their
+    calibrations end far from the 4 GHz codes. Band 7 holds 4 GHz at mid code and must still calibrate within
+    two fine steps of zero skew, as it does from the mid codes."""
+    params = quiet(band_hz=[4e9 * 1.3 ** (7 - band) for band in range(16)], dac_low_pct=-30.0, dac_high_pct=22.0,
+                   cp_step_pct=[0.11, 0.22, 0.33, 0.44], reset_latency_s=283e-12, period_s=249e-12, hold_ratio=1.0,
+                   line_base_s=182e-12, coarse_tap_s=18e-12, fine_step_s=1.7e-12)
+    assert abs(params.skew_s(4, 8, 0, PERIOD)) < 0.5 * 62.5e-12
+    control = Controller(Lane(params, seed=1), Codes())
+    control.band_search(bands=3)
+    visited = [event for _, event in control.events if event.startswith("band search: band ")]
+    assert [event.split()[3] for event in visited[:3]] == ["8", "9", "7"]
+    assert control.codes.band == 7
+    skew = params.skew_s(control.codes.crs, control.codes.dly, 0, 1 / params.ring_hz(7, control.codes.dac))
+    assert abs(skew) <= 2 * params.fine_step_s, (control.codes, skew)
