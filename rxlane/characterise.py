@@ -572,9 +572,9 @@ def held_line(corner, codes):
 # SHARED RESULTS
 # The lane and model benches start together at each corner and need the same characterisation. The first
 # to take the lock computes, the other waits and reads the record, which is keyed by everything the result
-# depends on.
+# depends on. Records are kept in the signoff run's own output folder, which signoff empties at the start
+# of every run, so no record outlives the run that made it.
 
-SHARED = spice.ROOT / "build/shared"
 SOURCES = ["rxlane/*.py", "model/*.py", "circuits/lane/*.sp", "benches/channel.sp"]
 BENCH_ONLY = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
@@ -646,10 +646,18 @@ def read_record(path, key, log):
         return None
 
 
+def shared_folder(corner):
+    """OUT/shared for a bench that signoff runs in OUT/spec/BENCH/CORNER; the bench's own folder otherwise."""
+    parents = corner.folder.resolve().parents
+    if len(parents) > 2 and parents[1].name == "spec":
+        return parents[2] / "shared"
+    return corner.folder / "shared"
+
+
 def shared(corner, key, compute, log, folder=None):
     """compute() once for the corner and key; (value, True) where this call computed it, (value, False)
     where a record of it was read, after waiting for any bench that was computing it."""
-    folder = SHARED if folder is None else folder
+    folder = shared_folder(corner) if folder is None else folder
     folder.mkdir(parents=True, exist_ok=True)
     stem = folder / f"{corner.name}-{key[:24]}"
     record = stem.with_suffix(".json")

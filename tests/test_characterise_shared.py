@@ -134,3 +134,12 @@ def test_a_failed_computation_leaves_no_record(setup, tmp_path):
         characterise.shared(corners[0], "e" * 64, broken, print, folder)
     assert not list(folder.glob("*.json"))
     assert characterise.shared(corners[1], "e" * 64, lambda: {"band": 1}, print, folder) == ({"band": 1}, True)
+
+
+def test_records_stay_in_the_signoff_run_that_made_them(tmp_path):
+    runs = tmp_path / "build/signoff/lane"
+    lane = spice.Corner("tt", "tt", 0.7, 25.0, None, None, runs / "spec/lane/tt")
+    model = spice.Corner("tt", "tt", 0.7, 25.0, None, None, runs / "spec/model/tt")
+    assert characterise.shared_folder(lane) == characterise.shared_folder(model) == runs / "shared"
+    alone = spice.Corner("tt", "tt", 0.7, 25.0, None, None, tmp_path / "dev/tt")
+    assert characterise.shared_folder(alone) == tmp_path / "dev/tt/shared"
