@@ -20,7 +20,7 @@ WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
 CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
 WINDOW = 4.4e-9               # s, six periods or more down to 1.4 GHz, for the band search
-NEAR_WINDOW = 2.4e-9          # s, seven periods or more down to 2.9 GHz, at the band that holds 4 GHz
+NEAR_WINDOW = 2.4e-9          # s, seven periods or more down to 2.9 GHz, near 4 GHz
 LINE_SETTINGS = [(0, 0), (7, 0), (0, 15), (7, 15)]   # the line's ends; the model's line is linear in both codes
 BAND_STEP = 1.06              # frequency ratio of adjacent bands until two bands are measured
 PROBE_CODES = (0, 512, 1023)
@@ -502,6 +502,9 @@ def run(corner, log, start_band=8):
     neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
     log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
 
+    # seven periods of code 0 at wake, which can run 10 % below code 0 at train
+    wake_window = float(np.clip(7.5 / (0.9 * measured[band][0]), NEAR_WINDOW, WINDOW))
+
     # each job logs into its own list, printed in the order of the jobs, so the log does not depend on timing
     notes = {}
 
@@ -517,7 +520,7 @@ def run(corner, log, start_band=8):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", NEAR_WINDOW),
+            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", wake_window),
             "cp": pool.submit(cp_steps, train, band, dac, noted("cp")),
             "landing": pool.submit(reset_landing_checked, train, band, dac, noted("landing")),
             "votes": pool.submit(vote_latency, train, band, dac, noted("votes")),
