@@ -116,3 +116,24 @@ def test_condition_header_sets_temperature_and_supply(tmp_path):
 def test_condition_header_without_temperature_fails(tmp_path):
     with pytest.raises(RuntimeError, match=".temp"):
         characterise.at_condition(corner(tmp_path, "* ss\n.param vdd=0.665\n"), "train")
+
+
+# DATA LINE
+
+def test_line_table_known_answer_from_the_four_ends(monkeypatch):
+    def line(corner, settings, step, codes):
+        assert sorted(settings) == sorted(characterise.LINE_SETTINGS)
+        return {(crs, dly): 182e-12 + 18e-12 * crs + 1.7e-12 * dly for crs, dly in settings}
+    monkeypatch.setattr(characterise.sweeps, "line_delays", line)
+    delays, tap, fine = characterise.line_table(None, {"band": 3, "dac": 568}, lambda text: None)
+    assert tap == pytest.approx(18e-12, rel=1e-9)
+    assert fine == pytest.approx(1.7e-12, rel=1e-9)
+    assert delays[(0, 0)] == pytest.approx(182e-12)
+
+
+def test_line_table_keeps_a_reversed_line_negative(monkeypatch):
+    monkeypatch.setattr(characterise.sweeps, "line_delays",
+                        lambda corner, settings, step, codes: {(crs, dly): 300e-12 - 18e-12 * crs - 1.7e-12 * dly
+                                                               for crs, dly in settings})
+    _, tap, fine = characterise.line_table(None, {"band": 3, "dac": 568}, lambda text: None)
+    assert tap < 0 and fine < 0
