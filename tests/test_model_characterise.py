@@ -125,7 +125,7 @@ def test_line_table_known_answer_from_the_four_ends(monkeypatch):
         assert sorted(settings) == sorted(characterise.LINE_SETTINGS)
         return {(crs, dly): 182e-12 + 18e-12 * crs + 1.7e-12 * dly for crs, dly in settings}
     monkeypatch.setattr(characterise.sweeps, "line_delays", line)
-    delays, tap, fine = characterise.line_table(None, {"band": 3, "dac": 568}, lambda text: None)
+    delays, tap, fine = characterise.line_table(spice.Corner("tt-train", "tt", 0.7, 75.0, None, None, None), {"band": 3, "dac": 568}, lambda text: None)
     assert tap == pytest.approx(18e-12, rel=1e-9)
     assert fine == pytest.approx(1.7e-12, rel=1e-9)
     assert delays[(0, 0)] == pytest.approx(182e-12)
@@ -135,5 +135,5 @@ def test_line_table_keeps_a_reversed_line_negative(monkeypatch):
     monkeypatch.setattr(characterise.sweeps, "line_delays",
                         lambda corner, settings, step, codes: {(crs, dly): 300e-12 - 18e-12 * crs - 1.7e-12 * dly
                                                                for crs, dly in settings})
-    _, tap, fine = characterise.line_table(None, {"band": 3, "dac": 568}, lambda text: None)
+    _, tap, fine = characterise.line_table(spice.Corner("tt-train", "tt", 0.7, 75.0, None, None, None), {"band": 3, "dac": 568}, lambda text: None)
     assert tap < 0 and fine < 0
