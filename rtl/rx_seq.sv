@@ -7,9 +7,11 @@ module rx_seq #(
     parameter int BAND_DWELL = 512,        // cycles a band may take to settle
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
-    parameter int WAKE_PULL_TIMEOUT = 700, // then the held codes are recalibrated
+    parameter int WAKE_PULL_TIMEOUT = 160, // then the held fine code is walked again
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_WAIT = 256         // steady track cycles before both pairs are calibrated at lock
+    parameter int RECAL_WAIT = 256,        // steady track cycles before both pairs are calibrated at lock
+    parameter int CHECK_TIMEOUT = 1100,    // a density window and margin
+    parameter int CAL_MISSES = 6           // failed band calibrations, none passing, before cal_fail
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -31,6 +33,9 @@ module rx_seq #(
     input  logic        sat_lo,
     input  logic        lost,
     input  logic        steady,
+    input  logic        fast,
+    input  logic        dense,
+    input  logic        slow,
     output logic        integ_hold,
     output logic        integ_restart,
     output logic        integ_advance,
@@ -71,9 +76,9 @@ module rx_seq #(
 );
 
     localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
-                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9;
+                           FREEZE = 4'd5, IDLE = 4'd6, WAKE = 4'd7, FAIL = 4'd8, CENTRE = 4'd9,
+                           CHECK = 4'd10;
     localparam logic [9:0] MID = 10'd512;
-    localparam logic [9:0] SEARCH_CODE = 10'd256; // each band is entered slow, from its lower quarter
 
     logic [15:0] timer;
     logic        armed;
@@ -87,11 +92,14 @@ module rx_seq #(
     logic        wake_recal;
     logic [3:0]  pull_steps;
     logic [3:0]  search_steps;
-    logic        faster;               // the search has turned towards faster bands
+    logic        band_recal;           // this band was calibrated again where it stalled
     logic [1:0]  recentre;             // band steps after the first track
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
-    logic        search_cal_ok;        // some band of the search calibrated
+    logic [9:0]  search_code;          // bands are entered half a band slow, which keeps clk1g's shortest cycle long
+    logic [3:0]  cal_passes;           // band calibrations of this search that passed
+    logic [3:0]  cal_misses;           // and that failed
+    logic        cal_blamed;
     logic        have_best;
     logic [3:0]  best_band;
     logic [9:0]  best_code;
@@ -101,6 +109,11 @@ module rx_seq #(
     logic [3:0]  pair_dly [2];
 
     assign armed = timer >= 16'(ARM_CYCLES);
+    assign search_code = MID - (band_step >> 1);
+
+    // A delay line at fault still calibrates at a band far enough off, so a failed search is
+    // blamed on the calibration when most of its band calibrations failed.
+    assign cal_blamed = cal_misses > cal_passes;
 
     always_comb begin
         centre_band = best_band;
@@ -126,13 +139,15 @@ module rx_seq #(
     assign crs_half = pair_crs[1];
     assign dly_half = pair_dly[1];
     assign integ_advance = state == PULL;
-    assign cal_crs_init = pair_crs[cal_mode];
+    // The edge sample repeats every UI, so a walk that starts over half a UI from the optimum
+    // settles on a neighbouring UI or runs off an end; search calibrations start mid-line.
+    assign cal_crs_init = search_pending ? 3'd4 : pair_crs[cal_mode];
     assign cal_dly_init = pair_dly[cal_mode];
 
     always_comb begin
         cal = state == CALIBRATE;
         track = state == TRACK && recal_done && steady;
-        rst_en = state != TRACK;
+        rst_en = state != TRACK && state != CHECK;
         code_en = state != FREEZE && state != IDLE;
         integ_hold = state != BAND && state != PULL && state != TRACK;
     end
@@ -153,11 +168,12 @@ module rx_seq #(
             wake_recal <= 1'b0;
             pull_steps <= '0;
             search_steps <= '0;
-            faster <= 1'b0;
+            band_recal <= 1'b0;
             recentre <= '0;
             band_fresh <= 1'b0;
             search_pending <= 1'b0;
-            search_cal_ok <= 1'b0;
+            cal_passes <= '0;
+            cal_misses <= '0;
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
@@ -193,25 +209,27 @@ module rx_seq #(
                             recentre <= '0;
                             timer <= '0;
                             search_steps <= '0;
-                            faster <= 1'b0;
+                            cal_passes <= '0;
+                            cal_misses <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= SEARCH_CODE;
+                            dac_preset <= search_code;
                         end
                     end
 
                     // BAND SEARCH
-                    // Bands are tried slower and slower while they settle, and the search goes
-                    // faster only from a band that does not. A ring up to about 12 % fast is held
-                    // back by the resets themselves and can look settled, but a slow one cannot,
-                    // so the slowest band that settles is a true lock. Beyond about 5 % the votes
-                    // carry no sign of the error, so a band that neither settles nor saturates
-                    // within a dwell counts as not settled.
+                    // A band is left for a slower one when its DAC pins low, and for a faster one when
+                    // its DAC pins high or the loop stalls inside the DAC twice. The first stall is
+                    // taken as the hold error that a calibration at the entry code builds in, so the
+                    // band is calibrated again there. A band that settles is checked for a false lock,
+                    // fast by its transition density and slow by its odd edge samples, before the
+                    // search ends on it.
                     BAND: begin
                         if (band_fresh) begin
                             // every band is tried with codes calibrated at its own frequency
                             band_fresh <= 1'b0;
+                            band_recal <= 1'b0;
                             timer <= '0;
                             search_pending <= 1'b1;
                             cal_todo <= 2'b01 << active_mode;
@@ -221,39 +239,60 @@ module rx_seq #(
                             state <= CALIBRATE;
                         end else if (armed && settled) begin
                             timer <= '0;
-                            search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
-                            integ_load <= 1'b1;
                             have_best <= 1'b1;
                             best_band <= band;
                             best_code <= dac_mean;
-                            if (faster || band == 4'd15 || search_steps == 4'd15) begin
-                                state <= CENTRE;
-                            end else begin
-                                band <= band + 4'd1;
-                                band_fresh <= 1'b1;
-                                dac_preset <= SEARCH_CODE;
-                            end
+                            state <= CHECK;
+                        end else if (armed && !sat_hi && !sat_lo && timer == 16'(BAND_DWELL)
+                                     && !band_recal) begin
+                            band_recal <= 1'b1;
+                            timer <= '0;
+                            dac_preset <= dac;
+                            cal_todo <= 2'b01 << active_mode;
+                            cal_mode <= active_mode;
+                            cal_start <= 1'b1;
+                            cal_fine_only <= 1'b0;
+                            state <= CALIBRATE;
                         end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
-                            dac_preset <= SEARCH_CODE;
-                            if (have_best) begin
-                                state <= CENTRE;
-                            end else if (search_steps == 4'd15 || (faster || !sat_lo ? band == 4'd0 : band == 4'd15)) begin
-                                band_fail <= search_cal_ok;
-                                cal_fail <= !search_cal_ok;
+                            dac_preset <= search_code;
+                            if (search_steps == 4'd15 || (sat_lo ? band == 4'd15 : band == 4'd0)) begin
+                                band_fail <= !cal_blamed;
+                                cal_fail <= cal_blamed;
                                 state <= FAIL;
-                            end else if (sat_lo && !faster) begin
-                                band <= band + 4'd1;
-                                band_fresh <= 1'b1;
                             end else begin
-                                faster <= 1'b1;
-                                band <= band - 4'd1;
+                                band <= sat_lo ? band + 4'd1 : band - 4'd1;
                                 band_fresh <= 1'b1;
                             end
+                        end
+                    end
+
+                    // the settled band runs one density window with the resets off and the DAC held
+                    CHECK: begin
+                        if (armed && (fast || slow || timer == 16'(CHECK_TIMEOUT))) begin
+                            timer <= '0;
+                            search_steps <= search_steps + 4'd1;
+                            have_best <= 1'b0;
+                            integ_restart <= 1'b1;
+                            integ_load <= 1'b1;
+                            dac_preset <= search_code;
+                            if (search_steps == 4'd15 || (slow ? band == 4'd0 : band == 4'd15)) begin
+                                band_fail <= !cal_blamed;
+                                cal_fail <= cal_blamed;
+                                state <= FAIL;
+                            end else begin
+                                band <= slow ? band - 4'd1 : band + 4'd1;
+                                band_fresh <= 1'b1;
+                                state <= BAND;
+                            end
+                        end else if (armed && dense) begin
+                            timer <= '0;
+                            integ_restart <= 1'b1;
+                            state <= CENTRE;
                         end
                     end
 
@@ -273,9 +312,16 @@ module rx_seq #(
 
                     // CALIBRATION
                     CALIBRATE: begin
-                        if (cal_failed && armed && search_pending) begin
-                            // a band far off can need a delay beyond the line, so it is skipped
-                            timer <= 16'(BAND_DWELL);
+                        if (cal_failed && armed && search_pending && cal_misses == 4'(CAL_MISSES - 1)
+                                && cal_passes == '0) begin
+                            cal_fail <= 1'b1;
+                            state <= FAIL;
+                        end else if (cal_failed && armed && search_pending) begin
+                            // A band entered far from the rate can need a delay beyond the line. Its
+                            // DAC still runs on the line's end codes, and the stall calibrates again.
+                            if (cal_misses != 4'hf)
+                                cal_misses <= cal_misses + 4'd1;
+                            timer <= '0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             state <= BAND;
@@ -287,7 +333,8 @@ module rx_seq #(
                             pair_dly[cal_mode] <= cal_dly;
                             trained[cal_mode] <= 1'b1;
                             timer <= '0;
-                            search_cal_ok <= 1'b1;
+                            if (search_pending && cal_passes != 4'hf)
+                                cal_passes <= cal_passes + 4'd1;
                             if (cal_todo[!cal_mode]) begin
                                 cal_todo[cal_mode] <= 1'b0;
                                 cal_mode <= !cal_mode;
@@ -324,7 +371,8 @@ module rx_seq #(
                                 recal_done <= 1'b0;
                                 waking <= 1'b0;
                                 search_steps <= '0;
-                                faster <= 1'b0;
+                                cal_passes <= '0;
+                                cal_misses <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
@@ -355,7 +403,8 @@ module rx_seq #(
                             recal_done <= 1'b0;
                             waking <= 1'b0;
                             search_steps <= '0;
-                            faster <= 1'b0;
+                            cal_passes <= '0;
+                            cal_misses <= '0;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
@@ -394,7 +443,7 @@ module rx_seq #(
                             integ_restart <= 1'b1;
                             pull_steps <= '0;
                             state <= PULL;
-                        end else if (sat_hi || sat_lo || lost) begin
+                        end else if (sat_hi || sat_lo || lost || fast) begin
                             timer <= '0;
                             pull_steps <= '0;
                             integ_restart <= 1'b1;
@@ -439,7 +488,8 @@ module rx_seq #(
                                 cal_fail <= 1'b0;
                                 recal_done <= 1'b0;
                                 search_steps <= '0;
-                                faster <= 1'b0;
+                                cal_passes <= '0;
+                                cal_misses <= '0;
                                 have_best <= 1'b0;
                                 integ_load <= 1'b1;
                                 dac_preset <= MID;
@@ -454,15 +504,12 @@ module rx_seq #(
                                 cal_fine_only <= 1'b0;
                                 state <= CALIBRATE;
                             end else begin
-                                // the held codes meet a die at another temperature and supply, so
-                                // the fine code is walked again before the resets pull in
+                                // The held codes pull in first. A fine walk before that would run at
+                                // the drifted frequency and build its hold error into the code, so
+                                // the walk waits for the pull-in timeout at the recovered rate.
                                 waking <= 1'b1;
-                                wake_recal <= 1'b1;
-                                cal_todo <= 2'b01 << active_mode;
-                                cal_mode <= active_mode;
-                                cal_start <= 1'b1;
-                                cal_fine_only <= 1'b1;
-                                state <= CALIBRATE;
+                                wake_recal <= 1'b0;
+                                state <= PULL;
                             end
                         end
                     end

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import os
+from pathlib import Path
 
 import numpy as np
 import cocotb
@@ -17,12 +18,12 @@ CTRL, WAKE_HOLD, CP_GAIN, STATUS, TUNING, PAIRS, ERRORS, BAND_STEP = range(8)
 IDLE_REQ, HALF_REQ, PRBS_EN, GEN_EN = 1, 2, 4, 8
 
 # SEQUENCER STATES
-START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL, CENTRE = range(10)
-STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail", "centre"]
+START, BAND, CALIBRATE, PULL, TRACK, FREEZE, IDLE, WAKE, FAIL, CENTRE, CHECK = range(11)
+STATE_NAMES = ["start", "band", "calibrate", "pull", "track", "freeze", "idle", "wake", "fail", "centre", "check"]
 
 CFG_HALF_PS = 5000                 # cfg_clk at 100 MHz
 RESET_CYCLES = 8
-TRAIN_LIMIT = 40000                # clk1g cycles from power-up to track
+TRAIN_LIMIT = 60000                # clk1g cycles from power-up to track; a search over eight bands takes about 30000
 WAKE_LIMIT_S = 1e-6
 LANE_PINS = ["band", "dac", "crs", "dly", "half", "rst_en", "sel8", "cal", "idle", "cp_gain"]
 TOP_OUTPUTS = ["cfg_rdata", "band", "dac", "crs", "dly", "half", "rst_en", "sel8", "cal", "idle", "cp_gain",
@@ -36,9 +37,12 @@ class CaseFailure(Exception):
 
 
 def band_step_codes(params):
-    """DAC codes that move the ring by one band step at the middle of the bands."""
-    ratio = params.band_hz[7] / params.band_hz[8] - 1
-    return int(round(100 * ratio / params.dac_lsb_pct()))
+    """DAC codes that move the ring by one band step, from the mean band ratio over all sixteen bands."""
+    ratio = (params.band_hz[0] / params.band_hz[-1]) ** (1 / (len(params.band_hz) - 1)) - 1
+    codes = int(round(100 * ratio / params.dac_lsb_pct()))
+    if not 0 < codes < 1024:
+        raise CaseFailure(f"a band step of {100 * ratio:.2f} % is {codes} DAC codes, outside the 10-bit register")
+    return codes
 
 
 def params_from_environment():
@@ -62,6 +66,7 @@ class Bench:
         self.watchers = []
         self.trace = []
         self.periods = []
+        self.frequencies = []
         self.last_rise_ps = 0.0
         self.last_out = None
         self.cfg_task = None
@@ -160,6 +165,7 @@ class Bench:
             dut.clk1g.value = 1
             self.last_rise_ps = get_sim_time("ps")
             self.periods.append(out["period_s"])
+            self.frequencies.append(out["freq_hz"])
             await Timer(high, "ps")
             dut.clk1g.value = 0
         else:
@@ -262,11 +268,21 @@ def code_checks(checks, bench, mode, label):
                  f"{best * 1e12:.2f} ps, more than one fine step ({params.fine_step_s * 1e12:.2f} ps)")
 
 
+def frequency_error_pct(frequencies, cycles=256):
+    """Mean ring frequency over the last cycles against 4 GHz; the charge pump dithers each cycle by its step."""
+    if len(frequencies) < cycles:
+        raise CaseFailure(f"{len(frequencies)} clk1g cycles recorded, {cycles} needed for the ring frequency")
+    mean = float(np.mean(frequencies[-cycles:]))
+    if not mean > 0:
+        raise CaseFailure(f"mean ring frequency {mean} Hz")
+    return (mean * 4 * UI - 1) * 100
+
+
 def frequency_check(checks, bench, tolerance_pct=0.3):
-    error = (bench.last_out["freq_hz"] * 4 * UI - 1) * 100
+    error = frequency_error_pct(bench.frequencies)
     checks.figures["frequency_error_pct"] = error
     checks.check(abs(error) <= tolerance_pct,
-                 f"ring frequency {error:+.3f} % off 4 GHz in track, more than {tolerance_pct} %")
+                 f"ring frequency {error:+.3f} % off 4 GHz in track over 256 clk1g cycles, more than {tolerance_pct} %")
 
 
 async def prbs_check(checks, bench, words=64, label="track"):
@@ -343,10 +359,13 @@ async def reset_outputs(dut):
 
 # POWER-UP TRAINING
 
-def train_case(corner):
+SHIFTED_CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+
+
+def train_case(name, load):
     async def case(dut):
         async def body(checks):
-            bench = Bench(dut, Params.for_corner(corner), seed=1)
+            bench = Bench(dut, load(), seed=1)
             await bench.reset()
             await bench.train()
             checks.figures["train_time_ns"] = bench.lane.time_s * 1e9
@@ -361,16 +380,19 @@ def train_case(corner):
             await bench.run(300)
             frequency_check(checks, bench)
             await prbs_check(checks, bench)
-        await run_case(f"train_{corner}", body)
-    case.__name__ = f"train_{corner}"
-    case.__qualname__ = case.__name__
+        await run_case(name, body)
+    case.__name__ = name
+    case.__qualname__ = name
     return cocotb.test()(case)
 
 
-train_tt = train_case("tt")
-train_ss = train_case("ss")
-train_ff = train_case("ff")
+train_tt = train_case("train_tt", lambda: Params.for_corner("tt"))
+train_ss = train_case("train_ss", lambda: Params.for_corner("ss"))
+train_ff = train_case("train_ff", lambda: Params.for_corner("ff"))
 
+# the tt parameters with every band moved, so 4 GHz sits near either end of the band plan
+train_low_band = train_case("train_low_band", lambda: Params.load(SHIFTED_CASES / "logic_tt_4ghz_low_band.toml"))
+train_high_band = train_case("train_high_band", lambda: Params.load(SHIFTED_CASES / "logic_tt_4ghz_high_band.toml"))
 
 
 # WAKE
