@@ -1,7 +1,13 @@
 import dataclasses
+import fcntl
+import hashlib
+import json
 import math
+import os
 import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -13,7 +19,10 @@ TRAIN = {"temp": 75.0, "supply": 1.00}
 WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
 CODE_SETTLE = 0.6e-9          # s, ictl after a DAC or charge-pump step
-WINDOW = 4.4e-9               # s, six periods or more down to 1.4 GHz
+WINDOW = 4.4e-9               # s, six periods or more down to 1.4 GHz, for the band search
+NEAR_WINDOW = 2.4e-9          # s, seven periods or more down to 2.9 GHz, near 4 GHz
+LINE_SETTINGS = [(0, 0), (7, 0), (0, 15), (7, 15)]   # the line's ends; the model's line is linear in both codes
+BAND_STEP = 1.06              # frequency ratio of adjacent bands until two bands are measured
 PROBE_CODES = (0, 512, 1023)
 GAINS = 4
 RESETS = 16                   # reset offsets across one ring period
@@ -58,12 +67,12 @@ def frontend_run(function, corner, condition, name, log):
         return function(apart(at_condition(corner, condition, nudge=1.0), name))
 
 
-def _windows(count, start=SETTLE):
+def _windows(count, start=SETTLE, window=WINDOW):
     """Start and end of the measuring window after each of count steps."""
     spans = []
     for k in range(count):
-        begin = start + k * (CODE_SETTLE + WINDOW)
-        spans.append((begin, begin + CODE_SETTLE, begin + CODE_SETTLE + WINDOW))
+        begin = start + k * (CODE_SETTLE + window)
+        spans.append((begin, begin + CODE_SETTLE, begin + CODE_SETTLE + window))
     return spans
 
 
@@ -77,31 +86,44 @@ def _frequency(t, clock, level, begin, end):
 
 # RING AGAINST BAND AND DAC
 
-def ring_windows(corner, band, windows, name):
-    """Ring frequency in each window of one run: (DAC code, charge-pump gain code or None for the pump idle)."""
-    spans = _windows(len(windows))
+def ring_windows(corner, band, windows, name, window=WINDOW):
+    """Ring frequency in each window of one run: (DAC code, charge-pump gain code or None for the pump idle),
+    and a third entry for another band than band."""
+    spans = _windows(len(windows), window=window)
     times = [0.0] + [span[0] for span in spans[1:]]
-    dac = [(time, code) for time, (code, _) in zip(times, windows)]
-    up = [(time, "0" if gain is None else "{vdd}") for time, (_, gain) in zip(times, windows)]
-    gains = [0 if gain is None else gain for _, gain in windows]
+    windows = [(*entry, band) if len(entry) == 2 else tuple(entry) for entry in windows]
+    dac = [(time, code) for time, (code, _, _) in zip(times, windows)]
+    up = [(time, "0" if gain is None else "{vdd}") for time, (_, gain, _) in zip(times, windows)]
+    gains = [0 if gain is None else gain for _, gain, _ in windows]
     controls = {f"up{k}": up for k in range(4)}
+    if any(entry[2] != band for entry in windows):
+        for bit in range(4):
+            controls[f"band{bit}"] = [(time, "{vdd}" if (entry[2] >> bit) & 1 else "0") for time, entry in zip(times, windows)]
     controls["g0"] = [(time, "{vdd}" if gain & 1 else "0") for time, gain in zip(times, gains)]
     controls["g1"] = [(time, "{vdd}" if gain & 2 else "0") for time, gain in zip(times, gains)]
     hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
     deck = "\n".join([
         f"ring in {len(windows)} windows, band {band}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, hold, samplers=False, controls=controls),
-        *spice.transient(spans[-1][2], STEP, ["v(ck0)", "v(ictl)", "v(up0)"], f"{name}.txt")])
+        sweeps.SHUNT, *spice.transient(spans[-1][2], STEP, ["v(ck0)", "v(ictl)", "v(up0)"], f"{name}.txt")])
     spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     t, clock = data["time"], data["v(ck0)"]
+    if t[-1] < 0.999 * spans[-1][2]:
+        raise RuntimeError(f"{name}: the run ends at {t[-1]:.4g} s, before its last window")
     frequencies = [_frequency(t, clock, corner.vdd / 2, span[1], span[2]) for span in spans]
     return frequencies, data, spans
 
 
-def ring_codes(corner, band, codes, name):
-    frequencies, _, _ = ring_windows(corner, band, [(code, None) for code in codes], name)
+def ring_codes(corner, band, codes, name, window=WINDOW):
+    frequencies, _, _ = ring_windows(corner, band, [(code, None) for code in codes], name, window)
     return dict(zip(codes, frequencies))
+
+
+def ring_bands(corner, bands, code, name):
+    """Frequency of each band at one code, in one run at the near window."""
+    frequencies, _, _ = ring_windows(corner, bands[0], [(code, None, band) for band in bands], name, NEAR_WINDOW)
+    return {band: {code: frequency} for band, frequency in zip(bands, frequencies)}
 
 
 def describe(corner, band, codes):
@@ -110,24 +132,46 @@ def describe(corner, band, codes):
 
 
 def band_search(corner, log, start=8, target=4e9):
-    """From start toward the band that holds target nearest mid-scale, each band at codes 0, 512 and 1023."""
-    measured, band = {}, start
-    for _ in range(6):
-        if band not in measured:
-            measured[band] = ring_codes(corner, band, PROBE_CODES, f"ring_band{band}")
-            log(describe(corner, band, measured[band]))
-        low, mid, high = (measured[band][code] for code in PROBE_CODES)
-        if low <= target <= high:
+    """From start toward the band that holds target nearest mid-scale.
+
+    The start band is run at mid code alone. Each later run takes the band that the measured band ratio
+    predicts at codes 0, 512 and 1023 and its two neighbours at mid code, which the band table needs.
+    """
+    measured = {start: ring_codes(corner, start, (512,), f"ring_band{start}")}
+    log(describe(corner, start, measured[start]))
+    for attempt in range(5):
+        known = sorted(measured)
+        step = BAND_STEP
+        if len(known) > 1:
+            step = (measured[known[0]][512] / measured[known[-1]][512]) ** (1 / (known[-1] - known[0]))
+        # larger band code = lower frequency
+        anchor = min(known, key=lambda band: abs(math.log(measured[band][512] / target)))
+        band = int(np.clip(round(anchor + math.log(measured[anchor][512] / target) / math.log(step)), 0, 15))
+        full = [band for band in measured if set(PROBE_CODES) <= set(measured[band])]
+        if band in full:
+            low, high = measured[band][0], measured[band][1023]
             position = (target - low) / (high - low)
             if 0.25 <= position <= 0.75:
                 break
-        # larger band code = lower frequency, about 4 % a band
-        shift = round(math.log(mid / target) / math.log(1.04))
-        following = int(np.clip(band + (shift or (1 if target < mid else -1)), 0, 15))
-        if following in measured or following == band:
+            band = int(np.clip(band + (1 if position < 0.25 else -1), 0, 15))
+            if band in full:
+                break
+        windows = [(code, None, band) for code in PROBE_CODES]
+        windows += [(512, None, other) for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
+        # code 0 runs up to 40 % below mid code at the slow end of the bands
+        slowest = min(measured[anchor][512] * step ** (anchor - other) * (0.6 if code == 0 else 0.9)
+                      for code, _, other in windows)
+        window = float(np.clip(7.5 / slowest, NEAR_WINDOW, WINDOW))
+        frequencies, _, _ = ring_windows(corner, band, windows, f"ring_search{attempt}", window)
+        for (code, _, other), frequency in zip(windows, frequencies):
+            measured.setdefault(other, {})[code] = frequency
+        for other in sorted({entry[2] for entry in windows}):
+            log(describe(corner, other, measured[other]))
+        low, high = measured[band][0], measured[band][1023]
+        if 0.25 <= (target - low) / (high - low) <= 0.75:
             break
-        band = following
-    candidates = [band for band in measured if measured[band][0] <= target <= measured[band][1023]]
+    candidates = [band for band in measured if set(PROBE_CODES) <= set(measured[band])
+                  and measured[band][0] <= target <= measured[band][1023]]
     if not candidates:
         raise RuntimeError("no measured band holds 4 GHz within its DAC range")
 
@@ -170,7 +214,7 @@ def band_table(measured, neighbours):
 def cp_steps(corner, band, dac, log):
     """Frequency step with all four switches sourcing at each gain code, and the time ictl takes to move half-way."""
     windows = [(dac, None)] + [(dac, gain) for gain in range(GAINS)]
-    frequencies, data, spans = ring_windows(corner, band, windows, "cp")
+    frequencies, data, spans = ring_windows(corner, band, windows, "cp", NEAR_WINDOW)
     base = frequencies[0]
     steps = [100 * (value / base - 1) for value in frequencies[1:]]
 
@@ -236,7 +280,7 @@ def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing", step=ST
         f"reset landing, band {band}, code {dac}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, detector, samplers=False),
         *sweeps._edge_drive(source=f"pwl({' '.join(points)})"),
-        *spice.transient(stop, step, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
+        sweeps.SHUNT, *spice.transient(stop, step, ["v(dp)", "v(hold)", "v(ck0)", "v(ck1)"], f"{name}.txt")])
     spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     t, level = data["time"], corner.vdd / 2
@@ -287,18 +331,14 @@ def landing_table(result):
 # DATA LINE
 
 def line_table(corner, core, log):
-    coarse = sweeps.line_delays(corner, [(crs, 0) for crs in range(8)], STEP, core)
-    taps = np.diff([coarse[(crs, 0)] for crs in range(8)])
-    log(f"data line, {corner.name}: coarse taps " + " ".join(f"{value * 1e12:.1f}" for value in taps) + " ps")
-    return coarse, float(np.mean(taps))
-
-
-def fine_table(corner, crs, core, log):
-    fine = sweeps.line_delays(corner, [(crs, dly) for dly in range(0, 16, 2)], STEP, core)
-    codes = sorted(dly for _, dly in fine)
-    steps = np.diff([fine[(crs, dly)] for dly in codes]) / np.diff(codes)
-    log(f"data line, {corner.name}: fine steps at coarse {crs} " + " ".join(f"{value * 1e12:.2f}" for value in steps) + " ps")
-    return fine, float(np.mean(steps))
+    """Delays at the line's four ends; mean coarse tap and fine step from them."""
+    delays = sweeps.line_delays(corner, LINE_SETTINGS, STEP, core)
+    tap = (delays[(7, 0)] - delays[(0, 0)]) / 7
+    fine = float(np.mean([(delays[(crs, 15)] - delays[(crs, 0)]) / 15 for crs in (0, 7)]))
+    log(f"data line, {corner.name}: " + ", ".join(f"coarse {crs} fine {dly} {delays[(crs, dly)] * 1e12:.1f} ps"
+                                                  for crs, dly in LINE_SETTINGS)
+        + f"; mean tap {tap * 1e12:.2f} ps, mean fine step {fine * 1e12:.3f} ps")
+    return delays, tap, fine
 
 
 # PULSE RESPONSE
@@ -346,7 +386,7 @@ def ring_restart(corner, band, dac, wake_at=1.0e-9, stop=5.0e-9):
     deck = "\n".join([
         f"ring restart after idle, band {band}, code {dac}", *corner.preamble(),
         *sweeps._clock_core(corner, band, dac, hold, samplers=False, controls={"idle": idle}),
-        *spice.transient(stop, STEP, ["v(ck0)"], "ring_restart.txt")])
+        sweeps.SHUNT, *spice.transient(stop, STEP, ["v(ck0)"], "ring_restart.txt")])
     spice.run(deck, "ring_restart", corner.folder, TIMEOUT, outputs=["ring_restart.txt"])
     data = measure.read_wrdata(corner.folder / "ring_restart.txt")
     clock = measure.crossings(data["time"], data["v(ck0)"], corner.vdd / 2, "rise")
@@ -418,7 +458,7 @@ def vote_latency(corner, band, dac, log):
     # the charge pump of the core keeps its own idle up and down pins
     lines = [line.replace("xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3", "xcp 0 0 0 0 0 0 0 0") for line in lines]
     saved = ["v(dp)", "v(ck1)", "v(ck3)", "v(ck5)", "v(ck7)"] + [f"v({name}{k})" for name in ("up", "dn") for k in range(4)]
-    deck = "\n".join(lines + spice.transient(stop, STEP, saved, "votes.txt"))
+    deck = "\n".join(lines + [sweeps.SHUNT] + spice.transient(stop, STEP, saved, "votes.txt"))
     spice.run(deck, "votes", corner.folder, TIMEOUT, outputs=["votes.txt"])
     data = measure.read_wrdata(corner.folder / "votes.txt")
     t, level = data["time"], corner.vdd / 2
@@ -462,34 +502,52 @@ def run(corner, log, start_band=8):
     neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
     log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
 
+    # seven periods of code 0 at wake, which can run 10 % below code 0 at train
+    wake_window = float(np.clip(7.5 / (0.9 * measured[band][0]), NEAR_WINDOW, WINDOW))
+
+    # each job logs into its own list, printed in the order of the jobs, so the log does not depend on timing
+    notes = {}
+
+    def noted(name):
+        return notes.setdefault(name, []).append
+
+    def finish(jobs):
+        done = {name: job.result() for name, job in jobs.items()}
+        for name in jobs:
+            for line in notes.pop(name, []):
+                log(line)
+        return done
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            **{f"band{other}": pool.submit(ring_codes, train, other, (512,), f"ring_band{other}") for other in neighbours},
-            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}"),
-            "cp": pool.submit(cp_steps, train, band, dac, log),
-            "landing": pool.submit(reset_landing_checked, train, band, dac, log),
-            "votes": pool.submit(vote_latency, train, band, dac, log),
-            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, log), corner, "train", "pulse", log),
-            "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, log),
+            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", wake_window),
+            "cp": pool.submit(cp_steps, train, band, dac, noted("cp")),
+            "landing": pool.submit(reset_landing_checked, train, band, dac, noted("landing")),
+            "votes": pool.submit(vote_latency, train, band, dac, noted("votes")),
+            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, noted("pulse")), corner, "train",
+                                 "pulse", noted("pulse")),
+            "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, noted("lines")),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
-            "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, log), corner, "train",
-                                           "restart", log),
+            "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")),
+                                           corner, "train", "restart", noted("limiter_restart")),
         }
-        results = {name: job.result() for name, job in jobs.items()}
+        if neighbours:
+            jobs["neighbours"] = pool.submit(ring_bands, train, neighbours, 512, "ring_neighbours")
+        results = finish(jobs)
         for other in neighbours:
-            measured[other] = results[f"band{other}"]
+            measured[other] = results["neighbours"][other]
             log(describe(train, other, measured[other]))
         wake_ring = results["wake_ring"]
         log(describe(wake, band, wake_ring))
         wake_dac = code_for(wake_ring)
-        coarse, tap = results["lines"]
+        coarse, tap, fine_step = results["lines"]
         landing = results["landing"]
         latency, table = landing_table(landing)
-        crs = max((setting[0] for setting in coarse if coarse[setting] <= latency), default=0)
-        jobs = {"wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, log, 4, "landing_wake"),
-                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, log),
-                "fine": pool.submit(fine_table, train, crs, {"band": band, "dac": dac}, log)}
-        results.update({name: job.result() for name, job in jobs.items()})
+        crs = int(np.clip((latency - coarse[(0, 0)]) // tap, 0, 7))
+        results.update(finish({
+            "wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, noted("wake_landing"), 4,
+                                        "landing_wake"),
+            "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, noted("wake_lines"))}))
 
     wake_landing = results["wake_landing"]
     wake_latency = float(np.median(wake_landing["latencies"]))
@@ -505,10 +563,115 @@ def run(corner, log, start_band=8):
             "cp": results["cp"], "landing": landing, "latency": latency, "landing_table": table,
             "wake_landing": wake_landing, "wake_latency": wake_latency, "votes": results["votes"],
             "pulse": results["pulse"], "coarse": coarse, "wake_coarse": results["wake_lines"][0],
-            "tap": tap, "crs": crs, "fine": results["fine"], "restart": restart,
+            "tap": tap, "crs": crs, "fine_step": fine_step, "restart": restart,
             "train": train, "wake": wake}
 
 
 def held_line(corner, codes):
     """Line delay of the held codes at one condition, the ring's bias at the band and code given with them."""
     return sweeps.line_delays(corner, [(codes["crs"], codes["dly"])], STEP, codes)[(codes["crs"], codes["dly"])]
+
+
+# SHARED RESULTS
+# The lane and model benches start together at each corner and need the same characterisation. The first
+# to take the lock computes, the other waits and reads the record, which is keyed by everything the result
+# depends on. Records are kept in the signoff run's own output folder, which signoff empties at the start
+# of every run, so no record outlives the run that made it.
+
+SOURCES = ["rxlane/*.py", "model/*.py", "circuits/lane/*.sp", "benches/channel.sp"]
+BENCH_ONLY = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def _spice_lines(path):
+    """A SPICE file without its comment lines, which signoff words for each bench."""
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
+
+
+def _included(text):
+    """Files that .include, .lib and osdi lines name."""
+    paths = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".lib", "osdi"):
+            paths.append(Path(words[1].strip("\"'")))
+    return paths
+
+
+def dependency_key(corner, environ=None):
+    """Hash of the corner's SIGNOFF_* settings, its header and netlist, the model files and start-up file
+    that they load, ngspice itself, and the sources of the decks, the characterisation and the model."""
+    environ = os.environ if environ is None else environ
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        data = data.encode() if isinstance(data, str) else data
+        digest.update(f"{label}\0{len(data)}\0".encode())
+        digest.update(data)
+
+    for name in sorted(environ):
+        if name.startswith("SIGNOFF_") and name not in BENCH_ONLY:
+            add(name, environ[name])
+    add("header", _spice_lines(corner.header))
+    add("netlist", _spice_lines(corner.netlist))
+    init = Path(environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    startup = init.read_text() if environ.get("SPICE_USERINIT_DIR") else ""
+    add("spiceinit", startup)
+    for path in _included(corner.header.read_text()) + _included(startup):
+        add(str(path), path.read_bytes())
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice is not on PATH")
+    add("ngspice", Path(ngspice).read_bytes())
+    for pattern in SOURCES:
+        for path in sorted(spice.ROOT.glob(pattern)):
+            add(str(path.relative_to(spice.ROOT)), path.read_bytes())
+    return digest.hexdigest()
+
+
+def _digest(value):
+    return hashlib.sha256(json.dumps(value, sort_keys=True).encode()).hexdigest()
+
+
+def read_record(path, key, log):
+    """The value of a record written under key, or None for a missing, foreign or garbled record."""
+    if not path.is_file():
+        return None
+    try:
+        record = json.loads(path.read_text())
+        if record["key"] != key:
+            log(f"shared record {path.name}: written under another key; computing again")
+            return None
+        if record["digest"] != _digest(record["value"]):
+            raise ValueError("digest mismatch")
+        return record["value"]
+    except (ValueError, KeyError, TypeError) as error:
+        log(f"shared record {path.name} is garbled ({error}); computing again")
+        return None
+
+
+def shared_folder(corner):
+    """OUT/shared for a bench that signoff runs in OUT/spec/BENCH/CORNER; the bench's own folder otherwise."""
+    parents = corner.folder.resolve().parents
+    if len(parents) > 2 and parents[1].name == "spec":
+        return parents[2] / "shared"
+    return corner.folder / "shared"
+
+
+def shared(corner, key, compute, log, folder=None):
+    """compute() once for the corner and key; (value, True) where this call computed it, (value, False)
+    where a record of it was read, after waiting for any bench that was computing it."""
+    folder = shared_folder(corner) if folder is None else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = folder / f"{corner.name}-{key[:24]}"
+    record = stem.with_suffix(".json")
+    with stem.with_suffix(".lock").open("w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        value = read_record(record, key, log)
+        if value is not None:
+            return value, False
+        value = compute()
+        text = json.dumps({"key": key, "digest": _digest(value), "value": value}, sort_keys=True)
+        partial = stem.with_suffix(".partial")
+        partial.write_text(text)
+        os.replace(partial, record)
+        return value, True
