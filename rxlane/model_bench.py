@@ -9,7 +9,6 @@ import numpy as np
 
 from model import eye, fit, loop
 from model.loop import Codes, Controller
-from model.params import Params
 from model.plant import Lane
 
 from . import characterise, spice
@@ -285,33 +284,13 @@ def compute(corner, log):
 
 
 def run(corner):
-    """compute at the corner, or the record of it that the other bench at the same corner made."""
-    lines = []
-
-    def kept(text):
-        log(text)
-        lines.append(text)
-
-    def fresh():
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        params, figures = compute(corner, kept)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        figures = {name: value.item() if hasattr(value, "item") else value for name, value in figures.items()}
-        return {"params": dataclasses.asdict(params), "figures": figures, "log": lines, "cpu_s": cpu,
-                "folder": str(corner.folder)}
-
-    key = characterise.dependency_key(corner)
-    value, computed = characterise.shared(corner, key, fresh, log)
-    if not computed:
-        log(f"characterisation and model runs at {corner.name} shared from the bench in {value['folder']} "
-            f"({value['cpu_s']:.0f} CPU-s of ngspice there, key {key[:12]}); its log follows")
-        for line in value["log"]:
-            log(line)
-        log("end of the shared log")
-    params = Params(**value["params"])
+    """Characterisation, fit and model runs at the corner."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    params, figures = compute(corner, log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"characterisation and model runs: ngspice CPU {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s")
     keep(params, corner)
-    return params, value["figures"]
+    return params, figures
 
 
 def keep(params, corner):
