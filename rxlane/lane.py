@@ -18,6 +18,7 @@ START_UI = 4                  # driver idle before the first bit
 EYE_FROM_UI = 48              # CTLE output settled, for the eye
 WORD_BITS = 16
 RING_HZ = BITRATE / 4         # ring frequency locked to the data
+CP_GAIN_RESET = 3             # rx_regs' reset value, four units a switch
 # The logic's flops need d steady this long before and after clk1g rises: the largest setup
 # and hold in the kit's slow-corner DFFHQNx1 tables (RVT, 1 ps unit).
 LOGIC_SETUP = 56e-12          # s
@@ -82,10 +83,11 @@ def bench_lines(codes=None, resets_off_at=None, idle=False, idle_at=None, integr
     if integral and vdd is None:
         raise ValueError("the integral path's bridges need the supply")
     codes = codes or {"band": 8, "dac": 512, "crs": 4, "dly": 8}
+    gain = codes.get("cp_gain", CP_GAIN_RESET)
     pins = spice.bus("band", codes["band"], 4) + ([] if integral else spice.bus("dac", codes["dac"], 10))
     pins += spice.bus("crs", codes["crs"], 3) + spice.bus("dly", codes["dly"], 4)
-    controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "{vdd}" if idle else "0"), ("cp_g1", "0"),
-                ("cp_g0", "{vdd}")]
+    controls = [("half", "0"), ("sel8", "0"), ("cal", "0"), ("idle", "{vdd}" if idle else "0"),
+                *spice.bus("cp_g", gain, 2)]
     if idle_at is not None:
         controls[3] = ("idle", f"pwl(0 0 {idle_at:.6g} 0 {idle_at + 20e-12:.6g} {{vdd}})")
     if resets_off_at is None:
@@ -271,7 +273,7 @@ def main(argv=None):
         params, model_figures = model_bench.run(corner)
         model_eye = model_figures["eye_width_model_ui"]
         trained = training.train(params)
-        codes = {name: trained[name] for name in ("band", "dac", "crs", "dly")}
+        codes = {name: trained[name] for name in ("band", "dac", "crs", "dly", "cp_gain")}
         print(f"codes from rx_logic trained in Icarus on the model at {corner.name} "
               f"({trained['time_s'] * 1e9:.0f} ns of training, ring at {trained['freq_hz'] / 1e9:.4f} GHz in the model)")
     print("codes:", " ".join(f"{name} {value}" for name, value in codes.items()))

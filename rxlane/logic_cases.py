@@ -317,7 +317,7 @@ async def training(dut, params, half=False, seed=1):
 def training_result(bench):
     pairs = bench.pairs()
     return {"band": bench.value(bench.dut.band, "band"), "dac": bench.value(bench.dut.dac, "dac"),
-            "half": bench.value(bench.dut.half, "half"),
+            "half": bench.value(bench.dut.half, "half"), "cp_gain": bench.value(bench.dut.cp_gain, "cp_gain"),
             "full": {"crs": pairs[0][0], "dly": pairs[0][1]}, "half_speed": {"crs": pairs[1][0], "dly": pairs[1][1]},
             "freq_hz": bench.last_out["freq_hz"], "time_s": bench.lane.time_s,
             "trace": {"time_s": [row[0] for row in bench.trace], "band": [row[1] for row in bench.trace],

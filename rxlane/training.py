@@ -8,7 +8,7 @@ from rxlane.logic import BUILD, LogicBenchError, cocotb_outcomes, simulate
 def train(params, half=False):
     """rx_logic in Icarus trained on the model lane at these parameters, from power-up to track.
 
-    Returns the final band and dac, both modes' coarse and fine codes, and a trace of band, dac
+    Returns the final band, dac and charge-pump gain, both modes' coarse and fine codes, and a trace of band, dac
     and codes against time. With half set, the lane then idles and wakes into half-speed mode.
     """
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -29,6 +29,7 @@ def train(params, half=False):
         "band": trained["band"],
         "dac": trained["dac"],
         "half": trained["half"],
+        "cp_gain": trained["cp_gain"],
         "crs": trained["full"]["crs"],
         "dly": trained["full"]["dly"],
         "crs_half": trained["half_speed"]["crs"],
