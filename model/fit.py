@@ -1,7 +1,7 @@
 import numpy as np
 
 from rxlane.characterise import band_table
-from rxlane.lane import UI
+from rxlane.stimulus import UI
 
 from . import eye
 from .params import Params

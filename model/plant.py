@@ -3,7 +3,7 @@ from collections import deque
 
 import numpy as np
 
-from rxlane.lane import UI
+from rxlane.stimulus import UI
 from rxlane.prbs import PERIOD, prbs7
 
 from .params import LANDING_OFFSETS

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import lane, measure, prbs, spice, stimulus, sweeps
+from . import lane_deck, measure, prbs, spice, stimulus, sweeps
 
 STEP = "2p"                   # the lane's own time-step cap
 TIMEOUT = 900
@@ -339,10 +339,10 @@ def line_table(corner, core, log):
 
 def _frontend_deck(corner, bits, stop, conditions, title, saved, output, extra=(), bench=None):
     lines = [
-        title, f".include {corner.header}", f".include {corner.netlist}", lane.frontend_only(),
+        title, f".include {corner.header}", f".include {corner.netlist}", lane_deck.frontend_only(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
-        stimulus.driver_subcircuit(bits, lane.UI, start=lane.START_UI * lane.UI),
-        *(bench if bench is not None else lane.bench_lines()), *extra, ".options rshunt=1e12",
+        stimulus.driver_subcircuit(bits, lane_deck.UI, start=lane_deck.START_UI * lane_deck.UI),
+        *(bench if bench is not None else lane_deck.bench_lines()), *extra, ".options rshunt=1e12",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
         *spice.transient(stop, STEP, saved, output)]
     return "\n".join(lines)
@@ -351,16 +351,16 @@ def _frontend_deck(corner, bits, stop, conditions, title, saved, output, extra=(
 def pulse_response(corner, log, before=24, after=40):
     """CTLE output pulse response of one UI, from one step: p(t) = (v(t) - v(t - UI)) / 2."""
     bits = np.array([0] * before + [1] * after)
-    conditions = lane.frontend_conditions(corner, bits)
-    stop = (lane.START_UI + bits.size) * lane.UI
+    conditions = lane_deck.frontend_conditions(corner, bits)
+    stop = (lane_deck.START_UI + bits.size) * lane_deck.UI
     deck = _frontend_deck(corner, bits, stop, conditions, f"pulse response at {corner.name}",
                           ["v(xdut.cop)", "v(xdut.con)"], "pulse.txt")
     spice.run(deck, "pulse", corner.folder, TIMEOUT, outputs=["pulse.txt"])
     data = measure.read_wrdata(corner.folder / "pulse.txt")
     t, v = data["time"], data["v(xdut.cop)"] - data["v(xdut.con)"]
-    step = lane.UI / PULSE_PER_UI
-    grid = np.arange((lane.START_UI + before - 4) * lane.UI, stop - lane.UI, step)
-    pulse = (np.interp(grid, t, v) - np.interp(grid - lane.UI, t, v)) / 2
+    step = lane_deck.UI / PULSE_PER_UI
+    grid = np.arange((lane_deck.START_UI + before - 4) * lane_deck.UI, stop - lane_deck.UI, step)
+    pulse = (np.interp(grid, t, v) - np.interp(grid - lane_deck.UI, t, v)) / 2
     if pulse.max() < 0.02:
         raise RuntimeError(f"the pulse response peaks at {pulse.max() * 1e3:.1f} mV; the front end does not pass data")
     peak = int(np.argmax(pulse))
@@ -401,9 +401,9 @@ def limiter_restart(corner, log, wake_at=0.5e-9, stop=45e-9):
 
     A limiter still off the grid 5 ns before the end gives the run's length, as a bound, with a note in the log.
     """
-    bits = prbs.prbs7(int(stop / lane.UI) + 8)
-    conditions = lane.frontend_conditions(corner, bits, idle=True)
-    bench = lane.bench_lines(idle=True)
+    bits = prbs.prbs7(int(stop / lane_deck.UI) + 8)
+    conditions = lane_deck.frontend_conditions(corner, bits, idle=True)
+    bench = lane_deck.bench_lines(idle=True)
     source = next(k for k, line in enumerate(bench) if line.startswith("Vidle "))
     bench[source] = f"Vidle idle_src 0 pwl(0 {{vdd}} {wake_at:.6g} {{vdd}} {wake_at + 20e-12:.6g} 0)"
     deck = _frontend_deck(corner, bits, stop, conditions, f"limiter restart after idle at {corner.name}",
@@ -416,8 +416,8 @@ def limiter_restart(corner, log, wake_at=0.5e-9, stop=45e-9):
     late = crossings[crossings > stop - 5e-9]
     if late.size < 20:
         raise RuntimeError("the limiter output does not follow the data at the end of the restart run")
-    phase = np.angle(np.mean(np.exp(2j * np.pi * late / lane.UI))) / (2 * np.pi)
-    error = (crossings / lane.UI - phase + 0.5) % 1.0 - 0.5
+    phase = np.angle(np.mean(np.exp(2j * np.pi * late / lane_deck.UI))) / (2 * np.pi)
+    error = (crossings / lane_deck.UI - phase + 0.5) % 1.0 - 0.5
     bad = np.nonzero(np.abs(error) > 0.25)[0]
     if bad.size and bad[-1] + 1 >= crossings.size - 20:
         log(f"restart, {corner.name}: the limiter output is still off the data grid {(stop - 5e-9) * 1e9:.0f} ns "

@@ -11,7 +11,7 @@ from cocotb.utils import get_sim_time
 from model import plant
 from model.params import Params
 from model.plant import Lane
-from rxlane.lane import UI
+from rxlane.stimulus import UI
 
 # REGISTERS
 CTRL, WAKE_HOLD, CP_GAIN, STATUS, TUNING, PAIRS, ERRORS, BAND_STEP = range(8)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rxlane import lane, spice, sweeps
+from rxlane import lane_deck, spice, sweeps
 
 
 def ring_model(band, code):
@@ -62,8 +62,8 @@ def test_bus_is_most_significant_bit_first():
 
 
 def test_front_end_deck_keeps_the_lane_ports_and_front_end_only():
-    text = lane.frontend_only().splitlines()
-    assert text[1] == ".subckt rx_lane " + " ".join(lane.LANE_PORTS)
+    text = lane_deck.frontend_only().splitlines()
+    assert text[1] == ".subckt rx_lane " + " ".join(lane_deck.LANE_PORTS)
     assert text[-1] == ".ends rx_lane"
     instances = [line.split()[-1] for line in text if line.startswith("x")]
     assert instances == ["rx_frontend"]
