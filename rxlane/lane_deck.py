@@ -5,7 +5,7 @@ from .stimulus import UI
 
 START_UI = 4                  # driver idle before the first bit
 CP_GAIN_RESET = 3             # rx_regs' reset value, four units a switch
-TIMEOUT = 1500                # s, one ngspice run
+TIMEOUT = 4800                # CPU-s, one ngspice run; the PRBS run takes about 2400
 DATA = [f"d{k}" for k in range(16)]
 EDGES = [f"e{k}" for k in range(16)]
 DAC = [f"dac{k}" for k in reversed(range(10))]
