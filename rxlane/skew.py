@@ -15,7 +15,7 @@ from .lane import UI
 SEEDS = (1, 2, 3, 4, 5)
 SIGMA = 0.010                 # V, threshold offset of every IP device, one draw a seed
 STEP = "1p"                   # the cap of every run here, search and measurement alike
-TIMEOUT = 1200                # s, one ngspice run
+TIMEOUT = 2400                # CPU-s, one ngspice run
 SETTLE = 1.0e-9               # s, bias start-up from power-up
 FIRST_EDGE = 1.1e-9           # s, first pattern edge, which resets the ring at a random phase
 PERIOD = 1e-9                 # s, pattern period; the second edge meets a ring already aligned
