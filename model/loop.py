@@ -14,6 +14,7 @@ INTERVAL = {"pull4": 0, "pull8": 1, "settle": 1}                      # sel8 in 
 LOCK_WINDOW_NS = 64
 LOCK_IMBALANCE = 0.2          # |net votes| over all votes in the window
 LOCK_ANOMALIES = 0.02         # anomalies over all votes in the window
+FAST_DENSITY = 0.48           # transitions a data sample below which the ring runs fast of the data
 SATURATION_DWELL_NS = 48
 SATURATION_MARGIN = 16        # codes
 PULL_TIMEOUT_NS = 400
@@ -147,12 +148,22 @@ class Controller:
         return False
 
     def verify(self):
-        """Track with resets off for two lock windows; no anomalies and no saturated DAC."""
+        """Track with resets off for two lock windows; no anomalies, no saturated DAC, and data samples that
+        change as often as random data does.
+
+        A ring faster than the data can balance its votes with resets off, because it samples some bits
+        twice; those repeats show as a transition density below a half.
+        """
         late = early = anomalies = 0
+        samples = []
         for _ in range(2 * LOCK_WINDOW_NS):
             record = self.step("track")
             late, early, anomalies = late + record["late"], early + record["early"], anomalies + record["anomalies"]
-        return late + early > 0 and anomalies / (late + early) < LOCK_ANOMALIES and 0 < self.codes.dac < CODES - 1
+            if record["clock"]:
+                samples += bits_of(record["d"])
+        density = float(np.mean(np.diff(samples) != 0)) if len(samples) > 1 else 0.0
+        return bool(late + early > 0 and anomalies / (late + early) < LOCK_ANOMALIES and 0 < self.codes.dac < CODES - 1
+                and density >= FAST_DENSITY)
 
     def band_spacing_codes(self):
         params = self.lane.params

@@ -1,4 +1,5 @@
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,9 +13,12 @@ PERIOD = 250e-12
 PINS = {"band": 8, "dac": 512, "crs": 5, "dly": 9, "half": 0, "rst_en": 0, "sel8": 0, "cal": 0, "idle": 0, "cp_gain": 0}
 
 
+FIXED = Path(__file__).parent / "cases/model_tt_fixed.toml"   # parameters that the known answers below assume
+
+
 def quiet(**changes):
     """tt parameters with a 4 GHz ring at every band, no data-dependent or random jitter and no landing error."""
-    params = Params.for_corner("tt")
+    params = Params.load(FIXED)
     settings = {"edge_spread_s": 0.0, "rj_ui": 1e-4, "band_hz": [4e9] * 16, "landing_s": [0.0] * 16}
     settings.update(changes)
     return dataclasses.replace(params, **settings)
@@ -78,7 +82,7 @@ def test_pull_in_gear_moves_the_dac_at_8_lsb_a_ns():
 
 
 def params_ratio(codes):
-    return Params.for_corner("tt").dac_ratio(512 + codes)
+    return Params.load(FIXED).dac_ratio(512 + codes)
 
 
 def test_integral_moves_toward_a_fast_ring_too():
@@ -136,3 +140,16 @@ def test_band_search_calibrates_each_band_from_the_mid_codes():
     assert control.codes.band == 7
     skew = params.skew_s(control.codes.crs, control.codes.dly, 0, 1 / params.ring_hz(7, control.codes.dac))
     assert abs(skew) <= 2 * params.fine_step_s, (control.codes, skew)
+
+
+# LOCK CHECK
+
+@pytest.mark.parametrize("ratio, expected", [(1.0, True), (1.125, False)])
+def test_verify_refuses_a_ring_that_samples_bits_twice(ratio, expected):
+    """A ring 12.5 % fast of the data samples one bit in eight twice, so its data samples change less often
+    than random data does; at the data's own rate they change every other sample."""
+    params = quiet(band_hz=[4e9 * ratio] * 16)
+    control = Controller(Lane(params, seed=5), centred(params))
+    for _ in range(64):
+        control.step("pull4")
+    assert control.verify() is expected
