@@ -116,3 +116,23 @@ Model
 - **Calibration sees the skew only within ±T/8.** The edge bit between the data bits of a cal_pat edge reads the wrong way beyond 31 ps, and starting coarse from fine 0 ran to the bottom tap at tt from -36.6 ps. The model searches coarse at the mid fine code.
 - **Vote balance alone accepts false lock.** With resets every four edges votes balance where the phase drifts about a UI between resets. The model's lock detect adds an anomaly count, a settled DAC and a 64 ns check in track.
 - **Landing error limits pull-in.** On the first ring a landing spread of -6.6 to +23.4 ps gave a 3 % lock range at tt, and the same model with no landing error locked from ±6 %. Three recorded attempts at lock_range gave 3, 4 and 4 %.
+
+Band plan and third pass
+------------------------
+
+Figures in this section are from the block benches on the schematic (``signoff sim signoff/lane.toml BENCH --corner C``) and the logic bench on the model, run while the blocks were repaired; the closing run's figures are in README.
+
+- **4 GHz at the fast end of the band range.** After the ring's second pass 4 GHz sat at band 1 (tt) and band 0 (ss), because the stage current was an eighth of ictl and band 8 ran at 2.68 GHz at tt, code 512. The stage current is now a quarter of ictl (sources of 4 and 5 fins) with drivers of 14 and 10 fins, so the sources keep 0.108 V at ss and 0.652 V. The ring bench finds 4 GHz on band 8 at every corner, at codes 580 (tt), 536 (ss) and 435 (ff).
+- **Band 8 faster than band 7.** Each band load carries a wire, tie and pass-gate part that does not scale with its binary weight. At tt a bit added about 18.1·2^k + 11.2 ps to the period, so bits 0 to 2 together outweighed bit 3 and band 7 ran at 2.645 GHz against 2.682 GHz for band 8. The pass gates were halved and the MOS capacitors sized below binary (2, 13, 28 and 60 fins). Band 7 now runs above band 8 at every corner (tt 4.117 against 3.882 GHz, ss 4.207 against 4.005, ff 4.557 against 4.246, design runs at code 512). Near band 8 the steps are 6.1 to 7.4 % at tt, 5.0 to 8.0 % at ss and 6.2 to 7.3 % at ff. One recorded attempt at evening them out (bit 0 without its PMOS capacitor) moved the widest step to ff at 8.3 % and was not kept.
+- **Ring bench band search.** The search started at band 4 and its windows from 1.5 ns ran past the code change at 4.2 ns below about 3 GHz, so it printed -1. It now starts at band 8 as the logic does, steps by the measured frequency and keeps eight periods a window.
+- **Integral DAC carry at ss.** At ss and 105 °C the carry from code 63 to 64 stepped back by 0.27 LSB, and still by 0.16 LSB with 2.5 ns windows, so the circuit was at fault rather than the bench's settling. The off bit switches of the fifteen unselected units leaked about 2 LSB into the shared low-bit bus, and that leakage reached ictl only while a low bit was on. Each unit now gates its own low-bit parts onto ictl through NAND gates sized like its full switches. The carry bench reads 0.563 (tt), 0.648 (ss) and 0.545 LSB (ff).
+- **Held half section unbalanced the data line.** The held ring stage rests with yp low and yn high, so its input devices loaded the two data buffers unevenly by about 1 ps at ss and the fine steps alternated 1.6 and 3.3 ps. Changing the mux's off inputs (restore NANDs, dummy of 8 fins) gave 3.39 ps again. The section is now driven from NOR gates with halfb that rest low at full rate: 3.13 ps at ss (still over 3 ps) and 1.52 ps at ff. What remains at ss is the binary step from code 7 to 8, where bit 3 carries 45 load fins against 38 for bits 0 to 2.
+- **Clock benches as one transient.** The reset bench ran three band-search runs and two long trains from power-up and did not finish within 30 minutes. Reset and idle now run as one transient each that stops after every window, sets the next band, codes and edges from what it measured, and resumes, with the figures taken afterwards by rxlane/reset_idle.py. The reset bench still takes about 32 minutes at ss and idle about 27 at ff on one thread, because almost all of each step is device evaluation of about 2000 BSIM-CMG devices.
+- **Time step too small in the idle bench.** At ff the idle deck stopped at 0.716 ns with a 2 ps cap whatever the method, tolerances or solver; band3, which the log names, is only the first node it checks. With a 1 ps cap it finishes. The reset deck runs at 1.5 ps.
+- **Edge detector needs 1.3 T between counted edges.** A data edge 1.25 T after the previous one gave an 81 % hold error and landed ck1 50 ps early (tt design run). The reset bench spaces its edges by 1.4 T or more; in operation resets are at least two ring periods apart.
+- **Late landing after a mid-cycle hold.** A hold that rises 30 to 110 ps after ph0 rises pulls ph0 low while stage 3 is still settling, so ck1 landed up to 10.5 ps late at tt and about 23 ps at ss (reset bench at ss: spread 28.6 ps). In the model this landing error alone stopped the loop locking at tt with the rebuilt ring: with the tt parameters of the lane's characterisation the model's training found no error-free track, and with the landing table set to zero it did. The hold devices of ring_stage went from 2 to 6 fins, which brought the landing deck at tt from 11.5 to 3.1 ps (second recorded attempt at reset_landing).
+- **Characterisation stalled at tt.** The tt fine data-line deck with eight lines took over 10 CPU-min where ss and ff took about 2, at 12 to 20 Newton iterations a time point on nodes held by leakage alone. Every characterisation deck now carries a 1 Tohm shunt on every node, the lines are measured at their four ends with a driver each, and the ring runs at the chosen band on a 2.4 ns window.
+- **Limits by wall clock.** ngspice runs were stopped after 600 s of wall time, so a loaded machine could fail a deck. They are now bounded by CPU time (RLIMIT_CPU on the child), and the CPU of each deck is logged.
+- **Model's training at ff ended at coarse 0, fine 0.** A band far from 4 GHz left delay codes that the next band's calibration aliased onto the wrong edge clock. The model's band search now calibrates every band from the mid codes.
+- **Model locked fast of the data.** With the rebuilt ring the model's band search at tt settled band 8 at code 530, 4.47 GHz, because a ring 12 % fast of the data samples one bit in nine twice and can still balance its votes with resets off. Its training then found no error-free track and the lock range read 0. The model's lock check now also asks that the data samples change as often as random data does (at least 0.48 transitions a sample), as rx_seq's check state does; with the lane's tt parameters its training then ends on band 9, code 487 with error-free track (Python run on the parameters of the lane bench's tt characterisation).
+- **Lane held a fixed charge-pump gain.** The lane deck drove cp_gain 1 while rx_logic leaves cp_gain at its reset value of 3 after training and the model ran at 3. The lane now drives the gain that the trained logic holds.
