@@ -560,13 +560,14 @@ async def saturation_in_track(dut):
         band = bench.value(dut.band, "band")
         states = []
         bench.watchers.append(lambda bench, pins, out: states.append(bench.state()))
-        # the die warms in traffic: the ring slows 12 % over 6 us, beyond the DAC's range
+        # the die warms in traffic: the ring slows over 6 us by 4 % more than the DAC's range above its centre
+        drift = (bench.params.dac_high_pct + 4) / 100
         for _ in range(120):
-            bench.lane.offset -= 0.001
+            bench.lane.offset -= drift / 120
             await bench.run(50)
         left = PULL in states
         ok = await bench.run_until(bench.tracking, 10000)
-        checks.check(left, "track never returned to pull-in while the ring drifted 12 %")
+        checks.check(left, f"track never returned to pull-in while the ring drifted {100 * drift:.0f} %")
         checks.check(ok, f"no track after the drift, state {STATE_NAMES[bench.state()]}")
         new_band = bench.value(dut.band, "band")
         checks.figures["band_steps"] = band - new_band
