@@ -79,4 +79,4 @@ make lane      # the lane at the typical corner, through signoff
 make test      # the tests
 ```
 
-Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, carry, sampler, deser, reset, idle, model); `make logic` runs the logic bench and `make skew CORNER=ss` the skew bench, which stays out of CI for its run time (about 40 CPU-min a corner). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
+Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, carry, sampler, deser, reset, idle, model); `make logic` runs the logic bench and `make skew CORNER=ss` the skew bench, which stays out of CI for its run time (about 40 CPU-min a corner). `make crossed` runs the block benches once, outside CI, at the crossings of the specification's ranges (ss at 0 °C, ff at 105 °C and 0.665 V, and each against the passives' opposite spread). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
