@@ -127,7 +127,7 @@ A later reading of the plan found six more cases. Each held for the plan as writ
      - Resets every fourth edge with rising edges 2, 2, 3 and 3 UI apart come every 10 UI, so one clk1g cycle can hold two resets and last 750 ps (670 ps with the DAC at +12 %) against logic timed at 800 ps.
      - Time the clk1g logic for two resets at the highest ring frequency training can reach (0.67 ns or less).
      - Flow rows with the shorter clk1g period; logic bench with the worst edge spacing.
-     - logic bench case two_resets_a_cycle is a listed miss: the model's shortest clk1g cycle is 0.639 ns at ff, under 0.67 ns; the flow is not built yet
+     - logic bench case two_resets_a_cycle is a listed miss: on the corner files of the rebuilt ring the model's shortest clk1g cycle is 0.501 ns, under 0.67 ns (0.661 ns on the corner files before the band plan moved); the flow is not built yet
    * - S4
      - serious
      - Trained at 0 °C and left in traffic while the die warms to 105 °C, the ring can drift far beyond the 8 % of headroom around a trained code. The DAC saturates, bits slip, and Track has no way back until the lane is idled from outside.
@@ -167,7 +167,7 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - At ss the ring's current sources keep 44 mV (NMOS) and 68 mV (PMOS), so the drivers set the delay and ictl hardly tunes. The DAC reaches -9.3/+6.2 %, short of a 7 % wake drift, and a charge-pump unit is 0.06 %.
      - Size the drivers and sources so the sources keep 0.1 V or more at ss and 2 % low supply.
      - Bench ``tuning`` at each corner's own band, also at 0.652 V and 105 °C; the idac_range rows.
-     - ring side covered: source headroom 0.109 V (tt), 0.118 V (ss at 0.652 V), 0.112 V (ff), bench ``ring``; DAC range covered: -35.6/+25.6 % (tt), -31.5/+20.0 % (ss at 0.652 V), -35.7/+26.0 % (ff), bench ``tuning``
+     - covered: ring sources keep 0.117 V (tt), 0.108 V (ss at 0.652 V) and 0.121 V (ff), bench ``ring``; DAC range -31.2/+20.1 % at ss and at 0.652 V, bench ``tuning``; every corner in README's closing run
    * - L2
      - serious
      - The ss lane took its codes from a sweep 1.5 to 3 ns after power-up with a 1 ps step cap against the lane's 2 ps, then held the DAC, and the charge-pump unit came from a fixed reference.
@@ -179,25 +179,25 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - The gate stage's force devices fight its driver while the other stages run on, so a reset just after ph0 rises cuts ph0 and ck1 lands 15 to 38 ps late.
      - The hold stops the gate stage alone: its sources switch off and a parallel device sets its output.
      - Bench ``reset``: 16 offsets, locked and at ±5 %, each corner's own band; ck1 landing spread at most 2 ps.
-     - built (gate stage stopped by its sources and a parallel device), open: ck1 landing spreads 5.3 ps at tt against 2 ps, offsets 3 to 7 of 16 land late; the ss reset run is faulted by the bench's own pulse count on a 5 ps ck0 runt
+     - built (gate stage stopped by its sources and a parallel device), open: ck1 landing spread 28.6 ps at ss with 2-fin hold devices (bench ``reset``); the hold devices are now 6 fins, which gave 3.1 ps on the landing deck at tt and -0.9 to +1.6 ps (tt) and -0.9 to +6.0 ps (ff) in the characterisation's landing runs; second recorded attempt
    * - L4
      - serious
      - The replica hold misses T/2 by 1.4 to 5.8 %. Its stages lack the ring's phase wire and clock-buffer loads, run at 4/3 of the ring's current density and rest at the rails between resets.
      - Replica stages loaded and biased exactly as the ring's.
      - reset_hold at every corner's own band.
-     - built (replica stages instance ring_stage with the ring's loads), open: hold 2.0 % of T/2 at tt, 8.6 % at ss, because the two-inverter lag on the hold rise does not scale with T
+     - built (replica stages instance ring_stage with the ring's loads), open: hold 14.5 % of T/2 at ss (bench ``reset``), 0.95 of T/2 at tt in the characterisation; three attempts recorded in doc/design_notes.rst
    * - L5
      - serious
      - Idle cuts the DAC reference in the bias at once, so the ring can stall mid-cycle before the synchronised stop, and a ring that stalls never clocks its stop latch.
      - The charge-pump and DAC references turn off only after the ring has stopped.
      - Bench ``idle``: entry from a running ring at 16 phases, every entry stops, narrowest clk1g pulse, restart times.
-     - built: the bias shuts the charge-pump and DAC references on the ring's stopped output; bench ``idle`` at tt: no unstopped entry of 16, narrowest clk1g pulse 490 ps; ss and ff in README's closing run
+     - built: the bias shuts the charge-pump and DAC references on the ring's stopped output; bench ``idle`` at ff: no unstopped entry of 17, stop order margin 32.0 ps, narrowest clk1g pulse 492 ps; tt and ss in README's closing run
    * - L6
      - serious
      - The DAC's 16-fin MSB cell under 10 mV mismatch lands 13 to 51 LSB off at the 511/512 carry, where band search leaves the code, and the lower segment hangs on a 1-fin leg: steps of 0.2 to 1 % against a 0.12 % charge-pump unit.
      - Thermometer-coded upper bits and one matched reference for both segments.
      - Bench ``tuning``: every upper-bit carry with one fixed mismatch draw at every corner.
-     - built (thermometer units, each with a terminator part): smallest carry step +1.01 LSB (tt), +1.20 LSB (ff), -0.27 LSB at ss, where vbp still settles 0.48 ns after a code step; attempt 1 of 3
+     - covered: each DAC unit gates its own low-bit parts onto ictl; smallest carry step 0.563 LSB (tt), 0.648 LSB (ss), 0.545 LSB (ff), bench ``carry``
    * - L7
      - minor
      - Every Alexander pair is retimed on ck2 of the next cycle, 315 to 340 ps after its edge sample, so the limit cycle is five steps, not three.
@@ -215,7 +215,7 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - At ff the full-rate codes sit at coarse 7, fine 13, two codes from the top, before the half-speed pair needs 31 ps more.
      - A half section in the delay line and a window with room at ff.
      - Bench ``skew``: each mode's code distance from the ends, three codes or more.
-     - open: at ff both modes' codes sit at the top of the line (coarse 7, fine 15), 24.4 and 21.2 codes of margin at tt (design runs of bench ``skew`` on searched codes)
+     - open: at ff the line's optimum sits 0.58 UI above the mid codes from which calibration starts, so the reset-aligned calibration takes the neighbouring edge and rx_logic's training ends in cal_fail; the window must move or the line's base must track the ring
    * - L10
      - serious
      - The lane read d at a fixed strobe 28 ps before clk1g, so a word that changes 10 ps before the edge still read clean, and a word that never arrived was not counted.
@@ -233,7 +233,7 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - The tuning and reset benches ran at band 8 at every corner (3.24 GHz at ss), so DAC range, charge-pump step, hold error and landing were judged where the lane never runs.
      - Each bench picks the corner's own band and code near 4 GHz.
      - Every clock row at tt, ss and ff.
-     - covered for ``ring`` and ``tuning`` at every corner, ``reset`` and ``idle`` at tt only
+     - covered: ``ring``, ``tuning``, ``reset`` and ``idle`` search from band 8 over all sixteen bands at each corner
    * - L13
      - serious
      - The ring bench measured single periods 0.3 ns after power-up or a code change, before the bias settles.
@@ -263,13 +263,13 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - The lane costs 6 CPU-s a UI because the step cap sets nearly every step, and CI took 33 minutes before the model, skew, logic and flow existed.
      - Check the cap against a run at half of it, shorten the characterisation, record CPU per bench.
      - CI time recorded.
-     - open: KLU saves 15 % of the lane's CPU; the characterisation that the lane, model and skew benches each run costs 17 to 22 CPU-min a corner against the plan's 4; CPU per bench in README
+     - open: the characterisation costs 1317 to 1650 CPU-s a corner (plan 240) and runs in both the lane and the model bench; the lane transient about 6 CPU-s a UI; CPU per bench and CI time in README
    * - L18
      - serious
      - At a fixed band, code and ictl the ring keeps slowing: -0.46 % from 1.5 to 30 ns at ss and still speeding up, and the same in the lane at every corner once the resets end. This, not the bias, was the ss lane's offset. The band loads' channels float when switched off and charge by gate leakage, so the frequency depends on history, which also breaks a wake after a long idle. The same runs read 0.135 % lower at a 2 ps cap than at 1 ps.
      - Band loads with a defined off state, and one step cap for a characterisation and the run that uses it.
      - Bench ``ring`` at every corner: frequency at a fixed code at 2, 10 and 40 ns within 0.05 %, the same after a stop and restart, and the same code at the lane's cap and at half of it.
-     - covered: band loads behind pass gates with their capacitor tied off; drift 0.0005 % (tt), 0.00025 % (ss), 0.0016 % (ff) from 2 to 40 ns, the same after a restart, 2 ps against 1 ps -0.046 % (tt), -0.068 % (ss), bench ``ring``
+     - covered: drift 0.0011 % (tt), 0.0009 % (ss), 0.0018 % (ff) from 2 to 40 ns, the same after a restart, 2 ps against 1 ps -0.06 to -0.09 %, bench ``ring``
 
 Review of the changed plan
 --------------------------
@@ -291,7 +291,7 @@ The plan changed after the first lane's review. A reading of the changed plan ag
      - Gating all four stages at once drops ph2 at the hold edge, so a hold just after ck2 rises sends a ck2 pulse as short as the delay into the dividers, about 60 times a microsecond during pull-in, and series gates take headroom the ring lacks at ss.
      - Stop only the gate stage, by its sources and a parallel device; stages 1 to 3 carry the stop to ph2.
      - Bench ``reset`` with the hold swept in 1 ps steps after ck2 and ph0 rise: narrowest ck2, clk1g and cal_pat pulses and ck1 landing.
-     - built: only the gate stage stops; with the hold swept in 1 ps steps at tt the narrowest clk1g pulse is 410 ps, cal_pat 872 ps, ck2 27 ps (printed), bench ``reset``; ss and ff open
+     - built: only the gate stage stops; with the hold swept in 1 ps steps the narrowest clk1g pulse is 432.6 ps and cal_pat 883.9 ps at ss, ck2 21.7 ps (printed), bench ``reset``; every corner in README's closing run
    * - A2
      - serious
      - At 0.5 LSB a ns the integral path needs 560 ns for a 7 % wake drift, and with a recalibration the wake ends past 1 µs.
@@ -309,7 +309,7 @@ The plan changed after the first lane's review. A reading of the changed plan ag
      - With the hold retuned the full-rate code needs 3 to 4 ps past the top of the line at ff, and an inverter half section gives 24 ps at ff against a 31.25 ps ring stage.
      - Move the line's window up and make the half section a replica ring stage biased from ictl and the band bits.
      - Bench ``skew`` at ff: each mode's code distance from the ends.
-     - built: half section a held replica stage, +1.74 ps (tt) and +1.36 ps (ff) against T/8 in design runs of bench ``skew``; the window is open at ff (see L9)
+     - built: half section a held replica stage driven through NOR gates that rest low at full rate; the skew bench has not been rerun on it, and the window is open at ff (see L9)
    * - A5
      - serious
      - Track recovery on PRBS errors trips on every payload that is not PRBS, so live traffic relocks for ever.
