@@ -29,43 +29,48 @@ d and e are valid from 148 ps before to 91 ps after clk1g rises at every corner 
 Block figures
 -------------
 
-Each figure is printed by the named bench through ``signoff sim`` at tt, ss and ff, with the phase nets carrying their wire load. n/r marks a figure whose log was not kept. This table is from the first lane's closing run, before the clock core, DAC, charge pump, Alexander detector and delay line were repaired; the repaired blocks' figures are in doc/design_notes.rst and, where a row misses, in signoff/pending.
+Each figure is printed by the named bench in the closing run (``signoff run signoff/lane.toml`` on a clean clone of commit 99e8474) at tt, ss and ff, with the phase nets carrying their wire load. The ring's frequency at band 8 comes from design runs of the ring bench's netlist at code 512.
 
 =====================================  ========  =======  =======  =======  ==============
 Figure                                 Bench     tt       ss       ff       Target
 =====================================  ========  =======  =======  =======  ==============
-CTLE peaking at 8 GHz (dB)             frontend  3.4      2.7      3.2
+CTLE peaking at 8 GHz (dB)             frontend  3.44     2.74     3.17
 CTLE output swing (mVppd)              frontend  360      386      309
-limiter data-dependent jitter (ps)     frontend  1.7      2.5      1.6      3
-ring band 8, code 512 (GHz)            ring      3.76     n/r      4.34
-best band for 4 GHz                    ring      7        3        10
-best code position for 4 GHz          ring      0.45     0.43     0.46     0.25 to 0.75
-band step, mean (%)                    ring      3.6      n/r      4.0      6
-phase spacing error (ps)               ring      0.6      0.5      0.1      3
-clock duty error (%)                   ring      1.0      1.2      0.6      3
-DAC LSB (% of frequency)               tuning    0.021    0.015    0.024    0.025
-DAC range below centre (%)             tuning    -12.6    -9.3     -13.7    -12
-DAC range above centre (%)             tuning    +9.2     +6.2     +10.6    +12
-charge-pump step, gain 01 (%)          tuning    0.079    0.060    0.108    0.1
-charge-pump response (ps)              tuning    99       135      38       250
-coarse tap (ps)                        dline     17.3     23.7     13.5     about 17
-fine step, largest (ps)                dline     2.33     2.82     2.13     3 at ss
-fine step, smallest (ps)               dline     1.85     2.17     1.73     1.5 at ff
+limiter data-dependent jitter (ps)     frontend  1.74     2.47     1.63     3
+ring band 8, code 512 (GHz)            ring      3.88     4.01     4.25
+best band for 4 GHz                    ring      8        8        8
+best code position for 4 GHz          ring      0.58     0.54     0.44     0.25 to 0.75
+phase spacing error (ps)               ring      0.08     0.11     0.12     3
+clock duty error (%)                   ring      1.15     1.02     2.32     3
+drift from 2 to 40 ns (%)              ring      0.0006   0.0007   0.0006   0.05
+source headroom (V)                    ring      0.117    0.108    0.121    0.1
+DAC LSB (% of frequency)               tuning    0.061    0.054    0.062    0.025
+DAC range below centre (%)             tuning    -36.2    -33.1    -36.1    -12
+DAC range above centre (%)             tuning    +26.7    +21.7    +26.8    +12
+smallest upper-bit carry (LSB)         carry     0.56     0.65     0.55     0
+charge-pump step, one unit (%)         tuning    0.123    0.105    0.125    0.07 to 0.13
+charge-pump response (ps)              tuning    116      243      192      250
+fine step, largest (ps)                dline     2.61     3.14     2.48     3 at ss
+fine step, smallest (ps)               dline     1.57     1.81     1.52     1.5 at ff
 fine range beyond one tap (codes)      dline     6.4      5.2      7.8      3
-sampler clock to q, full swing (ps)    sampler   23.0     31.3     17.9     40
-sampler, 10 mV input (ps)              sampler   42.9     57.0     32.4
-Alexander sample to vote, worst (ps)   deser     324      340      315      250
-narrowest clk1g pulse (ps)             deser     430      424      424      60
+sampler clock to q, full swing (ps)    sampler   22.9     31.2     17.9     40
+Alexander sample to vote (ps)          deser     172      189      161      250
+narrowest clk1g pulse (ps)             deser     428      427      422      60
+narrowest clk1g pulse, resets (ps)     reset     441      431      n.m.     60
+hold against T/2 (%)                   reset     5.5      14.6     n.m.     3
+ck1 landing spread (ps)                reset     5.6      12.0     n.m.     2
+idle entries that did not stop         idle      0        0        0        0
+idle stop order margin (ps)            idle      37.0     42.9     30.9     0
 =====================================  ========  =======  =======  =======  ==============
 
-The phase nets' wire load slows the ring by 4.3 % at a given code (3.83 GHz against 4.00 GHz at band 7, code 259, tt, before and after the load was added), so it is carried by the clock slice rx_clock in the lane and by every clock bench.
+The DAC is twice as wide as planned, so its LSB is about twice the plan's 0.025 %, and the logic's gears and band-step preset are taken from the corner file. The reset bench stops at ff with the time step too small at 16.4 ns (n.m.).
 
-Reset path (bench ``reset``, band 8, code 641, resets on every edge, phase nets with their wire load): the edge detector raises hold 47 ps after the data edge at tt. The hold misses half a ring period by 4.3 % at tt, 1.4 % at ss and 5.8 % at ff, because the replica was tuned before the ring's phase nets carried their wire load, which slowed the ring by 4.3 %. The narrowest clk1g pulse is 441 ps (tt), 522 ps (ss) and 399 ps (ff). Where ck1 lands after a reset spreads by 19.7 ps (tt), 38.1 ps (ss) and 15.4 ps (ff) over offsets across a ring period, against 2 ps. The spread comes from resets that arrive just after ph0 rises and cut its high phase short.
+The phase nets' wire load slows the ring by 4.3 % at a given code (3.83 GHz against 4.00 GHz at band 7, code 259, tt, before and after the load was added), so it is carried by the clock slice rx_clock in the lane and by every clock bench.
 
 Current
 -------
 
-Supply current at tt, each from its block bench (``frontend``, ``ring``, ``tuning``, ``reset``, ``dline``, ``sampler``, ``deser``) on the schematic: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.
+Supply current at tt from the first lane's block benches, before the ring's stage current was doubled (245 µA for the ring and clock buffers at 4 GHz now, ring bench), on the schematic: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.
 
 Logic
 -----

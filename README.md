@@ -16,46 +16,45 @@ Every block is hand-written SPICE on ASAP7 BSIM-CMG devices in `circuits/`, one 
 
 The whole lane is in place: every leaf block as transistors, the logic in SystemVerilog, and the model in NumPy with its parameters fitted to transistor runs of the same bench at the same corner. The lane bench characterises the blocks at its corner, fits the model, trains rx_logic on that model in Icarus for its band, DAC and delay codes, and then runs the transistor lane from the driver through the channel with rx_integ in the deck through d_cosim, so the integral path is closed on transistors.
 
-Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a clean clone, every bench at its corners). *n.m.* marks a row that the run could not measure, for the reason below; each such row stands on signoff/pending.
+Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a clean clone of commit 99e8474, every bench at its corners). *n.m.* marks a row that the run could not measure, for the reason below; each such row stands on signoff/pending.
 
 | Row | Source | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | schematic | n.m. | n.m. | n.m. | 0, at least 127 bits |
-| CTLE eye width, 60 mVppd contour | schematic | | n.m. | | 0.4 UI at ss |
-| Model against transistor eye width | model and schematic | n.m. | n.m. | n.m. | 20 % |
+| PRBS7 bit errors at 16 Gb/s | schematic | 89 in 144 bits | 73 in 176 bits | n.m. | 0, at least 127 bits |
+| Ring frequency at the start of the compare window | schematic | -10.9 % | +8.2 % | n.m. | |
+| CTLE eye width, 60 mVppd contour | schematic | 0.874 UI | 0.860 UI | n.m. | 0.4 UI at ss |
+| Model against transistor eye width | model and schematic | 4.6 % | 0.33 % | n.m. | 20 % |
 | Residual skew after calibration, both modes | schematic | skew bench out of CI | | | 4 ps |
-| Lock range, resets every four edges | model | n.m. | 5 % | 0 % | 5 % |
-| Wake to error-free words | model | n.m. | 656 ns | 663 ns | 1000 ns |
-| Wake, resets every eighth edge (stretch) | model | n.m. | 692 ns | 653 ns | 1000 ns |
-| Jitter tolerance at 20 MHz | model | n.m. | 0.80 UIpp | 0 UIpp | 0.3 UIpp |
-| Energy at 16 Gb/s, resets off | schematic | n.m. | | | 1.2 pJ/bit |
-| Idle power, share of active | schematic | n.m. | | | 10 % |
-| Logic bench failures, cases, unknown outputs after reset | logic bench on the model | 7, 12, 0 | | | 0, at least 6, 0 |
+| Lock range, resets every four edges | model | 6 % | 9 % | n.m. | 5 % |
+| Wake to error-free words | model | 967 ns | 622 ns | n.m. | 1000 ns |
+| Wake, resets every eighth edge (stretch) | model | 968 ns | 983 ns | n.m. | 1000 ns |
+| Jitter tolerance at 20 MHz | model | 0.75 UIpp | 0.80 UIpp | n.m. | 0.3 UIpp |
+| Energy at 16 Gb/s, resets off | schematic | 0.116 pJ/bit | | | 1.2 pJ/bit |
+| Idle power, share of active | schematic | 12.4 % | | | 10 % |
+| Logic bench failed checks, cases, unknown outputs after reset | logic bench on the model | 9, 14, 0 | | | 0, at least 6, 0 |
 | Routed logic slack and violations | flow | not built | | | |
 
-The closing run shows the pipeline working end to end and failing at its first real use, on the repaired clock core:
+The closing run is the first in which the lane reaches its transistor run with codes that rx_logic trained on the fitted model, and the first in which every block row except the reset path's is met at every corner (the ring's band plan, the DAC carry and the clock benches were rebuilt for it). The lane does not yet carry PRBS7 without error:
 
-- At ss and ff the model bench characterises the blocks, fits the model and runs it. The lane bench at ff reaches rx_logic's training in Icarus, which ends in band_fail, and at ss it stops in the model's wake runs (the wake from code 256 finds no error-free words within its 1016 ns run). With the repaired ring, 4 GHz sits at band 0, code 394 at ss, the fastest band. The lane's transistor run never starts.
-- At tt the characterisation stops because one fine data-line deck (coarse 4, the ring-timed stages running off the clock core) runs past its 600 s limit; alone it takes over 10 CPU-min where the same deck takes about 2 at ss and ff.
-- The model's own training at ff leaves the delay codes at coarse 0, fine 0, so its lock range and jitter tolerance read 0 there.
+- The model is characterised at its training condition (75 °C, nominal supply), because the wake case starts there and warms to 105 °C. The lane runs at its corner's own temperature, so at tt (25 °C) the trained codes leave the ring 10.9 % slow and at ss (105 °C) 8.2 % fast. The integral path cannot pull that in within the 22 ns run. The lane needs codes trained on a ring table taken at its own condition.
+- At ff the line's best codes sit about 0.58 UI above the mid codes from which calibration starts, so the reset-aligned calibration takes the neighbouring edge. rx_logic's training ends in cal_fail and the model's own training finds no lock, and its pull-in then steps the band below 0 and stops the model and lane benches.
+- The reset bench stops at ff with the time step too small at 16.4 ns. At tt and ss it meets every pulse row, but the hold misses T/2 by 5.5 % and 14.6 % and ck1 lands within 5.6 and 12.0 ps against 2 ps.
 
-The first lane, before the repairs, carried PRBS7 with no error in 192 bits at tt and ff and 43 errors at ss, with codes from its own transistor sweeps (README of that landing). Those figures no longer describe the circuits in the tree and are not claimed here.
-
-The closing run (.ci/run on a clean clone, empty HOME, 8 cores) took 4482 s of wall time, 75 minutes, against the plan's 60. The CPU of each bench a corner, from the benches' own logs and runs:
+The closing run took 5672 s of wall time, 95 minutes, against the plan's 60. The CPU of each bench a corner, from the closing run's logs where they print it:
 
 | Bench | CPU a corner | Source |
 |---|---|---|
-| model characterisation (run by both `lane` and `model`) | 17 to 22 CPU-min | the model bench's runs at tt, ss and ff |
-| lane transient, 356 UI | about 35 CPU-min (6 CPU-s a UI) | the first lane; KLU saves about 15 % |
-| logic (no corners) | 1.5 to 2 CPU-min | the logic bench's runs |
-| ring | 6 to 8 CPU-min, mostly the 47 ns drift run | the clock bench's runs |
-| reset, idle | over 30 and about 18 minutes of wall time on a loaded machine | the closing run and the clock bench's runs |
-| tuning, carry, deser | 7 to 9, 3 and 2 CPU-min | the tuning bench's runs |
+| model characterisation (run by both `lane` and `model`) | 1749 to 2179 CPU-s | closing run |
+| lane transient, 356 UI, and the idle deck | about 2100 CPU-s (6 CPU-s a UI) | closing run, lane total less its characterisation |
+| logic (no corners) | about 4 CPU-min | the logic bench's runs |
+| ring | about 14 CPU-min, mostly the 47 ns drift run | the ring bench's runs |
+| reset, idle | about 15 to 32 and 20 to 27 minutes of wall time on one thread | closing run and the benches' own runs |
+| tuning, carry, deser, dline | about 12, 6, 2 and 17 CPU-min | the tuning bench's runs |
 | skew (make skew, not in CI) | about 40 CPU-min | a design run at tt |
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
-The eye plot and doc/plots/pull_in_tt.png and pull_in_ss.png are from the first lane's closing run, before the clock core's repairs, and have not been regenerated. The datasheet's block table is still the first lane's (its new figures are in doc/design_notes.rst and signoff/pending), the channel in doc/plots/channel_loss.png, the design failures met on the way in doc/design_notes.rst, and the review cases with their status in doc/design_review.rst.
+The eye plot and doc/plots/pull_in_tt.png and pull_in_ss.png are from the first lane's closing run, before the clock core's repairs, and have not been regenerated. The datasheet's block table gives the closing run's block figures, the channel in doc/plots/channel_loss.png, the design failures met on the way in doc/design_notes.rst, and the review cases with their status in doc/design_review.rst.
 
 The verdict of record is the last line of `signoff run signoff/lane.toml`. Only SIGNOFF PASS is signed off. While any row is unmet it ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
 
