@@ -136,3 +136,19 @@ Figures in this section are from the block benches on the schematic (``signoff s
 - **Model's training at ff ended at coarse 0, fine 0.** A band far from 4 GHz left delay codes that the next band's calibration aliased onto the wrong edge clock. The model's band search now calibrates every band from the mid codes.
 - **Model locked fast of the data.** With the rebuilt ring the model's band search at tt settled band 8 at code 530, 4.47 GHz, because a ring 12 % fast of the data samples one bit in nine twice and can still balance its votes with resets off. Its training then found no error-free track and the lock range read 0. The model's lock check now also asks that the data samples change as often as random data does (at least 0.48 transitions a sample), as rx_seq's check state does; with the lane's tt parameters its training then ends on band 9, code 487 with error-free track (Python run on the parameters of the lane bench's tt characterisation).
 - **Lane held a fixed charge-pump gain.** The lane deck drove cp_gain 1 while rx_logic leaves cp_gain at its reset value of 3 after training and the model ran at 3. The lane now drives the gain that the trained logic holds.
+- **Lane codes trained at the wrong temperature.** In the closing run the tt lane compared 144 bits with 89 errors and the ss lane 176 bits with 73. The ring started 10.9 % slow at tt and 8.2 % fast at ss (start_freq_error_pct), and rx_integ moved dac from 485 to 582 at tt within the 22 ns run without reaching lock. The model's ring table is characterised at its training condition (75 °C, nominal supply), where the wake case starts, and rx_logic trains the lane's codes on it, but the lane runs at its corner's temperature (25 °C at tt, 105 °C at ss) and the PTAT bias moves the ring by that much. The lane needs its codes trained on a ring table taken at its own condition. This is the first recorded attempt at prbs_errors on the rebuilt ring.
+- **Line window at ff.** At ff the line's best codes sit about 0.58 UI above the mid codes from which every calibration starts, so the reset-aligned calibration takes the neighbouring edge. rx_logic's training ends in cal_fail there, and the model's training finds no lock. The line's full-rate base is an inverter chain, while the reset latency is partly timed by the ring's replica stages and so tracks T; the window moves by about three coarse taps from ss to ff.
+- **Model band step past band 0.** When the model's DAC saturates at the fastest band its pull-in steps the band to -1, and the plant stops with a ValueError. This stopped the model and lane benches at ff in the closing run. The step needs a clamp at the ends of the band range.
+- **Reset bench at ff.** The reset transient stops with the time step too small at 16.4 ns at ff (band3 is only the first node that ngspice names, as in the idle bench before its cap went to 1 ps). The reset deck runs at 1.5 ps.
+
+Logic, second pass
+------------------
+
+Figures in this section are from the logic bench (``signoff sim signoff/lane.toml logic``) on the corner files of the second-pass ring unless they say otherwise.
+
+- **Band search settled 14.6 % fast at tt.** Each band was calibrated only at its entry code. The skew this left held the vote loop 1 to 3 % off the rate, so the right band timed out and the search went on to faster bands, and band 3 at +14 % calibrated a whole UI off, which flips the vote's sign. A band that stalls inside the DAC is now calibrated again where it stalled, and a settled band must pass one 1024-cycle window with resets off and the DAC held: fewer than 0.48 transitions a sample marks the ring fast, and more than 3 odd edge samples in 100 marks it slow or at half rate. train_tt then ended on band 5, dac 404, 0.021 % from 4 GHz.
+- **Band-step preset from one pair of bands.** The preset used bands 7 and 8, which the corner file had out of order, giving -18 codes. It is now the mean band ratio over all sixteen bands.
+- **Training check read the charge pump's step.** The check used one cycle's frequency, which carries up to 0.71 % of charge-pump step at tt. It now uses the mean over 256 cycles.
+- **Wake walked the fine code before pulling in.** The walk ran at 3 % off frequency and built 5.5 ps of skew into the code. Wake now pulls in on the held codes first. wake_lower_edge_ff went from 1938 to 752 ns.
+- **Calibrations started from a code at the line's end.** The edge sample repeats every UI, so a walk from coarse 0 settled on a neighbouring UI. Search calibrations start from coarse 4.
+- **Saturation case inside the DAC.** The case drifted the ring by a fixed 12 %, beyond the planned DAC's range but inside the rebuilt DAC's +23 %, so in the closing run track never left for pull-in. It now drifts 4 % past the DAC's range above its centre, taken from the corner file, and passed in a cocotb run of that case alone.
