@@ -152,3 +152,28 @@ Figures in this section are from the logic bench (``signoff sim signoff/lane.tom
 - **Wake walked the fine code before pulling in.** The walk ran at 3 % off frequency and built 5.5 ps of skew into the code. Wake now pulls in on the held codes first. wake_lower_edge_ff went from 1938 to 752 ns.
 - **Calibrations started from a code at the line's end.** The edge sample repeats every UI, so a walk from coarse 0 settled on a neighbouring UI. Search calibrations start from coarse 4.
 - **Saturation case inside the DAC.** The case drifted the ring by a fixed 12 %, beyond the planned DAC's range but inside the rebuilt DAC's +23 %, so in the closing run track never left for pull-in. It now drifts 4 % past the DAC's range above its centre, taken from the corner file, and passed in a cocotb run of that case alone.
+
+Crossed corners
+---------------
+
+After the closing run the block benches frontend, sampler, deser, carry, tuning and ring were run once on the schematic at two crossings of the specification's ranges: ss devices at 0 °C (``signoff sim signoff/lane.toml ... --corner ss --at temp=0``) and ff devices at 105 °C and 0.665 V (``--corner ff --at temp=105 --at vdd=0.665``). The data line, reset and idle benches and the passives' crossings were not run. The ring's headroom run had not finished when these figures were read from the run logs.
+
+==========================================  ===============  ====================
+Figure                                      ss, 0 °C         ff, 105 °C, 0.665 V
+==========================================  ===============  ====================
+CTLE peaking at 8 GHz (dB)                  3.81             1.65
+CTLE output swing (mVppd)                   411              309
+sampler clock to q, full swing (ps)         29.1             22.2
+Alexander sample to vote (ps)               184              170
+deserialiser order errors                   0                0
+narrowest clk1g pulse, deser bench (ps)     6.0              424
+smallest upper-bit carry (LSB)              0.50             0.64
+DAC range (%)                               -38.2/+28.9      -31.2/+19.9
+charge-pump step, one unit (%)              0.126            0.098
+ring code position for 4 GHz, band search   0.43             0.49
+ring drift 2 to 40 ns (%)                   0.0011           0.0009
+clock duty error (%)                        2.34             0.33
+==========================================  ===============  ====================
+
+- **clk1g runt at ss and 0 °C.** The deserialiser bench reads a 6.0 ps clk1g pulse at ss and 0 °C, against 427 ps at the ss corner, while its word order is still right. The divider's cause has not been looked at; the case is listed in signoff/pending.
+- **CTLE peaking at ff, 105 °C and 0.665 V** falls to 1.65 dB from 3.17 dB at the ff corner. There is no row on peaking; the lane's eye at this crossing has not been run.
