@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from . import measure, model_bench, prbs, spice, training
-from .lane_deck import DAC, DATA, LANE_PORTS, START_UI, TIMEOUT, compile_integral_path, frontend_conditions, lane_deck
+from .lane_deck import DAC, DATA, START_UI, TIMEOUT, compile_integral_path, frontend_conditions, lane_deck
 from .stimulus import UI
 
 BITRATE = 1 / UI

@@ -303,8 +303,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rxlane.model_bench")
     parser.parse_args(argv)
     corner = spice.Corner.from_environment()
-    params, figures = run(corner)
-    keep(params, corner)
+    _, figures = run(corner)
     log("every figure below is from the model (NumPy) with parameters from the transistor runs logged above")
     for name, value in figures.items():
         log(f"{name} = {value:.6g}")

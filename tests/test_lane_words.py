@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane import lane, measure
+from rxlane import lane, lane_deck, measure
 
 VDD = 0.7
 STEP = 1e-12
@@ -73,4 +73,4 @@ def test_lane_ports_follow_the_netlist():
         if not line.startswith("+"):
             break
         words += line[1:].split()
-    assert words == lane.LANE_PORTS
+    assert words == lane_deck.LANE_PORTS
