@@ -27,9 +27,16 @@ PULSE_UI = 16                 # UIs of pulse response kept, 3 before the peak
 
 # CONDITIONS
 
+def settings_of(corner, condition):
+    """Temperature and supply factor of the train or wake condition, or the corner's own for the lane."""
+    if condition == "lane":
+        return {"temp": corner.temp, "supply": 1.0}
+    return TRAIN if condition == "train" else WAKE
+
+
 def at_condition(corner, condition, nudge=0.0):
-    """The corner's process at the train or wake temperature and supply, through a copy of its header."""
-    settings = TRAIN if condition == "train" else WAKE
+    """The corner's process at the train, wake or lane temperature and supply, through a copy of its header."""
+    settings = settings_of(corner, condition)
     vdd = corner.vdd * settings["supply"]
     temp = settings["temp"] + nudge
     text = corner.header.read_text()
@@ -56,7 +63,7 @@ def frontend_run(function, corner, condition, name, log):
     except RuntimeError as error:
         if "frontend_op" not in str(error):
             raise
-        log(f"{name}, {corner.name}: the front end's operating point failed at {TRAIN['temp'] if condition == 'train' else WAKE['temp']:g} C; "
+        log(f"{name}, {corner.name}: the front end's operating point failed at {settings_of(corner, condition)['temp']:g} C; "
             f"run again at 1 C more")
         return function(apart(at_condition(corner, condition, nudge=1.0), name))
 
@@ -486,11 +493,18 @@ def apart(corner, name):
     return dataclasses.replace(corner, folder=folder)
 
 
-def run(corner, log, start_band=8):
-    """Every transistor figure the model needs at the corner, two ngspice runs at a time."""
-    train, wake = at_condition(corner, "train"), at_condition(corner, "wake")
-    log(f"conditions: train {train.temp:g} C at {train.vdd:.4g} V, wake {wake.temp:g} C at {wake.vdd:.4g} V, "
-        f"process {corner.process}; step cap {STEP}")
+def run(corner, log, start_band=8, lane=False):
+    """Every transistor figure the model needs at the corner, two ngspice runs at a time.
+
+    With lane set the model is characterised at the corner's own temperature and supply, where the transistor
+    lane runs, and the wake condition is not run: its entries repeat the lane condition's.
+    """
+    own = "lane" if lane else "train"
+    train = at_condition(corner, own)
+    wake = None if lane else at_condition(corner, "wake")
+    log(f"conditions: {own} {train.temp:g} C at {train.vdd:.4g} V, "
+        + ("wake not characterised" if lane else f"wake {wake.temp:g} C at {wake.vdd:.4g} V")
+        + f", process {corner.process}; step cap {STEP}")
     band, measured = band_search(train, log, start_band)
     dac = code_for(measured[band])
     neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
@@ -514,42 +528,48 @@ def run(corner, log, start_band=8):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            "wake_ring": pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", wake_window),
             "cp": pool.submit(cp_steps, train, band, dac, noted("cp")),
             "landing": pool.submit(reset_landing_checked, train, band, dac, noted("landing")),
             "votes": pool.submit(vote_latency, train, band, dac, noted("votes")),
-            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, noted("pulse")), corner, "train",
+            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, noted("pulse")), corner, own,
                                  "pulse", noted("pulse")),
             "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, noted("lines")),
             "ring_restart": pool.submit(ring_restart, train, band, dac),
             "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")),
-                                           corner, "train", "restart", noted("limiter_restart")),
+                                           corner, own, "restart", noted("limiter_restart")),
         }
         if neighbours:
             jobs["neighbours"] = pool.submit(ring_bands, train, neighbours, 512, "ring_neighbours")
+        if not lane:
+            jobs["wake_ring"] = pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", wake_window)
         results = finish(jobs)
         for other in neighbours:
             measured[other] = results["neighbours"][other]
             log(describe(train, other, measured[other]))
-        wake_ring = results["wake_ring"]
-        log(describe(wake, band, wake_ring))
-        wake_dac = code_for(wake_ring)
         coarse, tap, fine_step = results["lines"]
         landing = results["landing"]
         latency, table = landing_table(landing)
         crs = int(np.clip((latency - coarse[(0, 0)]) // tap, 0, 7))
-        results.update(finish({
-            "wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, noted("wake_landing"), 4,
-                                        "landing_wake"),
-            "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, noted("wake_lines"))}))
+        if lane:
+            wake, wake_ring, wake_dac = train, {code: measured[band][code] for code in PROBE_CODES}, dac
+            results.update({"wake_landing": landing, "wake_lines": results["lines"]})
+        else:
+            wake_ring = results["wake_ring"]
+            log(describe(wake, band, wake_ring))
+            wake_dac = code_for(wake_ring)
+            results.update(finish({
+                "wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, noted("wake_landing"), 4,
+                                            "landing_wake"),
+                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, noted("wake_lines"))}))
 
     wake_landing = results["wake_landing"]
     wake_latency = float(np.median(wake_landing["latencies"]))
     log(f"reset, {train.name}: data edge to ck1 {latency * 1e12:.1f} ps (median over {landing['latencies'].size} "
         f"offsets, ring period {landing['period'] * 1e12:.1f} ps, hold {landing['hold'] * 1e12:.1f} ps); landing "
         f"{min(table) * 1e12:+.1f} to {max(table) * 1e12:+.1f} ps against offset")
-    log(f"reset, {wake.name}: data edge to ck1 {wake_latency * 1e12:.1f} ps at code {wake_dac} "
-        f"(ring period {wake_landing['period'] * 1e12:.1f} ps)")
+    if not lane:
+        log(f"reset, {wake.name}: data edge to ck1 {wake_latency * 1e12:.1f} ps at code {wake_dac} "
+            f"(ring period {wake_landing['period'] * 1e12:.1f} ps)")
     restart = {**results["ring_restart"], "limiter": results["limiter_restart"]}
     log(f"restart, {train.name}: first ring edge {restart['first_edge'] * 1e9:.3f} ns, ring period settled "
         f"{restart['ring'] * 1e9:.3f} ns, limiter on the data grid {restart['limiter'] * 1e9:.2f} ns after idle falls")
