@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -405,12 +406,13 @@ def trained_codes(corner):
         return ({"band": ring["band"], "dac": ring["dac"]},
                 "band and DAC from the ring sweep at this corner, not trained by the logic; figures are not for sign-off")
 
-    from . import model_bench, training
-    params, _ = model_bench.run(corner)
+    from . import lane, training
+    params = lane.characterised(corner)
     trained = training.train(params)
     codes = {"band": trained["band"], "dac": trained["dac"], "full_rate": (trained["crs"], trained["dly"]),
              "half_speed": (trained["crs_half"], trained["dly_half"])}
-    return codes, f"codes from rx_logic trained in Icarus on the model at {corner.name}"
+    return codes, (f"codes from rx_logic trained in Icarus on the model at {corner.name}, characterised at the "
+                   f"corner's own temperature and supply as the lane bench does")
 
 
 # MAIN
@@ -429,11 +431,13 @@ def main(argv=None):
     print(f"band {codes['band']}, dac {codes['dac']}")
 
     # LINE AND CODES
+    # The half section is meant to leave both modes on one code, so half speed starts there.
+    guesses = {mode: codes.get(mode, codes.get("full_rate", GUESS)) for mode in MODES}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(MODES, pool.map(lambda mode: characterise(corner, codes, mode, guesses[mode]), MODES)))
     lines = {}
-    for mode in MODES:
-        # The half section is meant to leave both modes on one code, so half speed starts there.
-        guess = codes.get(mode, codes.get("full_rate", GUESS))
-        line = characterise(corner, codes, mode, guess)
+    for mode, line in runs.items():
+        guess = guesses[mode]
         delays = line["delays"]
         print(f"{mode}: residual {line['skew'] * 1e12:+.2f} ps at coarse {guess[0]} fine {guess[1]}; line {delays[(0, 0)] * 1e12:.1f} ps at the bottom, "
               f"{delays[(TOP[0], 0)] * 1e12:.1f} ps at the top tap, {delays[TOP] * 1e12:.1f} ps at the top, "
@@ -455,7 +459,8 @@ def main(argv=None):
           "the rising zero crossing of ddp - ddn at the sampler inputs, on the second reset of a run")
     figures = {}
     for mode in MODES:
-        values = [single_reset(corner, codes, mode, codes[mode], seed) for seed in SEEDS[:args.seeds]]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            values = list(pool.map(lambda seed: single_reset(corner, codes, mode, codes[mode], seed), SEEDS[:args.seeds]))
         for seed, value in zip(SEEDS, values):
             print(f"{mode} seed {seed}: {value * 1e12:+.2f} ps")
         low, high = code_margin(codes[mode], with_taps(lines[mode]["delays"]))
