@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import fit
+from model.params import Params
 
 from . import characterise, measure, prbs, spice, training
 from .lane_deck import DAC, DATA, START_UI, TIMEOUT, compile_integral_path, frontend_conditions, lane_deck
@@ -153,6 +154,7 @@ def characterised(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rxlane.lane")
     parser.add_argument("--codes", help="band,dac,crs,dly for a design run; skips the model and the training")
+    parser.add_argument("--params", help="a model parameter file for a design run; skips the characterisation")
     args = parser.parse_args(argv)
     started = time.time()
     corner = spice.Corner.from_environment()
@@ -164,7 +166,11 @@ def main(argv=None):
         model_eye = None
         print("codes given on the command line, not trained by the logic; figures are not for sign-off")
     else:
-        params = characterised(corner)
+        if args.params:
+            params = Params.load(args.params)
+            print(f"model parameters from {args.params}, not characterised in this run; figures are not for sign-off")
+        else:
+            params = characterised(corner)
         model_eye = params.eye_width_ui
         trained = training.train(params)
         codes = {name: trained[name] for name in ("band", "dac", "crs", "dly", "cp_gain")}
