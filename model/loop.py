@@ -5,7 +5,7 @@ import numpy as np
 
 from rxlane.prbs import ORDER
 
-from .params import CODES, MID_CODE
+from .params import BANDS, CODES, MID_CODE
 
 # INTEGRAL PATH AND RESET POLICY
 LATENCY_NS = 8                # deser, gearbox and accumulator
@@ -23,6 +23,12 @@ PULL_TIMEOUT_NS = 400
 CAL_MAJORITY = 16             # reset-aligned samples a move
 CAL_LONG = 32                 # samples for each code around the first reversal
 CAL_SETTLE_NS = 4             # code pins to the line
+COARSE_TOP = 7
+FINE_TOP = 15
+FINE_MID = 8
+FINE_CARRY = (3, 12)          # fine codes beyond which the walk carries into the coarse tap, once
+END_DWELL = 4                 # decisions at an end of the fine range before the calibration fails
+CAL_DECISIONS = 48
 
 
 def votes(d, e):
@@ -43,6 +49,15 @@ def votes(d, e):
         elif edges[k] != bits[k]:
             anomalies += 1
     return late, early, anomalies
+
+
+def coarse_start(scan):
+    """Coarse tap for the fine walk from the scan's early bits: the lower tap of the reversal from early to
+    late nearest mid-scale (the lower one of a tie), else the end the scan points to."""
+    reversals = [tap for tap in range(len(scan) - 1) if scan[tap] and not scan[tap + 1]]
+    if not reversals:
+        return len(scan) - 1 if scan[-1] else 0
+    return min(reversals, key=lambda tap: abs(2 * tap + 2 - len(scan)))
 
 
 def bits_of(word, count=16):
@@ -116,7 +131,12 @@ class Controller:
                 saturated_since = saturated_since if saturated_since is not None else record["time_ns"]
                 if record["time_ns"] - saturated_since > SATURATION_DWELL_NS and band_steps > 0:
                     faster = self.codes.dac > MID_CODE
-                    self.codes.band += -1 if faster else 1
+                    following = self.codes.band + (-1 if faster else 1)
+                    if not 0 <= following <= BANDS - 1:
+                        self.events.append((record["time_ns"], f"DAC saturated at band {self.codes.band}, "
+                                            "the end of the band range; pull-in failed"))
+                        return False
+                    self.codes.band = following
                     spacing = self.band_spacing_codes()
                     self.set_dac(int(np.clip(self.codes.dac + (-spacing if faster else spacing), 0, CODES - 1)))
                     band_steps -= 1
@@ -212,63 +232,65 @@ class Controller:
         setattr(self.codes, name, value)
         self._settle_codes()
 
-    def calibrate(self, limit_moves=48):
-        """Coarse tap, then fine code, each moved by the majority of 16 reset-aligned samples.
+    def calibrate(self, fine_only=False, limit=CAL_DECISIONS):
+        """Coarse scan at the mid fine code, then a fine walk from the scan's reversal nearest mid-scale; the
+        better code of the two around the first fine reversal is kept by a longer count. With fine_only the
+        walk starts from the present codes. True when it failed.
 
-        The coarse search runs at the present fine code, so it starts within half a UI of the answer from
-        the mid codes. The fine search then walks toward its reversal, and the better code of the two around
-        it is kept by a longer count.
+        The edge sample repeats every UI, but a data edge that arrives inside the reset's hold reads late, so
+        a walk from a fixed code can run to an end of the line. The scan sees every reversal from early to
+        late in the line's range and starts the walk at one.
         """
         self._last_edge = 0
         start = self.lane.time_s * 1e9
-        moves = 0
+
+        # coarse scan
+        if not fine_only:
+            self.codes.dly = FINE_MID
+            scan = []
+            for tap in range(COARSE_TOP + 1):
+                self._move("crs", tap)
+                scan.append(self._early())
+            self.codes.crs = coarse_start(scan)
+            self.events.append((self.lane.time_s * 1e9, "coarse scan " + "".join("E" if bit else "L" for bit in scan)
+                                + f", fine walk from coarse {self.codes.crs}"))
         self._settle_codes()
 
-        # coarse
-        early = self._early()
-        direction = 1 if early else -1
-        while moves < limit_moves:
-            following = self.codes.crs + direction
-            if not 0 <= following <= 7:
+        # fine walk, one decision a majority
+        # Past the carry codes the coarse tap moves once and the walk restarts mid-scale, which keeps the
+        # code clear of the ends where the tap is shorter than the fine range.
+        reversal, carried, moved, moved_up, at_end_count = None, False, False, False, 0
+        for _ in range(limit):
+            up = self._early()
+            if moved and up != moved_up:
+                reversal = tuple(sorted((self.codes.dly, self.codes.dly + (-1 if moved_up else 1))))
                 break
-            self._move("crs", following)
-            moves += 1
-            if self._early() != early:
-                if direction > 0:
-                    self._move("crs", following - 1)
-                break
-
-        # fine, toward the reversal; past an end of the fine range the coarse tap moves and fine restarts mid
-        reversal = None
-        early = self._early()
-        direction = 1 if early else -1
-        while moves < limit_moves:
-            following = self.codes.dly + direction
-            if not 0 <= following <= 15:
-                if not 0 <= self.codes.crs + direction <= 7:
-                    break
-                self.codes.crs += direction
-                self._move("dly", 8)
-                moves += 1
-                early = self._early()
-                direction = 1 if early else -1
+            step = 1 if up else -1
+            beyond = self.codes.dly >= FINE_CARRY[1] if up else self.codes.dly <= FINE_CARRY[0]
+            if beyond and not carried and 0 <= self.codes.crs + step <= COARSE_TOP:
+                self.codes.crs += step
+                self._move("dly", FINE_MID)
+                carried, moved = True, False
                 continue
-            self._move("dly", following)
-            moves += 1
-            if self._early() != early:
-                reversal = tuple(sorted((self.codes.dly - direction, self.codes.dly)))
-                break
+            if self.codes.dly == (FINE_TOP if up else 0):
+                at_end_count += 1
+                if at_end_count == END_DWELL:
+                    break
+                self._settle_codes()
+                continue
+            self._move("dly", self.codes.dly + step)
+            moved, moved_up, at_end_count = True, up, 0
 
         # better of the two codes around the reversal
-        if reversal is not None and 0 <= reversal[0] and reversal[1] <= 15:
+        if reversal is not None:
             shares = {}
             for code in reversal:
                 self._move("dly", code)
                 shares[code] = sum(self._cal_samples(CAL_LONG)) / CAL_LONG
             self._move("dly", min(shares, key=lambda code: abs(shares[code] - 0.5)))
         self.events.append((self.lane.time_s * 1e9, f"calibrated to coarse {self.codes.crs}, fine {self.codes.dly} "
-                            f"in {self.lane.time_s * 1e9 - start:.0f} ns"))
-        return reversal is None or self.codes.dly in (0, 15)
+                            f"in {self.lane.time_s * 1e9 - start:.0f} ns" + ("" if reversal else ", failed")))
+        return reversal is None
 
     # BAND SEARCH
 

@@ -69,7 +69,7 @@ def train(params, log):
     for at, event in control.events:
         log(f"model training: {at:8.1f} ns  {event}")
     if failed:
-        log("model training: a calibration ended with the fine code at an end of its range")
+        log("model training: a calibration found no reversal within the line's range")
     if not (locked and clean):
         log("model training: no error-free track at the train condition; the runs below start from the codes it reached")
     return lane, control
@@ -97,14 +97,14 @@ def wake(params, control, sel8, log):
     phases["code check"] = lane.time_s * 1e9 - started
     if abs(share - 0.5) >= CHECK_LIMIT:
         started = lane.time_s * 1e9
-        control.calibrate()
+        control.calibrate(fine_only=True)
         phases["recalibration"] = lane.time_s * 1e9 - started
     started = lane.time_s * 1e9
     locked = control.pull_in(PULL_LIMIT_NS, hold_ns=max(params.restart_s * 1e9 - (started - woken), 0.0))
     phases["pull-in"] = lane.time_s * 1e9 - started
     if not locked and "recalibration" not in phases:
         started = lane.time_s * 1e9
-        control.calibrate()
+        control.calibrate(fine_only=True)
         phases["recalibration"] = lane.time_s * 1e9 - started
         started = lane.time_s * 1e9
         locked = control.pull_in(WAKE_LIMIT_NS)

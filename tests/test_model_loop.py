@@ -153,3 +153,94 @@ def test_verify_refuses_a_ring_that_samples_bits_twice(ratio, expected):
     for _ in range(64):
         control.step("pull4")
     assert control.verify() is expected
+
+
+# CALIBRATION
+
+CASES = Path(__file__).parent / "cases"
+UI = 62.5e-12
+
+
+def early_string(text):
+    return [letter == "E" for letter in text]
+
+
+@pytest.mark.parametrize("scan, tap", [
+    ("LLLLLEEL", 6),
+    ("ELLLLELL", 5),     # reversals at 0 and 5, the nearer to mid-scale wins
+    ("LELLLLEL", 1),     # the same distances the other way round
+    ("LLELELLL", 2),     # 2 and 4 tie, the lower one is kept
+    ("LLLLLLLL", 0),
+    ("EEEEEEEE", 7),
+    ("LLLLEEEE", 7),
+])
+def test_coarse_start_picks_the_reversal_nearest_mid_scale(scan, tap):
+    assert loop.coarse_start(early_string(scan)) == tap
+
+
+def at_4ghz(params):
+    band = min(range(16), key=lambda band: abs(params.band_hz[band] - 4e9))
+    dac = int(round(512 + (4e9 / params.band_hz[band] - 1) * 100 / params.dac_lsb_pct()))
+    return band, dac
+
+
+def phase_error(params, codes):
+    """Reset-to-data skew modulo one UI, in ps: the sampling phase that a code pair gives."""
+    skew = params.skew_s(codes.crs, codes.dly, 0, 1 / params.ring_hz(codes.band, codes.dac))
+    return ((skew + UI / 2) % UI - UI / 2) * 1e12
+
+
+# The line and its taps scaled by 10 % either way span the move from 75 C to each corner's own temperature.
+# At ff with the line 10 % short no code reaches the reset latency, and the nearest code a UI below it puts the
+# data edge inside the reset's hold, which reads late; the walk then settles on the hold's edge, 0.3 UI off.
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("scale", [
+    0.9, 1.0, 1.1,
+])
+def test_calibration_settles_on_a_valid_code_at_every_corner(corner, scale, request):
+    if (corner, scale) == ("ff", 0.9):
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: line 10 % short at ff"))
+    params = Params.load(CASES / f"model_{corner}_cal.toml")
+    params = dataclasses.replace(params, line_base_s=params.line_base_s * scale,
+                                 coarse_tap_s=params.coarse_tap_s * scale, fine_step_s=params.fine_step_s * scale)
+    band, dac = at_4ghz(params)
+    control = Controller(Lane(params, seed=1), Codes(band=band, dac=dac))
+    assert not control.calibrate()
+    assert abs(phase_error(params, control.codes)) <= 1.5 * params.fine_step_s * 1e12, control.events
+
+
+@pytest.mark.parametrize("centre_ps, ends", [(-16.0, (7, 15)), (-70.0, (0, 0))])
+def test_calibration_fails_on_a_line_that_cannot_reach_a_valid_code(centre_ps, ends):
+    """A line of 2 ps taps spans 21.5 ps. Centred 16 ps early of the reset every code reads early, so the walk
+    ends at the top; centred 70 ps early every code puts the data edge inside the hold and reads late."""
+    params = Params.load(CASES / "model_tt_cal.toml")
+    params = dataclasses.replace(params, coarse_tap_s=2e-12, fine_step_s=0.5e-12)
+    band, dac = at_4ghz(params)
+    period = 1 / params.ring_hz(band, dac)
+    middle = params.skew_s(7, 15, 0, period) / 2 + params.skew_s(0, 0, 0, period) / 2
+    params = dataclasses.replace(params, line_base_s=params.line_base_s - middle + centre_ps * 1e-12)
+    control = Controller(Lane(params, seed=1), Codes(band=band, dac=dac))
+    assert control.calibrate()
+    assert (control.codes.crs, control.codes.dly) == ends
+
+
+def test_fine_only_calibration_keeps_the_coarse_tap_inside_the_carry_codes():
+    params = Params.load(CASES / "model_tt_cal.toml")
+    band, dac = at_4ghz(params)
+    control = Controller(Lane(params, seed=1), Codes(band=band, dac=dac, crs=5, dly=3))
+    assert not control.calibrate(fine_only=True)
+    assert control.codes.crs == 5 and abs(phase_error(params, control.codes)) <= 1.5 * params.fine_step_s * 1e12
+    assert not any(event.startswith("coarse scan") for _, event in control.events)
+
+
+# BAND STEP AT THE END OF THE RANGE
+
+@pytest.mark.parametrize("band, dac, ratio", [(0, 1000, 1 / (1.0982 * 1.02)), (15, 20, 1.02 / 0.873)])
+def test_dac_saturating_at_an_end_band_fails_the_pull_in_without_a_band_step(band, dac, ratio):
+    # the ring sits 2 % beyond the DAC's reach, slow at the fastest band and fast at the slowest
+    params = quiet(band_hz=[4e9 * ratio] * 16)
+    codes = centred(params)
+    control = Controller(Lane(params, seed=6), Codes(band=band, dac=dac, crs=codes.crs, dly=codes.dly))
+    assert control.pull_in(400, band_steps=1) is False
+    assert control.codes.band == band
+    assert any("end of the band range" in event for _, event in control.events)
