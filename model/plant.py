@@ -147,7 +147,13 @@ class Lane:
     def _schedule(self, horizon, period):
         """Count rising edges at the limiter up to horizon and arm the next reset."""
         pins = self.pins
-        if self.pending is not None or not (pins["rst_en"] or pins["cal"]):
+        if not (pins["rst_en"] or pins["cal"]):
+            # Edges that pass while the resets are off never count. Left in the queue, they would start a
+            # reset in the past once the resets came back, and the ring's time would run backwards.
+            self.blind_until = max(self.blind_until, horizon)
+            self.count = 0
+            return
+        if self.pending is not None:
             return
         needed = 1 if pins["cal"] else (8 if pins["sel8"] else 4)
         line = self._line_delay(period)
@@ -253,6 +259,7 @@ class Lane:
         if self.idle:
             self.idle = False
             self.next_start = start + self.params.restart_s
+            self.blind_until = self.next_start
             self.last_index = None
         if pins["half"] != self.half:
             self.half = pins["half"]

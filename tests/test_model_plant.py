@@ -1,5 +1,6 @@
 import dataclasses
 
+import numpy as np
 import pytest
 
 from model.params import Params
@@ -123,3 +124,17 @@ def test_half_speed_reads_no_edges(params):
     lane = Lane(params, seed=1)
     out = lane.step({**PINS, "half": 1})
     assert out["e"] == 0
+
+
+@pytest.mark.parametrize("pause", ["resets off", "idle"])
+def test_time_never_runs_back_when_resets_return(params, pause):
+    """Data edges that pass while the resets are off, or while the lane idles, must not start a reset once
+    the resets return; one would land in the past and step the lane's time backwards."""
+    lane = Lane(params, seed=1)
+    on = {**PINS, "rst_en": 1}
+    off = {**PINS, "rst_en": 0} if pause == "resets off" else {**PINS, "rst_en": 1, "idle": 1}
+    times = []
+    for pins in [on] * 50 + [off] * 400 + [on] * 50:
+        lane.step(pins)
+        times.append(lane.time_s)
+    assert np.all(np.diff(times) > 0)
