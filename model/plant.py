@@ -62,6 +62,7 @@ class Lane:
         self.pending = None
         self.count = 0
         self.blind_until = -math.inf
+        self.resets = 0                   # holds released so far
         self.cal_edges = []               # cal_pat rising edges at the limiter
         self.cal_levels = [(-math.inf, 0)]  # cal_pat at the samplers: (time, level)
         self.cal_cursor = 0
@@ -220,6 +221,7 @@ class Lane:
             following = release
             self.blind_until = release
             self.pending = None
+            self.resets += 1
         self.next_start = following
         return times, frequency
 

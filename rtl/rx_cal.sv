@@ -6,7 +6,9 @@ module rx_cal #(
     parameter int LONG_SAMPLES = 48,  // samples a code when the two codes around the reversal are compared
     parameter int SETTLE_SAMPLES = 3, // samples dropped after a code change, 6 ns
     parameter int END_DWELL = 4,      // decisions at an end before cal_fail
-    parameter int MAX_DECISIONS = 48  // decisions a section before cal_fail
+    parameter int MAX_DECISIONS = 48, // fine decisions before cal_fail
+    parameter int CARRY_LOW = 3,      // fine codes past which the walk carries into the coarse tap, once
+    parameter int CARRY_HIGH = 12
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -77,15 +79,20 @@ module rx_cal #(
     end
 
     // CONTROL
-    // The coarse search runs with dly at mid-scale and keeps the later tap of its reversal.
-    // The fine walk then starts from dly 0 and only has to add delay, which the fine range
-    // covers because it exceeds one coarse tap.
+    // The edge sample repeats every UI, but a data edge inside the reset's hold reads late, so a
+    // walk from a fixed code can run to an end of the line. Every coarse tap is voted once at
+    // fine 8, and the fine walk starts at the lower tap of the early-to-late reversal nearest
+    // mid-scale. fine_only skips the scan and walks from crs_init, dly_init.
     typedef enum logic [2:0] {
         IDLE, SETTLE, VOTE, LONG_FIRST, LONG_SECOND, FINISHED
     } state_t;
 
     state_t     state;
-    logic       fine;              // working on dly, crs done
+    logic       scanning;
+    logic [6:0] scan;              // early votes of taps 0 to 6
+    logic [7:0] scan_bits;
+    logic [2:0] start_tap;
+    logic [3:0] distance, best;
     logic [6:0] samples;
     logic [6:0] early_count;
     logic [6:0] first_count;
@@ -94,34 +101,47 @@ module rx_cal #(
     logic       carried;
     logic [2:0] end_count;
     logic [5:0] decisions;
-    logic [3:0] code, code_max;
     logic       want_up;
-    logic       at_end;
+    logic       at_end, beyond, can_carry;
     logic [6:0] first_score, second_score;
     logic [6:0] total;
-    logic [3:0] step_code, back_code;
+    logic [3:0] back_code;
 
-    assign step_code = want_up ? code + 4'd1 : code - 4'd1;
-    assign back_code = moved_up ? code - 4'd1 : code + 4'd1;
-
+    assign back_code = moved_up ? dly - 4'd1 : dly + 4'd1;
     assign total = early_count + 7'(early);
-
-    assign code = fine ? dly : {1'b0, crs};
-    assign code_max = fine ? 4'd15 : 4'd7;
     assign want_up = 2 * total > VOTE_SAMPLES;
-    assign at_end = want_up ? (code == code_max) : (code == 4'd0);
+    assign at_end = want_up ? (dly == 4'd15) : (dly == 4'd0);
+    assign beyond = want_up ? (dly >= 4'(CARRY_HIGH)) : (dly <= 4'(CARRY_LOW));
+    assign can_carry = !carried && (want_up ? crs != 3'd7 : crs != 3'd0);
     assign first_score = (2 * first_count > LONG_SAMPLES) ? 7'(2 * first_count - LONG_SAMPLES)
                                                           : 7'(LONG_SAMPLES - 2 * first_count);
     assign second_score = (2 * total > LONG_SAMPLES) ? 7'(2 * total - LONG_SAMPLES)
                                                      : 7'(LONG_SAMPLES - 2 * total);
     assign busy = state != IDLE && state != FINISHED;
 
+    // reversal nearest mid-scale, the lower of a tie; without one the end the scan points to
+    assign scan_bits = {want_up, scan};
+
+    always_comb begin
+        start_tap = scan_bits[7] ? 3'd7 : 3'd0;
+        best = 4'd15;
+        distance = '0;
+        for (int k = 0; k < 7; k++) begin
+            distance = (k >= 3) ? 4'(2 * k - 6) : 4'(6 - 2 * k);
+            if (scan_bits[k] && !scan_bits[k + 1] && distance < best) begin
+                best = distance;
+                start_tap = 3'(k);
+            end
+        end
+    end
+
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             crs <= 3'd4;
             dly <= 4'd8;
-            fine <= 1'b0;
+            scanning <= 1'b0;
+            scan <= '0;
             samples <= '0;
             early_count <= '0;
             first_count <= '0;
@@ -135,9 +155,9 @@ module rx_cal #(
             fail <= 1'b0;
         end else if (start) begin
             state <= SETTLE;
-            crs <= crs_init;
+            crs <= fine_only ? crs_init : 3'd0;
             dly <= fine_only ? dly_init : 4'd8;
-            fine <= fine_only;
+            scanning <= !fine_only;
             carried <= 1'b0;
             samples <= '0;
             early_count <= '0;
@@ -166,52 +186,40 @@ module rx_cal #(
                         samples <= '0;
                         early_count <= '0;
                         decisions <= decisions + 6'd1;
-                        if (decisions == 6'(MAX_DECISIONS - 1)) begin
+                        state <= SETTLE;
+                        if (scanning) begin
+                            if (crs == 3'd7) begin
+                                scanning <= 1'b0;
+                                crs <= start_tap;
+                                decisions <= '0;
+                            end else begin
+                                scan[crs] <= want_up;
+                                crs <= crs + 3'd1;
+                            end
+                        end else if (decisions == 6'(MAX_DECISIONS - 1)) begin
                             fail <= 1'b1;
                             state <= FINISHED;
-                        end else if (moved && (want_up != moved_up) && !fine) begin
-                            // keep the later coarse tap, so the fine walk starts early of the optimum
-                            crs <= moved_up ? crs : crs + 3'd1;
-                            dly <= '0;
-                            fine <= 1'b1;
-                            moved <= 1'b0;
-                            end_count <= '0;
-                            decisions <= '0;
-                            state <= SETTLE;
                         end else if (moved && (want_up != moved_up)) begin
-                            // first fine reversal: measure this code, then the one before it
-                            first_code <= code;
+                            // first reversal: measure this code, then the one before it
+                            first_code <= dly;
                             state <= LONG_FIRST;
-                        end else if (at_end && !fine) begin
-                            // coarse tap at an end: the fine walk goes on from mid-scale
-                            fine <= 1'b1;
-                            moved <= 1'b0;
-                            decisions <= '0;
-                            state <= SETTLE;
-                        end else if (at_end && !carried && (want_up ? crs != 3'd7 : crs != 3'd0)) begin
-                            // fine code at an end: carry once into the coarse tap, fine from mid-scale
+                        end else if (beyond && can_carry) begin
                             crs <= want_up ? crs + 3'd1 : crs - 3'd1;
                             dly <= 4'd8;
                             carried <= 1'b1;
                             moved <= 1'b0;
-                            state <= SETTLE;
                         end else if (at_end) begin
                             if (end_count == 3'(END_DWELL - 1)) begin
                                 fail <= 1'b1;
                                 state <= FINISHED;
                             end else begin
                                 end_count <= end_count + 3'd1;
-                                state <= SETTLE;
                             end
                         end else begin
-                            if (fine)
-                                dly <= step_code;
-                            else
-                                crs <= step_code[2:0];
+                            dly <= want_up ? dly + 4'd1 : dly - 4'd1;
                             moved <= 1'b1;
                             moved_up <= want_up;
                             end_count <= '0;
-                            state <= SETTLE;
                         end
                     end
                 end
@@ -238,7 +246,7 @@ module rx_cal #(
                     end else begin
                         samples <= '0;
                         early_count <= '0;
-                        if (first_score < second_score || (first_score == second_score && first_code < code))
+                        if (first_score < second_score || (first_score == second_score && first_code < dly))
                             dly <= first_code;
                         done <= 1'b1;
                         state <= FINISHED;

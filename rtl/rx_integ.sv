@@ -310,10 +310,12 @@ module rx_integ #(
     end
 
     // LOCK DETECT
-    // A window is good when both vote signs appear, the mean dac has moved less than the
-    // gear's tolerance since the window before, and few cycles hold both late and early
-    // votes. Balanced votes alone are not enough, because a ring more than about 5 % off
-    // slips between resets and votes both ways at random, mostly within one cycle.
+    // A window is good when both vote signs appear and the mean dac has moved less than the
+    // gear's tolerance since the window before. In the band search it must also have few
+    // cycles with both late and early votes, because a ring 5 to 8 % off slips between resets
+    // and still votes both ways. The pull-in drops that limit: a phase centred on the edge
+    // clock by calibration votes both ways in most cycles too (about 27 of 32 at ff), and the
+    // density and lost-lock checks of track catch a false lock there.
     logic [6:0]  window_count;
     logic [6:0]  up_cycles, down_cycles, mixed_cycles;
     logic [1:0]  good_windows;
@@ -329,7 +331,7 @@ module rx_integ #(
     assign drift = (mean_now > dac_mean) ? mean_now - dac_mean : dac_mean - mean_now;
     assign tolerance = 10'd3 + 10'(step);
     assign window_good = have_mean && !touched_end && up_cycles >= 7'd4 && down_cycles >= 7'd4
-                         && drift <= tolerance && mixed_cycles <= 7'(LOCK_WINDOW * 3 / 4);
+                         && drift <= tolerance && (advance || mixed_cycles <= 7'(LOCK_WINDOW * 3 / 4));
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin

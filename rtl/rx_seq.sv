@@ -139,9 +139,8 @@ module rx_seq #(
     assign crs_half = pair_crs[1];
     assign dly_half = pair_dly[1];
     assign integ_advance = state == PULL;
-    // The edge sample repeats every UI, so a walk that starts over half a UI from the optimum
-    // settles on a neighbouring UI or runs off an end; search calibrations start mid-line.
-    assign cal_crs_init = search_pending ? 3'd4 : pair_crs[cal_mode];
+    // only a fine-only walk starts from these; a full calibration scans the coarse taps
+    assign cal_crs_init = pair_crs[cal_mode];
     assign cal_dly_init = pair_dly[cal_mode];
 
     always_comb begin
@@ -220,11 +219,10 @@ module rx_seq #(
 
                     // BAND SEARCH
                     // A band is left for a slower one when its DAC pins low, and for a faster one when
-                    // its DAC pins high or the loop stalls inside the DAC twice. The first stall is
-                    // taken as the hold error that a calibration at the entry code builds in, so the
-                    // band is calibrated again there. A band that settles is checked for a false lock,
-                    // fast by its transition density and slow by its odd edge samples, before the
-                    // search ends on it.
+                    // its DAC pins high. The first stall inside the DAC is taken as the hold error that
+                    // a calibration at the entry code builds in, so the band is calibrated again there.
+                    // A band that settles or stalls twice is checked for a false lock, fast by its
+                    // transition density and slow by its odd edge samples, before the search ends on it.
                     BAND: begin
                         if (band_fresh) begin
                             // every band is tried with codes calibrated at its own frequency
@@ -254,7 +252,17 @@ module rx_seq #(
                             cal_start <= 1'b1;
                             cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
-                        end else if (armed && (sat_hi || sat_lo || timer == 16'(BAND_DWELL))) begin
+                        end else if (armed && !sat_hi && !sat_lo && timer == 16'(BAND_DWELL)) begin
+                            // A second stall gives no direction: a ring well off the rate votes both
+                            // ways between resets whether it is fast or slow. The density check says
+                            // which way the band must go.
+                            timer <= '0;
+                            integ_restart <= 1'b1;
+                            have_best <= 1'b1;
+                            best_band <= band;
+                            best_code <= dac;
+                            state <= CHECK;
+                        end else if (armed && (sat_hi || sat_lo)) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             integ_restart <= 1'b1;

@@ -128,7 +128,11 @@ class Bench:
             dut.clk1g.value = 0
         await Timer(3 * CFG_HALF_PS, "ps")
         dut.rst_n.value = 1
+        # The cfg_clk reset synchroniser holds the registers for two edges after rst_n, and a write on
+        # those edges is lost, so the band step is written after three.
+        await Timer(6 * CFG_HALF_PS, "ps")
         self.write(BAND_STEP, band_step_codes(self.params) if band_step is None else band_step)
+        await Timer(4 * CFG_HALF_PS, "ps")
 
     # LOOP
 
@@ -322,7 +326,8 @@ def training_result(bench):
             "freq_hz": bench.last_out["freq_hz"], "time_s": bench.lane.time_s,
             "trace": {"time_s": [row[0] for row in bench.trace], "band": [row[1] for row in bench.trace],
                       "dac": [row[2] for row in bench.trace], "crs": [row[3] for row in bench.trace],
-                      "dly": [row[4] for row in bench.trace], "half": [row[5] for row in bench.trace]}}
+                      "dly": [row[4] for row in bench.trace], "half": [row[5] for row in bench.trace],
+                      "state": [STATE_NAMES[row[7]] for row in bench.trace]}}
 
 
 @cocotb.test()
@@ -422,7 +427,7 @@ def wake_case(name, corner, edge):
             await bench.reset()
             await bench.train()
             target = 767 if edge == "upper" else 256
-            reached = await drift_to_code(bench, target, 20000)
+            reached = await drift_to_code(bench, target, 40000)
             held = bench.value(dut.dac, "dac")
             checks.figures["held_dac"] = held
             checks.check(reached and abs(held - target) <= 24,
@@ -624,10 +629,9 @@ async def two_resets_a_cycle(dut):
             ring_cycle = bench.lane._cycle
 
             def counted():
-                # the model reports no resets, so each ring cycle that releases a hold is counted
-                before = bench.lane.blind_until
+                before = bench.lane.resets
                 result = ring_cycle()
-                resets[0] += int(bench.lane.blind_until != before)
+                resets[0] += bench.lane.resets - before
                 return result
 
             bench.lane._cycle = counted
