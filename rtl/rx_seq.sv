@@ -96,6 +96,8 @@ module rx_seq #(
     logic [1:0]  recentre;             // band steps after the first track
     logic        band_fresh;           // band changed, calibrate before searching on
     logic        search_pending;       // calibration returns to the band search
+    logic        stall_check;          // the density check follows a stall, not a settled band
+    logic        check_faster;
     logic [9:0]  search_code;          // bands are entered half a band slow, which keeps clk1g's shortest cycle long
     logic [3:0]  cal_passes;           // band calibrations of this search that passed
     logic [3:0]  cal_misses;           // and that failed
@@ -110,6 +112,7 @@ module rx_seq #(
 
     assign armed = timer >= 16'(ARM_CYCLES);
     assign search_code = MID - (band_step >> 1);
+    assign check_faster = slow || (stall_check && !fast);
 
     // A delay line at fault still calibrates at a band far enough off, so a failed search is
     // blamed on the calibration when most of its band calibrations failed.
@@ -171,6 +174,7 @@ module rx_seq #(
             recentre <= '0;
             band_fresh <= 1'b0;
             search_pending <= 1'b0;
+            stall_check <= 1'b0;
             cal_passes <= '0;
             cal_misses <= '0;
             have_best <= 1'b0;
@@ -238,6 +242,7 @@ module rx_seq #(
                         end else if (armed && settled) begin
                             timer <= '0;
                             integ_restart <= 1'b1;
+                            stall_check <= 1'b0;
                             have_best <= 1'b1;
                             best_band <= band;
                             best_code <= dac_mean;
@@ -253,14 +258,12 @@ module rx_seq #(
                             cal_fine_only <= 1'b0;
                             state <= CALIBRATE;
                         end else if (armed && !sat_hi && !sat_lo && timer == 16'(BAND_DWELL)) begin
-                            // A second stall gives no direction: a ring well off the rate votes both
-                            // ways between resets whether it is fast or slow. The density check says
-                            // which way the band must go.
+                            // A ring well off the rate stalls whether it is fast or slow. Only a fast
+                            // one shows in the density, so a second stall goes to a faster band
+                            // unless the density check finds the ring fast.
                             timer <= '0;
                             integ_restart <= 1'b1;
-                            have_best <= 1'b1;
-                            best_band <= band;
-                            best_code <= dac;
+                            stall_check <= 1'b1;
                             state <= CHECK;
                         end else if (armed && (sat_hi || sat_lo)) begin
                             timer <= '0;
@@ -281,19 +284,19 @@ module rx_seq #(
 
                     // the settled band runs one density window with the resets off and the DAC held
                     CHECK: begin
-                        if (armed && (fast || slow || timer == 16'(CHECK_TIMEOUT))) begin
+                        if (armed && (fast || slow || timer == 16'(CHECK_TIMEOUT) || (stall_check && dense))) begin
                             timer <= '0;
                             search_steps <= search_steps + 4'd1;
                             have_best <= 1'b0;
                             integ_restart <= 1'b1;
                             integ_load <= 1'b1;
                             dac_preset <= search_code;
-                            if (search_steps == 4'd15 || (slow ? band == 4'd0 : band == 4'd15)) begin
+                            if (search_steps == 4'd15 || (check_faster ? band == 4'd0 : band == 4'd15)) begin
                                 band_fail <= !cal_blamed;
                                 cal_fail <= cal_blamed;
                                 state <= FAIL;
                             end else begin
-                                band <= slow ? band - 4'd1 : band + 4'd1;
+                                band <= check_faster ? band - 4'd1 : band + 4'd1;
                                 band_fresh <= 1'b1;
                                 state <= BAND;
                             end
