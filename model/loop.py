@@ -260,6 +260,7 @@ class Controller:
         # Past the carry codes the coarse tap moves once and the walk restarts mid-scale, which keeps the
         # code clear of the ends where the tap is shorter than the fine range.
         reversal, carried, moved, moved_up, at_end_count = None, False, False, False, 0
+        carried_up, carry_dly, finished = False, 0, False
         for _ in range(limit):
             up = self._early()
             if moved and up != moved_up:
@@ -268,10 +269,17 @@ class Controller:
             step = 1 if up else -1
             beyond = self.codes.dly >= FINE_CARRY[1] if up else self.codes.dly <= FINE_CARRY[0]
             if beyond and not carried and 0 <= self.codes.crs + step <= COARSE_TOP:
+                carried_up, carry_dly = up, self.codes.dly
                 self.codes.crs += step
                 self._move("dly", FINE_MID)
                 carried, moved = True, False
                 continue
+            if self.codes.dly == (FINE_TOP if up else 0) and carried and up != carried_up:
+                # the crossing lies between this end and the code carried from, which is kept
+                self.codes.crs -= 1 if carried_up else -1
+                self._move("dly", carry_dly)
+                finished = True
+                break
             if self.codes.dly == (FINE_TOP if up else 0):
                 at_end_count += 1
                 if at_end_count == END_DWELL:
@@ -288,9 +296,10 @@ class Controller:
                 self._move("dly", code)
                 shares[code] = sum(self._cal_samples(CAL_LONG)) / CAL_LONG
             self._move("dly", min(shares, key=lambda code: abs(shares[code] - 0.5)))
+        failed = reversal is None and not finished
         self.events.append((self.lane.time_s * 1e9, f"calibrated to coarse {self.codes.crs}, fine {self.codes.dly} "
-                            f"in {self.lane.time_s * 1e9 - start:.0f} ns" + ("" if reversal else ", failed")))
-        return reversal is None
+                            f"in {self.lane.time_s * 1e9 - start:.0f} ns" + (", failed" if failed else "")))
+        return failed
 
     # BAND SEARCH
 
@@ -308,9 +317,6 @@ class Controller:
         for band in order[:bands]:
             self.codes.band = band
             self.set_dac(MID_CODE)
-            # Every band calibrates from the mid codes. A band far from 4 GHz trains codes far from the right
-            # ones, and a calibration that started there would take the wrong edge clock.
-            self.codes.crs, self.codes.dly = Codes.crs, Codes.dly
             self.calibrate()
             locked = self.pull_in(limit_ns, band_steps=0)
             settled[band] = self.codes.dac

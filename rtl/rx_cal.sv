@@ -98,7 +98,8 @@ module rx_cal #(
     logic [6:0] first_count;
     logic [3:0] first_code;
     logic       moved, moved_up;
-    logic       carried;
+    logic       carried, carried_up;
+    logic [3:0] carry_dly;            // fine code the walk carried from
     logic [2:0] end_count;
     logic [5:0] decisions;
     logic       want_up;
@@ -149,6 +150,8 @@ module rx_cal #(
             moved <= 1'b0;
             moved_up <= 1'b0;
             carried <= 1'b0;
+            carried_up <= 1'b0;
+            carry_dly <= '0;
             end_count <= '0;
             decisions <= '0;
             done <= 1'b0;
@@ -207,7 +210,17 @@ module rx_cal #(
                             crs <= want_up ? crs + 3'd1 : crs - 3'd1;
                             dly <= 4'd8;
                             carried <= 1'b1;
+                            carried_up <= want_up;
+                            carry_dly <= dly;
                             moved <= 1'b0;
+                        end else if (at_end && carried && want_up != carried_up) begin
+                            // The crossing lies between this end and the code the walk carried
+                            // from, where the tap is longer than the fine range. That code is
+                            // within one fine step of it and clear of the ends.
+                            crs <= carried_up ? crs - 3'd1 : crs + 3'd1;
+                            dly <= carry_dly;
+                            done <= 1'b1;
+                            state <= FINISHED;
                         end else if (at_end) begin
                             if (end_count == 3'(END_DWELL - 1)) begin
                                 fail <= 1'b1;

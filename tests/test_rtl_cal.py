@@ -63,6 +63,12 @@ async def cal_fine_only_carries_down(dut):
 
 
 @cocotb.test()
+async def cal_keeps_the_carry_code_when_the_crossing_falls_between_taps(dut):
+    # a 26 ps tap over 2 ps fine steps: the crossing sits at coarse 1 fine 12.5, past fine 0 of coarse 2
+    assert await run(dut, lambda crs, dly: (crs - 1) * 26 + (dly - 12.5) * 2, 1, 1, 8) == (1, 12, 1, 0)
+
+
+@cocotb.test()
 async def cal_fails_on_a_line_that_is_early_at_every_code(dut):
     assert await run(dut, lambda crs, dly: -16 + 0.1 * (crs + dly)) == (7, 15, 0, 1)
 
@@ -100,6 +106,6 @@ def test_rx_cal_unit_cases(tmp_path):
     cases = {case.get("name"): case.find("failure") is None and case.find("error") is None
              for case in ElementTree.parse(results).getroot().iter("testcase")}
     assert cases == {name: True for name in ("cal_scan_then_carry_up", "cal_fine_only_walks_up_from_the_held_code",
-                                             "cal_fine_only_carries_down",
+                                             "cal_fine_only_carries_down", "cal_keeps_the_carry_code_when_the_crossing_falls_between_taps",
                                              "cal_fails_on_a_line_that_is_early_at_every_code",
                                              "cal_fails_on_a_line_inside_the_hold", "cal_start_tap_matches_the_model")}, cases
