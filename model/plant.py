@@ -62,6 +62,7 @@ class Lane:
         self.pending = None
         self.count = 0
         self.blind_until = -math.inf
+        self.resets = 0                   # holds released so far
         self.cal_edges = []               # cal_pat rising edges at the limiter
         self.cal_levels = [(-math.inf, 0)]  # cal_pat at the samplers: (time, level)
         self.cal_cursor = 0
@@ -147,7 +148,13 @@ class Lane:
     def _schedule(self, horizon, period):
         """Count rising edges at the limiter up to horizon and arm the next reset."""
         pins = self.pins
-        if self.pending is not None or not (pins["rst_en"] or pins["cal"]):
+        if not (pins["rst_en"] or pins["cal"]):
+            # Edges that pass while the resets are off never count. Left in the queue, they would start a
+            # reset in the past once the resets came back, and the ring's time would run backwards.
+            self.blind_until = max(self.blind_until, horizon)
+            self.count = 0
+            return
+        if self.pending is not None:
             return
         needed = 1 if pins["cal"] else (8 if pins["sel8"] else 4)
         line = self._line_delay(period)
@@ -214,6 +221,7 @@ class Lane:
             following = release
             self.blind_until = release
             self.pending = None
+            self.resets += 1
         self.next_start = following
         return times, frequency
 
@@ -253,6 +261,7 @@ class Lane:
         if self.idle:
             self.idle = False
             self.next_start = start + self.params.restart_s
+            self.blind_until = self.next_start
             self.last_index = None
         if pins["half"] != self.half:
             self.half = pins["half"]
