@@ -15,7 +15,7 @@ logic: deps
 	signoff sim $(CONFIG) logic
 
 skew: deps
-	signoff sim $(CONFIG) skew --corner $(CORNER)
+	signoff sim benches/skew.toml skew --corner $(CORNER)
 
 # CROSSED CORNERS
 # Outside CI: each block bench once at the crossings the specification's ranges allow, devices
