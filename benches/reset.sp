@@ -66,6 +66,7 @@ Cdrive drive 0 {20f*cscale}     $ a 20 ps RC edge into the driver, as a gate out
 Xdrive1 drive driveb vdd 0 bench_inv nf=2
 Xdrive2 driveb din vdd 0 bench_inv nf=4
 Xdin_load din din_load vdd 0 bench_inv nf=4     $ dline input
+Cw_din_load din_load 0 {cwire}
 
 * MODES
 Vidle idle 0 0
