@@ -13,7 +13,10 @@ Xdin din dinb vdd vss edge_det_inv nf=2           $ the only load on din, 2 fins
 Xlate1 dinb late1 vdd vss edge_det_inv nf=1
 Xlate2 late1 late2 vdd vss edge_det_inv nf=1
 Xlate3 late2 late3 vdd vss edge_det_inv nf=1
-Xset dinb late3 armedb set vdd vss edge_det_nor3 nf=2     $ on the latency path
+* dinb drives the PMOS next to the output, so the stack above it is charged before every edge.
+* With dinb at the top, the stack kept what the last edge left and the latency moved by 5 ps
+* with the time since that edge.
+Xset armedb late3 dinb set vdd vss edge_det_nor3 nf=2     $ on the latency path
 
 * COUNTER
 * Counted edges are the ones that do not start a reset. The hold clears the count, so the
