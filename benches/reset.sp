@@ -65,6 +65,8 @@ Rdata data_source drive {1k*rscale}
 Cdrive drive 0 {20f*cscale}     $ a 20 ps RC edge into the driver, as a gate output gives
 Xdrive1 drive driveb vdd 0 bench_inv nf=2
 Xdrive2 driveb din vdd 0 bench_inv nf=4
+* The dummy's output keeps its wire load. With drain capacitance alone it swung 0.6 V within
+* one step at every data edge, and the ff run stopped on a time step too small at one of them.
 Xdin_load din din_load vdd 0 bench_inv nf=4     $ dline input
 Cw_din_load din_load 0 {cwire}
 
