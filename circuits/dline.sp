@@ -48,10 +48,12 @@ Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 * ring's current and band. At full rate the stage is held, because its slow edges would close a
 * 16 Gb/s eye, and the data take the plain inverter beside it.
 * The held stage sits with one output low and the other high, so its two inputs load the sides
-* unevenly. Its inputs come from NORs with halfb, which rest low at full rate, so that the
-* unequal load stays off the data path.
+* unevenly. Its inputs come from gates with half, so that the unequal load stays off the data
+* path. At full rate the p input rests low and the n input high, which is the state the hold
+* sets. With both inputs low the stage's drivers and loads conducted from its held-high output to
+* its held-low one through the floating source rails, about 0.2 mA at tt.
 Xsection_drivep bufp1 halfb sectiondrivep vdd vss dline_nor
-Xsection_driven bufn1 halfb sectiondriven vdd vss dline_nor
+Xsection_driven bufn1 half sectiondriven vdd vss dline_nand
 Xsection sectiondrivep sectiondriven sectionp sectionn halfb half ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
 Xsection_loadp sectionp vdd vss vdd vss dline_load nf=9
 Xsection_loadn sectionn vdd vss vdd vss dline_load nf=9
@@ -221,6 +223,15 @@ Nna y a vss vss nmos_rvt l=20n nfin=2
 Nnd y disable vss vss nmos_rvt l=20n nfin=2
 Cw_mid mid vss {cwire}
 .ends dline_nor
+
+* Sized as dline_nor, so that a and its load match on both sides.
+.subckt dline_nand a enable y vdd vss
+Npa y a vdd vdd pmos_rvt l=20n nfin=2
+Npe y enable vdd vdd pmos_rvt l=20n nfin=2
+Nna y a mid vss nmos_rvt l=20n nfin=4
+Nne mid enable vss vss nmos_rvt l=20n nfin=4
+Cw_mid mid vss {cwire}
+.ends dline_nand
 
 * Inverting 2:1 mux of two tristate inverters, a when sel is low.
 .subckt dline_mux a b sel selb y vdd vss

@@ -3,8 +3,17 @@
 * CONTROL INVERTERS
 Nidle_p idleb idle vdd vdd pmos_rvt l=20n nfin=1
 Nidle_n idleb idle vss vss nmos_rvt l=20n nfin=1
-Ncal_p calb cal vdd vdd pmos_rvt l=20n nfin=1
-Ncal_n calb cal vss vss nmos_rvt l=20n nfin=1
+
+* PATTERN SELECT
+* Idle takes the mux to the stopped pattern as calibration does, so outp and outn rest
+* complementary. With the parked data both outputs sat high, and every cross-coupled pair in the
+* delay line fought its driver.
+Nsel_p1 select_stack cal vdd vdd pmos_rvt l=20n nfin=2
+Nsel_p2 datasel idle select_stack vdd pmos_rvt l=20n nfin=2
+Nsel_n1 datasel cal vss vss nmos_rvt l=20n nfin=1
+Nsel_n2 datasel idle vss vss nmos_rvt l=20n nfin=1
+Npatsel_p patsel datasel vdd vdd pmos_rvt l=20n nfin=1
+Npatsel_n patsel datasel vss vss nmos_rvt l=20n nfin=1
 
 * WAKE PULSE
 * settle is high for about 20 ns after idle falls. It shorts each feedback resistor so that
@@ -60,14 +69,14 @@ Nsecond_np cn bn vdd vdd pmos_rvt l=20n nfin=3
 Nsecond_nn cn bn vss vss nmos_rvt l=20n nfin=3
 
 * DATA OR PATTERN MUX
-Ndata_pn selp calb cn vss nmos_rvt l=20n nfin=4   $ matches the driver input
-Ndata_pp selp cal cn vdd pmos_rvt l=20n nfin=4
-Ndata_nn seln calb cp vss nmos_rvt l=20n nfin=4
-Ndata_np seln cal cp vdd pmos_rvt l=20n nfin=4
-Nmux_pn selp cal patb vss nmos_rvt l=20n nfin=1   $ 1 GHz pattern, small to spare the data node
-Nmux_pp selp calb patb vdd pmos_rvt l=20n nfin=1
-Nmux_nn seln cal pat vss nmos_rvt l=20n nfin=1
-Nmux_np seln calb pat vdd pmos_rvt l=20n nfin=1
+Ndata_pn selp datasel cn vss nmos_rvt l=20n nfin=4   $ matches the driver input
+Ndata_pp selp patsel cn vdd pmos_rvt l=20n nfin=4
+Ndata_nn seln datasel cp vss nmos_rvt l=20n nfin=4
+Ndata_np seln patsel cp vdd pmos_rvt l=20n nfin=4
+Nmux_pn selp patsel patb vss nmos_rvt l=20n nfin=1   $ 1 GHz pattern, small to spare the data node
+Nmux_pp selp datasel patb vdd pmos_rvt l=20n nfin=1
+Nmux_nn seln patsel pat vss nmos_rvt l=20n nfin=1
+Nmux_np seln datasel pat vdd pmos_rvt l=20n nfin=1
 
 * OUTPUT DRIVERS
 * 3.4 ps rise into the delay line and edge detector inputs
@@ -82,7 +91,9 @@ Ndummy_n dummy outn vss vss nmos_rvt l=20n nfin=2
 
 * WIRE LOAD
 Cw_idleb idleb vss {cwire}
-Cw_calb calb vss {cwire}
+Cw_select_stack select_stack vss {cwire}
+Cw_datasel datasel vss {cwire}
+Cw_patsel patsel vss {cwire}
 Cw_late late vss {cwire}
 Cw_lateb lateb vss {cwire}
 Cw_settle_stack settle_stack vss {cwire}
