@@ -51,7 +51,7 @@ Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 * unevenly. Its inputs come from gates with half, so that the unequal load stays off the data
 * path. At full rate the p input rests low and the n input high, which is the state the hold
 * sets. With both inputs low the stage's drivers and loads conducted from its held-high output to
-* its held-low one through the floating source rails, about 0.2 mA at tt.
+* its held-low one through the floating source rails, 113 uA at tt in active and idle alike.
 Xsection_drivep bufp1 halfb sectiondrivep vdd vss dline_nor
 Xsection_driven bufn1 half sectiondriven vdd vss dline_nand
 Xsection sectiondrivep sectiondriven sectionp sectionn halfb half ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
