@@ -83,10 +83,13 @@ def test_unit_check_catches_a_missing_switch():
 
 def test_dline_half_section_is_off_the_data_path_at_full_rate():
     # the held half section loads its two inputs unevenly, so its inputs must come from gates
-    # that halfb forces to one level, never from the data buffers themselves
+    # that force them at full rate, never from the data buffers themselves: the p input low
+    # through a NOR with halfb, the n input high through a NAND with half, the state the hold
+    # sets, since the opposite state conducts through the stage
     lines = {line.split()[0]: line.split() for line in subcircuit(ROOT / "circuits/dline.sp", "dline")}
     section = lines["Xsection"]
-    drivers = [line for line in lines.values() if line[-1] == "dline_nor"]
-    assert sorted(line[3] for line in drivers) == sorted(section[1:3])
-    assert all(line[2] == "halfb" for line in drivers)
-    assert sorted(line[1] for line in drivers) == ["bufn1", "bufp1"]
+    drivers = {line[3]: line for line in lines.values() if line[-1] in ("dline_nor", "dline_nand")}
+    assert sorted(drivers) == sorted(section[1:3])
+    p_input, n_input = drivers[section[1]], drivers[section[2]]
+    assert (p_input[1], p_input[2], p_input[-1]) == ("bufp1", "halfb", "dline_nor")
+    assert (n_input[1], n_input[2], n_input[-1]) == ("bufn1", "half", "dline_nand")
