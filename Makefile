@@ -18,16 +18,14 @@ skew: deps
 	signoff sim benches/skew.toml skew --corner $(CORNER)
 
 # CROSSED CORNERS
-# Outside CI: each block bench once at the crossings the specification's ranges allow, devices
-# against temperature and supply, and devices against the passives' spread.
+# Outside CI: each block bench once at the crossings of devices against temperature and supply
+# that the specification's ranges allow. The passives' crossings are not here: signoff refuses
+# --at rscale and --at cscale on a deck that uses them only inside its cells.
 CROSSED_DEVICES := frontend sampler deser dline ring tuning carry reset idle
-CROSSED_PASSIVES := frontend ring tuning
 
 crossed:
 	signoff sim $(CONFIG) $(CROSSED_DEVICES) --corner ss --at temp=0 --out build/crossed/ss_cold
 	signoff sim $(CONFIG) $(CROSSED_DEVICES) --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/ff_hot_low
-	signoff sim $(CONFIG) $(CROSSED_PASSIVES) --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossed/ss_passives_low
-	signoff sim $(CONFIG) $(CROSSED_PASSIVES) --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossed/ff_passives_high
 
 test: deps
 	$(PYTHON) -m pytest -q tests
