@@ -29,6 +29,18 @@ Xbuffer1n driven buffern vdd 0 bench_inv nf=2
 Xbuffer2n buffern inn vdd 0 bench_inv nf=4
 Xdetector_load inp detector vdd 0 bench_inv nf=2
 Xdetector_dummy inn dummy vdd 0 bench_inv nf=2     $ the limiter's dummy on outn
+* Every node of the drive carries its wire load. An inverter output with only its own drain
+* capacitance swings in one step at an edge, and at ff ngspice found the time step too small there.
+Cw_drivep drivep 0 {cwire}
+Cw_driven driven 0 {cwire}
+Cw_bufferp bufferp 0 {cwire}
+Cw_buffern buffern 0 {cwire}
+Cw_detector detector 0 {cwire}
+Cw_dummy dummy 0 {cwire}
+Cw_inp inp 0 {cwire}
+Cw_inn inn 0 {cwire}
+Cw_outp outp 0 {cwire}
+Cw_outn outn 0 {cwire}
 
 * DEVICE UNDER TEST
 Xdut inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 0 ictl band3 band2 band1 band0 outp outn vdd_dline 0 dline
