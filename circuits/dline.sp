@@ -159,32 +159,21 @@ Xsel5 first2 first3 crs1 crs1b second1 vdd vss dline_mux
 Xsel6 second0 second1 crs2 crs2b third vdd vss dline_mux
 
 * FINE SECTION
-* Every bit is split about evenly over four nodes, so that each bit sees the same mix of them
-* and the binary ratios hold at every corner. Four lightly loaded nodes rather than two heavy
-* ones keep each node's edge short enough to pass an isolated bit at ss.
-Xfinea third finea vdd vss dline_inv32
-Xload0a finea dly0 dly0b vdd vss dline_load nf=1
-Xload1a finea dly1 dly1b vdd vss dline_load nf=3
-Xload2a finea dly2 dly2b vdd vss dline_load nf=5
-Xload3a finea dly3 dly3b vdd vss dline_load nf=11
-Xfineb finea fineb vdd vss dline_inv32
-Xload0b fineb dly0 dly0b vdd vss dline_load nf=1
-Xload1b fineb dly1 dly1b vdd vss dline_load nf=3
-Xload2b fineb dly2 dly2b vdd vss dline_load nf=6
-Xload3b fineb dly3 dly3b vdd vss dline_load nf=11
-Xfinec fineb finec vdd vss dline_inv32
-Xload0c finec dly0 dly0b vdd vss dline_load nf=1
-Xload1c finec dly1 dly1b vdd vss dline_load nf=2
-Xload2c finec dly2 dly2b vdd vss dline_load nf=5
-Xload3c finec dly3 dly3b vdd vss dline_load nf=12
-Xfined finec fined vdd vss dline_inv32
-Xload0d fined dly0 dly0b vdd vss dline_load nf=2
-Xload1d fined dly1 dly1b vdd vss dline_load nf=3
-Xload2d fined dly2 dly2b vdd vss dline_load nf=6
-Xload3d fined dly3 dly3b vdd vss dline_load nf=11
+* Every bit is split about evenly between finea and fineb, so that each bit sees the same mix
+* of the two nodes and the binary ratios hold at every corner.
+Xfinea third finea vdd vss dline_inv nf=2     $ sets about 0.36 ps a load fin
+Xload0a finea dly0 dly0b vdd vss dline_load nf=3
+Xload1a finea dly1 dly1b vdd vss dline_load nf=5
+Xload2a finea dly2 dly2b vdd vss dline_load nf=11
+Xload3a finea dly3 dly3b vdd vss dline_load nf=22
+Xfineb finea fineb vdd vss dline_inv nf=2
+Xload0b fineb dly0 dly0b vdd vss dline_load nf=2
+Xload1b fineb dly1 dly1b vdd vss dline_load nf=6
+Xload2b fineb dly2 dly2b vdd vss dline_load nf=11
+Xload3b fineb dly3 dly3b vdd vss dline_load nf=23
 
 * OUTPUT
-Xpredrive fined drive vdd vss dline_inv nf=3
+Xpredrive fineb drive vdd vss dline_inv nf=3
 Xdrive drive out vdd vss dline_inv nf=8    $ eight sampler inputs
 
 * WIRE LOAD
@@ -220,21 +209,12 @@ Cw_second1 second1 vss {cwire}
 Cw_third third vss {cwire}
 Cw_finea finea vss {cwire}
 Cw_fineb fineb vss {cwire}
-Cw_finec finec vss {cwire}
-Cw_fined fined vss {cwire}
 .ends dline_side
 
 .subckt dline_inv a y vdd vss nf=2
 Np y a vdd vdd pmos_rvt l=20n nfin={nf}
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends dline_inv
-
-* Fine section driver. The wider PMOS evens its rise and fall into the loaded node at ss, where
-* equal fins let an isolated bit on the n side die in the fine section at dly 15.
-.subckt dline_inv32 a y vdd vss
-Np y a vdd vdd pmos_rvt l=20n nfin=3
-Nn y a vss vss nmos_rvt l=20n nfin=2
-.ends dline_inv32
 
 .subckt dline_nor a disable y vdd vss
 Npd mid disable vdd vdd pmos_rvt l=20n nfin=4
