@@ -153,6 +153,27 @@ Figures in this section are from the logic bench (``signoff sim signoff/lane.tom
 - **Calibrations started from a code at the line's end.** The edge sample repeats every UI, so a walk from coarse 0 settled on a neighbouring UI. Search calibrations start from coarse 4.
 - **Saturation case inside the DAC.** The case drifted the ring by a fixed 12 %, beyond the planned DAC's range but inside the rebuilt DAC's +23 %, so in the closing run track never left for pull-in. It now drifts 4 % past the DAC's range above its centre, taken from the corner file, and passed in a cocotb run of that case alone.
 
+Lane at its own condition
+-------------------------
+
+Figures in this section are from design runs of the lane bench on the schematic (``signoff sim signoff/lane.toml lane --corner C``, or ``python3 -m rxlane.lane --params FILE`` with the corner's signoff environment), the logic bench on the model, and scratch decks named where they are used. The closing run's figures are in README.
+
+- **Lane codes trained at the lane's own condition.** The lane bench now characterises the blocks at its corner's own temperature and supply, fits the model there and trains rx_logic on it; the wake condition is left to the model bench. The ring's frequency at the end of the resets went from -10.9 % (tt) and +8.2 % (ss) in the closing run before to -0.13 % at tt, -0.02 % at ss and +0.23 % at ff. The tt and ff lanes then compared 160 bits with no error.
+- **Band-step register lost its write.** The logic bench wrote BAND_STEP while the cfg reset synchroniser still held the registers, so every case and the lane's training ran with the reset value of 240 codes instead of 102 to 116. The search started each band 12 % below its centre, and at tt on the lane's own characterisation rx_logic ended its training on band 7 at 4.45 GHz. The bench now writes the register three cfg edges after reset; the same training ends on band 7, code 486, 4.020 GHz in the model.
+- **Calibration walked into the hold.** A data edge that arrives inside the reset's hold reads late, so the edge sample repeats every UI only above -UI/2 of skew. At ff the mid codes sat at -38 ps and the walk went down to -107 ps or to an end of the line. rx_cal and the model now vote every coarse tap at fine 8 and walk the fine code from the early-to-late reversal nearest mid-scale, carrying into the next tap once past fine 3 or 12, and keep the code they carried from where the walk after a carry reaches the far end. train_ff passes with 1.29 ps of skew in the model.
+- **Model band step past band 0.** The model's saturation step is clamped to bands 0 to 15; at an end it fails the pull-in.
+- **Model lane time ran backwards.** Data edges queued while the resets were off started a reset in the past once they returned, and the model's time ran back by up to 1 µs after every density check. Those edges are now dropped.
+- **A centred lock failed the mixed-vote limit.** At ff a calibrated phase votes both ways in 27.6 of 32 cycles, over the limit of 24, so the pull-in after the recalibration at lock timed out. The limit now applies in the band search only.
+- **A stalled band went the wrong way.** At ff band 10 stalls 7.5 % fast and was sent faster, while ss band 8, 12 % slow with 2.1 odd samples in 100, passed the density check. A band that stalls twice now goes faster unless the density check finds it fast.
+- **Isolated bits lost in the data line at ss (open).** The ss lane on trained codes compared 160 bits with 24 errors, at the same bit positions for codes one UI apart (coarse 5 fine 8, then coarse 2 fine 12 after the logic's repairs), with the ring within 0.03 % of 4 GHz. Every error was a single bit lost inside a run. A scratch deck of the line alone at ss, with isolated bits at its input and the codes at coarse 2 fine 12, passed them through the first fine node and lost them at the second: the two fine nodes carry up to 45 fins of switched gate load each behind 2-fin inverters, and their edges are too slow at ss for one 62.5 ps bit. One attempt spread the loads over four nodes behind inverters with a 3-fin PMOS and a 2-fin NMOS (equal fins still lost an isolated bit on the n side at fine 15). The scratch deck then passed every bit at coarse 0 fine 0 and coarse 7 fine 15 at tt, ss and ff, but the data line bench's transient stopped with the time step too small at tt (16.0 ns) and ff (10.9 ns, and 9.0 ns before its drive nodes carried their wire loads), so the line went back to its two fine nodes. This is the first recorded attempt at prbs_errors at ss on this cause.
+- **Idle current in the data line.** Idle parked both limiter outputs high, so every cross-coupled pair of the line fought its driver (about 100 µA at tt), and the held half section had both inputs low at full rate, so its drivers and loads conducted from its held-high to its held-low output (113 µA, in active and idle alike). Idle now takes the limiter's mux to the stopped calibration pattern, so the line's inputs rest complementary, and the half section's n input comes from a NAND with half and rests high. The lane's idle deck at tt went from 0.231 to 0.0827 mW (4.7 % of a 6 ns active deck), 4.7 % at ss and 4.9 % at ff.
+- **Stopped ring's gate stage (open).** The stopped ring leaves its gate stage's inputs opposite to its forced outputs, and the stage then conducts 92.8 µA at tt between its hold devices (operating point of one ring stage), most of the remaining idle current. An odd ring always has one such stage; it needs a change in the ring stage.
+- **Reset bench stopped at ff.** The bench's dummy line-input inverter drove a node with only its own drain capacitance, which swung 0.6 V in one 1.5 ps step at every data edge and overshot the supply; at one edge Newton failed down to the minimum step (band3 was only the first node ngspice names). The node now carries its wire load, and the ff run finishes with every row measured.
+- **First reset after a quiet stretch landed late.** dinb drove the PMOS at the top of the edge detector's set NOR stack, whose inner nodes kept what the last edge left: data edge to hold 71.6 ps at the first reset against 66.4 ps later at tt. dinb now drives the PMOS next to the output, and the latency is 60.1 to 60.4 ps at every reset. The reset bench's landing spread went to 2.78 ps at tt and 7.57 ps at ss; this is the third recorded attempt at reset_landing.
+- **Hold width against reset spacing (open).** At ss the replica hold is 12.2 % short at a 1.4 T gap and recovers to 7.8 % over about six resets, the largest part of the ss landing spread. The suspect is the replica's own vbp, which each replica edge kicks.
+- **Data line bench's drive without load.** The bench's input buffers, detector load and dummy had output nodes with only their drain capacitance, the structure that stopped the reset bench at ff. They and the line's input and output nodes now carry their wire loads.
+- **Skew bench on trained codes.** The first skew run on rx_logic's codes at tt (out of CI) left -12.9 ps of residual at full rate and -19.1 ps at half speed on nominal devices, read a half section of 44.0 ps against 31.1 ps for T/8, and then stopped: the bench holds the DAC while each mismatch draw moves the ring's frequency, so the draws read -7.2, -64.0 and +21.8 ps and one draw gave no clock edge after its reset. The bench must bring the ring back to 4 GHz for each draw, as the loop would, and the model's line and latency must be taken the way the skew deck takes them; both are open.
+
 Crossed corners
 ---------------
 
@@ -177,3 +198,27 @@ clock duty error (%)                        2.34             0.33
 
 - **clk1g runt at ss and 0 °C.** The deserialiser bench reads a 6.0 ps clk1g pulse at ss and 0 °C, against 427 ps at the ss corner, while its word order is still right. The divider's cause has not been looked at; the case is listed in signoff/pending.
 - **CTLE peaking at ff, 105 °C and 0.665 V** falls to 1.65 dB from 3.17 dB at the ff corner. There is no row on peaking; the lane's eye at this crossing has not been run.
+
+In a later pass the data line bench ran at both crossings, and the front end and tuning benches with the passives against the devices, all on the circuits of the previous closing run (commit 99e8474, before this session's edge detector, limiter and data line changes): ss devices with resistors and capacitors at 0.8 of nominal, ff devices with both at 1.2. signoff refuses ``--at rscale`` or ``--at cscale`` on a deck that uses the parameter only inside its cells, so the passives' runs are the signoff-built decks of the closing run with their two ``.param`` lines changed, run by ngspice alone. The reset and idle benches and the ring bench with the passives moved were not run.
+
+==========================================  ===============  ====================
+Figure                                      ss, 0 °C         ff, 105 °C, 0.665 V
+==========================================  ===============  ====================
+data line, largest fine step (ps)           2.66             2.90
+data line, smallest fine step (ps)          1.53             1.78
+data line, fine range over one tap (codes)  4.5              7.4
+==========================================  ===============  ====================
+
+==========================================  ========================  ========================
+Figure                                      ss, passives at 0.8       ff, passives at 1.2
+==========================================  ========================  ========================
+CTLE peaking at 8 GHz (dB)                  1.18                      6.53
+CTLE output swing (mVppd)                   246                       547
+limiter data-dependent jitter (ps)          9.68                      1.36
+DAC range (%)                               -31.0/+16.8               -37.3/+29.2
+charge-pump step, one unit (%)              0.083                     0.139
+charge-pump response (ps)                   122                       233
+==========================================  ========================  ========================
+
+- **Front end with low passives at ss.** The CTLE's load resistors at 0.8 take its gain and peaking down (1.18 dB, 246 mVppd), and the limiter then adds 9.68 ps of data-dependent jitter against the specification's 3 ps. The front end needs gain that holds with the resistors' spread; the case is listed in signoff/pending.
+- **Charge-pump step with high passives at ff.** The bias resistor at 1.2 moves the ring to band 6, where one charge-pump unit steps the ring by 0.139 %, over the specification's 0.13 %. Listed in signoff/pending.
