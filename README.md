@@ -78,4 +78,4 @@ make lane      # the lane at the typical corner, through signoff
 make test      # the tests
 ```
 
-Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, carry, sampler, deser, reset, idle, model); `make logic` runs the logic bench and `make skew CORNER=ss` the skew bench, which stays out of CI for its run time (about 40 CPU-min a corner). `make crossed` runs the block benches once, outside CI, at the crossings of the specification's ranges (ss at 0 °C, ff at 105 °C and 0.665 V, and each against the passives' opposite spread). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
+Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, carry, sampler, deser, reset, idle, model); `make logic` runs the logic bench and `make skew CORNER=ss` the skew bench, which stays out of CI (about 60 CPU-min a corner with its characterisation, and it does not yet retune the DAC for each mismatch draw). `make crossed` runs the block benches once, outside CI, at the crossings of devices against temperature and supply that the specification's ranges allow (ss at 0 °C, ff at 105 °C and 0.665 V); signoff refuses the passives' parameters on decks that use them only inside their cells, so the passives' crossings were run as edited decks (doc/design_notes.rst, Crossed corners). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
