@@ -29,17 +29,17 @@ d and e are valid from 148 ps before to 91 ps after clk1g rises at every corner 
 Block figures
 -------------
 
-Each figure is printed by the named bench in the closing run (``signoff run signoff/lane.toml`` on a clean clone of commit 99e8474) at tt, ss and ff, with the phase nets carrying their wire load. The ring's frequency at band 8 comes from design runs of the ring bench's netlist at code 512.
+Each figure is printed by the named bench in the closing run (``signoff run signoff/lane.toml`` on a clean clone of commit f4d84d6) at tt, ss and ff, with the phase nets carrying their wire load. The ring's frequency at band 8 comes from design runs of the ring bench's netlist at code 512.
 
 =====================================  ========  =======  =======  =======  ==============
 Figure                                 Bench     tt       ss       ff       Target
 =====================================  ========  =======  =======  =======  ==============
 CTLE peaking at 8 GHz (dB)             frontend  3.44     2.74     3.17
 CTLE output swing (mVppd)              frontend  360      386      309
-limiter data-dependent jitter (ps)     frontend  1.74     2.47     1.63     3
+limiter data-dependent jitter (ps)     frontend  1.65     2.42     1.63     3
 ring band 8, code 512 (GHz)            ring      3.88     4.01     4.25
 best band for 4 GHz                    ring      8        8        8
-best code position for 4 GHz          ring      0.58     0.54     0.44     0.25 to 0.75
+best code position for 4 GHz           ring      0.58     0.54     0.44     0.25 to 0.75
 phase spacing error (ps)               ring      0.08     0.11     0.12     3
 clock duty error (%)                   ring      1.15     1.02     2.32     3
 drift from 2 to 40 ns (%)              ring      0.0006   0.0007   0.0006   0.05
@@ -50,20 +50,20 @@ DAC range above centre (%)             tuning    +26.7    +21.7    +26.8    +12
 smallest upper-bit carry (LSB)         carry     0.56     0.65     0.55     0
 charge-pump step, one unit (%)         tuning    0.123    0.105    0.125    0.07 to 0.13
 charge-pump response (ps)              tuning    116      243      192      250
-fine step, largest (ps)                dline     2.61     3.14     2.48     3 at ss
-fine step, smallest (ps)               dline     1.57     1.81     1.52     1.5 at ff
-fine range beyond one tap (codes)      dline     6.4      5.2      7.8      3
+fine step, largest (ps)                dline     2.28     2.74     2.19     3 at ss
+fine step, smallest (ps)               dline     1.88     2.21     1.78     1.5 at ff
+fine range beyond one tap (codes)      dline     6.3      5.2      7.8      3
 sampler clock to q, full swing (ps)    sampler   22.9     31.2     17.9     40
 Alexander sample to vote (ps)          deser     172      189      161      250
 narrowest clk1g pulse (ps)             deser     428      427      422      60
-narrowest clk1g pulse, resets (ps)     reset     441      431      n.m.     60
-hold against T/2 (%)                   reset     5.5      14.6     n.m.     3
-ck1 landing spread (ps)                reset     5.6      12.0     n.m.     2
+narrowest clk1g pulse, resets (ps)     reset     441      431      439      60
+hold against T/2 (%)                   reset     4.8      13.6     1.1      3
+ck1 landing spread (ps)                reset     2.8      7.6      1.8      2
 idle entries that did not stop         idle      0        0        0        0
 idle stop order margin (ps)            idle      37.0     42.9     30.9     0
 =====================================  ========  =======  =======  =======  ==============
 
-The DAC is twice as wide as planned, so its LSB is about twice the plan's 0.025 %, and the logic's gears and band-step preset are taken from the corner file. The reset bench stops at ff with the time step too small at 16.4 ns (n.m.).
+The DAC is twice as wide as planned, so its LSB is about twice the plan's 0.025 %, and the logic's gears and band-step preset are taken from the corner file. 
 
 The phase nets' wire load slows the ring by 4.3 % at a given code (3.83 GHz against 4.00 GHz at band 7, code 259, tt, before and after the load was added), so it is carried by the clock slice rx_clock in the lane and by every clock bench.
 
@@ -72,6 +72,8 @@ Current
 
 Supply current at tt from the first lane's block benches, before the ring's stage current was doubled (245 µA for the ring and clock buffers at 4 GHz now, ring bench), on the schematic: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.
 
+In the closing run the lane drew 1.772 mW at tt with the resets off (0.111 pJ/bit) and 0.0828 mW in idle (4.67 %), and 1.414 mW and 0.0672 mW at ss (bench ``lane``). Most of the idle current left is the stopped ring's gate stage, which conducts 92.8 µA at tt between its hold devices (operating point of one ring stage).
+
 Logic
 -----
 
@@ -79,21 +81,22 @@ rx_logic (rtl/, SystemVerilog) runs on clk1g and cfg_clk. rx_seq sequences power
 
 Yosys (read_slang, ``synth -top rx_logic``) maps it to 4524 generic cells with no latch (tests/test_rtl_synth.py). It has not been through the OpenROAD flow yet.
 
-The logic bench (``signoff sim signoff/lane.toml logic``) closes rx_logic's loops around the model lane at the tt, ss and ff parameter sets. In its last run on the logic's own branch it ran 12 cases with one listed miss:
+The logic bench (``signoff sim signoff/lane.toml logic``) closes rx_logic's loops around the model lane at the tt, ss and ff parameter sets. In the closing run it ran 14 cases with one listed miss (two failed checks):
 
 =====================================  ==================================================
 Case                                   Result (model)
 =====================================  ==================================================
-training at tt, ss, ff                 band 8/4/10, residual skew 0.38/0.20/1.82 ps, no PRBS error in 64 words
-wake, held code at the upper edge, ss  656 ns to valid words, one band step
-wake, held code at the lower edge, ff  520 ns to valid words
-mode change to half speed              half-speed residual 0.063 ps, no PRBS error
+training at tt, ss, ff                 band 9/6/12, residual skew 0.17/0.84/1.29 ps, no PRBS error in track
+training with the bands shifted        band 0 and band 11, residual skew 0.89 and 0.44 ps
+wake, held code at the upper edge, ss  913 ns to valid words, no band step
+wake, held code at the lower edge, ff  768 ns to valid words
+mode change to half speed              half-speed residual 0.46 ps, one calibration at wake, no PRBS error
 idle at every clk1g phase              16 of 16 phases, code enables fall first
-failed calibration                     cal_fail at 5.3 µs
-DAC saturating in track                12 % drift over 6 µs, band stepped twice, back in track
+failed calibration                     cal_fail at 9.6 µs
+DAC saturating in track                two band steps, back in track
 10 µs of random payload                no cycle out of track
-two resets in one clk1g cycle          miss: shortest cycle 0.639 ns at ff, under 0.67 ns
+two resets in one clk1g cycle          miss: shortest cycle 0.475 ns, no cycle with two resets
 reset                                  no unknown output after reset (Icarus)
 =====================================  ==================================================
 
-The training figures use the corner files in model/corners as they stood on that branch; the closing run's logic figures are in README.
+The cases read the corner files in model/corners, which come from the lane bench's characterisation at 75 °C on the clock core of the previous pass, before the edge detector's set-stack change and the limiter's and line's idle repairs.

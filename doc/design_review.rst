@@ -33,13 +33,13 @@ First review
      - Most of the reset latency is set by the locked ring and does not scale with process, while the delay line is all inverters. The mismatch is +45 ps at ss and -31 ps at ff, beyond a fine range of 20 to 30 ps, so the calibration saturates. Ideal switched capacitors also spread the fine step 2.4 times over corners.
      - An 8-tap coarse select trained first, then a 4-bit fine section loaded by FinFET gate capacitance. One code pair per mode.
      - Bench ``dline`` (step and range at each corner); bench ``skew`` (distance of the trained codes from either end).
-     - ``dline`` figures in the datasheet; ``skew`` built (make skew, out of CI for its run time): 24.4 and 21.2 codes of margin at tt, 0 at ff, in design runs on searched codes
+     - ``dline`` figures in the datasheet; ``skew`` out of CI: its first run on rx_logic's codes at tt stopped on a mismatch draw (doc/design_notes.rst, Lane at its own condition); the lane's trained codes sit at coarse 5 fine 9 (tt), coarse 2 fine 8 (ss) and coarse 0 fine 8 (ff) in the closing run
    * - R4
      - serious
      - A calibration sample every 2 ns with at least 3 ns of loop latency makes a counter that moves on every sample cycle over four codes.
      - The counter moves once per 16 samples by majority and keeps the better code around the first reversal.
      - Logic bench calibration case with the transistor loop latency.
-     - covered: logic bench training at tt, ss and ff ends within one fine step of the optimum (0.38, 0.20 and 1.82 ps of residual skew in the model)
+     - covered in the model: logic bench training at tt, ss and ff ends within one fine step of the optimum (train_tt 0.17 ps, train_ss 0.84 ps, train_ff 1.29 ps of residual skew); not with the transistors' loop latency
    * - R5
      - serious
      - Calibrating during band search, about 3 % off frequency, builds a hold error into the code, and resets every eighth edge with that skew induce a 0.8 % offset.
@@ -57,13 +57,13 @@ First review
      - With dac held at a model code and one mismatch draw, only the charge pump corrects frequency. A 10 mV offset can move the DAC's MSB by 0.4 to 0.8 % and the lane then slips once per 125 UI.
      - The integral path runs inside the lane deck through d_cosim, and the lane prints the ring's starting frequency error.
      - Bench ``lane``: starting frequency error, bit errors and bits compared.
-     - built: rx_integ runs in the lane deck through d_cosim; the lane prints the ring's frequency error over the skip window and dac when the resets end and at the end (README)
+     - covered at tt: rx_integ runs in the lane deck through d_cosim; the ring starts +0.05 % (tt) and -0.18 % (ss) from 4 GHz, dac 487 to 484 at tt (closing run, bench ``lane``); the ff lane's transient stopped before its figures
    * - R8
      - serious
      - A DAC of ±8 % against bands 10.7 % apart and a search that stops at the first band that does not saturate can leave a code at +7.6 %, and a wake on a slower, hotter ring pins the DAC.
      - Sixteen bands about 6 % apart with a DAC of ±12 %. The search ends on the band whose code is nearest mid-scale inside the middle half. On wake a saturated DAC may step the band once.
      - Model and logic-bench wake cases with the trained code at either edge of the middle half.
-     - covered in the logic bench (wake with the held code at the upper edge at ss, 656 ns, and the lower edge at ff, 520 ns) and in the model at ff (codes 256 and 768, 671 and 661 ns)
+     - covered in the logic bench (wake with the held code at the upper edge at ss and the lower edge at ff pass) and in the model bench (codes 256 and 768: 639 and 630 ns at tt, 1019 and 1011 ns at ss, 686 and 519 ns at ff, closing run); ss misses 1000 ns
    * - R9
      - serious
      - Band loads of ideal capacitors spread ±20 % with the passives and take most of the tuning span.
@@ -93,7 +93,7 @@ First review
      - The clocks, samplers and deserialiser draw less than budgeted, so the active lane may land near 6 mW and 0.7 mW of idle would exceed 10 %.
      - Idle target 0.3 mW, divider of 2 kΩ or more, no self-biased stage at its trip point in idle.
      - Bench ``lane``: idle_power_pct at tt.
-     - covered: idle 8.3 % of active at tt (0.141 mW against 1.70 mW)
+     - covered: idle 4.67 % of active at tt (0.0828 mW against 1.772 mW), 4.75 % at ss, bench ``lane`` in the closing run
 
 Second review
 -------------
@@ -127,7 +127,7 @@ A later reading of the plan found six more cases. Each held for the plan as writ
      - Resets every fourth edge with rising edges 2, 2, 3 and 3 UI apart come every 10 UI, so one clk1g cycle can hold two resets and last 750 ps (670 ps with the DAC at +12 %) against logic timed at 800 ps.
      - Time the clk1g logic for two resets at the highest ring frequency training can reach (0.67 ns or less).
      - Flow rows with the shorter clk1g period; logic bench with the worst edge spacing.
-     - logic bench case two_resets_a_cycle is a listed miss: on the corner files of the rebuilt ring the model's shortest clk1g cycle is 0.501 ns, under 0.67 ns (0.661 ns on the corner files before the band plan moved); the flow is not built yet
+     - logic bench case two_resets_a_cycle is a listed miss: the band search on the 2-2-3-3 pattern reaches band 0 at ff, where the model's clk1g cycle is 0.475 ns, under 0.67 ns, and the run holds no cycle with two resets; the flow is not built yet
    * - S4
      - serious
      - Trained at 0 °C and left in traffic while the die warms to 105 °C, the ring can drift far beyond the 8 % of headroom around a trained code. The DAC saturates, bits slip, and Track has no way back until the lane is idled from outside.
@@ -179,13 +179,13 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - The gate stage's force devices fight its driver while the other stages run on, so a reset just after ph0 rises cuts ph0 and ck1 lands 15 to 38 ps late.
      - The hold stops the gate stage alone: its sources switch off and a parallel device sets its output.
      - Bench ``reset``: 16 offsets, locked and at ±5 %, each corner's own band; ck1 landing spread at most 2 ps.
-     - built (gate stage stopped by its sources and a parallel device), open: ck1 landing spread 28.6 ps at ss with 2-fin hold devices (bench ``reset``); the hold devices are now 6 fins, which gave 3.1 ps on the landing deck at tt and -0.9 to +1.6 ps (tt) and -0.9 to +6.0 ps (ff) in the characterisation's landing runs; second recorded attempt
+     - built (gate stage stopped by its sources and a parallel device; the edge detector's set stack charged before every edge), open: ck1 landing spread 2.78 ps (tt) and 7.57 ps (ss), met at ff with 1.77 ps (bench ``reset``, closing run); three recorded attempts in doc/design_notes.rst
    * - L4
      - serious
      - The replica hold misses T/2 by 1.4 to 5.8 %. Its stages lack the ring's phase wire and clock-buffer loads, run at 4/3 of the ring's current density and rest at the rails between resets.
      - Replica stages loaded and biased exactly as the ring's.
      - reset_hold at every corner's own band.
-     - built (replica stages instance ring_stage with the ring's loads), open: hold 14.5 % of T/2 at ss (bench ``reset``), 0.95 of T/2 at tt in the characterisation; three attempts recorded in doc/design_notes.rst
+     - built (replica stages instance ring_stage with the ring's loads), open: hold 4.84 % (tt) and 13.58 % (ss) of T/2, met at ff with 1.11 % (bench ``reset``, closing run); three attempts recorded in doc/design_notes.rst; the hold shortens when resets come close together
    * - L5
      - serious
      - Idle cuts the DAC reference in the bias at once, so the ring can stall mid-cycle before the synchronised stop, and a ring that stalls never clocks its stop latch.
@@ -215,7 +215,7 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - At ff the full-rate codes sit at coarse 7, fine 13, two codes from the top, before the half-speed pair needs 31 ps more.
      - A half section in the delay line and a window with room at ff.
      - Bench ``skew``: each mode's code distance from the ends, three codes or more.
-     - open: at ff the line's optimum sits 0.58 UI above the mid codes from which calibration starts, so the reset-aligned calibration takes the neighbouring edge and rx_logic's training ends in cal_fail; the window must move or the line's base must track the ring
+     - built: rx_cal and the model scan every coarse tap and walk the fine code from the reversal nearest mid-scale, so ff trains without cal_fail (logic bench train_ff, lane at ff trained coarse 0 fine 8); open: with the line 10 % faster than the ff corner file the model's calibration settles 0.3 UI off or fails (a listed miss in tests/test_model_loop.py)
    * - L10
      - serious
      - The lane read d at a fixed strobe 28 ps before clk1g, so a word that changes 10 ps before the edge still read clean, and a word that never arrived was not counted.
@@ -263,7 +263,7 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - The lane costs 6 CPU-s a UI because the step cap sets nearly every step, and CI took 33 minutes before the model, skew, logic and flow existed.
      - Check the cap against a run at half of it, shorten the characterisation, record CPU per bench.
      - CI time recorded.
-     - open: the characterisation costs 1317 to 1650 CPU-s a corner (plan 240) and runs in both the lane and the model bench; the lane transient about 6 CPU-s a UI; CPU per bench and CI time in README
+     - open: the characterisation costs about 1500 CPU-s a corner in the lane bench and 2000 to 2500 in the model bench (plan 240); the lane transient about 6 CPU-s a UI; CPU per bench and CI time in README
    * - L18
      - serious
      - At a fixed band, code and ictl the ring keeps slowing: -0.46 % from 1.5 to 30 ns at ss and still speeding up, and the same in the lane at every corner once the resets end. This, not the bias, was the ss lane's offset. The band loads' channels float when switched off and charge by gate leakage, so the frequency depends on history, which also breaks a wake after a long idle. The same runs read 0.135 % lower at a 2 ps cap than at 1 ps.
@@ -309,7 +309,7 @@ The plan changed after the first lane's review. A reading of the changed plan ag
      - With the hold retuned the full-rate code needs 3 to 4 ps past the top of the line at ff, and an inverter half section gives 24 ps at ff against a 31.25 ps ring stage.
      - Move the line's window up and make the half section a replica ring stage biased from ictl and the band bits.
      - Bench ``skew`` at ff: each mode's code distance from the ends.
-     - built: half section a held replica stage driven through NOR gates that rest low at full rate; the skew bench has not been rerun on it, and the window is open at ff (see L9)
+     - built: half section a held replica stage, its p input from a NOR with halfb and its n input from a NAND with half, resting in the state the hold sets; the skew bench's first run on trained codes read 44.0 ps against 31.1 ps for T/8 at tt (design run, out of CI)
    * - A5
      - serious
      - Track recovery on PRBS errors trips on every payload that is not PRBS, so live traffic relocks for ever.

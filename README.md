@@ -16,41 +16,43 @@ Every block is hand-written SPICE on ASAP7 BSIM-CMG devices in `circuits/`, one 
 
 The whole lane is in place: every leaf block as transistors, the logic in SystemVerilog, and the model in NumPy with its parameters fitted to transistor runs of the same bench at the same corner. The lane bench characterises the blocks at its corner, fits the model, trains rx_logic on that model in Icarus for its band, DAC and delay codes, and then runs the transistor lane from the driver through the channel with rx_integ in the deck through d_cosim, so the integral path is closed on transistors.
 
-Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a clean clone of commit 99e8474, every bench at its corners). *n.m.* marks a row that the run could not measure, for the reason below; each such row stands on signoff/pending.
+Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a clean clone of commit f4d84d6, every bench at its corners). *n.m.* marks a row that the run could not measure, for the reason below; each such row stands on signoff/pending.
 
 | Row | Source | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | schematic | 89 in 144 bits | 73 in 176 bits | n.m. | 0, at least 127 bits |
-| Ring frequency at the start of the compare window | schematic | -10.9 % | +8.2 % | n.m. | |
+| PRBS7 bit errors at 16 Gb/s | schematic | 0 in 160 bits | 25 in 160 bits | n.m. | 0, at least 127 bits |
+| Ring frequency at the start of the compare window | schematic | +0.05 % | -0.18 % | n.m. | |
 | CTLE eye width, 60 mVppd contour | schematic | 0.874 UI | 0.860 UI | n.m. | 0.4 UI at ss |
-| Model against transistor eye width | model and schematic | 4.6 % | 0.33 % | n.m. | 20 % |
+| Model against transistor eye width | model and schematic | 3.0 % | 0.97 % | n.m. | 20 % |
 | Residual skew after calibration, both modes | schematic | skew bench out of CI | | | 4 ps |
-| Lock range, resets every four edges | model | 6 % | 9 % | n.m. | 5 % |
-| Wake to error-free words | model | 967 ns | 622 ns | n.m. | 1000 ns |
-| Wake, resets every eighth edge (stretch) | model | 968 ns | 983 ns | n.m. | 1000 ns |
-| Jitter tolerance at 20 MHz | model | 0.75 UIpp | 0.80 UIpp | n.m. | 0.3 UIpp |
-| Energy at 16 Gb/s, resets off | schematic | 0.116 pJ/bit | | | 1.2 pJ/bit |
-| Idle power, share of active | schematic | 12.4 % | | | 10 % |
-| Logic bench failed checks, cases, unknown outputs after reset | logic bench on the model | 9, 14, 0 | | | 0, at least 6, 0 |
+| Lock range, resets every four edges | model | 10 % | 9 % | 12 % | 5 % |
+| Wake to error-free words | model | 632 ns | 1017 ns | 480 ns | 1000 ns |
+| Wake, resets every eighth edge (stretch) | model | 744 ns | 1062 ns | 520 ns | 1000 ns |
+| Jitter tolerance at 20 MHz | model | 0.75 UIpp | 0.80 UIpp | 0.80 UIpp | 0.3 UIpp |
+| Energy at 16 Gb/s, resets off | schematic | 0.111 pJ/bit | | | 1.2 pJ/bit |
+| Idle power, share of active | schematic | 4.67 % | | | 10 % |
+| Logic bench failed checks, cases, unknown outputs after reset | logic bench on the model | 2, 14, 0 | | | 0, at least 6, 0 |
 | Routed logic slack and violations | flow | not built | | | |
 
-The closing run is the first in which the lane reaches its transistor run with codes that rx_logic trained on the fitted model, and the first in which every block row except the reset path's is met at every corner (the ring's band plan, the DAC carry and the clock benches were rebuilt for it). The lane does not yet carry PRBS7 without error:
+The lane bench now characterises the blocks at its corner's own temperature and supply, fits the model there, trains rx_logic on it for its codes, and runs the transistor lane on them. The tt lane compares 160 bits with no error, with the ring 0.05 % from 4 GHz when the resets end. What is still open:
 
-- The model is characterised at its training condition (75 °C, nominal supply), because the wake case starts there and warms to 105 °C. The lane runs at its corner's own temperature, so at tt (25 °C) the trained codes leave the ring 10.9 % slow and at ss (105 °C) 8.2 % fast. The integral path cannot pull that in within the 22 ns run. The lane needs codes trained on a ring table taken at its own condition.
-- At ff the line's best codes sit about 0.58 UI above the mid codes from which calibration starts, so the reset-aligned calibration takes the neighbouring edge. rx_logic's training ends in cal_fail and the model's own training finds no lock, and its pull-in then steps the band below 0 and stops the model and lane benches.
-- The reset bench stops at ff with the time step too small at 16.4 ns. At tt and ss it meets every pulse row, but the hold misses T/2 by 5.5 % and 14.6 % and ck1 lands within 5.6 and 12.0 ps against 2 ps.
+- At ss the ring starts 0.18 % from 4 GHz and the words arrive in time, but 25 of 160 bits are wrong, each a single bit lost inside a run. The data line's two fine nodes carry up to 45 fins of switched gate load each behind 2-fin inverters, and at ss their edges are too slow for one 62.5 ps bit. A four-node fine section passed every isolated bit in a scratch deck of the line at tt, ss and ff, but the data line bench's transient stopped with the time step too small at tt and ff, so it was not kept (doc/design_notes.rst, Lane at its own condition).
+- At ff the lane's transient stopped at 8.48 ns with the time step too small, after singular-matrix warnings at an internal node of one of the line's switched gate loads (a PMOS with drain and source on one net). The lane deck carries no node shunt, unlike the characterisation's decks.
+- At ss the model's wake takes 1017 ns: the held codes sit 9.6 ps off at the wake condition, the code check calls for a recalibration, and the recalibration takes 745 ns.
+- The logic bench's two_resets_a_cycle case misses (review case S3), and the reset path's hold and landing rows miss at tt and ss.
 
-The closing run took 5672 s of wall time, 95 minutes, against the plan's 60. The CPU of each bench a corner, from the closing run's logs where they print it:
+The closing run took 6027 s of wall time, 100 minutes, against the plan's 60. The CPU of each bench a corner, from the closing run's logs where they print it:
 
 | Bench | CPU a corner | Source |
 |---|---|---|
-| model characterisation (run by both `lane` and `model`) | 1749 to 2179 CPU-s | closing run |
-| lane transient, 356 UI, and the idle deck | about 2100 CPU-s (6 CPU-s a UI) | closing run, lane total less its characterisation |
-| logic (no corners) | about 4 CPU-min | the logic bench's runs |
+| lane characterisation at the lane's own condition | 1474 to 1538 CPU-s | closing run |
+| model characterisation at the train and wake conditions, and the model runs | 2072 to 2563 CPU-s, of which 26 to 54 s are model runs | closing run |
+| lane transient, 352 UI, and the idle deck | about 2300 CPU-s (6 CPU-s a UI) | closing run, lane total less its characterisation |
+| logic (no corners) | about 5 CPU-min | closing run |
 | ring | about 14 CPU-min, mostly the 47 ns drift run | the ring bench's runs |
-| reset, idle | about 15 to 32 and 20 to 27 minutes of wall time on one thread | closing run and the benches' own runs |
-| tuning, carry, deser, dline | about 12, 6, 2 and 17 CPU-min | the tuning bench's runs |
-| skew (make skew, not in CI) | about 40 CPU-min | a design run at tt |
+| reset, idle | about 40 to 47 and 28 to 31 minutes of wall time on one thread | closing run |
+| tuning, carry, deser, dline | about 12, 6, 2 and 17 CPU-min | the benches' own runs |
+| skew (make skew, not in CI) | about 60 CPU-min with its characterisation | a design run at tt, which stopped on one mismatch draw |
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
