@@ -159,6 +159,7 @@ Lane at its own condition
 Figures in this section are from design runs of the lane bench on the schematic (``signoff sim signoff/lane.toml lane --corner C``, or ``python3 -m rxlane.lane --params FILE`` with the corner's signoff environment), the logic bench on the model, and scratch decks named where they are used. The closing run's figures are in README.
 
 - **Lane codes trained at the lane's own condition.** The lane bench now characterises the blocks at its corner's own temperature and supply, fits the model there and trains rx_logic on it; the wake condition is left to the model bench. The ring's frequency at the end of the resets went from -10.9 % (tt) and +8.2 % (ss) in the closing run before to -0.13 % at tt, -0.02 % at ss and +0.23 % at ff. The tt and ff lanes then compared 160 bits with no error.
+- **Lane at ff stopped in the closing run.** In the closing run (commit f4d84d6, after the edge detector's set-stack change and the line's idle repairs) rx_logic trained the ff lane to coarse 0 fine 8 instead of coarse 7 fine 12, and the lane's transient stopped at 8.48 ns with the time step too small, after singular-matrix warnings at an internal node of one of the line's switched gate loads (a PMOS with drain and source on one net). The lane deck carries no node shunt, unlike the characterisation's decks. Open.
 - **Band-step register lost its write.** The logic bench wrote BAND_STEP while the cfg reset synchroniser still held the registers, so every case and the lane's training ran with the reset value of 240 codes instead of 102 to 116. The search started each band 12 % below its centre, and at tt on the lane's own characterisation rx_logic ended its training on band 7 at 4.45 GHz. The bench now writes the register three cfg edges after reset; the same training ends on band 7, code 486, 4.020 GHz in the model.
 - **Calibration walked into the hold.** A data edge that arrives inside the reset's hold reads late, so the edge sample repeats every UI only above -UI/2 of skew. At ff the mid codes sat at -38 ps and the walk went down to -107 ps or to an end of the line. rx_cal and the model now vote every coarse tap at fine 8 and walk the fine code from the early-to-late reversal nearest mid-scale, carrying into the next tap once past fine 3 or 12, and keep the code they carried from where the walk after a carry reaches the far end. train_ff passes with 1.29 ps of skew in the model.
 - **Model band step past band 0.** The model's saturation step is clamped to bands 0 to 15; at an end it fails the pull-in.
