@@ -1,13 +1,8 @@
-import sys
-from pathlib import Path
-import xml.etree.ElementTree as ElementTree
-
 import cocotb
 from cocotb.triggers import Timer
 
 from model import loop
 
-ROOT = Path(__file__).resolve().parents[1]
 UI_PS = 62.5
 RISING = 0xFF00               # one cal_pat rising edge a word, between d[7] and d[8], read by e[7]
 
@@ -91,20 +86,9 @@ async def cal_start_tap_matches_the_model(dut):
 
 
 def test_rx_cal_unit_cases(tmp_path):
-    from cocotb_tools.runner import get_runner
+    from rtl_units import run_units
 
-    if str(Path(__file__).parent) not in sys.path:
-        sys.path.insert(0, str(Path(__file__).parent))
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / "rx_cal.sv"], hdl_toplevel="rx_cal", build_dir=tmp_path,
-                 timescale=("1ps", "1ps"), build_args=["-g2012"])
-    results = tmp_path / "results.xml"
-    runner.test(hdl_toplevel="rx_cal", test_module="test_rtl_cal", build_dir=tmp_path, test_dir=tmp_path,
-                results_xml=str(results))
-    cases = {case.get("name"): case.find("failure") is None and case.find("error") is None
-             for case in ElementTree.parse(results).getroot().iter("testcase")}
+    cases = run_units("rx_cal", "test_rtl_cal", tmp_path)
     assert cases == {name: True for name in ("cal_scan_then_carry_up", "cal_fine_only_walks_up_from_the_held_code",
                                              "cal_fine_only_carries_down", "cal_keeps_the_carry_code_when_the_crossing_falls_between_taps",
                                              "cal_fails_on_a_line_that_is_early_at_every_code",

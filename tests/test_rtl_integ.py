@@ -1,11 +1,6 @@
-import sys
-from pathlib import Path
-import xml.etree.ElementTree as ElementTree
-
 import cocotb
 from cocotb.triggers import Timer
 
-ROOT = Path(__file__).resolve().parents[1]
 ALTERNATING = 0xAAAA          # d[k] = k % 2, a transition at every bit
 LATE = 0x5555                 # every edge sample already shows the next bit
 EARLY = 0xAAAA                # every edge sample still shows the bit before
@@ -111,17 +106,8 @@ async def integ_density_flags(dut):
 
 
 def test_rx_integ_unit_cases(tmp_path):
-    from cocotb_tools.runner import get_runner
+    from rtl_units import run_units
 
-    if str(Path(__file__).parent) not in sys.path:
-        sys.path.insert(0, str(Path(__file__).parent))
-    runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / "rx_integ.sv"], hdl_toplevel="rx_integ", build_dir=tmp_path,
-                 timescale=("1ps", "1ps"), build_args=["-g2012"])
-    results = tmp_path / "results.xml"
-    runner.test(hdl_toplevel="rx_integ", test_module="test_rtl_integ", build_dir=tmp_path, test_dir=tmp_path,
-                results_xml=str(results))
-    cases = {case.get("name"): case.find("failure") is None and case.find("error") is None
-             for case in ElementTree.parse(results).getroot().iter("testcase")}
+    cases = run_units("rx_integ", "test_rtl_integ", tmp_path)
     assert cases == {"integ_gears_and_sign": True, "integ_saturates_high": True, "integ_half_speed_votes": True,
                      "integ_density_flags": True}, cases
