@@ -33,7 +33,7 @@ Xidac c9 c8 c7 c6 clow clow clow clow clow clow en iidac ictl vdd 0 idac
 Xcp zero zero zero zero zero zero zero zero zero one en icp ictl vdd 0 cp
 Cw_ictl ictl 0 {cwire}
 .include $ROOT/circuits/lane/rx_clock.sp
-Xclock ictl one idle zero zero zero zero ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
+Xclock ictl vbp one idle zero zero zero zero ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 
 .control
 * MISMATCH

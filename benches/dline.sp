@@ -43,7 +43,7 @@ Cw_outp outp 0 {cwire}
 Cw_outn outn 0 {cwire}
 
 * DEVICE UNDER TEST
-Xdut inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 0 ictl band3 band2 band1 band0 outp outn vdd_dline 0 dline
+Xdut inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 0 ictl vbp band3 band2 band1 band0 outp outn vdd_dline 0 dline
 
 * RING BIAS
 * The line's ring-timed stages take ictl and the band from a running clock slice at band 8 and
@@ -59,7 +59,7 @@ Vband1 band1 0 0
 Vband0 band0 0 0
 Vhold hold_source 0 pwl(0 {vdd} 100p {vdd} 110p 0)
 Rhold hold_source hold {1k*rscale}
-Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
+Xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 Cw_ictl ictl 0 {cwire}
 Cw_hold hold 0 {cwire}
 Cw_stopped stopped 0 {cwire}

@@ -78,7 +78,7 @@ Cw_stopped stopped 0 {cwire}
 
 * CLOCK SLICE
 .include $ROOT/circuits/lane/rx_clock.sp
-Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
+Xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 
 * SAMPLER AND ALEXANDER CLOCK PINS
 * A sampler clock pin is 3 NMOS and 4 PMOS fins of gate, the alexander buffers on ck2 and

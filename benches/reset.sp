@@ -78,8 +78,8 @@ Vrst_en rst_en 0 {vdd}
 
 * RESET PATH AND CLOCK SLICE
 .include $ROOT/circuits/lane/rx_clock.sp
-Xdet din cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd_detector 0 edge_det
-Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
+Xdet din cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd_detector 0 edge_det
+Xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 Cw_hold hold 0 {cwire}
 
 * SAMPLER AND ALEXANDER CLOCK PINS

@@ -59,7 +59,7 @@ Cw_stopped stopped 0 {cwire}
 
 * CLOCK SLICE
 .include $ROOT/circuits/lane/rx_clock.sp
-Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vring 0 rx_clock
+Xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vring 0 rx_clock
 
 * SAMPLER AND DESERIALISER CLOCK LOAD
 * About 13 fins of gate on each clock, as a sampler clock input and two flop clock pins.

@@ -50,7 +50,7 @@ Cw_ictl ictl 0 {cwire}
 
 * RING AND CLOCK BUFFERS
 .include $ROOT/circuits/lane/rx_clock.sp
-Xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
+Xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 
 * CLOCK LOAD
 * About 13 fins of gate on each clock, as a sampler clock input and two flop clock pins.

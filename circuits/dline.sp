@@ -1,4 +1,4 @@
-.subckt dline inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 half ictl band3 band2 band1 band0 outp outn vdd vss
+.subckt dline inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 half ictl vbp band3 band2 band1 band0 outp outn vdd vss
 
 * CODE INVERTERS
 Xc0 crs0 crs0b vdd vss dline_inv nf=1
@@ -20,11 +20,8 @@ Xbufp2 bufp1 bufp2 vdd vss dline_inv nf=6
 Xbufn1 headn bufn1 vdd vss dline_inv nf=2
 Xbufn2 bufn1 bufn2 vdd vss dline_inv nf=6
 
-* REPLICA BIAS
-* Mirrored from ictl exactly as the ring biases its own stages, with the band bits buffered the
-* same way.
-Nmirror vbp ictl vss vss nmos_slvt l=20n nfin=4
-Npdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=4
+* BAND BITS
+* Buffered as the ring buffers its own; the stage takes the ring's ictl and vbp.
 Nbi3 bb3 band3 vdd vdd pmos_rvt l=20n nfin=2
 Nbj3 bb3 band3 vss vss nmos_rvt l=20n nfin=2
 Nbk3 bp3 bb3 vdd vdd pmos_rvt l=20n nfin=2
@@ -87,7 +84,6 @@ Cw_bufp1 bufp1 vss {cwire}
 Cw_bufp2 bufp2 vss {cwire}
 Cw_bufn1 bufn1 vss {cwire}
 Cw_bufn2 bufn2 vss {cwire}
-Cw_vbp vbp vss {cwire}
 Cw_bb3 bb3 vss {cwire}
 Cw_bb2 bb2 vss {cwire}
 Cw_bb1 bb1 vss {cwire}

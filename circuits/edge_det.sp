@@ -1,4 +1,4 @@
-.subckt edge_det din cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd vss
+.subckt edge_det din cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd vss
 
 * CONTROLS
 Xidle idle idleb vdd vss edge_det_inv nf=1
@@ -54,11 +54,6 @@ Ngate_p2 holdb r4n vdd vdd pmos_rvt l=20n nfin=6
 Ngate_n1 holdb lag2 gate_x vss nmos_rvt l=20n nfin=4
 Ngate_n2 gate_x r4n vss vss nmos_rvt l=20n nfin=4
 Xhold holdb hold vdd vss edge_det_inv nf=4     $ ring gate force input, 6 fins
-
-* REPLICA BIAS
-* Same mirror ratio as the ring, so each replica stage runs at the ring's current density.
-Nmirror vbp ictl vss vss nmos_slvt l=20n nfin=4
-Npdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=4
 
 * BAND BITS
 Nbi3 bb3 band3 vdd vdd pmos_rvt l=20n nfin=2
@@ -137,7 +132,6 @@ Cw_holdb holdb vss {cwire}
 Cw_gate_x gate_x vss {cwire}
 Cw_lag1 lag1 vss {cwire}
 Cw_lag2 lag2 vss {cwire}
-Cw_vbp vbp vss {cwire}
 Cw_bb3 bb3 vss {cwire}
 Cw_bp3 bp3 vss {cwire}
 Cw_bb2 bb2 vss {cwire}

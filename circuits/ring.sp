@@ -1,4 +1,4 @@
-.subckt ring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd vss
+.subckt ring ictl vbp hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd vss
 
 * BIAS
 Ndiode ictl ictl vss vss nmos_slvt l=20n nfin=16        $ slvt keeps ictl low for the idac and cp headroom

@@ -275,7 +275,7 @@ def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing", step=ST
         points += [f"{time:.6g} 0", f"{time + 15e-12:.6g} {{vdd}}", f"{time + 120e-12:.6g} {{vdd}}",
                    f"{time + 135e-12:.6g} 0"]
     stop = times[-1] + 500e-12
-    detector = ("xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd 0 edge_det\n"
+    detector = ("xed dp cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd 0 edge_det\n"
                 + "\n".join(spice.drive_lines([("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}")])))
     deck = "\n".join([
         f"reset landing, band {band}, code {dac}", *corner.preamble(),

@@ -43,7 +43,7 @@ def _line_pins(prefix, crs, dly, half):
 
 def _line(name, prefix, inputs, outputs):
     pins = " ".join([f"{prefix}crs{bit}" for bit in (2, 1, 0)] + [f"{prefix}dly{bit}" for bit in (3, 2, 1, 0)])
-    return f"{name} {inputs} {pins} {prefix}half ictl band3 band2 band1 band0 {outputs} vdd 0 dline"
+    return f"{name} {inputs} {pins} {prefix}half ictl vbp band3 band2 band1 band0 {outputs} vdd 0 dline"
 
 
 def _prbs_source(name, node, ui, start, count):
@@ -73,7 +73,7 @@ def reset_deck(corner, codes, line, half, copies=(), jitter=None, stop=SKEW_STOP
     """
     pins = [("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}"), ("edge_en", "0" if half else "{vdd}")]
     pins += _line_pins("", *line, half)
-    hold = "xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd 0 edge_det"
+    hold = "xed dp cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd 0 edge_det"
     # The clock core's 1 fF clock loads give way to the samplers and next stages below.
     core = [text for text in sweeps._clock_core(corner, codes["band"], codes["dac"], hold, samplers=False)
             if not text.startswith("Cload")]

@@ -54,7 +54,7 @@ def _clock_core(corner, band, dac, hold_source, samplers, controls=None):
         "Rctle_load i_ctle 0 10k",
         "xidac " + " ".join(f"c{bit}" for bit in reversed(range(10))) + " en i_idac ictl vdd 0 idac",
         "xcp up0 up1 up2 up3 dn0 dn1 dn2 dn3 g1 g0 en i_cp ictl vdd 0 cp",
-        "xclock ictl hold idle band3 band2 band1 band0 " + " ".join(f"ck{k}" for k in range(8)) + " stopped vdd 0 rx_clock",
+        "xclock ictl vbp hold idle band3 band2 band1 band0 " + " ".join(f"ck{k}" for k in range(8)) + " stopped vdd 0 rx_clock",
         "Cw_ictl ictl 0 {cwire}",
         "Cw_stopped stopped 0 {cwire}",
     ]
@@ -157,7 +157,7 @@ def _edge_drive(delay=200e-12, source=None, copies=None):
 def reset_latency(corner, codes):
     """Delay from a rising data edge at the limiter output to ck1 rising, with a reset on every edge."""
     stop = SETTLE + 2 * EDGE_PERIOD + 400e-12
-    hold = ("xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd 0 edge_det\n"
+    hold = ("xed dp cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd 0 edge_det\n"
             + "\n".join(spice.drive_lines([("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}")])))
     deck = "\n".join([
         "reset latency", *corner.preamble(),
@@ -201,7 +201,7 @@ def line_delays(corner, settings, step="1p", codes=None):
     for copy, (crs, dly) in enumerate(settings):
         pins = [f"k{copy}_{bit}" for bit in range(7)]
         lines += spice.drive_lines(zip(pins, [level for _, level in spice.bus("c", crs, 3) + spice.bus("d", dly, 4)]))
-        lines += [f"xdl{copy} dp{copy} dn{copy} {' '.join(pins)} 0 ictl band3 band2 band1 band0 ddp{copy} ddn{copy} vdd 0 dline",
+        lines += [f"xdl{copy} dp{copy} dn{copy} {' '.join(pins)} 0 ictl vbp band3 band2 band1 band0 ddp{copy} ddn{copy} vdd 0 dline",
                   f"Cw_ddp{copy} ddp{copy} 0 {{cwire}}", f"Cw_ddn{copy} ddn{copy} 0 {{cwire}}",
                   f"Nloadp{copy} vdd ddp{copy} vdd 0 nmos_lvt l=20n nfin=24",
                   f"Nloadn{copy} vdd ddn{copy} vdd 0 nmos_lvt l=20n nfin=24"]

@@ -14,6 +14,8 @@ Vdd vdd 0 {vdd}
 * It stops in idle, as the idac does.
 Ibias vdd ictl pwl(0 60u 6.8n 60u 6.81n 0)
 Ndiode ictl ictl 0 0 nmos_slvt l=20n nfin=16
+Nmirror vbp ictl 0 0 nmos_slvt l=20n nfin=4
+Npdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=4
 
 * DATA
 * A rising edge every 250 ps.
@@ -28,7 +30,7 @@ Vsel8 sel8 0 pwl(0 0 2.8n 0 2.81n {vdd})
 Vcal cal 0 pwl(0 0 5.3n 0 5.31n {vdd})
 Vidle idle 0 pwl(0 0 6.8n 0 6.81n {vdd})
 
-Xdet din cal sel8 rst_en idle ictl vdd 0 0 0 hold vdd 0 edge_det
+Xdet din cal sel8 rst_en idle ictl vbp vdd 0 0 0 hold vdd 0 edge_det
 
 .subckt bench_inv a y vdd vss
 Np y a vdd vdd pmos_rvt l=20n nfin=4

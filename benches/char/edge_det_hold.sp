@@ -22,7 +22,7 @@ Vc9 c9 0 pwl(0 0 1.5n 0 1.51n {vdd} 3n {vdd} 3.01n {vdd})
 Vclow clow 0 pwl(0 0 1.5n 0 1.51n 0 3n 0 3.01n {vdd})
 Xidac c9 clow clow clow clow clow clow clow clow clow vdd iidac ictl vdd 0 idac
 
-Xring ictl hold idle vdd 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd 0 ring
+Xring ictl vbp hold idle vdd 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd 0 ring
 Xbuffer0 ph0 ck0 vdd 0 clkbuf
 Xbuffer1 ph1 ck1 vdd 0 clkbuf
 Xbuffer2 ph2 ck2 vdd 0 clkbuf
@@ -37,7 +37,7 @@ Vdata source 0 pulse(0 {vdd} 1.1n 20p 20p 105p 1.5n)
 Rdata source drive {1k*rscale}
 Xdrive1 drive driveb vdd 0 bench_inv
 Xdrive2 driveb din vdd 0 bench_inv
-Xdet din vdd 0 vdd idle ictl vdd 0 0 0 hold vdd 0 edge_det
+Xdet din vdd 0 vdd idle ictl vbp vdd 0 0 0 hold vdd 0 edge_det
 
 .subckt bench_inv a y vdd vss
 Np y a vdd vdd pmos_rvt l=20n nfin=4

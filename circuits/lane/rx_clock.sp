@@ -1,5 +1,5 @@
-.subckt rx_clock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd vss
-xring ictl hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd vss ring
+.subckt rx_clock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd vss
+xring ictl vbp hold idle band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stopped vdd vss ring
 xcb0 ph0 ck0 vdd vss clkbuf
 xcb1 ph1 ck1 vdd vss clkbuf
 xcb2 ph2 ck2 vdd vss clkbuf

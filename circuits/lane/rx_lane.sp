@@ -8,11 +8,11 @@
 xfe rxp rxn idle stopped cal cal_pat cop con dp dn i_cp i_idac vdd vss rx_frontend
 
 * RESET PATH
-xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 half ictl band3 band2 band1 band0 ddp ddn vdd vss dline
-xed dp cal sel8 rst_en idle ictl band3 band2 band1 band0 hold vdd vss edge_det
+xdl dp dn crs2 crs1 crs0 dly3 dly2 dly1 dly0 half ictl vbp band3 band2 band1 band0 ddp ddn vdd vss dline
+xed dp cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd vss edge_det
 
 * CLOCK
-xclock ictl hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd vss rx_clock
+xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd vss rx_clock
 
 * SAMPLER ENABLES
 Nidp idle_b idle vdd vdd pmos_rvt l=20n nfin=1 $ static enable, 8 sampler gates
