@@ -336,6 +336,9 @@ echo "valid_after_ps = $&valid_after_ps"
 echo "deser_ua = $&deser_ua"
 echo "alexander_ua = $&alexander_ua"
 echo "sampler_ua = $&sampler_ua"
+
+* CPU
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end
 

@@ -234,6 +234,9 @@ alter vidle dc = $supply_level
 op
 let idle_ua = -(i(vterm) + i(vbias) + i(vctle) + i(vlimiter)) * 1e6
 echo "idle_ua = $&idle_ua"
+
+* CPU
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

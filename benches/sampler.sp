@@ -72,4 +72,11 @@ Cw_qb qb 0 {cwire}
 .meas tran off_qb_min min v(qb) from=3070p to=4000p
 .meas tran off_q_mv param='1e3*off_q_max'
 .meas tran off_qb_mv param='1e3*off_qb_min'
+
+* CPU
+.control
+run
+shell sh $ROOT/benches/ngspice_cpu.sh
+quit
+.endc
 .end

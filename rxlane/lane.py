@@ -15,9 +15,10 @@ from .stimulus import UI
 
 BITRATE = 1 / UI
 CONTOUR = 0.060               # V, eye contour at the CTLE output
-ALIGN_UI = 96                 # resets on, about six resets of PRBS7
+ALIGN_UI = 48                 # resets on, about three resets of PRBS7
 SKIP_UI = 64                  # after the last reset
 COMPARE_UI = 144              # at least 127 bits compared
+TAIL_UI = 32                  # the last two words, which lack a following clk1g edge
 EYE_FROM_UI = 48              # CTLE output settled, for the eye
 WORD_BITS = 16
 RING_HZ = BITRATE / 4         # ring frequency locked to the data
@@ -26,6 +27,7 @@ RING_HZ = BITRATE / 4         # ring frequency locked to the data
 LOGIC_SETUP = 56e-12          # s
 LOGIC_HOLD = 17e-12           # s
 IDLE_AT = 2e-9                # s, lane running before idle is asserted
+IDLE_CORNER = "tt"
 
 
 def column(data, net):
@@ -38,7 +40,7 @@ def column(data, net):
 # PRBS RUN
 
 def prbs_run(corner, codes, vdd):
-    total_ui = START_UI + ALIGN_UI + SKIP_UI + COMPARE_UI + 48
+    total_ui = START_UI + ALIGN_UI + SKIP_UI + COMPARE_UI + TAIL_UI
     bits = prbs.prbs7(total_ui)
     resets_off = (START_UI + ALIGN_UI) * UI
     stop = total_ui * UI
@@ -85,9 +87,9 @@ def word_check(t, data, vdd, compare_from, stop):
     window counts as an error whatever its value, and a word that never arrives counts as 16.
     """
     edges, setup, hold = measure.valid_margins(t, column(data, "clk1g"), [column(data, net) for net in DATA], vdd / 2)
-    inside = (edges >= compare_from) & (edges <= stop - 2 * WORD_BITS * UI)
+    inside = (edges >= compare_from) & (edges <= stop - TAIL_UI * UI)
     edges, setup, hold = edges[inside], setup[inside], hold[inside]
-    expected = int((stop - 2 * WORD_BITS * UI - compare_from) // (WORD_BITS * UI))
+    expected = int((stop - TAIL_UI * UI - compare_from) // (WORD_BITS * UI))
     if edges.size == 0:
         return {"bit_errors": WORD_BITS * expected, "bits_checked": 0, "missing_words": expected,
                 "timing_errors": 0, "setup_margin_ps": float("nan"), "hold_margin_ps": float("nan"),
@@ -179,11 +181,13 @@ def main(argv=None):
     print("codes:", " ".join(f"{name} {value}" for name, value in codes.items()))
 
     lane = prbs_run(corner, codes, vdd)
-    idle_mw = idle_run(corner, codes, vdd)
+    # idle power is a row of the typical corner alone
+    idle_mw = idle_run(corner, codes, vdd) if corner.name == IDLE_CORNER else None
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
-    print(f"active power {lane['active_mw']:.3f} mW with resets off, idle power {idle_mw:.4f} mW")
+    print(f"active power {lane['active_mw']:.3f} mW with resets off, "
+          + (f"idle power {idle_mw:.4f} mW" if idle_mw is not None else f"idle deck not run at {corner.name}"))
     print(f"PRBS7 aligned at offset {lane['prbs_offset']}, inverted {lane['prbs_inverted']}")
     print(f"dac {codes['dac']} trained, {lane['dac_resets_off']} when the resets end, {lane['dac_end']} at the end")
     print(f"words: {lane['missing_words']} missing, {lane['timing_errors']} bits inside the logic's setup and hold window, "
@@ -193,9 +197,10 @@ def main(argv=None):
         "bits_checked": lane["bits_checked"],
         "ctle_eye_width_ui": lane["ctle_eye_width_ui"],
         "energy_pj_per_bit": lane["energy_pj_per_bit"],
-        "idle_power_pct": 100 * idle_mw / lane["active_mw"],
         "start_freq_error_pct": lane["start_freq_error_pct"],
     }
+    if idle_mw is not None:
+        figures["idle_power_pct"] = 100 * idle_mw / lane["active_mw"]
     if model_eye is not None:
         print(f"eye width {model_eye:.4f} UI from the model's statistical eye, {lane['ctle_eye_width_ui']:.4f} UI "
               f"on transistors, both at the {CONTOUR * 1e3:.0f} mVppd contour at the CTLE output")

@@ -13,6 +13,7 @@ LANE_CODE_PINS = [*(f"band{k}" for k in (3, 2, 1, 0)), *DAC, "crs2", "crs1", "cr
 LANE_CONTROLS = ["half", "rst_en", "sel8", "cal", "idle", "cp_g1", "cp_g0"]
 LANE_PORTS = ["rxp", "rxn", *LANE_CODE_PINS, *LANE_CONTROLS, *DATA, *EDGES, "clk1g", "vdd", "vss"]
 INTEG_IMAGE = "lane_integ"
+SHUNT = ".options rshunt=1e12"    # as every characterisation deck, for nodes held by leakage alone
 
 
 # FRONT-END OPERATING POINT
@@ -137,6 +138,7 @@ def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, resets_off_at
         *bench_lines(codes, resets_off_at=resets_off_at, idle_at=idle_at, integral=integral, vdd=corner.vdd),
         "* FRONT END FROM ITS OPERATING POINT",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
+        SHUNT,
         *spice.transient(stop, "2p", [f"v({net})" for net in saved] + ["i(vdd)"], output),
     ]
     return "\n".join(lines)

@@ -38,14 +38,51 @@ class Corner:
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not Path(environ[name]).is_file():
                 raise RuntimeError(f"{name} names a missing file: {environ[name]}")
+        folder = Path(environ["SIGNOFF_DIR"])
+        netlist = single_definitions(Path(environ["SIGNOFF_NETLIST"]), folder / "cells.spice")
         return cls(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
-                   float(environ["SIGNOFF_TEMP"]), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]),
-                   Path(environ["SIGNOFF_DIR"]))
+                   float(environ["SIGNOFF_TEMP"]), Path(environ["SIGNOFF_HEADER"]), netlist, folder)
 
     def preamble(self):
         """The deck lines that load the corner, the leaf cells and the levels above them."""
         return [f".include {self.header}", f".include {self.netlist}",
                 *[f".include {ROOT / 'circuits/lane' / slice_}" for slice_ in SLICES]]
+
+
+def single_definitions(source, target):
+    """A copy of a cell netlist with every subcircuit defined once.
+
+    The sign-off netlist repeats a cell under each parent that uses it, and ngspice keeps the first
+    definition and ignores the rest. A repeat that differs from the first fails, because the deck
+    would then run a cell other than the one its parent was written for.
+    """
+    kept, seen, block = [], {}, None
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if block is None and words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise RuntimeError(f"{source}: a .subckt line without a name")
+            block = [line]
+            continue
+        if block is None:
+            kept.append(line)
+            continue
+        block.append(line)
+        if words and words[0].lower() == ".ends":
+            name = block[0].split()[1].lower()
+            text = [" ".join(item.split()) for item in block if item.strip()]
+            if name not in seen:
+                seen[name] = text
+                kept.extend(block)
+            elif seen[name] != text:
+                raise RuntimeError(f"{source}: subcircuit {name} is defined twice, differently")
+            block = None
+    if block is not None:
+        raise RuntimeError(f"{source}: subcircuit {block[0].split()[1]} has no .ends")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(kept) + "\n")
+    return target
 
 
 def run(deck_text, name, folder, timeout, outputs=()):

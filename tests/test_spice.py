@@ -55,3 +55,42 @@ def test_an_error_line_fails_even_with_exit_code_zero(tmp_path):
     deck = "bad parameter\nV1 a 0 {nosuch}\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(RuntimeError, match="ngspice"):
         spice.run(deck, "bad", tmp_path, 60)
+
+
+CELLS = """* cells
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt l=20n nfin=1
+Nn y a vss vss nmos_rvt l=20n nfin=1
+.ends inv
+.subckt buf a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+.ends buf
+.subckt inv a y vdd vss
+Np  y a vdd vdd pmos_rvt l=20n nfin=1
+Nn y a vss vss nmos_rvt l=20n nfin=1
+.ends inv
+"""
+
+
+def test_a_cell_repeated_alike_is_kept_once(tmp_path):
+    source = tmp_path / "cells.sp"
+    source.write_text(CELLS)
+    text = spice.single_definitions(source, tmp_path / "once.sp").read_text()
+    assert text.count(".subckt inv") == 1
+    assert text.count(".subckt buf") == 1
+    assert text.count("Np y a vdd vdd") == 1
+
+
+def test_a_cell_repeated_differently_fails(tmp_path):
+    source = tmp_path / "cells.sp"
+    source.write_text(CELLS[:CELLS.rindex("nfin=1")] + "nfin=2\n.ends inv\n")
+    with pytest.raises(RuntimeError, match="inv is defined twice, differently"):
+        spice.single_definitions(source, tmp_path / "once.sp")
+
+
+def test_a_cell_without_its_end_fails(tmp_path):
+    source = tmp_path / "cells.sp"
+    source.write_text(CELLS[:CELLS.rindex(".ends")])
+    with pytest.raises(RuntimeError, match="no .ends"):
+        spice.single_definitions(source, tmp_path / "once.sp")
