@@ -3,11 +3,15 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 CORNERS = Path(__file__).resolve().parent / "corners"
 BANDS = 16
 CODES = 1024
 MID_CODE = 512
 LANDING_OFFSETS = 16          # reset arrival points across one ring period
+LINE_CODES = 128              # crs * 16 + dly
+CONDITIONS = ("train", "wake")
 
 
 @dataclass
@@ -33,9 +37,8 @@ class Params:
     landing_s: list[float]              # ck1 landing error for resets arriving at 16 points of a ring period
 
     # DELAY LINE
-    line_base_s: float                  # crs 0, dly 0, full rate
-    coarse_tap_s: float
-    fine_step_s: float
+    line_s: list[float]                 # full-rate line delay at each code, dp/dn crossing to the samplers' inputs
+    half_section_s: float               # half=1 delay minus half=0 delay at one code, at period_s
     wake_line_ratio: float              # line delay at the wake condition over train, same codes
     wake_detector_ratio: float          # inverter part of the reset latency, wake over train
 
@@ -55,10 +58,23 @@ class Params:
             raise ValueError(f"{self.corner}: the DAC must span below and above its mid code")
         if len(self.cp_step_pct) != 4 or min(self.cp_step_pct) <= 0:
             raise ValueError(f"{self.corner}: cp_step_pct needs four positive entries, got {self.cp_step_pct}")
-        for name in ("vote_latency_s", "reset_latency_s", "period_s", "hold_ratio", "coarse_tap_s",
-                     "fine_step_s", "wake_ratio", "wake_line_ratio", "wake_detector_ratio"):
+        for name in ("vote_latency_s", "reset_latency_s", "period_s", "hold_ratio", "half_section_s",
+                     "wake_ratio", "wake_line_ratio", "wake_detector_ratio"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{self.corner}: {name} must be positive, got {getattr(self, name)}")
+        self._check_line()
+
+    def _check_line(self):
+        if len(self.line_s) != LINE_CODES:
+            raise ValueError(f"{self.corner}: line_s needs {LINE_CODES} entries, got {len(self.line_s)}")
+        line = np.asarray(self.line_s, dtype=float)
+        if not np.all(np.isfinite(line)) or line.min() <= 0:
+            raise ValueError(f"{self.corner}: every line_s entry must be positive, got {line.min():.4g} s")
+        falls = np.nonzero(np.diff(line) < 0)[0]
+        if falls.size:
+            code = int(falls[0])
+            raise ValueError(f"{self.corner}: the line is not monotonic, code {code + 1} is "
+                             f"{(line[code] - line[code + 1]) * 1e12:.3f} ps shorter than code {code}")
 
     # RING FREQUENCY
 
@@ -78,14 +94,23 @@ class Params:
 
     # RESET-TO-DATA SKEW
 
-    def line_delay_s(self, crs, dly, half, period, condition="train"):
-        """Delay line from limiter to samplers; the half section is a replica ring stage, so T/8."""
+    def line_delay_s(self, code, half, period, condition="train"):
+        """Delay line from limiter to samplers. The half section is a replica ring stage, so it scales with the
+        ring period."""
+        _check_condition(condition)
+        if int(code) != code or not 0 <= code < LINE_CODES:
+            raise ValueError(f"line code must be an integer 0 to {LINE_CODES - 1}, got {code!r}")
+        if half not in (0, 1):
+            raise ValueError(f"half must be 0 or 1, got {half!r}")
+        if not period > 0:
+            raise ValueError(f"period must be positive, got {period!r}")
         scale = self.wake_line_ratio if condition == "wake" else 1.0
-        delay = (self.line_base_s + crs * self.coarse_tap_s + dly * self.fine_step_s) * scale
-        return delay + (period / 8 if half else 0.0)
+        delay = self.line_s[int(code)] * scale
+        return delay + (self.half_section_s * period / self.period_s if half else 0.0)
 
     def detector_s(self, condition="train"):
         """Inverter part of the reset latency (edge detector and clock buffer)."""
+        _check_condition(condition)
         scale = self.wake_detector_ratio if condition == "wake" else 1.0
         return (self.reset_latency_s - self.ring_part(self.period_s)) * scale
 
@@ -96,10 +121,10 @@ class Params:
     def reset_latency(self, period, condition="train"):
         return self.detector_s(condition) + self.ring_part(period)
 
-    def skew_s(self, crs, dly, half, period, condition="train"):
+    def skew_s(self, code, half, period, condition="train"):
         """Delayed data edge at the samplers minus the reset-aligned edge clock (ck1, or ck2 in half mode)."""
-        target = self.reset_latency(period, condition) + (period / 8 if half else 0.0)
-        return self.line_delay_s(crs, dly, half, period, condition) - target
+        line = self.line_delay_s(code, half, period, condition)
+        return line - self.reset_latency(period, condition) - (period / 8 if half else 0.0)
 
     # FILES
 
@@ -132,6 +157,11 @@ class Params:
             value = getattr(self, item.name)
             lines.append(f"{item.name} = {_toml_value(value)}")
         return "\n".join(lines) + "\n"
+
+
+def _check_condition(condition):
+    if condition not in CONDITIONS:
+        raise ValueError(f"condition must be one of {CONDITIONS}, got {condition!r}")
 
 
 def _toml_value(value):
