@@ -5,7 +5,7 @@ import numpy as np
 
 from rxlane.prbs import ORDER
 
-from .params import BANDS, CODES, MID_CODE
+from .params import BANDS, CODES, LINE_CODES, MID_CODE
 
 # INTEGRAL PATH AND RESET POLICY
 LATENCY_NS = 8                # deser, gearbox and accumulator
@@ -21,13 +21,11 @@ PULL_TIMEOUT_NS = 400
 
 # CALIBRATION
 CAL_MAJORITY = 16             # reset-aligned samples a move
-CAL_LONG = 32                 # samples for each code around the first reversal
-CAL_SETTLE_NS = 4             # code pins to the line
-COARSE_TOP = 7
-FINE_TOP = 15
-FINE_MID = 8
-FINE_CARRY = (3, 12)          # fine codes beyond which the walk carries into the coarse tap, once
-END_DWELL = 4                 # decisions at an end of the fine range before the calibration fails
+CAL_LONG = 48                 # samples for each code around the first reversal
+CAL_SETTLE = 3                # samples dropped after a code change
+COARSE_STEP = 16              # codes, one tap
+LINE_MID = LINE_CODES // 2
+END_DWELL = 4                 # decisions at an end of the line before the calibration fails
 CAL_DECISIONS = 48
 
 
@@ -51,13 +49,27 @@ def votes(d, e):
     return late, early, anomalies
 
 
-def coarse_start(scan):
-    """Coarse tap for the fine walk from the scan's early bits: the lower tap of the reversal from early to
-    late nearest mid-scale (the lower one of a tie), else the end the scan points to."""
-    reversals = [tap for tap in range(len(scan) - 1) if scan[tap] and not scan[tap + 1]]
-    if not reversals:
-        return len(scan) - 1 if scan[-1] else 0
-    return min(reversals, key=lambda tap: abs(2 * tap + 2 - len(scan)))
+def walk(vote, start, step, limit=CAL_DECISIONS):
+    """rx_cal's walk over the line code. vote(code) is one majority decision at code, True where the delayed data
+    edge reads early. The code moves by step until the first reversal, then by one code until the next. Returns
+    the code of that reversal and the code before it, or None after END_DWELL decisions at an end or limit
+    decisions in all."""
+    code, moved, moved_up, at_end = start, False, False, 0
+    for _ in range(limit):
+        up = vote(code)
+        if moved and up != moved_up:
+            if step == 1:
+                return code, code + (-1 if moved_up else 1)
+            step, code, moved_up, at_end = 1, code + (1 if up else -1), up, 0
+            continue
+        target = min(max(code + (step if up else -step), 0), LINE_CODES - 1)
+        if target == code:
+            at_end += 1
+            if at_end == END_DWELL:
+                return None
+            continue
+        code, moved, moved_up, at_end = target, True, up, 0
+    return None
 
 
 def bits_of(word, count=16):
@@ -68,8 +80,15 @@ def bits_of(word, count=16):
 class Codes:
     band: int = 8
     dac: int = MID_CODE
-    crs: int = 4
-    dly: int = 8
+    code: int = LINE_MID              # data line, crs * 16 + dly
+
+    @property
+    def crs(self):
+        return self.code >> 4
+
+    @property
+    def dly(self):
+        return self.code & 15
 
 
 class Controller:
@@ -216,89 +235,44 @@ class Controller:
         return samples[:count]
 
     def cal_share(self, count=CAL_MAJORITY):
-        """Share of reset-aligned samples that find the delayed data edge early, on the present codes."""
+        """Share of reset-aligned samples that find the delayed data edge early, at the present code."""
         self._last_edge = 0
-        self._settle_codes()
+        self._settle_code()
         return sum(self._cal_samples(count)) / count
 
-    def _settle_codes(self):
-        for _ in range(CAL_SETTLE_NS):
-            self.step("pull4", cal=1, hold=True)
+    def _settle_code(self):
+        self._cal_samples(CAL_SETTLE)
 
     def _early(self, count=CAL_MAJORITY):
         return sum(self._cal_samples(count)) * 2 > count
 
-    def _move(self, name, value):
-        setattr(self.codes, name, value)
-        self._settle_codes()
+    def _vote_at(self, code):
+        self.codes.code = code
+        self._settle_code()
+        return self._early()
 
-    def calibrate(self, fine_only=False, limit=CAL_DECISIONS):
-        """Coarse scan at the mid fine code, then a fine walk from the scan's reversal nearest mid-scale; the
-        better code of the two around the first fine reversal is kept by a longer count. With fine_only the
-        walk starts from the present codes. True when it failed.
+    def _long_score(self):
+        """Distance of the early count from an even split over a long count; smaller is nearer the crossing."""
+        return abs(2 * sum(self._cal_samples(CAL_LONG)) - CAL_LONG)
 
-        The edge sample repeats every UI, but a data edge that arrives inside the reset's hold reads late, so
-        a walk from a fixed code can run to an end of the line. The scan sees every reversal from early to
-        late in the line's range and starts the walk at one.
-        """
+    def calibrate(self, from_held=False, limit=CAL_DECISIONS):
+        """rx_cal on the model lane: the walk from mid-scale, or from the present code by single codes with
+        from_held, then the better of the two codes around its reversal by a long count, the lower one of a
+        tie. True when it failed."""
         self._last_edge = 0
         start = self.lane.time_s * 1e9
-
-        # coarse scan
-        if not fine_only:
-            self.codes.dly = FINE_MID
-            scan = []
-            for tap in range(COARSE_TOP + 1):
-                self._move("crs", tap)
-                scan.append(self._early())
-            self.codes.crs = coarse_start(scan)
-            self.events.append((self.lane.time_s * 1e9, "coarse scan " + "".join("E" if bit else "L" for bit in scan)
-                                + f", fine walk from coarse {self.codes.crs}"))
-        self._settle_codes()
-
-        # fine walk, one decision a majority
-        # Past the carry codes the coarse tap moves once and the walk restarts mid-scale, which keeps the
-        # code clear of the ends where the tap is shorter than the fine range.
-        reversal, carried, moved, moved_up, at_end_count = None, False, False, False, 0
-        carried_up, carry_dly, finished = False, 0, False
-        for _ in range(limit):
-            up = self._early()
-            if moved and up != moved_up:
-                reversal = tuple(sorted((self.codes.dly, self.codes.dly + (-1 if moved_up else 1))))
-                break
-            step = 1 if up else -1
-            beyond = self.codes.dly >= FINE_CARRY[1] if up else self.codes.dly <= FINE_CARRY[0]
-            if beyond and not carried and 0 <= self.codes.crs + step <= COARSE_TOP:
-                carried_up, carry_dly = up, self.codes.dly
-                self.codes.crs += step
-                self._move("dly", FINE_MID)
-                carried, moved = True, False
-                continue
-            if self.codes.dly == (FINE_TOP if up else 0) and carried and up != carried_up:
-                # the crossing lies between this end and the code carried from, which is kept
-                self.codes.crs -= 1 if carried_up else -1
-                self._move("dly", carry_dly)
-                finished = True
-                break
-            if self.codes.dly == (FINE_TOP if up else 0):
-                at_end_count += 1
-                if at_end_count == END_DWELL:
-                    break
-                self._settle_codes()
-                continue
-            self._move("dly", self.codes.dly + step)
-            moved, moved_up, at_end_count = True, up, 0
-
-        # better of the two codes around the reversal
+        first = self.codes.code if from_held else LINE_MID
+        reversal = walk(self._vote_at, first, 1 if from_held else COARSE_STEP, limit)
         if reversal is not None:
-            shares = {}
-            for code in reversal:
-                self._move("dly", code)
-                shares[code] = sum(self._cal_samples(CAL_LONG)) / CAL_LONG
-            self._move("dly", min(shares, key=lambda code: abs(shares[code] - 0.5)))
-        failed = reversal is None and not finished
-        self.events.append((self.lane.time_s * 1e9, f"calibrated to coarse {self.codes.crs}, fine {self.codes.dly} "
-                            f"in {self.lane.time_s * 1e9 - start:.0f} ns" + (", failed" if failed else "")))
+            last, back = reversal
+            last_score = self._long_score()
+            self.codes.code = back
+            self._settle_code()
+            if (last_score, last) < (self._long_score(), back):
+                self.codes.code = last
+        failed = reversal is None
+        self.events.append((self.lane.time_s * 1e9, f"calibrated to code {self.codes.code} from code {first} in "
+                            f"{self.lane.time_s * 1e9 - start:.0f} ns" + (", failed" if failed else "")))
         return failed
 
     # BAND SEARCH

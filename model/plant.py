@@ -6,13 +6,12 @@ import numpy as np
 from rxlane.stimulus import UI
 from rxlane.prbs import PERIOD, prbs7
 
-from .params import LANDING_OFFSETS
+from .params import CONDITIONS, LANDING_OFFSETS
 
 PHASES = 8
 CYCLES = 4                    # ring cycles in one clk1g cycle
 IDLE_STEP = 1e-9              # s, time a step covers while the ring is stopped
 BLOCK = 4096                  # payload bits generated at a time
-CONDITIONS = ("train", "wake")
 PINS = {"band": 15, "dac": 1023, "crs": 7, "dly": 15, "half": 1, "rst_en": 1, "sel8": 1, "cal": 1, "idle": 1,
         "cp_gain": 3}
 
@@ -132,16 +131,17 @@ class Lane:
                 return level
         return 0
 
-    # DELAYS AT THE PRESENT CODES
+    # DELAYS AT THE PRESENT CODE
+
+    def line_code(self):
+        return self.pins["crs"] * 16 + self.pins["dly"]
 
     def _line_delay(self, period):
-        pins = self.pins
-        return self.params.line_delay_s(pins["crs"], pins["dly"], pins["half"], period, self.condition)
+        return self.params.line_delay_s(self.line_code(), self.pins["half"], period, self.condition)
 
     def skew_s(self, period=None):
-        pins = self.pins
         period = self.params.period_s if period is None else period
-        return self.params.skew_s(pins["crs"], pins["dly"], pins["half"], period, self.condition)
+        return self.params.skew_s(self.line_code(), self.pins["half"], period, self.condition)
 
     # EDGE DETECTOR
 

@@ -6,7 +6,7 @@ import pytest
 
 from model import loop
 from model.loop import Codes, Controller
-from model.params import Params
+from model.params import LINE_CODES, Params
 from model.plant import Lane
 
 PERIOD = 250e-12
@@ -26,9 +26,8 @@ def quiet(**changes):
 
 def centred(params, band=8, dac=512):
     """Codes whose reset-to-data skew is nearest zero at 4 GHz."""
-    crs, dly = min(((crs, dly) for crs in range(8) for dly in range(16)),
-                   key=lambda pair: abs(params.skew_s(*pair, 0, PERIOD)))
-    return Codes(band=band, dac=dac, crs=crs, dly=dly)
+    code = min(range(LINE_CODES), key=lambda code: abs(params.skew_s(code, 0, PERIOD)))
+    return Codes(band=band, dac=dac, code=code)
 
 
 def edge_phases(lane, steps, pins):
@@ -131,15 +130,15 @@ def test_band_search_calibrates_each_band_from_the_mid_codes():
     two fine steps of zero skew, as it does from the mid codes."""
     params = quiet(band_hz=[4e9 * 1.3 ** (7 - band) for band in range(16)], dac_low_pct=-30.0, dac_high_pct=22.0,
                    cp_step_pct=[0.11, 0.22, 0.33, 0.44], reset_latency_s=283e-12, period_s=249e-12, hold_ratio=1.0,
-                   line_base_s=182e-12, coarse_tap_s=18e-12, fine_step_s=1.7e-12)
-    assert abs(params.skew_s(4, 8, 0, PERIOD)) < 0.5 * 62.5e-12
+                   line_s=[196e-12 + code * 18e-12 / 16 for code in range(LINE_CODES)])
+    assert abs(params.skew_s(loop.LINE_MID, 0, PERIOD)) < 0.5 * 62.5e-12
     control = Controller(Lane(params, seed=1), Codes())
     control.band_search(bands=3)
     visited = [event for _, event in control.events if event.startswith("band search: band ")]
     assert [event.split()[3] for event in visited[:3]] == ["8", "9", "7"]
     assert control.codes.band == 7
-    skew = params.skew_s(control.codes.crs, control.codes.dly, 0, 1 / params.ring_hz(7, control.codes.dac))
-    assert abs(skew) <= 2 * params.fine_step_s, (control.codes, skew)
+    skew = params.skew_s(control.codes.code, 0, 1 / params.ring_hz(7, control.codes.dac))
+    assert abs(skew) <= 2 * 18e-12 / 16, (control.codes, skew)
 
 
 # LOCK CHECK
@@ -161,76 +160,61 @@ CASES = Path(__file__).parent / "cases"
 UI = 62.5e-12
 
 
-def early_string(text):
-    return [letter == "E" for letter in text]
-
-
-@pytest.mark.parametrize("scan, tap", [
-    ("LLLLLEEL", 6),
-    ("ELLLLELL", 5),     # reversals at 0 and 5, the nearer to mid-scale wins
-    ("LELLLLEL", 1),     # the same distances the other way round
-    ("LLELELLL", 2),     # 2 and 4 tie, the lower one is kept
-    ("LLLLLLLL", 0),
-    ("EEEEEEEE", 7),
-    ("LLLLEEEE", 7),
-])
-def test_coarse_start_picks_the_reversal_nearest_mid_scale(scan, tap):
-    assert loop.coarse_start(early_string(scan)) == tap
-
-
 def at_4ghz(params):
     band = min(range(16), key=lambda band: abs(params.band_hz[band] - 4e9))
     dac = int(round(512 + (4e9 / params.band_hz[band] - 1) * 100 / params.dac_lsb_pct()))
     return band, dac
 
 
-def phase_error(params, codes):
-    """Reset-to-data skew modulo one UI, in ps: the sampling phase that a code pair gives."""
-    skew = params.skew_s(codes.crs, codes.dly, 0, 1 / params.ring_hz(codes.band, codes.dac))
-    return ((skew + UI / 2) % UI - UI / 2) * 1e12
+def optimum(params, codes):
+    """Code whose reset-to-data skew is nearest zero at the ring's own period."""
+    period = 1 / params.ring_hz(codes.band, codes.dac)
+    return min(range(LINE_CODES), key=lambda code: abs(params.skew_s(code, 0, period)))
 
 
-# The line and its taps scaled by 10 % either way span the move from 75 C to each corner's own temperature.
-# At ff with the line 10 % short no code reaches the reset latency, and the nearest code a UI below it puts the
-# data edge inside the reset's hold, which reads late; the walk then settles on the hold's edge, 0.3 UI off.
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-@pytest.mark.parametrize("scale", [
-    0.9, 1.0, 1.1,
+# At ff the converted line puts code 64 at -55 ps, inside the reset's hold, where the edge sample reads late,
+# so the walk goes down to the hold's edge near code 7 while the optimum is code 124.
+@pytest.mark.parametrize("corner, path", [
+    ("tt", [64, 80, 96, 95]),
+    ("ss", [64, 48, 49]),
+    pytest.param("ff", [64, 48], marks=pytest.mark.xfail(strict=True, reason="listed miss: mid-scale inside the hold at ff")),
 ])
-def test_calibration_settles_on_a_valid_code_at_every_corner(corner, scale, request):
-    if (corner, scale) == ("ff", 0.9):
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: line 10 % short at ff"))
+def test_calibration_ends_within_one_code_of_the_optimum(corner, path):
     params = Params.load(CASES / f"model_{corner}_cal.toml")
-    params = dataclasses.replace(params, line_base_s=params.line_base_s * scale,
-                                 coarse_tap_s=params.coarse_tap_s * scale, fine_step_s=params.fine_step_s * scale)
     band, dac = at_4ghz(params)
     control = Controller(Lane(params, seed=1), Codes(band=band, dac=dac))
+    voted, vote = [], control._vote_at
+    control._vote_at = lambda code: voted.append(code) or vote(code)
     assert not control.calibrate()
-    assert abs(phase_error(params, control.codes)) <= 1.5 * params.fine_step_s * 1e12, control.events
+    assert voted[:len(path)] == path
+    assert abs(control.codes.code - optimum(params, control.codes)) <= 1, control.events
 
 
-@pytest.mark.parametrize("centre_ps, ends", [(-16.0, (7, 15)), (-70.0, (0, 0))])
-def test_calibration_fails_on_a_line_that_cannot_reach_a_valid_code(centre_ps, ends):
-    """A line of 2 ps taps spans 21.5 ps. Centred 16 ps early of the reset every code reads early, so the walk
+@pytest.mark.parametrize("centre_ps, end", [(-16.0, 127), (-70.0, 0)])
+def test_calibration_fails_on_a_line_that_cannot_reach_a_valid_code(centre_ps, end):
+    """A line of 0.1 ps steps spans 12.7 ps. Centred 16 ps early of the reset every code reads early, so the walk
     ends at the top; centred 70 ps early every code puts the data edge inside the hold and reads late."""
     params = Params.load(CASES / "model_tt_cal.toml")
-    params = dataclasses.replace(params, coarse_tap_s=2e-12, fine_step_s=0.5e-12)
     band, dac = at_4ghz(params)
-    period = 1 / params.ring_hz(band, dac)
-    middle = params.skew_s(7, 15, 0, period) / 2 + params.skew_s(0, 0, 0, period) / 2
-    params = dataclasses.replace(params, line_base_s=params.line_base_s - middle + centre_ps * 1e-12)
+    latency = params.reset_latency(1 / params.ring_hz(band, dac))
+    line = [latency + centre_ps * 1e-12 + (code - 63.5) * 0.1e-12 for code in range(LINE_CODES)]
+    params = dataclasses.replace(params, line_s=line)
     control = Controller(Lane(params, seed=1), Codes(band=band, dac=dac))
     assert control.calibrate()
-    assert (control.codes.crs, control.codes.dly) == ends
+    assert control.codes.code == end
 
 
-def test_fine_only_calibration_keeps_the_coarse_tap_inside_the_carry_codes():
+@pytest.mark.parametrize("offset", [-6, 5])
+def test_calibration_from_the_held_code_walks_by_one_code(offset):
     params = Params.load(CASES / "model_tt_cal.toml")
     band, dac = at_4ghz(params)
-    control = Controller(Lane(params, seed=1), Codes(band=band, dac=dac, crs=5, dly=3))
-    assert not control.calibrate(fine_only=True)
-    assert control.codes.crs == 5 and abs(phase_error(params, control.codes)) <= 1.5 * params.fine_step_s * 1e12
-    assert not any(event.startswith("coarse scan") for _, event in control.events)
+    best = optimum(params, Codes(band=band, dac=dac))
+    control = Controller(Lane(params, seed=1), Codes(band=band, dac=dac, code=best + offset))
+    voted, vote = [], control._vote_at
+    control._vote_at = lambda code: voted.append(code) or vote(code)
+    assert not control.calibrate(from_held=True)
+    assert abs(control.codes.code - best) <= 1, control.events
+    assert all(abs(code - before) <= 1 for before, code in zip(voted, voted[1:])), voted
 
 
 # BAND STEP AT THE END OF THE RANGE
@@ -240,7 +224,7 @@ def test_dac_saturating_at_an_end_band_fails_the_pull_in_without_a_band_step(ban
     # the ring sits 2 % beyond the DAC's reach, slow at the fastest band and fast at the slowest
     params = quiet(band_hz=[4e9 * ratio] * 16)
     codes = centred(params)
-    control = Controller(Lane(params, seed=6), Codes(band=band, dac=dac, crs=codes.crs, dly=codes.dly))
+    control = Controller(Lane(params, seed=6), Codes(band=band, dac=dac, code=codes.code))
     assert control.pull_in(400, band_steps=1) is False
     assert control.codes.band == band
     assert any("end of the band range" in event for _, event in control.events)

@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from model.params import Params
+from model.params import LINE_CODES, Params
 from model.plant import Lane
 
 PINS = {"band": 8, "dac": 512, "crs": 5, "dly": 9, "half": 0, "rst_en": 0, "sel8": 0, "cal": 0, "idle": 0, "cp_gain": 1}
@@ -27,8 +27,8 @@ def test_every_corner_file_loads_and_says_where_it_comes_from(name):
 def test_parameter_file_with_a_missing_or_unknown_key_fails(tmp_path):
     text = open("model/corners/tt.toml").read()
     missing = tmp_path / "missing.toml"
-    missing.write_text("\n".join(line for line in text.splitlines() if not line.startswith("coarse_tap_s")))
-    with pytest.raises(ValueError, match="coarse_tap_s"):
+    missing.write_text("\n".join(line for line in text.splitlines() if not line.startswith("half_section_s")))
+    with pytest.raises(ValueError, match="half_section_s"):
         Params.load(missing)
     unknown = tmp_path / "unknown.toml"
     unknown.write_text(text + "tap_count = 8\n")
@@ -42,10 +42,38 @@ def test_dac_ends_and_skew_known_answer(params):
     assert params.dac_ratio(0) == pytest.approx(1 + params.dac_low_pct / 100)
     assert params.dac_ratio(1023) == pytest.approx(1 + params.dac_high_pct / 100)
     assert params.dac_ratio(512) == 1.0
-    # one more coarse tap adds exactly one tap of skew, and the wake condition scales the line
-    base = params.skew_s(3, 4, 0, 250e-12)
-    assert params.skew_s(4, 4, 0, 250e-12) - base == pytest.approx(params.coarse_tap_s)
-    assert params.skew_s(3, 5, 0, 250e-12) - base == pytest.approx(params.fine_step_s)
+
+    # a 1 ps code step, a 40 ps half section taken at a 200 ps period, latency 300 ps with no ring part
+    table = dataclasses.replace(params, line_s=[200e-12 + code * 1e-12 for code in range(LINE_CODES)],
+                                half_section_s=40e-12, period_s=200e-12, reset_latency_s=300e-12, hold_ratio=1e-9,
+                                wake_line_ratio=1.05, wake_detector_ratio=1.0)
+    assert table.skew_s(37, 0, 200e-12) == pytest.approx(-63e-12)
+    assert table.skew_s(38, 0, 200e-12) - table.skew_s(37, 0, 200e-12) == pytest.approx(1e-12)
+    # the half section scales with the period, and ck2 comes T/8 after ck1: 287 - (275 + 31.25) - 31.25 ps
+    assert table.line_delay_s(37, 1, 250e-12) - table.line_delay_s(37, 0, 250e-12) == pytest.approx(50e-12)
+    assert table.skew_s(37, 1, 250e-12) == pytest.approx(-50.5e-12)
+    assert table.skew_s(100, 0, 200e-12, "wake") == pytest.approx(300e-12 * 1.05 - 300e-12)
+
+
+@pytest.mark.parametrize("code, half, condition", [(128, 0, "train"), (-1, 0, "train"), (3.5, 0, "train"),
+                                                   (3, 2, "train"), (3, 0, "hot")])
+def test_skew_refuses_a_code_mode_or_condition_out_of_range(params, code, half, condition):
+    with pytest.raises(ValueError):
+        params.skew_s(code, half, 250e-12, condition)
+
+
+def test_line_table_must_have_every_code_positive_and_monotonic(params):
+    line = list(params.line_s)
+    with pytest.raises(ValueError, match="128 entries"):
+        dataclasses.replace(params, line_s=line[:-1])
+    with pytest.raises(ValueError, match="positive"):
+        dataclasses.replace(params, line_s=[0.0] + line[1:])
+    falling = list(line)
+    falling[40] = line[39] - 0.1e-12
+    with pytest.raises(ValueError, match="code 40 is 0.100 ps shorter than code 39"):
+        dataclasses.replace(params, line_s=falling)
+    flat = [line[0]] * LINE_CODES
+    assert dataclasses.replace(params, line_s=flat).line_delay_s(127, 0, 250e-12) == line[0]
 
 
 # THE LANE'S PINS AND OUTPUTS
@@ -88,9 +116,9 @@ def test_wake_condition_moves_frequency_and_skew(params):
 
 
 def codes_at(params, skew):
-    """Coarse and fine codes whose reset-to-data skew at 4 GHz is nearest skew."""
-    return min(((crs, dly) for crs in range(8) for dly in range(16)),
-               key=lambda pair: abs(params.skew_s(*pair, 0, 250e-12) - skew))
+    """Coarse and fine pins of the code whose reset-to-data skew at 4 GHz is nearest skew."""
+    code = min(range(LINE_CODES), key=lambda code: abs(params.skew_s(code, 0, 250e-12) - skew))
+    return code >> 4, code & 15
 
 
 @pytest.mark.parametrize("skew, early", [(-8e-12, 1), (8e-12, 0)])
