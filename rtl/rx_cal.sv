@@ -1,26 +1,23 @@
-// Delay-line calibration on the reset-aligned edge sample, coarse tap first, then fine code.
+// Delay-line calibration by a saturating counter over the line code, moved by the reset-aligned edge sample.
 `timescale 1ps / 1ps
 
 module rx_cal #(
     parameter int VOTE_SAMPLES = 16,
     parameter int LONG_SAMPLES = 48,  // samples a code when the two codes around the reversal are compared
     parameter int SETTLE_SAMPLES = 3, // samples dropped after a code change, 6 ns
+    parameter int COARSE_STEP = 16,   // codes, one tap
     parameter int END_DWELL = 4,      // decisions at an end before cal_fail
-    parameter int MAX_DECISIONS = 48, // fine decisions before cal_fail
-    parameter int CARRY_LOW = 3,      // fine codes past which the walk carries into the coarse tap, once
-    parameter int CARRY_HIGH = 12
+    parameter int MAX_DECISIONS = 48  // decisions in all before cal_fail
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
     input  logic        start,
-    input  logic        fine_only,    // keep crs and walk dly from dly_init
+    input  logic        from_held,    // walk by one code from held_code
     input  logic        half,
     input  logic [15:0] d,
     input  logic [15:0] e,
-    input  logic [2:0]  crs_init,
-    input  logic [3:0]  dly_init,
-    output logic [2:0]  crs,
-    output logic [3:0]  dly,
+    input  logic [6:0]  held_code,
+    output logic [6:0]  code,
     output logic        busy,
     output logic        done,
     output logic        fail
@@ -79,89 +76,62 @@ module rx_cal #(
     end
 
     // CONTROL
-    // The edge sample repeats every UI, but a data edge inside the reset's hold reads late, so a
-    // walk from a fixed code can run to an end of the line. Every coarse tap is voted once at
-    // fine 8, and the fine walk starts at the lower tap of the early-to-late reversal nearest
-    // mid-scale. fine_only skips the scan and walks from crs_init, dly_init.
+    // A data edge inside the reset's hold reads late, so the walk from mid-scale finds the
+    // crossing only where the line's window puts mid-scale less than half a UI from it.
     typedef enum logic [2:0] {
         IDLE, SETTLE, VOTE, LONG_FIRST, LONG_SECOND, FINISHED
     } state_t;
 
+    localparam logic [6:0] MID = 7'd64;
+    localparam logic [6:0] TOP = 7'd127;
+
     state_t     state;
-    logic       scanning;
-    logic [6:0] scan;              // early votes of taps 0 to 6
-    logic [7:0] scan_bits;
-    logic [2:0] start_tap;
-    logic [3:0] distance, best;
+    logic       coarse;
     logic [6:0] samples;
     logic [6:0] early_count;
     logic [6:0] first_count;
-    logic [3:0] first_code;
+    logic [6:0] first_code;
     logic       moved, moved_up;
-    logic       carried, carried_up;
-    logic [3:0] carry_dly;            // fine code the walk carried from
     logic [2:0] end_count;
     logic [5:0] decisions;
-    logic       want_up;
-    logic       at_end, beyond, can_carry;
+    logic       want_up, at_end;
+    logic [6:0] step, code_up, code_down;
     logic [6:0] first_score, second_score;
     logic [6:0] total;
-    logic [3:0] back_code;
+    logic [6:0] back_code;
 
-    assign back_code = moved_up ? dly - 4'd1 : dly + 4'd1;
     assign total = early_count + 7'(early);
     assign want_up = 2 * total > VOTE_SAMPLES;
-    assign at_end = want_up ? (dly == 4'd15) : (dly == 4'd0);
-    assign beyond = want_up ? (dly >= 4'(CARRY_HIGH)) : (dly <= 4'(CARRY_LOW));
-    assign can_carry = !carried && (want_up ? crs != 3'd7 : crs != 3'd0);
+    assign at_end = want_up ? (code == TOP) : (code == 7'd0);
+    assign step = coarse ? 7'(COARSE_STEP) : 7'd1;
+    assign code_up = (code > TOP - step) ? TOP : code + step;
+    assign code_down = (code < step) ? 7'd0 : code - step;
+    assign back_code = moved_up ? code - 7'd1 : code + 7'd1;
     assign first_score = (2 * first_count > LONG_SAMPLES) ? 7'(2 * first_count - LONG_SAMPLES)
                                                           : 7'(LONG_SAMPLES - 2 * first_count);
     assign second_score = (2 * total > LONG_SAMPLES) ? 7'(2 * total - LONG_SAMPLES)
                                                      : 7'(LONG_SAMPLES - 2 * total);
     assign busy = state != IDLE && state != FINISHED;
 
-    // reversal nearest mid-scale, the lower of a tie; without one the end the scan points to
-    assign scan_bits = {want_up, scan};
-
-    always_comb begin
-        start_tap = scan_bits[7] ? 3'd7 : 3'd0;
-        best = 4'd15;
-        distance = '0;
-        for (int k = 0; k < 7; k++) begin
-            distance = (k >= 3) ? 4'(2 * k - 6) : 4'(6 - 2 * k);
-            if (scan_bits[k] && !scan_bits[k + 1] && distance < best) begin
-                best = distance;
-                start_tap = 3'(k);
-            end
-        end
-    end
-
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
-            crs <= 3'd4;
-            dly <= 4'd8;
-            scanning <= 1'b0;
-            scan <= '0;
+            code <= MID;
+            coarse <= 1'b0;
             samples <= '0;
             early_count <= '0;
             first_count <= '0;
             first_code <= '0;
             moved <= 1'b0;
             moved_up <= 1'b0;
-            carried <= 1'b0;
-            carried_up <= 1'b0;
-            carry_dly <= '0;
             end_count <= '0;
             decisions <= '0;
             done <= 1'b0;
             fail <= 1'b0;
         end else if (start) begin
             state <= SETTLE;
-            crs <= fine_only ? crs_init : 3'd0;
-            dly <= fine_only ? dly_init : 4'd8;
-            scanning <= !fine_only;
-            carried <= 1'b0;
+            code <= from_held ? held_code : MID;
+            coarse <= !from_held;
             samples <= '0;
             early_count <= '0;
             moved <= 1'b0;
@@ -190,37 +160,19 @@ module rx_cal #(
                         early_count <= '0;
                         decisions <= decisions + 6'd1;
                         state <= SETTLE;
-                        if (scanning) begin
-                            if (crs == 3'd7) begin
-                                scanning <= 1'b0;
-                                crs <= start_tap;
-                                decisions <= '0;
-                            end else begin
-                                scan[crs] <= want_up;
-                                crs <= crs + 3'd1;
-                            end
-                        end else if (decisions == 6'(MAX_DECISIONS - 1)) begin
+                        if (decisions == 6'(MAX_DECISIONS - 1)) begin
                             fail <= 1'b1;
                             state <= FINISHED;
-                        end else if (moved && (want_up != moved_up)) begin
-                            // first reversal: measure this code, then the one before it
-                            first_code <= dly;
+                        end else if (moved && want_up != moved_up && !coarse) begin
+                            // first reversal by one code: measure this code, then the one before it
+                            first_code <= code;
                             state <= LONG_FIRST;
-                        end else if (beyond && can_carry) begin
-                            crs <= want_up ? crs + 3'd1 : crs - 3'd1;
-                            dly <= 4'd8;
-                            carried <= 1'b1;
-                            carried_up <= want_up;
-                            carry_dly <= dly;
-                            moved <= 1'b0;
-                        end else if (at_end && carried && want_up != carried_up) begin
-                            // The crossing lies between this end and the code the walk carried
-                            // from, where the tap is longer than the fine range. That code is
-                            // within one fine step of it and clear of the ends.
-                            crs <= carried_up ? crs - 3'd1 : crs + 3'd1;
-                            dly <= carry_dly;
-                            done <= 1'b1;
-                            state <= FINISHED;
+                        end else if (moved && want_up != moved_up) begin
+                            // first reversal by a tap: on by one code in the new direction
+                            coarse <= 1'b0;
+                            code <= want_up ? code + 7'd1 : code - 7'd1;
+                            moved_up <= want_up;
+                            end_count <= '0;
                         end else if (at_end) begin
                             if (end_count == 3'(END_DWELL - 1)) begin
                                 fail <= 1'b1;
@@ -229,7 +181,7 @@ module rx_cal #(
                                 end_count <= end_count + 3'd1;
                             end
                         end else begin
-                            dly <= want_up ? dly + 4'd1 : dly - 4'd1;
+                            code <= want_up ? code_up : code_down;
                             moved <= 1'b1;
                             moved_up <= want_up;
                             end_count <= '0;
@@ -245,7 +197,7 @@ module rx_cal #(
                         samples <= '0;
                         first_count <= total;
                         early_count <= '0;
-                        dly <= back_code;
+                        code <= back_code;
                         state <= LONG_SECOND;
                     end
                 end
@@ -259,8 +211,8 @@ module rx_cal #(
                     end else begin
                         samples <= '0;
                         early_count <= '0;
-                        if (first_score < second_score || (first_score == second_score && first_code < dly))
-                            dly <= first_code;
+                        if (first_score < second_score || (first_score == second_score && first_code < code))
+                            code <= first_code;
                         done <= 1'b1;
                         state <= FINISHED;
                     end

@@ -57,8 +57,7 @@ module rx_logic (
     logic [3:0] state;
     logic       track, code_en, idle_go;
     logic [1:0] trained;
-    logic [2:0] crs_full, crs_half;
-    logic [3:0] dly_full, dly_half;
+    logic [6:0] code_full, code_half;
     logic [15:0] errors;
 
     rx_regs regs (
@@ -68,7 +67,7 @@ module rx_logic (
         .idle_req_1g, .half_req_1g, .prbs_en_1g, .gen_en_1g,
         .wake_hold_1g(wake_hold), .cp_full_1g(cp_full), .cp_half_1g(cp_half), .band_step_1g(band_step),
         .state, .band_fail, .cal_fail, .track, .trained, .idle,
-        .band, .dac, .crs_full, .dly_full, .crs_half, .dly_half, .errors
+        .band, .dac, .code_full, .code_half, .errors
     );
 
     // IDLE PIN
@@ -80,19 +79,18 @@ module rx_logic (
     logic [9:0] dac_mean, dac_preset;
     logic       settled, lock, sat_hi, sat_lo, lost, steady, fast, dense, slow;
     logic       integ_hold, integ_restart, integ_advance, integ_load;
-    logic       cal_start, cal_fine_only, cal_busy, cal_done, cal_failed;
-    logic [2:0] cal_crs, cal_crs_init;
-    logic [3:0] cal_dly, cal_dly_init;
+    logic       cal_start, cal_from_held, cal_busy, cal_done, cal_failed;
+    logic [6:0] cal_code, cal_held_code;
 
     rx_seq seq (
         .clk1g, .rst_n(rst_1g_n),
         .idle_req(idle_req_1g), .half_req(half_req_1g), .wake_hold, .cp_full, .cp_half, .band_step,
         .dac, .dac_mean, .settled, .lock, .sat_hi, .sat_lo, .lost, .steady, .fast, .dense, .slow,
         .integ_hold, .integ_restart, .integ_advance, .integ_load, .dac_preset,
-        .cal_done, .cal_failed, .cal_crs, .cal_dly, .cal_start, .cal_fine_only, .cal_crs_init, .cal_dly_init,
+        .cal_done, .cal_failed, .cal_code, .cal_start, .cal_from_held, .cal_held_code,
         .band, .crs, .dly, .half, .rst_en, .cal, .idle_go, .cp_gain,
         .state, .code_en, .track, .band_fail, .cal_fail, .trained,
-        .crs_full, .dly_full, .crs_half, .dly_half
+        .code_full, .code_half
     );
 
     // INTEGRAL PATH
@@ -105,9 +103,8 @@ module rx_logic (
 
     // CALIBRATION
     rx_cal calibration (
-        .clk1g, .rst_n(rst_1g_n), .start(cal_start), .fine_only(cal_fine_only), .half, .d, .e,
-        .crs_init(cal_crs_init), .dly_init(cal_dly_init),
-        .crs(cal_crs), .dly(cal_dly), .busy(cal_busy), .done(cal_done), .fail(cal_failed)
+        .clk1g, .rst_n(rst_1g_n), .start(cal_start), .from_held(cal_from_held), .half, .d, .e,
+        .held_code(cal_held_code), .code(cal_code), .busy(cal_busy), .done(cal_done), .fail(cal_failed)
     );
 
     // DATA

@@ -33,15 +33,13 @@ module rx_regs #(
     input  logic        idle,
     input  logic [3:0]  band,
     input  logic [9:0]  dac,
-    input  logic [2:0]  crs_full,
-    input  logic [3:0]  dly_full,
-    input  logic [2:0]  crs_half,
-    input  logic [3:0]  dly_half,
+    input  logic [6:0]  code_full,
+    input  logic [6:0]  code_half,
     input  logic [15:0] errors
 );
 
     localparam logic [3:0] CTRL = 4'd0, WAKE_HOLD = 4'd1, CP_GAIN = 4'd2, STATUS = 4'd3,
-                           TUNING = 4'd4, PAIRS = 4'd5, ERRORS = 4'd6, BAND_STEP = 4'd7;
+                           TUNING = 4'd4, CODES = 4'd5, ERRORS = 4'd6, BAND_STEP = 4'd7;
 
     // REGISTERS
     logic       half_req, prbs_en, gen_en;
@@ -95,8 +93,7 @@ module rx_regs #(
     logic [TO_CFG-1:0] to_cfg_meta, to_cfg;
     logic [3:0]  state_cfg, band_cfg;
     logic [9:0]  dac_cfg;
-    logic [2:0]  crs_full_cfg, crs_half_cfg;
-    logic [3:0]  dly_full_cfg, dly_half_cfg;
+    logic [6:0]  code_full_cfg, code_half_cfg;
     logic [15:0] errors_cfg;
     logic        band_fail_cfg, cal_fail_cfg, track_cfg, idle_cfg, beat_cfg;
     logic [1:0]  trained_cfg;
@@ -114,13 +111,13 @@ module rx_regs #(
             to_cfg_meta <= '0;
             to_cfg <= '0;
         end else begin
-            to_cfg_meta <= {beat[2], errors, dly_half, crs_half, dly_full, crs_full, dac, band,
+            to_cfg_meta <= {beat[2], errors, code_half, code_full, dac, band,
                             idle, trained, track, cal_fail, band_fail, state};
             to_cfg <= to_cfg_meta;
         end
     end
 
-    assign {beat_cfg, errors_cfg, dly_half_cfg, crs_half_cfg, dly_full_cfg, crs_full_cfg, dac_cfg,
+    assign {beat_cfg, errors_cfg, code_half_cfg, code_full_cfg, dac_cfg,
             band_cfg, idle_cfg, trained_cfg, track_cfg, cal_fail_cfg, band_fail_cfg, state_cfg} = to_cfg;
 
     // WATCHDOG
@@ -166,7 +163,7 @@ module rx_regs #(
             STATUS: cfg_rdata = {5'd0, idle_cfg, trained_cfg, clk_fail, track_cfg, cal_fail_cfg,
                                  band_fail_cfg, state_cfg};
             TUNING: cfg_rdata = {2'd0, dac_cfg, band_cfg};
-            PAIRS: cfg_rdata = {2'd0, dly_half_cfg, crs_half_cfg, dly_full_cfg, crs_full_cfg};
+            CODES: cfg_rdata = {2'd0, code_half_cfg, code_full_cfg};
             ERRORS: cfg_rdata = errors_cfg;
             BAND_STEP: cfg_rdata = {6'd0, band_step};
             default: cfg_rdata = '0;

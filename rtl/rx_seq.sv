@@ -7,9 +7,9 @@ module rx_seq #(
     parameter int BAND_DWELL = 512,        // cycles a band may take to settle
     parameter int CAL_TIMEOUT = 16384,
     parameter int PULL_TIMEOUT = 8192,
-    parameter int WAKE_PULL_TIMEOUT = 160, // then the held fine code is walked again
+    parameter int WAKE_PULL_TIMEOUT = 160, // then the held code is walked again
     parameter int PULL_STEPS = 15,         // band steps in one pull-in before a new search
-    parameter int RECAL_WAIT = 256,        // steady track cycles before both pairs are calibrated at lock
+    parameter int RECAL_WAIT = 256,        // steady track cycles before both modes are calibrated at lock
     parameter int CHECK_TIMEOUT = 1100,    // a density window and margin
     parameter int CAL_MISSES = 6           // failed band calibrations, none passing, before cal_fail
 ) (
@@ -45,12 +45,10 @@ module rx_seq #(
     // rx_cal
     input  logic        cal_done,
     input  logic        cal_failed,
-    input  logic [2:0]  cal_crs,
-    input  logic [3:0]  cal_dly,
+    input  logic [6:0]  cal_code,
     output logic        cal_start,
-    output logic        cal_fine_only,
-    output logic [2:0]  cal_crs_init,
-    output logic [3:0]  cal_dly_init,
+    output logic        cal_from_held,
+    output logic [6:0]  cal_held_code,
 
     // lane
     output logic [3:0]  band,
@@ -69,10 +67,8 @@ module rx_seq #(
     output logic        band_fail,
     output logic        cal_fail,
     output logic [1:0]  trained,
-    output logic [2:0]  crs_full,
-    output logic [3:0]  dly_full,
-    output logic [2:0]  crs_half,
-    output logic [3:0]  dly_half
+    output logic [6:0]  code_full,
+    output logic [6:0]  code_half
 );
 
     localparam logic [3:0] START = 4'd0, BAND = 4'd1, CALIBRATE = 4'd2, PULL = 4'd3, TRACK = 4'd4,
@@ -85,7 +81,7 @@ module rx_seq #(
     logic        active_mode;          // mode of the lane outside calibration
     logic [1:0]  cal_todo;
     logic        cal_mode;
-    logic        recal_done;           // both pairs calibrated at lock
+    logic        recal_done;           // both modes calibrated at lock
     logic        recal_run;
     logic        trained_lane;         // training reached track once
     logic        waking;
@@ -107,8 +103,8 @@ module rx_seq #(
     logic [9:0]  best_code;
     logic [3:0]  centre_band;
     logic [9:0]  centre_code;
-    logic [2:0]  pair_crs [2];
-    logic [3:0]  pair_dly [2];
+    logic [6:0]  mode_code [2];        // line code of each mode, full rate and half speed
+    logic [6:0]  line_code;
 
     assign armed = timer >= 16'(ARM_CYCLES);
     assign search_code = MID - (band_step >> 1);
@@ -134,17 +130,15 @@ module rx_seq #(
 
     // LANE PINS
     assign half = cal ? cal_mode : active_mode;
-    assign crs = cal ? cal_crs : pair_crs[active_mode];
-    assign dly = cal ? cal_dly : pair_dly[active_mode];
+    assign line_code = cal ? cal_code : mode_code[active_mode];
+    assign crs = line_code[6:4];
+    assign dly = line_code[3:0];
     assign cp_gain = half ? cp_half : cp_full;
-    assign crs_full = pair_crs[0];
-    assign dly_full = pair_dly[0];
-    assign crs_half = pair_crs[1];
-    assign dly_half = pair_dly[1];
+    assign code_full = mode_code[0];
+    assign code_half = mode_code[1];
     assign integ_advance = state == PULL;
-    // only a fine-only walk starts from these; a full calibration scans the coarse taps
-    assign cal_crs_init = pair_crs[cal_mode];
-    assign cal_dly_init = pair_dly[cal_mode];
+    // only a walk from the held code starts here; a full calibration starts at mid-scale
+    assign cal_held_code = mode_code[cal_mode];
 
     always_comb begin
         cal = state == CALIBRATE;
@@ -180,10 +174,8 @@ module rx_seq #(
             have_best <= 1'b0;
             best_band <= '0;
             best_code <= MID;
-            pair_crs[0] <= 3'd4;
-            pair_crs[1] <= 3'd4;
-            pair_dly[0] <= 4'd8;
-            pair_dly[1] <= 4'd8;
+            mode_code[0] <= 7'd64;
+            mode_code[1] <= 7'd64;
             trained <= '0;
             band_fail <= 1'b0;
             cal_fail <= 1'b0;
@@ -192,7 +184,7 @@ module rx_seq #(
             integ_load <= 1'b0;
             dac_preset <= MID;
             cal_start <= 1'b0;
-            cal_fine_only <= 1'b0;
+            cal_from_held <= 1'b0;
         end else begin
             timer <= (timer == 16'hffff) ? timer : timer + 16'd1;
             integ_restart <= 1'b0;
@@ -200,7 +192,7 @@ module rx_seq #(
             cal_start <= 1'b0;
 
             if (idle_req && state != FREEZE && state != IDLE) begin
-                // idle entry from any state: an interrupted calibration leaves its pair untrained
+                // idle entry from any state: an interrupted calibration leaves its mode untrained
                 state <= FREEZE;
                 timer <= '0;
             end else begin
@@ -229,7 +221,7 @@ module rx_seq #(
                     // transition density and slow by its odd edge samples, before the search ends on it.
                     BAND: begin
                         if (band_fresh) begin
-                            // every band is tried with codes calibrated at its own frequency
+                            // every band is tried with a code calibrated at its own frequency
                             band_fresh <= 1'b0;
                             band_recal <= 1'b0;
                             timer <= '0;
@@ -237,7 +229,7 @@ module rx_seq #(
                             cal_todo <= 2'b01 << active_mode;
                             cal_mode <= active_mode;
                             cal_start <= 1'b1;
-                            cal_fine_only <= 1'b0;
+                            cal_from_held <= 1'b0;
                             state <= CALIBRATE;
                         end else if (armed && settled) begin
                             timer <= '0;
@@ -255,7 +247,7 @@ module rx_seq #(
                             cal_todo <= 2'b01 << active_mode;
                             cal_mode <= active_mode;
                             cal_start <= 1'b1;
-                            cal_fine_only <= 1'b0;
+                            cal_from_held <= 1'b0;
                             state <= CALIBRATE;
                         end else if (armed && !sat_hi && !sat_lo && timer == 16'(BAND_DWELL)) begin
                             // A ring well off the rate stalls whether it is fast or slow. Only a fast
@@ -317,7 +309,7 @@ module rx_seq #(
                         cal_todo <= 2'b01 << active_mode;
                         cal_mode <= active_mode;
                         cal_start <= 1'b1;
-                        cal_fine_only <= 1'b0;
+                        cal_from_held <= 1'b0;
                         state <= CALIBRATE;
                     end
 
@@ -340,8 +332,7 @@ module rx_seq #(
                             cal_fail <= 1'b1;
                             state <= FAIL;
                         end else if (cal_done && armed) begin
-                            pair_crs[cal_mode] <= cal_crs;
-                            pair_dly[cal_mode] <= cal_dly;
+                            mode_code[cal_mode] <= cal_code;
                             trained[cal_mode] <= 1'b1;
                             timer <= '0;
                             if (search_pending && cal_passes != 4'hf)
@@ -350,7 +341,7 @@ module rx_seq #(
                                 cal_todo[cal_mode] <= 1'b0;
                                 cal_mode <= !cal_mode;
                                 cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
+                                cal_from_held <= 1'b0;
                             end else begin
                                 cal_todo <= '0;
                                 if (search_pending) begin
@@ -407,7 +398,7 @@ module rx_seq #(
                             cal_todo <= 2'b01 << active_mode;
                             cal_mode <= active_mode;
                             cal_start <= 1'b1;
-                            cal_fine_only <= 1'b1;
+                            cal_from_held <= 1'b1;
                             state <= CALIBRATE;
                         end else if (timer == 16'(PULL_TIMEOUT)) begin
                             timer <= '0;
@@ -441,13 +432,13 @@ module rx_seq #(
                             pull_steps <= '0;
                             state <= PULL;
                         end else if (!recal_done && steady && timer >= 16'(RECAL_WAIT)) begin
-                            // calibrate both pairs once the ring runs at the data rate
+                            // calibrate both modes once the ring runs at the data rate
                             timer <= '0;
                             recal_run <= 1'b1;
                             cal_todo <= 2'b11;
                             cal_mode <= active_mode;
                             cal_start <= 1'b1;
-                            cal_fine_only <= 1'b0;
+                            cal_from_held <= 1'b0;
                             state <= CALIBRATE;
                         end else if (!recal_done && timer == 16'(PULL_TIMEOUT)) begin
                             timer <= '0;
@@ -512,12 +503,12 @@ module rx_seq #(
                                 cal_todo <= 2'b01 << active_mode;
                                 cal_mode <= active_mode;
                                 cal_start <= 1'b1;
-                                cal_fine_only <= 1'b0;
+                                cal_from_held <= 1'b0;
                                 state <= CALIBRATE;
                             end else begin
-                                // The held codes pull in first. A fine walk before that would run at
-                                // the drifted frequency and build its hold error into the code, so
-                                // the walk waits for the pull-in timeout at the recovered rate.
+                                // The held code pulls in first. A walk before that would run at the
+                                // drifted frequency and build its hold error into the code, so the
+                                // walk waits for the pull-in timeout at the recovered rate.
                                 waking <= 1'b1;
                                 wake_recal <= 1'b0;
                                 state <= PULL;

@@ -9,12 +9,12 @@ from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model import plant
-from model.params import Params
+from model.params import LINE_CODES, Params
 from model.plant import Lane
 from rxlane.stimulus import UI
 
 # REGISTERS
-CTRL, WAKE_HOLD, CP_GAIN, STATUS, TUNING, PAIRS, ERRORS, BAND_STEP = range(8)
+CTRL, WAKE_HOLD, CP_GAIN, STATUS, TUNING, CODES, ERRORS, BAND_STEP = range(8)
 IDLE_REQ, HALF_REQ, PRBS_EN, GEN_EN = 1, 2, 4, 8
 
 # SEQUENCER STATES
@@ -149,7 +149,7 @@ class Bench:
         return self.value(self.dut.seq.state, "state")
 
     def tracking(self):
-        """Words are valid: track after both pairs were calibrated at lock."""
+        """Words are valid: track after both modes were calibrated at lock."""
         return self.value(self.dut.seq.track, "track") == 1
 
     async def step(self):
@@ -200,10 +200,10 @@ class Bench:
             raise CaseFailure(f"training failed: band_fail {self.value(self.dut.band_fail, 'band_fail')}, "
                               f"cal_fail {self.value(self.dut.cal_fail, 'cal_fail')}")
 
-    def pairs(self):
+    def codes(self):
+        """Line code of each mode, full rate (0) and half speed (1)."""
         seq = self.dut.seq
-        return {0: (self.value(seq.crs_full, "crs_full"), self.value(seq.dly_full, "dly_full")),
-                1: (self.value(seq.crs_half, "crs_half"), self.value(seq.dly_half, "dly_half"))}
+        return {0: self.value(seq.code_full, "code_full"), 1: self.value(seq.code_half, "code_half")}
 
     async def idle(self, limit=200):
         self.write(CTRL, self.ctrl | IDLE_REQ)
@@ -258,28 +258,42 @@ def residual_s(skew):
     return abs(skew - UI * round(skew / UI))
 
 
+def code_step_s(params, code):
+    """Larger of the line's two steps beside a code."""
+    line = params.line_s
+    return max(line[min(code + 1, LINE_CODES - 1)] - line[code], line[code] - line[max(code - 1, 0)])
+
+
 def code_checks(checks, bench, mode, label):
+    """The mode's code against the best code at the ring's mean period in track."""
     params = bench.params
-    period = 1 / bench.last_out["freq_hz"]
-    crs, dly = bench.pairs()[mode]
-    skew = params.skew_s(crs, dly, mode, period)
+    period = 1 / mean_frequency_hz(bench.frequencies)
+    code = bench.codes()[mode]
+    skew = params.skew_s(code, mode, period)
     residual = residual_s(skew)
-    best = min(residual_s(params.skew_s(c, d, mode, period)) for c in range(8) for d in range(16))
+    best = min(residual_s(params.skew_s(other, mode, period)) for other in range(LINE_CODES))
+    step = code_step_s(params, code)
+    checks.figures[f"{label}_code"] = code
     checks.figures[f"{label}_skew_ps"] = residual * 1e12
     checks.figures[f"{label}_whole_ui"] = round(skew / UI)
-    checks.check(residual <= best + params.fine_step_s * 1.001,
-                 f"{label}: codes {crs}, {dly} leave {residual * 1e12:.2f} ps against the best "
-                 f"{best * 1e12:.2f} ps, more than one fine step ({params.fine_step_s * 1e12:.2f} ps)")
+    checks.check(residual <= best + step * 1.001,
+                 f"{label}: code {code} leaves {residual * 1e12:.2f} ps against the best {best * 1e12:.2f} ps, "
+                 f"more than one code step ({step * 1e12:.2f} ps)")
 
 
-def frequency_error_pct(frequencies, cycles=256):
-    """Mean ring frequency over the last cycles against 4 GHz; the charge pump dithers each cycle by its step."""
+def mean_frequency_hz(frequencies, cycles=256):
+    """Mean ring frequency over the last cycles; the charge pump dithers each cycle by its step."""
     if len(frequencies) < cycles:
         raise CaseFailure(f"{len(frequencies)} clk1g cycles recorded, {cycles} needed for the ring frequency")
     mean = float(np.mean(frequencies[-cycles:]))
     if not mean > 0:
         raise CaseFailure(f"mean ring frequency {mean} Hz")
-    return (mean * 4 * UI - 1) * 100
+    return mean
+
+
+def frequency_error_pct(frequencies, cycles=256):
+    """Mean ring frequency over the last cycles against 4 GHz."""
+    return (mean_frequency_hz(frequencies, cycles) * 4 * UI - 1) * 100
 
 
 def frequency_check(checks, bench, tolerance_pct=0.3):
@@ -319,10 +333,10 @@ async def training(dut, params, half=False, seed=1):
 
 
 def training_result(bench):
-    pairs = bench.pairs()
+    codes = bench.codes()
     return {"band": bench.value(bench.dut.band, "band"), "dac": bench.value(bench.dut.dac, "dac"),
             "half": bench.value(bench.dut.half, "half"), "cp_gain": bench.value(bench.dut.cp_gain, "cp_gain"),
-            "full": {"crs": pairs[0][0], "dly": pairs[0][1]}, "half_speed": {"crs": pairs[1][0], "dly": pairs[1][1]},
+            "code": codes[0], "code_half": codes[1],
             "freq_hz": bench.last_out["freq_hz"], "time_s": bench.lane.time_s,
             "trace": {"time_s": [row[0] for row in bench.trace], "band": [row[1] for row in bench.trace],
                       "dac": [row[2] for row in bench.trace], "crs": [row[3] for row in bench.trace],
@@ -353,7 +367,7 @@ async def reset_outputs(dut):
                 unknown.append(name)
         checks.figures["unknown_outputs"] = len(unknown)
         checks.check(not unknown, f"outputs unknown after reset: {', '.join(unknown)}")
-        expected = {"band": 8, "dac": 512, "crs": 4, "dly": 8, "half": 0, "rst_en": 1, "idle": 0, "cal": 0,
+        expected = {"band": 8, "dac": 512, "crs": 4, "dly": 0, "half": 0, "rst_en": 1, "idle": 0, "cal": 0,
                     "word_valid": 0, "band_fail": 0, "cal_fail": 0}
         for name, value in expected.items():
             if getattr(dut, name).value.is_resolvable:
@@ -380,9 +394,9 @@ def train_case(name, load):
                          f"trained dac {checks.figures['dac']} outside the middle half of the DAC")
             trained = bench.value(dut.seq.trained, "trained")
             checks.check(trained == 3, f"both modes must be trained at lock, trained = {trained:02b}")
+            await bench.run(300)
             code_checks(checks, bench, 0, "full rate")
             code_checks(checks, bench, 1, "half speed")
-            await bench.run(300)
             frequency_check(checks, bench)
             await prbs_check(checks, bench)
         await run_case(name, body)
@@ -464,12 +478,12 @@ async def mode_change_to_half(dut):
         bench = Bench(dut, Params.for_corner("tt"), seed=3)
         await bench.reset()
         await bench.train()
-        pairs = bench.pairs()
+        codes = bench.codes()
         trained = bench.value(dut.seq.trained, "trained")
-        checks.check(trained == 3, f"half-speed pair not trained at lock (trained = {trained:02b})")
+        checks.check(trained == 3, f"half-speed code not trained at lock (trained = {trained:02b})")
         starts = []
         bench.watchers.append(lambda bench, pins, out: bench.value(dut.seq.cal_start, "cal_start") and starts.append(
-            bench.value(dut.seq.cal_fine_only, "cal_fine_only")))
+            bench.value(dut.seq.cal_from_held, "cal_from_held")))
         await bench.idle()
         await bench.run(50)
         await bench.wake(half=True)
@@ -477,11 +491,12 @@ async def mode_change_to_half(dut):
         checks.check(ok and bench.tracking(), f"no track in half-speed mode, state {STATE_NAMES[bench.state()]}")
         checks.check(bench.value(dut.half, "half") == 1, "half pin low after the mode change")
         checks.figures["wake_calibrations"] = len(starts)
-        checks.check(all(starts), "the trained half-speed pair was calibrated from its coarse tap again on the mode change")
-        moved = abs(bench.pairs()[1][0] - pairs[1][0])
-        checks.check(moved <= 1, f"half-speed coarse tap moved from {pairs[1][0]} to {bench.pairs()[1][0]} on the mode change")
-        checks.check((bench.value(dut.crs, "crs"), bench.value(dut.dly, "dly")) == bench.pairs()[1],
-                     "the lane does not get the half-speed pair")
+        checks.check(all(starts), "the trained half-speed code was calibrated from mid-scale again on the mode change")
+        moved = abs(bench.codes()[1] - codes[1])
+        checks.figures["half_code_moved"] = moved
+        checks.check(moved <= 2, f"half-speed code moved from {codes[1]} to {bench.codes()[1]} on the mode change")
+        checks.check(bench.value(dut.crs, "crs") * 16 + bench.value(dut.dly, "dly") == bench.codes()[1],
+                     "the lane does not get the half-speed code")
         await bench.run(300)
         code_checks(checks, bench, 1, "half speed")
         await prbs_check(checks, bench, label="half speed")
@@ -540,9 +555,8 @@ async def calibration_fails(dut):
     async def body(checks):
         params = Params.for_corner("tt")
         # a stuck delay line, its edge 20 ps late at every code
-        stuck = dataclasses.replace(params, coarse_tap_s=1e-15, fine_step_s=1e-16)
-        params = dataclasses.replace(stuck, line_base_s=params.line_base_s + 20e-12
-                                     - stuck.skew_s(0, 0, 0, params.period_s))
+        stuck = params.line_s[0] + 20e-12 - params.skew_s(0, 0, params.period_s)
+        params = dataclasses.replace(params, line_s=[stuck] * LINE_CODES)
         bench = Bench(dut, params, seed=5)
         await bench.reset()
         ok = await bench.run_until(lambda: bench.tracking() or bench.state() == FAIL, TRAIN_LIMIT)

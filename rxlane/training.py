@@ -8,8 +8,8 @@ from rxlane.logic import BUILD, LogicBenchError, cocotb_outcomes, simulate
 def train(params, half=False):
     """rx_logic in Icarus trained on the model lane at these parameters, from power-up to track.
 
-    Returns the final band, dac and charge-pump gain, both modes' coarse and fine codes, and a trace of band, dac
-    and codes against time. With half set, the lane then idles and wakes into half-speed mode.
+    Returns the final band, dac and charge-pump gain, both modes' line codes with their crs and dly pins, and a
+    trace of band, dac and pins against time. With half set, the lane then idles and wakes into half-speed mode.
     """
     BUILD.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=BUILD) as scratch:
@@ -25,15 +25,18 @@ def train(params, half=False):
         if not result.is_file():
             raise LogicBenchError(f"training at corner {params.corner} wrote no result")
         trained = json.loads(result.read_text())
+    full, half_speed = trained["code"], trained["code_half"]
     return {
         "band": trained["band"],
         "dac": trained["dac"],
         "half": trained["half"],
         "cp_gain": trained["cp_gain"],
-        "crs": trained["full"]["crs"],
-        "dly": trained["full"]["dly"],
-        "crs_half": trained["half_speed"]["crs"],
-        "dly_half": trained["half_speed"]["dly"],
+        "code": full,
+        "crs": full >> 4,
+        "dly": full & 15,
+        "code_half": half_speed,
+        "crs_half": half_speed >> 4,
+        "dly_half": half_speed & 15,
         "freq_hz": trained["freq_hz"],
         "time_s": trained["time_s"],
         "trace": trained["trace"],

@@ -3,10 +3,10 @@ import json
 
 import pytest
 
-from model.params import Params
+from model.params import LINE_CODES, Params
 from rxlane import logic
 from rxlane.lane import UI
-from rxlane.logic_cases import CaseFailure, band_step_codes, frequency_error_pct, residual_s
+from rxlane.logic_cases import CaseFailure, band_step_codes, code_step_s, frequency_error_pct, residual_s
 
 
 def record(name, oks, **figures):
@@ -85,6 +85,17 @@ def test_residual_folds_whole_ui_both_signs():
     assert residual_s(-UI - 1.9e-12) == pytest.approx(1.9e-12)
     assert residual_s(-3.0e-12) == pytest.approx(3.0e-12)
     assert residual_s(UI / 2 - 1e-12) == pytest.approx(UI / 2 - 1e-12)
+
+
+def test_code_step_is_the_larger_step_beside_the_code():
+    # 1 ps steps but for a 3 ps step from code 40 to 41
+    line = [100e-12 + code * 1e-12 + (2e-12 if code > 40 else 0.0) for code in range(LINE_CODES)]
+    params = dataclasses.replace(Params.for_corner("tt"), line_s=line)
+    assert code_step_s(params, 40) == pytest.approx(3e-12)
+    assert code_step_s(params, 41) == pytest.approx(3e-12)
+    assert code_step_s(params, 39) == pytest.approx(1e-12)
+    assert code_step_s(params, 0) == pytest.approx(1e-12)
+    assert code_step_s(params, LINE_CODES - 1) == pytest.approx(1e-12)
 
 
 def test_band_step_codes_known_answer():
