@@ -223,3 +223,14 @@ charge-pump response (ps)                   122                       233
 
 - **Front end with low passives at ss.** The CTLE's load resistors at 0.8 take its gain and peaking down (1.18 dB, 246 mVppd), and the limiter then adds 9.68 ps of data-dependent jitter against the specification's 3 ps. The front end needs gain that holds with the resistors' spread; the case is listed in signoff/pending.
 - **Charge-pump step with high passives at ff.** The bias resistor at 1.2 moves the ring to band 6, where one charge-pump unit steps the ring by 0.139 %, over the specification's 0.13 %. Listed in signoff/pending.
+
+Line code calibration
+---------------------
+
+Figures in this section are from the logic bench (``signoff sim signoff/lane.toml logic``) and the model's unit tests, on parameter files whose line was converted from the straight fit (a code step of a sixteenth of the fitted tap, the half section taken as T/8), and from design runs named where they are used.
+
+The data line now has one monotonic code, crs·16 + dly, and rx_cal and the model calibrate it by one rule. From code 64 the code moves by one tap (16 codes) for each majority of 16 reset-aligned samples until the first reversal, then by one code, and the better of the two codes around the next reversal is kept by a 48-sample count. Four decisions at either end raise cal_fail. The coarse scan, the carries and their overlap rule are gone. We see train_tt end on code 90 with 0.15 ps of residual skew and train_ss on code 50 with 1.24 ps, each within one code step of the best code (1.13 and 1.45 ps).
+
+- **Trained code judged on one cycle's frequency.** The logic bench's code check took the period of the last clk1g cycle, which carries the charge pump's step (up to 1.8 % at gain 3 in the tt file), and read 1.52 ps for train_tt's code 90 against a best of 0.08 ps. The check now takes the mean frequency over 256 cycles in track and reads 0.15 ps.
+- **Mid-scale inside the hold at ff (open).** In the converted ff file code 64 sits 55 ps early of the reset-aligned clock at 4 GHz, inside the reset's hold, where the edge sample reads late. The walk goes down to code 7 (-106.9 ps, the edge of the hold) while the best code is 124, and train_ff and wake_lower_edge_ff end in band_fail. The scan that the walk replaced found the reversal near the top of the line. The rule needs the line's window to put code 64 within half a UI of the crossing at every corner, and the interpolating line's window is to place it there. In a design run of train_ff with the ff line 55.1 ps longer at every code, rx_logic trained to code 63 (0.88 ps) at full rate and 64 (0.03 ps) at half speed with no PRBS error. The model's calibration test at ff is kept as a listed miss.
+- **Wake walk by one code at ss (open).** wake_upper_edge_ss went from 913 ns with no error on commit 54ffa89 to 1136 ns with 167 PRBS errors in 64 words. The held code is 7.1 ps late at wake, and after the 160-cycle pull-in timeout the walk by single 1.45 ps codes took 11 moves on a ring 6.7 % fast, where the old walk carried once and took 3. Track then began 4.7 % fast. In a design run of the same case with its trace, the slip path brought the ring's mean frequency within 0.5 % only about 700 clk1g cycles after track began, while the case's PRBS check starts after 300. The transition count ahead of the walk and the walk by two codes a move are the planned fix.

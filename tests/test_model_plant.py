@@ -3,6 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from model import convert_line
 from model.params import LINE_CODES, Params
 from model.plant import Lane
 
@@ -36,6 +37,24 @@ def test_parameter_file_with_a_missing_or_unknown_key_fails(tmp_path):
         Params.load(unknown)
     with pytest.raises(FileNotFoundError):
         Params.for_corner("sf")
+
+
+def test_straight_fit_converts_to_a_table_once(tmp_path):
+    lines = [line for line in open("model/corners/tt.toml").read().splitlines()
+             if not line.startswith(("line_s", "half_section_s"))]
+    lines[0] = "# Generated for the test"
+    lines += ["line_base_s = 1.8e-10", "coarse_tap_s = 1.6e-11", "fine_step_s = 1.9e-12"]
+    path = tmp_path / "old.toml"
+    path.write_text("\n".join(lines) + "\n")
+    convert_line.convert(path)
+    converted = Params.load(path)
+    assert converted.line_s[0] == pytest.approx(180e-12)
+    assert converted.line_s[16] - converted.line_s[0] == pytest.approx(16e-12)
+    assert converted.line_s[127] == pytest.approx(180e-12 + 127e-12)
+    assert converted.half_section_s == pytest.approx(converted.period_s / 8)
+    assert path.read_text().startswith("# Generated for the test, with its line converted by")
+    with pytest.raises(ValueError, match="no straight-fit line"):
+        convert_line.convert(path)
 
 
 def test_dac_ends_and_skew_known_answer(params):
