@@ -4,7 +4,7 @@ from rxlane.characterise import band_table
 from rxlane.stimulus import UI
 
 from . import eye
-from .params import Params
+from .params import LINE_CODES, Params
 
 
 def params_from(characterisation, corner, source):
@@ -25,7 +25,6 @@ def params_from(characterisation, corner, source):
     wake_detector = characterisation["wake_latency"] - wake_part
 
     coarse, wake_coarse = characterisation["coarse"], characterisation["wake_coarse"]
-    fine_step = characterisation["fine_step"]
     line_ratio = float(np.mean([wake_coarse[key] / coarse[key] for key in coarse]))
 
     step, pulse = characterisation["pulse"]
@@ -48,9 +47,8 @@ def params_from(characterisation, corner, source):
         period_s=period,
         hold_ratio=hold_ratio,
         landing_s=list(characterisation["landing_table"]),
-        line_base_s=coarse[(0, 0)],
-        coarse_tap_s=characterisation["tap"],
-        fine_step_s=fine_step,
+        line_s=[coarse[(0, 0)] + code * characterisation["tap"] / 16 for code in range(LINE_CODES)],
+        half_section_s=period / 8,
         wake_line_ratio=line_ratio,
         wake_detector_ratio=wake_detector / detector,
         edge_spread_s=float(np.ptp(crossing) * UI),

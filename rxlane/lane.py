@@ -146,8 +146,9 @@ def characterised(corner):
         "condition; the wake condition is not characterised here, so its ratios are 1"))
     log(f"fit: band {characterisation['band']} centre {params.band_hz[characterisation['band']] / 1e9:.4f} GHz, "
         f"DAC {params.dac_low_pct:+.2f} to {params.dac_high_pct:+.2f} %, vote latency {params.vote_latency_s * 1e12:.0f} ps, "
-        f"reset latency {params.reset_latency_s * 1e12:.1f} ps, hold {params.hold_ratio:.3f} of T/2, line base "
-        f"{params.line_base_s * 1e12:.1f} ps, taps {params.coarse_tap_s * 1e12:.2f} ps, fine {params.fine_step_s * 1e12:.2f} ps")
+        f"reset latency {params.reset_latency_s * 1e12:.1f} ps, hold {params.hold_ratio:.3f} of T/2, line "
+        f"{params.line_s[0] * 1e12:.1f} to {params.line_s[-1] * 1e12:.1f} ps over its codes, half section "
+        f"{params.half_section_s * 1e12:.1f} ps")
     return params
 
 

@@ -44,7 +44,7 @@ def plan_order(params, log):
     log(f"model training in the plan's order: pull-in from band 8, mid code, on the mid delay codes "
         f"{'locks' if locked else 'does not lock'} in 600 ns at band {control.codes.band} code {control.codes.dac}; "
         f"ring {params.ring_hz(control.codes.band, control.codes.dac) / 1e9:.4f} GHz, skew of the mid codes "
-        f"{params.skew_s(4, 8, 0, period) * 1e12:+.1f} ps")
+        f"{params.skew_s(Codes().code, 0, period) * 1e12:+.1f} ps")
     return control.codes
 
 
@@ -97,14 +97,14 @@ def wake(params, control, sel8, log):
     phases["code check"] = lane.time_s * 1e9 - started
     if abs(share - 0.5) >= CHECK_LIMIT:
         started = lane.time_s * 1e9
-        control.calibrate(fine_only=True)
+        control.calibrate(from_held=True)
         phases["recalibration"] = lane.time_s * 1e9 - started
     started = lane.time_s * 1e9
     locked = control.pull_in(PULL_LIMIT_NS, hold_ns=max(params.restart_s * 1e9 - (started - woken), 0.0))
     phases["pull-in"] = lane.time_s * 1e9 - started
     if not locked and "recalibration" not in phases:
         started = lane.time_s * 1e9
-        control.calibrate(fine_only=True)
+        control.calibrate(from_held=True)
         phases["recalibration"] = lane.time_s * 1e9 - started
         started = lane.time_s * 1e9
         locked = control.pull_in(WAKE_LIMIT_NS)
@@ -229,8 +229,8 @@ def compute(corner, log):
     log(f"fit: band {characterisation['band']} centre {params.band_hz[characterisation['band']] / 1e9:.4f} GHz, "
         f"DAC {params.dac_low_pct:+.2f} to {params.dac_high_pct:+.2f} %, wake ratio {params.wake_ratio:.4f}, "
         f"vote latency {params.vote_latency_s * 1e12:.0f} ps, restart {params.restart_s * 1e9:.2f} ns, "
-        f"hold {params.hold_ratio:.3f} of T/2, line taps {params.coarse_tap_s * 1e12:.2f} ps, fine "
-        f"{params.fine_step_s * 1e12:.2f} ps, wake line ratio {params.wake_line_ratio:.4f}, wake detector ratio "
+        f"hold {params.hold_ratio:.3f} of T/2, line {params.line_s[0] * 1e12:.1f} to "
+        f"{params.line_s[-1] * 1e12:.1f} ps over its codes, half section {params.half_section_s * 1e12:.1f} ps, wake line ratio {params.wake_line_ratio:.4f}, wake detector ratio "
         f"{params.wake_detector_ratio:.4f}, crossing spread {params.edge_spread_s * 1e12:.2f} ps")
 
     model_started = time.process_time()
@@ -250,11 +250,11 @@ def compute(corner, log):
         f"{skew_wake * 1e12:+.2f} ps at wake against the measured reset latencies")
 
     # the wake runs take the line's drift from the held codes themselves
-    fitted = params.skew_s(codes.crs, codes.dly, 0, period, "wake")
+    fitted = params.skew_s(codes.code, 0, period, "wake")
     params = dataclasses.replace(params, wake_line_ratio=line_wake / line_train)
     log(f"wake line ratio {params.wake_line_ratio:.4f} from the held codes; the model's skew at wake "
-        f"{params.skew_s(codes.crs, codes.dly, 0, period, 'wake') * 1e12:+.2f} ps ({fitted * 1e12:+.2f} ps with the "
-        f"ratio of the coarse taps)")
+        f"{params.skew_s(codes.code, 0, period, 'wake') * 1e12:+.2f} ps ({fitted * 1e12:+.2f} ps with the "
+        f"ratio of the line's end codes)")
 
     wake_ns, _ = wake(params, control, sel8=False, log=log)
     wake8_ns, _ = wake(params, control, sel8=True, log=log)
