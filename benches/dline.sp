@@ -1,26 +1,23 @@
-dline delay, step and range
+Data delay line bench
 
 * SUPPLIES
 Vsupply vdd 0 {vdd}
 Vdline vdd_dline 0 {vdd}
 
 * CODES
-* Coarse codes 0 to 7 at fine 0, then fine codes 0 to 15 at coarse 4, then both at full scale,
-* then mid codes for the current. Codes change while the chain is quiet.
-Vcrs2 crs2 0 pwl(0p 0 3980p 0 3996p {vdd})
-Vcrs1 crs1 0 pwl(0p 0 2908p 0 2924p {vdd} 3980p {vdd} 3996p 0 5196p 0 5212p {vdd} 6572p {vdd} 6588p 0 16572p 0 16588p {vdd} 17340p {vdd} 17356p 0)
-Vcrs0 crs0 0 pwl(0p 0 2428p 0 2444p {vdd} 2908p {vdd} 2924p 0 3420p 0 3436p {vdd} 3980p {vdd} 3996p 0 4572p 0 4588p {vdd} 5196p {vdd} 5212p 0 5868p 0 5884p {vdd} 6572p {vdd} 6588p 0 16572p 0 16588p {vdd} 17340p {vdd} 17356p 0)
-Vdly3 dly3 0 pwl(0p 0 11436p 0 11452p {vdd})
-Vdly2 dly2 0 pwl(0p 0 8972p 0 8988p {vdd} 11436p {vdd} 11452p 0 13964p 0 13980p {vdd} 17340p {vdd} 17356p 0)
-Vdly1 dly1 0 pwl(0p 0 7756p 0 7772p {vdd} 8972p {vdd} 8988p 0 10188p 0 10204p {vdd} 11436p {vdd} 11452p 0 12684p 0 12700p {vdd} 13964p {vdd} 13980p 0 15260p 0 15276p {vdd} 17340p {vdd} 17356p 0)
-Vdly0 dly0 0 pwl(0p 0 7164p 0 7180p {vdd} 7756p {vdd} 7772p 0 8364p 0 8380p {vdd} 8972p {vdd} 8988p 0 9580p 0 9596p {vdd} 10188p {vdd} 10204p 0 10812p 0 10828p {vdd} 11436p {vdd} 11452p 0 12060p 0 12076p {vdd} 12684p {vdd} 12700p 0 13324p 0 13340p {vdd} 13964p {vdd} 13980p 0 14604p 0 14620p {vdd} 15260p {vdd} 15276p 0 15916p 0 15932p {vdd} 17340p {vdd} 17356p 0)
+* The run writes every code change, each a 20 ps ramp.
+Vcrs2 crs2 0 pwl(0 0 1n 0)
+Vcrs1 crs1 0 pwl(0 0 1n 0)
+Vcrs0 crs0 0 pwl(0 0 1n 0)
+Vdly3 dly3 0 pwl(0 0 1n 0)
+Vdly2 dly2 0 pwl(0 0 1n 0)
+Vdly1 dly1 0 pwl(0 0 1n 0)
+Vdly0 dly0 0 pwl(0 0 1n 0)
 
 * DATA SOURCE
-* Steps alternate rising and falling input edges, so each code is measured on a rising output,
-* on outp for even steps and on outn for odd ones. The last six edges are a 4 GHz square wave,
-* the edge rate of PRBS data at 16 Gb/s.
-Vsourcep sourcep 0 pwl(0p 0 2076p 0 2108p {vdd} 2524p {vdd} 2556p 0 3004p 0 3036p {vdd} 3516p {vdd} 3548p 0 4076p 0 4108p {vdd} 4668p {vdd} 4700p 0 5292p 0 5324p {vdd} 5964p {vdd} 5996p 0 6668p 0 6700p {vdd} 7260p {vdd} 7292p 0 7852p 0 7884p {vdd} 8460p {vdd} 8492p 0 9068p 0 9100p {vdd} 9676p {vdd} 9708p 0 10284p 0 10316p {vdd} 10908p {vdd} 10940p 0 11532p 0 11564p {vdd} 12156p {vdd} 12188p 0 12780p 0 12812p {vdd} 13420p {vdd} 13452p 0 14060p 0 14092p {vdd} 14700p {vdd} 14732p 0 15356p 0 15388p {vdd} 16012p {vdd} 16044p 0 16668p 0 16700p {vdd} 17436p {vdd} 17456p 0 17561p 0 17581p {vdd} 17686p {vdd} 17706p 0 17811p 0 17831p {vdd} 17936p {vdd} 17956p 0 18061p 0 18081p {vdd})
-Vsourcen sourcen 0 pwl(0p {vdd} 2076p {vdd} 2108p 0 2524p 0 2556p {vdd} 3004p {vdd} 3036p 0 3516p 0 3548p {vdd} 4076p {vdd} 4108p 0 4668p 0 4700p {vdd} 5292p {vdd} 5324p 0 5964p 0 5996p {vdd} 6668p {vdd} 6700p 0 7260p 0 7292p {vdd} 7852p {vdd} 7884p 0 8460p 0 8492p {vdd} 9068p {vdd} 9100p 0 9676p 0 9708p {vdd} 10284p {vdd} 10316p 0 10908p 0 10940p {vdd} 11532p {vdd} 11564p 0 12156p 0 12188p {vdd} 12780p {vdd} 12812p 0 13420p 0 13452p {vdd} 14060p {vdd} 14092p 0 14700p 0 14732p {vdd} 15356p {vdd} 15388p 0 16012p 0 16044p {vdd} 16668p {vdd} 16700p 0 17436p 0 17456p {vdd} 17561p {vdd} 17581p 0 17686p 0 17706p {vdd} 17811p {vdd} 17831p 0 17936p 0 17956p {vdd} 18061p {vdd} 18081p 0)
+* The limiter's output stage, fed through 1 kohm from a source whose edges the run writes.
+Vsourcep sourcep 0 pwl(0 0 1n 0)
+Vsourcen sourcen 0 pwl(0 {vdd} 1n {vdd})
 Rsourcep sourcep drivep {1k*rscale}
 Rsourcen sourcen driven {1k*rscale}
 Xbuffer1p drivep bufferp vdd 0 bench_inv nf=2
@@ -29,8 +26,6 @@ Xbuffer1n driven buffern vdd 0 bench_inv nf=2
 Xbuffer2n buffern inn vdd 0 bench_inv nf=4
 Xdetector_load inp detector vdd 0 bench_inv nf=2
 Xdetector_dummy inn dummy vdd 0 bench_inv nf=2     $ the limiter's dummy on outn
-* Every node of the drive carries its wire load. An inverter output with only its own drain
-* capacitance swings in one step at an edge, and at ff ngspice found the time step too small there.
 Cw_drivep drivep 0 {cwire}
 Cw_driven driven 0 {cwire}
 Cw_bufferp bufferp 0 {cwire}
@@ -46,32 +41,18 @@ Cw_outn outn 0 {cwire}
 Xdut inp inn crs2 crs1 crs0 dly3 dly2 dly1 dly0 0 ictl vbp band3 band2 band1 band0 outp outn vdd_dline 0 dline
 
 * RING BIAS
-* The line's ring-timed stages take ictl and the band from a running clock slice at band 8 and
-* mid code. The steps and ranges measured here come from the taps and the fine loads alone.
-Vidle idle 0 0
-Xbias stopped ictle icp iidac vdd 0 bias
-Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2     $ ctle reference diode
-Xcp 0 0 0 0 0 0 0 0 0 0 vdd icp ictl vdd 0 cp
-Xidac vdd 0 0 0 0 0 0 0 0 0 vdd iidac ictl vdd 0 idac
+* The half section stays held at full rate, so a diode pair like the ring's own sets ictl and
+* vbp. A running clock slice here would cost more than the line itself.
+Rring vdd ictl {1.5k*rscale}
+Nring_diode ictl ictl 0 0 nmos_slvt l=20n nfin=16
+Nring_mirror vbp ictl 0 0 nmos_slvt l=20n nfin=4
+Nring_pdiode vbp vbp vdd vdd pmos_slvt l=20n nfin=4
+Cw_ictl ictl 0 {cwire}
+Cw_vbp vbp 0 {cwire}
 Vband3 band3 0 {vdd}
 Vband2 band2 0 0
 Vband1 band1 0 0
 Vband0 band0 0 0
-Vhold hold_source 0 pwl(0 {vdd} 100p {vdd} 110p 0)
-Rhold hold_source hold {1k*rscale}
-Xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
-Cw_ictl ictl 0 {cwire}
-Cw_hold hold 0 {cwire}
-Cw_stopped stopped 0 {cwire}
-Cload_ck0 ck0 0 1f
-Cload_ck1 ck1 0 1f
-Cload_ck2 ck2 0 1f
-Cload_ck3 ck3 0 1f
-Cload_ck4 ck4 0 1f
-Cload_ck5 ck5 0 1f
-Cload_ck6 ck6 0 1f
-Cload_ck7 ck7 0 1f
-.include $ROOT/circuits/lane/rx_clock.sp
 
 * SAMPLER LOADS
 * Half the samplers evaluate and half precharge, as with eight phases at any instant.
@@ -89,73 +70,257 @@ Np y a vdd vdd pmos_rvt l=20n nfin={nf}
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends bench_inv
 
-* The run starts from uic, because the operating point of the chain with its sampler loads
-* does not converge. The first 1.8 ns let the ring bias settle.
-.tran 1p 18200p uic
+.options rshunt=1e12
 
-* DELAYS
-.meas tran coarse0 trig v(inp) val={vdd/2} td=1980p rise=1 targ v(outp) val={vdd/2} td=2076p rise=1
-.meas tran coarse1 trig v(inn) val={vdd/2} td=2428p rise=1 targ v(outn) val={vdd/2} td=2524p rise=1
-.meas tran coarse2 trig v(inp) val={vdd/2} td=2908p rise=1 targ v(outp) val={vdd/2} td=3004p rise=1
-.meas tran coarse3 trig v(inn) val={vdd/2} td=3420p rise=1 targ v(outn) val={vdd/2} td=3516p rise=1
-.meas tran coarse4 trig v(inp) val={vdd/2} td=3980p rise=1 targ v(outp) val={vdd/2} td=4076p rise=1
-.meas tran coarse5 trig v(inn) val={vdd/2} td=4572p rise=1 targ v(outn) val={vdd/2} td=4668p rise=1
-.meas tran coarse6 trig v(inp) val={vdd/2} td=5196p rise=1 targ v(outp) val={vdd/2} td=5292p rise=1
-.meas tran coarse7 trig v(inn) val={vdd/2} td=5868p rise=1 targ v(outn) val={vdd/2} td=5964p rise=1
-.meas tran fine0 trig v(inp) val={vdd/2} td=6572p rise=1 targ v(outp) val={vdd/2} td=6668p rise=1
-.meas tran fine1 trig v(inn) val={vdd/2} td=7164p rise=1 targ v(outn) val={vdd/2} td=7260p rise=1
-.meas tran fine2 trig v(inp) val={vdd/2} td=7756p rise=1 targ v(outp) val={vdd/2} td=7852p rise=1
-.meas tran fine3 trig v(inn) val={vdd/2} td=8364p rise=1 targ v(outn) val={vdd/2} td=8460p rise=1
-.meas tran fine4 trig v(inp) val={vdd/2} td=8972p rise=1 targ v(outp) val={vdd/2} td=9068p rise=1
-.meas tran fine5 trig v(inn) val={vdd/2} td=9580p rise=1 targ v(outn) val={vdd/2} td=9676p rise=1
-.meas tran fine6 trig v(inp) val={vdd/2} td=10188p rise=1 targ v(outp) val={vdd/2} td=10284p rise=1
-.meas tran fine7 trig v(inn) val={vdd/2} td=10812p rise=1 targ v(outn) val={vdd/2} td=10908p rise=1
-.meas tran fine8 trig v(inp) val={vdd/2} td=11436p rise=1 targ v(outp) val={vdd/2} td=11532p rise=1
-.meas tran fine9 trig v(inn) val={vdd/2} td=12060p rise=1 targ v(outn) val={vdd/2} td=12156p rise=1
-.meas tran fine10 trig v(inp) val={vdd/2} td=12684p rise=1 targ v(outp) val={vdd/2} td=12780p rise=1
-.meas tran fine11 trig v(inn) val={vdd/2} td=13324p rise=1 targ v(outn) val={vdd/2} td=13420p rise=1
-.meas tran fine12 trig v(inp) val={vdd/2} td=13964p rise=1 targ v(outp) val={vdd/2} td=14060p rise=1
-.meas tran fine13 trig v(inn) val={vdd/2} td=14604p rise=1 targ v(outn) val={vdd/2} td=14700p rise=1
-.meas tran fine14 trig v(inp) val={vdd/2} td=15260p rise=1 targ v(outp) val={vdd/2} td=15356p rise=1
-.meas tran fine15 trig v(inn) val={vdd/2} td=15916p rise=1 targ v(outn) val={vdd/2} td=16012p rise=1
-.meas tran corner trig v(inp) val={vdd/2} td=16572p rise=1 targ v(outp) val={vdd/2} td=16668p rise=1
-.meas tran current avg i(vdline) from=17686p to=18186p
+.control
 
-* FIGURES
-.meas tran coarse0_ps param='coarse0*1e12'
-.meas tran coarse1_ps param='coarse1*1e12'
-.meas tran coarse2_ps param='coarse2*1e12'
-.meas tran coarse3_ps param='coarse3*1e12'
-.meas tran coarse4_ps param='coarse4*1e12'
-.meas tran coarse5_ps param='coarse5*1e12'
-.meas tran coarse6_ps param='coarse6*1e12'
-.meas tran coarse7_ps param='coarse7*1e12'
-.meas tran fine0_ps param='fine0*1e12'
-.meas tran fine1_ps param='fine1*1e12'
-.meas tran fine2_ps param='fine2*1e12'
-.meas tran fine3_ps param='fine3*1e12'
-.meas tran fine4_ps param='fine4*1e12'
-.meas tran fine5_ps param='fine5*1e12'
-.meas tran fine6_ps param='fine6*1e12'
-.meas tran fine7_ps param='fine7*1e12'
-.meas tran fine8_ps param='fine8*1e12'
-.meas tran fine9_ps param='fine9*1e12'
-.meas tran fine10_ps param='fine10*1e12'
-.meas tran fine11_ps param='fine11*1e12'
-.meas tran fine12_ps param='fine12*1e12'
-.meas tran fine13_ps param='fine13*1e12'
-.meas tran fine14_ps param='fine14*1e12'
-.meas tran fine15_ps param='fine15*1e12'
-.meas tran coarse_step_ps param='(coarse7-coarse0)/7*1e12'
-.meas tran coarse_step_max_ps param='max(max(max(max(max(max((coarse1-coarse0),(coarse2-coarse1)),(coarse3-coarse2)),(coarse4-coarse3)),(coarse5-coarse4)),(coarse6-coarse5)),(coarse7-coarse6))*1e12'
-.meas tran coarse_step_min_ps param='min(min(min(min(min(min((coarse1-coarse0),(coarse2-coarse1)),(coarse3-coarse2)),(coarse4-coarse3)),(coarse5-coarse4)),(coarse6-coarse5)),(coarse7-coarse6))*1e12'
-.meas tran fine_step_max_ps param='max(max(max(max(max(max(max(max(max(max(max(max(max(max((fine1-fine0),(fine2-fine1)),(fine3-fine2)),(fine4-fine3)),(fine5-fine4)),(fine6-fine5)),(fine7-fine6)),(fine8-fine7)),(fine9-fine8)),(fine10-fine9)),(fine11-fine10)),(fine12-fine11)),(fine13-fine12)),(fine14-fine13)),(fine15-fine14))*1e12'
-.meas tran fine_step_min_ps param='min(min(min(min(min(min(min(min(min(min(min(min(min(min((fine1-fine0),(fine2-fine1)),(fine3-fine2)),(fine4-fine3)),(fine5-fine4)),(fine6-fine5)),(fine7-fine6)),(fine8-fine7)),(fine9-fine8)),(fine10-fine9)),(fine11-fine10)),(fine12-fine11)),(fine13-fine12)),(fine14-fine13)),(fine15-fine14))*1e12'
-.meas tran fine_range_ps param='(fine15-fine0)*1e12'
-.meas tran fine_over_coarse_codes param='(fine_range_ps-coarse_step_max_ps)/fine_range_ps*15'
-.meas tran delay_mid_ps param='fine8*1e12'
-.meas tran delay_min_ps param='min(coarse0,fine0)*1e12'
-.meas tran delay_max_ps param='corner*1e12'
-.meas tran dline_ua param='-current*1e6'
+* THRESHOLD DRAW
+* One draw of 10 mV sigma on every device of the line for the whole run, from seed 1, which
+* signoff sets as option seed in every run that has no samples.
+foreach device nbi3 nbj3 nbk3 nbl3 nbi2 nbj2 nbk2 nbl2 nbi1 nbj1 nbk1 nbl1 nbi0 nbj0 nbk0 nbl0
+  let shift = 0.01 * sgauss(0)
+  set target = n.xdut.{$device}
+  alter $target delvtrand = $&shift
+  echo drawn $target
+end
+foreach cell xc0 xc1 xc2 xd0 xd1 xd2 xd3 xhalf xodd0b xodd1b xodd2b xodd3b xeven0 xeven1 xeven2 xeven3 xeven4 xuniteven0 xuniteven1 xuniteven2 xuniteven3 xheadp xheadn xheadpn xheadnp xbufp1 xbufp2 xbufn1 xbufn2 xrestorep xrestoren xbypassp xbypassn xmatchp1 xmatchn1 xmatchp2 xmatchn2 xdrivepn xdrivenp xsection_loadp xsection_loadn
+  foreach device np nn
+    let shift = 0.01 * sgauss(0)
+    set target = n.xdut.{$cell}.{$device}
+    alter $target delvtrand = $&shift
+    echo drawn $target
+  end
+end
+foreach cell xodd0 xodd1 xodd2 xodd3 xeven0b xeven4b
+  foreach device npa npb nna nnb
+    let shift = 0.01 * sgauss(0)
+    set target = n.xdut.{$cell}.{$device}
+    alter $target delvtrand = $&shift
+    echo drawn $target
+  end
+end
+foreach cell xeven1b xeven2b xeven3b xunit0 xunit1 xunit2 xunit3
+  foreach device npa npb npc npd nna nnb nnc nnd
+    let shift = 0.01 * sgauss(0)
+    set target = n.xdut.{$cell}.{$device}
+    alter $target delvtrand = $&shift
+    echo drawn $target
+  end
+end
+foreach device npd npa nna nnd
+  let shift = 0.01 * sgauss(0)
+  set target = n.xdut.xsection_drivep.{$device}
+  alter $target delvtrand = $&shift
+  echo drawn $target
+end
+foreach device npa npe nna nne
+  let shift = 0.01 * sgauss(0)
+  set target = n.xdut.xsection_driven.{$device}
+  alter $target delvtrand = $&shift
+  echo drawn $target
+end
+foreach device ngn1 ngn2 ngn3 ngp1 ngp2 ngp3 nsrcn nsrcp npa nna npb nnb nholdp nholdn nlp1 nln1 nlp2 nln2 nsn3p nsp3p ncn3p ncp3p ntie3p nsn2p nsp2p ncn2p ncp2p ntie2p nsn1p nsp1p ncn1p ncp1p ntie1p nsn0p nsp0p ncn0p ncp0p ntie0p nsn3n nsp3n ncn3n ncp3n ntie3n nsn2n nsp2n ncn2n ncp2n ntie2n nsn1n nsp1n ncn1n ncp1n ntie1n nsn0n nsp0n ncn0n ncp0n ntie0n
+  let shift = 0.01 * sgauss(0)
+  set target = n.xdut.xsection.{$device}
+  alter $target delvtrand = $&shift
+  echo drawn $target
+end
+foreach cell xselectp xselectn
+  foreach half xa xb
+    foreach device np1 np2 nn1 nn2
+      let shift = 0.01 * sgauss(0)
+      set target = n.xdut.{$cell}.{$half}.{$device}
+      alter $target delvtrand = $&shift
+      echo drawn $target
+    end
+  end
+end
+foreach side xp xn
+  foreach cell xpre1 xpre2 xpre3 xpre4 xpre5 xpre6 xpre7 xpre8 xpre9 xpre10 xpre11 xpre12 xpre13 xpre14 xpre15 xpre16 xpre17 xpre18 xpre19 xpre20 xt0a xt0b xt1a xt1b xt2a xt2b xt3a xt3b xt4a xt4b xt5a xt5b xt6a xt6b xt7a xt7b xt8a xload0 xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xevenbuf xoddbuf xpredrive xdrive
+    foreach device np nn
+      let shift = 0.01 * sgauss(0)
+      set target = n.xdut.{$side}.{$cell}.{$device}
+      alter $target delvtrand = $&shift
+      echo drawn $target
+    end
+  end
+  foreach cell xeven0 xeven1 xeven2 xeven3 xeven4 xodd0 xodd1 xodd2 xodd3 xodd_dummy
+    foreach device np1 np2 nn1 nn2
+      let shift = 0.01 * sgauss(0)
+      set target = n.xdut.{$side}.{$cell}.{$device}
+      alter $target delvtrand = $&shift
+      echo drawn $target
+    end
+  end
+  foreach cell xunit0 xunit1a xunit1b xunit2a xunit2b xunit2c xunit2d xunit3a xunit3b xunit3c xunit3d xunit3e xunit3f xunit3g xunit3h xunitlow
+    foreach half xa xb
+      foreach device np1 np2 nn1 nn2
+        let shift = 0.01 * sgauss(0)
+        set target = n.xdut.{$side}.{$cell}.{$half}.{$device}
+        alter $target delvtrand = $&shift
+        echo drawn $target
+      end
+    end
+  end
+end
+
+* PRBS SEGMENTS
+* Bits 12 to 27 of PRBS7 from its all-ones seed at codes 0, 64 and 127, each from a line resting
+* low, so the first bit is a single one after a run as long as the rest. The next code waits
+* until the last edge has reached tap8 at the slow corner. A mux that changes taps while an edge
+* runs between them sends a glitch to its own node.
+let level = @vsupply[dc]
+let vth = level / 2
+let ui = 62.5e-12
+let ramp = 20e-12
+set bits = ( 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 )
+let change_t = vector(64) * 0
+let change_code = vector(64) * 0
+let edge_t = vector(256) * 0
+let edge_v = vector(256) * 0
+let changes = 1
+let edges = 0
+let t = 1e-9
+foreach code 0 64 127
+  let change_t[changes] = t
+  let change_code[changes] = $code
+  let changes = changes + 1
+  let start = t + 30e-12
+  let data = 0
+  let sent = 0
+  let k = 0
+  foreach bit $bits
+    if $bit ne data
+      let edge_t[edges] = start + k * ui
+      let edge_v[edges] = $bit
+      let edges = edges + 1
+      let sent = sent + 1
+      let data = $bit
+    end
+    let k = k + 1
+  end
+  if data ne 0
+    let edge_t[edges] = start + k * ui
+    let edge_v[edges] = 0
+    let edges = edges + 1
+    let sent = sent + 1
+  end
+  let t = start + k * ui + 500e-12
+  echo segment $code $&start $&t $&sent
+end
+let prbs_end = t + 150e-12
+let quiet_from = 0.7e-9
+let quiet_to = 0.95e-9
+
+* WAVEFORMS
+set record = ( v(inp) v(inn) v(outp) v(outn) v(xdut.headp) v(xdut.headn) v(xdut.bufp1) v(xdut.bufn1) v(xdut.bufp2) v(xdut.bufn2) )
+set record = ( $record v(xdut.bypassp) v(xdut.bypassn) v(xdut.matchp1) v(xdut.matchn1) v(xdut.matchp) v(xdut.matchn) )
+set record = ( $record v(xdut.startp) v(xdut.startn) v(xdut.drivep) v(xdut.driven) )
+foreach side xp xn
+  foreach node pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 pre16 pre17 pre18 pre19
+    set record = ( $record v(xdut.{$side}.{$node}) )
+  end
+  foreach node tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8
+    set record = ( $record v(xdut.{$side}.{$node}) )
+  end
+  foreach node evenmux oddmux evenunits oddunits interp
+    set record = ( $record v(xdut.{$side}.{$node}) )
+  end
+end
+save $record v(sourcep) vdline#branch
+
+* The code and data sources are written from the event lists here and again after the
+* segments, when the code steps are known.
+let rewrite = 1
+while rewrite <= 2
+  let weight = 64
+  foreach source vcrs2 vcrs1 vcrs0 vdly3 vdly2 vdly1 vdly0
+    set points = ( 0 0 )
+    let last = 0
+    let k = 1
+    while k < changes
+      let value = level * (floor(change_code[k] / weight) - 2 * floor(change_code[k] / weight / 2))
+      if value ne last
+        let t_from = change_t[k]
+        let t_to = change_t[k] + ramp
+        set points = ( $points $&t_from $&last $&t_to $&value )
+        let last = value
+      end
+      let k = k + 1
+    end
+    alter @{$source}[pwl] = [ $points ]
+    let weight = weight / 2
+  end
+  set points_p = ( 0 0 )
+  set points_n = ( 0 $&level )
+  let last = 0
+  let k = 0
+  while k < edges
+    let t_from = edge_t[k]
+    let t_to = edge_t[k] + ramp
+    let from_p = level * last
+    let to_p = level * edge_v[k]
+    let from_n = level - from_p
+    let to_n = level - to_p
+    set points_p = ( $points_p $&t_from $&from_p $&t_to $&to_p )
+    set points_n = ( $points_n $&t_from $&from_n $&t_to $&to_n )
+    let last = edge_v[k]
+    let k = k + 1
+  end
+  alter @vsourcep[pwl] = [ $points_p ]
+  alter @vsourcen[pwl] = [ $points_n ]
+
+  if rewrite eq 1
+    * The step is capped at 1.5 ps, whose steps stay within 0.09 ps of a run at 0.75 ps. At 2 ps
+    * the fast corner's steps moved by up to 0.29 ps, more than half its smallest step.
+    stop when time = $&prbs_end
+    tran 1.5p 40n 0 1.5p uic
+    meas tran quiet avg i(vdline) from=$&quiet_from to=$&quiet_to
+    let quiet_ua = -quiet * 1e6
+    echo quiet_ua = $&quiet_ua
+    set wr_singlescale
+    set wr_vecnames
+    wrdata dline_prbs.txt $record
+
+    * CODE STEPS
+    * Each code gets a rising and a falling edge one UI apart, at every tap boundary and from
+    * code 64 to 72, where the steps are largest. The next pair leaves the source while these
+    * are still in the line: its code changes 60 ps before it can reach tap0, and only after the
+    * last pair has left the unit bank.
+    let first = change_t[1] + 30e-12
+    let third = change_t[3] + 30e-12
+    let in_diff = v(inp) - v(inn)
+    let out_diff = v(outp) - v(outn)
+    meas tran source_delay trig v(sourcep) val=$&vth rise=1 td=$&first targ in_diff val=0 rise=1 td=$&first
+    meas tran tap_delay trig in_diff val=0 rise=1 td=$&first targ v(xdut.xp.tap0) val=$&vth cross=1 td=$&first
+    meas tran bank_delay trig in_diff val=0 rise=1 td=$&first targ v(xdut.xp.interp) val=$&vth cross=1 td=$&first
+    meas tran low_delay trig in_diff val=0 rise=1 td=$&first targ out_diff val=0 rise=1 td=$&first
+    meas tran high_delay trig in_diff val=0 rise=1 td=$&third targ out_diff val=0 rise=1 td=$&third
+    let step = (high_delay - low_delay) / 127
+    let after_tap = bank_delay - tap_delay
+    let r = prbs_end
+    foreach code 0 15 16 31 32 47 48 63 64 65 66 67 68 69 70 71 72 79 80 95 96 111 112 127
+      let change_t[changes] = r + tap_delay - 60e-12
+      let change_code[changes] = $code
+      let changes = changes + 1
+      let edge_t[edges] = r
+      let edge_v[edges] = 1
+      let edge_t[edges + 1] = r + ui
+      let edge_v[edges + 1] = 0
+      let edges = edges + 2
+      echo window $code $&r
+      let r = r + ui + source_delay + 1.05 * (after_tap + $code * step) + 70e-12
+    end
+    let sweep_end = r + tap_delay + 100e-12
+    echo sweep_end $&sweep_end
+  end
+  let rewrite = rewrite + 1
+end
+stop when time = $&sweep_end
+resume
+wrdata dline_steps.txt v(inp) v(inn) v(outp) v(outn)
+echo record_end $&sweep_end
+rusage time tranpoints traniter
+.endc
 
 .end

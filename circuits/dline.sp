@@ -10,6 +10,42 @@ Xd2 dly2 dly2b vdd vss dline_inv nf=1
 Xd3 dly3 dly3b vdd vss dline_inv nf=1
 Xhalf half halfb vdd vss dline_inv nf=1
 
+* ODD TAP SELECT
+* Odd tap 2n+1 is taken for crs 2n and 2n+1.
+Xodd0 crs2 crs1 odd0 vdd vss dline_nor2
+Xodd1 crs2 crs1b odd1 vdd vss dline_nor2
+Xodd2 crs2b crs1 odd2 vdd vss dline_nor2
+Xodd3 crs2b crs1b odd3 vdd vss dline_nor2
+Xodd0b odd0 odd0b vdd vss dline_inv nf=1
+Xodd1b odd1 odd1b vdd vss dline_inv nf=1
+Xodd2b odd2 odd2b vdd vss dline_inv nf=1
+Xodd3b odd3 odd3b vdd vss dline_inv nf=1
+
+* EVEN TAP SELECT
+* Even tap 2n is taken for crs 2n and 2n-1, so crs0 moves the even mux one tap up.
+Xeven0b odd0 crs0b even0b vdd vss dline_nand2
+Xeven1b odd1 crs0b odd0 crs0 even1b vdd vss dline_aoi22
+Xeven2b odd2 crs0b odd1 crs0 even2b vdd vss dline_aoi22
+Xeven3b odd3 crs0b odd2 crs0 even3b vdd vss dline_aoi22
+Xeven4b odd3 crs0 even4b vdd vss dline_nand2
+Xeven0 even0b even0 vdd vss dline_inv nf=1
+Xeven1 even1b even1 vdd vss dline_inv nf=1
+Xeven2 even2b even2 vdd vss dline_inv nf=1
+Xeven3 even3b even3 vdd vss dline_inv nf=1
+Xeven4 even4b even4 vdd vss dline_inv nf=1
+
+* UNIT ENABLES
+* A group of units is on the odd mux when its dly bit differs from crs0. With crs0 low the odd
+* mux carries the upper tap, with crs0 high the lower one. The last unit follows crs0 alone.
+Xunit0 dly0 crs0 dly0b crs0b unitodd0 vdd vss dline_aoi22
+Xunit1 dly1 crs0 dly1b crs0b unitodd1 vdd vss dline_aoi22
+Xunit2 dly2 crs0 dly2b crs0b unitodd2 vdd vss dline_aoi22
+Xunit3 dly3 crs0 dly3b crs0b unitodd3 vdd vss dline_aoi22
+Xuniteven0 unitodd0 uniteven0 vdd vss dline_inv nf=1
+Xuniteven1 unitodd1 uniteven1 vdd vss dline_inv nf=1
+Xuniteven2 unitodd2 uniteven2 vdd vss dline_inv nf=2
+Xuniteven3 unitodd3 uniteven3 vdd vss dline_inv nf=2
+
 * HEADS
 Xheadp inp headp vdd vss dline_inv nf=2     $ 2 fins as the limiter expects
 Xheadn inn headn vdd vss dline_inv nf=2
@@ -43,7 +79,7 @@ Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 * One ring stage, loaded like a ring phase (restore inverter and dummy, 11 fins a side), is
 * switched in ahead of the taps in half-speed mode. Its delay tracks T/8 because it runs at the
 * ring's current and band. At full rate the stage is held, because its slow edges would close a
-* 16 Gb/s eye, and the data take the plain inverter beside it.
+* 16 Gb/s eye, and the data take the plain inverters beside it.
 * The held stage sits with one output low and the other high, so its two inputs load the sides
 * unevenly. Its inputs come from gates with half, so that the unequal load stays off the data
 * path. At full rate the p input rests low and the n input high, which is the state the hold
@@ -52,18 +88,26 @@ Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 Xsection_drivep bufp1 halfb sectiondrivep vdd vss dline_nor
 Xsection_driven bufn1 half sectiondriven vdd vss dline_nand
 Xsection sectiondrivep sectiondriven sectionp sectionn halfb half ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xsection_loadp sectionp vdd vss vdd vss dline_load nf=9
-Xsection_loadn sectionn vdd vss vdd vss dline_load nf=9
+Xsection_loadp sectionp vdd vss dline_cap nf=9
+Xsection_loadn sectionn vdd vss dline_cap nf=9
 Xrestorep sectionp restorep vdd vss dline_inv nf=2
 Xrestoren sectionn restoren vdd vss dline_inv nf=2
 Xbypassp bufp2 bypassp vdd vss dline_inv nf=2
 Xbypassn bufn2 bypassn vdd vss dline_inv nf=2
-Xselectp bypassp restorep half halfb startp vdd vss dline_mux
-Xselectn bypassn restoren half halfb startn vdd vss dline_mux
+* Two match stages give the full-rate path what the half section adds beyond T/8, so both
+* modes train to codes within two of each other.
+Xmatchp1 bypassp matchp1 vdd vss dline_inv nf=1
+Xmatchn1 bypassn matchn1 vdd vss dline_inv nf=1
+Xmatchp2 matchp1 matchp vdd vss dline_inv nf=1
+Xmatchn2 matchn1 matchn vdd vss dline_inv nf=1
+Xselectp matchp restorep half halfb startp vdd vss dline_mux
+Xselectn matchn restoren half halfb startn vdd vss dline_mux
 
 * CHAINS
-Xp startp crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b drivep outp vdd vss dline_side
-Xn startn crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b driven outn vdd vss dline_side
+Xp startp odd0 odd1 odd2 odd3 odd0b odd1b odd2b odd3b even0 even1 even2 even3 even4 even0b even1b even2b even3b even4b
++ unitodd0 unitodd1 unitodd2 unitodd3 uniteven0 uniteven1 uniteven2 uniteven3 crs0 crs0b drivep outp vdd vss dline_side
+Xn startn odd0 odd1 odd2 odd3 odd0b odd1b odd2b odd3b even0 even1 even2 even3 even4 even0b even1b even2b even3b even4b
++ unitodd0 unitodd1 unitodd2 unitodd3 uniteven0 uniteven1 uniteven2 uniteven3 crs0 crs0b driven outn vdd vss dline_side
 
 * CROSS-COUPLING
 Xdrivepn drivep driven vdd vss dline_inv nf=1
@@ -78,6 +122,32 @@ Cw_dly1b dly1b vss {cwire}
 Cw_dly2b dly2b vss {cwire}
 Cw_dly3b dly3b vss {cwire}
 Cw_halfb halfb vss {cwire}
+Cw_odd0 odd0 vss {cwire}
+Cw_odd1 odd1 vss {cwire}
+Cw_odd2 odd2 vss {cwire}
+Cw_odd3 odd3 vss {cwire}
+Cw_odd0b odd0b vss {cwire}
+Cw_odd1b odd1b vss {cwire}
+Cw_odd2b odd2b vss {cwire}
+Cw_odd3b odd3b vss {cwire}
+Cw_even0 even0 vss {cwire}
+Cw_even1 even1 vss {cwire}
+Cw_even2 even2 vss {cwire}
+Cw_even3 even3 vss {cwire}
+Cw_even4 even4 vss {cwire}
+Cw_even0b even0b vss {cwire}
+Cw_even1b even1b vss {cwire}
+Cw_even2b even2b vss {cwire}
+Cw_even3b even3b vss {cwire}
+Cw_even4b even4b vss {cwire}
+Cw_unitodd0 unitodd0 vss {cwire}
+Cw_unitodd1 unitodd1 vss {cwire}
+Cw_unitodd2 unitodd2 vss {cwire}
+Cw_unitodd3 unitodd3 vss {cwire}
+Cw_uniteven0 uniteven0 vss {cwire}
+Cw_uniteven1 uniteven1 vss {cwire}
+Cw_uniteven2 uniteven2 vss {cwire}
+Cw_uniteven3 uniteven3 vss {cwire}
 Cw_headp headp vss {cwire}
 Cw_headn headn vss {cwire}
 Cw_bufp1 bufp1 vss {cwire}
@@ -100,16 +170,21 @@ Cw_restorep restorep vss {cwire}
 Cw_restoren restoren vss {cwire}
 Cw_bypassp bypassp vss {cwire}
 Cw_bypassn bypassn vss {cwire}
+Cw_matchp1 matchp1 vss {cwire}
+Cw_matchn1 matchn1 vss {cwire}
+Cw_matchp matchp vss {cwire}
+Cw_matchn matchn vss {cwire}
 Cw_startp startp vss {cwire}
 Cw_startn startn vss {cwire}
 Cw_drivep drivep vss {cwire}
 Cw_driven driven vss {cwire}
 .ends dline
 
-.subckt dline_side start crs0 crs0b crs1 crs1b crs2 crs2b dly0 dly0b dly1 dly1b dly2 dly2b dly3 dly3b drive out vdd vss
+.subckt dline_side start odd0 odd1 odd2 odd3 odd0b odd1b odd2b odd3b even0 even1 even2 even3 even4 even0b even1b even2b even3b even4b
++ unitodd0 unitodd1 unitodd2 unitodd3 uniteven0 uniteven1 uniteven2 uniteven3 crs0 crs0b drive out vdd vss
 
 * PRE-CHAIN
-* Eight inverters ahead of tap0 put the trained codes mid-window with the retuned hold.
+* Twenty stages ahead of tap0 place the window for the 5T/8 hold.
 Xpre1 start pre1 vdd vss dline_inv nf=1
 Xpre2 pre1 pre2 vdd vss dline_inv nf=1
 Xpre3 pre2 pre3 vdd vss dline_inv nf=1
@@ -117,59 +192,87 @@ Xpre4 pre3 pre4 vdd vss dline_inv nf=1
 Xpre5 pre4 pre5 vdd vss dline_inv nf=1
 Xpre6 pre5 pre6 vdd vss dline_inv nf=1
 Xpre7 pre6 pre7 vdd vss dline_inv nf=1
-Xpre8 pre7 tap0 vdd vss dline_inv nf=1
+Xpre8 pre7 pre8 vdd vss dline_inv nf=1
+Xpre9 pre8 pre9 vdd vss dline_inv nf=1
+Xpre10 pre9 pre10 vdd vss dline_inv nf=1
+Xpre11 pre10 pre11 vdd vss dline_inv nf=1
+Xpre12 pre11 pre12 vdd vss dline_inv nf=1
+Xpre13 pre12 pre13 vdd vss dline_inv nf=1
+Xpre14 pre13 pre14 vdd vss dline_inv nf=1
+Xpre15 pre14 pre15 vdd vss dline_inv nf=1
+Xpre16 pre15 pre16 vdd vss dline_inv nf=1
+Xpre17 pre16 pre17 vdd vss dline_inv nf=1
+Xpre18 pre17 pre18 vdd vss dline_inv nf=1
+Xpre19 pre18 pre19 vdd vss dline_inv nf=1
+Xpre20 pre19 tap0 vdd vss dline_inv nf=1
 
 * TAP CHAIN
-* Single-fin stages, two to a tap of about 17 ps. Each tap node carries a mux input and each
-* mid node a dummy gate, so that every tap sees the same load.
-Xt0 tap0 mid0 vdd vss dline_inv nf=1
-Xm0 mid0 tap1 vdd vss dline_inv nf=1
-Xdummy_mid0 mid0 vdd vss vdd vss dline_load nf=1
-Xt1 tap1 mid1 vdd vss dline_inv nf=1
-Xm1 mid1 tap2 vdd vss dline_inv nf=1
-Xdummy_mid1 mid1 vdd vss vdd vss dline_load nf=1
-Xt2 tap2 mid2 vdd vss dline_inv nf=1
-Xm2 mid2 tap3 vdd vss dline_inv nf=1
-Xdummy_mid2 mid2 vdd vss vdd vss dline_load nf=1
-Xt3 tap3 mid3 vdd vss dline_inv nf=1
-Xm3 mid3 tap4 vdd vss dline_inv nf=1
-Xdummy_mid3 mid3 vdd vss vdd vss dline_load nf=1
-Xt4 tap4 mid4 vdd vss dline_inv nf=1
-Xm4 mid4 tap5 vdd vss dline_inv nf=1
-Xdummy_mid4 mid4 vdd vss vdd vss dline_load nf=1
-Xt5 tap5 mid5 vdd vss dline_inv nf=1
-Xm5 mid5 tap6 vdd vss dline_inv nf=1
-Xdummy_mid5 mid5 vdd vss vdd vss dline_load nf=1
-Xt6 tap6 mid6 vdd vss dline_inv nf=1
-Xm6 mid6 tap7 vdd vss dline_inv nf=1
-Xdummy_mid6 mid6 vdd vss vdd vss dline_load nf=1
-Xt7 tap7 mid7 vdd vss dline_inv nf=1      $ dummy, keeps tap7 loaded like the others
+* Two stages to a tap. Every tap drives one mux input and the next stage, every mid node the
+* next stage and a fixed gate load that sets the tap. tap8 drives a dummy stage so that its
+* load is the same.
+Xt0a tap0 mid0 vdd vss dline_inv nf=1
+Xt0b mid0 tap1 vdd vss dline_inv nf=1
+Xt1a tap1 mid1 vdd vss dline_inv nf=1
+Xt1b mid1 tap2 vdd vss dline_inv nf=1
+Xt2a tap2 mid2 vdd vss dline_inv nf=1
+Xt2b mid2 tap3 vdd vss dline_inv nf=1
+Xt3a tap3 mid3 vdd vss dline_inv nf=1
+Xt3b mid3 tap4 vdd vss dline_inv nf=1
+Xt4a tap4 mid4 vdd vss dline_inv nf=1
+Xt4b mid4 tap5 vdd vss dline_inv nf=1
+Xt5a tap5 mid5 vdd vss dline_inv nf=1
+Xt5b mid5 tap6 vdd vss dline_inv nf=1
+Xt6a tap6 mid6 vdd vss dline_inv nf=1
+Xt6b mid6 tap7 vdd vss dline_inv nf=1
+Xt7a tap7 mid7 vdd vss dline_inv nf=1
+Xt7b mid7 tap8 vdd vss dline_inv nf=1
+Xt8a tap8 mid8 vdd vss dline_inv nf=1
+Xload0 mid0 vdd vss dline_cap nf=4     $ about 22 ps a tap at tt
+Xload1 mid1 vdd vss dline_cap nf=4
+Xload2 mid2 vdd vss dline_cap nf=4
+Xload3 mid3 vdd vss dline_cap nf=4
+Xload4 mid4 vdd vss dline_cap nf=4
+Xload5 mid5 vdd vss dline_cap nf=4
+Xload6 mid6 vdd vss dline_cap nf=4
+Xload7 mid7 vdd vss dline_cap nf=4
+Xload8 mid8 vdd vss dline_cap nf=4
 
-* TAP MUX
-Xsel0 tap0 tap1 crs0 crs0b first0 vdd vss dline_mux
-Xsel1 tap2 tap3 crs0 crs0b first1 vdd vss dline_mux
-Xsel2 tap4 tap5 crs0 crs0b first2 vdd vss dline_mux
-Xsel3 tap6 tap7 crs0 crs0b first3 vdd vss dline_mux
-Xsel4 first0 first1 crs1 crs1b second0 vdd vss dline_mux
-Xsel5 first2 first3 crs1 crs1b second1 vdd vss dline_mux
-Xsel6 second0 second1 crs2 crs2b third vdd vss dline_mux
+* EVEN AND ODD MUXES
+Xeven0 tap0 even0 even0b evenmux vdd vss dline_tristate nf=2
+Xeven1 tap2 even1 even1b evenmux vdd vss dline_tristate nf=2
+Xeven2 tap4 even2 even2b evenmux vdd vss dline_tristate nf=2
+Xeven3 tap6 even3 even3b evenmux vdd vss dline_tristate nf=2
+Xeven4 tap8 even4 even4b evenmux vdd vss dline_tristate nf=2
+Xodd0 tap1 odd0 odd0b oddmux vdd vss dline_tristate nf=2
+Xodd1 tap3 odd1 odd1b oddmux vdd vss dline_tristate nf=2
+Xodd2 tap5 odd2 odd2b oddmux vdd vss dline_tristate nf=2
+Xodd3 tap7 odd3 odd3b oddmux vdd vss dline_tristate nf=2
+Xodd_dummy vss vss vdd oddmux vdd vss dline_tristate nf=2     $ never on, matches the even mux's five
+Xevenbuf evenmux evenunits vdd vss dline_inv nf=2     $ slow edges into the bank keep its steps even
+Xoddbuf oddmux oddunits vdd vss dline_inv nf=2
 
-* FINE SECTION
-* Every bit is split about evenly between finea and fineb, so that each bit sees the same mix
-* of the two nodes and the binary ratios hold at every corner.
-Xfinea third finea vdd vss dline_inv nf=2     $ sets about 0.36 ps a load fin
-Xload0a finea dly0 dly0b vdd vss dline_load nf=3
-Xload1a finea dly1 dly1b vdd vss dline_load nf=5
-Xload2a finea dly2 dly2b vdd vss dline_load nf=11
-Xload3a finea dly3 dly3b vdd vss dline_load nf=22
-Xfineb finea fineb vdd vss dline_inv nf=2
-Xload0b fineb dly0 dly0b vdd vss dline_load nf=2
-Xload1b fineb dly1 dly1b vdd vss dline_load nf=6
-Xload2b fineb dly2 dly2b vdd vss dline_load nf=11
-Xload3b fineb dly3 dly3b vdd vss dline_load nf=23
+* UNIT BANK
+* Sixteen alike units on one node, each taking the even or the odd mux. dly bit k sets 2^k of
+* them to the upper tap, so the weight of the upper tap is dly/16.
+Xunit0 evenunits oddunits unitodd0 uniteven0 interp vdd vss dline_mux nf=1
+Xunit1a evenunits oddunits unitodd1 uniteven1 interp vdd vss dline_mux nf=1
+Xunit1b evenunits oddunits unitodd1 uniteven1 interp vdd vss dline_mux nf=1
+Xunit2a evenunits oddunits unitodd2 uniteven2 interp vdd vss dline_mux nf=1
+Xunit2b evenunits oddunits unitodd2 uniteven2 interp vdd vss dline_mux nf=1
+Xunit2c evenunits oddunits unitodd2 uniteven2 interp vdd vss dline_mux nf=1
+Xunit2d evenunits oddunits unitodd2 uniteven2 interp vdd vss dline_mux nf=1
+Xunit3a evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunit3b evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunit3c evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunit3d evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunit3e evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunit3f evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunit3g evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunit3h evenunits oddunits unitodd3 uniteven3 interp vdd vss dline_mux nf=1
+Xunitlow evenunits oddunits crs0 crs0b interp vdd vss dline_mux nf=1
 
 * OUTPUT
-Xpredrive fineb drive vdd vss dline_inv nf=3
+Xpredrive interp drive vdd vss dline_inv nf=3
 Xdrive drive out vdd vss dline_inv nf=8    $ eight sampler inputs
 
 * WIRE LOAD
@@ -180,6 +283,18 @@ Cw_pre4 pre4 vss {cwire}
 Cw_pre5 pre5 vss {cwire}
 Cw_pre6 pre6 vss {cwire}
 Cw_pre7 pre7 vss {cwire}
+Cw_pre8 pre8 vss {cwire}
+Cw_pre9 pre9 vss {cwire}
+Cw_pre10 pre10 vss {cwire}
+Cw_pre11 pre11 vss {cwire}
+Cw_pre12 pre12 vss {cwire}
+Cw_pre13 pre13 vss {cwire}
+Cw_pre14 pre14 vss {cwire}
+Cw_pre15 pre15 vss {cwire}
+Cw_pre16 pre16 vss {cwire}
+Cw_pre17 pre17 vss {cwire}
+Cw_pre18 pre18 vss {cwire}
+Cw_pre19 pre19 vss {cwire}
 Cw_tap0 tap0 vss {cwire}
 Cw_tap1 tap1 vss {cwire}
 Cw_tap2 tap2 vss {cwire}
@@ -188,6 +303,7 @@ Cw_tap4 tap4 vss {cwire}
 Cw_tap5 tap5 vss {cwire}
 Cw_tap6 tap6 vss {cwire}
 Cw_tap7 tap7 vss {cwire}
+Cw_tap8 tap8 vss {cwire}
 Cw_mid0 mid0 vss {cwire}
 Cw_mid1 mid1 vss {cwire}
 Cw_mid2 mid2 vss {cwire}
@@ -196,15 +312,12 @@ Cw_mid4 mid4 vss {cwire}
 Cw_mid5 mid5 vss {cwire}
 Cw_mid6 mid6 vss {cwire}
 Cw_mid7 mid7 vss {cwire}
-Cw_first0 first0 vss {cwire}
-Cw_first1 first1 vss {cwire}
-Cw_first2 first2 vss {cwire}
-Cw_first3 first3 vss {cwire}
-Cw_second0 second0 vss {cwire}
-Cw_second1 second1 vss {cwire}
-Cw_third third vss {cwire}
-Cw_finea finea vss {cwire}
-Cw_fineb fineb vss {cwire}
+Cw_mid8 mid8 vss {cwire}
+Cw_evenmux evenmux vss {cwire}
+Cw_oddmux oddmux vss {cwire}
+Cw_evenunits evenunits vss {cwire}
+Cw_oddunits oddunits vss {cwire}
+Cw_interp interp vss {cwire}
 .ends dline_side
 
 .subckt dline_inv a y vdd vss nf=2
@@ -229,24 +342,56 @@ Nne mid enable vss vss nmos_rvt l=20n nfin=4
 Cw_mid mid vss {cwire}
 .ends dline_nand
 
+.subckt dline_nor2 a b y vdd vss
+Npa mid a vdd vdd pmos_rvt l=20n nfin=2
+Npb y b mid vdd pmos_rvt l=20n nfin=2
+Nna y a vss vss nmos_rvt l=20n nfin=1
+Nnb y b vss vss nmos_rvt l=20n nfin=1
+Cw_mid mid vss {cwire}
+.ends dline_nor2
+
+.subckt dline_nand2 a b y vdd vss
+Npa y a vdd vdd pmos_rvt l=20n nfin=1
+Npb y b vdd vdd pmos_rvt l=20n nfin=1
+Nna y a mid vss nmos_rvt l=20n nfin=2
+Nnb mid b vss vss nmos_rvt l=20n nfin=2
+Cw_mid mid vss {cwire}
+.ends dline_nand2
+
+* y is low when a and b are both high or c and d are.
+.subckt dline_aoi22 a b c d y vdd vss
+Npa upper a vdd vdd pmos_rvt l=20n nfin=2
+Npb upper b vdd vdd pmos_rvt l=20n nfin=2
+Npc y c upper vdd pmos_rvt l=20n nfin=2
+Npd y d upper vdd pmos_rvt l=20n nfin=2
+Nna y a left vss nmos_rvt l=20n nfin=2
+Nnb left b vss vss nmos_rvt l=20n nfin=2
+Nnc y c right vss nmos_rvt l=20n nfin=2
+Nnd right d vss vss nmos_rvt l=20n nfin=2
+Cw_upper upper vss {cwire}
+Cw_left left vss {cwire}
+Cw_right right vss {cwire}
+.ends dline_aoi22
+
+* Inverting tristate, on with en high. The enable devices sit next to the output, so an off
+* stage shows the output the same drain load whatever its input does.
+.subckt dline_tristate a en enb y vdd vss nf=2
+Np1 xp a vdd vdd pmos_rvt l=20n nfin={nf}
+Np2 y enb xp vdd pmos_rvt l=20n nfin={nf}
+Nn2 y en xn vss nmos_rvt l=20n nfin={nf}
+Nn1 xn a vss vss nmos_rvt l=20n nfin={nf}
+Cw_xp xp vss {cwire}
+Cw_xn xn vss {cwire}
+.ends dline_tristate
+
 * Inverting 2:1 mux of two tristate inverters, a when sel is low.
-.subckt dline_mux a b sel selb y vdd vss
-Npa1 xpa a vdd vdd pmos_rvt l=20n nfin=2
-Npa2 y sel xpa vdd pmos_rvt l=20n nfin=2
-Nna2 y selb xna vss nmos_rvt l=20n nfin=2
-Nna1 xna a vss vss nmos_rvt l=20n nfin=2
-Npb1 xpb b vdd vdd pmos_rvt l=20n nfin=2
-Npb2 y selb xpb vdd pmos_rvt l=20n nfin=2
-Nnb2 y sel xnb vss nmos_rvt l=20n nfin=2
-Nnb1 xnb b vss vss nmos_rvt l=20n nfin=2
-Cw_xpa xpa vss {cwire}
-Cw_xna xna vss {cwire}
-Cw_xpb xpb vss {cwire}
-Cw_xnb xnb vss {cwire}
+.subckt dline_mux a b sel selb y vdd vss nf=2
+Xa a selb sel y vdd vss dline_tristate nf={nf}
+Xb b sel selb y vdd vss dline_tristate nf={nf}
 .ends dline_mux
 
-* Gate load switched by its channel terminals: the load appears with en high.
-.subckt dline_load node en enb vdd vss nf=1
-Nln enb node enb vss nmos_rvt l=20n nfin={nf}
-Nlp en node en vdd pmos_rvt l=20n nfin={nf}
-.ends dline_load
+* Fixed gate load of nf fins a side.
+.subckt dline_cap node vdd vss nf=1
+Nn vss node vss vss nmos_rvt l=20n nfin={nf}
+Np vdd node vdd vdd pmos_rvt l=20n nfin={nf}
+.ends dline_cap

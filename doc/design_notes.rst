@@ -223,3 +223,66 @@ charge-pump response (ps)                   122                       233
 
 - **Front end with low passives at ss.** The CTLE's load resistors at 0.8 take its gain and peaking down (1.18 dB, 246 mVppd), and the limiter then adds 9.68 ps of data-dependent jitter against the specification's 3 ps. The front end needs gain that holds with the resistors' spread; the case is listed in signoff/pending.
 - **Charge-pump step with high passives at ff.** The bias resistor at 1.2 moves the ring to band 6, where one charge-pump unit steps the ring by 0.139 %, over the specification's 0.13 %. Listed in signoff/pending.
+
+Interpolating data line
+-----------------------
+
+The line's fine section is now a two-tap interpolator. Each side takes its data through twenty single-fin stages to tap0 and on through eight taps of two stages each, so nine taps bound eight coarse intervals of about 22 ps at tt. An even-tap mux (taps 0, 2, 4, 6 and 8) and an odd-tap mux (taps 1, 3, 5 and 7) each pass one tap through a single tristate stage, and a bank of sixteen alike unit tristates on one node takes every unit from one mux or the other. Bit k of dly moves 2^k units to the upper tap of the interval that crs selects, and crs0 decides which mux carries the lower tap, so the delay rises with the one code crs·16 + dly over all 128 codes. At a tap boundary only the unit that follows crs0 moves, from tap k to tap k+1, so no mismatch can reverse a boundary step. Every tap, mux and unit node keeps its drive and load at every code, no load is switched, and no device has drain and source on code nets. The decode is static CMOS shared by both sides. The half section, its NOR and NAND drive and the cross-coupling are as before.
+
+The data line bench powers up once and holds one 10 mV threshold draw on every device of the line (seed 1). It sends bits 12 to 27 of PRBS7 at codes 0, 64 and 127 from a line resting low, so the first bit is a single one after the longest run, then gives every tap boundary and codes 64 to 72 a rising and a falling edge each. Steps are taken on rising and falling edges apart. Figures from ``signoff sim signoff/lane.toml dline --corner C`` on the schematic:
+
+==============================================  ========  ========  ========
+Figure                                          tt        ss        ff
+==============================================  ========  ========  ========
+edges lost of 24 sent                           0         0         0
+narrowest swing at any node (% of vdd)          98.8      94.3      99.5
+slowest 20-80 % edge at any node (ps)           16.8      24.2      13.6
+largest step (ps)                               2.04      2.75      1.64
+smallest step, at a tap boundary (ps)           0.50      0.51      0.39
+delay at code 0 (ps)                            223.9     310.2     172.1
+delay at code 64 (ps)                           313.3     431.7     242.9
+delay at code 127 (ps)                          401.2     551.3     312.5
+mean tap (ps)                                   22.3      30.4      17.7
+line current with the inputs still (µA)         0.18      0.65      0.14
+ngspice CPU (s)                                 387       404       393
+==============================================  ========  ========  ========
+
+Window
+~~~~~~
+
+We placed the window against the reset latency that the 5T/8 hold will give. The model's corner files at the train condition (75 °C) read 282, 308 and 263 ps with the old hold, and the new hold adds T/8 and the old hold's 5 % shortfall, about 37 ps. Of the result, 187.5 ps is ring-timed and stays fixed. We scaled the rest, the inverters of the edge detector and clock buffer, with the line's own delay at code 0 from 75 °C to each condition. Full rate aims at ck1, so its code is (latency − delay at code 0)/step. Half speed aims at ck2, T/8 later, through the half section, which added 32.8 ps (tt), 31.5 ps (ss) and 33.3 ps (ff) at codes 0 and 64 with the clock slice running at periods of 249.6, 248.9 and 249.2 ps (design runs at band 8). Its code is therefore 1 to 2 codes below the full-rate one. The margins count from the lower of the two codes to code 0 and from the higher to code 127, after 13 ps of hold mismatch either way. Line delays are from design runs of the line alone on nominal devices at the corner's supply, or 0.98 of it at the wake condition, which is 105 °C.
+
+==========  ============  ===========  =========  ==============  ===============  ==================  ===================
+Condition   Latency (ps)  Code 0 (ps)  Step (ps)  Full-rate code  Half-speed code  Low margin (codes)  High margin (codes)
+==========  ============  ===========  =========  ==============  ===============  ==================  ===================
+tt, 25 °C   314.4         224.3        1.40       64.3            63.1             53.9                53.4
+tt, 75 °C   320.0         234.3        1.46       58.6            57.5             48.6                59.5
+tt, wake    326.6         246.0        1.53       52.6            51.5             43.0                66.0
+ss, 105 °C  349.9         312.3        1.91       19.7            19.5             12.7                100.5
+ss, 75 °C   347.0         306.8        1.87       21.5            21.3             14.3                98.6
+ss, wake    355.2         322.6        1.96       16.6            16.4             9.8                 103.8
+ff, 0 °C    292.2         172.0        1.11       108.4           106.4            94.7                6.9
+ff, 75 °C   300.0         184.8        1.19       96.7            94.9             84.0                19.3
+ff, wake    305.4         193.7        1.25       89.7            87.9             77.5                26.9
+==========  ============  ===========  =========  ==============  ===============  ==================  ===================
+
+The two ends that bind are ss at the wake condition, 9.8 codes above code 0, and ff at 0 °C, 6.9 codes below code 127. Both keep at least three codes with room to spare.
+
+Failures
+~~~~~~~~
+
+- **Isolated bits and singular matrices in the switched-load fine section.** Each fine node carried up to 45 fins of switched gate load behind a 2-fin inverter, so at ss an isolated bit died at the second fine node, and the loads' drains and sources on code nets stopped the ff lane with singular-matrix warnings. The interpolator has no switched load, and a netlist test holds that no device has drain and source on code nets. The bench loses none of its 24 edges at any corner, and the narrowest swing is 94.3 % of vdd at ss.
+- **Taps of 17 ps leave no window.** The ring-timed part of the latency stays fixed while the line scales with process and temperature, so the code for zero skew moves from near the bottom of the line at ss and the wake condition to near its top at ff and 0 °C. With the first interpolator's 17.1 ps taps at tt (13.4 ps at ff, 0 °C) no delay ahead of tap0 fits both ends: ff at 0 °C needed at least 78 ps more of it, counted at tt, and ss at the wake condition allowed at most 42 ps more (design runs of the line at each condition). Four-fin gate loads on the mid nodes give 22.4 ps taps at tt, and twelve more stages ahead of tap0 place the window.
+- **Uneven interpolator steps.** While the late units still pull the other way, the bank's node sits near its rail, so the first units moved to the upper tap count for more than the last. At tt the steps run from 0.5 ps at a tap boundary to 2.0 ps at weights 4 to 6. Slower inputs to the bank even them out: with 4-fin buffers (14 ps edges at ss) the largest rising step from code 56 to 72 at ss was 2.90 ps, with 3 fins 2.77 ps and with 2 fins (24 ps edges) 2.59 ps (design runs at a 1 ps cap). Four or eight fins of extra load on the bank's node changed it by 0.05 ps at most. Taps of four stages instead of two read 27.2 ps at tt, which would have raised every step by a fifth.
+- **Half speed trained lower than full rate.** The half section added 45.4 ps (tt), 49.1 ps (ss) and 42.9 ps (ff), 12 to 18 ps over T/8 (design runs with the clock slice, as above), which would have cost half speed about ten codes of window. Two match stages in the full-rate path make up the difference (32.8, 31.5 and 33.3 ps above).
+- **Bench segments cut short.** The first bench judged each PRBS segment up to the time its last edge reached the output, but the taps beyond the selected pair still carried that edge. At tt a mid node read one edge lost and a swing of 67.9 %. A later version set the next code once the last edge had left the unit bank, and at ss the odd mux changed taps while an edge ran between them, so its node glitched (a swing of 65 %, two extra crossings). Every segment now waits 500 ps, until the last edge has reached tap8 at ss.
+- **Overshoot read as a swing.** Turning points that stood 5 % of vdd apart counted a node's overshoot as a swing of about 5 %. Turning points must now stand a fifth of vdd apart, which still shows a bit that dies between crossings.
+- **Step cap.** At 3 ps the steps moved by up to 1.3 ps and one went negative. At 2 ps they stayed within 0.14 ps of a 1 ps run at tt and 0.11 ps at ss, but moved by up to 0.29 ps at ff, where the smallest step is 0.41 ps. The bench runs at 1.5 ps. Its steps stay within 0.09 ps of a run at half that cap, 0.75 ps, at ff (smallest step 0.41 against 0.39 ps, largest 1.63 against 1.64 ps), and within 0.03 ps of the 1 ps run at ss. Its delays read 0.75 to 0.95 ps longer than at 0.75 ps.
+- **Bench cost.** The old deck biased the half section from a running clock slice and took 1378 CPU-s at tt. The half section is held at full rate, so a diode pair like the ring's own now sets ictl and vbp. The line itself grew from 426 to 796 devices, and each time point takes 3.2 to 3.6 Newton iterations, so the deck still costs about 30 CPU-s a simulated ns at the 1.5 ps cap. Node and current tolerances of 10 µV and 0.1 nA, or gear integration, saved less than 7 %.
+
+Rows
+~~~~
+
+dline_fine_step_fast (smallest fine step at least 1.5 ps at ff) guarded the binary switched loads, whose smallest step shrank at ff. The interpolator's steps are smallest at the tap boundaries by design, and whether they stay positive is now the row dline_monotonic. dline_fine_overlap (fine range at least three codes beyond one coarse tap) guarded the carry from fine into coarse codes. With one code crs·16 + dly the fine range is exactly one tap, and nothing carries. Both rows went with the section they guarded. dline_fine_step_slow stays, and dline_edges, dline_swing and dline_edge_slow hold the PRBS figures.
+
+With its inputs still at code 64 the line draws 0.162 µA at tt against 0.100 µA for the old line, and 0.636 against 0.513 µA at ss (design runs of both lines with the same drive), from its larger device count. The held half section's drive is unchanged. The lane deck grows by 370 devices.
