@@ -278,7 +278,7 @@ Failures
 - **Bench segments cut short.** The first bench judged each PRBS segment up to the time its last edge reached the output, but the taps beyond the selected pair still carried that edge. At tt a mid node read one edge lost and a swing of 67.9 %. A later version set the next code once the last edge had left the unit bank, and at ss the odd mux changed taps while an edge ran between them, so its node glitched (a swing of 65 %, two extra crossings). Every segment now waits 500 ps, until the last edge has reached tap8 at ss.
 - **Overshoot read as a swing.** Turning points that stood 5 % of vdd apart counted a node's overshoot as a swing of about 5 %. Turning points must now stand a fifth of vdd apart, which still shows a bit that dies between crossings.
 - **Step cap.** At 3 ps the steps moved by up to 1.3 ps and one went negative. At 2 ps they stayed within 0.14 ps of a 1 ps run at tt and 0.11 ps at ss, but moved by up to 0.29 ps at ff, where the smallest step is 0.41 ps. The bench runs at 1.5 ps. Its steps stay within 0.09 ps of a run at half that cap, 0.75 ps, at ff (smallest step 0.41 against 0.39 ps, largest 1.63 against 1.64 ps), and within 0.03 ps of the 1 ps run at ss. Its delays read 0.75 to 0.95 ps longer than at 0.75 ps.
-- **Bench cost.** The old deck biased the half section from a running clock slice and took 1378 CPU-s at tt. The half section is held at full rate, so a diode pair like the ring's own now sets ictl and vbp. The line itself grew from 426 to 796 devices, and each time point takes 3.2 to 3.6 Newton iterations, so the deck still costs 25 to 30 CPU-s a simulated ns at the 1.5 ps cap. The same deck took 387, 404 and 393 CPU-s at tt, ss and ff on a busier machine. Node and current tolerances of 10 µV and 0.1 nA, or gear integration, saved less than 7 %.
+- **Bench cost.** The old deck biased the half section from a running clock slice and took 1378 CPU-s at tt. The half section is held at full rate, so a diode pair like the ring's own now sets ictl and vbp. The line itself grew from 426 to 796 devices, and each time point takes 3.2 to 3.6 Newton iterations, so the deck still costs 23 to 31 CPU-s a simulated ns at the 1.5 ps cap. The same deck took 387, 404 and 393 CPU-s at tt, ss and ff on a busier machine. Node and current tolerances of 10 µV and 0.1 nA, or gear integration, saved less than 7 %.
 
 Rows
 ~~~~
