@@ -32,7 +32,9 @@ def params_from(characterisation, corner, source):
     crossing = eye.crossings(pulse, per_ui)
     phases, opening = eye.statistical_eye(pulse, per_ui)
     steps, response = characterisation["cp"]
+    # NaN where the restart after idle was not characterised, so a wake on these parameters cannot pass unseen
     restart = characterisation["restart"]
+    restart_s = float("nan") if restart is None else max(restart["ring"], restart["limiter"])
 
     return Params(
         corner=corner.name, process=corner.process, vdd=corner.vdd, source=source,
@@ -42,7 +44,7 @@ def params_from(characterisation, corner, source):
         wake_ratio=wake_ring[512] / centre,
         cp_step_pct=list(steps),
         vote_latency_s=characterisation["votes"] + response,
-        restart_s=max(restart["ring"], restart["limiter"]),
+        restart_s=restart_s,
         reset_latency_s=characterisation["latency"],
         period_s=period,
         hold_ratio=hold_ratio,

@@ -497,7 +497,8 @@ def run(corner, log, start_band=8, lane=False):
     """Every transistor figure the model needs at the corner, two ngspice runs at a time.
 
     With lane set the model is characterised at the corner's own temperature and supply, where the transistor
-    lane runs, and the wake condition is not run: its entries repeat the lane condition's.
+    lane runs, and the wake condition is not run: its entries repeat the lane condition's, and the restart after
+    idle, which only the wake uses, is None.
     """
     own = "lane" if lane else "train"
     train = at_condition(corner, own)
@@ -534,10 +535,13 @@ def run(corner, log, start_band=8, lane=False):
             "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, noted("pulse")), corner, own,
                                  "pulse", noted("pulse")),
             "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, noted("lines")),
-            "ring_restart": pool.submit(ring_restart, train, band, dac),
-            "limiter_restart": pool.submit(frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")),
-                                           corner, own, "restart", noted("limiter_restart")),
         }
+        # the restart after idle is a wake figure, which the lane bench does not use
+        if not lane:
+            jobs["ring_restart"] = pool.submit(ring_restart, train, band, dac)
+            jobs["limiter_restart"] = pool.submit(
+                frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")), corner, own, "restart",
+                noted("limiter_restart"))
         if neighbours:
             jobs["neighbours"] = pool.submit(ring_bands, train, neighbours, 512, "ring_neighbours")
         if not lane:
@@ -570,9 +574,11 @@ def run(corner, log, start_band=8, lane=False):
     if not lane:
         log(f"reset, {wake.name}: data edge to ck1 {wake_latency * 1e12:.1f} ps at code {wake_dac} "
             f"(ring period {wake_landing['period'] * 1e12:.1f} ps)")
-    restart = {**results["ring_restart"], "limiter": results["limiter_restart"]}
-    log(f"restart, {train.name}: first ring edge {restart['first_edge'] * 1e9:.3f} ns, ring period settled "
-        f"{restart['ring'] * 1e9:.3f} ns, limiter on the data grid {restart['limiter'] * 1e9:.2f} ns after idle falls")
+    restart = None
+    if not lane:
+        restart = {**results["ring_restart"], "limiter": results["limiter_restart"]}
+        log(f"restart, {train.name}: first ring edge {restart['first_edge'] * 1e9:.3f} ns, ring period settled "
+            f"{restart['ring'] * 1e9:.3f} ns, limiter on the data grid {restart['limiter'] * 1e9:.2f} ns after idle falls")
     return {"band": band, "dac": dac, "measured": measured, "wake_ring": wake_ring, "wake_dac": wake_dac,
             "cp": results["cp"], "landing": landing, "latency": latency, "landing_table": table,
             "wake_landing": wake_landing, "wake_latency": wake_latency, "votes": results["votes"],
