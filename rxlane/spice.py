@@ -9,7 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICES = ["rx_frontend.sp", "rx_clock.sp", "rx_lane.sp"]   # the levels above the leaf cells
-SPENT = {}                    # CPU seconds of each deck run, by deck path
+SPENT = {}                    # CPU seconds of the deck runs, by deck path, added up over reruns
+OPTIONS = ".options method=gear reltol=1e-3 klu"
+CPU_LINE = f"shell sh {ROOT / 'benches/ngspice_cpu.sh'}"
 
 # Lines that make a run worthless, as ngspice words them.
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -111,7 +113,7 @@ def run(deck_text, name, folder, timeout, outputs=()):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
-    SPENT[str(deck)] = seconds
+    SPENT[str(deck)] = SPENT.get(str(deck), 0.0) + seconds
     text = log.read_text()
     if process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and seconds >= 0.95 * timeout):
         raise RuntimeError(f"{deck}: ngspice used up its {timeout:g} CPU-s; see {log}")
@@ -123,6 +125,115 @@ def run(deck_text, name, folder, timeout, outputs=()):
         if not (folder / output).is_file():
             raise RuntimeError(f"{deck}: ngspice wrote no {output}; see {log}")
     return text
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a command at a time: a transient that stops, is altered and resumes.
+
+    The deck holds the circuit and its options but no analysis. Every command's output goes to folder/name.log
+    and is checked like a batch run's log. The CPU limit covers the whole session.
+    """
+
+    def __init__(self, deck_text, name, folder, timeout):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.deck, self.folder, self.timeout = folder / f"{name}.sp", folder, timeout
+        self.deck.write_text(deck_text)
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            (folder / ".spiceinit").write_text("set num_threads=1\n")
+        self.log = (folder / f"{name}.log").open("w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError:
+            self.log.close()
+            raise RuntimeError("ngspice is not on PATH") from None
+        limit_cpu(self.process.pid, timeout)
+        self.marks = 0
+        self.started = False
+        self.time = 0.0
+        self.command("set wr_singlescale\nset wr_vecnames")
+
+    def command(self, text):
+        """Send text and return its output, up to an echoed mark that ends it."""
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        # A fatal line ends the session at once, because ngspice can go on to ask a question on stdin.
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                return "".join(lines)
+            lines.append(line)
+            if match := _FATAL.search(line):
+                self.process.kill()
+                try:
+                    self._ended()
+                except RuntimeError:
+                    pass
+                raise RuntimeError(f"{self.deck}: ngspice reported '{match.group(0).strip()}'; see {self.log.name}")
+        self._ended()
+        raise RuntimeError(f"{self.deck}: ngspice stopped in the middle of a session; see {self.log.name}")
+
+    def run_to(self, stop, step, bound):
+        """Run the transient on to the first time point past stop; the first call starts it from power-up.
+
+        bound is the transient's own end, past every stop the session will ask for. Returns the time reached.
+        """
+        verb = "resume" if self.started else f"tran {step} {bound:.6g} uic"
+        self.command(f"delete all\nstop when time > {stop:.12g}\n{verb}")
+        self.started = True
+        text = self.command("print time[length(time)-1]")
+        found = re.search(r"=\s*(\S+)", text)
+        if not found:
+            raise RuntimeError(f"{self.deck}: no time after the run to {stop:.4g} s; see {self.log.name}")
+        self.time = float(found.group(1))
+        if self.time < stop:
+            raise RuntimeError(f"{self.deck}: the transient ended at {self.time:.4g} s, before {stop:.4g} s")
+        return self.time
+
+    def write(self, output, signals):
+        """Every point so far of signals, written to folder/output with wrdata."""
+        (self.folder / output).unlink(missing_ok=True)
+        self.command(f"wrdata {output} {' '.join(signals)}")
+        if not (self.folder / output).is_file():
+            raise RuntimeError(f"{self.deck}: ngspice wrote no {output}; see {self.log.name}")
+        return self.folder / output
+
+    def cpu(self):
+        """CPU seconds the ngspice process has used so far."""
+        fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        """End the session with its CPU line; records the CPU in SPENT and fails as run does."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(f"{CPU_LINE}\nquit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self._ended()
+
+    def _ended(self):
+        if self.log.closed:
+            return
+        for line in self.process.stdout:
+            self.log.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.log.close()
+        seconds = usage.ru_utime + usage.ru_stime
+        SPENT[str(self.deck)] = SPENT.get(str(self.deck), 0.0) + seconds
+        code = os.waitstatus_to_exitcode(status)
+        if code == -signal.SIGXCPU or (code == -signal.SIGKILL and seconds >= 0.95 * self.timeout):
+            raise RuntimeError(f"{self.deck}: ngspice used up its {self.timeout:g} CPU-s; see {self.log.name}")
+        if code != 0:
+            raise RuntimeError(f"{self.deck}: ngspice exited with {code}; see {self.log.name}")
 
 
 def limit_cpu(pid, seconds):
@@ -156,5 +267,6 @@ def drive_lines(pins):
 def transient(stop, step, signals, output):
     """Deck lines that run a power-up transient and write the signals to output with wrdata."""
     names = " ".join(signals)
-    return [".options method=gear reltol=1e-3 klu", f".tran {step} {stop:.6g} uic", f".save {names}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {output} {names}", ".endc", ".end", ""]
+    return [OPTIONS, f".tran {step} {stop:.6g} uic", f".save {names}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {output} {names}", CPU_LINE, ".endc",
+            ".end", ""]

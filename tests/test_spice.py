@@ -1,3 +1,4 @@
+import math
 import shutil
 
 import pytest
@@ -94,3 +95,43 @@ def test_a_cell_without_its_end_fails(tmp_path):
     source.write_text(CELLS[:CELLS.rindex(".ends")])
     with pytest.raises(RuntimeError, match="no .ends"):
         spice.single_definitions(source, tmp_path / "once.sp")
+
+
+# SESSIONS
+
+STEPPED = """stepped source
+Vin in_src 0 pwl(0 0)
+R1 in_src in 1k
+C1 in 0 1p
+.options method=gear reltol=1e-3 klu
+.end
+"""
+
+
+def test_a_session_stops_alters_and_resumes(tmp_path):
+    session = spice.Session(STEPPED, "stepped", tmp_path, 60)
+    reached = session.run_to(2e-9, "10p", 1e-6)
+    assert 2e-9 < reached < 2.02e-9
+    session.command(f"alter @vin[pwl] = [ 0 0 {reached:.12g} 0 {reached + 10e-12:.12g} 1 ]")
+    session.run_to(12e-9, "10p", 1e-6)
+    rows = session.write("stepped.txt", ["v(in)"]).read_text().split("\n")[1:]
+    values = {float(row.split()[0]): float(row.split()[1]) for row in rows if row.strip()}
+    assert max(value for time, value in values.items() if time <= 2e-9) == 0
+    end = max(values)
+    assert values[end] == pytest.approx(1 - math.exp(-(end - reached) / 1e-9), abs=0.02)
+    session.close()
+    assert "ngspice CPU" in (tmp_path / "stepped.log").read_text()
+    assert str(tmp_path / "stepped.sp") in spice.SPENT
+
+
+def test_a_session_past_its_bound_fails(tmp_path):
+    session = spice.Session(STEPPED, "bound", tmp_path, 60)
+    with pytest.raises(RuntimeError, match="ended at"):
+        session.run_to(2e-9, "10p", 1e-9)
+    session.close()
+
+
+def test_a_session_with_an_error_line_fails_without_hanging(tmp_path):
+    # ngspice asks on stdin whether to go on after this error
+    with pytest.raises(RuntimeError, match="Undefined parameter"):
+        spice.Session(STEPPED.replace("1k", "{nosuch}"), "undefined", tmp_path, 60).run_to(2e-9, "10p", 1e-6)
