@@ -2,6 +2,7 @@ import dataclasses
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -68,15 +69,6 @@ def frontend_run(function, corner, condition, name, log):
         return function(apart(at_condition(corner, condition, nudge=1.0), name))
 
 
-def _windows(count, start=SETTLE, window=WINDOW):
-    """Start and end of the measuring window after each of count steps."""
-    spans = []
-    for k in range(count):
-        begin = start + k * (CODE_SETTLE + window)
-        spans.append((begin, begin + CODE_SETTLE, begin + CODE_SETTLE + window))
-    return spans
-
-
 def _frequency(t, clock, level, begin, end):
     inside = (t >= begin) & (t <= end)
     edges = measure.crossings(t[inside], clock[inside], level, "rise")
@@ -87,43 +79,89 @@ def _frequency(t, clock, level, begin, end):
 
 # RING AGAINST BAND AND DAC
 
-def ring_windows(corner, band, windows, name, window=WINDOW):
-    """Ring frequency in each window of one run: (DAC code, charge-pump gain code or None for the pump idle),
-    and a third entry for another band than band."""
-    spans = _windows(len(windows), window=window)
-    times = [0.0] + [span[0] for span in spans[1:]]
-    windows = [(*entry, band) if len(entry) == 2 else tuple(entry) for entry in windows]
-    dac = [(time, code) for time, (code, _, _) in zip(times, windows)]
-    up = [(time, "0" if gain is None else "{vdd}") for time, (_, gain, _) in zip(times, windows)]
-    gains = [0 if gain is None else gain for _, gain, _ in windows]
-    controls = {f"up{k}": up for k in range(4)}
-    if any(entry[2] != band for entry in windows):
-        for bit in range(4):
-            controls[f"band{bit}"] = [(time, "{vdd}" if (entry[2] >> bit) & 1 else "0") for time, entry in zip(times, windows)]
-    controls["g0"] = [(time, "{vdd}" if gain & 1 else "0") for time, gain in zip(times, gains)]
-    controls["g1"] = [(time, "{vdd}" if gain & 2 else "0") for time, gain in zip(times, gains)]
-    hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
-    deck = "\n".join([
-        f"ring in {len(windows)} windows, band {band}", *corner.preamble(),
-        *sweeps._clock_core(corner, band, dac, hold, samplers=False, controls=controls),
-        sweeps.SHUNT, *spice.transient(spans[-1][2], STEP, ["v(ck0)", "v(ictl)", "v(up0)"], f"{name}.txt")])
-    spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
-    data = measure.read_wrdata(corner.folder / f"{name}.txt")
-    t, clock = data["time"], data["v(ck0)"]
-    if t[-1] < 0.999 * spans[-1][2]:
-        raise RuntimeError(f"{name}: the run ends at {t[-1]:.4g} s, before its last window")
-    frequencies = [_frequency(t, clock, corner.vdd / 2, span[1], span[2]) for span in spans]
-    return frequencies, data, spans
+class Ring:
+    """The clock core at one condition in one ngspice session, powered up once.
+
+    Each window sets a band, DAC code and charge-pump gain (None for the pump idle) on the control pins, waits
+    CODE_SETTLE and counts ring periods. The first window holds its settings from power-up and starts at SETTLE.
+    Each later one steps the pins with 10 ps edges at the stop that ended the window before, so every batch of
+    windows after the first saves a power-up.
+    """
+
+    SIGNALS = ["v(ck0)", "v(ictl)", "v(up0)"]
+    BOUND = 2e-6                  # s, the transient's own end, past any stop
+    PINS = [f"band{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(10)] + ["g0", "g1"] + [f"up{k}" for k in range(4)]
+
+    def __init__(self, corner, name, timeout=4 * TIMEOUT):
+        self.corner, self.name, self.timeout = corner, name, timeout
+        self.session, self.levels = None, {}
+        self.spent = {}               # CPU-s of each batch, by its label
+
+    def _levels(self, code, gain, band):
+        gain_code = 0 if gain is None else gain
+        levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+        levels.update({f"c{bit}": (code >> bit) & 1 for bit in range(10)})
+        levels.update({"g0": gain_code & 1, "g1": (gain_code >> 1) & 1})
+        levels.update({f"up{k}": int(gain is not None) for k in range(4)})
+        return levels
+
+    def _start(self, levels):
+        hold = "Vhold hold_src 0 pwl(0 {vdd} 100p {vdd} 110p 0)\nRhold hold_src hold 1k"
+        controls = {pin: [(0.0, "{vdd}" if levels[pin] else "0")] for pin in self.PINS}
+        deck = "\n".join([
+            "ring windows", *self.corner.preamble(),
+            *sweeps._clock_core(self.corner, 0, 0, hold, samplers=False, controls=controls),
+            sweeps.SHUNT, spice.OPTIONS, f".save {' '.join(self.SIGNALS)}", ".end", ""])
+        self.session = spice.Session(deck, self.name, self.corner.folder, self.timeout)
+        self.levels = dict(levels)
+
+    def _step(self, levels):
+        now, vdd = self.session.time, self.corner.vdd
+        changes = []
+        for pin in self.PINS:
+            if levels[pin] != self.levels[pin]:
+                old, new = vdd * self.levels[pin], vdd * levels[pin]
+                changes.append(f"alter @v{pin}[pwl] = [ 0 {old:.6g} {now:.12g} {old:.6g} {now + 10e-12:.12g} {new:.6g} ]")
+        if changes:
+            self.session.command("\n".join(changes))
+        self.levels = dict(levels)
+        return now
+
+    def windows(self, windows, window=WINDOW, label="ring"):
+        """Ring frequency in each window of (DAC code, gain, band); the spans (step, start, end) of each window."""
+        before = self.session.cpu() if self.session else 0.0
+        spans = []
+        for code, gain, band in windows:
+            levels = self._levels(code, gain, band)
+            if self.session is None:
+                self._start(levels)
+                begin = SETTLE
+            else:
+                begin = self._step(levels)
+            end = self.session.run_to(begin + CODE_SETTLE + window, STEP, self.BOUND)
+            spans.append((begin, begin + CODE_SETTLE, end))
+        data = self.data()
+        t, clock = data["time"], data["v(ck0)"]
+        frequencies = [_frequency(t, clock, self.corner.vdd / 2, span[1], span[2]) for span in spans]
+        self.spent[label] = self.spent.get(label, 0.0) + self.session.cpu() - before
+        return frequencies, spans
+
+    def data(self):
+        return measure.read_wrdata(self.session.write(f"{self.name}.txt", self.SIGNALS))
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
 
 
-def ring_codes(corner, band, codes, name, window=WINDOW):
-    frequencies, _, _ = ring_windows(corner, band, [(code, None) for code in codes], name, window)
+def ring_codes(ring, band, codes, label, window=WINDOW):
+    frequencies, _ = ring.windows([(code, None, band) for code in codes], window, label)
     return dict(zip(codes, frequencies))
 
 
-def ring_bands(corner, bands, code, name):
-    """Frequency of each band at one code, in one run at the near window."""
-    frequencies, _, _ = ring_windows(corner, bands[0], [(code, None, band) for band in bands], name, NEAR_WINDOW)
+def ring_bands(ring, bands, code, label):
+    """Frequency of each band at one code, at the near window."""
+    frequencies, _ = ring.windows([(code, None, band) for band in bands], NEAR_WINDOW, label)
     return {band: {code: frequency} for band, frequency in zip(bands, frequencies)}
 
 
@@ -132,13 +170,14 @@ def describe(corner, band, codes):
             + ", ".join(f"{value / 1e9:.4f}" for value in codes.values()) + " GHz")
 
 
-def band_search(corner, log, start=8, target=4e9):
+def band_search(ring, log, start=8, target=4e9):
     """From start toward the band that holds target nearest mid-scale.
 
     The start band is run at mid code alone. Each later run takes the band that the measured band ratio
     predicts at codes 0, 512 and 1023 and its two neighbours at mid code, which the band table needs.
     """
-    measured = {start: ring_codes(corner, start, (512,), f"ring_band{start}")}
+    corner = ring.corner
+    measured = {start: ring_codes(ring, start, (512,), f"ring_band{start}")}
     log(describe(corner, start, measured[start]))
     for attempt in range(5):
         known = sorted(measured)
@@ -163,7 +202,7 @@ def band_search(corner, log, start=8, target=4e9):
         slowest = min(measured[anchor][512] * step ** (anchor - other) * (0.6 if code == 0 else 0.9)
                       for code, _, other in windows)
         window = float(np.clip(7.5 / slowest, NEAR_WINDOW, WINDOW))
-        frequencies, _, _ = ring_windows(corner, band, windows, f"ring_search{attempt}", window)
+        frequencies, _ = ring.windows(windows, window, f"ring_search{attempt}")
         for (code, _, other), frequency in zip(windows, frequencies):
             measured.setdefault(other, {})[code] = frequency
         for other in sorted({entry[2] for entry in windows}):
@@ -212,10 +251,12 @@ def band_table(measured, neighbours):
 
 # CHARGE PUMP
 
-def cp_steps(corner, band, dac, log):
+def cp_steps(ring, band, dac, log):
     """Frequency step with all four switches sourcing at each gain code, and the time ictl takes to move half-way."""
-    windows = [(dac, None)] + [(dac, gain) for gain in range(GAINS)]
-    frequencies, data, spans = ring_windows(corner, band, windows, "cp", NEAR_WINDOW)
+    corner = ring.corner
+    windows = [(dac, None, band)] + [(dac, gain, band) for gain in range(GAINS)]
+    frequencies, spans = ring.windows(windows, NEAR_WINDOW, "cp")
+    data = ring.data()
     base = frequencies[0]
     steps = [100 * (value / base - 1) for value in frequencies[1:]]
 
@@ -500,13 +541,21 @@ def run(corner, log, start_band=8, lane=False):
     lane runs, and the wake condition is not run: its entries repeat the lane condition's, and the restart after
     idle, which only the wake uses, is None.
     """
+    spent_before = dict(spice.SPENT)
+    rings = []
     own = "lane" if lane else "train"
     train = at_condition(corner, own)
     wake = None if lane else at_condition(corner, "wake")
     log(f"conditions: {own} {train.temp:g} C at {train.vdd:.4g} V, "
         + ("wake not characterised" if lane else f"wake {wake.temp:g} C at {wake.vdd:.4g} V")
         + f", process {corner.process}; step cap {STEP}")
-    band, measured = band_search(train, log, start_band)
+    ring = Ring(train, "ring")
+    rings.append(ring)
+    try:
+        band, measured = band_search(ring, log, start_band)
+    except BaseException:
+        ring.close()
+        raise
     dac = code_for(measured[band])
     neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
     log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
@@ -527,9 +576,27 @@ def run(corner, log, start_band=8, lane=False):
                 log(line)
         return done
 
+    def ring_rest(log):
+        """The charge pump and the band's neighbours, on from the band search in the same session."""
+        try:
+            rest = {"cp": cp_steps(ring, band, dac, log)}
+            if neighbours:
+                rest["neighbours"] = ring_bands(ring, neighbours, 512, "ring_neighbours")
+        finally:
+            ring.close()
+        return rest
+
+    def wake_codes():
+        wake_ring = Ring(wake, f"ring_band{band}")
+        rings.append(wake_ring)
+        try:
+            return ring_codes(wake_ring, band, PROBE_CODES, f"ring_band{band}", wake_window)
+        finally:
+            wake_ring.close()
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
-            "cp": pool.submit(cp_steps, train, band, dac, noted("cp")),
+            "ring": pool.submit(ring_rest, noted("ring")),
             "landing": pool.submit(reset_landing_checked, train, band, dac, noted("landing")),
             "votes": pool.submit(vote_latency, train, band, dac, noted("votes")),
             "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, noted("pulse")), corner, own,
@@ -542,11 +609,10 @@ def run(corner, log, start_band=8, lane=False):
             jobs["limiter_restart"] = pool.submit(
                 frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")), corner, own, "restart",
                 noted("limiter_restart"))
-        if neighbours:
-            jobs["neighbours"] = pool.submit(ring_bands, train, neighbours, 512, "ring_neighbours")
         if not lane:
-            jobs["wake_ring"] = pool.submit(ring_codes, wake, band, PROBE_CODES, f"ring_band{band}", wake_window)
+            jobs["wake_ring"] = pool.submit(wake_codes)
         results = finish(jobs)
+        results.update(results.pop("ring"))
         for other in neighbours:
             measured[other] = results["neighbours"][other]
             log(describe(train, other, measured[other]))
@@ -579,12 +645,29 @@ def run(corner, log, start_band=8, lane=False):
         restart = {**results["ring_restart"], "limiter": results["limiter_restart"]}
         log(f"restart, {train.name}: first ring edge {restart['first_edge'] * 1e9:.3f} ns, ring period settled "
             f"{restart['ring'] * 1e9:.3f} ns, limiter on the data grid {restart['limiter'] * 1e9:.2f} ns after idle falls")
+    log_cpu(corner.folder, spent_before, rings, log)
     return {"band": band, "dac": dac, "measured": measured, "wake_ring": wake_ring, "wake_dac": wake_dac,
             "cp": results["cp"], "landing": landing, "latency": latency, "landing_table": table,
             "wake_landing": wake_landing, "wake_latency": wake_latency, "votes": results["votes"],
             "pulse": results["pulse"], "coarse": coarse, "wake_coarse": results["wake_lines"][0],
             "tap": tap, "crs": crs, "fine_step": fine_step, "restart": restart,
             "train": train, "wake": wake}
+
+
+def log_cpu(folder, before, rings, log):
+    """ngspice CPU-s of each deck run since before, a ring session's with its batches, and their total."""
+    batches = {str(ring.session.deck): ring.spent for ring in rings if ring.session is not None}
+    entries, total = [], 0.0
+    for deck, seconds in spice.SPENT.items():
+        seconds -= before.get(deck, 0.0)
+        if seconds <= 0 or not Path(deck).is_relative_to(folder):
+            continue
+        total += seconds
+        entry = f"{Path(deck).relative_to(folder).with_suffix('')} {seconds:.0f}"
+        if deck in batches:
+            entry += " (" + ", ".join(f"{label} {value:.0f}" for label, value in batches[deck].items()) + ")"
+        entries.append(entry)
+    log("characterisation: ngspice CPU-s by deck " + ", ".join(entries) + f"; total {total:.0f}")
 
 
 def held_line(corner, codes):

@@ -2,7 +2,6 @@ import argparse
 import resource
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -137,8 +136,6 @@ def characterised(corner):
     characterisation = characterise.run(corner, log, lane=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"characterisation: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
-    log("characterisation: CPU-s by deck " + ", ".join(
-        f"{Path(deck).relative_to(corner.folder)} {seconds:.0f}" for deck, seconds in spice.SPENT.items()))
     params = fit.params_from(characterisation, corner,
                              "transistor characterisation of the lane bench at the corner's own temperature and supply")
     (corner.folder / "params.toml").write_text(params.to_toml(

@@ -41,7 +41,7 @@ def frontend_conditions(corner, bits, idle=False):
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
         *bench_lines(idle=idle),
         ".options rshunt=1e12",
-        ".control", "op", "print all > frontend_op.txt", ".endc", ".end", ""])
+        ".control", "op", "print all > frontend_op.txt", spice.CPU_LINE, ".endc", ".end", ""])
     spice.run(deck, "frontend_op", corner.folder, TIMEOUT, outputs=["frontend_op.txt"])
     conditions = {}
     for line in (corner.folder / "frontend_op.txt").read_text().splitlines():

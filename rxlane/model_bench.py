@@ -3,7 +3,6 @@ import dataclasses
 import resource
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -222,8 +221,6 @@ def compute(corner, log):
     characterisation = characterise.run(corner, log)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"characterisation: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
-    log("characterisation: CPU-s by deck " + ", ".join(
-        f"{Path(deck).relative_to(corner.folder)} {seconds:.0f}" for deck, seconds in spice.SPENT.items()))
     params = fit.params_from(characterisation, corner, "transistor characterisation of the model bench")
     keep(params, corner)
     log(f"fit: band {characterisation['band']} centre {params.band_hz[characterisation['band']] / 1e9:.4f} GHz, "

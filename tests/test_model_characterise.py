@@ -36,36 +36,35 @@ def test_code_for_inverts_the_piecewise_ring():
     assert characterise.code_for(slow) > code
 
 
+class FakeRing:
+    """Windows answered from a frequency function, each batch recorded."""
+
+    def __init__(self, frequency):
+        self.corner = spice.Corner("tt", "tt", 0.7, 75.0, None, None, None)
+        self.frequency, self.runs = frequency, []
+
+    def windows(self, windows, window=characterise.WINDOW, label="ring"):
+        self.runs.append(list(windows))
+        assert window >= 7.5 / min(self.frequency(other, code) for code, _, other in windows)
+        return [self.frequency(other, code) for code, _, other in windows], None
+
+
 @pytest.mark.parametrize("start", [3, 8, 14])
-def test_band_search_picks_the_band_nearest_mid_scale(monkeypatch, start):
-    runs = []
-
-    def ring_codes(corner, band, codes, name, window=characterise.WINDOW):
-        runs.append([(code, band) for code in codes])
-        return {code: fake_ring(band, code) for code in codes}
-
-    def ring_windows(corner, band, windows, name, window=characterise.WINDOW):
-        runs.append([(code, other) for code, _, other in windows])
-        assert window >= 7.5 / min(fake_ring(other, code) for code, _, other in windows)
-        return [fake_ring(other, code) for code, _, other in windows], None, None
-    monkeypatch.setattr(characterise, "ring_codes", ring_codes)
-    monkeypatch.setattr(characterise, "ring_windows", ring_windows)
-    band, measured = characterise.band_search(spice.Corner("tt", "tt", 0.7, 75.0, None, None, None), lambda text: None,
-                                              start=start)
+def test_band_search_picks_the_band_nearest_mid_scale(start):
+    ring = FakeRing(fake_ring)
+    band, measured = characterise.band_search(ring, lambda text: None, start=start)
     positions = {b: (4e9 - fake_ring(b, 0)) / (fake_ring(b, 1023) - fake_ring(b, 0)) for b in range(16)}
     best = min((b for b in positions if 0 <= positions[b] <= 1), key=lambda b: abs(positions[b] - 0.5))
     assert band == best
     assert set(measured[band]) == set(characterise.PROBE_CODES)
     assert all(512 in measured[other] for other in (band - 1, band + 1))
-    assert len(runs) <= 3
+    assert len(ring.runs) <= 3
 
 
-def test_band_search_without_coverage_fails(monkeypatch):
-    monkeypatch.setattr(characterise, "ring_codes", lambda corner, band, codes, name, window=0: {code: 2e9 for code in codes})
-    monkeypatch.setattr(characterise, "ring_windows",
-                        lambda corner, band, windows, name, window=0: ([2e9 * (1 + code / 1e5) for code, _, _ in windows], None, None))
+def test_band_search_without_coverage_fails():
     with pytest.raises(RuntimeError, match="no measured band"):
-        characterise.band_search(spice.Corner("tt", "tt", 0.7, 75.0, None, None, None), lambda text: None)
+        characterise.band_search(FakeRing(lambda band, code: 2e9 * (1 + code / 1e5) * 1.01 ** (8 - band)),
+                                 lambda text: None)
 
 
 def test_band_table_keeps_measured_bands_and_extrapolates_the_others():
