@@ -297,3 +297,28 @@ Rows
 dline_fine_step_fast (smallest fine step at least 1.5 ps at ff) guarded the binary switched loads, whose smallest step shrank at ff. The interpolator's steps are smallest at the tap boundaries by design, and whether they stay positive is now the row dline_monotonic. dline_fine_overlap (fine range at least three codes beyond one coarse tap) guarded the carry from fine into coarse codes. With one code crs·16 + dly the fine range is exactly one tap, and nothing carries. Both rows went with the section they guarded. dline_fine_step_slow stays, and dline_edges, dline_swing and dline_edge_slow hold the PRBS figures.
 
 With its inputs still at code 64 the line draws 0.162 µA at tt against 0.100 µA for the old line, and 0.636 against 0.513 µA at ss (design runs of both lines with the same drive), from its larger device count. The held half section's drive is unchanged. The lane deck grows by 370 devices.
+
+Characterisation CPU
+--------------------
+
+Figures in this section are from two runs of the lane bench's characterisation, fit and training at tt on the schematic (lane condition, 25 °C and 0.7 V), one on commit 95d7895 and one on the code of commit da16334 (before the front end's operating-point deck printed its CPU), and from scratch runs of single characterisation decks at other step caps on the same header and cells. The lane's transient was not run in either.
+
+- **Restart decks in the lane bench.** The lane bench ran the ring and limiter restart after idle (107 and 43 CPU-s at tt), which only the model's wake uses. The lane bench now leaves them out and writes restart_s as nan in its parameter file.
+- **One power-up for the ring's windows.** The band search, the charge pump and the neighbour bands each powered up the clock core for 2 ns in a deck of their own. They now run in one ngspice session in pipe mode. Each batch of windows steps the band, DAC and gain pins by alter, with 10 ps edges, at the stop that ended the last window, and then resumes. At tt the three decks took 1150 CPU-s and the session 861 CPU-s. Some of that difference is load, because the old run had 28 CPU-s a simulated ns against 23.5 in the session. Every ring figure came out within 0.05 % of the old decks' and the trained codes were the same (band 7, dac 485, crs 5, dly 0, cp_gain 3).
+- **Total.** The lane's characterisation at tt went from 2004 to 1589 CPU-s. The log now prints the CPU of each deck, with the session's batches, and their total.
+
+The step cap was checked deck by deck against a run at half of it. Larger caps were not taken, so every characterisation deck stays at the lane's 2 ps.
+
+==========================  ===========================  ===========================  ===========================
+Deck (tt, lane condition)   1 ps                         2 ps (used)                  4 ps
+==========================  ===========================  ===========================  ===========================
+landing                     latency 273.8 ps,            latency 274.3 ps,            latency 275.5 ps,
+                            period 249.08 ps             period 249.27 ps             period 250.05 ps
+line, coarse 0 fine 0       221.8 ps                     224.5 ps                     229.9 ps
+line, mean tap              22.47 ps                     22.58 ps                     22.92 ps
+votes                       164.9 ps                     165.3 ps                     stopped, time step too small
+==========================  ===========================  ===========================  ===========================
+
+- **Votes at 4 ps.** The vote deck stopped at 2.32 ns with the time step too small, after singular-matrix warnings in the samplers. A 1 ps run agrees with 2 ps within 0.22 %.
+- **Landing at 4 ps.** The latency moved by 0.43 %, within 1 %, but the ring inside the deck ran 0.31 % slow, which is five DAC codes at tt, and the +1.2 ps of latency would move the trained line code by about one fine step. The deck stays at 2 ps, where 1 ps agrees within 0.2 %.
+- **Line at 2 ps (open).** The line's delay at 2 ps is 1.2 % longer than at 1 ps at coarse 0 fine 0 (0.9 % at coarse 7), so 1 ps does not confirm the 2 ps cap within 1 %. The lane's transient shares that cap, so the characterisation keeps it. A smaller cap for both the line's characterisation and the lane would cost about twice the CPU.
