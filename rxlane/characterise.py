@@ -92,8 +92,8 @@ class Ring:
     BOUND = 2e-6                  # s, the transient's own end, past any stop
     PINS = [f"band{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(10)] + ["g0", "g1"] + [f"up{k}" for k in range(4)]
 
-    def __init__(self, corner, name, timeout=4 * TIMEOUT):
-        self.corner, self.name, self.timeout = corner, name, timeout
+    def __init__(self, corner, name):
+        self.corner, self.name = corner, name
         self.session, self.levels = None, {}
         self.spent = {}               # CPU-s of each batch, by its label
 
@@ -112,7 +112,7 @@ class Ring:
             "ring windows", *self.corner.preamble(),
             *sweeps._clock_core(self.corner, 0, 0, hold, samplers=False, controls=controls),
             sweeps.SHUNT, spice.OPTIONS, f".save {' '.join(self.SIGNALS)}", ".end", ""])
-        self.session = spice.Session(deck, self.name, self.corner.folder, self.timeout)
+        self.session = spice.Session(deck, self.name, self.corner.folder, TIMEOUT)
         self.levels = dict(levels)
 
     def _step(self, levels):
@@ -129,7 +129,11 @@ class Ring:
 
     def windows(self, windows, window=WINDOW, label="ring"):
         """Ring frequency in each window of (DAC code, gain, band); the spans (step, start, end) of each window."""
-        before = self.session.cpu() if self.session else 0.0
+        # each batch gets the CPU limit that a deck of its own had
+        before = 0.0
+        if self.session:
+            before = self.session.cpu()
+            self.session.allow(TIMEOUT)
         spans = []
         for code, gain, band in windows:
             levels = self._levels(code, gain, band)

@@ -205,6 +205,11 @@ class Session:
             raise RuntimeError(f"{self.deck}: ngspice wrote no {output}; see {self.log.name}")
         return self.folder / output
 
+    def allow(self, seconds):
+        """Move the CPU limit to seconds past what the process has used so far."""
+        self.timeout = self.cpu() + seconds
+        limit_cpu(self.process.pid, self.timeout)
+
     def cpu(self):
         """CPU seconds the ngspice process has used so far."""
         fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()

@@ -135,3 +135,10 @@ def test_a_session_with_an_error_line_fails_without_hanging(tmp_path):
     # ngspice asks on stdin whether to go on after this error
     with pytest.raises(RuntimeError, match="Undefined parameter"):
         spice.Session(STEPPED.replace("1k", "{nosuch}"), "undefined", tmp_path, 60).run_to(2e-9, "10p", 1e-6)
+
+
+def test_a_session_past_the_cpu_allowed_for_a_stage_fails(tmp_path):
+    session = spice.Session(LONG.split(".tran")[0] + ".end\n", "stages", tmp_path, 1)
+    with pytest.raises(RuntimeError, match="used up its"):
+        session.allow(1)
+        session.run_to(0.9e-6, "1f", 1e-6)
