@@ -89,6 +89,7 @@ class Ring:
     """
 
     SIGNALS = ["v(ck0)", "v(ictl)", "v(up0)"]
+    RING_BATCHES = 8              # the start band, five search steps, the charge pump and the neighbours
     BOUND = 2e-6                  # s, the transient's own end, past any stop
     PINS = [f"band{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(10)] + ["g0", "g1"] + [f"up{k}" for k in range(4)]
 
@@ -112,7 +113,7 @@ class Ring:
             "ring windows", *self.corner.preamble(),
             *sweeps._clock_core(self.corner, 0, 0, hold, samplers=False, controls=controls),
             sweeps.SHUNT, spice.OPTIONS, f".save {' '.join(self.SIGNALS)}", ".end", ""])
-        self.session = spice.Session(deck, self.name, self.corner.folder, TIMEOUT)
+        self.session = spice.Session(deck, self.name, self.corner.folder, TIMEOUT, ceiling=self.RING_BATCHES * TIMEOUT)
         self.levels = dict(levels)
 
     def _step(self, levels):

@@ -131,10 +131,10 @@ class Session:
     """One ngspice process in pipe mode, driven a command at a time: a transient that stops, is altered and resumes.
 
     The deck holds the circuit and its options but no analysis. Every command's output goes to folder/name.log
-    and is checked like a batch run's log. The CPU limit covers the whole session.
+    and is checked like a batch run's log. The CPU limit is timeout until allow moves it, and never past ceiling.
     """
 
-    def __init__(self, deck_text, name, folder, timeout):
+    def __init__(self, deck_text, name, folder, timeout, ceiling=None):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         self.deck, self.folder, self.timeout = folder / f"{name}.sp", folder, timeout
@@ -148,7 +148,7 @@ class Session:
         except FileNotFoundError:
             self.log.close()
             raise RuntimeError("ngspice is not on PATH") from None
-        limit_cpu(self.process.pid, timeout)
+        limit_cpu(self.process.pid, timeout, ceiling)
         self.marks = 0
         self.started = False
         self.time = 0.0
@@ -206,9 +206,13 @@ class Session:
         return self.folder / output
 
     def allow(self, seconds):
-        """Move the CPU limit to seconds past what the process has used so far."""
-        self.timeout = self.cpu() + seconds
-        limit_cpu(self.process.pid, self.timeout)
+        """Move the CPU limit to seconds past what the process has used so far, up to the session's ceiling.
+
+        Only the soft limit moves, because raising a hard limit needs a privilege the process may not have.
+        """
+        _, hard = resource.prlimit(self.process.pid, resource.RLIMIT_CPU)
+        self.timeout = min(self.cpu() + seconds, hard - 5)
+        resource.prlimit(self.process.pid, resource.RLIMIT_CPU, (max(int(math.ceil(self.timeout)), 1), hard))
 
     def cpu(self):
         """CPU seconds the ngspice process has used so far."""
@@ -241,16 +245,17 @@ class Session:
             raise RuntimeError(f"{self.deck}: ngspice exited with {code}; see {self.log.name}")
 
 
-def limit_cpu(pid, seconds):
-    """CPU limit of a child that has just started: SIGXCPU at seconds, SIGKILL a few seconds later.
+def limit_cpu(pid, seconds, ceiling=None):
+    """CPU limit of a child that has just started: SIGXCPU at seconds, SIGKILL a few seconds later or at ceiling.
 
     The limit is set from outside after the start, because run is called from several threads and a
     preexec_fn is not safe there. The child cannot have used much CPU before it takes effect.
     """
     soft = max(int(math.ceil(seconds)), 1)
+    hard = max(soft + 5, int(math.ceil(ceiling or 0)))
     try:
         resource.prlimit(pid, resource.RLIMIT_CORE, (0, 0))
-        resource.prlimit(pid, resource.RLIMIT_CPU, (soft, soft + 5))
+        resource.prlimit(pid, resource.RLIMIT_CPU, (soft, hard))
     except ProcessLookupError:
         pass
 
