@@ -608,13 +608,12 @@ def run(corner, log, start_band=8, lane=False):
                                  "pulse", noted("pulse")),
             "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, noted("lines")),
         }
-        # the restart after idle is a wake figure, which the lane bench does not use
+        # the restart after idle and the wake ring are wake figures, which the lane bench does not use
         if not lane:
             jobs["ring_restart"] = pool.submit(ring_restart, train, band, dac)
             jobs["limiter_restart"] = pool.submit(
                 frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")), corner, own, "restart",
                 noted("limiter_restart"))
-        if not lane:
             jobs["wake_ring"] = pool.submit(wake_codes)
         results = finish(jobs)
         results.update(results.pop("ring"))
