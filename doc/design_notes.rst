@@ -306,6 +306,7 @@ Figures in this section are from two runs of the lane bench's characterisation, 
 - **Restart decks in the lane bench.** The lane bench ran the ring and limiter restart after idle (107 and 43 CPU-s at tt), which only the model's wake uses. The lane bench now leaves them out and writes restart_s as nan in its parameter file.
 - **One power-up for the ring's windows.** The band search, the charge pump and the neighbour bands each powered up the clock core for 2 ns in a deck of their own. They now run in one ngspice session in pipe mode. Each batch of windows steps the band, DAC and gain pins by alter, with 10 ps edges, at the stop that ended the last window, and then resumes. At tt the three decks took 1150 CPU-s and the session 861 CPU-s. Some of that difference is load, because the old run had 28 CPU-s a simulated ns against 23.5 in the session. Every ring figure came out within 0.05 % of the old decks' and the trained codes were the same (band 7, dac 485, crs 5, dly 0, cp_gain 3).
 - **Total.** The lane's characterisation at tt went from 2004 to 1589 CPU-s. The log now prints the CPU of each deck, with the session's batches, and their total.
+- **Model bench.** One run of the model bench at tt on commit da16334 (``signoff sim signoff/lane.toml model --corner tt``) took 2787 CPU-s to characterise, of which 1036 went to the train condition's ring session (band search 602, charge pump 434) and 386 to the wake ring, and 2997 CPU-s of ngspice with the held lines. The model bench was not run on the code before the change, so there is no figure to set against it from the same machine.
 
 The step cap was checked deck by deck against a run at half of it. Larger caps were not taken, so every characterisation deck stays at the lane's 2 ps.
 
