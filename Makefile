@@ -3,7 +3,7 @@ CONFIG := signoff/lane.toml
 CORNER ?= tt
 BENCHES := frontend dline ring tuning carry sampler deser reset idle model
 
-.PHONY: deps lane logic skew crossed test signoff channel devtables $(BENCHES)
+.PHONY: deps lane logic skew skew-seeds crossed test signoff channel devtables $(BENCHES)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -15,7 +15,11 @@ logic: deps
 	signoff sim $(CONFIG) logic
 
 skew: deps
-	signoff sim benches/skew.toml skew --corner $(CORNER)
+	signoff sim $(CONFIG) skew --corner $(CORNER)
+
+# Outside CI: the skew bench over all five mismatch seeds.
+skew-seeds: deps
+	SKEW_SEEDS=5 signoff sim $(CONFIG) skew --corner $(CORNER) --out build/skew_seeds/$(CORNER)
 
 # CROSSED CORNERS
 # Outside CI: each block bench once at the crossings of devices against temperature and supply

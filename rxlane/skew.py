@@ -1,34 +1,47 @@
 import argparse
-import json
+import hashlib
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs, spice, sweeps
+from model.params import BANDS, CODES, CORNERS, LINE_CODES, MID_CODE, Params
+
+from . import measure, prbs, spice, sweeps, training
+from .logic import SOURCES
 from .lane import UI
 
 SEEDS = (1, 2, 3, 4, 5)
+CI_SEEDS = 1                  # seeds of a CI run; make skew-seeds runs all five
 SIGMA = 0.010                 # V, threshold offset of every IP device, one draw a seed
-STEP = "1p"                   # the cap of every run here, search and measurement alike
-TIMEOUT = 2400                # CPU-s, one ngspice run
-SETTLE = 1.0e-9               # s, bias start-up from power-up
-FIRST_EDGE = 1.1e-9           # s, first pattern edge, which resets the ring at a random phase
-PERIOD = 1e-9                 # s, pattern period; the second edge meets a ring already aligned
-SKEW_STOP = FIRST_EDGE + PERIOD + 0.45e-9
-CHARACTERISE_STOP = 3.5e-9
-GUESS = (3, 8)                # line code of a characterisation run when no code is given
+STEP = os.environ.get("SKEW_STEP", "2p")   # time-step cap; SKEW_STEP for the check at half of it
+TIMEOUT = 1500                # CPU-s, one ngspice session
+TARGET_HZ = 4e9
+TOLERANCE = 5e-4              # ring frequency against 4 GHz before the first reset
+RING_TRIES = 4                # DAC corrections a draw before the bench gives up
+CONFIRM_TRIES = 3             # kept-code pairs a mode before the bench gives up
+SETTLE = 0.6e-9               # s, bias and ring start-up from power-up
+FIRST_WINDOW = 0.8e-9         # s, free ring at the model's codes
+RING_SETTLE = 0.3e-9          # s, ictl after a DAC step
+WINDOW = 1.0e-9               # s, four periods, free ring after a DAC step
+LEAD = 50e-12                 # s, line pins settled ahead of the next edge
+RESOLVED = 0.45e-9            # s after an edge, first look for its clock, sample and line output
+LOOK = 0.1e-9                 # s, further steps until they are all there
+SAMPLE_AFTER = 0.1e-9         # s, sampler output read after its clock edge
+SESSION_END = 40e-9           # s, final time of the transient, never reached
 DDJ_SEED = 0x4B               # starts PRBS7 where single bits and runs alternate, not on its run of seven ones
-TOP = (7, 15)                 # coarse and fine codes at the top of the line
-MARGIN = 3                    # codes from either end
-MODES = {"full_rate": {"half": 0, "clock": "ck1", "ui": UI},
-         "half_speed": {"half": 1, "clock": "ck2", "ui": 2 * UI}}
+TAP = 16                      # codes a coarse tap
+MODES = {"full_rate": {"half": 0, "clock": "ck1", "sampler": 1, "ui": UI},
+         "half_speed": {"half": 1, "clock": "ck2", "sampler": 2, "ui": 2 * UI}}
 IP_CELLS = {"rx_clock", "ring", "ring_stage", "clkbuf", "edge_det", "dline", "limiter", "bias", "idac", "cp", "sampler"}
+CPU_LINE = re.compile(r"^ngspice CPU ([0-9.]+) s$", re.M)
+SAVED = ["v(dp)", "v(dn)", "v(ddp)", "v(ddn)", "v(hold)", "v(ck0)", "v(ck1)", "v(ck2)", "v(s1)", "v(sb1)", "v(s2)",
+         "v(sb2)"]
+JITTER_BITS = 24              # PRBS7 bits at 8 Gb/s through the limiter and the line, resets off
 
 
 # DECK
@@ -37,53 +50,46 @@ def _gate_load(name, node, fins):
     return [f"N{name}n 0 {node} 0 0 nmos_rvt l=20n nfin={fins}", f"N{name}p vdd {node} vdd vdd pmos_rvt l=20n nfin={fins}"]
 
 
-def _line_pins(prefix, crs, dly, half):
-    return spice.bus(f"{prefix}crs", crs, 3) + spice.bus(f"{prefix}dly", dly, 4) + [(f"{prefix}half", "{vdd}" if half else "0")]
-
-
 def _line(name, prefix, inputs, outputs):
     pins = " ".join([f"{prefix}crs{bit}" for bit in (2, 1, 0)] + [f"{prefix}dly{bit}" for bit in (3, 2, 1, 0)])
     return f"{name} {inputs} {pins} {prefix}half ictl vbp band3 band2 band1 band0 {outputs} vdd 0 dline"
 
 
-def _prbs_source(name, node, ui, start, count):
-    """PRBS7 on a pair of sources behind 1 kohm, each through two inverters as the limiter would deliver it."""
-    bits = prbs.prbs7(count, seed=DDJ_SEED)
-    points, level = [(0.0, 0)], 0
-    for k, bit in enumerate(bits):
-        if bit != level:
-            edge = start + k * ui
-            points += [(edge, level), (edge + 15e-12, int(bit))]
-            level = int(bit)
-    lines = []
-    for side, high in (("p", 1), ("n", 0)):
-        text = " ".join(f"{t:.6g} {'{vdd}' if value == high else '0'}" for t, value in points)
-        lines += [f"V{name}{side} {name}{side}_source 0 pwl({text})", f"R{name}{side} {name}{side}_source {name}{side}_r 1k",
-                  f"X{name}{side}1 {name}{side}_r {name}{side}_b vdd 0 skew_inverter nf=2",
-                  f"X{name}{side}2 {name}{side}_b {node}{side} vdd 0 skew_inverter nf=4"]
-    return lines
+def code_pins(code, half, prefix=""):
+    """Line pins of a 7-bit code (crs2..0, dly3..0) and the half pin, as 0 / vdd levels."""
+    if int(code) != code or not 0 <= code < LINE_CODES:
+        raise ValueError(f"line code must be 0 to {LINE_CODES - 1}, got {code!r}")
+    bits = [(f"{prefix}crs{bit}", (code >> (4 + bit)) & 1) for bit in (2, 1, 0)]
+    bits += [(f"{prefix}dly{bit}", (code >> bit) & 1) for bit in (3, 2, 1, 0)]
+    return [(pin, "{vdd}" if value else "0") for pin, value in bits + [(f"{prefix}half", half)]]
 
 
-def reset_deck(corner, codes, line, half, copies=(), jitter=None, stop=SKEW_STOP, output="skew.txt", mismatch=()):
-    """The reset path around one data line at line = (crs, dly), with eight samplers as its load.
+def mode_pins(mode, code):
+    half = MODES[mode]["half"]
+    return code_pins(code, half) + [("edge_en", "0" if half else "{vdd}")]
+
+
+def ring_pins(band, dac):
+    return spice.bus("band", band, 4) + spice.bus("c", dac, 10)
+
+
+def skew_deck(corner, ring, mode, code):
+    """The reset path around one data line, eight samplers as its load, the ring at ring = (band, dac).
 
     Pattern edges reach the limiter's calibration input with cal set, so every rising edge resets
-    the ring. copies are further lines (crs, dly, half) on the same limiter output, each loaded like
-    eight sampler inputs, for line delays at other codes.
+    the ring while rst_en is high. The session writes the pattern and steps the pins as it goes.
     """
-    pins = [("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}"), ("edge_en", "0" if half else "{vdd}")]
-    pins += _line_pins("", *line, half)
+    band, dac = ring
+    pins = [("cal", "{vdd}"), ("sel8", "0"), ("rst_en", "{vdd}"), *mode_pins(mode, code)]
     hold = "xed dp cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd 0 edge_det"
     # The clock core's 1 fF clock loads give way to the samplers and next stages below.
-    core = [text for text in sweeps._clock_core(corner, codes["band"], codes["dac"], hold, samplers=False)
+    core = [text for text in sweeps._clock_core(corner, band, dac, hold, samplers=False)
             if not text.startswith("Cload")]
     lines = [
         f"skew at {corner.name}", *corner.preamble(),
         "* CLOCK CORE AND EDGE DETECTOR", *core,
         "* CONTROLS", *spice.drive_lines(pins),
-        "* PATTERN",
-        f"Vpattern pattern_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 15p 15p {PERIOD / 2 - 15e-12:.6g} {PERIOD:.6g})",
-        "Rpattern pattern_source cal_pat 1k",
+        "* PATTERN", "Vpattern pattern_source 0 pwl(0 0 1 0)", "Rpattern pattern_source cal_pat 1k",
         "Vfront front_source 0 {vdd/2}", "Rfront_p front_source cop 1k", "Rfront_n front_source con 1k",
         "* DATA PATH",
         "xlim cop con cal cal_pat idle dp dn vdd 0 limiter",
@@ -98,38 +104,10 @@ def reset_deck(corner, codes, line, half, copies=(), jitter=None, stop=SKEW_STOP
           ["cop", "con", "cal_pat", "dp", "dn", "ddp", "ddn", "hold", *[f"s{k}" for k in range(8)],
            *[f"sb{k}" for k in range(8)]]],
     ]
-    saved = ["v(dp)", "v(dn)", "v(ddp)", "v(ddn)", "v(hold)", "v(ck0)", "v(ck1)", "v(ck2)"]
-
-    # line copies
-    for index, (crs, dly, copy_half) in enumerate(copies):
-        prefix = f"k{index}_"
-        lines += spice.drive_lines(_line_pins(prefix, crs, dly, copy_half))
-        lines += [_line(f"xcopy{index}", prefix, "dp dn", f"{prefix}p {prefix}n"),
-                  f"Cw_{prefix}p {prefix}p 0 {{cwire}}", f"Cw_{prefix}n {prefix}n 0 {{cwire}}",
-                  f"N{prefix}loadp vdd {prefix}p vdd 0 nmos_lvt l=20n nfin=24",
-                  f"N{prefix}loadn vdd {prefix}n vdd 0 nmos_lvt l=20n nfin=24"]
-        saved += [f"v({prefix}p)", f"v({prefix}n)"]
-
-    # data-dependent jitter, a line at the same codes on PRBS7 at the mode's rate
-    if jitter:
-        mode, setting = jitter, MODES[jitter]
-        prefix = f"{mode}_"
-        count = int((stop - SETTLE) / setting["ui"])
-        lines += _prbs_source(f"{mode}_data", f"{mode}_in", setting["ui"], SETTLE, count)
-        lines += spice.drive_lines(_line_pins(prefix, *line, setting["half"]))
-        lines += [_line(f"x{mode}_line", prefix, f"{mode}_inp {mode}_inn", f"{prefix}p {prefix}n"),
-                  *_gate_load(f"{mode}_detector", f"{mode}_inp", 2), *_gate_load(f"{mode}_dummy", f"{mode}_inn", 2),
-                  f"Cw_{prefix}p {prefix}p 0 {{cwire}}", f"Cw_{prefix}n {prefix}n 0 {{cwire}}",
-                  f"N{prefix}loadp vdd {prefix}p vdd 0 nmos_lvt l=20n nfin=24",
-                  f"N{prefix}loadn vdd {prefix}n vdd 0 nmos_lvt l=20n nfin=24"]
-        saved += [f"v({mode}_inp)", f"v({mode}_inn)", f"v({prefix}p)", f"v({prefix}n)"]
-
     lines += [".subckt skew_inverter a y vdd vss nf=2", "Np y a vdd vdd pmos_rvt l=20n nfin={nf}",
-              "Nn y a vss vss nmos_rvt l=20n nfin={nf}", ".ends skew_inverter"]
-    tail = spice.transient(stop, STEP, saved, output)
-    control = tail.index(".control") + 1
-    tail[control:control] = [f"alter {device} delvtrand={value:.6g}" for device, value in mismatch]
-    return "\n".join(lines + tail)
+              "Nn y a vss vss nmos_rvt l=20n nfin={nf}", ".ends skew_inverter", sweeps.SHUNT,
+              ".options method=gear reltol=1e-3 klu", f".save {' '.join(SAVED)}", ".end", ""]
+    return "\n".join(lines)
 
 
 # MISMATCH
@@ -262,41 +240,83 @@ def ddj(t, inp, inn, outp, outn, quiet):
     return float(np.ptp(delays)), int(delays.size)
 
 
-def fine_step(delays):
-    """Mean fine step, from both ends of the fine section at the top coarse tap."""
-    step = (delays[TOP] - delays[(TOP[0], 0)]) / TOP[1]
-    if step <= 0:
-        raise ValueError("the fine codes do not add delay")
-    return step
+# LINE TABLE AND CODES
+
+def delay_at(table, code):
+    """Line delay at any code, straight between the codes measured and beyond the outer ones."""
+    codes = np.array(sorted(table), dtype=float)
+    if codes.size < 2:
+        raise ValueError("a line table needs two codes or more")
+    delays = np.array([table[int(code_)] for code_ in codes])
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("the line table does not grow with its code")
+    if codes[0] <= code <= codes[-1]:
+        return float(np.interp(code, codes, delays))
+    end = (0, 1) if code < codes[0] else (-2, -1)
+    slope = (delays[end[1]] - delays[end[0]]) / (codes[end[1]] - codes[end[0]])
+    return float(delays[end[1]] + slope * (code - codes[end[1]]))
 
 
-def code_margin(line, delays):
-    """Codes between a setting and either end of the line, counted in fine steps.
+def kept_code(table, code, residual):
+    """The code that rx_cal's rule keeps, by the line table, for a residual measured at code.
 
-    delays holds the line delay at (0, 0), at the top coarse tap with fine 0 and 15, and at the
-    setting's coarse tap with fine 0. The fine section follows the tap select, so its step is
-    the same at every tap.
+    A positive residual (clock after the data edge) asks for that much more line delay. rx_cal
+    stops on the two codes either side of the crossing and keeps the one nearer balance, which
+    is the nearer of the two. Returns the kept code, the other one of the pair and the residual
+    the table expects at the kept code.
     """
-    crs, dly = line
-    step = fine_step(delays)
-    here = delays[(crs, 0)] + dly * step
-    return (here - delays[(0, 0)]) / step, (delays[TOP] - here) / step
+    wanted = delay_at(table, code) + residual
+    left = {candidate: wanted - delay_at(table, candidate) for candidate in range(LINE_CODES)}
+    below = [candidate for candidate in left if left[candidate] >= 0]
+    low = max(below) if below else 0
+    high = min(low + 1, LINE_CODES - 1)
+    pair = sorted({low, high}, key=lambda candidate: (abs(left[candidate]), candidate))
+    kept = pair[0]
+    other = pair[1] if len(pair) > 1 else (kept - 1 if kept else kept + 1)
+    return kept, other, left[kept]
 
 
-def nearest_code(delays, target):
-    """The coarse tap that rx_cal would keep (the last one not past target), then the nearest fine code."""
-    step = fine_step(delays)
-    crs = max((tap for tap in range(8) if delays[(tap, 0)] <= target), default=0)
-    dly = int(np.clip(round((target - delays[(crs, 0)]) / step), 0, 15))
-    return (crs, dly), target - delays[(crs, 0)] - dly * step
+def code_margin(code):
+    """Codes between a setting and the nearer end of the line."""
+    return min(code, LINE_CODES - 1 - code)
 
 
-# RUNS
+# READINGS
 
-def run_deck(corner, text, name):
-    folder = corner.folder / "skew"
-    spice.run(text, name, folder, TIMEOUT, outputs=[f"{name}.txt"])
-    return measure.read_wrdata(folder / f"{name}.txt")
+def edge_sample(t, clock, positive, negative, level, after):
+    """Whether the sampler on clock read the data high on the first clock edge after time after."""
+    clocks = measure.crossings(t, clock, level, "rise")
+    clocks = clocks[clocks > after]
+    if clocks.size == 0:
+        raise RuntimeError(f"no sampler clock edge after {after * 1e9:.3f} ns")
+    when = clocks[0] + SAMPLE_AFTER
+    if when > t[-1]:
+        raise RuntimeError("the record ends before the sampler resolves")
+    return bool(np.interp(when, t, positive) > np.interp(when, t, negative))
+
+
+def window_frequency(t, clock, level, begin, end):
+    keep = (t >= begin) & (t <= end)
+    return measure.frequency(t[keep], clock[keep], level)
+
+
+def read_edge(data, mode, rise, level):
+    """Residual, line delay and edge sample of the reset that the rising edge at rise started."""
+    t = data["time"]
+    setting = MODES[mode]
+    after = rise - 20e-12
+    clock = column(data, f"v({setting['clock']})")
+    value = residual(t, column(data, "v(hold)"), clock, column(data, "v(ddp)"), column(data, "v(ddn)"),
+                     column(data, "v(dp)"), level, after)
+    delay = line_delay(t, column(data, "v(dp)"), column(data, "v(ddp)"), column(data, "v(ddn)"), level, after)
+    releases = measure.crossings(t, column(data, "v(hold)"), level, "fall")
+    released = releases[releases > after][0]
+    sampler = setting["sampler"]
+    early = edge_sample(t, clock, column(data, f"v(s{sampler})"), column(data, f"v(sb{sampler})"), level, released)
+    falls = data_crossings(t, column(data, "v(ddp)"), column(data, "v(ddn)"), "fall")
+    if not np.any(falls > rise + setting["ui"]):
+        raise RuntimeError("the pulse's falling edge has not left the line")
+    return {"mode": mode, "residual": value, "delay": delay, "early": early}
 
 
 def column(data, name):
@@ -305,181 +325,412 @@ def column(data, name):
     return data[name]
 
 
-def single_reset(corner, codes, mode, line, seed=None, name=None):
-    """Residual skew of one reset on a ring already aligned, at line = (crs, dly)."""
-    setting = MODES[mode]
-    name = name or f"{mode}_{'nominal' if seed is None else f'seed{seed}'}"
-    deck = reset_deck(corner, codes, line, setting["half"], output=f"{name}.txt")
-    if seed is not None:
-        deck = reset_deck(corner, codes, line, setting["half"], output=f"{name}.txt",
-                          mismatch=draw(ip_devices(deck, library_texts(corner)), seed))
-    data = run_deck(corner, deck, name)
-    t, level = data["time"], corner.vdd / 2
-    return residual(t, column(data, "v(hold)"), column(data, f"v({setting['clock']})"), column(data, "v(ddp)"),
-                    column(data, "v(ddn)"), column(data, "v(dp)"), level, FIRST_EDGE + PERIOD / 2)
+def cpu_of(log_text, deck):
+    match = CPU_LINE.search(log_text)
+    if not match:
+        raise RuntimeError(f"{deck}: the session printed no ngspice CPU line")
+    return float(match.group(1))
 
 
-def wake_skew(corner, codes, mode="full_rate"):
-    """Residual skew of held codes at the wake condition, on nominal devices, in seconds.
+# SESSION
 
-    corner is the wake condition (the corner's process at 105 C and 2 % less supply, as
-    characterise.at_condition gives it). codes hold the band and line codes trained before idle and
-    the DAC code that brings the ring back to 4 GHz at the wake condition, as the loop does after wake.
+class Session:
+    """One ngspice process in pipe mode: the transient is stopped, its sources altered and resumed.
+
+    Every deck of this bench powers up once per draw, so the ring's DAC, the line's code and the
+    pattern are all stepped in one transient instead of one run each.
     """
-    return single_reset(corner, codes, mode, codes[mode], name=f"wake_{mode}")
+
+    def __init__(self, corner, deck_text, name):
+        self.folder = corner.folder / "skew"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck, self.name = self.folder / f"{name}.sp", name
+        self.deck.write_text(deck_text)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.vdd = corner.vdd
+        self.started = False
+        self.now = 0.0
+        self.pattern = ["0 0"]
+        self.outputs = 0
+        try:
+            # ngspice buffers its stdout on a pipe, so each line is flushed for the replies to come back
+            self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", self.deck.name], cwd=self.folder,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            text=True, bufsize=1)
+        except FileNotFoundError:
+            raise RuntimeError("stdbuf or ngspice is not on PATH") from None
+        spice.limit_cpu(self.process.pid, TIMEOUT)
+        self.command("set num_threads=1")
+
+    def command(self, *lines):
+        """Sends the lines and returns what ngspice printed for them; an error line fails the bench."""
+        marker = f"@@done{self.outputs}"
+        self.outputs += 1
+        text = "".join(f"{line}\n" for line in lines)
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError(f"{self.deck}: ngspice has stopped; see {self.log.name}") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(printed))
+                self.log.flush()
+                raise RuntimeError(f"{self.deck}: ngspice stopped; see {self.log.name}")
+            if line.rstrip().endswith(marker) and not line.lstrip().startswith("ngspice"):
+                break
+            printed.append(line)
+        output = "".join(printed)
+        self.log.write(output)
+        self.log.flush()
+        if match := spice._FATAL.search(output):
+            raise RuntimeError(f"{self.deck}: ngspice reported '{match.group(0).strip()}'; see {self.log.name}")
+        return output
+
+    def advance(self, until):
+        """Runs the transient on to time until."""
+        if until <= self.now:
+            return
+        start = f"tran {STEP} {SESSION_END:.6g} uic" if not self.started else "resume"
+        self.command(f"stop when time = {until:.6g}", start)
+        self.started = True
+        self.now = until
+
+    def pins(self, levels):
+        self.command(*[f"alter v{pin} dc = {self.vdd if level == '{vdd}' else 0:.6g}" for pin, level in levels])
+
+    def pulse(self, rise, width):
+        vdd = self.vdd
+        self.pattern += [f"{rise:.6g} 0", f"{rise + 15e-12:.6g} {vdd:.6g}", f"{rise + width:.6g} {vdd:.6g}",
+                         f"{rise + width + 15e-12:.6g} 0"]
+        self.command(f"alter @vpattern[pwl] = [ {' '.join(self.pattern)} ]")
+
+    def bits(self, start, ui, bits):
+        """A bit pattern on the pattern source from start, one rising or falling edge a change."""
+        vdd, level = self.vdd, 0
+        for index, bit in enumerate(bits):
+            if bit != level:
+                at = start + index * ui
+                self.pattern += [f"{at:.6g} {vdd * level:.6g}", f"{at + 15e-12:.6g} {vdd * bit:.6g}"]
+                level = int(bit)
+        if level:
+            at = start + len(bits) * ui
+            self.pattern += [f"{at:.6g} {vdd:.6g}", f"{at + 15e-12:.6g} 0"]
+        self.command(f"alter @vpattern[pwl] = [ {' '.join(self.pattern)} ]")
+
+    def data(self, names):
+        output = f"{self.name}_{self.outputs}.txt"
+        self.command("set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(names)}")
+        path = self.folder / output
+        record = measure.read_wrdata(path)
+        path.unlink()
+        if record["time"][-1] < self.now - 1e-13:
+            raise RuntimeError(f"{self.deck}: the transient stopped at {record['time'][-1] * 1e9:.4f} ns, "
+                               f"short of {self.now * 1e9:.4f} ns; see {self.log.name}")
+        return record
+
+    def close(self):
+        """Prints the session's ngspice CPU in its log and returns it."""
+        output = self.command("shell sh $ROOT/benches/ngspice_cpu.sh")
+        seconds = cpu_of(output, self.deck)
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait(timeout=60)
+        self.log.close()
+        return seconds
 
 
-def characterise(corner, codes, mode, line):
-    """One run with no mismatch: the residual at line, and line delays at both ends, at line and at
-    fine 0 of its tap, and a line at the same codes on PRBS7 at the mode's rate for its jitter. The
-    half-speed run also holds the line at line with half low, for the half section against T/8 of
-    the ring in the same run.
-    """
-    setting = MODES[mode]
-    half = setting["half"]
-    copies = [(0, 0, half), (TOP[0], 0, half), (*TOP, half), (line[0], 0, half), (*line, half)]
-    copies = list(dict.fromkeys(copies))
-    if half:
-        copies.append((*line, 0))
-    name = f"{mode}_lines"
-    deck = reset_deck(corner, codes, line, half, copies=copies, jitter=mode, stop=CHARACTERISE_STOP if half else SKEW_STOP,
-                      output=f"{name}.txt")
-    data = run_deck(corner, deck, name)
-    t, level = data["time"], corner.vdd / 2
-    after = FIRST_EDGE + PERIOD / 2
-    skew = residual(t, column(data, "v(hold)"), column(data, f"v({setting['clock']})"), column(data, "v(ddp)"),
-                    column(data, "v(ddn)"), column(data, "v(dp)"), level, after)
-    delays = {copy: line_delay(t, column(data, "v(dp)"), column(data, f"v(k{index}_p)"),
-                               column(data, f"v(k{index}_n)"), level, after) for index, copy in enumerate(copies)}
-    result = {"skew": skew, "delays": {copy[:2]: value for copy, value in delays.items() if copy[2] == half},
-              "ddj": ddj(t, column(data, f"v({mode}_inp)"), column(data, f"v({mode}_inn)"),
-                         column(data, f"v({mode}_p)"), column(data, f"v({mode}_n)"), SETTLE - 50e-12)}
+# DRAWS
 
-    # The copies carry off gates in place of the samplers, so the line delay that would leave no
-    # residual is found through the copy at line, never from absolute delays.
-    result["target"] = delays[(*line, half)] + skew
-    if half:
-        # T of the ring free-running at this band and ictl, before the first reset disturbs it
-        clocks = measure.crossings(t, column(data, "v(ck0)"), level, "rise")
-        free = clocks[(clocks > SETTLE / 2) & (clocks < FIRST_EDGE)]
-        if free.size < 3:
-            raise RuntimeError("too few free-running ring periods before the first reset")
-        result["period"] = float(np.mean(np.diff(free)))
-        result["half_section"] = delays[(*line, 1)] - delays[(*line, 0)]
-    return result
+class Draw:
+    """One set of devices, nominal or one seed, in one session: ring tuned, then resets in both modes."""
 
+    def __init__(self, corner, params, codes, seed=None, table=None, ring=None, gain=None):
+        self.corner, self.params, self.codes, self.seed = corner, params, codes, seed
+        self.label = "nominal" if seed is None else f"seed{seed}"
+        self.table = table
+        self.start = ring or (codes["band"], codes["dac"])
+        self.gain = gain
+        self.level = corner.vdd / 2
+        self.last_rise = None
 
-def with_taps(delays):
-    """Line delays with fine 0 of every coarse tap, the unmeasured ones interpolated between both ends."""
-    filled = dict(delays)
-    for crs in range(8):
-        filled.setdefault((crs, 0), delays[(0, 0)] + crs * (delays[(TOP[0], 0)] - delays[(0, 0)]) / TOP[0])
-    return filled
+    def say(self, text):
+        print(f"{self.label}: {text}", flush=True)
+
+    # ring
+
+    def retune(self, points):
+        """Band and DAC for 4 GHz from the windows so far.
+
+        After one window on a band the DAC moves by the gain the nominal draw measured on transistors,
+        or by the model's for the nominal draw itself; after two, by a secant through the two nearest.
+        """
+        (band, dac), hz = points[-1]
+        same = [((b, d), f) for (b, d), f in points if b == band and d != dac]
+        if same:
+            (_, other), other_hz = min(same, key=lambda point: abs(point[1] - TARGET_HZ))
+            if other_hz != hz:
+                code = dac + (TARGET_HZ - hz) * (other - dac) / (other_hz - hz)
+                if 0 <= code <= CODES - 1:
+                    return band, int(round(code))
+        if self.gain and band == self.start[0]:
+            code = dac + (TARGET_HZ / hz - 1) / self.gain
+            if 0 <= code <= CODES - 1:
+                return band, int(round(code))
+        wanted = self.params.dac_ratio(dac) * TARGET_HZ / hz
+        low, high = self.params.dac_ratio(0), self.params.dac_ratio(CODES - 1)
+        if not low <= wanted <= high:
+            # larger band code = lower frequency
+            target = self.params.band_hz[band] * wanted
+            band = min(range(BANDS), key=lambda other: abs(np.log(self.params.band_hz[other] / target)))
+            wanted = target / self.params.band_hz[band]
+        if wanted < 1:
+            code = MID_CODE - (wanted - 1) * 100 / self.params.dac_low_pct * MID_CODE
+        else:
+            code = MID_CODE + (wanted - 1) * 100 / self.params.dac_high_pct * (CODES - 1 - MID_CODE)
+        return band, int(np.clip(round(code), 0, CODES - 1))
+
+    def tune(self, session):
+        """The free ring, its DAC (and band) corrected until it runs within TOLERANCE of 4 GHz."""
+        ring, points = self.start, []
+        begin = SETTLE
+        session.advance(SETTLE + FIRST_WINDOW)
+        for attempt in range(RING_TRIES + 1):
+            data = session.data(["v(ck0)"])
+            hz = window_frequency(data["time"], data["v(ck0)"], self.level, begin, session.now)
+            error = hz / TARGET_HZ - 1
+            self.say(f"band {ring[0]} dac {ring[1]} runs free at {hz / 1e9:.5f} GHz ({100 * error:+.4f} %) from "
+                     f"{begin * 1e9:.2f} to {session.now * 1e9:.2f} ns")
+            points.append((ring, hz))
+            if abs(error) <= TOLERANCE:
+                same = [(code, f) for (b, code), f in points if b == ring[0] and code != ring[1]]
+                if same:
+                    code, other_hz = min(same, key=lambda point: abs(point[0] - ring[1]))
+                    self.gain = (other_hz / hz - 1) / (code - ring[1])
+                return ring, hz
+            new = self.retune(points)
+            if new in [point for point, _ in points] or attempt == RING_TRIES:
+                break
+            ring = new
+            session.pins(ring_pins(*ring))
+            begin = session.now + RING_SETTLE
+            session.advance(begin + WINDOW)
+        raise RuntimeError(f"{self.label}: no band and DAC code brought the ring within {100 * TOLERANCE:.2f} % "
+                           "of 4 GHz")
+
+    # resets
+
+    def fire(self, session, mode, code):
+        """One rising edge at the line code given, on the ring's grid of whole periods after the last one."""
+        session.pins(mode_pins(mode, code))
+        earliest = session.now + LEAD
+        if self.last_rise is None:
+            rise = earliest
+        else:
+            period = 1 / TARGET_HZ
+            rise = self.last_rise + np.ceil((earliest - self.last_rise) / period - 1e-9) * period
+        session.pulse(rise, MODES[mode]["ui"])
+        self.last_rise = rise
+        session.advance(rise + RESOLVED)
+        for _ in range(6):
+            try:
+                edge = read_edge(session.data(SAVED), mode, rise, self.level)
+                break
+            except (RuntimeError, ValueError, IndexError) as error:
+                reason = error
+                session.advance(session.now + LOOK)
+        else:
+            raise RuntimeError(f"{self.label}: the reset at {rise * 1e9:.3f} ns ({mode}, code {code}) gave no "
+                               f"reading: {reason}")
+        edge["code"] = code
+        edge["rise"] = rise
+        return edge
+
+    def calibrate(self, session, mode, table, measured, first=None):
+        """Residual at the model's code, the kept code by the table, and the pair confirmed by edge samples.
+
+        first is the reading at the model's code when it has been taken already.
+        """
+        model = self.codes[mode]
+        if first is None:
+            first = self.fire(session, mode, model)
+            measured.append(first)
+        if table is None:
+            tap = int(np.clip(model + (TAP if first["residual"] > 0 else -TAP), 0, LINE_CODES - 1))
+            measured.append(self.fire(session, mode, tap))
+            table = {edge["code"]: edge["delay"] for edge in measured if edge["mode"] == mode}
+        kept, other, left = kept_code(table, model, first["residual"])
+        self.say(f"{mode} {first['residual'] * 1e12:+.2f} ps at the model's code {model}; line table "
+                 + ", ".join(f"{code} {delay * 1e12:.1f} ps" for code, delay in sorted(table.items()))
+                 + f"; keeps code {kept} ({left * 1e12:+.2f} ps expected), {other} beside it")
+        for _ in range(CONFIRM_TRIES):
+            pair = [self.fire(session, mode, code) for code in (kept, other)]
+            measured.extend(pair)
+            for edge in pair:
+                agree = edge["early"] == (edge["residual"] > 0)
+                self.say(f"{mode} code {edge['code']}: {edge['residual'] * 1e12:+.2f} ps, edge sample "
+                         f"{'early' if edge['early'] else 'late'}" + ("" if agree else ", against the crossing times"))
+            if pair[0]["early"] != pair[1]["early"]:
+                choice = min(pair, key=lambda edge: (abs(edge["residual"]), edge["code"]))
+                return first, choice, table
+            # both read one sign: convert again from the nearer, with this draw's own delays added
+            nearer = min(pair, key=lambda edge: abs(edge["residual"]))
+            own = {edge["code"]: edge["delay"] for edge in measured if edge["mode"] == mode}
+            if len(own) >= 2:
+                table = own
+            kept, other, _ = kept_code(table, nearer["code"], nearer["residual"])
+            if {kept, other} == {edge["code"] for edge in pair}:
+                kept = int(np.clip(nearer["code"] + (1 if nearer["early"] else -1), 0, LINE_CODES - 1))
+                other = nearer["code"]
+            self.say(f"{mode}: both codes read {'early' if nearer['early'] else 'late'}; trying {kept} and {other}")
+        raise RuntimeError(f"{self.label}: no pair of {mode} codes read both signs in {CONFIRM_TRIES} tries")
+
+    def jitter(self, session):
+        """Delay spread of the line at the model's half-speed code on PRBS7 at 8 Gb/s, resets off."""
+        ui = MODES["half_speed"]["ui"]
+        session.pins([("rst_en", "0"), *mode_pins("half_speed", self.codes["half_speed"])])
+        quiet = session.now + LEAD
+        start = quiet + 20e-12
+        session.bits(start, ui, prbs.prbs7(JITTER_BITS, seed=DDJ_SEED))
+        session.advance(start + (JITTER_BITS + 1) * ui + RESOLVED)
+        data = session.data(SAVED)
+        return ddj(data["time"], data["v(dp)"], data["v(dn)"], data["v(ddp)"], data["v(ddn)"], quiet)
+
+    def run(self, mismatch=()):
+        deck = skew_deck(self.corner, self.start, "full_rate", self.codes["full_rate"])
+        session = Session(self.corner, deck, self.label)
+        result = {}
+        try:
+            if mismatch:
+                session.command(*[f"alter {device} delvtrand={value:.6g}" for device, value in mismatch])
+                self.say(f"delvtrand on {len(mismatch)} FinFETs of the IP, sigma {SIGMA * 1e3:.0f} mV, "
+                         f"seed {self.seed}")
+            result["ring"], result["hz"] = self.tune(session)
+
+            # the first reset lands on a ring of random phase; the rest find it aligned
+            self.fire(session, "full_rate", self.codes["full_rate"])
+            measured, result["model_residual"], result["kept"], result["tables"] = [], {}, {}, {}
+            full_table = None if self.table is None else self.table["full_rate"]
+            first, result["kept"]["full_rate"], full_table = self.calibrate(session, "full_rate", full_table, measured)
+            result["model_residual"]["full_rate"] = first["residual"]
+            result["tables"]["full_rate"] = full_table
+
+            # the half section sits ahead of the taps, so the half-speed table is the full-rate one moved by it
+            half_code = self.codes["half_speed"]
+            first = self.fire(session, "half_speed", half_code)
+            measured.append(first)
+            section = first["delay"] - delay_at(full_table, half_code)
+            half_table = {code: delay + section for code, delay in full_table.items()}
+            half_table[half_code] = first["delay"]
+            result["section"] = section
+            _, result["kept"]["half_speed"], half_table = self.calibrate(session, "half_speed", half_table, measured,
+                                                                         first)
+            result["model_residual"]["half_speed"] = first["residual"]
+            result["tables"]["half_speed"] = half_table
+            if self.seed is None:
+                result["ddj"] = self.jitter(session)
+            result["end"] = session.now
+        finally:
+            try:
+                result["cpu"] = session.close()
+            except Exception:
+                session.process.kill()
+                raise
+        self.say(f"{result['end'] * 1e9:.2f} ns simulated, ngspice CPU {result['cpu']:.0f} s")
+        return result
 
 
 # CODES
 
+def git_commit(*paths):
+    try:
+        return subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=spice.ROOT, check=True,
+                              capture_output=True, text=True).stdout.strip() or "uncommitted"
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git)"
+
+
 def trained_codes(corner):
-    """Band, DAC and each mode's delay codes that rx_cal trained on the model at this corner.
-
-    For design runs SKEW_CODES names a JSON file (one entry a corner: band, dac, and full_rate and
-    half_speed as [crs, dly], either of which may be left out), or SKEW_SEARCH=1 takes band and DAC
-    from the ring sweep; a mode without codes is then searched by this bench's own runs. Returns the
-    codes and a line saying where they came from.
-    """
-    path = os.environ.get("SKEW_CODES")
-    if path:
-        table = json.loads(Path(path).read_text())
-        if corner.name not in table:
-            raise RuntimeError(f"{path} holds no codes for corner {corner.name}")
-        entry = table[corner.name]
-        codes = {"band": int(entry["band"]), "dac": int(entry["dac"])}
-        for mode in MODES:
-            if mode in entry:
-                crs, dly = (int(code) for code in entry[mode])
-                if not (0 <= crs <= 7 and 0 <= dly <= 15):
-                    raise RuntimeError(f"{path}: {mode} codes {crs}, {dly} are out of range")
-                codes[mode] = (crs, dly)
-        return codes, f"codes from {path}, not trained by the logic; figures are not for sign-off"
-    if os.environ.get("SKEW_SEARCH"):
-        ring = sweeps.ring_codes(corner)
-        return ({"band": ring["band"], "dac": ring["dac"]},
-                "band and DAC from the ring sweep at this corner, not trained by the logic; figures are not for sign-off")
-
-    from . import lane, training
-    params = lane.characterised(corner)
+    """Band, DAC and both modes' line codes that rx_logic trains in Icarus on the corner's committed model."""
+    path = CORNERS / f"{corner.name}.toml"
+    params = Params.for_corner(corner.name)
     trained = training.train(params)
-    codes = {"band": trained["band"], "dac": trained["dac"], "full_rate": (trained["crs"], trained["dly"]),
-             "half_speed": (trained["crs_half"], trained["dly_half"])}
-    return codes, (f"codes from rx_logic trained in Icarus on the model at {corner.name}, characterised at the "
-                   f"corner's own temperature and supply as the lane bench does")
+    digest = hashlib.sha256(b"".join(source.read_bytes() for source in SOURCES)).hexdigest()[:12]
+    codes = {"band": trained["band"], "dac": trained["dac"], "full_rate": trained["code"],
+             "half_speed": trained["code_half"]}
+    source = (f"codes from rx_logic ({', '.join(source.name for source in SOURCES)}, commit "
+              f"{git_commit('rtl')}, sha256 {digest}) trained in Icarus on the model of "
+              f"{path.relative_to(spice.ROOT)} (commit {git_commit(str(path.relative_to(spice.ROOT)))})")
+    return params, codes, source
 
 
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rxlane.skew")
-    parser.add_argument("--seeds", type=int, default=int(os.environ.get("SKEW_SEEDS", len(SEEDS))),
-                        help="run only the first N seeds (design runs; SKEW_SEEDS sets it under signoff)")
+    parser.add_argument("--seeds", type=int, default=int(os.environ.get("SKEW_SEEDS", CI_SEEDS)),
+                        help=f"mismatch seeds to run, 0 to {len(SEEDS)} (SKEW_SEEDS sets it under signoff)")
     args = parser.parse_args(argv)
     if not 0 <= args.seeds <= len(SEEDS):
         parser.error(f"--seeds must be 0 to {len(SEEDS)}")
     started = time.time()
+    os.environ.setdefault("ROOT", str(spice.ROOT))
     corner = spice.Corner.from_environment()
-    codes, source = trained_codes(corner)
+    params, codes, source = trained_codes(corner)
     print(source)
-    print(f"band {codes['band']}, dac {codes['dac']}")
-
-    # LINE AND CODES
-    # The half section is meant to leave both modes on one code, so half speed starts there.
-    guesses = {mode: codes.get(mode, codes.get("full_rate", GUESS)) for mode in MODES}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(MODES, pool.map(lambda mode: characterise(corner, codes, mode, guesses[mode]), MODES)))
-    lines = {}
-    for mode, line in runs.items():
-        guess = guesses[mode]
-        delays = line["delays"]
-        print(f"{mode}: residual {line['skew'] * 1e12:+.2f} ps at coarse {guess[0]} fine {guess[1]}; line {delays[(0, 0)] * 1e12:.1f} ps at the bottom, "
-              f"{delays[(TOP[0], 0)] * 1e12:.1f} ps at the top tap, {delays[TOP] * 1e12:.1f} ps at the top, "
-              f"fine step {fine_step(delays) * 1e12:.2f} ps")
-        if mode not in codes:
-            choice, left = nearest_code(with_taps(delays), line["target"])
-            codes[mode] = choice
-            print(f"{mode}: this run's own search picks coarse {choice[0]} fine {choice[1]} "
-                  f"({left * 1e12:+.2f} ps left over on nominal devices, the inner taps interpolated)")
-        lines[mode] = line
-    print(f"ring period before the first reset {lines['half_speed']['period'] * 1e12:.2f} ps, "
-          f"half section {lines['half_speed']['half_section'] * 1e12:.2f} ps")
-
-    # MISMATCH SEEDS
-    if args.seeds < len(SEEDS):
-        print(f"only {args.seeds} of the {len(SEEDS)} seeds: a design run, not for sign-off")
-    print(f"mismatch: delvtrand on every FinFET of the IP, sigma {SIGMA * 1e3:.0f} mV, seeds {SEEDS[:args.seeds]}")
+    print(f"model codes: band {codes['band']}, dac {codes['dac']}, full rate {codes['full_rate']}, "
+          f"half speed {codes['half_speed']}")
+    print(f"runs: one ngspice session a draw, one at a time, step cap {STEP}; resets a whole number of ring "
+          "periods apart, each a pulse of one bit of its mode")
     print("residual: ck1 (full rate) or ck2 (half speed) rising through vdd/2 at the sampler clock pins, minus "
-          "the rising zero crossing of ddp - ddn at the sampler inputs, on the second reset of a run")
+          "the rising zero crossing of ddp - ddn at the sampler inputs, one reset on a ring already aligned")
+    print(f"mismatch: delvtrand on every FinFET of the IP, sigma {SIGMA * 1e3:.0f} mV, seeds {SEEDS[:args.seeds]}")
+
+    # DRAWS
+    # The nominal draw measures the line table; a seed's own delays replace it only if its pair misses.
+    results = {}
+    nominal = Draw(corner, params, codes)
+    results["nominal"] = nominal.run()
+    for seed in SEEDS[:args.seeds]:
+        subject = Draw(corner, params, codes, seed, table=results["nominal"]["tables"], ring=results["nominal"]["ring"],
+                       gain=nominal.gain)
+        sample = skew_deck(corner, (codes["band"], codes["dac"]), "full_rate", codes["full_rate"])
+        results[subject.label] = subject.run(draw(ip_devices(sample, library_texts(corner)), seed))
+
+    # FIGURES
     figures = {}
     for mode in MODES:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            values = list(pool.map(lambda seed: single_reset(corner, codes, mode, codes[mode], seed), SEEDS[:args.seeds]))
-        for seed, value in zip(SEEDS, values):
-            print(f"{mode} seed {seed}: {value * 1e12:+.2f} ps")
-        low, high = code_margin(codes[mode], with_taps(lines[mode]["delays"]))
-        print(f"{mode}: coarse {codes[mode][0]} fine {codes[mode][1]}, {low:.1f} codes above the bottom and "
-              f"{high:.1f} below the top")
-        figures[f"{mode}_code_margin"] = min(low, high)
-        if values:
-            index, worst = measure.worst(values)
-            print(f"{mode}: worst seed {SEEDS[index]}")
-            figures[f"{mode}_ps"] = abs(worst) * 1e12
-    for mode in MODES:
-        spread, edges = lines[mode]["ddj"]
-        print(f"{mode} line on PRBS7 at {1e-9 / MODES[mode]['ui']:.0f} Gb/s: delay spread {spread * 1e12:.2f} ps "
-              f"over {edges} edges")
-        figures[f"{mode}_ddj_ps"] = spread * 1e12
-    figures["half_section_error_ps"] = (lines["half_speed"]["half_section"] - lines["half_speed"]["period"] / 8) * 1e12
+        values = []
+        for label, result in results.items():
+            edge = result["kept"][mode]
+            distance = edge["code"] - codes[mode]
+            print(f"{mode} {label}: kept code {edge['code']} ({distance:+d} from the model's), "
+                  f"{edge['residual'] * 1e12:+.2f} ps there, {result['model_residual'][mode] * 1e12:+.2f} ps at the "
+                  f"model's code, {code_margin(edge['code'])} codes from the nearer end")
+            values.append(edge["residual"])
+        index, worst = measure.worst(values)
+        print(f"{mode}: worst {list(results)[index]}, model's code {codes[mode]} is {code_margin(codes[mode])} codes "
+              "from the nearer end")
+        figures[f"{mode}_ps"] = abs(worst) * 1e12
+        figures[f"{mode}_code_margin"] = min(code_margin(result["kept"][mode]["code"]) for result in results.values())
+
+    # half section against T/8, nominal devices
+    nominal = results["nominal"]
+    section = nominal["section"]
+    print(f"half section {section * 1e12:.2f} ps at code {codes['half_speed']} against T/8 "
+          f"{1e12 / nominal['hz'] / 8:.2f} ps of the ring at {nominal['hz'] / 1e9:.5f} GHz")
+    figures["half_section_error_ps"] = (section - 1 / nominal["hz"] / 8) * 1e12
+    spread, count = nominal["ddj"]
+    print(f"half-speed line at code {codes['half_speed']} on PRBS7 at 8 Gb/s: delay spread {spread * 1e12:.2f} ps "
+          f"over {count} edges")
+    figures["half_speed_ddj_ps"] = spread * 1e12
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
+    print(f"ngspice CPU {sum(result['cpu'] for result in results.values()):.0f} s by the sessions' own lines, "
+          f"{cpu.ru_utime + cpu.ru_stime:.0f} s of children in all, wall {time.time() - started:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

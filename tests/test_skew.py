@@ -131,44 +131,110 @@ def test_ddj_fails_on_a_line_that_drops_edges():
         skew.ddj(T, inp, inn, outp, outn, 0.1e-9)
 
 
-# CODE MARGIN
+# LINE TABLE AND CODES
 
-def linear_line(crs, dly):
-    return 100e-12 + 17e-12 * crs + 2e-12 * dly
-
-
-def taps():
-    delays = {(crs, 0): linear_line(crs, 0) for crs in range(8)}
-    delays[skew.TOP] = linear_line(*skew.TOP)
-    return delays
+STEP = 1.125e-12
 
 
-@pytest.mark.parametrize("line, low, high", [((3, 5), 30.5, 44.0), ((7, 13), 72.5, 2.0), ((0, 2), 2.0, 72.5)])
-def test_code_margin_counts_fine_steps_to_each_end(line, low, high):
-    assert skew.code_margin(line, taps()) == pytest.approx((low, high))
+def tap_table(codes, bow=0.0):
+    """Line delays at the given codes, a straight line with a bow inside each tap."""
+    return {code: 180e-12 + code * STEP + bow * np.sin(np.pi * (code % 16) / 16) for code in codes}
 
 
-def test_code_margin_fails_on_a_line_that_does_not_grow():
-    delays = taps()
-    delays[skew.TOP] = delays[(7, 0)]
-    with pytest.raises(ValueError, match="do not add delay"):
-        skew.code_margin((3, 5), delays)
+def test_ten_code_offset_is_found_from_one_residual():
+    table = tap_table([74, 90, 106])
+    kept, other, left = skew.kept_code(table, 90, 10 * STEP)
+    assert (kept, other) == (100, 101)
+    assert left == pytest.approx(0, abs=1e-15)
 
 
-def test_code_margin_needs_both_ends():
-    delays = taps()
-    del delays[skew.TOP]
-    with pytest.raises(KeyError):
-        skew.code_margin((3, 5), delays)
+@pytest.mark.parametrize("offset", [-10, 10])
+def test_ten_code_offset_either_way_keeps_the_nearer_of_the_pair(offset):
+    table = tap_table([74, 90, 106])
+    kept, other, left = skew.kept_code(table, 90, (offset + 0.3) * STEP)
+    assert kept == 90 + offset and other == 91 + offset
+    assert left == pytest.approx(0.3 * STEP, abs=1e-15)
+    kept, other, left = skew.kept_code(table, 90, (offset + 0.7) * STEP)
+    assert kept == 91 + offset and other == 90 + offset
+    assert left == pytest.approx(-0.3 * STEP, abs=1e-15)
 
 
-@pytest.mark.parametrize("target, code, left", [(161.4e-12, (3, 5), 0.4e-12), (160.6e-12, (3, 5), -0.4e-12),
-                                                (117.2e-12, (1, 0), 0.2e-12), (255e-12, (7, 15), 6e-12),
-                                                (90e-12, (0, 0), -10e-12)])
-def test_nearest_code_keeps_the_last_tap_short_of_the_target(target, code, left):
-    found, remainder = skew.nearest_code(taps(), target)
-    assert found == code
-    assert remainder == pytest.approx(left, abs=1e-15)
+def test_residual_beyond_the_table_extrapolates_its_end_slope():
+    table = tap_table([74, 90])
+    kept, _, _ = skew.kept_code(table, 90, 25 * STEP)
+    assert kept == 115
+
+
+def test_kept_code_stops_at_the_ends_of_the_line():
+    table = tap_table([0, 16])
+    assert skew.kept_code(table, 0, -5 * STEP)[:2] == (0, 1)
+    table = tap_table([111, 127])
+    assert skew.kept_code(table, 127, 5 * STEP)[:2] == (127, 126)
+
+
+def test_line_table_must_grow():
+    with pytest.raises(ValueError, match="does not grow"):
+        skew.delay_at({74: 200e-12, 90: 199e-12}, 80)
+    with pytest.raises(ValueError, match="two codes"):
+        skew.delay_at({90: 200e-12}, 80)
+
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (3, 3), (64, 63), (124, 3), (127, 0)])
+def test_code_margin_counts_to_the_nearer_end(code, margin):
+    assert skew.code_margin(code) == margin
+
+
+def test_code_pins_split_the_code_into_coarse_and_fine():
+    pins = dict(skew.code_pins(90, 1))
+    assert [pins[f"crs{bit}"] for bit in (2, 1, 0)] == ["{vdd}", "0", "{vdd}"]
+    assert [pins[f"dly{bit}"] for bit in (3, 2, 1, 0)] == ["{vdd}", "0", "{vdd}", "0"]
+    assert pins["half"] == "{vdd}"
+    with pytest.raises(ValueError):
+        skew.code_pins(128, 0)
+
+
+def test_mode_pins_turn_the_edge_samplers_off_at_half_speed():
+    assert dict(skew.mode_pins("full_rate", 90))["edge_en"] == "{vdd}"
+    half = dict(skew.mode_pins("half_speed", 90))
+    assert half["edge_en"] == "0" and half["half"] == "{vdd}"
+
+
+def test_edge_sample_reads_the_pair_after_the_clock():
+    clock = pulse(1.0e-9, 1.125e-9)
+    high = step(0.9e-9)
+    assert skew.edge_sample(T, clock, high, VDD - high, VDD / 2, 0.5e-9)
+    assert not skew.edge_sample(T, clock, VDD - high, high, VDD / 2, 0.5e-9)
+    with pytest.raises(RuntimeError, match="no sampler clock edge"):
+        skew.edge_sample(T, clock, high, VDD - high, VDD / 2, 1.2e-9)
+
+
+# RING RETUNE
+
+def draw_at(params, gain=None):
+    subject = object.__new__(skew.Draw)
+    subject.params, subject.gain, subject.start = params, gain, (9, 486)
+    return subject
+
+
+def test_retune_uses_the_corners_gain_then_a_secant():
+    params = skew.Params.for_corner("tt")
+    subject = draw_at(params)
+    band, dac = subject.retune([((9, 486), 4.2e9)])
+    assert band == 9 and params.ring_hz(9, dac) / params.ring_hz(9, 486) == pytest.approx(4.0 / 4.2, abs=1e-3)
+    band, dac = subject.retune([((9, 486), 4.2e9), ((9, 300), 3.9e9)])
+    assert (band, dac) == (9, 362)   # 300 + (4.0 - 3.9) / (4.2 - 3.9) * 186
+
+
+def test_retune_takes_the_nominal_draws_gain_on_its_band():
+    params = skew.Params.for_corner("tt")
+    assert draw_at(params, gain=2e-4).retune([((9, 486), 4.1e9)]) == (9, 486 - 122)   # -2.44 % at 0.02 % a code
+    assert draw_at(params, gain=2e-4).retune([((8, 486), 4.1e9)]) == draw_at(params).retune([((8, 486), 4.1e9)])
+
+
+def test_retune_steps_the_band_beyond_the_dac_range():
+    params = skew.Params.for_corner("tt")
+    band, dac = draw_at(params).retune([((9, 1023), 3.0e9)])
+    assert band < 9 and 0 <= dac <= 1023
 
 
 # MISMATCH
@@ -207,52 +273,28 @@ def test_draw_is_fixed_by_its_seed_at_the_stated_sigma():
     assert [name for name, _ in first] == devices
 
 
-# DECK AND CODES
+# DECK
 
 def fake_corner(tmp_path):
     return skew.spice.Corner("tt", "tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
-CODES = {"band": 7, "dac": 434, "full_rate": (3, 8), "half_speed": (3, 9)}
+def test_deck_carries_the_shunt_and_no_analysis(tmp_path):
+    lines = skew.skew_deck(fake_corner(tmp_path), (9, 486), "full_rate", 90).splitlines()
+    assert ".options rshunt=1e12" in lines
+    assert not any(line.startswith((".tran", ".control")) for line in lines)
+    assert "Vedge_en edge_en_src 0 {vdd}" in lines and "Vhalf half_src 0 0" in lines
+    assert "xs1 ck1 ddp ddn edge_en s1 sb1 vdd 0 sampler" in lines
+    assert "xs2 ck2 ddp ddn en s2 sb2 vdd 0 sampler" in lines
 
 
-def test_deck_draws_mismatch_inside_the_control_block(tmp_path):
-    deck = skew.reset_deck(fake_corner(tmp_path), CODES, (3, 8), 0, mismatch=[("n.xs0.ntail", 0.0123)])
-    lines = deck.splitlines()
-    assert lines.index(".control") < lines.index("alter n.xs0.ntail delvtrand=0.0123") < lines.index("run")
+def test_deck_saves_both_sides_of_the_line_for_the_jitter(tmp_path):
+    lines = skew.skew_deck(fake_corner(tmp_path), (9, 486), "half_speed", 90).splitlines()
+    saved = next(line for line in lines if line.startswith(".save")).split()
+    assert {"v(dp)", "v(dn)", "v(ddp)", "v(ddn)"} <= set(saved)
 
 
-def test_half_speed_deck_turns_the_edge_samplers_off(tmp_path):
-    full = skew.reset_deck(fake_corner(tmp_path), CODES, (3, 8), 0).splitlines()
-    half = skew.reset_deck(fake_corner(tmp_path), CODES, (3, 8), 1).splitlines()
-    assert "Vedge_en edge_en_src 0 {vdd}" in full and "Vedge_en edge_en_src 0 0" in half
-    assert "Vhalf half_src 0 {vdd}" in half and "Vhalf half_src 0 0" in full
-    assert "xs1 ck1 ddp ddn edge_en s1 sb1 vdd 0 sampler" in half
-    assert "xs2 ck2 ddp ddn en s2 sb2 vdd 0 sampler" in half
-
-
-def test_codes_file_is_read_and_checked(tmp_path, monkeypatch):
-    path = tmp_path / "codes.json"
-    monkeypatch.setenv("SKEW_CODES", str(path))
-    path.write_text('{"tt": {"band": 7, "dac": 434, "full_rate": [3, 8]}}')
-    codes, source = skew.trained_codes(fake_corner(tmp_path))
-    assert codes == {"band": 7, "dac": 434, "full_rate": (3, 8)} and "not for sign-off" in source
-    path.write_text('{"tt": {"band": 7, "dac": 434, "half_speed": [8, 2]}}')
-    with pytest.raises(RuntimeError, match="out of range"):
-        skew.trained_codes(fake_corner(tmp_path))
-    path.write_text('{"ss": {"band": 7, "dac": 434}}')
-    with pytest.raises(RuntimeError, match="no codes for corner tt"):
-        skew.trained_codes(fake_corner(tmp_path))
-    path.write_text('{"tt": {"band": 7')
-    with pytest.raises(ValueError):
-        skew.trained_codes(fake_corner(tmp_path))
-
-
-def test_with_taps_keeps_measured_taps_and_fills_the_rest_on_the_line_between_the_ends():
-    measured = {(0, 0): 100e-12, (7, 0): 219e-12, skew.TOP: 249e-12, (3, 0): 152e-12}
-    filled = skew.with_taps(measured)
-    assert filled[(3, 0)] == 152e-12
-    assert filled[(5, 0)] == pytest.approx(185e-12)
-    assert filled[(1, 0)] == pytest.approx(117e-12)
-    with pytest.raises(KeyError):
-        skew.with_taps({(0, 0): 100e-12, skew.TOP: 249e-12})
+def test_cpu_line_is_required():
+    assert skew.cpu_of("x\nngspice CPU 12.5 s\n", "deck") == 12.5
+    with pytest.raises(RuntimeError, match="no ngspice CPU"):
+        skew.cpu_of("ngspice CPU unknown: no ngspice process above this shell\n", "deck")
