@@ -578,13 +578,17 @@ class Draw:
                 return first, choice, table
             # both read one sign: convert again from the nearer, with this draw's own delays added
             nearer = min(pair, key=lambda edge: abs(edge["residual"]))
+            end = LINE_CODES - 1 if nearer["early"] else 0
+            if nearer["code"] == end:
+                self.say(f"{mode}: code {end} is the end of the line and still reads "
+                         f"{'early' if nearer['early'] else 'late'}, where rx_cal raises cal_fail")
+                return first, {**nearer, "end": True}, table
             own = {edge["code"]: edge["delay"] for edge in measured if edge["mode"] == mode}
             if len(own) >= 2:
                 table = own
             kept, other, _ = kept_code(table, nearer["code"], nearer["residual"])
-            if {kept, other} == {edge["code"] for edge in pair}:
-                kept = int(np.clip(nearer["code"] + (1 if nearer["early"] else -1), 0, LINE_CODES - 1))
-                other = nearer["code"]
+            if {kept, other} == {edge["code"] for edge in pair} or kept == other:
+                kept, other = nearer["code"] + (1 if nearer["early"] else -1), nearer["code"]
             self.say(f"{mode}: both codes read {'early' if nearer['early'] else 'late'}; trying {kept} and {other}")
         raise RuntimeError(f"{self.label}: no pair of {mode} codes read both signs in {CONFIRM_TRIES} tries")
 
@@ -707,6 +711,8 @@ def main(argv=None):
         for label, result in results.items():
             edge = result["kept"][mode]
             distance = edge["code"] - codes[mode]
+            if edge.get("end"):
+                print(f"{mode} {label}: no code reaches the crossing; the figure is the residual at the end code")
             print(f"{mode} {label}: kept code {edge['code']} ({distance:+d} from the model's), "
                   f"{edge['residual'] * 1e12:+.2f} ps there, {result['model_residual'][mode] * 1e12:+.2f} ps at the "
                   f"model's code, {code_margin(edge['code'])} codes from the nearer end")
