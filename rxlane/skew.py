@@ -23,7 +23,7 @@ TIMEOUT = 1500                # CPU-s, one ngspice session
 TARGET_HZ = 4e9
 TOLERANCE = 5e-4              # ring frequency against 4 GHz before the first reset
 RING_TRIES = 4                # DAC corrections a draw before the bench gives up
-CONFIRM_TRIES = 3             # kept-code pairs a mode before the bench gives up
+CONFIRM_TRIES = 4             # kept-code pairs a mode before the bench gives up
 SETTLE = 0.6e-9               # s, bias and ring start-up from power-up
 FIRST_WINDOW = 0.8e-9         # s, free ring at the model's codes
 RING_SETTLE = 0.3e-9          # s, ictl after a DAC step
@@ -566,30 +566,41 @@ class Draw:
         self.say(f"{mode} {first['residual'] * 1e12:+.2f} ps at the model's code {model}; line table "
                  + ", ".join(f"{code} {delay * 1e12:.1f} ps" for code, delay in sorted(table.items()))
                  + f"; keeps code {kept} ({left * 1e12:+.2f} ps expected), {other} beside it")
+        readings = {}
         for _ in range(CONFIRM_TRIES):
-            pair = [self.fire(session, mode, code) for code in (kept, other)]
-            measured.extend(pair)
-            for edge in pair:
+            fresh = [code for code in (kept, other) if code not in readings]
+            for code in fresh:
+                readings[code] = self.fire(session, mode, code)
+                measured.append(readings[code])
+            pair = [readings[kept], readings[other]]
+            for edge in (readings[code] for code in fresh):
                 agree = edge["early"] == (edge["residual"] > 0)
                 self.say(f"{mode} code {edge['code']}: {edge['residual'] * 1e12:+.2f} ps, edge sample "
                          f"{'early' if edge['early'] else 'late'}" + ("" if agree else ", against the crossing times"))
             if pair[0]["early"] != pair[1]["early"]:
                 choice = min(pair, key=lambda edge: (abs(edge["residual"]), edge["code"]))
                 return first, choice, table
-            # both read one sign: convert again from the nearer, with this draw's own delays added
-            nearer = min(pair, key=lambda edge: abs(edge["residual"]))
-            end = LINE_CODES - 1 if nearer["early"] else 0
-            if nearer["code"] == end:
+
+            # Both read one sign. The samples set the direction; the table's conversion is taken only where
+            # it points two codes or more beyond the pair, since the sampler decides a little after its
+            # clock's crossing and the crossing times alone can point back.
+            early = pair[0]["early"]
+            step = 1 if early else -1
+            outer = max(kept, other) if early else min(kept, other)
+            end = LINE_CODES - 1 if early else 0
+            if outer == end:
                 self.say(f"{mode}: code {end} is the end of the line and still reads "
-                         f"{'early' if nearer['early'] else 'late'}, where rx_cal raises cal_fail")
-                return first, {**nearer, "end": True}, table
+                         f"{'early' if early else 'late'}, where rx_cal raises cal_fail")
+                return first, {**readings[outer], "end": True}, table
             own = {edge["code"]: edge["delay"] for edge in measured if edge["mode"] == mode}
             if len(own) >= 2:
                 table = own
-            kept, other, _ = kept_code(table, nearer["code"], nearer["residual"])
-            if {kept, other} == {edge["code"] for edge in pair} or kept == other:
-                kept, other = nearer["code"] + (1 if nearer["early"] else -1), nearer["code"]
-            self.say(f"{mode}: both codes read {'early' if nearer['early'] else 'late'}; trying {kept} and {other}")
+            guess, beside, _ = kept_code(table, outer, readings[outer]["residual"])
+            if (guess - outer) * step >= 2:
+                kept, other = guess, beside
+            else:
+                kept, other = outer + step, outer
+            self.say(f"{mode}: both codes read {'early' if early else 'late'}; trying {kept} and {other}")
         raise RuntimeError(f"{self.label}: no pair of {mode} codes read both signs in {CONFIRM_TRIES} tries")
 
     def jitter(self, session):
