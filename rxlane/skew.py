@@ -23,12 +23,13 @@ TIMEOUT = 1500                # CPU-s, one ngspice session
 TARGET_HZ = 4e9
 TOLERANCE = 5e-4              # ring frequency against 4 GHz before the first reset
 RING_TRIES = 4                # DAC corrections a draw before the bench gives up
-CONFIRM_TRIES = 4             # kept-code pairs a mode before the bench gives up
+CONFIRM_TRIES = 12            # kept-code pairs a mode before the bench gives up
 SETTLE = 0.6e-9               # s, bias and ring start-up from power-up
 FIRST_WINDOW = 0.8e-9         # s, free ring at the model's codes
 RING_SETTLE = 0.3e-9          # s, ictl after a DAC step
 WINDOW = 1.0e-9               # s, four periods, free ring after a DAC step
 LEAD = 50e-12                 # s, line pins settled ahead of the next edge
+MODE_SETTLE = 0.7e-9          # s, the half section's switching edge through the whole line at ss
 RESOLVED = 0.45e-9            # s after an edge, first look for its clock, sample and line output
 LOOK = 0.1e-9                 # s, further steps until they are all there
 SAMPLE_AFTER = 0.1e-9         # s, sampler output read after its clock edge
@@ -456,6 +457,7 @@ class Draw:
         self.gain = gain
         self.level = corner.vdd / 2
         self.last_rise = None
+        self.mode = "full_rate"
 
     def say(self, text):
         print(f"{self.label}: {text}", flush=True)
@@ -527,6 +529,10 @@ class Draw:
         """One rising edge at the line code given, on the ring's grid of whole periods after the last one."""
         session.pins(mode_pins(mode, code))
         earliest = session.now + LEAD
+        # The held half section rests with one output high, so switching it in sends an edge down the line.
+        if mode != self.mode:
+            earliest += MODE_SETTLE
+        self.mode = mode
         if self.last_rise is None:
             rise = earliest
         else:
@@ -638,6 +644,8 @@ class Draw:
             first = self.fire(session, "half_speed", half_code)
             measured.append(first)
             section = first["delay"] - delay_at(full_table, half_code)
+            if not 0 < section < 0.25 / TARGET_HZ:
+                raise RuntimeError(f"{self.label}: the half section reads {section * 1e12:.1f} ps, outside 0 to T/4")
             half_table = {code: delay + section for code, delay in full_table.items()}
             half_table[half_code] = first["delay"]
             result["section"] = section
