@@ -297,3 +297,51 @@ Rows
 dline_fine_step_fast (smallest fine step at least 1.5 ps at ff) guarded the binary switched loads, whose smallest step shrank at ff. The interpolator's steps are smallest at the tap boundaries by design, and whether they stay positive is now the row dline_monotonic. dline_fine_overlap (fine range at least three codes beyond one coarse tap) guarded the carry from fine into coarse codes. With one code crs·16 + dly the fine range is exactly one tap, and nothing carries. Both rows went with the section they guarded. dline_fine_step_slow stays, and dline_edges, dline_swing and dline_edge_slow hold the PRBS figures.
 
 With its inputs still at code 64 the line draws 0.162 µA at tt against 0.100 µA for the old line, and 0.636 against 0.513 µA at ss (design runs of both lines with the same drive), from its larger device count. The held half section's drive is unchanged. The lane deck grows by 370 devices.
+
+Skew bench
+----------
+
+Figures in this section are from design runs of ``signoff sim signoff/lane.toml skew --corner C`` on the schematic, on the commits named in each item, with the codes that rx_logic trained in Icarus on the committed model files (model/corners/C.toml).
+
+The skew bench is now a bench of the lane configuration, so its rows run in CI at every corner. It gets its codes without a transistor characterisation: rx_logic trains in Icarus on the corner's committed model file through the lane bench's training path, and the log names the file, the RTL and their commits. Each draw (nominal devices, then seed 1 with delvtrand of 10 mV sigma on every FinFET of the IP) is one ngspice session in pipe mode. The deck powers up once, and the bench stops the transient, alters the DAC, band, line, mode and rst_en pins and the pattern source, and resumes. A session runs in this order:
+
+- The ring runs free for 0.8 ns from 0.6 ns. The DAC (and the band, if the DAC cannot reach) is moved by the model's gain on nominal devices and by the gain the nominal draw measured for a seed, then by a secant, with 0.3 ns to settle and a 1 ns window each time, until the ring is within 0.05 % of 4 GHz.
+- One reset aligns the ring. Every later reset is a one-bit pulse (62.5 ps at full rate, 125 ps at half speed) at the limiter's calibration input, a whole number of ring periods after the last, and the line's pins change only once its edges have left the line.
+- The residual at the model's code is read from the crossing times (ck1 or ck2 at vdd/2 minus the zero crossing of ddp − ddn). On nominal devices a second reset one tap away gives the line table, and every later reset adds its own delay to it. The table turns the residual into a code, and the code and its neighbour across the crossing are fired. When both read one sign on the edge sample, the bench walks one code at a time in the samples' direction, as rx_cal would, until the pair reads both signs. The figure is the residual of the one nearer zero.
+- Half speed follows on the same ring. The half section sits ahead of the taps, so the half-speed table is the full-rate one moved by the section measured at the model's half-speed code.
+- On nominal devices rst_en then goes low and 24 bits of PRBS7 at 8 Gb/s pass the limiter and the line at the model's half-speed code, for the half-speed jitter.
+
+A seed starts from the nominal draw's tuned band and DAC and converts with the nominal draw's table. ``make skew-seeds`` runs all five seeds outside CI.
+
+We ran the bench at tt, ss and ff on commit 3e4c4d7, one draw at a time. The ss and ff runs took nominal devices alone (SKEW_SEEDS=0) to fit the time we had. The tt run's nominal session stopped at its 1500 CPU-s limit in the jitter segment, so its figures below are read from the lines it printed before it stopped, and its seed did not run. At ff rx_logic did not train on the committed ff file (band_fail, the open item "Mid-scale inside the hold at ff" of the line code calibration), so the bench stopped before any transistor run and ff has no figure.
+
+==============================================  ===============  ===============
+Figure (nominal devices)                        tt               ss
+==============================================  ===============  ===============
+model's band, DAC and code (both modes)         9, 486, 90       6, 445, 50
+ring at the model's DAC (%)                     −11.11           +8.22
+band and DAC within 0.05 % of 4 GHz             9, 699           6, 318
+full rate, residual at the model's code (ps)    −84.32           −107.12
+full rate, kept code and its residual (ps)      35, −4.79        0 (end), −11.86
+half speed, residual at the model's code (ps)   −80.23           −101.98
+half speed, kept code and its residual (ps)     38, −6.10        0, −6.18
+half section against T/8 (ps)                   +1.45            +1.24
+half-speed jitter, PRBS7 at 8 Gb/s (ps)         not reached      5.00
+simulated time of the session (ns)              19.8, stopped    13.75
+ngspice CPU of the session (s)                  1500 (limit)     930
+==============================================  ===============  ===============
+
+The budget is 1000 CPU-s a corner for nominal devices and one seed, and the nominal session alone takes 930 s at ss and hit 1500 s at tt. Most of it goes to the three DAC windows that the stale model files cost (about 5 ns), to the walks past the sampler's delay (eleven resets at tt) and to the 0.7 ns after the mode change. The session limit is now 2400 CPU-s so that a run finishes with its figures. Listed in signoff/pending.
+
+Failures
+~~~~~~~~
+
+- **Codes from stale model files.** The committed model files come from the previous pass (characterised at 75 °C, the line converted from the straight fit of the switched-load line). On transistors the ring ran at −11.1 % (tt) and +8.2 % (ss) at the trained DAC code, and the trained codes left −84.3 ps at code 90 (tt) and −107.1 ps at code 50 (ss) at full rate, where the line measured 357.2 ps and 412.3 ps against the model's 282.1 ps and 307.1 ps. The bench converts and walks on transistors, so its figures do not rest on the model's codes, but the model's codes sit 55 to 60 codes from the kept ones. The files must be written again by the model bench from the interpolating line (listed in signoff/pending).
+- **No crossing at full rate at ss (open).** At ss code 0 left −11.86 ps and codes 0 and 1 both read late, where rx_cal raises cal_fail. Half speed crossed between codes 0 (−6.18 ps, early) and 1 (−8.44 ps, late). The line's window was placed against the latency of the 5T/8 hold, about 37 ps longer than today's, which has not landed. With it the ss crossing moves about 25 codes up. Until then the ss rows fail with the figures above.
+- **The edge sample flips 5 to 7 ps after the clock's crossing (open).** At tt codes 32 to 35 read early on the edge sample while the crossing times put the data edge 0.62 to 4.79 ps after ck1, and code 36 (−6.70 ps) read late, so rx_cal's rule keeps code 35 with −4.79 ps. At half speed the flip came between codes 38 (−6.10 ps) and 39 (−7.90 ps). The sampler decides several ps after its clock crosses vdd/2, and the row reads that delay because it is defined by crossing times. The data samplers share the delay. We have not eased the row, so the figures stand against 4 ps. At first the bench converted again from the crossing times when both codes of a pair read one sign, which sent it back to the same pair. Now the samples set the walk's direction.
+- **Switching in the half section sent an edge down the line.** The held half section rests with one output high, so the first half-speed reset after the mode change read the switching edge: 288.6 ps of line delay at code 50 at ss against 412.3 ps at full rate, and +54.5 ps of residual. The next reset now waits 0.7 ns after a mode change, and a half section outside 0 to T/4 fails the run.
+- **The model's DAC gain is off by 16 to 20 %.** The transistor DAC moved the ring 20 % more than the model's gain at tt and 16 % less at ss, so the first correction took tt from −11.1 % to +2.24 % and ss from +8.22 % to +1.31 %, and one or two more windows brought the ring within 0.05 % (dac 699 at tt, −0.013 %, dac 318 at ss, −0.046 %). Each window costs about 1.3 ns of the session. A seed starts from the nominal draw's codes and gain instead.
+- **ngspice in pipe mode gave no replies.** On a pipe ngspice buffers its stdout, so the marker echoed after each command never came back and the first session hung. ngspice now runs under ``stdbuf -oL``.
+- **Half-speed jitter at ss (open).** The line at code 50 with the half section in spread its delay over 5.00 ps on 16 edges of PRBS7 at 8 Gb/s, against 3 ps. The jitter is now taken behind the limiter's calibration path with the ring free and resets off, where the earlier bench drove a copy of the line from two inverters. Cause not yet analysed.
+- **No training at ff.** rx_logic ended the ff training on the committed ff file with band_fail, so the bench raised before any transistor run. This is the open item of the line code calibration at ff, and it goes with the stale files.
+- **Step cap not yet confirmed.** The bench runs at a 2 ps cap, as the lane does. The run at 1 ps that was to confirm it was stopped after its first window, which read 3.55769 GHz at tt against 3.55572 GHz at 2 ps (0.055 % apart), so the residuals at half the cap have not been compared.
