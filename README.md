@@ -24,7 +24,7 @@ Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a cl
 | Ring frequency at the start of the compare window | schematic | +0.05 % | -0.18 % | n.m. | |
 | CTLE eye width, 60 mVppd contour | schematic | 0.874 UI | 0.860 UI | n.m. | 0.4 UI at ss |
 | Model against transistor eye width | model and schematic | 3.0 % | 0.97 % | n.m. | 20 % |
-| Residual skew after calibration, both modes | schematic | skew bench out of CI | | | 4 ps |
+| Residual skew after calibration, both modes | schematic | not in the closing run | | | 4 ps |
 | Lock range, resets every four edges | model | 10 % | 9 % | 12 % | 5 % |
 | Wake to error-free words | model | 632 ns | 1017 ns | 480 ns | 1000 ns |
 | Wake, resets every eighth edge (stretch) | model | 744 ns | 1062 ns | 520 ns | 1000 ns |
@@ -52,7 +52,7 @@ The closing run took 6027 s of wall time, 100 minutes, against the plan's 60. Th
 | ring | about 14 CPU-min, mostly the 47 ns drift run | the ring bench's runs |
 | reset, idle | about 40 to 47 and 28 to 31 minutes of wall time on one thread | closing run |
 | tuning, carry, deser, dline | about 12, 6, 2 and 17 CPU-min | the benches' own runs |
-| skew (make skew, not in CI) | about 60 CPU-min with its characterisation | a design run at tt, which stopped on one mismatch draw |
+| skew, nominal devices alone | 930 CPU-s at ss; the tt session stopped at its 1500 CPU-s limit | design runs on commit 3e4c4d7 (doc/design_notes.rst, Skew bench) |
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
@@ -80,4 +80,4 @@ make lane      # the lane at the typical corner, through signoff
 make test      # the tests
 ```
 
-Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, carry, sampler, deser, reset, idle, model); `make logic` runs the logic bench and `make skew CORNER=ss` the skew bench, which stays out of CI (about 60 CPU-min a corner with its characterisation, and it does not yet retune the DAC for each mismatch draw). `make crossed` runs the block benches once, outside CI, at the crossings of devices against temperature and supply that the specification's ranges allow (ss at 0 °C, ff at 105 °C and 0.665 V); signoff refuses the passives' parameters on decks that use them only inside their cells, so the passives' crossings were run as edited decks (doc/design_notes.rst, Crossed corners). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
+Both install the Python packages of `requirements.txt` first. One block bench at one corner runs with `make ring CORNER=ss` (benches: frontend, dline, ring, tuning, carry, sampler, deser, reset, idle, model); `make logic` runs the logic bench and `make skew CORNER=ss` the skew bench, which is in CI on nominal devices and one mismatch seed; `make skew-seeds CORNER=ss` runs it over all five seeds. `make crossed` runs the block benches once, outside CI, at the crossings of devices against temperature and supply that the specification's ranges allow (ss at 0 °C, ff at 105 °C and 0.665 V); signoff refuses the passives' parameters on decks that use them only inside their cells, so the passives' crossings were run as edited decks (doc/design_notes.rst, Crossed corners). `make channel` regenerates the channel netlist and its plot, and `make devtables` the device tables.
