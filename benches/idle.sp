@@ -115,6 +115,38 @@ Xdeser vdd 0 vdd 0 vdd 0 vdd 0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 clk1g cal_pat vdd 0 deser
 Cw_clk1g clk1g 0 {cwire}
 Cw_cal_pat cal_pat 0 {cwire}
+Cw_d0 d0 0 {cwire}
+Cw_d1 d1 0 {cwire}
+Cw_d2 d2 0 {cwire}
+Cw_d3 d3 0 {cwire}
+Cw_d4 d4 0 {cwire}
+Cw_d5 d5 0 {cwire}
+Cw_d6 d6 0 {cwire}
+Cw_d7 d7 0 {cwire}
+Cw_d8 d8 0 {cwire}
+Cw_d9 d9 0 {cwire}
+Cw_d10 d10 0 {cwire}
+Cw_d11 d11 0 {cwire}
+Cw_d12 d12 0 {cwire}
+Cw_d13 d13 0 {cwire}
+Cw_d14 d14 0 {cwire}
+Cw_d15 d15 0 {cwire}
+Cw_e0 e0 0 {cwire}
+Cw_e1 e1 0 {cwire}
+Cw_e2 e2 0 {cwire}
+Cw_e3 e3 0 {cwire}
+Cw_e4 e4 0 {cwire}
+Cw_e5 e5 0 {cwire}
+Cw_e6 e6 0 {cwire}
+Cw_e7 e7 0 {cwire}
+Cw_e8 e8 0 {cwire}
+Cw_e9 e9 0 {cwire}
+Cw_e10 e10 0 {cwire}
+Cw_e11 e11 0 {cwire}
+Cw_e12 e12 0 {cwire}
+Cw_e13 e13 0 {cwire}
+Cw_e14 e14 0 {cwire}
+Cw_e15 e15 0 {cwire}
 
 * LIMITER
 * A 4 GHz square wave of 200 mV a side stands in for the CTLE output, behind 1 kohm.
@@ -130,27 +162,30 @@ Cw_cop cop 0 {cwire}
 Cw_con con 0 {cwire}
 Cw_dp dp 0 {cwire}
 Cw_dn dn 0 {cwire}
+Cw_dp_load dp_load 0 {cwire}
+Cw_dn_load dn_load 0 {cwire}
 
 .subckt bench_inv a y vdd vss nf=2
 Np y a vdd vdd pmos_rvt l=20n nfin={nf}
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends bench_inv
 
-.save v(vdd) v(idle) v(stopped) v(xclock.ph0) v(xclock.ph3) v(i_idac) v(cop) v(dp) v(clk1g)
+.save i(vdd) v(vdd) v(idle) v(stopped) v(xclock.ph0) v(xclock.ph3) v(i_idac) v(cop) v(dp) v(clk1g)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
 * The lane's own integration method and tolerance, with the reset bench's node and current
 * tolerances.
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10
+.options rshunt=1e12
 
 .control
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and the idle entries from what it measured, and resumes, so the ring powers up only once.
-* The step is capped at 1 ps. At the fast corner the run stopped on a time step too small
-* 0.72 ns after power-up with a 2 ps cap and 14.1 ns into the entries with 1.5 ps.
+* The step is capped at 2 ps. With 4 ps the tt run stopped on a time step too small 0.23 ns
+* after the first code change, under KLU and the sparse solver alike.
 stop when time = 1.5n
-tran 1p 200n 0 1p uic
+tran 1p 200n 0 2p uic
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
 let t_now = 1.5e-9
@@ -193,13 +228,15 @@ repeat 6
         let weight = weight / 2
       end
 
-      * ck0 rises over one nanosecond, up to two more while the ring is slow
+      * WINDOW
+      * Extended by a quarter of a nanosecond, at most ten times, until ck0 has risen three
+      * times, which spans two periods.
       let t_open = t_now + settle
       let t_close = t_open
       let rises = 0
-      repeat 3
-        if rises < 4
-          let t_close = t_close + 1e-9
+      repeat 10
+        if rises < 3
+          let t_close = t_close + 0.25e-9
           stop when time = $&t_close
           resume
           let count = length(time)
@@ -209,7 +246,7 @@ repeat 6
       end
       let t_now = t_close
       let settle = 0.3e-9
-      let last = rises - 1
+      let last = max(rises, 2)
       meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
       meas tran window_last when v(ck0)=$&vth rise=$&last td=$&t_open
       let frequency = (last - 1) / (window_last - window_first)
@@ -262,8 +299,8 @@ if found < 1
 end
 
 * LOCKED CODE
-* 4 GHz on the line through codes 256 and 768 of the chosen band, then a one-nanosecond window
-* that gives the ring's period at that code.
+* 4 GHz on the line through codes 256 and 768 of the chosen band, then a window of two
+* periods at that code.
 let band = best_band
 let f_low = best_low
 let f_high = best_high
@@ -286,14 +323,20 @@ foreach pin c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
   let weight = weight / 2
 end
 let t_open = t_now + settle
-let t_close = t_open + 1e-9
-stop when time = $&t_close
-resume
+let t_close = t_open
+let rises = 0
+repeat 10
+  if rises < 3
+    let t_close = t_close + 0.25e-9
+    stop when time = $&t_close
+    resume
+    let count = length(time)
+    let above = v(ck0) gt vth
+    let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
+  end
+end
 let t_now = t_close
-let count = length(time)
-let above = v(ck0) gt vth
-let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
-let last = rises - 1
+let last = max(rises, 2)
 meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
 meas tran window_last when v(ck0)=$&vth rise=$&last td=$&t_open
 let period = (window_last - window_first) / (last - 1)
@@ -334,6 +377,14 @@ stop when time = $&t_close
 resume
 let t_now = t_close
 
+* IDLE CURRENT
+* Supply current over the last nanosecond of the long entry, with the ring stopped and the
+* references off.
+let t_from = t_wake - 1e-9
+meas tran idle_current avg i(vdd) from=$&t_from to=$&t_wake
+let out = -1e6 * idle_current
+echo idle_ua = $&out
+
 * RECORD
 * Stops, stop order, narrowest pulses and restart times are measured from this record after
 * the run.
@@ -341,6 +392,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata idle.txt v(vdd) v(idle) v(stopped) v(xclock.ph0) v(xclock.ph3) v(i_idac) v(cop) v(dp) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(clk1g)
 echo record_end $&t_now
+
+* CPU
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

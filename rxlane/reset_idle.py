@@ -319,6 +319,7 @@ def main(argv):
             period = 1e-9 / read_figure(log, "freq_locked_ghz")
             figures = idle_figures(record, start, period)
             figures["idle_failures"] = int(read_figure(log, "search_failures"))
+            figures["idle_ua"] = read_figure(log, "idle_ua")
     except (OSError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

@@ -253,3 +253,28 @@ def test_idle_figures_end_to_end():
     assert figures["bias_restart_ns"] == pytest.approx(0.1, abs=0.01)
     assert figures["limiter_delay_shift_ps"] == pytest.approx(0, abs=0.3)
     assert figures["min_clk1g_pulse_ps"] == pytest.approx(500, abs=0.5)
+
+
+def test_idle_post_script_needs_the_idle_current(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stop = 8e-9
+    record = idle_record([0.3e-9, 0.3e-9], stop=stop)
+    t = record["time"]
+    for name in ["ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7"]:
+        record[name] = record["ck0"]
+    record["clk1g"] = wave(clock(0.05e-9, 1e-9, stop), stop)[1]
+    record["i_idac"] = np.where((t > 4.3e-9) & (t < 4.4e-9), 0.25, 0.3)
+    record["cop"] = 0.3 + wave(clock(0.05e-9, PERIOD, stop), stop)[1] * 0.2 / 0.7
+    record["dp"] = wave([(start + 20e-12, width) for start, width in clock(0.05e-9, PERIOD, stop)], stop)[1]
+    names = reset_idle.IDLE_SIGNALS
+    with open(tmp_path / "idle.txt", "w") as out:
+        out.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
+        for k in range(t.size):
+            out.write(" ".join(f"{value:.9e}" for value in [t[k]] + [record[name][k] for name in names]) + "\n")
+    log = f"freq_locked_ghz = {1e-9 / PERIOD}\nentries_start_ns = 0.5\nsearch_failures = 0\nrecord_end 8e-9\n"
+    (tmp_path / "run.log").write_text(log)
+    assert reset_idle.main(["reset_idle", "idle"]) == 1
+    assert "idle_ua" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text(log + "idle_ua = 12.5\n")
+    assert reset_idle.main(["reset_idle", "idle"]) == 0
+    assert "idle_ua = 12.5" in capsys.readouterr().out
