@@ -310,12 +310,15 @@ Figures in this section are from two runs of the lane bench's characterisation, 
 
 The step cap was checked deck by deck against a run at half of it. Larger caps were not taken, so every characterisation deck stays at the lane's 2 ps.
 
+==========================  ===========================  ===========================  ===========================
 Deck (tt, lane condition)   1 ps                         2 ps (used)                  4 ps
+==========================  ===========================  ===========================  ===========================
 landing                     latency 273.8 ps,            latency 274.3 ps,            latency 275.5 ps,
                             period 249.08 ps             period 249.27 ps             period 250.05 ps
 line, coarse 0 fine 0       221.8 ps                     224.5 ps                     229.9 ps
 line, mean tap              22.47 ps                     22.58 ps                     22.92 ps
 votes                       164.9 ps                     165.3 ps                     stopped, time step too small
+==========================  ===========================  ===========================  ===========================
 
 - **Votes at 4 ps.** The vote deck stopped at 2.32 ns with the time step too small, after singular-matrix warnings in the samplers. A 1 ps run agrees with 2 ps within 0.22 %.
 - **Landing at 4 ps.** The latency moved by 0.43 %, within 1 %, but the ring inside the deck ran 0.31 % slow, which is five DAC codes at tt, and the +1.2 ps of latency would move the trained line code by about one fine step. The deck stays at 2 ps, where 1 ps agrees within 0.2 %.
@@ -337,7 +340,9 @@ A seed starts from the nominal draw's tuned band and DAC and converts with the n
 
 We ran the bench at tt, ss and ff on commit 3e4c4d7, one draw at a time. The ss and ff runs took nominal devices alone (SKEW_SEEDS=0) to fit the time we had. The tt run's nominal session stopped at its 1500 CPU-s limit in the jitter segment, so its figures below are read from the lines it printed before it stopped, and its seed did not run. At ff rx_logic did not train on the committed ff file (band_fail, the open item "Mid-scale inside the hold at ff" of the line code calibration), so the bench stopped before any transistor run and ff has no figure.
 
+==============================================  ===============  ===============
 Figure (nominal devices)                        tt               ss
+==============================================  ===============  ===============
 model's band, DAC and code (both modes)         9, 486, 90       6, 445, 50
 ring at the model's DAC (%)                     −11.11           +8.22
 band and DAC within 0.05 % of 4 GHz             9, 699           6, 318
@@ -349,6 +354,7 @@ half section against T/8 (ps)                   +1.45            +1.24
 half-speed jitter, PRBS7 at 8 Gb/s (ps)         not reached      5.00
 simulated time of the session (ns)              19.8, stopped    13.75
 ngspice CPU of the session (s)                  1500 (limit)     930
+==============================================  ===============  ===============
 
 The budget is 1000 CPU-s a corner for nominal devices and one seed, and the nominal session alone takes 930 s at ss and hit 1500 s at tt. Most of it goes to the three DAC windows that the stale model files cost (about 5 ns), to the walks past the sampler's delay (eleven resets at tt) and to the 0.7 ns after the mode change. The session limit is now 2400 CPU-s so that a run finishes with its figures. Listed in signoff/pending.
 
@@ -364,3 +370,58 @@ Failures
 - **Half-speed jitter at ss (open).** The line at code 50 with the half section in spread its delay over 5.00 ps on 16 edges of PRBS7 at 8 Gb/s, against 3 ps. The jitter is now taken behind the limiter's calibration path with the ring free and resets off, where the earlier bench drove a copy of the line from two inverters. Cause not yet analysed.
 - **No training at ff.** rx_logic ended the ff training on the committed ff file with band_fail, so the bench raised before any transistor run. This is the open item of the line code calibration at ff, and it goes with the stale files.
 - **Step cap not yet confirmed.** The bench runs at a 2 ps cap, as the lane does. The run at 1 ps that was to confirm it was stopped after its first window, which read 3.55769 GHz at tt against 3.55572 GHz at 2 ps (0.055 % apart), so the residuals at half the cap have not been compared.
+Idle bench and split rails
+--------------------------
+
+Figures in this section are from the ring and idle benches on the schematic (``signoff sim signoff/lane.toml ring|idle --corner C --out build/runs/NAME``, run folders named below) and from scratch decks cut from the ring bench's built deck: a held ring stage alone at its operating point, the clock slice at band 7 code 486 at tt and 75 °C for 6 ns at a 2 ps cap (the lane's tt codes), and the same slice at band 8 code 596 at tt and 25 °C with idle raised at 2.5 ns. The ring stage is at commit 2b3450b.
+
+- **Stopped gate stage drew 92.8 µA.** The stopped ring leaves the gate stage's inputs opposite to its held outputs, so one driver and one cross-coupled device on each rail conducted from the held-high to the held-low side through the rails that both sides shared. Each side now has its own rails with its own sources, tied by one NMOS and one PMOS that hold turns off. The held stage alone draws 46.6 nA, and the clock slice's supply in idle went from 92.75 to 0.317 µA (bias, DAC and charge pump, on their own supply, 0.53 µA before and after).
+- **Rails split for good halved the ring.** With a full-size source on each side and no tie, the two sides no longer shared a rail at each edge, and the ring ran in a mode with 62.5 ps between phases and a 500 ps period: 2.0 GHz at the lane's code against 4.54 GHz, and 1.57 GHz at code 256 of band 8 in the ring bench (run ``ring_tt_split``, stopped after its first band). The ties keep both sides on one rail pair while the ring runs.
+- **Tie size sets the frequency.** The ties' own capacitance stiffens the rails, so the frequency rose with tie size faster than the tie's resistance explains. With 3+3 PMOS source fins at the lane's code the ring ran at 3.99 GHz with 4-fin ties, 4.41 with 8, 4.51 with 10, 4.59 with 12 and 6.06 with 16, against 4.54 GHz with shared rails, and every size but 16 put the duty 2.6 to 2.8 % off against 0.60 % before. The PMOS sources are now 3 and 2 fins, the original 5 in all, with 12-fin ties: 4.32 GHz (-4.8 %), 0.57 % of duty error and 0.70 ps of phase error (0.10 ps before), 265 µA against 269 µA.
+
+The ring bench at tt on the tied rails (run ``ring_tt_tied``) against the shared rails (run ``ring_tt_shared_killed``, stopped in its drift run, so only its band search is compared):
+
+==========================================  ============  ============
+Figure (ring bench, tt)                     Shared rails  Tied rails
+==========================================  ============  ============
+Band found                                  8             8
+Band 8, code 256 (GHz)                      3.2044        3.1208
+Band 8, code 768 (GHz)                      4.4030        4.2136
+Gain at band 8 (MHz a code)                 2.34          2.13
+4 GHz code, position in the DAC range       596, 0.582    668, 0.653
+Drift, 2 to 40 ns (%)                       not run       0.0004
+Restart drift (%)                           not run       0.0004
+Phase spacing error (ps)                    not run       0.68
+Duty error (%)                              not run       0.88
+Ring current at the 4 GHz code (µA)         not run       254
+Source headroom, top code, 0.686 V (V)      not run       0.113
+Step cap error, 2 ps against 1 ps (%)       not run       -0.092
+==========================================  ============  ============
+
+Every ring row is met at tt. The band moves down by 2.6 to 4.3 % at a fixed code and the gain by 9 %, so the 4 GHz code sits higher in band 8, and the PMOS headroom at 0.113 V is the closest row. The ring bench was not run at ss or ff on the tied rails, nor were the reset, data line or edge detector benches, whose replica and half section use the same stage.
+
+The idle bench took 28 to 31 minutes a corner at a 1 ps cap. The old deck, on the shared rails, reached the first idle entry (6.15 ns) in 1530 CPU-s at tt on a loaded machine before it was stopped (run ``idle_tt_olddeck_killed``).
+
+- **Nodes without wire load in the idle bench.** The deserialiser's 32 data outputs and the two limiter load inverters' outputs carried only drain capacitance. They now carry their wire loads, and the deck carries the 1 TΩ node shunt.
+- **4 ps cap.** With every node wired, the tt run at a 4 ps cap stopped on a time step too small 0.23 ns after the first code change (2.73 ns), after singular-matrix warnings at the internal drain node of a clock-pin load device, both under KLU (run ``idle_tt_cap4_klu_failed``) and under the sparse solver (``idle_tt_cap4_sparse_failed``). The deck runs at 2 ps with the sparse solver. KLU was not tried at 2 ps, and the 2 ps cap was not checked against a run at 1 ps.
+- **Windows.** Each frequency window now ends once ck0 has risen three times, two periods, in steps of 0.25 ns, in place of whole nanoseconds until four rises. The entries start 1.5 ns earlier at tt (4.65 against 6.15 ns).
+
+The idle bench on the tied rails at the 2 ps cap (runs ``idle_tt_cap2``, ``idle_ss_cap2`` and ``idle_ff_cap2``, commit 870811d):
+
+==========================================  ========  ========  ========
+Figure (idle bench, 2 ps cap)               tt        ss        ff
+==========================================  ========  ========  ========
+Band and 4 GHz code                         8, 667    8, 689    8, 499
+Entries that did not stop                   0         0         0
+Stop order margin (ps)                      36.1      43.2      30.8
+Narrowest clk1g pulse (ps)                  492.7     491.0     491.0
+Narrowest clock pulse (ps)                  121.8     117.8     118.4
+Bias restart (ns)                           0.177     0.171     0.145
+Ring restart (ns)                           0.542     0.562     0.482
+Limiter delay shift (ps)                    5.89      4.96      6.4
+Idle supply current (µA)                    4.26      11.4      4.15
+Simulated time (ns)                         29.1      28.9      28.6
+ngspice CPU (s)                             1364      1189      1321
+==========================================  ========  ========  ========
+
+Every idle row is met at the three corners. The bench costs 41 to 47 CPU-s a simulated ns, so it lands at 1189 to 1364 CPU-s a corner against the 600 we aim at. The 17 entries and the restart take 24 of its 29 ns, and the DAC (984 devices) and the deserialiser (558) are three quarters of its 2006 devices, so a cap of 4 ps or fewer devices is what is left. The idle supply current is the whole deck's, with the limiter still driven at 4 GHz.
