@@ -323,6 +323,7 @@ votes                       164.9 ps                     165.3 ps               
 - **Votes at 4 ps.** The vote deck stopped at 2.32 ns with the time step too small, after singular-matrix warnings in the samplers. A 1 ps run agrees with 2 ps within 0.22 %.
 - **Landing at 4 ps.** The latency moved by 0.43 %, within 1 %, but the ring inside the deck ran 0.31 % slow, which is five DAC codes at tt, and the +1.2 ps of latency would move the trained line code by about one fine step. The deck stays at 2 ps, where 1 ps agrees within 0.2 %.
 - **Line at 2 ps (open).** The line's delay at 2 ps is 1.2 % longer than at 1 ps at coarse 0 fine 0 (0.9 % at coarse 7), so 1 ps does not confirm the 2 ps cap within 1 %. The lane's transient shares that cap, so the characterisation keeps it. A smaller cap for both the line's characterisation and the lane would cost about twice the CPU.
+
 Skew bench
 ----------
 
@@ -370,6 +371,7 @@ Failures
 - **Half-speed jitter at ss (open).** The line at code 50 with the half section in spread its delay over 5.00 ps on 16 edges of PRBS7 at 8 Gb/s, against 3 ps. The jitter is now taken behind the limiter's calibration path with the ring free and resets off, where the earlier bench drove a copy of the line from two inverters. Cause not yet analysed.
 - **No training at ff.** rx_logic ended the ff training on the committed ff file with band_fail, so the bench raised before any transistor run. This is the open item of the line code calibration at ff, and it goes with the stale files.
 - **Step cap not yet confirmed.** The bench runs at a 2 ps cap, as the lane does. The run at 1 ps that was to confirm it was stopped after its first window, which read 3.55769 GHz at tt against 3.55572 GHz at 2 ps (0.055 % apart), so the residuals at half the cap have not been compared.
+
 Idle bench and split rails
 --------------------------
 
@@ -425,3 +427,5 @@ ngspice CPU (s)                             1364      1189      1321
 ==========================================  ========  ========  ========
 
 Every idle row is met at the three corners. The bench costs 41 to 47 CPU-s a simulated ns, so it lands at 1189 to 1364 CPU-s a corner against the 600 we aim at. The 17 entries and the restart take 24 of its 29 ns, and the DAC (984 devices) and the deserialiser (558) are three quarters of its 2006 devices, so a cap of 4 ps or fewer devices is what is left. The idle supply current is the whole deck's, with the limiter still driven at 4 GHz.
+
+The tied rails were not taken into the lane in this pass. They move every band by 2.6 to 4.3 % at a fixed code, and the edge detector's replica is the same stage, while the ring bench at ss and ff and the reset and lane benches had not run on them when the lane's corner runs had to start. The circuit above stays an attempt, and the stopped stage's current stands on signoff/pending. The idle bench's figures above are from the tied rails. CI runs the same bench on the shared rails.
