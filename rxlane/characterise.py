@@ -309,13 +309,14 @@ def reset_landing_checked(corner, band, dac, log, resets=RESETS // 2, name="land
 def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing", step=STEP):
     """Resets on every rising edge, each arriving at a later offset of the ring that the previous one set.
 
-    Edges come 420 ps plus k T/16 apart, so successive resets meet the ring at offsets spread across a period.
+    Edges come 2.5 T plus k T/16 apart, the lane's shortest reset spacing, so successive resets meet the ring at
+    offsets spread across a period. The five-stage hold blinds the detector for about 1.7 T after an edge.
     """
     period = 250e-12
     times, now = [], SETTLE + 100e-12
     for k in range(resets):
         times.append(now)
-        now += 420e-12 + k * period / resets
+        now += 2.5 * period + k * period / resets
     points = ["0 0"]
     for time in times:
         points += [f"{time:.6g} 0", f"{time + 15e-12:.6g} {{vdd}}", f"{time + 120e-12:.6g} {{vdd}}",
