@@ -310,7 +310,7 @@ def reset_landing(corner, band, dac, resets=RESETS // 2, name="landing", step=ST
     """Resets on every rising edge, each arriving at a later offset of the ring that the previous one set.
 
     Edges come 2.5 T plus k T/16 apart, the lane's shortest reset spacing, so successive resets meet the ring at
-    offsets spread across a period. The five-stage hold blinds the detector for about 1.7 T after an edge.
+    offsets spread across a period. With the five-stage hold an edge 1.7 T after the last gets no reset.
     """
     period = 250e-12
     times, now = [], SETTLE + 100e-12
