@@ -39,21 +39,23 @@ Xlatch set held holdn vdd vss edge_det_nor2 nf=2     $ on the latency path
 Xheld release idle holdn held vdd vss edge_det_nor3 nf=1
 
 * REPLICA DRIVE
-Xdrivep holdn drivep vdd vss edge_det_inv nf=4     $ 20 fins of stage input
+Xdrivep holdn drivep vdd vss edge_det_inv nf=4     $ 24 fins of stage input
 Xearly holdn early vdd vss edge_det_inv nf=3
 Xdriven early driven vdd vss edge_det_inv nf=4
 
 * OUTPUT
-* hold falls straight from the replica chain rather than through the latch. The rise is taken
-* two inverters after drivep, and r4n sees a wide PMOS, so the gate delays on either side of
-* the chain cancel and the hold is four ring stages long.
-Xlag1 drivep lag1 vdd vss edge_det_inv nf=1
-Xlag2 lag1 lag2 vdd vss edge_det_inv nf=2
-Ngate_p1 holdb lag2 vdd vdd pmos_rvt l=20n nfin=2
-Ngate_p2 holdb r4n vdd vdd pmos_rvt l=20n nfin=6
-Ngate_n1 holdb lag2 gate_x vss nmos_rvt l=20n nfin=4
-Ngate_n2 gate_x r4n vss vss nmos_rvt l=20n nfin=4
-Xhold holdb hold vdd vss edge_det_inv nf=4     $ ring gate force input, 6 fins
+* The hold rises as r1p rises and falls as r6n falls, five replica stages later. Both edges
+* pass one tap inverter and the NOR, each through one pull-up and one pull-down, so most of
+* the gate delay cancels. What is left moves by about 6 ps from ss to ff, and the taps' PMOS
+* to NMOS ratio centres it.
+Ntap1_p hold_start r1p vdd vdd pmos_rvt l=20n nfin=3
+Ntap1_n hold_start r1p vss vss nmos_rvt l=20n nfin=2
+Ntap6_p hold_end r6n vdd vdd pmos_rvt l=20n nfin=3
+Ntap6_n hold_end r6n vss vss nmos_rvt l=20n nfin=2
+Nhold_pa hold_x hold_end vdd vdd pmos_rvt l=20n nfin=4     $ ring gate force input, 6 fins
+Nhold_pb hold hold_start hold_x vdd pmos_rvt l=20n nfin=4
+Nhold_na hold hold_start vss vss nmos_rvt l=20n nfin=3
+Nhold_nb hold hold_end vss vss nmos_rvt l=20n nfin=3
 
 * BAND BITS
 Nbi3 bb3 band3 vdd vdd pmos_rvt l=20n nfin=2
@@ -74,29 +76,37 @@ Nbk0 bp0 bb0 vdd vdd pmos_rvt l=20n nfin=2
 Nbl0 bp0 bb0 vss vss nmos_rvt l=20n nfin=2
 
 * REPLICA CHAIN
-* Four ring stages, each output loaded as a ring phase: the next stage, a tap inverter,
-* a clock buffer and the phase wire. A fifth stage stands in for the next stage of the last.
+* Six ring stages on the ring's own ictl and vbp, each output loaded as a ring phase. The
+* tap inverter and clock buffer of a phase (4 fins) are one 3-fin inverter here, because a
+* replica stage starts every edge from rest: with 4 fins the chain ran 2.7 % slow at tt and
+* with 2 fins 2.1 % fast. The last stage sees its next stage's drivers as gate load alone.
 Xr1 drivep driven r1p r1n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
 Xr2 r1p r1n r2p r2n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
 Xr3 r2p r2n r3p r3n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xr4 r3p r3n release r4n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xr5 release r4n r5p r5n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
-Xt1p r1p t1p vdd vss edge_det_inv nf=1
-Xt1n r1n t1n vdd vss edge_det_inv nf=1
-Xt2p r2p t2p vdd vss edge_det_inv nf=1
-Xt2n r2n t2n vdd vss edge_det_inv nf=1
-Xt3p r3p t3p vdd vss edge_det_inv nf=1
-Xt3n r3n t3n vdd vss edge_det_inv nf=1
-Xt4p release t4p vdd vss edge_det_inv nf=1
-Xt4n r4n t4n vdd vss edge_det_inv nf=1
-Xc1p r1p c1p vdd vss clkbuf
-Xc1n r1n c1n vdd vss clkbuf
-Xc2p r2p c2p vdd vss clkbuf
-Xc2n r2n c2n vdd vss clkbuf
-Xc3p r3p c3p vdd vss clkbuf
-Xc3n r3n c3n vdd vss clkbuf
-Xc4p release c4p vdd vss clkbuf
-Xc4n r4n c4n vdd vss clkbuf
+Xr4 r3p r3n r4p r4n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xr5 r4p r4n r5p r5n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xr6 r5p r5n r6p r6n vss vdd ictl vbp bp3 bp2 bp1 bp0 bb3 bb2 bb1 bb0 vdd vss ring_stage
+Xt1n r1n t1n vdd vss edge_det_inv nf=3
+Xt2p r2p t2p vdd vss edge_det_inv nf=3
+Xt2n r2n t2n vdd vss edge_det_inv nf=3
+Xt3p r3p t3p vdd vss edge_det_inv nf=3
+Xt3n r3n t3n vdd vss edge_det_inv nf=3
+Xt4p r4p t4p vdd vss edge_det_inv nf=3
+Xt4n r4n t4n vdd vss edge_det_inv nf=3
+Xt5p r5p t5p vdd vss edge_det_inv nf=3
+Xt5n r5n t5n vdd vss edge_det_inv nf=3
+Xt6p r6p t6p vdd vss edge_det_inv nf=3
+Xrelease t6p release vdd vss edge_det_inv nf=1
+Nnext_pp vdd r6p vdd vdd pmos_slvt l=20n nfin=10     $ next stage's drivers
+Nnext_pn vss r6p vss vss nmos_slvt l=20n nfin=14
+Nnext_np vdd r6n vdd vdd pmos_slvt l=20n nfin=10
+Nnext_nn vss r6n vss vss nmos_slvt l=20n nfin=14
+
+* DECOUPLING
+* Each replica edge kicks the bias through its source gates, so the replica's end of ictl
+* and vbp is held by gate capacitance.
+Ndecouple_n vss ictl vss vss nmos_rvt l=20n nfin=16
+Ndecouple_p vdd vbp vdd vdd pmos_rvt l=20n nfin=16
 
 * WIRE LOAD
 Cw_idleb idleb vss {cwire}
@@ -127,11 +137,9 @@ Cw_release release vss {cwire}
 Cw_drivep drivep vss {cwire}
 Cw_early early vss {cwire}
 Cw_driven driven vss {cwire}
-Cw_r4n r4n vss {cwire}
-Cw_holdb holdb vss {cwire}
-Cw_gate_x gate_x vss {cwire}
-Cw_lag1 lag1 vss {cwire}
-Cw_lag2 lag2 vss {cwire}
+Cw_hold_start hold_start vss {cwire}
+Cw_hold_end hold_end vss {cwire}
+Cw_hold_x hold_x vss {cwire}
 Cw_bb3 bb3 vss {cwire}
 Cw_bp3 bp3 vss {cwire}
 Cw_bb2 bb2 vss {cwire}
@@ -146,9 +154,12 @@ Cw_r2p r2p vss {cwire}
 Cw_r2n r2n vss {cwire}
 Cw_r3p r3p vss {cwire}
 Cw_r3n r3n vss {cwire}
+Cw_r4p r4p vss {cwire}
+Cw_r4n r4n vss {cwire}
 Cw_r5p r5p vss {cwire}
 Cw_r5n r5n vss {cwire}
-Cw_t1p t1p vss {cwire}
+Cw_r6p r6p vss {cwire}
+Cw_r6n r6n vss {cwire}
 Cw_t1n t1n vss {cwire}
 Cw_t2p t2p vss {cwire}
 Cw_t2n t2n vss {cwire}
@@ -156,14 +167,9 @@ Cw_t3p t3p vss {cwire}
 Cw_t3n t3n vss {cwire}
 Cw_t4p t4p vss {cwire}
 Cw_t4n t4n vss {cwire}
-Cw_c1p c1p vss {cwire}
-Cw_c1n c1n vss {cwire}
-Cw_c2p c2p vss {cwire}
-Cw_c2n c2n vss {cwire}
-Cw_c3p c3p vss {cwire}
-Cw_c3n c3n vss {cwire}
-Cw_c4p c4p vss {cwire}
-Cw_c4n c4n vss {cwire}
+Cw_t5p t5p vss {cwire}
+Cw_t5n t5n vss {cwire}
+Cw_t6p t6p vss {cwire}
 .ends edge_det
 
 .subckt edge_det_inv a y vdd vss nf=1
