@@ -297,3 +297,33 @@ Rows
 dline_fine_step_fast (smallest fine step at least 1.5 ps at ff) guarded the binary switched loads, whose smallest step shrank at ff. The interpolator's steps are smallest at the tap boundaries by design, and whether they stay positive is now the row dline_monotonic. dline_fine_overlap (fine range at least three codes beyond one coarse tap) guarded the carry from fine into coarse codes. With one code crs·16 + dly the fine range is exactly one tap, and nothing carries. Both rows went with the section they guarded. dline_fine_step_slow stays, and dline_edges, dline_swing and dline_edge_slow hold the PRBS figures.
 
 With its inputs still at code 64 the line draws 0.162 µA at tt against 0.100 µA for the old line, and 0.636 against 0.513 µA at ss (design runs of both lines with the same drive), from its larger device count. The held half section's drive is unchanged. The lane deck grows by 370 devices.
+
+Reset path, 5T/8 hold
+---------------------
+
+The hold now lasts five replica ring stages, 5T/8, so the stop has reached ph3 and settled before the release at every offset. The hold latch drives six replica stages, r1 to r6, which take the ring's own ictl and vbp and carry 16 fins of gate capacitance on each net, so a threshold draw in the ring's bias moves ring and replica together and no mirror of their own adds to the hold's spread. The hold rises as r1p rises and falls as r6n falls. Each of the two edges passes one tap inverter and the same NOR, and each path holds one pull-up and one pull-down, so most of the gate delay cancels. The latch is released one inverter after r6p rises, and the count restarts with it. The port list is unchanged, and the detector has 599 devices against 555.
+
+Every replica output is loaded as a ring phase: the next stage's drivers, the phase wire and one 3-fin inverter where a ring phase has its tap inverter and clock buffer (4 fins). The last stage sees its next stage's drivers as gate load alone.
+
+Design runs of a short deck (edge_det, rx_clock, bias, cp and idac, nine resets 2.5 T plus an offset apart, the offset stepping by T/8, 3 ps cap, a design deck that is not part of the project) on the schematic of commit 6ff356f:
+
+==========================================  ============  ============  ============
+Figure                                      tt            ss            ff
+==========================================  ============  ============  ============
+band, code                                  7, 512        8, 600        10, 512
+ring frequency (GHz)                        4.074         4.136         3.719
+replica r1p to r6n against 5T/8 (%)         0.0 to +0.3   −0.3 to 0.0   +0.3 to +0.5
+hold against 5T/8, worst of nine (%)        +1.02         −2.14         +1.82
+ck1 landing spread (ps)                     0.84          0.64          0.55
+data edge to hold rising (ps)               84.2          104.7         75.1
+data edge to ck1, mean (ps)                 330.7         357.3         334.1
+==========================================  ============  ============  ============
+
+Failures
+~~~~~~~~
+
+- **Replica slow under the ring's full phase load.** With the ring phase's 4 fins of tap and clock-buffer load on every output, r1p to r6n read 2.7 % over 5T/8 at tt (band 9, 3.61 GHz) and 2.9 % at ss. A replica stage starts every edge from rest, while a ring stage starts from a phase that is still moving. With 2 fins the chain read 2.1 % fast at tt, and 3 fins put it within 0.5 % at every corner.
+- **Gate offset over corners.** The hold less r1p to r6n is what the two gate paths leave. With 2-fin tap inverters it was +6.6 ps at tt and +7.3 ps at ff, and with taps of 4 PMOS and 2 NMOS fins +2.4 ps at tt less, but −7.0 ps at ss (hold 4.7 % short). The offset moves by about 6 ps from ss to ff whatever the sizes, so the taps' ratio (3 PMOS to 2 NMOS fins) centres it: +1.1 ps at tt, −2.8 ps at ss and +2.2 ps at ff.
+- **Skewed replica drive (not fixed).** r1's two inputs come from drivep and, one inverter later, driven, so r1n falls 2.7 ps (tt) to 8.3 ps (ss) before r1p rises. The hold starts from r1p, the later of the two. A single NOR on r1n and r6p would save two gates of latency, but by these figures it would carry most of that skew into the hold, about 8 % at ss. It was not built.
+- **Longer latency (open).** The hold now starts one replica stage after the drive, so the data edge reaches the hold 84.2 ps after it at tt against 60 ps with the old hold, 24 ps more than the data line's window allowed for (it took the old latency plus T/8 and the old hold's shortfall). The ff window at 0 °C kept 6.9 codes (7.7 ps) below code 127, so the full-rate code at ff is likely to run off the top of the line until the window moves down. The skew bench has not been run on this hold.
+- **Time step at 4 ps.** A 4 ps cap halved the short deck's CPU at tt, but one tt run stopped on a time step too small at a data edge. The decks run at 3 ps.
