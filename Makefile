@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 CORNER ?= tt
-BENCHES := frontend dline ring tuning carry sampler deser reset idle model
+BENCHES := frontend dline ring tuning carry sampler deser reset reset_runt idle model
 
 .PHONY: deps lane logic skew crossed test signoff channel devtables $(BENCHES)
 
@@ -21,7 +21,7 @@ skew: deps
 # Outside CI: each block bench once at the crossings of devices against temperature and supply
 # that the specification's ranges allow. The passives' crossings are not here: signoff refuses
 # --at rscale and --at cscale on a deck that uses them only inside its cells.
-CROSSED_DEVICES := frontend sampler deser dline ring tuning carry reset idle
+CROSSED_DEVICES := frontend sampler deser dline ring tuning carry reset reset_runt idle
 
 crossed:
 	signoff sim $(CONFIG) $(CROSSED_DEVICES) --corner ss --at temp=0 --out build/crossed/ss_cold

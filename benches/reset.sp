@@ -1,4 +1,4 @@
-Reset path: ck1 landing, hold width and runt pulses
+Reset path: hold and ck1 landing on an unloaded deserialiser
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -56,6 +56,9 @@ Nctle ictle ictle 0 0 nmos_rvt l=20n nfin=2     $ ctle reference diode
 Xcp 0 0 0 0 0 0 0 0 0 0 vdd icp ictl vdd 0 cp
 Xidac c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd iidac ictl vdd 0 idac
 Cw_ictl ictl 0 {cwire}
+Cw_ictle ictle 0 {cwire}
+Cw_icp icp 0 {cwire}
+Cw_iidac iidac 0 {cwire}
 Cw_stopped stopped 0 {cwire}
 
 * DATA
@@ -65,9 +68,9 @@ Rdata data_source drive {1k*rscale}
 Cdrive drive 0 {20f*cscale}     $ a 20 ps RC edge into the driver, as a gate output gives
 Xdrive1 drive driveb vdd 0 bench_inv nf=2
 Xdrive2 driveb din vdd 0 bench_inv nf=4
-* The dummy's output keeps its wire load. With drain capacitance alone it swung 0.6 V within
-* one step at every data edge, and the ff run stopped on a time step too small at one of them.
 Xdin_load din din_load vdd 0 bench_inv nf=4     $ dline input
+Cw_driveb driveb 0 {cwire}
+Cw_din din 0 {cwire}
 Cw_din_load din_load 0 {cwire}
 
 * MODES
@@ -82,9 +85,9 @@ Xdet din cal sel8 rst_en idle ictl vbp band3 band2 band1 band0 hold vdd_detector
 Xclock ictl vbp hold idle band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 Cw_hold hold 0 {cwire}
 
-* SAMPLER AND ALEXANDER CLOCK PINS
+* CLOCK PINS
 * A sampler clock pin is 3 NMOS and 4 PMOS fins of gate, the alexander buffers on ck2 and
-* ck5 one fin each. The deserialiser is the real one.
+* ck5 one fin each. The deserialiser takes ck2 and ck5 through one 1-fin inverter each.
 Nclockn0 0 ck0 0 0 nmos_rvt l=20n nfin=3
 Nclockp0 vdd ck0 vdd vdd pmos_rvt l=20n nfin=4
 Cw_ck0 ck0 0 {2*cwire}
@@ -109,33 +112,31 @@ Cw_ck6 ck6 0 {2*cwire}
 Nclockn7 0 ck7 0 0 nmos_rvt l=20n nfin=3
 Nclockp7 vdd ck7 vdd vdd pmos_rvt l=20n nfin=4
 Cw_ck7 ck7 0 {2*cwire}
-
-* DESERIALISER
-* Sampler outputs held at an alternating pattern.
-Xdeser vdd 0 vdd 0 vdd 0 vdd 0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 clk1g cal_pat vdd 0 deser
+Xdeser_ck2 ck2 deser_ck2 vdd 0 bench_inv nf=1
+Xdeser_ck5 ck5 deser_ck5 vdd 0 bench_inv nf=1
+Cw_deser_ck2 deser_ck2 0 {4*cwire}     $ the deserialiser's ck2n and ck5n buffers
+Cw_deser_ck5 deser_ck5 0 {2*cwire}
 
 .subckt bench_inv a y vdd vss nf=2
 Np y a vdd vdd pmos_rvt l=20n nfin={nf}
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 .ends bench_inv
 
-.save v(vdd) v(din) v(hold) v(xclock.ph0) i(vdetector) v(clk1g) v(cal_pat)
+.save v(vdd) v(din) v(hold) v(xclock.ph0) i(vdetector)
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 
 * The lane's own integration method and tolerance. With the default 1 uV node tolerance, or a
 * data edge with sharp corners, the run stopped on a time step too small after a data edge.
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 klu
 
 .control
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and data edges from what it measured, and resumes, so the ring powers up only once.
-* The step is capped at 1.5 ps. At 2 ps the fast corner stopped on a time step too small
-* 0.72 ns after power-up.
+* The step is capped at 3 ps. At 4 ps the tt run stopped on a time step too small at a data edge.
+let cap = 3e-12
 stop when time = 1.5n
-tran 1.5p 200n 0 1.5p uic
+tran $&cap 200n 0 $&cap uic
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
 let t_now = 1.5e-9
@@ -178,13 +179,13 @@ repeat 6
         let weight = weight / 2
       end
 
-      * ck0 rises over one nanosecond, up to two more while the ring is slow
+      * three ck0 rises, looked for every quarter nanosecond
       let t_open = t_now + settle
       let t_close = t_open
       let rises = 0
-      repeat 3
-        if rises < 4
-          let t_close = t_close + 1e-9
+      repeat 8
+        if rises < 3
+          let t_close = t_close + 0.25e-9
           stop when time = $&t_close
           resume
           let count = length(time)
@@ -259,15 +260,21 @@ echo search_failures = $&search_failures
 
 * TRAINS
 * Every train starts with the ring free for a settle and a one-nanosecond window that gives its
-* period T. Edge 0 then finds the ring at any phase, and the gap before edge k + 1 is
-* 1.4 T + k T/16, so that edges 1 to 16 fall at sixteen offsets across a ring period. The edge
-* detector takes about 1.3 T from one counted edge to the next, so no gap is shorter than 1.4 T.
+* period T. Edge 0 then finds the ring at any phase. Each later edge comes 2.5 T plus an offset
+* after the one before, the lane's shortest spacing, and the ring restarts on every edge, so the
+* offsets step across a ring period at one spacing. After the locked train the spacing is
+* stepped from 2.5 T to 8 T, and then three edges 1.4 T apart show how closely the detector
+* can take edges.
 set edges = ( 0 0 )
+compose spacing values 2.5 3 5 8
+compose short values 1.4 1.4
 let train_index = 0
 foreach train locked slow fast
   if train_index = 0
     let code = code_lock
+    let offsets = 16
   else
+    let offsets = 8
     let target = 3.8e9
     let anchor = 256
     let f_anchor = f_low
@@ -317,13 +324,13 @@ foreach train locked slow fast
     let f_lock = 1 / period
   end
 
-  * sixteen offsets
+  * offsets
   let t_first = t_now + 50e-12
   let t_edge = t_first
   let k = 0
-  while k <= 16
+  while k <= offsets
     if k > 0
-      let t_edge = t_edge + 1.4 * period + (k - 1) * period / 16
+      let t_edge = t_edge + 2.5 * period + (k - 1) * period / offsets
     end
     let t_point = t_edge
     set edges = ( $edges $&t_point 0 )
@@ -336,10 +343,7 @@ foreach train locked slow fast
     let k = k + 1
   end
   alter @vdata[pwl] = [ $edges ]
-  let t_close = t_edge + 0.45e-9
-  if train_index = 0
-    let t_close = t_edge + 0.8e-9
-  end
+  let t_close = t_edge + 0.5e-9
   stop when time = $&t_close
   resume
   let t_now = t_close
@@ -348,29 +352,20 @@ foreach train locked slow fast
     meas tran detector_current avg i(vdetector) from=$&t_first to=$&t_edge
     let out = -detector_current * 1e6
     echo edge_det_ua = $&out
+    unlet detector_current
   end
 
-  * HOLD SWEEPS
-  * At the locked code, sixteen resets whose hold rises 0 to 15 ps after a ph0 rise, then sixteen
-  * after a ck2 rise. After every reset the ring restarts at the same phase against its edge, so
-  * the last reset of the train gives the gap for each delay.
+  * spacing and the short gap, at the locked code
   if train_index = 0
-    meas tran sweep_hold when v(hold)=$&vth rise=1 td=$&t_edge
-    meas tran sweep_release when v(hold)=$&vth fall=1 td=$&sweep_hold
-    meas tran sweep_ph0 when v(xclock.ph0)=$&vth rise=2 td=$&sweep_release
-    meas tran sweep_ck2 when v(ck2)=$&vth rise=2 td=$&sweep_release
-    let base_ph0 = sweep_ph0 - sweep_hold
-    let base_ck2 = sweep_ck2 - sweep_hold
-    unlet sweep_hold sweep_release sweep_ph0 sweep_ck2
-    foreach sweep ph0 ck2
-      let base = base_$sweep
-      let t_start = t_now
-      let t_edge = t_now
+    foreach check spacing short
+      let gaps = $check
+      let t_start = t_now + 50e-12
+      let t_edge = t_start
       let k = 0
-      while k < 16
-        let gap = base + k * 1e-12
-        let gap = gap - period * floor((gap - 1.4 * period) / period)
-        let t_edge = t_edge + gap
+      while k <= length(gaps)
+        if k > 0
+          let t_edge = t_edge + gaps[k - 1] * period
+        end
         let t_point = t_edge
         set edges = ( $edges $&t_point 0 )
         let t_point = t_edge + 20e-12
@@ -382,11 +377,11 @@ foreach train locked slow fast
         let k = k + 1
       end
       alter @vdata[pwl] = [ $edges ]
-      let t_close = t_edge + 0.45e-9
+      let t_close = t_edge + 0.5e-9
       stop when time = $&t_close
       resume
       let t_now = t_close
-      echo segment sweep_$sweep $&t_open $&t_first $&t_start $&t_close
+      echo segment $check $&t_open $&t_first $&t_start $&t_close
     end
   end
   let settle = 0.3e-9
@@ -394,11 +389,12 @@ foreach train locked slow fast
 end
 
 * RECORD
-* The landing, hold, offsets and narrowest pulses are measured from this record after the run.
+* The landing, hold and offsets are measured from this record after the run.
 set wr_singlescale
 set wr_vecnames
-wrdata reset.txt v(vdd) v(din) v(hold) v(xclock.ph0) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(clk1g) v(cal_pat)
+wrdata reset.txt v(vdd) v(din) v(hold) v(xclock.ph0) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
 echo record_end $&t_now
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

@@ -9,10 +9,15 @@ import numpy as np
 from . import measure
 
 RING_SIGNALS = ["ck0", "ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7"]
-RESET_SIGNALS = ["vdd", "din", "hold", "xclock.ph0", *RING_SIGNALS, "clk1g", "cal_pat"]
+RESET_SIGNALS = ["vdd", "din", "hold", "xclock.ph0", *RING_SIGNALS]
+RUNT_SIGNALS = [*RESET_SIGNALS, "clk1g", "cal_pat"]
 IDLE_SIGNALS = ["vdd", "idle", "stopped", "xclock.ph0", "xclock.ph3", "i_idac", "cop", "dp", *RING_SIGNALS, "clk1g"]
 STOP_CHECK = 0.4e-9     # an entry must have stopped ck0 this long after idle rises
 SETTLED = 0.01          # restart: within 1 % of the final value
+HOLD = 5 / 8            # hold width, of a ring period
+LATENCY = 3 / 4         # a data edge that starts no hold within this part of a period was not taken
+OFFSET_TRAINS = ("locked", "slow", "fast")
+RUNT_SEGMENTS = ("offsets", "sweep_ph0", "sweep_ck2")
 
 
 # RUN LOG
@@ -110,6 +115,14 @@ def narrowest(t, v, level, start):
     return min(high, low)
 
 
+def narrowest_cycle(t, v, level, start):
+    """Shortest time between two rising crossings after start."""
+    rises = measure.crossings(*window(t, v, start, t[-1]), level, "rise")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising edges after {start:.4g} s, need two")
+    return float(np.min(np.diff(rises)))
+
+
 def spread(values):
     values = np.asarray(values, dtype=float)
     if values.size == 0:
@@ -119,11 +132,14 @@ def spread(values):
 
 # RESET BENCH
 
-def resets(record, level, start, end, period):
-    """One row for every data edge between start and end: landing, hold and offsets."""
+def resets(record, level, start, end, period, edges=None, train_end=None):
+    """One row for every data edge between start and end (or for the given edges): landing,
+    hold and offsets."""
     t = record["time"]
-    edges = measure.crossings(*window(t, record["din"], start, end), level, "rise")
-    if edges.size == 0:
+    train_end = end if train_end is None else train_end
+    if edges is None:
+        edges = measure.crossings(*window(t, record["din"], start, end), level, "rise")
+    if len(edges) == 0:
         raise ValueError(f"no data edge between {start:.4g} and {end:.4g} s")
     hold_rises = measure.crossings(t, record["hold"], level, "rise")
     hold_falls = measure.crossings(t, record["hold"], level, "fall")
@@ -133,59 +149,116 @@ def resets(record, level, start, end, period):
     rows = []
     for edge in edges:
         hold_rise = first_after(hold_rises, edge)
+        if hold_rise - edge > LATENCY * period:
+            raise ValueError(f"the data edge at {edge:.6g} s started no hold")
         hold_fall = first_after(hold_falls, hold_rise)
         landing = first_after(ck1_rises, hold_fall)
-        if landing > end:
+        if landing > train_end:
             raise ValueError(f"ck1 lands after the end of the train for the edge at {edge:.6g} s")
         rows.append({"edge": float(edge), "hold_rise": hold_rise, "hold_fall": hold_fall,
                      "land": landing - edge, "latency": hold_rise - edge,
-                     "hold_error": abs((hold_fall - hold_rise) / (period / 2) - 1),
+                     "hold_error": abs((hold_fall - hold_rise) / (HOLD * period) - 1),
                      "after_ph0": phase(hold_rise, ph0_rises, period),
                      "after_ck2": phase(hold_rise, ck2_rises, period)})
     return rows
 
 
+def taken(record, level, start, end, period):
+    """Rows of the data edges that started a hold; the rest were not taken."""
+    t = record["time"]
+    edges = measure.crossings(*window(t, record["din"], start, end), level, "rise")
+    if edges.size == 0:
+        raise ValueError(f"no data edge between {start:.4g} and {end:.4g} s")
+    hold_rises = measure.crossings(t, record["hold"], level, "rise")
+    kept = []
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < edges.size else end
+        if np.any((hold_rises > edge) & (hold_rises < min(edge + LATENCY * period, following))):
+            kept.append(edge)
+    rows = resets(record, level, start, end, period, edges=kept) if kept else []
+    return rows, int(edges.size)
+
+
+def segment_rows(record, segments, level):
+    """Reset rows by segment name, with each segment's free-running period. Every edge of a
+    segment must start a reset, except in the short-gap check, which counts the edges taken."""
+    t = record["time"]
+    rows, periods, short = {}, {}, None
+    for segment in segments:
+        name = segment["name"]
+        if name in rows:
+            raise ValueError(f"segment {name} appears twice")
+        periods[name] = free_period(t, record["ck0"], level, *segment["free"])
+        if name == "short":
+            rows[name], sent = taken(record, level, *segment["train"], periods[name])
+            short = (len(rows[name]), sent)
+        else:
+            rows[name] = resets(record, level, *segment["train"], periods[name])
+    return rows, periods, short
+
+
 def reset_figures(record, segments):
+    """Timing deck: hold and landing over offsets at three frequencies, spacing and the short gap."""
     t = record["time"]
     level = float(record["vdd"][0]) / 2
-    groups = {"locked": [], "slow": [], "fast": []}
-    sweeps = {}
-    figures = {}
-    table = []
-    for segment in segments:
-        period = free_period(t, record["ck0"], level, *segment["free"])
-        rows = resets(record, level, *segment["train"], period)
-        name = segment["name"]
-        group = "locked" if name.startswith("sweep") or name == "locked" else name
-        if group not in groups:
-            raise ValueError(f"unknown segment {name}")
-        groups[group] += rows
-        if name.startswith("sweep_"):
-            sweeps[name] = [row[f"after_{name[6:]}"] for row in rows]
-        else:
-            figures[f"freq_{name}_ghz"] = 1e-9 / period
-            figures[f"offset_gap_{name}_ps"] = largest_gap([row["after_ph0"] for row in rows[1:]], period) * 1e12
-        table += [dict(row, segment=name) for row in rows]
-    missing = [name for name, rows in groups.items() if not rows]
-    if missing or set(sweeps) != {"sweep_ph0", "sweep_ck2"}:
-        raise ValueError(f"record lacks trains: {missing or sorted({'sweep_ph0', 'sweep_ck2'} - set(sweeps))}")
+    rows, periods, short = segment_rows(record, segments, level)
+    expected = set(OFFSET_TRAINS) | {"spacing", "short"}
+    if set(rows) != expected:
+        raise ValueError(f"record holds segments {sorted(rows)}, not {sorted(expected)}")
 
-    for name, rows in groups.items():
-        figures[f"ck1_land_spread_{name}_ps"] = spread([row["land"] for row in rows]) * 1e12
-    for name, delays in sweeps.items():
-        figures[f"{name}_first_ps"] = min(delays) * 1e12
-        figures[f"{name}_last_ps"] = max(delays) * 1e12
-    rows = [row for rows in groups.values() for row in rows]
-    figures["ck1_land_spread_ps"] = max(figures[f"ck1_land_spread_{name}_ps"] for name in groups)
-    figures["ck1_land_ps"] = float(np.mean([row["land"] for row in groups["locked"]])) * 1e12
-    figures["hold_error_pct"] = max(row["hold_error"] for row in rows) * 100
-    figures["hold_latency_ps"] = max(row["latency"] for row in rows) * 1e12
-    figures["resets"] = len(rows)
+    figures = {}
+    for name in OFFSET_TRAINS:
+        figures[f"freq_{name}_ghz"] = 1e-9 / periods[name]
+        figures[f"offset_gap_{name}_ps"] = largest_gap([row["after_ph0"] for row in rows[name][1:]], periods[name]) * 1e12
+    for name, group in rows.items():
+        if group:
+            figures[f"ck1_land_spread_{name}_ps"] = spread([row["land"] for row in group]) * 1e12
+            figures[f"hold_error_{name}_pct"] = max(row["hold_error"] for row in group) * 100
+    figures["short_edges_taken"], figures["short_edges_sent"] = short
+
+    # the rows: offsets at three frequencies for the landing, and every spacing of 2.5 T or more for the hold
+    figures["ck1_land_spread_ps"] = max(figures[f"ck1_land_spread_{name}_ps"] for name in OFFSET_TRAINS)
+    figures["hold_error_pct"] = max(figures[f"hold_error_{name}_pct"] for name in (*OFFSET_TRAINS, "spacing"))
+
+    locked_land = float(np.mean([row["land"] for row in rows["locked"]]))
+    figures["ck1_land_ps"] = locked_land * 1e12
+    if rows["short"]:
+        figures["short_land_error_ps"] = max(abs(row["land"] - locked_land) for row in rows["short"]) * 1e12
+    every = [row for group in rows.values() for row in group]
+    figures["hold_latency_ps"] = max(row["latency"] for row in every) * 1e12
+    figures["hold_ps"] = float(np.mean([row["hold_fall"] - row["hold_rise"] for row in rows["locked"]])) * 1e12
+    figures["resets"] = len(every)
+
+    start = segments[0]["train"][0] - 50e-12
+    figures["min_ck_pulse_ps"] = min(narrowest(t, record[name], level, start) for name in RING_SIGNALS) * 1e12
+    table = [dict(row, segment=name) for name, group in rows.items() for row in group]
+    return figures, table
+
+
+def runt_figures(record, segments):
+    """Runt deck: narrowest pulses with resets at offsets and the hold swept after ph0 and ck2 rise."""
+    t = record["time"]
+    level = float(record["vdd"][0]) / 2
+    rows, periods, _ = segment_rows(record, segments, level)
+    if set(rows) != set(RUNT_SEGMENTS):
+        raise ValueError(f"record holds segments {sorted(rows)}, not {sorted(RUNT_SEGMENTS)}")
+
+    figures = {"freq_locked_ghz": 1e-9 / periods["offsets"]}
+    for name in ("ph0", "ck2"):
+        delays = [row[f"after_{name}"] for row in rows[f"sweep_{name}"]]
+        figures[f"sweep_{name}_first_ps"] = min(delays) * 1e12
+        figures[f"sweep_{name}_last_ps"] = max(delays) * 1e12
+    every = [row for group in rows.values() for row in group]
+    figures["ck1_land_spread_ps"] = spread([row["land"] for row in every]) * 1e12
+    figures["hold_error_pct"] = max(row["hold_error"] for row in every) * 100
+    figures["resets"] = len(every)
 
     start = segments[0]["train"][0] - 50e-12
     figures["min_ck_pulse_ps"] = min(narrowest(t, record[name], level, start) for name in RING_SIGNALS) * 1e12
     for name in ("ck2", "clk1g", "cal_pat"):
         figures[f"min_{name}_pulse_ps"] = narrowest(t, record[name], level, start) * 1e12
+    figures["min_clk1g_cycle_ps"] = narrowest_cycle(t, record["clk1g"], level, start) * 1e12
+    table = [dict(row, segment=name) for name, group in rows.items() for row in group]
     return figures, table
 
 
@@ -290,8 +363,8 @@ def restart(record, level, last_entry, period, reference_start):
 # POST SCRIPT
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("reset", "idle"):
-        print("usage: python3 -m rxlane.reset_idle reset|idle", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("reset", "reset_runt", "idle"):
+        print("usage: python3 -m rxlane.reset_idle reset|reset_runt|idle", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -300,12 +373,13 @@ def main(argv):
         record_end = re.findall(r"^record_end\s+(\S+)", log, re.M)
         if not record_end:
             raise ValueError("the run did not reach its record")
-        if bench == "reset":
-            record = read_record(folder / "reset.txt", RESET_SIGNALS)
+        if bench in ("reset", "reset_runt"):
+            signals = RESET_SIGNALS if bench == "reset" else RUNT_SIGNALS
+            record = read_record(folder / f"{bench}.txt", signals)
             segments = read_segments(log)
             if record["time"][-1] < segments[-1]["train"][1] - 1e-12:
                 raise ValueError("the record ends before the last train")
-            figures, table = reset_figures(record, segments)
+            figures, table = (reset_figures if bench == "reset" else runt_figures)(record, segments)
             failures = int(read_figure(log, "search_failures"))
             with open(folder / "resets.csv", "w") as out:
                 out.write("segment,edge_ns,land_ps,hold_error_pct,after_ph0_ps,after_ck2_ps\n")

@@ -61,12 +61,13 @@ def test_figure_takes_last_value_and_fails_when_missing():
 
 def test_reset_landing_hold_and_offset():
     edges = [1.003e-9, 1.5e-9, 2.2e-9]
-    record = reset_record(edges, hold_width=150e-12)
+    record = reset_record(edges, hold_width=125e-12)
     rows = reset_idle.resets(record, LEVEL, 0.9e-9, 3e-9, PERIOD)
     assert len(rows) == 3
     for row, edge in zip(rows, edges):
         # din crosses mid-swing at its nominal time, so the landing is latency + hold + landing
-        assert row["land"] == pytest.approx(70e-12 + 150e-12 + 31e-12, abs=0.3e-12)
+        assert row["land"] == pytest.approx(70e-12 + 125e-12 + 31e-12, abs=0.3e-12)
+        # half a period against the 5T/8 hold
         assert row["hold_error"] == pytest.approx(0.2, abs=0.005)
         assert row["latency"] == pytest.approx(70e-12, abs=0.3e-12)
         assert row["after_ph0"] == pytest.approx((edge + 70e-12 - 10e-12) % PERIOD, abs=0.3e-12)
@@ -74,8 +75,9 @@ def test_reset_landing_hold_and_offset():
 
 
 def test_short_hold_reads_the_same_error_as_long():
-    short = reset_idle.resets(reset_record([1e-9], hold_width=100e-12), LEVEL, 0.9e-9, 2e-9, PERIOD)
-    long = reset_idle.resets(reset_record([1e-9], hold_width=150e-12), LEVEL, 0.9e-9, 2e-9, PERIOD)
+    short = reset_idle.resets(reset_record([1e-9], hold_width=131.25e-12), LEVEL, 0.9e-9, 2e-9, PERIOD)
+    long = reset_idle.resets(reset_record([1e-9], hold_width=181.25e-12), LEVEL, 0.9e-9, 2e-9, PERIOD)
+    assert short[0]["hold_error"] == pytest.approx(0.16, abs=0.005)
     assert short[0]["hold_error"] == pytest.approx(long[0]["hold_error"], abs=0.005)
     assert short[0]["land"] < long[0]["land"]
 
@@ -125,6 +127,18 @@ def test_narrowest_finds_a_runt_high_or_low(runt):
     assert reset_idle.narrowest(t, v, LEVEL, 0.05e-9) == pytest.approx(20e-12, abs=0.3e-12)
     # a low runt: invert the wave
     assert reset_idle.narrowest(t, 0.7 - v, LEVEL, 0.05e-9) == pytest.approx(20e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("rises", [[0.1e-9, 0.975e-9, 2.1e-9, 3.1e-9], [0.1e-9, 1.1e-9, 2.1e-9, 2.975e-9]])
+def test_narrowest_cycle_first_or_last(rises):
+    t, v = wave([(rise, 0.4e-9) for rise in rises], 4e-9)
+    assert reset_idle.narrowest_cycle(t, v, LEVEL, 0.05e-9) == pytest.approx(0.875e-9, abs=0.3e-12)
+
+
+def test_narrowest_cycle_of_one_edge_fails():
+    t, v = wave([(0.1e-9, 0.4e-9)], 4e-9)
+    with pytest.raises(ValueError):
+        reset_idle.narrowest_cycle(t, v, LEVEL, 0.05e-9)
 
 
 def test_narrowest_counts_complete_pulses_only():
@@ -202,34 +216,64 @@ def test_post_script_fails_when_the_run_stopped_early(tmp_path, monkeypatch):
     assert reset_idle.main(["reset_idle", "reset"]) == 1
 
 
-def test_reset_figures_over_every_train():
-    names = ["locked", "sweep_ph0", "sweep_ck2", "slow", "fast"]
+def train_record(names, hold_width, per_train=4, gap=0.65e-9, dropped=()):
+    """Segments of four edges each and a record whose every edge starts a hold, except the
+    edges listed in dropped, which come too soon after the one before to start their own."""
     segments, edges, start = [], [], 0.5e-9
     for name in names:
         free = (start, start + 1e-9)
-        train = (start + 1e-9, start + 3e-9)
+        train = (start + 1e-9, start + 1.1e-9 + per_train * gap)
         segments.append({"name": name, "free": free, "train": train})
-        edges += [train[0] + 0.1e-9 + k * 0.45e-9 for k in range(4)]
+        edges += [train[0] + 0.1e-9 + k * gap for k in range(per_train)]
         start = train[1]
     stop = start + 0.2e-9
-    record = reset_record(edges, hold_width=130e-12, stop=stop)
-    record["ck1"] = np.maximum(record["ck1"], 0)
-    for name in ["ck0", "ck3", "ck4", "ck5", "ck6", "ck7", "clk1g", "cal_pat"]:
+    held = [edge for index, edge in enumerate(edges) if index not in dropped]
+    record = reset_record(held, hold_width=hold_width, stop=stop)
+    record["din"] = wave([(edge, 100e-12) for edge in edges], stop)[1]
+    for name in ["ck3", "ck4", "ck5", "ck6", "ck7", "clk1g", "cal_pat"]:
         record[name] = wave(clock(0.02e-9, PERIOD, stop), stop)[1]
     record["ck0"] = record["xclock.ph0"]
+    return record, segments
+
+
+def test_reset_figures_over_every_train():
+    record, segments = train_record(["locked", "spacing", "short", "slow", "fast"], hold_width=162.5e-12)
     figures, table = reset_idle.reset_figures(record, segments)
     assert len(table) == 20
     assert figures["ck1_land_spread_ps"] == pytest.approx(0, abs=0.3)
     assert figures["hold_error_pct"] == pytest.approx(4, abs=0.5)
+    assert figures["hold_ps"] == pytest.approx(162.5, abs=0.5)
     assert figures["freq_locked_ghz"] == pytest.approx(4, abs=0.01)
+    assert (figures["short_edges_taken"], figures["short_edges_sent"]) == (4, 4)
+
+
+def test_short_gap_counts_the_edges_taken():
+    # edges 9 and 10 are the short check's second and third
+    record, segments = train_record(["locked", "spacing", "short", "slow", "fast"], hold_width=150e-12, dropped=(9, 10))
+    figures, _ = reset_idle.reset_figures(record, segments)
+    assert (figures["short_edges_taken"], figures["short_edges_sent"]) == (2, 4)
+    assert figures["hold_error_pct"] == pytest.approx(4, abs=0.5)
+
+
+def test_a_dropped_edge_in_a_row_train_fails():
+    record, segments = train_record(["locked", "spacing", "short", "slow", "fast"], hold_width=150e-12, dropped=(1,))
+    with pytest.raises(ValueError):
+        reset_idle.reset_figures(record, segments)
+
+
+def test_runt_figures():
+    record, segments = train_record(["offsets", "sweep_ph0", "sweep_ck2"], hold_width=150e-12)
+    figures, table = reset_idle.runt_figures(record, segments)
+    assert len(table) == 12
     assert figures["min_clk1g_pulse_ps"] == pytest.approx(125, abs=0.5)
     assert figures["min_cal_pat_pulse_ps"] == pytest.approx(125, abs=0.5)
+    assert figures["min_clk1g_cycle_ps"] == pytest.approx(250, abs=0.5)
+    assert figures["hold_error_pct"] == pytest.approx(4, abs=0.5)
 
 
-def test_reset_figures_need_every_train():
-    segments = [{"name": "locked", "free": (0.5e-9, 1.5e-9), "train": (1.5e-9, 3e-9)}]
-    record = reset_record([1.6e-9, 2.1e-9], stop=3.2e-9)
-    record["ck0"] = record["xclock.ph0"]
+@pytest.mark.parametrize("names", [["locked"], ["locked", "slow", "fast", "spacing"], ["locked", "locked", "slow", "fast", "spacing", "short"]])
+def test_reset_figures_need_every_train(names):
+    record, segments = train_record(names, hold_width=150e-12)
     with pytest.raises(ValueError):
         reset_idle.reset_figures(record, segments)
 
