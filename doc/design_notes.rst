@@ -327,3 +327,33 @@ Failures
 - **Skewed replica drive (not fixed).** r1's two inputs come from drivep and, one inverter later, driven, so r1n falls 2.7 ps (tt) to 8.3 ps (ss) before r1p rises. The hold starts from r1p, the later of the two. A single NOR on r1n and r6p would save two gates of latency, but by these figures it would carry most of that skew into the hold, about 8 % at ss. It was not built.
 - **Longer latency (open).** The hold now starts one replica stage after the drive, so the data edge reaches the hold 84.2 ps after it at tt against 60 ps with the old hold, 24 ps more than the data line's window allowed for (it took the old latency plus T/8 and the old hold's shortfall). The ff window at 0 °C kept 6.9 codes (7.7 ps) below code 127, so the full-rate code at ff is likely to run off the top of the line until the window moves down. The skew bench has not been run on this hold.
 - **Time step at 4 ps.** A 4 ps cap halved the short deck's CPU at tt, but one tt run stopped on a time step too small at a data edge. The decks run at 3 ps.
+
+Reset benches
+~~~~~~~~~~~~~
+
+The reset bench is now two decks. The timing deck (bench ``reset``) carries the deserialiser's clock-pin load in its place, a 1-fin inverter on ck2 and on ck5. After its band search it runs three trains, near 4 GHz and at −5 % and +5 %. Each edge of a train comes 2.5 T plus an offset after the one before, the lane's shortest spacing, and the ring restarts on every edge, so the offsets step across a ring period (16 near 4 GHz, 8 at the other two) while the spacing stays put. Spacings of 2.5, 3, 5 and 8 T follow at the locked code, and then three edges 1.4 T apart, which count in neither row and show how closely the detector takes edges. reset_hold is the worst hold against 5T/8 over the three trains and the spacings, and reset_landing the widest ck1 landing spread of the three trains. The runt deck (bench ``reset_runt``) has the deserialiser, takes 8 offsets at 2.5 T and then sweeps the hold from 0 to 14 ps after a ph0 rise and after a ck2 rise in 2 ps steps, and prints the narrowest clk1g, cal_pat and ck pulses and the shortest clk1g cycle. Both decks run on KLU with a 1 TΩ node shunt and a wire load on every node, and print their ngspice CPU.
+
+The cap is 3 ps. The short deck above, run at 1.5 ps at tt on the same circuit, read the hold within 0.12 points of the 3 ps run (worst +1.14 % against +1.02 %) and the period within 0.18 %, but its landing spread was 0.24 ps against 0.84 ps, so at 3 ps the landing row reads up to 0.6 ps wide of the finer run. It cost 489 CPU-s against 319 s, which shows that the cap no longer sets most steps at 3 ps. At 4 ps one tt run stopped on a time step too small.
+
+Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, so ff has no figures at the 3 ps cap. A copy at a 2 ps cap was started at ff. The runt deck at ss was still running when this table was written.
+
+============================================  ==========  ==========  ==========
+Figure                                        tt          ss          ff
+============================================  ==========  ==========  ==========
+band, locked code                             8, 597      8, 557      stopped
+ring frequency, locked (GHz)                  4.036       4.052
+hold against 5T/8, worst (%)                  0.83        2.24
+ck1 landing spread, worst train (ps)          0.68        0.90
+hold against 5T/8, spacings 2.5 to 8 T (%)    0.44        2.00
+edges taken of three 1.4 T apart              2           2
+data edge to ck1, locked (ps)                 333.1       362.9
+timing deck ngspice CPU (s)                   1140        1149
+narrowest clk1g pulse (ps)                    490.4
+narrowest cal_pat pulse (ps)                  1009.2
+shortest clk1g cycle (ps)                     1002.3
+narrowest ck2 pulse (ps)                      56.9
+narrowest ck pulse (ps)                       13.7
+runt deck ngspice CPU (s)                     966
+============================================  ==========  ==========  ==========
+
+The hold row stays under 3 % at tt and ss, its worst case the +5 % train at ss, and the landing spread stays under 0.9 ps. The second of three edges 1.4 T apart starts no reset at tt or ss, because the replica is not yet back at rest, and the third does. The narrowest ck pulse is a runt on a ring phase during a reset, which the architecture accepts. Each deck costs 966 to 1149 CPU-s a corner, about 2,100 for the pair at tt against a budget of 1,000 and 2,400 to 2,800 before. The idac's 1071 devices are half of the timing deck and run through every step.
