@@ -335,7 +335,7 @@ The reset bench is now two decks. The timing deck (bench ``reset``) carries the 
 
 The cap is 3 ps. The short deck above, run at 1.5 ps at tt on the same circuit, read the hold within 0.12 points of the 3 ps run (worst +1.14 % against +1.02 %) and the period within 0.18 %, but its landing spread was 0.24 ps against 0.84 ps, so at 3 ps the landing row reads up to 0.6 ps wide of the finer run. It cost 489 CPU-s against 319 s, which shows that the cap no longer sets most steps at 3 ps. At 4 ps one tt run stopped on a time step too small.
 
-Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, so ff has no figures at the 3 ps cap. A copy at a 2 ps cap was started at ff. The runt deck at ss was still running when this table was written.
+Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, so ff has no figures at the 3 ps cap. A copy at a 2 ps cap was started at ff.
 
 ============================================  ==========  ==========  ==========
 Figure                                        tt          ss          ff
@@ -348,12 +348,12 @@ hold against 5T/8, spacings 2.5 to 8 T (%)    0.44        2.00
 edges taken of three 1.4 T apart              2           2
 data edge to ck1, locked (ps)                 333.1       362.9
 timing deck ngspice CPU (s)                   1140        1149
-narrowest clk1g pulse (ps)                    490.4
-narrowest cal_pat pulse (ps)                  1009.2
-shortest clk1g cycle (ps)                     1002.3
-narrowest ck2 pulse (ps)                      56.9
-narrowest ck pulse (ps)                       13.7
-runt deck ngspice CPU (s)                     966
+narrowest clk1g pulse (ps)                    490.4       486.8
+narrowest cal_pat pulse (ps)                  1009.2      1008.3
+shortest clk1g cycle (ps)                     1002.3      1006.5
+narrowest ck2 pulse (ps)                      56.9        58.0
+narrowest ck pulse (ps)                       13.7        16.0
+runt deck ngspice CPU (s)                     966         836
 ============================================  ==========  ==========  ==========
 
-The hold row stays under 3 % at tt and ss, its worst case the +5 % train at ss, and the landing spread stays under 0.9 ps. The second of three edges 1.4 T apart starts no reset at tt or ss, because the replica is not yet back at rest, and the third does. The narrowest ck pulse is a runt on a ring phase during a reset, which the architecture accepts. Each deck costs 966 to 1149 CPU-s a corner, about 2,100 for the pair at tt against a budget of 1,000 and 2,400 to 2,800 before. The idac's 1071 devices are half of the timing deck and run through every step.
+The hold row stays under 3 % at tt and ss, its worst case the +5 % train at ss, and the landing spread stays under 0.9 ps. Of three edges 1.4 T apart, the second starts no reset at tt or ss and the third does, so the detector needs more than 1.4 T between resets and no more than the lane's 2.5 T. The narrowest ck pulse is a runt on a ring phase during a reset, which the architecture accepts. Each deck costs 836 to 1149 CPU-s a corner, about 2,100 for the pair at tt and 1,990 at ss, against a budget of 1,000 and 2,400 to 2,800 before. The idac's 1071 devices are half of the timing deck and run through every step.
