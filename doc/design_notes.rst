@@ -335,7 +335,7 @@ The reset bench is now two decks. The timing deck (bench ``reset``) carries the 
 
 The cap is 3 ps. The short deck above, run at 1.5 ps at tt on the same circuit, read the hold within 0.12 points of the 3 ps run (worst +1.14 % against +1.02 %) and the period within 0.18 %, but its landing spread was 0.24 ps against 0.84 ps, so at 3 ps the landing row reads up to 0.6 ps wide of the finer run. It cost 489 CPU-s against 319 s, which shows that the cap no longer sets most steps at 3 ps. At 4 ps one tt run stopped on a time step too small.
 
-Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, and the runt deck stopped the same way at 4.94 ns, so ff has no figures at the 3 ps cap. A copy of the timing deck at a 2 ps cap was started at ff and had not finished when this was written. The runt deck's stop followed six singular-matrix warnings at the internal drain node of a band-load PMOS capacitor in the fifth replica stage (xdet.xr5.ncp3n), a stage that rests with its output high between resets, so the replica's band loads at rest are the first suspect. The ss and tt runs gave no such warning.
+Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, and the runt deck stopped the same way at 4.94 ns, so ff has no figures at the 3 ps cap. A copy of the timing deck at a 2 ps cap was started at ff and had not finished when this was written. Both ff stops followed six singular-matrix warnings at the internal drain node of a band-load PMOS capacitor in a replica stage (xdet.xr5.ncp3n in the runt deck, xdet.xr6.ncp2n in the rounded timing deck), on the n side, which rests high between resets, so the replica's band loads at rest are the first suspect. The ss and tt runs gave no such warning.
 
 ============================================  ==========  ==========  ==========
 Figure                                        tt          ss          ff
