@@ -359,6 +359,27 @@ ngspice CPU of the session (s)                  1500 (limit)     930
 
 The budget is 1000 CPU-s a corner for nominal devices and one seed, and the nominal session alone takes 930 s at ss and hit 1500 s at tt. Most of it goes to the three DAC windows that the stale model files cost (about 5 ns), to the walks past the sampler's delay (eleven resets at tt) and to the 0.7 ns after the mode change. The session limit is now 2400 CPU-s so that a run finishes with its figures. Listed in signoff/pending.
 
+Reset path, 5T/8 hold
+---------------------
+
+The hold now lasts five replica ring stages, 5T/8, so the stop has reached ph3 and settled before the release at every offset. The hold latch drives six replica stages, r1 to r6, which take the ring's own ictl and vbp and carry 16 fins of gate capacitance on each net, so a threshold draw in the ring's bias moves ring and replica together and no mirror of their own adds to the hold's spread. The hold rises as r1p rises and falls as r6n falls. Each of the two edges passes one tap inverter and the same NOR, and each path holds one pull-up and one pull-down, so most of the gate delay cancels. The latch is released one inverter after r6p rises, and the count restarts with it. The port list is unchanged, and the detector has 599 devices against 555.
+
+Every replica output is loaded as a ring phase: the next stage's drivers, the phase wire and one 3-fin inverter where a ring phase has its tap inverter and clock buffer (4 fins). The last stage sees its next stage's drivers as gate load alone.
+
+Design runs of a short deck (edge_det, rx_clock, bias, cp and idac, nine resets 2.5 T plus an offset apart, the offset stepping by T/8, 3 ps cap, a design deck that is not part of the project) on the schematic of commit 6ff356f:
+
+==========================================  ============  ============  ============
+Figure                                      tt            ss            ff
+==========================================  ============  ============  ============
+band, code                                  7, 512        8, 600        10, 512
+ring frequency (GHz)                        4.074         4.136         3.719
+replica r1p to r6n against 5T/8 (%)         0.0 to +0.3   −0.3 to 0.0   +0.3 to +0.5
+hold against 5T/8, worst of nine (%)        +1.02         −2.14         +1.82
+ck1 landing spread (ps)                     0.84          0.64          0.55
+data edge to hold rising (ps)               84.2          104.7         75.1
+data edge to ck1, mean (ps)                 330.7         357.3         334.1
+==========================================  ============  ============  ============
+
 Failures
 ~~~~~~~~
 
@@ -371,6 +392,36 @@ Failures
 - **Half-speed jitter at ss (open).** The line at code 50 with the half section in spread its delay over 5.00 ps on 16 edges of PRBS7 at 8 Gb/s, against 3 ps. The jitter is now taken behind the limiter's calibration path with the ring free and resets off, where the earlier bench drove a copy of the line from two inverters. Cause not yet analysed.
 - **No training at ff.** rx_logic ended the ff training on the committed ff file with band_fail, so the bench raised before any transistor run. This is the open item of the line code calibration at ff, and it goes with the stale files.
 - **Step cap not yet confirmed.** The bench runs at a 2 ps cap, as the lane does. The run at 1 ps that was to confirm it was stopped after its first window, which read 3.55769 GHz at tt against 3.55572 GHz at 2 ps (0.055 % apart), so the residuals at half the cap have not been compared.
+
+Reset benches
+~~~~~~~~~~~~~
+
+The reset bench is now two decks. The timing deck (bench ``reset``) carries the deserialiser's clock-pin load in its place, a 1-fin inverter on ck2 and on ck5. After its band search it runs three trains, near 4 GHz and at −5 % and +5 %. Each edge of a train comes 2.5 T plus an offset after the one before, the lane's shortest spacing, and the ring restarts on every edge, so the offsets step across a ring period (16 near 4 GHz, 8 at the other two) while the spacing stays put. Spacings of 2.5, 3, 5 and 8 T follow at the locked code, and then three edges 1.4 T apart, which count in neither row and show how closely the detector takes edges. reset_hold is the worst hold against 5T/8 over the three trains and the spacings, and reset_landing the widest ck1 landing spread of the three trains. The runt deck (bench ``reset_runt``) has the deserialiser, takes 8 offsets at 2.5 T and then sweeps the hold from 0 to 14 ps after a ph0 rise and after a ck2 rise in 2 ps steps, and prints the narrowest clk1g, cal_pat and ck pulses and the shortest clk1g cycle. Both decks run on KLU with a 1 TΩ node shunt and a wire load on every node, and print their ngspice CPU.
+
+The cap is 3 ps. The short deck above, run at 1.5 ps at tt on the same circuit, read the hold within 0.12 points of the 3 ps run (worst +1.14 % against +1.02 %) and the period within 0.18 %, but its landing spread was 0.24 ps against 0.84 ps, so at 3 ps the landing row reads up to 0.6 ps wide of the finer run. It cost 489 CPU-s against 319 s, which shows that the cap no longer sets most steps at 3 ps. At 4 ps one tt run stopped on a time step too small.
+
+Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, and the runt deck stopped the same way at 4.94 ns, so ff has no figures at the 3 ps cap. A copy of the timing deck at a 2 ps cap was started at ff and had not finished when this was written. Both ff stops followed six singular-matrix warnings at the internal drain node of a band-load PMOS capacitor in a replica stage (xdet.xr5.ncp3n in the runt deck, xdet.xr6.ncp2n in the rounded timing deck), on the n side, which rests high between resets, so the replica's band loads at rest are the first suspect. The ss and tt runs gave no such warning.
+
+============================================  ==========  ==========  ==========
+Figure                                        tt          ss          ff
+============================================  ==========  ==========  ==========
+band, locked code                             8, 597      8, 557      stopped
+ring frequency, locked (GHz)                  4.036       4.052
+hold against 5T/8, worst (%)                  0.83        2.24
+ck1 landing spread, worst train (ps)          0.68        0.90
+hold against 5T/8, spacings 2.5 to 8 T (%)    0.44        2.00
+edges taken of three 1.4 T apart              2           2
+data edge to ck1, locked (ps)                 333.1       362.9
+timing deck ngspice CPU (s)                   1140        1149
+narrowest clk1g pulse (ps)                    490.4       486.8
+narrowest cal_pat pulse (ps)                  1009.2      1008.3
+shortest clk1g cycle (ps)                     1002.3      1006.5
+narrowest ck2 pulse (ps)                      56.9        58.0
+narrowest ck pulse (ps)                       13.7        16.0
+runt deck ngspice CPU (s)                     966         836
+============================================  ==========  ==========  ==========
+
+The hold row stays under 3 % at tt and ss, its worst case the +5 % train at ss, and the landing spread stays under 0.9 ps. Of three edges 1.4 T apart, the second starts no reset at tt or ss and the third does, so the detector needs more than 1.4 T between resets and no more than the lane's 2.5 T. The narrowest ck pulse is a runt on a ring phase during a reset, which the architecture accepts. Each deck costs 836 to 1149 CPU-s a corner, about 2,100 for the pair at tt and 1,990 at ss, against a budget of 1,000 and 2,400 to 2,800 before. The idac's 1071 devices are half of the timing deck and run through every step.
 
 Idle bench and split rails
 --------------------------
@@ -429,3 +480,8 @@ ngspice CPU (s)                             1364      1189      1321
 Every idle row is met at the three corners. The bench costs 41 to 47 CPU-s a simulated ns, so it lands at 1189 to 1364 CPU-s a corner against the 600 we aim at. The 17 entries and the restart take 24 of its 29 ns, and the DAC (984 devices) and the deserialiser (558) are three quarters of its 2006 devices, so a cap of 4 ps or fewer devices is what is left. The idle supply current is the whole deck's, with the limiter still driven at 4 GHz.
 
 The tied rails were not taken into the lane in this pass. They move every band by 2.6 to 4.3 % at a fixed code, and the edge detector's replica is the same stage, while the ring bench at ss and ff and the reset and lane benches had not run on them when the lane's corner runs had to start. The circuit above stays an attempt, and the stopped stage's current stands on signoff/pending. The idle bench's figures above are from the tied rails. CI runs the same bench on the shared rails.
+- **Replica slow under the ring's full phase load.** With the ring phase's 4 fins of tap and clock-buffer load on every output, r1p to r6n read 2.7 % over 5T/8 at tt (band 9, 3.61 GHz) and 2.9 % at ss. A replica stage starts every edge from rest, while a ring stage starts from a phase that is still moving. With 2 fins the chain read 2.1 % fast at tt, and 3 fins put it within 0.5 % at every corner.
+- **Gate offset over corners.** The hold less r1p to r6n is what the two gate paths leave. With 2-fin tap inverters it was +6.6 ps at tt and +7.3 ps at ff, and with taps of 4 PMOS and 2 NMOS fins +2.4 ps at tt less, but −7.0 ps at ss (hold 4.7 % short). The offset moves by about 6 ps from ss to ff whatever the sizes, so the taps' ratio (3 PMOS to 2 NMOS fins) centres it: +1.1 ps at tt, −2.8 ps at ss and +2.2 ps at ff.
+- **Skewed replica drive (not fixed).** r1's two inputs come from drivep and, one inverter later, driven, so r1n falls 2.7 ps (tt) to 8.3 ps (ss) before r1p rises. The hold starts from r1p, the later of the two. A single NOR on r1n and r6p would save two gates of latency, but by these figures it would carry most of that skew into the hold, about 8 % at ss. It was not built.
+- **Longer latency (open).** The hold now starts one replica stage after the drive, so the data edge reaches the hold 84.2 ps after it at tt against 60 ps with the old hold, 24 ps more than the data line's window allowed for (it took the old latency plus T/8 and the old hold's shortfall). The ff window at 0 °C kept 6.9 codes (7.7 ps) below code 127, so the full-rate code at ff is likely to run off the top of the line until the window moves down. The skew bench has not been run on this hold.
+- **Time step at 4 ps.** A 4 ps cap halved the short deck's CPU at tt, but one tt run stopped on a time step too small at a data edge. The decks run at 3 ps.
