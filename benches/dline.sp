@@ -136,7 +136,7 @@ foreach cell xselectp xselectn
   end
 end
 foreach side xp xn
-  foreach cell xpre1 xpre2 xpre3 xpre4 xpre5 xpre6 xpre7 xpre8 xpre9 xpre10 xpre11 xpre12 xpre13 xpre14 xpre15 xpre16 xpre17 xpre18 xpre19 xpre20 xt0a xt0b xt1a xt1b xt2a xt2b xt3a xt3b xt4a xt4b xt5a xt5b xt6a xt6b xt7a xt7b xt8a xload0 xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xevenbuf xoddbuf xpredrive xdrive
+  foreach cell xpre1 xpre2 xpre3 xpre4 xpre5 xpre6 xpre7 xpre8 xpre9 xpre10 xpre11 xpre12 xpre13 xpre14 xpre15 xpre16 xpre17 xpre18 xpre19 xpre20 xpre21 xpre22 xt0a xt0b xt1a xt1b xt2a xt2b xt3a xt3b xt4a xt4b xt5a xt5b xt6a xt6b xt7a xt7b xt8a xload0 xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xevenbuf xoddbuf xpredrive xdrive
     foreach device np nn
       let shift = 0.01 * sgauss(0)
       set target = n.xdut.{$side}.{$cell}.{$device}
@@ -217,7 +217,7 @@ set record = ( v(inp) v(inn) v(outp) v(outn) v(xdut.headp) v(xdut.headn) v(xdut.
 set record = ( $record v(xdut.bypassp) v(xdut.bypassn) v(xdut.matchp1) v(xdut.matchn1) v(xdut.matchp) v(xdut.matchn) )
 set record = ( $record v(xdut.startp) v(xdut.startn) v(xdut.drivep) v(xdut.driven) )
 foreach side xp xn
-  foreach node pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 pre16 pre17 pre18 pre19
+  foreach node pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 pre16 pre17 pre18 pre19 pre20 pre21
     set record = ( $record v(xdut.{$side}.{$node}) )
   end
   foreach node tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8

@@ -184,7 +184,8 @@ Cw_driven driven vss {cwire}
 + unitodd0 unitodd1 unitodd2 unitodd3 uniteven0 uniteven1 uniteven2 uniteven3 crs0 crs0b drive out vdd vss
 
 * PRE-CHAIN
-* Twenty stages ahead of tap0 place the window for the 5T/8 hold.
+* Twenty-two stages ahead of tap0 place the window for the 5T/8 hold, whose latency leaves
+* the ff code about eleven codes below the top and the ss code about nineteen above code 0.
 Xpre1 start pre1 vdd vss dline_inv nf=1
 Xpre2 pre1 pre2 vdd vss dline_inv nf=1
 Xpre3 pre2 pre3 vdd vss dline_inv nf=1
@@ -204,7 +205,9 @@ Xpre16 pre15 pre16 vdd vss dline_inv nf=1
 Xpre17 pre16 pre17 vdd vss dline_inv nf=1
 Xpre18 pre17 pre18 vdd vss dline_inv nf=1
 Xpre19 pre18 pre19 vdd vss dline_inv nf=1
-Xpre20 pre19 tap0 vdd vss dline_inv nf=1
+Xpre20 pre19 pre20 vdd vss dline_inv nf=1
+Xpre21 pre20 pre21 vdd vss dline_inv nf=1
+Xpre22 pre21 tap0 vdd vss dline_inv nf=1
 
 * TAP CHAIN
 * Two stages to a tap. Every tap drives one mux input and the next stage, every mid node the
@@ -295,6 +298,8 @@ Cw_pre16 pre16 vss {cwire}
 Cw_pre17 pre17 vss {cwire}
 Cw_pre18 pre18 vss {cwire}
 Cw_pre19 pre19 vss {cwire}
+Cw_pre20 pre20 vss {cwire}
+Cw_pre21 pre21 vss {cwire}
 Cw_tap0 tap0 vss {cwire}
 Cw_tap1 tap1 vss {cwire}
 Cw_tap2 tap2 vss {cwire}

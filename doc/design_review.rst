@@ -316,3 +316,179 @@ The plan changed after the first lane's review. A reading of the changed plan ag
      - Count PRBS errors only with the checker enabled; in service recover on DAC saturation or a vote imbalance over more than 25 ns.
      - Logic-bench track case with 10 µs of other payload: no lost lock.
      - covered: logic bench case random_payload_track, 10 µs of random payload with the checker on, no cycle out of track
+
+Review of the closed loop
+-------------------------
+
+The lane with its logic, model and parameter files was read as built (netlists, benches, model and logic), and short decks of the data line and the reset path were run at ss. Each case changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 25 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - serious
+     - The switched-load fine section hung about 90 fins of gate load on each fine node behind a 2-fin inverter. At ss its edges took 38 to 48 ps, an isolated bit died at the second fine node, and the ss lane lost 25 of 160 bits. The line bench never sent an isolated bit.
+     - A two-tap interpolator between adjacent taps, with the same drive and load at every code.
+     - Bench ``dline`` on a PRBS7 segment at every corner (edges passed, narrowest swing at every node); the lane at ss.
+     - covered: bench ``dline`` passes all 24 edges of its PRBS7 segment at tt, ss and ff and at ss and 0 °C and ff, 105 °C and 0.665 V, narrowest swing 94.3 % of vdd at ss; the lane met prbs_errors at tt, ss and ff in the CI run of commit 95d7895
+   * - V2
+     - serious
+     - The ff lane stopped at 8.48 ns (time step too small) after singular matrices at a load cell with drain and source on a code net, and the lane deck had no node shunt.
+     - The interpolator has no such cell; every deck carries a 1 TΩ node shunt.
+     - The lane at ff.
+     - covered: the lane at ff ran to its end with no bit error in the CI run of commit 95d7895; the lane and characterisation decks carry the shunt
+   * - V3
+     - serious
+     - The model took the line single-ended into gate loads, the reset latency as a median over a reset train with a light clock load, the line as a straight fit of four points and the half section as exactly T/8. The skew deck reads the differential crossing at real samplers after one reset on an aligned ring, and codes trained on the model left -12.9 ps (full rate) and -19.1 ps (half speed) at tt.
+     - Characterise the line and the latency the way the skew deck measures them, the line as a table of every code and the half section as measured.
+     - Skew rows at every corner in CI.
+     - not built yet: the line and latency are characterised as before; the skew bench's design runs found the model's code 55 to 60 codes from the kept code, with parameter files from an earlier line (signoff/pending, skew rows)
+   * - V4
+     - serious
+     - The skew bench held the DAC for every mismatch draw, while a draw moves the ring's period from 221 to 270 ps at one code, so the draws read -7.2, -64.0 and +21.8 ps and one gave no clock edge.
+     - Retune the DAC (and band) of each draw to 4 GHz within 0.05 % from short free-ring runs, then read the residual at the code that rx_cal's rule keeps.
+     - Skew rows on a fixed draw in CI and five seeds by ``make skew-seeds``.
+     - built in bench ``skew``: each draw is retuned to 4 GHz within 0.05 %; CI runs nominal devices only for its CPU, and ``make skew-seeds`` has not been run (signoff/pending)
+   * - V5
+     - serious
+     - With a hold of T/2 the stop reaches φ3 only after the force delay and three stage delays, so at ss a late hold released φ3 still part way up and ck1 landed over 3.0 ps (row limit 2 ps).
+     - A hold of five replica stages (5T/8), the line's window moved up by T/8, and clk1g's timing read again with the longer hold.
+     - Bench ``reset``, landing row at ss and ff.
+     - built: bench ``reset`` reads the landing at 0.68 ps (tt) and 0.90 ps (ss); no value at ff, where the deck stopped on a time step too small; the line's window has not moved for the hold's extra 24 ps (signoff/pending)
+   * - V6
+     - serious
+     - The hold was four replica stages less two lag inverters, and the gate delays move about 25 % over the corners while the locked stage does not, so the hold was 7.6 to 7.8 % short at ss.
+     - Take both hold edges from equivalent replica outputs through identical gates, so fixed gate delays cancel.
+     - Bench ``reset``, hold row at every corner.
+     - built: both edges come from r1p and r6n through identical tap inverters and one NOR; hold within 0.83 % (tt) and 2.24 % (ss) of 5T/8, bench ``reset``; no value at ff
+   * - V7
+     - serious
+     - The reset bench spaced resets by 1.4 T + kT/16, so most fell under the lane's own minimum of about 2.5 T and offset and spacing moved together, widening the landing spread from 3.0 to 6.8 ps.
+     - Scan offsets at one fixed gap of 2.5 T, check spacing apart from 2.5 T to 8 T, and keep 1.4 T as a separate check in neither row.
+     - Bench ``reset``.
+     - covered: bench ``reset`` scans offsets at 2.5 T, checks spacings of 2.5 to 8 T apart (0.44 % tt, 2.00 % ss) and prints the 1.4 T check (2 of 3 edges taken)
+   * - V8
+     - serious
+     - The replicas had a mirror of their own, so two independent mirror pairs gave about 7 % sigma of hold at 10 mV, an offset of about ±27 ps at 3 sigma that the loop cannot absorb.
+     - Replicas on the ring's own bias nets with decoupling, and fixed-seed draws with the DAC retuned in the clock benches.
+     - Skew rows over five seeds; ring and reset draws.
+     - built in the circuit (replicas on ictl and vbp with 16 fins of decoupling); the clock benches' seed draws are not built yet
+   * - V9
+     - serious
+     - The model's sequencer was a Python copy of rx_seq that had drifted from it, so the wake row measured a sequence the logic does not have.
+     - The model bench runs rx_logic in Icarus against the model's plant for every row.
+     - Bench ``model`` at every corner.
+     - not built yet (signoff/pending)
+   * - V10
+     - serious
+     - A wake that never reached error-free words returned the run's length, so a wake slipping to its last word printed 973 ns.
+     - A wake with no error-free words fails its row, and every wake runs to 1000 ns plus a 200 ns tail.
+     - Model unit test with a plant that never recovers.
+     - not built yet (signoff/pending)
+   * - V11
+     - serious
+     - Band search stepped only on DAC saturation, and with resets holding the phase the DAC stalls mid-range, so training from band 0 or 15 never left it. On a 2-2-3-3 pattern the ff search ran to band 0.
+     - PRBS7 training data, and band steps by the transition count against clk1g with resets off.
+     - Logic-bench training from bands 0 and 15 at tt, ss and ff.
+     - not built yet (signoff/pending)
+   * - V12
+     - serious
+     - two_resets_a_cycle passed once the state was CALIBRATE or FAIL, which rx_seq reaches on its first band, so it could not fail.
+     - The case must end in track with a clean PRBS run, and two resets in one clk1g cycle are counted in a case of their own.
+     - Bench ``logic``.
+     - not built yet; two_resets_a_cycle is a listed miss (signoff/pending)
+   * - V13
+     - serious
+     - The held code's skew at the wake condition is structural (the line's inverter delay slows about 5 % while the ring-timed latency stays), 9.6 ps on transistors, and the recalibration then took about 20 moves and the ss wake 1017 ns.
+     - Walk from the held code in the direction the code check saw, with a budget under 600 ns.
+     - Model wake at every corner with the time in each phase.
+     - not built yet; wake misses at ss (signoff/pending)
+   * - V14
+     - serious
+     - CI took 100 minutes on 8 cores. Decks powered up once per window, reset and idle kept small caps, the lane deck had no shunt and ran 356 UI for 160 bits, and the longest benches were submitted last.
+     - The plan's CPU budget: one power-up per condition, caps checked at half, wire loads on every node, the shunt, a shorter lane, the longest chains first.
+     - CI time and CPU per bench recorded.
+     - open: the lane runs 292 UI with the shunt and its idle deck at tt only, the characterisation shares one power-up among the ring's windows, the idle deck wires every node, and every bench prints its CPU; the reset and idle decks still take 1,000 to 1,400 CPU-s each a corner and the caps are not all confirmed at half (signoff/pending, ci_time)
+   * - V15
+     - moderate
+     - The jitter tolerance of 0.75 to 0.80 UIpp counted a slip whenever tracked jitter crossed a boundary of the clean bit grid.
+     - Judge slips on the jittered boundaries or by the PRBS checker.
+     - Model unit test with a loop of known tolerance.
+     - not built yet (signoff/pending)
+   * - V16
+     - minor
+     - The reset test sampled the outputs once, four cycles after release.
+     - Check every output at every edge from release for a fixed count.
+     - logic.reset_unknown_outputs.
+     - not built yet (signoff/pending)
+   * - V17
+     - minor
+     - The stopped ring's gate stage conducted 92.8 µA at tt between its halves through source rails shared by both sides.
+     - Split the source rails per side in every stage.
+     - Lane idle_power at tt.
+     - open: split rails with 12-fin ties met every ring row at tt and cut the held stage to 46.6 nA, but moved the bands by 2.6 to 4.3 % and were not run at ss and ff, so they were not taken into the lane (signoff/pending)
+   * - V18
+     - minor
+     - The logic bench read parameter files fitted on an earlier clock core.
+     - Parameter files written by the model bench's generator, each naming the circuits' commit, regenerated with every circuit change.
+     - Bench ``logic``.
+     - not built yet (signoff/pending)
+   * - V19
+     - minor
+     - rx_logic's idle was an AND of a clk1g and a cfg_clk signal.
+     - A synchroniser, or a timing exception for the flow.
+     - The flow.
+     - not built yet (signoff/pending)
+
+Review of the second change
+---------------------------
+
+The changed plan was read once more against the specification, the limits and the lane's measured figures, with cases worked by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 25 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - serious
+     - At the interpolator's ff step of about 0.94 ps, six single-code moves cover 5.6 ps of about 11.5 ps of held-code skew, and the ring at the held code runs 1.9 to 3.1 % fast, which moves the latency by 3.6 to 5.8 ps if the walk comes first.
+     - At wake, first bring the ring within about 0.1 % by the transition count and a dac preset, then walk two codes a move until the sign reverses and settle by one, at most eight moves.
+     - Model and logic-bench wake cases at every corner, one with 12 ps of held skew at the ff step.
+     - not built yet (signoff/pending)
+   * - B2
+     - serious
+     - PRBS7 bits any distance apart differ in 64 of 127 cases, so 16 data samples from a slow ring always hold 8.06 transitions and band 15 reads as on frequency.
+     - Count over the 32 interleaved d and e samples, which read 8.06/(1 + x) on either side.
+     - A known-answer count at -12 % and +12 %, and training from bands 0, 12 and 15 at every corner.
+     - not built yet (signoff/pending)
+   * - B3
+     - serious
+     - The budget summed to more than it stated, and 230 UI cannot hold alignment, the 64 UI skip, 128 bits and a word of latency.
+     - 6,000 CPU-s a corner plus 3,000 for the logic, flow and faults; the lane deck under 2,600 devices and about 256 UI; the long sweeps as make targets.
+     - CI prints the CPU of each bench a corner.
+     - open: the lane deck holds about 3,770 devices against 2,600, and the budget is not met bench by bench (signoff/pending, lane_device_budget and ci_time)
+   * - B4
+     - serious
+     - A 1.5-sigma draw of the hold puts the transistor optimum about eight codes from the model's code at the ff step, so votes at the model's code and one either side all read one sign.
+     - Turn the residual of one reset into codes by the transistor line table, then confirm the kept code and one neighbour.
+     - A known-answer case with a ten-code offset; the bench prints each draw's kept code and its distance from the model's.
+     - built in bench ``skew``; tests/test_skew.py converts a synthetic ten-code offset; the bench prints each draw's kept code and its distance from the model's
+   * - B5
+     - minor
+     - Eight taps give seven intervals, so the top coarse code has no upper tap.
+     - Nine taps for eight intervals.
+     - Bench ``dline``, monotonic over all 128 codes.
+     - covered: nine taps; bench ``dline`` reads the smallest step at a tap boundary as 0.50 (tt), 0.51 (ss) and 0.39 ps (ff)
