@@ -485,3 +485,23 @@ The tied rails were not taken into the lane in this pass. They move every band b
 - **Skewed replica drive (not fixed).** r1's two inputs come from drivep and, one inverter later, driven, so r1n falls 2.7 ps (tt) to 8.3 ps (ss) before r1p rises. The hold starts from r1p, the later of the two. A single NOR on r1n and r6p would save two gates of latency, but by these figures it would carry most of that skew into the hold, about 8 % at ss. It was not built.
 - **Longer latency (open).** The hold now starts one replica stage after the drive, so the data edge reaches the hold 84.2 ps after it at tt against 60 ps with the old hold, 24 ps more than the data line's window allowed for (it took the old latency plus T/8 and the old hold's shortfall). The ff window at 0 °C kept 6.9 codes (7.7 ps) below code 127, so the full-rate code at ff is likely to run off the top of the line until the window moves down. The skew bench has not been run on this hold.
 - **Time step at 4 ps.** A 4 ps cap halved the short deck's CPU at tt, but one tt run stopped on a time step too small at a data edge. The decks run at 3 ps.
+
+Lane on the five-stage hold
+---------------------------
+
+The lane bench ran on the five-stage hold at tt, ss and ff (``signoff sim signoff/lane.toml lane --corner C``, a branch holding commit 6ff356f, the characterisation of commit af6d89e and the two fixes below, with the data line's twenty-stage pre-chain). Its characterisation at the lane's own condition read:
+
+==========================  ========  ========  ========
+Figure                      tt        ss        ff
+==========================  ========  ========  ========
+reset latency (ps)          334.0     364.6     315.2
+hold (of T/2)               1.266     1.235     1.274
+line at code 0 (ps)         224.5     309.2     175.0
+line at code 127 (ps)       403.7     553.0     317.0
+trained code                78        62        none
+==========================  ========  ========  ========
+
+- **No hold at the characterisation's reset spacing.** The landing deck sent its resets 420 ps plus kT/16 apart (1.7 T), and with the five-stage hold the detector took no reset on the second edge, so the characterisation stopped at every corner. Resets now come 2.5 T plus the offset apart, the lane's shortest spacing, as in the reset bench.
+- **ff code off the top of the line.** At ff and 0 °C the latency needs code 125.4, 1.6 codes from the top, and rx_cal ended with cal_fail, so the ff lane never reached its transient. The hold starts one replica stage after the drive, 24 ps later than the window allowed for. Two more stages ahead of tap0 add 9.7 ps at ff and 20.4 ps at ss (data line bench at ff and ss on commit d38f13d, every row met), which puts the ff code near 117 and the ss code near 18 at the lane's condition.
+- **ss trained one UI off.** The ss lane trained to code 62, where the latency alone gives code 29, so the kept sample sits one bit later. rx_cal keeps the first reversal of the reset-aligned sample from mid-scale, and the bit one UI away gives the same reversal. The lane still compares its bits, since the PRBS checker locks to either, but the residual skew of a one-UI alias has not been read.
+

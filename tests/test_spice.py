@@ -140,6 +140,6 @@ def test_a_session_with_an_error_line_fails_without_hanging(tmp_path):
 def test_a_session_past_the_cpu_allowed_for_a_stage_fails(tmp_path):
     session = spice.Session(LONG.split(".tran")[0] + ".end\n", "stages", tmp_path, 10, ceiling=30)
     session.run_to(1e-12, "1f", 1e-6)
-    with pytest.raises(RuntimeError, match=r"used up its 2\.\d* CPU-s"):
+    with pytest.raises(RuntimeError, match=r"used up its 2(\.\d+)? CPU-s"):
         session.allow(2)
         session.run_to(0.9e-6, "1f", 1e-6)
