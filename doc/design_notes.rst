@@ -224,6 +224,36 @@ charge-pump response (ps)                   122                       233
 - **Front end with low passives at ss.** The CTLE's load resistors at 0.8 take its gain and peaking down (1.18 dB, 246 mVppd), and the limiter then adds 9.68 ps of data-dependent jitter against the specification's 3 ps. The front end needs gain that holds with the resistors' spread; the case is listed in signoff/pending.
 - **Charge-pump step with high passives at ff.** The bias resistor at 1.2 moves the ring to band 6, where one charge-pump unit steps the ring by 0.139 %, over the specification's 0.13 %. Listed in signoff/pending.
 
+This pass ran the data line bench at both crossings on the interpolating line (commit 95d7895), the reset timing deck at ss and 0 °C on the five-stage hold (commit ad37e8d), and the ring bench with the passives against the devices (the ring decks that ``signoff sim`` built at ss and ff on commit 95d7895, with their rscale and cscale lines changed, run by ngspice alone in the deck's folder). The reset decks and the idle bench at ff, 105 °C and 0.665 V were not run.
+
+==========================================  ===============  ====================
+Figure                                      ss, 0 °C         ff, 105 °C, 0.665 V
+==========================================  ===============  ====================
+data line, edges lost of 24                 0                0
+data line, narrowest swing (% of vdd)       96.8             98.4
+data line, slowest edge (ps)                18.9             17.8
+data line, largest step (ps)                2.55             1.99
+data line, smallest step (ps)               0.60             0.43
+reset, hold against 5T/8, worst (%)         1.09             not run
+reset, ck1 landing spread (ps)              0.79             not run
+reset, edges taken of three 1.4 T apart     2 of 3           not run
+==========================================  ===============  ====================
+
+==========================================  ========================  ========================
+Ring bench                                  ss, passives at 0.8       ff, passives at 1.2
+==========================================  ========================  ========================
+band for 4 GHz                              10 (8 at the corner)      5 (8 at the corner)
+code position for 4 GHz                     0.49                      0.42
+source headroom at the top code (V)         0.097 (0.108)             0.121 (0.121)
+clock duty error (%)                        2.06 (1.02)               3.68 (2.32)
+phase spacing error (ps)                    0.09                      0.14
+drift from 2 to 40 ns (%)                   0.0003                    0.0004
+==========================================  ========================  ========================
+
+- **Ring headroom with low passives at ss.** The bias resistor at 0.8 raises the ring's current, so the ring runs in band 10 and its NMOS sources keep 0.097 V at the top code, under the 0.1 V of ring_source_headroom. Listed in signoff/pending.
+- **Ring duty with high passives at ff.** With the bias resistor at 1.2 the ring runs in band 5, with its largest band load, and the duty error reaches 3.68 % against 3 %. Listed in signoff/pending.
+- **Idle bench at ss and 0 °C.** It took 43 CPU-min to reach 3.55 ns of its 29 ns, against about 20 CPU-min for the whole run at the ss corner, and was stopped. No warning was printed. The cause has not been looked at.
+
 Line code calibration
 ---------------------
 
