@@ -361,7 +361,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - With a hold of T/2 the stop reaches φ3 only after the force delay and three stage delays, so at ss a late hold released φ3 still part way up and ck1 landed over 3.0 ps (row limit 2 ps).
      - A hold of five replica stages (5T/8), the line's window moved up by T/8, and clk1g's timing read again with the longer hold.
      - Bench ``reset``, landing row at ss and ff.
-     - built: bench ``reset`` reads the landing at 0.68 ps (tt) and 0.90 ps (ss); no value at ff, where the deck stopped on a time step too small; the line's window has not moved for the hold's extra 24 ps (signoff/pending)
+     - built: bench ``reset`` reads the landing at 0.68 ps (tt) and 0.90 ps (ss); no value at ff, where the deck stopped on a time step too small; the line gained two stages for the hold's extra 24 ps, but the ff lane's training ends in cal_fail on the longer hold (signoff/pending, prbs_errors)
    * - V6
      - serious
      - The hold was four replica stages less two lag inverters, and the gate delays move about 25 % over the corners while the locked stage does not, so the hold was 7.6 to 7.8 % short at ss.
