@@ -14,7 +14,7 @@ Port                              Dir    Function
 rxp, rxn                          in     pads, after the channel's pad and ESD capacitance
 band[3:0]                         in     ring band, larger code is slower
 dac[9:0]                          in     integral DAC code, larger code is faster
-crs[2:0], dly[3:0]                in     coarse tap and fine code of the data delay line
+crs[2:0], dly[3:0]                in     data line code crs·16 + dly, delay rising with the code
 half                              in     8 Gb/s mode, switches the data line's half section in
 rst_en, sel8, cal                 in     phase resets on, every eighth edge, calibration
 idle                              in     stops the ring on its gate stage's low phase, then the samplers, CTLE tail, charge pump and DAC

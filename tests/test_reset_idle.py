@@ -278,19 +278,20 @@ def test_reset_figures_need_every_train(names):
         reset_idle.reset_figures(record, segments)
 
 
-def test_idle_figures_end_to_end():
-    stop = 8e-9
+def full_idle_record(stop=8e-9, wake=4.3e-9):
     record = idle_record([0.3e-9, 0.3e-9], stop=stop)
     t = record["time"]
     for name in ["ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7"]:
         record[name] = record["ck0"]
     record["clk1g"] = wave(clock(0.05e-9, 1e-9, stop), stop)[1]
-    wake = 4.3e-9
     record["i_idac"] = np.where((t > wake) & (t < wake + 0.1e-9), 0.25, 0.3)
-    cop = wave(clock(0.05e-9, PERIOD, stop), stop)[1]
-    record["cop"] = 0.3 + cop * 0.2 / 0.7
-    delay = [(start + 20e-12, width) for start, width in clock(0.05e-9, PERIOD, stop)]
-    record["dp"] = wave(delay, stop)[1]
+    record["cop"] = 0.3 + wave(clock(0.05e-9, PERIOD, stop), stop)[1] * 0.2 / 0.7
+    record["dp"] = wave([(start + 20e-12, width) for start, width in clock(0.05e-9, PERIOD, stop)], stop)[1]
+    return record
+
+
+def test_idle_figures_end_to_end():
+    record = full_idle_record()
     figures = reset_idle.idle_figures(record, 0.5e-9, PERIOD)
     assert figures["entries"] == 2
     assert figures["unstopped_entries"] == 0
@@ -301,15 +302,8 @@ def test_idle_figures_end_to_end():
 
 def test_idle_post_script_needs_the_idle_current(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    stop = 8e-9
-    record = idle_record([0.3e-9, 0.3e-9], stop=stop)
+    record = full_idle_record()
     t = record["time"]
-    for name in ["ck1", "ck2", "ck3", "ck4", "ck5", "ck6", "ck7"]:
-        record[name] = record["ck0"]
-    record["clk1g"] = wave(clock(0.05e-9, 1e-9, stop), stop)[1]
-    record["i_idac"] = np.where((t > 4.3e-9) & (t < 4.4e-9), 0.25, 0.3)
-    record["cop"] = 0.3 + wave(clock(0.05e-9, PERIOD, stop), stop)[1] * 0.2 / 0.7
-    record["dp"] = wave([(start + 20e-12, width) for start, width in clock(0.05e-9, PERIOD, stop)], stop)[1]
     names = reset_idle.IDLE_SIGNALS
     with open(tmp_path / "idle.txt", "w") as out:
         out.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
