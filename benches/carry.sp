@@ -75,5 +75,8 @@ end
 let full = (v(ictl)[floor((1n+30*500p+480p)/step)]-v(ictl)[floor((1n+480p)/step)])*1e3
 echo idac_carry_min_lsb = $&worst
 echo idac_carry_span_mv = $&full
+
+* CPU
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

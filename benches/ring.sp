@@ -317,5 +317,8 @@ echo headroom_nmos_v = $&nmos
 echo headroom_pmos_v = $&pmos
 let out = min(nmos, pmos)
 echo source_headroom_v = $&out
+
+* CPU
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

@@ -189,5 +189,8 @@ if overrun eq 0
   let out = settle*1e12
   echo cp_settle_ps = $&out
 end
+
+* CPU
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end
