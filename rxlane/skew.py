@@ -16,7 +16,7 @@ from .logic import SOURCES
 from .lane import UI
 
 SEEDS = (1, 2, 3, 4, 5)
-CI_SEEDS = 0                  # nominal devices only in CI, for its CPU; make skew-seeds runs all five
+CI_SEEDS = 1                  # seeds of make skew beside nominal devices; make skew-seeds runs all five
 SIGMA = 0.010                 # V, threshold offset of every IP device, one draw a seed
 STEP = os.environ.get("SKEW_STEP", "2p")   # time-step cap; SKEW_STEP for the check at half of it
 TIMEOUT = 2400                # CPU-s, one ngspice session
