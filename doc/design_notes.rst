@@ -509,6 +509,8 @@ ngspice CPU (s)                             1364      1189      1321
 
 Every idle row is met at the three corners. The bench costs 41 to 47 CPU-s a simulated ns, so it lands at 1189 to 1364 CPU-s a corner against the 600 we aim at. The 17 entries and the restart take 24 of its 29 ns, and the DAC (984 devices) and the deserialiser (558) are three quarters of its 2006 devices, so a cap of 4 ps or fewer devices is what is left. The idle supply current is the whole deck's, with the limiter still driven at 4 GHz.
 
+- **Window count at ff on the shared rails (open).** In the closing run the idle deck at ff, on the shared rails, counted three rises of ck0 0.5 ns after the DAC moved to the locked code, while ngspice's measure found fewer, so the period was not measured and the deck ran on without its figures. The count compares samples of ck0 against the threshold, and it is to be replaced by the measure itself. The ff idle rows stand on signoff/pending.
+
 The tied rails were not taken into the lane in this pass. They move every band by 2.6 to 4.3 % at a fixed code, and the edge detector's replica is the same stage, while the ring bench at ss and ff and the reset and lane benches had not run on them when the lane's corner runs had to start. The circuit above stays an attempt, and the stopped stage's current stands on signoff/pending. The idle bench's figures above are from the tied rails. CI runs the same bench on the shared rails.
 - **Replica slow under the ring's full phase load.** With the ring phase's 4 fins of tap and clock-buffer load on every output, r1p to r6n read 2.7 % over 5T/8 at tt (band 9, 3.61 GHz) and 2.9 % at ss. A replica stage starts every edge from rest, while a ring stage starts from a phase that is still moving. With 2 fins the chain read 2.1 % fast at tt, and 3 fins put it within 0.5 % at every corner.
 - **Gate offset over corners.** The hold less r1p to r6n is what the two gate paths leave. With 2-fin tap inverters it was +6.6 ps at tt and +7.3 ps at ff, and with taps of 4 PMOS and 2 NMOS fins +2.4 ps at tt less, but −7.0 ps at ss (hold 4.7 % short). The offset moves by about 6 ps from ss to ff whatever the sizes, so the taps' ratio (3 PMOS to 2 NMOS fins) centres it: +1.1 ps at tt, −2.8 ps at ss and +2.2 ps at ff.
