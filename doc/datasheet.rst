@@ -29,7 +29,7 @@ d and e are valid from 148 ps before to 91 ps after clk1g rises at every corner 
 Block figures
 -------------
 
-Each figure is printed by the named bench in the closing run (``signoff run signoff/lane.toml`` on a clean clone of commit f4d84d6) at tt, ss and ff, with the phase nets carrying their wire load. The ring's frequency at band 8 comes from design runs of the ring bench's netlist at code 512.
+This table has not been regenerated for the interpolating data line and the five-stage hold. The line's rows (fine step, fine range) and the reset rows (hold against T/2, landing) are those of the previous circuits, and the new figures are in README and doc/design_notes.rst. Each figure is printed by the named bench in the closing run (``signoff run signoff/lane.toml`` on a clean clone of commit f4d84d6) at tt, ss and ff, with the phase nets carrying their wire load. The ring's frequency at band 8 comes from design runs of the ring bench's netlist at code 512.
 
 =====================================  ========  =======  =======  =======  ==============
 Figure                                 Bench     tt       ss       ff       Target
