@@ -44,7 +44,7 @@ What is still open:
 - The reset timing and runt decks stop on a time step too small at ff (singular-matrix warnings at a resting replica stage's band capacitor), so the reset rows have no ff figure.
 - The wake row misses at tt (1270 ns), and the logic bench has five failed checks, both on the Python sequencer and parameter files that this pass did not change.
 
-The closing run took @WALL s of wall time on 8 cores (@MIN minutes) and @USER CPU-s of user time, against the plan's 45 minutes. The ngspice CPU of each bench a corner, as its log prints it in that run (the machine ran other jobs beside it for the first half hour):
+The closing run took 6709 s of wall time on 8 cores (112 minutes) and 46,413 CPU-s of user time, against the plan's 45 minutes. The skew bench took about 2 x 2400 CPU-s of it and has since left CI. The ngspice CPU of each bench a corner, as its log prints it in that run (the machine ran other jobs beside it for the first half hour):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -55,8 +55,12 @@ The closing run took @WALL s of wall time on 8 cores (@MIN minutes) and @USER CP
 | skew, nominal session (in this run, now out of CI) | 2400, stopped at its limit | 2400, stopped at its limit | training failed |
 | reset timing deck | 1058 | 1013 | 201, stopped |
 | reset runt deck | 956 | 936 | 214, stopped |
-| idle | @IDLE |
-| ring, tuning, carry, deser, dline, frontend, sampler | @REST |
+| idle | 1258 | 1153 | 441, stopped without figures |
+| dline | 311 to 357 | | |
+| deser | 185 | 160 | 181 |
+| frontend | 36 | 30 | 29 |
+| sampler | 3.5 | 4.8 | 3.8 |
+| ring, tuning, carry | not printed in this run (the decks print it from the next commit; carry took 465 CPU-s at tt in a design run) | | |
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
