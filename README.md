@@ -60,7 +60,7 @@ The closing run took 6709 s of wall time on 8 cores (112 minutes) and 46,413 CPU
 | deser | 185 | 160 | 181 |
 | frontend | 36 | 30 | 29 |
 | sampler | 3.5 | 4.8 | 3.8 |
-| ring, tuning, carry | not printed in this run (the decks print it from the next commit; carry took 465 CPU-s at tt in a design run) | | |
+| ring, tuning, carry | not printed in this run (the decks print it from commit 4618884 on; carry took 465 CPU-s at tt in a design run) | | |
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
