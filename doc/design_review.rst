@@ -355,7 +355,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - The skew bench held the DAC for every mismatch draw, while a draw moves the ring's period from 221 to 270 ps at one code, so the draws read -7.2, -64.0 and +21.8 ps and one gave no clock edge.
      - Retune the DAC (and band) of each draw to 4 GHz within 0.05 % from short free-ring runs, then read the residual at the code that rx_cal's rule keeps.
      - Skew rows on a fixed draw in CI and five seeds by ``make skew-seeds``.
-     - built in bench ``skew``: each draw is retuned to 4 GHz within 0.05 %; CI runs nominal devices only for its CPU, and ``make skew-seeds`` has not been run (signoff/pending)
+     - built in bench ``skew``: each draw is retuned to 4 GHz within 0.05 %; the bench runs by ``make skew``, out of CI for its CPU, its sessions stopped at their CPU limit at tt and ss in the closing run, and ``make skew-seeds`` has not been run (signoff/pending)
    * - V5
      - serious
      - With a hold of T/2 the stop reaches φ3 only after the force delay and three stage delays, so at ss a late hold released φ3 still part way up and ck1 landed over 3.0 ps (row limit 2 ps).
