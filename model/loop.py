@@ -53,8 +53,10 @@ def walk(vote, start, step, limit=CAL_DECISIONS):
     """rx_cal's walk over the line code. vote(code) is one majority decision at code, True where the delayed data
     edge reads early. The code moves by step until the first reversal, then by one code until the next. Returns
     the code of that reversal and the code before it, or None after END_DWELL decisions at an end or limit
-    decisions in all."""
-    code, moved, moved_up, at_end = start, False, False, 0
+    decisions in all. A data edge inside the reset's hold reads late, so when every step down to code 0 has
+    read late the crossing lies more than half a UI above the start: the steps begin once more from the top
+    code, once."""
+    code, moved, moved_up, at_end, wrapped = start, False, False, 0, False
     for _ in range(limit):
         up = vote(code)
         if moved and up != moved_up:
@@ -63,6 +65,9 @@ def walk(vote, start, step, limit=CAL_DECISIONS):
             step, code, moved_up, at_end = 1, code + (1 if up else -1), up, 0
             continue
         target = min(max(code + (step if up else -step), 0), LINE_CODES - 1)
+        if target == code and step > 1 and not up and not wrapped:
+            code, moved, at_end, wrapped = LINE_CODES - 1, False, 0, True
+            continue
         if target == code:
             at_end += 1
             if at_end == END_DWELL:

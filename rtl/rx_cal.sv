@@ -76,8 +76,11 @@ module rx_cal #(
     end
 
     // CONTROL
-    // A data edge inside the reset's hold reads late, so the walk from mid-scale finds the
-    // crossing only where the line's window puts mid-scale less than half a UI from it.
+    // A data edge inside the reset's hold reads late, so a walk down from mid-scale meets the
+    // crossing only where mid-scale is above it or less than half a UI below it. When every tap
+    // down to code 0 has read late, the crossing lies higher than that (the fast corner puts it
+    // near code 117 with the five-stage hold): the taps start once more from the top code, where
+    // the data edge is late of the clock, and walk down to it.
     typedef enum logic [2:0] {
         IDLE, SETTLE, VOTE, LONG_FIRST, LONG_SECOND, FINISHED
     } state_t;
@@ -92,6 +95,7 @@ module rx_cal #(
     logic [6:0] first_count;
     logic [6:0] first_code;
     logic       moved, moved_up;
+    logic       wrapped;          // the taps have started again from the top code
     logic [2:0] end_count;
     logic [5:0] decisions;
     logic       want_up, at_end;
@@ -124,6 +128,7 @@ module rx_cal #(
             first_code <= '0;
             moved <= 1'b0;
             moved_up <= 1'b0;
+            wrapped <= 1'b0;
             end_count <= '0;
             decisions <= '0;
             done <= 1'b0;
@@ -135,6 +140,7 @@ module rx_cal #(
             samples <= '0;
             early_count <= '0;
             moved <= 1'b0;
+            wrapped <= 1'b0;
             end_count <= '0;
             decisions <= '0;
             done <= 1'b0;
@@ -172,6 +178,12 @@ module rx_cal #(
                             coarse <= 1'b0;
                             code <= want_up ? code + 7'd1 : code - 7'd1;
                             moved_up <= want_up;
+                            end_count <= '0;
+                        end else if (at_end && coarse && !want_up && !wrapped) begin
+                            // every tap down to code 0 read late: once more from the top
+                            code <= TOP;
+                            moved <= 1'b0;
+                            wrapped <= 1'b1;
                             end_count <= '0;
                         end else if (at_end) begin
                             if (end_count == 3'(END_DWELL - 1)) begin

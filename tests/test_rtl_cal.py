@@ -118,6 +118,15 @@ async def cal_fails_at_the_bottom_when_every_code_falls_in_the_hold(dut):
 
 
 @cocotb.test()
+async def cal_taps_start_again_from_the_top_when_the_crossing_is_far_above_mid(dut):
+    # a 0.9 ps step puts codes 0 to 74 inside the hold, so every tap down from mid-scale reads late; from the
+    # top code the taps walk down to 95, which reads early, and single codes go up to the crossing at 110.3
+    await check(dut, line(110.3, 0.9), (110, 1, 0),
+                [64, 48, 32, 16, 0, 127, 111, 95, 96, 97, 98, 99, 100, 101, 102, 103, 104, 105, 106, 107, 108, 109,
+                 110, 111])
+
+
+@cocotb.test()
 async def cal_from_held_walks_by_one_code(dut):
     await check(dut, line(90.3), (90, 1, 0), [84, 85, 86, 87, 88, 89, 90, 91], from_held=1, held_code=84)
     await check(dut, line(40.7), (40, 1, 0), [45, 44, 43, 42, 41, 40], from_held=1, held_code=45)
@@ -125,7 +134,8 @@ async def cal_from_held_walks_by_one_code(dut):
 
 CASES = ("cal_taps_up_then_codes_down", "cal_taps_down_then_codes_up", "cal_tap_saturates_at_the_top_code",
          "cal_keeps_the_code_nearer_the_crossing", "cal_fails_at_the_top_when_every_code_reads_early",
-         "cal_fails_at_the_bottom_when_every_code_falls_in_the_hold", "cal_from_held_walks_by_one_code")
+         "cal_fails_at_the_bottom_when_every_code_falls_in_the_hold",
+         "cal_taps_start_again_from_the_top_when_the_crossing_is_far_above_mid", "cal_from_held_walks_by_one_code")
 
 
 def test_rx_cal_unit_cases(tmp_path):
@@ -142,3 +152,7 @@ def test_walk_reference_known_answers():
     assert voted == [64, 80, 96, 95, 94, 93, 92, 91, 90, 89]
     assert loop.walk(lambda code: True, 64, 16) is None
     assert loop.walk(lambda code: code < 3, 64, 16) == (3, 2)
+    # every step down to 0 late, then once more from the top code
+    voted = []
+    assert loop.walk(lambda code: voted.append(code) or 75 <= code <= 110, 64, 16) == (111, 110)
+    assert voted[:9] == [64, 48, 32, 16, 0, 127, 111, 95, 96]
