@@ -1,7 +1,9 @@
 import dataclasses
 import math
+import os
 import re
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +12,7 @@ from . import lane_deck, measure, prbs, spice, stimulus, sweeps
 
 STEP = "2p"                   # the lane's own time-step cap
 TIMEOUT = 900
+WORKERS = 2                   # ngspice runs at once, one thread each
 TRAIN = {"temp": 75.0, "supply": 1.00}
 WAKE = {"temp": 105.0, "supply": 0.98}
 SETTLE = 2.0e-9               # s, bias from power-up
@@ -48,7 +51,12 @@ def at_condition(corner, condition, nudge=0.0):
     folder = corner.folder / (condition if not nudge else f"{condition}_{temp:g}C")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(text)
+    # A deck running in another worker may be reading this header, so an unchanged one is left alone and a
+    # new one replaces the old in one step.
+    if not header.is_file() or header.read_text() != text:
+        draft = folder / f"header.spice.{os.getpid()}.{threading.get_ident()}"
+        draft.write_text(text)
+        os.replace(draft, header)
     return dataclasses.replace(corner, name=f"{corner.name}-{condition}", vdd=vdd, temp=temp, header=header,
                                folder=folder)
 
@@ -540,8 +548,68 @@ def apart(corner, name):
     return dataclasses.replace(corner, folder=folder)
 
 
+class Jobs:
+    """Decks on WORKERS threads, each started once the jobs whose results it takes have finished.
+
+    A free worker takes the first waiting job, in the order of adding, whose needs are met, so the order of
+    adding is the priority. Jobs start only while the caller waits in result. Each job logs into a list of its
+    own, which the caller prints in an order that does not depend on timing.
+    """
+
+    def __init__(self, workers):
+        self.workers = workers
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.waiting = []             # (name, function, needs)
+        self.running = {}             # future: name
+        self.finished = {}            # name: future
+        self.notes = {}
+
+    def noted(self, name):
+        return self.notes.setdefault(name, []).append
+
+    def add(self, name, function, needs=()):
+        """function takes the results of needs, in their order."""
+        self.waiting.append((name, function, tuple(needs)))
+
+    def _ready(self, job):
+        return all(need in self.finished and self.finished[need].exception() is None for need in job[2])
+
+    def _launch(self):
+        while len(self.running) < self.workers:
+            job = next((job for job in self.waiting if self._ready(job)), None)
+            if job is None:
+                return
+            self.waiting.remove(job)
+            name, function, needs = job
+            future = self.pool.submit(function, *[self.finished[need].result() for need in needs])
+            self.running[future] = name
+
+    def result(self, name):
+        """The job's result, once it has finished; what can start meanwhile starts."""
+        while name not in self.finished:
+            self._launch()
+            if not self.running:
+                for future in self.finished.values():
+                    future.result()
+                raise RuntimeError(f"characterisation job {name} waits on a job that was never added")
+            done, _ = wait(self.running, return_when=FIRST_COMPLETED)
+            for future in done:
+                self.finished[self.running.pop(future)] = future
+        self._launch()
+        return self.finished[name].result()
+
+    def log(self, name, log):
+        for line in self.notes.pop(name, []):
+            log(line)
+
+    def close(self):
+        """Waits for the running jobs; the waiting ones never start."""
+        self.waiting.clear()
+        self.pool.shutdown(wait=True)
+
+
 def run(corner, log, start_band=8, lane=False):
-    """Every transistor figure the model needs at the corner, two ngspice runs at a time.
+    """Every transistor figure the model needs at the corner, WORKERS ngspice runs at a time.
 
     With lane set the model is characterised at the corner's own temperature and supply, where the transistor
     lane runs, and the wake condition is not run: its entries repeat the lane condition's, and the restart after
@@ -555,87 +623,25 @@ def run(corner, log, start_band=8, lane=False):
     log(f"conditions: {own} {train.temp:g} C at {train.vdd:.4g} V, "
         + ("wake not characterised" if lane else f"wake {wake.temp:g} C at {wake.vdd:.4g} V")
         + f", process {corner.process}; step cap {STEP}")
+    log(f"characterisation: {WORKERS} workers")
     ring = Ring(train, "ring")
     rings.append(ring)
+    jobs = Jobs(WORKERS)
     try:
-        band, measured = band_search(ring, log, start_band)
-    except BaseException:
-        ring.close()
-        raise
-    dac = code_for(measured[band])
-    neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
-    log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
-
-    # seven periods of code 0 at wake, which can run 10 % below code 0 at train
-    wake_window = float(np.clip(7.5 / (0.9 * measured[band][0]), NEAR_WINDOW, WINDOW))
-
-    # each job logs into its own list, printed in the order of the jobs, so the log does not depend on timing
-    notes = {}
-
-    def noted(name):
-        return notes.setdefault(name, []).append
-
-    def finish(jobs):
-        done = {name: job.result() for name, job in jobs.items()}
-        for name in jobs:
-            for line in notes.pop(name, []):
-                log(line)
-        return done
-
-    def ring_rest(log):
-        """The charge pump and the band's neighbours, on from the band search in the same session."""
-        try:
-            rest = {"cp": cp_steps(ring, band, dac, log)}
-            if neighbours:
-                rest["neighbours"] = ring_bands(ring, neighbours, 512, "ring_neighbours")
-        finally:
-            ring.close()
-        return rest
-
-    def wake_codes():
-        wake_ring = Ring(wake, f"ring_band{band}")
-        rings.append(wake_ring)
-        try:
-            return ring_codes(wake_ring, band, PROBE_CODES, f"ring_band{band}", wake_window)
-        finally:
-            wake_ring.close()
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {
-            "ring": pool.submit(ring_rest, noted("ring")),
-            "landing": pool.submit(reset_landing_checked, train, band, dac, noted("landing")),
-            "votes": pool.submit(vote_latency, train, band, dac, noted("votes")),
-            "pulse": pool.submit(frontend_run, lambda place: pulse_response(place, noted("pulse")), corner, own,
-                                 "pulse", noted("pulse")),
-            "lines": pool.submit(line_table, train, {"band": band, "dac": dac}, noted("lines")),
-        }
-        # the restart after idle and the wake ring are wake figures, which the lane bench does not use
-        if not lane:
-            jobs["ring_restart"] = pool.submit(ring_restart, train, band, dac)
-            jobs["limiter_restart"] = pool.submit(
-                frontend_run, lambda place: limiter_restart(place, noted("limiter_restart")), corner, own, "restart",
-                noted("limiter_restart"))
-            jobs["wake_ring"] = pool.submit(wake_codes)
-        results = finish(jobs)
-        results.update(results.pop("ring"))
-        for other in neighbours:
-            measured[other] = results["neighbours"][other]
-            log(describe(train, other, measured[other]))
-        coarse, tap, fine_step = results["lines"]
-        landing = results["landing"]
-        latency, table = landing_table(landing)
-        crs = int(np.clip((latency - coarse[(0, 0)]) // tap, 0, 7))
-        if lane:
-            wake, wake_ring, wake_dac = train, {code: measured[band][code] for code in PROBE_CODES}, dac
-            results.update({"wake_landing": landing, "wake_lines": results["lines"]})
-        else:
-            wake_ring = results["wake_ring"]
-            log(describe(wake, band, wake_ring))
-            wake_dac = code_for(wake_ring)
-            results.update(finish({
-                "wake_landing": pool.submit(reset_landing_checked, wake, band, wake_dac, noted("wake_landing"), 4,
-                                            "landing_wake"),
-                "wake_lines": pool.submit(line_table, wake, {"band": band, "dac": wake_dac}, noted("wake_lines"))}))
+        results = _jobs(jobs, ring, rings, corner, train, wake, own, start_band, lane, log)
+    finally:
+        jobs.close()
+        for each in rings:
+            each.close()
+    band, dac, measured, landing, latency, table = (results[key] for key in
+                                                    ("band", "dac", "measured", "landing", "latency", "table"))
+    coarse, tap, fine_step = results["lines"]
+    crs = int(np.clip((latency - coarse[(0, 0)]) // tap, 0, 7))
+    if lane:
+        wake, wake_ring, wake_dac = train, {code: measured[band][code] for code in PROBE_CODES}, dac
+        results.update({"wake_landing": landing, "wake_lines": results["lines"]})
+    else:
+        wake_ring, wake_dac = results["wake_ring"], results["wake_dac"]
 
     wake_landing = results["wake_landing"]
     wake_latency = float(np.median(wake_landing["latencies"]))
@@ -659,11 +665,102 @@ def run(corner, log, start_band=8, lane=False):
             "train": train, "wake": wake}
 
 
+def _jobs(jobs, ring, rings, corner, train, wake, own, start_band, lane, log):
+    """The decks of run on the workers, and their log lines in the order of a run one deck at a time.
+
+    The band search sets the band and DAC code that every clock-core deck runs at, and the wake's landing and
+    line take the wake DAC code from the wake ring. The front-end decks need nothing, so they run beside the
+    band search. Within each of those levels the longest decks go first.
+    """
+    noted = jobs.noted
+
+    def search():
+        try:
+            return band_search(ring, noted("search"), start_band)
+        except BaseException:
+            ring.close()
+            raise
+
+    jobs.add("search", search)
+    if not lane:
+        jobs.add("limiter_restart", lambda: frontend_run(
+            lambda place: limiter_restart(place, noted("limiter_restart")), corner, own, "restart",
+            noted("limiter_restart")))
+    jobs.add("pulse", lambda: frontend_run(lambda place: pulse_response(place, noted("pulse")), corner, own, "pulse",
+                                           noted("pulse")))
+    try:
+        band, measured = jobs.result("search")
+    finally:
+        jobs.log("search", log)
+    dac = code_for(measured[band])
+    neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 15 and other not in measured]
+    log(f"ring, {train.name}: band {band} holds 4 GHz at code {dac} by the fit through codes 0, 512, 1023")
+
+    def ring_rest():
+        """The charge pump and the band's neighbours, on from the band search in the same session."""
+        try:
+            rest = {"cp": cp_steps(ring, band, dac, noted("ring"))}
+            if neighbours:
+                rest["neighbours"] = ring_bands(ring, neighbours, 512, "ring_neighbours")
+        finally:
+            ring.close()
+        return rest
+
+    def wake_codes():
+        # seven periods of code 0 at wake, which can run 10 % below code 0 at train
+        wake_window = float(np.clip(7.5 / (0.9 * measured[band][0]), NEAR_WINDOW, WINDOW))
+        wake_ring = Ring(wake, f"ring_band{band}")
+        rings.append(wake_ring)
+        try:
+            return ring_codes(wake_ring, band, PROBE_CODES, f"ring_band{band}", wake_window)
+        finally:
+            wake_ring.close()
+
+    jobs.add("ring", ring_rest)
+    # the restart after idle and the wake ring are wake figures, which the lane bench does not use
+    if not lane:
+        jobs.add("wake_ring", wake_codes)
+    jobs.add("landing", lambda: reset_landing_checked(train, band, dac, noted("landing")))
+    jobs.add("votes", lambda: vote_latency(train, band, dac, noted("votes")))
+    jobs.add("lines", lambda: line_table(train, {"band": band, "dac": dac}, noted("lines")))
+    if not lane:
+        jobs.add("wake_lines", lambda codes: line_table(wake, {"band": band, "dac": code_for(codes)},
+                                                        noted("wake_lines")), needs=["wake_ring"])
+        jobs.add("wake_landing", lambda codes: reset_landing_checked(wake, band, code_for(codes),
+                                                                     noted("wake_landing"), 4, "landing_wake"),
+                 needs=["wake_ring"])
+        jobs.add("ring_restart", lambda: ring_restart(train, band, dac))
+
+    # log lines in the order of the decks one at a time
+    order = ["ring", "landing", "votes", "pulse", "lines"]
+    if not lane:
+        order += ["ring_restart", "limiter_restart", "wake_ring"]
+    results = {"band": band, "dac": dac, "measured": measured}
+    for name in order:
+        results[name] = jobs.result(name)
+    for name in order:
+        jobs.log(name, log)
+    results.update(results.pop("ring"))
+    for other in neighbours:
+        measured[other] = results["neighbours"][other]
+        log(describe(train, other, measured[other]))
+    results["latency"], results["table"] = landing_table(results["landing"])
+    if not lane:
+        log(describe(wake, band, results["wake_ring"]))
+        results["wake_dac"] = code_for(results["wake_ring"])
+        for name in ("wake_landing", "wake_lines"):
+            results[name] = jobs.result(name)
+        for name in ("wake_landing", "wake_lines"):
+            jobs.log(name, log)
+    return results
+
+
 def log_cpu(folder, before, rings, log):
     """ngspice CPU-s of each deck run since before, a ring session's with its batches, and their total."""
     batches = {str(ring.session.deck): ring.spent for ring in rings if ring.session is not None}
     entries, total = [], 0.0
-    for deck, seconds in spice.SPENT.items():
+    # by path, since the workers finish decks in an order that depends on timing
+    for deck, seconds in sorted(spice.SPENT.items()):
         seconds -= before.get(deck, 0.0)
         if seconds <= 0 or not Path(deck).is_relative_to(folder):
             continue
