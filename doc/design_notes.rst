@@ -354,6 +354,28 @@ votes                       164.9 ps                     165.3 ps               
 - **Landing at 4 ps.** The latency moved by 0.43 %, within 1 %, but the ring inside the deck ran 0.31 % slow, which is five DAC codes at tt, and the +1.2 ps of latency would move the trained line code by about one fine step. The deck stays at 2 ps, where 1 ps agrees within 0.2 %.
 - **Line at 2 ps (open).** The line's delay at 2 ps is 1.2 % longer than at 1 ps at coarse 0 fine 0 (0.9 % at coarse 7), so 1 ps does not confirm the 2 ps cap within 1 %. The lane's transient shares that cap, so the characterisation keeps it. A smaller cap for both the line's characterisation and the lane would cost about twice the CPU.
 
+Two workers
+~~~~~~~~~~~
+
+The characterisation runs its decks on two workers, so at most two ngspice processes run at once, each on one thread. The band search sets the band and DAC code of every deck that holds the clock core: the charge pump and the neighbour bands, which continue the search's own session, the landing, the votes, the data line and, in the model bench, the ring restart and the wake ring. The wake's landing and line take their DAC code from the wake ring. The pulse response and the limiter restart need no result. A deck now starts as soon as the results it takes are in, longest first, and the log prints ``characterisation: 2 workers``. The code before this change already ran the decks after the band search two at a time. It left the second worker idle during the band search, and it held the wake's landing and line until every other deck had finished.
+
+The figures below are from runs at tt on the schematic (``signoff sim signoff/lane.toml BENCH --corner tt``), each stopped once it had written its parameter file and its ``fit:`` line. Before is commit 703ccfd and after is commit 706b841. Other jobs shared the 8 cores throughout (load average 5 to 8), and that load accounts for most of the spread in wall time.
+
+=====  ======  ==========  ==========  ==================
+Bench  Code    ngspice     Wall (s)    Run folder
+               CPU (s)
+=====  ======  ==========  ==========  ==================
+lane   before  1796        1429        build/c_main_tt
+lane   after   1742        1267        build/c_char2_tt
+model  before  2332        1591        build/m_main_tt
+model  after   2167        1330        build/m_char2_tt
+=====  ======  ==========  ==========  ==================
+
+- **Same figures.** In each bench the two runs wrote byte-identical parameter files and printed the same figures, and every deck's waveform file (the ring sessions, landing, votes, line, pulse and, in the model bench, the restart decks) came out byte-identical. Only the CPU lines, the workers line and the order of the CPU list (now by deck path) differ.
+- **Lane bench.** The lane's characterisation is bound by its ring session. No clock-core deck can start before the band search ends (ring_band8 and ring_search0, 624 CPU-s in the after run), and the charge pump then continues in the same session (385 CPU-s) while the other worker takes the landing, the votes and the line (728 CPU-s). The order before this change already gave the best split of those decks over two workers, so the new schedule gains only the pulse response's 5 s. The 162 s between the two runs is load. The band search took 738 s against 672 s of wall for 615 and 624 CPU-s, and the decks after it 691 s against 595 s on the same order. On an idle machine the lane needs the band search plus the longer of charge pump and line (592 CPU-s) or landing and votes (521 CPU-s), about 1220 s on these decks.
+- **Closing run.** The closing run took 2015 s of wall for 1705 CPU-s of characterisation. Its code already ran two decks at a time, and signoff gives the lane bench one slot for its two ngspice processes on a machine that every other bench fills, so we put that wall time down to load.
+- **Model bench.** Its band search (544 and 459 CPU-s in the two runs) now has the limiter restart and the pulse response beside it, and the wake ring starts with the charge pump, so that the wake's landing and line no longer wait for the train condition's decks. Each run's own deck CPU put through both schedules gives 1580 s against 1441 s for the before run's decks and 1435 s against 1317 s for the after run's, about 9 % less wall time. The two runs measured 1591 s and 1330 s, within 15 s of their own schedules.
+
 Skew bench
 ----------
 
