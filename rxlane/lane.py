@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import resource
 import sys
 import time
@@ -105,11 +106,15 @@ def word_check(t, data, vdd, compare_from, stop):
             "hold_margin_ps": float(hold.min() * 1e12), "prbs_offset": offset, "prbs_inverted": int(inverted)}
 
 
-def idle_run(corner, codes, vdd):
-    """Idle power after the lane has run for IDLE_AT, so idle is entered from a running ring."""
+def idle_conditions(corner):
     stop = IDLE_AT + 2e-9
     bits = prbs.prbs7(int(stop / UI))
-    conditions = frontend_conditions(corner, bits)
+    return bits, stop, frontend_conditions(corner, bits, name="frontend_op_idle")
+
+
+def idle_run(corner, codes, vdd, prepared):
+    """Idle power after the lane has run for IDLE_AT, so idle is entered from a running ring."""
+    bits, stop, conditions = prepared
     spice.run(lane_deck(corner, codes, bits, stop, conditions, idle_at=IDLE_AT, output="idle.txt"), "idle",
               corner.folder, TIMEOUT, outputs=["idle.txt"])
     data = measure.read_wrdata(corner.folder / "idle.txt")
@@ -178,9 +183,12 @@ def main(argv=None):
               f"({trained['time_s'] * 1e9:.0f} ns of training, ring at {trained['freq_hz'] / 1e9:.4f} GHz in the model)")
     print("codes:", " ".join(f"{name} {value}" for name, value in codes.items()))
 
-    lane = prbs_run(corner, codes, vdd)
-    # idle power is a row of the typical corner alone
-    idle_mw = idle_run(corner, codes, vdd) if corner.name == IDLE_CORNER else None
+    # idle power is a row of the typical corner alone; its deck runs beside the lane's, off the bench's longest chain
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as beside:
+        idle = (beside.submit(idle_run, corner, codes, vdd, idle_conditions(corner))
+                if corner.name == IDLE_CORNER else None)
+        lane = prbs_run(corner, codes, vdd)
+        idle_mw = idle.result() if idle is not None else None
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")

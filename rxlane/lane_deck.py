@@ -31,7 +31,7 @@ def frontend_only():
         ".ends rx_lane"])
 
 
-def frontend_conditions(corner, bits, idle=False):
+def frontend_conditions(corner, bits, idle=False, name="frontend_op"):
     """Initial conditions of every node of the driver, channel and front end, from their operating point."""
     deck = "\n".join([
         f"front-end operating point at {corner.name}",
@@ -41,10 +41,10 @@ def frontend_conditions(corner, bits, idle=False):
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
         *bench_lines(idle=idle),
         ".options rshunt=1e12",
-        ".control", "op", "print all > frontend_op.txt", spice.CPU_LINE, ".endc", ".end", ""])
-    spice.run(deck, "frontend_op", corner.folder, TIMEOUT, outputs=["frontend_op.txt"])
+        ".control", "op", f"print all > {name}.txt", spice.CPU_LINE, ".endc", ".end", ""])
+    spice.run(deck, name, corner.folder, TIMEOUT, outputs=[f"{name}.txt"])
     conditions = {}
-    for line in (corner.folder / "frontend_op.txt").read_text().splitlines():
+    for line in (corner.folder / f"{name}.txt").read_text().splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
             conditions[words[0]] = float(words[2])
