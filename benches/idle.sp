@@ -199,6 +199,7 @@ let code = 256
 * seen and at the measured step after that. Six bands at most.
 let found = 0
 let search_failures = 0
+let window_failures = 0
 let band_step = 1.07
 let band_seen = -1
 let f_seen = 0
@@ -229,68 +230,77 @@ repeat 6
       end
 
       * WINDOW
-      * Extended by a quarter of a nanosecond, at most ten times, until ck0 has risen three
-      * times, which spans two periods.
-      let t_open = t_now + settle
-      let t_close = t_open
-      let rises = 0
-      repeat 10
-        if rises < 3
-          let t_close = t_close + 0.25e-9
-          stop when time = $&t_close
-          resume
-          let count = length(time)
-          let above = v(ck0) gt vth
-          let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
+      * Extended by a quarter of a nanosecond, at most ten times, until the measure finds the
+      * third rise of ck0, two periods in. The count must come from the measure itself, because
+      * a count of samples can see a rise that straddles the window's opening and that the
+      * measure skips. A failed measure keeps its old value, so window_end stays 0 until it holds.
+      if window_failures = 0
+        let t_open = t_now + settle
+        let t_close = t_open
+        let window_end = 0
+        repeat 10
+          if window_end = 0
+            let t_close = t_close + 0.25e-9
+            stop when time = $&t_close
+            resume
+            meas tran window_end when v(ck0)=$&vth rise=3 td=$&t_open
+          end
         end
-      end
-      let t_now = t_close
-      let settle = 0.3e-9
-      let last = max(rises, 2)
-      meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
-      meas tran window_last when v(ck0)=$&vth rise=$&last td=$&t_open
-      let frequency = (last - 1) / (window_last - window_first)
-      unlet window_first window_last
-      if half = 0
-        let f_low = frequency
-      else
-        let f_high = frequency
+        let t_now = t_close
+        let settle = 0.3e-9
+        if window_end = 0
+          let window_failures = window_failures + 1
+          echo window_without_period $&t_open $&t_close
+        else
+          meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
+          let frequency = 2 / (window_end - window_first)
+          unlet window_first
+          if half = 0
+            let f_low = frequency
+          else
+            let f_high = frequency
+          end
+        end
       end
       let half = half + 1
     end
 
-    let position = (256 + 512 * (4e9 - f_low) / (f_high - f_low)) / 1023
-    echo band_visited $&band $&f_low $&f_high $&position
-    if abs(position - 0.5) < best_distance
-      let best_distance = abs(position - 0.5)
-      let best_band = band
-      let best_low = f_low
-      let best_high = f_high
-    end
-    if abs(position - 0.5) <= 0.25
-      let found = 1
+    if window_failures > 0
+      let found = -1
     else
-      let f_mid = sqrt(f_low * f_high)
-      if band_seen >= 0
-        let ratio = exp(ln(f_seen / f_mid) / (band - band_seen))
-        if ratio > 1.01
-          let band_step = ratio
+      let position = (256 + 512 * (4e9 - f_low) / (f_high - f_low)) / 1023
+      echo band_visited $&band $&f_low $&f_high $&position
+      if abs(position - 0.5) < best_distance
+        let best_distance = abs(position - 0.5)
+        let best_band = band
+        let best_low = f_low
+        let best_high = f_high
+      end
+      if abs(position - 0.5) <= 0.25
+        let found = 1
+      else
+        let f_mid = sqrt(f_low * f_high)
+        if band_seen >= 0
+          let ratio = exp(ln(f_seen / f_mid) / (band - band_seen))
+          if ratio > 1.01
+            let band_step = ratio
+          end
         end
-      end
-      let band_seen = band
-      let f_seen = f_mid
-      let shift = floor(ln(f_mid / 4e9) / ln(band_step) + 0.5)
-      if shift = 0
-        let shift = 1
-        if position > 0.5
-          let shift = -1
+        let band_seen = band
+        let f_seen = f_mid
+        let shift = floor(ln(f_mid / 4e9) / ln(band_step) + 0.5)
+        if shift = 0
+          let shift = 1
+          if position > 0.5
+            let shift = -1
+          end
         end
+        let next = min(max(band + shift, 0), 15)
+        if next = band
+          let found = -1
+        end
+        let band = next
       end
-      let next = min(max(band + shift, 0), 15)
-      if next = band
-        let found = -1
-      end
-      let band = next
     end
   end
 end
@@ -301,97 +311,107 @@ end
 * LOCKED CODE
 * 4 GHz on the line through codes 256 and 768 of the chosen band, then a window of two
 * periods at that code.
-let band = best_band
-let f_low = best_low
-let f_high = best_high
-let code = min(max(floor(256 + 512 * (4e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
-echo best_band = $&band
-echo code_locked = $&code
-echo search_failures = $&search_failures
-let value = band
-let weight = 8
-foreach pin band3 band2 band1 band0
-  let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
-  alter v$pin dc = $&bit
-  let weight = weight / 2
-end
-let value = code
-let weight = 512
-foreach pin c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-  let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
-  alter v$pin dc = $&bit
-  let weight = weight / 2
-end
-let t_open = t_now + settle
-let t_close = t_open
-let rises = 0
-repeat 10
-  if rises < 3
-    let t_close = t_close + 0.25e-9
-    stop when time = $&t_close
-    resume
-    let count = length(time)
-    let above = v(ck0) gt vth
-    let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
+if window_failures = 0
+  let band = best_band
+  let f_low = best_low
+  let f_high = best_high
+  let code = min(max(floor(256 + 512 * (4e9 - f_low) / (f_high - f_low) + 0.5), 0), 1023)
+  echo best_band = $&band
+  echo code_locked = $&code
+  echo search_failures = $&search_failures
+  let value = band
+  let weight = 8
+  foreach pin band3 band2 band1 band0
+    let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
+    alter v$pin dc = $&bit
+    let weight = weight / 2
+  end
+  let value = code
+  let weight = 512
+  foreach pin c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+    let bit = level * (floor(value / weight) - 2 * floor(value / weight / 2))
+    alter v$pin dc = $&bit
+    let weight = weight / 2
+  end
+  let t_open = t_now + settle
+  let t_close = t_open
+  let window_end = 0
+  repeat 10
+    if window_end = 0
+      let t_close = t_close + 0.25e-9
+      stop when time = $&t_close
+      resume
+      meas tran window_end when v(ck0)=$&vth rise=3 td=$&t_open
+    end
+  end
+  let t_now = t_close
+  if window_end = 0
+    let window_failures = window_failures + 1
+    echo window_without_period $&t_open $&t_close
+  else
+    meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
+    let period = (window_end - window_first) / 2
+    unlet window_first
+    let out = 1e-9 / period
+    echo freq_locked_ghz = $&out
   end
 end
-let t_now = t_close
-let last = max(rises, 2)
-meas tran window_first when v(ck0)=$&vth rise=1 td=$&t_open
-meas tran window_last when v(ck0)=$&vth rise=$&last td=$&t_open
-let period = (window_last - window_first) / (last - 1)
-unlet window_first window_last
-let out = 1e-9 / period
-echo freq_locked_ghz = $&out
 
 * ENTRIES
 * Each wake restarts the ring from the same held state, so a running time one sixteenth of a
 * period longer each cycle puts the next entry one sixteenth of a period later in the ring's
 * phase. Entry 0 finds the ring free, entries 1 to 16 fall at sixteen phases, and entry 16 is
 * held for 2 ns before the wake that is timed.
-let t_first = t_now + 50e-12
-let out = t_first * 1e9
-echo entries_start_ns = $&out
-set entries = ( 0 0 )
-let t_entry = t_first
-let k = 0
-while k <= 16
-  let t_point = t_entry
-  set entries = ( $entries $&t_point 0 )
-  let t_point = t_entry + 20e-12
-  set entries = ( $entries $&t_point $&level )
-  let t_wake = t_entry + 0.7e-9
-  if k = 16
-    let t_wake = t_entry + 2e-9
+if window_failures = 0
+  let t_first = t_now + 50e-12
+  let out = t_first * 1e9
+  echo entries_start_ns = $&out
+  set entries = ( 0 0 )
+  let t_entry = t_first
+  let k = 0
+  while k <= 16
+    let t_point = t_entry
+    set entries = ( $entries $&t_point 0 )
+    let t_point = t_entry + 20e-12
+    set entries = ( $entries $&t_point $&level )
+    let t_wake = t_entry + 0.7e-9
+    if k = 16
+      let t_wake = t_entry + 2e-9
+    end
+    let t_point = t_wake
+    set entries = ( $entries $&t_point $&level )
+    let t_point = t_wake + 20e-12
+    set entries = ( $entries $&t_point 0 )
+    let t_entry = t_wake + 0.4e-9 + k * period / 16
+    let k = k + 1
   end
-  let t_point = t_wake
-  set entries = ( $entries $&t_point $&level )
-  let t_point = t_wake + 20e-12
-  set entries = ( $entries $&t_point 0 )
-  let t_entry = t_wake + 0.4e-9 + k * period / 16
-  let k = k + 1
+  alter @vidle[pwl] = [ $entries ]
+  let t_close = t_wake + 3e-9
+  stop when time = $&t_close
+  resume
+  let t_now = t_close
+
+  * IDLE CURRENT
+  * Supply current over the last nanosecond of the long entry, with the ring stopped and the
+  * references off.
+  let t_from = t_wake - 1e-9
+  meas tran idle_current avg i(vdd) from=$&t_from to=$&t_wake
+  let out = -1e6 * idle_current
+  echo idle_ua = $&out
+
+  * RECORD
+  * Stops, stop order, narrowest pulses and restart times are measured from this record after
+  * the run.
+  set wr_singlescale
+  set wr_vecnames
+  wrdata idle.txt v(vdd) v(idle) v(stopped) v(xclock.ph0) v(xclock.ph3) v(i_idac) v(cop) v(dp) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(clk1g)
+  echo record_end $&t_now
 end
-alter @vidle[pwl] = [ $entries ]
-let t_close = t_wake + 3e-9
-stop when time = $&t_close
-resume
-let t_now = t_close
 
-* IDLE CURRENT
-* Supply current over the last nanosecond of the long entry, with the ring stopped and the
-* references off.
-let t_from = t_wake - 1e-9
-meas tran idle_current avg i(vdd) from=$&t_from to=$&t_wake
-let out = -1e6 * idle_current
-echo idle_ua = $&out
-
-* RECORD
-* Stops, stop order, narrowest pulses and restart times are measured from this record after
-* the run.
-set wr_singlescale
-set wr_vecnames
-wrdata idle.txt v(vdd) v(idle) v(stopped) v(xclock.ph0) v(xclock.ph3) v(i_idac) v(cop) v(dp) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(clk1g)
-echo record_end $&t_now
+* WINDOW FAILURES
+* A window without a period leaves nothing to set the next code or the entries by, so the run
+* goes no further and the reader fails on this count.
+echo window_failures = $&window_failures
 
 * CPU
 shell sh $ROOT/benches/ngspice_cpu.sh

@@ -52,6 +52,17 @@ def read_figure(text, name):
     return float(values[-1])
 
 
+def window_failures(text):
+    """The idle deck's windows in which the measure found no third rise of ck0. The deck stops at the
+    first, so any is an error here, never a figure."""
+    count = int(read_figure(text, "window_failures"))
+    if count:
+        first = re.search(r"^window_without_period\s+(\S+)\s+(\S+)", text, re.M)
+        where = f" from {float(first[1]) * 1e9:.3f} to {float(first[2]) * 1e9:.3f} ns" if first else ""
+        raise ValueError(f"a frequency window{where} found no period, so the run stopped without its figures")
+    return count
+
+
 def read_record(path, names):
     data = measure.read_wrdata(path)
     columns = {}
@@ -370,6 +381,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         log = (folder / "run.log").read_text(errors="replace")
+        windows_short = window_failures(log) if bench == "idle" else 0
         record_end = re.findall(r"^record_end\s+(\S+)", log, re.M)
         if not record_end:
             raise ValueError("the run did not reach its record")
@@ -392,7 +404,7 @@ def main(argv):
             start = read_figure(log, "entries_start_ns") * 1e-9
             period = 1e-9 / read_figure(log, "freq_locked_ghz")
             figures = idle_figures(record, start, period)
-            figures["idle_failures"] = int(read_figure(log, "search_failures"))
+            figures["idle_failures"] = int(read_figure(log, "search_failures")) + windows_short
             figures["idle_ua"] = read_figure(log, "idle_ua")
     except (OSError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
