@@ -57,6 +57,17 @@ def test_figure_takes_last_value_and_fails_when_missing():
         reset_idle.read_figure("best_band = 8\n", "search_failures")
 
 
+def test_window_failures_count_zero_passes():
+    assert reset_idle.window_failures("freq_locked_ghz = 4.01\nwindow_failures = 0\n") == 0
+
+
+@pytest.mark.parametrize("log", ["window_without_period 3.6E-09 6.1E-09\nwindow_failures = 1\n",
+                                 "window_failures = 1\n", "record_end 2.9E-08\n"])
+def test_window_without_period_or_count_fails(log):
+    with pytest.raises(ValueError):
+        reset_idle.window_failures(log)
+
+
 # RESETS
 
 def test_reset_landing_hold_and_offset():
@@ -309,7 +320,7 @@ def test_idle_post_script_needs_the_idle_current(tmp_path, monkeypatch, capsys):
         out.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
         for k in range(t.size):
             out.write(" ".join(f"{value:.9e}" for value in [t[k]] + [record[name][k] for name in names]) + "\n")
-    log = f"freq_locked_ghz = {1e-9 / PERIOD}\nentries_start_ns = 0.5\nsearch_failures = 0\nrecord_end 8e-9\n"
+    log = f"freq_locked_ghz = {1e-9 / PERIOD}\nentries_start_ns = 0.5\nsearch_failures = 0\nrecord_end 8e-9\nwindow_failures = 0\n"
     (tmp_path / "run.log").write_text(log)
     assert reset_idle.main(["reset_idle", "idle"]) == 1
     assert "idle_ua" in capsys.readouterr().err
