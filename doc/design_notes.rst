@@ -509,9 +509,30 @@ ngspice CPU (s)                             1364      1189      1321
 
 Every idle row is met at the three corners. The bench costs 41 to 47 CPU-s a simulated ns, so it lands at 1189 to 1364 CPU-s a corner against the 600 we aim at. The 17 entries and the restart take 24 of its 29 ns, and the DAC (984 devices) and the deserialiser (558) are three quarters of its 2006 devices, so a cap of 4 ps or fewer devices is what is left. The idle supply current is the whole deck's, with the limiter still driven at 4 GHz.
 
-- **Window count at ff on the shared rails (open).** In the closing run the idle deck at ff, on the shared rails, counted three rises of ck0 0.5 ns after the DAC moved to the locked code, while ngspice's measure found fewer, so the period was not measured and the deck ran on without its figures. The count compares samples of ck0 against the threshold, and it is to be replaced by the measure itself. The ff idle rows stand on signoff/pending.
+- **Window count at ff on the shared rails.** In the closing run the idle deck at ff printed none of its figures. After the DAC moved to the locked code, the window from 3.85 to 4.35 ns counted three rises of ck0 where ngspice's measure found two, so the measure of the third rise failed and the deck ran on without a period (run ``i_ff``, commit 703ccfd, stopped once the failure was seen). The count took every pair of samples of ck0 that went from below half the supply to above it with the later sample after the window's opening. The first rise crossed at 3.84995 ns, between the samples at 3.849 and 3.851 ns, 48 fs before the opening, and the count took it. The measure starts at the first sample at or after its td and sees no crossing before that sample, so it skipped this rise. Each window now asks the measure itself for the third rise after every quarter nanosecond and takes the period from the first rise to that one as before. The probe (window_end) fails until the window holds two periods, so it is listed in the bench's may_fail. A window without a third rise in 2.5 ns stops the run, the deck prints window_failures and no record, and the reader fails with the window's times.
 
-The tied rails were not taken into the lane in this pass. They move every band by 2.6 to 4.3 % at a fixed code, and the edge detector's replica is the same stage, while the ring bench at ss and ff and the reset and lane benches had not run on them when the lane's corner runs had to start. The circuit above stays an attempt, and the stopped stage's current stands on signoff/pending. The idle bench's figures above are from the tied rails. CI runs the same bench on the shared rails.
+The idle bench on the shared rails with the new windows (``signoff sim signoff/lane.toml idle --corner C --out build/i_C_fix``, the deck of commit 26918a6, runs ``i_tt_fix`` and ``i_ff_fix``):
+
+==========================================  ========  ========
+Figure (idle bench, shared rails)           tt        ff
+==========================================  ========  ========
+Band and 4 GHz code                         8, 595    8, 447
+Frequency at the locked code (GHz)          4.0365    4.0450
+Entries that did not stop                   0         0
+Stop order margin (ps)                      37.0      30.9
+Narrowest clk1g pulse (ps)                  491.4     491.4
+Narrowest clock pulse (ps)                  118.9     116.0
+Bias restart (ns)                           0.176     0.145
+Ring restart (ns)                           0.287     0.477
+Limiter delay shift (ps)                    5.91      6.38
+Idle supply current (µA)                    97.4      138.0
+Simulated time (ns)                         28.9      29.1
+ngspice CPU (s)                             1277      1352
+==========================================  ========  ========
+
+At tt the old deck (its control block in the same built deck, run ``i_tt_old`` by ngspice alone) closed every window at the same time as the new one, wrote the same record to the byte and gave the same figures in 1123 CPU-s, on a machine shared with other runs, so the new windows change nothing where the two counts agree. The idle supply current is high because the stopped gate stage conducts between its halves on the shared rails (see above), and no row limits it in this bench. The reset timing and runt decks count their windows the same old way and were not changed.
+
+The tied rails were not taken into the lane in this pass. They move every band by 2.6 to 4.3 % at a fixed code, and the edge detector's replica is the same stage, while the ring bench at ss and ff and the reset and lane benches had not run on them when the lane's corner runs had to start. The circuit above stays an attempt, and the stopped stage's current stands on signoff/pending. The idle bench's figures at the 2 ps cap above are from the tied rails, while CI runs the bench on the shared rails, as in the table of the new windows.
 - **Replica slow under the ring's full phase load.** With the ring phase's 4 fins of tap and clock-buffer load on every output, r1p to r6n read 2.7 % over 5T/8 at tt (band 9, 3.61 GHz) and 2.9 % at ss. A replica stage starts every edge from rest, while a ring stage starts from a phase that is still moving. With 2 fins the chain read 2.1 % fast at tt, and 3 fins put it within 0.5 % at every corner.
 - **Gate offset over corners.** The hold less r1p to r6n is what the two gate paths leave. With 2-fin tap inverters it was +6.6 ps at tt and +7.3 ps at ff, and with taps of 4 PMOS and 2 NMOS fins +2.4 ps at tt less, but −7.0 ps at ss (hold 4.7 % short). The offset moves by about 6 ps from ss to ff whatever the sizes, so the taps' ratio (3 PMOS to 2 NMOS fins) centres it: +1.1 ps at tt, −2.8 ps at ss and +2.2 ps at ff.
 - **Skewed replica drive (not fixed).** r1's two inputs come from drivep and, one inverter later, driven, so r1n falls 2.7 ps (tt) to 8.3 ps (ss) before r1p rises. The hold starts from r1p, the later of the two. A single NOR on r1n and r6p would save two gates of latency, but by these figures it would carry most of that skew into the hold, about 8 % at ss. It was not built.
