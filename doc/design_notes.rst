@@ -511,26 +511,26 @@ Every idle row is met at the three corners. The bench costs 41 to 47 CPU-s a sim
 
 - **Window count at ff on the shared rails.** In the closing run the idle deck at ff printed none of its figures. After the DAC moved to the locked code, the window from 3.85 to 4.35 ns counted three rises of ck0 where ngspice's measure found two, so the measure of the third rise failed and the deck ran on without a period (run ``i_ff``, commit 703ccfd, stopped once the failure was seen). The count took every pair of samples of ck0 that went from below half the supply to above it with the later sample after the window's opening. The first rise crossed at 3.84995 ns, between the samples at 3.849 and 3.851 ns, 48 fs before the opening, and the count took it. The measure starts at the first sample at or after its td and sees no crossing before that sample, so it skipped this rise. Each window now asks the measure itself for the third rise after every quarter nanosecond and takes the period from the first rise to that one as before. The probe (window_end) fails until the window holds two periods, so it is listed in the bench's may_fail. A window without a third rise in 2.5 ns stops the run, the deck prints window_failures and no record, and the reader fails with the window's times.
 
-The idle bench on the shared rails with the new windows (``signoff sim signoff/lane.toml idle --corner C --out build/i_C_fix``, the deck of commit 26918a6, runs ``i_tt_fix`` and ``i_ff_fix``):
+The idle bench on the shared rails with the new windows (``signoff sim signoff/lane.toml idle --corner C --out build/i_C_fix``, the deck of commit 26918a6, runs ``i_tt_fix``, ``i_ss_fix`` and ``i_ff_fix``):
 
-==========================================  ========  ========
-Figure (idle bench, shared rails)           tt        ff
-==========================================  ========  ========
-Band and 4 GHz code                         8, 595    8, 447
-Frequency at the locked code (GHz)          4.0365    4.0450
-Entries that did not stop                   0         0
-Stop order margin (ps)                      37.0      30.9
-Narrowest clk1g pulse (ps)                  491.4     491.4
-Narrowest clock pulse (ps)                  118.9     116.0
-Bias restart (ns)                           0.176     0.145
-Ring restart (ns)                           0.287     0.477
-Limiter delay shift (ps)                    5.91      6.38
-Idle supply current (µA)                    97.4      138.0
-Simulated time (ns)                         28.9      29.1
-ngspice CPU (s)                             1277      1352
-==========================================  ========  ========
+==========================================  ========  ========  ========
+Figure (idle bench, shared rails)           tt        ss        ff
+==========================================  ========  ========  ========
+Band and 4 GHz code                         8, 595    8, 554    8, 447
+Frequency at the locked code (GHz)          4.0365    4.0522    4.0450
+Entries that did not stop                   0         0         0
+Stop order margin (ps)                      37.0      43.0      30.9
+Narrowest clk1g pulse (ps)                  491.4     487.9     491.4
+Narrowest clock pulse (ps)                  118.9     93.5      116.0
+Bias restart (ns)                           0.176     0.171     0.145
+Ring restart (ns)                           0.287     0.533     0.477
+Limiter delay shift (ps)                    5.91      4.98      6.38
+Idle supply current (µA)                    97.4      72.9      138.0
+Simulated time (ns)                         28.9      28.9      29.1
+ngspice CPU (s)                             1277      1047      1352
+==========================================  ========  ========  ========
 
-At tt the old deck (its control block in the same built deck, run ``i_tt_old`` by ngspice alone) closed every window at the same time as the new one, wrote the same record to the byte and gave the same figures in 1123 CPU-s, on a machine shared with other runs, so the new windows change nothing where the two counts agree. The idle supply current is high because the stopped gate stage conducts between its halves on the shared rails (see above), and no row limits it in this bench. The reset timing and runt decks count their windows the same old way and were not changed.
+Every idle row is met at the three corners. At tt the old deck (its control block in the same built deck, run ``i_tt_old`` by ngspice alone) closed every window at the same time as the new one, wrote the same record to the byte and gave the same figures in 1123 CPU-s, on a machine shared with other runs, so the new windows change nothing where the two counts agree. The idle supply current is high because the stopped gate stage conducts between its halves on the shared rails (see above), and no row limits it in this bench. The reset timing and runt decks count their windows the same old way and were not changed.
 
 The tied rails were not taken into the lane in this pass. They move every band by 2.6 to 4.3 % at a fixed code, and the edge detector's replica is the same stage, while the ring bench at ss and ff and the reset and lane benches had not run on them when the lane's corner runs had to start. The circuit above stays an attempt, and the stopped stage's current stands on signoff/pending. The idle bench's figures at the 2 ps cap above are from the tied rails, while CI runs the bench on the shared rails, as in the table of the new windows.
 - **Replica slow under the ring's full phase load.** With the ring phase's 4 fins of tap and clock-buffer load on every output, r1p to r6n read 2.7 % over 5T/8 at tt (band 9, 3.61 GHz) and 2.9 % at ss. A replica stage starts every edge from rest, while a ring stage starts from a phase that is still moving. With 2 fins the chain read 2.1 % fast at tt, and 3 fins put it within 0.5 % at every corner.
