@@ -252,7 +252,7 @@ drift from 2 to 40 ns (%)                   0.0003                    0.0004
 
 - **Ring headroom with low passives at ss.** The bias resistor at 0.8 raises the ring's current, so the ring runs in band 10 and its NMOS sources keep 0.097 V at the top code, under the 0.1 V of ring_source_headroom. Listed in signoff/pending.
 - **Ring duty with high passives at ff.** With the bias resistor at 1.2 the ring runs in band 5, with its largest band load, and the duty error reaches 3.68 % against 3 %. Listed in signoff/pending.
-- **Idle bench at ss and 0 °C.** It took 43 CPU-min to reach 3.55 ns of its 29 ns, against about 20 CPU-min for the whole run at the ss corner, and was stopped. No warning was printed. A rerun on the new windows, whose stop times are the same, shows that the run had not stalled. At ss and 0 °C the ring at code 768 needs a fourth quarter nanosecond in the second window, so the deck asks ngspice to stop at 3.8 ns, which is also the start of a rising edge of the limiter's input pulse. A stop on time fires only at a time point within 3 ULPs of the stop time, and of two breakpoints that nearly coincide ngspice keeps the earlier one, here the pulse's, about 6 ULPs below 3.8 ns. The stop never fires, and the transient runs on at its normal rate towards its 200 ns end with no more windows or entries (run ``i_ss0`` on the deck of commit 26918a6, under 5 CPU-min to 3.55 ns, stopped after 14 CPU-min). A deck of two pulse sources with the same stops misses 3.8 ns the same way, and it stops at 3.8 ns with DC sources and at 3.801 ns with the pulses. The second window opens on the pulse's 0.25 ns grid at every corner, as does every second window after it, so every corner is exposed, and at tt, ss and ff the stops happened to fire. Stop times off the pulse's 5 ps grid avoid it. A copy of the ss, 0 °C deck with a settling time of 0.301 ns in place of 0.3 ns, which puts every later window off the grid (run ``i_ss0_settle`` by ngspice alone), stopped at 3.801 ns and went on from band 8 (code position 0.96) to band 4, whose window at code 256 closed at 4.852 ns. Its window at code 768 had not reached its stop at 5.403 ns after 28 CPU-min, against under 5 CPU-min for the first 3.55 ns, so a second slowdown stands behind the missed stop, and it was not traced. The same copy at tt (run ``i_tt_settle``) kept code 595 and 4.03646 GHz, and no idle figure moved by more than 0.4 ps. The deck itself still opens its windows on the pulse's grid.
+- **Idle bench at ss and 0 °C.** It took 43 CPU-min to reach 3.55 ns of its 29 ns, against about 20 CPU-min for the whole run at the ss corner, and was stopped. No warning was printed. A rerun on the new windows, whose stop times are the same, shows that the run had not stalled. At ss and 0 °C the ring at code 768 needs a fourth quarter nanosecond in the second window, so the deck asks ngspice to stop at 3.8 ns. A stop on time fires only at a time point within 3 ULPs of the stop time, and the time point that ngspice placed for it lay about 6 ULPs below 3.8 ns, on a breakpoint of the limiter's input pulse. The stop never fires, and the transient runs on at its normal rate towards its 200 ns end with no more windows or entries (run ``i_ss0`` on the deck of commit 26918a6, under 5 CPU-min to 3.55 ns, stopped after 14 CPU-min). The pulse is not the whole cause. A deck of two sources and a resistor each, given the same stops, misses 3.8 ns with the pulses, and with DC sources it misses 4.352 ns of a later sequence, where the nearest time point lay 70 ULPs below the stop, as the sum of the steps drifts. A copy of the ss, 0 °C deck with a settling time of 0.301 ns (run ``i_ss0_settle`` by ngspice alone) stopped at 3.801 ns and then missed 5.403 ns, and at tt the same copy (run ``i_tt_settle``) kept code 595 and 4.03646 GHz and moved no idle figure by more than 0.4 ps. Every stop of the deck (and of every deck that stops on time the same way) can be missed at any corner, and the stops at tt, ss and ff happened to fire. A stop that can't be missed is not built yet.
 
 Line code calibration
 ---------------------
