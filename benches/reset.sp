@@ -265,6 +265,10 @@ echo search_failures = $&search_failures
 * offsets step across a ring period at one spacing. After the locked train the spacing is
 * stepped from 2.5 T to 8 T, and then three edges 1.4 T apart show how closely the detector
 * can take edges.
+* Each edge also sets a stop every 2 ps from 10 to 80 ps after it, where the set pulse, hold
+* latch and replica drive switch, and the run resumes through them. At ff one 3 ps step there
+* sent Newton far off, and ngspice starts every retry from that point, so the run stopped on a
+* time step too small.
 set edges = ( 0 0 )
 compose spacing values 2.5 3 5 8
 compose short values 1.4 1.4
@@ -340,12 +344,27 @@ foreach train locked slow fast
     set edges = ( $edges $&t_point $&level )
     let t_point = t_edge + 140e-12
     set edges = ( $edges $&t_point 0 )
+    let t_fine = t_edge + 10e-12
+    repeat 36
+      stop when time = $&t_fine
+      let t_fine = t_fine + 2e-12
+    end
     let k = k + 1
   end
   alter @vdata[pwl] = [ $edges ]
   let t_close = t_edge + 0.5e-9
   stop when time = $&t_close
-  resume
+  let t_last = 0
+  let t_before = -1
+  while t_last < t_close - 0.5e-12
+    if t_last = t_before
+      break
+    end
+    let t_before = t_last
+    resume
+    let t_last = time[length(time) - 1]
+  end
+  delete all
   let t_now = t_close
   echo segment $train $&t_open $&t_first $&t_first $&t_close
   if train_index = 0
@@ -374,12 +393,27 @@ foreach train locked slow fast
         set edges = ( $edges $&t_point $&level )
         let t_point = t_edge + 140e-12
         set edges = ( $edges $&t_point 0 )
+        let t_fine = t_edge + 10e-12
+        repeat 36
+          stop when time = $&t_fine
+          let t_fine = t_fine + 2e-12
+        end
         let k = k + 1
       end
       alter @vdata[pwl] = [ $edges ]
       let t_close = t_edge + 0.5e-9
       stop when time = $&t_close
-      resume
+      let t_last = 0
+      let t_before = -1
+      while t_last < t_close - 0.5e-12
+        if t_last = t_before
+          break
+        end
+        let t_before = t_last
+        resume
+        let t_last = time[length(time) - 1]
+      end
+      delete all
       let t_now = t_close
       echo segment $check $&t_open $&t_first $&t_start $&t_close
     end

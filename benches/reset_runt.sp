@@ -298,6 +298,10 @@ echo search_failures = $&search_failures
 * The ring runs free for a one-nanosecond window that gives its period T, then takes edges
 * 2.5 T plus an offset apart at eight offsets across a ring period. The ring restarts on
 * every edge, so the last edge gives the delay from a reset to ph0 and ck2.
+* Each edge also sets a stop every 2 ps from 10 to 80 ps after it, where the set pulse, hold
+* latch and replica drive switch, and the run resumes through them. At ff one 3 ps step there
+* sent Newton far off, and ngspice starts every retry from that point, so the run stopped on a
+* time step too small.
 let code = code_lock
 echo code_locked = $&code
 let value = band
@@ -348,12 +352,27 @@ while k <= offsets
   set edges = ( $edges $&t_point $&level )
   let t_point = t_edge + 140e-12
   set edges = ( $edges $&t_point 0 )
+  let t_fine = t_edge + 10e-12
+  repeat 36
+    stop when time = $&t_fine
+    let t_fine = t_fine + 2e-12
+  end
   let k = k + 1
 end
 alter @vdata[pwl] = [ $edges ]
 let t_close = t_edge + 0.8e-9
 stop when time = $&t_close
-resume
+let t_last = 0
+let t_before = -1
+while t_last < t_close - 0.5e-12
+  if t_last = t_before
+    break
+  end
+  let t_before = t_last
+  resume
+  let t_last = time[length(time) - 1]
+end
+delete all
 let t_now = t_close
 echo segment offsets $&t_open $&t_first $&t_first $&t_close
 
@@ -385,12 +404,27 @@ foreach sweep ph0 ck2
     set edges = ( $edges $&t_point $&level )
     let t_point = t_edge + 140e-12
     set edges = ( $edges $&t_point 0 )
+    let t_fine = t_edge + 10e-12
+    repeat 36
+      stop when time = $&t_fine
+      let t_fine = t_fine + 2e-12
+    end
     let k = k + 1
   end
   alter @vdata[pwl] = [ $edges ]
   let t_close = t_edge + 0.5e-9
   stop when time = $&t_close
-  resume
+  let t_last = 0
+  let t_before = -1
+  while t_last < t_close - 0.5e-12
+    if t_last = t_before
+      break
+    end
+    let t_before = t_last
+    resume
+    let t_last = time[length(time) - 1]
+  end
+  delete all
   let t_now = t_close
   echo segment sweep_$sweep $&t_open $&t_first $&t_start $&t_close
 end
