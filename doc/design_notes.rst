@@ -430,7 +430,7 @@ The reset bench is now two decks. The timing deck (bench ``reset``) carries the 
 
 The cap is 3 ps. The short deck above, run at 1.5 ps at tt on the same circuit, read the hold within 0.12 points of the 3 ps run (worst +1.14 % against +1.02 %) and the period within 0.18 %, but its landing spread was 0.24 ps against 0.84 ps, so at 3 ps the landing row reads up to 0.6 ps wide of the finer run. It cost 489 CPU-s against 319 s, which shows that the cap no longer sets most steps at 3 ps. At 4 ps one tt run stopped on a time step too small.
 
-Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, and the runt deck stopped the same way at 4.94 ns, so ff has no figures at the 3 ps cap. A copy of the timing deck at a 2 ps cap was started at ff and had not finished when this was written. Both ff stops followed six singular-matrix warnings at the internal drain node of a band-load PMOS capacitor in a replica stage (xdet.xr5.ncp3n in the runt deck, xdet.xr6.ncp2n in the rounded timing deck), on the n side, which rests high between resets, so the replica's band loads at rest are the first suspect. The ss and tt runs gave no such warning.
+Figures from ``signoff sim signoff/lane.toml reset --corner C`` and ``... reset_runt --corner C`` on the schematic of commit df2d6f5. At ff the timing deck stopped on a time step too small at 8.18 ns, naming node band3, and a copy with its data edges rounded to whole ps stopped the same way at 5.55 ns, and the runt deck stopped the same way at 4.94 ns, so ff has no figures at the 3 ps cap. A copy of the timing deck at a 2 ps cap was started at ff and had not finished when this was written. Both ff stops followed six singular-matrix warnings at the internal drain node of a band-load PMOS capacitor in a replica stage (xdet.xr5.ncp3n in the runt deck, xdet.xr6.ncp2n in the rounded timing deck), on the n side, which rests high between resets, so the replica's band loads at rest were the first suspect, which the runs under Time step at ff ruled out. The ss and tt runs gave no such warning.
 
 ============================================  ==========  ==========  ==========
 Figure                                        tt          ss          ff
@@ -452,6 +452,55 @@ runt deck ngspice CPU (s)                     966         836
 ============================================  ==========  ==========  ==========
 
 The hold row stays under 3 % at tt and ss, its worst case the +5 % train at ss, and the landing spread stays under 0.9 ps. Of three edges 1.4 T apart, the second starts no reset at tt or ss and the third does, so the detector needs more than 1.4 T between resets and no more than the lane's 2.5 T. The narrowest ck pulse is a runt on a ring phase during a reset, which the architecture accepts. Each deck costs 836 to 1149 CPU-s a corner, about 2,100 for the pair at tt and 1,990 at ss, against a budget of 1,000 and 2,400 to 2,800 before. The idac's 1071 devices are half of the timing deck and run through every step.
+
+Time step at ff
+~~~~~~~~~~~~~~~
+
+At ff both reset decks stopped on a time step too small, the timing deck at 8.18 ns and the runt deck at 4.94 ns, each 28 to 35 ps after a data edge had started, in the step in which the set pulse flips the hold latch. We ran copies of the runt deck's ff run deck (commit 703ccfd) with ngspice alone, cut after its first three edges, one change at a time:
+
+==============================================  ====================================================
+Change to the copy                              Result
+==============================================  ====================================================
+none                                            stops at 4.9355 ns (211 CPU-s)
+sparse solver in place of KLU                   stops at 4.9355 ns, with no singular-matrix warning
+band2's source and RC ahead of band3's          stops at 4.9355 ns, naming node band2
+replica band capacitors as linear capacitors    stops at 4.9355 ns, warning at a PMOS of the count NOR
+60 Newton iterations a step (itl4)              stops at 4.9355 ns
+trtol of 1                                      stops at 4.9355 ns, warning at the replica's next-stage load
+trapezoidal integration                         three edges pass (293 CPU-s)
+2.5 ps cap                                      three edges pass (324 CPU-s)
+2 ps cap                                        three edges pass (406 CPU-s)
+0.3 fF more on the latch's held node            three edges pass (239 CPU-s)
+0.3 fF more on late1, outside the latch         three edges pass (218 CPU-s)
+==============================================  ====================================================
+
+- **band3 is not the cause.** It is the first node in the deck that no source holds, so ngspice names it when every node moves at once. With band2's lines first the same stop named band2.
+- **The capacitor's internal node is not left to gmin.** The model cards set RSHD and RSHS to zero, and BSIM-CMG clamps the source and drain resistances at 1 mΩ, so each internal node of the named capacitor sat within 1e-13 V of its rail at the last accepted point, with 1000 S to it. No device reported a value out of range there. The warning moved to another device when the replica's capacitors were linear, and to a third with a tighter trtol, so the named device is only the first column in the solver's order that the failure reaches.
+- **Cause.** On its first try at the 3 ps step across the latch flip, Newton left the solution, and more iterations did not bring it back. The BSIM-CMG code has no voltage limiting. In ngspice's source the OSDI devices take their voltages from the last iterate, and the Newton loop does not go back to the accepted solution after a rejected step, so every retry at an eighth of the step starts where the failed try ended. After the stop the named capacitor reported 4e38 A of gate current, with its gate far off the rails. The retries overflow, KLU reports a singular matrix, and the step shrinks to nothing. Each small change we tried, on the latch or off it, moved that step away, so no node of the detector is at fault, and no circuit was changed.
+- **Fix.** Each data edge now sets stops every 2 ps from 10 to 80 ps after it, where the set pulse, hold latch and replica drive switch, and the run resumes through them. Each stop is a breakpoint, so ngspice takes this stretch in steps of 2 ps or less and restarts small at every stop. The cap stays 3 ps elsewhere. A resume that does not move the run ends the loop, so a failed run still ends with a short record.
+
+Figures from ``signoff sim signoff/lane.toml reset --corner C --out build/r_C2`` and ``... reset_runt --corner C --out build/rr_C2`` on the schematic of commit 309147a, with the tt figures at the 3 ps cap alone (commit df2d6f5, the table above) for comparison. ss was not run again.
+
+============================================  ==========  ==========  ==========
+Figure                                        tt, before  tt          ff
+============================================  ==========  ==========  ==========
+band, locked code                             8, 597      8, 597      8, 449
+ring frequency, locked (GHz)                  4.036       4.036       4.045
+hold against 5T/8, worst (%)                  0.83        0.78        2.27
+ck1 landing spread, worst train (ps)          0.68        0.43        0.49
+hold against 5T/8, spacings 2.5 to 8 T (%)    0.44        0.40        1.95
+edges taken of three 1.4 T apart              2           2           2
+data edge to ck1, locked (ps)                 333.1       332.1       313.1
+timing deck ngspice CPU (s)                   1140        1216        1209
+narrowest clk1g pulse (ps)                    490.4       490.6       490.4
+narrowest cal_pat pulse (ps)                  1009.2      1008.0      982.9
+shortest clk1g cycle (ps)                     1002.3      1002.1      987.8
+narrowest ck2 pulse (ps)                      56.9        57.6        55.9
+narrowest ck pulse (ps)                       13.7        12.9        2.6
+runt deck ngspice CPU (s)                     966         1081        974
+============================================  ==========  ==========  ==========
+
+Every reset row is met at tt and ff. At tt the band, code and hold barely move, but the landing spread drops from 0.68 to 0.43 ps, because the start of every hold is now taken in finer steps, and the 1.5 ps run above had already shown the spread to follow the step (0.24 against 0.84 ps). ck1 lands 1.0 ps earlier. The hold at ff is worst on the −5 % train (2.27 %), and the narrowest ck pulse at ff (2.6 ps) is the accepted runt on a ring phase during a reset. The stops cost 6 to 12 % of CPU at tt, so the timing deck takes 1216 CPU-s and the runt deck 1081 at tt, and 1209 and 974 at ff, over the 1,000 CPU-s aimed at for each deck.
 
 Idle bench and split rails
 --------------------------
