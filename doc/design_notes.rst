@@ -479,28 +479,28 @@ trapezoidal integration                         three edges pass (293 CPU-s)
 - **Cause.** On its first try at the 3 ps step across the latch flip, Newton left the solution, and more iterations did not bring it back. The BSIM-CMG code has no voltage limiting. In ngspice's source the OSDI devices take their voltages from the last iterate, and the Newton loop does not go back to the accepted solution after a rejected step, so every retry at an eighth of the step starts where the failed try ended. After the stop the named capacitor reported 4e38 A of gate current, with its gate far off the rails. The retries overflow, KLU reports a singular matrix, and the step shrinks to nothing. Each small change we tried, on the latch or off it, moved that step away, so no node of the detector is at fault, and no circuit was changed.
 - **Fix.** Each data edge now sets stops every 2 ps from 10 to 80 ps after it, where the set pulse, hold latch and replica drive switch, and the run resumes through them. Each stop is a breakpoint, so ngspice takes this stretch in steps of 2 ps or less and restarts small at every stop. The cap stays 3 ps elsewhere. A resume that does not move the run ends the loop, so a failed run still ends with a short record.
 
-Figures from ``signoff sim signoff/lane.toml reset --corner C --out build/r_C2`` and ``... reset_runt --corner C --out build/rr_C2`` on the schematic of commit 309147a, with the tt figures at the 3 ps cap alone (commit df2d6f5, the table above) for comparison. ss was not run again.
+Figures from ``signoff sim signoff/lane.toml reset --corner C --out build/r_C2`` and ``... reset_runt --corner C --out build/rr_C2`` on the schematic of commit 309147a, with the tt figures at the 3 ps cap alone (commit df2d6f5, the table above) for comparison.
 
-============================================  ==========  ==========  ==========
-Figure                                        tt, before  tt          ff
-============================================  ==========  ==========  ==========
-band, locked code                             8, 597      8, 597      8, 449
-ring frequency, locked (GHz)                  4.036       4.036       4.045
-hold against 5T/8, worst (%)                  0.83        0.78        2.27
-ck1 landing spread, worst train (ps)          0.68        0.43        0.49
-hold against 5T/8, spacings 2.5 to 8 T (%)    0.44        0.40        1.95
-edges taken of three 1.4 T apart              2           2           2
-data edge to ck1, locked (ps)                 333.1       332.1       313.1
-timing deck ngspice CPU (s)                   1140        1216        1209
-narrowest clk1g pulse (ps)                    490.4       490.6       490.4
-narrowest cal_pat pulse (ps)                  1009.2      1008.0      982.9
-shortest clk1g cycle (ps)                     1002.3      1002.1      987.8
-narrowest ck2 pulse (ps)                      56.9        57.6        55.9
-narrowest ck pulse (ps)                       13.7        12.9        2.6
-runt deck ngspice CPU (s)                     966         1081        974
-============================================  ==========  ==========  ==========
+============================================  ==========  ==========  ==========  ==========
+Figure                                        tt, before  tt          ss          ff
+============================================  ==========  ==========  ==========  ==========
+band, locked code                             8, 597      8, 597      8, 557      8, 449
+ring frequency, locked (GHz)                  4.036       4.036       4.052       4.045
+hold against 5T/8, worst (%)                  0.83        0.78        2.26        2.27
+ck1 landing spread, worst train (ps)          0.68        0.43        0.89        0.49
+hold against 5T/8, spacings 2.5 to 8 T (%)    0.44        0.40        1.97        1.95
+edges taken of three 1.4 T apart              2           2           2           2
+data edge to ck1, locked (ps)                 333.1       332.1       362.6       313.1
+timing deck ngspice CPU (s)                   1140        1216        1148        1209
+narrowest clk1g pulse (ps)                    490.4       490.6       486.7       490.4
+narrowest cal_pat pulse (ps)                  1009.2      1008.0      1008.5      982.9
+shortest clk1g cycle (ps)                     1002.3      1002.1      1006.4      987.8
+narrowest ck2 pulse (ps)                      56.9        57.6        58.4        55.9
+narrowest ck pulse (ps)                       13.7        12.9        18.2        2.6
+runt deck ngspice CPU (s)                     966         1081        934         974
+============================================  ==========  ==========  ==========  ==========
 
-Every reset row is met at tt and ff. At tt the band, code and hold barely move, but the landing spread drops from 0.68 to 0.43 ps, because the start of every hold is now taken in finer steps, and the 1.5 ps run above had already shown the spread to follow the step (0.24 against 0.84 ps). ck1 lands 1.0 ps earlier. The hold at ff is worst on the −5 % train (2.27 %), and the narrowest ck pulse at ff (2.6 ps) is the accepted runt on a ring phase during a reset. The stops cost 6 to 12 % of CPU at tt, so the timing deck takes 1216 CPU-s and the runt deck 1081 at tt, and 1209 and 974 at ff, over the 1,000 CPU-s aimed at for each deck.
+Every reset row is met at tt, ss and ff. At tt and ss the band, code and hold move by 0.05 points or less. The landing spread at tt drops from 0.68 to 0.43 ps, because the start of every hold is now taken in finer steps, and the 1.5 ps run above had already shown the tt spread to follow the step (0.24 against 0.84 ps). At ss it stays at 0.89 ps. The hold at ff is worst on the −5 % train (2.27 %), and the narrowest ck pulse at ff (2.6 ps) is the accepted runt on a ring phase during a reset. The stops cost up to 12 % of CPU. The timing deck takes 1148 to 1216 CPU-s a corner and the runt deck 934 to 1081, against the 1,000 CPU-s aimed at for each deck. The timing deck was over it at tt and ss before the stops, and the runt deck now goes over it at tt.
 
 Idle bench and split rails
 --------------------------
