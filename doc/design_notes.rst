@@ -629,5 +629,6 @@ trained code                78        62        none
 - **ff code off the top of the line.** At ff and 0 °C the latency needs code 125.4, 1.6 codes from the top, and rx_cal ended with cal_fail, so the ff lane never reached its transient. The hold starts one replica stage after the drive, 24 ps later than the window allowed for. Two more stages ahead of tap0 add 9.7 ps at ff and 20.4 ps at ss (data line bench at ff and ss on commit d38f13d, every row met), which puts the ff code near 117 and the ss code near 18 at the lane's condition.
 - **ff still ends in cal_fail (open).** With the two stages in, the closing run's lane bench at ff read the line from 184.4 to 326.2 ps and the latency at 315.2 ps, so the model's zero skew sits at code 117, ten codes below the top. rx_logic still ended training in cal_fail, so the ff lane ran no transient. Mid-scale, where the walk starts, sits 59.4 ps early of the reset-aligned clock, nearly a UI, at ff, against 6.9 ps at tt, and the ss walk settled one UI from the zero, so a start near a UI from the zero is the suspect. The walk itself was not traced in that pass.
 - **ff walk went down past a crossing above it.** On the closing run's ff parameters (band 9, DAC 527), the model's majority of 16 reset-aligned samples read early only from code 96 to 112 and late at every other code tried, because every code below 92 puts the data edge inside the five-stage hold. From code 64 the walk went down to code 0, found no reversal and raised cal_fail. When every tap down to code 0 has read late, rx_cal and the model's walk now start the taps once more from code 127, where the data edge is late of the clock, and walk down to the crossing. On the same parameters the model calibrates to code 117 in 765 ns, rx_logic trains to band 9, DAC 527, code 117 (full rate and half speed), and the model's lock range is 5 % and its jitter tolerance 0.80 UIpp (scratch runs of the model and of the training path on that file). A unit case of rx_cal against the model's walk covers the restart from the top. The lane bench at ff on commit 703ccfd (``signoff sim signoff/lane.toml lane --corner ff``, schematic) then trained to band 9, DAC 527, code 117 and compared 144 bits with no error. The eye was 0.845 UI on transistors against 0.792 UI in the model (6.3 %), the start frequency -0.055 %, and the bench took 4315 CPU-s (1921 of them characterising) in 4042 s of wall time.
+- **Idle deck on the lane's chain.** At tt the lane bench ran its idle deck after the lane's transient, about 340 CPU-s on the bench's longest chain. The idle deck now runs beside the transient, with its own front-end operating point deck (two ngspice processes for that stretch). A design run with the tt codes given (band 7, DAC 484, code 69, ``python3 -m rxlane.lane --codes`` on commit 2c0e44f) gave the closing run's figures again (0 errors in 144 bits, eye 0.874 UI, idle 4.70 %) in 2382 s of wall time for both decks, against 2610 CPU-s for the transient alone before.
 - **ss trained one UI off.** The ss lane trained to code 62, where the latency alone gives code 29, so the kept sample sits one bit later. rx_cal keeps the first reversal of the reset-aligned sample from mid-scale, and the bit one UI away gives the same reversal. The lane bench aligns its PRBS7 check to any bit offset, and this ss run compared 144 bits with no error (active power 1.390 mW, eye 0.860 UI on transistors against 0.851 UI in the model), but the residual skew of a one-UI alias has not been read.
 
