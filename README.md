@@ -16,55 +16,56 @@ Every block is hand-written SPICE on ASAP7 BSIM-CMG devices in `circuits/`, one 
 
 The whole lane is in place: every leaf block as transistors, the logic in SystemVerilog, and the model in NumPy with its parameters fitted to transistor runs of the same bench at the same corner. The lane bench characterises the blocks at its corner, fits the model, trains rx_logic on that model in Icarus for its band, DAC and delay codes, and then runs the transistor lane from the driver through the channel with rx_integ in the deck through d_cosim, so the integral path is closed on transistors.
 
-This pass put in the interpolating data line, the five-stage (5T/8) hold, the reset timing and runt benches, the skew bench in CI and a cheaper characterisation. Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a clean clone of commit cad3106, every bench at its corners). *n.m.* marks a row that the run could not measure, for the reason below; each such row stands on signoff/pending.
+Figures from the closing run of .ci/run (`signoff run signoff/lane.toml` on a clean clone of commit 78eec92 with an empty HOME, every bench at its corners). It ended SIGNOFF OPEN: every row that failed stands on signoff/pending. *n.m.* marks a row that the run could not measure.
 
 | Row | Source | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | schematic | 0 in 144 bits | 0 in 144 bits | n.m. | 0, at least 127 bits |
-| Ring frequency at the start of the compare window | schematic | +0.11 % | +0.10 % | n.m. | |
-| CTLE eye width, 60 mVppd contour | schematic | 0.874 UI | 0.860 UI | n.m. | 0.4 UI at ss |
-| Model against transistor eye width | model and schematic | 3.0 % | 1.0 % | n.m. | 20 % |
+| PRBS7 bit errors at 16 Gb/s | schematic | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | 0, at least 127 bits |
+| Trained codes (band, DAC, line code) | logic on the model | 7, 484, 69 | 8, 534, 53 | 9, 527, 117 | |
+| Ring frequency at the start of the compare window | schematic | +0.11 % | +0.10 % | -0.06 % | |
+| CTLE eye width, 60 mVppd contour | schematic | 0.874 UI | 0.860 UI | 0.845 UI | 0.4 UI at ss |
+| Model against transistor eye width | model and schematic | 3.0 % | 1.0 % | 6.3 % | 20 % |
 | Residual skew after calibration, both modes | schematic | n.m. | n.m. | n.m. | 4 ps |
-| Reset hold against 5T/8 | schematic | 0.83 % | 2.24 % | n.m. | 3 % |
-| ck1 landing spread after a reset | schematic | 0.68 ps | 0.90 ps | n.m. | 2 ps |
-| Lock range, resets every four edges | model | 8 % | 7 % | 0 % | 5 % |
-| Wake to error-free words | model | 1270 ns | 985 ns | 866 ns | 1000 ns |
-| Wake, resets every eighth edge (stretch) | model | 1125 ns | 980 ns | 854 ns | 1000 ns |
-| Jitter tolerance at 20 MHz | model | 0.75 UIpp | 0.75 UIpp | 0 UIpp | 0.3 UIpp |
+| Reset hold against 5T/8 | schematic | 0.78 % | 2.26 % | 2.27 % | 3 % |
+| ck1 landing spread after a reset | schematic | 0.43 ps | 0.89 ps | 0.49 ps | 2 ps |
+| Lock range, resets every four edges | model | 8 % | 7 % | 5 % | 5 % |
+| Wake to error-free words | model | 1270 ns | 985 ns | 1093 ns | 1000 ns |
+| Wake, resets every eighth edge (stretch) | model | 1125 ns | 980 ns | 1166 ns | 1000 ns |
+| Jitter tolerance at 20 MHz | model | 0.75 UIpp | 0.75 UIpp | 0.75 UIpp | 0.3 UIpp |
 | Energy at 16 Gb/s, resets off | schematic | 0.109 pJ/bit | | | 1.2 pJ/bit |
 | Idle power, share of active | schematic | 4.70 % | | | 10 % |
+| Idle entries that did not stop, stop order | schematic | 0, 37.0 ps | 0, 43.0 ps | 0, 30.9 ps | 0 |
 | Logic bench failed checks, cases, unknown outputs after reset | logic bench on the model | 5, 14, 0 | | | 0, at least 6, 0 |
 | Routed logic slack and violations | flow | not built | | | |
 
 What is still open:
 
-- At ff rx_logic ends training in cal_fail on the lane's own model, so the ff lane runs no transient, and the model bench's own calibration at ff finds no reversal, so its ff rows read 0. With the five-stage hold the ff zero-skew code is 117 and mid-scale sits 59.4 ps early of the reset-aligned clock. In the previous pass, with the shorter hold, the lane carried PRBS7 with no error at tt, ss and ff (CI run of commit 95d7895).
-- The ss lane trains one UI from the zero-skew code (code 53 against 19 at the lane's condition) and still compares its bits with no error.
-- The skew bench ran in the closing run on nominal devices and was then taken out of CI, because with it CI ran past its time. At tt and ss its session stopped at its 2400 CPU-s limit in the half-speed walk (full rate at tt: -8.34 ps at code 70, where the edge sample flips), and at ff rx_logic does not train on the ff parameter file. The parameter files under model/corners predate this pass's circuits.
-- The reset timing and runt decks stop on a time step too small at ff (singular-matrix warnings at a resting replica stage's band capacitor), so the reset rows have no ff figure.
-- The wake row misses at tt (1270 ns), and the logic bench has five failed checks, both on the Python sequencer and parameter files that this pass did not change.
+- The edge detector's count by four never armed in the lane's transients. xdut.hold stayed under 0.26 V through the 52 UI reset window at every corner, because the count pulse reaches only 0.61 V and the ripple counter stops after one toggle (doc/design_notes.rst, Lane on the five-stage hold). The clean PRBS7 above therefore shows the trained codes and the bang-bang loop alone. The reset benches and the characterisation run the detector with cal set, which bypasses the counter.
+- The ss lane trains one UI from the zero-skew code (code 53 against 19 at the lane's condition) and still compares its bits with no error. At ff the walk from mid-scale now starts again from the top code when every tap down to code 0 reads late, and finds code 117.
+- The skew bench is out of CI for its CPU, so the skew rows have no figure here. The parameter files under model/corners predate this pass's circuits, and rx_logic does not train on the ff file.
+- The wake row misses at tt (1270 ns) and ff (1093 ns), where the model recalibrates by single codes from the held code, and the logic bench has five failed checks, both on the Python sequencer and parameter files that this pass did not change.
 
-The closing run took 6709 s of wall time on 8 cores (112 minutes) and 46,413 CPU-s of user time, against the plan's 45 minutes. The skew bench took about 2 x 2400 CPU-s of it and has since left CI. The ngspice CPU of each bench a corner, as its log prints it in that run (the machine ran other jobs beside it for the first half hour):
+The closing run took 5617 s of wall time on 8 cores (94 minutes) and 41,847 CPU-s of user time, against the plan's 45 minutes. The lane bench ran its idle deck beside its transient. The ngspice CPU of each bench a corner, as its log prints it:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane: characterisation at the lane's condition | 1705 | 1724 | 1803 |
-| lane: transient of 292 UI (ngspice with the Icarus integral path) | 4658 | 4204 | not run |
-| lane: idle deck (tt only) | 2610 | | |
-| model: characterisation, train and wake conditions, and model runs | 2925 | 2834 | 3552 |
-| skew, nominal session (in this run, now out of CI) | 2400, stopped at its limit | 2400, stopped at its limit | training failed |
-| reset timing deck | 1058 | 1013 | 201, stopped |
-| reset runt deck | 956 | 936 | 214, stopped |
-| idle | 1258 | 1153 | 441, stopped without figures |
-| dline | 311 to 357 | | |
-| deser | 185 | 160 | 181 |
-| frontend | 36 | 30 | 29 |
-| sampler | 3.5 | 4.8 | 3.8 |
-| ring, tuning, carry | not printed in this run (the decks print it from commit 4618884 on; carry took 465 CPU-s at tt in a design run) | | |
+| lane: characterisation at the lane's condition | 1478 | 1475 | 1539 |
+| lane: transient of 292 UI, with the idle deck at tt | 2520 | 2151 | 2275 |
+| model: characterisation, train and wake conditions, and model runs | 2526 | 2380 | 3007 |
+| reset timing deck | 1289 | 1248 | 1356 |
+| reset runt deck | 1088 | 1036 | 1120 |
+| idle | 1112 | 1038 | 1110 |
+| ring | 1740 | 1697 | 1793 |
+| tuning | 934 | 900 | 909 |
+| carry | 369 | 397 | 382 |
+| dline | not printed (its deck has no CPU line yet) | | |
+| deser | 123 | 120 | 126 |
+| frontend | 24 | 24 | 22 |
+| sampler | 2.2 | 2.6 | 2.0 |
 
-![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
+![CTLE eye at ss](doc/plots/ctle_eye_ss.png)
 
-The eye plot and doc/plots/pull_in_tt.png and pull_in_ss.png are from the first lane's closing run, before the clock core's repairs, and have not been regenerated. The datasheet gives the block figures, the channel is in doc/plots/channel_loss.png, the design failures met on the way are in doc/design_notes.rst, and the review cases with their status are in doc/design_review.rst.
+The eye at ss and the lane's pull-in at tt, ss and ff (doc/plots/pull_in_tt.png, pull_in_ss.png, pull_in_ff.png) are from the lane bench in the closing run above. The pull-in plots show ck1 against the delayed data edge with no phase reset, for the reason in the first open item. doc/plots/ctle_eye_tt.png is from the first lane's closing run and has not been regenerated. The datasheet gives the block figures, the channel is in doc/plots/channel_loss.png, the design failures met on the way are in doc/design_notes.rst, and the review cases with their status are in doc/design_review.rst.
 
 The verdict of record is the last line of `signoff run signoff/lane.toml`. Only SIGNOFF PASS is signed off. While any row is unmet it ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
 
