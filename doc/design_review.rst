@@ -337,13 +337,13 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - The switched-load fine section hung about 90 fins of gate load on each fine node behind a 2-fin inverter. At ss its edges took 38 to 48 ps, an isolated bit died at the second fine node, and the ss lane lost 25 of 160 bits. The line bench never sent an isolated bit.
      - A two-tap interpolator between adjacent taps, with the same drive and load at every code.
      - Bench ``dline`` on a PRBS7 segment at every corner (edges passed, narrowest swing at every node); the lane at ss.
-     - covered: bench ``dline`` passes all 24 edges of its PRBS7 segment at tt, ss and ff and at ss and 0 °C and ff, 105 °C and 0.665 V, narrowest swing 94.3 % of vdd at ss; the lane met prbs_errors at tt, ss and ff in the CI run of commit 95d7895
+     - covered: bench ``dline`` passes all 24 edges of its PRBS7 segment at tt, ss and ff and at ss and 0 °C and ff, 105 °C and 0.665 V, narrowest swing 94.3 % of vdd at ss; the lane met prbs_errors at tt, ss and ff in the closing run of commit 78eec92, though without a phase reset in its reset window (signoff/pending, edge_det_counter)
    * - V2
      - serious
      - The ff lane stopped at 8.48 ns (time step too small) after singular matrices at a load cell with drain and source on a code net, and the lane deck had no node shunt.
      - The interpolator has no such cell; every deck carries a 1 TΩ node shunt.
      - The lane at ff.
-     - covered: the lane at ff ran to its end with no bit error in the CI run of commit 95d7895; the lane and characterisation decks carry the shunt
+     - covered: the lane at ff ran to its end with no bit error in the closing run of commit 78eec92; the lane and characterisation decks carry the shunt
    * - V3
      - serious
      - The model took the line single-ended into gate loads, the reset latency as a median over a reset train with a light clock load, the line as a straight fit of four points and the half section as exactly T/8. The skew deck reads the differential crossing at real samplers after one reset on an aligned ring, and codes trained on the model left -12.9 ps (full rate) and -19.1 ps (half speed) at tt.
@@ -361,19 +361,19 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - With a hold of T/2 the stop reaches φ3 only after the force delay and three stage delays, so at ss a late hold released φ3 still part way up and ck1 landed over 3.0 ps (row limit 2 ps).
      - A hold of five replica stages (5T/8), the line's window moved up by T/8, and clk1g's timing read again with the longer hold.
      - Bench ``reset``, landing row at ss and ff.
-     - built: bench ``reset`` reads the landing at 0.68 ps (tt) and 0.90 ps (ss); no value at ff, where the deck stopped on a time step too small; the line gained two stages for the hold's extra 24 ps, but the ff lane's training ends in cal_fail on the longer hold (signoff/pending, prbs_errors)
+     - covered: bench ``reset`` reads the landing at 0.43 ps (tt), 0.89 ps (ss) and 0.49 ps (ff) in the closing run of commit 78eec92; the ff decks finish with stops every 2 ps through each hold's start; the ff lane trains to code 117 with the walk restarted from the top code
    * - V6
      - serious
      - The hold was four replica stages less two lag inverters, and the gate delays move about 25 % over the corners while the locked stage does not, so the hold was 7.6 to 7.8 % short at ss.
      - Take both hold edges from equivalent replica outputs through identical gates, so fixed gate delays cancel.
      - Bench ``reset``, hold row at every corner.
-     - built: both edges come from r1p and r6n through identical tap inverters and one NOR; hold within 0.83 % (tt) and 2.24 % (ss) of 5T/8, bench ``reset``; no value at ff
+     - covered: both edges come from r1p and r6n through identical tap inverters and one NOR; hold within 0.78 % (tt), 2.26 % (ss) and 2.27 % (ff) of 5T/8, bench ``reset`` in the closing run of commit 78eec92
    * - V7
      - serious
      - The reset bench spaced resets by 1.4 T + kT/16, so most fell under the lane's own minimum of about 2.5 T and offset and spacing moved together, widening the landing spread from 3.0 to 6.8 ps.
      - Scan offsets at one fixed gap of 2.5 T, check spacing apart from 2.5 T to 8 T, and keep 1.4 T as a separate check in neither row.
      - Bench ``reset``.
-     - covered: bench ``reset`` scans offsets at 2.5 T, checks spacings of 2.5 to 8 T apart (0.44 % tt, 2.00 % ss) and prints the 1.4 T check (2 of 3 edges taken)
+     - covered: bench ``reset`` scans offsets at 2.5 T, checks spacings of 2.5 to 8 T apart (0.40 % tt, 1.97 % ss, 1.95 % ff in design runs of commit 309147a) and prints the 1.4 T check; the detector runs with cal set there, so the count by four is not exercised (signoff/pending, edge_det_counter)
    * - V8
      - serious
      - The replicas had a mirror of their own, so two independent mirror pairs gave about 7 % sigma of hold at 10 mV, an offset of about ±27 ps at 3 sigma that the loop cannot absorb.
@@ -415,7 +415,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - CI took 100 minutes on 8 cores. Decks powered up once per window, reset and idle kept small caps, the lane deck had no shunt and ran 356 UI for 160 bits, and the longest benches were submitted last.
      - The plan's CPU budget: one power-up per condition, caps checked at half, wire loads on every node, the shunt, a shorter lane, the longest chains first.
      - CI time and CPU per bench recorded.
-     - open: the lane runs 292 UI with the shunt and its idle deck at tt only, the characterisation shares one power-up among the ring's windows, the idle deck wires every node, and every bench prints its CPU; the reset and idle decks still take 1,000 to 1,400 CPU-s each a corner and the caps are not all confirmed at half (signoff/pending, ci_time)
+     - open: the lane runs 292 UI with the shunt, its idle deck at tt only and beside its transient, the characterisation shares one power-up among the ring's windows, the idle deck wires every node, and every bench but dline prints its CPU; the closing run of commit 78eec92 took 94 minutes and 41,847 CPU-s, the reset and idle decks 1,000 to 1,400 CPU-s each a corner and the ring bench about 1,750, and the caps are not all confirmed at half (signoff/pending, ci_time)
    * - V15
      - moderate
      - The jitter tolerance of 0.75 to 0.80 UIpp counted a slip whenever tracked jitter crossed a boundary of the clean bit grid.
