@@ -72,16 +72,16 @@ Current
 
 Supply current at tt from the first lane's block benches, before the ring's stage current was doubled (245 µA for the ring and clock buffers at 4 GHz now, ring bench), on the schematic: CTLE 1.49 mA, limiter 22 µA, bias 83 µA, ring and clock buffers 197 µA, DAC about 290 µA into ictl and its legs, edge detector 108 µA with a reset every 500 ps, data delay line 134 µA, samplers 6.4 µA each, Alexander detector 43 µA, deserialiser 69 µA. The CTLE dominates.
 
-In the closing run the lane drew 1.772 mW at tt with the resets off (0.111 pJ/bit) and 0.0828 mW in idle (4.67 %), and 1.414 mW and 0.0672 mW at ss (bench ``lane``). Most of the idle current left is the stopped ring's gate stage, which conducts 92.8 µA at tt between its hold devices (operating point of one ring stage).
+In the closing run of commit 78eec92 (bench ``lane``, schematic) the lane drew 1.739 mW at tt with the resets off (0.109 pJ/bit) and 0.0818 mW in idle (4.70 %), 1.396 mW at ss and 2.377 mW at ff. Most of the idle current left is the stopped ring's gate stage, which conducts 92.8 µA at tt between its hold devices (operating point of one ring stage).
 
 Logic
 -----
 
-rx_logic (rtl/, SystemVerilog) runs on clk1g and cfg_clk. rx_seq sequences power-up, band search, calibration, pull-in, recalibration of both modes at lock, track, track recovery, idle, wake and mode change, with a time-out on every wait. rx_cal moves the delay codes once per 16 reset-aligned samples by majority, coarse first. rx_integ forms the Alexander votes, integrates them into dac with a pull-in gear of 4, 2 and 0.5 LSB a clk1g cycle stepped down with the reset interval, detects lock, saturation, lost lock (a vote imbalance over more than 25 ns) and slips once the resets end. rx_gear forms 32-bit words, rx_prbs checks and generates PRBS7, and rx_regs holds the registers and the synchronisers into clk1g.
+rx_logic (rtl/, SystemVerilog) runs on clk1g and cfg_clk. rx_seq sequences power-up, band search, calibration, pull-in, recalibration of both modes at lock, track, track recovery, idle, wake and mode change, with a time-out on every wait. rx_cal moves the one line code once per 16 reset-aligned samples by majority, in taps of 16 codes from mid-scale and then by one code. When every tap down to code 0 reads late it starts the taps once more from code 127. rx_integ forms the Alexander votes, integrates them into dac with a pull-in gear of 4, 2 and 0.5 LSB a clk1g cycle stepped down with the reset interval, detects lock, saturation, lost lock (a vote imbalance over more than 25 ns) and slips once the resets end. rx_gear forms 32-bit words, rx_prbs checks and generates PRBS7, and rx_regs holds the registers and the synchronisers into clk1g.
 
 Yosys (read_slang, ``synth -top rx_logic``) maps it to 4524 generic cells with no latch (tests/test_rtl_synth.py). It has not been through the OpenROAD flow yet.
 
-The logic bench (``signoff sim signoff/lane.toml logic``) closes rx_logic's loops around the model lane at the tt, ss and ff parameter sets. In the closing run it ran 14 cases with one listed miss (two failed checks):
+The logic bench (``signoff sim signoff/lane.toml logic``) closes rx_logic's loops around the model lane at the tt, ss and ff parameter sets. The table below is from an earlier closing run (one listed miss, two failed checks). In the closing run of commit 78eec92 it ran 14 cases with 5 failed checks (train_ff and wake_lower_edge_ff end in band_fail on the stale ff file, wake_upper_edge_ss and two_resets_a_cycle, signoff/pending):
 
 =====================================  ==================================================
 Case                                   Result (model)
