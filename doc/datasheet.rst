@@ -1,7 +1,7 @@
 Receiver lane datasheet
 =======================
 
-The lane receives 16 Gb/s NRZ (8 Gb/s in half-speed mode) from a pad pair and delivers 16 data and 16 edge samples every 1 ns with a 1 GHz clock. A four-stage differential gated ring at 4 GHz gives eight phases 31.25 ps apart. Four StrongARM samplers take data at ck0, ck2, ck4 and ck6 and four take edges at ck1, ck3, ck5 and ck7. During pull-in the edge detector counts rising data edges, and on every fourth (or eighth) it holds the ring's gate stage low for five eighths of a ring period, timed by five replica stages, so that ck1 lands on the delayed data edge. The data delay line (an inverter chain with eight coarse taps and a 4-bit fine section of switched FinFET gate load) matches that latency. After lock the resets end, and the Alexander detector drives the charge pump into ictl while the logic's integral path drives a 10-bit current DAC into the same node.
+The lane receives 16 Gb/s NRZ (8 Gb/s in half-speed mode) from a pad pair and delivers 16 data and 16 edge samples every 1 ns with a 1 GHz clock. A four-stage differential gated ring at 4 GHz gives eight phases 31.25 ps apart. Four StrongARM samplers take data at ck0, ck2, ck4 and ck6 and four take edges at ck1, ck3, ck5 and ck7. During pull-in the edge detector counts rising data edges, and on every fourth (or eighth) it holds the ring's gate stage low for five eighths of a ring period, timed by five replica stages, so that ck1 lands on the delayed data edge. The data delay line (an inverter chain with nine taps for eight coarse intervals and a two-tap interpolator weighted by the 4-bit fine code, one monotonic code crs·16 + dly) matches that latency. After lock the resets end, and the Alexander detector drives the charge pump into ictl while the logic's integral path drives a 10-bit current DAC into the same node.
 
 Every figure here is from the schematic: transistors on ASAP7 BSIM-CMG, every internal net with 0.15 fF of wire load, ideal R and C spread by ±20 % with the corner. No block is drawn.
 
