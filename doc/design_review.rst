@@ -215,7 +215,7 @@ The first lane on transistors was read as a designer would read it: netlists, be
      - At ff the full-rate codes sit at coarse 7, fine 13, two codes from the top, before the half-speed pair needs 31 ps more.
      - A half section in the delay line and a window with room at ff.
      - Bench ``skew``: each mode's code distance from the ends, three codes or more.
-     - built: the line has a half section and two more stages ahead of tap0; rx_cal and the model walk the one code from mid-scale and start once more from the top code when every tap down to code 0 reads late, so the ff lane trained to code 117, ten codes from the top, and ran with no bit error in the closing run of commit 78eec92 (the model put both modes at 117 there); the skew bench that prints each mode's distance from the ends is out of CI (signoff/pending, skew_bench); open: with the line 10 % faster than the ff corner file the model's calibration settles 0.3 UI off or fails (a listed miss in tests/test_model_loop.py)
+     - built: the line has a half section and two more stages ahead of tap0; rx_cal and the model walk the one code from mid-scale and start once more from the top code when every tap down to code 0 reads late, so the ff lane trained to code 117, ten codes from the top, and ran with no bit error in the closing run of commit 78eec92; the skew bench that prints each mode's distance from the ends is out of CI (signoff/pending, skew_bench); open: with the line 10 % faster than the ff corner file the model's calibration settles 0.3 UI off or fails (a listed miss in tests/test_model_loop.py)
    * - L10
      - serious
      - The lane read d at a fixed strobe 28 ps before clk1g, so a word that changes 10 ps before the edge still read clean, and a word that never arrived was not counted.
