@@ -45,23 +45,21 @@ What is still open:
 - The skew bench is out of CI for its CPU, so the skew rows have no figure here. The parameter files under model/corners predate this pass's circuits, and rx_logic does not train on the ff file.
 - The wake row misses at tt (1270 ns) and ff (1093 ns), where the model recalibrates by single codes from the held code, and the logic bench has five failed checks, both on the Python sequencer and parameter files that this pass did not change.
 
-The closing run took 5617 s of wall time on 8 cores (94 minutes) and 41,847 CPU-s of user time, against the plan's 45 minutes. The lane bench ran its idle deck beside its transient. The ngspice CPU of each bench a corner, as its log prints it:
+The closing run took 5617 s of wall time on 8 cores (94 minutes) and 41,847 CPU-s of user time, against the plan's 45 minutes and a landing's limit of 120, so it is at risk. The lane bench ran its idle deck beside its transient. The ngspice CPU-s of each bench a corner, as its logs print it in that run, against the plan's budget a corner:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| lane: characterisation at the lane's condition | 1478 | 1475 | 1539 |
-| lane: transient of 292 UI, with the idle deck at tt | 2520 | 2151 | 2275 |
-| model: characterisation, train and wake conditions, and model runs | 2526 | 2380 | 3007 |
-| reset timing deck | 1289 | 1248 | 1356 |
-| reset runt deck | 1088 | 1036 | 1120 |
-| idle | 1112 | 1038 | 1110 |
-| ring | 1740 | 1697 | 1793 |
-| tuning | 934 | 900 | 909 |
-| carry | 369 | 397 | 382 |
-| dline | not printed (its deck has no CPU line yet) | | |
-| deser | 123 | 120 | 126 |
-| frontend | 24 | 24 | 22 |
-| sampler | 2.2 | 2.6 | 2.0 |
+| Bench | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| lane: characterisation, training, transient of 292 UI, idle deck at tt | 3998 | 3626 | 3814 | 1600 |
+| of which the characterisation | 1478 | 1475 | 1539 | |
+| model: characterisation at the train and wake conditions, model runs | 2526 | 2380 | 3007 | 700 |
+| reset: timing deck and runt deck | 1289 + 1088 | 1248 + 1036 | 1356 + 1120 | 1000 |
+| idle | 1112 | 1038 | 1110 | 600 |
+| ring, tuning, carry | 1740 + 934 + 369 | 1697 + 900 + 397 | 1793 + 909 + 382 | 700 |
+| deser, frontend, sampler | 123 + 24 + 2.2 | 120 + 24 + 2.6 | 126 + 22 + 2.0 | 400 with dline |
+| dline | not printed (its deck has no CPU line yet) | | | |
+| skew | not in CI | | | 1000 |
+
+Every bench with a figure is over its budget except the small block benches, and a corner costs about 13,000 CPU-s against 6,000 (signoff/pending, ci_time).
 
 ![CTLE eye at ss](doc/plots/ctle_eye_ss.png)
 
