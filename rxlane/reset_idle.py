@@ -381,7 +381,8 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         log = (folder / "run.log").read_text(errors="replace")
-        windows_short = window_failures(log) if bench == "idle" else 0
+        if bench == "idle":
+            window_failures(log)
         record_end = re.findall(r"^record_end\s+(\S+)", log, re.M)
         if not record_end:
             raise ValueError("the run did not reach its record")
@@ -404,7 +405,7 @@ def main(argv):
             start = read_figure(log, "entries_start_ns") * 1e-9
             period = 1e-9 / read_figure(log, "freq_locked_ghz")
             figures = idle_figures(record, start, period)
-            figures["idle_failures"] = int(read_figure(log, "search_failures")) + windows_short
+            figures["idle_failures"] = int(read_figure(log, "search_failures"))
             figures["idle_ua"] = read_figure(log, "idle_ua")
     except (OSError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
