@@ -20,8 +20,10 @@ Xset armedb late3 dinb set vdd vss edge_det_nor3 nf=2     $ on the latency path
 
 * COUNTER
 * Counted edges are the ones that do not start a reset. The hold clears the count, so the
-* edges seen during a reset are not counted.
-Xclock dinb late3 armed runb count vdd vss edge_det_nor4 nf=1
+* edges seen during a reset are not counted. dinb drives the PMOS next to the output, as in
+* the set gate. With dinb at the top the three-inverter pulse had to charge the whole stack,
+* peaked at 0.61 V at tt and clocked bit0 only once.
+Xclock runb armed late3 dinb count vdd vss edge_det_nor4 nf=1
 Xclear holdn run clear vdd vss edge_det_nand2 nf=1
 Xclearb clear clearb vdd vss edge_det_inv nf=1
 Xbit0 bitb0 count clear clearb bit0 bitb0 vdd vss edge_det_flop

@@ -8,23 +8,19 @@ from .params import CORNERS, Params
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lane.toml"
-RUNS = ROOT / "build/signoff/lane.sim.model/spec/model"
-LOGS = ROOT / "build/model_generate"
+RUNS = ROOT / "build/model_generate"
 
 
 def generate(name):
     """Run the model bench at one corner through signoff and keep the parameters that it fitted."""
-    written = RUNS / name / "params.toml"
+    # a folder a corner, so that corners can run side by side
+    out = RUNS / name
+    written = out / "spec/model" / name / "params.toml"
     written.unlink(missing_ok=True)
     # signoff sim exits non-zero when a row misses, so the fresh parameter file is the test of a run
-    subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", name], cwd=ROOT)
-    # each signoff sim empties the runs of the one before, so the bench's log is kept here
-    LOGS.mkdir(parents=True, exist_ok=True)
-    log = RUNS / name / "command.log"
-    if log.is_file():
-        shutil.copyfile(log, LOGS / f"{name}.log")
+    subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", name, "--out", str(out)], cwd=ROOT)
     if not written.is_file():
-        raise RuntimeError(f"the model bench at {name} wrote no parameters; see {LOGS / name}.log")
+        raise RuntimeError(f"the model bench at {name} wrote no parameters; see {written.parent / 'command.log'}")
     Params.load(written)
     shutil.copyfile(written, CORNERS / f"{name}.toml")
 

@@ -56,6 +56,12 @@ def prbs_run(corner, codes, vdd):
     words = word_check(t, data, vdd, compare_from, stop)
     ring_hz = measure.frequency(*window(t, column(data, "xdut.ck1"), resets_off, compare_from), vdd / 2)
 
+    # phase resets, from the hold
+    holds = measure.crossings(t, column(data, "xdut.hold"), vdd / 2, "rise")
+    resets = {"resets_seen": int(np.count_nonzero(holds <= resets_off + UI)),
+              "resets_late": int(np.count_nonzero(holds > resets_off + UI)),
+              "reset_times_ns": [float(when * 1e9) for when in holds]}
+
     # integral path
     dac = {when: dac_code(t, data, moment, vdd) for when, moment in (("resets_off", resets_off), ("end", stop))}
 
@@ -66,7 +72,7 @@ def prbs_run(corner, codes, vdd):
     power = measure.power_mw(t, data["i(vdd)"], vdd, compare_from, stop)
     return {**words, "ctle_eye_width_ui": eye, "energy_pj_per_bit": energy, "active_mw": power,
             "start_freq_error_pct": 100 * (ring_hz / RING_HZ - 1), "dac_resets_off": dac["resets_off"],
-            "dac_end": dac["end"]}
+            "dac_end": dac["end"], **resets}
 
 
 def dac_code(t, data, moment, vdd):
@@ -194,6 +200,9 @@ def main(argv=None):
     print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
     print(f"active power {lane['active_mw']:.3f} mW with resets off, "
           + (f"idle power {idle_mw:.4f} mW" if idle_mw is not None else f"idle deck not run at {corner.name}"))
+    print(f"phase resets: {lane['resets_seen']} with rst_en high, at "
+          + (" ".join(f"{when:.3f}" for when in lane["reset_times_ns"]) or "none") + " ns (hold rising through vdd/2), "
+          f"{lane['resets_late']} after it")
     print(f"PRBS7 aligned at offset {lane['prbs_offset']}, inverted {lane['prbs_inverted']}")
     print(f"dac {codes['dac']} trained, {lane['dac_resets_off']} when the resets end, {lane['dac_end']} at the end")
     print(f"words: {lane['missing_words']} missing, {lane['timing_errors']} bits inside the logic's setup and hold window, "
@@ -204,6 +213,7 @@ def main(argv=None):
         "ctle_eye_width_ui": lane["ctle_eye_width_ui"],
         "energy_pj_per_bit": lane["energy_pj_per_bit"],
         "start_freq_error_pct": lane["start_freq_error_pct"],
+        "resets_seen": lane["resets_seen"],
     }
     if idle_mw is not None:
         figures["idle_power_pct"] = 100 * idle_mw / lane["active_mw"]
