@@ -630,6 +630,7 @@ trained code                78        62        none
 - **ff still ends in cal_fail (open).** With the two stages in, the closing run's lane bench at ff read the line from 184.4 to 326.2 ps and the latency at 315.2 ps, so the model's zero skew sits at code 117, ten codes below the top. rx_logic still ended training in cal_fail, so the ff lane ran no transient. Mid-scale, where the walk starts, sits 59.4 ps early of the reset-aligned clock, nearly a UI, at ff, against 6.9 ps at tt, and the ss walk settled one UI from the zero, so a start near a UI from the zero is the suspect. The walk itself was not traced in that pass.
 - **ff walk went down past a crossing above it.** On the closing run's ff parameters (band 9, DAC 527), the model's majority of 16 reset-aligned samples read early only from code 96 to 112 and late at every other code tried, because every code below 92 puts the data edge inside the five-stage hold. From code 64 the walk went down to code 0, found no reversal and raised cal_fail. When every tap down to code 0 has read late, rx_cal and the model's walk now start the taps once more from code 127, where the data edge is late of the clock, and walk down to the crossing. On the same parameters the model calibrates to code 117 in 765 ns, rx_logic trains to band 9, DAC 527, code 117 (full rate and half speed), and the model's lock range is 5 % and its jitter tolerance 0.80 UIpp (scratch runs of the model and of the training path on that file). A unit case of rx_cal against the model's walk covers the restart from the top. The lane bench at ff on commit 703ccfd (``signoff sim signoff/lane.toml lane --corner ff``, schematic) then trained to band 9, DAC 527, code 117 and compared 144 bits with no error. The eye was 0.845 UI on transistors against 0.792 UI in the model (6.3 %), the start frequency -0.055 %, and the bench took 4315 CPU-s (1921 of them characterising) in 4042 s of wall time.
 - **Idle deck on the lane's chain.** At tt the lane bench ran its idle deck after the lane's transient, about 340 CPU-s on the bench's longest chain. The idle deck now runs beside the transient, with its own front-end operating point deck (two ngspice processes for that stretch). A design run with the tt codes given (band 7, DAC 484, code 69, ``python3 -m rxlane.lane --codes`` on commit 2c0e44f) gave the closing run's figures again (0 errors in 144 bits, eye 0.874 UI, idle 4.70 %) in 2382 s of wall time for both decks, against 2610 CPU-s for the transient alone before.
-- **No reset in the lane's reset window (open).** The lane's pull-in plots of the closing run (commit 78eec92) show no hold at any corner: xdut.hold never rose above 0.26 V in the 52 UI with rst_en high, though ten data edges rose at dp. A copy of the tt lane deck cut at 3.4 ns, with the edge detector's counter nets saved (ngspice alone), shows why. The count pulse from the four-input NOR reached only 0.61 V on each of the ten edges, bit0 of the ripple counter took the first of them and then stayed high, bit1 never toggled, so the detector never armed and never set the hold latch. The reset benches and the characterisation run the detector with cal set, where every rising edge resets and the counter is bypassed, so no deck exercised the count by four. The lane's clean PRBS7 at tt, ss and ff therefore shows the trained codes and the bang-bang loop alone, not the phase reset. The pulse is three 1-fin inverter delays wide (late1 to late3) and the NOR's four-high PMOS stack cannot swing its output in that time. In two copies of the same cut deck with the count NOR at 2 and at 3 fins a device (instead of 1) the pulse reached 0.665 and 0.673 V, the counter counted, and the hold fired at 1.73 and 2.85 ns, on the fifth and ninth rising edges. Cut copies of the ss and ff lane decks with the NOR at 2 fins a device also counted, and the hold fired at 1.76 and 2.88 ns (ss, count pulse 0.630 V) and at 2.08 and 3.21 ns (ff, 0.694 V). That change is not in the circuit: the whole lane on it has not been run, and the lane's figures above would move with real resets in its window. A count pulse that swings rail to rail at ss, a reset bench case with cal low that counts four and eight edges, and a lane figure for the resets seen are the planned fix.
+- **No reset in the lane's reset window.** The lane's pull-in plots of the closing run (commit 78eec92) show no hold at any corner: xdut.hold never rose above 0.26 V in the 52 UI with rst_en high, though ten data edges rose at dp. A copy of the tt lane deck cut at 3.4 ns, with the edge detector's counter nets saved (ngspice alone), shows why. The count pulse from the four-input NOR reached only 0.61 V on each of the ten edges, bit0 of the ripple counter took the first of them and then stayed high, bit1 never toggled, so the detector never armed and never set the hold latch. The reset benches and the characterisation run the detector with cal set, where every rising edge resets and the counter is bypassed, so no deck exercised the count by four, and the lane's clean PRBS7 at tt, ss and ff showed the trained codes and the bang-bang loop alone. The pulse is three 1-fin inverter delays wide (late1 to late3), and dinb drove the top of the NOR's four-high PMOS stack, so each pulse first had to charge the whole stack, which the gates below had discharged while din was low. The set gate had the same fault earlier and was fixed by putting dinb next to the output. In the cut decks, the NOR at 2 fins a device counted (pulse 0.665 V at tt, 0.630 V at ss, 0.694 V at ff), and so did the NOR at 1 fin with its inputs reordered so that dinb drives the PMOS next to the output, and runb and armed, which rest low, the top two. With the reorder the pulse swung to 0.70 V at tt, 0.66 V at ss and 0.73 V at ff (rail to rail, same gate load on dinb as before), so that is the fix taken.
+- **Edge count bench.** A new bench (``edge_count``) drives PRBS7 at 16 Gb/s into the detector with cal low, from rest as the lane powers up, on the real bias, charge pump and idac, with the ring held in idle so that it only loads the hold and makes vbp. It counts by four for 4 ns and by eight for 4 ns, and its post script checks every hold rise against the counting rule (a reset on every fourth or eighth rising edge that finds the hold low, edges within 30 ps of a hold's end going either way). On the old count gate it saw no reset in either window (5 against the rule, tt). On the fix, commit fa65a10, it met row reset_count at tt, ss and ff with three resets counting by four and one by eight at each corner (tt and ss at a 5 ps cap through signoff, ff at 3 ps by ngspice alone on the signoff-built deck). At ff a 5 ps cap stopped on a time step too small at the first data edge, so the deck runs at 3 ps. The same resets came at 2 ps at tt (against 5 ps) and at ff (against 3 ps). The ff run at 3 ps took 237 CPU-s.
 - **ss trained one UI off.** The ss lane trained to code 62, where the latency alone gives code 29, so the kept sample sits one bit later. rx_cal keeps the first reversal of the reset-aligned sample from mid-scale, and the bit one UI away gives the same reversal. The lane bench aligns its PRBS7 check to any bit offset, and this ss run compared 144 bits with no error (active power 1.390 mW, eye 0.860 UI on transistors against 0.851 UI in the model), but the residual skew of a one-UI alias has not been read.
 
