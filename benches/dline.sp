@@ -321,6 +321,9 @@ resume
 wrdata dline_steps.txt v(inp) v(inn) v(outp) v(outn)
 echo record_end $&sweep_end
 rusage time tranpoints traniter
+
+* CPU
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end
