@@ -35,6 +35,8 @@ Cw_ictl ictl 0 {cwire}
 .include $ROOT/circuits/lane/rx_clock.sp
 Xclock ictl vbp one idle zero zero zero zero ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stopped vdd 0 rx_clock
 
+.options klu
+
 .control
 * MISMATCH
 * One fixed draw, 10 mV sigma on every current-setting device of the DAC, from the seed
@@ -52,8 +54,10 @@ foreach unit xunit0 xunit1 xunit2 xunit3 xunit4 xunit5 xunit6 xunit7 xunit8 xuni
   end
 end
 
+* The cap is 20 ps because only the codes switch. A 10 ps run reads the same carries within
+* 0.001 LSB, and the reads stay on a 2 ps grid.
 option reltol=1e-6 vntol=1e-9
-tran 2p 16.5n uic
+tran 2p 16.5n 0 20p uic
 linearize v(ictl)
 let step = time[1]-time[0]
 

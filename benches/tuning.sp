@@ -71,14 +71,19 @@ Nloadp6 vdd ck6 vdd vdd pmos_rvt l=20n nfin=6
 Nloadn7 0 ck7 0 0 nmos_rvt l=20n nfin=7
 Nloadp7 vdd ck7 vdd vdd pmos_rvt l=20n nfin=6
 
+* Only what the measures read.
+.save v(vdd) v(ck0)
+.options klu
+
 .control
-tran 1p 5.6n uic
-let vth = mean(v(vdd))/2
-set vth_saved = $&vth
 
 * BAND SEARCH AT MID CODE
 * One period of bands 0, 2, 4, 6 and 9, interpolated in log frequency to the band nearest
 * 4 GHz. The bands are not evenly spaced, so the measured points are kept close together.
+* Only the band is taken from this run, so it runs at twice the main run's cap.
+tran 4p 5.6n uic
+let vth = mean(v(vdd))/2
+set vth_saved = $&vth
 meas tran sa1 when v(ck0)=$&vth rise=1 td=0.9n
 meas tran sb1 when v(ck0)=$&vth rise=2 td=0.9n
 meas tran sa2 when v(ck0)=$&vth rise=1 td=1.6n
@@ -124,8 +129,10 @@ foreach window a b c d e
   alterparam b1$window = $&bit1
   alterparam b0$window = $&bit0
 end
+* A 4 ps cap shifts the ring's phase at the cp step by 3 ps at tt, which cp_settle_ps reads,
+* so this run stays at 2 ps.
 reset
-tran 1p 13.6n uic
+tran 2p 13.6n uic
 let vth = $vth_saved
 
 * FREQUENCY IN EACH WINDOW
