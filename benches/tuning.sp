@@ -80,8 +80,7 @@ Nloadp7 vdd ck7 vdd vdd pmos_rvt l=20n nfin=6
 * BAND SEARCH AT MID CODE
 * One period of bands 0, 2, 4, 6 and 9, interpolated in log frequency to the band nearest
 * 4 GHz. The bands are not evenly spaced, so the measured points are kept close together.
-* Only the band is taken from this run, so it runs at twice the main run's cap.
-tran 4p 5.6n uic
+tran 2p 5.6n uic
 let vth = mean(v(vdd))/2
 set vth_saved = $&vth
 meas tran sa1 when v(ck0)=$&vth rise=1 td=0.9n
@@ -129,8 +128,8 @@ foreach window a b c d e
   alterparam b1$window = $&bit1
   alterparam b0$window = $&bit0
 end
-* A 4 ps cap shifts the ring's phase at the cp step by 3 ps at tt, which cp_settle_ps reads,
-* so this run stays at 2 ps.
+* A 4 ps cap moves the ring's phase at the cp step by 3 ps at tt, which cp_settle_ps reads,
+* and moved the search's band at ss and 0.652 V from 8 to 7, so both runs stay at 2 ps.
 reset
 tran 2p 13.6n uic
 let vth = $vth_saved
