@@ -96,14 +96,16 @@ Cw_ck7 ck7 0 {cwire*4}
 .options method=gear reltol=1e-3
 .options klu
 
+* Every run takes a 4 ps cap but the step cap check, at half of it. At 8 ps the drift run read
+* 0.045 % at ff, which is the step grid's scatter in the crossing times and not the ring's.
+
 .control
 
 * BAND SEARCH
 * Codes 256 and 768 of one band a run, from band 8 as after power-up. A band whose 4 GHz code
 * misses the middle half moves by as many 6 % bands as the measured frequency asks, one band at
 * least, three runs at most. Each window holds eight periods down to 2.8 GHz (code 256) and
-* 3.2 GHz (code 768), and the second starts 1 ns after the code change. The search runs at a
-* 4 ps cap, half the drift run's, because the coverage rows read its code.
+* 3.2 GHz (code 768), and the second starts 1 ns after the code change.
 set band = 8
 set found = 0
 set overlap = 0
@@ -177,9 +179,6 @@ echo best_code_pos = $&position
 * DRIFT AND RESTART
 * The 4 GHz code from power-up for 40 ns, then idle for 2 ns and a wake. The same code is
 * measured again 2 ns after the wake.
-* This run takes an 8 ps cap, which slows the ring by about 1.4 % against a 4 ps run. The
-* drift, restart, phase and duty figures are ratios and spacings within the run, and they held
-* against the 4 ps run.
 let code = floor($code_saved + 0.5)
 if code < 0
   let code = 0
@@ -193,7 +192,7 @@ alterparam kb = $code_run
 alterparam tidle = 40.5n
 alterparam twake = 42.5n
 reset
-tran 8p 47n uic
+tran 4p 47n uic
 let vth = v(vdd)[0] / 2
 meas tran first_2 when v(ck0)=$&vth rise=1 td=2n
 meas tran last_2 when v(ck0)=$&vth rise=9 td=2n
@@ -285,7 +284,7 @@ echo ring_ua = $&out
 alterparam tidle = 1
 alterparam twake = 2
 reset
-tran 4p 4.5n uic
+tran 2p 4.5n uic
 let vth = v(vdd)[0] / 2
 meas tran fine_first when v(ck0)=$&vth rise=1 td=2n
 meas tran fine_last when v(ck0)=$&vth rise=9 td=2n
@@ -299,7 +298,7 @@ alterparam supply = 0.98
 alterparam ka = 1023
 alterparam kb = 1023
 reset
-tran 8p 4.5n uic
+tran 4p 4.5n uic
 let vth = v(vdd)[0] / 2
 meas tran top_first when v(ck0)=$&vth rise=1 td=2n
 meas tran top_last when v(ck0)=$&vth rise=9 td=2n
