@@ -633,3 +633,88 @@ trained code                78        62        none
 - **No reset in the lane's reset window (open).** The lane's pull-in plots of the closing run (commit 78eec92) show no hold at any corner: xdut.hold never rose above 0.26 V in the 52 UI with rst_en high, though ten data edges rose at dp. A copy of the tt lane deck cut at 3.4 ns, with the edge detector's counter nets saved (ngspice alone), shows why. The count pulse from the four-input NOR reached only 0.61 V on each of the ten edges, bit0 of the ripple counter took the first of them and then stayed high, bit1 never toggled, so the detector never armed and never set the hold latch. The reset benches and the characterisation run the detector with cal set, where every rising edge resets and the counter is bypassed, so no deck exercised the count by four. The lane's clean PRBS7 at tt, ss and ff therefore shows the trained codes and the bang-bang loop alone, not the phase reset. The pulse is three 1-fin inverter delays wide (late1 to late3) and the NOR's four-high PMOS stack cannot swing its output in that time. In two copies of the same cut deck with the count NOR at 2 and at 3 fins a device (instead of 1) the pulse reached 0.665 and 0.673 V, the counter counted, and the hold fired at 1.73 and 2.85 ns, on the fifth and ninth rising edges. Cut copies of the ss and ff lane decks with the NOR at 2 fins a device also counted, and the hold fired at 1.76 and 2.88 ns (ss, count pulse 0.630 V) and at 2.08 and 3.21 ns (ff, 0.694 V). That change is not in the circuit: the whole lane on it has not been run, and the lane's figures above would move with real resets in its window. A count pulse that swings rail to rail at ss, a reset bench case with cal low that counts four and eight edges, and a lane figure for the resets seen are the planned fix.
 - **ss trained one UI off.** The ss lane trained to code 62, where the latency alone gives code 29, so the kept sample sits one bit later. rx_cal keeps the first reversal of the reset-aligned sample from mid-scale, and the bit one UI away gives the same reversal. The lane bench aligns its PRBS7 check to any bit offset, and this ss run compared 144 bits with no error (active power 1.390 mW, eye 0.860 UI on transistors against 0.851 UI in the model), but the residual skew of a one-UI alias has not been read.
 
+
+Clock bench CPU
+---------------
+
+The ring, tuning and carry benches each hold the clock slice with the whole integral DAC, and the cap, not the circuit, sets nearly every time step. Their CPU therefore follows the simulated time over the cap. In 6 ns probes of the ring's drift run at tt (ngspice alone on the closing run's deck, commit 78eec92) a 2 ps cap took 3029 points and 163 CPU-s, 4 ps took 1529 points and 98 CPU-s, and 8 ps took 781 points and 50 CPU-s. KLU in place of the sparse solver took the same 1529 points and 5890 iterations at 4 ps in 86 CPU-s, 12 % less, so the three decks now use it.
+
+Where the CPU went at tt in the closing run of commit 78eec92:
+
+- **Ring, 1740 CPU-s.** Four transients, all held at their cap: the band search (8.6 ns at 2 ps), the drift and restart run (47 ns at 2 ps), the step cap check (4.5 ns at 1 ps) and the source headroom (4.5 ns at 2 ps). Split by their points (4300, 23500, 4500 and 2250) the drift run took about 1180 CPU-s, the search and the check about 220 each and the headroom about 110. The split is an estimate, because the closing run's log prints only the total.
+- **Tuning, 934 CPU-s.** The band search (5.6 ns) and the main run (13.6 ns), both at a 1 ps cap, about 270 and 660 CPU-s by their points.
+- **Carry, 369 CPU-s.** One 16.5 ns transient at 2 ps. With only the codes switching and reltol at 1e-6, its steps are set partly by the truncation error, so a larger cap saves less than it does in the ring.
+
+What was changed, with the circuit, the windows, the codes and the rows left as they were:
+
+- The ring deck runs every transient at 4 ps and its own step cap check at 2 ps.
+- The tuning deck runs both transients at 2 ps and saves only v(vdd) and v(ck0).
+- The carry deck runs at a 20 ps cap and still reads v(ictl) on a 2 ps grid.
+- The three decks use KLU, and the data line deck prints its ngspice CPU.
+
+Half-cap runs
+~~~~~~~~~~~~~
+
+The ring's 4 ps runs are ngspice alone on the closing run's ring decks with every cap doubled and KLU set, which is the committed deck's text (runs ``ring4_tt``, ``ring4_ss`` and ``ring4_ff``). The 2 ps column is the closing run.
+
+==========================================  ==================  ==================  ==================
+Ring bench, 2 ps against 4 ps               tt                  ss                  ff
+==========================================  ==================  ==================  ==================
+4 GHz code, position in the DAC range       596, 0.582 / 602,   555, 0.543 / 562,   447, 0.437 / 452,
+                                            0.588               0.550               0.442
+Drift, 2 to 40 ns (%)                       0.0006 / 0.0031     0.0007 / 0.0061     0.0006 / 0.0110
+Restart drift (%)                           0.0016 / 0.0029     0.0004 / 0.0030     0.0001 / 0.0022
+Phase spacing error (ps)                    0.080 / 0.073       0.107 / 0.079       0.121 / 0.156
+Duty error (%)                              1.153 / 1.095       1.021 / 1.109       2.315 / 2.328
+Source headroom (V)                         0.1170 / 0.1168     0.1078 / 0.1076     0.1211 / 0.1207
+Step cap error, cap against half (%)        -0.079 / -0.340     -0.088 / -0.354     -0.062 / -0.280
+ngspice CPU (s)                             1740 / 902          1697 / 806          1793 / 829
+==========================================  ==================  ==================  ==================
+
+Every ring row stays met at 4 ps. The step grid adds about 0.01 % of scatter to the drift figures at ff, a fifth of the 0.05 % row, and the absolute frequency reads 0.3 % slow, which moves the 4 GHz code by five to seven codes and no row reads.
+
+- **Drift run at 8 ps.** With the search at 4 ps and the drift run at 8 ps the bench took 582, 524 and 627 CPU-s, but the ring read 1.3 % slow and the drift figure rose to 0.0010, 0.0121 and 0.0449 % at tt, ss and ff (restart 0.0004, 0.0106 and 0.0449 %), with the ff duty error at 2.62 % against 2.33 % at 4 ps (runs ``s18_ring8_tt``, ``s18_ring8_ss`` and ``s18_ring8_ff``, commit 04791ae). At ff that is nearly the whole row, so the drift run stays at 4 ps.
+- **16 ps.** The probe at 16 ps stopped at 0.29 ns with the time step too small, after singular-matrix warnings in the first ring stage.
+- **Tuning search at 4 ps.** The band search at 4 ps picked band 7 at ss and 0.652 V, where the 1 ps and 2 ps searches pick band 8 (run ``s18_tuning_ss_search4``, commit 04791ae). Its main run at 4 ps moved cp_settle_ps by 3.2 ps at tt (119.6 against 116.4 ps at 2 ps, runs ``tun4_tt`` and ``tun2_tt``, ngspice alone on the closing run's deck), and the ss figure sits 7 ps under its 250 ps limit. Both tuning runs stay at 2 ps.
+
+The tuning bench's 2 ps runs and the carry bench's 20 ps runs are ``signoff sim signoff/lane.toml BENCH --corner C --out build/s18_BENCH_C`` on commit 12f6d5a or 97ad714, which differ only in the ring deck. The figure before each slash is the closing run's.
+
+==========================================  ==================  ==================  ==================  ==================
+Tuning bench, 1 ps against 2 ps             tt                  ss                  ff                  ss, 0.652 V
+==========================================  ==================  ==================  ==================  ==================
+Band                                        7 / 7               8 / 8               9 / not run         8 / 8
+Frequency at mid code (GHz)                 4.0824 / 4.0817     3.9688 / 3.9680     3.9713 / not run    3.9293 / 3.9285
+DAC range below the centre (%)              -36.22 / -36.21     -33.09 / -33.08     -36.09 / not run    -33.13 / -33.12
+DAC range above the centre (%)              26.69 / 26.67       21.73 / 21.71       26.83 / not run     21.66 / 21.64
+Charge-pump step, one unit (%)              0.1225 / 0.1225     0.1050 / 0.1050     0.1250 / not run    0.1040 / 0.1039
+Charge-pump response (ps)                   115.8 / 116.4       243.1 / 244.0       192.1 / not run     29.8 / 30.5
+ngspice CPU (s)                             934 / 481           900 / 467           909 / not run       743 / 445
+==========================================  ==================  ==================  ==================  ==================
+
+==========================================  ==================  ==================  ==================
+Carry bench, 2 ps against 20 ps             tt                  ss                  ff
+==========================================  ==================  ==================  ==================
+Smallest upper-bit carry (LSB)              0.5628 / 0.5631     0.6488 / not run    0.5453 / not run
+DAC span, codes 0 to 960 (mV)               122.82 / 122.82     143.51 / not run    119.49 / not run
+ngspice CPU (s)                             369 / 202           397 / not run       382 / not run
+==========================================  ==================  ==================  ==================
+
+A 10 ps carry run at tt read 0.5628 LSB and 122.82 mV in 325 CPU-s (ngspice alone on the closing run's deck, run ``c10``). The ss and ff corners were not run at 10 ps.
+
+CPU a corner
+~~~~~~~~~~~~
+
+==========================================  ==============  ==============  ==============
+ngspice CPU-s, before / after               tt              ss              ff
+==========================================  ==============  ==============  ==============
+ring                                        1740 / 902      1697 / 806      1793 / 829
+tuning                                      934 / 481       900 / 467       909 / not run
+tuning at 0.652 V                           -               743 / 445       -
+carry                                       369 / 202       397 / not run   382 / not run
+ring, tuning and carry                      3043 / 1585     2994 / not run  3084 / not run
+dline                                       - / 300         - / not run     - / not run
+==========================================  ==============  ==============  ==============
+
+Before is the closing run of commit 78eec92. After is the ring's 4 ps runs above and the ``s18`` runs of the other benches. The data line deck is unchanged but for its CPU line, which the closing run did not have, and its figures came out as in the closing run (runs ``s18_dline_tt``, ngspice CPU in the table). Its reader's cpu_s takes ngspice's total analysis time, which read 743 s in the tt run against 300 CPU-s, so it is not the deck's CPU.
+
+The three benches now take about 1585 CPU-s a corner against the 700 we aim at, about half of what they took. The rest is set by the DAC's devices, which cost 14 to 17 ms of CPU a Newton iteration in every deck, and by the cap. The drift row alone needs 11750 points at 4 ps. A larger cap scatters the ff drift into the row, the tuning bench's band search and charge-pump response move at 4 ps, and the carry bench's steps are already set mostly by its tolerance. Fewer devices in the benches or a shorter drift window would change the circuit or the row, so neither was done.
