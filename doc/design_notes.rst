@@ -655,7 +655,7 @@ What was changed, with the circuit, the windows, the codes and the rows left as 
 Half-cap runs
 ~~~~~~~~~~~~~
 
-The ring's 4 ps runs are ngspice alone on the closing run's ring decks with every cap doubled and KLU set, which is the committed deck's text (runs ``ring4_tt``, ``ring4_ss`` and ``ring4_ff``). The 2 ps column is the closing run.
+The ring's 4 ps runs are ngspice alone on the closing run's ring decks with every cap doubled and KLU set, which is the committed deck's text with rusage lines added (runs ``ring4_tt``, ``ring4_ss`` and ``ring4_ff``). The 2 ps column is the closing run.
 
 ==========================================  ==================  ==================  ==================
 Ring bench, 2 ps against 4 ps               tt                  ss                  ff
@@ -671,7 +671,7 @@ Step cap error, cap against half (%)        -0.079 / -0.340     -0.088 / -0.354 
 ngspice CPU (s)                             1740 / 902          1697 / 806          1793 / 829
 ==========================================  ==================  ==================  ==================
 
-Every ring row stays met at 4 ps. The step grid adds about 0.01 % of scatter to the drift figures at ff, a fifth of the 0.05 % row, and the absolute frequency reads 0.3 % slow, which moves the 4 GHz code by five to seven codes and no row reads.
+Every ring row stays met at 4 ps. The step grid adds about 0.01 % of scatter to the drift figures at ff, a fifth of the 0.05 % row, and the absolute frequency reads 0.3 % slow, which moves the 4 GHz code up by five to seven codes, at most 0.007 of the range in the coverage rows.
 
 - **Drift run at 8 ps.** With the search at 4 ps and the drift run at 8 ps the bench took 582, 524 and 627 CPU-s, but the ring read 1.3 % slow and the drift figure rose to 0.0010, 0.0121 and 0.0449 % at tt, ss and ff (restart 0.0004, 0.0106 and 0.0449 %), with the ff duty error at 2.62 % against 2.33 % at 4 ps (runs ``s18_ring8_tt``, ``s18_ring8_ss`` and ``s18_ring8_ff``, commit 04791ae). At ff that is nearly the whole row, so the drift run stays at 4 ps.
 - **16 ps.** The probe at 16 ps stopped at 0.29 ns with the time step too small, after singular-matrix warnings in the first ring stage.
@@ -682,21 +682,21 @@ The tuning bench's 2 ps runs and the carry bench's 20 ps runs are ``signoff sim 
 ==========================================  ==================  ==================  ==================  ==================
 Tuning bench, 1 ps against 2 ps             tt                  ss                  ff                  ss, 0.652 V
 ==========================================  ==================  ==================  ==================  ==================
-Band                                        7 / 7               8 / 8               9 / not run         8 / 8
-Frequency at mid code (GHz)                 4.0824 / 4.0817     3.9688 / 3.9680     3.9713 / not run    3.9293 / 3.9285
-DAC range below the centre (%)              -36.22 / -36.21     -33.09 / -33.08     -36.09 / not run    -33.13 / -33.12
-DAC range above the centre (%)              26.69 / 26.67       21.73 / 21.71       26.83 / not run     21.66 / 21.64
-Charge-pump step, one unit (%)              0.1225 / 0.1225     0.1050 / 0.1050     0.1250 / not run    0.1040 / 0.1039
-Charge-pump response (ps)                   115.8 / 116.4       243.1 / 244.0       192.1 / not run     29.8 / 30.5
-ngspice CPU (s)                             934 / 481           900 / 467           909 / not run       743 / 445
+Band                                        7 / 7               8 / 8               9 / 9               8 / 8
+Frequency at mid code (GHz)                 4.0824 / 4.0817     3.9688 / 3.9680     3.9713 / 3.9707     3.9293 / 3.9285
+DAC range below the centre (%)              -36.22 / -36.21     -33.09 / -33.08     -36.09 / -36.08     -33.13 / -33.12
+DAC range above the centre (%)              26.69 / 26.67       21.73 / 21.71       26.83 / 26.81       21.66 / 21.64
+Charge-pump step, one unit (%)              0.1225 / 0.1225     0.1050 / 0.1050     0.1250 / 0.1249     0.1040 / 0.1039
+Charge-pump response (ps)                   115.8 / 116.4       243.1 / 244.0       192.1 / 192.6       29.8 / 30.5
+ngspice CPU (s)                             934 / 481           900 / 467           909 / 468           743 / 445
 ==========================================  ==================  ==================  ==================  ==================
 
 ==========================================  ==================  ==================  ==================
 Carry bench, 2 ps against 20 ps             tt                  ss                  ff
 ==========================================  ==================  ==================  ==================
-Smallest upper-bit carry (LSB)              0.5628 / 0.5631     0.6488 / not run    0.5453 / not run
-DAC span, codes 0 to 960 (mV)               122.82 / 122.82     143.51 / not run    119.49 / not run
-ngspice CPU (s)                             369 / 202           397 / not run       382 / not run
+Smallest upper-bit carry (LSB)              0.5628 / 0.5631     0.6488 / 0.6485     0.5453 / not run
+DAC span, codes 0 to 960 (mV)               122.82 / 122.82     143.51 / 143.51     119.49 / not run
+ngspice CPU (s)                             369 / 202           397 / 265           382 / not run
 ==========================================  ==================  ==================  ==================
 
 A 10 ps carry run at tt read 0.5628 LSB and 122.82 mV in 325 CPU-s (ngspice alone on the closing run's deck, run ``c10``). The ss and ff corners were not run at 10 ps.
@@ -708,13 +708,13 @@ CPU a corner
 ngspice CPU-s, before / after               tt              ss              ff
 ==========================================  ==============  ==============  ==============
 ring                                        1740 / 902      1697 / 806      1793 / 829
-tuning                                      934 / 481       900 / 467       909 / not run
+tuning                                      934 / 481       900 / 467       909 / 468
 tuning at 0.652 V                           -               743 / 445       -
-carry                                       369 / 202       397 / not run   382 / not run
-ring, tuning and carry                      3043 / 1585     2994 / not run  3084 / not run
+carry                                       369 / 202       397 / 265       382 / not run
+ring, tuning and carry                      3043 / 1585     2994 / 1538     3084 / not run
 dline                                       - / 300         - / not run     - / not run
 ==========================================  ==============  ==============  ==============
 
 Before is the closing run of commit 78eec92. After is the ring's 4 ps runs above and the ``s18`` runs of the other benches. The data line deck is unchanged but for its CPU line, which the closing run did not have, and its figures came out as in the closing run (runs ``s18_dline_tt``, ngspice CPU in the table). Its reader's cpu_s takes ngspice's total analysis time, which read 743 s in the tt run against 300 CPU-s, so it is not the deck's CPU.
 
-The three benches now take about 1585 CPU-s a corner against the 700 we aim at, about half of what they took. The rest is set by the DAC's devices, which cost 14 to 17 ms of CPU a Newton iteration in every deck, and by the cap. The drift row alone needs 11750 points at 4 ps. A larger cap scatters the ff drift into the row, the tuning bench's band search and charge-pump response move at 4 ps, and the carry bench's steps are already set mostly by its tolerance. Fewer devices in the benches or a shorter drift window would change the circuit or the row, so neither was done.
+The three benches now take about 1538 to 1585 CPU-s a corner against the 700 we aim at, about half of what they took, and the ss corner adds the tuning bench at 0.652 V (445 CPU-s). The rest is set by the DAC's devices, which cost 14 to 17 ms of CPU a Newton iteration in every deck, and by the cap. The drift row alone needs 11750 points at 4 ps. A larger cap scatters the ff drift into the row, the tuning bench's band search and charge-pump response move at 4 ps, and the carry bench's steps are already set mostly by its tolerance. Fewer devices in the benches or a shorter drift window would change the circuit or the row, so neither was done.
