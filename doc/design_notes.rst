@@ -694,9 +694,9 @@ ngspice CPU (s)                             934 / 481           900 / 467       
 ==========================================  ==================  ==================  ==================
 Carry bench, 2 ps against 20 ps             tt                  ss                  ff
 ==========================================  ==================  ==================  ==================
-Smallest upper-bit carry (LSB)              0.5628 / 0.5631     0.6488 / 0.6485     0.5453 / not run
-DAC span, codes 0 to 960 (mV)               122.82 / 122.82     143.51 / 143.51     119.49 / not run
-ngspice CPU (s)                             369 / 202           397 / 265           382 / not run
+Smallest upper-bit carry (LSB)              0.5628 / 0.5631     0.6488 / 0.6485     0.5453 / 0.5454
+DAC span, codes 0 to 960 (mV)               122.82 / 122.82     143.51 / 143.51     119.49 / 119.49
+ngspice CPU (s)                             369 / 202           397 / 265           382 / 212
 ==========================================  ==================  ==================  ==================
 
 A 10 ps carry run at tt read 0.5628 LSB and 122.82 mV in 325 CPU-s (ngspice alone on the closing run's deck, run ``c10``). The ss and ff corners were not run at 10 ps.
@@ -710,11 +710,11 @@ ngspice CPU-s, before / after               tt              ss              ff
 ring                                        1740 / 902      1697 / 806      1793 / 829
 tuning                                      934 / 481       900 / 467       909 / 468
 tuning at 0.652 V                           -               743 / 445       -
-carry                                       369 / 202       397 / 265       382 / not run
-ring, tuning and carry                      3043 / 1585     2994 / 1538     3084 / not run
-dline                                       - / 300         - / not run     - / not run
+carry                                       369 / 202       397 / 265       382 / 212
+ring, tuning and carry                      3043 / 1585     2994 / 1538     3084 / 1509
+dline                                       - / 300         - / 307         - / 266
 ==========================================  ==============  ==============  ==============
 
-Before is the closing run of commit 78eec92. After is the ring's 4 ps runs above and the ``s18`` runs of the other benches. The data line deck is unchanged but for its CPU line, which the closing run did not have, and its figures came out as in the closing run (runs ``s18_dline_tt``, ngspice CPU in the table). Its reader's cpu_s takes ngspice's total analysis time, which read 743 s in the tt run against 300 CPU-s, so it is not the deck's CPU.
+Before is the closing run of commit 78eec92. After is the ring's 4 ps runs above and the ``s18`` runs of the other benches. The data line deck is unchanged but for its CPU line, which the closing run did not have, and its figures came out as in the closing run (runs ``s18_dline_tt``, ``s18_dline_ss``, ``s18_dline_ff``, ngspice CPU in the table). Its reader's cpu_s takes ngspice's total analysis time, which read 743 s in the tt run against 300 CPU-s, so it is not the deck's CPU.
 
-The three benches now take about 1538 to 1585 CPU-s a corner against the 700 we aim at, about half of what they took, and the ss corner adds the tuning bench at 0.652 V (445 CPU-s). The rest is set by the DAC's devices, which cost 14 to 17 ms of CPU a Newton iteration in every deck, and by the cap. The drift row alone needs 11750 points at 4 ps. A larger cap scatters the ff drift into the row, the tuning bench's band search and charge-pump response move at 4 ps, and the carry bench's steps are already set mostly by its tolerance. Fewer devices in the benches or a shorter drift window would change the circuit or the row, so neither was done.
+The three benches now take about 1509 to 1585 CPU-s a corner against the 700 we aim at, about half of what they took, and the ss corner adds the tuning bench at 0.652 V (445 CPU-s). The rest is set by the DAC's devices, which cost 14 to 17 ms of CPU a Newton iteration in every deck, and by the cap. The drift row alone needs 11750 points at 4 ps. A larger cap scatters the ff drift into the row, the tuning bench's band search and charge-pump response move at 4 ps, and the carry bench's steps are already set mostly by its tolerance. Fewer devices in the benches or a shorter drift window would change the circuit or the row, so neither was done.
