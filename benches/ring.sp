@@ -94,6 +94,10 @@ Cw_ck7 ck7 0 {cwire*4}
 
 * The lane's own integration method and tolerance.
 .options method=gear reltol=1e-3
+.options klu
+
+* Every run takes a 4 ps cap but the step cap check, at half of it. At 8 ps the drift run read
+* 0.045 % at ff, which is the step grid's scatter in the crossing times and not the ring's.
 
 .control
 
@@ -111,7 +115,7 @@ repeat 3
     alterparam bb = $band
     alterparam tb = 4.8n
     reset
-    tran 2p 8.6n uic
+    tran 4p 8.6n uic
     let vth = v(vdd)[0] / 2
     let low_first = 0
     let low_last = 0
@@ -188,7 +192,7 @@ alterparam kb = $code_run
 alterparam tidle = 40.5n
 alterparam twake = 42.5n
 reset
-tran 2p 47n uic
+tran 4p 47n uic
 let vth = v(vdd)[0] / 2
 meas tran first_2 when v(ck0)=$&vth rise=1 td=2n
 meas tran last_2 when v(ck0)=$&vth rise=9 td=2n
@@ -276,11 +280,11 @@ let out = -ring_current * 1e6
 echo ring_ua = $&out
 
 * STEP CAP
-* The same code at half the lane's step cap.
+* The same code at half the drift run's cap.
 alterparam tidle = 1
 alterparam twake = 2
 reset
-tran 1p 4.5n uic
+tran 2p 4.5n uic
 let vth = v(vdd)[0] / 2
 meas tran fine_first when v(ck0)=$&vth rise=1 td=2n
 meas tran fine_last when v(ck0)=$&vth rise=9 td=2n
@@ -294,7 +298,7 @@ alterparam supply = 0.98
 alterparam ka = 1023
 alterparam kb = 1023
 reset
-tran 2p 4.5n uic
+tran 4p 4.5n uic
 let vth = v(vdd)[0] / 2
 meas tran top_first when v(ck0)=$&vth rise=1 td=2n
 meas tran top_last when v(ck0)=$&vth rise=9 td=2n
