@@ -632,6 +632,7 @@ trained code                78        62        none
 - **Idle deck on the lane's chain.** At tt the lane bench ran its idle deck after the lane's transient, about 340 CPU-s on the bench's longest chain. The idle deck now runs beside the transient, with its own front-end operating point deck (two ngspice processes for that stretch). A design run with the tt codes given (band 7, DAC 484, code 69, ``python3 -m rxlane.lane --codes`` on commit 2c0e44f) gave the closing run's figures again (0 errors in 144 bits, eye 0.874 UI, idle 4.70 %) in 2382 s of wall time for both decks, against 2610 CPU-s for the transient alone before.
 - **No reset in the lane's reset window.** The lane's pull-in plots of the closing run (commit 78eec92) show no hold at any corner: xdut.hold never rose above 0.26 V in the 52 UI with rst_en high, though ten data edges rose at dp. A copy of the tt lane deck cut at 3.4 ns, with the edge detector's counter nets saved (ngspice alone), shows why. The count pulse from the four-input NOR reached only 0.61 V on each of the ten edges, bit0 of the ripple counter took the first of them and then stayed high, bit1 never toggled, so the detector never armed and never set the hold latch. The reset benches and the characterisation run the detector with cal set, where every rising edge resets and the counter is bypassed, so no deck exercised the count by four, and the lane's clean PRBS7 at tt, ss and ff showed the trained codes and the bang-bang loop alone. The pulse is three 1-fin inverter delays wide (late1 to late3), and dinb drove the top of the NOR's four-high PMOS stack, so each pulse first had to charge the whole stack, which the gates below had discharged while din was low. The set gate had the same fault earlier and was fixed by putting dinb next to the output. In the cut decks, the NOR at 2 fins a device counted (pulse 0.665 V at tt, 0.630 V at ss, 0.694 V at ff), and so did the NOR at 1 fin with its inputs reordered so that dinb drives the PMOS next to the output, and runb and armed, which rest low, the top two. With the reorder the pulse swung to 0.70 V at tt, 0.66 V at ss and 0.73 V at ff (rail to rail, same gate load on dinb as before), so that is the fix taken.
 - **Edge count bench.** A new bench (``edge_count``) drives PRBS7 at 16 Gb/s into the detector with cal low, from rest as the lane powers up, on the real bias, charge pump and idac, with the ring held in idle so that it only loads the hold and makes vbp. It counts by four for 4 ns and by eight for 4 ns, and its post script checks every hold rise against the counting rule (a reset on every fourth or eighth rising edge that finds the hold low, edges within 30 ps of a hold's end going either way). On the old count gate it saw no reset in either window (5 against the rule, tt). On the fix, commit fa65a10, it met row reset_count at tt, ss and ff with three resets counting by four and one by eight at each corner (tt and ss at a 5 ps cap through signoff, ff at 3 ps by ngspice alone on the signoff-built deck). At ff a 5 ps cap stopped on a time step too small at the first data edge, so the deck runs at 3 ps. The same resets came at 2 ps at tt (against 5 ps) and at ff (against 3 ps). The ff run at 3 ps took 237 CPU-s.
+- **Lane with the count by four.** The lane bench on commit fa65a10 (``signoff sim signoff/lane.toml lane --corner C``, schematic) saw two resets in the 52 UI with rst_en high at every corner, with the hold rising at 2.099 and 3.223 ns (tt), 1.756 and 2.878 ns (ss) and 2.082 and 3.205 ns (ff), and none after. It trained to the same codes as before (tt band 7, DAC 483, code 69; ss band 8, DAC 532, code 52; ff band 9, DAC 527, code 117) and compared 144 bits with no error at each corner. The eye was 0.874, 0.860 and 0.845 UI, the model's agreement 3.0, 1.0 and 6.3 %, and the ring ran +0.008, +0.25 and +0.019 % from 4 GHz when the compare window opened. The bench took 3870, 3531 and 3770 CPU-s.
 - **ss trained one UI off.** The ss lane trained to code 62, where the latency alone gives code 29, so the kept sample sits one bit later. rx_cal keeps the first reversal of the reset-aligned sample from mid-scale, and the bit one UI away gives the same reversal. The lane bench aligns its PRBS7 check to any bit offset, and this ss run compared 144 bits with no error (active power 1.390 mW, eye 0.860 UI on transistors against 0.851 UI in the model), but the residual skew of a one-UI alias has not been read.
 
 
