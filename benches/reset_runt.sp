@@ -169,8 +169,9 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and data edges from what it measured, and resumes, so the ring powers up only once.
-* The step is capped at 3 ps. At 4 ps the tt run stopped on a time step too small at a data edge.
-let cap = 3e-12
+* The step is capped at 4 ps. Before the stops below, one tt run at 4 ps stopped on a time step
+* too small at a data edge.
+let cap = 4e-12
 stop when time = 1.5n
 tran $&cap 200n 0 $&cap uic
 let vth = v(vdd)[0] / 2
@@ -298,10 +299,11 @@ echo search_failures = $&search_failures
 * The ring runs free for a one-nanosecond window that gives its period T, then takes edges
 * 2.5 T plus an offset apart at eight offsets across a ring period. The ring restarts on
 * every edge, so the last edge gives the delay from a reset to ph0 and ck2.
-* Each edge also sets a stop every 2 ps from 10 to 80 ps after it, where the set pulse, hold
+* Each edge also sets a stop every 5 ps from 10 to 80 ps after it, where the set pulse, hold
 * latch and replica drive switch, and the run resumes through them. At ff one 3 ps step there
 * sent Newton far off, and ngspice starts every retry from that point, so the run stopped on a
-* time step too small.
+* time step too small. After each stop ngspice starts again at a tenth of the gap and at most
+* doubles the step, so no step in this stretch is longer than about 2 ps.
 let code = code_lock
 echo code_locked = $&code
 let value = band
@@ -353,9 +355,9 @@ while k <= offsets
   let t_point = t_edge + 140e-12
   set edges = ( $edges $&t_point 0 )
   let t_fine = t_edge + 10e-12
-  repeat 36
+  repeat 15
     stop when time = $&t_fine
-    let t_fine = t_fine + 2e-12
+    let t_fine = t_fine + 5e-12
   end
   let k = k + 1
 end
@@ -405,9 +407,9 @@ foreach sweep ph0 ck2
     let t_point = t_edge + 140e-12
     set edges = ( $edges $&t_point 0 )
     let t_fine = t_edge + 10e-12
-    repeat 36
+    repeat 15
       stop when time = $&t_fine
-      let t_fine = t_fine + 2e-12
+      let t_fine = t_fine + 5e-12
     end
     let k = k + 1
   end
