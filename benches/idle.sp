@@ -182,10 +182,10 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and the idle entries from what it measured, and resumes, so the ring powers up only once.
-* The step is capped at 2 ps. With 4 ps the tt run stopped on a time step too small 0.23 ns
-* after the first code change, under KLU and the sparse solver alike.
+* The step is capped at 3 ps. With 4 ps the tt run stopped on a time step too small at 2.73 ns,
+* in the second window of the band search, under KLU and the sparse solver alike.
 stop when time = 1.5n
-tran 1p 200n 0 2p uic
+tran 1p 200n 0 3p uic
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
 let t_now = 1.5e-9
