@@ -133,11 +133,15 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and data edges from what it measured, and resumes, so the ring powers up only once.
+* Every window ends on a stop at or after its time, which is cleared once it has fired. A stop on
+* equal time fires only within 3 ULPs, and at a 4 ps cap the ff run went on past the end of its
+* first quarter-nanosecond window without stopping.
 * The step is capped at 4 ps. Before the stops below, one tt run at 4 ps stopped on a time step
 * too small at a data edge.
 let cap = 4e-12
-stop when time = 1.5n
+stop when time ge 1.5n
 tran $&cap 200n 0 $&cap uic
+delete all
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
 let t_now = 1.5e-9
@@ -187,8 +191,9 @@ repeat 6
       repeat 8
         if rises < 3
           let t_close = t_close + 0.25e-9
-          stop when time = $&t_close
+          stop when time ge $&t_close
           resume
+          delete all
           let count = length(time)
           let above = v(ck0) gt vth
           let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
@@ -315,8 +320,9 @@ foreach train locked slow fast
   * free window
   let t_open = t_now + settle
   let t_close = t_open + 1e-9
-  stop when time = $&t_close
+  stop when time ge $&t_close
   resume
+  delete all
   let t_now = t_close
   let count = length(time)
   let above = v(ck0) gt vth
@@ -355,7 +361,7 @@ foreach train locked slow fast
   end
   alter @vdata[pwl] = [ $edges ]
   let t_close = t_edge + 0.5e-9
-  stop when time = $&t_close
+  stop when time ge $&t_close
   let t_last = 0
   let t_before = -1
   while t_last < t_close - 0.5e-12
@@ -404,7 +410,7 @@ foreach train locked slow fast
       end
       alter @vdata[pwl] = [ $edges ]
       let t_close = t_edge + 0.5e-9
-      stop when time = $&t_close
+      stop when time ge $&t_close
       let t_last = 0
       let t_before = -1
       while t_last < t_close - 0.5e-12
