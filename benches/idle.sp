@@ -175,7 +175,7 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 * The lane's own integration method and tolerance, with the reset bench's node and current
 * tolerances.
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 .options rshunt=1e12
 
 .control
