@@ -182,10 +182,13 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and the idle entries from what it measured, and resumes, so the ring powers up only once.
+* Every window ends on a stop at or after its time, which is cleared once it has fired. A stop on
+* equal time fires only within 3 ULPs, and the ss run at 0 C once went on past its window's end.
 * The step is capped at 3 ps. With 4 ps the tt run stopped on a time step too small at 2.73 ns,
 * in the second window of the band search, under KLU and the sparse solver alike.
-stop when time = 1.5n
+stop when time ge 1.5n
 tran 1p 200n 0 3p uic
+delete all
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
 let t_now = 1.5e-9
@@ -241,8 +244,9 @@ repeat 6
         repeat 10
           if window_end = 0
             let t_close = t_close + 0.25e-9
-            stop when time = $&t_close
+            stop when time ge $&t_close
             resume
+            delete all
             meas tran window_end when v(ck0)=$&vth rise=3 td=$&t_open
           end
         end
@@ -339,8 +343,9 @@ if window_failures = 0
   repeat 10
     if window_end = 0
       let t_close = t_close + 0.25e-9
-      stop when time = $&t_close
+      stop when time ge $&t_close
       resume
+      delete all
       meas tran window_end when v(ck0)=$&vth rise=3 td=$&t_open
     end
   end
@@ -387,8 +392,9 @@ if window_failures = 0
   end
   alter @vidle[pwl] = [ $entries ]
   let t_close = t_wake + 3e-9
-  stop when time = $&t_close
+  stop when time ge $&t_close
   resume
+  delete all
   let t_now = t_close
 
   * IDLE CURRENT
