@@ -275,7 +275,7 @@ echo search_failures = $&search_failures
 * latch and replica drive switch, and the run resumes through them. At ff one 3 ps step there
 * sent Newton far off, and ngspice starts every retry from that point, so the run stopped on a
 * time step too small. After each stop ngspice starts again at a tenth of the gap and at most
-* doubles the step, so no step in this stretch is longer than about 2 ps.
+* doubles the step, so the steps in this stretch stay under 2.6 ps.
 set edges = ( 0 0 )
 compose spacing values 2.5 3 5 8
 compose short values 1.4 1.4
