@@ -184,11 +184,10 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 * and the idle entries from what it measured, and resumes, so the ring powers up only once.
 * Every window ends on a stop at or after its time, which is cleared once it has fired. A stop on
 * equal time fires only within 3 ULPs, and the ss run at 0 C once went on past its window's end.
-* The step is capped at 2.5 ps. At 3 ps the ff run stopped on a time step too small at 0.34 ns,
-* early in the power-up, under KLU and the sparse solver alike. At 4 ps the tt run stopped the
-* same way at 2.73 ns, in the second window of the band search.
+* The step is capped at 2 ps. The ff run stopped on a time step too small at 28.1 ns with a 2.5 ps
+* cap and at 0.34 ns with 3 ps, and the tt run at 2.73 ns with 4 ps.
 stop when time ge 1.5n
-tran 1p 200n 0 2.5p uic
+tran 1p 200n 0 2p uic
 delete all
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
