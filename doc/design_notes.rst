@@ -633,3 +633,150 @@ trained code                78        62        none
 - **No reset in the lane's reset window (open).** The lane's pull-in plots of the closing run (commit 78eec92) show no hold at any corner: xdut.hold never rose above 0.26 V in the 52 UI with rst_en high, though ten data edges rose at dp. A copy of the tt lane deck cut at 3.4 ns, with the edge detector's counter nets saved (ngspice alone), shows why. The count pulse from the four-input NOR reached only 0.61 V on each of the ten edges, bit0 of the ripple counter took the first of them and then stayed high, bit1 never toggled, so the detector never armed and never set the hold latch. The reset benches and the characterisation run the detector with cal set, where every rising edge resets and the counter is bypassed, so no deck exercised the count by four. The lane's clean PRBS7 at tt, ss and ff therefore shows the trained codes and the bang-bang loop alone, not the phase reset. The pulse is three 1-fin inverter delays wide (late1 to late3) and the NOR's four-high PMOS stack cannot swing its output in that time. In two copies of the same cut deck with the count NOR at 2 and at 3 fins a device (instead of 1) the pulse reached 0.665 and 0.673 V, the counter counted, and the hold fired at 1.73 and 2.85 ns, on the fifth and ninth rising edges. Cut copies of the ss and ff lane decks with the NOR at 2 fins a device also counted, and the hold fired at 1.76 and 2.88 ns (ss, count pulse 0.630 V) and at 2.08 and 3.21 ns (ff, 0.694 V). That change is not in the circuit: the whole lane on it has not been run, and the lane's figures above would move with real resets in its window. A count pulse that swings rail to rail at ss, a reset bench case with cal low that counts four and eight edges, and a lane figure for the resets seen are the planned fix.
 - **ss trained one UI off.** The ss lane trained to code 62, where the latency alone gives code 29, so the kept sample sits one bit later. rx_cal keeps the first reversal of the reset-aligned sample from mid-scale, and the bit one UI away gives the same reversal. The lane bench aligns its PRBS7 check to any bit offset, and this ss run compared 144 bits with no error (active power 1.390 mW, eye 0.860 UI on transistors against 0.851 UI in the model), but the residual skew of a one-UI alias has not been read.
 
+Reset and idle CPU
+------------------
+
+Figures in this section are from the reset, reset_runt and idle benches on the schematic. Before is the closing run of commit 78eec92. After is ``signoff sim signoff/lane.toml BENCH --corner C --out build/after/NAME`` on the decks of commit 1170d9b, where the reset decks have not changed since commit 0c0903e apart from comments. The machine was loaded well past its eight cores while these ran, and the runt deck and the idle bench at tt and ss were not run on these decks. The runt deck and the idle bench at ff were still running, niced, at about a tenth of a core each, when this was written. The half-cap runs are copies of those decks with the cap alone changed (build/cpu/cpu.toml, run reset_c2_tt, and run idle_c15_tt on the idle deck of commit 24e45dd). They print the CPU at every stop. CPU is the ngspice CPU that each log prints, on a machine shared with other runs.
+
+Where the CPU goes
+~~~~~~~~~~~~~~~~~~
+
+Each deck is one transient, and a time point costs about the same wherever it falls. The idle deck's 2006 devices take 3.8 Newton iterations of about 20 ms a point (rusage over its first 2.5 ns), and in the probed reset run a point cost 58 ms inside the stops' stretches against 60 ms overall. The CPU therefore follows the accepted points. The closing run at tt:
+
+==========================================  ============  ============  ============
+Figure (tt, commit 78eec92)                 reset         reset_runt    idle
+==========================================  ============  ============  ============
+simulated time (ns)                         38.7          24.2          28.9
+accepted points                             18791         11500         15724
+ngspice CPU (s)                             1289          1088          1112
+CPU a point (ms)                            68.6          94.6          70.7
+power-up and band search (points)           1231          1231          2416
+free windows of the trains (points)         1061          353
+trains, or entries and restart (points)     16255         9916          13308
+points the stops add over the cap           5824          3397
+==========================================  ============  ============  ============
+
+- **The cap sets every step that the stops leave.** The timing deck without the stops (ss, commit df2d6f5, run build/signoff/lane.sim.reset) took 99 % of its 12943 points at the 3 ps cap, and its runt deck 99 % of 8133. In the idle deck 87 % of the points sit at the 2 ps cap.
+- **The stops cost a third of the reset decks.** Each data edge set 36 stops 2 ps apart. After a stop ngspice starts at a tenth of the gap, so each 2 ps took four or five points, about 136 an edge against 23 at the cap. That is 5824 points over 43 edges, 31 % of the timing deck, and 3397 over 25 edges, 30 % of the runt deck. At ss the timing deck took 18752 points with the stops against 12943 without them.
+- **The idle deck is its entries.** The 17 entries and the 3 ns after the last wake hold 85 % of its points, and the power-up and band search the rest.
+
+What was cut
+~~~~~~~~~~~~
+
+- **Reset decks, stops 5 ps apart.** The stops through each hold's start still run from 10 to 80 ps after every data edge, now 5 ps apart. After each stop the step starts at a tenth of the gap and at most doubles, so the steps there run from 0.2 to 2.6 ps (ff after run) where they ran from 0.1 to 1.0 ps. The cut ff deck under Time step at ff passed at caps of 2 and 2.5 ps, and every ff edge passed here. An edge now adds about 49 points at ff against 136.
+- **Reset decks, 4 ps cap.** With the stops through each hold's start, the 4 ps cap that failed at a data edge before ran at tt, ss and ff.
+- **Window stops.** The first ff run at 4 ps went on past the end of its first quarter-nanosecond window and had to be stopped, because a stop on equal time fires only within 3 ULPs. Every window of the three decks now ends on a stop at or after its time, which is cleared once it has fired. The idle deck had missed a stop the same way at ss and 0 °C (Crossed corners).
+- **Idle deck, KLU.** Over its first 2.5 ns at tt KLU took 69.4 CPU-s against 79.2 s for the sparse solver, with the same 963 points and 3638 iterations (build/cpu/idle_solver_klu and idle_solver_sparse).
+- **Idle deck, cap kept at 2 ps.** At 3 ps the deck ran at tt (799 CPU-s, sparse solver, run idle_tt) and ss (670 CPU-s, KLU, run idle_ss) with every row within 0.25 ps of the 2 ps run, but at ff it stopped on a time step too small at 0.34 ns, under KLU after singular-matrix warnings at the internal drain node of the ck5 clock-pin load (run idle_ff) and under the sparse solver with no warning (build/cpu/idle_ff_sparse). At 2.5 ps the ff run stopped the same way at 28.1 ns, after warnings in the idac (run idle_ff25), and at 4 ps the tt run at 2.73 ns (build/cpu/idle_tt_c4).
+
+The windows, offsets, spacings, settles, circuits and wire loads are unchanged, and every saved vector is read by a measure or by the reader.
+
+Half-cap runs
+~~~~~~~~~~~~~
+
+We take a figure as confirmed when the run at half the cap agrees within a tenth of the row's limit. The timing deck at 4 ps (run reset_tt) against 2 ps (run reset_c2_tt), both with the stops 5 ps apart, at tt:
+
+====================================  ======  ======
+Figure                                4 ps    2 ps
+====================================  ======  ======
+band, locked code                     8, 602  8, 595
+ring frequency, locked (GHz)          4.0383  4.0368
+hold against 5T/8, worst (%)          0.59    0.89
+ck1 landing spread, worst train (ps)  0.29    0.27
+hold against 5T/8, spacings (%)       0.23    0.53
+edges taken of three 1.4 T apart      2       2
+data edge to ck1, locked (ps)         331.5   332.2
+data edge to hold, longest (ps)       85.7    86.1
+narrowest ck pulse (ps)               11.0    11.2
+ngspice CPU (s)                       855     1266
+====================================  ======  ======
+
+The landing spread agrees within 0.02 ps and the ring within 0.04 %. The hold reads 0.30 points lower at 4 ps, a tenth of its 3 % limit and no better, because the mean hold is 0.54 ps shorter while the period agrees. At tt the hold is longer than 5T/8, so the shorter hold reads in the row's favour. At ss the hold is shorter than 5T/8, and there the 4 ps run reads 2.38 % against 2.26 % in the closing run at 3 ps. The 4 ps cap therefore rests on a marginal confirmation of the hold at tt. No 2 ps run was made at ss or ff, where the hold sits nearest its limit, nor of the runt deck.
+
+The idle deck stays at 2 ps, which a run at 1 ps has still not confirmed. At tt the 1.5 ps run (idle_c15_tt, sparse solver) reads every row within 0.15 ps of the closing run at 2 ps and of the 3 ps run, and the ring within 0.07 %:
+
+==================================  ======  ==================  ======
+Figure                              3 ps    2 ps (closing run)  1.5 ps
+==================================  ======  ==================  ======
+band, locked code                   8, 597  8, 595              8, 595
+frequency at the locked code (GHz)  4.0355  4.0365              4.0381
+entries that did not stop           0       0                   0
+stop order margin (ps)              36.93   36.97               36.99
+narrowest clk1g pulse (ps)          491.3   491.4               491.3
+narrowest clock pulse (ps)          118.8   118.9               118.9
+bias restart (ns)                   0.177   0.176               0.176
+ring restart (ns)                   0.287   0.287               0.287
+limiter delay shift (ps)            5.94    5.91                5.90
+idle supply current (µA)            97.4    97.4                97.4
+ngspice CPU (s)                     799     1112                1241
+==================================  ======  ==================  ======
+
+CPU
+~~~
+
+==============================  ==================  ==================  ==================
+ngspice CPU-s, before to after  tt                  ss                  ff
+==============================  ==================  ==================  ==================
+reset timing deck               1289 to 855         1248 to 832         1356 to 961
+reset runt deck                 1088, not run       1036, not run       1120, not finished
+idle (aim 600)                  1112, not run       1038, not run       1110, not finished
+==============================  ==================  ==================  ==================
+
+The timing deck takes 855, 832 and 961 CPU-s at tt, ss and ff, 29 to 34 % less than in the closing run. The runt deck has the same cap and stops and the same share of its points in the stops before the change (30 % against 31 %), so it should lose about the same third, which would leave the pair near 1,500 to 1,750 CPU-s a corner against the 1,000 aimed at. That estimate waits on the runt runs. The idle bench gains KLU's 12 % alone, which would put it near 980 CPU-s at tt against 600, also not yet measured on the whole deck.
+
+What is left is the cap. Every deck takes nearly every step at its cap, so the next cut is a larger cap with the Newton failures at ff mended (the idle deck at 2.5 and 3 ps, the reset decks at 3 ps before the stops), or fewer devices (the idac is 984 of the idle deck's 2006).
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Timing deck (bench reset), after runs reset_tt, reset_ss, reset_ff:
+
+====================================  ==========  =========  ==========  =========  ==========  =========
+Figure                                tt, before  tt, after  ss, before  ss, after  ff, before  ff, after
+====================================  ==========  =========  ==========  =========  ==========  =========
+band, locked code                     8, 597      8, 602     8, 557      8, 561     8, 449      8, 452
+ring frequency, locked (GHz)          4.0355      4.0383     4.0517      4.0513     4.0447      4.0434
+hold against 5T/8, worst (%)          0.78        0.59       2.26        2.38       2.27        2.10
+ck1 landing spread, worst train (ps)  0.43        0.29       0.89        0.82       0.49        0.25
+hold against 5T/8, spacings (%)       0.40        0.23       1.97        2.08       1.95        1.86
+edges taken of three 1.4 T apart      2           2          2           2          2           2
+data edge to ck1, locked (ps)         332.1       331.5      362.6       362.7      313.1       312.6
+data edge to hold, longest (ps)       86.0        85.7       107.1       107.2      73.7        73.9
+narrowest ck pulse (ps)               12.3        11.0       33.2        34.1       5.0         7.4
+ngspice CPU (s)                       1289        855        1248        832        1356        961
+====================================  ==========  =========  ==========  =========  ==========  =========
+
+Runt deck (bench reset_runt), closing run alone:
+
+============================  ==========  ==========  ==========
+Figure                        tt, before  ss, before  ff, before
+============================  ==========  ==========  ==========
+band, locked code             8, 597      8, 557      8, 449
+ring frequency, locked (GHz)  4.0355      4.0517      4.0447
+narrowest clk1g pulse (ps)    490.6       486.7       490.4
+narrowest cal_pat pulse (ps)  1008.0      1008.5      982.9
+shortest clk1g cycle (ps)     1002.1      1006.4      987.8
+narrowest ck2 pulse (ps)      57.6        58.4        55.9
+narrowest ck pulse (ps)       12.9        18.2        2.6
+hold against 5T/8, worst (%)  0.44        1.97        2.00
+ck1 landing spread (ps)       0.47        0.90        0.37
+ngspice CPU (s)               1088        1036        1120
+============================  ==========  ==========  ==========
+
+Idle bench, closing run alone:
+
+==================================  ==========  ==========  ==========
+Figure                              tt, before  ss, before  ff, before
+==================================  ==========  ==========  ==========
+band, locked code                   8, 595      8, 554      8, 447
+frequency at the locked code (GHz)  4.0365      4.0522      4.0450
+entries that did not stop           0           0           0
+stop order margin (ps)              36.97       42.99       30.86
+narrowest clk1g pulse (ps)          491.4       487.9       491.4
+narrowest clock pulse (ps)          118.9       93.5        116.0
+bias restart (ns)                   0.176       0.171       0.145
+ring restart (ns)                   0.287       0.533       0.477
+limiter delay shift (ps)            5.91        4.98        6.38
+idle supply current (µA)            97.4        72.9        138.0
+ngspice CPU (s)                     1112        1038        1110
+==================================  ==========  ==========  ==========
