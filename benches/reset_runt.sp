@@ -170,11 +170,12 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and data edges from what it measured, and resumes, so the ring powers up only once.
 * Every window ends on a stop at or after its time, which is cleared once it has fired. A stop on
-* equal time fires only within 3 ULPs, and at a 4 ps cap the ff run went on past the end of its
-* first quarter-nanosecond window without stopping.
-* The step is capped at 4 ps. Before the stops below, one tt run at 4 ps stopped on a time step
-* too small at a data edge.
-let cap = 4e-12
+* equal time fires only within 3 ULPs, and at a 4 ps cap the ff timing deck went on past the end of
+* its first quarter-nanosecond window without stopping.
+* The step is capped at 3 ps. At 4 ps the tt run stopped on a time step too small at a data edge.
+* At 4 ps with the stops through each hold's start 5 ps apart, the ff run stopped the same way at
+* 17.78 ns, 0.68 ns after the last data edge of the ph0 sweep.
+let cap = 3e-12
 stop when time ge 1.5n
 tran $&cap 200n 0 $&cap uic
 delete all
@@ -304,11 +305,10 @@ echo search_failures = $&search_failures
 * The ring runs free for a one-nanosecond window that gives its period T, then takes edges
 * 2.5 T plus an offset apart at eight offsets across a ring period. The ring restarts on
 * every edge, so the last edge gives the delay from a reset to ph0 and ck2.
-* Each edge also sets a stop every 5 ps from 10 to 80 ps after it, where the set pulse, hold
+* Each edge also sets a stop every 2 ps from 10 to 80 ps after it, where the set pulse, hold
 * latch and replica drive switch, and the run resumes through them. At ff one 3 ps step there
 * sent Newton far off, and ngspice starts every retry from that point, so the run stopped on a
-* time step too small. After each stop ngspice starts again at a tenth of the gap and at most
-* doubles the step, so the steps in this stretch stay under 2.6 ps.
+* time step too small.
 let code = code_lock
 echo code_locked = $&code
 let value = band
@@ -361,9 +361,9 @@ while k <= offsets
   let t_point = t_edge + 140e-12
   set edges = ( $edges $&t_point 0 )
   let t_fine = t_edge + 10e-12
-  repeat 15
+  repeat 36
     stop when time = $&t_fine
-    let t_fine = t_fine + 5e-12
+    let t_fine = t_fine + 2e-12
   end
   let k = k + 1
 end
@@ -413,9 +413,9 @@ foreach sweep ph0 ck2
     let t_point = t_edge + 140e-12
     set edges = ( $edges $&t_point 0 )
     let t_fine = t_edge + 10e-12
-    repeat 15
+    repeat 36
       stop when time = $&t_fine
-      let t_fine = t_fine + 5e-12
+      let t_fine = t_fine + 2e-12
     end
     let k = k + 1
   end
