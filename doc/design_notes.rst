@@ -636,7 +636,7 @@ trained code                78        62        none
 Reset and idle CPU
 ------------------
 
-Figures in this section are from the reset, reset_runt and idle benches on the schematic. Before is the closing run of commit 78eec92. After is ``signoff sim signoff/lane.toml BENCH --corner C --out build/after/NAME`` on the decks of commit 1170d9b, where the reset decks have not changed since commit 0c0903e apart from comments. The machine was loaded well past its eight cores while these ran, and the runt deck and the idle bench at tt and ss were not run on these decks. The runt deck and the idle bench at ff were still running, niced, at about a tenth of a core each, when this was written. The half-cap runs are copies of those decks with the cap alone changed (build/cpu/cpu.toml, run reset_c2_tt, and run idle_c15_tt on the idle deck of commit 24e45dd). They print the CPU at every stop. CPU is the ngspice CPU that each log prints, on a machine shared with other runs.
+Figures in this section are from the reset, reset_runt and idle benches on the schematic. Before is the closing run of commit 78eec92. After is ``signoff sim signoff/lane.toml BENCH --corner C --out build/after/NAME`` on the decks of commit b3d82ae, where the timing deck has not changed since commit 0c0903e and the idle bench since commit 1170d9b, apart from comments. The machine was loaded well past its eight cores for most of these runs, and the runt deck at tt and ss and the idle bench at ss were not run on these decks. The half-cap runs are copies of those decks with the cap alone changed (build/cpu/cpu.toml, run reset_c2_tt, and run idle_c15_tt on the idle deck of commit 24e45dd). They print the CPU at every stop. CPU is the ngspice CPU that each log prints, on a machine shared with other runs.
 
 Where the CPU goes
 ~~~~~~~~~~~~~~~~~~
@@ -663,9 +663,10 @@ points the stops add over the cap           5824          3397
 What was cut
 ~~~~~~~~~~~~
 
-- **Reset decks, stops 5 ps apart.** The stops through each hold's start still run from 10 to 80 ps after every data edge, now 5 ps apart. After each stop the step starts at a tenth of the gap and at most doubles, so the steps there run from 0.2 to 2.6 ps (ff after run) where they ran from 0.1 to 1.0 ps. The cut ff deck under Time step at ff passed at caps of 2 and 2.5 ps, and every ff edge passed here. An edge now adds about 49 points at ff against 136.
-- **Reset decks, 4 ps cap.** With the stops through each hold's start, the 4 ps cap that failed at a data edge before ran at tt, ss and ff.
-- **Window stops.** The first ff run at 4 ps went on past the end of its first quarter-nanosecond window and had to be stopped, because a stop on equal time fires only within 3 ULPs. Every window of the three decks now ends on a stop at or after its time, which is cleared once it has fired. The idle deck had missed a stop the same way at ss and 0 °C (Crossed corners).
+- **Timing deck, stops 5 ps apart.** The stops through each hold's start still run from 10 to 80 ps after every data edge, now 5 ps apart. After each stop the step starts at a tenth of the gap and at most doubles, so the steps there run from 0.2 to 2.6 ps (ff after run) where they ran from 0.1 to 1.0 ps. The cut ff deck under Time step at ff passed at caps of 2 and 2.5 ps, and every ff edge passed here. An edge now adds about 49 points at ff against 136.
+- **Timing deck, 4 ps cap.** With the stops through each hold's start, the 4 ps cap that failed at a data edge before ran at tt, ss and ff.
+- **Runt deck, cap and stops as before.** With the timing deck's cap and stops the runt deck stopped on a time step too small at ff at 17.78 ns, 0.68 ns after the last data edge of the ph0 sweep (run runt_ff). It is back at 3 ps with the stops 2 ps apart, as in the closing run.
+- **Window stops.** The first ff run of the timing deck at 4 ps went on past the end of its first quarter-nanosecond window and had to be stopped, because a stop on equal time fires only within 3 ULPs. Every window of the three decks now ends on a stop at or after its time, which is cleared once it has fired. The idle deck had missed a stop the same way at ss and 0 °C (Crossed corners).
 - **Idle deck, KLU.** Over its first 2.5 ns at tt KLU took 69.4 CPU-s against 79.2 s for the sparse solver, with the same 963 points and 3638 iterations (build/cpu/idle_solver_klu and idle_solver_sparse).
 - **Idle deck, cap kept at 2 ps.** At 3 ps the deck ran at tt (799 CPU-s, sparse solver, run idle_tt) and ss (670 CPU-s, KLU, run idle_ss) with every row within 0.25 ps of the 2 ps run, but at ff it stopped on a time step too small at 0.34 ns, under KLU after singular-matrix warnings at the internal drain node of the ck5 clock-pin load (run idle_ff) and under the sparse solver with no warning (build/cpu/idle_ff_sparse). At 2.5 ps the ff run stopped the same way at 28.1 ns, after warnings in the idac (run idle_ff25), and at 4 ps the tt run at 2.73 ns (build/cpu/idle_tt_c4).
 
@@ -691,7 +692,7 @@ narrowest ck pulse (ps)               11.0    11.2
 ngspice CPU (s)                       855     1266
 ====================================  ======  ======
 
-The landing spread agrees within 0.02 ps and the ring within 0.04 %. The hold reads 0.30 points lower at 4 ps, a tenth of its 3 % limit and no better, because the mean hold is 0.54 ps shorter while the period agrees. At tt the hold is longer than 5T/8, so the shorter hold reads in the row's favour. At ss the hold is shorter than 5T/8, and there the 4 ps run reads 2.38 % against 2.26 % in the closing run at 3 ps. The 4 ps cap therefore rests on a marginal confirmation of the hold at tt. No 2 ps run was made at ss or ff, where the hold sits nearest its limit, nor of the runt deck.
+The landing spread agrees within 0.02 ps and the ring within 0.04 %. The hold reads 0.30 points lower at 4 ps, a tenth of its 3 % limit and no better, because the mean hold is 0.54 ps shorter while the period agrees. At tt the hold is longer than 5T/8, so the shorter hold reads in the row's favour. At ss the hold is shorter than 5T/8, and there the 4 ps run reads 2.38 % against 2.26 % in the closing run at 3 ps. The 4 ps cap therefore rests on a marginal confirmation of the hold at tt. No 2 ps run was made at ss or ff, where the hold sits nearest its limit. The timing deck has passed at ff once at 4 ps, and the runt deck's failure there shows how little margin the cap leaves at ff.
 
 The idle deck stays at 2 ps, which a run at 1 ps has still not confirmed. At tt the 1.5 ps run (idle_c15_tt, sparse solver) reads every row within 0.15 ps of the closing run at 2 ps and of the 3 ps run, and the ring within 0.07 %:
 
@@ -714,17 +715,18 @@ ngspice CPU (s)                     799     1112                1241
 CPU
 ~~~
 
-==============================  ==================  ==================  ==================
-ngspice CPU-s, before to after  tt                  ss                  ff
-==============================  ==================  ==================  ==================
-reset timing deck               1289 to 855         1248 to 832         1356 to 961
-reset runt deck                 1088, not run       1036, not run       1120, not finished
-idle (aim 600)                  1112, not run       1038, not run       1110, not finished
-==============================  ==================  ==================  ==================
+==============================  =============  =============  =============
+ngspice CPU-s, before to after  tt             ss             ff
+==============================  =============  =============  =============
+reset timing deck               1289 to 855    1248 to 832    1356 to 961
+reset runt deck                 1088, not run  1036, not run  1120 to 1069
+reset pair (aim 1000)                                         2476 to 2030
+idle (aim 600)                  1112 to 994    1038, not run  1110 to 1066
+==============================  =============  =============  =============
 
-The timing deck takes 855, 832 and 961 CPU-s at tt, ss and ff, 29 to 34 % less than in the closing run. The runt deck has the same cap and stops and the same share of its points in the stops before the change (30 % against 31 %), so it should lose about the same third, which would leave the pair near 1,500 to 1,750 CPU-s a corner against the 1,000 aimed at. That estimate waits on the runt runs. The idle bench gains KLU's 12 % alone, which would put it near 980 CPU-s at tt against 600, also not yet measured on the whole deck.
+The timing deck takes 855, 832 and 961 CPU-s at tt, ss and ff, 29 to 34 % less than in the closing run. The runt deck runs as before, so with the closing run's runt figures the pair costs about 1,940, 1,870 and 2,080 CPU-s at tt, ss and ff against the 1,000 aimed at. On the committed runt deck the ff run finished in 1069 CPU-s with every figure of the closing run to the last digit (run runt_ff3). The idle bench gains KLU's share alone. At ff it took 1066 CPU-s against 1110 on a loaded machine and gave every figure of the closing run to the last digit (run idle_ff2). At tt it took 994 CPU-s against 1112, and every figure agrees with the closing run to four digits (run idle_tt2).
 
-What is left is the cap. Every deck takes nearly every step at its cap, so the next cut is a larger cap with the Newton failures at ff mended (the idle deck at 2.5 and 3 ps, the reset decks at 3 ps before the stops), or fewer devices (the idac is 984 of the idle deck's 2006).
+What is left is the cap. Every deck takes nearly every step at its cap, so the next cut is a larger cap with the Newton failures at ff mended (the idle deck at 2.5 and 3 ps, the runt deck at 4 ps, the reset decks at 3 ps before the stops), or fewer devices (the idac is 984 of the idle deck's 2006).
 
 Before and after
 ~~~~~~~~~~~~~~~~
@@ -746,37 +748,37 @@ narrowest ck pulse (ps)               12.3        11.0       33.2        34.1   
 ngspice CPU (s)                       1289        855        1248        832        1356        961
 ====================================  ==========  =========  ==========  =========  ==========  =========
 
-Runt deck (bench reset_runt), closing run alone:
+Runt deck (bench reset_runt), after runs runt_ff3:
 
-============================  ==========  ==========  ==========
-Figure                        tt, before  ss, before  ff, before
-============================  ==========  ==========  ==========
-band, locked code             8, 597      8, 557      8, 449
-ring frequency, locked (GHz)  4.0355      4.0517      4.0447
-narrowest clk1g pulse (ps)    490.6       486.7       490.4
-narrowest cal_pat pulse (ps)  1008.0      1008.5      982.9
-shortest clk1g cycle (ps)     1002.1      1006.4      987.8
-narrowest ck2 pulse (ps)      57.6        58.4        55.9
-narrowest ck pulse (ps)       12.9        18.2        2.6
-hold against 5T/8, worst (%)  0.44        1.97        2.00
-ck1 landing spread (ps)       0.47        0.90        0.37
-ngspice CPU (s)               1088        1036        1120
-============================  ==========  ==========  ==========
+============================  ==========  ==========  ==========  =========
+Figure                        tt, before  ss, before  ff, before  ff, after
+============================  ==========  ==========  ==========  =========
+band, locked code             8, 597      8, 557      8, 449      8, 449
+ring frequency, locked (GHz)  4.0355      4.0517      4.0447      4.0447
+narrowest clk1g pulse (ps)    490.6       486.7       490.4       490.4
+narrowest cal_pat pulse (ps)  1008.0      1008.5      982.9       982.9
+shortest clk1g cycle (ps)     1002.1      1006.4      987.8       987.8
+narrowest ck2 pulse (ps)      57.6        58.4        55.9        55.9
+narrowest ck pulse (ps)       12.9        18.2        2.6         2.6
+hold against 5T/8, worst (%)  0.44        1.97        2.00        2.00
+ck1 landing spread (ps)       0.47        0.90        0.37        0.37
+ngspice CPU (s)               1088        1036        1120        1069
+============================  ==========  ==========  ==========  =========
 
-Idle bench, closing run alone:
+Idle bench, after runs idle_tt2, idle_ff2:
 
-==================================  ==========  ==========  ==========
-Figure                              tt, before  ss, before  ff, before
-==================================  ==========  ==========  ==========
-band, locked code                   8, 595      8, 554      8, 447
-frequency at the locked code (GHz)  4.0365      4.0522      4.0450
-entries that did not stop           0           0           0
-stop order margin (ps)              36.97       42.99       30.86
-narrowest clk1g pulse (ps)          491.4       487.9       491.4
-narrowest clock pulse (ps)          118.9       93.5        116.0
-bias restart (ns)                   0.176       0.171       0.145
-ring restart (ns)                   0.287       0.533       0.477
-limiter delay shift (ps)            5.91        4.98        6.38
-idle supply current (µA)            97.4        72.9        138.0
-ngspice CPU (s)                     1112        1038        1110
-==================================  ==========  ==========  ==========
+==================================  ==========  =========  ==========  ==========  =========
+Figure                              tt, before  tt, after  ss, before  ff, before  ff, after
+==================================  ==========  =========  ==========  ==========  =========
+band, locked code                   8, 595      8, 595     8, 554      8, 447      8, 447
+frequency at the locked code (GHz)  4.0365      4.0365     4.0522      4.0450      4.0450
+entries that did not stop           0           0          0           0           0
+stop order margin (ps)              36.97       36.97      42.99       30.86       30.86
+narrowest clk1g pulse (ps)          491.4       491.4      487.9       491.4       491.4
+narrowest clock pulse (ps)          118.9       118.9      93.5        116.0       116.0
+bias restart (ns)                   0.176       0.176      0.171       0.145       0.145
+ring restart (ns)                   0.287       0.287      0.533       0.477       0.477
+limiter delay shift (ps)            5.91        5.91       4.98        6.38        6.38
+idle supply current (µA)            97.4        97.4       72.9        138.0       138.0
+ngspice CPU (s)                     1112        994        1038        1110        1066
+==================================  ==========  =========  ==========  ==========  =========
