@@ -133,10 +133,15 @@ Nn y a vss vss nmos_rvt l=20n nfin={nf}
 
 * The whole bench is one transient. It stops at the end of every window, sets the next codes
 * and data edges from what it measured, and resumes, so the ring powers up only once.
-* The step is capped at 3 ps. At 4 ps the tt run stopped on a time step too small at a data edge.
-let cap = 3e-12
-stop when time = 1.5n
+* Every window ends on a stop at or after its time, which is cleared once it has fired. A stop on
+* equal time fires only within 3 ULPs, and at a 4 ps cap the ff run went on past the end of its
+* first quarter-nanosecond window without stopping.
+* The step is capped at 4 ps. Before the stops below, one tt run at 4 ps stopped on a time step
+* too small at a data edge.
+let cap = 4e-12
+stop when time ge 1.5n
 tran $&cap 200n 0 $&cap uic
+delete all
 let vth = v(vdd)[0] / 2
 let level = v(vdd)[0]
 let t_now = 1.5e-9
@@ -186,8 +191,9 @@ repeat 6
       repeat 8
         if rises < 3
           let t_close = t_close + 0.25e-9
-          stop when time = $&t_close
+          stop when time ge $&t_close
           resume
+          delete all
           let count = length(time)
           let above = v(ck0) gt vth
           let rises = floor(mean((above[1,count-1] gt above[0,count-2]) * (time[1,count-1] gt t_open)) * (count - 1) + 0.5)
@@ -265,10 +271,11 @@ echo search_failures = $&search_failures
 * offsets step across a ring period at one spacing. After the locked train the spacing is
 * stepped from 2.5 T to 8 T, and then three edges 1.4 T apart show how closely the detector
 * can take edges.
-* Each edge also sets a stop every 2 ps from 10 to 80 ps after it, where the set pulse, hold
+* Each edge also sets a stop every 5 ps from 10 to 80 ps after it, where the set pulse, hold
 * latch and replica drive switch, and the run resumes through them. At ff one 3 ps step there
 * sent Newton far off, and ngspice starts every retry from that point, so the run stopped on a
-* time step too small.
+* time step too small. After each stop ngspice starts again at a tenth of the gap and at most
+* doubles the step, so the steps in this stretch stay under 2.6 ps.
 set edges = ( 0 0 )
 compose spacing values 2.5 3 5 8
 compose short values 1.4 1.4
@@ -313,8 +320,9 @@ foreach train locked slow fast
   * free window
   let t_open = t_now + settle
   let t_close = t_open + 1e-9
-  stop when time = $&t_close
+  stop when time ge $&t_close
   resume
+  delete all
   let t_now = t_close
   let count = length(time)
   let above = v(ck0) gt vth
@@ -345,15 +353,15 @@ foreach train locked slow fast
     let t_point = t_edge + 140e-12
     set edges = ( $edges $&t_point 0 )
     let t_fine = t_edge + 10e-12
-    repeat 36
+    repeat 15
       stop when time = $&t_fine
-      let t_fine = t_fine + 2e-12
+      let t_fine = t_fine + 5e-12
     end
     let k = k + 1
   end
   alter @vdata[pwl] = [ $edges ]
   let t_close = t_edge + 0.5e-9
-  stop when time = $&t_close
+  stop when time ge $&t_close
   let t_last = 0
   let t_before = -1
   while t_last < t_close - 0.5e-12
@@ -394,15 +402,15 @@ foreach train locked slow fast
         let t_point = t_edge + 140e-12
         set edges = ( $edges $&t_point 0 )
         let t_fine = t_edge + 10e-12
-        repeat 36
+        repeat 15
           stop when time = $&t_fine
-          let t_fine = t_fine + 2e-12
+          let t_fine = t_fine + 5e-12
         end
         let k = k + 1
       end
       alter @vdata[pwl] = [ $edges ]
       let t_close = t_edge + 0.5e-9
-      stop when time = $&t_close
+      stop when time ge $&t_close
       let t_last = 0
       let t_before = -1
       while t_last < t_close - 0.5e-12
