@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -23,19 +24,24 @@ TIMEOUT = 2400                # CPU-s, one ngspice session
 TARGET_HZ = 4e9
 TOLERANCE = 5e-4              # ring frequency against 4 GHz before the first reset
 RING_TRIES = 4                # DAC corrections a draw before the bench gives up
-CONFIRM_TRIES = 12            # kept-code pairs a mode before the bench gives up
+SEARCH_TRIES = 12             # resets a mode in the search for the reversal before the bench gives up
+LAG = 7.5e-12                 # s, sampler decision after its clock crosses vdd/2, until a draw has measured its own
+LAG_MARGIN = 0.5e-12          # s, kept beyond the nearest reading when a reading rules the lag estimate out
 SETTLE = 0.6e-9               # s, bias and ring start-up from power-up
 FIRST_WINDOW = 0.8e-9         # s, free ring at the model's codes
 RING_SETTLE = 0.3e-9          # s, ictl after a DAC step
 WINDOW = 1.0e-9               # s, four periods, free ring after a DAC step
+COARSE = 0.01                 # ring error beyond which the next window is a short one
+SHORT_WINDOW = 0.5e-9         # s, two periods, enough to correct an error beyond COARSE
 LEAD = 50e-12                 # s, line pins settled ahead of the next edge
 MODE_SETTLE = 0.7e-9          # s, the half section's switching edge through the whole line at ss
-RESOLVED = 0.45e-9            # s after an edge, first look for its clock, sample and line output
-LOOK = 0.1e-9                 # s, further steps until they are all there
-SAMPLE_AFTER = 0.1e-9         # s, sampler output read after its clock edge
+RESOLVED = 0.4e-9             # s after an edge, first look for its clock, sample and line output
+LOOK = 25e-12                 # s, further steps until they are all there
+LOOK_LIMIT = 1.0e-9           # s after an edge, no reading by then fails the bench
+SAMPLE_AFTER = 60e-12         # s, sampler output read after its clock edge
+SAMPLE_CHECK = 0.1e-9         # s, the same output read again before the session closes
 SESSION_END = 40e-9           # s, final time of the transient, never reached
 DDJ_SEED = 0x4B               # starts PRBS7 where single bits and runs alternate, not on its run of seven ones
-TAP = 16                      # codes a coarse tap
 MODES = {"full_rate": {"half": 0, "clock": "ck1", "sampler": 1, "ui": UI},
          "half_speed": {"half": 1, "clock": "ck2", "sampler": 2, "ui": 2 * UI}}
 IP_CELLS = {"rx_clock", "ring", "ring_stage", "clkbuf", "edge_det", "dline", "limiter", "bias", "idac", "cp", "sampler"}
@@ -258,39 +264,118 @@ def delay_at(table, code):
     return float(delays[end[1]] + slope * (code - codes[end[1]]))
 
 
-def kept_code(table, code, residual):
-    """The code that rx_cal's rule keeps, by the line table, for a residual measured at code.
-
-    A positive residual (clock after the data edge) asks for that much more line delay. rx_cal
-    stops on the two codes either side of the crossing and keeps the one nearer balance, which
-    is the nearer of the two. Returns the kept code, the other one of the pair and the residual
-    the table expects at the kept code.
-    """
-    wanted = delay_at(table, code) + residual
-    left = {candidate: wanted - delay_at(table, candidate) for candidate in range(LINE_CODES)}
-    below = [candidate for candidate in left if left[candidate] >= 0]
-    low = max(below) if below else 0
-    high = min(low + 1, LINE_CODES - 1)
-    pair = sorted({low, high}, key=lambda candidate: (abs(left[candidate]), candidate))
-    kept = pair[0]
-    other = pair[1] if len(pair) > 1 else (kept - 1 if kept else kept + 1)
-    return kept, other, left[kept]
-
-
 def code_margin(code):
     """Codes between a setting and the nearer end of the line."""
     return min(code, LINE_CODES - 1 - code)
 
 
+# REVERSAL SEARCH
+
+def last_early(table, code, residual, lag):
+    """Highest code whose edge sample the table expects to read early, from a residual read at code.
+
+    The sampler decides lag after its clock crosses vdd/2, so the sample reverses where the
+    crossing-time residual reaches -lag, not where it reaches zero. Returns -1 when every code
+    should read late.
+    """
+    wanted = delay_at(table, code) + residual + lag
+    early = [candidate for candidate in range(LINE_CODES) if delay_at(table, candidate) < wanted]
+    return max(early) if early else -1
+
+
+def lag_bounds(readings, ui):
+    """Lowest and highest sampler lag that the readings allow, from those whose sample can be trusted."""
+    trusted = [edge for edge in readings.values() if abs(edge["residual"]) < ui / 2]
+    low = max([-edge["residual"] for edge in trusted if edge["early"]], default=-np.inf)
+    high = min([-edge["residual"] for edge in trusted if not edge["early"]], default=np.inf)
+    return low, high
+
+
+def own_table(readings, fallback):
+    """Line delays of the codes read so far, or fallback until they make a growing table of two codes or more."""
+    table = {code: edge["delay"] for code, edge in readings.items()}
+    try:
+        delay_at(table, 0)
+    except ValueError:
+        return fallback
+    return table
+
+
+def find_reversal(read, table, first, lag, ui, tries=SEARCH_TRIES):
+    """The first pair of neighbouring codes whose edge samples read opposite signs.
+
+    read(code) fires one reset at code and returns its reading. The next code comes from the
+    residual by the line table, aimed where the residual reaches -lag. Each reading bounds the
+    lag and, where its sample can be trusted (residual within half a bit), brackets the
+    reversal. Outside the bracket the step doubles after each miss, and inside it a guess that
+    falls on a code already read gives way to bisection, so the search ends on two neighbours
+    that were both fired. Returns (early code, late code, readings, lag); the late code is None
+    when the end of the line still reads early, and the early code is None when code 0 reads late.
+    """
+    readings = {first["code"]: first}
+    reach = {1: 1, -1: 1}
+    for _ in range(tries + 1):
+        trusted = {code: edge for code, edge in readings.items() if abs(edge["residual"]) < ui / 2}
+        early = [code for code, edge in trusted.items() if edge["early"]]
+        late = [code for code, edge in trusted.items() if not edge["early"]]
+        low, high = max(early, default=None), min(late, default=None)
+        if low is not None and high is not None:
+            if low > high:
+                raise RuntimeError(f"code {low} reads early above code {high}, which reads late: the edge samples "
+                                   "do not change sign once along the line")
+            if high == low + 1:
+                return low, high, readings, lag
+        if high is None and low == LINE_CODES - 1:
+            return low, None, readings, lag
+        if low is None and high == 0:
+            return None, high, readings, lag
+        if len(readings) > tries:
+            break
+
+        # lag estimate kept inside what the readings allow
+        floor, ceiling = lag_bounds(readings, ui)
+        if floor < ceiling and np.isfinite(floor) and np.isfinite(ceiling):
+            lag = (floor + ceiling) / 2 if not floor < lag < ceiling else lag
+        elif np.isfinite(floor) and lag <= floor:
+            lag = floor + max(LAG_MARGIN, floor - lag)
+        elif np.isfinite(ceiling) and lag >= ceiling:
+            lag = ceiling - max(LAG_MARGIN, lag - ceiling)
+
+        # guess from the reading nearest the reversal
+        nearest = min(readings.values(), key=lambda edge: abs(edge["residual"] + lag))
+        guess = last_early(own_table(readings, table), nearest["code"], nearest["residual"], lag)
+        floor_code = -1 if low is None else low
+        ceiling_code = LINE_CODES if high is None else high
+        candidates = [code for code in (guess, guess + 1)
+                      if floor_code < code < ceiling_code and 0 <= code < LINE_CODES and code not in readings]
+        if low is not None and high is not None:
+            code = candidates[0] if candidates else (low + high) // 2
+        elif low is not None:
+            # every trusted sample early: more delay
+            code = max(candidates[-1] if candidates else low + 1, low + reach[1])
+            code = min(code, LINE_CODES - 1)
+            reach[1] *= 2
+        elif high is not None:
+            code = min(candidates[0] if candidates else high - 1, high - reach[-1])
+            code = max(code, 0)
+            reach[-1] *= 2
+        else:
+            code = candidates[0] if candidates else int(np.clip(guess, 0, LINE_CODES - 1))
+        if code in readings:
+            raise RuntimeError(f"the search came back to code {code}, which it has read")
+        readings[code] = read(code)
+    raise RuntimeError(f"no pair of neighbouring codes read both signs in {tries} resets")
+
+
 # READINGS
 
-def edge_sample(t, clock, positive, negative, level, after):
-    """Whether the sampler on clock read the data high on the first clock edge after time after."""
+def edge_sample(t, clock, positive, negative, level, after, delay=SAMPLE_AFTER):
+    """Whether the sampler on clock read the data high, delay after the first clock edge after time after."""
     clocks = measure.crossings(t, clock, level, "rise")
     clocks = clocks[clocks > after]
     if clocks.size == 0:
         raise RuntimeError(f"no sampler clock edge after {after * 1e9:.3f} ns")
-    when = clocks[0] + SAMPLE_AFTER
+    when = clocks[0] + delay
     if when > t[-1]:
         raise RuntimeError("the record ends before the sampler resolves")
     return bool(np.interp(when, t, positive) > np.interp(when, t, negative))
@@ -317,7 +402,21 @@ def read_edge(data, mode, rise, level):
     falls = data_crossings(t, column(data, "v(ddp)"), column(data, "v(ddn)"), "fall")
     if not np.any(falls > rise + setting["ui"]):
         raise RuntimeError("the pulse's falling edge has not left the line")
-    return {"mode": mode, "residual": value, "delay": delay, "early": early}
+    return {"mode": mode, "residual": value, "delay": delay, "early": early, "released": released}
+
+
+def check_samples(data, edges, level):
+    """Each edge sample read again SAMPLE_CHECK after its clock, where a slow decision would show."""
+    t = data["time"]
+    for edge in edges:
+        sampler = MODES[edge["mode"]]["sampler"]
+        again = edge_sample(t, column(data, f"v({MODES[edge['mode']]['clock']})"), column(data, f"v(s{sampler})"),
+                            column(data, f"v(sb{sampler})"), level, edge["released"], SAMPLE_CHECK)
+        if again != edge["early"]:
+            first = "early" if edge["early"] else "late"
+            raise RuntimeError(f"the {edge['mode']} sample at code {edge['code']} read {first} "
+                               f"{SAMPLE_AFTER * 1e12:.0f} ps after its clock and the other way at "
+                               f"{SAMPLE_CHECK * 1e12:.0f} ps")
 
 
 def column(data, name):
@@ -353,6 +452,9 @@ class Session:
         self.now = 0.0
         self.pattern = ["0 0"]
         self.outputs = 0
+        self.phase = "start"
+        self.spent = {}               # phase: [simulated s, ngspice CPU-s]
+        self.cpu = 0.0
         try:
             # ngspice buffers its stdout on a pipe, so each line is flushed for the replies to come back
             self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", self.deck.name], cwd=self.folder,
@@ -398,7 +500,20 @@ class Session:
         start = f"tran {STEP} {SESSION_END:.6g} uic" if not self.started else "resume"
         self.command(f"stop when time = {until:.6g}", start)
         self.started = True
-        self.now = until
+        cpu = self.cpu_now()
+        spent = self.spent.setdefault(self.phase, [0.0, 0.0])
+        spent[0] += until - self.now
+        spent[1] += cpu - self.cpu
+        self.log.write(f"* {self.phase}: {self.now * 1e9:.3f} to {until * 1e9:.3f} ns, {cpu - self.cpu:.1f} CPU-s\n")
+        self.now, self.cpu = until, cpu
+
+    def cpu_now(self):
+        """ngspice CPU so far, from the process's own counters."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            raise RuntimeError(f"{self.deck}: ngspice has stopped; see {self.log.name}") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def pins(self, levels):
         self.command(*[f"alter v{pin} dc = {self.vdd if level == '{vdd}' else 0:.6g}" for pin, level in levels])
@@ -449,15 +564,18 @@ class Session:
 class Draw:
     """One set of devices, nominal or one seed, in one session: ring tuned, then resets in both modes."""
 
-    def __init__(self, corner, params, codes, seed=None, table=None, ring=None, gain=None):
+    def __init__(self, corner, params, codes, seed=None, table=None, ring=None, gain=None, lag=None, start=None):
         self.corner, self.params, self.codes, self.seed = corner, params, codes, seed
+        self.first_codes = start or {mode: codes[mode] for mode in MODES}
         self.label = "nominal" if seed is None else f"seed{seed}"
         self.table = table
+        self.lag = {mode: value for mode, value in (lag or {}).items() if value is not None}
         self.start = ring or (codes["band"], codes["dac"])
         self.gain = gain
         self.level = corner.vdd / 2
         self.last_rise = None
         self.mode = "full_rate"
+        self.resolved = {}
 
     def say(self, text):
         print(f"{self.label}: {text}", flush=True)
@@ -499,6 +617,7 @@ class Draw:
         """The free ring, its DAC (and band) corrected until it runs within TOLERANCE of 4 GHz."""
         ring, points = self.start, []
         begin = SETTLE
+        session.phase = "tuning"
         session.advance(SETTLE + FIRST_WINDOW)
         for attempt in range(RING_TRIES + 1):
             data = session.data(["v(ck0)"])
@@ -506,6 +625,14 @@ class Draw:
             error = hz / TARGET_HZ - 1
             self.say(f"band {ring[0]} dac {ring[1]} runs free at {hz / 1e9:.5f} GHz ({100 * error:+.4f} %) from "
                      f"{begin * 1e9:.2f} to {session.now * 1e9:.2f} ns")
+            if abs(error) <= TOLERANCE and session.now - begin < FIRST_WINDOW - 1e-13:
+                # a short window is not accurate enough to accept, so the same ring runs a full one
+                session.advance(begin + WINDOW)
+                data = session.data(["v(ck0)"])
+                hz = window_frequency(data["time"], data["v(ck0)"], self.level, begin, session.now)
+                error = hz / TARGET_HZ - 1
+                self.say(f"band {ring[0]} dac {ring[1]} runs free at {hz / 1e9:.5f} GHz ({100 * error:+.4f} %) from "
+                         f"{begin * 1e9:.2f} to {session.now * 1e9:.2f} ns")
             points.append((ring, hz))
             if abs(error) <= TOLERANCE:
                 same = [(code, f) for (b, code), f in points if b == ring[0] and code != ring[1]]
@@ -519,7 +646,7 @@ class Draw:
             ring = new
             session.pins(ring_pins(*ring))
             begin = session.now + RING_SETTLE
-            session.advance(begin + WINDOW)
+            session.advance(begin + (SHORT_WINDOW if abs(error) > COARSE else WINDOW))
         raise RuntimeError(f"{self.label}: no band and DAC code brought the ring within {100 * TOLERANCE:.2f} % "
                            "of 4 GHz")
 
@@ -540,79 +667,68 @@ class Draw:
             rise = self.last_rise + np.ceil((earliest - self.last_rise) / period - 1e-9) * period
         session.pulse(rise, MODES[mode]["ui"])
         self.last_rise = rise
-        session.advance(rise + RESOLVED)
-        for _ in range(6):
+        session.phase = f"resets {mode}"
+        # start one step short of where the last reading of the mode came in
+        session.advance(rise + max(RESOLVED, self.resolved.get(mode, RESOLVED) - LOOK))
+        session.phase = "look-ahead"
+        while True:
             try:
                 edge = read_edge(session.data(SAVED), mode, rise, self.level)
                 break
             except (RuntimeError, ValueError, IndexError) as error:
-                reason = error
+                if session.now - rise >= LOOK_LIMIT:
+                    raise RuntimeError(f"{self.label}: the reset at {rise * 1e9:.3f} ns ({mode}, code {code}) gave "
+                                       f"no reading: {error}") from None
                 session.advance(session.now + LOOK)
-        else:
-            raise RuntimeError(f"{self.label}: the reset at {rise * 1e9:.3f} ns ({mode}, code {code}) gave no "
-                               f"reading: {reason}")
+        self.resolved[mode] = session.now - rise
         edge["code"] = code
         edge["rise"] = rise
         return edge
 
     def calibrate(self, session, mode, table, measured, first=None):
-        """Residual at the model's code, the kept code by the table, and the pair confirmed by edge samples.
+        """Residual at the first code, then the search for the reversal, whose pair the edge samples confirm.
 
-        first is the reading at the model's code when it has been taken already.
+        The first code is the model's on nominal devices and the nominal draw's kept code for a seed.
+        first is the reading there when it has been taken already. Returns that
+        reading, the kept reading (marked "end" where the line ends before the samples reverse),
+        the table of this mode's readings, and the lag between the two readings of the pair.
         """
-        model = self.codes[mode]
+        start = self.first_codes[mode]
         if first is None:
-            first = self.fire(session, mode, model)
+            first = self.fire(session, mode, start)
             measured.append(first)
-        if table is None:
-            tap = int(np.clip(model + (TAP if first["residual"] > 0 else -TAP), 0, LINE_CODES - 1))
-            measured.append(self.fire(session, mode, tap))
-            table = {edge["code"]: edge["delay"] for edge in measured if edge["mode"] == mode}
-        kept, other, left = kept_code(table, model, first["residual"])
-        self.say(f"{mode} {first['residual'] * 1e12:+.2f} ps at the model's code {model}; line table "
-                 + ", ".join(f"{code} {delay * 1e12:.1f} ps" for code, delay in sorted(table.items()))
-                 + f"; keeps code {kept} ({left * 1e12:+.2f} ps expected), {other} beside it")
-        readings = {}
-        for _ in range(CONFIRM_TRIES):
-            fresh = [code for code in (kept, other) if code not in readings]
-            for code in fresh:
-                readings[code] = self.fire(session, mode, code)
-                measured.append(readings[code])
-            pair = [readings[kept], readings[other]]
-            for edge in (readings[code] for code in fresh):
-                agree = edge["early"] == (edge["residual"] > 0)
-                self.say(f"{mode} code {edge['code']}: {edge['residual'] * 1e12:+.2f} ps, edge sample "
-                         f"{'early' if edge['early'] else 'late'}" + ("" if agree else ", against the crossing times"))
-            if pair[0]["early"] != pair[1]["early"]:
-                choice = min(pair, key=lambda edge: (abs(edge["residual"]), edge["code"]))
-                return first, choice, table
+        lag = self.lag.get(mode, LAG)
+        guess = last_early(table, start, first["residual"], lag)
+        whose = "the model's code" if start == self.codes[mode] else "code"
+        self.say(f"{mode} {first['residual'] * 1e12:+.2f} ps at {whose} {start}; reversal expected "
+                 f"between codes {guess} and {guess + 1} at {lag * 1e12:.1f} ps of sampler lag")
 
-            # Both read one sign. The samples set the direction; the table's conversion is taken only where
-            # it points two codes or more beyond the pair, since the sampler decides a little after its
-            # clock's crossing and the crossing times alone can point back.
-            early = pair[0]["early"]
-            step = 1 if early else -1
-            outer = max(kept, other) if early else min(kept, other)
-            end = LINE_CODES - 1 if early else 0
-            if outer == end:
-                self.say(f"{mode}: code {end} is the end of the line and still reads "
-                         f"{'early' if early else 'late'}, where rx_cal raises cal_fail")
-                return first, {**readings[outer], "end": True}, table
-            own = {edge["code"]: edge["delay"] for edge in measured if edge["mode"] == mode}
-            if len(own) >= 2:
-                table = own
-            guess, beside, _ = kept_code(table, outer, readings[outer]["residual"])
-            if (guess - outer) * step >= 2:
-                kept, other = guess, beside
-            else:
-                kept, other = outer + step, outer
-            self.say(f"{mode}: both codes read {'early' if early else 'late'}; trying {kept} and {other}")
-        raise RuntimeError(f"{self.label}: no pair of {mode} codes read both signs in {CONFIRM_TRIES} tries")
+        def read(code):
+            edge = self.fire(session, mode, code)
+            measured.append(edge)
+            agree = edge["early"] == (edge["residual"] > 0)
+            self.say(f"{mode} code {code}: {edge['residual'] * 1e12:+.2f} ps, edge sample "
+                     f"{'early' if edge['early'] else 'late'}" + ("" if agree else ", against the crossing times"))
+            return edge
+
+        low, high, readings, lag = find_reversal(read, table, first, lag, MODES[mode]["ui"])
+        table = own_table(readings, table)
+        if high is None or low is None:
+            end = low if high is None else high
+            self.say(f"{mode}: code {end} is the end of the line and still reads "
+                     f"{'early' if high is None else 'late'}, where rx_cal raises cal_fail")
+            return first, {**readings[end], "end": True}, table, None
+        floor, ceiling = lag_bounds({low: readings[low], high: readings[high]}, MODES[mode]["ui"])
+        choice = min((readings[low], readings[high]), key=lambda edge: (abs(edge["residual"]), edge["code"]))
+        self.say(f"{mode}: codes {low} early and {high} late after {len(readings) - 1} resets; sampler lag "
+                 f"{floor * 1e12:.2f} to {ceiling * 1e12:.2f} ps; keeps code {choice['code']}")
+        return first, choice, table, (floor + ceiling) / 2
 
     def jitter(self, session):
         """Delay spread of the line at the model's half-speed code on PRBS7 at 8 Gb/s, resets off."""
         ui = MODES["half_speed"]["ui"]
         session.pins([("rst_en", "0"), *mode_pins("half_speed", self.codes["half_speed"])])
+        session.phase = "jitter"
         quiet = session.now + LEAD
         start = quiet + 20e-12
         session.bits(start, ui, prbs.prbs7(JITTER_BITS, seed=DDJ_SEED))
@@ -633,14 +749,16 @@ class Draw:
 
             # the first reset lands on a ring of random phase; the rest find it aligned
             self.fire(session, "full_rate", self.codes["full_rate"])
-            measured, result["model_residual"], result["kept"], result["tables"] = [], {}, {}, {}
-            full_table = None if self.table is None else self.table["full_rate"]
-            first, result["kept"]["full_rate"], full_table = self.calibrate(session, "full_rate", full_table, measured)
-            result["model_residual"]["full_rate"] = first["residual"]
+            measured, result["model_residual"], result["kept"], result["tables"], result["lag"] = [], {}, {}, {}, {}
+            full_table = self.table["full_rate"] if self.table else dict(enumerate(self.params.line_s))
+            first, result["kept"]["full_rate"], full_table, result["lag"]["full_rate"] = self.calibrate(
+                session, "full_rate", full_table, measured)
+            at_model = first["code"] == self.codes["full_rate"]
+            result["model_residual"]["full_rate"] = first["residual"] if at_model else None
             result["tables"]["full_rate"] = full_table
 
             # the half section sits ahead of the taps, so the half-speed table is the full-rate one moved by it
-            half_code = self.codes["half_speed"]
+            half_code = self.first_codes["half_speed"]
             first = self.fire(session, "half_speed", half_code)
             measured.append(first)
             section = first["delay"] - delay_at(full_table, half_code)
@@ -649,12 +767,15 @@ class Draw:
             half_table = {code: delay + section for code, delay in full_table.items()}
             half_table[half_code] = first["delay"]
             result["section"] = section
-            _, result["kept"]["half_speed"], half_table = self.calibrate(session, "half_speed", half_table, measured,
-                                                                         first)
-            result["model_residual"]["half_speed"] = first["residual"]
+            _, result["kept"]["half_speed"], half_table, result["lag"]["half_speed"] = self.calibrate(
+                session, "half_speed", half_table, measured, first)
+            at_model = half_code == self.codes["half_speed"]
+            result["model_residual"]["half_speed"] = first["residual"] if at_model else None
             result["tables"]["half_speed"] = half_table
             if self.seed is None:
                 result["ddj"] = self.jitter(session)
+            session.advance(session.now + SAMPLE_CHECK)
+            check_samples(session.data(SAVED), measured, self.level)
             result["end"] = session.now
         finally:
             try:
@@ -663,6 +784,10 @@ class Draw:
                 session.process.kill()
                 raise
         self.say(f"{result['end'] * 1e9:.2f} ns simulated, ngspice CPU {result['cpu']:.0f} s")
+        for phase, (simulated, cpu) in session.spent.items():
+            self.say(f"{phase}: {simulated * 1e9:.2f} ns, {cpu:.0f} CPU-s"
+                     + (f", {cpu / simulated / 1e9:.1f} CPU-s a ns" if simulated > 0 else ""))
+        result["spent"] = session.spent
         return result
 
 
@@ -718,8 +843,9 @@ def main(argv=None):
     nominal = Draw(corner, params, codes)
     results["nominal"] = nominal.run()
     for seed in SEEDS[:args.seeds]:
+        kept = {mode: results["nominal"]["kept"][mode]["code"] for mode in MODES}
         subject = Draw(corner, params, codes, seed, table=results["nominal"]["tables"], ring=results["nominal"]["ring"],
-                       gain=nominal.gain)
+                       gain=nominal.gain, lag=results["nominal"]["lag"], start=kept)
         sample = skew_deck(corner, (codes["band"], codes["dac"]), "full_rate", codes["full_rate"])
         results[subject.label] = subject.run(draw(ip_devices(sample, library_texts(corner)), seed))
 
@@ -732,9 +858,12 @@ def main(argv=None):
             distance = edge["code"] - codes[mode]
             if edge.get("end"):
                 print(f"{mode} {label}: no code reaches the crossing; the figure is the residual at the end code")
+            at_model = result["model_residual"][mode]
             print(f"{mode} {label}: kept code {edge['code']} ({distance:+d} from the model's), "
-                  f"{edge['residual'] * 1e12:+.2f} ps there, {result['model_residual'][mode] * 1e12:+.2f} ps at the "
-                  f"model's code, {code_margin(edge['code'])} codes from the nearer end")
+                  f"{edge['residual'] * 1e12:+.2f} ps there, "
+                  + ("not read at the model's code" if at_model is None else
+                     f"{at_model * 1e12:+.2f} ps at the model's code")
+                  + f", {code_margin(edge['code'])} codes from the nearer end")
             values.append(edge["residual"])
         index, worst = measure.worst(values)
         print(f"{mode}: worst {list(results)[index]}, model's code {codes[mode]} is {code_margin(codes[mode])} codes "

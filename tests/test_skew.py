@@ -143,33 +143,33 @@ def tap_table(codes, bow=0.0):
 
 def test_ten_code_offset_is_found_from_one_residual():
     table = tap_table([74, 90, 106])
-    kept, other, left = skew.kept_code(table, 90, 10 * STEP)
-    assert (kept, other) == (100, 101)
-    assert left == pytest.approx(0, abs=1e-15)
+    assert skew.last_early(table, 90, 10.5 * STEP, 0.0) == 100
+    assert skew.last_early(table, 90, 10.5 * STEP - 7e-12, 7e-12) == 100
 
 
 @pytest.mark.parametrize("offset", [-10, 10])
-def test_ten_code_offset_either_way_keeps_the_nearer_of_the_pair(offset):
+def test_ten_code_offset_either_way(offset):
     table = tap_table([74, 90, 106])
-    kept, other, left = skew.kept_code(table, 90, (offset + 0.3) * STEP)
-    assert kept == 90 + offset and other == 91 + offset
-    assert left == pytest.approx(0.3 * STEP, abs=1e-15)
-    kept, other, left = skew.kept_code(table, 90, (offset + 0.7) * STEP)
-    assert kept == 91 + offset and other == 90 + offset
-    assert left == pytest.approx(-0.3 * STEP, abs=1e-15)
+    assert skew.last_early(table, 90, (offset + 0.3) * STEP, 0.0) == 90 + offset
+    assert skew.last_early(table, 90, (offset + 0.7) * STEP, 0.0) == 90 + offset
+    assert skew.last_early(table, 90, (offset - 0.3) * STEP, 0.0) == 89 + offset
+
+
+def test_sampler_lag_moves_the_reversal_to_more_delay():
+    table = tap_table([74, 90, 106])
+    assert skew.last_early(table, 90, 0.5 * STEP, 3 * STEP) == 93
 
 
 def test_residual_beyond_the_table_extrapolates_its_end_slope():
     table = tap_table([74, 90])
-    kept, _, _ = skew.kept_code(table, 90, 25 * STEP)
-    assert kept == 115
+    assert skew.last_early(table, 90, 25.5 * STEP, 0.0) == 115
 
 
-def test_kept_code_stops_at_the_ends_of_the_line():
+def test_last_early_stops_at_the_ends_of_the_line():
     table = tap_table([0, 16])
-    assert skew.kept_code(table, 0, -5 * STEP)[:2] == (0, 1)
+    assert skew.last_early(table, 0, -5 * STEP, 0.0) == -1
     table = tap_table([111, 127])
-    assert skew.kept_code(table, 127, 5 * STEP)[:2] == (127, 126)
+    assert skew.last_early(table, 127, 5 * STEP, 0.0) == 127
 
 
 def test_line_table_must_grow():
@@ -298,3 +298,88 @@ def test_cpu_line_is_required():
     assert skew.cpu_of("x\nngspice CPU 12.5 s\n", "deck") == 12.5
     with pytest.raises(RuntimeError, match="no ngspice CPU"):
         skew.cpu_of("ngspice CPU unknown: no ngspice process above this shell\n", "deck")
+
+
+# REVERSAL SEARCH
+
+UI_FULL = 62.5e-12
+
+
+def fake_line(zero, lag, slope=1.4e-12, alias=False):
+    """read(code) of a line whose crossing-time residual is zero at code zero and whose sample reverses lag later.
+
+    With alias, a sample beyond half a bit reads the wrong sign, as an edge inside the hold does.
+    """
+    fired = []
+
+    def read(code):
+        fired.append(code)
+        value = (zero - code) * slope
+        early = value > -lag
+        if alias and abs(value) >= UI_FULL / 2:
+            early = not early
+        return {"code": code, "residual": value, "delay": 180e-12 + code * slope, "early": early}
+
+    return read, fired
+
+
+def straight_table(slope=1.4e-12):
+    return {code: 180e-12 + code * slope for code in range(skew.LINE_CODES)}
+
+
+# A prior of no lag at all is the crossing-time zero, which the old one-code walk started from.
+@pytest.mark.parametrize("zero, lag, prior, most", [(63.4, 7.0e-12, 7.5e-12, 2), (63.4, 7.0e-12, 0.0, 7),
+                                                    (40.2, 5.0e-12, 9e-12, 4), (100.7, 8.2e-12, 6e-12, 3),
+                                                    (20.3, 6.0e-12, 7.5e-12, 2)])
+def test_search_ends_on_the_reversal_that_a_walk_would_find(zero, lag, prior, most):
+    read, fired = fake_line(zero, lag)
+    first = read(90)
+    low, high, readings, _ = skew.find_reversal(read, straight_table(), first, prior, UI_FULL)
+    walk = next(code for code in range(127) if read(code)["early"] and not read(code + 1)["early"])
+    assert (low, high) == (walk, walk + 1)
+    assert {low, high} <= set(readings)
+    assert len(readings) - 1 <= most
+
+
+def test_search_with_the_measured_lag_takes_two_resets():
+    read, _ = fake_line(63.4, 7.0e-12)
+    low, high, readings, lag = skew.find_reversal(read, straight_table(), read(90), 7.0e-12, UI_FULL)
+    assert (low, high) == (68, 69) and len(readings) - 1 == 2
+
+
+def test_search_converts_with_a_table_of_another_slope():
+    read, _ = fake_line(30.5, 7.0e-12, slope=1.9e-12)
+    low, high, readings, _ = skew.find_reversal(read, straight_table(1.1e-12), read(90), 7.5e-12, UI_FULL)
+    assert (low, high) == (34, 35) and len(readings) - 1 <= 5
+
+
+def test_search_ignores_samples_beyond_half_a_bit():
+    read, _ = fake_line(60.2, 7.0e-12, alias=True)
+    low, high, _, _ = skew.find_reversal(read, straight_table(), read(110), 7.5e-12, UI_FULL)
+    assert (low, high) == (65, 66)
+
+
+def test_search_reports_either_end_of_the_line():
+    read, _ = fake_line(140.0, 7.0e-12)
+    low, high, readings, _ = skew.find_reversal(read, straight_table(), read(90), 7.5e-12, UI_FULL)
+    assert (low, high) == (127, None) and readings[127]["early"]
+    read, _ = fake_line(-12.0, 7.0e-12)
+    low, high, readings, _ = skew.find_reversal(read, straight_table(), read(20), 7.5e-12, UI_FULL)
+    assert (low, high) == (None, 0) and not readings[0]["early"]
+
+
+def test_search_gives_up_after_its_resets():
+    read, _ = fake_line(63.4, 7.0e-12)
+    with pytest.raises(RuntimeError, match="in 1 resets"):
+        skew.find_reversal(read, straight_table(), read(90), 0.0, UI_FULL, tries=1)
+
+
+def test_a_sample_that_turns_after_its_first_reading_fails():
+    clock = pulse(1.0e-9, 1.125e-9)
+    high = step(0.9e-9)
+    turns = step(1.08e-9, rise=False)
+    edge = {"mode": "full_rate", "code": 68, "early": True, "released": 0.95e-9}
+    held = {"time": T, "v(ck1)": clock, "v(s1)": high, "v(sb1)": VDD - high}
+    skew.check_samples(held, [edge], VDD / 2)
+    with pytest.raises(RuntimeError, match="other way"):
+        skew.check_samples({**held, "v(s1)": turns, "v(sb1)": VDD - turns}, [edge], VDD / 2)
