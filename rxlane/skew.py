@@ -41,6 +41,7 @@ LOOK_LIMIT = 1.0e-9           # s after an edge, no reading by then fails the be
 SAMPLE_AFTER = 60e-12         # s, sampler output read after its clock edge
 SAMPLE_CHECK = 0.1e-9         # s, the same output read again before the session closes
 SESSION_END = 40e-9           # s, final time of the transient, never reached
+OVERRUN = 5e-12               # s, a stop this far past its time fails the bench
 DDJ_SEED = 0x4B               # starts PRBS7 where single bits and runs alternate, not on its run of seven ones
 MODES = {"full_rate": {"half": 0, "clock": "ck1", "sampler": 1, "ui": UI},
          "half_speed": {"half": 1, "clock": "ck2", "sampler": 2, "ui": 2 * UI}}
@@ -498,7 +499,9 @@ class Session:
         if until <= self.now:
             return
         start = f"tran {STEP} {SESSION_END:.6g} uic" if not self.started else "resume"
-        self.command(f"stop when time = {until:.6g}", start)
+        # An equality stop can be stepped over (4.775 ns and then 4.8 ns ran on to the end), so every stop
+        # is cleared and the next one taken at the first time point at or after until.
+        self.command("delete all", f"stop when time >= {until:.6g}", start)
         self.started = True
         cpu = self.cpu_now()
         spent = self.spent.setdefault(self.phase, [0.0, 0.0])
@@ -543,9 +546,9 @@ class Session:
         path = self.folder / output
         record = measure.read_wrdata(path)
         path.unlink()
-        if record["time"][-1] < self.now - 1e-13:
+        if not self.now - 1e-13 <= record["time"][-1] <= self.now + OVERRUN:
             raise RuntimeError(f"{self.deck}: the transient stopped at {record['time'][-1] * 1e9:.4f} ns, "
-                               f"short of {self.now * 1e9:.4f} ns; see {self.log.name}")
+                               f"not at {self.now * 1e9:.4f} ns; see {self.log.name}")
         return record
 
     def close(self):
