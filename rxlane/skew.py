@@ -333,14 +333,14 @@ def find_reversal(read, table, first, lag, ui, tries=SEARCH_TRIES):
         if len(readings) > tries:
             break
 
-        # lag estimate kept inside what the readings allow
+        # lag estimate moved no further than the readings ask
         floor, ceiling = lag_bounds(readings, ui)
-        if floor < ceiling and np.isfinite(floor) and np.isfinite(ceiling):
-            lag = (floor + ceiling) / 2 if not floor < lag < ceiling else lag
-        elif np.isfinite(floor) and lag <= floor:
-            lag = floor + max(LAG_MARGIN, floor - lag)
-        elif np.isfinite(ceiling) and lag >= ceiling:
-            lag = ceiling - max(LAG_MARGIN, lag - ceiling)
+        if ceiling - floor <= 2 * LAG_MARGIN:
+            lag = (floor + ceiling) / 2
+        elif lag <= floor:
+            lag = floor + (max(LAG_MARGIN, floor - lag) if np.isinf(ceiling) else LAG_MARGIN)
+        elif lag >= ceiling:
+            lag = ceiling - (max(LAG_MARGIN, lag - ceiling) if np.isinf(floor) else LAG_MARGIN)
 
         # guess from the reading nearest the reversal
         nearest = min(readings.values(), key=lambda edge: abs(edge["residual"] + lag))
