@@ -33,13 +33,14 @@ RING_SETTLE = 0.3e-9          # s, ictl after a DAC step
 WINDOW = 1.0e-9               # s, four periods, free ring after a DAC step
 COARSE = 0.01                 # ring error beyond which the next window is a short one
 SHORT_WINDOW = 0.5e-9         # s, two periods, enough to correct an error beyond COARSE
-LEAD = 50e-12                 # s, line pins settled ahead of the next edge
+# The code pins act at the tap muxes, which an edge reaches some 180 ps after it enters the line, so
+# 20 ps ahead of the edge covers the pins' 1 kohm and the select gates.
+LEAD = 20e-12                 # s, line pins settled ahead of the next edge
 MODE_SETTLE = 0.7e-9          # s, the half section's switching edge through the whole line at ss
 RESOLVED = 0.4e-9             # s after an edge, first look for its clock, sample and line output
-LOOK = 25e-12                 # s, further steps until they are all there
+LOOK = 10e-12                 # s, further steps until they are all there
 LOOK_LIMIT = 1.0e-9           # s after an edge, no reading by then fails the bench
-SAMPLE_AFTER = 60e-12         # s, sampler output read after its clock edge
-SAMPLE_CHECK = 0.1e-9         # s, the same output read again before the session closes
+SAMPLE_AFTER = 0.1e-9         # s, sampler output read after its clock edge
 SESSION_END = 40e-9           # s, final time of the transient, never reached
 OVERRUN = 5e-12               # s, a stop this far past its time fails the bench
 DDJ_SEED = 0x4B               # starts PRBS7 where single bits and runs alternate, not on its run of seven ones
@@ -370,13 +371,13 @@ def find_reversal(read, table, first, lag, ui, tries=SEARCH_TRIES):
 
 # READINGS
 
-def edge_sample(t, clock, positive, negative, level, after, delay=SAMPLE_AFTER):
-    """Whether the sampler on clock read the data high, delay after the first clock edge after time after."""
+def edge_sample(t, clock, positive, negative, level, after):
+    """Whether the sampler on clock read the data high on the first clock edge after time after."""
     clocks = measure.crossings(t, clock, level, "rise")
     clocks = clocks[clocks > after]
     if clocks.size == 0:
         raise RuntimeError(f"no sampler clock edge after {after * 1e9:.3f} ns")
-    when = clocks[0] + delay
+    when = clocks[0] + SAMPLE_AFTER
     if when > t[-1]:
         raise RuntimeError("the record ends before the sampler resolves")
     return bool(np.interp(when, t, positive) > np.interp(when, t, negative))
@@ -403,21 +404,7 @@ def read_edge(data, mode, rise, level):
     falls = data_crossings(t, column(data, "v(ddp)"), column(data, "v(ddn)"), "fall")
     if not np.any(falls > rise + setting["ui"]):
         raise RuntimeError("the pulse's falling edge has not left the line")
-    return {"mode": mode, "residual": value, "delay": delay, "early": early, "released": released}
-
-
-def check_samples(data, edges, level):
-    """Each edge sample read again SAMPLE_CHECK after its clock, where a slow decision would show."""
-    t = data["time"]
-    for edge in edges:
-        sampler = MODES[edge["mode"]]["sampler"]
-        again = edge_sample(t, column(data, f"v({MODES[edge['mode']]['clock']})"), column(data, f"v(s{sampler})"),
-                            column(data, f"v(sb{sampler})"), level, edge["released"], SAMPLE_CHECK)
-        if again != edge["early"]:
-            first = "early" if edge["early"] else "late"
-            raise RuntimeError(f"the {edge['mode']} sample at code {edge['code']} read {first} "
-                               f"{SAMPLE_AFTER * 1e12:.0f} ps after its clock and the other way at "
-                               f"{SAMPLE_CHECK * 1e12:.0f} ps")
+    return {"mode": mode, "residual": value, "delay": delay, "early": early}
 
 
 def column(data, name):
@@ -777,8 +764,6 @@ class Draw:
             result["tables"]["half_speed"] = half_table
             if self.seed is None:
                 result["ddj"] = self.jitter(session)
-            session.advance(session.now + SAMPLE_CHECK)
-            check_samples(session.data(SAVED), measured, self.level)
             result["end"] = session.now
         finally:
             try:

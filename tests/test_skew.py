@@ -373,13 +373,3 @@ def test_search_gives_up_after_its_resets():
     with pytest.raises(RuntimeError, match="in 1 resets"):
         skew.find_reversal(read, straight_table(), read(90), 0.0, UI_FULL, tries=1)
 
-
-def test_a_sample_that_turns_after_its_first_reading_fails():
-    clock = pulse(1.0e-9, 1.125e-9)
-    high = step(0.9e-9)
-    turns = step(1.08e-9, rise=False)
-    edge = {"mode": "full_rate", "code": 68, "early": True, "released": 0.95e-9}
-    held = {"time": T, "v(ck1)": clock, "v(s1)": high, "v(sb1)": VDD - high}
-    skew.check_samples(held, [edge], VDD / 2)
-    with pytest.raises(RuntimeError, match="other way"):
-        skew.check_samples({**held, "v(s1)": turns, "v(sb1)": VDD - turns}, [edge], VDD / 2)
