@@ -43,6 +43,7 @@ LOOK_LIMIT = 1.0e-9           # s after an edge, no reading by then fails the be
 SAMPLE_AFTER = 0.1e-9         # s, sampler output read after its clock edge
 SESSION_END = 40e-9           # s, final time of the transient, never reached
 OVERRUN = 5e-12               # s, a stop this far past its time fails the bench
+ALTER_BATCH = 200             # mismatch lines a command
 DDJ_SEED = 0x4B               # starts PRBS7 where single bits and runs alternate, not on its run of seven ones
 MODES = {"full_rate": {"half": 0, "clock": "ck1", "sampler": 1, "ui": UI},
          "half_speed": {"half": 1, "clock": "ck2", "sampler": 2, "ui": 2 * UI}}
@@ -732,7 +733,11 @@ class Draw:
         result = {}
         try:
             if mismatch:
-                session.command(*[f"alter {device} delvtrand={value:.6g}" for device, value in mismatch])
+                # In batches, because ngspice echoes each line, and one batch of thousands filled both
+                # pipes and stopped the session.
+                lines = [f"alter {device} delvtrand={value:.6g}" for device, value in mismatch]
+                for start in range(0, len(lines), ALTER_BATCH):
+                    session.command(*lines[start:start + ALTER_BATCH])
                 self.say(f"delvtrand on {len(mismatch)} FinFETs of the IP, sigma {SIGMA * 1e3:.0f} mV, "
                          f"seed {self.seed}")
             result["ring"], result["hz"] = self.tune(session)
