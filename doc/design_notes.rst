@@ -634,3 +634,38 @@ trained code                78        62        none
 - **Edge count bench.** A new bench (``edge_count``) drives PRBS7 at 16 Gb/s into the detector with cal low, from rest as the lane powers up, on the real bias, charge pump and idac, with the ring held in idle so that it only loads the hold and makes vbp. It counts by four for 4 ns and by eight for 4 ns, and its post script checks every hold rise against the counting rule (a reset on every fourth or eighth rising edge that finds the hold low, edges within 30 ps of a hold's end going either way). On the old count gate it saw no reset in either window (5 against the rule, tt). On the fix, commit fa65a10, it met row reset_count at tt, ss and ff with three resets counting by four and one by eight at each corner (tt and ss at a 5 ps cap through signoff, ff at 3 ps by ngspice alone on the signoff-built deck). At ff a 5 ps cap stopped on a time step too small at the first data edge, so the deck runs at 3 ps. The same resets came at 2 ps at tt (against 5 ps) and at ff (against 3 ps). The ff run at 3 ps took 237 CPU-s.
 - **ss trained one UI off.** The ss lane trained to code 62, where the latency alone gives code 29, so the kept sample sits one bit later. rx_cal keeps the first reversal of the reset-aligned sample from mid-scale, and the bit one UI away gives the same reversal. The lane bench aligns its PRBS7 check to any bit offset, and this ss run compared 144 bits with no error (active power 1.390 mW, eye 0.860 UI on transistors against 0.851 UI in the model), but the residual skew of a one-UI alias has not been read.
 
+
+Skew bench CPU
+--------------
+
+The skew bench has to fit 1000 ngspice CPU-s a corner for nominal devices and seed 1. Each session now marks every stretch of its transient in its log with the phase and the ngspice CPU it took (read from the process's own counters), and prints its totals by phase at the end. Figures below are from design runs of ``signoff sim benches/skew.toml skew --corner C`` on the schematic at a 2 ps cap, on the model files of commit 5348507, with the commits named. The machine carried 11 to 14 runs on 8 cores throughout, so the CPU-s a simulated ns (47 to 66) are higher than on a quiet machine.
+
+Where the CPU went on the nominal draw at tt before the search changed (run ``build/s18/smoke_tt``, commit 02d1176, 16.1 ns, 964 CPU-s):
+
+=============================================  ========  ========
+Phase (tt, nominal devices)                    ns        CPU-s
+=============================================  ========  ========
+ring tuning, four windows on the stale file    4.30      228
+full-rate resets (alignment, model's code, 6)  4.28      264
+look-ahead for readings                        0.45      38
+half-speed resets (mode change, 4)             3.37      222
+half-speed jitter, 24 bits of PRBS7            3.70      212
+=============================================  ========  ========
+
+Resets cost 58 to 66 CPU-s a ns and the free ring about 53. Each reset takes two or three ring periods (0.5 or 0.75 ns), so the number of resets and of tuning windows sets the cost.
+
+What was cut:
+
+- **Search for the reversal.** The walk moved one code a reset from the crossing-time zero, while the edge sample reverses 5 to 10 ps past it. The search now aims at the code where the residual reaches minus the sampler's lag (7.5 ps until a draw has measured its own). Each reading whose residual is within half a bit bounds the lag and brackets the reversal, outside the bracket the step doubles after each miss, and inside it a guess on a code already read gives way to bisection. It ends on two neighbouring codes that were both fired and read opposite signs, which is rx_cal's pair, and the figure is still the crossing-time residual of the one nearer zero. At tt the full-rate pair took four resets after the model's code and the half-speed pair three (smoke run on commit 02d1176, six and three before the lag fix below), where the earlier walk took a tap reset and eight resets at full rate and six at half speed. Either end of the line still ends the search as cal_fail, and a search that comes back to a code or runs out of its 12 resets fails the bench.
+- **No tap reset.** On nominal devices the model file's line table turns the first residual into a code, and the draw's own readings replace it from the second code on. The half-speed table is the full-rate one moved by the measured half section, as before.
+- **Seeds start at the nominal draw's pair.** A seed fires first at the nominal draw's kept code in each mode, with the nominal draw's table and lag, and does not read the model's code. Its kept code is still printed with its distance from the model's.
+- **Short tuning windows far off.** While the ring is more than 1 % from 4 GHz the next window is 0.5 ns. A short window never accepts the ring. One that reads within 0.05 % is run on to a full 1 ns window first.
+- **Look-ahead.** A reset is read from one 10 ps step short of where the mode's last reading came in, in 10 ps steps, so the next reset can take the next ring period. The line's pins now change 20 ps ahead of the next edge rather than 50 ps, because the code acts at the tap muxes, which an edge reaches about 180 ps after it enters the line. At tt a full-rate reset then takes two periods, against three.
+- **Step cap.** A 4 ps cap was tried against 2 ps at tt on nominal devices (commit 28584cb and 02d1176, same circuits). The ring at the model's DAC ran at 3.54719 GHz against 3.55566 GHz, the tuned DAC was 706 against 699, and the residual at code 90 read -44.54 against -37.99 ps. The bench stays at 2 ps. A run at 1 ps was not made.
+
+Failures found on the way:
+
+- **Stops stepped over.** A stop at exactly 4.8 ns after one at 4.775 ns was never met, and the session ran on towards its 40 ns end (reproduced on a three-device deck). Every stop now clears the old ones and takes the first time point at or after its time, as the characterisation's sessions do, and a record that ends more than 5 ps past its stop fails the bench.
+- **Seed session hung.** The 2959 mismatch lines went to ngspice in one write, and its echo of them filled the pipe back, so neither side moved. No seed had run before. They now go in batches of 200.
+- **Edge sample read too early.** Reading the samplers 60 ps after the clock instead of 100 ps would have given two periods a reset at more codes, but at ss the half-speed sample at code 22 read late at 60 ps and early at 100 ps (run ``build/s18/smoke_ss``, commit 83fccec). The read stays at 100 ps.
+- **Residual moved with the reset spacing.** At tt the full-rate residual at code 90 read -37.99 ps with 50 ps of lead and three-period resets, and -37.68 ps with 20 ps of lead and two-period resets (runs ``smoke_tt`` and ``tt``). Codes near the pair moved by about 0.3 ps the same way. The two causes were not separated.
