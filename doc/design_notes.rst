@@ -656,7 +656,7 @@ Resets cost 58 to 66 CPU-s a ns and the free ring about 53. Each reset takes two
 
 What was cut:
 
-- **Search for the reversal.** The walk moved one code a reset from the crossing-time zero, while the edge sample reverses 5 to 10 ps past it. The search now aims at the code where the residual reaches minus the sampler's lag (7.5 ps until a draw has measured its own). Each reading whose residual is within half a bit bounds the lag and brackets the reversal, outside the bracket the step doubles after each miss, and inside it a guess on a code already read gives way to bisection. It ends on two neighbouring codes that were both fired and read opposite signs, which is rx_cal's pair, and the figure is still the crossing-time residual of the one nearer zero. At tt the full-rate pair took four resets after the model's code and the half-speed pair three (smoke run on commit 02d1176, six and three before the lag fix below), where the earlier walk took a tap reset and eight resets at full rate and six at half speed. Either end of the line still ends the search as cal_fail, and a search that comes back to a code or runs out of its 12 resets fails the bench.
+- **Search for the reversal.** The walk moved one code a reset from the crossing-time zero, while the edge sample reverses 5 to 10 ps past it. The search now aims at the code where the residual reaches minus the sampler's lag (7.5 ps until a draw has measured its own). Each reading whose residual is within half a bit bounds the lag and brackets the reversal, outside the bracket the step doubles after each miss, and inside it a guess on a code already read gives way to bisection. It ends on two neighbouring codes that were both fired and read opposite signs, which is rx_cal's pair, and the figure is still the crossing-time residual of the one nearer zero. At tt the full-rate pair took four resets after the model's code and the half-speed pair three, where the earlier walk took a tap reset and eight resets at full rate and six at half speed. A reading outside the lag estimate moves it only to the reading's bound, because moving it to the middle of a wide bracket cost two more resets in the smoke run. Either end of the line still ends the search as cal_fail, and a search that comes back to a code or runs out of its 12 resets fails the bench.
 - **No tap reset.** On nominal devices the model file's line table turns the first residual into a code, and the draw's own readings replace it from the second code on. The half-speed table is the full-rate one moved by the measured half section, as before.
 - **Seeds start at the nominal draw's pair.** A seed fires first at the nominal draw's kept code in each mode, with the nominal draw's table and lag, and does not read the model's code. Its kept code is still printed with its distance from the model's.
 - **Short tuning windows far off.** While the ring is more than 1 % from 4 GHz the next window is 0.5 ns. A short window never accepts the ring. One that reads within 0.05 % is run on to a full 1 ns window first.
@@ -669,3 +669,28 @@ Failures found on the way:
 - **Seed session hung.** The 2959 mismatch lines went to ngspice in one write, and its echo of them filled the pipe back, so neither side moved. No seed had run before. They now go in batches of 200.
 - **Edge sample read too early.** Reading the samplers 60 ps after the clock instead of 100 ps would have given two periods a reset at more codes, but at ss the half-speed sample at code 22 read late at 60 ps and early at 100 ps (run ``build/s18/smoke_ss``, commit 83fccec). The read stays at 100 ps.
 - **Residual moved with the reset spacing.** At tt the full-rate residual at code 90 read -37.99 ps with 50 ps of lead and three-period resets, and -37.68 ps with 20 ps of lead and two-period resets (runs ``smoke_tt`` and ``tt``). Codes near the pair moved by about 0.3 ps the same way. The two causes were not separated.
+
+Runs on commit 4ef65cb (model files of commit 5348507, since the regenerated ones landed only at 04:30), nominal devices and seed 1:
+
+================================================  =====================  =====================
+Figure                                            tt (``build/s18/tt``)  ss (``build/s18/ss``)
+================================================  =====================  =====================
+model's band, DAC, full-rate and half-speed code  9, 486, 90, 90         6, 445, 50, 50
+ring at the model's DAC (%)                       -11.11                 +8.22
+tuned DAC, error (%)                              699, -0.013            318, -0.046
+full rate at the model's code (ps)                -37.68                 -65.24
+full rate, pair and kept code                     68 / 69, keeps 68      19 / 20, keeps 19
+full rate, kept residual (ps)                     -4.82                  -7.09
+half speed at the model's code (ps)               -33.11                 -59.16
+half speed, pair and kept code                    71 / 72, keeps 71      22 / 23, keeps 22
+half speed, kept residual (ps)                    -5.71                  -8.10
+nominal session, ns and CPU-s                     14.41, 870             14.92, 849
+of which tuning, CPU-s                            257 (four windows)     196 (three)
+full-rate resets and look-ahead, CPU-s            194                    268
+half-speed resets, CPU-s                          203                    190
+half-speed jitter, CPU-s                          216                    194
+================================================  =====================  =====================
+
+The nominal sessions took 870 CPU-s (tt) and 849 CPU-s (ss). The seed session at tt tuned in four windows (5.3 ns, 699 to 690, 692 and 693) and found its full-rate pair in two resets from the nominal draw's code (71 early, 72 late, kept 71 at -4.55 ps, +3 codes from the nominal draw's). It had not finished at the time of writing, and the ss seed was stopped in its tuning, so neither run printed its figure lines, the half section or the jitter. With a seed session of about 500 CPU-s, a corner still needs about 1350 CPU-s against 1000. The rest is in the jitter run (about 200 CPU-s on nominal devices), the half-speed resets, which need three ring periods because a 125 ps pulse leaves the line only about 0.52 ns after its edge, the mode change's 0.7 ns, and tuning windows that miss 0.05 % by less than one DAC step (692 read -0.054 % at tt). The kept rows miss: every kept residual is 4.8 to 8.1 ps, because the edge sample reverses 5 to 10 ps past the crossing-time zero, so the pair that rx_cal's rule keeps sits about one sampler lag from balance.
+
+On the regenerated files rx_logic trains tt to band 9, DAC 485, code 61 in both modes, and ss to band 7, DAC 574, full rate 55 and half speed 88. At tt the ring still ran 11.17 % slow at DAC 485 on the skew deck, and the full-rate residual at code 61 read +3.81 ps (run ``build/s18/tt_new``, commit fa2b56d, stopped at the hard stop). At ff rx_logic ends training in cal_fail (band_fail 0), so the bench stops before any transistor run (run ``build/s18/ff_new``).
