@@ -871,3 +871,64 @@ limiter delay shift (ps)            5.91        5.91       4.98        6.38     
 idle supply current (µA)            97.4        97.4       72.9        138.0       138.0
 ngspice CPU (s)                     1112        994        1038        1110        1066
 ==================================  ==========  =========  ==========  ==========  =========
+
+
+Skew bench CPU
+--------------
+
+The skew bench has to fit 1000 ngspice CPU-s a corner for nominal devices and seed 1. Each session now marks every stretch of its transient in its log with the phase and the ngspice CPU it took (read from the process's own counters), and prints its totals by phase at the end. Figures below are from design runs of ``signoff sim benches/skew.toml skew --corner C`` on the schematic at a 2 ps cap, on the model files of commit 5348507, with the commits named. The machine carried 11 to 14 runs on 8 cores throughout, so the CPU-s a simulated ns (47 to 66) are higher than on a quiet machine.
+
+Where the CPU went on the nominal draw at tt before the search changed (run ``build/s18/smoke_tt``, commit 02d1176, 16.1 ns, 964 CPU-s):
+
+=============================================  ========  ========
+Phase (tt, nominal devices)                    ns        CPU-s
+=============================================  ========  ========
+ring tuning, four windows on the stale file    4.30      228
+full-rate resets (alignment, model's code, 6)  4.28      264
+look-ahead for readings                        0.45      38
+half-speed resets (mode change, 4)             3.37      222
+half-speed jitter, 24 bits of PRBS7            3.70      212
+=============================================  ========  ========
+
+Resets cost 58 to 66 CPU-s a ns and the free ring about 53. Each reset takes two or three ring periods (0.5 or 0.75 ns), so the number of resets and of tuning windows sets the cost.
+
+What was cut:
+
+- **Search for the reversal.** The walk moved one code a reset from the crossing-time zero, while the edge sample reverses 5 to 10 ps past it. The search now aims at the code where the residual reaches minus the sampler's lag (7.5 ps until a draw has measured its own). Each reading whose residual is within half a bit bounds the lag and brackets the reversal, outside the bracket the step doubles after each miss, and inside it a guess on a code already read gives way to bisection. It ends on two neighbouring codes that were both fired and read opposite signs, which is rx_cal's pair, and the figure is still the crossing-time residual of the one nearer zero. At tt the full-rate pair took four resets after the model's code and the half-speed pair three, where the earlier walk took a tap reset and eight resets at full rate and six at half speed. A reading outside the lag estimate moves it only to the reading's bound, because moving it to the middle of a wide bracket cost two more resets in the smoke run. Either end of the line still ends the search as cal_fail, and a search that comes back to a code or runs out of its 12 resets fails the bench.
+- **No tap reset.** On nominal devices the model file's line table turns the first residual into a code, and the draw's own readings replace it from the second code on. The half-speed table is the full-rate one moved by the measured half section, as before.
+- **Seeds start at the nominal draw's pair.** A seed fires first at the nominal draw's kept code in each mode, with the nominal draw's table and lag, and does not read the model's code. Its kept code is still printed with its distance from the model's.
+- **Short tuning windows far off.** While the ring is more than 1 % from 4 GHz the next window is 0.5 ns. A short window never accepts the ring. One that reads within 0.05 % is run on to a full 1 ns window first.
+- **Look-ahead.** A reset is read from one 10 ps step short of where the mode's last reading came in, in 10 ps steps, so the next reset can take the next ring period. The line's pins now change 20 ps ahead of the next edge rather than 50 ps, because the code acts at the tap muxes, which an edge reaches about 180 ps after it enters the line. At tt a full-rate reset then takes two periods, against three.
+- **Step cap.** A 4 ps cap was tried against 2 ps at tt on nominal devices (commit 28584cb and 02d1176, same circuits). The ring at the model's DAC ran at 3.54719 GHz against 3.55566 GHz, the tuned DAC was 706 against 699, and the residual at code 90 read -44.54 against -37.99 ps. The bench stays at 2 ps. A run at 1 ps was not made.
+
+Failures found on the way:
+
+- **Stops stepped over.** A stop at exactly 4.8 ns after one at 4.775 ns was never met, and the session ran on towards its 40 ns end (reproduced on a three-device deck). Every stop now clears the old ones and takes the first time point at or after its time, as the characterisation's sessions do, and a record that ends more than 5 ps past its stop fails the bench.
+- **Seed session hung.** The 2959 mismatch lines went to ngspice in one write, and its echo of them filled the pipe back, so neither side moved. No seed had run before. They now go in batches of 200.
+- **Edge sample read too early.** Reading the samplers 60 ps after the clock instead of 100 ps would have given two periods a reset at more codes, but at ss the half-speed sample at code 22 read late at 60 ps and early at 100 ps (run ``build/s18/smoke_ss``, commit 83fccec). The read stays at 100 ps.
+- **Residual moved with the reset spacing.** At tt the full-rate residual at code 90 read -37.99 ps with 50 ps of lead and three-period resets, and -37.68 ps with 20 ps of lead and two-period resets (runs ``smoke_tt`` and ``tt``). Codes near the pair moved by about 0.3 ps the same way. The two causes were not separated.
+
+Runs on commit 4ef65cb (model files of commit 5348507, since the regenerated ones landed only at 04:30), nominal devices and seed 1:
+
+================================================  =====================  =====================
+Figure                                            tt (``build/s18/tt``)  ss (``build/s18/ss``)
+================================================  =====================  =====================
+model's band, DAC, full-rate and half-speed code  9, 486, 90, 90         6, 445, 50, 50
+ring at the model's DAC (%)                       -11.11                 +8.22
+tuned DAC, error (%)                              699, -0.013            318, -0.046
+full rate at the model's code (ps)                -37.68                 -65.24
+full rate, pair and kept code                     68 / 69, keeps 68      19 / 20, keeps 19
+full rate, kept residual (ps)                     -4.82                  -7.09
+half speed at the model's code (ps)               -33.11                 -59.16
+half speed, pair and kept code                    71 / 72, keeps 71      22 / 23, keeps 22
+half speed, kept residual (ps)                    -5.71                  -8.10
+nominal session, ns and CPU-s                     14.41, 870             14.92, 849
+of which tuning, CPU-s                            257 (four windows)     196 (three)
+full-rate resets and look-ahead, CPU-s            194                    268
+half-speed resets, CPU-s                          203                    190
+half-speed jitter, CPU-s                          216                    194
+================================================  =====================  =====================
+
+The nominal sessions took 870 CPU-s (tt) and 849 CPU-s (ss). The tt seed session took 677 CPU-s for 10.86 ns. It tuned in four windows (5.3 ns and 329 CPU-s, DAC 699 to 690, 692 and 693) and found each pair from the nominal draw's code in two and three resets: full rate 71 early and 72 late, kept 71 at -4.55 ps, and half speed 73 and 74, kept 73 at -7.21 ps. The tt run printed full_rate_ps 4.82, half_speed_ps 7.21, code margins 56 and 54, the half section +1.37 ps from T/8 and the half-speed jitter 2.59 ps, for 1547 CPU-s in all. The ss seed was stopped in its tuning to free a slot for the regenerated files, so ss printed no figure lines. A corner still needs about 1550 CPU-s against 1000. The rest is in the jitter run (about 200 CPU-s on nominal devices), the half-speed resets, which need three ring periods because a 125 ps pulse leaves the line only about 0.52 ns after its edge, the mode change's 0.7 ns, and tuning windows that miss 0.05 % by less than one DAC step (692 read -0.054 % at tt). The kept rows miss: every kept residual is 4.8 to 8.1 ps, because the edge sample reverses 5 to 10 ps past the crossing-time zero, so the pair that rx_cal's rule keeps sits about one sampler lag from balance.
+
+On the regenerated files rx_logic trains tt to band 9, DAC 485, code 61 in both modes, and ss to band 7, DAC 574, full rate 55 and half speed 88. At tt the ring still ran 11.17 % slow at DAC 485 on the skew deck, and the residual at code 61 read +3.81 ps at full rate and +8.32 ps at half speed. The nominal draw kept the same codes as on the old file, 68 (-4.82 ps, +7 from the model's) and 71 (-5.71 ps, +10), each in two resets. That nominal session took 761 CPU-s for 12.66 ns, 271 of them in the same four tuning windows and 215 in the jitter run (run ``build/s18/tt_new``, commit fa2b56d, stopped in its seed). At ff rx_logic ends training in cal_fail (band_fail 0), so the bench stops before any transistor run (run ``build/s18/ff_new``).
