@@ -15,11 +15,11 @@ logic: deps
 	signoff sim $(CONFIG) logic
 
 skew: deps
-	signoff sim benches/skew.toml skew --corner $(CORNER)
+	signoff sim signoff/lane.toml skew --corner $(CORNER)
 
-# Outside CI, as make skew: the skew bench over all five mismatch seeds.
+# Outside CI: the skew bench over all five mismatch seeds.
 skew-seeds: deps
-	SKEW_SEEDS=5 signoff sim benches/skew.toml skew --corner $(CORNER) --out build/skew_seeds/$(CORNER)
+	SKEW_SEEDS=5 signoff sim signoff/lane.toml skew --corner $(CORNER) --out build/skew_seeds/$(CORNER)
 
 # CROSSED CORNERS
 # Outside CI: each block bench once at the crossings of devices against temperature and supply
