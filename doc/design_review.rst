@@ -337,7 +337,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - The switched-load fine section hung about 90 fins of gate load on each fine node behind a 2-fin inverter. At ss its edges took 38 to 48 ps, an isolated bit died at the second fine node, and the ss lane lost 25 of 160 bits. The line bench never sent an isolated bit.
      - A two-tap interpolator between adjacent taps, with the same drive and load at every code.
      - Bench ``dline`` on a PRBS7 segment at every corner (edges passed, narrowest swing at every node); the lane at ss.
-     - covered: bench ``dline`` passes all 24 edges of its PRBS7 segment at tt, ss and ff and at ss and 0 °C and ff, 105 °C and 0.665 V, narrowest swing 94.3 % of vdd at ss; the lane met prbs_errors at tt, ss and ff in the closing run of commit 78eec92, though without a phase reset in its reset window (signoff/pending, edge_det_counter)
+     - covered: bench ``dline`` passes all 24 edges of its PRBS7 segment at tt, ss and ff and at ss and 0 °C and ff, 105 °C and 0.665 V, narrowest swing 94.3 % of vdd at ss; the lane met prbs_errors at tt, ss and ff with two phase resets in its reset window at each corner (lane bench on commit fa65a10)
    * - V2
      - serious
      - The ff lane stopped at 8.48 ns (time step too small) after singular matrices at a load cell with drain and source on a code net, and the lane deck had no node shunt.
@@ -355,7 +355,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - The skew bench held the DAC for every mismatch draw, while a draw moves the ring's period from 221 to 270 ps at one code, so the draws read -7.2, -64.0 and +21.8 ps and one gave no clock edge.
      - Retune the DAC (and band) of each draw to 4 GHz within 0.05 % from short free-ring runs, then read the residual at the code that rx_cal's rule keeps.
      - Skew rows on a fixed draw in CI and five seeds by ``make skew-seeds``.
-     - built in bench ``skew``: each draw is retuned to 4 GHz within 0.05 %; the bench runs by ``make skew``, out of CI for its CPU, its sessions stopped at their CPU limit at tt and ss in the closing run, and ``make skew-seeds`` has not been run (signoff/pending)
+     - built in bench ``skew``, which runs in CI from commit d279b3e: each draw is retuned to 4 GHz within 0.05 %, and the kept code is found by a search for the edge sample's sign change; a design run at tt took 1,547 CPU-s for nominal devices and seed 1, against 1,000, at ff rx_logic does not train on the ff file, and ``make skew-seeds`` has not been run (signoff/pending)
    * - V5
      - serious
      - With a hold of T/2 the stop reaches φ3 only after the force delay and three stage delays, so at ss a late hold released φ3 still part way up and ck1 landed over 3.0 ps (row limit 2 ps).
@@ -373,7 +373,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - The reset bench spaced resets by 1.4 T + kT/16, so most fell under the lane's own minimum of about 2.5 T and offset and spacing moved together, widening the landing spread from 3.0 to 6.8 ps.
      - Scan offsets at one fixed gap of 2.5 T, check spacing apart from 2.5 T to 8 T, and keep 1.4 T as a separate check in neither row.
      - Bench ``reset``.
-     - covered: bench ``reset`` scans offsets at 2.5 T, checks spacings of 2.5 to 8 T apart (0.40 % tt, 1.97 % ss, 1.95 % ff in design runs of commit 309147a) and prints the 1.4 T check; the detector runs with cal set there, so the count by four is not exercised (signoff/pending, edge_det_counter)
+     - covered: bench ``reset`` scans offsets at 2.5 T, checks spacings of 2.5 to 8 T apart (0.40 % tt, 1.97 % ss, 1.95 % ff in design runs of commit 309147a) and prints the 1.4 T check; the detector runs with cal set there, and the count by four and by eight is exercised by bench ``edge_count`` (row reset_count)
    * - V8
      - serious
      - The replicas had a mirror of their own, so two independent mirror pairs gave about 7 % sigma of hold at 10 mV, an offset of about ±27 ps at 3 sigma that the loop cannot absorb.
@@ -439,7 +439,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - The logic bench read parameter files fitted on an earlier clock core.
      - Parameter files written by the model bench's generator, each naming the circuits' commit, regenerated with every circuit change.
      - Bench ``logic``.
-     - not built yet (signoff/pending)
+     - covered: model/corners holds files that python3 -m model.generate wrote at tt, ss and ff on the circuits of commit fa65a10, each naming that commit; the line in them is still the bench's straight fit (V3), and rx_logic ends training on the ff file in cal_fail (signoff/pending, lane:spec:logic_failures)
    * - V19
      - minor
      - rx_logic's idle was an AND of a clk1g and a cfg_clk signal.

@@ -1,5 +1,4 @@
 import argparse
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,11 @@ def generate(name):
     if not written.is_file():
         raise RuntimeError(f"the model bench at {name} wrote no parameters; see {written.parent / 'command.log'}")
     Params.load(written)
-    shutil.copyfile(written, CORNERS / f"{name}.toml")
+    circuits = subprocess.run(["git", "log", "-1", "--format=%h", "--", "circuits"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip() or "uncommitted"
+    lines = written.read_text().split("\n")
+    lines[0] += f" on the circuits of commit {circuits}"
+    (CORNERS / f"{name}.toml").write_text("\n".join(lines))
 
 
 def main(argv=None):
