@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 CORNER ?= tt
-BENCHES := frontend dline ring tuning carry sampler deser reset reset_runt idle model
+BENCHES := frontend dline ring tuning carry sampler deser reset reset_runt edge_count idle model
 
 .PHONY: deps lane logic skew skew-seeds crossed test signoff channel devtables $(BENCHES)
 
