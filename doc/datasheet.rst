@@ -29,39 +29,41 @@ d and e are valid from 148 ps before to 91 ps after clk1g rises at every corner 
 Block figures
 -------------
 
-This table has not been regenerated for the interpolating data line and the five-stage hold. The line's rows (fine step, fine range) and the reset rows (hold against T/2, landing) are those of the previous circuits, and the new figures are in README and doc/design_notes.rst. Each figure is printed by the named bench in the closing run (``signoff run signoff/lane.toml`` on a clean clone of commit f4d84d6) at tt, ss and ff, with the phase nets carrying their wire load. The ring's frequency at band 8 comes from design runs of the ring bench's netlist at code 512.
+Each figure is printed by the named bench in the closing run (``signoff run signoff/lane.toml`` on a clean clone of commit 9efefac) at tt, ss and ff on the schematic, with every node carrying its wire load. The ring's frequency at band 8 comes from design runs of the ring bench's netlist at code 512.
 
-=====================================  ========  =======  =======  =======  ==============
-Figure                                 Bench     tt       ss       ff       Target
-=====================================  ========  =======  =======  =======  ==============
-CTLE peaking at 8 GHz (dB)             frontend  3.44     2.74     3.17
-CTLE output swing (mVppd)              frontend  360      386      309
-limiter data-dependent jitter (ps)     frontend  1.65     2.42     1.63     3
-ring band 8, code 512 (GHz)            ring      3.88     4.01     4.25
-best band for 4 GHz                    ring      8        8        8
-best code position for 4 GHz           ring      0.58     0.54     0.44     0.25 to 0.75
-phase spacing error (ps)               ring      0.08     0.11     0.12     3
-clock duty error (%)                   ring      1.15     1.02     2.32     3
-drift from 2 to 40 ns (%)              ring      0.0006   0.0007   0.0006   0.05
-source headroom (V)                    ring      0.117    0.108    0.121    0.1
-DAC LSB (% of frequency)               tuning    0.061    0.054    0.062    0.025
-DAC range below centre (%)             tuning    -36.2    -33.1    -36.1    -12
-DAC range above centre (%)             tuning    +26.7    +21.7    +26.8    +12
-smallest upper-bit carry (LSB)         carry     0.56     0.65     0.55     0
-charge-pump step, one unit (%)         tuning    0.123    0.105    0.125    0.07 to 0.13
-charge-pump response (ps)              tuning    116      243      192      250
-fine step, largest (ps)                dline     2.28     2.74     2.19     3 at ss
-fine step, smallest (ps)               dline     1.88     2.21     1.78     1.5 at ff
-fine range beyond one tap (codes)      dline     6.3      5.2      7.8      3
-sampler clock to q, full swing (ps)    sampler   22.9     31.2     17.9     40
-Alexander sample to vote (ps)          deser     172      189      161      250
-narrowest clk1g pulse (ps)             deser     428      427      422      60
-narrowest clk1g pulse, resets (ps)     reset     441      431      439      60
-hold against T/2 (%)                   reset     4.8      13.6     1.1      3
-ck1 landing spread (ps)                reset     2.8      7.6      1.8      2
-idle entries that did not stop         idle      0        0        0        0
-idle stop order margin (ps)            idle      37.0     42.9     30.9     0
-=====================================  ========  =======  =======  =======  ==============
+=====================================  ==========  =======  =======  =======  ==============
+Figure                                 Bench       tt       ss       ff       Target
+=====================================  ==========  =======  =======  =======  ==============
+CTLE peaking at 8 GHz (dB)             frontend    3.44     2.74     3.17
+CTLE output swing (mVppd)              frontend    360      386      309
+limiter data-dependent jitter (ps)     frontend    1.65     2.42     1.63     3
+ring band 8, code 512 (GHz)            ring        3.88     4.01     4.25
+best band for 4 GHz                    ring        8        8        8
+best code position for 4 GHz           ring        0.59     0.55     0.44     0.25 to 0.75
+phase spacing error (ps)               ring        0.07     0.08     0.16     3
+clock duty error (%)                   ring        1.10     1.11     2.33     3
+drift from 2 to 40 ns (%)              ring        0.003    0.006    0.011    0.05
+source headroom (V)                    ring        0.117    0.108    0.121    0.1
+DAC LSB (% of frequency)               tuning      0.061    0.054    0.061    0.025
+DAC range below centre (%)             tuning      -36.2    -33.1    -36.1    -12
+DAC range above centre (%)             tuning      +26.7    +21.7    +26.8    +12
+smallest upper-bit carry (LSB)         carry       0.56     0.65     0.55     0
+charge-pump step, one unit (%)         tuning      0.122    0.105    0.125    0.07 to 0.13
+charge-pump response (ps)              tuning      116      244      193      250
+line delay, code 0 to 127 (ps)         dline       236-414  327-569  181-322
+fine step, largest (ps)                dline       2.09     2.87     1.67     3 at ss
+fine step, smallest (ps)               dline       0.54     0.52     0.36     above 0
+narrowest swing inside the line (%)    dline       98.7     92.2     99.6     80
+sampler clock to q, full swing (ps)    sampler     22.9     31.2     17.9     40
+Alexander sample to vote (ps)          deser       172      189      161      250
+narrowest clk1g pulse (ps)             deser       428      427      422      60
+narrowest clk1g pulse, resets (ps)     reset_runt  490      487      490      60
+hold against 5T/8 (%)                  reset       0.53     2.42     2.17     3
+ck1 landing spread (ps)                reset       0.32     0.71     0.21     2
+resets against the count, cal low      edge_count  0        0        0        0
+idle entries that did not stop         idle        0        0        0        0
+idle stop order margin (ps)            idle        37.0     43.0     30.9     0
+=====================================  ==========  =======  =======  =======  ==============
 
 The DAC is twice as wide as planned, so its LSB is about twice the plan's 0.025 %, and the logic's gears and band-step preset are taken from the corner file. 
 
@@ -81,22 +83,24 @@ rx_logic (rtl/, SystemVerilog) runs on clk1g and cfg_clk. rx_seq sequences power
 
 Yosys (read_slang, ``synth -top rx_logic``) maps it to 4524 generic cells with no latch (tests/test_rtl_synth.py). It has not been through the OpenROAD flow yet.
 
-The logic bench (``signoff sim signoff/lane.toml logic``) closes rx_logic's loops around the model lane at the tt, ss and ff parameter sets. The table below is from an earlier closing run (one listed miss, two failed checks). In the closing run of commit 78eec92 it ran 14 cases with 5 failed checks (train_ff and wake_lower_edge_ff end in band_fail on the stale ff file, wake_upper_edge_ss and two_resets_a_cycle, signoff/pending):
+The logic bench (``signoff sim signoff/lane.toml logic``) closes rx_logic's loops around the model lane at the tt, ss and ff parameter sets. In the closing run of commit 9efefac it ran 14 cases with 5 failed checks (signoff/pending):
 
 =====================================  ==================================================
 Case                                   Result (model)
 =====================================  ==================================================
-training at tt, ss, ff                 band 9/6/12, residual skew 0.17/0.84/1.29 ps, no PRBS error in track
-training with the bands shifted        band 0 and band 11, residual skew 0.89 and 0.44 ps
-wake, held code at the upper edge, ss  913 ns to valid words, no band step
-wake, held code at the lower edge, ff  768 ns to valid words
-mode change to half speed              half-speed residual 0.46 ps, one calibration at wake, no PRBS error
+training at tt                         band 9, DAC 485, code 61 in both modes, residual skew 0.09 ps, no PRBS error in track
+training at ss                         band 7, DAC 574, codes 55 (one UI off) and 88 (two UI off), no PRBS error in track
+training at ff                         miss: cal_fail
+training with the bands shifted        band 0 and band 11, code 76, residual skew 0.05 and 0.08 ps
+wake, held code at the upper edge, ss  miss: track 1313 ns after wake, no PRBS error after it
+wake, held code at the lower edge, ff  miss: training ends in cal_fail
+mode change to half speed              half-speed residual 0.02 ps, one calibration at wake, no PRBS error
 idle at every clk1g phase              16 of 16 phases, code enables fall first
-failed calibration                     cal_fail at 9.6 µs
+failed calibration                     cal_fail at 8.7 µs
 DAC saturating in track                two band steps, back in track
 10 µs of random payload                no cycle out of track
-two resets in one clk1g cycle          miss: shortest cycle 0.475 ns, no cycle with two resets
+two resets in one clk1g cycle          miss: shortest cycle 0.520 ns, no cycle with two resets
 reset                                  no unknown output after reset (Icarus)
 =====================================  ==================================================
 
-The cases read the corner files in model/corners, which come from the lane bench's characterisation at 75 °C on the clock core of the previous pass, before the edge detector's set-stack change and the limiter's and line's idle repairs.
+The cases read the corner files in model/corners, which the model bench's generator wrote at 75 °C on the circuits of commit fa65a10.

@@ -932,3 +932,6 @@ half-speed jitter, CPU-s                          216                    194
 The nominal sessions took 870 CPU-s (tt) and 849 CPU-s (ss). The tt seed session took 677 CPU-s for 10.86 ns. It tuned in four windows (5.3 ns and 329 CPU-s, DAC 699 to 690, 692 and 693) and found each pair from the nominal draw's code in two and three resets: full rate 71 early and 72 late, kept 71 at -4.55 ps, and half speed 73 and 74, kept 73 at -7.21 ps. The tt run printed full_rate_ps 4.82, half_speed_ps 7.21, code margins 56 and 54, the half section +1.37 ps from T/8 and the half-speed jitter 2.59 ps, for 1547 CPU-s in all. The ss seed was stopped in its tuning to free a slot for the regenerated files, so ss printed no figure lines. A corner still needs about 1550 CPU-s against 1000. The rest is in the jitter run (about 200 CPU-s on nominal devices), the half-speed resets, which need three ring periods because a 125 ps pulse leaves the line only about 0.52 ns after its edge, the mode change's 0.7 ns, and tuning windows that miss 0.05 % by less than one DAC step (692 read -0.054 % at tt). The kept rows miss: every kept residual is 4.8 to 8.1 ps, because the edge sample reverses 5 to 10 ps past the crossing-time zero, so the pair that rx_cal's rule keeps sits about one sampler lag from balance.
 
 On the regenerated files rx_logic trains tt to band 9, DAC 485, code 61 in both modes, and ss to band 7, DAC 574, full rate 55 and half speed 88. At tt the ring still ran 11.17 % slow at DAC 485 on the skew deck, and the residual at code 61 read +3.81 ps at full rate and +8.32 ps at half speed. The nominal draw kept the same codes as on the old file, 68 (-4.82 ps, +7 from the model's) and 71 (-5.71 ps, +10), each in two resets. That nominal session took 761 CPU-s for 12.66 ns, 271 of them in the same four tuning windows and 215 in the jitter run (run ``build/s18/tt_new``, commit fa2b56d, stopped in its seed). At ff rx_logic ends training in cal_fail (band_fail 0), so the bench stops before any transistor run (run ``build/s18/ff_new``).
+
+In the closing run of commit 9efefac, with the regenerated parameter files and the bench in CI, the skew bench took 1394 CPU-s at tt (777 nominal, 617 seed 1) and 1292 at ss (822 and 470). It read 4.82 ps (full rate) and 7.21 ps (half speed) at tt and 8.48 and 7.10 ps at ss, and stopped at ff before any transistor run, because rx_logic ends training in cal_fail on the ff file. At ss the model's codes (55 and 88) sit one and two UI from the zero-skew codes, so the search started 79 and 136 ps away and still kept codes 19 to 21 after four resets.
+

@@ -415,7 +415,7 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - CI took 100 minutes on 8 cores. Decks powered up once per window, reset and idle kept small caps, the lane deck had no shunt and ran 356 UI for 160 bits, and the longest benches were submitted last.
      - The plan's CPU budget: one power-up per condition, caps checked at half, wire loads on every node, the shunt, a shorter lane, the longest chains first.
      - CI time and CPU per bench recorded.
-     - open: the lane runs 292 UI with the shunt, its idle deck at tt only and beside its transient, the characterisation shares one power-up among the ring's windows, the idle deck wires every node, and every bench but dline prints its CPU; the closing run of commit 78eec92 took 94 minutes and 41,847 CPU-s, the reset and idle decks 1,000 to 1,400 CPU-s each a corner and the ring bench about 1,750, and the caps are not all confirmed at half (signoff/pending, ci_time)
+     - open: the lane runs 292 UI with the shunt, its idle deck at tt only and beside its transient, the characterisation shares one power-up among the ring's windows, the idle deck wires every node, every bench prints its CPU, and the ring, tuning, carry and reset timing decks run at caps that a run at half of them was compared with; the closing run of commit 9efefac took 77 minutes and 34,962 CPU-s with the skew bench in it, but a corner still costs about 11,000 CPU-s against 6,000 and the reset timing deck's cap reads its hold 0.30 points under its half-cap run at tt (signoff/pending, ci_time, reset_cap_confirmation)
    * - V15
      - moderate
      - The jitter tolerance of 0.75 to 0.80 UIpp counted a slip whenever tracked jitter crossed a boundary of the clean bit grid.
