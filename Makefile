@@ -25,7 +25,7 @@ skew-seeds: deps
 # Outside CI: each block bench once at the crossings of devices against temperature and supply
 # that the specification's ranges allow. The passives' crossings are not here: signoff refuses
 # --at rscale and --at cscale on a deck that uses them only inside its cells.
-CROSSED_DEVICES := frontend sampler deser dline ring tuning carry reset reset_runt idle
+CROSSED_DEVICES := frontend sampler deser dline ring tuning carry reset reset_runt edge_count idle
 
 crossed:
 	signoff sim $(CONFIG) $(CROSSED_DEVICES) --corner ss --at temp=0 --out build/crossed/ss_cold
