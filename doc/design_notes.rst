@@ -254,6 +254,9 @@ drift from 2 to 40 ns (%)                   0.0003                    0.0004
 - **Ring duty with high passives at ff.** With the bias resistor at 1.2 the ring runs in band 5, with its largest band load, and the duty error reaches 3.68 % against 3 %. Listed in signoff/pending.
 - **Idle bench at ss and 0 °C.** It took 43 CPU-min to reach 3.55 ns of its 29 ns, against about 20 CPU-min for the whole run at the ss corner, and was stopped. No warning was printed. A rerun on the new windows, whose stop times are the same, shows that the run had not stalled. At ss and 0 °C the ring at code 768 needs a fourth quarter nanosecond in the second window, so the deck asks ngspice to stop at 3.8 ns. A stop on time fires only at a time point within 3 ULPs of the stop time, and the time point that ngspice placed for it lay about 6 ULPs below 3.8 ns, on a breakpoint of the limiter's input pulse. The stop never fires, and the transient runs on at its normal rate towards its 200 ns end with no more windows or entries (run ``i_ss0`` on the deck of commit 26918a6, under 5 CPU-min to 3.55 ns, stopped after 14 CPU-min). The pulse is not the whole cause. A deck of two sources and a resistor each, given the same stops, misses 3.8 ns with the pulses, and with DC sources it misses 4.352 ns of a later sequence, where the nearest time point lay 70 ULPs below the stop, as the sum of the steps drifts. A copy of the ss, 0 °C deck with a settling time of 0.301 ns (run ``i_ss0_settle`` by ngspice alone) stopped at 3.801 ns and then missed 5.403 ns, and at tt the same copy (run ``i_tt_settle``) kept code 595 and 4.03646 GHz and moved no idle figure by more than 0.4 ps. Every stop of the deck (and of every deck that stops on time the same way) can be missed at any corner, and the stops at tt, ss and ff happened to fire. A stop that can't be missed is not built yet.
 
+With the reset and idle decks' window stops firing at or after their time, the crossings were run again on commit fdf1f2c (``signoff sim signoff/lane.toml BENCH --corner ff --at temp=105 --at vdd=0.665`` and ``--corner ss --at temp=0``, schematic, runs in build/s18_crossed). At ff, 105 °C and 0.665 V every row of the reset timing deck (hold 0.85 %, landing 0.59 ps), the runt deck (clk1g pulse 489 ps), the idle bench (no unstopped entry, stop order 33.9 ps, idle current 114 µA) and the edge count bench held. At ss and 0 °C the idle deck now runs to its end, but in 3 of its 17 entries (idle rising at 10.38, 11.52 and 13.86 ns) the ring's stopped flag never rose, though ck0 had stopped. The bias therefore kept the charge pump and DAC references on through those entries, and the idle reader stops at the first of them. The cause has not been looked at. The edge count bench met its row there.
+
+
 Line code calibration
 ---------------------
 
