@@ -60,15 +60,18 @@ def figures(record):
     holds = [(rise, (falls[falls > rise][0] if np.any(falls > rise) else t[-1])) for rise in rises]
     result = {"miscounts": 0, "resets_by4": 0, "resets_by8": 0, "edges_by4": 0, "edges_by8": 0}
     for start, end, count_to in windows(t, record["rst_en"], record["sel8"], level):
-        inside = edges[(edges > start) & (edges < end - LATENCY)]
+        # an edge in the window's last LATENCY may start a hold after the window, so it is left out
+        within = edges[(edges > start) & (edges < end)]
+        inside = within[within < end - LATENCY]
         window_holds = [(rise, fall) for rise, fall in holds if start < rise < end]
         seen = []
         for rise, _ in window_holds:
-            before = inside[(inside < rise) & (inside > rise - LATENCY)]
+            before = within[(within < rise) & (within > rise - LATENCY)]
             if before.size == 0:
                 raise ValueError(f"hold rise at {rise * 1e9:.3f} ns has no data edge within "
                                  f"{LATENCY * 1e12:.0f} ps before it")
-            seen.append(before[-1])
+            if before[-1] < end - LATENCY:
+                seen.append(before[-1])
         best = min(len(set(fired) ^ set(seen)) for fired in predicted(inside, window_holds, start, count_to))
         result["miscounts"] += best
         result[f"resets_by{count_to}"] += len(seen)

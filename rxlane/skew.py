@@ -6,7 +6,6 @@ import resource
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -501,10 +500,9 @@ class Session:
     def cpu_now(self):
         """ngspice CPU so far, from the process's own counters."""
         try:
-            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return spice.process_cpu(self.process.pid)
         except OSError:
             raise RuntimeError(f"{self.deck}: ngspice has stopped; see {self.log.name}") from None
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def pins(self, levels):
         self.command(*[f"alter v{pin} dc = {self.vdd if level == '{vdd}' else 0:.6g}" for pin, level in levels])

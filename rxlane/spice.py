@@ -216,8 +216,7 @@ class Session:
 
     def cpu(self):
         """CPU seconds the ngspice process has used so far."""
-        fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        return process_cpu(self.process.pid)
 
     def close(self):
         """End the session with its CPU line; records the CPU in SPENT and fails as run does."""
@@ -243,6 +242,12 @@ class Session:
             raise RuntimeError(f"{self.deck}: ngspice used up its {self.timeout:g} CPU-s; see {self.log.name}")
         if code != 0:
             raise RuntimeError(f"{self.deck}: ngspice exited with {code}; see {self.log.name}")
+
+
+def process_cpu(pid):
+    """CPU seconds a running process has used so far, from its own counters."""
+    fields = (Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def limit_cpu(pid, seconds, ceiling=None):

@@ -70,3 +70,11 @@ def test_an_edge_at_the_end_of_a_hold_may_go_either_way():
     skipped = edge_count.figures(record(edges + [edges[-1] + 250e-12], [edges[3], edges[-1] + 250e-12]))
     assert counted["miscounts"] == 0
     assert skipped["miscounts"] == 0
+
+
+def test_a_reset_from_the_window_end_is_left_out():
+    edges = [1e-9 + k * 250e-12 for k in range(4)]
+    # the hold rises 80 ps after the fourth edge, inside the record's last 200 ps
+    figures = edge_count.figures(record(edges, [edges[-1]], end=edges[-1] + 150e-12))
+    assert figures["miscounts"] == 0
+    assert figures["resets_by4"] == 0
