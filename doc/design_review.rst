@@ -485,7 +485,7 @@ The changed plan was read once more against the specification, the limits and th
      - A 1.5-sigma draw of the hold puts the transistor optimum about eight codes from the model's code at the ff step, so votes at the model's code and one either side all read one sign.
      - Turn the residual of one reset into codes by the transistor line table, then confirm the kept code and one neighbour.
      - A known-answer case with a ten-code offset; the bench prints each draw's kept code and its distance from the model's.
-     - built in bench ``skew``; tests/test_skew.py converts a synthetic ten-code offset; the bench prints each draw's kept code and its distance from the model's
+     - built in bench ``skew``: the residual by the line table and the sampler's lag aims a search for the edge sample's sign change, which ends on two neighbouring codes both fired; tests/test_skew.py converts a synthetic ten-code offset and covers the search; in the closing run of commit 9efefac the kept codes sat +7 to +12 codes from the model's at tt and -35 to -67 at ss, and ff did not train
    * - B5
      - minor
      - Eight taps give seven intervals, so the top coarse code has no upper tap.
