@@ -16,53 +16,53 @@ Rpattern pattern cal_pat 100
 Vpattern pattern 0 pulse(0 {vdd} 0.3n 20p 20p 480p 1n)
 
 * DRIVER
-* PRBS7 from seed 0x7F, 500 mVppd into a matched load, starting at the mid level.
-Vdrive_p source_p 0 dc 0 ac 0.5 pwl(0 0 1.9e-10 0 2.1e-10 0.25 6.275e-10 0.25 6.475e-10 -0.25 1.0025e-09 -0.25
-+ 1.0225e-09 0.25 1.065e-09 0.25 1.085e-09 -0.25 1.3775e-09 -0.25 1.3975e-09 0.25 1.5025e-09 0.25
-+ 1.5225e-09 -0.25 1.7525e-09 -0.25 1.7725e-09 0.25 1.815e-09 0.25 1.835e-09 -0.25 1.8775e-09 -0.25
-+ 1.8975e-09 0.25 1.94e-09 0.25 1.96e-09 -0.25 2.1275e-09 -0.25 2.1475e-09 0.25 2.3775e-09 0.25
-+ 2.3975e-09 -0.25 2.5025e-09 -0.25 2.5225e-09 0.25 2.565e-09 0.25 2.585e-09 -0.25 2.7525e-09 -0.25
-+ 2.7725e-09 0.25 2.815e-09 0.25 2.835e-09 -0.25 2.8775e-09 -0.25 2.8975e-09 0.25 3.0025e-09 0.25
-+ 3.0225e-09 -0.25 3.1275e-09 -0.25 3.1475e-09 0.25 3.315e-09 0.25 3.335e-09 -0.25 3.3775e-09 -0.25
-+ 3.3975e-09 0.25 3.44e-09 0.25 3.46e-09 -0.25 3.5025e-09 -0.25 3.5225e-09 0.25 3.565e-09 0.25
-+ 3.585e-09 -0.25 3.69e-09 -0.25 3.71e-09 0.25 4.0025e-09 0.25 4.0225e-09 -0.25 4.065e-09 -0.25
-+ 4.085e-09 0.25 4.1275e-09 0.25 4.1475e-09 -0.25 4.3775e-09 -0.25 4.3975e-09 0.25 4.565e-09 0.25
-+ 4.585e-09 -0.25 4.7525e-09 -0.25 4.7725e-09 0.25 4.815e-09 0.25 4.835e-09 -0.25 4.94e-09 -0.25
-+ 4.96e-09 0.25 5.0025e-09 0.25 5.0225e-09 -0.25 5.1275e-09 -0.25 5.1475e-09 0.25 5.2525e-09 0.25
-+ 5.2725e-09 -0.25 5.315e-09 -0.25 5.335e-09 0.25 5.44e-09 0.25 5.46e-09 -0.25 5.5025e-09 -0.25
-+ 5.5225e-09 0.25 5.565e-09 0.25 5.585e-09 -0.25 5.6275e-09 -0.25 5.6475e-09 0.25 5.7525e-09 0.25
-+ 5.7725e-09 -0.25 5.815e-09 -0.25 5.835e-09 0.25 6.065e-09 0.25 6.085e-09 -0.25 6.1275e-09 -0.25
-+ 6.1475e-09 0.25 6.2525e-09 0.25 6.2725e-09 -0.25 6.44e-09 -0.25 6.46e-09 0.25 6.565e-09 0.25
-+ 6.585e-09 -0.25 6.6275e-09 -0.25 6.6475e-09 0.25 6.69e-09 0.25 6.71e-09 -0.25 6.815e-09 -0.25
-+ 6.835e-09 0.25 6.8775e-09 0.25 6.8975e-09 -0.25 6.94e-09 -0.25 6.96e-09 0.25 7.1275e-09 0.25
-+ 7.1475e-09 -0.25 7.19e-09 -0.25 7.21e-09 0.25 7.3775e-09 0.25 7.3975e-09 -0.25 7.5025e-09 -0.25
-+ 7.5225e-09 0.25 7.6275e-09 0.25 7.6475e-09 -0.25 7.7525e-09 -0.25 7.7725e-09 0.25 7.815e-09 0.25
-+ 7.835e-09 -0.25 7.8775e-09 -0.25 7.8975e-09 0.25 7.94e-09 0.25 7.96e-09 -0.25 8.0025e-09 -0.25
-+ 8.0225e-09 0.25 8.065e-09 0.25 8.085e-09 -0.25 8.1275e-09 -0.25 8.1475e-09 0.25 8.565e-09 0.25
-+ 8.585e-09 -0.25 8.6375e-09 -0.25)
-Vdrive_n source_n 0 dc 0 ac 0.5 180 pwl(0 -0 1.9e-10 -0 2.1e-10 -0.25 6.275e-10 -0.25 6.475e-10 0.25 1.0025e-09 0.25
-+ 1.0225e-09 -0.25 1.065e-09 -0.25 1.085e-09 0.25 1.3775e-09 0.25 1.3975e-09 -0.25 1.5025e-09 -0.25
-+ 1.5225e-09 0.25 1.7525e-09 0.25 1.7725e-09 -0.25 1.815e-09 -0.25 1.835e-09 0.25 1.8775e-09 0.25
-+ 1.8975e-09 -0.25 1.94e-09 -0.25 1.96e-09 0.25 2.1275e-09 0.25 2.1475e-09 -0.25 2.3775e-09 -0.25
-+ 2.3975e-09 0.25 2.5025e-09 0.25 2.5225e-09 -0.25 2.565e-09 -0.25 2.585e-09 0.25 2.7525e-09 0.25
-+ 2.7725e-09 -0.25 2.815e-09 -0.25 2.835e-09 0.25 2.8775e-09 0.25 2.8975e-09 -0.25 3.0025e-09 -0.25
-+ 3.0225e-09 0.25 3.1275e-09 0.25 3.1475e-09 -0.25 3.315e-09 -0.25 3.335e-09 0.25 3.3775e-09 0.25
-+ 3.3975e-09 -0.25 3.44e-09 -0.25 3.46e-09 0.25 3.5025e-09 0.25 3.5225e-09 -0.25 3.565e-09 -0.25
-+ 3.585e-09 0.25 3.69e-09 0.25 3.71e-09 -0.25 4.0025e-09 -0.25 4.0225e-09 0.25 4.065e-09 0.25
-+ 4.085e-09 -0.25 4.1275e-09 -0.25 4.1475e-09 0.25 4.3775e-09 0.25 4.3975e-09 -0.25 4.565e-09 -0.25
-+ 4.585e-09 0.25 4.7525e-09 0.25 4.7725e-09 -0.25 4.815e-09 -0.25 4.835e-09 0.25 4.94e-09 0.25
-+ 4.96e-09 -0.25 5.0025e-09 -0.25 5.0225e-09 0.25 5.1275e-09 0.25 5.1475e-09 -0.25 5.2525e-09 -0.25
-+ 5.2725e-09 0.25 5.315e-09 0.25 5.335e-09 -0.25 5.44e-09 -0.25 5.46e-09 0.25 5.5025e-09 0.25
-+ 5.5225e-09 -0.25 5.565e-09 -0.25 5.585e-09 0.25 5.6275e-09 0.25 5.6475e-09 -0.25 5.7525e-09 -0.25
-+ 5.7725e-09 0.25 5.815e-09 0.25 5.835e-09 -0.25 6.065e-09 -0.25 6.085e-09 0.25 6.1275e-09 0.25
-+ 6.1475e-09 -0.25 6.2525e-09 -0.25 6.2725e-09 0.25 6.44e-09 0.25 6.46e-09 -0.25 6.565e-09 -0.25
-+ 6.585e-09 0.25 6.6275e-09 0.25 6.6475e-09 -0.25 6.69e-09 -0.25 6.71e-09 0.25 6.815e-09 0.25
-+ 6.835e-09 -0.25 6.8775e-09 -0.25 6.8975e-09 0.25 6.94e-09 0.25 6.96e-09 -0.25 7.1275e-09 -0.25
-+ 7.1475e-09 0.25 7.19e-09 0.25 7.21e-09 -0.25 7.3775e-09 -0.25 7.3975e-09 0.25 7.5025e-09 0.25
-+ 7.5225e-09 -0.25 7.6275e-09 -0.25 7.6475e-09 0.25 7.7525e-09 0.25 7.7725e-09 -0.25 7.815e-09 -0.25
-+ 7.835e-09 0.25 7.8775e-09 0.25 7.8975e-09 -0.25 7.94e-09 -0.25 7.96e-09 0.25 8.0025e-09 0.25
-+ 8.0225e-09 -0.25 8.065e-09 -0.25 8.085e-09 0.25 8.1275e-09 0.25 8.1475e-09 -0.25 8.565e-09 -0.25
-+ 8.585e-09 0.25 8.6375e-09 0.25)
+* PRBS7 from seed 0x7F, 500 mVppd into a matched load, 20.4 ps from 20 to 80 %, starting at the mid level.
+Vdrive_p source_p 0 dc 0 ac 0.5 pwl(0 0 1.83e-10 0 2.17e-10 0.25 6.205e-10 0.25 6.545e-10 -0.25 9.955e-10 -0.25
++ 1.0295e-09 0.25 1.058e-09 0.25 1.092e-09 -0.25 1.3705e-09 -0.25 1.4045e-09 0.25 1.4955e-09 0.25
++ 1.5295e-09 -0.25 1.7455e-09 -0.25 1.7795e-09 0.25 1.808e-09 0.25 1.842e-09 -0.25 1.8705e-09 -0.25
++ 1.9045e-09 0.25 1.933e-09 0.25 1.967e-09 -0.25 2.1205e-09 -0.25 2.1545e-09 0.25 2.3705e-09 0.25
++ 2.4045e-09 -0.25 2.4955e-09 -0.25 2.5295e-09 0.25 2.558e-09 0.25 2.592e-09 -0.25 2.7455e-09 -0.25
++ 2.7795e-09 0.25 2.808e-09 0.25 2.842e-09 -0.25 2.8705e-09 -0.25 2.9045e-09 0.25 2.9955e-09 0.25
++ 3.0295e-09 -0.25 3.1205e-09 -0.25 3.1545e-09 0.25 3.308e-09 0.25 3.342e-09 -0.25 3.3705e-09 -0.25
++ 3.4045e-09 0.25 3.433e-09 0.25 3.467e-09 -0.25 3.4955e-09 -0.25 3.5295e-09 0.25 3.558e-09 0.25
++ 3.592e-09 -0.25 3.683e-09 -0.25 3.717e-09 0.25 3.9955e-09 0.25 4.0295e-09 -0.25 4.058e-09 -0.25
++ 4.092e-09 0.25 4.1205e-09 0.25 4.1545e-09 -0.25 4.3705e-09 -0.25 4.4045e-09 0.25 4.558e-09 0.25
++ 4.592e-09 -0.25 4.7455e-09 -0.25 4.7795e-09 0.25 4.808e-09 0.25 4.842e-09 -0.25 4.933e-09 -0.25
++ 4.967e-09 0.25 4.9955e-09 0.25 5.0295e-09 -0.25 5.1205e-09 -0.25 5.1545e-09 0.25 5.2455e-09 0.25
++ 5.2795e-09 -0.25 5.308e-09 -0.25 5.342e-09 0.25 5.433e-09 0.25 5.467e-09 -0.25 5.4955e-09 -0.25
++ 5.5295e-09 0.25 5.558e-09 0.25 5.592e-09 -0.25 5.6205e-09 -0.25 5.6545e-09 0.25 5.7455e-09 0.25
++ 5.7795e-09 -0.25 5.808e-09 -0.25 5.842e-09 0.25 6.058e-09 0.25 6.092e-09 -0.25 6.1205e-09 -0.25
++ 6.1545e-09 0.25 6.2455e-09 0.25 6.2795e-09 -0.25 6.433e-09 -0.25 6.467e-09 0.25 6.558e-09 0.25
++ 6.592e-09 -0.25 6.6205e-09 -0.25 6.6545e-09 0.25 6.683e-09 0.25 6.717e-09 -0.25 6.808e-09 -0.25
++ 6.842e-09 0.25 6.8705e-09 0.25 6.9045e-09 -0.25 6.933e-09 -0.25 6.967e-09 0.25 7.1205e-09 0.25
++ 7.1545e-09 -0.25 7.183e-09 -0.25 7.217e-09 0.25 7.3705e-09 0.25 7.4045e-09 -0.25 7.4955e-09 -0.25
++ 7.5295e-09 0.25 7.6205e-09 0.25 7.6545e-09 -0.25 7.7455e-09 -0.25 7.7795e-09 0.25 7.808e-09 0.25
++ 7.842e-09 -0.25 7.8705e-09 -0.25 7.9045e-09 0.25 7.933e-09 0.25 7.967e-09 -0.25 7.9955e-09 -0.25
++ 8.0295e-09 0.25 8.058e-09 0.25 8.092e-09 -0.25 8.1205e-09 -0.25 8.1545e-09 0.25 8.558e-09 0.25
++ 8.592e-09 -0.25 8.6375e-09 -0.25)
+Vdrive_n source_n 0 dc 0 ac 0.5 180 pwl(0 -0 1.83e-10 -0 2.17e-10 -0.25 6.205e-10 -0.25 6.545e-10 0.25 9.955e-10 0.25
++ 1.0295e-09 -0.25 1.058e-09 -0.25 1.092e-09 0.25 1.3705e-09 0.25 1.4045e-09 -0.25 1.4955e-09 -0.25
++ 1.5295e-09 0.25 1.7455e-09 0.25 1.7795e-09 -0.25 1.808e-09 -0.25 1.842e-09 0.25 1.8705e-09 0.25
++ 1.9045e-09 -0.25 1.933e-09 -0.25 1.967e-09 0.25 2.1205e-09 0.25 2.1545e-09 -0.25 2.3705e-09 -0.25
++ 2.4045e-09 0.25 2.4955e-09 0.25 2.5295e-09 -0.25 2.558e-09 -0.25 2.592e-09 0.25 2.7455e-09 0.25
++ 2.7795e-09 -0.25 2.808e-09 -0.25 2.842e-09 0.25 2.8705e-09 0.25 2.9045e-09 -0.25 2.9955e-09 -0.25
++ 3.0295e-09 0.25 3.1205e-09 0.25 3.1545e-09 -0.25 3.308e-09 -0.25 3.342e-09 0.25 3.3705e-09 0.25
++ 3.4045e-09 -0.25 3.433e-09 -0.25 3.467e-09 0.25 3.4955e-09 0.25 3.5295e-09 -0.25 3.558e-09 -0.25
++ 3.592e-09 0.25 3.683e-09 0.25 3.717e-09 -0.25 3.9955e-09 -0.25 4.0295e-09 0.25 4.058e-09 0.25
++ 4.092e-09 -0.25 4.1205e-09 -0.25 4.1545e-09 0.25 4.3705e-09 0.25 4.4045e-09 -0.25 4.558e-09 -0.25
++ 4.592e-09 0.25 4.7455e-09 0.25 4.7795e-09 -0.25 4.808e-09 -0.25 4.842e-09 0.25 4.933e-09 0.25
++ 4.967e-09 -0.25 4.9955e-09 -0.25 5.0295e-09 0.25 5.1205e-09 0.25 5.1545e-09 -0.25 5.2455e-09 -0.25
++ 5.2795e-09 0.25 5.308e-09 0.25 5.342e-09 -0.25 5.433e-09 -0.25 5.467e-09 0.25 5.4955e-09 0.25
++ 5.5295e-09 -0.25 5.558e-09 -0.25 5.592e-09 0.25 5.6205e-09 0.25 5.6545e-09 -0.25 5.7455e-09 -0.25
++ 5.7795e-09 0.25 5.808e-09 0.25 5.842e-09 -0.25 6.058e-09 -0.25 6.092e-09 0.25 6.1205e-09 0.25
++ 6.1545e-09 -0.25 6.2455e-09 -0.25 6.2795e-09 0.25 6.433e-09 0.25 6.467e-09 -0.25 6.558e-09 -0.25
++ 6.592e-09 0.25 6.6205e-09 0.25 6.6545e-09 -0.25 6.683e-09 -0.25 6.717e-09 0.25 6.808e-09 0.25
++ 6.842e-09 -0.25 6.8705e-09 -0.25 6.9045e-09 0.25 6.933e-09 0.25 6.967e-09 -0.25 7.1205e-09 -0.25
++ 7.1545e-09 0.25 7.183e-09 0.25 7.217e-09 -0.25 7.3705e-09 -0.25 7.4045e-09 0.25 7.4955e-09 0.25
++ 7.5295e-09 -0.25 7.6205e-09 -0.25 7.6545e-09 0.25 7.7455e-09 0.25 7.7795e-09 -0.25 7.808e-09 -0.25
++ 7.842e-09 0.25 7.8705e-09 0.25 7.9045e-09 -0.25 7.933e-09 -0.25 7.967e-09 0.25 7.9955e-09 0.25
++ 8.0295e-09 -0.25 8.058e-09 -0.25 8.092e-09 0.25 8.1205e-09 0.25 8.1545e-09 -0.25 8.558e-09 -0.25
++ 8.592e-09 0.25 8.6375e-09 0.25)
 Rdrive_p source_p couple_p 50
 Rdrive_n source_n couple_n 50
 Cdrive_p couple_p line_p 10n

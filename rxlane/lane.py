@@ -28,6 +28,11 @@ LOGIC_SETUP = 56e-12          # s
 LOGIC_HOLD = 17e-12           # s
 IDLE_AT = 2e-9                # s, lane running before idle is asserted
 IDLE_CORNER = "tt"
+# The wake case starts from the idle operating point and holds the DAC at its trained code.
+WAKE_CORNERS = ("ss",)
+WAKE_AT = 1e-9                # s, idle falls
+WAKE_RESETS_OFF = 14e-9       # s
+WAKE_COMPARE = (17e-9, 30e-9) # s, thirteen words
 
 
 def column(data, net):
@@ -131,6 +136,29 @@ def idle_run(corner, codes, vdd, prepared):
     return measure.power_mw(t, data["i(vdd)"], vdd, stop - 1e-9, stop)
 
 
+def wake_conditions(corner):
+    stop = WAKE_COMPARE[1] + TAIL_UI * UI
+    bits = prbs.prbs7(int(round(stop / UI)))
+    return bits, stop, frontend_conditions(corner, bits, idle=True, name="frontend_op_wake")
+
+
+def wake_run(corner, codes, vdd, prepared):
+    """Words after a wake from the idle operating point, with resets from the wake and the DAC held."""
+    bits, stop, conditions = prepared
+    spice.run(lane_deck(corner, codes, bits, stop, conditions, wake_at=WAKE_AT, resets_off_at=WAKE_RESETS_OFF,
+                        output="wake.txt", extra=["xdut.ddp", "xdut.ddn"]), "wake", corner.folder, TIMEOUT,
+              outputs=["wake.txt"])
+    data = measure.read_wrdata(corner.folder / "wake.txt")
+    t = data["time"]
+    words = word_check(t, data, vdd, WAKE_COMPARE[0], stop)
+    delayed = column(data, "xdut.ddp") - column(data, "xdut.ddn")
+    narrowest = min(measure.min_pulse(*window(t, delayed, WAKE_RESETS_OFF, stop - TAIL_UI * UI), 0.0))
+    holds = measure.crossings(t, column(data, "xdut.hold"), vdd / 2, "rise")
+    return {**words, "narrowest_pulse_ps": narrowest * 1e12,
+            "resets_seen": int(np.count_nonzero(holds <= WAKE_RESETS_OFF + UI)),
+            "resets_late": int(np.count_nonzero(holds > WAKE_RESETS_OFF + UI))}
+
+
 # CODES
 
 def log(text):
@@ -189,12 +217,15 @@ def main(argv=None):
               f"({trained['time_s'] * 1e9:.0f} ns of training, ring at {trained['freq_hz'] / 1e9:.4f} GHz in the model)")
     print("codes:", " ".join(f"{name} {value}" for name, value in codes.items()))
 
-    # idle power is a row of the typical corner alone; its deck runs beside the lane's, off the bench's longest chain
+    # The idle and wake decks run beside the lane's, off the bench's longest chain. No corner has both.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as beside:
         idle = (beside.submit(idle_run, corner, codes, vdd, idle_conditions(corner))
                 if corner.name == IDLE_CORNER else None)
+        wake = (beside.submit(wake_run, corner, codes, vdd, wake_conditions(corner))
+                if corner.name in WAKE_CORNERS else None)
         lane = prbs_run(corner, codes, vdd)
         idle_mw = idle.result() if idle is not None else None
+        woken = wake.result() if wake is not None else None
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
@@ -217,6 +248,14 @@ def main(argv=None):
     }
     if idle_mw is not None:
         figures["idle_power_pct"] = 100 * idle_mw / lane["active_mw"]
+    if woken is not None:
+        print(f"wake: idle falls at {WAKE_AT * 1e9:g} ns from the idle operating point, {woken['resets_seen']} phase "
+              f"resets until {WAKE_RESETS_OFF * 1e9:g} ns and {woken['resets_late']} after, DAC held at {codes['dac']}; "
+              f"words from {WAKE_COMPARE[0] * 1e9:g} to {WAKE_COMPARE[1] * 1e9:g} ns: {woken['missing_words']} missing, "
+              f"PRBS7 offset {woken['prbs_offset']}; narrowest pulse of ddp - ddn after the resets "
+              f"{woken['narrowest_pulse_ps']:.1f} ps")
+        figures["wake_bit_errors"] = woken["bit_errors"]
+        figures["wake_bits_checked"] = woken["bits_checked"]
     if model_eye is not None:
         print(f"eye width {model_eye:.4f} UI from the model's statistical eye, {lane['ctle_eye_width_ui']:.4f} UI "
               f"on transistors, both at the {CONTOUR * 1e3:.0f} mVppd contour at the CTLE output")

@@ -56,7 +56,7 @@ def frontend_conditions(corner, bits, idle=False, name="frontend_op"):
 
 # LANE DECK
 
-def bench_lines(codes=None, resets_off_at=None, idle=False, idle_at=None, integral=False, vdd=None):
+def bench_lines(codes=None, resets_off_at=None, idle=False, idle_at=None, wake_at=None, integral=False, vdd=None):
     """Supply, driver, channel, the lane instance, its logic loads and its control pins.
 
     With integral the dac pins come from rx_integ through d_cosim, whose bridges switch at vdd / 2,
@@ -72,6 +72,8 @@ def bench_lines(codes=None, resets_off_at=None, idle=False, idle_at=None, integr
                 *spice.bus("cp_g", gain, 2)]
     if idle_at is not None:
         controls[3] = ("idle", f"pwl(0 0 {idle_at:.6g} 0 {idle_at + 20e-12:.6g} {{vdd}})")
+    if wake_at is not None:
+        controls[3] = ("idle", f"pwl(0 {{vdd}} {wake_at:.6g} {{vdd}} {wake_at + 20e-12:.6g} 0)")
     if resets_off_at is None:
         reset_source = "Vrst_en rst_en_src 0 0"
     else:
@@ -127,15 +129,17 @@ def compile_integral_path(folder, dac):
         raise RuntimeError(f"iverilog failed on rx_integ: {result.stderr.strip()}")
 
 
-def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, resets_off_at=None, integral=False,
-              output="lane.txt"):
-    saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp", *(DAC if integral else [])]
+def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, wake_at=None, resets_off_at=None, integral=False,
+              output="lane.txt", extra=()):
+    saved = ["clk1g", *DATA, "xdut.cop", "xdut.con", "xdut.ck1", "xdut.hold", "xdut.dp", *(DAC if integral else []),
+             *extra]
     lines = [
-        f"lane {'prbs7' if idle_at is None else 'into idle'} at {corner.name}",
+        f"lane {'into idle' if idle_at is not None else 'after a wake' if wake_at is not None else 'prbs7'} at {corner.name}",
         *corner.preamble(),
         f".include {spice.ROOT / 'benches/channel.sp'}",
         stimulus.driver_subcircuit(bits, UI, start=START_UI * UI),
-        *bench_lines(codes, resets_off_at=resets_off_at, idle_at=idle_at, integral=integral, vdd=corner.vdd),
+        *bench_lines(codes, resets_off_at=resets_off_at, idle_at=idle_at, wake_at=wake_at, integral=integral,
+                     vdd=corner.vdd),
         "* FRONT END FROM ITS OPERATING POINT",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
         SHUNT,

@@ -1,7 +1,10 @@
 import numpy as np
 
 UI = 62.5e-12
-EDGE = 20e-12
+RISE = 20e-12                # 20-80 % edge of the bench driver, at least
+# Linear ramp, rail to rail, 20.4 ps from 20 to 80 %. RISE / 0.6 put the PWL corners off the
+# half-ps grid, and the ff lane stopped on a time step too small.
+EDGE = 34e-12
 SWING = 0.5                  # V peak to peak differential at a matched load
 SOURCE_RESISTANCE = 50.0
 COUPLING = 10e-9

@@ -74,3 +74,26 @@ def test_lane_ports_follow_the_netlist():
             break
         words += line[1:].split()
     assert words == lane_deck.LANE_PORTS
+
+
+# WAKE CASE
+
+def control_source(lines, pin):
+    return next(line for line in lines if line.startswith(f"V{pin} "))
+
+
+def test_wake_deck_starts_in_idle_and_wakes():
+    lines = lane_deck.bench_lines(wake_at=1e-9, resets_off_at=14e-9)
+    assert control_source(lines, "idle") == "Vidle idle_src 0 pwl(0 {vdd} 1e-09 {vdd} 1.02e-09 0)"
+    assert "pwl(0 {vdd} 1.4e-08 {vdd} 1.402e-08 0)" in control_source(lines, "rst_en")
+
+
+def test_idle_deck_still_enters_idle():
+    lines = lane_deck.bench_lines(idle_at=2e-9)
+    assert control_source(lines, "idle") == "Vidle idle_src 0 pwl(0 0 2e-09 0 2.02e-09 {vdd})"
+
+
+def test_wake_window_holds_thirteen_words():
+    start, end = lane.WAKE_COMPARE
+    assert (end - start) / WORD == pytest.approx(13)
+    assert lane.WAKE_AT < lane.WAKE_RESETS_OFF < start

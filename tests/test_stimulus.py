@@ -82,3 +82,16 @@ def test_driver_swing_into_matched_load(tmp_path):
     high, low = np.interp(middle_of_bit, t, differential)
     assert high == pytest.approx(0.25, abs=0.005)
     assert low == pytest.approx(-0.25, abs=0.005)
+
+
+def test_default_edge_is_at_least_20_ps_from_20_to_80_percent():
+    points = stimulus.pwl_points([0, 1], UI)
+    (t0, v0), (t1, v1) = points[-3], points[-2]
+    rise = 0.6 * 0.5 / ((v1 - v0) / (t1 - t0))
+    assert 20e-12 <= rise <= 21e-12
+
+
+def test_driver_corners_on_the_half_ps_grid():
+    points = stimulus.pwl_points(np.arange(40) % 3 == 0, UI, start=4 * UI)
+    steps = np.array([t for t, _ in points]) / 0.5e-12
+    assert np.allclose(steps, np.round(steps), atol=1e-6)
