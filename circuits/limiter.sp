@@ -16,9 +16,7 @@ Npatsel_p patsel datasel vdd vdd pmos_rvt l=20n nfin=1
 Npatsel_n patsel datasel vss vss nmos_rvt l=20n nfin=1
 
 * WAKE PULSE
-* settle is high for about 20 ns after idle falls. It shorts each feedback resistor so that
-* the coupling capacitors recharge to the trip point in nanoseconds instead of the open-loop
-* time constant of 250 ns.
+* settle is high for about 20 ns after idle falls, if idle lasted long enough to charge late.
 Rwake idle late {150k*rscale}
 Cwake late vss {200f*cscale}
 Nlate_p lateb late vdd vdd pmos_rvt l=20n nfin=1
@@ -52,14 +50,35 @@ Nfirst_pn bp ap foot vss nmos_lvt l=20n nfin=2
 Nfirst_np bn an vdd vdd pmos_lvt l=20n nfin=2
 Nfirst_nn bn an foot vss nmos_lvt l=20n nfin=2
 Nfoot foot idleb vss vss nmos_lvt l=20n nfin=8    $ twice both pull-downs
-Nshort_pn ap settle bp vss nmos_rvt l=20n nfin=2
-Nshort_pp ap settleb bp vdd pmos_rvt l=20n nfin=2
-Nshort_nn an settle bn vss nmos_rvt l=20n nfin=2
-Nshort_np an settleb bn vdd pmos_rvt l=20n nfin=2
 
 * Idle parks both stages high, so no stage rests at its trip point.
 Npark_p bp idleb vdd vdd pmos_rvt l=20n nfin=1
 Npark_n bn idleb vdd vdd pmos_rvt l=20n nfin=1
+
+* WAKE COMMON-MODE RESTORE
+* After a long idle ap and an sit about 0.15 V above the trip point at wake. During settle two
+* matched sinks pull both down until their mean, taken through resistors so that the data do not
+* bias it, matches a replica of one side. The data's balance on the couplings is left alone.
+Nref_p vtrip vtrip vdd vdd pmos_lvt l=20n nfin=2       $ one side of the first stage, its foot and park
+Nref_n vtrip vtrip reffoot vss nmos_lvt l=20n nfin=2
+Nref_foot reffoot idleb vss vss nmos_lvt l=20n nfin=4
+Nref_park vtrip idleb vdd vdd pmos_rvt l=20n nfin=1
+Nsense_p ap settle tapp vss nmos_rvt l=20n nfin=1      $ rvt, to keep leakage off ap while mid is held low
+Nsense_n an settle tapn vss nmos_rvt l=20n nfin=1
+Rsense_p tapp mid {100k*rscale}                       $ 60 ns on the difference, far above a PRBS7 period
+Rsense_n tapn mid {100k*rscale}
+Ncm_in cmleft mid cmtail vss nmos_slvt l=20n nfin=2
+Ncm_ref cmout vtrip cmtail vss nmos_slvt l=20n nfin=2
+Ncm_tail cmtail settle vss vss nmos_rvt l=20n nfin=2
+Ncm_loadl cmleft cmleft vdd vdd pmos_rvt l=20n nfin=2
+Ncm_loadr cmout cmleft vdd vdd pmos_rvt l=20n nfin=2
+* Between wakes the sense node is held low and the mirror off, so no node is left to leakage.
+Nmid_off mid settleb vss vss nmos_rvt l=20n nfin=1
+Ncm_up cmleft settle vdd vdd pmos_rvt l=20n nfin=1
+Ncm_off cmout settleb vss vss nmos_rvt l=20n nfin=1
+* rvt, so that the amplifier's low level of about 0.15 V leaves the sinks off
+Nsink_p ap cmout vss vss nmos_rvt l=20n nfin=4         $ takes 0.15 V off both couplings in 2 ns at ss
+Nsink_n an cmout vss vss nmos_rvt l=20n nfin=4
 
 * SECOND STAGE
 * Fan-out of three into the data pass gates and drivers
@@ -106,6 +125,14 @@ Cw_an an vss {cwire}
 Cw_bp bp vss {cwire}
 Cw_bn bn vss {cwire}
 Cw_foot foot vss {cwire}
+Cw_vtrip vtrip vss {cwire}
+Cw_reffoot reffoot vss {cwire}
+Cw_tapp tapp vss {cwire}
+Cw_tapn tapn vss {cwire}
+Cw_mid mid vss {cwire}
+Cw_cmleft cmleft vss {cwire}
+Cw_cmtail cmtail vss {cwire}
+Cw_cmout cmout vss {cwire}
 Cw_cp cp vss {cwire}
 Cw_cn cn vss {cwire}
 Cw_selp selp vss {cwire}

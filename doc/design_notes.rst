@@ -938,3 +938,16 @@ On the regenerated files rx_logic trains tt to band 9, DAC 485, code 61 in both 
 
 In the closing run of commit 9efefac, with the regenerated parameter files and the bench in CI, the skew bench took 1394 CPU-s at tt (777 nominal, 617 seed 1) and 1292 at ss (822 and 470). It read 4.82 ps (full rate) and 7.21 ps (half speed) at tt and 8.48 and 7.10 ps at ss, and stopped at ff before any transistor run, because rx_logic ends training in cal_fail on the ff file. At ss the model's codes (55 and 88) sit one and two UI from the zero-skew codes, so the search started 79 and 136 ps away and still kept codes 19 to 21 after four resets.
 
+Lane after a wake
+-----------------
+
+The lane bench now drives the specification's 20 ps edges as a 20-80 % rise time at every corner, and at ss it also runs a wake case: the lane starts from its idle operating point, idle falls at 1 ns, phase resets run every fourth rising edge until 14 ns, the DAC is held at its trained code, and the thirteen words from 17 to 30 ns are compared. Figures are from design runs of the lane bench (``python3 -m rxlane.lane`` in the corner's signoff environment, schematic, runs in build/exp), from scratch decks of the front end alone or the front end and line, named where they are used, and from the frontend bench. Runs other than ``lanew_old34_ss`` and the frontend bench drove a ramp of 33.3 ps, before the ramp went to 34 ps (last item).
+
+- **Wake case lost 35 of 208 bits at ss.** On the limiter as it was, the lane's own codes (band 8, DAC 532, code 52) gave 35 errors in 208 bits, four phase resets before 14 ns, and pulses as narrow as 6.7 ps in ddp - ddn after the resets (run ``lanew_old34_ss``; 7.9 ps with the 33.3 ps ramp). Started from the active operating point instead, the same case on codes 8, 530 and 53 had no error and a narrowest pulse of 51.5 ps (scratch deck ``case_ss_530_53``). From the idle operating point tt also failed, with 12 errors (``case_tt_idleop``).
+- **Cause.** In idle the CTLE output rises to vdd and the park pulls the limiter's inputs ap and an up through the feedback resistors, so after a long idle both sit at about 0.48 V at wake against a trip point of 0.33 V at ss. The wake pulse shorted each feedback resistor through a 2-fin pass gate for as long as late took to fall, 22.5 ns at tt, 30.8 ns at ss and 15.1 ns at ff, since Rwake and Cwake both scale with the passives. The shorted first stage charged the 600 fF couplings with its own 9 µA and sat at low gain, so the limiter lost edges and gave pulses down to 7 ps until the pulse ended, and ap reached the trip point only after about 25 ns (front end alone at ss, ``wake_ss_base2``). The compare window of the case lies inside the pulse at ss.
+- **Line code one UI off is not the cause.** With the front end and line alone at ss, code 53 against code 20 narrowed the shortest pulse at the sampler inputs from 51.65 to 51.40 ps and widened the data-dependent spread from 11.7 to 11.9 ps (``fl_ss_20``, ``fl_ss_53``). The CTLE output's shortest pulse was 58.8 ps and the limiter's 57.6 ps.
+- **Stronger shorts.** slvt pass gates of 2, 4 and 8 fins let ap follow bp within 10 to 30 mV, but the mean of ap and an still took about 25 ns to reach the trip point, because the stage's own current set the rate, and the stage stayed at low gain for the whole pulse (``wake_ss_s2slvt`` to ``s8slvt``).
+- **Inputs switched to a replica.** Switching ap and an to the output of a diode-connected replica, 8 to 32 times one side, brought their mean within 10 mV in 2 to 3 ns, but each coupling capacitor then held the last nanosecond of data as differential charge, and after release the data-dependent spread was 8 to 15 ps against 2 to 7 ps (``wake_ss_ref8`` to ``ref32w``).
+- **Common-mode restore.** During the pulse two matched sinks now pull ap and an down until their mean, taken through two 100 kΩ resistors, matches a replica of one side of the first stage. Both sides lose the same charge, so the data's balance on the couplings is kept, and the stage keeps its full gain throughout. Sensing the mean with a transistor on each input let the data's swing bias it, and lvt sinks stayed partly on at the amplifier's low level of about 0.15 V; both let the mean drift 25 mV low over the pulse, which rvt sinks and the resistors cut to a few mV (``wake_ss_cm4``, ``rs42``, ``rs42r``). The first version left the replica's foot, the amplifier's tail and the sense node held by leakage alone between wakes, and the frontend bench, which has no node shunt, lost its operating point. The replica now runs whenever the lane is active (9 µA at tt), is parked in idle as the stage is, and the sense node and the amplifier's inputs are held at fixed levels between wakes.
+- **Result.** The front end alone, waking from its idle operating point, passes every edge within 20 ps of its settled delay with a spread under 8 ps from 3 ns after the wake at ss, 1 ns at tt and ff, 4 ns at ss and 0 °C, and 1 ns at ff with the passives at 1.2 (``wake_*_v2``). At ss with the passives at 0.8 and at ff, 105 °C and 0.665 V the spread after the wake equals that of the front end started active (8 to 17 ps and 4 to 9 ps), which is the front end's own data-dependent jitter at those crossings (signoff/pending, crossed_ss_passives_frontend). The lane's wake case at ss then compared 208 bits with no error, nine phase resets before 14 ns and a narrowest pulse of 50.2 ps (run ``lanew_v2_ss``, 33.3 ps ramp). The limiter draws 9 µA more at tt with the replica, and its delay fell by about 1 ps with the shorts' capacitance gone. The frontend bench reads 1.55, 2.04 and 1.38 ps of data-dependent jitter at tt, ss and ff with the 34 ps ramp.
+- **Ramp off the half-ps grid.** A ramp of 20 ps / 0.6 puts the driver's PWL corners off the half-ps grid, and the ff lane stopped on a time step too small at 3.45 ns (old limiter) and at 1.21 ns (new limiter), after singular-matrix warnings at MOS-capacitor nodes. Ramps of 33 and 34 ps ran to the end (``ffe_33``, ``ffe_34``). The driver's ramp is 34 ps, 20.4 ps from 20 to 80 %.

@@ -446,6 +446,12 @@ The lane with its logic, model and parameter files was read as built (netlists, 
      - A synchroniser, or a timing exception for the flow.
      - The flow.
      - not built yet (signoff/pending)
+   * - V20
+     - serious
+     - At ss the limiter's 31 ns wake pulse lost edges, and the wake case 35 of 208 bits.
+     - Matched sinks return the common mode to a replica within 3 ns.
+     - Lane wake case, ss.
+     - covered, 0 of 208
 
 Review of the second change
 ---------------------------
