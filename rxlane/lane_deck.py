@@ -14,6 +14,9 @@ LANE_CONTROLS = ["half", "rst_en", "sel8", "cal", "idle", "cp_g1", "cp_g0"]
 LANE_PORTS = ["rxp", "rxn", *LANE_CODE_PINS, *LANE_CONTROLS, *DATA, *EDGES, "clk1g", "vdd", "vss"]
 INTEG_IMAGE = "lane_integ"
 SHUNT = ".options rshunt=1e12"    # as every characterisation deck, for nodes held by leakage alone
+# Half the reltol of the other decks. With 1e-3 the ff lane stopped on a time step too small at 6.7 ns,
+# after singular-matrix warnings at MOS-capacitor nodes.
+OPTIONS = ".options method=gear reltol=5e-4 klu"
 
 
 # FRONT-END OPERATING POINT
@@ -143,6 +146,6 @@ def lane_deck(corner, codes, bits, stop, conditions, idle_at=None, wake_at=None,
         "* FRONT END FROM ITS OPERATING POINT",
         *[f".ic v({net})={value:.9g}" for net, value in conditions.items()],
         SHUNT,
-        *spice.transient(stop, "2p", [f"v({net})" for net in saved] + ["i(vdd)"], output),
+        *spice.transient(stop, "2p", [f"v({net})" for net in saved] + ["i(vdd)"], output, OPTIONS),
     ]
     return "\n".join(lines)

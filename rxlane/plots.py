@@ -65,14 +65,44 @@ def pull_in(folder, output, label, latency):
     figure.savefig(output)
 
 
+def wake(folders, output, labels):
+    """Width of every pulse of the delayed data after the wake case's wake, one series a run."""
+    from .lane import WAKE_AT, WAKE_COMPARE, WAKE_RESETS_OFF
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for folder, label in zip(folders, labels):
+        data = measure.read_wrdata(Path(folder) / "wake.txt")
+        t = data["time"]
+        v = data["v(xdut.ddp)"] - data["v(xdut.ddn)"]
+        edges = np.sort(np.concatenate([measure.crossings(t, v, 0.0, edge) for edge in ("rise", "fall")]))
+        edges = edges[edges > WAKE_AT]
+        axes.plot(edges[1:] * 1e9, np.diff(edges) * 1e12, ".", markersize=3, label=label)
+    axes.axvspan(WAKE_COMPARE[0] * 1e9, WAKE_COMPARE[1] * 1e9, color="tab:green", alpha=0.1)
+    axes.axvline(WAKE_RESETS_OFF * 1e9, color="tab:red", linewidth=0.6)
+    axes.axhline(UI * 1e12, color="grey", linewidth=0.6)
+    axes.set_ylim(0, 4.5 * UI * 1e12)
+    axes.set_xlabel("time (ns); idle falls at 1 ns, resets end at the red line, words compared in green")
+    axes.set_ylabel("pulse of ddp - ddn (ps)")
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rxlane.plots")
-    parser.add_argument("folder", help="run folder of a lane bench, holding lane.txt")
+    parser.add_argument("folder", nargs="+", help="run folder of a lane bench, holding lane.txt (wake.txt with --wake)")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--label", required=True, help="the run named in the title")
+    parser.add_argument("--label", required=True, action="append", help="the run named in the title, one a folder")
     parser.add_argument("--pull-in", type=float, metavar="LATENCY_PS",
                         help="plot ck1 against the data edge delayed by the reset latency instead of the eye")
+    parser.add_argument("--wake", action="store_true", help="plot the pulses of the wake case, one series a folder")
     args = parser.parse_args(argv)
+    if len(args.label) != len(args.folder) or (not args.wake and len(args.folder) != 1):
+        parser.error("give one --label a folder, and one folder unless --wake is set")
+    if args.wake:
+        wake(args.folder, args.output, args.label)
+        return 0
+    args.folder, args.label = args.folder[0], args.label[0]
     if args.pull_in is None:
         print(f"eye width {eye(args.folder, args.output, args.label):.4f} UI")
     else:

@@ -279,9 +279,9 @@ def drive_lines(pins):
     return lines
 
 
-def transient(stop, step, signals, output):
+def transient(stop, step, signals, output, options=OPTIONS):
     """Deck lines that run a power-up transient and write the signals to output with wrdata."""
     names = " ".join(signals)
-    return [OPTIONS, f".tran {step} {stop:.6g} uic", f".save {names}",
+    return [options, f".tran {step} {stop:.6g} uic", f".save {names}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {output} {names}", CPU_LINE, ".endc",
             ".end", ""]
